@@ -1,0 +1,29 @@
+# iresclk: the main job, the tests and the longer sweeps.
+#   make         the closed loop at typical from a preset code one step off, with its lock plot
+#   make test    pytest, then `signoff run` on every configuration in signoff/
+#   make tables  the gm/ID and delay tables in docs/tables/
+PYTHON ?= python3
+export MPLBACKEND = Agg
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lock test pytest signoff tables clean
+
+all: lock
+
+lock:
+	IRESCLK_CORNER=tt $(PYTHON) benches/lock.py --preset -1 --workdir build/lock_tt --plot docs/plots/lock_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# SIGNOFF OPEN (everything that fails is on signoff/pending) exits 0; FAIL exits 1, ERROR 2.
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+tables:
+	$(PYTHON) benches/tables/sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* inj_pair: injection pair into the I tank.
+*
+* Ports: ref_p ref_n out_p out_n tail vss
+*   ref_p/ref_n  the incoming clock (differential 7.0 GHz, 250 mV peak each side around
+*                0.8 V, from 50 ohm each side)
+*   out_p/out_n  drains on the I tank (common mode ~vdd); MA (gate ref_p) draws from out_p
+*   tail         common source, sunk by inj_dac
+*
+* Topology: one differential sg13_lv_nmos pair MA/MB, sources on tail, no degeneration, so
+* the pair acts as a current switch that commutates the DAC's tail current between the
+* tank sides at the incoming frequency.
+* Size: w=16u l=0.13u ng=8 (finger 2u) each. Exploratory DC sweep (bias_tb run folder) of
+* w = 4, 8, 12, 16u at tail 0.8 and 1.6 mA with one gate at 1.05 V and the other at 0.55 V
+* (the 500 mV peak differential crest): w=16u steers 99.98 % (0.8 mA) / 99.8 % (1.6 mA) at
+* tt and 99.0 % at slow with 1.6 mA, and keeps the tail at 0.23 V (tt), 0.19 V (slow),
+* 0.26 V (fast) at the crossing (both gates 0.8 V, 1.6 mA), which is the inj_dac's
+* headroom; w=4u left the tail below 0.1 V at 1.6 mA and steered only 82 %. Minimum length
+* for the least capacitance per unit of gm. Drain capacitance on each tank side is about
+* 10 fF (Cgd + Cdb of 16 um at l=0.13u; bias_tb reports it from an AC probe).
+* Estimated wiring parasitics (Cw_*): 3 fF on each drain, 2 fF on each gate, 5 fF on tail.
+* Junction areas: 8 fingers of 2 um: source at both ends (0.34u) and three shared (0.38u),
+* drain on four shared (0.38u); all four sides in the perimeter.
+.subckt inj_pair ref_p ref_n out_p out_n tail vss
+XMA out_p ref_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XMB out_n ref_n tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* estimated wiring parasitics (not extracted)
+Cw_op out_p vss 3f
+Cw_on out_n vss 3f
+Cw_rp ref_p vss 2f
+Cw_rn ref_n vss 2f
+Cw_t tail vss 5f
+.ends inj_pair

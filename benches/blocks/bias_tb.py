@@ -1,0 +1,442 @@
+"""Block bench for bias_cgm, peak_det, inj_dac and inj_pair (schematic, ngspice on IHP SG13G2).
+
+What it runs, at each corner (tt, slow, fast; or the one corner that signoff gives):
+  1. bias_cgm operating point: the current that each ib_* output makes in a receiving unit
+     device (sg13_lv_nmos w=2u l=0.26u, drain held at 0.6 V), vref_pk, supply current; the
+     same with en low (every output must be off).
+  2. bias_cgm start-up: vdd ramps 0 to vdd in 20 ns with en tied to the supply (en high);
+     the time until every output current stays within 2 % of its final value.
+  3. peak_det on a tank stand-in (7.0 GHz anti-phase sinusoids around vdd behind 10 ohm),
+     biased from bias_cgm's ib_pk, loaded by the real next stage (sa_cmp clocked at
+     109.375 MHz with in_p = pk, in_n = vref_pk): pk against amplitude 0.2 to 0.6 V single-ended
+     peak, ripple, slope at 0.45 V, the amplitude at which pk crosses vref_pk, the comparator's
+     decisions, and the input capacitance that in_p presents (first harmonic of its current).
+  4. inj_dac: current per code (0, 1, 2, 4, 8, 16, 32, 63, and 63 with en low) into a tail
+     held at 0.25 V, mirrored from bias_cgm's ib_inj.
+  5. inj_pair + inj_dac + bias_cgm: the incoming clock (7.0 GHz, 250 mV peak each side around
+     0.8 V, 50 ohm each side, 25 ps 20-80 % edges) on the gates, drains on a vdd-referred
+     stand-in of the tank (400 ohm per side in parallel with a 100 nH choke, so the drains sit
+     at vdd in DC); the first harmonic of i(out_p) - i(out_n) at codes 16, 32 and 63.
+
+Figures are printed as `name = number` (currents in uA or mA as named, voltages in V,
+capacitance in fF). Every figure comes from the schematic (the blocks' transistor netlists).
+Scratch output goes to $SIGNOFF_DIR under signoff, else /tmp/work/bias/.
+
+Usage: python3 benches/blocks/bias_tb.py [--corner tt slow fast] [--part bias startup pk dac pair]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+BLOCKS = ["bias_cgm", "peak_det", "inj_dac", "inj_pair", "sa_cmp"]
+F_CLK = 7.0e9                     # incoming clock and tank frequency
+F_CMP = 109.375e6                 # amplitude comparator clock
+UNIT = "sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
+OUTPUTS = ["ib_osc", "ib_inj", "ib_cml", "ib_pk", "ib_mon"]
+AMPS = [0.2, 0.3, 0.4, 0.45, 0.5, 0.6]
+DAC_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
+PAIR_CODES = [16, 32, 63]
+
+
+# ---------------------------------------------------------------- measurement functions
+def _clean(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise ValueError("time and signal must be 1-D arrays of the same length (>= 2)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase strictly")
+    return t, y
+
+
+def first_harmonic(t, y, f, n_cycles, t_end=None, points_per_cycle=200):
+    """Complex amplitude (peak phasor) of y at frequency f over the last n_cycles whole
+    periods ending at t_end (default: the last sample). y ~ |A| cos(2 pi f t + arg A)."""
+    t, y = _clean(t, y)
+    if f <= 0 or n_cycles < 1:
+        raise ValueError("frequency and cycle count must be positive")
+    t_end = t[-1] if t_end is None else float(t_end)
+    t0 = t_end - n_cycles / f
+    if t0 < t[0] - 1e-18 or t_end > t[-1] + 1e-18:
+        raise ValueError("window outside the data")
+    n = int(n_cycles * points_per_cycle)
+    tu = t0 + np.arange(n) * (t_end - t0) / n
+    yu = np.interp(tu, t, y)
+    return 2.0 / n * np.sum(yu * np.exp(-2j * math.pi * f * tu))
+
+
+def window_stats(t, y, t0, t1):
+    """(mean, peak-to-peak) of y between t0 and t1 (time-weighted mean)."""
+    t, y = _clean(t, y)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError("window outside the data")
+    tu = np.linspace(t0, t1, 4001)
+    yu = np.interp(tu, t, y)
+    sel = (t >= t0) & (t <= t1)
+    ys = np.concatenate([yu, y[sel]])
+    return float(np.mean(yu)), float(ys.max() - ys.min())
+
+
+def input_capacitance(t, v, i, f, n_cycles):
+    """Capacitance that a node shows at f: Im(I1/V1) / (2 pi f), with i the current INTO the
+    node and v its voltage (first harmonics over the last n_cycles)."""
+    v1 = first_harmonic(t, v, f, n_cycles)
+    i1 = first_harmonic(t, i, f, n_cycles)
+    if abs(v1) < 1e-9:
+        raise ValueError("no signal at f on the voltage")
+    return float((i1 / v1).imag / (2 * math.pi * f))
+
+
+def crossing_amplitude(amps, pk, vref):
+    """Amplitude at which pk(amplitude), rising, crosses vref (linear interpolation)."""
+    a = np.asarray(amps, dtype=float)
+    p = np.asarray(pk, dtype=float)
+    if a.ndim != 1 or a.shape != p.shape or a.size < 2:
+        raise ValueError("amplitudes and pk must be 1-D and of the same length")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(p)) and math.isfinite(vref)):
+        raise ValueError("non-finite input")
+    if np.any(np.diff(a) <= 0) or np.any(np.diff(p) <= 0):
+        raise ValueError("amplitudes and pk must both rise")
+    if not (p[0] <= vref <= p[-1]):
+        raise ValueError("vref outside the swept pk range")
+    return float(np.interp(vref, p, a))
+
+
+def slope_mv_per_10mv(amps, pk, at):
+    """Local slope of pk against amplitude at `at`, in mV of pk per 10 mV of amplitude
+    (central difference on the two sweep points around `at`)."""
+    a = np.asarray(amps, dtype=float)
+    p = np.asarray(pk, dtype=float)
+    if a.ndim != 1 or a.shape != p.shape or a.size < 2 or np.any(np.diff(a) <= 0):
+        raise ValueError("amplitudes must rise, one pk per amplitude")
+    if not (a[0] <= at <= a[-1]):
+        raise ValueError("point outside the sweep")
+    k = int(np.clip(np.searchsorted(a, at), 1, a.size - 1))
+    lo, hi = (k - 1, k + 1) if (a[k] == at and 0 < k < a.size - 1) else (k - 1, k)
+    return float((p[hi] - p[lo]) / (a[hi] - a[lo]) * 10.0)
+
+
+def settle_time(t, y, tol_rel, final=None):
+    """First time after which y stays within tol_rel * |final| of final (final = last value)
+    to the end of the record."""
+    t, y = _clean(t, y)
+    final = y[-1] if final is None else float(final)
+    if tol_rel <= 0 or final == 0:
+        raise ValueError("tolerance and final value must be non-zero")
+    bad = np.abs(y - final) > tol_rel * abs(final)
+    if not bad.any():
+        return float(t[0])
+    last = int(np.nonzero(bad)[0][-1])
+    if last == t.size - 1:
+        raise ValueError("signal never settles")
+    return float(t[last + 1])
+
+
+def worst_deviation_pct(values, nominal):
+    """Largest relative deviation from nominal, in percent, with its sign (the signed value
+    whose magnitude is largest)."""
+    v = np.asarray(values, dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)) or nominal == 0:
+        raise ValueError("need finite values and a non-zero nominal")
+    d = (v - nominal) / nominal * 100.0
+    return float(d[int(np.argmax(np.abs(d)))])
+
+
+def dac_linearity(codes, currents):
+    """(lsb, worst INL in LSB) of a DAC: lsb from the full-scale line through code 0 and the
+    largest code; INL is the signed deviation with the largest magnitude from that line."""
+    c = np.asarray(codes, dtype=float)
+    i = np.asarray(currents, dtype=float)
+    if c.ndim != 1 or c.shape != i.shape or c.size < 2 or not np.all(np.isfinite(i)):
+        raise ValueError("one finite current per code")
+    k0, k1 = int(np.argmin(c)), int(np.argmax(c))
+    if c[k1] == c[k0]:
+        raise ValueError("codes must span a range")
+    lsb = (i[k1] - i[k0]) / (c[k1] - c[k0])
+    if lsb == 0:
+        raise ValueError("DAC does not move")
+    inl = (i - (i[k0] + lsb * (c - c[k0]))) / lsb
+    return float(lsb), float(inl[int(np.argmax(np.abs(inl)))])
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames:
+    returns {'time': array, name: array ...}; of repeated time points (breakpoints) the last
+    sample is kept. A missing file or column, or a garbled row, raises."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    head = lines[0].split()
+    rows = []
+    for ln in lines[1:]:
+        parts = ln.split()
+        if not parts:
+            continue
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError as exc:
+            raise ValueError(f"{path}: garbled row {ln[:60]!r}") from exc
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[1] != len(head) or data.shape[0] < 2:
+        raise ValueError(f"{path}: ragged or too short")
+    # ngspice repeats a time point at breakpoints: keep the last sample of each time
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(t) > 0, True)
+    data = data[keep]
+    out = {"time": data[:, 0]}
+    low = [h.lower() for h in head]
+    for name in names:
+        if name.lower() not in low:
+            raise ValueError(f"{path}: no column {name}")
+        out[name] = data[:, low.index(name.lower())]
+    return out
+
+
+# ---------------------------------------------------------------- decks
+def _netlist(workdir: Path) -> str:
+    env = os.environ.get("SIGNOFF_NETLIST")
+    if env:
+        return f".include {env}\n"
+    path = workdir / "cells.spice"
+    path.write_text("".join((ROOT / "analog" / f"{b}.spice").read_text() + "\n" for b in BLOCKS))
+    return f".include {path}\n"
+
+
+def _header(c: dict | None, workdir: Path) -> str:
+    env = os.environ.get("SIGNOFF_HEADER")
+    if env:
+        return f".include {env}\n"
+    return spice.header(c)
+
+
+def _deck(c, workdir, body, control):
+    return ("* bias_tb\n" + _header(c, workdir) + _netlist(workdir) + body +
+            "\n.control\nset wr_singlescale\nset wr_vecnames\n" + control + "\n.endc\n.end\n")
+
+
+def _bias_instance(en="en"):
+    """bias_cgm with every output loaded by a receiving unit whose drain is a 0.6 V meter."""
+    lines = [f"Xbias {en} ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd 0 bias_cgm"]
+    return "\n".join(lines)
+
+
+def _unit_loads(drain_node="dm"):
+    lines = [f"Vdm {drain_node} 0 0.6"]
+    for k, o in enumerate(OUTPUTS):
+        lines.append(f"Vm{k} {drain_node} d{k} 0")
+        lines.append(f"Xu{k} d{k} {o} 0 0 {UNIT}")
+    return "\n".join(lines)
+
+
+def run_bias(c, wd):
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads()])
+    ctl = ["op"] + [f"let b_{o}_ua = i(vm{k})*1e6" for k, o in enumerate(OUTPUTS)] + [
+        "let b_vref_pk = v(vref_pk)", "let b_ib_gate = v(ib_osc)", "let b_idd_ua = -i(vdd)*1e6",
+        "print " + " ".join(f"b_{o}_ua" for o in OUTPUTS) + " b_vref_pk b_ib_gate b_idd_ua",
+        "alter ven dc = 0", "op"] + [f"let off_{o}_ua = i(vm{k})*1e6" for k, o in enumerate(OUTPUTS)] + [
+        "let off_vref_pk = v(vref_pk)", "let off_idd_ua = -i(vdd)*1e6",
+        "print " + " ".join(f"off_{o}_ua" for o in OUTPUTS) + " off_vref_pk off_idd_ua"]
+    out = spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_op")
+    f = spice.figures(out)
+    need = [f"b_{o}_ua" for o in OUTPUTS] + [f"off_{o}_ua" for o in OUTPUTS] + [
+        "b_vref_pk", "b_idd_ua", "off_idd_ua", "off_vref_pk", "b_ib_gate"]
+    return {k: f[k] for k in _need(f, need, "bias_op")}
+
+
+def _need(f, names, what):
+    missing = [n for n in names if n not in f]
+    if missing:
+        raise spice.SimulationError(f"{what}: ngspice printed no {missing}")
+    return names
+
+
+def run_startup(c, wd):
+    vdd = c["vdd"] if c else spice.corner()["vdd"]
+    body = "\n".join([
+        f"Vdd vdd 0 pwl(0 0 20n {vdd})", _bias_instance(en="vdd"),
+        # receiving units with their drains on the supply through meters
+    ] + [f"Vm{k} vdd d{k} 0\nXu{k} d{k} {o} 0 0 {UNIT}" for k, o in enumerate(OUTPUTS)] + [
+        ".options method=trap", ".tran 20p 200n"])
+    ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
+    spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_startup")
+    d = read_wrdata(wd / "startup.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
+    res = {}
+    ts = []
+    for k, o in enumerate(OUTPUTS):
+        y = d[f"i(vm{k})"]
+        res[f"su_{o}_final_ua"] = float(y[-1] * 1e6)
+        ts.append(settle_time(d["time"], y, 0.02))
+    res["su_settle_ns"] = max(ts) * 1e9
+    return res
+
+
+def run_pk(c, wd):
+    res = {"amps": [], "pk": [], "ripple_mv": [], "decision": []}
+    vref = None
+    n_cmp = 4
+    t_stop = n_cmp / F_CMP
+    for a in AMPS:
+        body = "\n".join([
+            "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
+            f"Vtp tp 0 dc {{vdd}} sin({{vdd}} {a} {F_CLK:g} 0 0 0)",
+            f"Vtn tn 0 dc {{vdd}} sin({{vdd}} {a} {F_CLK:g} 0 0 180)",
+            "Rtp tp tpr 10", "Rtn tn tnr 10",
+            "Vip tpr inp 0", "Vin tnr inn 0",
+            "Xpk inp inn pk ib_pk vdd 0 peak_det",
+            # the next stage: the amplitude comparator, clocked from a CMOS-edged source
+            f"Vck ck0 0 pulse(0 {{vdd}} {0.5 / F_CMP:g} 30p 30p {0.5 / F_CMP - 30e-12:g} {1 / F_CMP:g})",
+            "Rck ck0 ck 100",
+            "Xcmp ck pk vref_pk cp cn vdd 0 sa_cmp",
+            "Ccp cp 0 5f", "Ccn cn 0 5f",
+            ".options method=trap",
+            f".tran {1 / F_CLK / 50:g} {t_stop:g} 0 {1 / F_CLK / 50:g}"])
+        ctl = ["run", "wrdata pk.txt v(pk) v(vref_pk) v(inp) i(vip) v(cp) v(ck)"]
+        spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_pk")
+        d = read_wrdata(wd / "pk.txt", ["v(pk)", "v(vref_pk)", "v(inp)", "i(vip)", "v(cp)", "v(ck)"])
+        t = d["time"]
+        t1 = t[-1] - 0.1e-9
+        t0 = t1 - 40 / F_CLK
+        m, pp = window_stats(t, d["v(pk)"], t0, t1)
+        res["amps"].append(a)
+        res["pk"].append(m)
+        res["ripple_mv"].append(pp * 1e3)
+        vref = window_stats(t, d["v(vref_pk)"], t0, t1)[0]
+        # comparator decisions: out_p sampled just before the rising clock edges 3 and 4
+        vdd = c["vdd"] if c else spice.corner()["vdd"]
+        edges = [(k + 0.5) / F_CMP for k in range(2, n_cmp)]
+        dec = [float(np.interp(te - 0.2e-9, t, d["v(cp)"]) > vdd / 2) for te in edges]
+        res["decision"].append(dec[-1])
+        if abs(a - 0.45) < 1e-9:
+            res["cin_ff"] = input_capacitance(t, d["v(inp)"], d["i(vip)"], F_CLK, 40) * 1e15
+    res["vref_pk"] = vref
+    return res
+
+
+def _code_sources(code, en_high=True):
+    lines = []
+    for b in range(6):
+        lvl = "{vdd}" if (code >> b) & 1 else "0"
+        lines.append(f"Vg{b} g{b} 0 {lvl}")
+    lines.append("Vie ie 0 " + ("{vdd}" if en_high else "0"))
+    return "\n".join(lines)
+
+
+def run_dac(c, wd):
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
+        _code_sources(0), "Vt tail 0 0.25",
+        "Xdac g0 g1 g2 g3 g4 g5 ie ib_inj tail vdd 0 inj_dac"])
+    ctl = []
+    for code in DAC_CODES:
+        for b in range(6):
+            ctl.append(f"alter vg{b} dc = " + (str(c["vdd"] if c else spice.corner()["vdd"]) if (code >> b) & 1 else "0"))
+        ctl += ["op", f"let dac_{code}_ua = i(vt)*1e6", f"print dac_{code}_ua"]
+    ctl += ["alter vie dc = 0", "op", "let dac_63_off_ua = i(vt)*1e6", "print dac_63_off_ua"]
+    out = spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_dac")
+    f = spice.figures(out)
+    names = [f"dac_{k}_ua" for k in DAC_CODES] + ["dac_63_off_ua"]
+    return {k: f[k] for k in _need(f, names, "bias_dac")}
+
+
+def run_pair(c, wd):
+    res = {}
+    T = 1 / F_CLK
+    tr = 25e-12 / 0.6                 # 0-100 % edge for 25 ps 20-80 %
+    n_meas = 20
+    t_stop = 4e-9 + n_meas * T
+    for code in PAIR_CODES:
+        body = "\n".join([
+            "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
+            _code_sources(code),
+            "Xdac g0 g1 g2 g3 g4 g5 ie ib_inj tail vdd 0 inj_dac",
+            f"Vrp rp0 0 pulse(0.55 1.05 0 {tr:g} {tr:g} {T / 2 - tr:g} {T:g})",
+            f"Vrn rn0 0 pulse(1.05 0.55 0 {tr:g} {tr:g} {T / 2 - tr:g} {T:g})",
+            "Rrp rp0 refp 50", "Rrn rn0 refn 50",
+            "Xpair refp refn op on tail 0 inj_pair",
+            # tank stand-in: 400 ohm per side to vdd, with a 100 nH choke holding DC at vdd
+            "Vmp lp op 0", "Vmn ln on 0",
+            "Rlp vdd lp 400", "Rln vdd ln 400", "Llp vdd lp 100n", "Lln vdd ln 100n",
+            ".options method=trap",
+            f".tran {T / 50:g} {t_stop:g} 0 {T / 50:g}"])
+        ctl = ["run", "wrdata pair.txt i(vmp) i(vmn) v(tail)"]
+        spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_pair")
+        d = read_wrdata(wd / "pair.txt", ["i(vmp)", "i(vmn)", "v(tail)"])
+        t = d["time"]
+        # vmp carries the current from the load into the drain, i.e. the drain current
+        idiff = d["i(vmp)"] - d["i(vmn)"]
+        i1 = first_harmonic(t, idiff, F_CLK, n_meas)
+        m_sum, _ = window_stats(t, d["i(vmp)"] + d["i(vmn)"], t[-1] - n_meas * T, t[-1])
+        vt_mean, _ = window_stats(t, d["v(tail)"], t[-1] - n_meas * T, t[-1])
+        vt_min = float(np.min(d["v(tail)"][t > t[-1] - n_meas * T]))
+        res[f"pair_{code}_i1_ma"] = abs(i1) * 1e3
+        res[f"pair_{code}_itail_ma"] = m_sum * 1e3
+        res[f"pair_{code}_i1_over_ideal"] = abs(i1) / (4 / math.pi * m_sum)
+        res[f"pair_{code}_vtail_min"] = vt_min
+        res[f"pair_{code}_vtail_mean"] = vt_mean
+    return res
+
+
+# ---------------------------------------------------------------- main
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", nargs="+", default=["tt", "slow", "fast"], choices=sorted(spice.CORNERS))
+    ap.add_argument("--part", nargs="+", default=["bias", "startup", "pk", "dac", "pair"],
+                    choices=["bias", "startup", "pk", "dac", "pair"])
+    args = ap.parse_args(argv)
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    base = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/work/bias")
+    corners = [None] if signoff else args.corner
+    for cn in corners:
+        c = None if cn is None else dict(spice.CORNERS[cn], name=cn)
+        name = cn or spice.corner()["name"]
+        wd = base / name
+        wd.mkdir(parents=True, exist_ok=True)
+        print(f"# corner {name} (schematic)")
+        figs = {}
+        if "bias" in args.part:
+            figs.update(run_bias(c, wd))
+            figs["bias_worst_dev_pct"] = worst_deviation_pct([figs[f"b_{o}_ua"] for o in OUTPUTS], 50.0)
+        if "startup" in args.part:
+            figs.update(run_startup(c, wd))
+        if "pk" in args.part:
+            r = run_pk(c, wd)
+            for a, p, rp, dcs in zip(r["amps"], r["pk"], r["ripple_mv"], r["decision"]):
+                tag = f"{int(round(a * 1000)):03d}"
+                figs[f"pk_a{tag}"] = p
+                figs[f"pk_ripple_a{tag}_mv"] = rp
+                figs[f"pk_high_a{tag}"] = dcs
+            figs["pk_vref_pk"] = r["vref_pk"]
+            figs["pk_slope_mv_per_10mv"] = slope_mv_per_10mv(r["amps"], r["pk"], 0.45)
+            figs["pk_trip_amplitude"] = crossing_amplitude(r["amps"], r["pk"], r["vref_pk"])
+            figs["pk_cin_ff"] = r["cin_ff"]
+        if "dac" in args.part:
+            figs.update(run_dac(c, wd))
+            lsb, inl = dac_linearity(DAC_CODES, [figs[f"dac_{k}_ua"] for k in DAC_CODES])
+            figs["dac_lsb_ua"] = lsb
+            figs["dac_inl_lsb"] = inl
+        if "pair" in args.part:
+            figs.update(run_pair(c, wd))
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}")
+        sys.stdout.flush()
+
+
+if __name__ == "__main__":
+    main()

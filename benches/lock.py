@@ -1,0 +1,273 @@
+"""Lock bench of iresclk: the closed loop on transistors from a preset code one step off.
+
+Prints (iresclk specification, section Checks, rows lock_time and lock_flag_time):
+  cycles_to_lock = N   comparison cycles from injection enable until the I tank's phase
+                       against the incoming clock stays within 5 degrees of its settled value
+                       to the end of the run, which goes on at least 20 cycles longer
+  cycles_to_flag = N   comparison cycles from injection enable until the lock flag rises and
+                       stays up to the end of the same run
+What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
+  1. finds the bank code whose free-running frequency (injection gated, the amplitude code at
+     its reset value, every analog block as transistors) is nearest 7.0 GHz, by a bisection
+     over the 32 codes;
+  2. presets the logic (bench wrapper benches/cosim/lock_preset.sv) to that code plus
+     $SIGNOFF_PRESET (-1 or +1), with injection to follow INJ_WAIT clk_ctl cycles after the
+     reset is released;
+  3. runs the closed loop with the logic under d_cosim; if the phase error at injection enable
+     is under 90 degrees, runs again with the incoming clock half a period later, which turns
+     the starting error into 180 degrees less it (the oscillator runs free until enable);
+  4. measures both figures. A run that does not settle with 20 cycles to spare prints the run's
+     length less 20 as cycles_to_lock (a lower bound, which fails the row) and says so.
+Exits non-zero when a simulation fails or a figure can't be measured.
+Diagnostics go to standard error and lock_summary.json in the run folder.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cosim  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+RESET_AMP = 40          # amp_code reset value of rtl/iresclk_ctrl.sv
+RESET_INJ = 32          # inj_code reset value
+INJ_WAIT = 3            # clk_ctl cycles from the preset to injection enable
+T_RST = 5e-9            # rst_n released (the synchroniser releases two clk_ctl edges later)
+T_PRE = 45e-9           # budget for start-up and the wait, before injection enable
+N_RUN = 50              # comparison cycles simulated after T_PRE
+T_FREE = 16e-9          # free-running runs: length, and the window measured at their end
+T_FREE_WIN = 6e-9
+RTL = ["rtl/seq.sv", "rtl/dlf_bank.sv", "rtl/dlf_amp.sv", "rtl/lock_det.sv", "rtl/iresclk_ctrl.sv",
+       "benches/cosim/lock_preset.sv"]
+
+
+def log(msg: str) -> None:
+    print(msg, file=sys.stderr, flush=True)
+
+
+def code_bits(code: int, width: int, prefix: str) -> dict:
+    return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
+
+
+def free_running_frequency(workdir: Path, code: int, behavioural: set[str], vdd: float) -> float:
+    """Free-running frequency of the oscillator at bank code `code`, injection gated."""
+    run_dir = workdir / f"free_{code:02d}"
+    forced = {"bias_en": 1, "inj_en": 0, "qmon_en": 0, "qmon_swap": 0}
+    forced.update(code_bits(code, 5, "b"))
+    forced.update(code_bits(RESET_AMP, 6, "a"))
+    forced.update(code_bits(RESET_INJ, 6, "g"))
+    forced.update(code_bits(0, 6, "m"))
+    saves = ["v(i_p)", "v(i_n)"]
+    text = loop.deck(run_dir, vvp=None, cosim_lines="", t_stop=T_FREE, forced_codes=forced,
+                     behavioural=behavioural, saves=saves)
+    spice.run(text, run_dir, name="free")
+    w = measure.read_wrdata(run_dir / "wave.txt", saves)
+    t, v = w["time"], w["v(i_p)"] - w["v(i_n)"]
+    sel = t >= T_FREE - T_FREE_WIN
+    amp = 0.5 * (v[sel].max() - v[sel].min())
+    if amp < 0.2:
+        raise spice.SimulationError(f"code {code}: the oscillator has {amp:.3f} V peak differential "
+                                    f"at the end of {T_FREE*1e9:.0f} ns: it did not start")
+    return measure.frequency(t, v, 0.0, t_from=T_FREE - T_FREE_WIN)
+
+
+def nearest_code(workdir: Path, behavioural: set[str], vdd: float) -> tuple[int, dict]:
+    """Bisection over the bank: frequency falls as the code rises (more capacitance)."""
+    f = {}
+
+    def freq(c):
+        if c not in f:
+            f[c] = free_running_frequency(workdir, c, behavioural, vdd)
+            log(f"lock: free-running code {c:2d}: {f[c] / 1e9:.4f} GHz")
+        return f[c]
+
+    lo, hi = 0, 31
+    if freq(lo) < loop.F_REF:
+        return lo, f
+    if freq(hi) > loop.F_REF:
+        return hi, f
+    while hi - lo > 1:                       # invariant: f(lo) >= F_REF > f(hi)
+        mid = (lo + hi) // 2
+        if freq(mid) >= loop.F_REF:
+            lo = mid
+        else:
+            hi = mid
+    best = lo if abs(f[lo] - loop.F_REF) <= abs(f[hi] - loop.F_REF) else hi
+    return best, f
+
+
+def logic_lines(vvp: Path, vdd: float) -> str:
+    outs = [(port, f"{net}_l") for port, net in loop.CODE_OUTPUTS] + loop.FLAG_OUTPUTS
+    ins = loop.LOGIC_INPUTS
+    text = cosim.instance("ctl", vvp, ins, outs, vdd)
+    # the logic's output cells drive the analog code nets
+    text += "\n".join(f"xdrv_{net} {net} {net}_l vdd 0 sg13g2_buf_1" for _, net in loop.CODE_OUTPUTS)
+    text += "\n* bench inputs of the logic: reset through 1 kohm, SPI idle (chip select high)\n"
+    text += f"vrst rst_src 0 pwl(0 0 {T_RST:.3e} 0 {T_RST + 50e-12:.3e} {{vdd}})\n"
+    text += "rrst rst_src rst_n 1k\n"
+    text += "xtie_csn spi_csn vdd 0 sg13g2_tiehi\nxtie_sclk spi_sclk vdd 0 sg13g2_tielo\n"
+    text += "xtie_mosi spi_mosi vdd 0 sg13g2_tielo\n"
+    return text
+
+
+SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)",
+         "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)"]
+
+
+def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
+                behavioural: set[str], vdd: float) -> dict:
+    run_dir = workdir / tag
+    vvp = cosim.build(run_dir, "lock_preset", [spice.ROOT / s for s in RTL],
+                      params=dict(PRESET_BANK=preset_code, PRESET_AMP=RESET_AMP,
+                                  PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT))
+    t_stop = T_PRE + N_RUN * loop.T_CMP
+    text = loop.deck(run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd), t_stop=t_stop,
+                     ref_delay=ref_delay, behavioural=behavioural, saves=SAVES)
+    spice.run(text, run_dir, name="loop")
+    w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
+    w["t_stop"] = t_stop
+    return w
+
+
+def analyse(w: dict, vdd: float) -> dict:
+    t = w["time"]
+    t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
+    n = int(math.floor((t[-1] - t_en) / loop.T_CMP))
+    if n < 25:
+        raise measure.MeasureError(f"injection enabled at {t_en*1e9:.1f} ns leaves {n} cycles")
+    v_osc = w["v(i_p)"] - w["v(i_n)"]
+    t_ref = measure.crossings(t, w["v(ref_p)"] - w["v(ref_n)"], 0.0, rising=True)
+    phase = measure.phase_per_cycle(t, v_osc, t_ref, t_en, loop.T_CMP, n)
+    settled = float(np.mean(phase[-10:]))
+    # the phase just before enable: the last three oscillator crossings before t_en
+    t_osc = measure.crossings(t, v_osc, 0.0, rising=True)
+    t_osc = t_osc[(t_osc < t_en) & (t_osc > t_ref[0])][-3:]
+    k = np.searchsorted(t_ref, t_osc, side="right") - 1
+    ph0 = np.angle(np.mean(np.exp(2j * np.pi * (t_osc - t_ref[k]) * loop.F_REF)))
+    start_error = (math.degrees(ph0) - settled + 180.0) % 360.0 - 180.0
+    try:
+        c_lock = measure.cycles_to_settle(phase, tol_deg=5.0, tail_cycles=20)
+        settled_ok = True
+    except measure.MeasureError:
+        c_lock, settled_ok = n - 20 + 1, False
+    try:
+        c_flag = measure.cycles_to_flag(t, w["v(lock)"], t_en, loop.T_CMP, vdd / 2)
+        flag_ok = True
+    except measure.MeasureError:
+        c_flag, flag_ok = n + 1, False
+    code = sum(int(w[f"v(b{i})"][-1] > vdd / 2) << i for i in range(5))
+    return dict(t_en=t_en, cycles=n, phase=phase, settled=settled, start_error=start_error,
+                cycles_to_lock=c_lock, settled_ok=settled_ok, cycles_to_flag=c_flag,
+                flag_ok=flag_ok, bank_code_end=code)
+
+
+def plot(w: dict, a: dict, path: Path, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    vdd = float(os.environ.get("SIGNOFF_VDD", spice.corner()["vdd"]))
+    t = w["time"]
+    cyc = (t - a["t_en"]) / loop.T_CMP
+    code = sum((w[f"v(b{i})"] > vdd / 2).astype(int) << i for i in range(5))
+    fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    k = np.arange(a["cycles"]) + 0.5
+    ax[0].plot(k, a["phase"] - a["settled"], "o-", ms=3)
+    ax[0].axhspan(-5, 5, color="g", alpha=0.15, label="within 5 deg")
+    ax[0].axvline(a["cycles_to_lock"], color="k", ls="--", lw=0.8)
+    ax[0].set_ylabel("I-tank phase\nvs settled (deg)")
+    ax[0].legend(loc="upper right", fontsize=8)
+    ax[1].plot(cyc, code, drawstyle="steps-post")
+    ax[1].set_ylabel("bank code")
+    ax[2].plot(cyc, w["v(lock)"], label="lock")
+    ax[2].plot(cyc, w["v(inj_en)"], "--", label="inj_en")
+    ax[2].set_ylabel("V")
+    ax[2].set_xlabel("comparison cycles from injection enable (1 cycle = 4.571 ns)")
+    ax[2].legend(loc="center right", fontsize=8)
+    ax[2].set_xlim(-3, a["cycles"])
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--preset", type=int, default=None, help="codes off the nearest (-1 or +1)")
+    ap.add_argument("--workdir", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    ap.add_argument("--plot", default=None, help="write the lock plot (PNG) here")
+    ap.add_argument("--behavioural", default="", help="comma list of blocks taken as stand-ins")
+    ap.add_argument("--code", type=int, default=None, help="skip the search: the nearest code")
+    args = ap.parse_args(argv)
+    preset = args.preset if args.preset is not None else os.environ.get("SIGNOFF_PRESET")
+    if preset is None:
+        log("lock: no preset given (--preset or $SIGNOFF_PRESET)")
+        return 2
+    try:
+        preset = int(float(preset))
+    except ValueError:
+        log(f"lock: preset {preset!r} is not a whole number")
+        return 2
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or "build/lock")
+    workdir.mkdir(parents=True, exist_ok=True)
+    c = spice.corner()
+    vdd = c["vdd"]
+    behavioural = {b for b in args.behavioural.split(",") if b}
+    try:
+        if args.code is None:
+            code, freqs = nearest_code(workdir, behavioural, vdd)
+        else:
+            code, freqs = args.code, {}
+        preset_code = code + preset
+        if not 0 <= preset_code <= 31:
+            raise spice.SimulationError(f"nearest code {code} plus preset {preset} leaves the bank")
+        log(f"lock: corner {c['name']}: nearest code {code}, preset code {preset_code}")
+        ref_delay = 0.0
+        w = closed_loop(workdir, "loop_a", preset_code, ref_delay, behavioural, vdd)
+        a = analyse(w, vdd)
+        log(f"lock: run a: phase error at enable {a['start_error']:.1f} deg")
+        if abs(a["start_error"]) < 90.0:
+            ref_delay = 0.5 / loop.F_REF
+            w = closed_loop(workdir, "loop_b", preset_code, ref_delay, behavioural, vdd)
+            a = analyse(w, vdd)
+            log(f"lock: run b (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "
+                f"enable {a['start_error']:.1f} deg")
+        if abs(a["start_error"]) < 90.0:
+            raise measure.MeasureError(f"starting phase error {a['start_error']:.1f} deg is under 90")
+    except (spice.SimulationError, measure.MeasureError, cosim.CosimError) as exc:
+        log(f"lock: FAILED: {exc}")
+        return 1
+    if not a["settled_ok"]:
+        log(f"lock: the phase did not settle with 20 cycles to spare in {a['cycles']} cycles; "
+            f"cycles_to_lock is a lower bound")
+    if not a["flag_ok"]:
+        log(f"lock: the lock flag is not up to the end of the run; cycles_to_flag is a lower bound")
+    summary = dict(corner=c["name"], preset=preset, nearest_code=code, preset_code=preset_code,
+                   free_running_ghz={str(k): v / 1e9 for k, v in sorted(freqs.items())},
+                   ref_delay_ps=ref_delay * 1e12, start_error_deg=a["start_error"],
+                   t_enable_ns=a["t_en"] * 1e9, cycles_run=a["cycles"],
+                   settled_phase_deg=a["settled"], cycles_to_lock=a["cycles_to_lock"],
+                   settled=a["settled_ok"], cycles_to_flag=a["cycles_to_flag"],
+                   flag_up=a["flag_ok"], bank_code_end=a["bank_code_end"],
+                   behavioural=sorted(behavioural), source="schematic" if not behavioural else
+                   "schematic with behavioural stand-ins")
+    (workdir / "lock_summary.json").write_text(json.dumps(summary, indent=1))
+    log(json.dumps(summary))
+    if args.plot:
+        plot(w, a, Path(args.plot), f"iresclk closed loop, transistor schematic, corner {c['name']}, "
+             f"preset {preset:+d} (code {preset_code}, nearest {code}); benches/lock.py")
+    print(f"cycles_to_lock = {a['cycles_to_lock']}")
+    print(f"cycles_to_flag = {a['cycles_to_flag']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+"""The closed loop of iresclk as one ngspice deck: every analog block, the logic under d_cosim.
+
+`deck(...)` writes the deck text; `run_loop(...)` runs it and returns the waveforms that the
+lock, spur and power benches measure. Used by benches/lock.py and `make`.
+
+The deck holds:
+- the corner's model header ($SIGNOFF_HEADER) and the leaf blocks ($SIGNOFF_NETLIST), and the
+  levels above them (analog/*_top.spice), with the kit's standard cells (the detector's
+  flip-flops, the logic's output cells);
+- the incoming clock: differential 7.0 GHz, 250 mV peak on each side around 0.8 V, from 50 ohm
+  on each side, 25 ps 20-80% edges (iresclk specification, section Checks);
+- the wires' lane loads inside clk_wire; the supply as an ideal 1.2 V source (the supply is
+  the bench's, not the IP's);
+- the logic (rtl/iresclk_ctrl.sv, through the bench wrapper benches/cosim/lock_preset.sv that
+  presets its codes) under d_cosim; each logic output drives its analog net through a kit
+  sg13g2_buf_1, as the logic's own output cells would.
+Blocks named in `behavioural` are taken from benches/behavioural/ instead of their transistor
+leaf (the bring-up path: close the loop on stand-ins first, then swap one block at a time).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import spice
+
+ROOT = spice.ROOT
+F_REF = 7.0e9
+N_DIV = 32
+T_CMP = N_DIV / F_REF                     # one comparison cycle, 4.571 ns
+LEVELS = ["osc_chain_top.spice", "ref_chain_top.spice", "iresclk_top.spice"]
+
+# logic outputs (Verilog port bit -> analog net of iresclk_analog)
+CODE_OUTPUTS = ([("bias_en", "bias_en"), ("inj_en", "inj_en")]
+                + [(f"amp_code[{i}]", f"a{i}") for i in range(6)]
+                + [(f"bank_code[{i}]", f"b{i}") for i in range(5)]
+                + [(f"inj_code[{i}]", f"g{i}") for i in range(6)]
+                + [(f"qmon_code[{i}]", f"m{i}") for i in range(6)]
+                + [("qmon_swap", "qmon_swap"), ("qmon_en", "qmon_en")])
+FLAG_OUTPUTS = [("lock", "lock"), ("lol", "lol"), ("lor", "lor"), ("band_fail", "band_fail"),
+                ("spi_miso", "spi_miso")]
+LOGIC_INPUTS = [("clk_ctl", "clk"), ("rst_n", "rst_n"), ("bb_early", "bb_early"),
+                ("bb_late", "bb_late"), ("ref_tick", "ref_tick"), ("pk_high", "pk_high"),
+                ("qmon_high", "qmon_high"), ("spi_sclk", "spi_sclk"), ("spi_csn", "spi_csn"),
+                ("spi_mosi", "spi_mosi")]
+
+
+def strip_subckts(text: str, names: set[str]) -> str:
+    """Remove the .subckt ... .ends blocks of the given names from a netlist."""
+    out, skip = [], False
+    for ln in text.splitlines():
+        m = re.match(r"^\s*\.subckt\s+(\S+)", ln, re.I)
+        if m and m.group(1).lower() in names:
+            skip = True
+            continue
+        if skip:
+            if re.match(r"^\s*\.ends", ln, re.I):
+                skip = False
+            continue
+        out.append(ln)
+    if skip:
+        raise spice.SimulationError("a .subckt has no .ends")
+    return "\n".join(out) + "\n"
+
+
+def cells_text(workdir: Path, behavioural: set[str]) -> str:
+    text = spice.netlist_path(workdir).read_text()
+    missing = behavioural - {p.stem for p in (ROOT / "benches" / "behavioural").glob("*.spice")}
+    if missing:
+        raise spice.SimulationError(f"no behavioural stand-in for {sorted(missing)}")
+    if behavioural:
+        text = strip_subckts(text, behavioural)
+        text += "".join((ROOT / "benches" / "behavioural" / f"{b}.spice").read_text()
+                        for b in sorted(behavioural))
+    return text
+
+
+def incoming_clock(delay_s: float, f: float = F_REF, stop_s: float | None = None) -> str:
+    """The incoming clock: trapezoid 0.55..1.05 V each side (250 mV peak about 0.8 V),
+    20-80% in 25 ps (0-100% in 41.7 ps), behind 50 ohm on each side. With stop_s the clock
+    stops (both sides at the common mode) from that time on."""
+    per = 1.0 / f
+    tr = 25e-12 / 0.6
+    pw = per / 2 - tr
+    lines = []
+    for side, (lo, hi) in (("p", (0.55, 1.05)), ("n", (1.05, 0.55))):
+        if stop_s is None:
+            lines.append(f"vref_{side} src_{side} 0 pulse({lo} {hi} {delay_s:.6e} {tr:.4e} {tr:.4e} "
+                         f"{pw:.5e} {per:.6e})")
+        else:
+            raise NotImplementedError("a stopping reference belongs to the loss-of-reference bench")
+        lines.append(f"rsrc_{side} src_{side} ref_{side} 50")
+    return "\n".join(lines)
+
+
+def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
+         ref_delay: float = 0.0, behavioural: set[str] = frozenset(), saves: list[str],
+         wrfile: str = "wave.txt", tstep: float | None = None, forced_codes: dict | None = None,
+         extra: str = "") -> str:
+    """The closed-loop deck. With forced_codes (net -> 0/1) and no logic, the code nets are
+    tied by kit tie cells instead (free-running runs)."""
+    workdir = Path(workdir)
+    hdr = spice.header_path(workdir)
+    cells = workdir / "cells_loop.spice"
+    cells.write_text(cells_text(workdir, set(behavioural)))
+    tstep = tstep or (1 / F_REF / 50)
+    ana_ports = ("vdd 0 ref_p ref_n i_p i_n q_p q_n bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 "
+                 "g0 g1 g2 g3 g4 g5 inj_en m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk "
+                 "clk_ctl bb_early bb_late ref_tick pk_high qmon_high")
+    parts = [
+        "* iresclk closed loop (written by benches/loop.py)",
+        f".include {hdr}",
+        f".include {spice.STDCELL_SPICE}",
+        f".include {cells}",
+    ] + [f".include {ROOT / 'analog' / lv}" for lv in LEVELS] + [
+        "vdd vdd 0 {vdd}",
+        incoming_clock(ref_delay),
+        f"xana {ana_ports} iresclk_analog",
+        # the monitor comparator's clock: clk_ctl gated by qmon_en (kit AND cell)
+        "xqclk qmon_clk clk_ctl qmon_en vdd 0 sg13g2_and2_1",
+    ]
+    if forced_codes is not None:
+        for net, val in forced_codes.items():
+            parts.append(f"xtie_{net} {net} vdd 0 {'sg13g2_tiehi' if val else 'sg13g2_tielo'}")
+    else:
+        parts.append(cosim_lines)
+    parts += [
+        extra,
+        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5",
+        f".tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save " + " ".join(saves),
+        "run",
+        f"wrdata {wrfile} " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"

@@ -1,0 +1,144 @@
+"""Running ngspice on the IHP SG13G2 kit, for the project's benches.
+
+Inside `signoff run` or `signoff sim` a command bench gets its corner's model header in
+$SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST.  Outside signoff (block design,
+`make`), `header(corner)` writes the same model lines for one of the three corners that the
+iresclk specification names, and `netlist()` concatenates analog/*.spice.
+
+One ngspice run uses one thread (set in the .spiceinit written beside each deck); a worker
+owns its run folder.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# The specification's corners (iresclk specification, section Checks).
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ", wire_r=1.0, wire_c=1.0),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs", wire_r=1.1, wire_c=1.1),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", wire_r=0.9, wire_c=0.9),
+}
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or a figure that a bench needs was not printed."""
+
+
+def corner() -> dict:
+    """The corner this process runs at: signoff's environment, else tt (or $IRESCLK_CORNER)."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("IRESCLK_CORNER", "tt")
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name!r}; the specification names {sorted(CORNERS)}")
+    c = dict(CORNERS[name], name=name)
+    for key in ("vdd", "temp", "wire_r", "wire_c"):
+        env = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if env:
+            c[key] = float(env)
+    return c
+
+
+def header(c: dict) -> str:
+    """Model lines for corner c, as signoff writes them (used only outside signoff)."""
+    dio = {"tt": "tt", "ss": "ss", "ff": "ff"}[c["process"]]
+    return "\n".join([
+        f"* {c['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param wire_r={c['wire_r']}",
+        f".param wire_c={c['wire_c']}",
+        "",
+    ])
+
+
+def header_path(workdir: Path) -> Path:
+    """$SIGNOFF_HEADER when signoff runs the bench, else a header written into workdir."""
+    env = os.environ.get("SIGNOFF_HEADER")
+    if env:
+        return Path(env)
+    path = Path(workdir) / "header.spice"
+    path.write_text(header(corner()))
+    return path
+
+
+def netlist_path(workdir: Path) -> Path:
+    """$SIGNOFF_NETLIST when signoff runs the bench, else every leaf block of analog/."""
+    env = os.environ.get("SIGNOFF_NETLIST")
+    if env:
+        return Path(env)
+    path = Path(workdir) / "cells.spice"
+    leaves = sorted(p for p in (ROOT / "analog").glob("*.spice") if not p.stem.endswith("_top"))
+    path.write_text("".join(p.read_text() + "\n" for p in leaves))
+    return path
+
+
+SPICEINIT = """\
+* written by benches/spice.py: the kit's model paths and compiled devices, one thread a run
+set num_threads=1
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath {models} {stdcell} )
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+
+def write_spiceinit(workdir: Path) -> None:
+    Path(workdir, ".spiceinit").write_text(SPICEINIT.format(
+        models=MODELS, stdcell=STDCELL_SPICE.parent, osdi=OSDI))
+
+
+def run(deck: str, workdir: Path, name: str = "deck", timeout_s: float | None = None) -> str:
+    """Write deck into workdir, run ngspice in batch mode there, return its output.
+
+    Raises SimulationError on a non-zero exit, on an ngspice error line, or on a
+    transient that aborted.  timeout_s is only a guard against a hung process.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{sp}: ngspice still running after {timeout_s} s") from exc
+    out = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(out)
+    bad = [ln for ln in out.splitlines()
+           if re.search(r"(?i)\berror\b|aborted|timestep too small|singular matrix", ln)
+           and "no error" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationError(f"{sp}: ngspice exit {proc.returncode}; " + "; ".join(bad[:5]))
+    return out
+
+
+def figures(out: str) -> dict[str, float]:
+    """Every `name = number` line of an ngspice output (measure results and echo lines)."""
+    found = {}
+    for ln in out.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", ln)
+        if m:
+            try:
+                found[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    return found

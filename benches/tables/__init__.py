@@ -1,0 +1,1 @@
+"""Sizing-table sweeps (benches/tables/sweep.py) and their measurement helpers."""

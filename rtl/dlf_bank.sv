@@ -1,0 +1,143 @@
+`timescale 1ns/1ps
+// dlf_bank: digital loop filter of the bank (band search over the 5-bit cap_bank code).
+//
+// Decisions come from the bang-bang phase-frequency detector, retimed on clk_ctl:
+//   early = the oscillator's divided clock arrived first: the oscillator is fast, so the code
+//           must go UP (more capacitance, lower frequency);
+//   late  = the oscillator is slow: the code must go DOWN.
+// The frequency falls monotonically with the code, so the search looks for c = the highest
+// code that is still "early"; the reference then lies between f(c) and f(c+1), one bank step.
+//
+// Search (while en is high and inj_en is low):
+//   1. successive approximation, MSB first: for bit b = 4..0 try code = c | (1 << b); after
+//      SETTLE ignored samples, N samples are voted (early count > late count = "early"); an
+//      "early" vote keeps the bit, otherwise it is cleared.  A tie counts as "late".
+//   2. neighbour check: vote at c (must be "early") and at c+1 (must be "late").  A wrong
+//      vote of step 1 is corrected by walking one code at a time, re-voting each.
+//   3. failure: the check ends at code 0 still "late" (the reference is above the bank) or at
+//      code 31 still "early" (the reference is below the bank): fail rises, the code is left
+//      at that end of the bank.  Otherwise done rises and the code stays at c.
+// done and fail hold until en falls; en low returns the filter to idle with the code held.
+//
+// THE CODE MOVES ONLY WHILE inj_en IS LOW: every code update is gated by !inj_en, so the
+// bank is frozen while injection is on (checked by the logic's own bench).
+module dlf_bank #(
+    parameter int N          = 8,    // decisions voted per trial code
+    parameter int SETTLE     = 4,    // samples ignored after each code change
+    parameter int RESET_CODE = 16    // code at reset: mid-bank, starts the oscillator
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,        // band search enable (sequencer state BAND)
+    input  logic       inj_en,    // injection on: the code is frozen
+    input  logic       early,
+    input  logic       late,
+    output logic [4:0] code,
+    output logic       done,
+    output logic       fail
+);
+    typedef enum logic [2:0] {S_IDLE, S_SAR, S_CHK_LO, S_CHK_HI, S_DONE, S_FAIL} state_t;
+    state_t state;
+
+    localparam int VW = $clog2(N + SETTLE + 1) + 1;
+    logic [VW-1:0] nsamp;       // samples taken at the present trial code
+    logic [VW-1:0] n_early;     // votes "early" among them
+    logic [VW-1:0] n_late;      // votes "late" among them
+    logic [2:0]    bitpos;      // SAR bit under trial
+    logic          vote_end;
+    logic          vote_early;
+
+    assign vote_end   = (nsamp == VW'(SETTLE + N - 1));
+    // The vote including the sample of this cycle.
+    logic [VW-1:0] e_tot, l_tot;
+    assign e_tot      = n_early + VW'(early & ~late);
+    assign l_tot      = n_late  + VW'(late & ~early);
+    assign vote_early = (e_tot > l_tot);
+
+    // Next SAR code: keep or clear the bit under trial, then set the next lower bit.
+    logic [4:0] sar_next;
+    always_comb begin
+        sar_next = code;
+        if (!vote_early) sar_next[bitpos] = 1'b0;
+        if (bitpos != 3'd0) sar_next[bitpos - 3'd1] = 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state   <= S_IDLE;
+            code    <= 5'(RESET_CODE);
+            nsamp   <= '0;
+            n_early <= '0;
+            n_late  <= '0;
+            bitpos  <= 3'd4;
+            done    <= 1'b0;
+            fail    <= 1'b0;
+        end else if (!en) begin
+            state   <= S_IDLE;
+            nsamp   <= '0;
+            n_early <= '0;
+            n_late  <= '0;
+            done    <= 1'b0;
+            fail    <= 1'b0;
+        end else if (!inj_en) begin
+            // Voting: count samples after the settling ones.
+            if (state == S_SAR || state == S_CHK_LO || state == S_CHK_HI) begin
+                if (vote_end) begin
+                    nsamp   <= '0;
+                    n_early <= '0;
+                    n_late  <= '0;
+                end else begin
+                    nsamp <= nsamp + VW'(1);
+                    if (nsamp >= VW'(SETTLE)) begin
+                        n_early <= n_early + VW'(early & ~late);
+                        n_late  <= n_late  + VW'(late & ~early);
+                    end
+                end
+            end
+            case (state)
+                S_IDLE: begin
+                    state  <= S_SAR;
+                    bitpos <= 3'd4;
+                    code   <= 5'b10000;
+                    nsamp  <= '0;
+                    n_early <= '0;
+                    n_late  <= '0;
+                end
+                S_SAR: if (vote_end) begin
+                    code <= sar_next;
+                    if (bitpos == 3'd0) state  <= S_CHK_LO;
+                    else                bitpos <= bitpos - 3'd1;
+                end
+                S_CHK_LO: if (vote_end) begin
+                    if (vote_early) begin
+                        if (code == 5'd31) begin
+                            state <= S_FAIL;          // still early at the top code
+                        end else begin
+                            state <= S_CHK_HI;
+                            code  <= code + 5'd1;
+                        end
+                    end else if (code == 5'd0) begin
+                        state <= S_FAIL;              // still late at code 0
+                    end else begin
+                        code <= code - 5'd1;          // walk down, check again
+                    end
+                end
+                S_CHK_HI: if (vote_end) begin
+                    if (vote_early) begin
+                        if (code == 5'd31) begin
+                            state <= S_FAIL;
+                        end else begin
+                            code <= code + 5'd1;      // walk up, check again
+                        end
+                    end else begin
+                        state <= S_DONE;
+                        code  <= code - 5'd1;         // back to the last early code
+                    end
+                end
+                S_DONE: done <= 1'b1;
+                S_FAIL: fail <= 1'b1;
+                default: state <= S_IDLE;
+            endcase
+        end
+    end
+endmodule

@@ -1,0 +1,134 @@
+`timescale 1ns/1ps
+// seq: start-up sequencer of iresclk (clock clk_ctl, 109.375 MHz, from the oscillator's chain).
+//
+// States and what each drives:
+//   BIAS      bias_en high; wait BIAS_WAIT cycles for the constant-gm bias and the tank to
+//             start (the reset codes already start the oscillator, which makes clk_ctl).
+//   AMP       amp_en high: dlf_amp moves the tail DAC code.  Leaves when the amplitude loop's
+//             direction has reversed AMP_REV times (it dithers around the target), or after
+//             AMP_MAX cycles.  The amplitude code is held from then on.
+//   BAND      bank_en high: dlf_bank searches the band with injection gated (inj_en low).
+//             bank_done -> WAIT_INJ; bank_fail -> FAIL.
+//   WAIT_INJ  counts cnt down; injection follows cnt cycles after the state is entered (the
+//             state loads cnt = INJ_WAIT).  The bank code is frozen from here on.
+//   INJ       inj_en high; bank code frozen (dlf_bank moves only with inj_en low).
+//   FAIL      band_fail high; injection stays gated.  Left only by restart or reset.
+// restart (one cycle) returns to BIAS from any state and pulses clear for one cycle, which
+// clears the lock detector's sticky lol.
+// Every output is a flop; bias_en, inj_en and band_fail are decoded from the next state so
+// that they change on the same edge as the state.
+module seq #(
+    parameter int BIAS_WAIT = 128,   // 1.17 us at 109.375 MHz
+    parameter int AMP_REV   = 4,     // direction reversals of the amplitude loop
+    parameter int AMP_MAX   = 2048,  // 18.7 us: > 63 steps of dlf_amp at M = 16
+    parameter int INJ_WAIT  = 8      // clk cycles from the end of band search to injection
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic restart,
+    input  logic amp_step,     // dlf_amp updated its code in the previous cycle
+    input  logic amp_up,       // direction of that update
+    input  logic bank_done,
+    input  logic bank_fail,
+    output logic bias_en,
+    output logic amp_en,
+    output logic bank_en,
+    output logic inj_en,
+    output logic band_fail,
+    output logic clear
+);
+    // State codes (plain localparams, so that a bench can deposit a state by name).
+    localparam logic [2:0] BIAS = 3'd0, AMP = 3'd1, BAND = 3'd2, WAIT_INJ = 3'd3,
+                           INJ = 3'd4, FAIL = 3'd5;
+
+    localparam int CW = $clog2(((BIAS_WAIT > AMP_MAX) ? BIAS_WAIT : AMP_MAX) + 2);
+    localparam int NW = $clog2(AMP_REV + 2);
+
+    logic [2:0]    state, state_nx;
+    logic [CW-1:0] cnt, cnt_nx;
+    logic [NW-1:0] nrev, nrev_nx;
+    logic          up_prev, up_prev_nx;
+    logic          have_dir, have_dir_nx;
+
+    always_comb begin
+        state_nx    = state;
+        cnt_nx      = cnt;
+        nrev_nx     = nrev;
+        up_prev_nx  = up_prev;
+        have_dir_nx = have_dir;
+        if (restart) begin
+            state_nx    = BIAS;
+            cnt_nx      = '0;
+            nrev_nx     = '0;
+            have_dir_nx = 1'b0;
+        end else begin
+            case (state)
+                BIAS: begin
+                    if (cnt >= CW'(BIAS_WAIT - 1)) begin
+                        state_nx    = AMP;
+                        cnt_nx      = '0;
+                        nrev_nx     = '0;
+                        have_dir_nx = 1'b0;
+                    end else begin
+                        cnt_nx = cnt + CW'(1);
+                    end
+                end
+                AMP: begin
+                    cnt_nx = cnt + CW'(1);
+                    if (amp_step) begin
+                        have_dir_nx = 1'b1;
+                        up_prev_nx  = amp_up;
+                        if (have_dir && amp_up != up_prev) nrev_nx = nrev + NW'(1);
+                    end
+                    if (nrev >= NW'(AMP_REV) || cnt >= CW'(AMP_MAX - 1)) begin
+                        state_nx = BAND;
+                        cnt_nx   = '0;
+                    end
+                end
+                BAND: begin
+                    if (bank_fail)      state_nx = FAIL;
+                    else if (bank_done) begin
+                        state_nx = WAIT_INJ;
+                        cnt_nx   = CW'(INJ_WAIT);
+                    end
+                end
+                WAIT_INJ: begin
+                    // cnt deposited or loaded = N: inj_en rises on the N-th edge from here.
+                    if (cnt <= CW'(1)) state_nx = INJ;
+                    cnt_nx = (cnt == '0) ? '0 : cnt - CW'(1);
+                end
+                INJ:  ;
+                FAIL: ;
+                default: state_nx = BIAS;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= BIAS;
+            cnt       <= '0;
+            nrev      <= '0;
+            up_prev   <= 1'b0;
+            have_dir  <= 1'b0;
+            bias_en   <= 1'b1;
+            amp_en    <= 1'b0;
+            bank_en   <= 1'b0;
+            inj_en    <= 1'b0;
+            band_fail <= 1'b0;
+            clear     <= 1'b0;
+        end else begin
+            state     <= state_nx;
+            cnt       <= cnt_nx;
+            nrev      <= nrev_nx;
+            up_prev   <= up_prev_nx;
+            have_dir  <= have_dir_nx;
+            bias_en   <= 1'b1;
+            amp_en    <= (state_nx == AMP);
+            bank_en   <= (state_nx == BAND);
+            inj_en    <= (state_nx == INJ);
+            band_fail <= (state_nx == FAIL);
+            clear     <= restart;
+        end
+    end
+endmodule

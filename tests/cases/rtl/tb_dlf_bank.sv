@@ -1,0 +1,132 @@
+`timescale 1ns/1ps
+// Bench of dlf_bank: band search around a simple frequency model of the oscillator.
+//   f(code) = F0 - STEP * code (MHz): higher code = more capacitance = lower frequency.
+//   decision: early (oscillator fast) when f(code) > fref, else late; registered twice (the
+//   detector's retiming and the top's input register), and flipped on a fixed-seed fraction
+//   of the samples (1 in 8) to exercise the majority vote.
+// Cases: references inside the bank (the code must end at the last "early" code c, i.e.
+// f(c) > fref > f(c+1)), at both ends of the bank, above and below the bank (fail must rise
+// and the code rest at that end), and the freeze: the code never moves on an edge where
+// inj_en was high (random inj_en pulses during searches, and inj_en held high throughout).
+module tb_dlf_bank;
+    `include "tb_check.svh"
+    localparam real F0 = 7300.0, STEP = 15.0;
+    logic rst_n;
+    logic clk = 0, en = 0, inj_en = 0;
+    logic early, late;
+    logic [4:0] code;
+    logic done, fail;
+    real  fref;
+    int   err_permille = 125;
+    integer seed = 12345, seed2 = 777;
+    bit   inj_random = 0;
+    int   moved_under_inj = 0;
+
+    dlf_bank #(.N(8), .SETTLE(4)) dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .inj_en(inj_en), .early(early), .late(late),
+        .code(code), .done(done), .fail(fail));
+
+    always #4.571 clk = ~clk;
+
+    // Frequency model and detector latency (two flops).
+    logic d1, d2;
+    always @(posedge clk) begin
+        bit e;
+        e = ((F0 - STEP * code) > fref);
+        if ($unsigned($random(seed)) % 1000 < err_permille) e = !e;
+        d1 <= e;
+        d2 <= d1;
+    end
+    assign early = d2;
+    assign late  = ~d2;
+
+    // Freeze monitor: the code must not change across an edge where inj_en was high.
+    logic [4:0] code_before;
+    logic       inj_before;
+    always @(posedge clk) begin
+        code_before = code;
+        inj_before  = inj_en;
+        #1;
+        if (rst_n && inj_before && code !== code_before) moved_under_inj++;
+    end
+    // Random injection pulses while a search runs (when enabled).
+    always @(negedge clk) if (inj_random) inj_en <= ($unsigned($random(seed2)) % 4 == 0);
+
+    function automatic int expect_code(real fr);
+        for (int c = 31; c >= 0; c--) if ((F0 - STEP * c) > fr) return c;
+        return -1;
+    endfunction
+
+    // One band search at reference fr; cycles = clk cycles until done or fail.
+    `define SEARCH(fr, cycles) \
+        fref = fr; \
+        #1 en = 0; \
+        repeat (3) @(posedge clk); \
+        #1 en = 1; \
+        cycles = 0; \
+        while (!done && !fail && cycles < 5000) begin @(posedge clk); cycles++; end \
+        #1;
+
+    real refs[8] = '{7003.0, 7152.5, 6857.5, 6911.0, 7288.0, 6849.0, 7100.2, 7296.0};
+    initial rst_n = 1'b0;   // an x -> 0 event at time 0: the asynchronous reset
+    initial begin
+        int cyc, exp_c;
+        fref = 7000.0;
+        repeat (3) @(posedge clk);
+        rst_n = 1;
+        #1 check(code == 5'd16 && !done && !fail, "reset: code 16, no done, no fail");
+
+        foreach (refs[i]) begin
+            `SEARCH(refs[i], cyc)
+            exp_c = expect_code(refs[i]);
+            check(done && !fail && code == exp_c,
+                  $sformatf("fref %.1f MHz: done after %0d cycles at code %0d (expected %0d: f=%.1f > fref > %.1f)",
+                            refs[i], cyc, code, exp_c, F0 - STEP * exp_c, F0 - STEP * (exp_c + 1)));
+            repeat (20) @(posedge clk);
+            #1 check(code == exp_c && done, $sformatf("fref %.1f MHz: code held after done", refs[i]));
+        end
+
+        // Outside the bank: above f(0) and below f(31).
+        `SEARCH(7400.0, cyc)
+        check(fail && !done && code == 5'd0,
+              $sformatf("fref 7400 MHz (above the bank): fail after %0d cycles, code %0d", cyc, code));
+        `SEARCH(6700.0, cyc)
+        check(fail && !done && code == 5'd31,
+              $sformatf("fref 6700 MHz (below the bank): fail after %0d cycles, code %0d", cyc, code));
+        #1 en = 0;
+        @(posedge clk); #1;
+        check(!fail && !done, "en low clears done and fail");
+
+        // Error-free decisions: the search takes 5 SAR votes and 2 checks.
+        err_permille = 0;
+        `SEARCH(7003.0, cyc)
+        check(done && code == expect_code(7003.0) && cyc <= 7 * 12 + 4,
+              $sformatf("no decision errors: done in %0d cycles (at most %0d)", cyc, 7 * 12 + 4));
+        err_permille = 125;
+
+        // Freeze: inj_en held high with en high: the code must not move at all.
+        #1 en = 0;
+        @(posedge clk);
+        #1 inj_en = 1; en = 1;
+        begin
+            logic [4:0] c0;
+            c0 = code;
+            fref = 6700.0;   // would drive the code to 31
+            repeat (400) @(posedge clk);
+            #1 check(code == c0 && !done && !fail, $sformatf("inj_en high: code frozen at %0d for 400 cycles (now %0d, done %0b fail %0b)", c0, code, done, fail));
+        end
+        #1 inj_en = 0; en = 0;
+
+        // Freeze: random inj_en pulses during searches: no move under inj_en, and the searches
+        // still end right (they only take longer).
+        inj_random = 1;
+        `SEARCH(7050.0, cyc)
+        inj_random = 0; @(negedge clk); inj_en = 0;
+        check(done && code == expect_code(7050.0),
+              $sformatf("random inj_en pulses: search still ends at code %0d (expected %0d) after %0d cycles",
+                        code, expect_code(7050.0), cyc));
+        check(moved_under_inj == 0,
+              $sformatf("code moved on %0d edges with inj_en high (must be 0)", moved_under_inj));
+        finish_bench("tb_dlf_bank");
+    end
+endmodule

@@ -1,0 +1,90 @@
+`timescale 1ns/1ps
+// Bench of seq with short counts (BIAS_WAIT 10, AMP_REV 3, AMP_MAX 200, INJ_WAIT 5).
+// Checks the order BIAS -> AMP -> BAND -> WAIT_INJ -> INJ with the enables of each state,
+// the exact BIAS wait and injection delay, the end of AMP on reversals and on AMP_MAX, the FAIL
+// path (band_fail high, inj_en never), bias_en always high, and restart with its clear pulse.
+module tb_seq;
+    `include "tb_check.svh"
+    localparam int BIAS_WAIT = 10, AMP_REV = 3, AMP_MAX = 200, INJ_WAIT = 5;
+    logic rst_n;
+    logic clk = 0, restart = 0, amp_step = 0, amp_up = 0, bank_done = 0, bank_fail = 0;
+    logic bias_en, amp_en, bank_en, inj_en, band_fail, clear;
+    bit   reversing = 1;
+    int   bias_low = 0, inj_and_bank = 0;
+
+    seq #(.BIAS_WAIT(BIAS_WAIT), .AMP_REV(AMP_REV), .AMP_MAX(AMP_MAX), .INJ_WAIT(INJ_WAIT)) dut (
+        .clk(clk), .rst_n(rst_n), .restart(restart), .amp_step(amp_step), .amp_up(amp_up),
+        .bank_done(bank_done), .bank_fail(bank_fail), .bias_en(bias_en), .amp_en(amp_en),
+        .bank_en(bank_en), .inj_en(inj_en), .band_fail(band_fail), .clear(clear));
+
+    always #4.571 clk = ~clk;
+
+    // Amplitude loop stand-in: a step every 4 cycles while amp_en; the direction alternates
+    // from the 3rd step on (when reversing), else always up.
+    int nstep = 0, k = 0;
+    always @(posedge clk) begin
+        #1;
+        amp_step = 0;
+        if (amp_en) begin
+            k++;
+            if (k % 4 == 0) begin
+                amp_step = 1;
+                nstep++;
+                amp_up = reversing ? ((nstep < 3) ? 1'b1 : nstep[0]) : 1'b1;
+            end
+        end else begin
+            k = 0; nstep = 0;
+        end
+        if (rst_n && !bias_en) bias_low++;
+        if (inj_en && (bank_en || amp_en)) inj_and_bank++;
+    end
+
+    // Cycles until sig is high (at most limit), sampled 2 ns after each edge.
+    `define WAIT_FOR(sig, limit, n) \
+        n = 0; \
+        while (sig !== 1'b1 && n < limit) begin @(posedge clk); #2; n++; end
+
+    initial begin
+        int n;
+        rst_n = 1'b0;   // an x -> 0 event at time 0: the asynchronous reset
+        #2;
+        check(bias_en && !amp_en && !bank_en && !inj_en && !band_fail, "reset: bias_en 1, others 0");
+        repeat (2) @(posedge clk);
+        #2 rst_n = 1;
+        `WAIT_FOR(amp_en, 1000, n)
+        check(amp_en && n == BIAS_WAIT, $sformatf("BIAS lasts %0d cycles (expected %0d)", n, BIAS_WAIT));
+        `WAIT_FOR(bank_en, 1000, n)
+        check(bank_en && !amp_en && n < AMP_MAX / 2,
+              $sformatf("AMP ends on %0d reversals after %0d cycles", AMP_REV, n));
+        repeat (7) @(posedge clk);
+        check(bank_en && !inj_en, "BAND: bank_en high, inj_en low, waiting for the search");
+        #1 bank_done = 1;
+        @(posedge clk); #2;
+        check(!bank_en && !inj_en, "done: WAIT_INJ, bank_en low");
+        bank_done = 0;
+        `WAIT_FOR(inj_en, 1000, n)
+        check(inj_en && n == INJ_WAIT,
+              $sformatf("inj_en rises %0d cycles after WAIT_INJ was entered (expected %0d)", n, INJ_WAIT));
+        repeat (50) @(posedge clk);
+        #2 check(inj_en && !band_fail, "INJ holds");
+
+        // Restart with amplitude loop that never reverses: AMP ends on AMP_MAX; then FAIL.
+        reversing = 0;
+        #1 restart = 1;
+        @(posedge clk); #2 restart = 0;
+        check(clear && !inj_en && !amp_en, "restart: clear pulse, back to BIAS");
+        @(posedge clk); #2 check(!clear, "clear lasts one cycle");
+        `WAIT_FOR(amp_en, 1000, n)
+        `WAIT_FOR(bank_en, 1000, n)
+        check(bank_en && n == AMP_MAX, $sformatf("AMP ends on AMP_MAX after %0d cycles (expected %0d)", n, AMP_MAX));
+        #1 bank_fail = 1;
+        @(posedge clk); #2;
+        check(band_fail && !inj_en && !bank_en, "bank_fail: FAIL, band_fail high, injection gated");
+        bank_fail = 0;
+        repeat (100) @(posedge clk);
+        #2 check(band_fail && !inj_en, "FAIL holds, injection stays gated");
+        check(bias_low == 0, "bias_en high throughout");
+        check(inj_and_bank == 0, "inj_en never together with bank_en or amp_en");
+        finish_bench("tb_seq");
+    end
+endmodule

@@ -1,0 +1,96 @@
+"""Known-answer tests of benches/measure.py."""
+import numpy as np
+import pytest
+
+import measure as m
+
+F0 = 7.0e9
+T_CMP = 32 / F0
+
+
+def sine(f, t, phase_deg=0.0):
+    return np.sin(2 * np.pi * f * t + np.radians(phase_deg))
+
+
+def test_frequency_of_a_sinusoid_and_its_double():
+    t = np.linspace(0, 10e-9, 20001)
+    assert m.frequency(t, sine(F0, t)) == pytest.approx(F0, rel=1e-4)
+    assert m.frequency(t, sine(2 * F0, t)) == pytest.approx(2 * F0, rel=1e-4)
+
+
+def test_crossings_rising_and_falling_are_half_a_period_apart():
+    t = np.linspace(0, 2e-9, 40001)
+    r = m.crossings(t, sine(1e9, t), rising=True)
+    f = m.crossings(t, sine(1e9, t), rising=False)
+    assert r[0] == pytest.approx(1e-9, abs=1e-13)      # t=0 sits on the level: not a crossing
+    assert f[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def _phase_run(phi0, phi_inf, tau, n_cycles=60, f=F0):
+    """An oscillator whose phase against a 7 GHz reference settles exponentially."""
+    t = np.arange(0, n_cycles * T_CMP, 1 / (f * 60))
+    lag = phi_inf + (phi0 - phi_inf) * np.exp(-t / tau)      # degrees, positive = lags
+    v = np.sin(2 * np.pi * f * t - np.radians(lag))
+    t_ref = np.arange(0, n_cycles * T_CMP + 2 / f, 1 / f)
+    return t, v, t_ref
+
+
+@pytest.mark.parametrize("phi0", [120.0, -120.0])
+def test_phase_series_sign_and_settling(phi0):
+    tau = 3 * T_CMP
+    t, v, t_ref = _phase_run(phi0, 10.0, tau)
+    p = m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 59)
+    assert p[-1] == pytest.approx(10.0, abs=0.5)
+    assert np.sign(p[0] - 10.0) == np.sign(phi0 - 10.0)
+    k = m.cycles_to_settle(p, tol_deg=5.0, tail_cycles=20)
+    # analytic: |phi0-10|*exp(-t/tau) <= 5 at t = tau*ln(|phi0-10|/5); the per-cycle mean
+    # centres each cycle half a cycle later than its start
+    t_settle = tau * np.log(abs(phi0 - 10.0) / 5.0)
+    assert abs(k - t_settle / T_CMP) <= 1.0
+
+
+def test_settling_time_doubles_with_tau():
+    t, v, t_ref = _phase_run(100.0, 0.0, 2 * T_CMP, n_cycles=80)
+    k1 = m.cycles_to_settle(m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 79))
+    t, v, t_ref = _phase_run(100.0, 0.0, 4 * T_CMP, n_cycles=80)
+    k2 = m.cycles_to_settle(m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 79))
+    assert 1.7 < k2 / k1 < 2.3
+
+
+def test_unsettled_run_raises():
+    p = np.linspace(0, 100, 40)          # still moving at the end
+    with pytest.raises(m.MeasureError):
+        m.cycles_to_settle(p, tail_cycles=20)
+
+
+def test_cycles_to_flag_counts_from_start_and_needs_the_flag_up_at_the_end():
+    t = np.linspace(0, 40 * T_CMP, 4001)
+    flag = np.where(t > 10.5 * T_CMP, 1.2, 0.0)
+    assert m.cycles_to_flag(t, flag, 0.0, T_CMP, 0.6) == 11
+    assert m.cycles_to_flag(t, flag, 5 * T_CMP, T_CMP, 0.6) == 6
+    glitch = flag.copy()
+    glitch[(t > 20 * T_CMP) & (t < 21 * T_CMP)] = 0.0     # falls again: counts from the last rise
+    assert m.cycles_to_flag(t, glitch, 0.0, T_CMP, 0.6) == 21
+    with pytest.raises(m.MeasureError):
+        m.cycles_to_flag(t, np.where(t > 30 * T_CMP, 0.0, 1.2), 0.0, T_CMP, 0.6)
+
+
+def test_garbled_inputs_raise(tmp_path):
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(m.MeasureError):
+        m.frequency(t, np.zeros(99))
+    with pytest.raises(m.MeasureError):
+        m.frequency(t, np.full(100, np.nan))
+    with pytest.raises(m.MeasureError):
+        m.frequency(t, np.zeros(100))               # no edges
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(tmp_path / "missing.txt", ["v(a)"])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a)\n0 1\n1e-12 x\n2e-12 3\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(bad, ["v(a)"])
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 1\n1e-12 2\n2e-12 3\n")
+    assert m.read_wrdata(good, ["v(a)"])["v(a)"][2] == 3
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(good, ["v(b)"])

@@ -1,0 +1,260 @@
+"""Tests of the logic (rtl/*.sv) in Icarus Verilog, and of its d_cosim bridge (benches/cosim.py).
+
+Each bench in tests/cases/rtl/ prints one PASS/FAIL line a check and ends with
+"RESULT <bench> failures = N checks = M".  A bench passes when it compiles, runs to its
+RESULT line, reports 0 failures and as many PASS lines as checks.  Mutants of the logic (a
+missing freeze, a missing output driver, swapped detector inputs) and a garbled source must
+make the benches or the build fail.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "rtl"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cosim   # noqa: E402
+
+
+# --- running a bench ------------------------------------------------------------------------
+
+def parse_result(text: str, name: str) -> dict:
+    """Figures of a bench's output: failures, checks, passes, fails, and `name = number` lines.
+
+    Raises ValueError when the RESULT line of `name` is missing or garbled, or when the PASS and
+    FAIL lines do not add up to the reported checks and failures.
+    """
+    m = re.search(rf"^RESULT {re.escape(name)} failures = (\d+) checks = (\d+)\s*$", text, re.M)
+    if not m:
+        raise ValueError(f"{name}: no RESULT line in the output")
+    failures, checks = int(m.group(1)), int(m.group(2))
+    passes = len(re.findall(r"^PASS: ", text, re.M))
+    fails = len(re.findall(r"^FAIL: ", text, re.M))
+    if passes + fails != checks or fails != failures:
+        raise ValueError(f"{name}: {passes} PASS and {fails} FAIL lines for "
+                         f"{checks} checks and {failures} failures")
+    figs = {k: float(v) for k, v in re.findall(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", text, re.M)}
+    return dict(failures=failures, checks=checks, passes=passes, fails=fails, figures=figs)
+
+
+def run_bench(name: str, workdir: Path, sources=None) -> dict:
+    """Compile tests/cases/rtl/<name>.sv with the logic's sources and run it in vvp."""
+    srcs = [CASES / f"{name}.sv"] + list(sources if sources is not None else RTL)
+    vvp = cosim.build(workdir, name, srcs, include_dirs=[CASES])
+    proc = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    (Path(workdir) / f"{name}.log").write_text(text)
+    if proc.returncode != 0:
+        raise RuntimeError(f"{name}: vvp exit {proc.returncode}\n{text}")
+    return parse_result(text, name)
+
+
+def mutant(tmp_path: Path, module: str, old: str, new: str) -> list[Path]:
+    """The logic's sources with one text replacement in rtl/<module>.sv."""
+    d = tmp_path / "rtl_mutant"
+    d.mkdir(exist_ok=True)
+    out = []
+    for src in RTL:
+        dst = d / src.name
+        text = src.read_text()
+        if src.stem == module:
+            assert old in text, f"mutation target not found in {src.name}: {old!r}"
+            text = text.replace(old, new)
+        dst.write_text(text)
+        out.append(dst)
+    return out
+
+
+BENCHES = {   # bench: least number of checks it must run
+    "tb_dlf_bank": 20, "tb_dlf_amp": 9, "tb_lock_det": 13, "tb_seq": 14,
+    "tb_iresclk_ctrl": 12, "tb_reset": 3,
+}
+
+
+@pytest.mark.parametrize("name", sorted(BENCHES))
+def test_bench_passes(name, tmp_path):
+    res = run_bench(name, tmp_path)
+    assert res["failures"] == 0, (tmp_path / f"{name}.log").read_text()
+    assert res["checks"] >= BENCHES[name]
+    assert res["passes"] == res["checks"]
+
+
+def test_reset_unknown_outputs_zero(tmp_path):
+    res = run_bench("tb_reset", tmp_path)
+    assert res["figures"]["reset_unknown_outputs"] == 0
+
+
+def test_closed_loop_figures(tmp_path):
+    res = run_bench("tb_iresclk_ctrl", tmp_path)
+    assert res["figures"]["out_of_band_flagged"] == 1
+    assert 1 <= res["figures"]["cold_start_clk_cycles_inj_to_lock"] <= 15
+
+
+# --- the benches catch faults ---------------------------------------------------------------
+
+def test_garbled_source_fails_to_build(tmp_path):
+    srcs = mutant(tmp_path, "dlf_bank", "module dlf_bank", "module dlf_bank ((")
+    with pytest.raises(cosim.CosimError, match="iverilog failed"):
+        run_bench("tb_dlf_bank", tmp_path / "w", srcs)
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.build(tmp_path, "tb_dlf_bank", [CASES / "tb_dlf_bank.sv", tmp_path / "nothere.sv"])
+
+
+def test_bank_moving_under_injection_is_caught(tmp_path):
+    srcs = mutant(tmp_path, "dlf_bank", "end else if (!inj_en) begin", "end else if (1'b1) begin")
+    res = run_bench("tb_dlf_bank", tmp_path / "w", srcs)
+    assert res["failures"] >= 1
+
+
+def test_undriven_output_is_caught_by_reset_test(tmp_path):
+    srcs = mutant(tmp_path, "iresclk_ctrl", "assign lor       = 1'b0;", "")
+    res = run_bench("tb_reset", tmp_path / "w", srcs)
+    assert res["figures"]["reset_unknown_outputs"] >= 1
+    assert res["failures"] >= 1
+
+
+def test_swapped_detector_inputs_are_caught(tmp_path):
+    srcs = mutant(tmp_path, "iresclk_ctrl", ".early(early_q), .late(late_q), .code(bank_code)",
+                  ".early(late_q), .late(early_q), .code(bank_code)")
+    res = run_bench("tb_iresclk_ctrl", tmp_path / "w", srcs)
+    assert res["failures"] >= 1
+
+
+def test_short_lock_window_is_caught(tmp_path):
+    srcs = mutant(tmp_path, "lock_det", "if (run + RW'(1) >= RW'(LOCK_WIN)) begin",
+                  "if (run + RW'(1) >= RW'(LOCK_WIN / 2)) begin")
+    res = run_bench("tb_lock_det", tmp_path / "w", srcs)
+    assert res["failures"] >= 1
+
+
+# --- parse_result on known text -------------------------------------------------------------
+
+def test_parse_result_known_text():
+    text = "PASS: a\nFAIL: b\nx_cycles = 12\nPASS: c\nRESULT tb_x failures = 1 checks = 3\n"
+    res = parse_result(text, "tb_x")
+    assert (res["failures"], res["checks"], res["passes"], res["fails"]) == (1, 3, 2, 1)
+    assert res["figures"]["x_cycles"] == 12
+
+
+@pytest.mark.parametrize("text", [
+    "PASS: a\n",                                               # no RESULT line
+    "PASS: a\nRESULT tb_x failures = 0 checks = 2\n",          # a check missing
+    "FAIL: a\nRESULT tb_x failures = 0 checks = 1\n",          # a FAIL not counted
+    "PASS: a\nRESULT tb_x failures = zero checks = 1\n",       # garbled
+    "PASS: a\nRESULT tb_y failures = 0 checks = 1\n",          # another bench's line
+])
+def test_parse_result_rejects_bad_output(text):
+    with pytest.raises(ValueError):
+        parse_result(text, "tb_x")
+
+
+# --- cosim.py ---------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def top_vvp(tmp_path_factory):
+    return cosim.build(tmp_path_factory.mktemp("top"), "iresclk_ctrl", RTL)
+
+
+def test_ports_in_module_order(top_vvp):
+    p = cosim.ports(top_vvp)
+    assert [n for d, w, n in p if d == "input"] == [
+        "clk", "rst_n", "bb_early", "bb_late", "ref_tick", "pk_high", "qmon_high",
+        "spi_sclk", "spi_csn", "spi_mosi"]
+    assert [(n, w) for d, w, n in p if d == "output"] == [
+        ("bias_en", 1), ("amp_code", 6), ("bank_code", 5), ("inj_code", 6), ("inj_en", 1),
+        ("qmon_code", 6), ("qmon_swap", 1), ("qmon_en", 1), ("lock", 1), ("lol", 1),
+        ("lor", 1), ("band_fail", 1), ("spi_miso", 1)]
+
+
+def test_instance_orders_bits_msb_first(top_vvp):
+    text = cosim.instance("u1", top_vvp, [("n_clk", "clk"), ("n_rst", "rst_n")],
+                          [("amp_code[0]", "a0"), ("amp_code[5]", "a5"), ("lock", "lk")], 1.2)
+    main = next(ln for ln in text.splitlines() if ln.startswith("Au1 "))
+    ins, outs = re.findall(r"\[([^\]]*)\]", main)
+    ins, outs = ins.split(), outs.split()
+    assert len(ins) == 10 and len(outs) == 32
+    assert ins[:2] == ["u1_i_clk", "u1_i_rst_n"] and set(ins[2:]) == {"u1_lo"}
+    assert outs[1] == "u1_o_amp_code_5" and outs[6] == "u1_o_amp_code_0"
+    dac = next(ln for ln in text.splitlines() if ln.startswith("Au1_dac "))
+    d_in, a_out = (s.split() for s in re.findall(r"\[([^\]]*)\]", dac))
+    assert dict(zip(d_in, a_out)) == {"u1_o_amp_code_0": "a0", "u1_o_amp_code_5": "a5",
+                                      "u1_o_lock": "lk"}
+    assert "in_low=0.6 in_high=0.6" in text and "out_high=1.2" in text
+    assert "t_rise=2e-11" in text and "rise_delay=1e-11" in text and "delay=1e-11" in text
+    assert 'simulation="ivlng"' in text and f'sim_args=["{top_vvp.resolve()}"]' in text
+
+
+@pytest.mark.parametrize("ins, outs, vdd", [
+    ([("n", "nosuch")], [], 1.2),            # no such port
+    ([("n", "lock")], [], 1.2),              # an output used as input
+    ([], [("clk", "n")], 1.2),               # an input used as output
+    ([], [("amp_code", "n")], 1.2),          # a vector without its bit
+    ([], [("amp_code[6]", "n")], 1.2),       # no such bit
+    ([("n", "clk"), ("m", "clk")], [], 1.2),  # connected twice
+    ([("bad node", "clk")], [], 1.2),        # not a node name
+    ([("n", "clk")], [], 0),                 # vdd
+    ([("n", "clk")], [], "x"),
+    ([("n",)], [], 1.2),                     # not a pair
+])
+def test_instance_rejects_bad_connections(top_vvp, ins, outs, vdd):
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("u1", top_vvp, ins, outs, vdd)
+
+
+def test_instance_rejects_missing_vvp(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("u1", tmp_path / "none.vvp", [], [], 1.2)
+
+
+@pytest.mark.parametrize("args", [(32, 40), (-1, 40), (16, 64), (16, 40, 64), (16, 40, 32, 0), (16.0, 40)])
+def test_build_lock_preset_rejects_out_of_range(tmp_path, args):
+    with pytest.raises(cosim.CosimError):
+        cosim.build_lock_preset(tmp_path, *args)
+
+
+def test_lock_preset_ports_match_top(tmp_path, top_vvp):
+    vvp = cosim.build_lock_preset(tmp_path, 20, 41, 30, 5)
+    assert cosim.ports(vvp) == cosim.ports(top_vvp)
+
+
+def test_dcosim_bit_mapping_in_ngspice(tmp_path):
+    """b=1, a=0010 through d_cosim must give z=0, y=0011 (module cosim_map)."""
+    import spice
+    vvp = cosim.build(tmp_path, "cosim_map", [CASES / "cosim_map.sv"])
+    levels = {"b": 1, "a3": 0, "a2": 0, "a1": 1, "a0": 0}
+    lines = ["* d_cosim port and bit mapping", ".options method=trap"]
+    for n, v in levels.items():
+        lines += [f"V{n} {n}_s 0 {1.2 * v}", f"R{n} {n}_s {n} 1k"]
+    lines.append(cosim.instance("m", vvp, [("b", "b")] + [(f"a{i}", f"a[{i}]") for i in range(4)],
+                                [("z", "z")] + [(f"y[{i}]", f"y{i}") for i in range(4)], 1.2))
+    lines += [".tran 10p 2n", ".control", "run"]
+    lines += [f"meas tran map_{n} find v({n}) at=1.5n" for n in ("z", "y0", "y1", "y2", "y3")]
+    lines += [".endc", ".end", ""]
+    fig = spice.figures(spice.run("\n".join(lines), tmp_path, name="map"))
+    bits = {n: int(fig[f"map_{n}"] > 0.6) for n in ("z", "y0", "y1", "y2", "y3")}
+    assert bits == {"z": 0, "y0": 1, "y1": 1, "y2": 0, "y3": 0}, bits
+
+
+def test_cosim_demo(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import cosim_demo
+    res = cosim_demo.run(tmp_path)
+    assert abs(res["inj_en_clk_edge"] - res["expected_inj_clk_edge"]) < 0.5
+    assert res["bank_code_end"] == cosim_demo.PRESET["PRESET_BANK"]
+    assert res["amp_code_end"] == cosim_demo.PRESET["PRESET_AMP"]
+    assert res["inj_code_end"] == cosim_demo.PRESET["PRESET_INJ"]
+    assert (res["bank_code_reset"], res["amp_code_reset"], res["inj_code_reset"]) == (16, 40, 32)
+    assert res["lol_end"] == 0 and res["band_fail_end"] == 0
+    # Decisions settle SETTLE_CYCLES after inj_en; lock_det then needs LOCK_WIN = 8 samples.
+    assert round(res["inj_to_lock_clk_cycles"]) == cosim_demo.SETTLE_CYCLES + 8
