@@ -1,12 +1,50 @@
+* bbpfd: bang-bang phase-frequency detector with a sense-amplifier arbiter and a retiming flop
+* (IHP SG13G2; kit standard cells at transistor level plus the project's sa_cmp)
+*
+* Ports (docs/blocks.md): ref fb clk_rt early late vdd vss
+*   ref, fb  CMOS 218.75 MHz from the two divider chains (ref: incoming clock, fb: oscillator)
+*   clk_rt   CMOS 109.375 MHz clock of the logic (clk_ctl)
+*   early    high when fb's rising edge came first (the oscillator is fast or leads)
+*   late     high when ref's rising edge came first; early = NOT late (Q_N and Q of one flop)
+* Needs the kit's standard-cell netlist (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice)
+* and analog/sa_cmp.spice in the deck that uses it.
+*
+* Topology
+*   XFU, XFD   tri-state PFD of two sg13g2_dfrbp_1 with D tied to vdd: up rises on ref, dn on fb.
+*   XNR, XDR1, XDR2  reset: rstb = NAND(up, dn) delayed by two sg13g2_dlygate4sd1_1, so that
+*              both up and dn reach full level before the reset clears them (no dead zone; the
+*              minimum up/dn pulse is about 0.65 ns at tt, 0.9 ns at slow).
+*   XRU/XCU, XRD/XCD  matched RC ramps (rppd w=0.5u l=12u, about 6.2 kohm; cap_cmim 4u x 4u,
+*              about 25 fF; tau about 0.18 ns): the arrival-time difference of up and dn becomes a
+*              voltage difference of upr and dnr while both ramps rise (about 3 mV per ps at
+*              half swing), so even a sub-picosecond lead gives the arbiter a signed input.
+*   XOR, XBK   arbiter clock ck = OR(up, dn) through sg13g2_or2_1 and sg13g2_buf_2: ck rises about
+*              0.15 ns after the first of up/dn, when the first ramp is near half swing (inside
+*              the sa_cmp's input range) and the second has not yet passed it.
+*   XA         sa_cmp(ck, upr, dnr): cp high = up first = ref first. Its SR latch holds the
+*              decision until the next comparison.
+*   XDK1..6    six sg13g2_dlygate4sd3_1 delay clk_rt by about 2.1 ns (tt). clk_ctl's edges follow
+*              fb's rising edges by one divider delay, and the arbiter's output changes about
+*              0.5 ns (tt) to 0.8 ns (slow) after the first edge; the delay puts the retiming edge
+*              near the middle of the comparison period, away from those changes, whatever the
+*              phase near lock.
+*   XFR        sg13g2_dfrbp_1 retiming flop, D = cp, clock = delayed clk_rt, RESET_B tied to vdd:
+*              late = Q, early = Q_N, stable for the logic for the whole clk_rt period.
+* Sizes and why: kit cells at drive 1 (the loads are a few cell inputs); buf_2 for ck because it
+* drives the sa_cmp clock (tail w=4u and four precharge gates, about 10 fF). R and C of the ramps
+* set tau near the ck delay (about 0.15 ns) so that the sample falls mid-ramp at every corner
+* (measured by benches/blocks/pfd_tb.py at tt/slow/fast).
+* Cw_*: estimated wiring parasitics of the internal and output nets (1 to 2 fF each, stated below).
 .subckt bbpfd ref fb clk_rt early late vdd vss
 * tri-state PFD: UP = ref first, DN = fb first; both high -> delayed reset
 XFU up upb ref vdd rstb vdd vss sg13g2_dfrbp_1
 XFD dn dnb fb vdd rstb vdd vss sg13g2_dfrbp_1
 XNR rst0 up dn vdd vss sg13g2_nand2_1
-XDR1 rstb rst0 vdd vss sg13g2_dlygate4sd1_1
+XDR1 rstd rst0 vdd vss sg13g2_dlygate4sd1_1
+XDR2 rstb rstd vdd vss sg13g2_dlygate4sd1_1
 * matched RC ramps of UP and DN into the arbiter (time difference -> voltage difference)
-XRU up upr vss rppd w=0.5u l=6u b=0
-XRD dn dnr vss rppd w=0.5u l=6u b=0
+XRU up upr vss rppd w=0.5u l=12u b=0
+XRD dn dnr vss rppd w=0.5u l=12u b=0
 XCU upr vss cap_cmim w=4u l=4u
 XCD dnr vss cap_cmim w=4u l=4u
 * arbiter clock: OR of UP and DN, delayed
@@ -25,6 +63,7 @@ XFR late early ckrt cp vdd vdd vss sg13g2_dfrbp_1
 Cw_up up vss 2f
 Cw_dn dn vss 2f
 Cw_rst0 rst0 vss 1f
+Cw_rstd rstd vss 1f
 Cw_rstb rstb vss 2f
 Cw_upr upr vss 1f
 Cw_dnr dnr vss 1f

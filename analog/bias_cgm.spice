@@ -32,17 +32,23 @@
 *   zero-current state. In the running state x is near vss and MSS has Vgs = x - ng < 0.
 *   Enable: MEP pulls pg to vdd, MEN pulls ng to vss, MSD pulls x to vss, MO_* pull each
 *   output to vss, all while enb (= not en, inverter MIP/MIN) is high.
+*   Measured (schematic, benches/blocks/bias_tb.py, receiving unit with its drain at 0.6 V):
+*   50.06 uA per output at tt, 49.75 uA at slow (-0.5 %), 54.43 uA at fast (+8.7 %); unit
+*   gate voltage 0.547 / 0.579 / 0.521 V; supply current 0.40 / 0.40 / 0.43 mA; outputs
+*   settle within 2 % 47 / 54 / 41 ns after the start of a 20 ns supply ramp (en high), and
+*   28 to 41 ns after en rises; with en low each output leaves under 3 nA.
 *   vref_pk replica: two followers MR1/MR2, identical to peak_det's followers
 *   (sg13_lv_nmos w=4u l=0.13u ng=2), gates and drains at vdd (the tank common mode is vdd),
 *   sources on node sr with a unit sink (one nunit, gate ib_pk) exactly as in peak_det: sr is
-*   the detector's output at zero amplitude. The detector's pk at amplitude A rises above that
-*   by a step that the peak detector bench measured to be 0.44 to 0.46 of the follower's
-*   Vgs(sr) at A = 0.45 V over the three corners (it scales with the follower's conduction,
-*   i.e. with Vgs). The rhigh divider RT (vdd to vref_pk) / RB (vref_pk to sr) adds that step:
-*   vref_pk = sr + (vdd - sr) * RB/(RT+RB). Both resistors are rhigh w=0.5u (same type: only
-*   their ratio matters); total about 200 kOhm, so the 3 uA it sends into sr barely moves the
-*   follower current (the replica sink is trimmed together with the ratio).
-*
+*   the detector's output at zero amplitude. At the target amplitude the detector's pk sits
+*   above that by a step that scales with the follower's conduction, i.e. with its Vgs
+*   (exploratory sweep with ideal sinusoids: 0.43 to 0.46 of Vgs(sr) at 0.45 V over the three
+*   corners). The rhigh divider RT (vdd to vref_pk) / RB (vref_pk to sr) adds that step:
+*   vref_pk = sr + (vdd - sr) * RB/(RT+RB). Both are rhigh w=0.5u (same type: only their
+*   ratio matters; total about 210 kOhm, so the 2 to 3 uA it sends into sr barely
+*   move the follower current). RB l=31u / RT l=40u trimmed so that the comparator trips at
+*   0.45 V at tt (l=32u gave 0.456 V). Measured trip amplitude (bias_tb, pk against vref_pk
+*   through sa_cmp): 0.447 V tt, 0.461 V slow, 0.436 V fast; vref_pk 0.877 / 0.822 / 0.937 V.
 * Decoupling: each ib_* output and vref_pk carries a cap_cmim of 20u x 20u (about 0.6 pF)
 * to vss, so that kick-back of the receiving tails does not reach the shared core.
 * Estimated wiring parasitics (Cw_*): 5 fF on each internal net, 10 fF on each output net
@@ -94,7 +100,7 @@ XMR1 vdd vdd sr vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps
 XMR2 vdd vdd sr vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMRS sr ib_pk vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRT vdd vref_pk vss rhigh w=0.5u l=40u b=0
-XRB vref_pk sr vss rhigh w=0.5u l=32u b=0
+XRB vref_pk sr vss rhigh w=0.5u l=31u b=0
 XC6 vref_pk vss cap_cmim w=20u l=20u
 * estimated wiring parasitics (not extracted): 5 fF internal, 10 fF on outputs
 Cw_enb enb vss 5f

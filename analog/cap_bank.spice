@@ -1,9 +1,67 @@
-* cap_bank (preliminary)
+* cap_bank: 5-bit binary-weighted switched MIM capacitor bank of one iresclk tank (IHP SG13G2)
+*
+* Ports: p n d0 d1 d2 d3 d4 vdd vss. p, n: the tank nodes (common mode about vdd, about
+* 0.45 V peak each side at 7 GHz). d0..d4: the bank code, CMOS levels (0 / vdd) from the
+* logic, d4 the MSB. Code bit 1 switches its capacitors in (lower frequency).
+*
+* Topology (the usual differential switched-capacitor bank, one unit cell repeated):
+*   Simulation form: the 2^k identical unit cells of bit k share all their nodes, so each
+*   kind of device of a bit stands as ONE instance with m = its number of cells (one model
+*   evaluation instead of 2^k; the drawn bank keeps the unit cells, which LVS merges back).
+*   p --Cu-- sa_k --[NMOS switch, gate d_k]-- sb_k --Cu-- n        for each unit of bit k
+*   bit k has 2^k identical unit cells in parallel (1+2+4+8+16 = 31 cells), sharing sa_k/sb_k.
+*   Unit cell: two cap_cmim Cu (top plate PLUS at p or n, bottom plate MINUS at the switch
+*   node), one 2-finger sg13_lv_nmos switch, and at each switch node one bias slot.
+*   Bias of the switch nodes, one slot per bit: a pull-down sg13_lv_nmos (gate d_k, to vss)
+*   and a pull-up sg13_lv_pmos (gate d_k, to vdd) on each of sa_k, sb_k. d_k = 1: switch on,
+*   switch nodes held at vss (Vgs = vdd, lowest Ron); d_k = 0: switch off, switch nodes held
+*   at vdd, so the swing at the switch node (about 0.3 V peak) never turns the switch on
+*   (Vgs <= -0.9 V) and the drain junctions stay reverse biased.
+*   The other 2^k - 1 cells of bit k carry in that slot an off sg13_lv_nmos (gate, source,
+*   bulk at vss; XMx*) whose junction and overlap capacitance equals the bias slot's load
+*   (0.7 fF), so that every cell has the same off capacitance and the bits weigh exactly
+*   1:2:4:8:16 (see the note on the bank's weighting in docs/failures).
+*
+* Sizes and why (figures from the schematic at tt, AC runs at 7 GHz):
+*   Unit MIM Cu = cap_cmim w = l = 2.53 um: 1.5 fF/um2 * 6.40 um2 + 40 aF/um * 10.1 um
+*     = 10.0 fF. Sized so that the 32 codes of the passive tank (coil, this bank, a clk_wire
+*     on each side, 90 fF per side of oscillator load) span 6.50 to 7.68 GHz at tt, which
+*     leaves codes below 6.85 GHz and above 7.15 GHz at slow (6.22 to 7.41 GHz) and fast
+*     (6.80 to 7.96 GHz) (benches/blocks/bank_sweep.py at each corner). Bank C (differential,
+*     at 7 GHz): 59.2 fF at code 0, 157.5 fF at code 31, 3.17 fF a code step.
+*   Switch: sg13_lv_nmos w = 6.7 um (2 fingers of 3.35 um), l = 0.13 um per cell. AC run of
+*     a 4 um, 2-finger device at tt, Vgs = 1.2 V, Vds = 0: Ron = 165 ohm, i.e. 660 ohm*um,
+*     so 98 ohm per cell; Ron*Cu = 1.0 ps, an on-state branch Q of 2/(w*Ron*Cu) = 48 at
+*     7 GHz (bank Q at code 31: 48.5; coil Q: 10, so the switches cost the tank about 5 %
+*     at full code). Off state: about 0.59 fF/um of drain capacitance (same run), 4 fF per
+*     switch node; with Cu = 10 fF a cell gives C_on/C_off = 2.6 differentially.
+*     Wider switches would raise the on Q but lower the tuning ratio and raise the
+*     fixed capacitance.
+*   Pull devices: w = 0.15 um (kit minimum), l = 1.0 um. At 7 GHz a pull device that is on
+*     behaves as a distributed RC line whose admittance depends on its width, not its
+*     length; the minimum width gives the least loss. One slot per bit (not per cell):
+*     a slot per cell cut the bank's all-off Q from 170 to 18. Settling of a bit's
+*     switch nodes after a code change: about 70 kohm * 0.3 pF, some 20 ns for bit 4.
+*   Dummy NMOS in the other cells' slot: w = 1.1 um, l = 0.13 um, off: sized in the same
+*     AC runs so that each bit's capacitance step is 2^k units within 0.2 %.
+*   Junction areas (ad/as/pd/ps) from the finger layout: end diffusions 0.34 um long,
+*     shared diffusions 0.38 um (the kit's layout values), even finger counts with the
+*     two end diffusions on sb_k; perimeters include the gate-side width as the kit's
+*     own device formula does.
+*
+* Estimated wiring parasitics (Cw_*, plain capacitors, estimates not devices):
+*   Cw_p, Cw_n = 5 fF: the p and n bus lines across the bank to the tank;
+*   Cw_sa*, Cw_sb* = 0.5 fF per cell: the cell's switch-node wiring and the MIM bottom plate
+*     (Metal5) to the substrate (about 7 aF/um2 at 5.1 um above it, plus fringe);
+*   Cw_d* = 2 fF + 0.5 fF per cell: the code line routing to the bit's gates.
+*
+* Q of the bank (differential, 7 GHz, tt): 170 at code 0, 56 at code 16, 48.5 at code 31.
+*
 .subckt cap_bank p n d0 d1 d2 d3 d4 vdd vss
 * bit 0: 1 unit cell(s)
-XCp0_0 p sa0 cap_cmim w=2.18u l=2.18u
-XCn0_0 n sb0 cap_cmim w=2.18u l=2.18u
-XMs0_0 sa0 d0 sb0 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XCp0 p sa0 cap_cmim w=2.53u l=2.53u
+XCn0 n sb0 cap_cmim w=2.53u l=2.53u
+XMs0 sa0 d0 sb0 vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.273p as=2.278p pd=7.46u ps=14.76u
 XMd0a sa0 d0 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMu0a sa0 d0 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMd0b sb0 d0 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -12,12 +70,11 @@ Cw_sa0 sa0 vss 0.5f
 Cw_sb0 sb0 vss 0.5f
 Cw_d0 d0 vss 2.5f
 * bit 1: 2 unit cell(s)
-XCp1_0 p sa1 cap_cmim w=2.18u l=2.18u
-XCn1_0 n sb1 cap_cmim w=2.18u l=2.18u
-XCp1_1 p sa1 cap_cmim w=2.18u l=2.18u
-XCn1_1 n sb1 cap_cmim w=2.18u l=2.18u
-XMs1_0 sa1 d1 sb1 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs1_1 sa1 d1 sb1 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XCp1 p sa1 cap_cmim w=2.53u l=2.53u m=2
+XCn1 n sb1 cap_cmim w=2.53u l=2.53u m=2
+XMs1 sa1 d1 sb1 vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.273p as=2.278p pd=7.46u ps=14.76u m=2
+XMx1a sa1 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XMx1b sb1 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
 XMd1a sa1 d1 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMu1a sa1 d1 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMd1b sb1 d1 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -26,18 +83,11 @@ Cw_sa1 sa1 vss 1f
 Cw_sb1 sb1 vss 1f
 Cw_d1 d1 vss 3f
 * bit 2: 4 unit cell(s)
-XCp2_0 p sa2 cap_cmim w=2.18u l=2.18u
-XCn2_0 n sb2 cap_cmim w=2.18u l=2.18u
-XCp2_1 p sa2 cap_cmim w=2.18u l=2.18u
-XCn2_1 n sb2 cap_cmim w=2.18u l=2.18u
-XCp2_2 p sa2 cap_cmim w=2.18u l=2.18u
-XCn2_2 n sb2 cap_cmim w=2.18u l=2.18u
-XCp2_3 p sa2 cap_cmim w=2.18u l=2.18u
-XCn2_3 n sb2 cap_cmim w=2.18u l=2.18u
-XMs2_0 sa2 d2 sb2 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs2_1 sa2 d2 sb2 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs2_2 sa2 d2 sb2 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs2_3 sa2 d2 sb2 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XCp2 p sa2 cap_cmim w=2.53u l=2.53u m=4
+XCn2 n sb2 cap_cmim w=2.53u l=2.53u m=4
+XMs2 sa2 d2 sb2 vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.273p as=2.278p pd=7.46u ps=14.76u m=4
+XMx2a sa2 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=3
+XMx2b sb2 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=3
 XMd2a sa2 d2 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMu2a sa2 d2 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMd2b sb2 d2 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -46,30 +96,11 @@ Cw_sa2 sa2 vss 2f
 Cw_sb2 sb2 vss 2f
 Cw_d2 d2 vss 4f
 * bit 3: 8 unit cell(s)
-XCp3_0 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_0 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_1 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_1 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_2 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_2 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_3 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_3 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_4 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_4 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_5 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_5 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_6 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_6 n sb3 cap_cmim w=2.18u l=2.18u
-XCp3_7 p sa3 cap_cmim w=2.18u l=2.18u
-XCn3_7 n sb3 cap_cmim w=2.18u l=2.18u
-XMs3_0 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_1 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_2 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_3 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_4 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_5 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_6 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs3_7 sa3 d3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XCp3 p sa3 cap_cmim w=2.53u l=2.53u m=8
+XCn3 n sb3 cap_cmim w=2.53u l=2.53u m=8
+XMs3 sa3 d3 sb3 vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.273p as=2.278p pd=7.46u ps=14.76u m=8
+XMx3a sa3 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=7
+XMx3b sb3 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=7
 XMd3a sa3 d3 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMu3a sa3 d3 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMd3b sb3 d3 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -78,54 +109,11 @@ Cw_sa3 sa3 vss 4f
 Cw_sb3 sb3 vss 4f
 Cw_d3 d3 vss 6f
 * bit 4: 16 unit cell(s)
-XCp4_0 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_0 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_1 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_1 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_2 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_2 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_3 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_3 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_4 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_4 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_5 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_5 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_6 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_6 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_7 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_7 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_8 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_8 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_9 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_9 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_10 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_10 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_11 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_11 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_12 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_12 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_13 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_13 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_14 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_14 n sb4 cap_cmim w=2.18u l=2.18u
-XCp4_15 p sa4 cap_cmim w=2.18u l=2.18u
-XCn4_15 n sb4 cap_cmim w=2.18u l=2.18u
-XMs4_0 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_1 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_2 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_3 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_4 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_5 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_6 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_7 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_8 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_9 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_10 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_11 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_12 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_13 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_14 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMs4_15 sa4 d4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XCp4 p sa4 cap_cmim w=2.53u l=2.53u m=16
+XCn4 n sb4 cap_cmim w=2.53u l=2.53u m=16
+XMs4 sa4 d4 sb4 vss sg13_lv_nmos w=6.7u l=0.13u ng=2 ad=1.273p as=2.278p pd=7.46u ps=14.76u m=16
+XMx4a sa4 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=15
+XMx4b sb4 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=15
 XMd4a sa4 d4 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMu4a sa4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMd4b sb4 d4 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -133,6 +121,7 @@ XMu4b sb4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.9
 Cw_sa4 sa4 vss 8f
 Cw_sb4 sb4 vss 8f
 Cw_d4 d4 vss 10f
+* estimated bus wiring to the tank (estimated wiring parasitics)
 Cw_p p vss 5f
 Cw_n n vss 5f
 .ends cap_bank

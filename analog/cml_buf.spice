@@ -6,27 +6,30 @@
 *
 * Topology: AC-coupled NMOS differential pair with kit rppd loads and a mirrored NMOS tail.
 *   in_p/in_n -> cap_cmim (Cc) -> gates g_p/g_n, each biased to vb through rhigh Rg.
-*   vb = rhigh divider from vdd (R1 top, R2 bottom, about 2/3 vdd = 0.8 V) decoupled by cap_cmim.
-*   Why AC coupling: the I tank sits at about vdd (1.2 V) and the incoming clock at 0.8 V.  With
-*   the gates re-biased inside the block both chains' buffers run at the same operating point
-*   (same delay, which keeps the two chains matched) and no gate sees more than about 1.2 V
-*   even on a 0.5 V peak tank swing.
-*   Input capacitance per side (tank load): Cc in series with the gate (about 10 fF) plus the
-*   bias resistor; measured as about 10 fF per side at 7 GHz (benches/blocks/div_tb.py, cin).
+*   vb = rhigh divider from vdd (R1 top, R2 bottom: 0.8 vdd, 0.96 V at tt) decoupled by
+*   cap_cmim.  Why AC coupling: the I tank sits at about vdd (1.2 V) and the incoming clock at
+*   0.8 V.  Re-biased inside the block, both chains' buffers run at one operating point (one
+*   delay, which keeps the two chains matched), and no gate rises above about 1.35 V even on a
+*   0.45 V peak tank swing.  vb is as high as the pair allows so that the tail keeps about
+*   0.25 V (tt) to 0.2 V (slow) of drain voltage.
+*   Input capacitance per side (tank load): Cc in series with the gate, plus the bias
+*   resistor: 6.7 fF per side at 7 GHz, the same at both input common modes
+*   (benches/blocks/div_tb.py, buf_cin_ff_tank / buf_cin_ff_clk, tt).
 *
-* Sizes and reasons (the sizing tables docs/tables/gmid_* are not in the repository yet: the
-* figures below come from the ngspice sweeps of benches/blocks/div_tb.py and will be replaced
-* by the table rows when they land):
-*   Tail: 8 x unit nunit (w=2u l=0.26u, m=8) = 400 uA at every corner (constant-gm tracking).
-*   Pair: w=4u l=0.13u ng=2: 200 uA a side at balance, about 50 uA/um (moderate inversion,
-*     gm/ID about 10): switches fully with the 0.5 V peak differential incoming clock while
-*     keeping the gate load on the tank small.
-*   Loads: rppd w=1u l=3.6u, about 1.0 kohm (257 ohm/sq + heads): 0.4 V single-ended swing at
-*     full switching, pole with about 30 fF load above 7 GHz; output common mode about 1.0 V.
-*   Cc: cap_cmim w=6u l=6u, about 55 fF: gate divider loss below 20%.
-*   Rg: rhigh w=0.5u l=6u, about 20 kohm: high-pass corner Rg*(Cc+Cg) near 120 MHz, far below 7 GHz.
-*   Divider: rhigh w=0.5u l=6u (about 20 k) over rhigh w=0.5u l=12u (about 40 k): vb = 0.8 V,
-*     20 uA; decoupled by cap_cmim w=8u l=8u (about 100 fF).
+* Sizes and reasons:
+*   Tail: 8 x unit nunit (w=2u l=0.26u, m=8): 400 uA nominal, about 370 uA at the tail's
+*     0.25 V of drain voltage (the unit's output curve), at every corner (constant-gm tracking).
+*   Pair: w=4u l=0.13u ng=2: 200 uA a side at balance, 50 uA/um, docs/tables/gmid_nmos_tt.csv,
+*     L=0.13u, Vov=0.25 V (46.7 uA/um, gm/ID=7.4): switches fully with the incoming clock's
+*     0.5 V peak differential while keeping the gate load on the tank small.
+*   Loads: rppd w=1u l=3.6u, about 1.0 kohm (257 ohm/sq plus heads): swing Itail*R near 0.4 V
+*     single-ended, the row of docs/tables/delay_cml_tt.csv with itail 0.5 mA, swing 0.4 V,
+*     800 ohm, gm/ID 8 (delay 13.8 ps, large-signal gain 0.93 at 7 GHz); output common mode
+*     about 1.0 V.
+*   Cc: cap_cmim w=6u l=6u, about 55 fF (1.53 fF/um2): gate divider loss below 20%.
+*   Rg: rhigh w=0.5u l=6u, about 20 kohm: high-pass corner Rg*(Cc+Cg) near 120 MHz.
+*   Divider: rhigh w=0.5u l=3u (about 10 k) over rhigh w=0.5u l=12u (about 39 k), 25 uA;
+*     decoupled by cap_cmim w=8u l=8u (about 100 fF).
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on gates, tail and vb, 5 fF on each output.
 .subckt cml_buf in_p in_n out_p out_n ibias vdd vss

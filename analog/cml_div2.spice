@@ -12,16 +12,19 @@
 *   The clock is AC-coupled (cap_cmim) and each clock gate is biased through rhigh to vr, the
 *   gate voltage of a diode-connected replica of the clock transistors (w=1u l=0.13u) that
 *   carries one unit current: one unit nunit copy (w=2u l=0.26u) from ibias through a PMOS
-*   mirror.  At zero clock each clock transistor (w=6u, 6x the replica) carries 300 uA; with
-*   the clock the current rises (square law), about 1.1 mA for the whole divider at tt.
+*   mirror.  Each clock transistor is w=6u, six replica widths (more than six times the
+*   replica's current at zero clock, by the narrow-width effect of the w=1u replica); with the
+*   clock the current rises further (square law): 1.2 mA for the whole divider, bias
+*   branches included, at tt (benches/blocks/div_tb.py, div_ma).
 *   Master tracks while clk_p is high, slave while clk_n is high; the slave's outputs return
 *   crossed to the master's data inputs, so the loop divides by 2.  out_p/out_n are the
 *   slave's outputs.
 *
-* Sizes and reasons (sizing tables docs/tables/gmid_* are not in the repository yet; figures
-* from the ngspice sweeps of the clock width, load and pair widths at ss, 1.14 V, 125 C and
-* 7.5 GHz, made while designing with the bench of benches/blocks/div_tb.py; table rows to be
-* cited when they land):
+* Sizes and reasons (operating points from docs/tables/gmid_nmos_tt.csv; the widths were then
+* set by ngspice sweeps of clock width, load and pair widths at ss, 1.14 V, 125 C and 7.5 GHz,
+* made while designing with the decks of benches/blocks/div_tb.py):
+*   Current densities: clock transistors about 50 uA/um and data pairs up to 75 uA/um, rows
+*     L=0.13u, Vov=0.25 V (46.7 uA/um, gm/ID=7.4) and Vov=0.3 V (65.9 uA/um, gm/ID=6.4).
 *   Clock transistors w=6u l=0.13u ng=2: w=4u gave half the output swing at the slow corner
 *     at 7.5 GHz and w=5u lost the swing at 9 GHz; 6u divides 5 to 9 GHz at all three corners.
 *   Data and hold pairs w=4u l=0.13u ng=2: a narrower hold pair (2u, 3u) lost the

@@ -24,8 +24,11 @@
 *   f = 1/(2*pi*sqrt(l_coil_diff*C_diff)), C_diff = C_side/2 + C_bank(16), with per side
 *   the wire and its four lanes, about 90 fF of oscillator core, coupling pair, injection
 *   pair, buffers and peak detector, this coil's 25 fF, and the bank of cap_bank.
-*   The value below is what benches/blocks/bank_sweep.py (passive tank, impedance peak per
-*   code) puts at 7.0 GHz mid-band at tt.
+*   The value below (started from 2.0 nH) puts code 16 of the passive tank at 7.00 GHz at tt
+*   (phase zero of the tank impedance, benches/blocks/bank_sweep.py, schematic): the tank's
+*   differential capacitance is then about 304 fF at mid code. It is an estimate to be
+*   re-centred on the oscillator when its real load replaces the 90 fF.
+*   With 1.70 nH: L_half = 0.567 nH, and at 27 C R_half = 3.90 ohm (7.79 ohm p-n).
 *
 * Loss: Q = 10 at 7.0 GHz, differential (Im(Z)/Re(Z) from p to n with ct at AC ground),
 *   as the specification's coil row asks. With X = w0*l_coil_diff and the shunt
@@ -42,7 +45,7 @@
 *   R(T) = R27*(1 + 3.8e-3*(T - 27)) with T the simulator temperature (R element tc1,
 *   nominal temperature 27 C). L and the shunt capacitance are taken as temperature-flat.
 *
-.param l_coil_diff=2.08n
+.param l_coil_diff=1.70n
 
 .subckt coil p n ct vss
 .param k_coil=0.5

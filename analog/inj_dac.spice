@@ -9,11 +9,18 @@
 * Topology: bits 1..5 are legs of 2^(k-1) copies of the bias unit nunit (sg13_lv_nmos w=2u
 * l=0.26u, m=1,2,4,8,16), 50 uA each at the reference gate voltage, so they are exact copies
 * of bias_cgm's reference device. Bit 0 (LSB, 25 uA) is one device of the same length at
-* w=1.2u: at w=1u the narrow-width effect gave 19.1 uA instead of 25 uA (bias_tb at tt,
-* first version of this block, docs/failures/inj_dac-narrow-lsb.md); the drain current at
-* the unit's gate voltage is linear in w above ~0.4u (19.1 uA at 1u, 50 uA at 2u), which puts
-* 25 uA at w = 1.19u, rounded to 1.2u. Code 32 = 0.8 mA (reset code), full scale
-* 63 x 25 uA = 1.575 mA; drains on tail, sources at vss.
+* w=1.08u: the drain current at the unit's gate voltage is linear in width with an offset of
+* about 0.16 um (bias_tb, drain at 0.6 V: w=1.2u gave 28.3 uA against the unit's 50.1 uA),
+* so half the unit's current needs w = 0.16u + (2u - 0.16u)/2 = 1.08u; a plain w=1u
+* half-unit would carry about 23 uA (docs/failures/inj_dac-narrow-lsb.md). Code 32 = 0.8 mA
+* (reset code), full scale 63 x 25 uA = 1.575 mA with the drains at 0.6 V (the reference
+* diode's drain voltage is about 0.55 V). At the tail voltage that the injection pair
+* leaves (0.2 to 0.35 V, falling with the code) the l=0.26u legs are near the edge of
+* saturation and carry about 14 % less (bias_tb reports both).
+* Measured (schematic, benches/blocks/bias_tb.py, tt / slow / fast, ibias from bias_cgm):
+*   tail at 0.6 V: LSB 25.0 / 24.9 / 27.2 uA, code 32 0.801 / 0.796 / 0.871 mA, code 63
+*   1.577 / 1.567 / 1.715 mA, INL under 0.02 LSB; tail at 0.3 V: code 32 0.689 / 0.683 /
+*   0.751 mA, code 63 1.356 / 1.345 / 1.480 mA; en low (code 63) and code 0: under 0.1 uA.
 * Gate switching rather than series switches: the legs' drains sit directly on tail (no
 * switch drop in the 0.2 V of headroom the injection pair leaves at its crossing, see
 * inj_pair). Each leg's gate line gk is connected to ibias by a pass NMOS MPk (w=0.5u
@@ -36,7 +43,7 @@ XIV0p s0 sb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XIV0n s0 sb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP0 gl0 s0 ibias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMD0 gl0 sb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XML0 tail gl0 vss vss sg13_lv_nmos w=1.2u l=0.26u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XML0 tail gl0 vss vss sg13_lv_nmos w=1.08u l=0.26u ng=1 ad=0.3672p as=0.3672p pd=2.84u ps=2.84u
 * bit 1: 50 uA (1 unit(s))
 XNA1p sb1 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB1p sb1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

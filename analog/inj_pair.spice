@@ -15,8 +15,14 @@
 * tt and 99.0 % at slow with 1.6 mA, and keeps the tail at 0.23 V (tt), 0.19 V (slow),
 * 0.26 V (fast) at the crossing (both gates 0.8 V, 1.6 mA), which is the inj_dac's
 * headroom; w=4u left the tail below 0.1 V at 1.6 mA and steered only 82 %. Minimum length
-* for the least capacitance per unit of gm. Drain capacitance on each tank side is about
-* 10 fF (Cgd + Cdb of 16 um at l=0.13u; bias_tb reports it from an AC probe).
+* for the least capacitance per unit of gm.
+* Measured (schematic, benches/blocks/bias_tb.py, tt / slow / fast; drains on 400 ohm per side
+* to vdd with a DC choke, tail from inj_dac and bias_cgm, the incoming clock from 50 ohm):
+*   drain capacitance per tank side 12.7 / 12.8 / 12.6 fF (AC at 7 GHz, balanced, code 32);
+*   first harmonic of i(out_p) - i(out_n): code 16: 0.56 / 0.54 / 0.61 mA; code 32:
+*   0.97 / 0.92 / 1.07 mA; code 63: 1.64 / 1.49 / 1.83 mA, lagging the gate drive by
+*   15 to 24 degrees; at code 0 the gate-drain feedthrough alone gives 0.15 to 0.16 mA at
+*   -102 degrees. Tail minimum at code 63: 0.17 / 0.16 / 0.18 V.
 * Estimated wiring parasitics (Cw_*): 3 fF on each drain, 2 fF on each gate, 5 fF on tail.
 * Junction areas: 8 fingers of 2 um: source at both ends (0.34u) and three shared (0.38u),
 * drain on four shared (0.38u); all four sides in the perimeter.

@@ -15,22 +15,26 @@
 *     sinusoids behind 10 ohm, 50 uA sink) of w = 1u and 4u: w=1u gave a slope of only 0.6 and
 *     pk 0.71 V at 0.45 V amplitude (the follower stays on over most of the cycle, Vgs 0.94 V);
 *     w=4u gives slope ~0.7 and pk - vdd = -0.31 V +-0.01 V over tt/slow/fast at 0.45 V,
-*     which keeps pk inside the comparator's 0.5 to 1.0 V input range. Input capacitance per
-*     side is a few fF (bias_tb reports it from an AC probe of in_p).
-*   CH cap_cmim 26u x 26u (about 1 pF): ripple = I_sink * (T/2) / CH = 50 uA * 71 ps / 1 pF
-*     ~ 3.6 mV peak-to-peak upper bound (less in simulation since the followers also recharge
-*     during the descent), small against the 20 mV that one amplitude code moves pk; the
-*     50 uA/1 pF = 50 mV/ns discharge lets pk follow a falling amplitude within one
-*     109.375 MHz comparator period (9.1 ns).
+*     which keeps pk inside sa_cmp's input range (0.45 V to vdd). Input capacitance about
+*     6.6 fF per side (measured, below).
+*   CH cap_cmim 36u x 36u (about 2 pF): ripple bound I_sink * (T/2) / CH = 50 uA * 71 ps /
+*     2 pF ~ 1.8 mV; 26u x 26u (1 pF) gave 3.4 to 5.2 mV peak-to-peak with the comparator's
+*     kick of up to 6.4 mV, so it was doubled. The 50 uA / 2 pF = 25 mV/ns discharge still
+*     follows a falling amplitude within one 109.375 MHz comparator period (9.1 ns).
 *   MS one nunit: the bias unit's 50 uA is the smallest current the convention provides.
 * The replica in bias_cgm (vref_pk) uses the same two followers and the same sink.
+* Measured (schematic, benches/blocks/bias_tb.py: 7 GHz sinusoids behind 10 ohm, bias from
+* bias_cgm, sa_cmp as the load): pk = 0.879 / 0.815 / 0.948 V at 0.45 V amplitude
+* (tt/slow/fast), slope 7.2 / 6.9 / 7.2 mV of pk per 10 mV of amplitude, 7 GHz ripple
+* 2.0 / 1.5 / 2.7 mV peak-to-peak and comparator kick 2.2 / 1.6 / 3.0 mV at 0.45 V,
+* input capacitance 6.6 / 6.4 / 6.8 fF per side (first harmonic of the input current).
 * Estimated wiring parasitics (Cw_*): 2 fF on each input stub, 5 fF on pk, stated estimates.
 * Junction areas: 0.34u end diffusions, 0.38u shared, all four sides in the perimeter.
 .subckt peak_det in_p in_n pk ib vdd vss
 XMFA vdd in_p pk vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMFB vdd in_n pk vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMS pk ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCH pk vss cap_cmim w=26u l=26u
+XCH pk vss cap_cmim w=36u l=36u
 * estimated wiring parasitics (not extracted)
 Cw_inp in_p vss 2f
 Cw_inn in_n vss 2f

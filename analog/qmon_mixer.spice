@@ -14,11 +14,12 @@
 *      load in the two states, mirrored. The inverse of swap (swb) comes from a kit-device
 *      inverter inside the block.
 *   2. Passed side: a_p/a_n are AC-coupled through cap_cmim Cc onto r_p/r_n, which an rppd
-*      resistor Rth ties to vb = vdd/2 (an rppd divider decoupled by cap_cmim). Re-biasing
-*      the passed signal near vdd/2 lets the NMOS switches, whose gates sit at the buffers'
-*      1.0 V common mode, turn fully on (Vgs about 0.6 V) and fully off (about 0.2 V, below the
-*      0.46 V threshold) and puts the monitor's comparator input common mode at about 0.6 V,
-*      inside the sense amplifier's 0.45 V to vdd range.
+*      resistor Rth ties to vb = 0.375 x vdd, about 0.45 V (an rppd divider decoupled by
+*      cap_cmim). The switch gates sit at the buffers' 1.02 V common mode with only about
+*      +-0.14 V of swing at 7 GHz, so the sources must sit low for the switches to conduct
+*      (Vgs about 0.7 V at the gate's top, about 0.45 V at its bottom); at vdd/2 they stayed
+*      in weak inversion (docs/failures/qmon_mixer-switches-off-at-half-vdd.md). vb sets the
+*      comparator's input common mode: about 0.45 V, the bottom of sa_cmp's stated range.
 *   3. Switching quad (double-balanced): M1 out_p-r_p and M3 out_n-r_n on g_p, M2 out_p-r_n
 *      and M4 out_n-r_p on g_n; out_p - out_n = sign(LO) x (r_p - r_n). Its average is
 *      proportional to cos(phase(RF) - phase(LO)), zero at exactly 90 degrees.
@@ -29,12 +30,16 @@
 *   passed-path delay difference d shifts the two readings by -d and +d. Half the difference
 *   of the two readings is therefore free of both; half their sum is the offset.
 *
+* Measured (benches/blocks/qmon_tb.py, schematic, tt): +-0.49 mV a degree at the comparator
+* (swap 0 / swap 1), and a systematic offset of about -15.5 mV there, the same in both swap
+* states (removed by the swap; see docs/failures/qmon_mixer-systematic-offset.md).
+*
 * Sizes and why (docs/tables/gmid_nmos_tt.csv rows cited where they apply; the rest comes
 * from the transient sweeps of benches/blocks/qmon_tb.py at tt/slow/fast)
 *   XM1-XM4 sg13_lv_nmos w=4u l=0.13u ng=2: pass switches at minimum length for the smallest
-*     gate load on the buffers (about 6 fF each); on at Vgs about 0.6 V (gmid_nmos_tt.csv,
-*     l=0.13u, vov 0.15 V row, about 20 uA/um in saturation, i.e. a triode on-resistance
-*     of a few hundred ohm), which is small against qmon_avg's 5 kohm input. The middle
+*     gate load on the buffers (about 6 fF each); on at Vgs about 0.7 V (gmid_nmos_tt.csv,
+*     l=0.13u, vov 0.15 V row, about 20 uA/um in saturation; with the body effect at 0.45 V
+*     source the on-resistance is of the order of 1 kohm), small against qmon_avg's 5 kohm. The middle
 *     (drain) diffusion faces the output.
 *   TG sg13_lv_pmos w=4u l=0.13u ng=2 with sg13_lv_nmos w=1u l=0.13u: at the buffers' 0.8 to
 *     1.2 V levels the PMOS carries the signal (Vsg 0.8 to 1.2 V, a few hundred ohm); the NMOS
@@ -48,8 +53,9 @@
 *   Rth rppd w=0.5u l=38.5u (about 20 kohm): high-pass corner 1/(2 pi Rth (Cc+10 fF)) about
 *     160 MHz, far below 7 GHz; its DC carries no differential current (the commutated current
 *     into r_p/r_n has no DC part), so it does not enter the summing with qmon_dac.
-*   Divider rppd w=0.5u l=96u twice (about 50 kohm each, 12 uA): vb = vdd/2, the same common
-*     mode as qmon_dac's mid-scale, so at code 32 no common-mode current flows between them.
+*   Divider rppd w=0.5u l=120u over w=0.5u l=72u (about 62 and 37 kohm, 12 uA): vb =
+*     0.375 x vdd, the same fraction of vdd as qmon_dac's common mode, so no common-mode
+*     current flows between them at any code or corner.
 *     Decoupling cap_cmim w=10u l=10u (about 150 fF) holds vb against the 14 GHz ripple.
 * Junction areas/perimeters from the finger layout (kit rule): 0.34u end diffusions, 0.38u
 * shared ones.
@@ -82,8 +88,8 @@ XCc_p r_p a_p cap_cmim w=5.2u l=5.2u
 XCc_n r_n a_n cap_cmim w=5.2u l=5.2u
 XRth_p r_p vb vss rppd w=0.5u l=38.5u b=0
 XRth_n r_n vb vss rppd w=0.5u l=38.5u b=0
-XRdt vdd vb vss rppd w=0.5u l=96u b=0
-XRdb vb vss vss rppd w=0.5u l=96u b=0
+XRdt vdd vb vss rppd w=0.5u l=120u b=0
+XRdb vb vss vss rppd w=0.5u l=72u b=0
 XCvb vb vss cap_cmim w=10u l=10u
 * switching quad (drain = middle diffusion on the output side)
 XM1 out_p g_p r_p vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u

@@ -9,8 +9,9 @@
 *   d is tied to q, so q toggles on every rising clock edge: divide by 2.
 *   Two output inverters: outb = not q, out = not outb (out drives the next stage's clk).
 *
-* Sizes and reasons (delay tables docs/tables/* not in the repository yet: figures from the
-* ngspice sweeps of benches/blocks/div_tb.py at ss, 1.14 V, 125 C, rows to be cited when they land):
+* Sizes and reasons (no TSPC delay table exists in docs/tables yet; checked with
+* benches/blocks/div_tb.py: the first cell toggles at 3.5 GHz (and 3.75 GHz) at ss, 1.14 V,
+* 125 C; clock-rise to out-rise delay about 170 ps at tt in the chain):
 *   Stage 1: PMOS stack w=2u each (two in series, so twice the NMOS), NMOS w=1u.
 *   Stage 2: precharge PMOS w=1.5u; evaluate NMOS stack w=2u each.
 *   Stage 3: PMOS w=2u; NMOS stack w=2u each.

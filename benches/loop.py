@@ -100,6 +100,7 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
     """The closed-loop deck. With forced_codes (net -> 0/1) and no logic, the code nets are
     tied by kit tie cells instead (free-running runs)."""
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     hdr = spice.header_path(workdir)
     cells = workdir / "cells_loop.spice"
     cells.write_text(cells_text(workdir, set(behavioural)))
@@ -126,7 +127,10 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
         parts.append(cosim_lines)
     parts += [
         extra,
-        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5",
+        # rshunt: 1 Gohm from every node to ground, so that the dynamic nodes of the TSPC
+        # dividers and the latches (floating at DC) give a regular operating point; it draws
+        # at most 1.3 nA a node
+        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9",
         f".tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}",
         ".control",
         "set wr_singlescale",

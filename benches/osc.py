@@ -116,16 +116,19 @@ def classify_start(t, vi, vq, good_amplitude: float, t_limit: float, fraction: f
 # the signoff bench
 
 KICK_CASES = [
-    # (name, I kick polarity, Q kick polarity, Q kick delay in periods relative to the I kick)
-    ("i_pos", +1, 0, 0.0),
-    ("i_neg", -1, 0, 0.0),
-    ("q_pos", 0, +1, 0.0),
-    ("q_neg", 0, -1, 0.0),
-    ("iq_same", +1, +1, 0.0),
-    ("iq_opposite", +1, -1, 0.0),
-    ("iq_wanted_order", +1, +1, 0.25),
-    ("iq_unwanted_order", +1, +1, -0.25),
+    # (name, I polarity, Q polarity, Q delay in periods after I, burst cycles, amplitude V)
+    ("i_step_pos", +1, 0, 0.0, 0, 0.5),
+    ("q_step_neg", 0, -1, 0.0, 0, 0.5),
+    ("iq_step_same", +1, +1, 0.0, 0, 0.5),
+    ("iq_step_opposite", +1, -1, 0.0, 0, 0.5),
+    ("iq_step_wanted_order", +1, +1, 0.25, 0, 0.5),
+    ("iq_step_unwanted_order", +1, +1, -0.25, 0, 0.5),
+    ("iq_burst_wanted_order", +1, +1, 0.25, 10, 1.5),
+    ("iq_burst_unwanted_order", +1, +1, -0.25, 10, 1.5),
 ]
+T_LIMIT = 200e-9       # the specification's start-up limit
+T_SHORT = 60e-9        # first run; a start that is not clearly good there is rerun to T_LONG
+T_LONG = 240e-9
 
 
 def main() -> int:
@@ -135,34 +138,41 @@ def main() -> int:
     c = spice.corner()
     workdir = Path(qosc_tb.RUN_DIR) / f"osc_{c['name']}"
     workdir.mkdir(parents=True, exist_ok=True)
+    netlist = spice.netlist_path(workdir)
     code = qosc_tb.RESET_AMP_CODE
-    t_limit = 200e-9
-    tstop = 240e-9
-    results = []
-    ratio = None
-    for k, (name, ki, kq, dq) in enumerate(KICK_CASES):
-        r = qosc_tb.simulate(c, workdir, code=code, kick=(ki, kq, dq), tstop=tstop,
-                             name=f"start{k}_{name}")
-        results.append((name, r))
-        if ratio is None:
-            ratio = r["coupling_ratio"]
-    # the reference amplitude of a good start: the largest settled amplitude in the wanted mode
-    good = [r["amp_i"] for _, r in results if r.get("phase", -1) > 0 and np.isfinite(r["amp_i"])]
+    print(f"# corner {c['name']}, reset amp_code {code}, bank code {qosc_tb.BANK_MID}")
+
+    def run(k, case, tstop):
+        name, ki, kq, dq, burst, kv = case
+        return qosc_tb.simulate(c, workdir, code=code, kick=(ki, kq, dq, burst), kick_v=kv,
+                                tstop=tstop, netlist=netlist, name=f"start{k}_{name}")
+
+    results = [run(k, case, T_SHORT) for k, case in enumerate(KICK_CASES)]
+    ratio = results[0]["coupling_ratio"]
+    good = [r["amp_i"] for r in results if r.get("phase", -1) > 0 and np.isfinite(r["amp_i"])]
+    if not good:
+        # no start settled in the wanted mode in the short window: judge all on the long one
+        results = [run(k, case, T_LONG) for k, case in enumerate(KICK_CASES)]
+        good = [r["amp_i"] for r in results if r.get("phase", -1) > 0 and np.isfinite(r["amp_i"])]
     good_amp = max(good) if good else float("nan")
-    wrong = 0
-    failed = 0
-    for name, r in results:
-        cls = classify_start(r["t"], r["vi"], r["vq"], good_amp, t_limit) if good else \
+    wrong = failed = 0
+    for k, case in enumerate(KICK_CASES):
+        r = results[k]
+        cls = classify_start(r["t"], r["vi"], r["vq"], good_amp, T_LIMIT) if good else \
             {"mode": 0, "failed": True, "t_full": float("inf"), "phase": float("nan")}
+        if (cls["mode"] <= 0 or cls["failed"]) and r["t"][-1] < T_LONG * 0.999:
+            r = run(k, case, T_LONG)          # not clearly good at 60 ns: judge it at 240 ns
+            cls = classify_start(r["t"], r["vi"], r["vq"], good_amp, T_LIMIT) if good else cls
         if cls["mode"] < 0:
             wrong += 1
         if cls["failed"] or cls["mode"] == 0:
             failed += 1
-        print(f"# {name}: phase {cls['phase']:.1f} deg, 90% amplitude at "
+        print(f"# {case[0]}: I leads Q by {cls['phase']:.2f} deg, 90% amplitude at "
               f"{cls['t_full'] * 1e9:.2f} ns, f {r['freq'] / 1e9:.4f} GHz, "
-              f"amp {r['amp_i']:.3f} V")
-    if ratio is None or not np.isfinite(ratio):
+              f"amplitude {r['amp_i']:.3f} V peak differential, run {r['t'][-1] * 1e9:.0f} ns")
+    if not np.isfinite(ratio):
         raise MeasureError("no coupling ratio was measured")
+    print(f"# qosc supply {results[0]['i_qosc'] * 1e3:.3f} mA, tail_dac {results[0]['i_dac'] * 1e3:.3f} mA")
     print(f"coupling_ratio = {ratio:.4f}")
     print(f"wrong_mode_starts = {wrong}")
     print(f"failed_starts = {failed}")

@@ -92,7 +92,7 @@ def q_from_phase_slope(f, z):
     """Resonance of an impedance: (f0, Q) with f0 the zero of its phase, Q = (w0/2)|dtheta/dw|.
 
     The phase is unwrapped, its sign change located (it must fall inside the sweep, from
-    inductive to capacitive), and a quadratic in w fitted to the five points each side gives
+    inductive to capacitive), and a cubic in w fitted to the four points each side gives
     the root and the slope there.
     """
     f, z = _clean(f, z, "impedance")
@@ -103,19 +103,19 @@ def q_from_phase_slope(f, z):
     if idx.size != 1:
         raise MeasureError(f"impedance: {idx.size} phase zero crossings from + to - (need exactly one)")
     i = int(idx[0])
-    lo, hi = max(0, i - 4), min(f.size, i + 6)
-    if hi - lo < 3:
+    lo, hi = max(0, i - 3), min(f.size, i + 5)
+    if hi - lo < 5:
         raise MeasureError("impedance: too few points around the resonance")
-    w = TWO_PI * f[lo:hi]
     wc = TWO_PI * f[i]
-    p = np.polyfit(w - wc, th[lo:hi], 2)
-    roots = np.roots(p) if abs(p[0]) > 0 else np.array([-p[2] / p[1]])
-    roots = roots[np.isreal(roots)].real
+    x = (TWO_PI * f[lo:hi] - wc) / wc          # scaled offset, for a well-conditioned fit
+    p = np.polyfit(x, th[lo:hi], 3)
+    roots = np.roots(p)
+    roots = roots[np.abs(roots.imag) < 1e-12].real
     if roots.size == 0:
         raise MeasureError("impedance: no real phase zero")
     r = roots[np.argmin(np.abs(roots))]
-    w0 = wc + r
-    slope = 2 * p[0] * r + p[1]
+    w0 = wc * (1 + r)
+    slope = np.polyval(np.polyder(p), r) / wc
     return float(w0 / TWO_PI), float(w0 / 2 * abs(slope))
 
 

@@ -5,7 +5,8 @@ and the oscillator's load estimated as 90 fF per side (Cw_osc_*, an estimate, no
 32 copies, one per code, are swept together in one AC run; each copy's differential impedance
 (AC current source p to n, ct at AC ground) gives
   f0_NN  the zero of its phase (where a parallel negative conductance would oscillate), and
-  fpk_NN the peak of |Z| (the passive impedance peak; lower by about 1/(2 Q^2) relative),
+  fpk_NN the peak of |Z| (the passive impedance peak; with the loss in the coil's series R
+         it lies above f0, by about 0.4 % here),
 and the span, the largest step between neighbouring codes, and the count of codes below
 6.85 GHz and above 7.15 GHz (by f0), at the corner of $SIGNOFF_CORNER / $IRESCLK_CORNER or tt.
 These are passive-tank estimates from the schematic, not the transistor oscillator's

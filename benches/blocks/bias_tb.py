@@ -5,18 +5,23 @@ What it runs, at each corner (tt, slow, fast; or the one corner that signoff giv
      device (sg13_lv_nmos w=2u l=0.26u, drain held at 0.6 V), vref_pk, supply current; the
      same with en low (every output must be off).
   2. bias_cgm start-up: vdd ramps 0 to vdd in 20 ns with en tied to the supply (en high);
-     the time until every output current stays within 2 % of its final value.
+     the time until every output current stays within 2 % of its final value. Then en rises
+     at 10 ns with the supply up (settling time from the en edge) and falls at 110 ns (the
+     largest output current left 50 ns later).
   3. peak_det on a tank stand-in (7.0 GHz anti-phase sinusoids around vdd behind 10 ohm),
      biased from bias_cgm's ib_pk, loaded by the real next stage (sa_cmp clocked at
      109.375 MHz with in_p = pk, in_n = vref_pk): pk against amplitude 0.2 to 0.6 V single-ended
      peak, ripple, slope at 0.45 V, the amplitude at which pk crosses vref_pk, the comparator's
      decisions, and the input capacitance that in_p presents (first harmonic of its current).
   4. inj_dac: current per code (0, 1, 2, 4, 8, 16, 32, 63, and 63 with en low) into a tail
-     held at 0.25 V, mirrored from bias_cgm's ib_inj.
+     held at 0.6 V (the weights) and at 0.3 V (near the pair's tail), mirrored from
+     bias_cgm's ib_inj.
   5. inj_pair + inj_dac + bias_cgm: the incoming clock (7.0 GHz, 250 mV peak each side around
      0.8 V, 50 ohm each side, 25 ps 20-80 % edges) on the gates, drains on a vdd-referred
      stand-in of the tank (400 ohm per side in parallel with a 100 nH choke, so the drains sit
-     at vdd in DC); the first harmonic of i(out_p) - i(out_n) at codes 16, 32 and 63.
+     at vdd in DC); the first harmonic of i(out_p) - i(out_n) at codes 0 (the gate-drain
+     feedthrough alone), 16, 32 and 63, its phase against the gate drive, against a hard switch
+     of the mean tail current (4/pi x I_tail), the tail voltage, and the drain capacitance on one tank side (AC at 7 GHz, balanced pair).
 
 Figures are printed as `name = number` (currents in uA or mA as named, voltages in V,
 capacitance in fF). Every figure comes from the schematic (the blocks' transistor netlists).
@@ -46,7 +51,7 @@ UNIT = "sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
 OUTPUTS = ["ib_osc", "ib_inj", "ib_cml", "ib_pk", "ib_mon"]
 AMPS = [0.2, 0.3, 0.4, 0.45, 0.5, 0.6]
 DAC_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
-PAIR_CODES = [16, 32, 63]
+PAIR_CODES = [0, 16, 32, 63]
 
 
 # ---------------------------------------------------------------- measurement functions
@@ -90,11 +95,11 @@ def window_stats(t, y, t0, t1):
     return float(np.mean(yu)), float(ys.max() - ys.min())
 
 
-def input_capacitance(t, v, i, f, n_cycles):
+def input_capacitance(t, v, i, f, n_cycles, t_end=None):
     """Capacitance that a node shows at f: Im(I1/V1) / (2 pi f), with i the current INTO the
-    node and v its voltage (first harmonics over the last n_cycles)."""
-    v1 = first_harmonic(t, v, f, n_cycles)
-    i1 = first_harmonic(t, i, f, n_cycles)
+    node and v its voltage (first harmonics over the last n_cycles before t_end)."""
+    v1 = first_harmonic(t, v, f, n_cycles, t_end)
+    i1 = first_harmonic(t, i, f, n_cycles, t_end)
     if abs(v1) < 1e-9:
         raise ValueError("no signal at f on the voltage")
     return float((i1 / v1).imag / (2 * math.pi * f))
@@ -271,8 +276,8 @@ def run_startup(c, wd):
     vdd = c["vdd"] if c else spice.corner()["vdd"]
     body = "\n".join([
         f"Vdd vdd 0 pwl(0 0 20n {vdd})", _bias_instance(en="vdd"),
-        # receiving units with their drains on the supply through meters
-    ] + [f"Vm{k} vdd d{k} 0\nXu{k} d{k} {o} 0 0 {UNIT}" for k, o in enumerate(OUTPUTS)] + [
+        # receiving units, drains held at 0.6 V through meters (as in the operating point)
+        _unit_loads(),
         ".options method=trap", ".tran 20p 200n"])
     ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
     spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_startup")
@@ -284,6 +289,23 @@ def run_startup(c, wd):
         res[f"su_{o}_final_ua"] = float(y[-1] * 1e6)
         ts.append(settle_time(d["time"], y, 0.02))
     res["su_settle_ns"] = max(ts) * 1e9
+    # en rising at 10 ns with the supply up: time to settle, and en falling at 110 ns: the
+    # outputs' current 50 ns later
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)",
+        _bias_instance(), _unit_loads(), ".options method=trap", ".tran 20p 160n"])
+    ctl = ["run", "wrdata enable.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
+    spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_enable")
+    d = read_wrdata(wd / "enable.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
+    t = d["time"]
+    on = t <= 110e-9
+    ts, off = [], []
+    for k in range(len(OUTPUTS)):
+        y = d[f"i(vm{k})"]
+        ts.append(settle_time(t[on], y[on], 0.02) - 10e-9)
+        off.append(abs(float(y[-1])))
+    res["en_settle_ns"] = max(ts) * 1e9
+    res["en_off_worst_ua"] = max(off) * 1e6
     return res
 
 
@@ -311,12 +333,19 @@ def run_pk(c, wd):
         spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_pk")
         d = read_wrdata(wd / "pk.txt", ["v(pk)", "v(vref_pk)", "v(inp)", "i(vip)", "v(cp)", "v(ck)"])
         t = d["time"]
-        t1 = t[-1] - 0.1e-9
-        t0 = t1 - 40 / F_CLK
+        # the last comparator period: rising clock edge at te, falling edge at the end.
+        # Ripple: the 7 GHz ripple between 1 ns after the rising edge and 0.3 ns before
+        # the falling one (no comparator kick inside); kick: the largest excursion of pk
+        # from that window's mean over the whole period.
+        te = (n_cmp - 1 + 0.5) / F_CMP
+        t0, t1 = te + 1e-9, t[-1] - 0.3e-9
         m, pp = window_stats(t, d["v(pk)"], t0, t1)
+        sel = (t > te - 0.5e-9) & (t < t[-1])
+        kick = float(np.max(np.abs(d["v(pk)"][sel] - m)))
         res["amps"].append(a)
         res["pk"].append(m)
         res["ripple_mv"].append(pp * 1e3)
+        res.setdefault("kick_mv", []).append(kick * 1e3)
         vref = window_stats(t, d["v(vref_pk)"], t0, t1)[0]
         # comparator decisions: out_p sampled just before the rising clock edges 3 and 4
         vdd = c["vdd"] if c else spice.corner()["vdd"]
@@ -324,7 +353,9 @@ def run_pk(c, wd):
         dec = [float(np.interp(te - 0.2e-9, t, d["v(cp)"]) > vdd / 2) for te in edges]
         res["decision"].append(dec[-1])
         if abs(a - 0.45) < 1e-9:
-            res["cin_ff"] = input_capacitance(t, d["v(inp)"], d["i(vip)"], F_CLK, 40) * 1e15
+            # i(vip) flows from the source side into in_p
+            res["cin_ff"] = input_capacitance(t, d["v(inp)"], d["i(vip)"], F_CLK, 20,
+                                              t_end=t1) * 1e15
     res["vref_pk"] = vref
     return res
 
@@ -339,19 +370,27 @@ def _code_sources(code, en_high=True):
 
 
 def run_dac(c, wd):
+    """DAC current per code into a tail held at 0.6 V (the unit's reference drain voltage: the
+    weights) and at 0.3 V (about where the injection pair holds the tail)."""
+    vdd = c["vdd"] if c else spice.corner()["vdd"]
     body = "\n".join([
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
-        _code_sources(0), "Vt tail 0 0.25",
+        _code_sources(0), "Vt tail 0 0.6",
         "Xdac g0 g1 g2 g3 g4 g5 ie ib_inj tail vdd 0 inj_dac"])
     ctl = []
-    for code in DAC_CODES:
-        for b in range(6):
-            ctl.append(f"alter vg{b} dc = " + (str(c["vdd"] if c else spice.corner()["vdd"]) if (code >> b) & 1 else "0"))
-        ctl += ["op", f"let dac_{code}_ua = i(vt)*1e6", f"print dac_{code}_ua"]
-    ctl += ["alter vie dc = 0", "op", "let dac_63_off_ua = i(vt)*1e6", "print dac_63_off_ua"]
+    names = []
+    for vt, tag in [(0.6, ""), (0.3, "_t300")]:
+        ctl.append(f"alter vt dc = {vt}")
+        for code in DAC_CODES:
+            for b in range(6):
+                ctl.append(f"alter vg{b} dc = " + (str(vdd) if (code >> b) & 1 else "0"))
+            ctl += ["op", f"let dac_{code}{tag}_ua = -i(vt)*1e6", f"print dac_{code}{tag}_ua"]
+            names.append(f"dac_{code}{tag}_ua")
+        ctl += ["alter vie dc = 0", "op", f"let dac_63_off{tag}_ua = -i(vt)*1e6",
+                f"print dac_63_off{tag}_ua", f"alter vie dc = {vdd}"]
+        names.append(f"dac_63_off{tag}_ua")
     out = spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_dac")
     f = spice.figures(out)
-    names = [f"dac_{k}_ua" for k in DAC_CODES] + ["dac_63_off_ua"]
     return {k: f[k] for k in _need(f, names, "bias_dac")}
 
 
@@ -375,21 +414,40 @@ def run_pair(c, wd):
             "Rlp vdd lp 400", "Rln vdd ln 400", "Llp vdd lp 100n", "Lln vdd ln 100n",
             ".options method=trap",
             f".tran {T / 50:g} {t_stop:g} 0 {T / 50:g}"])
-        ctl = ["run", "wrdata pair.txt i(vmp) i(vmn) v(tail)"]
+        ctl = ["run", "wrdata pair.txt i(vmp) i(vmn) v(tail) v(refp) v(refn)"]
         spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_pair")
-        d = read_wrdata(wd / "pair.txt", ["i(vmp)", "i(vmn)", "v(tail)"])
+        d = read_wrdata(wd / "pair.txt", ["i(vmp)", "i(vmn)", "v(tail)", "v(refp)", "v(refn)"])
         t = d["time"]
         # vmp carries the current from the load into the drain, i.e. the drain current
         idiff = d["i(vmp)"] - d["i(vmn)"]
         i1 = first_harmonic(t, idiff, F_CLK, n_meas)
+        v1 = first_harmonic(t, d["v(refp)"] - d["v(refn)"], F_CLK, n_meas)
+        # phase of the differential drain current against the gate drive (0 = in phase)
+        res[f"pair_{code}_i1_phase_deg"] = math.degrees(np.angle(i1 / v1))
         m_sum, _ = window_stats(t, d["i(vmp)"] + d["i(vmn)"], t[-1] - n_meas * T, t[-1])
         vt_mean, _ = window_stats(t, d["v(tail)"], t[-1] - n_meas * T, t[-1])
         vt_min = float(np.min(d["v(tail)"][t > t[-1] - n_meas * T]))
         res[f"pair_{code}_i1_ma"] = abs(i1) * 1e3
         res[f"pair_{code}_itail_ma"] = m_sum * 1e3
-        res[f"pair_{code}_i1_over_ideal"] = abs(i1) / (4 / math.pi * m_sum)
+        if m_sum > 1e-6:
+            res[f"pair_{code}_i1_over_ideal"] = abs(i1) / (4 / math.pi * m_sum)
         res[f"pair_{code}_vtail_min"] = vt_min
         res[f"pair_{code}_vtail_mean"] = vt_mean
+    # small-signal drain capacitance on one tank side at 7 GHz: gates at 0.8 V, code 32,
+    # drains at vdd through AC meters (operating point of the balanced pair)
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
+        _code_sources(32),
+        "Xdac g0 g1 g2 g3 g4 g5 ie ib_inj tail vdd 0 inj_dac",
+        "Vrp refp 0 0.8", "Vrn refn 0 0.8",
+        "Xpair refp refn op on tail 0 inj_pair",
+        "Vap op vdd dc 0 ac 1", "Van on vdd dc 0"])
+    ctl = [f"ac lin 1 {F_CLK:g} {F_CLK:g}",
+           f"let pair_cdrain_ff = -imag(i(vap))/(2*pi*{F_CLK:g})*1e15",  # into op
+           "print pair_cdrain_ff"]
+    out = spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_pair_ac")
+    f = spice.figures(out)
+    res["pair_cdrain_ff"] = f[_need(f, ["pair_cdrain_ff"], "bias_pair_ac")[0]]
     return res
 
 
@@ -417,10 +475,12 @@ def main(argv=None):
             figs.update(run_startup(c, wd))
         if "pk" in args.part:
             r = run_pk(c, wd)
-            for a, p, rp, dcs in zip(r["amps"], r["pk"], r["ripple_mv"], r["decision"]):
+            for a, p, rp, kk, dcs in zip(r["amps"], r["pk"], r["ripple_mv"], r["kick_mv"],
+                                         r["decision"]):
                 tag = f"{int(round(a * 1000)):03d}"
                 figs[f"pk_a{tag}"] = p
                 figs[f"pk_ripple_a{tag}_mv"] = rp
+                figs[f"pk_kick_a{tag}_mv"] = kk
                 figs[f"pk_high_a{tag}"] = dcs
             figs["pk_vref_pk"] = r["vref_pk"]
             figs["pk_slope_mv_per_10mv"] = slope_mv_per_10mv(r["amps"], r["pk"], 0.45)
@@ -428,9 +488,10 @@ def main(argv=None):
             figs["pk_cin_ff"] = r["cin_ff"]
         if "dac" in args.part:
             figs.update(run_dac(c, wd))
-            lsb, inl = dac_linearity(DAC_CODES, [figs[f"dac_{k}_ua"] for k in DAC_CODES])
-            figs["dac_lsb_ua"] = lsb
-            figs["dac_inl_lsb"] = inl
+            for tag in ["", "_t300"]:
+                lsb, inl = dac_linearity(DAC_CODES, [figs[f"dac_{k}{tag}_ua"] for k in DAC_CODES])
+                figs[f"dac_lsb{tag}_ua"] = lsb
+                figs[f"dac_inl{tag}_lsb"] = inl
         if "pair" in args.part:
             figs.update(run_pair(c, wd))
         for k, v in figs.items():

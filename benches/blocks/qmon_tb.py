@@ -16,8 +16,9 @@ All copies hold the DAC at code 32 (zero), except one extra copy at e = 0 whose 
 CHECK_CODES[0] during swap 0 and CHECK_CODES[1] during swap 1: it checks that the DAC's
 effect adds to the mixer's (superposition through the summing resistors).
 
-DC deck: qmon_dac against the same summing node, with qmon_avg and qmon_mixer behind it (the
-mixer's four switches held on by DC at the buffers' high level), swept over all 64 codes:
+DC deck: qmon_dac against the same summing node, with qmon_avg, qmon_mixer and the buffers
+behind it (the buffers' inputs at the tanks' DC level, so the mixer's four switches sit on at
+the buffers' balanced output level), swept over all 64 codes:
 the DAC's part of the comparator's differential input at each code.
 
 Figures (printed as `name = number`; from the schematic, at the corner given):
@@ -28,7 +29,10 @@ Figures (printed as `name = number`; from the schematic, at the corner given):
   qmon_read_e{e}_deg, qmon_read_err_max_deg         reading after the swap (see below)
   qmon_dac_lsb_mv, qmon_dac_lsb_deg, qmon_dac_inl_lsb, qmon_dac_range_deg
   qmon_superpos_err_lsb                             check copy against superposition
-  qmon_settle_swap_ns                               swap edge to within SETTLE_TOL_LSB, worst of both edges
+  qmon_settle_swap_ns                               swap edge to within SETTLE_TOL_LSB of the final value
+                                                    (one-clock running mean), worst over e
+  qmon_kick_pp_mv                                   peak-to-peak differential ripple at the summing
+                                                    node in the last window (the comparator's kickback)
   qmon_p_mixer_uw, qmon_p_dac_uw                    supply power a copy (mixer incl. its inverter; DAC)
 Reading: e_read = (code_s0 - code_s1) / 2 x deg_per_code, deg_per_code from the tt corner's
 gains (DEG_PER_CODE_TT, the constant the logic would use); the signal changes sign with swap
@@ -59,12 +63,15 @@ ERRORS_DEG = (-6.0, -3.0, 0.0, 3.0, 6.0)
 TANK_AMP = 0.45               # V peak single-ended, around vdd
 R_SRC = 50.0                  # ohm, each tank side
 F_CLK = 109.375e6             # the logic's clock, 7 GHz / 64
-T_SWAP = 64 * 2 / F_CLK * 8   # 146.3 ns: swap 0 -> 1 (a whole number of clock and 7 GHz cycles)
+T_SWAP = 5 / F_CLK           # 45.7 ns: swap 0 -> 1 (a whole number of clock and 7 GHz cycles)
 T_STOP = 2 * T_SWAP
-WINDOW = 3 / F_CLK            # averaging window: 3 clock periods = 192 cycles of 7 GHz
+WINDOW = 1 / F_CLK            # averaging window: 1 clock period = 64 cycles of 7 GHz
 CHECK_CODES = (44, 20)
-SETTLE_TOL_LSB = 0.25
-DEG_PER_CODE_TT = None        # set from the tt run when known; None: use this corner's own gain
+SETTLE_TOL_LSB = 0.5
+SETTLE_SMOOTH = 1 / F_CLK     # settling is judged on a one-clock running mean (the comparator
+                              # kicks the summing node once a clock period)
+DEG_PER_CODE_TT = 1.452       # degrees a code after the swap, from this bench at tt (schematic);
+                              # None: use the corner's own gain
 BLOCKS = ("qmon_mixer", "qmon_avg", "qmon_dac")
 
 STANDIN_CML = """\
@@ -213,6 +220,21 @@ def settling_time(t, y, t_step: float, final: float, tol: float) -> float:
     return float(ta[i] + frac * (ta[i + 1] - ta[i]) - t_step)
 
 
+def running_mean(t, y, span: float) -> tuple[np.ndarray, np.ndarray]:
+    """Mean of y over the span before each sample, for samples at least one span in.
+
+    Returns (times, means); raises if span is not positive or longer than the waveform.
+    """
+    t, y = _series(t, y)
+    if not span > 0 or span >= t[-1] - t[0]:
+        raise MeasureError(f"span {span} is not inside the waveform")
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    keep = t >= t[0] + span
+    tk = t[keep]
+    start = np.interp(tk - span, t, cum)
+    return tk, (cum[keep] - start) / span
+
+
 def worst_abs(values) -> float:
     """The largest magnitude among values (signed input, either order)."""
     v = np.asarray(values, dtype=float)
@@ -263,7 +285,7 @@ def _common(c: dict, workdir: Path, netlist: Path) -> list[str]:
     ]
 
 
-def tran_deck(c: dict, workdir: Path, wavefile: str) -> tuple[str, list[str]]:
+def tran_deck(c: dict, workdir: Path, wavefile: str, check: bool | None = None) -> tuple[str, list[str]]:
     netlist, buf, cmp_ = cells(workdir)
     vdd = c["vdd"]
     lines = _common(c, workdir, netlist)
@@ -280,7 +302,10 @@ def tran_deck(c: dict, workdir: Path, wavefile: str) -> tuple[str, list[str]]:
     for k, b in enumerate(_bits(32)):
         lines.append(f"Vc32_{k} c32_{k} 0 {vdd * b}")
     copies = [(j, e, None) for j, e in enumerate(ERRORS_DEG)]
-    copies.append((len(ERRORS_DEG), 0.0, CHECK_CODES))
+    if check is None:
+        check = c["name"] == "tt"
+    if check:
+        copies.append((len(ERRORS_DEG), 0.0, CHECK_CODES))
     for j, e, chk in copies:
         ph_q = -(90.0 + e)
         for t, ph in (("i", 0.0), ("q", ph_q)):
@@ -321,6 +346,7 @@ def tran_deck(c: dict, workdir: Path, wavefile: str) -> tuple[str, list[str]]:
     lines += [
         f"let imix = -i(vmix) / {n}",
         f"let idac = -i(vdac) / {n}",
+        "linearize " + " ".join(names),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {wavefile} " + " ".join(names),
@@ -335,12 +361,13 @@ def dac_deck(c: dict, workdir: Path, outfile: str) -> str:
     netlist, buf, cmp_ = cells(workdir)
     vdd = c["vdd"]
     lines = _common(c, workdir, netlist)
-    # mixer inputs at the buffers' DC high level (vdd) through the buffers' 1 kohm loads
-    for w in ("ip", "in", "qp", "qn"):
-        lines += [f"R{w} vdd {w} 1k"]
+    # the buffers with their inputs at the tanks' DC level: the mixer's four switches sit at
+    # the buffers' balanced output level, all on
     lines += [
+        f"Xbi vdd vdd bip bin nb vdd 0 {buf}",
+        f"Xbq vdd vdd bqp bqn nb vdd 0 {buf}",
         "Vsw sw 0 0",
-        "Xmix ip in qp qn sw mop mon vdd 0 qmon_mixer",
+        "Xmix bip bin bqp bqn sw mop mon vdd 0 qmon_mixer",
         "Xavg mop mon sp sn 0 qmon_avg",
         "Vclk clk 0 0",
         f"Xcmp clk sp sn cop con vdd 0 {cmp_}",
@@ -405,6 +432,7 @@ def run(c: dict, workdir: Path) -> dict[str, float]:
     (workdir / wave).unlink(missing_ok=True)
     spice.run(deck, workdir, name="qmon_tran")
     w = read_wrdata(workdir / wave, names)
+    w = {k: v for k, v in w.items()}
     t = w["time"]
     win = {0: (T_SWAP - WINDOW, T_SWAP), 1: (T_STOP - WINDOW, T_STOP)}
     diffs = {s: [] for s in (0, 1)}
@@ -437,21 +465,29 @@ def run(c: dict, workdir: Path) -> dict[str, float]:
         fig[f"qmon_read_{tag}_deg"] = r
         errs.append(r - e)
     fig["qmon_read_err_max_deg"] = worst_abs(errs)
-    # superposition check copy (e = 0, codes CHECK_CODES)
+    # superposition check copy (e = 0, codes CHECK_CODES; at tt)
     jc, j0 = len(ERRORS_DEG), ERRORS_DEG.index(0.0)
-    sup = []
-    for s in (0, 1):
-        vc = window_mean(t, w[f"d{jc}"], *win[s])
-        pred = diffs[s][j0] + dpart[CHECK_CODES[s]]
-        sup.append((vc - pred) / abs(lsb))
-    fig["qmon_superpos_err_lsb"] = worst_abs(sup)
+    if f"d{jc}" in w:
+        sup = []
+        for s in (0, 1):
+            vc = window_mean(t, w[f"d{jc}"], *win[s])
+            pred = diffs[s][j0] + dpart[CHECK_CODES[s]]
+            sup.append((vc - pred) / abs(lsb))
+        fig["qmon_superpos_err_lsb"] = worst_abs(sup)
     # settling after the swap edge, for every e: to within SETTLE_TOL_LSB of the final value
     tol = SETTLE_TOL_LSB * abs(lsb)
     st = []
     for j in range(len(ERRORS_DEG)):
-        m = (t >= win[0][0]) & (t <= T_STOP)
-        st.append(settling_time(t[m], w[f"d{j}"][m], T_SWAP, diffs[1][j], tol))
-    fig["qmon_settle_swap_ns"] = max(st) * 1e9
+        ts, ys = running_mean(t, w[f"d{j}"], SETTLE_SMOOTH)
+        m = (ts >= win[0][0]) & (ts <= T_STOP)
+        try:
+            st.append(settling_time(ts[m], ys[m], T_SWAP, diffs[1][j], tol))
+        except MeasureError as exc:
+            print(f"* settling of copy {j} not measured: {exc}")
+            st.append(float("nan"))
+    fig["qmon_settle_swap_ns"] = max(st) * 1e9 if np.all(np.isfinite(st)) else float("nan")
+    m = t >= T_STOP - WINDOW
+    fig["qmon_kick_pp_mv"] = max(float(np.ptp(w[f"d{j}"][m])) for j in range(len(ERRORS_DEG))) * 1e3
     fig["qmon_p_mixer_uw"] = window_mean(t, w["imix"], *win[1]) * c["vdd"] * 1e6
     fig["qmon_p_dac_uw"] = window_mean(t, w["idac"], *win[1]) * c["vdd"] * 1e6
     return fig

@@ -8,7 +8,10 @@ code, one clk_wire on each side with its drive end at the tank node) or, until t
 exist, a stand-in (a 2.0 nH differential coil with Q = 10 at 7 GHz as two 1.0 nH halves with
 4.4 ohm each, and 350 fF to vss on each side).  The oscillator starts from a small kick: a
 0.5 V step through 5 fF (and 50 ohm) onto each node of a tank, of either polarity, with the
-Q tank's kick a chosen fraction of a period after (or before) the I tank's.
+Q tank's kick a chosen fraction of a period after (or before) the I tank's; or a sine burst
+of a few cycles at 7.0 GHz on each tank (the Q burst a chosen fraction of a period after or
+before the I burst), which seeds one quadrature order strongly before the oscillator is
+left alone.
 
 Supplies are split so that the bench reads each block's own current: `vct` feeds the coils'
 centre taps (all of qosc's current), `vdac` feeds tail_dac, `vdd` the rest.  The coupling
@@ -95,7 +98,8 @@ def build_deck(c: dict, header: Path, netlist: Path, wavefile: str, code: int = 
                tank: str = "auto", kick_v: float = 0.5) -> str:
     if tank == "auto":
         tank = "real" if real_tank_available() else "standin"
-    ki, kq, dq = kick
+    ki, kq, dq = kick[:3]
+    burst = kick[3] if len(kick) > 3 else 0
     period = 1.0 / F_NOM
     t0 = 0.2e-9
     t_i = t0 + max(0.0, -dq) * period
@@ -126,8 +130,16 @@ def build_deck(c: dict, header: Path, netlist: Path, wavefile: str, code: int = 
     for t, k, tk in (("i", ki, t_i), ("q", kq, t_q)):
         for side, sgn in (("p", 1), ("n", -1)):
             amp = kick_v * k * sgn
+            if burst > 0:
+                # a sine burst of `burst` cycles at F_NOM, starting at tk, then held at 0
+                n = int(burst * 20)
+                pts = ["0 0"] + [f"{tk + j * period / 20:.6e} "
+                                 f"{amp * np.sin(2 * np.pi * j / 20):.6f}" for j in range(n + 1)]
+                pwl = " ".join(pts)
+            else:
+                pwl = f"0 0 {tk:.6e} 0 {tk + 20e-12:.6e} {amp}"
             lines += [
-                f"Vk_{t}{side} k_{t}{side} 0 PWL(0 0 {tk:.6e} 0 {tk + 20e-12:.6e} {amp})",
+                f"Vk_{t}{side} k_{t}{side} 0 PWL({pwl})",
                 f"Rk_{t}{side} k_{t}{side} kk_{t}{side} 50",
                 f"Ck_{t}{side} kk_{t}{side} {t}_{side} 5f",
             ]
@@ -173,7 +185,7 @@ def corner_header(c: dict, workdir: Path) -> Path:
 
 def simulate(c: dict, workdir: Path, code: int = RESET_AMP_CODE, bank: int = BANK_MID,
              kick=(1, 0, 0.0), tstop: float = 60e-9, tank: str = "auto", name: str = "qosc",
-             netlist: Path | None = None, window_cycles: int = 40) -> dict:
+             netlist: Path | None = None, window_cycles: int = 40, kick_v: float = 0.5) -> dict:
     """Run one start-up and measure it over the last window_cycles cycles."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -183,7 +195,7 @@ def simulate(c: dict, workdir: Path, code: int = RESET_AMP_CODE, bank: int = BAN
     wave = f"{name}.dat"
     (workdir / wave).unlink(missing_ok=True)
     deck = build_deck(c, header, netlist, wave, code=code, bank=bank, kick=kick, tstop=tstop,
-                      tank=tank)
+                      tank=tank, kick_v=kick_v)
     spice.run(deck, workdir, name=name)
     probes = [f"@n.xosc.{d}.nsg13_lv_nmos[ids]" for g in TAIL_DEVICES.values() for d in g]
     w = read_wrdata(workdir / wave, ["vi", "vq", "icc", "idac"] + probes)
@@ -233,14 +245,20 @@ def main(argv=None) -> int:
     ap.add_argument("--bank", type=int, default=BANK_MID)
     ap.add_argument("--tstop", type=float, default=60e-9)
     ap.add_argument("--tank", default="auto", choices=["auto", "real", "standin"])
-    ap.add_argument("--kick", default="1,0,0", help="I polarity, Q polarity, Q delay in periods")
+    ap.add_argument("--kick", default="1,0,0",
+                    help="I polarity, Q polarity, Q delay in periods[, burst cycles]")
+    ap.add_argument("--kick-v", type=float, default=0.5, help="kick step or burst amplitude, V")
     args = ap.parse_args(argv)
     c = dict(spice.CORNERS[args.corner], name=args.corner) if args.corner else spice.corner()
-    ki, kq, dq = (float(x) for x in args.kick.split(","))
+    kv = [float(x) for x in args.kick.split(",")]
+    if len(kv) not in (3, 4):
+        ap.error("--kick takes three or four numbers")
+    kick = (int(kv[0]), int(kv[1]), kv[2]) + ((kv[3],) if len(kv) == 4 else ())
     workdir = RUN_DIR / f"tb_{c['name']}"
     workdir.mkdir(parents=True, exist_ok=True)
-    res = simulate(c, workdir, code=args.code, bank=args.bank, kick=(int(ki), int(kq), dq),
+    res = simulate(c, workdir, code=args.code, bank=args.bank, kick=kick,
                    tstop=args.tstop, tank=args.tank, netlist=own_netlist(workdir),
+                   kick_v=args.kick_v,
                    name=f"qosc_c{args.code}_b{args.bank}")
     print(f"# corner {c['name']}, amp_code {args.code}, bank {args.bank}, "
           f"tank {'real' if (args.tank == 'auto' and real_tank_available()) else args.tank}")

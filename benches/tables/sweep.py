@@ -58,15 +58,16 @@ GMID_VDS = 0.6
 CML_ITAIL_MA = (0.5, 1.0, 1.5, 2.0, 3.0)
 CML_SWING_SE = (0.3, 0.4)       # single-ended peak-to-peak target, V = Itail * R
 CML_F = 7.0e9
-CML_GMID_TARGETS = (10.0, 8.0, 6.0) # pair sizing: gm/ID (1/V) at Itail/2, L = 0.13u, tt table
+CML_GMID_TARGETS = (10.0, 8.0, 6.0)  # pair sizing: gm/ID (1/V) at Itail/2, L = 0.13u, tt table
 CML_RES_J = 0.3                 # mA per um of rppd width (load resistor width rule)
 CML_WIRE_F = 3e-15              # estimated wire load on every CML output net
 CML_CYCLES, CML_SKIP = 16, 6    # simulate 16 cycles, measure cycles 6 to 15
 
-TSPC_SIZES = ((0.5, 1.0), (1.0, 1.0), (1.0, 2.0), (2.0, 4.0))   # (wn, wp) um, L = 0.13u
+TSPC_SIZES = ((0.5, 1.0), (1.0, 2.0), (2.0, 4.0))   # (wn, wp) um, L = 0.13u
 TSPC_F_GHZ = (2.0, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0)
-TSPC_F_DELAY = 2.0e9            # clock-to-output delay measured at this input frequency
-TSPC_WARM, TSPC_CYCLES = 8, 64  # warm-up cycles, then 64 input cycles checked
+TSPC_F_DELAY = 2.0              # GHz of the list where clock-to-output delay is measured
+TSPC_WARM, TSPC_CYCLES = 4, 64  # warm-up cycles, then 64 input cycles checked
+TSPC_STEPS = 50                 # time steps a cycle in the division runs
 TSPC_WIRE_INT = 1e-15           # estimated wire load on each internal node
 TSPC_WIRE_OUT = 2e-15           # on the output and on the clock net
 
@@ -91,7 +92,7 @@ def _fmt(x) -> str:
         return str(int(x))
     if x is None or not math.isfinite(x):
         return "nan"
-    return f"{x:.4g}"
+    return f"{x + 0.0:.4g}"          # + 0.0 turns -0 into 0
 
 
 def tran_data(path: Path) -> dict[str, np.ndarray]:
@@ -107,7 +108,15 @@ def tran_data(path: Path) -> dict[str, np.ndarray]:
 
 
 # ---------------------------------------------------------------------------------- gm/ID
-def _mos_line(name, d, g, s, b, kind, w, l, ng=1, m=1):
+FINGER_MAX_UM = 2.0   # wider devices are split into fingers of at most 2 um (gate resistance)
+
+
+def _fingers(w: float) -> int:
+    return max(1, math.ceil(w / FINGER_MAX_UM - 1e-9))
+
+
+def _mos_line(name, d, g, s, b, kind, w, l, ng=None, m=1):
+    ng = _fingers(w) if ng is None else ng
     mult = f" m={m}" if m != 1 else ""
     return f"{name} {d} {g} {s} {b} sg13_lv_{kind} {ex.mos_geometry(w, ng)} l={l}u{mult}"
 
@@ -118,7 +127,7 @@ def _gmid_op(c: dict, kind: str, biases: list[tuple[float, float]], work: Path, 
     lines = [spice.header(c), f"* gm/ID sweep, {kind}", f"Vd d 0 {sgn * GMID_VDS}"]
     for i, (l, vgs) in enumerate(biases):
         lines.append(f"Vg{i} g{i} 0 {sgn * vgs:.6f}")
-        lines.append(_mos_line(f"XM{i}", "d", f"g{i}", "0", "0", kind, 1.0, l))
+        lines.append(_mos_line(f"XM{i}", "d", f"g{i}", "0", "0", kind, 1.0, l, ng=1))
     lines += [".options method=trap", ".control", "op"]
     q = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "fug")
     for i in range(len(biases)):
@@ -145,7 +154,7 @@ def gmid_table(c: dict, kind: str, work: Path) -> list[list]:
     for p in _gmid_op(c, kind, biases, work, f"gmid_{kind}"):
         ids = abs(p["ids"])
         cg = p["cgg"] + p["cgsol"] + p["cgdol"]
-        rows.append([p["l"], p["vgs"], p["vgs"] - p["vth"], ids * 1e6 / 1.0, p["gm"] / ids,
+        rows.append([p["l"], p["vgs"], round(p["vgs"] - p["vth"], 4), ids * 1e6 / 1.0, p["gm"] / ids,
                      p["gm"] / p["gds"], ex.ft_hz(p["gm"], cg) / 1e9, p["vth"]])
     return rows
 
@@ -220,7 +229,7 @@ def cml_designs(work: Path, tt_nmos: list[list]) -> list[dict]:
         for it in CML_ITAIL_MA:
             rw = max(1.0, math.ceil(2 * it / CML_RES_J) / 2)
             wp = round(it * 1e3 / 2 / dens, 1)
-            ng = max(1, math.ceil(wp / 2.0 - 1e-9))
+            ng = _fingers(wp)
             k = round(it * 1e-3 / I_UNIT)
             for sw in CML_SWING_SE:
                 designs.append(dict(itail=it, swing=sw, r=sw / (it * 1e-3), rw=rw, wp=wp, ng=ng,
@@ -270,7 +279,7 @@ def _cml_deck(c: dict, designs: list[dict], ac: bool = False) -> tuple[str, list
         lines.append(f"XL1_{i} {n[6]} {n[7]} {n[8]} {n[9]} vdd 0 ib{i} {sub}")
         lines.append(f"XL2_{i} {n[8]} {n[9]} {n[10]} {n[11]} vdd 0 ib{i} {sub}")
         vecs += [f"v(b{i}p)", f"v(b{i}n)", f"v(o{i}p)", f"v(o{i}n)", f"i(vdd_dut{i})"]
-    step = T / 60
+    step = T / 50
     if ac:      # small-signal gain of the DUT at the balanced operating point
         lines += [".control", f"ac lin 1 {CML_F:.4e} {CML_F:.4e}"]
         for i in range(len(designs)):
@@ -288,6 +297,7 @@ def _cml_deck(c: dict, designs: list[dict], ac: bool = False) -> tuple[str, list
 def run_cml(c: dict, work: Path, tt_nmos: list[list]) -> list[list]:
     designs = cml_designs(work, tt_nmos)
     deck, _ = _cml_deck(c, designs)
+    (work / "cml.txt").unlink(missing_ok=True)          # never read an older run's waveforms
     spice.run(deck, work, name="cml")
     acfig = spice.figures(spice.run(_cml_deck(c, designs, ac=True)[0], work, name="cml_ac"))
     w = tran_data(work / "cml.txt")
@@ -325,8 +335,7 @@ def run_cml(c: dict, work: Path, tt_nmos: list[list]) -> list[list]:
 
 # ---------------------------------------------------------------------------------- TSPC
 def _tspc_sub(name: str, wn: float, wp: float) -> str:
-    ngn = 1 if wn <= 2.0 else math.ceil(wn / 2.0)
-    ngp = 1 if wp <= 2.0 else math.ceil(wp / 2.0)
+    ngn, ngp = _fingers(wn), _fingers(wp)
     gn, gp = ex.mos_geometry(wn, ngn), ex.mos_geometry(wp, ngp)
     P = lambda d, g, s: f"{d} {g} {s} vdd sg13_lv_pmos {gp} l=0.13u"   # noqa: E731
     N = lambda d, g, s: f"{d} {g} {s} vss sg13_lv_nmos {gn} l=0.13u"   # noqa: E731
@@ -351,77 +360,96 @@ def _inv(name, a, y, vdd, wn, wp):
         _mos_line(name + "n", y, a, "0", "0", "nmos", wn, 0.13)])
 
 
-def _tspc_deck(c: dict, f: float, sizes) -> tuple[str, float, float]:
+def _tspc_deck(c: dict, f: float, sizes, n_cyc: int, step: float) -> str:
     T = 1 / f
     rise = min(0.025e-9 / 0.6, T / 4)
-    n_cyc = TSPC_WARM + TSPC_CYCLES + 2
     lines = [spice.header(c), f"* TSPC divide-by-2 at {f / 1e9:g} GHz input", "Vdd vdd 0 {vdd}"]
     for i, (wn, wp) in enumerate(sizes):
         sub = f"tspc{i}"
         lines.append(_tspc_sub(sub, wn, wp))
-        # clock: rail-to-rail pulse from 50 ohm into a two-inverter buffer (fanout about 3)
-        wb = round(4 * (wn + wp) / 9, 2)
+        # clock: rail-to-rail pulse from 50 ohm into three inverters; the last one's width
+        # equals the clocked gate width it drives (two flops, 2*(wn+wp) each), the two
+        # before it a fanout of 2 each, so the clock edge is not what limits the divider
+        cw = 4 * (wn + wp)
         lines += [f"Vc{i} s{i} 0 PULSE(0 {{vdd}} {T / 4:.4e} {rise:.4e} {rise:.4e} {T / 2 - rise:.4e} {T:.4e})",
-                  f"Rs{i} s{i} sb{i} 50",
-                  _inv(f"XB1_{i}", f"sb{i}", f"ck{i}b", "vdd", max(0.15, round(wb / 3, 2)), max(0.3, round(2 * wb / 3, 2))),
-                  _inv(f"XB2_{i}", f"ck{i}b", f"ck{i}", "vdd", max(0.15, wb), max(0.3, 2 * wb)),
-                  f"Cw_ck{i} ck{i} 0 {TSPC_WIRE_OUT:.3g}",
+                  f"Rs{i} s{i} sb{i} 50"]
+        nodes = [f"sb{i}", f"k{i}a", f"k{i}b", f"ck{i}"]
+        for j, div in enumerate((4, 2, 1)):
+            wtot = cw / div
+            lines.append(_inv(f"XB{j}_{i}", nodes[j], nodes[j + 1], "vdd",
+                              max(0.15, round(wtot / 3, 2)), max(0.3, round(2 * wtot / 3, 2))))
+        lines += [f"Cw_ck{i} ck{i} 0 {TSPC_WIRE_OUT:.3g}",
                   f"Vdd_dut{i} vdut{i} 0 {{vdd}}",
                   f"XDUT{i} q{i} ck{i} q{i} vdut{i} 0 {sub}",
                   f"XLD{i} q{i} ck{i} r{i} vdd 0 {sub}"]
-    step = min(T / 100, 2e-12)
     vecs = [f"v(ck{i}) v(q{i})" for i in range(len(sizes))] + [f"i(vdd_dut{i})" for i in range(len(sizes))]
     lines += [".options method=trap", ".control",
               f"tran {step:.4e} {n_cyc * T:.6e} 0 {step:.4e}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata tspc.txt " + " ".join(vecs), ".endc", ".end", ""]
-    return "\n".join(lines), T, step
+    return "\n".join(lines)
 
 
 def run_tspc(c: dict, work: Path) -> list[list]:
     vdd = c["vdd"]
     ok = {s: {} for s in TSPC_SIZES}
     delay = {}
-    freqs = sorted(set(TSPC_F_GHZ) | {TSPC_F_DELAY / 1e9})
-    for fg in freqs:
-        f = fg * 1e9
-        deck, T, _ = _tspc_deck(c, f, TSPC_SIZES)
+    # ascending; a size leaves the list at its first failure (fmax needs every lower one).
+    # At TSPC_F_DELAY the same run gives the clock-to-output delays and the supply current
+    # (50 steps a cycle at 2 GHz gave delays within 0.3 ps of a 2 ps-step run at tt).
+    live = list(TSPC_SIZES)
+    for fg in TSPC_F_GHZ:
+        if not live:
+            break
+        T = 1 / (fg * 1e9)
         tag = f"tspc_{fg:g}".replace(".", "p")
-        spice.run(deck, work, name=tag)
+        (work / "tspc.txt").unlink(missing_ok=True)     # never read an older run's waveforms
+        spice.run(_tspc_deck(c, fg * 1e9, live, TSPC_WARM + TSPC_CYCLES + 2, T / TSPC_STEPS),
+                  work, name=tag)
         w = tran_data(work / "tspc.txt")
         t = w["time"]
         t0 = TSPC_WARM * T
-        for i, s in enumerate(TSPC_SIZES):
+        for i, s in enumerate(list(live)):
             ck, q = w[f"v(ck{i})"], w[f"v(q{i})"]
+            m = t >= t0
+            if ck[m].min() > 0.1 * vdd or ck[m].max() < 0.9 * vdd:
+                ok[s][fg] = None          # the bench's clock did not swing: not a verdict
+                continue
             ok[s][fg] = ex.divides_by_two(t, ck, q, vdd, t0, TSPC_CYCLES)
-            if abs(f - TSPC_F_DELAY) < 1:
+            if fg == TSPC_F_DELAY:
                 if not ok[s][fg]:
-                    raise spice.SimulationError(f"TSPC {s} does not divide at {fg} GHz")
+                    raise spice.SimulationError(f"TSPC {s} does not divide at {fg:g} GHz")
                 r, fl = ex.clock_to_output(t, ck, q, vdd, t0)
-                idd = -np.mean(w[f"i(vdd_dut{i})"][t >= t0])
+                m = (t >= t0) & (t <= t0 + TSPC_CYCLES * T)
+                idd = -np.trapezoid(w[f"i(vdd_dut{i})"][m], t[m]) / (t[m][-1] - t[m][0])
                 delay[s] = (r, fl, idd)
+        live = [s for s in live if ok[s][fg]]
     rows = []
     for s in TSPC_SIZES:
-        fmax = None
+        fmax, limit = None, "list_end"
         for fg in TSPC_F_GHZ:                 # highest frequency with every lower one passing
-            if ok[s][fg]:
+            if ok[s].get(fg):
                 fmax = fg
             else:
+                limit = "clock" if ok[s].get(fg) is None else "divider"
                 break
-        fails = [fg for fg in TSPC_F_GHZ if not ok[s][fg]]
+        fails = [fg for fg in TSPC_F_GHZ if ok[s].get(fg) is False]
+        if s not in delay:
+            raise spice.SimulationError(f"TSPC {s}: no delay at {TSPC_F_DELAY:g} GHz (the bench clock did not swing)")
         r, fl, idd = delay[s]
-        rows.append([s[0], s[1], TSPC_F_DELAY / 1e9, r * 1e12, fl * 1e12, idd * 1e6,
+        rows.append([s[0], s[1], TSPC_F_DELAY, r * 1e12, fl * 1e12, idd * 1e6,
                      fmax if fmax is not None else float("nan"),
-                     fails[0] if fails else float("nan")])
+                     fails[0] if fails else float("nan"), limit])
     write_csv(OUT / f"delay_tspc_{c['name']}.csv",
-              "wn_um,wp_um,f_delay_ghz,tcq_rise_ps,tcq_fall_ps,idd_ua,fmax_div2_ghz,first_fail_ghz",
+              "wn_um,wp_um,f_delay_ghz,tcq_rise_ps,tcq_fall_ps,idd_ua,fmax_div2_ghz,first_fail_ghz,fmax_limit",
               f"TSPC 9T flip-flop as divide-by-2, corner {c['name']} ({c['process']} {c['vdd']}V "
               f"{c['temp']}C): every nmos wn, every pmos wp um at L=0.13u; QB to D and to a copy's D; "
-              "clock from a 50 ohm pulse through a two-inverter buffer; tcq = rising clk (vdd/2) to "
+              "clock from a 50 ohm pulse through a three-inverter buffer; tcq = rising clk (vdd/2) to "
               "QB rising / falling (vdd/2) ps at f_delay; idd = DUT flop supply uA at f_delay; "
               "fmax = highest input GHz of " + " ".join(f"{x:g}" for x in TSPC_F_GHZ) +
               " with it and all lower ones dividing over 64 cycles (20/80% swing); "
-              "first_fail = lowest failing GHz (nan: none failed); "
+              "first_fail = lowest failing GHz (nan: none failed); fmax_limit = what ended the "
+              "list: divider (it failed), clock (the bench clock did not swing 10-90%), list_end; "
               f"{TSPC_WIRE_INT * 1e15:.0f} fF estimated wire load on internal nodes, "
               f"{TSPC_WIRE_OUT * 1e15:.0f} fF on QB and clk",
               rows)
@@ -429,6 +457,10 @@ def run_tspc(c: dict, work: Path) -> list[list]:
 
 
 # ---------------------------------------------------------------------------------- main
+def _tag(x: float) -> str:
+    return f"{x:g}".replace(".", "p")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="all", help="tt, slow, fast or all (default)")
@@ -459,10 +491,10 @@ def main(argv=None) -> int:
             if tt_nmos is None:
                 tt_nmos = gmid_table(corner_dict("tt"), "nmos", Path(a.workdir) / "tt")
             for r in run_cml(c, work, tt_nmos):
-                print(f"{name}_cml_{r[0]:g}ma_{r[1]:g}v_gmid{r[5]:g}_delay_ps = {r[9]:.4g}")
+                print(f"{name}_cml_{_tag(r[0])}ma_{_tag(r[1])}v_gmid{_tag(r[5])}_delay_ps = {r[9]:.4g}")
         if "tspc" in parts:
             for r in run_tspc(c, work):
-                print(f"{name}_tspc_wn{r[0]:g}_wp{r[1]:g}_fmax_ghz = {r[6]:.4g}")
+                print(f"{name}_tspc_wn{_tag(r[0])}_wp{_tag(r[1])}_fmax_ghz = {r[6]:.4g}")
     return 0
 
 

@@ -1,0 +1,477 @@
+"""Bench of the divider chains: cml_buf, cml_div2, cml2cmos, tspc_div2, osc_chain, ref_chain.
+
+Writes ngspice decks (benches/spice.py), runs them one at a time in /tmp/work/div/<corner>/,
+and prints `name = number` figures from the schematics:
+
+  buf_*      cml_buf at 7.0 GHz on the tank stand-in and on the incoming clock: differential
+             gain of the 7 GHz fundamentals, output swing, input capacitance per side, current.
+  div_*      cml_div2 (driven by cml_buf, loaded by cml2cmos) at 6.5, 7.0 and 7.5 GHz:
+             input cycles per output cycle, output swing, current; the divide-by-2 range over
+             a frequency list; self-oscillation (no input).
+  c2c_*      cml2cmos duty cycle and current (in the chain, loaded by the first tspc_div2).
+  tspc1_*    the first tspc_div2 at 3.5 GHz: clock cycles per output cycle, current.
+  osc_*/ref_* the two chains: input cycles per fb/ref cycle (32), per clk_ctl cycle (64), per
+             ref_tick cycle (256), counted over 1024 input cycles; input-to-output delay;
+             supply current and power.
+
+Sources as the project asks: the tank stand-in is a 7 GHz sinusoid at the vdd common mode,
+0.45 V peak a side, through 25 ohm; the incoming clock is a 7 GHz trapezoid around 0.8 V,
+250 mV peak a side, 25 ps 20-80% edges, from 50 ohm each side.  Bias: a diode-connected unit
+NMOS (w=2u l=0.26u) fed 50 uA from its own supply stands in for bias_cgm's ib_cml node.
+The chain outputs carry a kit sg13g2_dfrbp_1 clock pin each (the detector's input stand-in).
+
+Usage: python3 benches/blocks/div_tb.py [--corners tt,slow,fast] [--only buf,div,range,chain]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spice  # noqa: E402
+
+RUN = Path("/tmp/work/div")
+F_IN = 7.0e9
+PPC = 50                     # time steps per input cycle (trap)
+NUNIT = "w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
+
+
+# ----------------------------------------------------------------- measurement functions
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise ValueError("time and signal must be 1-D arrays of one length")
+    if t.size < 3:
+        raise ValueError("signal too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("signal holds NaN or inf")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase strictly")
+    return t, v
+
+
+def crossings(t, v, level, direction="rise"):
+    """Interpolated times where v crosses level ('rise', 'fall' or 'both')."""
+    if direction not in ("rise", "fall", "both"):
+        raise ValueError(f"direction {direction!r}")
+    t, v = _check(t, v)
+    a, b = v[:-1] - level, v[1:] - level
+    up = (a < 0) & (b >= 0)
+    dn = (a >= 0) & (b < 0)
+    sel = up if direction == "rise" else dn if direction == "fall" else (up | dn)
+    i = np.nonzero(sel)[0]
+    return t[i] + (t[i + 1] - t[i]) * (level - v[i]) / (v[i + 1] - v[i])
+
+
+def cycles_per_period(t, vin, vout, lin, lout, t0=0.0):
+    """For each whole output period after t0 (rising edge to rising edge of vout), the number of
+    rising input edges inside it.  A divide-by-N gives N for every period."""
+    ti = crossings(t, vin, lin, "rise")
+    to = crossings(t, vout, lout, "rise")
+    to = to[to >= t0]
+    if to.size < 2:
+        raise ValueError("fewer than two output rising edges: no whole output period")
+    return np.array([np.count_nonzero((ti >= a) & (ti < b)) for a, b in zip(to[:-1], to[1:])])
+
+
+def division_ratio(t, vin, vout, lin, lout, t0=0.0):
+    """The division ratio if every whole output period holds the same number of input cycles,
+    else raises (a divider that skips or adds cycles)."""
+    n = cycles_per_period(t, vin, vout, lin, lout, t0)
+    if np.any(n != n[0]):
+        raise ValueError(f"output periods hold unequal input cycle counts: {sorted(set(n.tolist()))}")
+    return int(n[0])
+
+
+def duty_cycle(t, v, level, t0=0.0):
+    """Mean fraction of each whole period (rise to rise, after t0) that v spends above level."""
+    r = crossings(t, v, level, "rise")
+    f = crossings(t, v, level, "fall")
+    r = r[r >= t0]
+    if r.size < 2:
+        raise ValueError("fewer than two rising edges: no whole period")
+    duties = []
+    for a, b in zip(r[:-1], r[1:]):
+        ff = f[(f > a) & (f < b)]
+        if ff.size != 1:
+            raise ValueError("period without exactly one falling edge")
+        duties.append((ff[0] - a) / (b - a))
+    return float(np.mean(duties))
+
+
+def edge_delay(t, vin, vout, lin, lout, in_dir="rise", out_dir="rise", t0=0.0):
+    """Mean delay from each output edge (out_dir) back to the latest input edge (in_dir)
+    before it, over output edges after t0.  Raises if no output edge has an input edge before."""
+    ti = crossings(t, vin, lin, in_dir)
+    to = crossings(t, vout, lout, out_dir)
+    to = to[to >= t0]
+    d = []
+    for x in to:
+        prev = ti[ti < x]
+        if prev.size:
+            d.append(x - prev[-1])
+    if not d:
+        raise ValueError("no output edge follows an input edge")
+    return float(np.mean(d))
+
+
+def fundamental(t, v, f, n_cycles):
+    """Complex amplitude of the component at f over the last n_cycles whole cycles of v."""
+    t, v = _check(t, v)
+    t1 = t[-1]
+    t0 = t1 - n_cycles / f
+    if t0 < t[0]:
+        raise ValueError("record shorter than n_cycles")
+    tu = np.linspace(t0, t1, int(n_cycles * 64), endpoint=False)
+    vu = np.interp(tu, t, v)
+    return 2.0 * np.mean(vu * np.exp(-2j * math.pi * f * tu))
+
+
+# ----------------------------------------------------------------------- deck pieces
+def corner_dict(name):
+    return dict(spice.CORNERS[name], name=name)
+
+
+def bias_lines(c):
+    return (f"Vbs vbs 0 {c['vdd']}\nIb vbs ib 50u\n"
+            f"XMbias ib ib 0 0 sg13_lv_nmos {NUNIT}\n")
+
+
+def tank_source(c, f, p="in_p", n="in_n", tag="s", amp=0.45, r=25):
+    """The tank stand-in: sinusoid at the vdd common mode through a small resistance."""
+    vcm = c["vdd"]
+    return (f"V{tag}p {tag}p 0 dc {vcm} sin({vcm} {amp} {f} 0 0 0)\n"
+            f"V{tag}n {tag}n 0 dc {vcm} sin({vcm} {amp} {f} 0 0 180)\n"
+            f"R{tag}p {tag}p {p} {r}\nR{tag}n {tag}n {n} {r}\n")
+
+
+def clock_source(f, p="in_p", n="in_n", tag="s", vcm=0.8, amp=0.25, r=50, t2080=25e-12):
+    """The incoming clock: trapezoid, 20-80% edges t2080, from r each side."""
+    T = 1.0 / f
+    tr = t2080 / 0.6
+    pw = T / 2 - tr
+    lo, hi = vcm - amp, vcm + amp
+    return (f"V{tag}p {tag}p 0 pulse({lo} {hi} 0 {tr} {tr} {pw} {T})\n"
+            f"V{tag}n {tag}n 0 pulse({hi} {lo} 0 {tr} {tr} {pw} {T})\n"
+            f"R{tag}p {tag}p {p} {r}\nR{tag}n {tag}n {n} {r}\n")
+
+
+def source(c, kind, f):
+    return tank_source(c, f) if kind == "tank" else clock_source(f)
+
+
+LEAVES = ("cml_buf", "cml_div2", "cml2cmos", "tspc_div2")
+
+
+def deck_head(c, workdir):
+    """Model lines of corner c (or signoff's header), the leaf blocks (signoff's netlist, else
+    this bench's four leaves), the kit's standard cells and the two chain levels."""
+    hdr = os.environ.get("SIGNOFF_HEADER")
+    net = os.environ.get("SIGNOFF_NETLIST")
+    lines = [f"* divider chain bench, corner {c['name']}"]
+    lines.append(f".include {hdr}" if hdr else spice.header(c))
+    if net:
+        lines.append(f".include {net}")
+    else:
+        lines += [f".include {spice.ROOT / 'analog' / (n + '.spice')}" for n in LEAVES]
+    lines += [f".include {spice.STDCELL_SPICE}",
+              f".include {spice.ROOT / 'analog' / 'osc_chain_top.spice'}",
+              f".include {spice.ROOT / 'analog' / 'ref_chain_top.spice'}",
+              f"Vdd vdd 0 {c['vdd']}", ""]
+    return "\n".join(lines)
+
+
+def dff_load(name, clk_node):
+    """A kit flip-flop whose clock pin is the load (D tied low, reset high)."""
+    return f"X{name} {name}_q {name}_qn {clk_node} 0 vdd vdd 0 sg13g2_dfrbp_1\n"
+
+
+def read(workdir, fname, names):
+    d = np.loadtxt(Path(workdir) / fname)
+    if d.ndim != 2 or d.shape[1] != 2 * len(names):
+        raise spice.SimulationError(f"{fname}: expected {2 * len(names)} columns")
+    return d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+def _fmt(x):
+    return f"{x:.6g}"
+
+
+# ----------------------------------------------------------------------------- benches
+def front_end(c, kind, f, n_cycles, workdir, tag, with_clock=True):
+    """cml_buf -> cml_div2 -> cml2cmos -> tspc_div2 -> tspc_div2, each block on its own supply
+    source so that its current is measured.  Returns (t, waves, currents)."""
+    T = 1.0 / f
+    src = source(c, kind, f) if with_clock else (
+        f"Vsp in_p 0 {c['vdd'] if kind == 'tank' else 0.8}\nVsn in_n 0 {c['vdd'] if kind == 'tank' else 0.8}\n")
+    deck = deck_head(c, workdir) + bias_lines(c) + src + f"""
+Vib vdd vd_buf 0
+Vid vdd vd_div 0
+Vic vdd vd_c2c 0
+Vit vdd vd_t1 0
+Xbuf in_p in_n b_p b_n ib vd_buf 0 cml_buf
+Xdiv b_p b_n d_p d_n ib vd_div 0 cml_div2
+Xc2c d_p d_n c vd_c2c 0 cml2cmos
+Xt1 c t1 t1b vd_t1 0 tspc_div2
+Xt2 t1 t2 t2b vdd 0 tspc_div2
+.ic v(xdiv.m_p)={c['vdd']} v(xdiv.m_n)={c['vdd'] - 0.3}
+.options method=trap
+.tran {T / PPC} {n_cycles * T}
+.control
+run
+meas tran i_buf_{tag} avg i(Vib) from={n_cycles * T / 2} to={n_cycles * T}
+meas tran i_div_{tag} avg i(Vid) from={n_cycles * T / 2} to={n_cycles * T}
+meas tran i_c2c_{tag} avg i(Vic) from={n_cycles * T / 2} to={n_cycles * T}
+meas tran i_t1_{tag} avg i(Vit) from={n_cycles * T / 2} to={n_cycles * T}
+wrdata fe_{tag}.txt v(in_p) v(in_n) v(b_p) v(b_n) v(d_p) v(d_n) v(c) v(t1) v(t2)
+.endc
+.end
+"""
+    out = spice.run(deck, workdir, f"fe_{tag}")
+    fig = spice.figures(out)
+    cur = {}
+    for blk in ("buf", "div", "c2c", "t1"):
+        key = f"i_{blk}_{tag}"
+        if key not in fig:
+            raise spice.SimulationError(f"{key} not printed")
+        cur[blk] = fig[key]
+    t, w = read(workdir, f"fe_{tag}.txt", ["in_p", "in_n", "b_p", "b_n", "d_p", "d_n", "c", "t1", "t2"])
+    return t, w, cur
+
+
+def bench_buf(c, workdir, res):
+    for kind in ("tank", "clk"):
+        n = 90                      # the first 50 cycles settle the AC couplings (slow: ~25)
+        t, w, cur = front_end(c, kind, F_IN, n, workdir, f"buf_{kind}")
+        vin = w["in_p"] - w["in_n"]
+        vout = w["b_p"] - w["b_n"]
+        g = abs(fundamental(t, vout, F_IN, 20)) / abs(fundamental(t, vin, F_IN, 20))
+        m = t > t[-1] - 20 / F_IN
+        res[f"buf_gain_{kind}"] = g
+        res[f"buf_swing_se_pp_{kind}"] = float(w["b_p"][m].max() - w["b_p"][m].min())
+        res[f"buf_out_cm_{kind}"] = float(np.mean(0.5 * (w["b_p"][m] + w["b_n"][m])))
+        res[f"buf_ma_{kind}"] = cur["buf"] * 1e3
+        # the first tspc_div2 at 3.5 GHz and cml2cmos come out of the same run
+        if kind == "tank":
+            t0 = t[-1] - 40 / F_IN
+            res["div_ratio_7g0"] = division_ratio(t, vin, w["d_p"] - w["d_n"], 0.0, 0.0, t0)
+            res["c2c_duty"] = duty_cycle(t, w["c"], c["vdd"] / 2, t0)
+            res["tspc1_ratio_3g5"] = division_ratio(t, w["c"], w["t1"], c["vdd"] / 2, c["vdd"] / 2, t0)
+            res["div_ma"] = cur["div"] * 1e3
+            res["c2c_ma"] = cur["c2c"] * 1e3
+            res["tspc1_ma"] = cur["t1"] * 1e3
+            md = t > t0
+            dd = w["d_p"] - w["d_n"]
+            res["div_swing_diff_pp_7g0"] = float(dd[md].max() - dd[md].min())
+    # input capacitance per side at 7 GHz, at both input common modes (small signal)
+    for kind, vcm in (("tank", c["vdd"]), ("clk", 0.8)):
+        deck = deck_head(c, workdir) + bias_lines(c) + f"""
+Vtp in_p 0 dc {vcm} ac 1
+Vtn in_n 0 dc {vcm}
+Xbuf in_p in_n b_p b_n ib vdd 0 cml_buf
+Xdiv b_p b_n d_p d_n ib vdd 0 cml_div2
+.control
+ac lin 1 {F_IN} {F_IN}
+let cin_{kind} = abs(imag(i(Vtp)))/(2*pi*{F_IN})
+let gin_{kind} = real(i(Vtp))
+print cin_{kind} gin_{kind}
+.endc
+.end
+"""
+        fig = spice.figures(spice.run(deck, workdir, f"cin_{kind}"))
+        if f"cin_{kind}" not in fig:
+            raise spice.SimulationError(f"cin_{kind} not printed")
+        res[f"buf_cin_ff_{kind}"] = fig[f"cin_{kind}"] * 1e15
+
+
+def bench_div(c, workdir, res, freqs=(6.5e9, 7.0e9, 7.5e9)):
+    for f in freqs:
+        tag = f"div_{f / 1e9:.1f}".replace(".", "g")
+        t, w, cur = front_end(c, "tank", f, 90, workdir, tag)
+        t0 = t[-1] - 40 / f
+        vin = w["in_p"] - w["in_n"]
+        dd = w["d_p"] - w["d_n"]
+        name = f"{f / 1e9:.1f}".replace(".", "g")
+        try:
+            res[f"div_ratio_{name}"] = division_ratio(t, vin, dd, 0.0, 0.0, t0)
+        except ValueError:
+            res[f"div_ratio_{name}"] = 0
+        md = t > t0
+        res[f"div_swing_diff_pp_{name}"] = float(dd[md].max() - dd[md].min())
+        try:
+            res[f"tspc1_ratio_{name}"] = division_ratio(t, w["c"], w["t1"], c["vdd"] / 2, c["vdd"] / 2, t0)
+        except ValueError:
+            res[f"tspc1_ratio_{name}"] = 0
+    # self-oscillation: no input clock
+    t, w, _ = front_end(c, "tank", F_IN, 60, workdir, "div_free", with_clock=False)
+    dd = w["d_p"] - w["d_n"]
+    m = t > t[-1] / 2
+    swing = float(dd[m].max() - dd[m].min())
+    z = crossings(t[m], dd[m], 0.0, "rise")
+    res["div_free_swing_diff_pp"] = swing
+    res["div_self_osc_ghz"] = float(1e-9 / np.mean(np.diff(z))) if (swing > 0.1 and z.size > 2) else 0.0
+
+
+def bench_range(c, workdir, res, freqs=(3e9, 4e9, 5e9, 6e9, 6.5e9, 7e9, 7.5e9, 8e9, 9e9, 10e9, 11e9)):
+    """Lowest and highest input frequency of the list at which the front end (buffer, divider,
+    converter, two TSPC stages) divides correctly: ratio 2 at the divider and at both TSPCs."""
+    ok = []
+    for f in freqs:
+        tag = f"rng_{f / 1e9:.1f}".replace(".", "g")
+        t, w, _ = front_end(c, "tank", f, 80, workdir, tag)
+        t0 = t[-1] - 36 / f
+        good = True
+        try:
+            vin = w["in_p"] - w["in_n"]
+            good &= division_ratio(t, vin, w["d_p"] - w["d_n"], 0.0, 0.0, t0) == 2
+            good &= division_ratio(t, w["c"], w["t1"], c["vdd"] / 2, c["vdd"] / 2, t0) == 2
+            good &= division_ratio(t, w["t1"], w["t2"], c["vdd"] / 2, c["vdd"] / 2, t0) == 2
+        except ValueError:
+            good = False
+        ok.append(bool(good))
+        res[f"range_ok_{f / 1e9:.1f}".replace(".", "g")] = int(good)
+    fs = np.array(freqs)[np.array(ok)]
+    # the contiguous span around 7 GHz
+    lo = hi = None
+    if ok[list(freqs).index(7e9)]:
+        i = list(freqs).index(7e9)
+        a = i
+        while a > 0 and ok[a - 1]:
+            a -= 1
+        b = i
+        while b < len(freqs) - 1 and ok[b + 1]:
+            b += 1
+        lo, hi = freqs[a], freqs[b]
+    res["range_lo_ghz"] = lo / 1e9 if lo else 0.0
+    res["range_hi_ghz"] = hi / 1e9 if hi else 0.0
+    return fs
+
+
+def stage_delays(t, w, pre, vdd):
+    """Delay of each stage of one chain, each from the input edge that clocks it, and their
+    sum (the chain's input-to-output delay).  pre is the chain's prefix in the waves.
+    Each stage is timed on the edge that clocks the next one: buffer input fall -> output
+    fall; cml_div2 clock fall (the slave tracks while clk_n is high) -> output rise; cml2cmos
+    input rise -> output rise; tspc_div2 clock rise -> output rise."""
+    h = vdd / 2
+    vin = w[pre + "i_p"] - w[pre + "i_n"]
+    vb = w[pre + "b_p"] - w[pre + "b_n"]
+    vd = w[pre + "d_p"] - w[pre + "d_n"]
+    t0 = t[-1] / 2
+    d = {
+        "buf": edge_delay(t, vin, vb, 0.0, 0.0, "fall", "fall", t0),
+        "div": edge_delay(t, vb, vd, 0.0, 0.0, "fall", "rise", t0),
+        "c2c": edge_delay(t, vd, w[pre + "c"], 0.0, h, "rise", "rise", t0),
+    }
+    chain = ["c", "t1", "t2", "t3", "o"]
+    for k in range(4):
+        d[f"tspc{k + 1}"] = edge_delay(t, w[pre + chain[k]], w[pre + chain[k + 1]], h, h,
+                                       "rise", "rise", t0)
+    d["total"] = sum(d.values())
+    return d
+
+
+def bench_chain(c, workdir, res, n_cycles=1024):
+    """Both chains side by side, each on its own supply: the oscillator chain from the tank
+    stand-in, the reference chain from the incoming clock.  Startup (settling of the AC
+    couplings) is run first, then n_cycles input cycles are counted."""
+    T = 1.0 / F_IN
+    n_start = 120
+    n_tot = n_start + n_cycles
+    probes = []
+    for pre, inst, out in (("o", "xosc", "fb"), ("r", "xref", "ref")):
+        probes += [f"v({pre}i_p)", f"v({pre}i_n)"]
+        probes += [f"v({inst}.{n})" for n in ("b_p", "b_n", "d_p", "d_n", "c", "t1", "t2", "t3")]
+        probes.append(f"v({out})")
+    probes += ["v(clk_ctl)", "v(ref_tick)"]
+    names = []
+    for pre in ("o", "r"):
+        names += [pre + n for n in ("i_p", "i_n", "b_p", "b_n", "d_p", "d_n", "c", "t1", "t2", "t3", "o")]
+    names += ["clk_ctl", "ref_tick"]
+    deck = deck_head(c, workdir) + bias_lines(c) + tank_source(c, F_IN, "oi_p", "oi_n", "so") \
+        + clock_source(F_IN, "ri_p", "ri_n", "sr") + f"""
+Vio vdd vd_o 0
+Vir vdd vd_r 0
+Xosc oi_p oi_n fb clk_ctl ib vd_o 0 osc_chain
+Xref ri_p ri_n ref ref_tick ib vd_r 0 ref_chain
+{dff_load('dfb', 'fb')}{dff_load('dref', 'ref')}{dff_load('dctl', 'clk_ctl')}{dff_load('dtick', 'ref_tick')}
+.ic v(xosc.xdiv.m_p)={c['vdd']} v(xosc.xdiv.m_n)={c['vdd'] - 0.3} v(xref.xdiv.m_p)={c['vdd'] - 0.01} v(xref.xdiv.m_n)={c['vdd'] - 0.29}
+.options method=trap
+.tran {T / PPC} {n_tot * T}
+.control
+run
+meas tran i_osc_chain avg i(Vio) from={n_start * T} to={n_tot * T}
+meas tran i_ref_chain avg i(Vir) from={n_start * T} to={n_tot * T}
+wrdata chain.txt {' '.join(probes)}
+.endc
+.end
+"""
+    out = spice.run(deck, workdir, "chain")
+    fig = spice.figures(out)
+    for k in ("i_osc_chain", "i_ref_chain"):
+        if k not in fig:
+            raise spice.SimulationError(f"{k} not printed")
+    t, w = read(workdir, "chain.txt", names)
+    t0 = n_start * T
+    h = c["vdd"] / 2
+    vo = w["oi_p"] - w["oi_n"]
+    vr = w["ri_p"] - w["ri_n"]
+    res["osc_fb_ratio"] = division_ratio(t, vo, w["oo"], 0.0, h, t0)
+    res["osc_clk_ctl_ratio"] = division_ratio(t, vo, w["clk_ctl"], 0.0, h, t0)
+    res["ref_ref_ratio"] = division_ratio(t, vr, w["ro"], 0.0, h, t0)
+    res["ref_tick_ratio"] = division_ratio(t, vr, w["ref_tick"], 0.0, h, t0)
+    res["osc_fb_cycles_in_window"] = int(np.count_nonzero(crossings(t, w["oo"], h, "rise") >= t0))
+    res["ref_ref_cycles_in_window"] = int(np.count_nonzero(crossings(t, w["ro"], h, "rise") >= t0))
+    res["osc_clk_ctl_cycles_in_window"] = int(np.count_nonzero(crossings(t, w["clk_ctl"], h, "rise") >= t0))
+    res["osc_fb_duty"] = duty_cycle(t, w["oo"], h, t0)
+    res["ref_ref_duty"] = duty_cycle(t, w["ro"], h, t0)
+    res["osc_c2c_duty"] = duty_cycle(t, w["oc"], h, t0)
+    res["ref_c2c_duty"] = duty_cycle(t, w["rc"], h, t0)
+    for pre, name in (("o", "osc"), ("r", "ref")):
+        d = stage_delays(t, w, pre, c["vdd"])
+        for k, v in d.items():
+            res[f"{name}_delay_{k}_ps"] = v * 1e12
+        # check: the direct delay (differential input falling crossing -> output rise), modulo
+        # one input period, agrees with the sum of the stage delays
+        vin = w[pre + "i_p"] - w[pre + "i_n"]
+        direct = edge_delay(t, vin, w[pre + "o"], 0.0, h, "fall", "rise", t0)
+        x = (d["total"] - direct) / T
+        res[f"{name}_delay_check_ps"] = (x - round(x)) * T * 1e12
+    res["osc_chain_ma"] = fig["i_osc_chain"] * 1e3
+    res["ref_chain_ma"] = fig["i_ref_chain"] * 1e3
+    res["osc_chain_mw"] = res["osc_chain_ma"] * c["vdd"]
+    res["ref_chain_mw"] = res["ref_chain_ma"] * c["vdd"]
+    res["chain_delay_mismatch_ps"] = res["osc_delay_total_ps"] - res["ref_delay_total_ps"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", default="tt,slow,fast")
+    ap.add_argument("--only", default="buf,div,range,chain")
+    a = ap.parse_args(argv)
+    parts = set(a.only.split(","))
+    for cn in a.corners.split(","):
+        c = corner_dict(cn)
+        wd = RUN / cn
+        wd.mkdir(parents=True, exist_ok=True)
+        res = {}
+        if "buf" in parts:
+            bench_buf(c, wd, res)
+        if "div" in parts:
+            bench_div(c, wd, res)
+        if "range" in parts:
+            bench_range(c, wd, res)
+        if "chain" in parts:
+            bench_chain(c, wd, res)
+        for k, v in res.items():
+            print(f"{cn}_{k} = {_fmt(v)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

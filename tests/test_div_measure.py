@@ -1,0 +1,171 @@
+"""Tests of the measurement functions of benches/blocks/div_tb.py on signals with known answers."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
+import div_tb as tb  # noqa: E402
+
+F = 7.0e9
+T = 1.0 / F
+
+
+def _t(n_cycles=70, ppc=50, jitter=True):
+    t = np.arange(int(n_cycles * ppc) + 1) / (F * ppc)
+    if jitter:  # non-uniform steps, as a transient writes them
+        rng = np.random.default_rng(3)
+        t = t + rng.uniform(-0.2, 0.2, t.size) / (F * ppc)
+        t[0] = 0.0
+        t = np.sort(t)
+    return t
+
+
+def _square(t, period, duty=0.5, delay=0.0, lo=0.0, hi=1.2):
+    ph = ((t - delay) / period) % 1.0
+    return np.where(ph < duty, hi, lo)
+
+
+# ---------------------------------------------------------------- crossings
+def test_crossings_rise_and_fall_of_a_sine():
+    t = _t(10)
+    v = np.sin(2 * math.pi * F * t)
+    r = tb.crossings(t, v, 0.0, "rise")
+    f = tb.crossings(t, v, 0.0, "fall")
+    assert r[0] == pytest.approx(1 * T, abs=T / 500)
+    assert r[1] == pytest.approx(2 * T, abs=T / 500)
+    assert f[0] == pytest.approx(0.5 * T, abs=T / 500)
+    assert len(tb.crossings(t, v, 0.0, "both")) == len(r) + len(f)
+
+
+def test_crossings_rejects_garbled_input():
+    t = _t(5)
+    v = np.sin(2 * math.pi * F * t)
+    with pytest.raises(ValueError):
+        tb.crossings(t, v[:-1], 0.0)
+    with pytest.raises(ValueError):
+        tb.crossings(t[::-1], v, 0.0)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        tb.crossings(t, bad, 0.0)
+    with pytest.raises(ValueError):
+        tb.crossings(t, v, 0.0, "up")
+    with pytest.raises(ValueError):
+        tb.crossings([], [], 0.0)
+
+
+# ---------------------------------------------------------------- division ratio
+@pytest.mark.parametrize("n", [2, 4, 32])
+def test_division_ratio_counts_input_cycles(n):
+    t = _t(4 * n + 2)
+    vin = np.sin(2 * math.pi * F * t)
+    vout = _square(t, n * T, delay=0.3 * T)
+    assert tb.division_ratio(t, vin, vout, 0.0, 0.6) == n
+
+
+def test_division_ratio_factor_two_is_seen():
+    t = _t(70)
+    vin = np.sin(2 * math.pi * F * t)
+    assert tb.division_ratio(t, vin, _square(t, 16 * T, delay=0.3 * T), 0.0, 0.6) == 16
+    assert tb.division_ratio(t, vin, _square(t, 32 * T, delay=0.3 * T), 0.0, 0.6) == 32
+
+
+def test_division_ratio_raises_on_a_skipped_cycle():
+    t = _t(70)
+    vin = np.sin(2 * math.pi * F * t)
+    # periods of 2, 2, 3, 2, ... input cycles: a divider that slips
+    edges = np.cumsum([0.3, 2, 2, 3, 2, 2, 2, 2, 2, 2]) * T
+    vout = np.zeros_like(t)
+    for a in edges:
+        vout[(t >= a) & (t < a + T)] = 1.2
+    with pytest.raises(ValueError):
+        tb.division_ratio(t, vin, vout, 0.0, 0.6)
+
+
+def test_division_ratio_raises_without_output():
+    t = _t(20)
+    vin = np.sin(2 * math.pi * F * t)
+    with pytest.raises(ValueError):
+        tb.division_ratio(t, vin, np.zeros_like(t), 0.0, 0.6)
+
+
+def test_cycles_per_period_starts_after_t0():
+    t = _t(40)
+    vin = np.sin(2 * math.pi * F * t)
+    vout = _square(t, 4 * T, delay=0.3 * T)
+    n = tb.cycles_per_period(t, vin, vout, 0.0, 0.6, t0=20 * T)
+    assert np.all(n == 4) and 3 <= n.size <= 5
+
+
+# ---------------------------------------------------------------- duty cycle
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.7])
+def test_duty_cycle_known(duty):
+    t = _t(40)
+    v = _square(t, 2 * T, duty=duty, delay=0.1 * T)
+    assert tb.duty_cycle(t, v, 0.6) == pytest.approx(duty, abs=0.01)
+
+
+def test_duty_cycle_sees_inverted_signal():
+    t = _t(40)
+    v = _square(t, 2 * T, duty=0.3, delay=0.1 * T)
+    assert tb.duty_cycle(t, 1.2 - v, 0.6) == pytest.approx(0.7, abs=0.01)
+
+
+def test_duty_cycle_raises_on_flat_signal():
+    t = _t(10)
+    with pytest.raises(ValueError):
+        tb.duty_cycle(t, np.full_like(t, 1.2), 0.6)
+
+
+# ---------------------------------------------------------------- delay
+def test_edge_delay_known_shift():
+    t = _t(40)
+    vin = _square(t, 2 * T, delay=0.0)
+    vout = _square(t, 2 * T, delay=0.37 * T)
+    assert tb.edge_delay(t, vin, vout, 0.6, 0.6, t0=T) == pytest.approx(0.37 * T, abs=T / 100)
+
+
+def test_edge_delay_rise_versus_fall_is_not_swapped():
+    t = _t(40)
+    vin = _square(t, 2 * T, duty=0.5, delay=0.0)
+    # output rises 0.2 T after the input falls (an inverting stage)
+    vout = 1.2 - _square(t, 2 * T, duty=0.5, delay=0.2 * T)
+    fall_to_rise = tb.edge_delay(t, vin, vout, 0.6, 0.6, "fall", "rise", t0=T)
+    rise_to_rise = tb.edge_delay(t, vin, vout, 0.6, 0.6, "rise", "rise", t0=T)
+    assert fall_to_rise == pytest.approx(0.2 * T, abs=T / 100)
+    assert rise_to_rise == pytest.approx(1.2 * T, abs=T / 100)
+
+
+def test_edge_delay_twice_the_shift_is_seen():
+    t = _t(40)
+    vin = _square(t, 4 * T)
+    d1 = tb.edge_delay(t, vin, _square(t, 4 * T, delay=0.4 * T), 0.6, 0.6, t0=T)
+    d2 = tb.edge_delay(t, vin, _square(t, 4 * T, delay=0.8 * T), 0.6, 0.6, t0=T)
+    assert d2 / d1 == pytest.approx(2.0, rel=0.03)
+
+
+def test_edge_delay_raises_without_edges():
+    t = _t(10)
+    with pytest.raises(ValueError):
+        tb.edge_delay(t, np.zeros_like(t), _square(t, 2 * T), 0.6, 0.6)
+
+
+# ---------------------------------------------------------------- fundamental
+def test_fundamental_amplitude_and_gain_ratio():
+    t = _t(30)
+    vin = 0.9 * np.cos(2 * math.pi * F * t)
+    vout = 0.3 * np.cos(2 * math.pi * F * t - 0.5) + 0.1 * np.cos(2 * math.pi * 3 * F * t)
+    a_in = tb.fundamental(t, vin, F, 20)
+    a_out = tb.fundamental(t, vout, F, 20)
+    assert abs(a_in) == pytest.approx(0.9, rel=3e-3)
+    assert abs(a_out) / abs(a_in) == pytest.approx(1 / 3, rel=3e-3)
+    assert np.angle(a_out / a_in) == pytest.approx(-0.5, abs=0.01)
+
+
+def test_fundamental_raises_on_short_record():
+    t = _t(5)
+    with pytest.raises(ValueError):
+        tb.fundamental(t, np.cos(2 * math.pi * F * t), F, 20)

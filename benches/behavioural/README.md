@@ -6,7 +6,7 @@ transistor leaf is swapped in (and to find which swap breaks a loop). They use i
 XSPICE gates and switches on purpose, and are never part of the IP: signoff never lists them
 and no signoff bench includes them.
 
-Conventions of the stand-ins: a gate-bias node (ib_*, ibias, icore, icpl) carries the unit
-device's gate voltage in the transistor design; in the stand-ins it carries 1 V per mA of the
-current that the node stands for, so stand-ins work only with stand-ins on either side of such
-a node (tail_dac with qosc, inj_dac with inj_pair, bias_cgm with every user of its outputs).
+Conventions of the stand-ins: bias_cgm's stand-in drives its gate-bias outputs from real unit
+devices, so transistor blocks work behind it. The nodes icore/icpl (tail_dac to qosc) and tail
+(inj_dac to inj_pair) carry 1 V per mA between stand-ins, so those pairs are swapped together,
+and so are peak_det and bias_cgm (vref_pk is the peak detector's replica).

@@ -1,0 +1,64 @@
+# iresclk blocks and ports
+
+One analog leaf a file, `analog/NAME.spice`, a hand-written ngspice subcircuit whose header
+comment gives its topology and the reason for each size; one logic module a file,
+`rtl/NAME.sv`. Levels above the leaves (`analog/*_top.spice`) hold only instances. Ports are
+in subcircuit order; `vdd` is the 1.2 V core supply, `vss` ground and substrate; `_p`/`_n`
+are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
+
+## Conventions
+- **Devices.** sg13_lv_nmos and sg13_lv_pmos with junction areas (ad, as, pd, ps) from their
+  finger layout; kit resistors (rppd) and capacitors (cap_cmim). Plain R, L, C stand only for
+  a coil (pi model: the kit has no inductor model), a clock wire (RC ladder) and estimated
+  wiring parasitics (named `Cw_*`, stated in each block).
+- **Simulation form of repeated cells.** Identical cells in parallel (the bank's unit cells)
+  stand as one instance with `m`, one model evaluation for all of them.
+- **Bias.** Every `ib_*` output of `bias_cgm` and every `ibias`/`ib` input is an NMOS
+  gate-bias voltage node: `bias_cgm` drives it from a diode-connected unit device
+  (sg13_lv_nmos w=2u l=0.26u) carrying 50 uA at typical; a block makes k x 50 uA with k copies
+  of that device. `icore` and `icpl` (tail_dac to qosc) are gate-bias nodes of the same kind.
+- **Bank code.** bit = 1 switches that bit's capacitors in (lower frequency). Both tanks'
+  banks take the same code.
+- **Detector.** `early` = the oscillator's divided clock arrived first (the oscillator is
+  fast): the bank code must rise; `late` = the incoming clock's arrived first.
+
+## Analog leaves (`analog/`)
+| block | ports | what it is |
+|---|---|---|
+| `qosc` | `i_p i_n q_p q_n icore icpl vdd vss` | two cross-coupled NMOS pairs and the anti-phase coupling pairs, with an RC delay (rppd, cap_cmim) ahead of each coupling gate; coupling ratio 0.25 by tail copies |
+| `coil` | `p n ct vss` | centre-tapped tank coil, pi model, Q of 10 at 7.0 GHz at 27 °C; `.param l_coil_diff` |
+| `clk_wire` | `drv lane1 lane2 lane3 lane4 vss` | 1.2 mm TopMetal2 wire, 16 pi sections, four 25 fF lane loads; `wire_r`, `wire_c` |
+| `cap_bank` | `p n d0 d1 d2 d3 d4 vdd vss` | 5-bit binary-weighted cap_cmim bank, sg13_lv_nmos switches; the block that is drawn |
+| `tail_dac` | `a0 a1 a2 a3 a4 a5 ibias icore icpl vdd vss` | amplitude DAC: core and coupling tail references from `amp_code` |
+| `inj_pair` | `ref_p ref_n out_p out_n tail vss` | differential NMOS pair, gates on the incoming clock, drains on the I tank |
+| `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |
+| `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
+| `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with its latch |
+| `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` | CML buffer |
+| `cml_div2` | `clk_p clk_n out_p out_n ibias vdd vss` | CML divide-by-2 (two CML latches) |
+| `cml2cmos` | `in_p in_n out vdd vss` | CML to rail-to-rail converter |
+| `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
+| `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of kit flip-flops, sa_cmp arbiter, retiming flop |
+| `bias_cgm` | `en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss` | constant-gm bias with start-up |
+| `qmon_mixer` | `i_p i_n q_p q_n swap out_p out_n vdd vss` | passive NMOS mixer, I times Q; `swap` exchanges its inputs |
+| `qmon_avg` | `in_p in_n out_p out_n vss` | rppd and cap_cmim average |
+| `qmon_dac` | `r0 r1 r2 r3 r4 r5 out_p out_n vdd vss` | 6-bit reference DAC of the monitor |
+
+## Levels above the leaves (instances only)
+| file | subcircuit | what it holds |
+|---|---|---|
+| `analog/osc_chain_top.spice` | `osc_chain in_p in_n fb clk_ctl ib vdd vss` | cml_buf, cml_div2, cml2cmos, 4 tspc_div2 to `fb` (218.75 MHz), a fifth to `clk_ctl` |
+| `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick` |
+| `analog/iresclk_top.spice` | `iresclk_analog ...` | every analog block: both tanks with coils, banks and wires, the injection, both chains, the detector, the amplitude loop's detector and comparator, the monitor (ports in its header) |
+
+## Logic (`rtl/`, clock `clk_ctl`, 109.375 MHz)
+`iresclk_ctrl` is the top (ports as in the block page of the specification). Inside:
+`seq` (bias, amplitude, band search with injection gated, injection on), `dlf_bank` (binary
+band search; moves only while `inj_en` is low), `dlf_amp`, `lock_det`. Not built yet:
+`lor_det`, `qmon_ctrl`, `regs` (their outputs are tied to 0; see signoff/pending).
+Reset values start the oscillator: bias_en 1, amp_code 40, bank_code 16, inj_code 32, inj_en 0.
+
+## Bench-only files
+`benches/behavioural/` holds behavioural stand-ins with the leaves' names and ports, used
+only to bring the loop up; `benches/cosim/lock_preset.sv` presets the logic's codes for the
+closed-loop bench. Neither is part of the IP.
