@@ -5,7 +5,11 @@
 * Topology: in_p is AC-coupled (cap_cmim) into a self-biased CMOS inverter whose input sits
 *   at its own switching threshold through an rhigh feedback resistor, so the duty cycle
 *   stays near 50% at every corner whatever the CML common mode; three further inverters
-*   bring it to the rails and drive the first tspc_div2.  in_n drives the same coupling
+*   bring it to the rails and drive the first tspc_div2.  The second and third inverters also
+*   carry an rhigh feedback resistor: it holds each one's mean output at its mean input (its
+*   threshold), which removes the duty-cycle drift that the small-signal stages build up at
+*   the slow corner (without them the first tspc_div2 stopped at 3.75 GHz, ss, 1.14 V, 125 C:
+*   docs/failures/cml2cmos-duty-drift-at-slow-corner.md).  in_n drives the same coupling
 *   capacitor and self-biased input stage (and the second inverter) as a dummy, so both
 *   outputs of cml_div2 see one load.  No bias port: the stage biases itself.
 *   A first version with a weak cross-coupled inverter pair between the two sides stuck at
@@ -19,7 +23,9 @@
 *   Cc: cap_cmim w=6u l=6u, about 55 fF, against about 15 fF of inverter input (with Miller):
 *     about 85% of the CML swing reaches the gate.
 *   Rf: rhigh w=0.5u l=15u, about 48 kohm: divided by the inverter gain it sets the high-pass
-*     corner near 0.3 GHz, an order below 3.5 GHz, and it draws no DC current.
+*     corner near 0.3 GHz, an order below 3.5 GHz, and it draws no DC current.  The same
+*     resistor across stages 2 and 3 (Rf2p, Rf3p) is weak against their drive (a few kohm)
+*     and costs little gain.
 *   Stage 1: N w=3u / P w=6u ng=2, l=0.13u, into a stage 2 half its size (fanout 0.5):
 *     a 1.5u/3u first stage left the slow corner's duty cycle at 0.44, this one at 0.45 with
 *     full swing, and a five-stage chain of smaller devices failed at the slow corner.
@@ -36,8 +42,10 @@ XMn1p a2 a1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps
 XMp1p a2 a1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XMn2p a3 a2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMp2p a3 a2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XRf2p a2 a3 vss rhigh w=0.5u l=15u b=0
 XMn3p a4 a3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMp3p a4 a3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRf3p a3 a4 vss rhigh w=0.5u l=15u b=0
 XMn4p out a4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 XMp4p out a4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 * side n: dummy input stage and second inverter (load matching)
@@ -47,6 +55,7 @@ XMn1n b2 b1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps
 XMp1n b2 b1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XMn2n b3 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMp2n b3 b2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XRf2n b2 b3 vss rhigh w=0.5u l=15u b=0
 * estimated wiring parasitics
 Cw_a1 a1 vss 2f
 Cw_a2 a2 vss 2f

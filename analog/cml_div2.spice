@@ -26,7 +26,9 @@
 *   Current densities: clock transistors about 50 uA/um and data pairs up to 75 uA/um, rows
 *     L=0.13u, Vov=0.25 V (46.7 uA/um, gm/ID=7.4) and Vov=0.3 V (65.9 uA/um, gm/ID=6.4).
 *   Clock transistors w=6u l=0.13u ng=2: w=4u gave half the output swing at the slow corner
-*     at 7.5 GHz and w=5u lost the swing at 9 GHz; 6u divides 5 to 9 GHz at all three corners.
+*     at 7.5 GHz and w=5u lost the swing at 9 GHz; with 6u the divider alone (clock through
+*     800 ohm and 10 fF) divides 5 to 9 GHz at all three corners.  In the front end the slow
+*     corner's upper limit, 7.5 GHz, is set by cml2cmos and the first tspc_div2 instead.
 *   Data and hold pairs w=4u l=0.13u ng=2: a narrower hold pair (2u, 3u) lost the
 *     latching at the slow corner; 4u regenerates at every corner.
 *   Loads rppd w=1u l=4.5u, about 1.23 kohm (257 ohm/sq + heads): 1.0 kohm (l=3.2u) lost

@@ -28,7 +28,10 @@
 *   (phase zero of the tank impedance, benches/blocks/bank_sweep.py, schematic): the tank's
 *   differential capacitance is then about 304 fF at mid code. It is an estimate to be
 *   re-centred on the oscillator when its real load replaces the 90 fF.
-*   With 1.70 nH: L_half = 0.567 nH, and at 27 C R_half = 3.90 ohm (7.79 ohm p-n).
+*   Re-centred on the transistor oscillator: with qosc, tail_dac at amp code 40 and the real
+*   bank and wires, 1.70 nH gave 7.07 GHz at code 16 (tt, benches/blocks/qosc_tb.py), and
+*   1.73 to 1.75 nH centre code 16 at 7.0 GHz between amp code 40 and the 0.9 V target swing:
+*   l_coil_diff = 1.74 nH. With it L_half = 0.58 nH (R_half from the Q formula below).
 *
 * Loss: Q = 10 at 7.0 GHz, differential (Im(Z)/Re(Z) from p to n with ct at AC ground),
 *   as the specification's coil row asks. With X = w0*l_coil_diff and the shunt
@@ -45,7 +48,7 @@
 *   R(T) = R27*(1 + 3.8e-3*(T - 27)) with T the simulator temperature (R element tc1,
 *   nominal temperature 27 C). L and the shunt capacitance are taken as temperature-flat.
 *
-.param l_coil_diff=1.70n
+.param l_coil_diff=1.74n
 
 .subckt coil p n ct vss
 .param k_coil=0.5

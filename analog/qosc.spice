@@ -24,15 +24,16 @@
 *     amplitude is 1 + m sin(phi) is always stable, and the other (1 - m sin(phi)) is stable only
 *     while sin(phi) < m.  With this coupling sense the strengthened mode is the one where
 *     v(i_p)-v(i_n) leads v(q_p)-v(q_n) by 90 degrees (the wanted mode); the RC gives phi of
-*     about 50 degrees at 7 GHz (sin(phi) = 0.77 > m = 0.25, so the other mode is unstable
+*     about 58 degrees at 7 GHz (sin(phi) = 0.85 > m = 0.25, so the other mode is unstable
 *     with a wide margin at every corner; section 3.4 uses the same first-order RC).
 *
 * Sizes and their reasons (device figures from a DC operating-point sweep on the kit models at
 * tt; the gm/ID sizing-table row will be cited when the project's table exists):
 *   - Tails: unit device w=2u l=0.26u (the project's bias unit, 50 uA at the reference gate
 *     voltage).  Cross-coupled tails m=48 (2.4 mA per tank at the reference voltage), coupling
-*     tails m=12 (0.6 mA per tank): coupling ratio 0.25 by construction, 6.0 mA for both tanks at
-*     the reset amplitude code (tail_dac sets about 52 uA a unit there), inside the 7 mA budget.
+*     tails m=12 (0.6 mA per tank): coupling ratio 0.25 by construction (0.24 measured, the
+*     tails' drain voltages differ), about 6.2 mA for both tanks at the reset amplitude code
+*     40 (tail_dac sets about 50 uA a unit there), inside the 7 mA budget at tt.
 *   - Cross-coupled devices w=24u (8 fingers of 3u) l=0.13u: at 1.2 mA each (balanced pair)
 *     gm/ID is about 8 to 10 (sweep: 0.55 mA, gm 5.5 mS at vgs=vds=0.6 V), so gm of a pair is
 *     far above the 2/Rp_diff that the tank (Rp_diff about 0.7 to 0.9 kohm) needs for start-up,
@@ -40,13 +41,20 @@
 *   - Coupling devices w=6u (2 fingers of 3u) l=0.13u: the same current density as the core
 *     devices at a quarter of the current (0.3 mA each).
 *   - Delay resistor rppd w=0.5u l=4.5u: 2.43 kohm at tt (DC sweep; 2.19k fast, 2.69k slow).
-*     Delay capacitor cap_cmim 2u x 2u (6.3 fF) plus about 10 fF of coupling gate capacitance:
-*     omega*R*C about 1.2 at 7 GHz, phi about 50 degrees (about 45 to 55 over the corners).
-*     R is made large and C small because the RC branch loads each tank node by about
-*     (omega R C)^2 / (R (1 + (omega R C)^2)), 0.25 mS here.
+*     Delay capacitor cap_cmim 2u x 2u (6.3 fF) plus the coupling gate capacitance (about
+*     10 fF, Miller-raised): an AC run of the whole bench (benches/blocks/qosc_tb.py deck at
+*     its DC point) gives v(di_p)/v(i_p) = 0.53 at -59 degrees at 7 GHz at tt, -57.6 degrees
+*     at slow and at fast.  R is made large and C small because the RC branch loads each
+*     tank node by about (omega R C)^2 / (R (1 + (omega R C)^2)), about 0.3 mS here.
+*     Without the delay (resistor shorted, no cap) the bench's unwanted-order start-ups
+*     settle with I lagging Q: the delay is what removes the second mode.
 *   - Junction areas from the finger layout (ends 0.34u, shared diffusions 0.38u):
 *     ng=8 wf=3u: source 2 ends + 3 shared, drain 4 shared; ng=2 wf=3u: source 2 ends, drain 1
 *     shared; ng=1 wf=2u: 0.34u each side.
+*   - Measured (schematic, benches/blocks/qosc_tb.py and benches/osc.py, real coil, cap_bank
+*     at code 16 and clk_wire tanks, tail_dac at amp_code 40 from a stand-in bias): I leads
+*     Q by 90.0 degrees at every corner; coupling ratio from the tail devices' currents
+*     0.241 tt, 0.242 slow, 0.247 fast; qosc supply 6.15 / 5.52 / 6.69 mA.
 *   - Cw_*: estimated wiring parasitics (3 fF on each tank drain, 2 fF on each tail node,
 *     1 fF on each delayed gate node, 3 fF on icore and icpl).
 *

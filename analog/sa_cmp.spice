@@ -22,11 +22,11 @@
 *   Output inverters: out_p = NOT qa, out_n = NOT qb, so the external load never sits on the
 *              latch or the regeneration nodes.
 *
-* Input common-mode range: NMOS input pair, 0.45 V to vdd (both inputs). Below about 0.45 V the
-*   pair is in weak inversion at the fast corner (-40 C) and the decision becomes slow; the
-*   amplitude loop (0.5-0.8 V), the monitor (0.6-1.0 V) and the arbiter in bbpfd (inputs ramping
-*   between 0 and vdd, sampled mid-ramp) all sit inside it. The bench benches/blocks/pfd_tb.py
-*   checks offset and resolution at 0.45, 0.6, 0.8 and 1.0 V common mode at tt, slow and fast.
+* Input common-mode range: NMOS input pair, 0.45 V to 1.0 V (vdd - 0.2 V) on both inputs, checked
+*   at 0.45, 0.6, 0.8 and 1.0 V at tt, slow and fast by benches/blocks/pfd_tb.py. At 0.45 V the
+*   pair is near weak inversion and the decision takes about twice as long (still well inside
+*   half a 109.375 MHz period). The amplitude loop (0.5-0.8 V), the monitor (0.6-1.0 V) and the
+*   arbiter in bbpfd (inputs ramping from 0 to vdd, sampled near half swing) sit inside it.
 *
 * Sizes and why (no docs/tables gm/ID table exists yet for these devices; the sizes come from
 * transient sweeps of this comparator in benches/blocks/pfd_tb.py at tt/slow/fast; the table rows

@@ -35,6 +35,12 @@
 *   - cap_cmim 10u x 10u (150 fF) on icore and icpl: filters code steps and the tails' 2f0
 *     feed-through; 20u x 20u (0.6 pF) from pref to vdd.
 *   - Junction areas from the finger layout (ng=1: 0.34u diffusion each side).
+*   - Measured (schematic; benches/blocks/qosc_tb.py with qosc, real coil, cap_bank at
+*     code 16 and clk_wire tanks, bias from a stand-in unit at 50 uA): DAC supply at code 40
+*     0.461 / 0.434 / 0.494 mA (tt / slow / fast).  The tank swing target, 0.8 to 1.0 V peak
+*     differential, lies at amp_code about 25 to 33 at tt, 47 to 61 at slow, 13 to 19 at
+*     fast.  The reset code 40 (1.15 / 0.69 / 1.56 V) starts the oscillator in the wanted
+*     mode from all eight initial conditions of benches/osc.py at every corner, within 7 ns.
 *   - Cw_*: estimated wiring parasitics (5 fF on pref, icore, icpl; 1 fF on each leg and
 *     inverter node).
 *

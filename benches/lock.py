@@ -8,15 +8,21 @@ Prints (iresclk specification, section Checks, rows lock_time and lock_flag_time
                        stays up to the end of the same run
 What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
   1. finds the bank code whose free-running frequency (injection gated, the amplitude code at
-     its reset value, every analog block as transistors) is nearest 7.0 GHz, by a bisection
-     over the 32 codes;
+     its reset value, every analog block as transistors) is nearest 7.0 GHz, from codes 8 and
+     24 and a line through their 1/f^2, then the two codes around its crossing;
   2. presets the logic (bench wrapper benches/cosim/lock_preset.sv) to that code plus
      $SIGNOFF_PRESET (-1 or +1), with injection to follow INJ_WAIT clk_ctl cycles after the
      reset is released;
-  3. runs the closed loop with the logic under d_cosim; if the phase error at injection enable
-     is under 90 degrees, runs again with the incoming clock half a period later, which turns
-     the starting error into 180 degrees less it (the oscillator runs free until enable);
-  4. measures both figures. A run that does not settle with 20 cycles to spare prints the run's
+  3. runs the same deck up to injection enable once (the pre-run), reads the free-running
+     oscillator's phase against the incoming clock at enable, and delays the incoming clock so
+     that the oscillator's rising crossings meet the clock's at enable: the injection-locked
+     phase lies near 180 degrees from there (the pair pulls current from i_p while ref_p is
+     high), so the starting error is near 180 degrees less the locked offset. The oscillator
+     runs free until enable, so the delay does not change its trajectory before it;
+  4. runs the closed loop with the logic under d_cosim and measures the starting error against
+     the settled phase; under 90 degrees (not expected) it runs once more with the clock half a
+     period later, which makes the error 180 degrees less the first;
+  5. measures both figures. A run that does not settle with 20 cycles to spare prints the run's
      length less 20 as cycles_to_lock (a lower bound, which fails the row) and says so.
 Exits non-zero when a simulation fails or a figure can't be measured.
 Diagnostics go to standard error and lock_summary.json in the run folder.
@@ -40,12 +46,12 @@ import spice  # noqa: E402
 
 RESET_AMP = 40          # amp_code reset value of rtl/iresclk_ctrl.sv
 RESET_INJ = 32          # inj_code reset value
-INJ_WAIT = 3            # clk_ctl cycles from the preset to injection enable
-T_RST = 5e-9            # rst_n released (the synchroniser releases two clk_ctl edges later)
-T_PRE = 45e-9           # budget for start-up and the wait, before injection enable
-N_RUN = 50              # comparison cycles simulated after T_PRE
-T_FREE = 16e-9          # free-running runs: length, and the window measured at their end
-T_FREE_WIN = 6e-9
+INJ_WAIT = 1            # clk_ctl cycles from the preset to injection enable
+T_RST = 1e-9            # rst_n released (the synchroniser releases two clk_ctl edges later)
+T_PRE = 40e-9           # budget for start-up and the wait, before injection enable
+N_RUN = 32              # comparison cycles simulated after T_PRE
+T_FREE = 8e-9           # free-running runs: length, and the window measured at their end
+T_FREE_WIN = 4e-9
 RTL = ["rtl/seq.sv", "rtl/dlf_bank.sv", "rtl/dlf_amp.sv", "rtl/lock_det.sv", "rtl/iresclk_ctrl.sv",
        "benches/cosim/lock_preset.sv"]
 
@@ -81,27 +87,39 @@ def free_running_frequency(workdir: Path, code: int, behavioural: set[str], vdd:
 
 
 def nearest_code(workdir: Path, behavioural: set[str], vdd: float) -> tuple[int, dict]:
-    """Bisection over the bank: frequency falls as the code rises (more capacitance)."""
-    f = {}
+    """The bank code whose free-running frequency is nearest 7.0 GHz.
 
-    def freq(c):
-        if c not in f:
-            f[c] = free_running_frequency(workdir, c, behavioural, vdd)
-            log(f"lock: free-running code {c:2d}: {f[c] / 1e9:.4f} GHz")
-        return f[c]
+    1/f^2 is proportional to the tank capacitance, which rises by one unit a code: codes 8
+    and 24 give the line, its crossing of 7.0 GHz gives a code c, and c and c+1 are measured
+    to pick the nearer (walking on where the line was off by more than a code). Runs of one
+    round go in parallel, one ngspice process (one thread) each.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    f: dict[int, float] = {}
 
-    lo, hi = 0, 31
-    if freq(lo) < loop.F_REF:
-        return lo, f
-    if freq(hi) > loop.F_REF:
-        return hi, f
-    while hi - lo > 1:                       # invariant: f(lo) >= F_REF > f(hi)
-        mid = (lo + hi) // 2
-        if freq(mid) >= loop.F_REF:
-            lo = mid
+    def measure_codes(codes):
+        todo = sorted({c for c in codes if 0 <= c <= 31 and c not in f})
+        with ThreadPoolExecutor(max(1, len(todo))) as pool:
+            for c, val in zip(todo, pool.map(lambda c: free_running_frequency(
+                    workdir, c, behavioural, vdd), todo)):
+                f[c] = val
+                log(f"lock: free-running code {c:2d}: {val / 1e9:.4f} GHz")
+
+    measure_codes([8, 24])
+    y8, y24 = f[8] ** -2, f[24] ** -2
+    if y24 <= y8:
+        raise spice.SimulationError("the frequency does not fall from code 8 to code 24")
+    c = int(math.floor(8 + (loop.F_REF ** -2 - y8) / ((y24 - y8) / 16)))
+    c = min(max(c, 0), 30)
+    for _ in range(32):
+        measure_codes([c, c + 1])
+        if f[c] < loop.F_REF and c > 0:          # both below: walk to lower codes
+            c -= 1
+        elif f[c + 1] > loop.F_REF and c < 30:   # both above: walk to higher codes
+            c += 1
         else:
-            hi = mid
-    best = lo if abs(f[lo] - loop.F_REF) <= abs(f[hi] - loop.F_REF) else hi
+            break
+    best = c if abs(f[c] - loop.F_REF) <= abs(f[c + 1] - loop.F_REF) else c + 1
     return best, f
 
 
@@ -124,18 +142,41 @@ SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)",
 
 
 def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
-                behavioural: set[str], vdd: float) -> dict:
+                behavioural: set[str], vdd: float, t_stop: float | None = None) -> dict:
     run_dir = workdir / tag
     vvp = cosim.build(run_dir, "lock_preset", [spice.ROOT / s for s in RTL],
                       params=dict(PRESET_BANK=preset_code, PRESET_AMP=RESET_AMP,
                                   PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT))
-    t_stop = T_PRE + N_RUN * loop.T_CMP
+    t_stop = t_stop or T_PRE + N_RUN * loop.T_CMP
     text = loop.deck(run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd), t_stop=t_stop,
                      ref_delay=ref_delay, behavioural=behavioural, saves=SAVES)
     spice.run(text, run_dir, name="loop")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     w["t_stop"] = t_stop
     return w
+
+
+def phase_at(t, v_osc, t_ref, t_at: float) -> float:
+    """Oscillator phase (degrees, 0..360, positive = lags) against the incoming clock, from
+    the last three oscillator rising crossings before t_at."""
+    t_osc = measure.crossings(t, v_osc, 0.0, rising=True)
+    t_osc = t_osc[(t_osc < t_at) & (t_osc > t_ref[0])][-3:]
+    if t_osc.size < 3:
+        raise measure.MeasureError(f"fewer than three oscillator crossings before {t_at*1e9:.2f} ns")
+    k = np.searchsorted(t_ref, t_osc, side="right") - 1
+    return math.degrees(np.angle(np.mean(np.exp(2j * np.pi * (t_osc - t_ref[k]) / (t_ref[k + 1] - t_ref[k]))))) % 360.0
+
+
+def pre_run(workdir: Path, preset_code: int, behavioural: set[str], vdd: float) -> float:
+    """Run up to just after injection enable; return the incoming clock's delay that puts the
+    free-running oscillator's rising crossings on the clock's at enable."""
+    w = closed_loop(workdir, "pre", preset_code, 0.0, behavioural, vdd, t_stop=T_PRE)
+    t = w["time"]
+    t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
+    t_ref = measure.crossings(t, w["v(ref_p)"] - w["v(ref_n)"], 0.0, rising=True)
+    ph = phase_at(t, w["v(i_p)"] - w["v(i_n)"], t_ref, t_en)
+    log(f"lock: pre-run: injection enable at {t_en*1e9:.2f} ns, free-running phase {ph:.1f} deg")
+    return ph / 360.0 / loop.F_REF
 
 
 def analyse(w: dict, vdd: float) -> dict:
@@ -149,11 +190,7 @@ def analyse(w: dict, vdd: float) -> dict:
     phase = measure.phase_per_cycle(t, v_osc, t_ref, t_en, loop.T_CMP, n)
     settled = float(np.mean(phase[-10:]))
     # the phase just before enable: the last three oscillator crossings before t_en
-    t_osc = measure.crossings(t, v_osc, 0.0, rising=True)
-    t_osc = t_osc[(t_osc < t_en) & (t_osc > t_ref[0])][-3:]
-    k = np.searchsorted(t_ref, t_osc, side="right") - 1
-    ph0 = np.angle(np.mean(np.exp(2j * np.pi * (t_osc - t_ref[k]) * loop.F_REF)))
-    start_error = (math.degrees(ph0) - settled + 180.0) % 360.0 - 180.0
+    start_error = (phase_at(t, v_osc, t_ref, t_en) - settled + 180.0) % 360.0 - 180.0
     try:
         c_lock = measure.cycles_to_settle(phase, tol_deg=5.0, tail_cycles=20)
         settled_ok = True
@@ -201,7 +238,7 @@ def plot(w: dict, a: dict, path: Path, title: str) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--preset", type=int, default=None, help="codes off the nearest (-1 or +1)")
+    ap.add_argument("--preset", default=None, help="codes off the nearest (-1 or +1)")
     ap.add_argument("--workdir", default=None, help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--plot", default=None, help="write the lock plot (PNG) here")
     ap.add_argument("--behavioural", default="", help="comma list of blocks taken as stand-ins")
@@ -230,12 +267,13 @@ def main(argv=None) -> int:
         if not 0 <= preset_code <= 31:
             raise spice.SimulationError(f"nearest code {code} plus preset {preset} leaves the bank")
         log(f"lock: corner {c['name']}: nearest code {code}, preset code {preset_code}")
-        ref_delay = 0.0
+        ref_delay = pre_run(workdir, preset_code, behavioural, vdd)
         w = closed_loop(workdir, "loop_a", preset_code, ref_delay, behavioural, vdd)
         a = analyse(w, vdd)
-        log(f"lock: run a: phase error at enable {a['start_error']:.1f} deg")
+        log(f"lock: run a (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "
+            f"enable {a['start_error']:.1f} deg")
         if abs(a["start_error"]) < 90.0:
-            ref_delay = 0.5 / loop.F_REF
+            ref_delay = (ref_delay + 0.5 / loop.F_REF) % (1 / loop.F_REF)
             w = closed_loop(workdir, "loop_b", preset_code, ref_delay, behavioural, vdd)
             a = analyse(w, vdd)
             log(f"lock: run b (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "

@@ -324,7 +324,7 @@ def bench_range(c, workdir, res, freqs=(3e9, 4e9, 5e9, 6e9, 6.5e9, 7e9, 7.5e9, 8
     ok = []
     for f in freqs:
         tag = f"rng_{f / 1e9:.1f}".replace(".", "g")
-        t, w, _ = front_end(c, "tank", f, 80, workdir, tag)
+        t, w, _ = front_end(c, "tank", f, 110, workdir, tag)   # slow: the TSPCs start near cycle 50
         t0 = t[-1] - 36 / f
         good = True
         try:
