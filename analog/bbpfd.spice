@@ -35,6 +35,20 @@
 * set tau near the ck delay (about 0.15 ns) so that the sample falls mid-ramp at every corner
 * (measured by benches/blocks/pfd_tb.py at tt/slow/fast).
 * Cw_*: estimated wiring parasitics of the internal and output nets (1 to 2 fF each, stated below).
+*
+* Measured on this schematic (benches/blocks/pfd_tb.py, parts pfd and freq; ref/fb from kit
+* inverters behind 200 ohm, clk_rt = fb divided by a kit flop):
+*                               tt       slow     fast
+*   switch point (fb lead)    -0.13 ps  -0.23 ps  -0.05 ps   (no dead zone: every |dt| >= 0.25 ps
+*                                                             decided with the right sign)
+*   arbiter resolution, 200 ps  133 ps    168 ps    106 ps   (ck to regeneration nodes vdd/2 apart)
+*   arbiter resolution, worst   432 ps    638 ps    283 ps   (at the switch point)
+*   time before reset           503 ps    726 ps    356 ps
+*   metastable width (extrap.)  4.8 fs    4.5 fs    3.4 fs
+*   power at 218.75 MHz         143 uW    128 uW    161 uW
+*   fb +-0.5% for 64 cycles, phase passing half a period: 64/64 right (tt, fast); 60/64 at slow,
+*   where fb's lead passed the reset's blind time (about 1.8 ns after the later edge); see
+*   docs/failures/bbpfd-reset-blind-time.md.
 .subckt bbpfd ref fb clk_rt early late vdd vss
 * tri-state PFD: UP = ref first, DN = fb first; both high -> delayed reset
 XFU up upb ref vdd rstb vdd vss sg13g2_dfrbp_1

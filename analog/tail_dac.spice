@@ -4,20 +4,25 @@
 *   a0..a5 : amp_code, CMOS levels, a0 = LSB
 *   ibias  : unit NMOS gate-bias voltage from bias_cgm ib_osc (its diode nunit w=2u l=0.26u
 *            at 50 uA)
-*   icore, icpl : gate-bias voltage outputs, each from its own diode-connected unit devices,
-*            mirrored by qosc's core and coupling tails (unit copies w=2u l=0.26u)
+*   icore, icpl : gate-bias voltage outputs for qosc's core and coupling tails (unit copies
+*            w=2u l=0.26u there); both are the node of one diode of 4 unit devices
 *
-* Topology:
+* Topology (32 kit instances, 30 MOS and 2 cap_cmim; the first netlist held 48):
 *   MN0 (one unit copy on ibias) sinks 50 uA from the PMOS diode MP0 (10 PMOS units), which
-*   sets the PMOS gate pref: every PMOS unit (w=1u l=1u) then carries 5 uA.  For the core side
-*   and the coupling side alike, binary-weighted PMOS legs (1, 2, 4, 8, 16, 32 units; bit i
-*   switched by a PMOS switch between vdd and the leg's source, gate driven by an inverter
-*   from a_i) plus an always-on leg of 2 units add (code + 2) x 5 uA into a diode of 4 unit
-*   NMOS devices (icore, icpl).  The reference diode and the always-on legs have the same
-*   switch, held on (gate at vss), so that every leg sees the same source drop.  The current
-*   per qosc tail unit is (code + 2) x 1.25 uA on both nodes, so the core/coupling ratio is
-*   set by qosc's tail copies alone and holds at every code.  The always-on legs keep icore
-*   and icpl defined (2.5 uA a unit) at code 0.
+*   sets the PMOS gate pref: every PMOS unit (w=1u l=1u) then carries 5 uA.  One set of
+*   binary-weighted PMOS legs (1, 2, 4, 8, 16, 32 units, one instance each with m = weight;
+*   bit i switched by a PMOS switch between vdd and the leg's source, gate driven by an
+*   inverter from a_i) plus an always-on leg of 2 units add (code + 2) x 5 uA into the output
+*   diode MD (4 unit NMOS devices): (code + 2) x 1.25 uA per unit.  qosc's core and coupling
+*   tails both want that same current per unit, so one leg per bit serves both: icpl is the
+*   same net as icore, reached through the wire Rw_icpl (the first netlist repeated every
+*   leg, switch and diode for icpl).  The core/coupling ratio is set by qosc's tail copies
+*   alone (48:12) and holds at every code; the always-on leg keeps icore and icpl defined
+*   (2.5 uA a unit) at code 0.  The reference diode and the always-on leg have the same
+*   switch, held on (gate at vss), so that every leg sees the same source drop.
+*   Switching a leg at its gate instead (pref or vdd onto the leg gate, 22 MOS in all) was
+*   tried and dropped: a code step dumps the leg's gate charge onto pref and the DAC current
+*   collapsed to a tenth for about 10 ns at 31 -> 32.
 *
 * Sizes and their reasons (from DC operating points on the kit models at the three corners;
 * the sizing-table row will be cited when the project's table exists):
@@ -31,21 +36,16 @@
 *     at icore the switch's body effect left it near threshold and starved the legs.
 *   - Inverters: PMOS w=1u, NMOS w=0.5u, l=0.13u (static code lines; only the switch gates
 *     to drive).
-*   - Output diodes: 4 unit copies each (w=2u l=0.26u), the reference device of qosc's mirror.
-*   - cap_cmim 10u x 10u (150 fF) on icore and icpl: filters code steps and the tails' 2f0
-*     feed-through; 20u x 20u (0.6 pF) from pref to vdd.
+*   - Output diode: 4 unit copies (w=2u l=0.26u), the reference device of qosc's mirrors.
+*   - cap_cmim 14u x 14u (about 0.3 pF, the two 150 fF of the first netlist in one) on
+*     icore/icpl: filters code steps and the tails' 2f0 feed-through; 20u x 20u (0.6 pF)
+*     from pref to vdd.
 *   - Junction areas from the finger layout (ng=1: 0.34u diffusion each side).
-*   - Measured (schematic; benches/blocks/qosc_tb.py with qosc, real coil, cap_bank at
-*     code 16 and clk_wire tanks, bias from a stand-in unit at 50 uA): DAC supply at code 40
-*     0.461 / 0.434 / 0.494 mA (tt / slow / fast).  The tank swing target, 0.8 to 1.0 V peak
-*     differential, lies at amp_code about 25 to 33 at tt, 47 to 61 at slow, 13 to 19 at
-*     fast.  The reset code 40 (1.15 / 0.69 / 1.56 V) starts the oscillator in the wanted
-*     mode from all eight initial conditions of benches/osc.py at every corner, within 7 ns.
-*   - Cw_*: estimated wiring parasitics (5 fF on pref, icore, icpl; 1 fF on each leg and
-*     inverter node).
+*   - Cw_*, Rw_*: estimated wiring parasitics (5 fF on pref, icore and icpl; 1 fF on each
+*     leg and inverter node; 2 ohm for the wire from the diode to the coupling tails' pin).
 *
 .subckt tail_dac a0 a1 a2 a3 a4 a5 ibias icore icpl vdd vss
-* ---- code inverters: ab_i = not a_i drives the PMOS switches of bit i
+* ---- code inverters: ab_i = not a_i drives the PMOS switch of bit i
 XMIP0 ab0 a0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMIN0 ab0 a0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMIP1 ab1 a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -62,41 +62,25 @@ XMIN5 ab5 a5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMN0 pref ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMW0 sr vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMP0 pref pref sr vdd sg13_lv_pmos w=1u l=1u ng=1 m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* ---- icore side: always-on leg, six switched binary legs, diode
-XMWCON scon vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPCON icore pref scon vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWC0 sc0 ab0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPC0 icore pref sc0 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWC1 sc1 ab1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPC1 icore pref sc1 vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWC2 sc2 ab2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPC2 icore pref sc2 vdd sg13_lv_pmos w=1u l=1u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWC3 sc3 ab3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPC3 icore pref sc3 vdd sg13_lv_pmos w=1u l=1u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWC4 sc4 ab4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPC4 icore pref sc4 vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWC5 sc5 ab5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPC5 icore pref sc5 vdd sg13_lv_pmos w=1u l=1u ng=1 m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDC icore icore vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCFC icore vss cap_cmim w=10u l=10u
-* ---- icpl side: always-on leg, six switched binary legs, diode
-XMWKON skon vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPKON icpl pref skon vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWK0 sk0 ab0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPK0 icpl pref sk0 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWK1 sk1 ab1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPK1 icpl pref sk1 vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWK2 sk2 ab2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPK2 icpl pref sk2 vdd sg13_lv_pmos w=1u l=1u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWK3 sk3 ab3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPK3 icpl pref sk3 vdd sg13_lv_pmos w=1u l=1u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWK4 sk4 ab4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPK4 icpl pref sk4 vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWK5 sk5 ab5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPK5 icpl pref sk5 vdd sg13_lv_pmos w=1u l=1u ng=1 m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDK icpl icpl vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCFK icpl vss cap_cmim w=10u l=10u
+* ---- always-on leg, six switched binary legs, output diode
+XMWON son vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPON icore pref son vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWL0 s0 ab0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPL0 icore pref s0 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWL1 s1 ab1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPL1 icore pref s1 vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWL2 s2 ab2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPL2 icore pref s2 vdd sg13_lv_pmos w=1u l=1u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWL3 s3 ab3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPL3 icore pref s3 vdd sg13_lv_pmos w=1u l=1u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWL4 s4 ab4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPL4 icore pref s4 vdd sg13_lv_pmos w=1u l=1u ng=1 m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWL5 s5 ab5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPL5 icore pref s5 vdd sg13_lv_pmos w=1u l=1u ng=1 m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD icore icore vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCF icore vss cap_cmim w=14u l=14u
 XCFP pref vdd cap_cmim w=20u l=20u
+Rw_icpl icore icpl 2
 * ---- estimated wiring parasitics
 Cw_pref pref vss 5f
 Cw_icore icore vss 5f
@@ -108,18 +92,11 @@ Cw_ab2 ab2 vss 1f
 Cw_ab3 ab3 vss 1f
 Cw_ab4 ab4 vss 1f
 Cw_ab5 ab5 vss 1f
-Cw_scon scon vss 1f
-Cw_sc0 sc0 vss 1f
-Cw_sc1 sc1 vss 1f
-Cw_sc2 sc2 vss 1f
-Cw_sc3 sc3 vss 1f
-Cw_sc4 sc4 vss 1f
-Cw_sc5 sc5 vss 1f
-Cw_skon skon vss 1f
-Cw_sk0 sk0 vss 1f
-Cw_sk1 sk1 vss 1f
-Cw_sk2 sk2 vss 1f
-Cw_sk3 sk3 vss 1f
-Cw_sk4 sk4 vss 1f
-Cw_sk5 sk5 vss 1f
+Cw_son son vss 1f
+Cw_s0 s0 vss 1f
+Cw_s1 s1 vss 1f
+Cw_s2 s2 vss 1f
+Cw_s3 s3 vss 1f
+Cw_s4 s4 vss 1f
+Cw_s5 s5 vss 1f
 .ends tail_dac

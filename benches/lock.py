@@ -47,8 +47,10 @@ import spice  # noqa: E402
 RESET_AMP = 40          # amp_code reset value of rtl/iresclk_ctrl.sv
 RESET_INJ = 32          # inj_code reset value
 INJ_WAIT = 1            # clk_ctl cycles from the preset to injection enable
-T_RST = 1e-9            # rst_n released (the synchroniser releases two clk_ctl edges later)
-T_PRE = 40e-9           # budget for start-up and the wait, before injection enable
+T_RST = 15e-9           # rst_n released (the synchroniser releases two clk_ctl edges later);
+                        # the bias starts when reset sets bias_en at 0.15 ns and settles in
+                        # about 35 ns (bias_cgm's decoupling), before injection is enabled
+T_PRE = 52e-9           # budget for start-up and the wait, before injection enable
 N_RUN = 32              # comparison cycles simulated after T_PRE
 T_FREE = 8e-9           # free-running runs: length, and the window measured at their end
 T_FREE_WIN = 4e-9
@@ -73,9 +75,9 @@ def free_running_frequency(workdir: Path, code: int, behavioural: set[str], vdd:
     forced.update(code_bits(RESET_INJ, 6, "g"))
     forced.update(code_bits(0, 6, "m"))
     saves = ["v(i_p)", "v(i_n)"]
-    text = loop.deck(run_dir, vvp=None, cosim_lines="", t_stop=T_FREE, forced_codes=forced,
-                     behavioural=behavioural, saves=saves)
-    spice.run(text, run_dir, name="free")
+    loop.run_deck(lambda solver: loop.deck(
+        run_dir, vvp=None, cosim_lines="", t_stop=T_FREE, forced_codes=forced,
+        behavioural=behavioural, saves=saves, solver=solver), run_dir, "free")
     w = measure.read_wrdata(run_dir / "wave.txt", saves)
     t, v = w["time"], w["v(i_p)"] - w["v(i_n)"]
     sel = t >= T_FREE - T_FREE_WIN
@@ -130,7 +132,11 @@ def logic_lines(vvp: Path, vdd: float) -> str:
     # the logic's output cells drive the analog code nets
     text += "\n".join(f"xdrv_{net} {net} {net}_l vdd 0 sg13g2_buf_1" for _, net in loop.CODE_OUTPUTS)
     text += "\n* bench inputs of the logic: reset through 1 kohm, SPI idle (chip select high)\n"
-    text += f"vrst rst_src 0 pwl(0 0 {T_RST:.3e} 0 {T_RST + 50e-12:.3e} {{vdd}})\n"
+    # a power-on reset pulse that starts after time 0: d_cosim passes a logic output to the
+    # analog side only when it changes, so a reset already low at time 0 would leave the code
+    # nets at 0 V instead of their reset values
+    text += (f"vrst rst_src 0 pwl(0 {{vdd}} 100p {{vdd}} 150p 0 {T_RST:.3e} 0 "
+             f"{T_RST + 50e-12:.3e} {{vdd}})\n")
     text += "rrst rst_src rst_n 1k\n"
     text += "xtie_csn spi_csn vdd 0 sg13g2_tiehi\nxtie_sclk spi_sclk vdd 0 sg13g2_tielo\n"
     text += "xtie_mosi spi_mosi vdd 0 sg13g2_tielo\n"
@@ -148,9 +154,9 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
                       params=dict(PRESET_BANK=preset_code, PRESET_AMP=RESET_AMP,
                                   PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT))
     t_stop = t_stop or T_PRE + N_RUN * loop.T_CMP
-    text = loop.deck(run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd), t_stop=t_stop,
-                     ref_delay=ref_delay, behavioural=behavioural, saves=SAVES)
-    spice.run(text, run_dir, name="loop")
+    loop.run_deck(lambda solver: loop.deck(
+        run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd), t_stop=t_stop, ref_delay=ref_delay,
+        behavioural=behavioural, saves=SAVES, solver=solver), run_dir, "loop")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     w["t_stop"] = t_stop
     return w

@@ -20,6 +20,7 @@ leaf (the bring-up path: close the loop on stand-ins first, then swap one block 
 from __future__ import annotations
 
 import re
+import sys
 from pathlib import Path
 
 import spice
@@ -43,6 +44,31 @@ LOGIC_INPUTS = [("clk_ctl", "clk"), ("rst_n", "rst_n"), ("bb_early", "bb_early")
                 ("bb_late", "bb_late"), ("ref_tick", "ref_tick"), ("pk_high", "pk_high"),
                 ("qmon_high", "qmon_high"), ("spi_sclk", "spi_sclk"), ("spi_csn", "spi_csn"),
                 ("spi_mosi", "spi_mosi")]
+
+
+# Solver settings, tried in this order when the operating point fails (see run_deck).
+# rshunt: a resistor from every node to ground, so that the dynamic nodes of the TSPC dividers
+# and the latches (floating at DC) give a regular operating point; 1 Gohm draws at most 1.3 nA
+# a node. KLU is the sparse solver that converged on more codes and ran 25% faster.
+SOLVERS = ["klu rshunt=1e9", "klu rshunt=1e10", "rshunt=1e10"]
+
+
+def run_deck(make_deck, workdir: Path, name: str) -> str:
+    """Run the deck that make_deck(solver) writes, trying the next solver setting only when
+    ngspice finds no operating point; any other failure is raised at once."""
+    last = None
+    for solver in SOLVERS:
+        try:
+            out = spice.run(make_deck(solver), workdir, name=name)
+            if solver != SOLVERS[0]:
+                print(f"loop: {workdir.name}: operating point found with '{solver}'",
+                      file=sys.stderr)
+            return out
+        except spice.SimulationError as exc:
+            if "op failed" not in str(exc).lower() and "initial timepoint" not in str(exc).lower():
+                raise
+            last = exc
+    raise spice.SimulationError(f"no operating point with any of {SOLVERS}: {last}")
 
 
 def strip_subckts(text: str, names: set[str]) -> str:
@@ -96,7 +122,7 @@ def incoming_clock(delay_s: float, f: float = F_REF, stop_s: float | None = None
 def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
          ref_delay: float = 0.0, behavioural: set[str] = frozenset(), saves: list[str],
          wrfile: str = "wave.txt", tstep: float | None = None, forced_codes: dict | None = None,
-         extra: str = "") -> str:
+         extra: str = "", solver: str = SOLVERS[0]) -> str:
     """The closed-loop deck. With forced_codes (net -> 0/1) and no logic, the code nets are
     tied by kit tie cells instead (free-running runs)."""
     workdir = Path(workdir)
@@ -127,10 +153,7 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
         parts.append(cosim_lines)
     parts += [
         extra,
-        # rshunt: 1 Gohm from every node to ground, so that the dynamic nodes of the TSPC
-        # dividers and the latches (floating at DC) give a regular operating point; it draws
-        # at most 1.3 nA a node
-        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9",
+        f".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 {solver}",
         f".tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}",
         ".control",
         "set wr_singlescale",

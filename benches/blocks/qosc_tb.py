@@ -148,15 +148,17 @@ def build_deck(c: dict, header: Path, netlist: Path, wavefile: str, code: int = 
         ".options method=trap",
         f".tran {step:.6e} {tstop:.6e} 0 {step:.6e}",
         ".control",
-        "save v(i_p) v(i_n) v(q_p) v(q_n) i(vct) i(vdac) " + " ".join(probes),
+        "save v(i_p) v(i_n) v(q_p) v(q_n) v(icore) v(icpl) i(vct) i(vdac) " + " ".join(probes),
         "run",
         "let vi = v(i_p) - v(i_n)",
         "let vq = v(q_p) - v(q_n)",
         "let icc = -i(vct)",
         "let idac = -i(vdac)",
+        "let vicore = v(icore)",
+        "let vicpl = v(icpl)",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wavefile} vi vq icc idac " + " ".join(probes),
+        f"wrdata {wavefile} vi vq icc idac vicore vicpl " + " ".join(probes),
         ".endc",
         ".end",
     ]
@@ -198,9 +200,9 @@ def simulate(c: dict, workdir: Path, code: int = RESET_AMP_CODE, bank: int = BAN
                       tank=tank, kick_v=kick_v)
     spice.run(deck, workdir, name=name)
     probes = [f"@n.xosc.{d}.nsg13_lv_nmos[ids]" for g in TAIL_DEVICES.values() for d in g]
-    w = read_wrdata(workdir / wave, ["vi", "vq", "icc", "idac"] + probes)
+    w = read_wrdata(workdir / wave, ["vi", "vq", "icc", "idac", "vicore", "vicpl"] + probes)
     t = w["time"]
-    res = {"t": t, "vi": w["vi"], "vq": w["vq"]}
+    res = {"t": t, "vi": w["vi"], "vq": w["vq"], "vicore": w["vicore"], "vicpl": w["vicpl"]}
     t_win = tstop - window_cycles / F_NOM
     sel = t >= t_win
 
