@@ -41,6 +41,13 @@
 *     icore/icpl: filters code steps and the tails' 2f0 feed-through; 20u x 20u (0.6 pF)
 *     from pref to vdd.
 *   - Junction areas from the finger layout (ng=1: 0.34u diffusion each side).
+*   - Measured (schematic; benches/blocks/dac_tail_tb.py, replica of qosc's 96 + 24 tail
+*     units, bias from a stand-in unit at 50 uA): current per tail unit at code 40 48.0 /
+*     44.7 / 52.1 uA (tt / slow / fast), equal to the first netlist's at codes 0 to 63; DAC
+*     supply at code 40 0.255 / 0.240 / 0.274 mA.  Code step 31 -> 32: dip 10.5% and 1%
+*     settling in 7.0 ns at tt.  With qosc, real coil, cap_bank at code 16 and clk_wire
+*     tanks at code 40: 6.987 / 6.745 GHz and 1.157 / 0.697 V peak differential (tt / slow),
+*     as with the first netlist.
 *   - Cw_*, Rw_*: estimated wiring parasitics (5 fF on pref, icore and icpl; 1 fF on each
 *     leg and inverter node; 2 ohm for the wire from the diode to the coupling tails' pin).
 *

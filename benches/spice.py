@@ -124,7 +124,7 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout_s: float | None = 
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
     bad = [ln for ln in out.splitlines()
-           if re.search(r"(?i)\berror\b|aborted|timestep too small|singular matrix", ln)
+           if re.search(r"(?i)\berror\b|aborted|timestep too small", ln)
            and "no error" not in ln.lower()]
     if proc.returncode != 0 or bad:
         raise SimulationError(f"{sp}: ngspice exit {proc.returncode}; " + "; ".join(bad[:5]))

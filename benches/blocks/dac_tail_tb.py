@@ -1,7 +1,8 @@
 """Block bench of the amplitude DAC tail_dac: the current it sets per code, against a reference.
 
-The reference is the tail_dac of a git revision (`git show REV:analog/tail_dac.spice`, HEAD
-unless --ref says otherwise), renamed tail_dac_ref, so that a cheaper netlist of the DAC can be
+The reference is the tail_dac of a git revision (`git show REV:analog/tail_dac.spice`; by
+default FIRST_NETLIST, the last revision with the first, 48-instance netlist), renamed
+tail_dac_ref, so that a cheaper netlist of the DAC can be
 shown to keep its function.  Three runs per corner:
 
   dc    both DACs in one deck, fed by one stand-in for bias_cgm (a diode-connected unit nunit,
@@ -41,6 +42,7 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 
 RUN_DIR = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/work/tail_dac")
 CODES = (0, 1, 2, 4, 8, 16, 32, 40, 63)
+FIRST_NETLIST = "e9c3459b05bbfa181711845d61d1e698b71ff94a"   # tail_dac with 48 instances
 CORE_UNITS = 96          # qosc: two cross-coupled tails of 48 units
 CPL_UNITS = 24           # qosc: two coupling tails of 12 units
 NUNIT = "sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
@@ -49,7 +51,7 @@ KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmi
 
 # ---------------------------------------------------------------- netlists
 
-def reference_dac(rev: str = "HEAD", name: str = "tail_dac_ref") -> str:
+def reference_dac(rev: str = FIRST_NETLIST, name: str = "tail_dac_ref") -> str:
     """tail_dac as stored at git revision rev, its subcircuit renamed to name."""
     proc = subprocess.run(["git", "show", f"{rev}:analog/tail_dac.spice"], cwd=ROOT,
                           capture_output=True, text=True)
@@ -324,7 +326,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None, choices=sorted(spice.CORNERS) + ["all"])
     ap.add_argument("--runs", default="dc,step,osc")
-    ap.add_argument("--ref", default="HEAD", help="git revision of the reference tail_dac")
+    ap.add_argument("--ref", default=FIRST_NETLIST, help="git revision of the reference tail_dac")
     ap.add_argument("--vtail", type=float, default=0.4)
     ap.add_argument("--step-from", type=int, default=31)
     ap.add_argument("--step-to", type=int, default=32)

@@ -30,3 +30,28 @@ from the logic's outputs.
 
 **Runs that showed it.** `python3 benches/blocks/dac_tb.py` (tt, slow, fast), which holds the
 first versions (from git) and the present ones side by side under the same bias and load.
+
+## tail_dac: 48 instances, one leg set per output
+
+**What failed.** tail_dac held 48 kit instances (45 MOS, 3 cap_cmim) for a block that is
+static between code steps: the icore and icpl sides each had an always-on leg, six switched
+binary PMOS legs with their own PMOS source switches, and a diode, although both sides set
+the same current per qosc tail unit, (code + 2) x 1.25 uA.
+
+**Fix.** One leg set feeds one diode of 4 units, and icpl is that same node reached by a
+wire (the core/coupling ratio still comes from qosc's 48:12 tail copies alone); the code
+inverters, the PMOS source switches and their held-on copies in the reference and the
+always-on leg stay as they were, and the two 150 fF filter caps become one of about 0.3 pF.
+32 instances (30 MOS, 2 cap_cmim). A 22-MOS version that switched the legs at their gates
+had the same DC currents but collapsed the current for about 18 ns on a code step
+(tail_dac-gate-switched-legs-glitch.md); the 22-instance goal was not met.
+
+**What it cost.** Nothing in DC: the current per tail unit equals the first netlist's to
+0.00% at codes 0 to 63 at tt, slow and fast, and the DAC draws about 45% less (0.255 against
+0.461 mA at code 40, tt). The code step 31 -> 32 dips by 10.5% (first netlist 17%) but
+settles within 1% in 7.0 ns (3.4 ns); 32 -> 31 settles in 9.9 ns (12.3 ns). With one node,
+icpl carries the core tails' 2f0 ripple: 8.7 mV peak to peak at code 40 against 1.0 mV
+(icore 8.9 against 11.9 mV); the oscillator's frequency and swing move by less than 0.05%.
+
+**Runs that showed it.** `python3 benches/blocks/dac_tail_tb.py --corner tt|slow|fast`
+(dc, step and osc runs; the first netlist from git, revision FIRST_NETLIST in that script).
