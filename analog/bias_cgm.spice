@@ -49,6 +49,33 @@
 *   move the follower current). RB l=31u / RT l=40u trimmed so that the comparator trips at
 *   0.45 V at tt (l=32u gave 0.456 V). Measured trip amplitude (bias_tb, pk against vref_pk
 *   through sa_cmp): 0.447 V tt, 0.461 V slow, 0.436 V fast; vref_pk 0.877 / 0.822 / 0.937 V.
+* Table rows (docs/tables/gmid_nmos_tt.csv and gmid_pmos_tt.csv: W = 1 um, |VDS| = 0.6 V,
+* bulk at source, L = 0.13 and 0.26 um only) against a tt .op of the schematic (run bias_op:
+* en high, a receiving unit on ib_cml with its drain at 0.6 V); vov = |vgs| - vth with PSP's
+* vth at the device's own bias:
+*   MN1 and every output diode MNo_* (nunit): vgs = vds 0.547 V, vov 0.205 V, 49.0 uA
+*     (24.5 uA/um, gm/ID 8.40); row l=0.26 vov=0.2 of gmid_nmos_tt.csv, gm/ID 8.53, ID/W
+*     23.0 uA/um: W = 49.0 uA / 23.0 uA/um = 2.1 um, the 2 um unit.  MRS (the replica's
+*     sink, vds 0.638 V): 50.8 uA, the same row.
+*   MN2 (4 units over RS): vgs 0.443 V, vsb 0.10 V, vov 0.088 V, 49.2 uA (6.15 uA/um, gm/ID
+*     13.9), between rows l=0.26 vov=0.075 (gm/ID 13.95, ID/W 5.89 uA/um) and vov=0.1
+*     (12.49, 8.19 uA/um): W = 49.2 uA / 6.15 uA/um = 8 um = K x 2 um; K = 4 is the
+*     beta-multiplier's ratio, the rows show it runs near weak inversion.
+*   MP3, MP4, MPo_* (w=8u l=1u): |vgs| 0.729 V, vov 0.376 V, 49.0 uA (6.1 uA/um, gm/ID
+*     5.06).  L = 1 um is outside the table; its nearest row, l=0.26 vov=0.4 of
+*     gmid_pmos_tt.csv (gm/ID 4.78, ID/W 24.9 uA/um), would give 2 um at L = 0.26 um; at
+*     L = 1 um the .op's density gives W = 49.0 uA / 6.1 uA/um = 8 um.
+*   MR1/MR2 (replica followers, w=4u l=0.13u): vgs = vds 0.562 V, vsb 0.64 V (vth 0.511 V),
+*     vov 0.050 V, 24.2 uA each (6.05 uA/um, gm/ID 14.2); row l=0.13 vov=0.05 of
+*     gmid_nmos_tt.csv, gm/ID 14.61, ID/W 5.80 uA/um: W = 24.2 uA / 5.80 uA/um = 4.2 um,
+*     4 um as in peak_det.
+*   Start-up: MSP (l=4u, outside the table) feeds 4.2 uA into x in the running state; MSN
+*     holds x at 21 mV with that current (vgs 0.547 V, in triode); MSS is off (vgs -0.45 V).
+*     These are sized for the start-up and its leakage, not for a table point.
+*   Enable switches MEP, MEN, MSD, MO_* and the inverter: no current with en high (off, or
+*     on with vds 0); minimum-size switches, whose drive the tables' last rows
+*     (l=0.13 vov=0.5: NMOS 176 uA/um, PMOS 81.5 uA/um at |VDS| = 0.6 V) put far above what
+*     the power-down needs.
 * Decoupling: each ib_* output and vref_pk carries a cap_cmim of 20u x 20u (about 0.6 pF)
 * to vss, so that kick-back of the receiving tails does not reach the shared core.
 * Estimated wiring parasitics (Cw_*): 5 fF on each internal net, 10 fF on each output net

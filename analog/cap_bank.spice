@@ -37,13 +37,24 @@
 *     switch node; with Cu = 10 fF a cell gives C_on/C_off = 2.6 differentially.
 *     Wider switches would raise the on Q but lower the tuning ratio and raise the
 *     fixed capacitance.
+*     Table: the switch works at VDS = 0 with vgs = vdd (vov 0.76 V at tt), outside
+*     docs/tables/gmid_nmos_tt.csv, which gives ID/W at |VDS| = 0.6 V (saturation) up to
+*     vov 0.5 V; its last row, l=0.13 vov=0.5 (gm/ID 3.74, ID/W 176 uA/um), is a drive
+*     figure, not a resistance.  The width is set by Ron against Cu (above); a tt .op of
+*     the schematic (run bank_op31: code 31, p and n at vdd, d_k at vdd through 1 kohm)
+*     gives 1/gds = 95.1 ohm per 6.7 um cell at VDS = 0 (637 ohm*um; the AC run: 98 ohm).
 *   Pull devices: w = 0.15 um (kit minimum), l = 1.0 um. At 7 GHz a pull device that is on
 *     behaves as a distributed RC line whose admittance depends on its width, not its
 *     length; the minimum width gives the least loss. One slot per bit (not per cell):
 *     a slot per cell cut the bank's all-off Q from 170 to 18. Settling of a bit's
 *     switch nodes after a code change: about 70 kohm * 0.3 pF, some 20 ns for bit 4.
+*     L = 1 um is outside docs/tables (L = 0.13 and 0.26 um only) and the devices carry no
+*     DC current: their size is set by loss, not a table row.  tt .op of the schematic:
+*     an on pull-down 1/gds = 20.7 kohm (run bank_op31), an on pull-up 67.2 kohm (run
+*     bank_op0, code 0), both at VDS = 0.
 *   Dummy NMOS in the other cells' slot: w = 1.1 um, l = 0.13 um, off: sized in the same
-*     AC runs so that each bit's capacitance step is 2^k units within 0.2 %.
+*     AC runs so that each bit's capacitance step is 2^k units within 0.2 %.  Always off
+*     (vgs = 0), so set by its junction and overlap capacitance, not by a table row.
 *   Junction areas (ad/as/pd/ps) from the finger layout: end diffusions 0.34 um long,
 *     shared diffusions 0.38 um (the kit's layout values), even finger counts with the
 *     two end diffusions on sb_k; perimeters include the gate-side width as the kit's

@@ -15,11 +15,17 @@
 *   A first version with a weak cross-coupled inverter pair between the two sides stuck at
 *   the slow corner (docs/failures/cml2cmos-cross-coupled-restorer-sticks.md).
 *
-* Sizes and reasons (no inverter delay table exists in docs/tables yet; the stage sizes come
-* from ngspice sweeps at ss, 1.14 V, 125 C with a 0.2 V peak CML source of 1.2 kohm, made
-* while designing with the decks of benches/blocks/div_tb.py; the self-biased point, vdd/2,
-* sits at Vov of about 0.14 V for the NMOS: docs/tables/gmid_nmos_tt.csv, L=0.13u,
-* Vov=0.15 V, gm/ID=10.2, fT=19.7 GHz):
+* Sizes and reasons (docs/tables holds no inverter delay table; the stage sizes come from
+* ngspice sweeps at ss, 1.14 V, 125 C with a 0.2 V peak CML source of 1.2 kohm, made while
+* designing with the decks of benches/blocks/div_tb.py).  The self-biased point from a tt .op
+* of the schematic (run div_op: cml2cmos on cml_div2's outputs at zero clock, driving
+* tspc_div2): stage 1's input and output at 0.614 V; its NMOS at vov 0.161 V, 23.0 uA/um,
+* gm/ID 9.73, against row l=0.13 vov=0.15 of docs/tables/gmid_nmos_tt.csv (gm/ID 10.16,
+* ID/W 19.6 uA/um, fT 19.7 GHz); its PMOS at |vgs| 0.586 V, vov 0.172 V, 11.5 uA/um, gm/ID
+* 9.55, against row l=0.13 vov=0.175 of docs/tables/gmid_pmos_tt.csv (gm/ID 9.44, ID/W
+* 12.05 uA/um).  At that point stage 1 draws 69 uA: the widths follow as W = ID / (ID/W),
+* 69 uA / 23.0 uA/um = 3 um NMOS and 69 uA / 11.5 uA/um = 6 um PMOS; stages 2, 3 and the
+* output stage sit at the same densities (34.5, 47.3 and 68.2 uA; out at 0.777 V).
 *   Cc: cap_cmim w=6u l=6u, about 55 fF, against about 15 fF of inverter input (with Miller):
 *     about 85% of the CML swing reaches the gate.
 *   Rf: rhigh w=0.5u l=15u, about 48 kohm: divided by the inverter gain it sets the high-pass
@@ -31,7 +37,8 @@
 *     full swing, and a five-stage chain of smaller devices failed at the slow corner.
 *   Stage 2: N 1.5u / P 3u; stage 3: N 2u / P 4u; output: N 3u / P 6u ng=2 (drives the
 *     first tspc_div2's clock, about 8 fF, and its wire).
-*   P/N width 2 for a switching threshold near vdd/2.
+*   P/N width 2 for a switching threshold near vdd/2: the .op's densities at 0.614 V,
+*     23.0 / 11.5 uA/um, are in the ratio 2.0 (the table rows above, 19.6 / 12.05, 1.6).
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on internal nodes, 5 fF on out.
 .subckt cml2cmos in_p in_n out vdd vss

@@ -36,6 +36,25 @@
 *   Clock coupling: cap_cmim w=7u l=7u (about 75 fF) into rhigh w=0.5u l=6u (about 20 k),
 *     high-pass corner near 100 MHz; vr decoupled by cap_cmim w=8u l=8u (about 100 fF).
 *   Replica: nunit m=1 (50 uA), PMOS mirror w=2u l=0.26u ng=2 (1:1), diode w=1u l=0.13u.
+*   Operating points against the table rows: a tt .op of the schematic at zero clock (run
+*     div_op: both clock inputs at 0.85 V DC, ibias from a diode-connected nunit fed with
+*     50 uA, cml2cmos and tspc_div2 as the load; the latches settle at their balance), rows
+*     of docs/tables/gmid_nmos_tt.csv and gmid_pmos_tt.csv (W = 1 um, |VDS| = 0.6 V):
+*     Clock transistors: vgs 0.697 V (vr), vds 0.228 V, vov 0.252 V, 251 uA each,
+*       41.8 uA/um, gm/ID 7.47; row l=0.13 vov=0.25, gm/ID 7.41, ID/W 46.7 uA/um:
+*       W = 251 uA / 46.7 uA/um = 5.4 um at zero clock, 6 um drawn from the sweeps above.
+*       5.5 replica currents at this .op; 7.2 at the replica's own vds of 0.697 V (run
+*       div_ratio, one clock device and the replica side by side).
+*     Data and hold pairs: 125 uA each at balance, vgs = vds 0.665 V, vsb 0.23 V (vth
+*       0.473 V), vov 0.191 V, 31.3 uA/um, gm/ID 8.69; row l=0.13 vov=0.2, gm/ID 8.64,
+*       ID/W 31.3 uA/um: W = 125 uA / 31.3 uA/um = 4.0 um.
+*     Replica diode Mr: vgs = vds 0.697 V, vov 0.241 V, 45.3 uA, gm/ID 7.53; row l=0.13
+*       vov=0.25 (gm/ID 7.41, ID/W 46.7 uA/um): W = 45.3 uA / 46.7 uA/um = 0.97 um, 1 um.
+*     PMOS mirror Mpd/Mpm: |vgs| 0.768 V, vov 0.384 V, 47.4 uA (23.7 uA/um, gm/ID 4.98);
+*       row l=0.26 vov=0.4 of gmid_pmos_tt.csv, gm/ID 4.78, ID/W 24.9 uA/um:
+*       W = 47.4 uA / 24.9 uA/um = 1.9 um, 2 um; Mpm gives 45.3 uA at its |vds| of 0.503 V.
+*     Mu (nunit): vgs 0.550 V, vds 0.432 V, 47.4 uA; row l=0.26 vov=0.2 (gm/ID 8.53, ID/W
+*       23.0 uA/um): the 2 um unit.
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on internal nodes, 4 fF on latch outputs.
 .subckt cml_div2 clk_p clk_n out_p out_n ibias vdd vss

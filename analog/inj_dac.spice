@@ -33,6 +33,24 @@
 *   inj_pair); there the l=0.26u legs are near the edge of saturation, and the switch adds
 *   its drop to that: the code's current is about 1 % below the
 *   first version's there, and the binary weights are unchanged (INL below).
+* Table rows (docs/tables/gmid_nmos_tt.csv: W = 1 um, |VDS| = 0.6 V, bulk at source) against
+* tt .op runs of the schematic (ibias from a diode-connected nunit fed with 50 uA, code 63, en
+* high; run injdac_op63_t03: tail held at 0.3 V; run injpair_op63: tail from inj_pair with both
+* gates at 0.8 V behind 50 ohm and its drains on the coil to vdd):
+*   Legs (nunit copies): gb 0.550 V, vov 0.207 V; at tail 0.3 V the legs' drains sit at
+*     0.286 V and carry 43.5 uA a unit (21.7 uA/um, gm/ID 8.58); row l=0.26 vov=0.2, gm/ID
+*     8.53, ID/W 23.0 uA/um: W = 50 uA / 23.0 uA/um = 2.2 um, the 2 um unit (its width is
+*     the bias convention's).  With inj_pair at its balance the tail falls to 0.149 V, the
+*     legs' drains to 0.141 V, and a unit carries 35.7 uA (17.9 uA/um; 1.126 mA for code 63).
+*     Bit 0: w=1.08u at 21.8 uA (tail 0.3 V), 20.2 uA/um, the same row.
+*   Switches MS0..MS5: on at vgs = vdd - V(d_k), 0.914 V at tail 0.3 V (vsb 0.29 V, vth
+*     0.481 V, vov 0.433 V), |VDS| 14 mV: in triode, which the table (|VDS| = 0.6 V) does not
+*     hold; its row l=0.13 vov=0.45 (gm/ID 4.24, ID/W 144 uA/um) puts the saturated drive
+*     13 times above the 10.9 uA/um they carry.  Their size is set by the drop: 1/gds = 324
+*     ohm per 4 um unit, 14 mV at 43.5 uA (8 mV at tail 0.149 V).
+*   MP (pass to gb): no DC current, vgs 0.65 V, vsb 0.55 V, 1/gds 6.2 kohm: it only charges
+*     the legs' gates.  MD and the en inverter: logic switches, no DC current; drive from the
+*     last row l=0.13 vov=0.5 (NMOS 176 uA/um, PMOS 81.5 uA/um of gmid_pmos_tt.csv).
 * Measured (schematic, benches/blocks/dac_tb.py, ibias from a diode-connected nunit fed with
 * 50 uA, against the first version in the same deck; tt / slow / fast):
 *   tail 0.6 V: LSB 24.7 / 24.0 / 25.5 uA, code 32 0.791 / 0.767 / 0.814 mA, code 63 1.558 /

@@ -16,6 +16,17 @@
 * 0.26 V (fast) at the crossing (both gates 0.8 V, 1.6 mA), which is the inj_dac's
 * headroom; w=4u left the tail below 0.1 V at 1.6 mA and steered only 82 %. Minimum length
 * for the least capacitance per unit of gm.
+* Table rows (docs/tables/gmid_nmos_tt.csv: W = 1 um, |VDS| = 0.6 V, bulk at source) against
+* tt .op runs of the schematic at the pair's balance (both gates at 0.8 V behind 50 ohm, drains
+* on the coil with its centre tap at vdd, inj_dac from a diode-connected nunit at 50 uA):
+*   code 32 (run injpair_op32): tail 0.203 V, 317 uA each, vgs 0.597 V, vsb 0.20 V (vth
+*     0.470 V), vov 0.127 V, 19.8 uA/um, gm/ID 9.93; row l=0.13 vov=0.125, gm/ID 11.04,
+*     ID/W 15.0 uA/um: W = 317 uA / 15.0 uA/um = 21 um.
+*   code 63 (run injpair_op63): tail 0.149 V, 563 uA each, vgs 0.651 V, vov 0.187 V,
+*     35.2 uA/um, gm/ID 8.32; row l=0.13 vov=0.175, gm/ID 9.36, ID/W 25.0 uA/um:
+*     W = 563 uA / 25.0 uA/um = 22.5 um.
+*   The drawn 16 um come from the steering and headroom sweep above, not from a gm/ID
+*     target: at balance the pair runs at 19.8 to 35.2 uA/um.
 * Measured (schematic, benches/blocks/bias_tb.py, tt / slow / fast; drains on 400 ohm per side
 * to vdd with a DC choke, tail from inj_dac and bias_cgm, the incoming clock from 50 ohm):
 *   drain capacitance per tank side 12.7 / 12.8 / 12.6 fF (AC at 7 GHz, balanced, code 32);

@@ -22,6 +22,16 @@
 *     kick of up to 6.4 mV, so it was doubled. The 50 uA / 2 pF = 25 mV/ns discharge still
 *     follows a falling amplitude within one 109.375 MHz comparator period (9.1 ns).
 *   MS one nunit: the bias unit's 50 uA is the smallest current the convention provides.
+*   Table rows (docs/tables/gmid_nmos_tt.csv: W = 1 um, |VDS| = 0.6 V, bulk at source)
+*   against a tt .op of the schematic at zero amplitude (run pk_op: both inputs at vdd behind
+*   10 ohm, ib from a diode-connected nunit fed with 50 uA): pk = 0.634 V.
+*     MFA/MFB: 25.9 uA each, vgs = vds 0.566 V, vsb 0.63 V (vth 0.511 V), vov 0.055 V,
+*     6.5 uA/um, gm/ID 13.9; row l=0.13 vov=0.05, gm/ID 14.61, ID/W 5.80 uA/um:
+*     W = 25.9 uA / 5.80 uA/um = 4.5 um, 4 um drawn (the width itself from the slope sweep
+*     above; at rest the followers sit near weak inversion).
+*     MS: vgs 0.550 V, vds 0.634 V, vov 0.207 V, 51.7 uA (25.9 uA/um, gm/ID 8.23); row
+*     l=0.26 vov=0.2, gm/ID 8.53, ID/W 23.0 uA/um: W = 51.7 uA / 23.0 uA/um = 2.2 um, the
+*     2 um unit.
 * The replica in bias_cgm (vref_pk) uses the same two followers and the same sink.
 * Measured (schematic, benches/blocks/bias_tb.py: 7 GHz sinusoids behind 10 ohm, bias from
 * bias_cgm, sa_cmp as the load): pk = 0.879 / 0.815 / 0.948 V at 0.45 V amplitude

@@ -60,6 +60,14 @@
 *     version's, whose 2u/4u drivers dropped about 1 % on both sides). The N side's legs are
 *     driven by the logic's outputs (in the closed loop the d_cosim bridges; in silicon the
 *     logic's output cells must drive a 40 kohm leg, 30 uA, with a few hundred ohm at most).
+*     The inverters are switches at |VDS| of a few mV, outside docs/tables (|VDS| = 0.6 V);
+*     the last rows, l=0.13 vov=0.5 of gmid_nmos_tt.csv (gm/ID 3.74, ID/W 176 uA/um) and of
+*     gmid_pmos_tt.csv (gm/ID 3.65, ID/W 81.5 uA/um), give P = 2 N for equal drive.  Their
+*     size is set by the drop: tt .op runs of the schematic (qdac_op0, qdac_op32, qdac_op63:
+*     two cml_buf, qmon_mixer and qmon_avg as the load, the code tied through 1 ohm) give
+*     1/gds 700 ohm for an on NMOS unit and 984 ohm for an on PMOS unit; at code 0 the P
+*     side drops 4.5 mV on lb3, lb4 and lb5 alike (4.6, 9.1 and 18.2 uA through m = 1, 2,
+*     4), about 0.6 % of those legs' 0.73 V, and 0.56 mV on lb0 to lb2.
 * Measured (schematic, benches/blocks/dac_tb.py, against the first version in the same deck,
 * with qmon_avg, qmon_mixer, cml_buf and sa_cmp as the load; tt / slow / fast):
 *   LSB at the comparator 0.715 / 0.695 / 0.738 mV (first version 0.711 / 0.691 / 0.735),

@@ -34,19 +34,32 @@
 * (swap 0 / swap 1), and a systematic offset of about -15.5 mV there, the same in both swap
 * states (removed by the swap; see docs/failures/qmon_mixer-systematic-offset.md).
 *
-* Sizes and why (docs/tables/gmid_nmos_tt.csv rows cited where they apply; the rest comes
-* from the transient sweeps of benches/blocks/qmon_tb.py at tt/slow/fast)
+* Sizes and why (docs/tables/gmid_nmos_tt.csv and gmid_pmos_tt.csv rows cited where they
+* apply; the rest comes from the transient sweeps of benches/blocks/qmon_tb.py at
+* tt/slow/fast).  Operating points: tt .op runs of the schematic (run mix_op_sw0 and
+* mix_op_sw1: two cml_buf biased from a diode-connected nunit at 50 uA driving the mixer,
+* qmon_avg and qmon_dac at code 32, swap 0 / 1; run mix_op_gtop: the buffers replaced by
+* sources at 1.02 V, i_p at +0.14 V and i_n at -0.14 V from it).  Every MOS here is a switch
+* at VDS about 0, where the table (|VDS| = 0.6 V, saturation) gives a drive figure only;
+* the on-resistances below are 1/gds of the .op.
 *   XM1-XM4 sg13_lv_nmos w=4u l=0.13u ng=2: pass switches at minimum length for the smallest
-*     gate load on the buffers (about 6 fF each); on at Vgs about 0.7 V (gmid_nmos_tt.csv,
-*     l=0.13u, vov 0.15 V row, about 20 uA/um in saturation; with the body effect at 0.45 V
-*     source the on-resistance is of the order of 1 kohm), small against qmon_avg's 5 kohm. The middle
-*     (drain) diffusion faces the output.
+*     gate load on the buffers (about 6 fF each).  The .op: gates at the buffers' 1.031 V
+*     common mode, sources and drains at vb 0.450 V (vsb 0.45 V, vth 0.497 V): vgs 0.581 V,
+*     vov 0.085 V, no DC current, 1/gds 2.44 kohm; at the gate's top (vgs 0.71 V, vov
+*     0.214 V) 0.80 kohm, at its bottom (vov -0.066 V) 43 kohm; qmon_avg's first rppd is
+*     about 5 kohm.  Table rows at those overdrives: l=0.13 vov=0.075 (gm/ID 13.21, ID/W
+*     8.21 uA/um) and vov=0.225 (gm/ID 8.00, ID/W 38.5 uA/um).  The middle (drain)
+*     diffusion faces the output.
 *   TG sg13_lv_pmos w=4u l=0.13u ng=2 with sg13_lv_nmos w=1u l=0.13u: at the buffers' 0.8 to
-*     1.2 V levels the PMOS carries the signal (Vsg 0.8 to 1.2 V, a few hundred ohm); the NMOS
-*     keeps the gate conducting if a buffer's common mode falls. RC with the 10 to 15 fF
-*     behind each TG is a few ps, far below the 143 ps period.
+*     1.2 V levels the PMOS carries the signal; the NMOS keeps the gate conducting if a
+*     buffer's common mode falls.  The .op: PMOS on at Vsg 1.031 V (vov 0.570 V), 1/gds
+*     635 ohm; 518 ohm at 1.16 V, 912 ohm at 0.88 V (beyond the table's last row, l=0.13
+*     vov=0.5 of gmid_pmos_tt.csv, gm/ID 3.65, ID/W 81.5 uA/um); the NMOS is off at these
+*     levels (vgs 0.17 V, vsb 1.03 V).  RC with the 10 to 15 fF behind each TG is a few ps,
+*     far below the 143 ps period.
 *   Inverter n w=1u / p w=2u l=0.13u: drives the eight TG gates on swb (about 25 fF) in tens
-*     of ps; swap changes only between readings.
+*     of ps; swap changes only between readings.  P twice N for equal drive: the tables'
+*     last rows (l=0.13 vov=0.5) give NMOS 176 uA/um and PMOS 81.5 uA/um; no DC current.
 *   Cc cap_cmim w=5.2u l=5.2u (about 40 fF): against about 10 fF on r_p/r_n (switch junctions,
 *     wire) it passes about 80 % of the buffer swing; top plate (PLUS) on r_p/r_n, the bottom
 *     plate on the buffer side, where its parasitic meets a low impedance.

@@ -27,19 +27,31 @@
 *     about 58 degrees at 7 GHz (sin(phi) = 0.85 > m = 0.25, so the other mode is unstable
 *     with a wide margin at every corner; section 3.4 uses the same first-order RC).
 *
-* Sizes and their reasons (device figures from a DC operating-point sweep on the kit models at
-* tt; the gm/ID sizing-table row will be cited when the project's table exists):
+* Sizes and their reasons.  Operating points: a tt .op of the schematic (run qosc_op: qosc
+* with tail_dac at amp_code 40 fed by a diode-connected nunit at 50 uA, both coils with their
+* centre taps at vdd), i.e. the balanced point the oscillator starts from.  Table rows:
+* docs/tables/gmid_nmos_tt.csv (W = 1 um, |VDS| = 0.6 V, bulk at source); vov = vgs - vth
+* with PSP's vth at the device's own bias (body effect included).
 *   - Tails: unit device w=2u l=0.26u (the project's bias unit, 50 uA at the reference gate
 *     voltage).  Cross-coupled tails m=48 (2.4 mA per tank at the reference voltage), coupling
 *     tails m=12 (0.6 mA per tank): coupling ratio 0.25 by construction (0.24 measured, the
 *     tails' drain voltages differ), about 6.2 mA for both tanks at the reset amplitude code
 *     40 (tail_dac sets about 50 uA a unit there), inside the 7 mA budget at tt.
-*   - Cross-coupled devices w=24u (8 fingers of 3u) l=0.13u: at 1.2 mA each (balanced pair)
-*     gm/ID is about 8 to 10 (sweep: 0.55 mA, gm 5.5 mS at vgs=vds=0.6 V), so gm of a pair is
-*     far above the 2/Rp_diff that the tank (Rp_diff about 0.7 to 0.9 kohm) needs for start-up,
-*     with small added capacitance (about 40 fF a side).  Minimum length for speed.
+*     Table: row l=0.26 vov=0.2, gm/ID 8.53, ID/W 23.0 uA/um.  The .op: vgs 0.553 V, vds
+*     0.462 V, vov 0.210 V, 49.5 uA a unit (24.8 uA/um, gm/ID 8.33), so W = ID / (ID/W) =
+*     49.5 uA / 23.0 uA/um = 2.2 um a unit: the 2 um bias unit (its width is the bias
+*     convention's; the row shows where it operates).  5.94 mA from the coils' centre taps.
+*   - Cross-coupled devices w=24u (8 fingers of 3u) l=0.13u: the .op gives 1.19 mA each at
+*     balance, vgs = vds = 0.733 V, vsb 0.46 V (vth 0.488 V), vov 0.244 V, gm/ID 7.32,
+*     49.5 uA/um.  Table: row l=0.13 vov=0.25, gm/ID 7.41, ID/W 46.7 uA/um, so
+*     W = 1.19 mA / 46.7 uA/um = 25.4 um, drawn as 24 um in 8 fingers.  gm of one device is
+*     8.7 mS (gm/ID x ID), far above the 2/Rp_diff (2.2 to 2.9 mS) that the tank
+*     (Rp_diff about 0.7 to 0.9 kohm) needs for start-up, with small added capacitance
+*     (about 40 fF a side).  Minimum length for speed.
 *   - Coupling devices w=6u (2 fingers of 3u) l=0.13u: the same current density as the core
-*     devices at a quarter of the current (0.3 mA each).
+*     devices at a quarter of the current: the .op gives 297 uA each, vov 0.244 V, gm/ID
+*     7.32, 49.5 uA/um; the same row (l=0.13 vov=0.25, gm/ID 7.41, ID/W 46.7 uA/um) gives
+*     W = 297 uA / 46.7 uA/um = 6.4 um, drawn as 6 um.
 *   - Delay resistor rppd w=0.5u l=4.5u: 2.43 kohm at tt (DC sweep; 2.19k fast, 2.69k slow).
 *     Delay capacitor cap_cmim 2u x 2u (6.3 fF) plus the coupling gate capacitance (about
 *     10 fF, Miller-raised): an AC run of the whole bench (benches/blocks/qosc_tb.py deck at

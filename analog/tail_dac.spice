@@ -24,19 +24,39 @@
 *   tried and dropped: a code step dumps the leg's gate charge onto pref and the DAC current
 *   collapsed to a tenth for about 10 ns at 31 -> 32.
 *
-* Sizes and their reasons (from DC operating points on the kit models at the three corners;
-* the sizing-table row will be cited when the project's table exists):
+* Sizes and their reasons (from DC operating points on the kit models at the three corners).
+* The tt figures and table rows below: a tt .op of the schematic (run tdac_op: tail_dac at
+* amp_code 40, ibias from a diode-connected nunit fed with 50 uA, driving qosc with its coils
+* to vdd); rows of docs/tables/gmid_nmos_tt.csv and gmid_pmos_tt.csv (W = 1 um, |VDS| = 0.6 V,
+* bulk at source, L = 0.13 and 0.26 um only).
 *   - MN0: one copy of the bias unit (w=2u l=0.26u), 50 uA by the project's bias convention.
+*     The .op: vgs 0.550 V, vds 0.511 V, vov 0.207 V, 49.2 uA (24.6 uA/um, gm/ID 8.37); row
+*     l=0.26 vov=0.2 of gmid_nmos_tt.csv, gm/ID 8.53, ID/W 23.0 uA/um: W = 49.2 uA /
+*     23.0 uA/um = 2.1 um, the 2 um unit.
 *   - PMOS unit w=1u l=1u at 5 uA: |vgs| 0.68 V tt (0.73 slow, 0.62 fast), so a leg stays in
 *     saturation with its drain at icore (about 0.55 V); the long channel keeps the 5 uA legs
-*     matched and their output resistance high.
+*     matched and their output resistance high.  The .op: |vgs| 0.679 V, vov 0.326 V,
+*     4.91 uA a unit, gm/ID 5.82, i.e. 4.91 uA/um at L = 1 um.  L = 1 um is outside the
+*     table; its nearest row, l=0.26 vov=0.35 of gmid_pmos_tt.csv (gm/ID 5.46, ID/W
+*     19.3 uA/um), would give W = 5 uA / 19.3 uA/um = 0.26 um at L = 0.26 um.  The 1 um
+*     length carries a quarter of that density at the same overdrive, so the width follows
+*     from the .op's density: W = 4.91 uA / 4.91 uA/um = 1 um.
 *   - Switches: PMOS w=1u l=0.13u, one per PMOS unit of its leg (m equal), source at vdd and
 *     gate at 0 when on (full vgs, no body effect): a few mV of drop at 5 uA a unit.  A first
 *     try with NMOS series switches between the legs and icore failed at slow: with the source
-*     at icore the switch's body effect left it near threshold and starved the legs.
+*     at icore the switch's body effect left it near threshold and starved the legs.  The
+*     table gives ID/W only at |VDS| = 0.6 V (saturation); its last row, l=0.13 vov=0.5 of
+*     gmid_pmos_tt.csv (|vgs| 0.92 V, gm/ID 3.65, ID/W 81.5 uA/um), shows the drive is some
+*     16 times the 4.9 uA/um the switch carries.  The size is set by the drop instead: the
+*     .op gives |vds| 9 mV at 4.9 uA a unit (1/gds 1.9 kohm a 1 um unit, |vgs| 1.2 V).
 *   - Inverters: PMOS w=1u, NMOS w=0.5u, l=0.13u (static code lines; only the switch gates
-*     to drive).
+*     to drive).  No DC current.  Drive from the tables' last rows (l=0.13 vov=0.5): PMOS
+*     81.5 uA/um x 1 um against NMOS 176 uA/um x 0.5 um, about equal.
 *   - Output diode: 4 unit copies (w=2u l=0.26u), the reference device of qosc's mirrors.
+*     The .op: vgs = vds 0.553 V, vov 0.210 V, 206 uA (51.5 uA a unit, 25.8 uA/um, gm/ID
+*     8.23); row l=0.26 vov=0.2 of gmid_nmos_tt.csv (gm/ID 8.53, ID/W 23.0 uA/um):
+*     W = 51.5 uA / 23.0 uA/um = 2.2 um a unit, the 2 um unit.  (code + 2) x 5 uA = 210 uA
+*     aimed at; 206 uA in the .op, 0.255 mA from vdd.
 *   - cap_cmim 14u x 14u (about 0.3 pF, the two 150 fF of the first netlist in one) on
 *     icore/icpl: filters code steps and the tails' 2f0 feed-through; 20u x 20u (0.6 pF)
 *     from pref to vdd.

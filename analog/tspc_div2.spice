@@ -9,9 +9,19 @@
 *   d is tied to q, so q toggles on every rising clock edge: divide by 2.
 *   Two output inverters: outb = not q, out = not outb (out drives the next stage's clk).
 *
-* Sizes and reasons (no TSPC delay table exists in docs/tables yet; checked with
+* Sizes and reasons.  Table: docs/tables/delay_tspc_<corner>.csv, the same nine-transistor
+* flop as a divide-by-2 with one width for every nmos (wn) and every pmos (wp), L = 0.13 um.
+* Row wn=1 wp=2: tcq 90.6 / 53.7 ps (rise / fall) and 43.3 uA at 2 GHz, fmax_div2 5 GHz at
+* tt (delay_tspc_tt.csv), 4 GHz at slow (first fail 5 GHz, delay_tspc_slow.csv), 8 GHz at
+* fast (delay_tspc_fast.csv).  Row wn=2 wp=4: 79.1 / 45.0 ps, 75.5 uA, fmax_div2 6 / 4 /
+* 8 GHz.  This cell's nmos (1 and 2 um, below) span the two rows' wn, its pmos (1.5 and
+* 2 um) sit at or below the wp=2 row; both rows divide at slow up to 4 GHz, above the
+* 3.5 GHz that the first cell gets.
+* The devices switch rail to rail, so no gm/ID row applies; for drive, the last rows of
+* docs/tables/gmid_nmos_tt.csv and gmid_pmos_tt.csv (l=0.13 vov=0.5: 176 and 81.5 uA/um at
+* |VDS| = 0.6 V) give P = 2 N, as in the output inverters.  Checked in the chain with
 * benches/blocks/div_tb.py: the first cell toggles at 3.5 GHz (and 3.75 GHz) at ss, 1.14 V,
-* 125 C; clock-rise to out-rise delay about 170 ps at tt in the chain):
+* 125 C; clock-rise to out-rise delay about 170 ps at tt in the chain.
 *   Stage 1: PMOS stack w=2u each (two in series, so twice the NMOS), NMOS w=1u.
 *   Stage 2: precharge PMOS w=1.5u; evaluate NMOS stack w=2u each.
 *   Stage 3: PMOS w=2u; NMOS stack w=2u each.
