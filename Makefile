@@ -6,23 +6,27 @@ PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables clean
+.PHONY: all lock test pytest signoff tables clean deps
 
 all: lock
 
-lock:
+# the Python packages the benches and tests import (pip skips those already installed)
+deps:
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+
+lock: deps
 	IRESCLK_CORNER=tt $(PYTHON) benches/lock.py --preset -1 --workdir build/lock_tt --plot docs/plots/lock_tt.png
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF OPEN (everything that fails is on signoff/pending) exits 0; FAIL exits 1, ERROR 2.
-signoff:
+signoff: deps
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-tables:
+tables: deps
 	$(PYTHON) benches/tables/sweep.py
 
 clean:

@@ -8,8 +8,9 @@ Prints (iresclk specification, section Checks, rows lock_time and lock_flag_time
                        stays up to the end of the same run
 What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
   1. finds the bank code whose free-running frequency (injection gated, the amplitude code at
-     its reset value, every analog block as transistors) is nearest 7.0 GHz, from codes 8 and
-     24 and a line through their 1/f^2, then the two codes around its crossing;
+     its reset value, every analog block that acts on the tanks as transistors) is nearest
+     7.0 GHz, from codes 8 and 24 and a line through their 1/f^2, then the two codes around its
+     crossing;
   2. presets the logic (bench wrapper benches/cosim/lock_preset.sv) to that code plus
      $SIGNOFF_PRESET (-1 or +1), with injection to follow INJ_WAIT clk_ctl cycles after the
      reset is released;
@@ -18,7 +19,10 @@ What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
      that the oscillator's rising crossings meet the clock's at enable: the injection-locked
      phase lies near 180 degrees from there (the pair pulls current from i_p while ref_p is
      high), so the starting error is near 180 degrees less the locked offset. The oscillator
-     runs free until enable, so the delay does not change its trajectory before it;
+     runs free until enable, so the delay does not change its trajectory before it. The code
+     search and the pre-run leave out the blocks of benches/loop.py NOT_ON_TANKS (reference
+     chain, detector, comparators), which act on neither the tanks nor the logic before
+     injection; the closed-loop run holds every block;
   4. runs the closed loop with the logic under d_cosim and measures the starting error against
      the settled phase; under 90 degrees (not expected) it runs once more with the clock half a
      period later, which makes the error 180 degrees less the first;
@@ -47,11 +51,10 @@ import spice  # noqa: E402
 RESET_AMP = 40          # amp_code reset value of rtl/iresclk_ctrl.sv
 RESET_INJ = 32          # inj_code reset value
 INJ_WAIT = 1            # clk_ctl cycles from the preset to injection enable
-T_RST = 15e-9           # rst_n released (the synchroniser releases two clk_ctl edges later);
-                        # the bias starts when reset sets bias_en at 0.15 ns and settles in
-                        # about 35 ns (bias_cgm's decoupling), before injection is enabled
-T_PRE = 52e-9           # budget for start-up and the wait, before injection enable
-N_RUN = 32              # comparison cycles simulated after T_PRE
+T_RST = 1e-9            # rst_n released (the synchroniser releases two clk_ctl edges later)
+T_PRE = 34e-9           # budget for the reset's release, the synchroniser and the wait
+                        # (three clk_ctl cycles, 27.4 ns, after the first clk_ctl edge)
+N_RUN = 32              # comparison cycles simulated after injection enable
 T_FREE = 8e-9           # free-running runs: length, and the window measured at their end
 T_FREE_WIN = 4e-9
 RTL = ["rtl/seq.sv", "rtl/dlf_bank.sv", "rtl/dlf_amp.sv", "rtl/lock_det.sv", "rtl/iresclk_ctrl.sv",
@@ -77,7 +80,8 @@ def free_running_frequency(workdir: Path, code: int, behavioural: set[str], vdd:
     saves = ["v(i_p)", "v(i_n)"]
     loop.run_deck(lambda solver: loop.deck(
         run_dir, vvp=None, cosim_lines="", t_stop=T_FREE, forced_codes=forced,
-        behavioural=behavioural, saves=saves, solver=solver), run_dir, "free")
+        behavioural=behavioural, saves=saves, solver=solver, omit=loop.NOT_ON_TANKS),
+        run_dir, "free")
     w = measure.read_wrdata(run_dir / "wave.txt", saves)
     t, v = w["time"], w["v(i_p)"] - w["v(i_n)"]
     sel = t >= T_FREE - T_FREE_WIN
@@ -125,17 +129,21 @@ def nearest_code(workdir: Path, behavioural: set[str], vdd: float) -> tuple[int,
     return best, f
 
 
-def logic_lines(vvp: Path, vdd: float) -> str:
+def logic_lines(vvp: Path, vdd: float, inverted: set[str]) -> str:
+    """d_cosim lines of the logic; each code net driven by a kit cell from its logic output,
+    an inverter for the nets in `inverted` (whose bits lock_preset inverts), else a buffer."""
     outs = [(port, f"{net}_l") for port, net in loop.CODE_OUTPUTS] + loop.FLAG_OUTPUTS
     ins = loop.LOGIC_INPUTS
     text = cosim.instance("ctl", vvp, ins, outs, vdd)
     # the logic's output cells drive the analog code nets
-    text += "\n".join(f"xdrv_{net} {net} {net}_l vdd 0 sg13g2_buf_1" for _, net in loop.CODE_OUTPUTS)
+    text += "\n".join(f"xdrv_{net} {net} {net}_l vdd 0 "
+                      f"{'sg13g2_inv_1' if net in inverted else 'sg13g2_buf_1'}"
+                      for _, net in loop.CODE_OUTPUTS)
     text += "\n* bench inputs of the logic: reset through 1 kohm, SPI idle (chip select high)\n"
-    # a power-on reset pulse that starts after time 0: d_cosim passes a logic output to the
-    # analog side only when it changes, so a reset already low at time 0 would leave the code
-    # nets at 0 V instead of their reset values
-    text += (f"vrst rst_src 0 pwl(0 {{vdd}} 100p {{vdd}} 150p 0 {T_RST:.3e} 0 "
+    # a power-on reset pulse that starts just after time 0 (the logic has no event at time 0
+    # otherwise); with lock_preset's PRESET_AT_OP the code nets hold their preset from the
+    # operating point on and the reset changes none of them
+    text += (f"vrst rst_src 0 pwl(0 {{vdd}} 10p {{vdd}} 20p 0 {T_RST:.3e} 0 "
              f"{T_RST + 50e-12:.3e} {{vdd}})\n")
     text += "rrst rst_src rst_n 1k\n"
     text += "xtie_csn spi_csn vdd 0 sg13g2_tiehi\nxtie_sclk spi_sclk vdd 0 sg13g2_tielo\n"
@@ -147,16 +155,31 @@ SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)",
          "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)"]
 
 
+def op_values(preset_code: int) -> dict:
+    """The code nets' values in the logic's WAIT_INJ state with the preset (bias on, the
+    preset bank code, the amplitude and injection codes, injection and monitor off): the
+    values that lock_preset (PRESET_AT_OP = 1) holds from the operating point on."""
+    vals = {"bias_en": 1, "inj_en": 0, "qmon_swap": 0, "qmon_en": 0}
+    vals.update(code_bits(preset_code, 5, "b"))
+    vals.update(code_bits(RESET_AMP, 6, "a"))
+    vals.update(code_bits(RESET_INJ, 6, "g"))
+    vals.update(code_bits(0, 6, "m"))
+    return vals
+
+
 def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
-                behavioural: set[str], vdd: float, t_stop: float | None = None) -> dict:
+                behavioural: set[str], vdd: float, t_stop: float | None = None,
+                omit: tuple[str, ...] = ()) -> dict:
     run_dir = workdir / tag
     vvp = cosim.build(run_dir, "lock_preset", [spice.ROOT / s for s in RTL],
                       params=dict(PRESET_BANK=preset_code, PRESET_AMP=RESET_AMP,
-                                  PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT))
+                                  PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT, PRESET_AT_OP=1))
+    inverted = {net for net, bit in op_values(preset_code).items() if bit}
     t_stop = t_stop or T_PRE + N_RUN * loop.T_CMP
     loop.run_deck(lambda solver: loop.deck(
-        run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd), t_stop=t_stop, ref_delay=ref_delay,
-        behavioural=behavioural, saves=SAVES, solver=solver), run_dir, "loop")
+        run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd, inverted),
+        t_stop=t_stop, ref_delay=ref_delay,
+        behavioural=behavioural, saves=SAVES, solver=solver, omit=omit), run_dir, "loop")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     w["t_stop"] = t_stop
     return w
@@ -173,16 +196,17 @@ def phase_at(t, v_osc, t_ref, t_at: float) -> float:
     return math.degrees(np.angle(np.mean(np.exp(2j * np.pi * (t_osc - t_ref[k]) / (t_ref[k + 1] - t_ref[k]))))) % 360.0
 
 
-def pre_run(workdir: Path, preset_code: int, behavioural: set[str], vdd: float) -> float:
+def pre_run(workdir: Path, preset_code: int, behavioural: set[str], vdd: float) -> tuple[float, float]:
     """Run up to just after injection enable; return the incoming clock's delay that puts the
-    free-running oscillator's rising crossings on the clock's at enable."""
-    w = closed_loop(workdir, "pre", preset_code, 0.0, behavioural, vdd, t_stop=T_PRE)
+    free-running oscillator's rising crossings on the clock's at enable, and the enable time."""
+    w = closed_loop(workdir, "pre", preset_code, 0.0, behavioural, vdd, t_stop=T_PRE,
+                    omit=loop.NOT_ON_TANKS)
     t = w["time"]
     t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
     t_ref = measure.crossings(t, w["v(ref_p)"] - w["v(ref_n)"], 0.0, rising=True)
     ph = phase_at(t, w["v(i_p)"] - w["v(i_n)"], t_ref, t_en)
     log(f"lock: pre-run: injection enable at {t_en*1e9:.2f} ns, free-running phase {ph:.1f} deg")
-    return ph / 360.0 / loop.F_REF
+    return ph / 360.0 / loop.F_REF, t_en
 
 
 def analyse(w: dict, vdd: float) -> dict:
@@ -273,14 +297,17 @@ def main(argv=None) -> int:
         if not 0 <= preset_code <= 31:
             raise spice.SimulationError(f"nearest code {code} plus preset {preset} leaves the bank")
         log(f"lock: corner {c['name']}: nearest code {code}, preset code {preset_code}")
-        ref_delay = pre_run(workdir, preset_code, behavioural, vdd)
-        w = closed_loop(workdir, "loop_a", preset_code, ref_delay, behavioural, vdd)
+        ref_delay, t_en = pre_run(workdir, preset_code, behavioural, vdd)
+        # the closed-loop runs end N_RUN cycles (and half a cycle to spare) after the enable
+        # that the pre-run found; the logic enables at the same clk_ctl edge in both
+        t_stop = t_en + (N_RUN + 0.5) * loop.T_CMP
+        w = closed_loop(workdir, "loop_a", preset_code, ref_delay, behavioural, vdd, t_stop)
         a = analyse(w, vdd)
         log(f"lock: run a (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "
             f"enable {a['start_error']:.1f} deg")
         if abs(a["start_error"]) < 90.0:
             ref_delay = (ref_delay + 0.5 / loop.F_REF) % (1 / loop.F_REF)
-            w = closed_loop(workdir, "loop_b", preset_code, ref_delay, behavioural, vdd)
+            w = closed_loop(workdir, "loop_b", preset_code, ref_delay, behavioural, vdd, t_stop)
             a = analyse(w, vdd)
             log(f"lock: run b (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "
                 f"enable {a['start_error']:.1f} deg")

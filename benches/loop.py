@@ -5,8 +5,8 @@ lock, spur and power benches measure. Used by benches/lock.py and `make`.
 
 The deck holds:
 - the corner's model header ($SIGNOFF_HEADER) and the leaf blocks ($SIGNOFF_NETLIST), and the
-  levels above them (analog/*_top.spice), with the kit's standard cells (the detector's
-  flip-flops, the logic's output cells);
+  levels above them (analog/*_top.spice), with the kit's standard cells (the logic's output
+  cells, the tie cells of free-running runs and the monitor's clock gate);
 - the incoming clock: differential 7.0 GHz, 250 mV peak on each side around 0.8 V, from 50 ohm
   on each side, 25 ps 20-80% edges (iresclk specification, section Checks);
 - the wires' lane loads inside clk_wire; the supply as an ideal 1.2 V source (the supply is
@@ -52,6 +52,14 @@ LOGIC_INPUTS = [("clk_ctl", "clk"), ("rst_n", "rst_n"), ("bb_early", "bb_early")
 # a node. KLU is the sparse solver that converged on more codes and ran 25% faster.
 SOLVERS = ["klu rshunt=1e9", "klu rshunt=1e10", "rshunt=1e10"]
 
+# Instances of iresclk_analog that act on nothing the tanks or the logic's start-up sequence
+# see: the reference chain (on the incoming clock's side), the detector and the two
+# comparators (each reads a node and drives only a logic input). Runs that only measure the
+# free-running oscillator or its phase at injection enable (benches/lock.py: the code search
+# and the pre-run) may leave them out; in the logic's states up to injection (WAIT_INJ, INJ)
+# the bank and amplitude codes do not read bb_early, bb_late, ref_tick or pk_high.
+NOT_ON_TANKS = ("xrchain", "xpfd", "xpkc", "xmcmp")
+
 
 def run_deck(make_deck, workdir: Path, name: str) -> str:
     """Run the deck that make_deck(solver) writes, trying the next solver setting only when
@@ -89,6 +97,28 @@ def strip_subckts(text: str, names: set[str]) -> str:
     return "\n".join(out) + "\n"
 
 
+def omit_instances(text: str, names) -> str:
+    """The netlist text without the instance lines of the given names (continuation lines
+    too); every name must be found once."""
+    names = {n.lower() for n in names}
+    out, found, skip = [], [], False
+    for ln in text.splitlines():
+        if skip and ln.lstrip().startswith("+"):
+            continue
+        skip = False
+        tok = ln.split()
+        if tok and tok[0].lower() in names:
+            found.append(tok[0].lower())
+            skip = True
+            out.append("* " + tok[0] + " left out (benches/loop.py, NOT_ON_TANKS)")
+            continue
+        out.append(ln)
+    if sorted(found) != sorted(names):
+        raise spice.SimulationError(f"instances to leave out not found once each: {sorted(names)}, "
+                                    f"found {sorted(found)}")
+    return "\n".join(out) + "\n"
+
+
 def cells_text(workdir: Path, behavioural: set[str]) -> str:
     text = spice.netlist_path(workdir).read_text()
     missing = behavioural - {p.stem for p in (ROOT / "benches" / "behavioural").glob("*.spice")}
@@ -122,11 +152,19 @@ def incoming_clock(delay_s: float, f: float = F_REF, stop_s: float | None = None
 def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
          ref_delay: float = 0.0, behavioural: set[str] = frozenset(), saves: list[str],
          wrfile: str = "wave.txt", tstep: float | None = None, forced_codes: dict | None = None,
-         extra: str = "", solver: str = SOLVERS[0]) -> str:
+         extra: str = "", solver: str = SOLVERS[0], omit: tuple[str, ...] = ()) -> str:
     """The closed-loop deck. With forced_codes (net -> 0/1) and no logic, the code nets are
-    tied by kit tie cells instead (free-running runs)."""
+    tied by kit tie cells instead (free-running runs). Instances named in omit (only those of
+    NOT_ON_TANKS) are left out of a copy of iresclk_analog written into workdir."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    bad = set(omit) - set(NOT_ON_TANKS)
+    if bad:
+        raise spice.SimulationError(f"instances {sorted(bad)} act on the tanks; they can't be omitted")
+    levels = [ROOT / "analog" / lv for lv in LEVELS]
+    if omit:
+        levels[-1] = workdir / "iresclk_top_partial.spice"
+        levels[-1].write_text(omit_instances((ROOT / "analog" / LEVELS[-1]).read_text(), omit))
     hdr = spice.header_path(workdir)
     cells = workdir / "cells_loop.spice"
     cells.write_text(cells_text(workdir, set(behavioural)))
@@ -139,7 +177,7 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
         f".include {hdr}",
         f".include {spice.STDCELL_SPICE}",
         f".include {cells}",
-    ] + [f".include {ROOT / 'analog' / lv}" for lv in LEVELS] + [
+    ] + [f".include {lv}" for lv in levels] + [
         "vdd vdd 0 {vdd}",
         incoming_clock(ref_delay),
         f"xana {ana_ports} iresclk_analog",

@@ -75,3 +75,47 @@ def test_preset_must_be_given_and_whole(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_PRESET", raising=False)
     assert lock.main(["--workdir", "/tmp/iresclk_test_lock_none"]) == 2
     assert lock.main(["--preset", "x", "--workdir", "/tmp/iresclk_test_lock_none"]) == 2
+
+
+def test_omit_instances_leaves_out_only_the_named_lines():
+    text = ("xa 1 2 blk\nxpfd ref fb\n+ ck e l vdd vss bbpfd\nxb 3 4 blk\n")
+    out = loop.omit_instances(text, ["xpfd"])
+    assert "xa 1 2 blk" in out and "xb 3 4 blk" in out
+    assert "bbpfd" not in out and "ck e l" not in out
+    with pytest.raises(spice.SimulationError):
+        loop.omit_instances(text, ["xnone"])
+
+
+def test_omit_instances_of_the_top_level():
+    text = (spice.ROOT / "analog" / "iresclk_top.spice").read_text()
+    out = loop.omit_instances(text, loop.NOT_ON_TANKS)
+    names = {ln.split()[0].lower() for ln in out.splitlines() if ln.strip() and not ln.startswith("*")}
+    assert not names & set(loop.NOT_ON_TANKS)
+    assert {"xosc", "xli", "xbi", "xochain", "xinj"} <= names
+
+
+def test_deck_refuses_to_omit_a_block_on_the_tanks(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        loop.deck(tmp_path, vvp=None, cosim_lines="", t_stop=1e-9, saves=["v(i_p)"],
+                  forced_codes={}, omit=("xosc",))
+
+
+@pytest.mark.parametrize("code", [0, 11, 13, 31])
+def test_op_values_hold_the_preset_code(code):
+    vals = lock.op_values(code)
+    assert sum(vals[f"b{i}"] << i for i in range(5)) == code
+    assert sum(vals[f"a{i}"] << i for i in range(6)) == lock.RESET_AMP
+    assert sum(vals[f"g{i}"] << i for i in range(6)) == lock.RESET_INJ
+    assert vals["bias_en"] == 1 and vals["inj_en"] == 0 and vals["qmon_en"] == 0
+    assert {net for _, net in loop.CODE_OUTPUTS} == set(vals)
+
+
+def test_logic_lines_invert_only_the_named_nets(tmp_path):
+    import cosim
+    vvp = cosim.build(tmp_path, "lock_preset", [spice.ROOT / s for s in lock.RTL],
+                      params=dict(PRESET_BANK=11, PRESET_AMP=40, PRESET_INJ=32, INJ_WAIT=1,
+                                  PRESET_AT_OP=1))
+    text = lock.logic_lines(vvp, 1.2, {"b0", "bias_en"})
+    cells = {ln.split()[1]: ln.split()[-1] for ln in text.splitlines() if ln.startswith("xdrv_")}
+    assert cells["b0"] == "sg13g2_inv_1" and cells["bias_en"] == "sg13g2_inv_1"
+    assert cells["b1"] == "sg13g2_buf_1" and cells["inj_en"] == "sg13g2_buf_1"

@@ -156,3 +156,38 @@ def test_square_pwl_edges():
     assert r80 - r20 == pytest.approx(m.EDGE_2080, rel=1e-6)
     inv = np.array(m.square_pwl([1e-9], T, vdd, invert=True).split(), dtype=float).reshape(-1, 2)
     assert inv[0, 1] == vdd
+
+
+def test_count_devices_flattens_and_joins_continuations():
+    text = """* two levels of subcircuits, one with a continuation line
+.subckt inv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
+XMp y a vdd vdd sg13_lv_pmos w=2u
++ l=0.13u
+.ends inv
+.subckt blk a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+XR y r vss rppd w=0.5u l=4u b=0
+XC r vss cap_cmim w=3u l=3u
+Cw_y y vss 1f
+.ends blk
+"""
+    assert m.count_devices(text, "blk") == dict(mos=4, res=1, cap=1)
+    assert m.count_devices(text, "INV") == dict(mos=2, res=0, cap=0)
+    with pytest.raises(ValueError):
+        m.count_devices(text, "nokit")
+
+
+def test_rusage_figures_reads_ngspice_lines():
+    out = """Total analysis time (seconds) = 12.345
+Transient timepoints = 31502 
+Transient iterations = 98765
+Transient load time = 10.5
+Total iterations = 99001
+Transient iterations for the last time point* = 3
+"""
+    r = m.rusage_figures(out)
+    assert r == dict(cpu_s=12.345, tran_points=31502, tran_iterations=98765, iterations=99001,
+                     load_s=10.5)
+    assert m.rusage_figures("nothing here") == {}

@@ -258,3 +258,23 @@ def test_cosim_demo(tmp_path):
     assert res["lol_end"] == 0 and res["band_fail_end"] == 0
     # Decisions settle SETTLE_CYCLES after inj_en; lock_det then needs LOCK_WIN = 8 samples.
     assert round(res["inj_to_lock_clk_cycles"]) == cosim_demo.SETTLE_CYCLES + 8
+
+
+def test_lock_preset_holds_the_codes_from_the_operating_point(tmp_path):
+    """lock_preset with PRESET_AT_OP = 1: masked outputs stay 0 from reset to injection."""
+    srcs = RTL + [cosim.LOCK_PRESET]
+    res = run_bench("tb_lock_preset_op", tmp_path, srcs)
+    assert res["failures"] == 0, (tmp_path / "tb_lock_preset_op.log").read_text()
+    assert res["checks"] >= 7 and res["passes"] == res["checks"]
+
+
+def test_lock_preset_without_the_mask_moves_the_outputs(tmp_path):
+    """The same bench with PRESET_AT_OP = 0 must see the outputs move (it checks the mask)."""
+    text = (CASES / "tb_lock_preset_op.sv").read_text().replace(".PRESET_AT_OP(1'b1)", ".PRESET_AT_OP(1'b0)")
+    case = tmp_path / "tb_lock_preset_op.sv"
+    case.write_text(text)
+    vvp = cosim.build(tmp_path / "w", "tb_lock_preset_op", [case] + RTL + [cosim.LOCK_PRESET],
+                      include_dirs=[CASES])
+    proc = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    res = parse_result(proc.stdout + proc.stderr, "tb_lock_preset_op")
+    assert res["failures"] >= 1

@@ -23,8 +23,13 @@ analog/sa_cmp.spice, analog/bbpfd.spice and the kit's standard cells):
 
   mm    the comparator's offset at 0.6 V common mode over --seeds fixed mismatch seeds (the
         kit's mos_*_mismatch sections, .option seed=N in the header; not a default part).
+  cost  simulation cost of the netlists (not a default part): the MOS, kit-resistor and
+        cap_cmim instances of bbpfd and sa_cmp after flattening (kit standard cells included),
+        and ngspice's own count of transient time points and iterations, with its analysis and
+        device-evaluation times, for one part-freq deck (fb fast, 64 comparisons) at the corner.  Run it with
+        $SIGNOFF_NETLIST pointing at an older copy of the two blocks to compare.
 
-Usage: python3 benches/blocks/pfd_tb.py [--corner tt slow fast] [--part cmp pfd freq mm]
+Usage: python3 benches/blocks/pfd_tb.py [--corner tt slow fast] [--part cmp pfd freq mm cost]
        [--seeds N]
 Under signoff the corner comes from $SIGNOFF_CORNER with its header $SIGNOFF_HEADER and the
 netlist $SIGNOFF_NETLIST; outside it the three corners of benches/spice.py are written here.
@@ -35,6 +40,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -634,11 +640,104 @@ def part_freq(c):
         sys.stdout.flush()
 
 
+def count_devices(text: str, top: str) -> dict:
+    """MOS and kit-resistor instances inside subcircuit top, subcircuits flattened.
+
+    text holds the .subckt definitions (kit cells and project blocks); model names sg13_lv_*
+    and sg13_hv_* count as MOS, rppd/rhigh/rsil as resistors, cap_cmim as capacitors."""
+    subs: dict[str, list[list[str]]] = {}
+    cur = None
+    lines = []
+    for raw in text.splitlines():                     # join + continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        k = f[0].lower()
+        if k == ".subckt":
+            cur = f[1].lower()
+            subs[cur] = []
+        elif k == ".ends":
+            cur = None
+        elif cur is not None and k.startswith("x"):
+            toks = [t for t in f[1:] if "=" not in t]
+            subs[cur].append([t.lower() for t in toks])
+    if top.lower() not in subs:
+        raise ValueError(f"no subcircuit {top!r}")
+    kinds = {"mos": ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
+             "res": ("rppd", "rhigh", "rsil"), "cap": ("cap_cmim",)}
+
+    def walk(name, depth=0):
+        if depth > 20:
+            raise ValueError("subcircuit nesting too deep")
+        n = dict(mos=0, res=0, cap=0)
+        for toks in subs[name]:
+            model = toks[-1]
+            hit = [k for k, v in kinds.items() if model in v]
+            if hit:
+                n[hit[0]] += 1
+            elif model in subs:
+                for k, v in walk(model, depth + 1).items():
+                    n[k] += v
+        return n
+    return walk(top.lower())
+
+
+def rusage_figures(out: str) -> dict:
+    """ngspice's `rusage all` lines: analysis time, transient time points and iterations."""
+    want = {"total analysis time": "cpu_s", "transient timepoints": "tran_points",
+            "transient iterations": "tran_iterations", "total iterations": "iterations",
+            "transient load time": "load_s"}
+    found = {}
+    for ln in out.splitlines():
+        m = re.match(r"^\s*([A-Za-z][A-Za-z -]*?)\s*(?:\(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", ln)
+        if m and m.group(1).strip().lower() in want:
+            found[want[m.group(1).strip().lower()]] = float(m.group(2))
+    return found
+
+
+def part_cost(c):
+    cn = c["name"]
+    text = Path(spice.STDCELL_SPICE).read_text()
+    env = os.environ.get("SIGNOFF_NETLIST")
+    blocks = [Path(env)] if env else [ROOT / "analog" / "sa_cmp.spice", ROOT / "analog" / "bbpfd.spice"]
+    text += "\n" + "\n".join(p.read_text() for p in blocks)
+    for blk, key in (("sa_cmp", "sa"), ("bbpfd", "pfd")):
+        n = count_devices(text, blk)
+        print(f"{key}_cost_mos_{cn} = {n['mos']}")
+        print(f"{key}_cost_resistors_{cn} = {n['res']}")
+        print(f"{key}_cost_capacitors_{cn} = {n['cap']}")
+    T = 1.0 / F_REF
+    t0, warm, n = 3e-9, 3, 64
+    Tf = T / 1.005
+    start = -0.3 * T
+    ref_r = [t0 + k * T for k in range(warm + n + 2)]
+    fb_r = [t0, t0 + T] + [t0 + 2 * T + start + k * Tf for k in range(warm + n + 2)]
+    tag = f"cost_{cn}"
+    deck = pfd_deck(c, ref_r, fb_r, t0 + (warm + n + 1.5) * T, tag).replace(
+        "\nrun\n", "\nrun\nrusage all\n")
+    text_out = spice.run(deck, WORK / tag, tag)
+    r = rusage_figures(text_out)
+    for k in ("tran_points", "tran_iterations", "cpu_s"):
+        if k not in r:
+            raise spice.SimulationError(f"{tag}: ngspice printed no {k}")
+    print(f"pfd_cost_tran_points_{cn} = {int(r['tran_points'])}")
+    print(f"pfd_cost_tran_iterations_{cn} = {int(r['tran_iterations'])}")
+    print(f"pfd_cost_analysis_s_{cn} = {r['cpu_s']:.2f}")
+    if "load_s" in r:
+        print(f"pfd_cost_load_s_{cn} = {r['load_s']:.2f}")
+    sys.stdout.flush()
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", nargs="+", default=None)
     ap.add_argument("--part", nargs="+", default=["cmp", "pfd", "freq"],
-                    choices=["cmp", "pfd", "freq", "mm"])
+                    choices=["cmp", "pfd", "freq", "mm", "cost"])
     ap.add_argument("--seeds", type=int, default=3, help="mismatch seeds of the part mm")
     a = ap.parse_args(argv)
     if os.environ.get("SIGNOFF_CORNER"):
@@ -655,6 +754,8 @@ def main(argv=None):
             part_pfd(c)
         if "freq" in a.part:
             part_freq(c)
+        if "cost" in a.part:
+            part_cost(c)
 
 
 if __name__ == "__main__":

@@ -12,11 +12,23 @@
 // happens again at every release of reset.  The values are checked after the deposit and a
 // mismatch stops the simulation with $fatal.  The bench must hold rst_n low at the start (as
 // iresclk_ctrl itself needs) and release it once; clk must run during the reset.
+//
+// PRESET_AT_OP = 1 (the closed-loop transistor bench) makes the codes the analog side sees
+// the same from its operating point on, so that no bank switch moves before injection (the
+// bank's switch nodes take some 20 ns to settle after a code change):
+//   - the bank, amplitude and injection code registers are forced to the presets from time 0
+//     (through the reset) until the deposit, which releases them;
+//   - every output bit whose value in that state is 1 (bias_en and the presets' 1 bits) is
+//     inverted here, and the deck drives its analog net through a kit inverter instead of a
+//     buffer: d_cosim's outputs are 0 until their first change, so the operating point then
+//     holds every code net at its preset, and the reset changes none of them.
+// PRESET_AT_OP = 0 keeps the plain outputs and the reset values during reset.
 module lock_preset #(
     parameter int PRESET_BANK = 16,
     parameter int PRESET_AMP  = 40,
     parameter int PRESET_INJ  = 32,
-    parameter int INJ_WAIT    = 8
+    parameter int INJ_WAIT    = 8,
+    parameter bit PRESET_AT_OP = 1'b0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +54,33 @@ module lock_preset #(
     output logic       band_fail,
     output logic       spi_miso
 );
-    iresclk_ctrl u_ctrl (.*);
+    logic       c_bias_en;
+    logic [5:0] c_amp_code, c_inj_code;
+    logic [4:0] c_bank_code;
+
+    iresclk_ctrl u_ctrl (
+        .clk, .rst_n, .bb_early, .bb_late, .ref_tick, .pk_high, .qmon_high,
+        .spi_sclk, .spi_csn, .spi_mosi,
+        .bias_en(c_bias_en), .amp_code(c_amp_code), .bank_code(c_bank_code),
+        .inj_code(c_inj_code), .inj_en, .qmon_code, .qmon_swap, .qmon_en,
+        .lock, .lol, .lor, .band_fail, .spi_miso
+    );
+
+    localparam logic [5:0] MASK_AMP  = PRESET_AT_OP ? 6'(PRESET_AMP)  : 6'd0;
+    localparam logic [4:0] MASK_BANK = PRESET_AT_OP ? 5'(PRESET_BANK) : 5'd0;
+    localparam logic [5:0] MASK_INJ  = PRESET_AT_OP ? 6'(PRESET_INJ)  : 6'd0;
+    assign bias_en   = c_bias_en ^ PRESET_AT_OP;
+    assign amp_code  = c_amp_code ^ MASK_AMP;
+    assign bank_code = c_bank_code ^ MASK_BANK;
+    assign inj_code  = c_inj_code ^ MASK_INJ;
+
+    initial begin
+        if (PRESET_AT_OP) begin
+            force u_ctrl.u_bank.code = 5'(PRESET_BANK);
+            force u_ctrl.u_amp.code  = 6'(PRESET_AMP);
+            force u_ctrl.inj_code_q  = 6'(PRESET_INJ);
+        end
+    end
 
     initial begin
         if (PRESET_BANK < 0 || PRESET_BANK > 31 || PRESET_AMP < 0 || PRESET_AMP > 63 ||
@@ -51,14 +89,19 @@ module lock_preset #(
                    PRESET_BANK, PRESET_AMP, PRESET_INJ, INJ_WAIT);
         forever begin
             @(posedge u_ctrl.rst_sync_n);
+            if (PRESET_AT_OP) begin
+                release u_ctrl.u_bank.code;
+                release u_ctrl.u_amp.code;
+                release u_ctrl.inj_code_q;
+            end
             u_ctrl.u_seq.state  = u_ctrl.u_seq.WAIT_INJ;
             u_ctrl.u_seq.cnt    = INJ_WAIT;
             u_ctrl.u_bank.code  = PRESET_BANK;
             u_ctrl.u_amp.code   = PRESET_AMP;
             u_ctrl.inj_code_q   = PRESET_INJ;
             #0;
-            if (u_ctrl.u_seq.state !== u_ctrl.u_seq.WAIT_INJ || bank_code !== 5'(PRESET_BANK) ||
-                amp_code !== 6'(PRESET_AMP) || inj_code !== 6'(PRESET_INJ))
+            if (u_ctrl.u_seq.state !== u_ctrl.u_seq.WAIT_INJ || c_bank_code !== 5'(PRESET_BANK) ||
+                c_amp_code !== 6'(PRESET_AMP) || c_inj_code !== 6'(PRESET_INJ))
                 $fatal(1, "lock_preset: deposit did not take");
             $display("lock_preset: deposited at %0.3f ns: WAIT_INJ cnt=%0d bank=%0d amp=%0d inj=%0d",
                      $realtime, INJ_WAIT, PRESET_BANK, PRESET_AMP, PRESET_INJ);

@@ -33,12 +33,12 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 | `inj_pair` | `ref_p ref_n out_p out_n tail vss` | differential NMOS pair, gates on the incoming clock, drains on the I tank |
 | `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
-| `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with its latch |
+| `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
 | `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` | CML buffer |
 | `cml_div2` | `clk_p clk_n out_p out_n ibias vdd vss` | CML divide-by-2 (two CML latches) |
 | `cml2cmos` | `in_p in_n out vdd vss` | CML to rail-to-rail converter |
 | `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
-| `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of kit flip-flops, sa_cmp arbiter, retiming flop |
+| `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of two hand-made resettable flops with an RC-delayed reset that releases at once, sa_cmp arbiter on the flops' outputs, TSPC retiming flop on an RC-delayed clk_rt (68 MOS with its sa_cmp) |
 | `bias_cgm` | `en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss` | constant-gm bias with start-up |
 | `qmon_mixer` | `i_p i_n q_p q_n swap out_p out_n vdd vss` | passive NMOS mixer, I times Q; `swap` exchanges its inputs |
 | `qmon_avg` | `in_p in_n out_p out_n vss` | rppd and cap_cmim average |

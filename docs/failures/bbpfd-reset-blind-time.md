@@ -16,11 +16,14 @@ moved through the blind time again. Over one beat period the sign is right for a
 1 - t_blind/T of the comparisons (about 60% at slow from this blind time), not all of them; a
 plain phase detector would give 50%.
 
-**Fix (not yet applied).** Release the reset without the delay: rstb = OR(rst0, delayed rst0)
+**Fix (applied in the second netlist of bbpfd).** Release the reset without the delay: rstb = OR(rst0, delayed rst0)
 (a kit or2 after the delay cells) asserts late and releases as soon as one of up/dn falls, which
 removes the release half of the delay (about 0.45 ns at slow). The reset-to-Q of the kit flop
-and the arbiter's resolution time set the rest. Until then the logic should judge the frequency
-sign from a majority over a window rather than from single decisions.
+and the arbiter's resolution time set the rest. The second netlist of bbpfd (hand-made flops, see
+bbpfd-simulation-cost.md) does this with its own gates: the reset NAND's pull-down runs through
+an rppd into a cap_cmim, so the reset asserts late and releases at once. Its blind time at slow
+is about 0.9 ns after the later edge, and the same part freq run at slow gives 64 of 64 right in
+both directions (the figures stand in the header of analog/bbpfd.spice).
 
 **Run that showed it.** benches/blocks/pfd_tb.py --corner slow --part freq (fb fast and fb slow,
 64 comparisons each, counted from the arbiter's held output and from the retimed early/late).
