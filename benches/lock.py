@@ -14,15 +14,17 @@ What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
   2. presets the logic (bench wrapper benches/cosim/lock_preset.sv) to that code plus
      $SIGNOFF_PRESET (-1 or +1), with injection to follow INJ_WAIT clk_ctl cycles after the
      reset is released;
-  3. runs the same deck up to injection enable once (the pre-run), reads the free-running
-     oscillator's phase against the incoming clock at enable, and delays the incoming clock so
-     that the oscillator's rising crossings meet the clock's at enable: the injection-locked
-     phase lies near 180 degrees from there (the pair pulls current from i_p while ref_p is
-     high), so the starting error is near 180 degrees less the locked offset. The oscillator
-     runs free until enable, so the delay does not change its trajectory before it. The code
+  3. starts the oscillator by a 40 fC kick into the I tank at time 0 (the operating point
+     with the preset codes is balanced and would not start by itself) and lets the incoming
+     clock's first edge come at 3 ns plus a delay, so that the oscillator's phase is its own
+     and not seeded by the clock's first edges through the gated injection pair. Runs the
+     deck once with no delay (the pre-run) up to N_PRE_LOCK cycles after injection enable:
+     the free-running phase against the clock at enable and the locked phase after it give
+     the delay that makes the starting error TARGET_ERROR (the locked phase does not move
+     with the delay; the free-running phase at enable moves by 360 f_ref * delay). The code
      search and the pre-run leave out the blocks of benches/loop.py NOT_ON_TANKS (reference
-     chain, detector, comparators), which act on neither the tanks nor the logic before
-     injection; the closed-loop run holds every block;
+     chain, detector, comparators), which act on neither the tanks nor the logic's codes
+     before and during injection; the closed-loop run holds every block;
   4. runs the closed loop with the logic under d_cosim and measures the starting error against
      the settled phase; under 90 degrees (not expected) it runs once more with the clock half a
      period later, which makes the error 180 degrees less the first;
@@ -55,6 +57,14 @@ T_RST = 1e-9            # rst_n released (the synchroniser releases two clk_ctl 
 T_PRE = 34e-9           # budget for the reset's release, the synchroniser and the wait
                         # (three clk_ctl cycles, 27.4 ns, after the first clk_ctl edge)
 N_RUN = 32              # comparison cycles simulated after injection enable
+N_PRE_LOCK = 8          # pre-run: comparison cycles after enable, to read the locked phase
+T_REF_ON = 3e-9         # the incoming clock's first edge (plus the delay the pre-run picks)
+TARGET_ERROR = 135.0    # starting phase error the delay aims at, degrees (at least 90 is the
+                        # condition; 135 keeps 45 degrees to it against the pre-run's error and
+                        # 45 degrees from the unstable balance at 180 degrees)
+KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
+                        # the oscillator's start: 2 mA for 20 ps (40 fC) into the I tank at
+                        # time 0, from a current source (no load on the tank once it is off)
 T_FREE = 8e-9           # free-running runs: length, and the window measured at their end
 T_FREE_WIN = 4e-9
 RTL = ["rtl/seq.sv", "rtl/dlf_bank.sv", "rtl/dlf_amp.sv", "rtl/lock_det.sv", "rtl/iresclk_ctrl.sv",
@@ -178,7 +188,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
     t_stop = t_stop or T_PRE + N_RUN * loop.T_CMP
     loop.run_deck(lambda solver: loop.deck(
         run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd, inverted),
-        t_stop=t_stop, ref_delay=ref_delay,
+        t_stop=t_stop, ref_delay=T_REF_ON + ref_delay, extra=KICK,
         behavioural=behavioural, saves=SAVES, solver=solver, omit=omit), run_dir, "loop")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     w["t_stop"] = t_stop
@@ -197,16 +207,26 @@ def phase_at(t, v_osc, t_ref, t_at: float) -> float:
 
 
 def pre_run(workdir: Path, preset_code: int, behavioural: set[str], vdd: float) -> tuple[float, float]:
-    """Run up to just after injection enable; return the incoming clock's delay that puts the
-    free-running oscillator's rising crossings on the clock's at enable, and the enable time."""
-    w = closed_loop(workdir, "pre", preset_code, 0.0, behavioural, vdd, t_stop=T_PRE,
-                    omit=loop.NOT_ON_TANKS)
+    """Run with no clock delay to N_PRE_LOCK cycles after injection enable; return the clock
+    delay that makes the starting phase error TARGET_ERROR, and the enable time."""
+    w = closed_loop(workdir, "pre", preset_code, 0.0, behavioural, vdd,
+                    t_stop=T_PRE + N_PRE_LOCK * loop.T_CMP, omit=loop.NOT_ON_TANKS)
     t = w["time"]
     t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
     t_ref = measure.crossings(t, w["v(ref_p)"] - w["v(ref_n)"], 0.0, rising=True)
-    ph = phase_at(t, w["v(i_p)"] - w["v(i_n)"], t_ref, t_en)
-    log(f"lock: pre-run: injection enable at {t_en*1e9:.2f} ns, free-running phase {ph:.1f} deg")
-    return ph / 360.0 / loop.F_REF, t_en
+    v_osc = w["v(i_p)"] - w["v(i_n)"]
+    ph_free = phase_at(t, v_osc, t_ref, t_en)
+    n = int(math.floor((t[-1] - t_en) / loop.T_CMP))
+    if n < 4:
+        raise measure.MeasureError(f"pre-run: injection enabled at {t_en*1e9:.1f} ns leaves {n} cycles")
+    tail = measure.phase_per_cycle(t, v_osc, t_ref, t_en, loop.T_CMP, n)[-3:]
+    ph_lock = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(tail)))))) % 360.0
+    spread = float(np.ptp(tail))
+    delay = ((ph_free - ph_lock - TARGET_ERROR) % 360.0) / 360.0 / loop.F_REF
+    log(f"lock: pre-run: injection enable at {t_en*1e9:.2f} ns, free-running phase {ph_free:.1f} deg, "
+        f"locked phase {ph_lock:.1f} deg (last 3 of {n} cycles within {spread:.1f} deg): "
+        f"clock delay {delay*1e12:.1f} ps")
+    return delay, t_en
 
 
 def analyse(w: dict, vdd: float) -> dict:
@@ -247,12 +267,14 @@ def plot(w: dict, a: dict, path: Path, title: str) -> None:
     code = sum((w[f"v(b{i})"] > vdd / 2).astype(int) << i for i in range(5))
     fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     k = np.arange(a["cycles"]) + 0.5
-    ax[0].plot(k, a["phase"] - a["settled"], "o-", ms=3)
+    ax[0].plot(k, a["phase"] - a["settled"], "o-", ms=3, label="per comparison cycle")
+    ax[0].plot([0.0], [a["start_error"]], "s", color="C3", ms=5, label="at enable")
     ax[0].axhspan(-5, 5, color="g", alpha=0.15, label="within 5 deg")
     ax[0].axvline(a["cycles_to_lock"], color="k", ls="--", lw=0.8)
     ax[0].set_ylabel("I-tank phase\nvs settled (deg)")
     ax[0].legend(loc="upper right", fontsize=8)
     ax[1].plot(cyc, code, drawstyle="steps-post")
+    ax[1].set_ylim(code.min() - 2.5, code.max() + 2.5)
     ax[1].set_ylabel("bank code")
     ax[2].plot(cyc, w["v(lock)"], label="lock")
     ax[2].plot(cyc, w["v(inj_en)"], "--", label="inj_en")
