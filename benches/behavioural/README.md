@@ -10,3 +10,9 @@ Conventions of the stand-ins: bias_cgm's stand-in drives its gate-bias outputs f
 devices, so transistor blocks work behind it. The nodes icore/icpl (tail_dac to qosc) and tail
 (inj_dac to inj_pair) carry 1 V per mA between stand-ins, so those pairs are swapped together,
 and so are peak_det and bias_cgm (vref_pk is the peak detector's replica).
+
+Levels and delays: the divider chain's stand-ins (cml_buf, cml_div2, cml2cmos, tspc_div2) take
+their output levels, input loads and edge delays from the transistor leaves at tt (schematic,
+a unit chain driven by a 7 GHz tank-like sine); each file states the figures. XSPICE flops and
+gates add rise_delay/fall_delay, 1 ns unless set, to clk_delay: every XSPICE model here sets
+all its delays (see docs/failures/behavioural-xspice-flop-default-delay.md).
