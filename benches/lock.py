@@ -15,16 +15,18 @@ What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
      $SIGNOFF_PRESET (-1 or +1), with injection to follow INJ_WAIT clk_ctl cycles after the
      reset is released;
   3. starts the oscillator by a 40 fC kick into the I tank at time 0 (the operating point
-     with the preset codes is balanced and would not start by itself) and lets the incoming
-     clock's first edge come at 3 ns plus a delay, so that the oscillator's phase is its own
-     and not seeded by the clock's first edges through the gated injection pair. Runs the
-     deck once with no delay (the pre-run) up to N_PRE_LOCK cycles after injection enable:
-     the free-running phase against the clock at enable and the locked phase after it give
-     the delay that makes the starting error TARGET_ERROR (the locked phase does not move
-     with the delay; the free-running phase at enable moves by 360 f_ref * delay). The code
-     search and the pre-run leave out the blocks of benches/loop.py NOT_ON_TANKS (reference
-     chain, detector, comparators), which act on neither the tanks nor the logic's codes
-     before and during injection; the closed-loop run holds every block;
+     with the preset codes is balanced and would not start by itself). The incoming clock
+     is absent (its source holds its first levels) until shortly before injection enable:
+     through the gated injection pair's capacitances it pulls the free-running oscillator
+     (at slow, one code from the nearest, it nearly locks it) and would set the starting
+     phase itself. A pre-run with the clock starting only after enable (T_PRE) gives the
+     enable time, the free-running oscillator's crossings before it, and the locked phase
+     against the clock N_PRE_LOCK cycles after the clock starts; the closed-loop run starts
+     the clock between T_LEAD and T_LEAD plus one clock period before enable, at the time
+     that makes the starting error TARGET_ERROR (the locked phase against the clock does not
+     depend on when the clock starts). The code search and the pre-run leave out the blocks
+     of benches/loop.py NOT_ON_TANKS (reference chain, detector, comparators), which act on
+     neither the tanks nor the logic's codes; the closed-loop run holds every block;
   4. runs the closed loop with the logic under d_cosim and measures the starting error against
      the settled phase; under 90 degrees (not expected) it runs once more with the clock half a
      period later, which makes the error 180 degrees less the first;
@@ -57,8 +59,10 @@ T_RST = 1e-9            # rst_n released (the synchroniser releases two clk_ctl 
 T_PRE = 34e-9           # budget for the reset's release, the synchroniser and the wait
                         # (three clk_ctl cycles, 27.4 ns, after the first clk_ctl edge)
 N_RUN = 32              # comparison cycles simulated after injection enable
-N_PRE_LOCK = 8          # pre-run: comparison cycles after enable, to read the locked phase
-T_REF_ON = 3e-9         # the incoming clock's first edge (plus the delay the pre-run picks)
+N_PRE_LOCK = 10         # pre-run: comparison cycles of the clock, to read the locked phase
+T_LEAD = 4.571e-9       # the closed-loop run's incoming clock starts within one comparison
+                        # cycle before injection enable (at most T_LEAD + one clock period)
+T_RISE_HALF = 25e-12 / 0.6 / 2   # the clock's differential rising crossing after its first edge
 TARGET_ERROR = 135.0    # starting phase error the delay aims at, degrees (at least 90 is the
                         # condition; 135 keeps 45 degrees to it against the pre-run's error and
                         # 45 degrees from the unstable balance at 180 degrees)
@@ -177,7 +181,7 @@ def op_values(preset_code: int) -> dict:
     return vals
 
 
-def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
+def closed_loop(workdir: Path, tag: str, preset_code: int, ref_start: float,
                 behavioural: set[str], vdd: float, t_stop: float | None = None,
                 omit: tuple[str, ...] = ()) -> dict:
     run_dir = workdir / tag
@@ -188,7 +192,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, ref_delay: float,
     t_stop = t_stop or T_PRE + N_RUN * loop.T_CMP
     loop.run_deck(lambda solver: loop.deck(
         run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd, inverted),
-        t_stop=t_stop, ref_delay=T_REF_ON + ref_delay, extra=KICK,
+        t_stop=t_stop, ref_delay=ref_start, extra=KICK,
         behavioural=behavioural, saves=SAVES, solver=solver, omit=omit), run_dir, "loop")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     w["t_stop"] = t_stop
@@ -207,26 +211,39 @@ def phase_at(t, v_osc, t_ref, t_at: float) -> float:
 
 
 def pre_run(workdir: Path, preset_code: int, behavioural: set[str], vdd: float) -> tuple[float, float]:
-    """Run with no clock delay to N_PRE_LOCK cycles after injection enable; return the clock
-    delay that makes the starting phase error TARGET_ERROR, and the enable time."""
-    w = closed_loop(workdir, "pre", preset_code, 0.0, behavioural, vdd,
+    """The clock starts at T_PRE, after injection enable; the run goes on N_PRE_LOCK cycles.
+    Returns the closed-loop run's clock start time for a starting error of TARGET_ERROR, and
+    the enable time."""
+    w = closed_loop(workdir, "pre", preset_code, T_PRE, behavioural, vdd,
                     t_stop=T_PRE + N_PRE_LOCK * loop.T_CMP, omit=loop.NOT_ON_TANKS)
     t = w["time"]
     t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
+    if t_en >= T_PRE - 1e-9:
+        raise measure.MeasureError(f"pre-run: injection enable at {t_en*1e9:.2f} ns, too late for "
+                                   f"a clock starting at {T_PRE*1e9:.0f} ns")
     t_ref = measure.crossings(t, w["v(ref_p)"] - w["v(ref_n)"], 0.0, rising=True)
     v_osc = w["v(i_p)"] - w["v(i_n)"]
-    ph_free = phase_at(t, v_osc, t_ref, t_en)
-    n = int(math.floor((t[-1] - t_en) / loop.T_CMP))
+    n = int(math.floor((t[-1] - t_ref[0]) / loop.T_CMP))
     if n < 4:
-        raise measure.MeasureError(f"pre-run: injection enabled at {t_en*1e9:.1f} ns leaves {n} cycles")
-    tail = measure.phase_per_cycle(t, v_osc, t_ref, t_en, loop.T_CMP, n)[-3:]
+        raise measure.MeasureError(f"pre-run: {n} comparison cycles of the clock")
+    tail = measure.phase_per_cycle(t, v_osc, t_ref, t_ref[0], loop.T_CMP, n)[-3:]
     ph_lock = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(tail)))))) % 360.0
     spread = float(np.ptp(tail))
-    delay = ((ph_free - ph_lock - TARGET_ERROR) % 360.0) / 360.0 / loop.F_REF
-    log(f"lock: pre-run: injection enable at {t_en*1e9:.2f} ns, free-running phase {ph_free:.1f} deg, "
-        f"locked phase {ph_lock:.1f} deg (last 3 of {n} cycles within {spread:.1f} deg): "
-        f"clock delay {delay*1e12:.1f} ps")
-    return delay, t_en
+    # the free-running oscillator's phase at enable against a clock whose first rising
+    # crossing came at `base` (the last three crossings before enable, circular mean)
+    base = t_en - T_LEAD - 1.0 / loop.F_REF + T_RISE_HALF
+    t_osc = measure.crossings(t, v_osc, 0.0, rising=True)
+    t_osc = t_osc[t_osc < t_en][-3:]
+    if t_osc.size < 3:
+        raise measure.MeasureError("pre-run: fewer than three oscillator crossings before enable")
+    ph_base = math.degrees(np.angle(np.mean(np.exp(2j * np.pi * (t_osc - base) * loop.F_REF)))) % 360.0
+    # a clock starting d later lowers that phase by 360 f d
+    d = ((ph_base - ph_lock - TARGET_ERROR) % 360.0) / 360.0 / loop.F_REF
+    ref_start = base - T_RISE_HALF + d
+    log(f"lock: pre-run: injection enable at {t_en*1e9:.2f} ns; locked phase {ph_lock:.1f} deg "
+        f"(last 3 of {n} cycles within {spread:.1f} deg); clock start {ref_start*1e9:.3f} ns for "
+        f"{TARGET_ERROR:.0f} deg")
+    return ref_start, t_en
 
 
 def analyse(w: dict, vdd: float) -> dict:
@@ -319,19 +336,19 @@ def main(argv=None) -> int:
         if not 0 <= preset_code <= 31:
             raise spice.SimulationError(f"nearest code {code} plus preset {preset} leaves the bank")
         log(f"lock: corner {c['name']}: nearest code {code}, preset code {preset_code}")
-        ref_delay, t_en = pre_run(workdir, preset_code, behavioural, vdd)
+        ref_start, t_en = pre_run(workdir, preset_code, behavioural, vdd)
         # the closed-loop runs end N_RUN cycles (and half a cycle to spare) after the enable
         # that the pre-run found; the logic enables at the same clk_ctl edge in both
         t_stop = t_en + (N_RUN + 0.5) * loop.T_CMP
-        w = closed_loop(workdir, "loop_a", preset_code, ref_delay, behavioural, vdd, t_stop)
+        w = closed_loop(workdir, "loop_a", preset_code, ref_start, behavioural, vdd, t_stop)
         a = analyse(w, vdd)
-        log(f"lock: run a (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "
+        log(f"lock: run a (incoming clock from {ref_start*1e9:.3f} ns): phase error at "
             f"enable {a['start_error']:.1f} deg")
         if abs(a["start_error"]) < 90.0:
-            ref_delay = (ref_delay + 0.5 / loop.F_REF) % (1 / loop.F_REF)
-            w = closed_loop(workdir, "loop_b", preset_code, ref_delay, behavioural, vdd, t_stop)
+            ref_start += 0.5 / loop.F_REF
+            w = closed_loop(workdir, "loop_b", preset_code, ref_start, behavioural, vdd, t_stop)
             a = analyse(w, vdd)
-            log(f"lock: run b (incoming clock {ref_delay*1e12:.1f} ps later): phase error at "
+            log(f"lock: run b (incoming clock from {ref_start*1e9:.3f} ns): phase error at "
                 f"enable {a['start_error']:.1f} deg")
         if abs(a["start_error"]) < 90.0:
             raise measure.MeasureError(f"starting phase error {a['start_error']:.1f} deg is under 90")
@@ -345,7 +362,7 @@ def main(argv=None) -> int:
         log(f"lock: the lock flag is not up to the end of the run; cycles_to_flag is a lower bound")
     summary = dict(corner=c["name"], preset=preset, nearest_code=code, preset_code=preset_code,
                    free_running_ghz={str(k): v / 1e9 for k, v in sorted(freqs.items())},
-                   ref_delay_ps=ref_delay * 1e12, start_error_deg=a["start_error"],
+                   ref_start_ns=ref_start * 1e9, start_error_deg=a["start_error"],
                    t_enable_ns=a["t_en"] * 1e9, cycles_run=a["cycles"],
                    settled_phase_deg=a["settled"], cycles_to_lock=a["cycles_to_lock"],
                    settled=a["settled_ok"], cycles_to_flag=a["cycles_to_flag"],
