@@ -6,11 +6,11 @@ Prints (iresclk specification, section Checks, rows lock_time and lock_flag_time
                        to the end of the run, which goes on at least 20 cycles longer
   cycles_to_flag = N   comparison cycles from injection enable until the lock flag rises and
                        stays up to the end of the same run
-What it does, at the corner of $SIGNOFF_HEADER (or --corner outside signoff):
+What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff):
   1. finds the bank code whose free-running frequency (injection gated, the amplitude code at
      its reset value, every analog block that acts on the tanks as transistors) is nearest
      7.0 GHz, from codes 8 and 24 and a line through their 1/f^2, then the two codes around its
-     crossing;
+     crossing (these 8 ns runs have the incoming clock from time 0, its feed-through included);
   2. presets the logic (bench wrapper benches/cosim/lock_preset.sv) to that code plus
      $SIGNOFF_PRESET (-1 or +1), with injection to follow INJ_WAIT clk_ctl cycles after the
      reset is released;
@@ -65,7 +65,8 @@ T_LEAD = 4.571e-9       # the closed-loop run's incoming clock starts within one
 T_RISE_HALF = 25e-12 / 0.6 / 2   # the clock's differential rising crossing after its first edge
 TARGET_ERROR = 135.0    # starting phase error the delay aims at, degrees (at least 90 is the
                         # condition; 135 keeps 45 degrees to it against the pre-run's error and
-                        # 45 degrees from the unstable balance at 180 degrees)
+                        # 45 degrees from the unstable balance at 180 degrees; the clock's pull
+                        # over T_LEAD takes about 23 degrees off at slow, preset -1)
 KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
                         # the oscillator's start: 2 mA for 20 ps (40 fC) into the I tank at
                         # time 0, from a current source (no load on the tank once it is off)

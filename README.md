@@ -23,7 +23,37 @@ Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet: [doc
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the **schematic** (the transistor netlists of `analog/` on the IHP
+SG13G2 models, the logic in Icarus under d_cosim); there is no model and no extracted layout
+yet. Each names the run that made it. `signoff run` in CI measures all of them again.
+
+| row (iresclk specification, section Checks) | figure | limit | status | run |
+|---|---|---|---|---|
+| lock_time_typical | 3 / 3 cycles (preset -1 / +1) | at most 30 | met | schematic; 2026-12-19 CI run (`.ci/run` in a fresh clone, `signoff run signoff/iresclk.toml`) |
+| lock_flag_time_typical | 18 / 18 cycles (preset -1 / +1) | at most 30 | met | schematic; same run |
+| lock_time | tt 3 / 3, slow 2 / 2, fast 3 / 4 cycles (preset -1 / +1) | at most 30 | met | schematic; same run |
+| lock_flag_time | tt 18 / 18, slow 20 / 17, fast 16 / 17 cycles (preset -1 / +1) | at most 30 | met | schematic; same run |
+| coupling_ratio | 0.2411 / 0.2419 / 0.2471 (tt / slow / fast) | 0.1 to 0.4 | met | schematic; `signoff sim signoff/iresclk.toml osc`, 2026-12-19 |
+| stable_mode | 0 wrong-mode starts of 8 at each corner | 0 | met | schematic; same run |
+| startup | 0 failed starts of 8 at each corner | 0 | met | schematic; same run |
+| wire_req | 0.762 % (worst corner) | at most 5 % | met | schematic; `signoff sim signoff/iresclk.toml wire`, 2026-12-19 |
+| wire_ceq | 1.9e-05 % (slow) | at most 5 % | met | schematic; same run |
+| tank_q | 0.078 % (slow) | at most 10 % | met | schematic; same run |
+| coil_q | 10.0 (tt) | 9.5 to 10.5 | met | schematic; same run |
+| bank_low_spare, bank_high_spare, bank_step | - | | pending: the bank bench is not built | - |
+| quadrature_error, monitor_accuracy | - | | pending: their benches are not built | - |
+| added_jitter, model_agreement | - | | pending: the phase-domain model is not built | - |
+| spur, power | - | | pending: their closed-loop benches are not built | - |
+| spur_stretch, logic_power (stretch rows) | - | | not measured: their benches are not built; signoff gates nothing on a stretch row, so they are not in signoff/pending | - |
+| logic_failures, lor_flag, lor_gate, lor_codes_held, band_search_failure, reset_unknowns | - | | pending: the logic bench and the loss-of-reference detector are not built | - |
+| flow_setup, flow_hold, flow_route, flow_drc, flow_lvs | - | | pending: the logic's OpenROAD flow is not built | - |
+| goal total_power_mw | - | | pending | - |
+
+`signoff/pending` lists each open row with its reason, and the parts not built yet (the drawn
+bank, the model, the logic bench, the flow, three logic modules and the four faults). The
+block figures behind these rows are in [docs/datasheet.md](docs/datasheet.md); the lock runs
+in [docs/results/lock.md](docs/results/lock.md); the bring-up from behavioural stand-ins to
+transistors in [docs/results/bringup.md](docs/results/bringup.md).
 
 ## Commands
 
@@ -34,9 +64,11 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`).
                   # figures and writes docs/plots/lock_tt.png
     make test     # pytest, then `signoff run` on every configuration in signoff/
 
-`.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest), prints
-`signoff/pending` and runs `make test`. Longer sweeps are make targets (`make tables`);
-their results are recorded in docs/results/.
+Both install the Python packages they import (numpy, scipy, matplotlib, pytest) first.
+`.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. The six runs of the
+lock bench (three corners, preset -1 and +1, each a whole transistor deck of about 170 ns)
+dominate its time: about 45 minutes on 8 cores (45 min in the run above), over the 30 minutes the project aims at.
+Longer sweeps are make targets (`make tables`); their results are recorded in docs/results/.
 
 ## Sign-off
 

@@ -20,3 +20,14 @@ benches/blocks/bank_sweep.py, before and after); the DACs and the detector are r
 fewer instances (see their own notes). The lock bench also runs less: the oscillator starts
 within a nanosecond from the operating point, so reset is released at 1 ns and injection
 follows one clk_ctl cycle after the preset, and the run ends 32 comparison cycles later.
+
+**Where it stands (2026-12-19).** The detector went from about 207 to 68 MOS with its
+comparator, each comparator from 27 to 21 (bbpfd-simulation-cost.md). The lock bench's code
+search and pre-run leave out the blocks that act on neither the tanks nor the logic's codes
+(reference chain, detector, comparators; benches/loop.py NOT_ON_TANKS), and the run starts
+from the operating point of the preset state instead of the bias's 30 ns start-up. One lock
+run (four 8 ns free-running runs, a 70 ns pre-run, a 170 ns closed loop on the whole deck) took
+about 45 minutes of one core with eight runs sharing the machine's 8 cores; the six runs of a
+sign-off run side by side, so CI takes about as long as one of them, above the 30 minutes the
+project aims at. Not fixed: a shorter closed loop needs fewer devices in the divider chains
+(about 220 MOS in the two chains) or a faster device model evaluation.
