@@ -50,7 +50,8 @@ yet. Each names the run that made it. `signoff run` in CI measures all of them a
 | goal total_power_mw | - | | pending | - |
 
 `signoff/pending` lists each open row with its reason, and the parts not built yet (the drawn
-bank, the model, the logic bench, the flow, three logic modules and the four faults). The
+bank, the model, the logic bench, the flow, three logic modules and the four faults), and the
+lock detector's false lock on a steady frequency offset, seen in a bring-up run. The
 block figures behind these rows are in [docs/datasheet.md](docs/datasheet.md); the lock runs
 in [docs/results/lock.md](docs/results/lock.md); the bring-up from behavioural stand-ins to
 transistors in [docs/results/bringup.md](docs/results/bringup.md).
@@ -67,7 +68,8 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`).
 Both install the Python packages they import (numpy, scipy, matplotlib, pytest) first.
 `.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. The six runs of the
 lock bench (three corners, preset -1 and +1, each a whole transistor deck of about 170 ns)
-dominate its time: about 45 minutes on 8 cores (45 min in the run above), over the 30 minutes the project aims at.
+dominate its time: about 45 minutes on 8 cores (45 and 43 minutes in two fresh-clone runs), over the 30
+minutes the project aims at.
 Longer sweeps are make targets (`make tables`); their results are recorded in docs/results/.
 
 ## Sign-off

@@ -46,7 +46,7 @@ at slow, preset -1 (code 6; /tmp/work/r4/slow_m1, the pre-run and 3.5 cycles of 
 loop) started at 112.2 degrees: the clock's pull over those 4.7 ns takes about 23 degrees off
 the aim at slow.
 
-The sign-off's own runs, 2026-12-19 CI run (`.ci/run` in a fresh clone, `signoff run signoff/iresclk.toml`); run folders build/signoff/iresclk/spec/lock/CORNER_preset_PRESET of that clone (45 minutes for the whole CI run on 8 cores):
+The sign-off's own runs, 2026-12-19 CI run (`.ci/run` in a fresh clone, `signoff run signoff/iresclk.toml`); run folders build/signoff/iresclk/spec/lock/CORNER_preset_PRESET of that clone (45 minutes for the whole CI run on 8 cores; a second fresh-clone run of the next commit gave the same figures in 43 minutes):
 
 | run folder | corner | preset | nearest code | preset code | starting error (deg) | cycles_to_lock | cycles_to_flag | source |
 |---|---|---|---|---|---|---|---|---|
