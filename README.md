@@ -34,7 +34,7 @@ Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:
 ## Results
 
 The figures of the last CI run: 2026-12-19, `time bash .ci/run` in a fresh clone of commit
-19cc4ee (50 minutes on 8 cores, 354 core-minutes), `signoff run signoff/iresclk.toml`, which
+1185aa7 (31 minutes on 8 cores, 218 core-minutes), `signoff run signoff/iresclk.toml`, which
 ended **SIGNOFF OPEN**: everything that failed is on `signoff/pending`. The table is generated
 by `python3 benches/readme_table.py build/signoff/iresclk RUN` from that run's
 spec/values.csv; a figure is the worst of the runs at each corner (how many in brackets).
@@ -114,7 +114,7 @@ Both commands do all their own set-up (they need the machine's ngspice 45 with d
 Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`).
 
     make          # the closed loop at typical from a preset code one step off: prints its
-                  # figures and writes docs/plots/lock_tt.png (about 28 core-minutes)
+                  # figures and writes docs/plots/lock_tt.png (17 to 28 core-minutes)
     make test     # pytest, then `signoff run` on every configuration in signoff/
 
 Both install the Python packages they import (pinned in requirements.txt) first. `.ci/run`
@@ -122,10 +122,12 @@ checks the tools, prints `signoff/pending` and runs `make test`. Longer sweeps a
 targets (`make tables`); their results are recorded in docs/results/.
 
 Simulation cost ([docs/results/ci-cost.md](docs/results/ci-cost.md)): the CI run above took
-50 minutes on 8 cores (under the 60 allowed, over the 30 aimed at) and 354 core-minutes,
-**over the 240 allowed** (a second fresh-clone run, of commit f82f101, gave the same figures
-in 48 minutes and 338 core-minutes): the six closed-loop lock runs take 170 of them (25 to 30 each), the
-quadrature bench's 30 mismatch samples 55 and the monitor's 75 runs 43.
+31 minutes on 8 cores (under the 60 allowed, just over the 30 aimed at) and 218 core-minutes
+(under the 240 allowed, over the 200 aimed at): the six closed-loop lock runs take 106 of them
+(17 to 19 each), the quadrature bench's 30 mismatch samples 28 and the monitor's 75 runs 27.
+That budget is met on the machine of that run, not by a cut: the same benches, with the same
+figures, took 48 to 50 minutes and 338 to 354 core-minutes in the two runs before it, on
+another machine.
 
 ## Sign-off
 

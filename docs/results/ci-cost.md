@@ -12,6 +12,51 @@ which signoff keeps in the run's command.log. The text around the table is hand-
 
 ## The last CI run
 
+2026-12-19, `time bash .ci/run` in a fresh clone of commit 1185aa7 (/tmp/ci-base, an empty
+HOME, nothing else running on the machine's 8 cores): SIGNOFF OPEN after **31 min 24 s**;
+user 215 min 53 s, sys 1 min 49 s: **217.7 core-minutes**. The spec check took 1650 s, the
+faults 192 s; pytest passed its 484 cases. Every figure of its values.csv is the same as in
+the two earlier runs below.
+
+| group | bench or fault | runs with a cost line | core-minutes | largest run (core-minutes) | runs without a cost line |
+|---|---|---|---|---|---|
+| faults | fault_circuit_model_row | 3 | 4.5 | 1.5 |  |
+| faults | logic_lor_count_doubled | 1 | 0.2 | 0.2 |  |
+| faults | qosc_no_coupling_delay | 3 | 4.9 | 1.7 |  |
+| spec | bank | 3 | 14.8 | 5.7 |  |
+| spec | compare | 3 | 15.9 | 5.5 |  |
+| spec | lock | 6 | 105.9 | 18.6 |  |
+| spec | logic | 1 | 0.3 | 0.3 |  |
+| spec | model | 3 | 10.9 | 3.8 |  |
+| spec | monitor | 75 | 27.2 | 0.5 |  |
+| spec | osc | 3 | 3.6 | 1.3 |  |
+| spec | quadrature | 30 | 28.4 | 1.2 |  |
+| spec | wire | 3 | 0.0 | 0.0 |  |
+| | all benches and faults | | **216.5** | | |
+
+The rest (pip, pytest, signoff's own work) is the difference, about 1.2 core-minutes.
+
+| budget | this run | status |
+|---|---|---|
+| at most 240 core-minutes (aim 200) | 217.7 | met; the aim missed by 18 |
+| at most 60 minutes on 8 cores (aim 30) | 31.4 | met; the aim missed by 1.4 |
+
+**The budget is met on this machine, not by a cut.** No bench was made cheaper between the
+earlier runs below and this one: commit 1185aa7 returned the quadrature bench to its earlier
+text (plus the Q dummy's load, which the earlier runs had too) and changed how the lock bench
+counts its cost. The same benches cost 338 and 354 core-minutes on the machine of those runs,
+over the budget by 98 and 114. What was measured of the difference, on this machine
+(docs/results/lock.md, section Cost): one lock run alone, tt, preset -1, took 17.4
+core-minutes (27.7 in the run of 19cc4ee, 17.4 in this CI run); one osc run alone at tt, 1.15
+(`signoff sim signoff/iresclk.toml osc --corner tt -j 1 --out /tmp/prof_osc`; 1.7 to 2.4 a
+corner in the earlier runs); seven copies of a 4 ns piece of the lock deck at once, beside
+that lock run, 35.7 to 38.7 s of user time each against 38.7 s alone. On a machine like the
+earlier one, CI would again take about 340 core-minutes.
+
+## Earlier runs
+
+### The run of 19cc4ee
+
 2026-12-19, `time bash .ci/run` in a fresh clone of commit 19cc4ee (/tmp/ci-check, an empty
 HOME, nothing else running on the machine's 8 cores): SIGNOFF OPEN after **50 min 12 s**;
 user 351 min 43 s, sys 2 min 23 s: **354.1 core-minutes**. The spec check took 2671 s, the
@@ -41,7 +86,7 @@ core-minutes.
 | at most 240 core-minutes (aim 200) | 354.1 | **over** by 114 |
 | at most 60 minutes on 8 cores (aim 30) | 50.2 | met; the aim missed |
 
-## A second run, of the next commit
+### The run of f82f101
 
 2026-12-19, `time bash .ci/run` in a fresh clone of commit f82f101 (docs, the README's table
 generator and its test, and a docstring on top of 19cc4ee): SIGNOFF OPEN after **48 min 2 s**;
@@ -64,27 +109,36 @@ the same as the first run's. Its logs:
 | spec | wire | 3 | 0.1 | 0.0 |  |
 | | all benches and faults | | **337.0** | | |
 
-The spread between the two runs (lock 170.4 and 158.0, quadrature 54.9 and 48.9) is that of
-the same simulations on a machine shared by eight of them at once.
+The spread between these two runs is 4 to 10 % a bench (lock 170.4 and 158.0, quadrature
+54.9 and 48.9). Both are about 1.6 times the cost of the same simulations in the run of
+1185aa7 above: on the machine of that run, eight simulations at once do not raise each one's
+cost (next section), so the difference is the machine's, a different or a busier host; these
+runs cannot tell which.
 
 ## Each bench against its share, and what was cut
 
-| bench | share | this run | what was cut | what was tried and not kept |
+| bench | share | run of 1185aa7 | what was cut | what was tried and not kept |
 |---|---|---|---|---|
-| lock (6 runs) | 72 | 170.4 | injection on the first clk_ctl edge after release; no pre-run (the old bench's 70 ns); the adaptive length (the run ends once the phase has held 20 cycles and the flag is up, one look a comparison cycle); free-running searches on the bank bench's lean deck (1.2 ns runs) instead of the whole IP; 24 devices fewer in the divider chains (the TSPC cells' second output inverter) | a coarser maximum step (not run: the trapezoidal rule's phase error at fewer than 50 points a cycle is likely to move the locked phase by more than the 0.5 degree allowed, docs/results/lock.md) |
-| quadrature (30 samples) | 30 | 54.9 | - | a clock without breakpoints, a start near the settled state, 30 to 40 steps a cycle, shorter runs: each moved the figure or left samples unsettled (docs/results/osc.md, section on the bench's cost) |
-| monitor (75 runs) | 20 | 42.9 | - | 16 steps a cycle (the same cost, 11 readings moved), trtol and itl4 (no effect) (docs/results/monitor.md) |
-| bank (3 corners) | 15 | 24.4 | free-running runs 2.0 to 1.2 ns with a second kick into Q, lock runs 5.5 to 4.5 ns, the kit's cell library parsed once | - (its free detector's decision runs and the comparator load add cost) |
-| compare (3 corners) | 18 | 22.8 | free-running runs 6 to 4.5 ns | shorter step runs (the banks' off-switch nodes settle over some 20 ns: 3 to 12 % off) |
-| model (3 corners) | 13 | 15.4 | the same free-running runs | as compare |
-| fault_circuit_model_row | 15 | 8.0 | the model bench stops after its lock-step run when nothing locks | - |
-| osc + its fault | 6 + 11 | 5.1 + 8.0 | - | - |
-| logic + its fault | 3 | 0.4 + 0.5 | - | - |
+| lock (6 runs) | 72 | 105.9 | injection on the first clk_ctl edge after release; no pre-run (the old bench's 70 ns); the adaptive length (the run ends once the phase has held 20 cycles and the flag is up, one look a comparison cycle); free-running searches on the bank bench's lean deck (1.2 ns runs) instead of the whole IP; 24 devices fewer in the divider chains (the TSPC cells' second output inverter) | a coarser maximum step (not run: the trapezoidal rule's phase error at fewer than 50 points a cycle is likely to move the locked phase by more than the 0.5 degree allowed, docs/results/lock.md) |
+| quadrature (30 samples) | 30 | 28.4 | - | a clock without breakpoints, a start near the settled state, 30 to 40 steps a cycle, shorter runs: each moved the figure or left samples unsettled (docs/results/osc.md, section on the bench's cost) |
+| monitor (75 runs) | 20 | 27.2 | - | 16 steps a cycle (the same cost, 11 readings moved), trtol and itl4 (no effect) (docs/results/monitor.md) |
+| bank (3 corners) | 15 | 14.8 | free-running runs 2.0 to 1.2 ns with a second kick into Q, lock runs 5.5 to 4.5 ns, the kit's cell library parsed once | - (its free detector's decision runs and the comparator load add cost) |
+| compare (3 corners) | 18 | 15.9 | free-running runs 6 to 4.5 ns | shorter step runs (the banks' off-switch nodes settle over some 20 ns: 3 to 12 % off) |
+| model (3 corners) | 13 | 10.9 | the same free-running runs | as compare |
+| fault_circuit_model_row | 15 | 4.5 | the model bench stops after its lock-step run when nothing locks | - |
+| osc + its fault | 6 + 11 | 3.6 + 4.9 | - | - |
+| logic + its fault | 3 | 0.3 + 0.2 | - | - |
 | wire | 1 | 0.0 (3 s) | - | - |
 
-Where the lock runs' time goes (docs/results/lock.md, section Cost): about 10 s of one core a
-simulated nanosecond of the closed loop (some 780 device instances at every time point of
-2.86 ps or less), 140 to 160 ns a run: the lock flag at 28 to 29 cycles sets the run's end
-(the phase has settled and held 20 cycles by about 23), and the wait for a regular clk_ctl
-edge puts the enable 20 to 33 ns into the run. Those two, and the deck's instance count, are where the
-next cut has to come from; the budget is not met in this state.
+Against their shares in the run of 1185aa7: lock (105.9 of 72) and monitor (27.2 of 20) are
+over theirs, the rest within; the sum is within the budget because the shares add up to less
+than it.
+
+Where the lock runs' time goes (docs/results/lock.md, section Cost): 6.1 to 6.5 s of one core
+a simulated nanosecond of the closed loop on the machine of the 1185aa7 run (about 10 on the
+earlier one), about 150 ns a run. Every time point sits at the 2.86 ps maximum step, with
+three Newton iterations, and 87 % of the time goes to evaluating the devices (some 780
+instances): the cost is the devices times the time points. The lock flag at 28 to 29 cycles
+sets the run's end (the phase has settled and held 20 cycles by about 23), and the wait for a
+regular clk_ctl edge puts the enable 20 to 33 ns into the run. Those two, and the deck's
+instance count, are where a further cut has to come from.
