@@ -41,6 +41,12 @@ The rest (pip, pytest, signoff's own work) is the difference, about 1.2 core-min
 | at most 240 core-minutes (aim 200) | 217.7 | met; the aim missed by 18 |
 | at most 60 minutes on 8 cores (aim 30) | 31.4 | met; the aim missed by 1.4 |
 
+A second fresh-clone run on the same machine, of commit faeb51a (these documents on top of
+1185aa7), 2026-12-19, /tmp/ci-final: SIGNOFF OPEN after 31 min 3 s; user 210 min 8 s, sys
+1 min 48 s: 211.9 core-minutes (benches and faults 211.2: lock 106.7, quadrature 29.9,
+monitor 24.4, compare 14.4, bank 12.8, model 9.7, faults 9.6, osc 3.4); its values.csv is
+the same as this run's.
+
 **The budget is met on this machine, not by a cut.** No bench was made cheaper between the
 earlier runs below and this one: commit 1185aa7 returned the quadrature bench to its earlier
 text (plus the Q dummy's load, which the earlier runs had too) and changed how the lock bench
