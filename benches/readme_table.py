@@ -7,6 +7,8 @@ spec/values.csv (every figure signoff took, a line each) and the rows' limits fr
 signoff/iresclk.limits.toml, and prints one markdown line a row of the specification: its
 worst figure at each corner, the limit, met or not, and the source. A row with no figure in
 the run prints as not measured, with its reason from signoff/pending when it has one there.
+The source column names the cells whose extracted layout the row's bench simulates (a
+[[cell]] with a layout in signoff/iresclk.toml); the rest of its deck is the schematic.
 The README says which run made its table; the text around it is hand-written.
 """
 from __future__ import annotations
@@ -40,11 +42,29 @@ def pending() -> dict[str, str]:
     return out
 
 
+def extracted_cells(config: Path | None = None) -> dict[str, set[str]]:
+    """For each bench of signoff/iresclk.toml, the cells it holds whose extracted layout
+    signoff simulates (a [[cell]] with a layout); empty sets while nothing is drawn."""
+    cfg = tomllib.loads((config or ROOT / "signoff" / "iresclk.toml").read_text())
+    drawn = {c["name"] for c in cfg.get("cell", []) if c.get("layout")}
+    return {b["name"]: drawn & set(b.get("cell", [])) for b in cfg.get("bench", [])}
+
+
+def source(name: str, figure: str, extracted: dict[str, set[str]]) -> str:
+    """The source column: the row's own text (or schematic), and the drawn cells its bench
+    simulates extracted."""
+    text = SOURCE.get(name, "schematic")
+    cells = sorted(extracted.get(figure.split(".")[0], set()))
+    if cells:
+        text += f"; {', '.join(cells)} extracted"
+    return text
+
+
 def fmt(v: float) -> str:
     return f"{v:.4g}"
 
 
-def rows(build: Path) -> list[str]:
+def rows(build: Path, config: Path | None = None) -> list[str]:
     values = build / "spec" / "values.csv"
     if not values.is_file():
         raise SystemExit(f"readme_table: no {values}")
@@ -55,6 +75,7 @@ def rows(build: Path) -> list[str]:
             corner = r["where"].split()[0]
             figs[r["row"]][corner].append(float(r["value"]))
     pend = pending()
+    extracted = extracted_cells(config)
     out = ["| row | figure: worst at tt / slow / fast (runs) | limit | status | source |",
            "|---|---|---|---|---|"]
     for spec in limits["spec"]:
@@ -82,7 +103,7 @@ def rows(build: Path) -> list[str]:
         if spec.get("stretch"):
             status += " (stretch)"
         out.append(f"| {name} | {' / '.join(cells)} {unit} | {limit} {unit} | {status} | "
-                   f"{SOURCE.get(name, 'schematic')} |")
+                   f"{source(name, spec['figure'], extracted)} |")
     return out
 
 

@@ -29,3 +29,15 @@ def test_worst_per_corner_and_status(tmp_path):
 def test_missing_values_fails(tmp_path):
     with pytest.raises(SystemExit):
         readme_table.rows(tmp_path)
+
+
+def test_extracted_cells_named_in_source(tmp_path):
+    build = write_values(tmp_path, ["bank_low_spare,tt,12.0,codes,schematic",
+                                    "monitor_accuracy,tt,0.8,deg,schematic"])
+    cfg = tmp_path / "cfg.toml"
+    cfg.write_text('[[cell]]\nname = "cap_bank"\nlayout = "x.gds"\n'
+                   '[[bench]]\nname = "bank"\ncell = ["qosc", "cap_bank"]\n'
+                   '[[bench]]\nname = "monitor"\ncell = ["qmon_mixer"]\n')
+    out = {ln.split(" | ")[0].strip("| "): ln for ln in readme_table.rows(build, cfg)}
+    assert out["bank_low_spare"].endswith("| schematic; cap_bank extracted |")
+    assert out["monitor_accuracy"].endswith("| schematic |")
