@@ -2,11 +2,12 @@
 #   make         the closed loop at typical from a preset code one step off, with its lock plot
 #   make test    pytest, then `signoff run` on every configuration in signoff/
 #   make tables  the gm/ID and delay tables in docs/tables/
+#   make layout  the drawn bank, build/layout/cap_bank.gds (gdstk)
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables clean deps
+.PHONY: all lock test pytest signoff tables layout clean deps
 
 all: lock
 
@@ -30,6 +31,10 @@ signoff: deps
 
 tables: deps
 	$(PYTHON) benches/tables/sweep.py
+
+# the drawn cap_bank (signoff/cap_bank.toml reads it); --plot also redraws docs/plots/cap_bank_layout.png
+layout: deps
+	$(PYTHON) layout/cap_bank.py
 
 clean:
 	rm -rf build

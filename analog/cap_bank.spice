@@ -8,19 +8,27 @@
 *   Simulation form: the 2^k identical unit cells of bit k share all their nodes, so each
 *   kind of device of a bit stands as ONE instance with m = its number of cells (one model
 *   evaluation instead of 2^k; the drawn bank keeps the unit cells, which LVS merges back).
+*   This file holds the devices, sizes and m that the drawn cell has (layout/cap_bank.py,
+*   build/layout/cap_bank.gds), so that LVS matches it, and no wiring: the extraction of the
+*   drawn cell (signoff/cap_bank.toml, parasitics "c") carries the wires. The drawn ring of
+*   dummy cap_cmim units around the array (70 units) has each unit's plates shorted together
+*   and tied to vss: LVS drops shorted devices, and they are not in this file.
 *   p --Cu-- sa_k --[NMOS switch, gate d_k]-- sb_k --Cu-- n        for each unit of bit k
 *   bit k has 2^k identical unit cells in parallel (1+2+4+8+16 = 31 cells), sharing sa_k/sb_k.
 *   Unit cell: two cap_cmim Cu (top plate PLUS at p or n, bottom plate MINUS at the switch
 *   node), one 3-finger sg13_lv_nmos switch, and at each switch node one bias slot.
-*   Symmetry of the two sides: the cell is drawn as its own mirror image about the line
-*   between sa_k and sb_k. The switch has an odd finger count (3), so its diffusions run
+*   Symmetry of the two sides: in the drawn cell everything of the p side of a unit (sa_k:
+*   the switch's sa strips, the strap, the via stack and the slot) is turned 180 degrees
+*   about the switch's centre to give the n side (sb_k), and the two MIMs are mirrored about
+*   the centre line. The switch has an odd finger count (3), so its diffusions run
 *   sa | sb | sa | sb: each switch node has one end and one shared diffusion, the same
 *   area and perimeter on both sides (a 2-finger switch put both end diffusions on sb_k
 *   and made the p side 12.5 fF lighter than the n side at code 0; docs/failures).
 *   Every other device and wire of a cell comes in an a/b pair of equal size. Worst
 *   |Cp - Cn| over the 32 codes at 7 GHz (side capacitances to ground from the two-port
 *   admittance matrix, benches/blocks/bank_sweep.py): below 0.1 aF at tt, slow and fast
-*   (the schematic is symmetric by construction; the drawn cell must keep the mirror).
+*   (the schematic is symmetric by construction). The extraction of the drawn cell gives
+*   0.47 fF at code 0 at tt (the code lines' vias sit on the sa side of each switch).
 *   Bias of the switch nodes, one slot per bit: a pull-down sg13_lv_nmos (gate d_k, to vss)
 *   and a pull-up sg13_lv_pmos (gate d_k, to vdd) on each of sa_k, sb_k. d_k = 1: switch on,
 *   switch nodes held at vss (Vgs = vdd, lowest Ron); d_k = 0: switch off, switch nodes held
@@ -77,17 +85,26 @@
 *   Dummy NMOS in the other cells' slot: w = 1.1 um, l = 0.13 um, off: sized in the same
 *     AC runs so that each bit's capacitance step is 2^k units within 0.2 %.  Always off
 *     (vgs = 0), so set by its junction and overlap capacitance, not by a table row.
-*   Junction areas (ad/as/pd/ps) from the finger layout: end diffusions 0.34 um long,
-*     shared diffusions 0.38 um (the kit's layout values); the switch's odd finger count
-*     gives each side (0.34 + 0.38) * 2.233 um = 1.608 um2 and a perimeter of 10.373 um,
-*     the kit's own formula for an odd ng; the single-finger devices have equal sides;
-*     perimeters include the gate-side width as the kit's own device formula does.
+*   Junction areas (ad/as/pd/ps) are not given: the kit's model computes them from w and ng
+*     with end diffusions of 0.34 um and shared ones of 0.38 um, the lengths that the drawn
+*     switch and dummy have (the switch's fingers are drawn 2.235 um wide, the 5 nm grid's
+*     nearest to 2.233: each side (0.34 + 0.38) * 2.235 um = 1.609 um2 drawn against the
+*     formula's 1.608). The pull devices' contact ends are drawn 0.30 um wide (a contact
+*     needs that much Activ) and 0.37 um long, more than the formula's 0.15 * 0.34 um2; the
+*     extraction carries what is drawn.
 *
-* Estimated wiring parasitics (Cw_*, plain capacitors, estimates not devices):
-*   Cw_p, Cw_n = 5 fF: the p and n bus lines across the bank to the tank;
-*   Cw_sa*, Cw_sb* = 0.5 fF per cell: the cell's switch-node wiring and the MIM bottom plate
-*     (Metal5) to the substrate (about 7 aF/um2 at 5.1 um above it, plus fringe);
-*   Cw_d* = 2 fF + 0.5 fF per cell: the code line routing to the bit's gates.
+* Wiring: none in this file (the estimated wire loads Cw_* it carried while the bank was not
+*   drawn are gone). The bank C and Q figures above were measured with those estimates
+*   (5 fF on p and n, 0.5 fF a cell on each switch node, 2 fF + 0.5 fF a cell on each code
+*   line). This schematic without them (benches/blocks/bank_sweep.py, tt): 48.4 fF at code 0,
+*   131.9 fF at code 31, 2.70 fF a step, steps within 0.9 % of their mean; Q 139 / 60 / 54.6
+*   at codes 0 / 16 / 31. The extraction of the drawn cell (signoff extract, the same bench
+*   on build/extracted/cap_bank.spice) at tt: 75.8 fF at code 0, 142.9 fF at code 31,
+*   2.17 fF a step, the largest step 0.33 of the mean from the mean (slow 79.6 to 155.5 fF,
+*   0.31; fast 71.8 to 130.3 fF, 0.36); Q 371 / 70 / 54.4. Most of the added capacitance
+*   is the switch nodes' wiring to vss (about 1.5 fF a cell a side), the switch's
+*   interleaved strips from sa to sb (about 1 fF a cell) and the wiring of p and n (about
+*   22 fF each, 9 fF of it to vss).
 *
 * Q of the bank (differential, 7 GHz, tt): 167 at code 0, 63 at code 16, 55.6 at code 31
 * (slow 257 / 46 / 37, fast 122 / 74 / 73), with the 2.33 um unit (same runs; with the first
@@ -97,67 +114,49 @@
 * bit 0: 1 unit cell(s)
 XCp0 p sa0 cap_cmim w=2.33u l=2.33u
 XCn0 n sb0 cap_cmim w=2.33u l=2.33u
-XMs0 sa0 d0 sb0 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 ad=1.608p as=1.608p pd=10.373u ps=10.373u
-XMd0a sa0 d0 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu0a sa0 d0 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMd0b sb0 d0 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu0b sb0 d0 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Cw_sa0 sa0 vss 0.5f
-Cw_sb0 sb0 vss 0.5f
-Cw_d0 d0 vss 2.5f
+XMs0 sa0 d0 sb0 vss sg13_lv_nmos w=6.7u l=0.13u ng=3
+XMd0a sa0 d0 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu0a sa0 d0 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
+XMd0b sb0 d0 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu0b sb0 d0 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
 * bit 1: 2 unit cell(s)
 XCp1 p sa1 cap_cmim w=2.33u l=2.33u m=2
 XCn1 n sb1 cap_cmim w=2.33u l=2.33u m=2
-XMs1 sa1 d1 sb1 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 ad=1.608p as=1.608p pd=10.373u ps=10.373u m=2
-XMx1a sa1 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
-XMx1b sb1 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
-XMd1a sa1 d1 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu1a sa1 d1 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMd1b sb1 d1 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu1b sb1 d1 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Cw_sa1 sa1 vss 1f
-Cw_sb1 sb1 vss 1f
-Cw_d1 d1 vss 3f
+XMs1 sa1 d1 sb1 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 m=2
+XMx1a sa1 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+XMx1b sb1 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+XMd1a sa1 d1 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu1a sa1 d1 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
+XMd1b sb1 d1 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu1b sb1 d1 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
 * bit 2: 4 unit cell(s)
 XCp2 p sa2 cap_cmim w=2.33u l=2.33u m=4
 XCn2 n sb2 cap_cmim w=2.33u l=2.33u m=4
-XMs2 sa2 d2 sb2 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 ad=1.608p as=1.608p pd=10.373u ps=10.373u m=4
-XMx2a sa2 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=3
-XMx2b sb2 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=3
-XMd2a sa2 d2 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu2a sa2 d2 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMd2b sb2 d2 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu2b sb2 d2 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Cw_sa2 sa2 vss 2f
-Cw_sb2 sb2 vss 2f
-Cw_d2 d2 vss 4f
+XMs2 sa2 d2 sb2 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 m=4
+XMx2a sa2 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 m=3
+XMx2b sb2 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 m=3
+XMd2a sa2 d2 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu2a sa2 d2 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
+XMd2b sb2 d2 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu2b sb2 d2 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
 * bit 3: 8 unit cell(s)
 XCp3 p sa3 cap_cmim w=2.33u l=2.33u m=8
 XCn3 n sb3 cap_cmim w=2.33u l=2.33u m=8
-XMs3 sa3 d3 sb3 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 ad=1.608p as=1.608p pd=10.373u ps=10.373u m=8
-XMx3a sa3 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=7
-XMx3b sb3 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=7
-XMd3a sa3 d3 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu3a sa3 d3 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMd3b sb3 d3 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu3b sb3 d3 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Cw_sa3 sa3 vss 4f
-Cw_sb3 sb3 vss 4f
-Cw_d3 d3 vss 6f
+XMs3 sa3 d3 sb3 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 m=8
+XMx3a sa3 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 m=7
+XMx3b sb3 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 m=7
+XMd3a sa3 d3 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu3a sa3 d3 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
+XMd3b sb3 d3 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu3b sb3 d3 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
 * bit 4: 16 unit cell(s)
 XCp4 p sa4 cap_cmim w=2.33u l=2.33u m=16
 XCn4 n sb4 cap_cmim w=2.33u l=2.33u m=16
-XMs4 sa4 d4 sb4 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 ad=1.608p as=1.608p pd=10.373u ps=10.373u m=16
-XMx4a sa4 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=15
-XMx4b sb4 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u m=15
-XMd4a sa4 d4 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu4a sa4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMd4b sb4 d4 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMu4b sb4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Cw_sa4 sa4 vss 8f
-Cw_sb4 sb4 vss 8f
-Cw_d4 d4 vss 10f
-* estimated bus wiring to the tank (estimated wiring parasitics)
-Cw_p p vss 5f
-Cw_n n vss 5f
+XMs4 sa4 d4 sb4 vss sg13_lv_nmos w=6.7u l=0.13u ng=3 m=16
+XMx4a sa4 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 m=15
+XMx4b sb4 vss vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 m=15
+XMd4a sa4 d4 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu4a sa4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
+XMd4b sb4 d4 vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1
+XMu4b sb4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1.0u ng=1
 .ends cap_bank
