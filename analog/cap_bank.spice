@@ -101,7 +101,8 @@
 *   at codes 0 / 16 / 31. The extraction of the drawn cell (signoff extract, the same bench
 *   on build/extracted/cap_bank.spice) at tt: 75.8 fF at code 0, 142.9 fF at code 31,
 *   2.17 fF a step, the largest step 0.33 of the mean from the mean (slow 79.6 to 155.5 fF,
-*   0.31; fast 71.8 to 130.3 fF, 0.36); Q 371 / 70 / 54.4. Most of the added capacitance
+*   0.31; fast 71.8 to 130.3 fF, 0.36; signoff's bench benches/bank_cap.sp, row bank_dnl,
+*   gives the same: 0.333 / 0.312 / 0.356); Q 371 / 70 / 54.4. Most of the added capacitance
 *   is the switch nodes' wiring to vss (about 1.5 fF a cell a side), the switch's
 *   interleaved strips from sa to sb (about 1 fF a cell) and the wiring of p and n (about
 *   22 fF each, 9 fF of it to vss).
