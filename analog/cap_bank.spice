@@ -19,16 +19,17 @@
 *   node), one 3-finger sg13_lv_nmos switch, and at each switch node one bias slot.
 *   Symmetry of the two sides: in the drawn cell everything of the p side of a unit (sa_k:
 *   the switch's sa strips, the strap, the via stack and the slot) is turned 180 degrees
-*   about the switch's centre to give the n side (sb_k), and the two MIMs are mirrored about
-*   the centre line. The switch has an odd finger count (3), so its diffusions run
+*   about the switch's centre to give the n side (sb_k), and the two MIMs, their Metal5
+*   plates and the node lines are mirrored about the centre line. The switch has an odd finger count (3), so its diffusions run
 *   sa | sb | sa | sb: each switch node has one end and one shared diffusion, the same
 *   area and perimeter on both sides (a 2-finger switch put both end diffusions on sb_k
 *   and made the p side 12.5 fF lighter than the n side at code 0; docs/failures).
 *   Every other device and wire of a cell comes in an a/b pair of equal size. Worst
 *   |Cp - Cn| over the 32 codes at 7 GHz (side capacitances to ground from the two-port
 *   admittance matrix, benches/blocks/bank_sweep.py): below 0.1 aF at tt, slow and fast
-*   (the schematic is symmetric by construction). The extraction of the drawn cell gives
-*   0.47 fF at code 0 at tt (the code lines' vias sit on the sa side of each switch).
+*   (the schematic is symmetric by construction). In the drawn cell the code lines' vias
+*   sit on the sa side of each switch (the first drawing's extraction: 0.47 fF at code 0
+*   at tt; not measured again on the present floorplan).
 *   Bias of the switch nodes, one slot per bit: a pull-down sg13_lv_nmos (gate d_k, to vss)
 *   and a pull-up sg13_lv_pmos (gate d_k, to vdd) on each of sa_k, sb_k. d_k = 1: switch on,
 *   switch nodes held at vss (Vgs = vdd, lowest Ron); d_k = 0: switch off, switch nodes held
@@ -98,14 +99,15 @@
 *   (5 fF on p and n, 0.5 fF a cell on each switch node, 2 fF + 0.5 fF a cell on each code
 *   line). This schematic without them (benches/blocks/bank_sweep.py, tt): 48.4 fF at code 0,
 *   131.9 fF at code 31, 2.70 fF a step, steps within 0.9 % of their mean; Q 139 / 60 / 54.6
-*   at codes 0 / 16 / 31. The extraction of the drawn cell (signoff extract, the same bench
-*   on build/extracted/cap_bank.spice) at tt: 75.8 fF at code 0, 142.9 fF at code 31,
-*   2.17 fF a step, the largest step 0.33 of the mean from the mean (slow 79.6 to 155.5 fF,
-*   0.31; fast 71.8 to 130.3 fF, 0.36; signoff's bench benches/bank_cap.sp, row bank_dnl,
-*   gives the same: 0.333 / 0.312 / 0.356); Q 371 / 70 / 54.4. Most of the added capacitance
-*   is the switch nodes' wiring to vss (about 1.5 fF a cell a side), the switch's
-*   interleaved strips from sa to sb (about 1 fF a cell) and the wiring of p and n (about
-*   22 fF each, 9 fF of it to vss).
+*   at codes 0 / 16 / 31. The extraction of the drawn cell (signoff's bench
+*   benches/bank_cap.sp on build/extracted/cap_bank.spice, row bank_dnl) at tt: 64.8 fF at
+*   code 0, 141.5 fF at code 31, 2.47 fF a step, the largest step 0.19 of the mean from the
+*   mean (slow 68.0 to 154.0 fF, 0.18; fast 61.6 to 128.9 fF, 0.21); Q not measured on this
+*   floorplan. The first drawing (a Metal4 line the bank's whole height for each switch
+*   node, six contacts a strip) gave 75.8 / 142.9 fF and 2.17 fF a step. Of the extracted
+*   wiring the largest parts now are the switch nodes' to vss (bit 4: 16.2 fF a side, about
+*   1.0 fF a cell: the Metal5 plates, the node lines and the straps), p and n to vss (7.7 fF
+*   each) and sa4 to sb4 (3.9 fF).
 *
 * Q of the bank (differential, 7 GHz, tt): 167 at code 0, 63 at code 16, 55.6 at code 31
 * (slow 257 / 46 / 37, fast 122 / 74 / 73), with the 2.33 um unit (same runs; with the first

@@ -4,51 +4,64 @@ Floorplan (x = 0 is the centre line, y grows up; um):
   * 31 unit rows, one unit cell a row, stacked along y in a common-centroid order: bit 0 in the
     middle row (15), then rows 15-k and 15+k for k = 1..15 carry bits 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4,
     so that every bit's centroid is the middle row (16, 8, 4, 2 and 1 units). Nested rather than
-    interleaved: the line that joins a bit's rows is then about as long per unit for every bit
-    (with a bit's tabs 9 to 10 um a unit; bit 0 gets a stub of that length), so the wiring keeps
-    the 1:2:4:8:16 weighting. An interleaved order (bits 4 3 4 2 4 3 4 1 ...) with its lines 0.21 um
-    apart coupled neighbouring bits' nodes by up to 36 fF: the extracted steps strayed 1.30 of
-    the mean step from the mean (0.33 now, bank_dnl allows 0.5).
-  * Each row: the p side's cap_cmim Cu on the left (x = -6.535), the n side's on the right
-    (x = +6.535), the 3-finger switch on the centre line between them, and on each side one slot
-    and the via stack down from the MIM's bottom plate. Everything of the p side (switch node
-    sa_k) is drawn once and turned 180 degrees about the switch's centre to give the n side (sb_k):
-    the two switch nodes are congruent but for the code line's via below each switch (the
-    extraction puts the p side 0.47 fF above the n side at code 0, tt); the MIMs themselves are
-    mirrored about x = 0. The switch's fingers run sa | sb | sa | sb, each node one end and one
-    shared diffusion, which the same turn maps onto each other.
+    interleaved: each bit is two bands of neighbouring rows, one below and one above the middle.
+    An interleaved order (bits 4 3 4 2 4 3 4 1 ...) with its lines 0.21 um apart coupled
+    neighbouring bits' nodes by up to 36 fF (the extracted steps strayed 1.30 of the mean step).
+  * Each row: the p side's cap_cmim Cu on the left (x = -5.0), the n side's on the right (+5.0),
+    the 3-finger switch on the centre line between them, and on each side one slot and the switch
+    node's via stack. Everything of the p side of a row (switch node sa_k) is drawn once and turned
+    180 degrees about the switch's centre to give the n side (sb_k); the MIMs, their plates and
+    the node lines are mirrored about x = 0. The switch's fingers run sa | sb | sa | sb, each node
+    one end and one shared diffusion, which the same turn maps onto each other.
+  * Switch node = the Metal5 bottom plate: one plate for each band (a bit's neighbouring rows), from
+    the MIMs' outer enclosure in to |x| = 2.4, over the stack. A band's units share their plate,
+    so within a band no line joins them. The two bands of a bit are joined by its node line on
+    Metal5 outside the MIM column (sa_k at x = -8.3, -9.8, -11.3, -12.8 for bits 1..4, sb_k
+    mirrored), 0.3 wide, from the lower band's top row to the upper band's bottom row, with a tab
+    from each of those rows' plates. Nested bands make each line 4 um a unit for every bit (8, 16,
+    32, 64 um for 2, 4, 8, 16 units), so the wiring keeps the 1:2:4:8:16 weighting.
   * Slot: one row of each bit (the one nearest the middle) holds the bias devices (pull-down
     sg13_lv_nmos and pull-up sg13_lv_pmos, w 0.15 l 1.0, sharing one gate like an inverter, the
     pull-up in its own NWell with an ntap to vdd); the other rows hold the off dummy sg13_lv_nmos
     w 1.1 l 0.13 (gate and source to vss).
   * Around the array: a ring of dummy cap_cmim units (a row below, a row above, a column on each
     outer side), each with its plates shorted together and tied to vss (LVS drops them).
-  * Vertical lines: the code lines d0..d4 on Metal3 over the switches (x = -0.9 .. 0.9), vdd on
-    Metal4 (x = +-3.665, joined below the array), vss on Metal1 over a substrate tie strip
-    (x = +-4.475); p and n on TopMetal1 over the MIM columns. The switch nodes of a bit's rows
-    are joined by its node line on Metal4 (sa_k at x = -8.8, -9.8, -10.8, -11.8 for bits 4..1,
-    sb_k mirrored), in a channel outside the MIM columns, 1 um apart, reached from each row's
-    via stack by a Metal3 tab. Every port is labelled on its metal in the top cell.
+  * Vertical lines: the code lines d0..d4 on Metal3 over the switches (x = -1.02 .. 1.02, over the
+    gates and the Activ's edges, not over the Metal1 strips), vss on Metal1 over a substrate tie
+    strip (x = +-4.475); p and n on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
+    only over the rows of the bias slots (7 to 15), joined below row 7. Every port is labelled on
+    its metal in the top cell.
 
-Dimensions and why:
+Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
   * Unit MIM 2.33 x 2.33 um: the schematic's cap_cmim Cu. Its bottom plate (Metal5) encloses it
-    by 0.6 (MIM.c), one 0.42 um Vmim in its middle (MIM.d 0.36), as the kit's own cmim cell.
-  * Row pitch 4.0 um: the Metal5 plates (3.53 um) of neighbouring units 0.47 apart (Mn.e 0.24 for
-    wide lines) and room for the switch with its gate bars and the slot. The dummy rows 4.5 um
-    from the array: TopMetal1 over the MIMs, 0.2 um beyond each MIM edge, keeps 1.64 um (TM1.b)
-    to its neighbour. The dummy columns 7.63 um out from the unit columns, past the node-line
-    channel (4 lines 1 um apart rather than at minimum space, for the coupling named above).
+    by 0.6 (MIM.c) on the outer side, one 0.42 um Vmim in its middle (MIM.d 0.36).
+  * MIM column at x = +-5.0: the TopMetal1 lines of p and n (1.64 wide, TM1.a) are then 8.36 apart,
+    beyond the 8 um in which the extraction couples edges (at 8.4 um TopMetal1 couples about
+    19 aF/um, some 2.4 fF over the column, which the figures here do not hold). 1.64 rather than
+    2.73: each TopMetal1 edge is 0.95 inside the plate, so its fringe lands mostly on the plate
+    (p to sa, in parallel with Cu) rather than on the substrate.
+  * Row pitch 4.0 um: the Metal5 plates of neighbouring bands 0.47 apart and room for the switch
+    with its gate bars and the slot. The dummy rows 4.5 um from the array: TopMetal1 over the
+    MIMs keeps 1.64 um (TM1.b) to its neighbour. Node lines 1.5 um apart and the dummy columns
+    3.5 um beyond the outermost (x = +-18.215): a Metal5 edge couples 53 / (s + 0.02) aF/um.
   * Switch fingers 2.235 um (three make 6.705 um, the schematic's 6.7 um within the grid of 5 nm),
     l 0.13, end diffusions 0.34 and shared ones 0.38 (contact 0.16, Activ 0.07 beyond it, 0.11 to
     the gate), the lengths that the kit's junction formula assumes. Gates joined by poly bars at
-    both ends (low gate resistance), contacted at the bottom bar.
+    both ends (low gate resistance), contacted at the bottom bar. Each diffusion strip is
+    contacted over one half of the finger only, sa's lower half and sb's upper half (three
+    contacts, Metal1 0.97 long): the sa and sb strips' Metal1 then faces no strip of the other
+    node (with six contacts a strip the strips coupled sa to sb by about 1 fF a unit, and to the
+    gate by as much again). The price is diffusion resistance along the uncontacted half of each
+    strip, a few ohm on the switch's 98 (estimate; the extraction here is capacitance only).
+  * Switch node's way up: two Via1 on each strip into a Metal2 strap 0.82 wide that ends 2.85 from
+    the centre in a 2 x 2 stack (Via2..Via4) to the plate, which reaches in over it; about 3.2 um
+    of Metal2 a side instead of the 7 um to a plate 6.5 um out.
   * Wiring in series with a unit (estimated with the kit's Magic figures: contact 17 ohm, Via1..4
-    9 ohm, Metal2 88 mohm/sq): per side 12 contacts (1.4 ohm), 4 Via1 (2.3 ohm), the Metal2 strap
-    0.82 um wide and about 7 um long (0.8 ohm), 4 x 4 arrays of Via2, Via3 and Via4 (1.7 ohm):
-    about 6 ohm a side, 12 ohm a unit, an eighth of the switch's 98 ohm (Q at code 31 down by
-    about a tenth; the extraction here is capacitance only).
+    9 ohm, Metal2 88 mohm/sq): per side 6 contacts (2.8 ohm), 4 Via1 (2.3 ohm), the strap
+    (0.4 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
+    the switch's 98 ohm a unit with both sides.
   * Currents: the tank's 7 GHz current through the whole bank is a few mA; p and n are TopMetal1
-    strips 2.73 um wide (18 mohm/sq, about 1 ohm end to end, in parallel with every unit's
+    strips 1.64 um wide (18 mohm/sq, about 1.5 ohm end to end, in parallel with every unit's
     branch); the code lines carry only gate charge (Metal3 0.2 um); vdd and vss carry no DC.
   * Slot devices: NWell 0.31 beyond the pull-up's P+ Activ and from any N+ Activ, ntap 0.24 inside
     it, substrate tie 0.24 from the NWell (NW.c, NW.d, NW.e, NW.f); pSD 0.3 beyond the pull-up's
@@ -67,19 +80,22 @@ L = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
     "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
 
 ROW = 4.0            # row pitch
 ROWS = 31            # unit rows
 YC = 1.8525          # the switch's centre in a row (half grid: the 180-degree turn stays on grid)
 YM = 1.855           # the MIM's centre in a row
-XM = 6.535           # MIM column (p at -XM, n at +XM)
-XD = 14.165          # dummy column, outside the node-line channel
+XM = 5.0             # MIM column (p at -XM, n at +XM)
+PLATE_IN = 2.4       # the Metal5 plates reach in to |x| = PLATE_IN, over the switch node's stack
+NODE_X = {1: -8.3, 2: -9.8, 3: -11.3, 4: -12.8}   # sa_k node lines on Metal5 (sb_k mirrored)
+NODE_W = 0.3
+XD = 18.215          # dummy column, 3.5 um outside the outermost node line
 DUMMY_GAP = 4.5      # from the first / last unit row to the dummy rows
-MIM, PLATE, TM1 = 2.33, 3.53, 2.73
-BUS_X = [-0.9, -0.45, 0.0, 0.45, 0.9]   # d0..d4 on Metal3
+MIM, PLATE, TM1 = 2.33, 3.53, 1.64
+BUS_X = [-1.02, -0.51, 0.0, 0.51, 1.02]   # d0..d4 on Metal3, over the gates and outside the strips
 VSS_X, VDD_X = 4.475, 3.665
-NODE_X = {4: -8.8, 3: -9.8, 2: -10.8, 1: -11.8, 0: -12.2}   # sa_k lines on Metal4 (sb_k at +x)
+STACK_X = -2.85      # the switch node's 2 x 2 via stack, Metal2 up to the plate
 
 # Common-centroid order, nested: bit 0 in the middle row, bit 1 in the rows next to it, then
 # bit 2, bit 3 and bit 4 outward, each bit's rows in pairs about the middle.
@@ -138,21 +154,14 @@ def half_row(bias, bit):
     s = Shapes()
     # switch diffusion strips d1 (end) and d3 (shared): contacts, Metal1, two Via1 into the strap
     for cx in (-0.765, 0.255):
-        for j in range(6):
+        for j in range(3):
             s.cbox("Cont", cx, 0.92 + 0.08 + 0.34 * j, 0.16, 0.16)
-        s.box("Metal1", cx - 0.105, 0.715, cx + 0.105, 2 * YC - 0.715)
+        s.box("Metal1", cx - 0.105, 0.84, cx + 0.105, 1.81)
         for vy in (0.995, 1.405):
             s.cbox("Via1", cx, vy, 0.19, 0.19)
     # Metal2 strap from the switch to the stack; 4 x 4 stack up to the Metal5 plate
-    s.box("Metal2", -6.5, 0.79, 0.36, 1.61)
-    stack(s, -5.635, 1.2, 4, 0.29)
-    # a Metal3 tab from the stack to its bit's node line (Metal4), which joins the bit's rows
-    x = NODE_X[bit]
-    s.box("Metal3", x - 0.15 + 0.05 * (bit == 0), 1.05, -6.5, 1.35)
-    if bit:
-        s.cbox("Via3", x, 1.2, 0.19, 0.19)
-    else:   # bit 0's one row: a Metal3 stub as long as bit 1's share of its line
-        s.box("Metal3", x - 0.1, -0.8, x + 0.1, 3.2)
+    s.box("Metal2", STACK_X - 0.35, 0.79, 0.36, 1.61)
+    stack(s, STACK_X, 1.2, 2, 0.22)
     if bias:
         # pull-down NMOS (bottom) and pull-up PMOS (top), one 1.0 um gate, drains to sa
         for yc in (1.2, 2.12):
@@ -171,7 +180,7 @@ def half_row(bias, bit):
             s.cbox("Via1", -1.685, vy, 0.19, 0.19)
         s.box("Metal1", -4.625, 1.07, -2.995, 1.33)                          # NMOS source to vss
         s.box("Metal1", -3.795, 1.99, -2.995, 2.25)                          # PMOS source + ntap
-        stack(s, -3.665, 2.12, 1, 0.22, "Metal1", "Metal4")                  # up to vdd (Metal4)
+        stack(s, -3.665, 2.12, 1, 0.22, "Metal1", "Metal2")                  # up to vdd (Metal2)
         s.cbox("Metal1", -2.405, 2.44, 0.32, 0.32)                           # gate, up to Metal4
         for m in ("Metal2", "Metal3", "Metal4"):
             s.cbox(m, -2.405, 2.44, 0.4, 0.4)
@@ -220,6 +229,18 @@ def mim(s, cx, cy):
     s.cbox("Vmim", cx, cy, 0.42, 0.42)
 
 
+def bands():
+    """Runs of neighbouring rows of one bit: (bit, first row, last row)."""
+    out, r = [], 0
+    while r < ROWS:
+        e = r
+        while e + 1 < ROWS and BITS[e + 1] == BITS[r]:
+            e += 1
+        out.append((BITS[r], r, e))
+        r = e + 1
+    return out
+
+
 def draw():
     s = Shapes()
     for r in range(ROWS):
@@ -231,7 +252,6 @@ def draw():
         s.add(switch(bit), dy=y0)
         for side in (-1, 1):
             mim(s, side * XM, y0 + YM)
-            s.box("Metal5", side * (XM - PLATE / 2), y0 + YM - PLATE / 2, side * (XM + PLATE / 2), y0 + YM + PLATE / 2)
             mim(s, side * XD, y0 + YM)
         if bias:  # the code line to both slots' gates on Metal4
             x, yl, yr = BUS_X[bit], y0 + 2.44, y0 + 2 * YC - 2.44
@@ -239,24 +259,41 @@ def draw():
             s.box("Metal4", x - 0.15, yr - 0.15, x + 0.15, yl + 0.15)
             s.box("Metal4", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
             s.cbox("Via3", x, yl, 0.19, 0.19)
+    # one Metal5 bottom plate for each band of a bit's neighbouring rows, from the MIM's outer
+    # enclosure in to PLATE_IN (over the stacks); mirrored for the n side
+    for bit, r0, r1 in bands():
+        for side in (-1, 1):
+            s.box("Metal5", side * (XM + PLATE / 2), r0 * ROW + YM - PLATE / 2, side * PLATE_IN, r1 * ROW + YM + PLATE / 2)
+    # node lines: a bit's two bands (below and above the middle) joined by a Metal5 line outside
+    # the MIM column, from the lower band's top row to the upper band's bottom row, with a tab
+    # from each of those two rows' plates
+    for bit, x in NODE_X.items():
+        rows = [r for r in range(ROWS) if BITS[r] == bit]
+        lo = max(r for r in rows if r < 15)
+        hi = min(r for r in rows if r > 15)
+        for side in (-1, 1):
+            xs = -side * x      # x < 0: the p side's line, mirrored for the n side
+            s.box("Metal5", xs - NODE_W / 2, lo * ROW + YM - 0.25, xs + NODE_W / 2, hi * ROW + YM + 0.25)
+            for r in (lo, hi):
+                s.box("Metal5", side * (XM + PLATE / 2), r * ROW + YM - 0.25, xs, r * ROW + YM + 0.25)
     top = (ROWS - 1) * ROW
     low, high = -DUMMY_GAP, top + DUMMY_GAP         # the dummy rows' bases
     # p and n: TopMetal1 over the unit MIM columns
     for side in (-1, 1):
-        s.box("TopMetal1", side * (XM - TM1 / 2), YM - TM1 / 2, side * (XM + TM1 / 2), top + YM + TM1 / 2)
+        s.box("TopMetal1", side * (XM - TM1 / 2), YM - 1.365, side * (XM + TM1 / 2), top + YM + 1.365)
     # dummy ring: MIMs, Metal5 and TopMetal1 rings, shorted by TopVia1, tied to vss
     for y0 in (low, high):
         for x in (-XD, -XM, XM, XD):
             mim(s, x, y0 + YM)
         s.box("Metal5", -XD - PLATE / 2, y0 + YM - PLATE / 2, XD + PLATE / 2, y0 + YM + PLATE / 2)
-        s.box("TopMetal1", -XD - TM1 / 2, y0 + YM - TM1 / 2, XD + TM1 / 2, y0 + YM + TM1 / 2)
+        s.box("TopMetal1", -XD - 1.365, y0 + YM - 1.365, XD + 1.365, y0 + YM + 1.365)
         for x in (-2.0, 0.0, 2.0):
             s.cbox("TopVia1", x, y0 + YM, 0.42, 0.42)
         for side in (-1, 1):
             stack(s, side * VSS_X, y0 + YM, 2, 0.22, "Metal1", "Metal5")
     for side in (-1, 1):
         s.box("Metal5", side * (XD - PLATE / 2), low + YM - PLATE / 2, side * (XD + PLATE / 2), high + YM + PLATE / 2)
-        s.box("TopMetal1", side * (XD - TM1 / 2), low + YM - TM1 / 2, side * (XD + TM1 / 2), high + YM + TM1 / 2)
+        s.box("TopMetal1", side * (XD - 1.365), low + YM - 1.365, side * (XD + 1.365), high + YM + 1.365)
     # vss: Metal1 over a substrate tie strip (Activ in pSD, contacts every um)
     y_lo, y_hi = low + YM - 0.45, high + YM + 0.45
     for side in (-1, 1):
@@ -267,21 +304,16 @@ def draw():
         n = int((y_hi - y_lo - 0.3) / 1.0)
         for j in range(n + 1):
             s.cbox("Cont", x, y_lo + 0.15 + 0.08 + j * 1.0, 0.16, 0.16)
-    # d0..d4 on Metal3; vdd on Metal4, both sides joined below the array
+    # d0..d4 on Metal3
     for x in BUS_X:
         s.box("Metal3", x - 0.1, -0.3, x + 0.1, top + ROW)
+    # vdd on Metal2, only over the rows with the bias slots, both sides joined by a bar below them
+    rb = sorted(BIAS_ROW.values())
+    vlo, vhi = rb[0] * ROW - 0.7, rb[-1] * ROW + 2.4
     for side in (-1, 1):
         x = side * VDD_X
-        s.box("Metal4", x - 0.18, -0.5, x + 0.18, top + ROW)
-    s.box("Metal4", -VDD_X - 0.18, -0.5, VDD_X + 0.18, -0.2)
-    # sa_k and sb_k node lines on Metal4, from the bit's lowest row to its highest; bit 0's one
-    # row gets a stub as long as bit 1's share of its line
-    for bit, x in list(NODE_X.items())[:4]:
-        rows = [r for r in range(ROWS) if BITS[r] == bit]
-        lo, hi = min(rows) * ROW + 1.0, max(rows) * ROW + 1.4
-        s.box("Metal4", x - 0.1, lo, x + 0.1, hi)
-        shift = 2 * YC - 2.4    # the n side's tabs are the p side's turned: 1.305 um higher
-        s.box("Metal4", -x - 0.1, lo + shift, -x + 0.1, hi + shift)
+        s.box("Metal2", x - 0.18, vlo, x + 0.18, vhi)
+    s.box("Metal2", -VDD_X - 0.18, vlo, VDD_X + 0.18, vlo + 0.3)
     return s, top
 
 
@@ -294,7 +326,7 @@ def build(path):
         cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=lay, datatype=dt))
     mid = 15 * ROW + YM
     labels = [("p", "TopMetal1", -XM, mid), ("n", "TopMetal1", XM, mid),
-              ("vdd", "Metal4", -VDD_X, mid), ("vss", "Metal1", -VSS_X, mid)]
+              ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, mid)]
     labels += [(f"d{k}", "Metal3", x, mid) for k, x in enumerate(BUS_X)]
     for text, layer, x, y in labels:
         lay, dt = TEXT[layer]
@@ -322,7 +354,7 @@ def plot(gds, png):
             if (poly.layer, poly.datatype) == L[name]:
                 by_layer[name].append(poly.points)
     fig, axes = plt.subplots(1, 2, figsize=(9, 7.5), gridspec_kw={"width_ratios": [1, 2.2]})
-    views = [(None, "the whole cell (31 unit rows, dummy ring)"), ((-16, 16, 13 * ROW - 0.6, 17 * ROW), "rows 13 to 16 (13, 14, 15: bit 2's, bit 1's and bit 0's bias slots)")]
+    views = [(None, "the whole cell (31 unit rows, dummy ring)"), ((-21, 21, 13 * ROW - 0.6, 17 * ROW), "rows 13 to 16 (13, 14, 15: bit 2's, bit 1's and bit 0's bias slots)")]
     for ax, (window, title) in zip(axes, views):
         for name, colour in shown:
             alpha = 0.25 if name in ("NWell", "Metal5", "TopMetal1", "pSD") else 0.55
