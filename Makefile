@@ -3,11 +3,13 @@
 #   make test    pytest, then `signoff run` on every configuration in signoff/
 #   make tables  the gm/ID and delay tables in docs/tables/
 #   make layout  the drawn bank, build/layout/cap_bank.gds (gdstk)
+#   make pex     the drawn bank extracted (signoff extract) and its parallel instances merged,
+#                build/layout/cap_bank_pex.spice, which signoff/iresclk.toml simulates
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables layout clean deps
+.PHONY: all lock test pytest signoff tables layout pex clean deps
 
 all: lock
 
@@ -15,17 +17,17 @@ all: lock
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-lock: deps
+lock: pex
 	IRESCLK_CORNER=tt $(PYTHON) benches/lock.py --preset -1 --workdir build/lock_tt --plot docs/plots/lock_tt.png
 
-test: pytest signoff
+test: pytest pex signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF OPEN (everything that fails is on signoff/pending) exits 0; FAIL exits 1, ERROR 2.
 # No configuration found is a failure, not a pass.
-signoff: deps
+signoff: pex
 	@test -n "$(CONFIGS)" || { echo "make signoff: no configuration in signoff/" >&2; exit 1; }
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
@@ -35,6 +37,13 @@ tables: deps
 # the drawn cap_bank (signoff/cap_bank.toml reads it); --plot also redraws docs/plots/cap_bank_layout.png
 layout: deps
 	$(PYTHON) layout/cap_bank.py
+
+# signoff's capacitance-only extraction of the drawn bank (it checks LVS first), then
+# layout/pex_merge.py: exactly parallel instances as one with m, so that the IP's benches
+# simulate as many devices as the schematic has
+pex: layout
+	signoff extract signoff/cap_bank.toml cap_bank
+	$(PYTHON) layout/pex_merge.py build/extracted/cap_bank.spice build/layout/cap_bank_pex.spice
 
 clean:
 	rm -rf build

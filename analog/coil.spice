@@ -36,8 +36,19 @@
 *   it, at the amplitude codes the loop settles to (tt 28, slow 55, fast 15): slow code 0 at
 *   7.190 GHz and code 1 at 7.155 GHz, fast code 31 at 6.796 GHz and code 30 at 6.820 GHz,
 *   two codes beyond each band edge; the code nearest 7.0 GHz is 14 / 5 / 23 at tt / slow /
-*   fast (6.9953, 7.0134 and 6.9961 GHz).  L_half = 0.587 nH (R_half from the Q formula
-*   below).
+*   fast (6.9953, 7.0134 and 6.9961 GHz).
+*   Re-centred for the drawn bank (layout/cap_bank.py; its capacitance-only extraction,
+*   which every bench of the IP simulates, carries some 11 fF more differential capacitance
+*   at code 0 than the schematic's wire estimates and a step of 2.47 fF instead of 2.60 at
+*   tt): the bank bench (benches/bank.py, transistors, the extracted bank) at 1.761 nH put
+*   the slow corner's code 0 at 7.078 GHz, under the band's top of 7.15, and the fast
+*   corner's code 31 at 6.729 GHz (2026-12-19, run folder /tmp/integ3_bank). Both edges
+*   scale as 1/sqrt(L); the geometric mean of their ratios to the band's edges,
+*   sqrt((7.15/7.078) * (6.85/6.729)) = 1.0141, gives l_coil_diff = 1.761 nH / 1.0141^2 =
+*   1.7125 nH, which splits the margin equally: slow code 0 at 7.176 GHz, fast code 31 at
+*   6.823 GHz, one and two codes beyond the band's edges; the code nearest 7.0 GHz 14 / 5 /
+*   23 at tt / slow / fast (run folder /tmp/integ4_bank). L_half = 0.571 nH (R_half from
+*   the Q formula below).
 *
 * Loss: Q = 10 at 7.0 GHz, differential (Im(Z)/Re(Z) from p to n with ct at AC ground),
 *   as the specification's coil row asks. With X = w0*l_coil_diff and the shunt
@@ -54,7 +65,7 @@
 *   R(T) = R27*(1 + 3.8e-3*(T - 27)) with T the simulator temperature (R element tc1,
 *   nominal temperature 27 C). L and the shunt capacitance are taken as temperature-flat.
 *
-.param l_coil_diff=1.761n
+.param l_coil_diff=1.7125n
 
 .subckt coil p n ct vss
 .param k_coil=0.5

@@ -16,8 +16,9 @@ One ngspice process runs three transients, so that the sample's mismatch holds f
 (alterparam and reset keep it):
   A. free-running, injection gated and the incoming clock off (at its common mode): the
      oscillator starts from a 40 fC kick into the I tank at the bank code in use (CODE_IN_USE,
-     the code nearest 7.0 GHz at this corner, from the design runs recorded in
-     docs/results/osc.md); its frequency f_free is read over ten cycles from T_WIN_A; at
+     the code nearest 7.0 GHz at this corner at the amplitude code in use: the bank bench's
+     free-running runs with the drawn bank extracted and the coil re-centred for it,
+     docs/results/bank.md); its frequency f_free is read over ten cycles from T_WIN_A; at
      T_SWITCH bit 0 of the bank code flips (the neighbouring code, which shares every other
      bit and so every other switch node's settled bias) and f_next is read from T_WIN_B.
      The bank step is |f_free - f_next|.  The peak detectors' hold nodes start at their
@@ -64,7 +65,7 @@ import measure  # noqa: E402
 import qosc_tb  # noqa: E402
 import spice  # noqa: E402
 
-CODE_IN_USE = {"tt": 14, "slow": 6, "fast": 23}
+CODE_IN_USE = {"tt": 14, "slow": 5, "fast": 23}
 # The I tank's phase against the incoming clock once locked at +half and -half a step
 # (degrees; nominal design runs of this bench, docs/results/osc.md): the locked runs start the
 # clock at the time that puts the free-running oscillator at this phase, so that little is

@@ -11,6 +11,7 @@ owns its run folder.
 from __future__ import annotations
 
 import os
+import sys
 import re
 import subprocess
 from pathlib import Path
@@ -83,14 +84,30 @@ def header_path(workdir: Path) -> Path:
     return path
 
 
+# The drawn leaves' extracted netlists (`make pex`), as signoff/iresclk.toml names them.
+EXTRACTED = {"cap_bank": ROOT / "build" / "layout" / "cap_bank_pex.spice"}
+
+
 def netlist_path(workdir: Path) -> Path:
-    """$SIGNOFF_NETLIST when signoff runs the bench, else every leaf block of analog/."""
+    """$SIGNOFF_NETLIST when signoff runs the bench, else every leaf block of analog/, a drawn
+    leaf as its extracted netlist when `make pex` has made it (said on standard error either
+    way, so that a run outside signoff says which bank it simulated)."""
     env = os.environ.get("SIGNOFF_NETLIST")
     if env:
         return Path(env)
     path = Path(workdir) / "cells.spice"
     leaves = sorted(p for p in (ROOT / "analog").glob("*.spice") if not p.stem.endswith("_top"))
-    path.write_text("".join(p.read_text() + "\n" for p in leaves))
+    parts = []
+    for p in leaves:
+        ext = EXTRACTED.get(p.stem)
+        if ext is not None and ext.is_file():
+            print(f"spice: {p.stem} from its extracted layout, {ext}", file=sys.stderr)
+            parts.append(ext.read_text())
+        else:
+            if ext is not None:
+                print(f"spice: {p.stem} from its schematic (no {ext}: run `make pex`)", file=sys.stderr)
+            parts.append(p.read_text())
+    path.write_text("".join(t + "\n" for t in parts))
     return path
 
 

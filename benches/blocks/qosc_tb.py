@@ -50,9 +50,10 @@ RESET_AMP_CODE = 28          # the amp_code that the logic resets to (starts at 
 RESET_INJ_CODE = 32          # the inj_code that the logic resets to (the code in use)
 BANK_MID = 16
 # The amplitude code that the amplitude loop settles to at each corner (the walk of
-# rtl/dlf_amp.sv against the peak detector's trip, from free-running start-ups at bank code
-# 16: docs/results/osc.md); the osc and quadrature benches run at it.
-AMP_IN_USE = {"tt": 28, "slow": 55, "fast": 15}
+# rtl/dlf_amp.sv against the peak detector's trip at bank code 16, as benches/bank.py emulates
+# it on the IP's lean deck, with the drawn bank extracted and the coil re-centred for it:
+# docs/results/bank.md); the osc and quadrature benches run at it.
+AMP_IN_USE = {"tt": 30, "slow": 57, "fast": 15}
 F_NOM = 7.0e9
 STEPS_PER_CYCLE = 50
 TAIL_DEVICES = {             # qosc's tail devices: cross-coupled (core) and coupling
