@@ -1,0 +1,27 @@
+# The drawn bank's wiring moved the whole IP off its band
+
+**Seen.** The first drawn cap_bank that passed DRC and LVS (a4a4358) was heavier than the
+schematic whose band the design was centred on: extracted at tt, 75.7 fF of differential
+capacitance at code 0 against 53.9 with the schematic's wire estimates, and a step of 2.17 fF
+against 2.60. With that extraction in the IP's bank bench (signoff sim signoff/iresclk.toml
+bank, 2026-12-19, run folder /tmp/integ_bank) the slow corner had 28 codes below 6.85 GHz
+and none above 7.15 GHz: the band was lost at slow (tt 19 below and 2 above, fast 7 and 10).
+
+**Cause.** Each bit's switch-node lines ran the whole 124 um of the column on Metal4, and the
+bus and code lines beside them: 25 fF from sa4 and from sb4 to vss, 16 fF between them, 9 fF
+from p and from n to vss, where the estimates held 8, 0 and 5. An off unit's MIM sits in
+series with its switch node's capacitance to ground, so that capacitance adds to code 0 and
+takes from the step.
+
+**Fix.** The layout: one Metal5 plate for each band of a bit's neighbouring rows, so that no
+line joins the units within a band, short node lines between a bit's two bands, the switch
+strips contacted over half a finger, the code lines off the strips, narrower p and n lines:
+64.8 fF at code 0 and 2.47 fF a step at tt (763802f). Still 11 fF over the estimate: the
+coil was re-centred for the drawn bank, 1.761 to 1.7125 nH (analog/coil.spice gives the
+arithmetic), after which the bank bench put slow's code 0 at 7.176 GHz and fast's code 31 at
+6.823 GHz, one and two codes beyond the band's edges (run folder /tmp/integ4_bank).
+
+**Left.** The margin at slow is one code (26 MHz). The p and n lines sit 8.36 um apart, just
+beyond the 8 um within which Magic couples edges, so their coupling (about 2.4 fF by the
+layout script's estimate, which would add to the differential capacitance in full) is in
+none of the extracted figures.

@@ -1,0 +1,41 @@
+# The drawn bank (cap_bank)
+
+`layout/cap_bank.py` draws `cap_bank` with gdstk (`make layout`, build/layout/cap_bank.gds,
+not committed); its module text gives the floorplan and the reason for every dimension.
+`signoff/cap_bank.toml` (kind analog, the locked `signoff/cap_bank.limits.toml` unchanged)
+judges it alone: the kit's KLayout DRC deck, LVS against `analog/cap_bank.spice` (Magic and
+netgen, as signoff runs them), the capacitance-only extraction, and the row bank_dnl on that
+extraction at tt, slow and fast (`benches/bank_cap.sp`). `signoff/iresclk.toml` names the
+same extraction, with its exactly parallel instances merged (`make pex`,
+`layout/pex_merge.py`), as the netlist of cap_bank in every bench of the whole IP that holds
+the bank. Plot: docs/plots/cap_bank_layout.png (`python3 layout/cap_bank.py --plot`).
+
+## Floorplan
+
+One column of 31 unit rows, 39.96 x 132.53 um with the dummy ring: bit 0 in the middle row,
+bit 1 in the rows next to it, then bits 2, 3 and 4 outward, each bit in two bands of
+neighbouring rows about the middle, so that every bit's centroid is the middle row. In each
+row the p side's unit MIM (2.33 x 2.33 um cap_cmim) sits left of the centre line, the n
+side's right of it, the 3-finger switch on the centre line; the p half is drawn once and
+turned 180 degrees about the switch's centre to give the n half. A band's units share one
+Metal5 bottom plate (the switch node); a bit's two bands are joined by a 0.3 um Metal5 node
+line outside the MIM column. One row of each bit holds the bias slot (pull-down and pull-up),
+the others the off dummy device. A ring of dummy MIM units, plates shorted to vss, surrounds
+the array (LVS drops them).
+
+## How it came to be (extracted figures at tt, benches/bank_cap.sp)
+
+| layout | what changed | Cd at code 0 (fF) | Cd at code 31 (fF) | mean step (fF) | dnl_lsb |
+|---|---|---|---|---|---|
+| schematic with its old wire estimates (5 fF on p and n, 0.5 fF a unit on each switch node) | - | 53.87 | 134.42 | 2.598 | 0.009 |
+| schematic without wire estimates | - | 48.4 | 131.9 | 2.70 | - |
+| first drawing | bits interleaved (4 3 4 2 4 3 4 1 ...), node lines 0.21 um apart | - | - | - | 1.30 |
+| a4a4358 | nested common-centroid order, each bit's node line on Metal4 the whole column's height, 1 um apart | 75.74 | 142.94 | 2.168 | 0.333 |
+| intermediate | one Metal5 plate a band, short node lines, 4 contacts a strip | 66.76 | 141.50 | 2.411 | 0.185 |
+| 763802f | and 3 contacts a strip on half the finger, the code lines off the strips, p and n 1.64 um wide | 64.82 | 141.50 | 2.473 | 0.194 |
+
+The first drawing's figure and the intermediate row come from the layout runs of
+2026-12-19 (signoff run signoff/cap_bank.toml in the layout's working folder); the schematic
+rows from benches/bank_cap.sp on analog/cap_bank.spice before and after its wire estimates
+were removed. docs/failures/cap_bank-layout-wiring-moved-band.md says what the extra wiring
+did to the whole IP and how it was repaired.
