@@ -27,8 +27,9 @@ Floorplan (x = 0 is the centre line, y grows up; um):
   * Around the array: a ring of dummy cap_cmim units (a row below, a row above, a column on each
     outer side), each with its plates shorted together and tied to vss (LVS drops them).
   * Vertical lines: the code lines d0..d4 on Metal3 over the switches (x = -1.02 .. 1.02, over the
-    gates and the Activ's edges, not over the Metal1 strips), vss on Metal1 over a substrate tie
-    strip (x = +-4.475); p and n on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
+    gates and the Activ's edges, not over the Metal1 strips), vss a substrate tie
+    strip (x = +-4.475) with Metal1 over it only beyond the unit rows (under the plates only the
+    slots' source lines touch it, one contact each); p and n on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
     only over the rows of the bias slots (7 to 15), joined below row 7. Every port is labelled on
     its metal in the top cell.
 
@@ -294,16 +295,23 @@ def draw():
     for side in (-1, 1):
         s.box("Metal5", side * (XD - PLATE / 2), low + YM - PLATE / 2, side * (XD + PLATE / 2), high + YM + PLATE / 2)
         s.box("TopMetal1", side * (XD - 1.365), low + YM - 1.365, side * (XD + 1.365), high + YM + 1.365)
-    # vss: Metal1 over a substrate tie strip (Activ in pSD, contacts every um)
+    # vss: a substrate tie strip (Activ in pSD) the whole height; Metal1 over it only beyond the
+    # unit rows' plates (to the dummy rows' stacks), and under the plates only the slots' source
+    # lines, each with one contact into the strip, so that no vss Metal1 runs under a plate
     y_lo, y_hi = low + YM - 0.45, high + YM + 0.45
+    p_lo, p_hi = YM - PLATE / 2 - 0.3, top + YM + PLATE / 2 + 0.3   # Metal1 stops short of the plates
     for side in (-1, 1):
         x = side * VSS_X
         s.box("Activ", x - 0.15, y_lo, x + 0.15, y_hi)
         s.box("pSD", x - 0.18, y_lo - 0.03, x + 0.18, y_hi + 0.03)
-        s.box("Metal1", x - 0.15, y_lo, x + 0.15, y_hi)
-        n = int((y_hi - y_lo - 0.3) / 1.0)
-        for j in range(n + 1):
-            s.cbox("Cont", x, y_lo + 0.15 + 0.08 + j * 1.0, 0.16, 0.16)
+        for a, b in ((y_lo, p_lo), (p_hi, y_hi)):
+            s.box("Metal1", x - 0.15, a, x + 0.15, b)
+            n = int((b - a - 0.3) / 1.0)
+            for j in range(n + 1):
+                s.cbox("Cont", x, a + 0.15 + 0.08 + j * 1.0, 0.16, 0.16)
+        for r in range(ROWS):   # the slot's source line, p side at its row's bottom, n side turned
+            yc = 1.2 if BIAS_ROW[BITS[r]] == r else 0.40
+            s.cbox("Cont", x, r * ROW + (yc if side < 0 else 2 * YC - yc), 0.16, 0.16)
     # d0..d4 on Metal3
     for x in BUS_X:
         s.box("Metal3", x - 0.1, -0.3, x + 0.1, top + ROW)
@@ -326,7 +334,7 @@ def build(path):
         cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=lay, datatype=dt))
     mid = 15 * ROW + YM
     labels = [("p", "TopMetal1", -XM, mid), ("n", "TopMetal1", XM, mid),
-              ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, mid)]
+              ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, 15 * ROW + 1.2)]
     labels += [(f"d{k}", "Metal3", x, mid) for k, x in enumerate(BUS_X)]
     for text, layer, x, y in labels:
         lay, dt = TEXT[layer]
