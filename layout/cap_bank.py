@@ -26,10 +26,12 @@ Floorplan (x = 0 is the centre line, y grows up; um):
     w 1.1 l 0.13 (gate and source to vss).
   * Around the array: a ring of dummy cap_cmim units (a row below, a row above, a column on each
     outer side), each with its plates shorted together and tied to vss (LVS drops them).
-  * Vertical lines: the code lines d0..d4 on Metal3 over the switches (x = -1.02 .. 1.02, over the
-    gates and the Activ's edges, not over the Metal1 strips), vss a substrate tie
-    strip (x = +-4.475) with Metal1 over it only beyond the unit rows (under the plates only the
-    slots' source lines touch it, one contact each); p and n on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
+  * Vertical lines: the code lines d0..d4 on Metal4 over the switches (x = -1.02 .. 1.02, over the
+    gates and the Activ's edges, not over the Metal1 strips; Metal4 rather than Metal3 leaves an
+    empty level between them and the Metal2 straps they cross, and the bias rows reach the slots'
+    gates on Metal3), vss a substrate tie strip (x = +-4.475) with Metal1 over it only beyond the
+    unit rows (under the plates only the slots' source lines touch it, one contact each); p and n
+    on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
     only over the rows of the bias slots (7 to 15), joined below row 7. Every port is labelled on
     its metal in the top cell.
 
@@ -54,16 +56,17 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
     node (with six contacts a strip the strips coupled sa to sb by about 1 fF a unit, and to the
     gate by as much again). The price is diffusion resistance along the uncontacted half of each
     strip, a few ohm on the switch's 98 (estimate; the extraction here is capacitance only).
-  * Switch node's way up: two Via1 on each strip into a Metal2 strap 0.82 wide that ends 2.85 from
-    the centre in a 2 x 2 stack (Via2..Via4) to the plate, which reaches in over it; about 3.2 um
+  * Switch node's way up: two Via1 on each strip into a Metal2 strap that ends 2.85 from the
+    centre, 0.3 wide except for the vias' pads (where it crosses the code lines and the other
+    node's strip; 0.82 wide it coupled d_k 8 % and the other node 15 % more), in a 2 x 2 stack (Via2..Via4) to the plate, which reaches in over it; about 3.2 um
     of Metal2 a side instead of the 7 um to a plate 6.5 um out.
   * Wiring in series with a unit (estimated with the kit's Magic figures: contact 17 ohm, Via1..4
     9 ohm, Metal2 88 mohm/sq): per side 6 contacts (2.8 ohm), 4 Via1 (2.3 ohm), the strap
-    (0.4 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
+    (1 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
     the switch's 98 ohm a unit with both sides.
   * Currents: the tank's 7 GHz current through the whole bank is a few mA; p and n are TopMetal1
     strips 1.64 um wide (18 mohm/sq, about 1.5 ohm end to end, in parallel with every unit's
-    branch); the code lines carry only gate charge (Metal3 0.2 um); vdd and vss carry no DC.
+    branch); the code lines carry only gate charge (Metal4 0.2 um); vdd and vss carry no DC.
   * Slot devices: NWell 0.31 beyond the pull-up's P+ Activ and from any N+ Activ, ntap 0.24 inside
     it, substrate tie 0.24 from the NWell (NW.c, NW.d, NW.e, NW.f); pSD 0.3 beyond the pull-up's
     gate (pSD.i).
@@ -94,7 +97,7 @@ NODE_W = 0.3
 XD = 18.215          # dummy column, 3.5 um outside the outermost node line
 DUMMY_GAP = 4.5      # from the first / last unit row to the dummy rows
 MIM, PLATE, TM1 = 2.33, 3.53, 1.64
-BUS_X = [-1.02, -0.51, 0.0, 0.51, 1.02]   # d0..d4 on Metal3, over the gates and outside the strips
+BUS_X = [-1.02, -0.51, 0.0, 0.51, 1.02]   # d0..d4 on Metal4, over the gates and outside the strips
 VSS_X, VDD_X = 4.475, 3.665
 STACK_X = -2.85      # the switch node's 2 x 2 via stack, Metal2 up to the plate
 
@@ -161,7 +164,10 @@ def half_row(bias, bit):
         for vy in (0.995, 1.405):
             s.cbox("Via1", cx, vy, 0.19, 0.19)
     # Metal2 strap from the switch to the stack; 4 x 4 stack up to the Metal5 plate
-    s.box("Metal2", STACK_X - 0.35, 0.79, 0.36, 1.61)
+    # (0.3 wide between the vias' pads, where it crosses the code lines and the other node's strip)
+    s.box("Metal2", STACK_X, 1.05, 0.36, 1.35)
+    for cx in (-1.685, -0.765, 0.255):
+        s.box("Metal2", cx - 0.145, 0.85, cx + 0.145, 1.55)
     stack(s, STACK_X, 1.2, 2, 0.22)
     if bias:
         # pull-down NMOS (bottom) and pull-up PMOS (top), one 1.0 um gate, drains to sa
@@ -182,10 +188,10 @@ def half_row(bias, bit):
         s.box("Metal1", -4.625, 1.07, -2.995, 1.33)                          # NMOS source to vss
         s.box("Metal1", -3.795, 1.99, -2.995, 2.25)                          # PMOS source + ntap
         stack(s, -3.665, 2.12, 1, 0.22, "Metal1", "Metal2")                  # up to vdd (Metal2)
-        s.cbox("Metal1", -2.405, 2.44, 0.32, 0.32)                           # gate, up to Metal4
-        for m in ("Metal2", "Metal3", "Metal4"):
+        s.cbox("Metal1", -2.405, 2.44, 0.32, 0.32)                           # gate, up to Metal3
+        for m in ("Metal2", "Metal3"):
             s.cbox(m, -2.405, 2.44, 0.4, 0.4)
-        for cut in ("Via1", "Via2", "Via3"):
+        for cut in ("Via1", "Via2"):
             s.cbox(cut, -2.405, 2.44, 0.19, 0.19)
     else:
         # off dummy NMOS w 1.1 l 0.13: drain sa, gate and source vss
@@ -222,6 +228,8 @@ def switch(bit):
     s.cbox("Via1", x, 0.095, 0.19, 0.19)
     s.box("Metal2", x - 0.25, -0.05, x + 0.25, 0.24)
     s.cbox("Via2", x, 0.095, 0.19, 0.19)
+    s.box("Metal3", x - 0.25, -0.05, x + 0.25, 0.24)
+    s.cbox("Via3", x, 0.095, 0.19, 0.19)
     return s
 
 
@@ -254,12 +262,12 @@ def draw():
         for side in (-1, 1):
             mim(s, side * XM, y0 + YM)
             mim(s, side * XD, y0 + YM)
-        if bias:  # the code line to both slots' gates on Metal4
+        if bias:  # the code line (Metal4) down to both slots' gates on Metal3
             x, yl, yr = BUS_X[bit], y0 + 2.44, y0 + 2 * YC - 2.44
-            s.box("Metal4", -2.605, yl - 0.15, x + 0.15, yl + 0.15)
-            s.box("Metal4", x - 0.15, yr - 0.15, x + 0.15, yl + 0.15)
-            s.box("Metal4", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
+            s.box("Metal3", -2.605, yl - 0.15, x + 0.15, yl + 0.15)
+            s.box("Metal3", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
             s.cbox("Via3", x, yl, 0.19, 0.19)
+            s.cbox("Via3", x, yr, 0.19, 0.19)
     # one Metal5 bottom plate for each band of a bit's neighbouring rows, from the MIM's outer
     # enclosure in to PLATE_IN (over the stacks); mirrored for the n side
     for bit, r0, r1 in bands():
@@ -312,9 +320,9 @@ def draw():
         for r in range(ROWS):   # the slot's source line, p side at its row's bottom, n side turned
             yc = 1.2 if BIAS_ROW[BITS[r]] == r else 0.40
             s.cbox("Cont", x, r * ROW + (yc if side < 0 else 2 * YC - yc), 0.16, 0.16)
-    # d0..d4 on Metal3
+    # d0..d4 on Metal4
     for x in BUS_X:
-        s.box("Metal3", x - 0.1, -0.3, x + 0.1, top + ROW)
+        s.box("Metal4", x - 0.1, -0.3, x + 0.1, top + ROW)
     # vdd on Metal2, only over the rows with the bias slots, both sides joined by a bar below them
     rb = sorted(BIAS_ROW.values())
     vlo, vhi = rb[0] * ROW - 0.7, rb[-1] * ROW + 2.4
@@ -335,7 +343,7 @@ def build(path):
     mid = 15 * ROW + YM
     labels = [("p", "TopMetal1", -XM, mid), ("n", "TopMetal1", XM, mid),
               ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, 15 * ROW + 1.2)]
-    labels += [(f"d{k}", "Metal3", x, mid) for k, x in enumerate(BUS_X)]
+    labels += [(f"d{k}", "Metal4", x, mid) for k, x in enumerate(BUS_X)]
     for text, layer, x, y in labels:
         lay, dt = TEXT[layer]
         cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dt))
