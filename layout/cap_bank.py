@@ -13,8 +13,10 @@ Floorplan (x = 0 is the centre line, y grows up; um):
     180 degrees about the switch's centre to give the n side (sb_k); the MIMs, their plates and
     the node lines are mirrored about x = 0. The switch's fingers run sa | sb | sa | sb, each node
     one end and one shared diffusion, which the same turn maps onto each other.
-  * Switch node = the Metal5 bottom plate: one plate for each band (a bit's neighbouring rows), from
-    the MIMs' outer enclosure in to |x| = 2.4, over the stack. A band's units share their plate,
+  * Switch node = the Metal5 bottom plate: one plate for each band (a bit's neighbouring rows), the
+    MIMs' enclosure (0.6 on both sides, |x| = 3.235 to 6.765) with a tab in each row in to
+    |x| = 2.4 over the stack (a plate the band's full height in to 2.4 gave the switch node more
+    substrate and code line, 0.34 fF more at code 0). A band's units share their plate,
     so within a band no line joins them. The two bands of a bit are joined by its node line on
     Metal5 outside the MIM column (sa_k at x = -8.3, -9.8, -11.3, -12.8 for bits 1..4, sb_k
     mirrored), 0.3 wide, from the lower band's top row to the upper band's bottom row, with a tab
@@ -58,8 +60,8 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
     strip, a few ohm on the switch's 98 (estimate; the extraction here is capacitance only).
   * Switch node's way up: two Via1 on each strip into a Metal2 strap that ends 2.85 from the
     centre, 0.3 wide except for the vias' pads (where it crosses the code lines and the other
-    node's strip; 0.82 wide it coupled d_k 8 % and the other node 15 % more), in a 2 x 2 stack (Via2..Via4) to the plate, which reaches in over it; about 3.2 um
-    of Metal2 a side instead of the 7 um to a plate 6.5 um out.
+    node's strip; 0.82 wide it coupled d_k 8 % and the other node 15 % more), in a 2 x 2 stack
+    (Via2..Via4) to the plate's tab, which reaches in over it; about 3.2 um of Metal2 a side instead of the 7 um to a plate 6.5 um out.
   * Wiring in series with a unit (estimated with the kit's Magic figures: contact 17 ohm, Via1..4
     9 ohm, Metal2 88 mohm/sq): per side 6 contacts (2.8 ohm), 4 Via1 (2.3 ohm), the strap
     (1 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
@@ -268,11 +270,15 @@ def draw():
             s.box("Metal3", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
             s.cbox("Via3", x, yl, 0.19, 0.19)
             s.cbox("Via3", x, yr, 0.19, 0.19)
-    # one Metal5 bottom plate for each band of a bit's neighbouring rows, from the MIM's outer
-    # enclosure in to PLATE_IN (over the stacks); mirrored for the n side
+    # one Metal5 bottom plate for each band of a bit's neighbouring rows, the MIMs' enclosure
+    # (0.6 on both sides), with a tab in each row in to PLATE_IN over the stack; mirrored for the
+    # n side
     for bit, r0, r1 in bands():
         for side in (-1, 1):
-            s.box("Metal5", side * (XM + PLATE / 2), r0 * ROW + YM - PLATE / 2, side * PLATE_IN, r1 * ROW + YM + PLATE / 2)
+            s.box("Metal5", side * (XM + PLATE / 2), r0 * ROW + YM - PLATE / 2, side * (XM - PLATE / 2), r1 * ROW + YM + PLATE / 2)
+            for r in range(r0, r1 + 1):
+                yc = r * ROW + (1.2 if side < 0 else 2 * YC - 1.2)
+                s.box("Metal5", side * (XM - PLATE / 2), yc - 0.45, side * PLATE_IN, yc + 0.45)
     # node lines: a bit's two bands (below and above the middle) joined by a Metal5 line outside
     # the MIM column, from the lower band's top row to the upper band's bottom row, with a tab
     # from each of those two rows' plates
