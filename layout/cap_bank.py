@@ -28,10 +28,11 @@ Floorplan (x = 0 is the centre line, y grows up; um):
     w 1.1 l 0.13 (gate and source to vss).
   * Around the array: a ring of dummy cap_cmim units (a row below, a row above, a column on each
     outer side), each with its plates shorted together and tied to vss (LVS drops them).
-  * Vertical lines: the code lines d0..d4 on Metal4 over the switches (x = -1.02 .. 1.02, over the
-    gates and the Activ's edges, not over the Metal1 strips; Metal4 rather than Metal3 leaves an
-    empty level between them and the Metal2 straps they cross, and the bias rows reach the slots'
-    gates on Metal3), vss a substrate tie strip (x = +-4.475) with Metal1 over it only beyond the
+  * Vertical lines: the code lines d0..d4 on Metal5 over the switches (x = -0.82 .. 0.82, 0.41
+    apart, between the plates' tabs; on Metal5 rather than Metal3 or Metal4 they are two levels
+    and more above the Metal2 straps they cross: at code 0 Metal3 gave 0.47 fF more than Metal4,
+    and Metal4 with its lines 0.51 apart 0.34 fF more than this), each switch's gate up a stack
+    at the line, the bias rows' slot gates on Metal3, vss a substrate tie strip (x = +-4.475) with Metal1 over it only beyond the
     unit rows (under the plates only the slots' source lines touch it, one contact each); p and n
     on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
     only over the rows of the bias slots (7 to 15), joined below row 7. Every port is labelled on
@@ -68,7 +69,7 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
     the switch's 98 ohm a unit with both sides.
   * Currents: the tank's 7 GHz current through the whole bank is a few mA; p and n are TopMetal1
     strips 1.64 um wide (18 mohm/sq, about 1.5 ohm end to end, in parallel with every unit's
-    branch); the code lines carry only gate charge (Metal4 0.2 um); vdd and vss carry no DC.
+    branch); the code lines carry only gate charge (Metal5 0.2 um); vdd and vss carry no DC.
   * Slot devices: NWell 0.31 beyond the pull-up's P+ Activ and from any N+ Activ, ntap 0.24 inside
     it, substrate tie 0.24 from the NWell (NW.c, NW.d, NW.e, NW.f); pSD 0.3 beyond the pull-up's
     gate (pSD.i).
@@ -86,7 +87,7 @@ L = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
     "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
 ROW = 4.0            # row pitch
 ROWS = 31            # unit rows
@@ -99,7 +100,7 @@ NODE_W = 0.3
 XD = 18.215          # dummy column, 3.5 um outside the outermost node line
 DUMMY_GAP = 4.5      # from the first / last unit row to the dummy rows
 MIM, PLATE, TM1 = 2.33, 3.53, 1.64
-BUS_X = [-1.02, -0.51, 0.0, 0.51, 1.02]   # d0..d4 on Metal4, over the gates and outside the strips
+BUS_X = [-0.82, -0.41, 0.0, 0.41, 0.82]   # d0..d4 on Metal5, over the switch
 VSS_X, VDD_X = 4.475, 3.665
 STACK_X = -2.85      # the switch node's 2 x 2 via stack, Metal2 up to the plate
 
@@ -232,6 +233,8 @@ def switch(bit):
     s.cbox("Via2", x, 0.095, 0.19, 0.19)
     s.box("Metal3", x - 0.25, -0.05, x + 0.25, 0.24)
     s.cbox("Via3", x, 0.095, 0.19, 0.19)
+    s.box("Metal4", x - 0.25, -0.05, x + 0.25, 0.24)
+    s.cbox("Via4", x, 0.095, 0.19, 0.19)
     return s
 
 
@@ -264,12 +267,14 @@ def draw():
         for side in (-1, 1):
             mim(s, side * XM, y0 + YM)
             mim(s, side * XD, y0 + YM)
-        if bias:  # the code line (Metal4) down to both slots' gates on Metal3
+        if bias:  # the code line (Metal5) down to both slots' gates on Metal3
             x, yl, yr = BUS_X[bit], y0 + 2.44, y0 + 2 * YC - 2.44
             s.box("Metal3", -2.605, yl - 0.15, x + 0.15, yl + 0.15)
             s.box("Metal3", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
-            s.cbox("Via3", x, yl, 0.19, 0.19)
-            s.cbox("Via3", x, yr, 0.19, 0.19)
+            for yv in (yl, yr):
+                s.cbox("Via3", x, yv, 0.19, 0.19)
+                s.cbox("Metal4", x, yv, 0.4, 0.4)
+                s.cbox("Via4", x, yv, 0.19, 0.19)
     # one Metal5 bottom plate for each band of a bit's neighbouring rows, the MIMs' enclosure
     # (0.6 on both sides), with a tab in each row in to PLATE_IN over the stack; mirrored for the
     # n side
@@ -326,9 +331,9 @@ def draw():
         for r in range(ROWS):   # the slot's source line, p side at its row's bottom, n side turned
             yc = 1.2 if BIAS_ROW[BITS[r]] == r else 0.40
             s.cbox("Cont", x, r * ROW + (yc if side < 0 else 2 * YC - yc), 0.16, 0.16)
-    # d0..d4 on Metal4
+    # d0..d4 on Metal5
     for x in BUS_X:
-        s.box("Metal4", x - 0.1, -0.3, x + 0.1, top + ROW)
+        s.box("Metal5", x - 0.1, -0.3, x + 0.1, top + ROW)
     # vdd on Metal2, only over the rows with the bias slots, both sides joined by a bar below them
     rb = sorted(BIAS_ROW.values())
     vlo, vhi = rb[0] * ROW - 0.7, rb[-1] * ROW + 2.4
@@ -349,7 +354,7 @@ def build(path):
     mid = 15 * ROW + YM
     labels = [("p", "TopMetal1", -XM, mid), ("n", "TopMetal1", XM, mid),
               ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, 15 * ROW + 1.2)]
-    labels += [(f"d{k}", "Metal4", x, mid) for k, x in enumerate(BUS_X)]
+    labels += [(f"d{k}", "Metal5", x, mid) for k, x in enumerate(BUS_X)]
     for text, layer, x, y in labels:
         lay, dt = TEXT[layer]
         cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dt))
