@@ -20,8 +20,8 @@ Floorplan (x = 0 is the centre line, y grows up; um):
     so within a band no line joins them. The two bands of a bit are joined by its node line on
     Metal5 outside the MIM column (sa_k at x = -8.3, -9.8, -11.3, -12.8 for bits 1..4, sb_k
     mirrored), 0.3 wide, from the lower band's top row to the upper band's bottom row, with a tab
-    from each of those rows' plates. Nested bands make each line 4 um a unit for every bit (8, 16,
-    32, 64 um for 2, 4, 8, 16 units), so the wiring keeps the 1:2:4:8:16 weighting.
+    from each of those rows' plates. Nested bands make each line 3.8 um a unit for every bit (7.6,
+    15.2, 30.4, 60.8 um for 2, 4, 8, 16 units), so the wiring keeps the 1:2:4:8:16 weighting.
   * Slot: one row of each bit (the one nearest the middle) holds the bias devices (pull-down
     sg13_lv_nmos and pull-up sg13_lv_pmos, w 0.15 l 1.0, sharing one gate like an inverter, the
     pull-up in its own NWell with an ntap to vdd); the other rows hold the off dummy sg13_lv_nmos
@@ -44,10 +44,13 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
   * MIM column at x = +-5.0: the TopMetal1 lines of p and n (1.64 wide, TM1.a) are then 8.36 apart,
     beyond the 8 um in which the extraction couples edges (at 8.4 um TopMetal1 couples about
     19 aF/um, some 2.4 fF over the column, which the figures here do not hold). 1.64 rather than
-    2.73: each TopMetal1 edge is 0.95 inside the plate, so its fringe lands mostly on the plate
-    (p to sa, in parallel with Cu) rather than on the substrate.
-  * Row pitch 4.0 um: the Metal5 plates of neighbouring bands 0.47 apart and room for the switch
-    with its gate bars and the slot. The dummy rows 4.5 um from the array: TopMetal1 over the
+    2.73: 2.73 (edges 0.4 inside the plate) cut p to vss by 2.2 fF a side but brought p's and n's
+    inner edges within 8 um (2.6 fF p to n, which counts in full). p to vss (8 fF a side, a
+    quarter of it in the bank's C) is mostly TopMetal1's fringe to the substrate beyond the
+    plates, which the plates barely shield (1 um more plate outside cut it by 0.25 fF only).
+  * Row pitch 3.8 um: the Metal5 plates of neighbouring bands 0.27 apart and room for the switch
+    with its gate bars and the slot (0.3 um of Metal1 and 0.6 of poly to the next row); from
+    4.0 the shorter column cut 0.36 fF at code 0 (3.75 fails DRC). The dummy rows 4.5 um from the array: TopMetal1 over the
     MIMs keeps 1.64 um (TM1.b) to its neighbour. Node lines 1.5 um apart and the dummy columns
     3.5 um beyond the outermost (x = +-18.215): a Metal5 edge couples 53 / (s + 0.02) aF/um.
   * Switch fingers 2.235 um (three make 6.705 um, the schematic's 6.7 um within the grid of 5 nm),
@@ -89,7 +92,7 @@ L = {
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
-ROW = 4.0            # row pitch
+ROW = 3.8            # row pitch
 ROWS = 31            # unit rows
 YC = 1.8525          # the switch's centre in a row (half grid: the 180-degree turn stays on grid)
 YM = 1.855           # the MIM's centre in a row
