@@ -18,7 +18,7 @@ Floorplan (x = 0 is the centre line, y grows up; um):
     |x| = 2.4 over the stack (a plate the band's full height in to 2.4 gave the switch node more
     substrate and code line, 0.34 fF more at code 0). A band's units share their plate,
     so within a band no line joins them. The two bands of a bit are joined by its node line on
-    Metal5 outside the MIM column (sa_k at x = -8.3, -9.8, -11.3, -12.8 for bits 1..4, sb_k
+    Metal5 outside the MIM column (sa_k at x = -7.3, -8.8, -10.3, -11.8 for bits 1..4, sb_k
     mirrored), 0.3 wide, from the lower band's top row to the upper band's bottom row, with a tab
     from each of those rows' plates. Nested bands make each line 3.8 um a unit for every bit (7.6,
     15.2, 30.4, 60.8 um for 2, 4, 8, 16 units), so the wiring keeps the 1:2:4:8:16 weighting.
@@ -50,9 +50,13 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
     plates, which the plates barely shield (1 um more plate outside cut it by 0.25 fF only).
   * Row pitch 3.8 um: the Metal5 plates of neighbouring bands 0.27 apart and room for the switch
     with its gate bars and the slot (0.3 um of Metal1 and 0.6 of poly to the next row); from
-    4.0 the shorter column cut 0.36 fF at code 0 (3.75 fails DRC). The dummy rows 4.5 um from the array: TopMetal1 over the
-    MIMs keeps 1.64 um (TM1.b) to its neighbour. Node lines 1.5 um apart and the dummy columns
-    3.5 um beyond the outermost (x = +-18.215): a Metal5 edge couples 53 / (s + 0.02) aF/um.
+    4.0 the shorter column cut 0.36 fF at code 0 (3.75 fails DRC). The dummy rows 4.5 um from
+    the array: TopMetal1 over the MIMs keeps 1.64 um (TM1.b) to its neighbour. Node lines 1.5 um
+    apart (a Metal5 edge couples 53 / (s + 0.02) aF/um: 1.2 um apart cut 0.08 fF at code 0 but
+    raised the DNL from 0.20 to 0.22 LSB), the first 0.385 um outside the plates (1.385 gave
+    0.10 fF more at code 0), and the dummy columns 4.5 um beyond the outermost (x = +-18.215;
+    with the lines 1 um further out, 6.5 um instead of 3.5 gave 0.03 fF less, 8 um or more, or
+    no dummy columns, more).
   * Switch fingers 2.235 um (three make 6.705 um, the schematic's 6.7 um within the grid of 5 nm),
     l 0.13, end diffusions 0.34 and shared ones 0.38 (contact 0.16, Activ 0.07 beyond it, 0.11 to
     the gate), the lengths that the kit's junction formula assumes. Gates joined by poly bars at
@@ -98,9 +102,9 @@ YC = 1.8525          # the switch's centre in a row (half grid: the 180-degree t
 YM = 1.855           # the MIM's centre in a row
 XM = 5.0             # MIM column (p at -XM, n at +XM)
 PLATE_IN = 2.4       # the Metal5 plates reach in to |x| = PLATE_IN, over the switch node's stack
-NODE_X = {1: -8.3, 2: -9.8, 3: -11.3, 4: -12.8}   # sa_k node lines on Metal5 (sb_k mirrored)
+NODE_X = {1: -7.3, 2: -8.8, 3: -10.3, 4: -11.8}   # sa_k node lines on Metal5 (sb_k mirrored)
 NODE_W = 0.3
-XD = 18.215          # dummy column, 3.5 um outside the outermost node line
+XD = 18.215          # dummy column, 4.5 um outside the outermost node line
 DUMMY_GAP = 4.5      # from the first / last unit row to the dummy rows
 MIM, PLATE, TM1 = 2.33, 3.53, 1.64
 BUS_X = [-0.82, -0.41, 0.0, 0.41, 0.82]   # d0..d4 on Metal5, over the switch
