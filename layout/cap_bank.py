@@ -13,22 +13,28 @@ Floorplan (x = 0 is the centre line, y grows up; um):
     180 degrees about the switch's centre to give the n side (sb_k); the MIMs, their plates and
     the node lines are mirrored about x = 0. The switch's fingers run sa | sb | sa | sb, each node
     one end and one shared diffusion, which the same turn maps onto each other.
-  * Switch node = the Metal5 bottom plate: one plate for each band (a bit's neighbouring rows), from
-    the MIMs' outer enclosure in to |x| = 2.4, over the stack. A band's units share their plate,
+  * Switch node = the Metal5 bottom plate: one plate for each band (a bit's neighbouring rows), the
+    MIMs' enclosure (0.6 on both sides, |x| = 3.235 to 6.765) with a tab in each row in to
+    |x| = 2.4 over the stack (a plate the band's full height in to 2.4 gave the switch node more
+    substrate and code line, 0.34 fF more at code 0). A band's units share their plate,
     so within a band no line joins them. The two bands of a bit are joined by its node line on
-    Metal5 outside the MIM column (sa_k at x = -8.3, -9.8, -11.3, -12.8 for bits 1..4, sb_k
+    Metal5 outside the MIM column (sa_k at x = -7.3, -8.8, -10.3, -11.8 for bits 1..4, sb_k
     mirrored), 0.3 wide, from the lower band's top row to the upper band's bottom row, with a tab
-    from each of those rows' plates. Nested bands make each line 4 um a unit for every bit (8, 16,
-    32, 64 um for 2, 4, 8, 16 units), so the wiring keeps the 1:2:4:8:16 weighting.
+    from each of those rows' plates. Nested bands make each line 3.8 um a unit for every bit (7.6,
+    15.2, 30.4, 60.8 um for 2, 4, 8, 16 units), so the wiring keeps the 1:2:4:8:16 weighting.
   * Slot: one row of each bit (the one nearest the middle) holds the bias devices (pull-down
     sg13_lv_nmos and pull-up sg13_lv_pmos, w 0.15 l 1.0, sharing one gate like an inverter, the
     pull-up in its own NWell with an ntap to vdd); the other rows hold the off dummy sg13_lv_nmos
     w 1.1 l 0.13 (gate and source to vss).
   * Around the array: a ring of dummy cap_cmim units (a row below, a row above, a column on each
     outer side), each with its plates shorted together and tied to vss (LVS drops them).
-  * Vertical lines: the code lines d0..d4 on Metal3 over the switches (x = -1.02 .. 1.02, over the
-    gates and the Activ's edges, not over the Metal1 strips), vss on Metal1 over a substrate tie
-    strip (x = +-4.475); p and n on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
+  * Vertical lines: the code lines d0..d4 on Metal5 over the switches (x = -0.82 .. 0.82, 0.41
+    apart, between the plates' tabs; on Metal5 rather than Metal3 or Metal4 they are two levels
+    and more above the Metal2 straps they cross: at code 0 Metal3 gave 0.47 fF more than Metal4,
+    and Metal4 with its lines 0.51 apart 0.34 fF more than this), each switch's gate up a stack
+    at the line, the bias rows' slot gates on Metal3, vss a substrate tie strip (x = +-4.475) with Metal1 over it only beyond the
+    unit rows (under the plates only the slots' source lines touch it, one contact each); p and n
+    on TopMetal1 over the MIM columns; vdd on Metal2 (x = +-3.665)
     only over the rows of the bias slots (7 to 15), joined below row 7. Every port is labelled on
     its metal in the top cell.
 
@@ -38,12 +44,19 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
   * MIM column at x = +-5.0: the TopMetal1 lines of p and n (1.64 wide, TM1.a) are then 8.36 apart,
     beyond the 8 um in which the extraction couples edges (at 8.4 um TopMetal1 couples about
     19 aF/um, some 2.4 fF over the column, which the figures here do not hold). 1.64 rather than
-    2.73: each TopMetal1 edge is 0.95 inside the plate, so its fringe lands mostly on the plate
-    (p to sa, in parallel with Cu) rather than on the substrate.
-  * Row pitch 4.0 um: the Metal5 plates of neighbouring bands 0.47 apart and room for the switch
-    with its gate bars and the slot. The dummy rows 4.5 um from the array: TopMetal1 over the
-    MIMs keeps 1.64 um (TM1.b) to its neighbour. Node lines 1.5 um apart and the dummy columns
-    3.5 um beyond the outermost (x = +-18.215): a Metal5 edge couples 53 / (s + 0.02) aF/um.
+    2.73: 2.73 (edges 0.4 inside the plate) cut p to vss by 2.2 fF a side but brought p's and n's
+    inner edges within 8 um (2.6 fF p to n, which counts in full). p to vss (8 fF a side, a
+    quarter of it in the bank's C) is mostly TopMetal1's fringe to the substrate beyond the
+    plates, which the plates barely shield (1 um more plate outside cut it by 0.25 fF only).
+  * Row pitch 3.8 um: the Metal5 plates of neighbouring bands 0.27 apart and room for the switch
+    with its gate bars and the slot (0.3 um of Metal1 and 0.6 of poly to the next row); from
+    4.0 the shorter column cut 0.36 fF at code 0 (3.75 fails DRC). The dummy rows 4.5 um from
+    the array: TopMetal1 over the MIMs keeps 1.64 um (TM1.b) to its neighbour. Node lines 1.5 um
+    apart (a Metal5 edge couples 53 / (s + 0.02) aF/um: 1.2 um apart cut 0.08 fF at code 0 but
+    raised the DNL from 0.20 to 0.22 LSB), the first 0.385 um outside the plates (1.385 gave
+    0.10 fF more at code 0), and the dummy columns 4.5 um beyond the outermost (x = +-18.215;
+    with the lines 1 um further out, 6.5 um instead of 3.5 gave 0.03 fF less, 8 um or more, or
+    no dummy columns, more).
   * Switch fingers 2.235 um (three make 6.705 um, the schematic's 6.7 um within the grid of 5 nm),
     l 0.13, end diffusions 0.34 and shared ones 0.38 (contact 0.16, Activ 0.07 beyond it, 0.11 to
     the gate), the lengths that the kit's junction formula assumes. Gates joined by poly bars at
@@ -53,16 +66,17 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
     node (with six contacts a strip the strips coupled sa to sb by about 1 fF a unit, and to the
     gate by as much again). The price is diffusion resistance along the uncontacted half of each
     strip, a few ohm on the switch's 98 (estimate; the extraction here is capacitance only).
-  * Switch node's way up: two Via1 on each strip into a Metal2 strap 0.82 wide that ends 2.85 from
-    the centre in a 2 x 2 stack (Via2..Via4) to the plate, which reaches in over it; about 3.2 um
-    of Metal2 a side instead of the 7 um to a plate 6.5 um out.
+  * Switch node's way up: two Via1 on each strip into a Metal2 strap that ends 2.85 from the
+    centre, 0.3 wide except for the vias' pads (where it crosses the code lines and the other
+    node's strip; 0.82 wide it coupled d_k 8 % and the other node 15 % more), in a 2 x 2 stack
+    (Via2..Via4) to the plate's tab, which reaches in over it; about 3.2 um of Metal2 a side instead of the 7 um to a plate 6.5 um out.
   * Wiring in series with a unit (estimated with the kit's Magic figures: contact 17 ohm, Via1..4
     9 ohm, Metal2 88 mohm/sq): per side 6 contacts (2.8 ohm), 4 Via1 (2.3 ohm), the strap
-    (0.4 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
+    (1 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
     the switch's 98 ohm a unit with both sides.
   * Currents: the tank's 7 GHz current through the whole bank is a few mA; p and n are TopMetal1
     strips 1.64 um wide (18 mohm/sq, about 1.5 ohm end to end, in parallel with every unit's
-    branch); the code lines carry only gate charge (Metal3 0.2 um); vdd and vss carry no DC.
+    branch); the code lines carry only gate charge (Metal5 0.2 um); vdd and vss carry no DC.
   * Slot devices: NWell 0.31 beyond the pull-up's P+ Activ and from any N+ Activ, ntap 0.24 inside
     it, substrate tie 0.24 from the NWell (NW.c, NW.d, NW.e, NW.f); pSD 0.3 beyond the pull-up's
     gate (pSD.i).
@@ -80,20 +94,20 @@ L = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
     "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
-ROW = 4.0            # row pitch
+ROW = 3.8            # row pitch
 ROWS = 31            # unit rows
 YC = 1.8525          # the switch's centre in a row (half grid: the 180-degree turn stays on grid)
 YM = 1.855           # the MIM's centre in a row
 XM = 5.0             # MIM column (p at -XM, n at +XM)
 PLATE_IN = 2.4       # the Metal5 plates reach in to |x| = PLATE_IN, over the switch node's stack
-NODE_X = {1: -8.3, 2: -9.8, 3: -11.3, 4: -12.8}   # sa_k node lines on Metal5 (sb_k mirrored)
+NODE_X = {1: -7.3, 2: -8.8, 3: -10.3, 4: -11.8}   # sa_k node lines on Metal5 (sb_k mirrored)
 NODE_W = 0.3
-XD = 18.215          # dummy column, 3.5 um outside the outermost node line
+XD = 18.215          # dummy column, 4.5 um outside the outermost node line
 DUMMY_GAP = 4.5      # from the first / last unit row to the dummy rows
 MIM, PLATE, TM1 = 2.33, 3.53, 1.64
-BUS_X = [-1.02, -0.51, 0.0, 0.51, 1.02]   # d0..d4 on Metal3, over the gates and outside the strips
+BUS_X = [-0.82, -0.41, 0.0, 0.41, 0.82]   # d0..d4 on Metal5, over the switch
 VSS_X, VDD_X = 4.475, 3.665
 STACK_X = -2.85      # the switch node's 2 x 2 via stack, Metal2 up to the plate
 
@@ -160,7 +174,10 @@ def half_row(bias, bit):
         for vy in (0.995, 1.405):
             s.cbox("Via1", cx, vy, 0.19, 0.19)
     # Metal2 strap from the switch to the stack; 4 x 4 stack up to the Metal5 plate
-    s.box("Metal2", STACK_X - 0.35, 0.79, 0.36, 1.61)
+    # (0.3 wide between the vias' pads, where it crosses the code lines and the other node's strip)
+    s.box("Metal2", STACK_X, 1.05, 0.36, 1.35)
+    for cx in (-1.685, -0.765, 0.255):
+        s.box("Metal2", cx - 0.145, 0.85, cx + 0.145, 1.55)
     stack(s, STACK_X, 1.2, 2, 0.22)
     if bias:
         # pull-down NMOS (bottom) and pull-up PMOS (top), one 1.0 um gate, drains to sa
@@ -181,10 +198,10 @@ def half_row(bias, bit):
         s.box("Metal1", -4.625, 1.07, -2.995, 1.33)                          # NMOS source to vss
         s.box("Metal1", -3.795, 1.99, -2.995, 2.25)                          # PMOS source + ntap
         stack(s, -3.665, 2.12, 1, 0.22, "Metal1", "Metal2")                  # up to vdd (Metal2)
-        s.cbox("Metal1", -2.405, 2.44, 0.32, 0.32)                           # gate, up to Metal4
-        for m in ("Metal2", "Metal3", "Metal4"):
+        s.cbox("Metal1", -2.405, 2.44, 0.32, 0.32)                           # gate, up to Metal3
+        for m in ("Metal2", "Metal3"):
             s.cbox(m, -2.405, 2.44, 0.4, 0.4)
-        for cut in ("Via1", "Via2", "Via3"):
+        for cut in ("Via1", "Via2"):
             s.cbox(cut, -2.405, 2.44, 0.19, 0.19)
     else:
         # off dummy NMOS w 1.1 l 0.13: drain sa, gate and source vss
@@ -221,6 +238,10 @@ def switch(bit):
     s.cbox("Via1", x, 0.095, 0.19, 0.19)
     s.box("Metal2", x - 0.25, -0.05, x + 0.25, 0.24)
     s.cbox("Via2", x, 0.095, 0.19, 0.19)
+    s.box("Metal3", x - 0.25, -0.05, x + 0.25, 0.24)
+    s.cbox("Via3", x, 0.095, 0.19, 0.19)
+    s.box("Metal4", x - 0.25, -0.05, x + 0.25, 0.24)
+    s.cbox("Via4", x, 0.095, 0.19, 0.19)
     return s
 
 
@@ -253,17 +274,23 @@ def draw():
         for side in (-1, 1):
             mim(s, side * XM, y0 + YM)
             mim(s, side * XD, y0 + YM)
-        if bias:  # the code line to both slots' gates on Metal4
+        if bias:  # the code line (Metal5) down to both slots' gates on Metal3
             x, yl, yr = BUS_X[bit], y0 + 2.44, y0 + 2 * YC - 2.44
-            s.box("Metal4", -2.605, yl - 0.15, x + 0.15, yl + 0.15)
-            s.box("Metal4", x - 0.15, yr - 0.15, x + 0.15, yl + 0.15)
-            s.box("Metal4", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
-            s.cbox("Via3", x, yl, 0.19, 0.19)
-    # one Metal5 bottom plate for each band of a bit's neighbouring rows, from the MIM's outer
-    # enclosure in to PLATE_IN (over the stacks); mirrored for the n side
+            s.box("Metal3", -2.605, yl - 0.15, x + 0.15, yl + 0.15)
+            s.box("Metal3", x - 0.15, yr - 0.15, 2.605, yr + 0.15)
+            for yv in (yl, yr):
+                s.cbox("Via3", x, yv, 0.19, 0.19)
+                s.cbox("Metal4", x, yv, 0.4, 0.4)
+                s.cbox("Via4", x, yv, 0.19, 0.19)
+    # one Metal5 bottom plate for each band of a bit's neighbouring rows, the MIMs' enclosure
+    # (0.6 on both sides), with a tab in each row in to PLATE_IN over the stack; mirrored for the
+    # n side
     for bit, r0, r1 in bands():
         for side in (-1, 1):
-            s.box("Metal5", side * (XM + PLATE / 2), r0 * ROW + YM - PLATE / 2, side * PLATE_IN, r1 * ROW + YM + PLATE / 2)
+            s.box("Metal5", side * (XM + PLATE / 2), r0 * ROW + YM - PLATE / 2, side * (XM - PLATE / 2), r1 * ROW + YM + PLATE / 2)
+            for r in range(r0, r1 + 1):
+                yc = r * ROW + (1.2 if side < 0 else 2 * YC - 1.2)
+                s.box("Metal5", side * (XM - PLATE / 2), yc - 0.45, side * PLATE_IN, yc + 0.45)
     # node lines: a bit's two bands (below and above the middle) joined by a Metal5 line outside
     # the MIM column, from the lower band's top row to the upper band's bottom row, with a tab
     # from each of those two rows' plates
@@ -294,19 +321,26 @@ def draw():
     for side in (-1, 1):
         s.box("Metal5", side * (XD - PLATE / 2), low + YM - PLATE / 2, side * (XD + PLATE / 2), high + YM + PLATE / 2)
         s.box("TopMetal1", side * (XD - 1.365), low + YM - 1.365, side * (XD + 1.365), high + YM + 1.365)
-    # vss: Metal1 over a substrate tie strip (Activ in pSD, contacts every um)
+    # vss: a substrate tie strip (Activ in pSD) the whole height; Metal1 over it only beyond the
+    # unit rows' plates (to the dummy rows' stacks), and under the plates only the slots' source
+    # lines, each with one contact into the strip, so that no vss Metal1 runs under a plate
     y_lo, y_hi = low + YM - 0.45, high + YM + 0.45
+    p_lo, p_hi = YM - PLATE / 2 - 0.3, top + YM + PLATE / 2 + 0.3   # Metal1 stops short of the plates
     for side in (-1, 1):
         x = side * VSS_X
         s.box("Activ", x - 0.15, y_lo, x + 0.15, y_hi)
         s.box("pSD", x - 0.18, y_lo - 0.03, x + 0.18, y_hi + 0.03)
-        s.box("Metal1", x - 0.15, y_lo, x + 0.15, y_hi)
-        n = int((y_hi - y_lo - 0.3) / 1.0)
-        for j in range(n + 1):
-            s.cbox("Cont", x, y_lo + 0.15 + 0.08 + j * 1.0, 0.16, 0.16)
-    # d0..d4 on Metal3
+        for a, b in ((y_lo, p_lo), (p_hi, y_hi)):
+            s.box("Metal1", x - 0.15, a, x + 0.15, b)
+            n = int((b - a - 0.3) / 1.0)
+            for j in range(n + 1):
+                s.cbox("Cont", x, a + 0.15 + 0.08 + j * 1.0, 0.16, 0.16)
+        for r in range(ROWS):   # the slot's source line, p side at its row's bottom, n side turned
+            yc = 1.2 if BIAS_ROW[BITS[r]] == r else 0.40
+            s.cbox("Cont", x, r * ROW + (yc if side < 0 else 2 * YC - yc), 0.16, 0.16)
+    # d0..d4 on Metal5
     for x in BUS_X:
-        s.box("Metal3", x - 0.1, -0.3, x + 0.1, top + ROW)
+        s.box("Metal5", x - 0.1, -0.3, x + 0.1, top + ROW)
     # vdd on Metal2, only over the rows with the bias slots, both sides joined by a bar below them
     rb = sorted(BIAS_ROW.values())
     vlo, vhi = rb[0] * ROW - 0.7, rb[-1] * ROW + 2.4
@@ -326,8 +360,8 @@ def build(path):
         cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=lay, datatype=dt))
     mid = 15 * ROW + YM
     labels = [("p", "TopMetal1", -XM, mid), ("n", "TopMetal1", XM, mid),
-              ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, mid)]
-    labels += [(f"d{k}", "Metal3", x, mid) for k, x in enumerate(BUS_X)]
+              ("vdd", "Metal2", -VDD_X, BIAS_ROW[3] * ROW + 0.5), ("vss", "Metal1", -VSS_X, 15 * ROW + 1.2)]
+    labels += [(f"d{k}", "Metal5", x, mid) for k, x in enumerate(BUS_X)]
     for text, layer, x, y in labels:
         lay, dt = TEXT[layer]
         cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dt))
