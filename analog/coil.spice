@@ -38,16 +38,17 @@
 *   two codes beyond each band edge; the code nearest 7.0 GHz is 14 / 5 / 23 at tt / slow /
 *   fast (6.9953, 7.0134 and 6.9961 GHz).
 *   Re-centred for the drawn bank (layout/cap_bank.py; its capacitance-only extraction,
-*   which every bench of the IP simulates, carries some 11 fF more differential capacitance
-*   at code 0 than the schematic's wire estimates and a step of 2.47 fF instead of 2.60 at
-*   tt): the bank bench (benches/bank.py, transistors, the extracted bank) at 1.761 nH put
-*   the slow corner's code 0 at 7.078 GHz, under the band's top of 7.15, and the fast
-*   corner's code 31 at 6.729 GHz (2026-12-19, run folder /tmp/integ3_bank). Both edges
-*   scale as 1/sqrt(L); the geometric mean of their ratios to the band's edges,
-*   sqrt((7.15/7.078) * (6.85/6.729)) = 1.0141, gives l_coil_diff = 1.761 nH / 1.0141^2 =
-*   1.7125 nH, which splits the margin equally: slow code 0 at 7.176 GHz, fast code 31 at
-*   6.823 GHz, one and two codes beyond the band's edges; the code nearest 7.0 GHz 14 / 5 /
-*   23 at tt / slow / fast (run folder /tmp/integ4_bank). L_half = 0.571 nH (R_half from
+*   which every bench of the IP simulates): an earlier drawing (763802f), 64.8 fF of
+*   differential capacitance at code 0 and 2.47 fF a step at tt against the schematic's
+*   53.9 and 2.60 with its wire estimates, put the slow corner's code 0 at 7.078 GHz in the bank bench (benches/bank.py,
+*   transistors), under the band's top of 7.15, and the fast corner's code 31 at 6.729 GHz
+*   (2026-12-19, run folder /tmp/integ3_bank, with 1.761 nH). Both edges scale as 1/sqrt(L);
+*   the geometric mean of their ratios to the band's edges, sqrt((7.15/7.078) * (6.85/6.729))
+*   = 1.0141, gives l_coil_diff = 1.761 nH / 1.0141^2 = 1.7125 nH, which splits the margin
+*   equally. With the drawn bank as it stands (64.3 fF at code 0, 2.54 fF a step at tt,
+*   docs/results/bank_layout.md) and 1.7125 nH: slow code 0 at 7.184 GHz, fast code 31 at
+*   6.808 GHz, one and three codes beyond the band's edges; the code nearest 7.0 GHz 13 / 5 /
+*   23 at tt / slow / fast (run folder /tmp/integ5_bank). L_half = 0.571 nH (R_half from
 *   the Q formula below).
 *
 * Loss: Q = 10 at 7.0 GHz, differential (Im(Z)/Re(Z) from p to n with ct at AC ground),

@@ -65,7 +65,7 @@ import measure  # noqa: E402
 import qosc_tb  # noqa: E402
 import spice  # noqa: E402
 
-CODE_IN_USE = {"tt": 14, "slow": 5, "fast": 23}
+CODE_IN_USE = {"tt": 13, "slow": 5, "fast": 23}
 # The I tank's phase against the incoming clock once locked at +half and -half a step
 # (degrees; nominal design runs of this bench, docs/results/osc.md): the locked runs start the
 # clock at the time that puts the free-running oscillator at this phase, so that little is

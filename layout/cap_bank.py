@@ -41,13 +41,14 @@ Floorplan (x = 0 is the centre line, y grows up; um):
 Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
   * Unit MIM 2.33 x 2.33 um: the schematic's cap_cmim Cu. Its bottom plate (Metal5) encloses it
     by 0.6 (MIM.c) on the outer side, one 0.42 um Vmim in its middle (MIM.d 0.36).
-  * MIM column at x = +-5.0: the TopMetal1 lines of p and n (1.64 wide, TM1.a) are then 8.36 apart,
-    beyond the 8 um in which the extraction couples edges (at 8.4 um TopMetal1 couples about
-    19 aF/um, some 2.4 fF over the column, which the figures here do not hold). 1.64 rather than
-    2.73: 2.73 (edges 0.4 inside the plate) cut p to vss by 2.2 fF a side but brought p's and n's
-    inner edges within 8 um (2.6 fF p to n, which counts in full). p to vss (8 fF a side, a
-    quarter of it in the bank's C) is mostly TopMetal1's fringe to the substrate beyond the
-    plates, which the plates barely shield (1 um more plate outside cut it by 0.25 fF only).
+  * MIM column at x = +-5.0: the TopMetal1 lines of p and n, 2.73 wide (edges 0.4 inside the
+    plate), are 7.27 apart, within the 8 um in which the extraction couples edges, so the
+    extraction holds their coupling (about 2.6 fF, which counts in full in the differential C).
+    Narrower lines (1.64, 8.36 apart) gave 2.2 fF more p to vss a side (a quarter of it counts)
+    and put the p to n coupling, some 2.4 fF at 8.4 um by the fringe's 19 aF/um, just outside
+    the extraction's reach: lower figures on paper and a heavier bank in fact. p to vss (about
+    6 fF a side) is mostly TopMetal1's fringe to the substrate beyond the plates, which the
+    plates barely shield (1 um more plate outside cut it by 0.25 fF only).
   * Row pitch 3.8 um: the Metal5 plates of neighbouring bands 0.27 apart and room for the switch
     with its gate bars and the slot (0.3 um of Metal1 and 0.6 of poly to the next row); from
     4.0 the shorter column cut 0.36 fF at code 0 (3.75 fails DRC). The dummy rows 4.5 um from
@@ -75,7 +76,7 @@ Dimensions and why (the extraction is Magic's, coupling within 8 um of an edge):
     (1 ohm), 2 x 2 arrays of Via2, Via3 and Via4 (6.8 ohm): about 12 ohm a side, an eighth of
     the switch's 98 ohm a unit with both sides.
   * Currents: the tank's 7 GHz current through the whole bank is a few mA; p and n are TopMetal1
-    strips 1.64 um wide (18 mohm/sq, about 1.5 ohm end to end, in parallel with every unit's
+    strips 2.73 um wide (18 mohm/sq, about 0.8 ohm end to end, in parallel with every unit's
     branch); the code lines carry only gate charge (Metal5 0.2 um); vdd and vss carry no DC.
   * Slot devices: NWell 0.31 beyond the pull-up's P+ Activ and from any N+ Activ, ntap 0.24 inside
     it, substrate tie 0.24 from the NWell (NW.c, NW.d, NW.e, NW.f); pSD 0.3 beyond the pull-up's
@@ -106,7 +107,7 @@ NODE_X = {1: -7.3, 2: -8.8, 3: -10.3, 4: -11.8}   # sa_k node lines on Metal5 (s
 NODE_W = 0.3
 XD = 18.215          # dummy column, 4.5 um outside the outermost node line
 DUMMY_GAP = 4.5      # from the first / last unit row to the dummy rows
-MIM, PLATE, TM1 = 2.33, 3.53, 1.64
+MIM, PLATE, TM1 = 2.33, 3.53, 2.73
 BUS_X = [-0.82, -0.41, 0.0, 0.41, 0.82]   # d0..d4 on Metal5, over the switch
 VSS_X, VDD_X = 4.475, 3.665
 STACK_X = -2.85      # the switch node's 2 x 2 via stack, Metal2 up to the plate

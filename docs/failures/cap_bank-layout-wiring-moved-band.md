@@ -15,13 +15,13 @@ takes from the step.
 
 **Fix.** The layout: one Metal5 plate for each band of a bit's neighbouring rows, so that no
 line joins the units within a band, short node lines between a bit's two bands, the switch
-strips contacted over half a finger, the code lines off the strips, narrower p and n lines:
-64.8 fF at code 0 and 2.47 fF a step at tt (763802f). Still 11 fF over the estimate: the
-coil was re-centred for the drawn bank, 1.761 to 1.7125 nH (analog/coil.spice gives the
-arithmetic), after which the bank bench put slow's code 0 at 7.176 GHz and fast's code 31 at
-6.823 GHz, one and two codes beyond the band's edges (run folder /tmp/integ4_bank).
+strips contacted over half a finger, the code lines off the strips and up on Metal5, a row
+pitch of 3.8 um: 64.8 fF at code 0 and 2.47 fF a step at tt (763802f), then 62.6 and 2.51;
+with p and n wide enough that the extraction holds their coupling, 64.3 and 2.54
+(docs/results/bank_layout.md). Still some 10 fF over the estimate, which only a folded
+array would cut further: the coil was re-centred for the drawn bank, 1.761 to 1.7125 nH
+(analog/coil.spice gives the arithmetic). With it the bank bench put slow's code 0 at
+7.184 GHz and fast's code 31 at 6.808 GHz, one and three codes beyond the band's edges (run
+folder /tmp/integ5_bank).
 
-**Left.** The margin at slow is one code (26 MHz). The p and n lines sit 8.36 um apart, just
-beyond the 8 um within which Magic couples edges, so their coupling (about 2.4 fF by the
-layout script's estimate, which would add to the differential capacitance in full) is in
-none of the extracted figures.
+**Left.** The margin at slow is one code (34 MHz).
