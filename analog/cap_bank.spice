@@ -100,17 +100,17 @@
 *   line). This schematic without them (benches/blocks/bank_sweep.py, tt): 48.4 fF at code 0,
 *   131.9 fF at code 31, 2.70 fF a step, steps within 0.9 % of their mean; Q 139 / 60 / 54.6
 *   at codes 0 / 16 / 31. The extraction of the drawn cell (signoff's bench
-*   benches/bank_cap.sp on build/extracted/cap_bank.spice, row bank_dnl) at tt: 62.6 fF at
-*   code 0, 140.4 fF at code 31, 2.51 fF a step, the largest step 0.20 of the mean from the
-*   mean (slow 65.7 to 153.0 fF, 0.19; fast 59.5 to 127.8 fF, 0.22); Q not measured on this
-*   floorplan. The first drawing (a Metal4 line the bank's whole height for each switch
-*   node, six contacts a strip) gave 75.8 / 142.9 fF and 2.17 fF a step, the second (code
-*   lines on Metal3, full-height plates in to the stacks, vss Metal1 under the plates, rows
-*   4.0 um apart) 64.8 / 141.5 fF and 2.47 fF. Of the extracted wiring the largest parts now
-*   are the switch nodes' to vss (bit 4: 14.9 fF a side, about 0.93 fF a cell: the Metal5
-*   plates, the node lines and their tabs), p and n to vss (7.7 fF each, mostly TopMetal1's
-*   fringe to the substrate along the column; a quarter of it counts in the bank's C), d4 to
-*   sb4 (4.4 fF) and sa4 to sb4 (2.6 fF).
+*   benches/bank_cap.sp on build/extracted/cap_bank.spice, row bank_dnl) at tt: 64.3 fF at
+*   code 0, 142.9 fF at code 31, 2.54 fF a step, the largest step 0.19 of the mean from the
+*   mean (slow 67.4 to 155.5 fF, 0.18; fast 61.2 to 130.3 fF, 0.21); Q not measured on this
+*   floorplan. The drawings before it are in docs/results/bank_layout.md (the first, a Metal4
+*   line the bank's whole height for each switch node, gave 75.7 / 142.9 fF and 2.17 fF a
+*   step). Of the extracted wiring the largest parts are the switch nodes' to vss (bit 4:
+*   14.9 fF a side, about 0.93 fF a cell: the Metal5 plates, the node lines and their tabs),
+*   p and n to vss (5.7 fF each, mostly TopMetal1's fringe to the substrate along the column;
+*   a quarter of it counts in the bank's C), p to n (2.5 fF, in full), p to sa4 (5.4 fF, in
+*   parallel with the units), d4 to sb4 (4.4 fF) and sa4 to sb4 (2.6 fF). The coil was
+*   re-centred for this bank (analog/coil.spice).
 *
 * Q of the bank (differential, 7 GHz, tt): 167 at code 0, 63 at code 16, 55.6 at code 31
 * (slow 257 / 46 / 37, fast 122 / 74 / 73), with the 2.33 um unit (same runs; with the first

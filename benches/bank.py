@@ -882,7 +882,8 @@ def measure_bank(workdir: Path) -> dict:
     try:
         amp, walk = settled_amp_code(runs)
         log(f"bank: corner {c['name']}: the amplitude loop settles to code {amp}")
-        summary = dict(corner=c["name"], source="schematic", vref_pk_v=vref, amp_code=amp,
+        summary = dict(corner=c["name"], source=spice.netlist_source(spice.netlist_path(workdir)),
+                       vref_pk_v=vref, amp_code=amp,
                        amp_walk=walk, profile="bench")
         summary.update(measure_codes(runs, amp, PROFILES["bench"]))
     finally:
@@ -938,7 +939,8 @@ def run_checks(workdir: Path, summary_path: Path, which: list[str]) -> dict:
     vdd, amp = c["vdd"], int(s["amp_code"])
     f = np.array([r["frequency_ghz"] for r in s["codes"]]) * 1e9
     mid = inband_codes(f)[1]
-    out: dict = dict(corner=c["name"], summary=str(Path(summary_path).resolve()), source="schematic")
+    out: dict = dict(corner=c["name"], summary=str(Path(summary_path).resolve()),
+                     source=spice.netlist_source(spice.netlist_path(workdir)))
     if "lockdeck" in which:
         import lock
         rows = []
@@ -1074,7 +1076,10 @@ def plot_tuning(summary_path: Path, out_dir: Path) -> Path:
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
     made = time.strftime("%Y-%m-%d", time.gmtime(Path(summary_path).stat().st_mtime))
-    ax.set_title(f"iresclk bank, corner {s['corner']}, schematic: step/half lock {s['step']:.3f}\n"
+    # the netlist the run simulated, where its folder still holds it (else the summary's word)
+    cells = Path(summary_path).resolve().parent / "cells.spice"
+    src = spice.netlist_source(cells) if cells.is_file() else s.get("source", "schematic")
+    ax.set_title(f"iresclk bank, corner {s['corner']}, {src}: step/half lock {s['step']:.3f}\n"
                  f"benches/bank.py plot, run of {made}, {Path(summary_path).resolve().parent}", fontsize=7)
     fig.tight_layout()
     out = Path(out_dir) / f"tuning_{s['corner']}.png"
@@ -1125,7 +1130,7 @@ def main(argv=None) -> int:
     print(f"codes_below_band = {s['codes_below_band']}")
     print(f"codes_above_band = {s['codes_above_band']}")
     print(f"step_over_half_lock = {s['step_over_half_lock']:.4f}")
-    print(f"# corner {s['corner']} (schematic): amplitude code {s['amp_code']}"
+    print(f"# corner {s['corner']} ({s.get('source', 'schematic')}): amplitude code {s['amp_code']}"
           f"{' (held at the sequencer cycle limit: the loop did not reach its trip)' if s['amp_walk']['by_timeout'] else ''}; largest in-band gap "
           f"{s['gap_mhz']:.2f} MHz (codes {s['gap_codes'][0]} and {s['gap_codes'][1]}); half lock range "
           f"{s['half_lock_mhz']:.2f} MHz (smallest of codes {[r['code'] for r in s['lock']]}); "

@@ -703,7 +703,7 @@ def main(argv=None) -> int:
                    package=dict(r_bond_ohm=loop.R_BOND, l_bond_nh=loop.L_BOND * 1e9),
                    core_minutes=cost.core_seconds() / 60, wall_minutes=(time.monotonic() - t_wall) / 60,
                    behavioural=sorted(behavioural),
-                   source="schematic" if not behavioural else
+                   source=spice.netlist_source(spice.netlist_path(workdir)) if not behavioural else
                    "schematic with behavioural stand-ins in the closed loop")
     (workdir / "lock_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))

@@ -13,6 +13,9 @@ import json
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
 HEAD = ("| run folder | corner | preset | band-search code | preset code | amp code | starting error (deg) "
         "| cycles_to_lock | cycles_to_flag | spur_dbc | total_mw | quadrature error (deg) "
         "| cycles run | core-minutes | source |")
@@ -37,7 +40,16 @@ def row(folder: Path) -> str:
             f"{s['preset_code']} | {s['amp_code']} | {err} | {lock} | {flag} | "
             f"{fmt(tail.get('spur_dbc'), '.1f')} | {fmt(tail.get('total_mw'), '.2f')} | "
             f"{fmt(tail.get('quadrature_error_deg'), '.2f')} | {s['cycles_run']} | "
-            f"{fmt(s.get('core_minutes'), '.1f')} | {s['source']} |")
+            f"{fmt(s.get('core_minutes'), '.1f')} | {source(folder, s)} |")
+
+
+def source(folder: Path, s: dict) -> str:
+    """The netlist the run simulated, from its folder's cells.spice where it is still there
+    (a summary written before the benches named the extracted bank says only schematic)."""
+    cells = folder / "cells.spice"
+    if cells.is_file() and s.get("source", "").startswith("schematic") and "behavioural" not in s.get("source", ""):
+        return spice.netlist_source(cells)
+    return s["source"]
 
 
 def main(argv: list[str]) -> int:

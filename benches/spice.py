@@ -111,6 +111,19 @@ def netlist_path(workdir: Path) -> Path:
     return path
 
 
+def netlist_source(netlist: Path) -> str:
+    """What a bench's leaf netlist is made of: "schematic", or "schematic, CELL extracted" for
+    the cells whose extracted layout it holds (signoff marks each such cell's section with
+    "* CELL, extracted by ..."; the netlist that netlist_path() writes takes the same mark
+    from layout/pex_merge.py's output). Raises FileNotFoundError for a missing netlist."""
+    cells = []
+    for ln in Path(netlist).read_text().splitlines():
+        m = re.match(r"\*\s*(\w+), extracted by\b", ln)
+        if m and m.group(1) not in cells:
+            cells.append(m.group(1))
+    return "schematic" + (f", {', '.join(cells)} extracted" if cells else "")
+
+
 SPICEINIT = """\
 * written by benches/spice.py: the kit's model paths and compiled devices, one thread a run
 set num_threads=1

@@ -34,39 +34,40 @@ Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:
 ## Results
 
 The figures of the last CI run: 2026-12-19, `time bash .ci/run` in a fresh clone of commit
-1185aa7 (31 minutes on 8 cores, 218 core-minutes), `signoff run signoff/iresclk.toml`, which
+f6cac44 (27 minutes on 8 cores, 186 core-minutes), `signoff run signoff/iresclk.toml`, which
 ended **SIGNOFF OPEN**: everything that failed is on `signoff/pending`. The table is generated
 by `python3 benches/readme_table.py build/signoff/iresclk RUN` from that run's
 spec/values.csv; a figure is the worst of the runs at each corner (how many in brackets).
 Sources: **schematic** is the transistor netlists of `analog/` on the IHP SG13G2 models in
-ngspice (with the logic in Icarus under d_cosim in the lock bench); **model** is the
-phase-domain model of `model/`, fed by block runs on the schematic at the same corner. No
-figure comes from an extracted layout: nothing is drawn yet. The logic rows run the RTL around
-the model's plant with the typical corner's parameters, so they have a tt column only.
+ngspice (with the logic in Icarus under d_cosim in the lock bench); **cap_bank extracted**
+means that the row's bench simulates the drawn bank's capacitance-only extraction in place of
+its schematic (every bench that holds the bank does); **model** is the phase-domain model of
+`model/`, fed by block runs at the same corner. The logic rows run the RTL around the model's
+plant with the typical corner's parameters, so they have a tt column only.
 
 | row | figure: worst at tt / slow / fast (runs) | limit | status | source |
 |---|---|---|---|---|
-| bank_low_spare | 12 / 21 / 2 codes | at least 1 codes | met | schematic |
-| bank_high_spare | 10 / 3 / 19 codes | at least 1 codes | met | schematic |
-| bank_step | 0.3469 / 0.4683 / 0.2556  | at most 1.0  | met | schematic |
-| lock_time | 3 (2) / 3 (2) / 2 (2) cycles | at most 30 cycles | met | schematic |
-| lock_flag_time | 29 (2) / 29 (2) / 28 (2) cycles | at most 30 cycles | met | schematic |
-| lock_time_typical | 3 (2) / - / - cycles | at most 30 cycles | met | schematic |
-| lock_flag_time_typical | 29 (2) / - / - cycles | at most 30 cycles | met | schematic |
-| quadrature_error | 5.018 (10) / 5.707 (10) / 5.615 (10) deg | at most 4 deg | **unmet** (pending) | schematic |
+| bank_low_spare | 13 / 22 / 3 codes | at least 1 codes | met | schematic; cap_bank extracted |
+| bank_high_spare | 9 / 1 / 18 codes | at least 1 codes | met | schematic; cap_bank extracted |
+| bank_step | 0.3762 / 0.5063 / 0.2856  | at most 1.0  | met | schematic; cap_bank extracted |
+| lock_time | 4 (2) / 3 (2) / 2 (2) cycles | at most 30 cycles | met | schematic; cap_bank extracted |
+| lock_flag_time | 29 (2) / 29 (2) / 28 (2) cycles | at most 30 cycles | met | schematic; cap_bank extracted |
+| lock_time_typical | 4 (2) / - / - cycles | at most 30 cycles | met | schematic; cap_bank extracted |
+| lock_flag_time_typical | 29 (2) / - / - cycles | at most 30 cycles | met | schematic; cap_bank extracted |
+| quadrature_error | 5.684 (10) / 6.305 (10) / 4.569 (10) deg | at most 4 deg | **unmet** (pending) | schematic; cap_bank extracted |
 | monitor_accuracy | 0.8182 (25) / 0.8182 (25) / 0.8182 (25) deg | at most 1.5 deg | met | schematic |
-| added_jitter | 0.007986 / 0.01561 / 0.005798 ps | at most 1.5 ps | met | model (estimate from device noise), fed by block runs on the schematic |
-| model_agreement | 5.315 / 4.676 / 9.652 % | at most 20 % | met | model against the schematic's whole transistor deck |
-| spur | -78.17 (2) / -82.64 (2) / -83.39 (2) dBc | at most -40 dBc | met | schematic |
-| spur_stretch | -78.17 (2) / -82.64 (2) / -83.39 (2) dBc | at most -45 dBc | met (stretch) | schematic |
-| power | 19.26 (2) / - / - mW | at most 32 mW | met | schematic |
-| coupling_ratio | 0.3656 / 0.3715 / 0.3638  | at least 0.1 and at most 0.4  | met | schematic |
-| stable_mode | 0 / 0 / 0 starts | at most 0 starts | met | schematic |
-| startup | 0 / 0 / 0 starts | at most 0 starts | met | schematic |
-| wire_req | 0.7622 / 0.7622 / 0.7622 % | at most 5 % | met | schematic |
-| wire_ceq | 2.456e-06 / 1.865e-05 / 3.355e-07 % | at most 5 % | met | schematic |
-| tank_q | 0.03065 / 0.06951 / 0.01729 % | at most 10 % | met | schematic |
-| coil_q | 10 / - / -  | at least 9.5 and at most 10.5  | met | schematic |
+| added_jitter | 0.007863 / 0.0139 / 0.0102 ps | at most 1.5 ps | met | model (estimate from device noise), fed by block runs on the schematic; cap_bank extracted |
+| model_agreement | 5.244 / 4.427 / 5.993 % | at most 20 % | met | model against the schematic's whole transistor deck; cap_bank extracted |
+| spur | -78.26 (2) / -82.47 (2) / -84.1 (2) dBc | at most -40 dBc | met | schematic; cap_bank extracted |
+| spur_stretch | -78.26 (2) / -82.47 (2) / -84.1 (2) dBc | at most -45 dBc | met (stretch) | schematic; cap_bank extracted |
+| power | 19.48 (2) / - / - mW | at most 32 mW | met | schematic; cap_bank extracted |
+| coupling_ratio | 0.366 / 0.3719 / 0.3636  | at least 0.1 and at most 0.4  | met | schematic; cap_bank extracted |
+| stable_mode | 0 / 0 / 0 starts | at most 0 starts | met | schematic; cap_bank extracted |
+| startup | 0 / 0 / 0 starts | at most 0 starts | met | schematic; cap_bank extracted |
+| wire_req | 0.7622 / 0.7622 / 0.7622 % | at most 5 % | met | schematic; cap_bank extracted |
+| wire_ceq | 2.456e-06 / 1.865e-05 / 3.355e-07 % | at most 5 % | met | schematic; cap_bank extracted |
+| tank_q | 0.03226 / 0.07261 / 0.01822 % | at most 10 % | met | schematic; cap_bank extracted |
+| coil_q | 10 / - / -  | at least 9.5 and at most 10.5  | met | schematic; cap_bank extracted |
 | logic_failures | 2 / - / -  | at most 0  | **unmet** (pending) | RTL in Icarus around the model's plant |
 | lor_flag | 10 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
 | lor_gate | 10 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
@@ -80,11 +81,22 @@ the model's plant with the typical corner's parameters, so they have a tt column
 | flow_lvs | not measured | at most 0  | open: the OpenROAD flow script for the logic is not built yet | - |
 | logic_power | not measured | no limit mW | open: stretch row (gates nothing), not measured in this run | - |
 
+The drawn bank alone (`signoff run signoff/cap_bank.toml` in the same CI run, **SIGNOFF
+PASS**): DRC clean in the kit's KLayout deck, LVS matched, and on its extraction
+
+| row | figure: tt / slow / fast | limit | status | source |
+|---|---|---|---|---|
+| bank_dnl | 0.1926 / 0.1808 / 0.2099 LSB | at most 0.5 LSB | met | extracted |
+
+(layout/cap_bank.py, 39.96 x 126.53 um; docs/results/bank_layout.md). Every figure of the
+table above that holds the bank moved with it and with the coil re-centred for it (1.761 to
+1.7125 nH); docs/datasheet.md lists each row's figure before and after.
+
 The goal total_power_mw (at most 32 mW, power plus logic_power) is open: the lock bench's power
 is 19.26 mW at tt, and the logic's power comes from the flow, which is not built yet.
 
 Not met, with three recorded attempts each (signoff/pending gives the figures and reasons):
-- **quadrature_error**, 5.71 degrees worst (slow) against 4: the locked quadrature error at
+- **quadrature_error**, 6.30 degrees worst (slow) against 4 (5.71 before the drawn bank): the locked quadrature error at
   half a bank step is bounded below by 2Q(dw/w)(1+m)/m for a coupling m of at most 0.4 (the
   coupling_ratio row) and the step the corners' spread needs (docs/attempts/quadrature_error/).
 - **logic_failures**, 2: with the incoming clock 15 % beyond the lock edge the lock flag still
@@ -92,13 +104,12 @@ Not met, with three recorded attempts each (signoff/pending gives the figures an
   none of the detector's inputs for most of the divided clocks' starting phases
   (docs/attempts/logic_failures/).
 
-Not built yet (signoff/pending): the drawn bank and its layout fault, and the logic's OpenROAD
-flow (rows flow_*, logic_power).
+Not built yet (signoff/pending): the logic's OpenROAD flow (rows flow_*, logic_power).
 
-The three planted faults (tests/faults/) are caught in that run: the injection pair's gates
+The four planted faults (tests/faults/) are caught in that run: the injection pair's gates
 both on ref_p (added_jitter 1000 ps at every corner: nothing locks), the RC delay of the
-quadrature coupling removed (stable_mode: 1 to 2 wrong-mode starts at every corner), and
-lor_det's count doubled (lor_flag 18 cycles).
+quadrature coupling removed (stable_mode: wrong-mode starts at every corner), lor_det's count
+doubled (lor_flag 18 cycles), and in the drawn bank one MSB unit's Vmim left out (LVS).
 
 Closed-loop conditions: every lock run feeds the IP through a stated supply network (each
 supply pin behind a bond wire of 0.15 ohm and 1 nH; the IP's own kit MIM decoupling on vdd and
@@ -114,20 +125,23 @@ Both commands do all their own set-up (they need the machine's ngspice 45 with d
 Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`).
 
     make          # the closed loop at typical from a preset code one step off: prints its
-                  # figures and writes docs/plots/lock_tt.png (17 to 28 core-minutes)
-    make test     # pytest, then `signoff run` on every configuration in signoff/
+                  # figures and writes docs/plots/lock_tt.png (14 to 28 core-minutes; it
+                  # builds and extracts the drawn bank first)
+    make test     # pytest, then the drawn bank (make pex), then `signoff run` on every
+                  # configuration in signoff/ (cap_bank.toml and iresclk.toml)
+    make layout   # the drawn bank only: build/layout/cap_bank.gds (gdstk)
+    make pex      # and its extraction as the IP's benches simulate it
 
 Both install the Python packages they import (pinned in requirements.txt) first. `.ci/run`
 checks the tools, prints `signoff/pending` and runs `make test`. Longer sweeps are make
 targets (`make tables`); their results are recorded in docs/results/.
 
 Simulation cost ([docs/results/ci-cost.md](docs/results/ci-cost.md)): the CI run above took
-31 minutes on 8 cores (under the 60 allowed, just over the 30 aimed at) and 218 core-minutes
-(under the 240 allowed, over the 200 aimed at): the six closed-loop lock runs take 106 of them
-(17 to 19 each), the quadrature bench's 30 mismatch samples 28 and the monitor's 75 runs 27.
-That budget is met on the machine of that run, not by a cut: the same benches, with the same
-figures, took 48 to 50 minutes and 338 to 354 core-minutes in the two runs before it, on
-another machine.
+27 minutes on 8 cores (under the 60 allowed and the 30 aimed at) and 186 core-minutes (under
+the 240 allowed and the 200 aimed at), on the same machine as the run of 1185aa7 before it
+(31 minutes, 218 core-minutes): the six closed-loop lock runs take 87 of them (14 to 15
+each), the quadrature bench's 30 mismatch samples 24 and the monitor's 75 runs 20. On the
+machine of the runs before those, the same benches took 338 to 354 core-minutes.
 
 ## Sign-off
 

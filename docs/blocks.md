@@ -28,7 +28,7 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 | `qosc` | `i_p i_n q_p q_n icore icpl vdd vss` | two cross-coupled NMOS pairs and the anti-phase coupling pairs, with an RC delay (rppd, cap_cmim) ahead of each coupling gate; coupling ratio 0.375 by tail copies (18:48) |
 | `coil` | `p n ct vss` | centre-tapped tank coil, pi model, Q of 10 at 7.0 GHz at 27 °C; `.param l_coil_diff` |
 | `clk_wire` | `drv lane1 lane2 lane3 lane4 vss` | 1.2 mm TopMetal2 wire, 16 pi sections, four 25 fF lane loads; `wire_r`, `wire_c` |
-| `cap_bank` | `p n d0 d1 d2 d3 d4 vdd vss` | 5-bit binary-weighted cap_cmim bank, 3-finger sg13_lv_nmos switches (each switch node one end and one shared diffusion: p and n sides equal at every code); the block that is drawn |
+| `cap_bank` | `p n d0 d1 d2 d3 d4 vdd vss` | 5-bit binary-weighted cap_cmim bank, 3-finger sg13_lv_nmos switches (each switch node one end and one shared diffusion: p and n sides equal at every code); the block that is drawn (layout/cap_bank.py, signoff/cap_bank.toml; every bench of the IP that holds it simulates its extraction) |
 | `tail_dac` | `a0 a1 a2 a3 a4 a5 ibias icore icpl vdd vss` | amplitude DAC: core and coupling tail references from `amp_code` |
 | `inj_pair` | `ref_p ref_n out_p out_n tail en vdd vss` | differential NMOS pair, AC-coupled from the incoming clock with its gates biased at vdd, drains on the I tank; `en` low (inj_en) grounds the gate bias and shorts the gates; an identical instance with its inputs at vss and tail open is the Q tank's dummy |
 | `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |

@@ -184,3 +184,20 @@ Cost: 2.3 s of one core a corner (`/usr/bin/time`), 7 s for the three corners, w
   the free-running oscillator: at tt, bank code 16, 40 ns runs show pk moving by about
   +-0.7 mV and the tank amplitude by about +-0.25 % at the 47 MHz beat (the amplitude check
   above).
+
+## With the drawn bank (the sign-off run of f6cac44)
+
+2026-12-19, the CI run of commit f6cac44 (`time bash .ci/run` in a fresh clone; run folders
+build/signoff/iresclk/spec/bank/CORNER of that clone): the same bench on the drawn bank's
+capacitance-only extraction (docs/results/bank_layout.md) with the coil re-centred for it
+(1.7125 nH, analog/coil.spice); schematic, cap_bank extracted. The runs above are of the
+schematic bank with its wire estimates and the coil at 1.761 nH.
+
+| corner | amplitude code | codes below 6.85 GHz | codes above 7.15 GHz | code 0 / 31 | largest in-band gap | half lock range at the in-band codes | step_over_half_lock | core-minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 13 | 9 | 7.432 / 6.550 GHz | 34.03 MHz (codes 8, 9) | 90.45 MHz (codes 9, 13, 18) | 0.3762 | 4.0 |
+| slow | 57 | 22 | 1 | 7.184 / 6.276 GHz | 38.47 MHz (codes 0, 1) | 75.99 MHz (codes 1, 5, 9) | 0.5063 | 4.6 |
+| fast | 15 | 3 | 18 | 7.665 / 6.808 GHz | 30.46 MHz (codes 17, 18) | 106.68 MHz (codes 18, 23, 28) | 0.2856 | 3.5 |
+
+Every bank row is met; the top of the band at slow keeps one code (34 MHz) where it kept three.
+Plots: docs/plots/tuning_CORNER.png, drawn from these run folders.

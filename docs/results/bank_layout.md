@@ -12,7 +12,7 @@ the bank. Plot: docs/plots/cap_bank_layout.png (`python3 layout/cap_bank.py --pl
 
 ## Floorplan
 
-One column of 31 unit rows, 39.96 x 132.53 um with the dummy ring: bit 0 in the middle row,
+One column of 31 unit rows (3.8 um pitch), 39.96 x 126.53 um with the dummy ring: bit 0 in the middle row,
 bit 1 in the rows next to it, then bits 2, 3 and 4 outward, each bit in two bands of
 neighbouring rows about the middle, so that every bit's centroid is the middle row. In each
 row the p side's unit MIM (2.33 x 2.33 um cap_cmim) sits left of the centre line, the n
@@ -49,8 +49,9 @@ switch's 98); vdd out from under the plates (0.06 fF less, DNL 0.211); node line
 at code 0 is mostly p's and n's fringe to the substrate along the 118 um column (about 6 fF a
 side, a quarter of it counts), which only a folded, 2-D array would shorten.
 
-The drawn bank at the three corners (signoff run signoff/cap_bank.toml, 2026-12-19, commit of
-this document's landing, the layout's working folder; extracted):
+The drawn bank at the three corners (the CI run of commit f6cac44, 2026-12-19, `time bash
+.ci/run` in a fresh clone, /tmp/ci-integ2: `signoff run signoff/cap_bank.toml`, SIGNOFF PASS;
+extracted; the same figures as the layout's own runs):
 
 | corner | Cd at code 0 (fF) | Cd at code 31 (fF) | mean step (fF) | smallest / largest step (fF) | dnl_lsb (at most 0.5) |
 |---|---|---|---|---|---|

@@ -12,6 +12,44 @@ which signoff keeps in the run's command.log. The text around the table is hand-
 
 ## The last CI run
 
+2026-12-19, `time bash .ci/run` in a fresh clone of commit f6cac44 (the drawn bank in every
+bench that holds it, the coil re-centred for it; /tmp/ci-integ2, an empty HOME, nothing else
+running on the machine's 8 cores, the same machine as the run of 1185aa7 below): `signoff
+run signoff/cap_bank.toml` SIGNOFF PASS, then `signoff run signoff/iresclk.toml` SIGNOFF OPEN,
+after **27 min 20 s** in all; user 183 min 57 s, sys 1 min 33 s: **185.5 core-minutes**. The
+drawn bank's own configuration took under a minute (layout, extraction, DRC, LVS, bank_dnl
+at three corners and its fault); iresclk's spec check 1375 s, its faults 232 s; pytest passed
+496 cases. The iresclk benches:
+
+| group | bench or fault | runs with a cost line | core-minutes | largest run (core-minutes) | runs without a cost line |
+|---|---|---|---|---|---|
+| faults | fault_circuit_model_row | 3 | 5.1 | 1.8 |  |
+| faults | logic_lor_count_doubled | 1 | 0.3 | 0.3 |  |
+| faults | qosc_no_coupling_delay | 3 | 5.9 | 2.1 |  |
+| spec | bank | 3 | 12.0 | 4.6 |  |
+| spec | compare | 3 | 14.3 | 5.0 |  |
+| spec | lock | 6 | 86.8 | 15.0 |  |
+| spec | logic | 1 | 0.2 | 0.2 |  |
+| spec | model | 3 | 10.2 | 3.4 |  |
+| spec | monitor | 75 | 20.4 | 0.4 |  |
+| spec | osc | 3 | 4.2 | 1.8 |  |
+| spec | quadrature | 30 | 24.3 | 1.0 |  |
+| spec | wire | 3 | 0.0 | 0.0 |  |
+| | all benches and faults | | **183.8** | | |
+
+| budget | this run | status |
+|---|---|---|
+| at most 240 core-minutes (aim 200) | 185.5 | met, and the aim |
+| at most 60 minutes on 8 cores (aim 30) | 27.3 | met, and the aim |
+
+Against the run of 1185aa7 on the same machine (217.7 core-minutes), the lock runs took 14.1
+to 15.0 core-minutes instead of 17.1 to 18.6, with the same cycles run (28) and devices within
+a few (the merged extraction has 53 instances a bank where the schematic had 43); the other
+benches moved by a few percent either way. What made the lock runs cheaper was not measured.
+
+## The run of 1185aa7
+
+
 2026-12-19, `time bash .ci/run` in a fresh clone of commit 1185aa7 (/tmp/ci-base, an empty
 HOME, nothing else running on the machine's 8 cores): SIGNOFF OPEN after **31 min 24 s**;
 user 215 min 53 s, sys 1 min 49 s: **217.7 core-minutes**. The spec check took 1650 s, the
