@@ -42,6 +42,12 @@ at three corners and its fault); iresclk's spec check 1375 s, its faults 232 s; 
 | at most 240 core-minutes (aim 200) | 185.5 | met, and the aim |
 | at most 60 minutes on 8 cores (aim 30) | 27.3 | met, and the aim |
 
+A second fresh-clone run on the same machine, of commit b94bb5b (the documents of this run,
+regenerated plots, benches/row_changes.py with its test, and the benches' source label on top
+of f6cac44), 2026-12-19, /tmp/ci-final2: cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN after
+28 min 4 s; user 193 min 44 s, sys 1 min 38 s: 195.4 core-minutes; its values.csv is the
+same as this run's.
+
 Against the run of 1185aa7 on the same machine (217.7 core-minutes), the lock runs took 14.1
 to 15.0 core-minutes instead of 17.1 to 18.6, with the same cycles run (28) and devices within
 a few (the merged extraction has 53 instances a bank where the schematic had 43); the other
