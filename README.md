@@ -93,7 +93,7 @@ table above that holds the bank moved with it and with the coil re-centred for i
 1.7125 nH); docs/datasheet.md lists each row's figure before and after.
 
 The goal total_power_mw (at most 32 mW, power plus logic_power) is open: the lock bench's power
-is 19.26 mW at tt, and the logic's power comes from the flow, which is not built yet.
+is 19.48 mW at tt, and the logic's power comes from the flow, which is not built yet.
 
 Not met, with three recorded attempts each (signoff/pending gives the figures and reasons):
 - **quadrature_error**, 6.30 degrees worst (slow) against 4 (5.71 before the drawn bank): the locked quadrature error at
