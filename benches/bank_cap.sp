@@ -19,7 +19,8 @@
 * the 32 runs share one netlist.
 *
 * Prints (fF and mean steps): cd_code0_ff, cd_code31_ff, step_mean_ff, step_min_ff,
-* step_max_ff, and dnl_lsb = max over the 31 steps of |step - mean| / mean.
+* step_max_ff, and dnl_lsb = max over the 31 steps of |step - mean| / mean; none of them when a
+* code's AC run gave no capacitance (the row then fails as not measured).
 
 .param code = 0
 .param b0 = {code - 2*floor(code/2)}
@@ -49,7 +50,8 @@ xbank p n d0 d1 d2 d3 d4 vdd vss cap_bank
 .control
 set fcap = 7e9
 setplot const
-let cd = vector(32)
+* every code's capacitance starts at -1: a code whose run failed keeps it, and no figure is printed
+let cd = vector(32) * 0 - 1
 let k = 0
 while k < 32
   alterparam code = $&k
@@ -77,11 +79,18 @@ let c31ff = cd[31] * 1e15
 let smeanff = smean * 1e15
 let sminff = minimum(steps) * 1e15
 let smaxff = maximum(steps) * 1e15
-echo "cd_code0_ff = $&c0ff"
-echo "cd_code31_ff = $&c31ff"
-echo "step_mean_ff = $&smeanff"
-echo "step_min_ff = $&sminff"
-echo "step_max_ff = $&smaxff"
-echo "dnl_lsb = $&dnl"
+* the figures only when every code was measured (a capacitance above zero); else none, so
+* that the row fails as not measured
+let cdmin = minimum(cd)
+if cdmin > 0
+  echo "cd_code0_ff = $&c0ff"
+  echo "cd_code31_ff = $&c31ff"
+  echo "step_mean_ff = $&smeanff"
+  echo "step_min_ff = $&sminff"
+  echo "step_max_ff = $&smaxff"
+  echo "dnl_lsb = $&dnl"
+else
+  echo "bank_cap: FAILED: a code's capacitance was not measured (smallest $&cdmin F); no figure"
+end
 .endc
 .end

@@ -47,7 +47,7 @@ def source(folder: Path, s: dict) -> str:
     """The netlist the run simulated, from its folder's cells.spice where it is still there
     (a summary written before the benches named the extracted bank says only schematic)."""
     cells = folder / "cells.spice"
-    if cells.is_file() and s.get("source", "").startswith("schematic") and "behavioural" not in s.get("source", ""):
+    if cells.is_file() and not s.get("behavioural"):
         return spice.netlist_source(cells)
     return s["source"]
 

@@ -13,3 +13,11 @@ settled level cannot decide a code that close, though the output has all but sto
 when at most a quarter of the output's distance from vref_pk is left to go by the fit
 (`settled_side`, settled_fraction; code 54: 0.17 mV of 1.16 mV). The 6 ns run keeps its 3 mV
 margin, since its fit still misses the amplitude's own slow settling (2 mV at tt).
+
+**Seen again, not repaired.** 2026-12-19, `signoff sim signoff/iresclk.toml bank` at tt on a
+trial design (the drawn bank of 763802f with the coil at 1.761 nH; run folder
+/tmp/integ3_bank/spec/bank/tt): code 29 ended 0.40 mV under vref_pk, moving +0.25 mV/ns, its
+fitted level -0.73 mV on the other side: undecided in 12 ns, and the bench exited 1 (the
+row failed as not measured, as it should). The design that landed (the coil re-centred for
+the drawn bank) decides every code at every corner; a design whose amplitude lands within a
+millivolt of the trip at some code can meet this again.

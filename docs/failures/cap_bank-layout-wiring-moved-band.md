@@ -25,3 +25,10 @@ array would cut further: the coil was re-centred for the drawn bank, 1.761 to 1.
 folder /tmp/integ5_bank).
 
 **Left.** The margin at slow is one code (34 MHz).
+
+**A second find.** The p and n TopMetal1 lines of the drawing of a9b873c were 1.64 um wide and
+8.36 um apart, just beyond the 8 um within which Magic couples edges: their coupling, about
+2.4 fF by the fringe's 19 aF/um, which adds in full to the differential capacitance, was in
+none of the extracted figures. Fix: the lines 2.73 um wide, 7.27 um apart, so that the
+extraction holds it (2.5 fF extracted; 64.31 fF at code 0 instead of 62.61 on paper, and less
+capacitance to the substrate than the narrow lines had).
