@@ -42,6 +42,13 @@ at three corners and its fault); iresclk's spec check 1375 s, its faults 232 s; 
 | at most 240 core-minutes (aim 200) | 185.5 | met, and the aim |
 | at most 60 minutes on 8 cores (aim 30) | 27.3 | met, and the aim |
 
+The last whole CI run, of commit 2eda9bd (a review on top: benches/bank_cap.sp prints no
+figure unless every code was measured, benches/lock_table.py simplified, signoff/pending and
+failure notes), 2026-12-19, `time bash .ci/run` in a fresh clone (/tmp/ci-check, an empty
+HOME, the same machine): cap_bank SIGNOFF PASS (bank_dnl 0.1926 / 0.1808 / 0.2099, as before),
+iresclk SIGNOFF OPEN after **25 min 1 s**; user 170 min 20 s, sys 1 min 24 s: **171.7
+core-minutes**; pytest 496 passed; every figure of its values.csv the same as this run's.
+
 A second fresh-clone run on the same machine, of commit b94bb5b (the documents of this run,
 regenerated plots, benches/row_changes.py with its test, and the benches' source label on top
 of f6cac44), 2026-12-19, /tmp/ci-final2: cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN after
