@@ -1,6 +1,7 @@
 """Bench of the divider chains: cml_buf, cml_div2, cml2cmos, tspc_div2, osc_chain, ref_chain.
 
-Writes ngspice decks (benches/spice.py), runs them one at a time in /tmp/work/div/<corner>/,
+Writes ngspice decks (benches/spice.py), runs them one at a time in /tmp/work/div/<corner>/
+(or DIR/<corner>/ with --workdir DIR),
 and prints `name = number` figures from the schematics:
 
   buf_*      cml_buf at 7.0 GHz on the tank stand-in and on the incoming clock: differential
@@ -28,6 +29,7 @@ NMOS (w=2u l=0.26u) fed 50 uA from its own supply stands in for bias_cgm's ib_cm
 The chain outputs carry a kit sg13g2_dfrbp_1 clock pin each (the detector's input stand-in).
 
 Usage: python3 benches/blocks/div_tb.py [--corners tt,slow,fast] [--only buf,div,range,chain,margin]
+       [--workdir DIR]
 """
 from __future__ import annotations
 
@@ -44,11 +46,13 @@ import spice  # noqa: E402
 
 RUN = Path("/tmp/work/div")
 F_IN = 7.0e9
-# The highest code's (code 0) free-running frequency at each corner: the bank bench's preview
-# on the schematic (docs/results/bank.md).  The chain must divide at 1.1 times it; the margin
-# point F_MARGIN is a little above that.  F_LOW lies below the lowest code's frequency at every
-# corner (6.545 / 6.253 / 6.813 GHz there, 6.111 GHz at slow in an earlier preview).
-F_FREE_MAX = {"tt": 7.486e9, "slow": 7.231e9, "fast": 7.727e9}
+# The highest code's (code 0) free-running frequency at each corner: the bank bench of the
+# sign-off run of 2eda9bd (schematic, cap_bank extracted, the coil at 1.7125 nH;
+# docs/results/bank.md); 7.486 / 7.231 / 7.727 GHz in the bank bench's earlier preview on the
+# schematic bank.  The chain must divide at 1.1 times it; the margin point F_MARGIN is a little
+# above that.  F_LOW lies below the lowest code's frequency at every corner (6.550 / 6.276 /
+# 6.808 GHz in that run).
+F_FREE_MAX = {"tt": 7.4318e9, "slow": 7.1838e9, "fast": 7.6645e9}
 MARGIN_FACTOR = 1.1
 F_MARGIN = {"tt": 8.3e9, "slow": 8.0e9, "fast": 8.6e9}
 F_LOW = 6.0e9
@@ -540,6 +544,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default="tt,slow,fast")
     ap.add_argument("--only", default="buf,div,range,chain,margin")
+    ap.add_argument("--workdir", default=None, help=f"run folders DIR/CORNER (default {RUN})")
     a = ap.parse_args(argv)
     parts = set(a.only.split(","))
     unknown = parts - {"buf", "div", "range", "chain", "margin"}
@@ -550,7 +555,7 @@ def main(argv=None):
         if cn not in spice.CORNERS:
             ap.error(f"unknown corner {cn!r}; the specification names {sorted(spice.CORNERS)}")
         c = corner_dict(cn)
-        wd = RUN / cn
+        wd = Path(a.workdir or RUN) / cn
         wd.mkdir(parents=True, exist_ok=True)
         steps = (("buf", bench_buf), ("div", bench_div), ("range", bench_range),
                  ("chain", bench_chain),
