@@ -604,8 +604,25 @@ def plot(w: dict, a: dict, path: Path, title: str, vdd: float) -> None:
     fig.savefig(path, dpi=80)
 
 
-def replot(folder: Path, png: str | None) -> int:
-    """The lock plot of a finished run (its summary and its last closed-loop waveforms)."""
+def plot_title(corner: str, preset: int, preset_code: int, code: int, source: str,
+               run: str) -> str:
+    """The lock plot's title: what was simulated (spice.netlist_source's words) and the run."""
+    return (f"iresclk closed loop, {source}, corner {corner}, preset {preset:+d} "
+            f"(code {preset_code}, band search {code})\n{run}")
+
+
+def run_source(folder: Path, summary: dict) -> str:
+    """What a finished run simulated: the words of spice.netlist_source for the leaf netlist in
+    its folder, else the summary's own record."""
+    netlist = folder / "cells.spice"
+    if netlist.is_file():
+        return spice.netlist_source(netlist)
+    return summary.get("source", "source not recorded")
+
+
+def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
+    """The lock plot of a finished run (its summary and its last closed-loop waveforms); the
+    title names the run as run_name (for example "sign-off run of 2eda9bd") and its folder."""
     if png is None:
         log("lock: --replot needs --plot")
         return 2
@@ -621,9 +638,9 @@ def replot(folder: Path, png: str | None) -> int:
     if a["cycles_to_lock"] != s["cycles_to_lock"] or a["cycles_to_flag"] != s["cycles_to_flag"]:
         log(f"lock: {folder}: the waveforms do not give the summary's figures")
         return 1
-    plot(w, a, Path(png), f"iresclk closed loop, transistor schematic, corner {s['corner']}, "
-         f"preset {s['preset']:+d} (code {s['preset_code']}, band search {s['band_search_code']})\n"
-         f"benches/lock.py, run folder {folder.name}", vdd)
+    run = f"benches/lock.py, {run_name + ', ' if run_name else ''}run folder {folder.name}"
+    plot(w, a, Path(png), plot_title(s["corner"], s["preset"], s["preset_code"],
+                                     s["band_search_code"], run_source(folder, s), run), vdd)
     return 0
 
 
@@ -638,9 +655,11 @@ def main(argv=None) -> int:
                     help="comma list of blocks taken as stand-ins in the closed loop (bring-up)")
     ap.add_argument("--replot", default=None,
                     help="no simulation: plot the last closed-loop run of this run folder (--plot)")
+    ap.add_argument("--run-name", default=None,
+                    help="the run named in the plot's title (e.g. \"sign-off run of 2eda9bd\")")
     args = ap.parse_args(argv)
     if args.replot is not None:
-        return replot(Path(args.replot), args.plot)
+        return replot(Path(args.replot), args.plot, args.run_name)
     preset = args.preset if args.preset is not None else os.environ.get("SIGNOFF_PRESET")
     if preset is None:
         log("lock: no preset given (--preset or $SIGNOFF_PRESET)")
@@ -708,9 +727,10 @@ def main(argv=None) -> int:
     (workdir / "lock_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     if args.plot:
-        plot(w, a, Path(args.plot), f"iresclk closed loop, transistor schematic, corner {c['name']}, "
-             f"preset {preset:+d} (code {lean['preset_code']}, band search {lean['code']})\n"
-             f"benches/lock.py", vdd)
+        plot(w, a, Path(args.plot), plot_title(
+            c["name"], preset, lean["preset_code"], lean["code"], summary["source"],
+            f"benches/lock.py{', ' + args.run_name if args.run_name else ''}, run folder "
+            f"{workdir.name}"), vdd)
     if not a["settled_ok"]:
         log(f"lock: the phase did not settle with {HOLD} cycles to spare in {a['cycles']} cycles "
             f"(bound {N_BOUND}): cycles_to_lock = {N_BOUND + 1} fails the row")

@@ -385,8 +385,13 @@ def noise_run(workdir: Path, code: int, bias_points: list[dict], f0: float) -> d
     deck = md.noise_deck(run_dir, bias_points, f0, low_f=(F1, F_WHITE), bank_code=code,
                          amp_code=RESET_AMP, inj_code=INJ_CODE, inj_en=1)
     spice.run(deck, run_dir, "noise")
+    return read_noise_run(run_dir, len(bias_points))
+
+
+def read_noise_run(run_dir: Path, n_bias: int) -> dict:
+    """The noise run's outputs: each bias point's and port's device noise, low band and at f0."""
     out = {}
-    for k in range(len(bias_points)):
+    for k in range(n_bias):
         for port in ("i", "q"):
             f_lf, lf = md.read_noise(run_dir / f"nz_{k}_{port}_lf.txt")
             f_w, wf = md.read_noise(run_dir / f"nz_{k}_{port}_f0.txt")
@@ -612,13 +617,64 @@ def plot(path: Path, f, pn: dict, f_p: float, title: str) -> None:
     fig.savefig(path, dpi=72)
 
 
+def plot_title(corner: str, source: str, run: str) -> str:
+    return (f"iresclk phase noise by source, corner {corner}: model estimate from .noise at "
+            f"{N_BIAS} bias points and the ISF of {N_KICK} kicks\nmodel, from block runs on the "
+            f"{source} (benches/model_bench.py); {run}")
+
+
+def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
+    """The phase-noise plot of a finished run, with no simulation: the kick run's and the noise
+    run's outputs and the summary in its folder (the band-search code's free-running run gives
+    the kicks' schedule, as in the run). Refused when they do not give the summary's figures."""
+    if png is None:
+        log("model: --replot needs --plot")
+        return 2
+    try:
+        s = json.loads((folder / "model_summary.json").read_text())
+        code, f_p = s["band_search_code"], s["f_p_hz"]
+        fw = read(folder / f"free_{code:02d}" / "wave.txt", ("v(i_p)", "v(i_n)"))
+        f_est = window_frequency(fw["time"], fw["v(i_p)"] - fw["v(i_n)"], f"block deck, code {code}")
+        period = 1.0 / f_est
+        kicks, _ = kick_schedule(period)
+        w = read(folder / "main" / "wave.txt", MAIN_SAVES)
+        w.update(kicks=kicks, t_clock=T_WARM + N_KICK * SEG * period + 10 * period)
+        kick = analyse_kicks(w)
+        nz = read_noise_run(folder / "noise", N_BIAS)
+    except (OSError, KeyError, ValueError, measure.MeasureError, isf.ISFError) as exc:
+        log(f"model: can't replot {folder}: {exc}")
+        return 1
+    f_grid = np.logspace(math.log10(F1), math.log10(F2), 41)
+    pn = phase_noise(kick, nz, f_grid)
+    jit_free = phasenoise.jitter_s(f_grid, pn["total"], 7.0e9) * 1e12
+    jit = phasenoise.jitter_s(f_grid, phasenoise.locked(pn["total"], f_grid, f_p), 7.0e9) * 1e12
+    if (abs(jit_free - s["jitter_free_ps"]) > 1e-6 * s["jitter_free_ps"]
+            or abs(jit - s["added_jitter_ps"]) > 1e-6 * s["added_jitter_ps"]):
+        log(f"model: {folder}: the outputs give {jit_free:.6g} / {jit:.6g} ps, the summary "
+            f"{s['jitter_free_ps']:.6g} / {s['added_jitter_ps']:.6g} ps: not replotted")
+        return 1
+    netlist = folder / "cells.spice"
+    source = spice.netlist_source(netlist) if netlist.is_file() else "schematic"
+    run = f"{run_name + ', ' if run_name else ''}run folder {folder.parent.name}/{folder.name}"
+    plot(Path(png), f_grid, pn, f_p, plot_title(s["corner"], source, run))
+    log(f"model: replotted {folder}: free-running jitter {jit_free:.4g} ps, added {jit:.4g} ps, "
+        f"as its summary")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--plot", default=None, help="write the phase-noise plot (PNG) here")
+    ap.add_argument("--replot", default=None,
+                    help="no simulation: the phase-noise plot of this finished run folder (--plot)")
+    ap.add_argument("--run-name", default=None,
+                    help="the run named in the plot's title (e.g. \"sign-off run of 2eda9bd\")")
     ap.add_argument("--write-params", action="store_true",
                     help="also write model/params/CORNER.toml (the committed parameter file)")
     args = ap.parse_args(argv)
+    if args.replot is not None:
+        return replot(Path(args.replot), args.plot, args.run_name)
     c = spice.corner()
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"build/model_{c['name']}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -688,9 +744,9 @@ def main(argv=None) -> int:
     (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     if args.plot:
-        plot(Path(args.plot), f_grid, pn, f_p,
-             f"iresclk phase noise by source, corner {c['name']}: model estimate from .noise at 16 bias "
-             f"points and the ISF of 20 kicks (schematic block runs, benches/model_bench.py)")
+        plot(Path(args.plot), f_grid, pn, f_p, plot_title(
+            c["name"], spice.netlist_source(spice.netlist_path(workdir)),
+            f"{args.run_name + ', ' if args.run_name else ''}run folder {workdir.name}"))
     print(f"# corner {c['name']}: lock range {lk['lock_range_hz'] / 1e6:.1f} MHz, step "
           f"{step / 1e6:.2f} MHz, f_p {f_p / 1e6:.1f} MHz, free-running jitter (10 kHz-100 MHz) "
           f"{jit_free * 1e12:.3f} ps; estimate from device noise (model)")
