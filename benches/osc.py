@@ -88,7 +88,7 @@ def main() -> int:
     netlist = spice.netlist_path(workdir)
     code = qosc_tb.RESET_AMP_CODE
     print(f"# corner {c['name']}, reset amp_code {code}, bank code {qosc_tb.BANK_MID}; "
-          f"coupling ratio at amp_code {AMP_IN_USE[c['name']]}; schematic")
+          f"coupling ratio at amp_code {AMP_IN_USE[c['name']]}; {spice.netlist_source(netlist)}")
 
     def run(k, case, tstop):
         name, ki, kq, dq, burst, kv = case

@@ -125,7 +125,7 @@ def load_deck(c: dict, header: Path, netlist: Path) -> str:
 
 def run_corner(name: str) -> list[str]:
     c, wd, header, netlist = qosc_tb.design_setup(name, "inj_tb")
-    out = [f"# corner {name} (schematic; vdd {c['vdd']} V, {c['temp']} C)"]
+    out = [f"# corner {name} ({spice.netlist_source(netlist)}; vdd {c['vdd']} V, {c['temp']} C)"]
     res = {}
     for code, en in CASES:
         tag = f"c{code}_en{en}"

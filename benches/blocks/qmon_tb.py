@@ -306,7 +306,8 @@ def main(argv=None) -> int:
     except (ValueError, spice.SimulationError, MeasureError) as exc:
         print(f"qmon_tb: {exc}", file=sys.stderr)
         return 1
-    print(f"* corner {c['name']}: figures from the schematic, benches/blocks/qmon_tb.py")
+    print(f"* corner {c['name']}: figures from the {spice.netlist_source(spice.netlist_path(wd))}, "
+          f"benches/blocks/qmon_tb.py")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -369,7 +369,8 @@ def main(argv=None) -> int:
                    kick_v=args.kick_v, loads=not args.bare, injection=not args.bare,
                    name=f"qosc_c{args.code}_b{args.bank}")
     print(f"# corner {c['name']}, amp_code {args.code}, bank {args.bank}, "
-          f"{'bare' if args.bare else 'with the injection path (gated) and the tank loads'}")
+          f"{'bare' if args.bare else 'with the injection path (gated) and the tank loads'}; "
+          f"{spice.netlist_source(spice.netlist_path(workdir))}")
     report(res)
     return 0
 

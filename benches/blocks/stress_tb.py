@@ -110,7 +110,7 @@ def main(argv=None) -> int:
         res = dict(zip(args.codes, pool.map(
             lambda a: run_code(c, wd, header, netlist, a, args.inj, args.bank), args.codes)))
     print(f"# corner {args.corner}, bank {args.bank}, injection code {args.inj}, locked at 7.0 GHz; "
-          f"schematic; ratings {RATINGS}")
+          f"{spice.netlist_source(netlist)}; ratings {RATINGS}")
     for a in args.codes:
         for g, s in res[a].items():
             for k, v in s.items():
