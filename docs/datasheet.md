@@ -187,12 +187,20 @@ bank or the coil's inductance in their figure and did not move; lock_flag_time d
 
 ## Block figures (schematic, block benches)
 
-Each figure is from the **schematic** (transistor netlists of `analog/`, IHP SG13G2 models in
-ngspice), 2026-12-19, from the block bench named, in the development runs that the results
-pages in docs/results/ name (run folders and full tables there); the rows' own figures are
-those of the sign-off run above. The sections from Oscillator on are development runs on the
-schematic bank with its wire estimates and the coil at 1.761 nH, before the drawn bank and
-the coil's re-centring; they were not run again.
+Each figure names the run that made it and whether it is of the **schematic** (transistor
+netlists of `analog/`, IHP SG13G2 models in ngspice), of the schematic with the drawn bank's
+extraction in its place (**schematic, cap_bank extracted**), or of the **model**; the rows'
+own figures are those of the sign-off run above. Tanks and bank and The drawn bank come from
+the sign-off run. The sections from Oscillator on are of the present design (the extracted
+bank, the coil at 1.7125 nH, amplitude codes 30 / 57 / 15 and quadrature's bank codes 13 / 5 /
+23 at tt / slow / fast): block benches run again on 2026-12-19 outside signoff (each corner's
+models from benches/spice.py, the leaves from analog/ with build/layout/cap_bank_pex.spice,
+the extraction that CI simulated; the benches of commit bbfd212; one run folder a run under
+/work/runs/data/), and the osc and model benches' figures read from the CI run of 2eda9bd
+(2026-12-19, `time bash .ci/run` in a fresh clone, whose values.csv is that of the sign-off
+run above; run folders kept in /work/runs/ci-2eda9bd-signoff/iresclk/spec/). Where a figure
+moved by more than 2 % from its development run before (schematic bank with its wire
+estimates, coil at 1.761 nH), that figure stands beside it in brackets. Costs are user + sys.
 
 ### Tanks and bank (benches/bank.py; docs/results/bank.md)
 
@@ -232,38 +240,66 @@ capacitance to the substrate) and the coil was re-centred for it
 resistance; the series wiring of a unit is estimated at about 12 ohm in the layout script,
 and the bank's Q on the drawn wiring is not measured.
 
-### Oscillator (benches/osc.py, benches/blocks/qosc_tb.py; docs/results/osc.md)
+### Oscillator (benches/blocks/qosc_tb.py, benches/osc.py)
+
+Schematic, cap_bank extracted, at the amplitude code in use (the amplitude loop's at bank
+code 16). qosc_tb: `QOSC_RUN_DIR=/work/runs/data/qosc_CORNER python3 benches/blocks/qosc_tb.py
+--corner CORNER --code 30|57|15 --bank 16` (one 20 ns start-up, injection gated, the tanks'
+other loads on), 2026-12-19, commit bbfd212, run folders /work/runs/data/qosc_tt, qosc_slow,
+qosc_fast, 0.4 core-minutes each. Coupling ratio and start-ups: the osc bench of the CI run of
+2eda9bd (run folders /work/runs/ci-2eda9bd-signoff/iresclk/spec/osc/CORNER). The figure before
+in brackets where it moved by more than 2 %; results page "Oscillator, injection path and
+quadrature: results", section "On the present design".
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| coupling ratio at the code in use | 0.3656 | 0.3715 | 0.3638 |
-| qosc supply + tail_dac at the code in use | 5.96 + 0.23 mA | 9.45 + 0.36 mA | 4.26 + 0.17 mA |
-| tank amplitude at the code in use (peak differential) | 0.976 V | 1.030 V | 0.966 V |
-| start-ups at the reset codes (amplitude 28, bank 16): wrong mode / failed | 0 / 0 of 8 | 0 / 0 of 8 | 0 / 0 of 8 |
+| amplitude code in use | 30 (28) | 57 (55) | 15 |
+| coupling ratio at the code in use (osc bench) | 0.3660 | 0.3719 | 0.3636 |
+| qosc supply + tail_dac at the code in use, with the tanks' other loads (qosc_tb) | 6.295 + 0.237 mA | 9.717 + 0.370 mA | 4.245 + 0.170 mA |
+| tank amplitude at the code in use, peak differential, with the tanks' other loads (qosc_tb) | 0.956 V | 0.986 V | 0.894 V |
+| the same two without them (the osc bench's coupling-ratio run: the condition of the figures before) | 6.310 + 0.237 mA (5.96 + 0.23), 1.000 V (0.976) | 9.735 + 0.369 mA (9.45 + 0.36), 1.029 V | 4.267 + 0.170 mA, 0.945 V (0.966) |
+| start-ups at the reset codes (amplitude 28, bank 16): wrong mode / failed (osc bench) | 0 / 0 of 8 | 0 / 0 of 8 | 0 / 0 of 8 |
 
 ### Injection path (benches/blocks/inj_tb.py)
 
 The incoming clock is AC-coupled into `inj_pair` (kit MIM, gates biased from vdd through
 rhigh), so that `inj_dac`'s legs stay saturated; `inj_en` low grounds the gates' bias and
 shorts them. An identical pair, gated and with no tail current, sits on the Q tank.
+Schematic, cap_bank extracted: `SIGNOFF_DIR=/work/runs/data/inj_CORNER python3
+benches/blocks/inj_tb.py --corner CORNER`, 2026-12-19, commit bbfd212, run folders
+/work/runs/data/inj_CORNER, 0.16 to 0.17 core-minutes each.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | DAC current, code 16 / 32 / 63 | 0.407 / 0.800 / 1.535 mA | 0.394 / 0.775 / 1.484 mA | 0.454 / 0.891 / 1.709 mA |
 | first harmonic of the injected differential current, code 32 | 1.068 mA | 1.016 mA | 1.181 mA |
-| **residual injection at 7 GHz with inj_en low, as % of code 32's** (at most 2 % asked) | **1.08 %** | **1.66 %** | **0.76 %** |
-| I tank less Q tank differential capacitance while injecting | +0.49 fF | +0.42 fF | +0.58 fF |
+| **residual injection at 7 GHz with inj_en low, as % of code 32's** (at most 2 % asked) | **1.078 %** | **1.655 %** | **0.756 %** |
+| I tank less Q tank differential capacitance while injecting, the Q dummy buffer loaded as in the top level | +0.49 fF | +0.42 fF | +0.58 fF |
 
-### Divider chains (benches/blocks/div_tb.py; docs/results/div.md)
+Nothing of the injection path holds the bank or the coil: every figure is that of before.
+The last row is from the bench's load deck with one line added, the Q tank's dummy chain
+buffer loaded by a cml_div2 as analog/iresclk_top.spice loads it (`ngspice -b load.sp` in
+/work/runs/data/inj_CORNER_qdum_loaded). The bench's own deck leaves that buffer open while
+its I buffer drives the chain's divider, and gives +0.02 / -0.03 / +0.11 fF (results page
+"Oscillator, injection path and quadrature: results", section "On the present design").
+
+### Divider chains (benches/blocks/div_tb.py)
+
+Schematic (the chains hold no bank): `python3 benches/blocks/div_tb.py --corners CORNER --only
+chain,margin --workdir /work/runs/data/div_CORNER`, 2026-12-19, commit bbfd212, run folders
+/work/runs/data/div_CORNER, 8.5 / 8.5 / 8.7 core-minutes (the buffer, divider and range parts
+not run again). The target is 1.1 times code 0's free-running frequency from the bank bench
+of the CI run of 2eda9bd (schematic, cap_bank extracted); results page "Divider chains:
+margin, counts, current", section "On the present design".
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| 1.1 x the highest code's free-running frequency (target) | 8.235 GHz | 7.954 GHz | 8.500 GHz |
+| 1.1 x the highest code's free-running frequency (target) | 8.175 GHz | 7.902 GHz | 8.431 GHz |
 | both chains count right (fb, ref /32, clk_ctl /64, ref_tick /256) at | 8.3 GHz | 8.0 GHz | 8.6 GHz |
 | oscillator chain counts right at 6.0 GHz | yes | yes | yes |
 | chain current at 7.0 GHz, oscillator / reference chain | 2.777 / 2.754 mA | 2.328 / 2.303 mA | 3.198 / 3.176 mA |
 
-### Quadrature monitor (benches/blocks/qmon_tb.py; docs/results/monitor.md)
+### Quadrature monitor (benches/blocks/qmon_tb.py)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -272,19 +308,30 @@ shorts them. An identical pair, gated and with no tail current, sits on the Q ta
 | offset after the swap (degrees) | -0.071 | -0.072 | +0.045 |
 | DAC step at the summing node | 1.010 mV | 0.999 mV | 0.964 mV |
 
+Schematic: the monitor's blocks hold no bank and no coil (tank stand-ins drive its buffers).
+The tt column was run again on the present leaves (`python3 benches/blocks/qmon_tb.py
+--corner tt --workdir /work/runs/data/qmon_tt`, 2026-12-19, commit bbfd212, 0.29
+core-minutes) and gave every figure above to its last digit; slow and fast were not run
+again and stand from the development runs (results page "Quadrature monitor: blocks, search
+and bench", section "Gain and offset before and after the swap").
 `qmon_dac` takes its own reference through its own kit inverters (not the logic's output
 levels); the mixer's LO and RF are AC-coupled onto their own gate bias, and its summing node
 sits inside the comparator's range at every corner (0.58 to 0.64 V). A reading is
 (reading - 62) / 2.64 degrees.
 
-### Phase-domain model (benches/model_bench.py; docs/results/model.md)
+### Phase-domain model (benches/model_bench.py)
 
-Figures of the **model**, fed by block runs on the schematic at each corner: lock range
-(Adler's equation fitted to the locked oscillator's response to a step of the incoming clock)
-155.9 / 193.3 / 151.3 MHz; free-running L(1 MHz) -113.0 / -103.4 / -112.8 dBc/Hz (estimate
-from device noise); the locking corner at one bank step of detuning 71.9 / 89.7 / 71.0 MHz.
+Figures of the **model**, fed by block runs on the schematic with cap_bank extracted at each
+corner: the model bench of the CI run of 2eda9bd (`python3 benches/model_bench.py` under
+signoff, 2026-12-19; run folders /work/runs/ci-2eda9bd-signoff/iresclk/spec/model/CORNER,
+read from their logs, not run again); results page "Phase-domain model: runs and figures",
+section "On the present design". Lock range (Adler's equation fitted to the locked
+oscillator's response to a step of the incoming clock) 158.6 / 195.5 / 150.7 MHz;
+free-running L(1 MHz) -112.5 / -104.4 / -105.0 dBc/Hz (fast -112.8 before; estimate from
+device noise, the model's least certain figure); the locking corner at one bank step of
+detuning (31.6 / 31.1 / 28.5 MHz) 72.7 / 92.7 (89.7 before) / 69.8 MHz.
 The model's block runs hold the amplitude code at 40, not at the code the loop settles to
-(29 / 55 / 14); the compare bench runs the whole deck at the same code, so the row
+(30 / 57 / 15); the compare bench runs the whole deck at the same code, so the row
 model_agreement compares like with like, but the model's amplitude-dependent parameters
 (ISF, lock range) are those of a larger tank swing than in use at tt and fast.
 
@@ -304,25 +351,31 @@ flow, which is not built yet, so the goal total_power_mw (at most 32 mW) is open
 ## Device stress (benches/blocks/stress_tb.py)
 
 Ratings: |Vgs|, |Vgd| at most 1.65 V (SG13G2 Process Specification, Rev. 1.2, section 2.1);
-|Vds| at most 1.5 V (the kit's low-voltage MOS model parameters). Locked at 7.0 GHz, on the
-schematic bank with the coil at 1.761 nH (before the drawn bank; with it the codes in use are
-30 / 57 / 15 at tt / slow / fast, and the amplitude loop holds the same tank amplitude; not
-run again):
+|Vds| at most 1.5 V (the kit's low-voltage MOS model parameters). Locked at 7.0 GHz
+(injection code 32), schematic, cap_bank extracted, the coil at 1.7125 nH, at quadrature's
+bank code in use (13 / 5 / 23 at tt / slow / fast): `SIGNOFF_DIR=/work/runs/data/stress_CORNER
+python3 benches/blocks/stress_tb.py --corner CORNER --bank B --codes ...`, 2026-12-19, commit
+bbfd212, run folders /work/runs/data/stress_fast, stress_tt, stress_slow, 0.43 / 0.30 / 0.15
+core-minutes. In brackets the figure before (schematic bank, coil at 1.761 nH) where it moved
+by more than 2 % or changed its verdict; results page "Oscillator, injection path and
+quadrature: results", section "On the present design", subsection "Device stress".
 
 | corner, amplitude code | largest Vds | largest Vgs | largest Vgd |
 |---|---|---|---|
-| fast, cold, 15 (in use: 14 to 15) | 1.208 V (injection pair) | 1.154 V (core) | 1.111 V (core) |
-| fast, cold, 28 (reset code) | 1.451 V (coupling) | 1.430 V (core) | 1.381 V (core) |
-| fast, cold, 32 | 1.510 V (coupling): **over** | 1.495 V | 1.442 V |
-| tt, 28-29 (in use) | 1.246 V | 1.183 V | 1.115 V |
-| tt, 63 | 1.615 V (coupling): **over** | 1.611 V (core) | - |
-| slow, 55 (in use) | 1.349 V | 1.312 V | 1.192 V |
+| fast, cold, 15 (in use) | 1.190 V (coupling) | 1.130 V (core) (1.154) | 1.087 V (core) (1.111) |
+| fast, cold, 28 (reset code) | 1.428 V (coupling) | 1.402 V (core) | 1.354 V (core) |
+| fast, cold, 32 | 1.487 V (coupling) (1.510: over) | 1.467 V (core) | 1.416 V (core) |
+| tt, 30 (in use) | 1.265 V (coupling) | 1.207 V (core) (1.183 at 28) | 1.138 V (core) (1.115 at 28) |
+| tt, 63 | 1.627 V (coupling), core 1.625 V, injection pair 1.531 V: **over** | 1.625 V (core) | 1.543 V (core) |
+| slow, 57 (in use) | 1.350 V (coupling) | 1.312 V (core) | 1.188 V (core) |
 
 The amplitude loop holds the tank at its target, so the codes in use stay within ratings at
-every corner; the reset code 28 is the highest with 45 mV to spare at fast, cold. A code
-written through the register block's amplitude override is not limited by the loop: above
-31 at fast, or near 63 at tt, it overstresses the coupling devices. The register block does
-not clamp it (AMP_MAX_CODE is 63, since the slow corner needs 55).
+every corner (largest Vds 1.19 to 1.35 V); the reset code 28 keeps 72 mV to the Vds rating at
+fast, cold, and code 32 is within it there too (the sweep stopped at 32, so the highest code
+within ratings at fast, cold is not known). A code written through the register block's
+amplitude override is not limited by the loop: near 63 at tt it overstresses the coupling,
+core and injection devices (Vds). The register block does not clamp it (AMP_MAX_CODE is 63,
+since the slow corner needs 57).
 
 ## Not covered
 
@@ -343,12 +396,24 @@ not clamp it (AMP_MAX_CODE is 63, since the slow corner needs 55).
 
 ## Plots
 
-- `docs/plots/lock_tt.png`: the closed loop at tt from preset -1 (the bench of `make`),
-  drawn from a run of the merged design (docs/results/lock.md, section The merged design).
+- `docs/plots/lock_tt.png`, `lock_slow.png`, `lock_fast.png`: the closed loop at each corner
+  from preset -1 (schematic, cap_bank extracted), drawn with no new simulation from the lock
+  runs of the CI run of 2eda9bd (`python3 benches/lock.py --replot
+  /work/runs/ci-2eda9bd-signoff/iresclk/spec/lock/CORNER_preset_-1 --plot
+  docs/plots/lock_CORNER.png --run-name "sign-off run of 2eda9bd"`, benches/lock.py of commit
+  2265d5d, 2026-12-19, 0.03 core-minutes each).
 - `docs/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png`: the 32 codes'
   free-running frequency with the band, from the bank bench of the sign-off run of f6cac44
   (schematic, cap_bank extracted; `python3 benches/bank.py plot RUN_FOLDER...`).
 - `docs/plots/cap_bank_layout.png`: the drawn bank, from its GDS (`python3 layout/cap_bank.py
   --plot`).
-- `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked (model).
-- `docs/plots/coldstart_tt.png`: cold start and band search on the model (logic bench).
+- `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked (model,
+  from block runs on the schematic with cap_bank extracted): the model bench's tt run of the
+  CI run of 2eda9bd, drawn with no new simulation (`python3 benches/model_bench.py --replot
+  /work/runs/ci-2eda9bd-signoff/iresclk/spec/model/tt --plot docs/plots/phase_noise_tt.png
+  --run-name "sign-off run of 2eda9bd"`, commit 2265d5d, 2026-12-19, 0.06 core-minutes).
+- `docs/plots/coldstart_tt.png`: cold start and band search on the model (RTL in Icarus around
+  the model's plant, the committed tt parameter file, which is from block runs on the
+  schematic bank before the drawn bank): `python3 benches/logic/bench.py --workdir
+  /work/runs/data/logic_tt --plot docs/plots/coldstart_tt.png`, 2026-12-19, commit bbfd212,
+  0.19 core-minutes (failures = 2, the two of the case no_lock that signoff/pending lists).

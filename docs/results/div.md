@@ -8,6 +8,32 @@ commit ece52a7 (cml_div2, cml2cmos, tspc_div2, osc_chain, ref_chain); the bench 
 9392347, which differs from ece52a7 only in the length of the 7.0 GHz chain run (the tt margin
 run was made with ece52a7's bench: the same margin code).
 
+## On the present design (2026-12-19, commit bbfd212)
+
+The chains hold no bank and no coil: only the margin's target moves with the drawn bank and
+the coil's re-centring, through the highest code's frequency. The bench's `F_FREE_MAX` now
+holds code 0's free-running frequency from the bank bench of the CI run of 2eda9bd
+(schematic, cap_bank extracted, the coil at 1.7125 nH): 7.4318 / 7.1838 / 7.6645 GHz, so the
+targets are 8.1750 / 7.9022 / 8.4310 GHz, and the margin points 8.3 / 8.0 / 8.6 GHz still lie
+above them. The parts that the datasheet's table needs were run again:
+`python3 benches/blocks/div_tb.py --corners CORNER --only chain,margin --workdir
+/work/runs/data/div_CORNER` (schematic: the decks take the four chain leaves from analog/
+and the two chain levels, nothing extracted; run folders /work/runs/data/div_CORNER/CORNER),
+8.5 / 8.5 / 8.7 core-minutes at tt / slow / fast, three at once on the shared machine.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| target (1.1 x code 0) | 8.1750 GHz | 7.9022 GHz | 8.4310 GHz |
+| margin point: fb / clk_ctl / ref / ref_tick (input cycles a period), margin_chain_ok | 8.3 GHz: 32 / 64 / 32 / 256, 1 | 8.0 GHz: 32 / 64 / 32 / 256, 1 | 8.6 GHz: 32 / 64 / 32 / 256, 1 |
+| osc / ref chain current at the margin point | 2.865 / 2.841 mA | 2.328 / 2.301 mA | 3.356 / 3.332 mA |
+| 6.0 GHz: fb / clk_ctl, ok; osc chain current | 32 / 64, 1; 2.688 mA | 32 / 64, 1; 2.277 mA | 32 / 64, 1; 3.090 mA |
+| 7.0 GHz: both chains' counts, chain_ok | 32 / 64 / 32 / 256, 1 | 32 / 64 / 32 / 256, 1 | 32 / 64 / 32 / 256, 1 |
+| 7.0 GHz: osc / ref chain current | 2.777 / 2.754 mA | 2.328 / 2.303 mA | 3.198 / 3.176 mA |
+| 7.0 GHz: input to fb / ref delay; mismatch | 540.7 / 540.9 ps; -0.22 ps | 732.3 / 733.0 ps; -0.70 ps | 410.7 / 410.8 ps; -0.07 ps |
+
+Every figure is that of the sections below to the digits printed (the targets moved by 0.7 to
+0.8 %). The buffer, divider and range parts (`--only buf,div,range`) were not run again.
+
 ## What the margin asks and what was changed
 
 The chain must divide correctly at 1.1 times the highest code's (code 0) free-running
@@ -123,5 +149,6 @@ chains' own currents at 7.0 GHz are in the section above.
   their figures on record are of the earlier chain. The closed loop's operating point with
   these cells was not tried (the chain deck here needs `rshunt=1e9`, which the lock deck
   already sets).
-- The margin targets come from the bank bench's preview on the earlier design; if the highest
-  code's frequency moves, `F_FREE_MAX` and `F_MARGIN` in the bench move with it.
+- The margin targets come from the bank bench of the CI run of 2eda9bd (section "On the present
+  design"); if the highest code's frequency moves, `F_FREE_MAX` and `F_MARGIN` in the bench
+  move with it.

@@ -89,6 +89,61 @@ three). The 46 ns kick run (about 150 s) and the 22 ns lock-step run (about 80 s
 thirds of it; the lock-step run can't be shortened without moving its figures
 (docs/failures/model-step-runs-cost.md).
 
+## On the present design: the model bench of the CI run of 2eda9bd
+
+Figures of the **model**, fed by block runs on the **schematic, cap_bank extracted** (the
+drawn bank's capacitance-only extraction in place of its schematic, the coil at 1.7125 nH):
+the CI run of commit 2eda9bd, 2026-12-19, `time bash .ci/run` in a fresh clone, the bench
+`python3 benches/model_bench.py` under `signoff run signoff/iresclk.toml` (added_jitter
+SIGNOFF met at every corner); read from its logs and model_summary.json, run folders
+/work/runs/ci-2eda9bd-signoff/iresclk/spec/model/CORNER (not run again here). The block runs
+still hold the amplitude code at 40 (RESET_AMP), not the codes in use (30 / 57 / 15). In
+brackets the figure of the table above where it moved by more than 2 %.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band-search code c (by the law of codes 8 and 24), its frequency, injection gated | 12, 7.00838 GHz (13) | 5, 7.02031 GHz (6) | 19, 7.01252 GHz |
+| bank step f(c) - f(c+1) | 31.61 MHz (29.96) | 31.11 MHz (36.01) | 28.54 MHz (26.07) |
+| frequency at c with injection on, clock at its common mode | 7.00881 GHz | 7.01220 GHz | 7.01849 GHz |
+| amplitude (each side, peak) at code 40, code c: injection on / locked | 0.559 / 0.658 V | 0.375 / 0.485 V (0.387 / 0.495) | 0.731 / 0.819 V |
+| **lock range** (Adler fitted to the locked step) | **158.6 MHz** | **195.5 MHz** | **150.7 MHz** |
+| step of half a bank step: shift, settling (run) | -11.43 deg (-11.04), 5.27 ns | -9.13 deg (-10.72), 4.91 ns | -11.00 deg (-10.48), 5.48 ns (5.70) |
+| settling by Adler alone / with the fitted slow part | 4.63 / 5.06 ns (4.74 / 5.09) | 3.75 / 4.75 ns | 4.89 / 5.30 ns (5.04 / 5.54) |
+| slow part: weight, time constant | 0.99 (0.60), 2.27 ns (2.43) | 0.88 (0.81), 2.17 ns (2.22) | 0.89 (0.96), 2.43 ns (2.55) |
+| ISF rms (rad per coulomb) | 9.92e+11 (1.03e+12) | 1.87e+12 | 7.29e+11 (7.06e+11) |
+| **L(1 MHz) free-running** (estimate) | **-112.5 dBc/Hz** | **-104.4 dBc/Hz** | **-105.0 dBc/Hz** (-112.8) |
+| jitter 10 kHz-100 MHz free-running (estimate) | 2.29 ps (1.32) | 8.54 ps (10.74) | 10.97 ps (3.63) |
+| **locking corner** f_p at one bank step of detuning | **72.7 MHz** | **92.7 MHz** (89.7) | **69.8 MHz** |
+| added_jitter_ps (row added_jitter, limit 1.5) | 0.007863 (0.008062) | 0.0139 (0.01453) | 0.0102 (0.006048) |
+| I leads Q by, free-running (90 wanted) | 91.07 deg | 89.96 deg | 90.03 deg |
+| quadrature error locked, before / after the step | -1.05 / +2.96 deg (+1.02 / +4.89) | -6.73 / -2.35 deg (-6.84 / -1.80) | -3.66 / -0.83 deg (-5.55 / -3.08) |
+| amplitude at code 32 (scaled), its time constant | 0.481 V (0.491), 2.42 ns | 0.297 V (0.309), 2.69 ns | 0.650 V, 2.36 ns |
+| amplitude code the amplitude loop would settle to on this model | 29 (27) | 49 (48) | 11 (10) |
+| cost (user+sys, the bench's own report) | 151 s, 2.5 core-min (5.7) | 151 s, 2.5 core-min (5.2) | 155 s, 2.6 core-min (5.2) |
+
+(The figures before are those of the runs at commit c698e98 above; between them came the
+supply network, the Q dummy's divider and the drawn bank, so the moves are not the bank's
+alone.) The lock range and the locking corner moved by under 2 % at tt and fast and by 1.2
+and 3.3 % at slow. The free-running phase noise at fast moved by 7.8 dB: as said above, the
+free-running figure is the model's least certain one (the flicker noise of the bias and the
+tails through the ISF's mean, of the size of the kick fit's residual); the added jitter,
+where every source is high-passed at f_p, stays two orders under its limit.
+
+docs/plots/phase_noise_tt.png is this run's tt phase noise by source, drawn with no new
+simulation from its run folder: `python3 benches/model_bench.py --replot
+/work/runs/ci-2eda9bd-signoff/iresclk/spec/model/tt --plot docs/plots/phase_noise_tt.png
+--run-name "sign-off run of 2eda9bd"` (commit 2265d5d; it reads the kick run's and the noise
+run's outputs and refuses to draw unless they give the summary's free-running and added
+jitter; 0.06 core-minutes).
+
+The logic bench on the committed tt parameter file (model/params/tt.toml, from the runs at
+commit c698e98, not regenerated): `python3 benches/logic/bench.py --workdir
+/work/runs/data/logic_tt --plot docs/plots/coldstart_tt.png`, 2026-12-19, commit bbfd212,
+0.19 core-minutes: failures = 2 (the two checks of the case no_lock: the flag high for 34 and
+30 comparison cycles), cold start to lock in 28 comparison cycles after injection, lor 10
+cycles, 114 checks in 7 cases; the same figures as the run above. docs/plots/coldstart_tt.png
+is that run's cold start.
+
 ## Compare bench: the model against the whole transistor deck (row model_agreement)
 
 | figure | tt | slow | fast |

@@ -76,6 +76,16 @@ common offset 0.8 codes lower, the offset after the swap -0.063 degree.
 The offset centring sits +4.8 codes from tt at slow and -1.7 at fast: the mixer's own offset
 varies over the corners (docs/failures/qmon_mixer-systematic-offset.md).
 
+On the present design (the drawn bank's extraction and the coil at 1.7125 nH in the leaves):
+`python3 benches/blocks/qmon_tb.py --corner tt --workdir /work/runs/data/qmon_tt`,
+2026-12-19, commit bbfd212, 0.29 core-minutes. The bench's netlist holds the extracted bank,
+but no block of its decks holds a bank or a coil (tank stand-ins drive the buffers), so its
+figures are of the schematic. Every figure of the tt column above came again to the digits of
+the table (gain +1.324 / -1.303 codes a degree, offsets -1.72 / -1.53 codes, gain after the
+swap 1.314, offset after -0.071 degree, DAC step 1.010 mV, common mode 0.613 V, settling 0.77
+codes, buffers 0.21 degree; DAC alone 0.837 mV / 0.049 codes, 0.625 V / 0.04 mV, 161 / 266 uA).
+slow and fast were not run again; their columns stand from the runs above.
+
 ## The row: monitor_accuracy (5 mismatch samples, qerr_deg -6 to 6, three corners)
 
 `signoff sim signoff/iresclk.toml monitor --samples 5 -j 2 --out /tmp/work/mon/final`,

@@ -1,9 +1,110 @@
 # Oscillator, injection path and quadrature: results
 
 Every figure here comes from the **schematic** (the transistor netlists of `analog/` on the
-IHP SG13G2 models in ngspice), or from the **model** where it says so; none from an extracted
-layout.  Each names the run that made it.  Runs of 2026-12-19 on this machine; run folders
-under /tmp/work (not kept).
+IHP SG13G2 models in ngspice), or from the **model** where it says so; the section "On the
+present design" below is of the schematic with the drawn bank's capacitance-only extraction
+in place of its schematic (**schematic, cap_bank extracted**), every other section of the
+schematic bank with its wire estimates and the coil at 1.761 nH.  Each names the run that
+made it.  Runs of 2026-12-19 on this machine; run folders under /tmp/work (not kept), those
+of the section "On the present design" under /work/runs (kept).
+
+## On the present design (cap_bank extracted, coil at 1.7125 nH)
+
+The block benches of the oscillator, the injection path and device stress again, on the
+design with the drawn bank (build/layout/cap_bank_pex.spice, the extraction that the CI run
+of 2eda9bd simulated) and the coil re-centred for it (1.761 to 1.7125 nH), at the codes in
+use now: amplitude 30 / 57 / 15 and quadrature's bank code 13 / 5 / 23 at tt / slow / fast.
+Outside signoff (each corner's models from benches/spice.py, the leaves from analog/ with
+the bank's extraction, one ngspice thread a run), 2026-12-19, the benches of commit bbfd212,
+one run folder a run under /work/runs/data/. Each bench's netlist (cells.spice in its run
+folder) holds the extracted bank (`spice.netlist_source`: "schematic, cap_bank extracted";
+the benches' own first output line still said "schematic" at that commit). Costs are user +
+sys of the whole invocation (`/usr/bin/time`). The osc bench's figures are from the CI run of
+2eda9bd (2026-12-19, `time bash .ci/run` in a fresh clone; `python3 benches/osc.py` under
+signoff; run folders /work/runs/ci-2eda9bd-signoff/iresclk/spec/osc/CORNER). In brackets, the
+figure before (sections below) where it moved by more than 2 %.
+
+### Oscillator: supply, amplitude, coupling, start-ups
+
+`QOSC_RUN_DIR=/work/runs/data/qosc_CORNER python3 benches/blocks/qosc_tb.py --corner CORNER
+--code 30|57|15 --bank 16`: one start-up from a kick, 20 ns, read over its last 20 cycles,
+injection path gated, with the tanks' other loads (peak detectors, the chain's buffer and
+divider on I, the dummy buffer on Q with its outputs open, the monitor's two buffers). Run
+folders /work/runs/data/qosc_tt, qosc_slow, qosc_fast (tb_CORNER inside).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| amplitude code in use (the amplitude loop's, at bank code 16) | 30 (28) | 57 (55) | 15 |
+| qosc supply + tail_dac, with the tanks' other loads (qosc_tb) | 6.295 + 0.237 mA | 9.717 + 0.370 mA | 4.245 + 0.170 mA |
+| tank amplitude, peak differential, I / Q (qosc_tb) | 0.956 / 0.956 V | 0.986 / 0.986 V | 0.894 / 0.894 V |
+| free-running frequency at bank code 16; I leads Q by (qosc_tb) | 6.902 GHz; 90.50 deg | 6.639 GHz; 90.45 deg | 7.150 GHz; 90.64 deg |
+| core / coupling tail current; coupling ratio (qosc_tb) | 4.608 / 1.687 mA; 0.3660 | 7.081 / 2.635 mA; 0.3722 | 3.112 / 1.131 mA; 0.3635 |
+| time to 90 % amplitude from the kick (qosc_tb) | 2.30 ns | 2.54 ns | 2.37 ns |
+| qosc supply + tail_dac, amplitude, without the tanks' other loads (the osc bench's coupling-ratio run, 5 ns: the condition of the figures before) | 6.310 + 0.237 mA (5.96 + 0.23), 1.000 V (0.976) | 9.735 + 0.369 mA (9.45 + 0.36), 1.029 V | 4.267 + 0.170 mA, 0.945 V (0.966) |
+| coupling_ratio (osc bench) | 0.3660 | 0.3719 | 0.3636 |
+| start-ups at the reset codes (amplitude 28, bank 16), wrong mode / failed (osc bench) | 0 / 0 of 8 | 0 / 0 of 8 | 0 / 0 of 8 |
+| cost of the qosc_tb run | 0.39 core-minutes | 0.39 | 0.40 |
+
+The osc bench's eight start-ups reach 90 % of their amplitude in 0.95 to 4.04 ns at tt, 0.97
+to 6.65 ns at slow (two of them judged on a 15 ns rerun) and 1.08 to 2.97 ns at fast; it
+cost 0.9 / 1.5 / 0.9 core-minutes in the CI run. The tanks' other loads take about 4 % of the
+amplitude at tt and slow and 5 % at fast (qosc_tb against the osc bench's run) and 0.2 to
+0.5 % of the supply. The code in use (the bank bench's amplitude walk on the present design)
+rose at tt and slow, and the supply at the code in use with it (tt +5.9 %, slow +3.1 %).
+
+### Injection path
+
+`SIGNOFF_DIR=/work/runs/data/inj_CORNER python3 benches/blocks/inj_tb.py --corner CORNER`
+(run folders /work/runs/data/inj_CORNER/CORNER; 0.17 / 0.16 / 0.16 core-minutes):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| DAC current, code 16 / 32 / 63 (mA) | 0.407 / 0.800 / 1.535 | 0.394 / 0.775 / 1.484 | 0.454 / 0.891 / 1.709 |
+| tail voltage at code 63, lowest (V) | 0.487 | 0.416 | 0.552 |
+| first harmonic of i(out_p) - i(out_n), code 16 / 32 / 63 (mA) | 0.592 / 1.068 / 1.869 | 0.568 / 1.016 / 1.723 | 0.654 / 1.181 / 2.074 |
+| residual with en low, code 32, as % of code 32's | 1.078 % | 1.655 % | 0.756 % |
+| pair, injecting: differential C / R at 7 GHz | 6.62 fF / 5.6 kohm | 6.56 fF / 6.2 kohm | 6.72 fF / 5.1 kohm |
+| dummy (en high, no current): differential C / R | 6.13 fF / 2.6 Mohm | 6.14 fF / 2.9 Mohm | 6.14 fF / 2.1 Mohm |
+| I tank / Q tank loads without qosc, differential R at 7 GHz | 602 / 676 ohm (620 / 696) | 454 / 491 ohm (467 / 506) | 759 / 899 ohm (782 / 925) |
+| I tank's differential C less the Q tank's, injecting, the bench's deck (the Q dummy buffer open) | +0.02 fF (+0.49) | -0.03 fF (+0.42) | +0.11 fF (+0.58) |
+| the same with the Q dummy buffer loaded by a cml_div2, as in analog/iresclk_top.spice | +0.49 fF | +0.42 fF | +0.58 fF |
+
+The pair's and the DAC's figures are those of before to the digits printed: nothing of the
+injection path holds the bank or the coil. The tanks' parallel loss resistance, which holds
+them, is about 3 % lower. The I-less-Q capacitance of the bench's own deck fell because the deck has
+put the chain's cml_div2 behind the I buffer since the figure before, while its Q dummy
+buffer stays open (qosc_tb's LOAD_LINES, since commit 5822d34; failure note "The Q tank's dummy chain buffer does
+not load the Q tank as the real buffer loads I"): the open buffer carries about 0.4 fF more.
+With the one line `Xqdumd qd_p qd_n qdd_p qdd_n ib_cml vdd 0 cml_div2` added to the bench's
+load deck of the same runs (`ngspice -b load.sp` in /work/runs/data/inj_CORNER_qdum_loaded,
+0.01 core-minutes each) the difference is the pair's less the dummy's, as before. The bench
+itself was not changed.
+
+### Device stress
+
+`SIGNOFF_DIR=/work/runs/data/stress_CORNER python3 benches/blocks/stress_tb.py --corner CORNER
+--bank B --codes ...` (bank 23 at fast with codes 15 28 32, 13 at tt with 30 63, 5 at slow with
+57; locked at 7.0 GHz, injection code 32, the quadrature bench's deck with the tanks' other
+loads; run folders /work/runs/data/stress_CORNER/CORNER; 0.43 / 0.30 / 0.15 core-minutes at
+fast / tt / slow). The largest over the last ten cycles, with its device group:
+
+| corner, amplitude code | largest Vds | largest Vgs | largest Vgd | within ratings |
+|---|---|---|---|---|
+| fast, cold, 15 (in use) | 1.190 V (coupling; injection pair 1.188) | 1.130 V (core) (1.154) | 1.087 V (core) (1.111) | yes |
+| fast, cold, 28 (reset code) | 1.428 V (coupling) | 1.402 V (core) | 1.354 V (core) | yes |
+| fast, cold, 32 | 1.487 V (coupling) (1.510, over) | 1.467 V (core) | 1.416 V (core) | yes (before: no) |
+| tt, 30 (in use) | 1.265 V (coupling) | 1.207 V (core) (1.183 at 28) | 1.138 V (core) (1.115 at 28) | yes |
+| tt, 63 | 1.627 V (coupling), core 1.625 V, injection pair 1.531 V: over | 1.625 V (core) | 1.543 V (core) | no (Vds) |
+| slow, 57 (in use) | 1.350 V (coupling) | 1.312 V (core) | 1.188 V (core) | yes |
+
+Stress follows the tank amplitude. At the codes in use the largest Vds is 1.19 to 1.35 V, as
+before; at fast, cold the same code gives about 1.6 % less than before (1.428 against 1.451 V
+at the reset code 28, 72 mV to the Vds rating against 45), and code 32, over by 10 mV before,
+is now within it by 13 mV. The sweep stopped at 32: the highest code within ratings at fast,
+cold is not known (stress_tb's amp_max_code is the highest of the codes swept). At tt, code
+63 (only through the register block's override) puts the coupling and core devices' Vds at
+1.63 V and the injection pair's at 1.53 V, over the 1.5 V rating.
+
 
 ## What changed
 
