@@ -18,7 +18,8 @@ Outside signoff (each corner's models from benches/spice.py, the leaves from ana
 the bank's extraction, one ngspice thread a run), 2026-12-19, the benches of commit bbfd212,
 one run folder a run under /work/runs/data/. Each bench's netlist (cells.spice in its run
 folder) holds the extracted bank (`spice.netlist_source`: "schematic, cap_bank extracted";
-the benches' own first output line still said "schematic" at that commit). Costs are user +
+at that commit the benches' own first output line named no source or said "schematic"; they
+print netlist_source's words since commit 60caa5b). Costs are user +
 sys of the whole invocation (`/usr/bin/time`). The osc bench's figures are from the CI run of
 2eda9bd (2026-12-19, `time bash .ci/run` in a fresh clone; `python3 benches/osc.py` under
 signoff; run folders /work/runs/ci-2eda9bd-signoff/iresclk/spec/osc/CORNER). In brackets, the
@@ -47,9 +48,10 @@ folders /work/runs/data/qosc_tt, qosc_slow, qosc_fast (tb_CORNER inside).
 
 The osc bench's eight start-ups reach 90 % of their amplitude in 0.95 to 4.04 ns at tt, 0.97
 to 6.65 ns at slow (two of them judged on a 15 ns rerun) and 1.08 to 2.97 ns at fast; it
-cost 0.9 / 1.5 / 0.9 core-minutes in the CI run. The tanks' other loads take about 4 % of the
-amplitude at tt and slow and 5 % at fast (qosc_tb against the osc bench's run) and 0.2 to
-0.5 % of the supply. The code in use (the bank bench's amplitude walk on the present design)
+cost 0.9 / 1.5 / 0.9 core-minutes in the CI run. qosc_tb's run (the tanks' other loads, 20 ns)
+gives about 4 % less amplitude than the osc bench's (no other loads, 5 ns) at tt and slow and
+5 % less at fast, and 0.2 to 0.5 % less supply; the two differ in both, and which part is
+the loads' was not separated. The code in use (the bank bench's amplitude walk on the present design)
 rose at tt and slow, and the supply at the code in use with it (tt +5.9 %, slow +3.1 %).
 
 ### Injection path
