@@ -5,11 +5,13 @@
 #   make layout  the drawn bank, build/layout/cap_bank.gds (gdstk)
 #   make pex     the drawn bank extracted (signoff extract) and its parallel instances merged,
 #                build/layout/cap_bank_pex.spice, which signoff/iresclk.toml simulates
+#   make flow    the logic through the kit's stock OpenROAD flow and its own sign-off
+#                (flow/run.py, the bench `flow`), with the routed logic's plot
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables layout pex clean deps
+.PHONY: all lock test pytest signoff tables layout pex flow clean deps
 
 all: lock
 
@@ -44,6 +46,10 @@ layout: deps
 pex: layout
 	signoff extract signoff/cap_bank.toml cap_bank
 	$(PYTHON) layout/pex_merge.py build/extracted/cap_bank.spice build/layout/cap_bank_pex.spice
+
+# the routed logic in build/flow; --plot redraws docs/plots/logic_layout.png from its GDS
+flow: deps
+	$(PYTHON) flow/run.py --workdir build/flow --cores 4 --plot docs/plots/logic_layout.png
 
 clean:
 	rm -rf build

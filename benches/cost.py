@@ -19,6 +19,8 @@ import sys
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
+# the folders whose scripts are benches: benches/ and the logic's flow script in flow/
+BENCH_DIRS = (BENCHES, BENCHES.parent / "flow")
 
 PREFIX = "# cost:"
 _registered = False
@@ -37,12 +39,13 @@ def line() -> str:
 
 
 def _is_bench() -> bool:
-    """True when this process runs a script of benches/ (not a test that imports one)."""
+    """True when this process runs a script of benches/ or flow/ (not a test that imports
+    one)."""
     try:
         script = Path(sys.argv[0]).resolve()
     except (OSError, IndexError):
         return False
-    return BENCHES in script.parents
+    return any(d in script.parents for d in BENCH_DIRS)
 
 
 def _report() -> None:

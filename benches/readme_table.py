@@ -7,6 +7,7 @@ spec/values.csv (every figure signoff took, a line each) and the rows' limits fr
 signoff/iresclk.limits.toml, and prints one markdown line a row of the specification: its
 worst figure at each corner, the limit, met or not, and the source. A row with no figure in
 the run prints as not measured, with its reason from signoff/pending when it has one there.
+Each goal follows, with its sum at tt and signoff's verdict from the run's report.json.
 The source column names the cells whose extracted layout the row's bench simulates (a
 [[cell]] with a layout in signoff/iresclk.toml); the rest of its deck is the schematic.
 The README says which run made its table; the text around it is hand-written.
@@ -30,6 +31,13 @@ SOURCE = {
     "lor_codes_held": "RTL in Icarus around the model's plant",
     "band_search_failure": "RTL in Icarus around the model's plant",
     "reset_unknowns": "RTL in Icarus (reset test)",
+    "flow_setup": "routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty",
+    "flow_hold": "routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty",
+    "flow_route": "routed logic (OpenROAD flow), the detailed router's count",
+    "flow_drc": "routed logic's GDS, the kit's KLayout DRC deck",
+    "flow_lvs": "routed logic's GDS against its netlist, the kit's KLayout LVS deck",
+    "logic_power": "routed logic (OpenROAD flow), OpenSTA at typical, activity of the "
+                   "logic bench's cold start on the routed netlist",
 }
 
 
@@ -104,6 +112,42 @@ def rows(build: Path, config: Path | None = None) -> list[str]:
             status += " (stretch)"
         out.append(f"| {name} | {' / '.join(cells)} {unit} | {limit} {unit} | {status} | "
                    f"{source(name, spec['figure'], extracted)} |")
+    out += goals(build, limits, figs, pend)
+    return out
+
+
+def goals(build: Path, limits: dict, figs: dict, pend: dict) -> list[str]:
+    """A line for each goal of the limits: its value from the run's own figures (the rows it
+    sums, at typical), or open with signoff's reason when the run could not judge it."""
+    out = []
+    report = build / "report.json"
+    items = {}
+    if report.is_file():
+        import json
+        for it in json.loads(report.read_text()).get("checks", {}).get("goals", {}).get("items", []):
+            items[it.get("name")] = it
+    for g in limits.get("goal", []):
+        name = g["figure"]
+        hi, lo = g.get("max"), g.get("min")
+        limit = " and ".join(x for x in (f"at least {lo}" if lo is not None else "",
+                                         f"at most {hi}" if hi is not None else "") if x)
+        terms = [t.strip().strip("'") for t in g["value"].split("+")]
+        vals = []
+        for t in terms:
+            row = t.split(".", 1)[1] if t.startswith("spec.") else t
+            v = figs.get(row, {}).get("tt")
+            vals.append(max(v) if v else None)
+        it = items.get(name, {})
+        if None in vals or it.get("status") not in ("pass", "fail"):
+            why = pend.get(f"iresclk:goals:{name}", it.get("text", "not judged in this run"))
+            out.append(f"| goal {name} | not judged | {limit} mW | open: {why} | - |")
+            continue
+        # the verdict is signoff's (its goals check); the sum is shown beside it
+        total = sum(vals)
+        parts = " + ".join(f"{fmt(v)} ({t})" for v, t in zip(vals, terms))
+        status = "met" if it["status"] == "pass" else "**unmet**"
+        out.append(f"| goal {name} | {fmt(total)} = {parts} at tt | {limit} mW | "
+                   f"{status} | the rows it sums |")
     return out
 
 

@@ -41,3 +41,26 @@ def test_extracted_cells_named_in_source(tmp_path):
     out = {ln.split(" | ")[0].strip("| "): ln for ln in readme_table.rows(build, cfg)}
     assert out["bank_low_spare"].endswith("| schematic; cap_bank extracted |")
     assert out["monitor_accuracy"].endswith("| schematic |")
+
+
+def test_goal_line_takes_signoff_verdict(tmp_path):
+    import json
+    build = write_values(tmp_path, ["power,tt preset=-1,19.48,mW,schematic",
+                                    "power,tt preset=1,19.47,mW,schematic",
+                                    "logic_power,tt,2.613,mW,routed"])
+    (build / "report.json").write_text(json.dumps({"checks": {"goals": {"items": [
+        {"name": "total_power_mw", "status": "pass"}]}}}))
+    goal = [ln for ln in readme_table.rows(build) if ln.startswith("| goal ")]
+    assert len(goal) == 1
+    assert "22.09 = 19.48 (spec.power) + 2.613 (spec.logic_power)" in goal[0]
+    assert "| met |" in goal[0]
+    (build / "report.json").write_text(json.dumps({"checks": {"goals": {"items": [
+        {"name": "total_power_mw", "status": "error", "text": "no figure"}]}}}))
+    goal = [ln for ln in readme_table.rows(build) if ln.startswith("| goal ")]
+    assert "not judged" in goal[0] and "open:" in goal[0]
+
+
+def test_goal_without_report_is_not_judged(tmp_path):
+    build = write_values(tmp_path, ["power,tt,19.48,mW,schematic"])
+    goal = [ln for ln in readme_table.rows(build) if ln.startswith("| goal ")]
+    assert "not judged" in goal[0]

@@ -22,6 +22,9 @@ signoff/iresclk.toml).
 
 Run: python3 benches/logic/bench.py [--workdir DIR] [--plot PNG]
   (workdir defaults to $SIGNOFF_DIR, else build/logic; --plot draws the cold-start plot).
+  --gate NETLIST --vcd FILE  instead of the bench: the case cold_start on a routed netlist of
+                             iresclk_ctrl (the kit's cell models, zero delay), every net dumped
+                             to FILE; prints gate_failures (the flow's power reads the VCD).
 Longer sweeps, not part of sign-off (their results are in docs/results/logic.md):
   --sweep-lor N [--sweep-state 1|2]   the reference stopping at N points (sweep_lor.py);
   --sweep-nolock N [--sweep-corner C] the lock flag over N plant seeds (sweep_nolock.py).
@@ -124,6 +127,69 @@ def run_cases(workdir: Path, module: str = "cases", extra: dict | None = None) -
                 test_dir=workdir, results_xml=str(xml), extra_env=env, seed=1,
                 log_file=workdir / "cases.log")
     return results
+
+
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
+
+
+def gate_case(workdir: Path, netlist: Path, vcd: Path, case: str = "cold_start") -> int:
+    """One case on a routed netlist of iresclk_ctrl with the kit's cell models (zero delay,
+    Icarus), every net dumped to vcd; prints and returns its failed checks (a case that does
+    not finish, or an empty VCD, raises BenchFailed)."""
+    ensure_cocotb()
+    if not netlist.is_file():
+        raise BenchFailed(f"no netlist {netlist}")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    models = [kit / m for m in CELL_MODELS]
+    for m in models:
+        if not m.is_file():
+            raise BenchFailed(f"the kit's cell model {m} is missing")
+    results = workdir / "results"
+    if results.exists():
+        shutil.rmtree(results)
+    results.mkdir(parents=True)
+    if vcd.exists():
+        vcd.unlink()
+    from cocotb_tools.runner import Icarus
+
+    class IcarusVcd(Icarus):
+        """cocotb 2.1.0's Icarus runner ends vvp's command with -none (no dump) unless asked
+        for FST, which OpenSTA can't read: this one leaves vvp's default, VCD."""
+
+        def _test_command(self):
+            return [[a for a in cmd if a != "-none"] for cmd in super()._test_command()]
+
+    runner = IcarusVcd()
+    build = workdir / "sim_build"
+    runner.build(sources=[netlist, *models, HERE / "vcd_dump.v"], hdl_toplevel="iresclk_ctrl",
+                 build_dir=build, timescale=("1ns", "1ps"),
+                 build_args=["-g2012", "-s", "iresclk_vcd"], always=True,
+                 log_file=workdir / "build.log")
+    for p in reversed([str(HERE), str(ROOT)]):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    env = {"LOGIC_RESULTS": str(results), "LOGIC_CORNER": "tt", "LOGIC_SEED": "1",
+           "COCOTB_RESOLVE_X": "VALUE_ERROR"}
+    xml = workdir / "results.xml"
+    runner.test(test_module="cases", hdl_toplevel="iresclk_ctrl", build_dir=build,
+                test_dir=workdir, results_xml=str(xml), extra_env=env, seed=1,
+                testcase=case, plusargs=[f"+vcd={vcd}"], log_file=workdir / "cases.log")
+    f = results / f"{case}.json"
+    if not f.is_file():
+        raise BenchFailed(f"the case {case} did not run to its end on {netlist} ({workdir / 'cases.log'})")
+    try:
+        items = json.loads(f.read_text())["checks"]
+    except (ValueError, KeyError) as exc:
+        raise BenchFailed(f"{f}: garbled result ({exc})")
+    if not items:
+        raise BenchFailed(f"the case {case} ran no check on {netlist}")
+    for it in items:
+        print(f"{'PASS' if it['ok'] else 'FAIL'}: gate {case}: {it['what']}", file=sys.stderr)
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise BenchFailed(f"no VCD written to {vcd}")
+    failed = sum(0 if it["ok"] else 1 for it in items)
+    print(f"gate_failures = {failed}")
+    return failed
 
 
 def read_results(results: Path, xml: Path | None = None) -> dict:
@@ -251,9 +317,21 @@ def main(argv=None) -> int:
                          "step off, over N plant seeds")
     ap.add_argument("--sweep-corner", default="tt", choices=("tt", "slow", "fast"),
                     help="the model's parameter file for --sweep-nolock (the bench itself: tt)")
+    ap.add_argument("--gate", default=None, metavar="NETLIST",
+                    help="instead of the bench: the case cold_start on this routed netlist")
+    ap.add_argument("--vcd", default=None, metavar="FILE", help="with --gate: the VCD to write")
     args = ap.parse_args(argv)
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    if args.gate:
+        if not args.vcd:
+            raise SystemExit("--gate needs --vcd FILE")
+        try:
+            gate_case(workdir, Path(args.gate).resolve(), Path(args.vcd).resolve())
+        except (BenchFailed, OSError, subprocess.SubprocessError) as exc:
+            print(f"logic: the gate-level case could not run: {exc}", file=sys.stderr)
+            return 1
+        return 0
     if args.sweep_nolock:
         return sweep_nolock(workdir, args.sweep_nolock, args.sweep_corner)
     if args.sweep_lor:

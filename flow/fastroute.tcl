@@ -1,0 +1,4 @@
+# Global routing: 30 % of each layer's tracks held back (the platform holds 5 %), so that
+# the detailed router finds the room that the global router promised.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

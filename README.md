@@ -92,10 +92,17 @@ PASS**): DRC clean in the kit's KLayout deck, LVS matched, and on its extraction
 table above that holds the bank moved with it and with the coil re-centred for it (1.761 to
 1.7125 nH); docs/datasheet.md lists each row's figure before and after.
 
-The goal total_power_mw (at most 32 mW, power plus logic_power) is open: the lock bench's power
-is 19.48 mW at tt, and the logic's power comes from the flow, which is not built yet.
+The goal total_power_mw (at most 32 mW, power plus logic_power at tt) is met: 19.48 mW of the
+lock bench and 2.61 mW of the routed logic, 22.09 mW.
 
-Not met, with three recorded attempts each (signoff/pending gives the figures and reasons):
+The logic (`rtl/`, 1,701 cells routed on 279.75 x 279.75 um) goes through the kit's stock
+OpenROAD flow by one script, `flow/run.py` (the bench `flow`; docs/results/flow.md): no
+negative slack at the kit's slow and fast Liberty with a 5 % derate, no router violation, the
+kit's KLayout DRC clean but for its 8 global density minimums (a whole filled chip's rules,
+printed apart), its KLayout LVS matched.
+
+Not met, with three recorded attempts and a fourth look each (signoff/pending gives the
+figures and reasons):
 - **quadrature_error**, 6.30 degrees worst (slow) against 4 (5.71 before the drawn bank): the locked quadrature error at
   half a bank step is bounded below by 2Q(dw/w)(1+m)/m for a coupling m of at most 0.4 (the
   coupling_ratio row) and the step the corners' spread needs (docs/attempts/quadrature_error/).
@@ -103,8 +110,6 @@ Not met, with three recorded attempts each (signoff/pending gives the figures an
   rises (for 34 and 30 comparison cycles); within the 28 cycles to the flag the beat changes
   none of the detector's inputs for most of the divided clocks' starting phases
   (docs/attempts/logic_failures/).
-
-Not built yet (signoff/pending): the logic's OpenROAD flow (rows flow_*, logic_power).
 
 The four planted faults (tests/faults/) are caught in that run: the injection pair's gates
 both on ref_p (added_jitter 1000 ps at every corner: nothing locks), the RC delay of the
@@ -122,7 +127,8 @@ locked tail. Datasheet: [docs/datasheet.md](docs/datasheet.md); lock runs:
 ## Commands
 
 Both commands do all their own set-up (they need the machine's ngspice 45 with d_cosim,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`).
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, Yosys and KLayout with
+OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, section Sign-off below).
 
     make          # the closed loop at typical from a preset code one step off: prints its
                   # figures and writes docs/plots/lock_tt.png (14 to 28 core-minutes; it
@@ -131,6 +137,8 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`).
                   # configuration in signoff/ (cap_bank.toml and iresclk.toml)
     make layout   # the drawn bank only: build/layout/cap_bank.gds (gdstk)
     make pex      # and its extraction as the IP's benches simulate it
+    make flow     # the logic through the OpenROAD flow and its own sign-off (flow/run.py),
+                  # with docs/plots/logic_layout.png (about 13 core-minutes)
 
 Both install the Python packages they import (pinned in requirements.txt) first. `.ci/run`
 checks the tools, prints `signoff/pending` and runs `make test`. Longer sweeps are make

@@ -185,7 +185,7 @@ bank or the coil's inductance in their figure and did not move; lock_flag_time d
 | fast | -1 | 22 | 21 | 15 | 122.3 | 2 | 28 | -84.1 | 19.87 |
 | fast | +1 | 22 | 23 | 15 | 121.7 | 2 | 28 | -84.1 | 19.87 |
 
-## Block figures (schematic, block benches)
+## Block figures (block benches; schematic, cap_bank extracted where the bench holds the bank)
 
 Each figure names the run that made it and whether it is of the **schematic** (transistor
 netlists of `analog/`, IHP SG13G2 models in ngspice), of the schematic with the drawn bank's
@@ -340,13 +340,32 @@ model_agreement compares like with like, but the model's amplitude-dependent par
 Over the locked tail of the lock bench's runs (both supply pins, the bond wires' loss
 included; **schematic, cap_bank extracted**, the sign-off run): 19.48 mW at tt (21.09 at
 slow, 19.87 at fast; 19.26 / 20.76 / 19.58 before the drawn bank, at amplitude codes 29 / 55
-/ 14 against 30 / 57 / 15 now). From the block benches at tt (before the drawn bank): the two divider chains about 6.6 mW (5.53 mA at 7.0 GHz,
-div_tb), the oscillator core and tail DAC about 7.4 mW at the code in use, the injection DAC
-at code 32 about 1.0 mW, the monitor, idle, about 0.22 mW; the remaining 4 mW or so (bias,
-peak detectors, the chains' and monitor's buffers, the Q dummy's divider, detector,
-comparators, logic output cells, bond-wire loss) is the difference, not measured block by
-block. The logic's power comes from the
-flow, which is not built yet, so the goal total_power_mw (at most 32 mW) is open.
+/ 14 against 30 / 57 / 15 now). From the block benches at tt: the two divider chains about
+6.6 mW (5.53 mA at 7.0 GHz, div_tb), the oscillator core and tail DAC about 7.9 mW at the
+code in use (6.310 + 0.237 mA, qosc_tb, cap_bank extracted), the injection DAC at code 32
+about 1.0 mW, the monitor, idle, about 0.22 mW; the remaining 3.8 mW or so (bias, peak
+detectors, the chains' and monitor's buffers, the Q dummy's divider, detector, comparators,
+logic output cells, bond-wire loss) is the difference, not measured block by block.
+
+The logic (routed, section The logic routed below): 2.613 mW at typical (flow/run.py,
+OpenSTA at the kit's typical Liberty with the activity of the logic bench's cold start on the
+routed netlist). The lock bench's deck runs the logic as RTL under d_cosim, which draws no
+current, so the two do not overlap. The whole IP at typical, the goal total_power_mw: 19.48 +
+2.61 = **22.09 mW** (at most 32 mW), met.
+
+## The logic routed (flow/run.py; docs/results/flow.md)
+
+`iresclk_ctrl` through the kit's stock OpenROAD flow by one script (`make flow`; the signoff
+bench `flow`), judged on the **routed logic**: 1,701 cells on 279.75 x 279.75 um, 222
+flip-flops, one clock (clk_ctl, 109.375 MHz). Setup slack +1.624 ns (worst at slow, the
+reset input's 2 ns bound; register to register +6.1 ns of the 9.14 ns period), hold slack
++0.070 ns (worst at fast), both over every path group with a 5 % derate on cells and nets at
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, on the flow's OpenRCX
+parasitics (nominal rules only); the router leaves 0 violations; the kit's KLayout DRC deck,
+every table, finds 0 errors beyond its 8 global density minimums, which judge a filled chip
+and are printed apart; the kit's KLayout LVS matches the GDS to the routed netlist; power
+2.613 mW at typical. The same cold-start case on the routed netlist (the kit's cell models,
+zero delay) passes every check that it passes on the RTL.
 
 ## Device stress (benches/blocks/stress_tb.py)
 
@@ -379,12 +398,18 @@ since the slow corner needs 57).
 
 ## Not covered
 
-- Only the bank is drawn; every other analog block is its schematic. The bank's extraction is
-  capacitance only (no wire resistance, so the drawn wiring's loss is not in any figure).
-  Magic couples edges within 8 um only; the drawn p and n lines sit within it.
-- The block figures from the section Oscillator on predate the drawn bank and the coil's
-  re-centring (see the section Block figures); the lock plot too.
-- No flow for the logic: its timing, routing, DRC, LVS and power rows are not measured.
+- Only the bank and the logic are drawn; every other analog block is its schematic. The
+  bank's extraction is capacitance only (no wire resistance, so the drawn wiring's loss is
+  not in any figure). Magic couples edges within 8 um only; the drawn p and n lines sit
+  within it.
+- The routed logic is timed on the flow's OpenRCX parasitics with the platform's nominal
+  rules; its slow and fast corners differ in Liberty only, and the 5 % derate stands for the
+  wires' spread. Its DRC leaves the chip's global density minimums to the chip (section The
+  logic routed). The logic and the analog blocks are not placed together: no top-level
+  layout, no wiring between them beyond the estimates in the schematics.
+- The rows of the logic (logic_failures and the lor rows) run the RTL around the model with
+  the committed tt parameter file; the routed netlist runs only the cold start (for its
+  power's activity).
 - Mismatch is sampled only where a row asks for it (quadrature_error, monitor_accuracy);
   every other figure is of nominal devices at the corner.
 - Noise enters only through the model's estimate (added_jitter, phase noise by source); no
@@ -393,6 +418,9 @@ since the slow corner needs 57).
   not removed; a lock flag on such a clock can stand for some tens of comparison cycles.
 - The model's block runs hold the amplitude code at 40, not at the code in use (section
   Phase-domain model above).
+- From the block benches, not run again on the present design: div_tb's buffer, divider and
+  range parts (its chain and margin parts were), and qmon_tb at slow and fast (its blocks
+  hold no bank; tt gave the same figures).
 
 ## Plots
 
@@ -407,13 +435,16 @@ since the slow corner needs 57).
   (schematic, cap_bank extracted; `python3 benches/bank.py plot RUN_FOLDER...`).
 - `docs/plots/cap_bank_layout.png`: the drawn bank, from its GDS (`python3 layout/cap_bank.py
   --plot`).
+- `docs/plots/logic_layout.png`: the routed logic, its final GDS drawn by KLayout (`make
+  flow`: `python3 flow/run.py --workdir build/flow --cores 4 --plot
+  docs/plots/logic_layout.png`).
 - `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked (model,
   from block runs on the schematic with cap_bank extracted): the model bench's tt run of the
   CI run of 2eda9bd, drawn with no new simulation (`python3 benches/model_bench.py --replot
   /work/runs/ci-2eda9bd-signoff/iresclk/spec/model/tt --plot docs/plots/phase_noise_tt.png
   --run-name "sign-off run of 2eda9bd"`, commit 2265d5d, 2026-12-19, 0.06 core-minutes).
 - `docs/plots/coldstart_tt.png`: cold start and band search on the model (RTL in Icarus around
-  the model's plant, the committed tt parameter file, which is from block runs on the
-  schematic bank before the drawn bank): `python3 benches/logic/bench.py --workdir
-  /work/runs/data/logic_tt --plot docs/plots/coldstart_tt.png`, 2026-12-19, commit bbfd212,
-  0.19 core-minutes (failures = 2, the two of the case no_lock that signoff/pending lists).
+  the model's plant, the tt parameter file generated on the present design, schematic with
+  cap_bank extracted): `python3 benches/logic/bench.py --workdir /work/runs/logic_newparams
+  --plot docs/plots/coldstart_tt.png`, 2026-12-19, 0.21 core-minutes (failures = 2, the two
+  of the case no_lock that signoff/pending lists).

@@ -53,6 +53,41 @@ A second run of the bench on the final commit (`signoff sim`, 2026-12-19) gave t
 figures in 33.6 s wall, 34.3 s of one core (0.57 core-minutes); the fault on a copy of that
 commit (run folder /tmp/logic/fault2_run) again lor_cycles = 18, 37.2 s of one core.
 
+## With the parameter files of the drawn bank
+
+The model's parameter files (model/params/*.toml) were generated again on the present design
+(the drawn bank's extraction, the coil at 1.7125 nH): `IRESCLK_CORNER=C python3
+benches/model_bench.py --write-params` at tt, slow and fast, 2026-12-19, run folders
+/work/runs/params/C, 2.2 core-minutes each; every parameter came out as in the model bench of
+the CI run of 2eda9bd. The logic bench on them (`python3 benches/logic/bench.py --workdir
+/work/runs/logic_newparams --plot docs/plots/coldstart_tt.png`, RTL in Icarus around the
+model with the tt file; 11 s wall, 0.21 core-minutes):
+
+| figure | before (parameters of the schematic bank) | now |
+|---|---|---|
+| failures (logic_failures) | 2 | 2 (the case no_lock, above and below) |
+| lor_cycles (lor_flag) | 10 | 12 |
+| lor_gate_cycles (lor_gate) | 10 | 10 |
+| lor_code_changes (lor_codes_held) | 0 | 0 |
+| out_of_band_flagged (band_search_failure) | 1 | 1 |
+| reset_unknown_outputs (reset_unknowns) | 0 | 0 |
+| no_lock: flag high before lol, above / below (comparison cycles) | 34 / 30 | 30 / 38 |
+| cold start: clk cycles to injection; comparison cycles to the flag | 2645; 28 | 2054; 28 |
+| lol after the reference jumps out of the lock range (comparison cycles) | 68 | 12 |
+
+The lock flag over 100 plant seeds a corner on the new files (`python3
+benches/logic/bench.py --sweep-nolock 100 --sweep-corner C --workdir /work/runs/nolock_C`,
+2026-12-19; 0.31 core-minutes each):
+
+| corner (model parameters) | no-lock runs with the flag never up | flag high at most (comparison cycles) | one code off: plant locked, flag at |
+|---|---|---|---|
+| tt | 23 of 100 (26 before) | 96 (128) | 100 of 100, 28 in all |
+| slow | 16 of 100 (23) | 118 (116) | 100 of 100, 28 in all |
+| fast | 28 of 100 (26) | 74 (110) | 100 of 100, 28 in all |
+
+The analysis of the no_lock case's miss holds as it stands (docs/attempts/logic_failures/,
+with a fourth look).
+
 ## The cases of the bench (benches/logic/cases.py)
 
 Each case resets the logic and takes a new plant (fixed seeds), and checks over its whole trace
