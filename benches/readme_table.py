@@ -107,7 +107,10 @@ def rows(build: Path, config: Path | None = None) -> list[str]:
             worst = max(v) if hi is not None else min(v)
             ok &= (hi is None or worst <= hi) and (lo is None or worst >= lo)
             cells.append(fmt(worst) + (f" ({len(v)})" if len(v) > 1 else ""))
-        status = "met" if ok else "**unmet**" + (" (pending)" if key in pend else "")
+        if lo is None and hi is None:
+            status = "printed"
+        else:
+            status = "met" if ok else "**unmet**" + (" (pending)" if key in pend else "")
         if spec.get("stretch"):
             status += " (stretch)"
         out.append(f"| {name} | {' / '.join(cells)} {unit} | {limit} {unit} | {status} | "

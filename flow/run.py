@@ -262,7 +262,7 @@ def plot(gds: Path, png: Path, run_name: str) -> None:
     ax.imshow(plt.imread(str(raw)))
     ax.set_axis_off()
     ax.set_title(f"iresclk_ctrl routed: {box.width():.2f} x {box.height():.2f} um, ihp-sg13g2\n"
-                 f"flow/run.py (OpenROAD flow), final GDS of run {run_name}", fontsize=9)
+                 f"flow/run.py (OpenROAD flow), final GDS, {run_name}", fontsize=9)
     fig.tight_layout()
     fig.savefig(raw)
     plt.close(fig)
@@ -270,7 +270,7 @@ def plot(gds: Path, png: Path, run_name: str) -> None:
     # 64 colours keep the plot small (a layout's fine hatching compresses badly)
     Image.open(raw).convert("RGB").quantize(colors=64).save(png, optimize=True)
     raw.unlink()
-    print(f"flow: plot {png} (final GDS of the run in {run_name})", file=sys.stderr)
+    print(f"flow: plot {png} (final GDS, {run_name})", file=sys.stderr)
 
 
 def main(argv=None) -> int:
@@ -351,7 +351,7 @@ def main(argv=None) -> int:
     for k, v in figs.items():
         print(f"{k} = {v}")
     if args.plot:
-        plot(res / "6_final.gds", Path(args.plot), work.name)
+        plot(res / "6_final.gds", Path(args.plot), f"run folder {work.name}")
     return 0
 
 

@@ -34,16 +34,19 @@ Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:
 ## Results
 
 The figures of the last CI run: 2026-12-19, `time bash .ci/run` in a fresh clone of commit
-f6cac44 (27 minutes on 8 cores, 186 core-minutes), `signoff run signoff/iresclk.toml`, which
+866f7af (26 minutes on 8 cores, 158 core-minutes), `signoff run signoff/iresclk.toml`, which
 ended **SIGNOFF OPEN**: everything that failed is on `signoff/pending`. The table is generated
 by `python3 benches/readme_table.py build/signoff/iresclk RUN` from that run's
-spec/values.csv; a figure is the worst of the runs at each corner (how many in brackets).
+spec/values.csv and report.json; a figure is the worst of the runs at each corner (how many in
+brackets).
 Sources: **schematic** is the transistor netlists of `analog/` on the IHP SG13G2 models in
 ngspice (with the logic in Icarus under d_cosim in the lock bench); **cap_bank extracted**
 means that the row's bench simulates the drawn bank's capacitance-only extraction in place of
 its schematic (every bench that holds the bank does); **model** is the phase-domain model of
-`model/`, fed by block runs at the same corner. The logic rows run the RTL around the model's
-plant with the typical corner's parameters, so they have a tt column only.
+`model/`, fed by block runs at the same corner; **routed logic** is the logic's netlist,
+parasitics and GDS from the OpenROAD flow. The logic rows run the RTL around the model's
+plant with the typical corner's parameters, and the flow rows judge the routed logic at the
+kit's own Liberty corners, so they have a tt column only.
 
 | row | figure: worst at tt / slow / fast (runs) | limit | status | source |
 |---|---|---|---|---|
@@ -69,17 +72,18 @@ plant with the typical corner's parameters, so they have a tt column only.
 | tank_q | 0.03226 / 0.07261 / 0.01822 % | at most 10 % | met | schematic; cap_bank extracted |
 | coil_q | 10 / - / -  | at least 9.5 and at most 10.5  | met | schematic; cap_bank extracted |
 | logic_failures | 2 / - / -  | at most 0  | **unmet** (pending) | RTL in Icarus around the model's plant |
-| lor_flag | 10 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
+| lor_flag | 12 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
 | lor_gate | 10 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
 | lor_codes_held | 0 / - / -  | at most 0  | met | RTL in Icarus around the model's plant |
 | band_search_failure | 1 / - / -  | at least 1  | met | RTL in Icarus around the model's plant |
 | reset_unknowns | 0 / - / -  | at most 0  | met | RTL in Icarus (reset test) |
-| flow_setup | not measured | at least 0 ns | open: the OpenROAD flow script for the logic is not built yet | - |
-| flow_hold | not measured | at least 0 ns | open: the OpenROAD flow script for the logic is not built yet | - |
-| flow_route | not measured | at most 0  | open: the OpenROAD flow script for the logic is not built yet | - |
-| flow_drc | not measured | at most 0  | open: the OpenROAD flow script for the logic is not built yet | - |
-| flow_lvs | not measured | at most 0  | open: the OpenROAD flow script for the logic is not built yet | - |
-| logic_power | not measured | no limit mW | open: stretch row (gates nothing), not measured in this run | - |
+| flow_setup | 1.624 / - / - ns | at least 0 ns | met | routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty |
+| flow_hold | 0.0697 / - / - ns | at least 0 ns | met | routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty |
+| flow_route | 0 / - / -  | at most 0  | met | routed logic (OpenROAD flow), the detailed router's count |
+| flow_drc | 0 / - / -  | at most 0  | met | routed logic's GDS, the kit's KLayout DRC deck |
+| flow_lvs | 0 / - / -  | at most 0  | met | routed logic's GDS against its netlist, the kit's KLayout LVS deck |
+| logic_power | 2.615 / - / - mW | no limit mW | printed (stretch) | routed logic (OpenROAD flow), OpenSTA at typical, activity of the logic bench's cold start on the routed netlist |
+| goal total_power_mw | 22.1 = 19.48 (spec.power) + 2.615 (spec.logic_power) at tt | at most 32 mW | met | the rows it sums |
 
 The drawn bank alone (`signoff run signoff/cap_bank.toml` in the same CI run, **SIGNOFF
 PASS**): DRC clean in the kit's KLayout deck, LVS matched, and on its extraction
@@ -93,7 +97,7 @@ table above that holds the bank moved with it and with the coil re-centred for i
 1.7125 nH); docs/datasheet.md lists each row's figure before and after.
 
 The goal total_power_mw (at most 32 mW, power plus logic_power at tt) is met: 19.48 mW of the
-lock bench and 2.61 mW of the routed logic, 22.09 mW.
+lock bench and 2.61 mW of the routed logic, 22.10 mW (signoff's figure: 22.096).
 
 The logic (`rtl/`, 1,701 cells routed on 279.75 x 279.75 um) goes through the kit's stock
 OpenROAD flow by one script, `flow/run.py` (the bench `flow`; docs/results/flow.md): no
@@ -103,18 +107,21 @@ printed apart), its KLayout LVS matched.
 
 Not met, with three recorded attempts and a fourth look each (signoff/pending gives the
 figures and reasons):
-- **quadrature_error**, 6.30 degrees worst (slow) against 4 (5.71 before the drawn bank): the locked quadrature error at
-  half a bank step is bounded below by 2Q(dw/w)(1+m)/m for a coupling m of at most 0.4 (the
-  coupling_ratio row) and the step the corners' spread needs (docs/attempts/quadrature_error/).
+- **quadrature_error**, 6.30 degrees worst (slow) against 4 (5.71 before the drawn bank): the
+  locked quadrature error at half a bank step is bounded below by 2Q(dw/w)(1+m)/m for a
+  coupling m of at most 0.4 (the coupling_ratio row) and the step the corners' spread needs;
+  with the drawn bank's steps that floor alone is 4.2 to 4.8 degrees at tt and 4.6 to 5.3 at
+  slow (docs/attempts/quadrature_error/).
 - **logic_failures**, 2: with the incoming clock 15 % beyond the lock edge the lock flag still
-  rises (for 34 and 30 comparison cycles); within the 28 cycles to the flag the beat changes
+  rises (for 30 and 38 comparison cycles); within the 28 cycles to the flag the beat changes
   none of the detector's inputs for most of the divided clocks' starting phases
   (docs/attempts/logic_failures/).
 
 The four planted faults (tests/faults/) are caught in that run: the injection pair's gates
 both on ref_p (added_jitter 1000 ps at every corner: nothing locks), the RC delay of the
-quadrature coupling removed (stable_mode: wrong-mode starts at every corner), lor_det's count
-doubled (lor_flag 18 cycles), and in the drawn bank one MSB unit's Vmim left out (LVS).
+quadrature coupling removed (stable_mode: 2 of the 8 starts in the wrong mode at tt and at
+fast, none at slow), lor_det's count doubled (lor_flag 20 cycles), and in the drawn bank one
+MSB unit's Vmim left out (LVS).
 
 Closed-loop conditions: every lock run feeds the IP through a stated supply network (each
 supply pin behind a bond wire of 0.15 ohm and 1 nH; the IP's own kit MIM decoupling on vdd and
@@ -145,11 +152,11 @@ checks the tools, prints `signoff/pending` and runs `make test`. Longer sweeps a
 targets (`make tables`); their results are recorded in docs/results/.
 
 Simulation cost ([docs/results/ci-cost.md](docs/results/ci-cost.md)): the CI run above took
-27 minutes on 8 cores (under the 60 allowed and the 30 aimed at) and 186 core-minutes (under
-the 240 allowed and the 200 aimed at), on the same machine as the run of 1185aa7 before it
-(31 minutes, 218 core-minutes): the six closed-loop lock runs take 87 of them (14 to 15
-each), the quadrature bench's 30 mismatch samples 24 and the monitor's 75 runs 20. On the
-machine of the runs before those, the same benches took 338 to 354 core-minutes.
+26 minutes on 8 cores (under the 60 allowed and the 30 aimed at) and 158 core-minutes (under
+the 240 allowed and the 200 aimed at): the six closed-loop lock runs take 69 of them (11 to 12
+each), the quadrature bench's 30 mismatch samples 21, the monitor's 75 runs 17 and the
+logic's flow 12. Earlier runs of the same benches took 172 to 218 core-minutes on this
+machine and 338 to 354 on the machine before it.
 
 ## Sign-off
 

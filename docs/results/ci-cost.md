@@ -12,6 +12,43 @@ which signoff keeps in the run's command.log. The text around the table is hand-
 
 ## The last CI run
 
+2026-12-19, `time bash .ci/run` in a fresh clone of commit 866f7af (the logic's OpenROAD flow
+as the bench `flow`, the model's parameter files generated again on the drawn bank; /tmp/ci-a,
+an empty HOME, nothing else running on the machine's 8 cores): `signoff run
+signoff/cap_bank.toml` SIGNOFF PASS, then `signoff run signoff/iresclk.toml` SIGNOFF OPEN,
+after **26 min 30 s** in all; user 155 min 59 s, sys 1 min 44 s: **157.7 core-minutes**.
+iresclk's spec check 1396 s, its faults 168 s; pytest passed 508 cases. The iresclk benches:
+
+| group | bench or fault | runs with a cost line | core-minutes | largest run (core-minutes) | runs without a cost line |
+|---|---|---|---|---|---|
+| faults | fault_circuit_model_row | 3 | 3.7 | 1.3 |  |
+| faults | logic_lor_count_doubled | 1 | 0.2 | 0.2 |  |
+| faults | qosc_no_coupling_delay | 3 | 4.1 | 1.4 |  |
+| spec | bank | 3 | 9.8 | 3.7 |  |
+| spec | compare | 3 | 10.0 | 3.4 |  |
+| spec | flow | 1 | 11.8 | 11.8 |  |
+| spec | lock | 6 | 68.7 | 12.0 |  |
+| spec | logic | 1 | 0.2 | 0.2 |  |
+| spec | model | 3 | 7.0 | 2.4 |  |
+| spec | monitor | 75 | 16.8 | 0.3 |  |
+| spec | osc | 3 | 2.9 | 1.3 |  |
+| spec | quadrature | 30 | 21.2 | 0.8 |  |
+| spec | wire | 3 | 0.0 | 0.0 |  |
+| | all benches and faults | | **156.4** | | |
+
+| budget | this run | status |
+|---|---|---|
+| at most 240 core-minutes (aim 200) | 157.7 | met, and the aim |
+| at most 60 minutes on 8 cores (aim 30) | 26.5 | met, and the aim |
+
+The flow bench (11.8 core-minutes, 6 min 42 s wall) runs beside the lock runs and does not
+lengthen the run: the spec check took 1396 s against 1375 s in the run of f6cac44. Every
+other bench cost less than in the runs below (the lock runs 11.4 core-minutes on average,
+against 14.5), with the same figures in values.csv but for lor_flag (10 to 12 cycles, from
+the new parameter files); what made them cheaper on the same machine was not measured.
+
+## The run of f6cac44
+
 2026-12-19, `time bash .ci/run` in a fresh clone of commit f6cac44 (the drawn bank in every
 bench that holds it, the coil re-centred for it; /tmp/ci-integ2, an empty HOME, nothing else
 running on the machine's 8 cores, the same machine as the run of 1185aa7 below): `signoff
@@ -186,6 +223,7 @@ runs cannot tell which.
 | osc + its fault | 6 + 11 | 3.6 + 4.9 | - | - |
 | logic + its fault | 3 | 0.3 + 0.2 | - | - |
 | wire | 1 | 0.0 (3 s) | - | - |
+| flow (added with 866f7af) | 15 | 11.8 (run of 866f7af) | 2 threads for openroad and the DRC; one gate-level case (the cold start) for the activity | - |
 
 Against their shares in the run of 1185aa7: lock (105.9 of 72) and monitor (27.2 of 20) are
 over theirs, the rest within; the sum is within the budget because the shares add up to less

@@ -14,11 +14,14 @@ script, `flow/run.py` (signoff bench `flow`, `make flow`), then judged on the ro
 
 ## Rows (iresclk specification, section Checks)
 
-Run: `python3 flow/run.py --workdir /tmp/flowrun --cores 2` on the working tree that became
-the commit adding the flow (2026-12-19; 7 min 17 s wall, 12.8 core-minutes), and the same
-figures from `signoff sim signoff/iresclk.toml flow` (run folder
-build/signoff/iresclk.sim.flow). Source: the **routed logic** (the flow's netlist, layout and
-parasitics); no transistor corner bears on it.
+Run: the bench `flow` in the CI run of commit 866f7af (2026-12-19, `time bash .ci/run` in a
+fresh clone, `signoff run signoff/iresclk.toml`; run folder build/signoff/iresclk/spec/flow/tt
+of that clone, kept in /work/runs/ci-866f7af-iresclk; 6 min 42 s wall beside the other
+benches, 11.8 core-minutes). Source: the **routed logic** (the flow's netlist, layout and
+parasitics); no transistor corner bears on it. The same slack, route, DRC and LVS figures came
+from two runs by hand on the working tree before that commit (`python3 flow/run.py --workdir
+/tmp/flowrun --cores 2`, and `signoff sim signoff/iresclk.toml flow`), whose power, 2.613 mW,
+was from the model's earlier tt parameter file.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -27,10 +30,10 @@ parasitics); no transistor corner bears on it.
 | flow_route | 0 violations | 0 | met |
 | flow_drc | 0 errors (and 8 of the global density minimums, below) | 0 | met |
 | flow_lvs | 0 unmatched items (netlists match: 39 circuits, 2034 nets, 1701 instances, 257 pins) | 0 | met |
-| logic_power | 2.613 mW at typical | printed | stretch row |
+| logic_power | 2.615 mW at typical | printed | stretch row |
 
-With the lock bench's 19.48 mW at tt this puts the goal total_power_mw at 22.09 mW
-(at most 32).
+With the lock bench's 19.48 mW at tt this puts the goal total_power_mw at 22.10 mW
+(signoff's goals check: 22.096, at most 32, met).
 
 What the figures mean:
 - Slack is the worst over every path group at the corner (register to register, the ports,
@@ -39,9 +42,11 @@ What the figures mean:
   uncertainty, clocks propagated through the built tree. check_setup finds no unconstrained
   endpoint at either corner.
 - The worst setup path at slow is rst_n's bound of 2 ns to the reset synchroniser (slack
-  1.62 ns); the worst register-to-register setup slack is 6.1 ns of the 9.14 ns period. The
-  worst hold path at fast is the reset synchroniser's second flop into the bank filter's
-  clear (0.070 ns); the flow repaired hold to a margin of 50 ps.
+  1.62 ns); in the clock's own group the worst setup slack at slow is 4.88 ns of the 9.14 ns
+  period (a flag's register to its output port, with 30 % of the period outside), and the
+  reset's recovery 6.11 ns. The worst hold path at fast is inside the reset synchroniser,
+  its first flop into its second (0.070 ns; the reset's removal into the bank filter is
+  0.248 ns); the flow repaired hold to a margin of 50 ps.
 - The parasitics are the flow's OpenRCX extraction with the platform's single (nominal)
   rules file; the slow and fast corners differ in their Liberty only, and the 5 % derate
   stands for the wires' spread. No SPEF at minimum and maximum RC was made.
@@ -70,9 +75,10 @@ into two-flop synchronisers with a 2 ns bound and no hold check, rst_n likewise,
 
 ## Cost
 
-One run: 7 min 17 s wall with 2 threads, 12.8 core-minutes (user + sys of the whole run):
-the flow about 4.6 minutes wall, timing and power under a minute, the gate-level cold start
-3 s, the DRC 3 minutes (the extra rules run on one thread, 2.5 minutes), the LVS 25 s.
+In the CI run: 6 min 42 s wall, 11.8 core-minutes (the bench's own cost line: user + sys of
+its process and its children): the flow 3.7 minutes wall, timing, the gate-level cold start
+and power under 20 s together, the DRC 2.6 minutes (its extra rules run on one thread), the
+LVS 24 s. By hand on an idle machine: 7 min 17 s wall with 2 threads, 12.8 core-minutes.
 
 ## The plot
 
