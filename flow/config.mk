@@ -9,7 +9,7 @@ export PLATFORM        = ihp-sg13g2
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 ROOT_DIR := $(abspath $(FLOW_DIR)..)
 
-# The logic is SystemVerilog (packages, always_ff, logic): Yosys's built-in read_slang.
+# The logic is SystemVerilog (always_ff, logic, typed parameters): Yosys's built-in read_slang.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
 export SDC_FILE      = $(FLOW_DIR)iresclk_ctrl.sdc
@@ -19,13 +19,13 @@ export IRESCLK_SDC   = $(FLOW_DIR)iresclk_ctrl.sdc
 # Repair at both of the kit's Liberty corners (1.08 V 125 C and 1.32 V -40 C), not only the
 # typical one that the flow repairs by default: sign-off times the routed logic at both.
 export CORNERS = slow fast
-# Hold repaired to a margin of 50 ps, so that the routed wires' coupling and the derate do
-# not take a fast-corner hold path below zero after the last repair.
+# Hold repaired to a margin of 50 ps and setup to 100 ps, so that the routed wires (the
+# repairs see estimated ones) do not take a path below zero after the last repair.
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
-# Floorplan: about 1,600 cells after synthesis; 40 % utilisation leaves room for hold buffers, and the
-# platform's power ring needs the core margin of 17.5 um it sets.
+# Floorplan: about 1,600 cells after synthesis; 40 % utilisation leaves room for hold
+# buffers, and the platform's power ring needs the core margin of 17.5 um it sets.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

@@ -117,6 +117,10 @@ figures and reasons):
   none of the detector's inputs for most of the divided clocks' starting phases
   (docs/attempts/logic_failures/).
 
+Release check (`signoff run --release` on each configuration, docs/results/release.md):
+cap_bank SIGNOFF PASS; iresclk SIGNOFF FAIL on those two rows alone, which may stand at a
+release only with the `out_of_reach` key that the locked limits file gives a row at review.
+
 The four planted faults (tests/faults/) are caught in that run: the injection pair's gates
 both on ref_p (added_jitter 1000 ps at every corner: nothing locks), the RC delay of the
 quadrature coupling removed (stable_mode: 2 of the 8 starts in the wrong mode at tt and at

@@ -410,6 +410,13 @@ amplitude override is not limited by the loop: near 63 at tt it overstresses the
 core and injection devices (Vds). The register block does not clamp it (AMP_MAX_CODE is 63,
 since the slow corner needs 57).
 
+## Release check
+
+`signoff run --release` on each configuration in a fresh clone of 866f7af (2026-12-19,
+docs/results/release.md): cap_bank SIGNOFF PASS; iresclk SIGNOFF FAIL, on quadrature_error
+and logic_failures only (the two rows of signoff/pending, each with three recorded attempts
+and a fourth look), whose `out_of_reach` keys are set at review in the locked limits file.
+
 ## Cost of CI
 
 The CI run of 866f7af (`time bash .ci/run` in a fresh clone, 8 cores): 26 min 30 s, 157.7
