@@ -186,7 +186,8 @@ bank or the coil's inductance in their figure and did not move; lock_flag_time d
 
 ## Lock runs (the sign-off run; schematic, cap_bank extracted)
 
-The same in the CI runs of 2eda9bd and 866f7af (every lock figure of their values.csv alike).
+From the lock runs of the sign-off run of 866f7af; the CI runs of f6cac44 and 2eda9bd gave the
+same figures.
 
 | corner | preset | band-search code | preset code | amplitude code | start error (deg) | cycles to lock | cycles to flag | spur (dBc) | power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -217,7 +218,8 @@ estimates, coil at 1.761 nH), that figure stands beside it in brackets. Costs ar
 ### Tanks and bank (benches/bank.py; docs/results/bank.md)
 
 From the bank bench of the sign-off run (schematic, cap_bank extracted; run folders
-build/signoff/iresclk/spec/bank/CORNER of the f6cac44 clone):
+build/signoff/iresclk/spec/bank/CORNER of the f6cac44 clone; the CI runs of 2eda9bd and
+866f7af gave the same row figures):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -424,8 +426,10 @@ core-minutes (under the 60 minutes allowed and the 30 aimed at). By bench: the s
 closed-loop lock runs 68.7 core-minutes, the quadrature bench's 30 mismatch samples 21.2, the
 monitor's 75 runs 16.8, the logic's flow 11.8, compare 10.0, bank 9.8, model 7.0, osc 2.9,
 the logic bench 0.2, the three analog faults and the logic's 8.0; the drawn bank's own
-configuration under a minute. Per-bench tables of this and the earlier runs, and what was
-cut: docs/results/ci-cost.md.
+configuration under a minute. The last CI run, of 859ecc2 (the same figures), took 37 min 17 s
+and 224.4 core-minutes on the same machine an hour later, every bench some 40 % dearer:
+within the 60 minutes allowed, over the 30 aimed at. Per-bench tables of these and the
+earlier runs, and what was cut: docs/results/ci-cost.md.
 
 ## Not covered
 

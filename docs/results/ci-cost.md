@@ -47,6 +47,19 @@ other bench cost less than in the runs below (the lock runs 11.4 core-minutes on
 against 14.5), with the same figures in values.csv but for lor_flag (10 to 12 cycles, from
 the new parameter files); what made them cheaper on the same machine was not measured.
 
+The last whole CI run, of commit 859ecc2 (docs on top of 866f7af, and two small code changes:
+benches/readme_table.py prints a row with no limit as "printed", and the routed logic's plot
+title), 2026-12-19, `time bash .ci/run` in a fresh clone (/tmp/ci-b, an empty HOME, nothing
+else running): cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN, exit 0, after **37 min 17 s**;
+user 221 min 56 s, sys 2 min 25 s: **224.4 core-minutes** (spec check 1989 s, faults 206 s);
+pytest 508 passed; every figure of its values.csv the same as in the run of 866f7af. Every
+bench cost some 40 % more than an hour before (lock 100.8 core-minutes for the six runs,
+quadrature 30.0, monitor 21.9, the flow 16.9; 222.3 for all benches and faults), as in the
+release check run between the two (226.6, docs/results/release.md). Nothing else ran on the
+machine in either; the machine's speed moved, and why was not measured. At this speed the run
+is within the 60 minutes allowed and the 240 core-minutes, and misses the 30 minutes and 200
+core-minutes aimed at; at the speed of the 866f7af run it meets both.
+
 ## The run of f6cac44
 
 2026-12-19, `time bash .ci/run` in a fresh clone of commit f6cac44 (the drawn bank in every
