@@ -1077,8 +1077,7 @@ def plot_tuning(summary_path: Path, out_dir: Path) -> Path:
     ax.grid(alpha=0.3)
     made = time.strftime("%Y-%m-%d", time.gmtime(Path(summary_path).stat().st_mtime))
     # the netlist the run simulated, where its folder still holds it (else the summary's word)
-    cells = Path(summary_path).resolve().parent / "cells.spice"
-    src = spice.netlist_source(cells) if cells.is_file() else s.get("source", "schematic")
+    src = spice.run_source(Path(summary_path).resolve().parent, s.get("source"))
     ax.set_title(f"iresclk bank, corner {s['corner']}, {src}: step/half lock {s['step']:.3f}\n"
                  f"benches/bank.py plot, run of {made}, {Path(summary_path).resolve().parent}", fontsize=7)
     fig.tight_layout()

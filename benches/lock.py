@@ -611,15 +611,6 @@ def plot_title(corner: str, preset: int, preset_code: int, code: int, source: st
             f"(code {preset_code}, band search {code})\n{run}")
 
 
-def run_source(folder: Path, summary: dict) -> str:
-    """What a finished run simulated: the words of spice.netlist_source for the leaf netlist in
-    its folder, else the summary's own record."""
-    netlist = folder / "cells.spice"
-    if netlist.is_file():
-        return spice.netlist_source(netlist)
-    return summary.get("source", "source not recorded")
-
-
 def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
     """The lock plot of a finished run (its summary and its last closed-loop waveforms); the
     title names the run as run_name (for example "sign-off run of 2eda9bd") and its folder."""
@@ -640,7 +631,8 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         return 1
     run = f"benches/lock.py, {run_name + ', ' if run_name else ''}run folder {folder.name}"
     plot(w, a, Path(png), plot_title(s["corner"], s["preset"], s["preset_code"],
-                                     s["band_search_code"], run_source(folder, s), run), vdd)
+                                     s["band_search_code"],
+                                     spice.run_source(folder, s.get("source")), run), vdd)
     return 0
 
 

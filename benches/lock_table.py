@@ -46,10 +46,9 @@ def row(folder: Path) -> str:
 def source(folder: Path, s: dict) -> str:
     """The netlist the run simulated, from its folder's cells.spice where it is still there
     (a summary written before the benches named the extracted bank says only schematic)."""
-    cells = folder / "cells.spice"
-    if cells.is_file() and not s.get("behavioural"):
-        return spice.netlist_source(cells)
-    return s["source"]
+    if s.get("behavioural"):
+        return s["source"]
+    return spice.run_source(folder, s["source"])
 
 
 def main(argv: list[str]) -> int:

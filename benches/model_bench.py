@@ -653,8 +653,7 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         log(f"model: {folder}: the outputs give {jit_free:.6g} / {jit:.6g} ps, the summary "
             f"{s['jitter_free_ps']:.6g} / {s['added_jitter_ps']:.6g} ps: not replotted")
         return 1
-    netlist = folder / "cells.spice"
-    source = spice.netlist_source(netlist) if netlist.is_file() else "schematic"
+    source = spice.run_source(folder, s.get("source"))
     run = f"{run_name + ', ' if run_name else ''}run folder {folder.parent.name}/{folder.name}"
     plot(Path(png), f_grid, pn, f_p, plot_title(s["corner"], source, run))
     log(f"model: replotted {folder}: free-running jitter {jit_free:.4g} ps, added {jit:.4g} ps, "

@@ -124,6 +124,15 @@ def netlist_source(netlist: Path) -> str:
     return "schematic" + (f", {', '.join(cells)} extracted" if cells else "")
 
 
+
+def run_source(folder: Path, recorded: str | None = None) -> str:
+    """What a finished run simulated: netlist_source of the leaf netlist (cells.spice) in its
+    folder, else the source its summary recorded, else "source not recorded"."""
+    netlist = Path(folder) / "cells.spice"
+    if netlist.is_file():
+        return netlist_source(netlist)
+    return recorded or "source not recorded"
+
 SPICEINIT = """\
 * written by benches/spice.py: the kit's model paths and compiled devices, one thread a run
 set num_threads=1

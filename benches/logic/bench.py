@@ -101,19 +101,22 @@ def ensure_cocotb() -> None:
         raise BenchFailed(f"cocotb {cocotb.__version__} installed, {COCOTB_VERSION} pinned")
 
 
-def run_cases(workdir: Path, module: str = "cases", extra: dict | None = None) -> Path:
+def run_cases(workdir: Path, module: str = "cases", extra: dict | None = None,
+              sources: list | None = None, runner=None, build_args: tuple = (),
+              testcase: str | None = None, plusargs: tuple = ()) -> Path:
     """Build iresclk_ctrl and run the cocotb cases (or another test module of benches/logic);
-    returns the results folder."""
+    returns the results folder. By default the RTL under cocotb's Icarus runner; gate_case
+    passes a routed netlist, its cell models and a runner that dumps a VCD."""
     ensure_cocotb()
     from cocotb_tools.runner import get_runner
     results = workdir / "results"
     if results.exists():
         shutil.rmtree(results)
     results.mkdir(parents=True)
-    runner = get_runner("icarus")
+    runner = runner or get_runner("icarus")
     build = workdir / "sim_build"
-    runner.build(sources=logic_sources(), hdl_toplevel="iresclk_ctrl", build_dir=build,
-                 timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+    runner.build(sources=sources or logic_sources(), hdl_toplevel="iresclk_ctrl", build_dir=build,
+                 timescale=("1ns", "1ps"), build_args=["-g2012", *build_args], always=True,
                  log_file=workdir / "build.log")
     path = [str(HERE), str(ROOT)]
     # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
@@ -125,7 +128,7 @@ def run_cases(workdir: Path, module: str = "cases", extra: dict | None = None) -
     xml = workdir / "results.xml"
     runner.test(test_module=module, hdl_toplevel="iresclk_ctrl", build_dir=build,
                 test_dir=workdir, results_xml=str(xml), extra_env=env, seed=1,
-                log_file=workdir / "cases.log")
+                testcase=testcase, plusargs=list(plusargs), log_file=workdir / "cases.log")
     return results
 
 
@@ -144,10 +147,6 @@ def gate_case(workdir: Path, netlist: Path, vcd: Path, case: str = "cold_start")
     for m in models:
         if not m.is_file():
             raise BenchFailed(f"the kit's cell model {m} is missing")
-    results = workdir / "results"
-    if results.exists():
-        shutil.rmtree(results)
-    results.mkdir(parents=True)
     if vcd.exists():
         vcd.unlink()
     from cocotb_tools.runner import Icarus
@@ -159,21 +158,9 @@ def gate_case(workdir: Path, netlist: Path, vcd: Path, case: str = "cold_start")
         def _test_command(self):
             return [[a for a in cmd if a != "-none"] for cmd in super()._test_command()]
 
-    runner = IcarusVcd()
-    build = workdir / "sim_build"
-    runner.build(sources=[netlist, *models, HERE / "vcd_dump.v"], hdl_toplevel="iresclk_ctrl",
-                 build_dir=build, timescale=("1ns", "1ps"),
-                 build_args=["-g2012", "-s", "iresclk_vcd"], always=True,
-                 log_file=workdir / "build.log")
-    for p in reversed([str(HERE), str(ROOT)]):
-        if p not in sys.path:
-            sys.path.insert(0, p)
-    env = {"LOGIC_RESULTS": str(results), "LOGIC_CORNER": "tt", "LOGIC_SEED": "1",
-           "COCOTB_RESOLVE_X": "VALUE_ERROR"}
-    xml = workdir / "results.xml"
-    runner.test(test_module="cases", hdl_toplevel="iresclk_ctrl", build_dir=build,
-                test_dir=workdir, results_xml=str(xml), extra_env=env, seed=1,
-                testcase=case, plusargs=[f"+vcd={vcd}"], log_file=workdir / "cases.log")
+    results = run_cases(workdir, sources=[netlist, *models, HERE / "vcd_dump.v"],
+                        runner=IcarusVcd(), build_args=("-s", "iresclk_vcd"), testcase=case,
+                        plusargs=(f"+vcd={vcd}",))
     f = results / f"{case}.json"
     if not f.is_file():
         raise BenchFailed(f"the case {case} did not run to its end on {netlist} ({workdir / 'cases.log'})")

@@ -96,11 +96,13 @@ PASS**): DRC clean in the kit's KLayout deck, LVS matched, and on its extraction
 table above that holds the bank moved with it and with the coil re-centred for it (1.761 to
 1.7125 nH); docs/datasheet.md lists each row's figure before and after.
 
-The goal total_power_mw (at most 32 mW, power plus logic_power at tt) is met: 19.48 mW of the
-lock bench and 2.61 mW of the routed logic, 22.10 mW (signoff's figure: 22.096).
+The goal total_power_mw (at most 32 mW, power plus logic_power at tt) is met in the same run:
+19.48 mW of the lock bench (schematic, cap_bank extracted) and 2.61 mW of the routed logic,
+22.10 mW (signoff's figure: 22.096).
 
 The logic (`rtl/`, 1,701 cells routed on 279.75 x 279.75 um) goes through the kit's stock
-OpenROAD flow by one script, `flow/run.py` (the bench `flow`; docs/results/flow.md): no
+OpenROAD flow by one script, `flow/run.py` (the bench `flow` of the same run, on the routed
+logic; docs/results/flow.md): no
 negative slack at the kit's slow and fast Liberty with a 5 % derate, no router violation, the
 kit's KLayout DRC clean but for its 8 global density minimums (a whole filled chip's rules,
 printed apart), its KLayout LVS matched.

@@ -62,6 +62,20 @@ What the figures mean:
   every check passing (gate_failures = 0), and every one of the 5,849 pins was annotated
   from its VCD. The logic bench's clock is 9.142 ns (109.39 MHz), 0.01 % from clk_ctl.
 
+## What makes each row fail
+
+- flow_setup, flow_hold: a negative slack; no slack figure at all (the row then fails as not
+  measured) when an endpoint is unconstrained (docs/failures/flow-sdc-async-inputs-unconstrained.md)
+  or a timing session's number is not finite.
+- flow_route: the router's last count; no count in its log is an error.
+- flow_drc: every item of the merged report but the global density minimums; a run that
+  does not finish, or leaves no merged report, is an error.
+- flow_lvs: unmatched items of the cross-reference. Checked by hand on the CI run's layout
+  (2026-12-19, /tmp/lvsbad): with one buffer instance left out of the CDL, run_lvs.py exited
+  0 with "Comparison mode: FAIL (netlists do not match)" and count_lvs gave 6 unmatched items.
+- logic_power (and with it the goal): no figure unless the routed netlist's cold start passed
+  and every pin had its activity.
+
 ## The design
 
 1,701 cells in the routed netlist (1,614 after synthesis, 222 of them flip-flops), on a die of
