@@ -161,9 +161,9 @@ Simulation cost ([docs/results/ci-cost.md](docs/results/ci-cost.md)): the CI run
 26 minutes on 8 cores (under the 60 allowed and the 30 aimed at) and 158 core-minutes (under
 the 240 allowed and the 200 aimed at): the six closed-loop lock runs take 69 of them (11 to 12
 each), the quadrature bench's 30 mismatch samples 21, the monitor's 75 runs 17 and the
-logic's flow 12. The last CI run, of 859ecc2 (the same figures), took 37 minutes and 224
-core-minutes an hour later on the same machine, every bench some 40 % dearer: within what is
-allowed, over what is aimed at. Earlier runs of the same benches took 172 to 218 core-minutes
+logic's flow 12. The later whole runs, of 859ecc2 and of bcdf0d8 (the last; the same figures), took 37
+and 35 minutes, 224 and 210 core-minutes, on the same machine an hour later, every bench
+some 30 to 40 % dearer: within what is allowed, over what is aimed at. Earlier runs of the same benches took 172 to 218 core-minutes
 on this machine and 338 to 354 on the machine before it.
 
 ## Sign-off

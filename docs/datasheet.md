@@ -426,9 +426,10 @@ core-minutes (under the 60 minutes allowed and the 30 aimed at). By bench: the s
 closed-loop lock runs 68.7 core-minutes, the quadrature bench's 30 mismatch samples 21.2, the
 monitor's 75 runs 16.8, the logic's flow 11.8, compare 10.0, bank 9.8, model 7.0, osc 2.9,
 the logic bench 0.2, the three analog faults and the logic's 8.0; the drawn bank's own
-configuration under a minute. The last CI run, of 859ecc2 (the same figures), took 37 min 17 s
-and 224.4 core-minutes on the same machine an hour later, every bench some 40 % dearer:
-within the 60 minutes allowed, over the 30 aimed at. Per-bench tables of these and the
+configuration under a minute. The later whole runs, of 859ecc2 and of bcdf0d8 (the last;
+the same figures), took 37 min 17 s and 35 min 4 s, 224.4 and 209.8 core-minutes, on the same
+machine an hour later, every bench some 30 to 40 % dearer: within the 60 minutes allowed,
+over the 30 aimed at. Per-bench tables of these and the
 earlier runs, and what was cut: docs/results/ci-cost.md.
 
 ## Not covered

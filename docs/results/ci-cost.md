@@ -47,7 +47,18 @@ other bench cost less than in the runs below (the lock runs 11.4 core-minutes on
 against 14.5), with the same figures in values.csv but for lor_flag (10 to 12 cycles, from
 the new parameter files); what made them cheaper on the same machine was not measured.
 
-The last whole CI run, of commit 859ecc2 (docs on top of 866f7af, and two small code changes:
+The last whole CI run, of commit bcdf0d8 (a review on top of deea10b: one helper for a
+finished run's source in benches/spice.py, the gate-level case through run_cases, a test,
+docs and failure notes), 2026-12-19/20, `bash .ci/run` under `/usr/bin/time` in a fresh
+clone (/tmp/ci-check, an empty HOME, nothing else running): cap_bank SIGNOFF PASS, iresclk
+SIGNOFF OPEN, exit 0, after **35 min 4 s**; user 207 min 30 s, sys 2 min 18 s: **209.8
+core-minutes** (spec check 1869 s, faults 194 s); pytest 510 passed; every figure of its
+values.csv the same as in the run of 866f7af. By bench: lock 93.4, quadrature 28.4, monitor
+22.9, flow 16.3, compare 12.4, bank 11.7, model 8.9, osc 3.5, logic 0.2, the faults 9.9;
+207.8 for all benches and faults. Within the 60 minutes and 240 core-minutes allowed; over
+the 30 minutes and 200 core-minutes aimed at, at the machine's slower speed of this hour.
+
+The whole CI run before it, of commit 859ecc2 (docs on top of 866f7af, and two small code changes:
 benches/readme_table.py prints a row with no limit as "printed", and the routed logic's plot
 title), 2026-12-19, `time bash .ci/run` in a fresh clone (/tmp/ci-b, an empty HOME, nothing
 else running): cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN, exit 0, after **37 min 17 s**;
