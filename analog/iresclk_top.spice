@@ -14,6 +14,8 @@
 *   bias_en a0..a5 b0..b4 g0..g5 inj_en      codes in: bias enable, amp_code, bank_code, inj_code
 *   m0..m5 qmon_swap qmon_clk                monitor: qmon_code, swap, comparator clock (gated)
 *   clk_ctl bb_early bb_late ref_tick pk_high qmon_high   out to the logic
+*   vddl the logic's supply rail (iresclk_ctrl's cells and its output cells, in the bench):
+*        fed from vddd through the strap xrdl, with its own decoupling xcdl (see below)
 *
 * Signal path (iresclk specification, Statement):
 *   ref_p/n -> inj_pair -> I tank; ref_p/n -> ref_chain -> ref (218.75 MHz), ref_tick
@@ -38,10 +40,25 @@
 *         1.5 nH with 100 pF resonates near 410 MHz, sqrt(L/C) = 3.9 ohm.
 * The comparison frequency (218.75 MHz) and its harmonics then meet a damped supply
 * impedance of a few ohm at most instead of a resonance of Q about 10.
+* The logic's rail vddl: the routed logic draws its current in two spikes a clk_ctl cycle,
+* about 10 pC each within some 0.2 ns (the clock tree and the flops at both clock edges;
+* flow/logic_current_tt.csv, from its gate-level run). On vddd itself, whose 100 pF must
+* then give that charge, it pulled vddd down by about 195 mV at slow (0.946 V) and the
+* oscillator chain's first TSPC stage dropped input cycles (clk_ctl periods of 10.9 to 12.2 ns
+* against 9.14; docs/failures/logic-current-droops-the-dividers-supply.md). So the logic has
+* a rail of its own: its charge comes from its own decoupling xcdl, a kit thin-oxide NMOS
+* (gate on vddl; source, drain and bulk on vss) of w=10u l=2u m=1560, 31,200 um2 of gate,
+* 400 pF at tt (12.8 fF/um2 from the kit's model: 243 / 256 / 269 fF a unit at slow / tt /
+* fast; 0.03 mm2, a tenth of a MIM decap's area), and the rail is fed from vddd through the
+* strap xrdl, rsil w=40u l=10u (2.0 ohm at tt, 2.9 at slow, 1.4 at fast), which keeps the
+* spikes' fast edges on the logic's side: with 2 ohm and 400 pF (0.8 ns) a scratch run of the
+* supply network alone with the logic's current at slow (ideal R and C) held vddd within
+* 1.121 to 1.146 V and vddl above 1.114 V, against 0.934 V with the logic on vddd. The strap's
+* drop is 2.55 mA x 2 ohm, 5 mV at tt. Vgs of the decap is the supply, within the kit's 1.6 V.
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
 + m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk
-+ clk_ctl bb_early bb_late ref_tick pk_high qmon_high
++ clk_ctl bb_early bb_late ref_tick pk_high qmon_high vddl
 
 * bias
 xbias bias_en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss bias_cgm
@@ -96,4 +113,7 @@ xrda dmp_a vss vss rsil w=20u l=8u b=0
 xcdd vddd vss cap_cmim w=25u l=25u m=43
 xcde vddd dmp_d cap_cmim w=25u l=25u m=64
 xrdd dmp_d vss vss rsil w=20u l=14u b=0
+* the logic's rail (see the header)
+xrdl vddd vddl vss rsil w=40u l=10u b=0
+xcdl vss vddl vss vss sg13_lv_nmos w=10u l=2u ng=1 m=1560
 .ends iresclk_analog

@@ -83,7 +83,8 @@ def row(r: dict) -> str:
     searched = r.get("band_search_code", r.get("nearest_code", "-"))
     code = f"{searched} (given)" if r.get("code_given") is not None else searched
     if r["exit"] == 0 and "cycles_to_lock" in r:
-        ok = r["settled"] and r["flag_up"] and r["cycles_to_lock"] <= 30 and r["cycles_to_flag"] <= 30
+        ok = (r.get("good", r["settled"] and r["flag_up"]) and r["cycles_to_lock"] is not None
+              and r["cycles_to_lock"] <= 30 and r["cycles_to_flag"] <= 30)
         return (f"| {r['step']} | {added} | {code} | {r['preset_code']} | {r['start_error_deg']:.0f} | "
                 f"{r['cycles_to_lock']} | {r['cycles_to_flag']} | {r['bank_code_end']} | "
                 f"{'locked' if ok else 'MISSED'} | `{r['run_folder']}` |")

@@ -1,19 +1,28 @@
 """Lock bench of iresclk: the closed loop on transistors from a preset code one step off.
 
 Prints (iresclk specification, section Checks, rows lock_time, lock_flag_time, spur,
-spur_stretch and power):
+spur_stretch and power), for a good run only:
   cycles_to_lock = N   comparison cycles from injection enable until the I tank's phase
                        against the incoming clock stays within 5 degrees of its settled value
-                       to the end of the run, which goes on at least 20 cycles longer
-  cycles_to_flag = N   comparison cycles from injection enable until the lock flag rises and
-                       stays up to the end of the same run
+                       to the end of the run, which goes on at least 20 cycles longer; every
+                       cycle from there on a locked one (measure.phase_per_cycle: coherent,
+                       32 oscillator periods), so that no beat reads as settled
+  cycles_to_flag = N   comparison cycles from injection enable until the lock flag rises; it
+                       stays up to the end of the same run, which goes on at least 8 cycles
+                       after it rises
   spur_dbc = X         the larger sideband at 218.75 MHz offset of the far lane tap of the I+
                        wire (1.05 mm), dBc, Hann-windowed over the locked tail
-  total_mw = X         what the supplies deliver to the whole deck (every supply pin, the
-                       package's bonds included), averaged over the locked tail
+  total_mw = X         what the supplies deliver to the whole transistor deck (every supply
+                       pin, the package's bonds included), averaged over the locked tail, less
+                       what the logic's load model takes (the logic's own power is the row
+                       logic_power, from the routed logic)
 The locked tail is every whole comparison cycle from the settling cycle to the end of the run
 (at least 20). The run's summary (lock_summary.json in the run folder, and standard error)
 also records the locked quadrature error at the far lane taps (a diagnostic).
+
+A run without figures prints none and exits 1: the phase not settled with 20 cycles to spare
+by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; or a false lock, a flag
+that rises before the phase has settled (before cycles_to_lock) or falls again after rising.
 
 What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff):
   1. On the lean deck of benches/bank.py (the IP's own top level without the blocks past the
@@ -29,27 +38,31 @@ What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signo
      aims the starting error.
   2. The closed loop: every analog block as transistors (analog/iresclk_top.spice) behind the
      package of benches/loop.py (a bond wire on each supply pin), the logic (rtl/, through the
-     bench wrapper benches/cosim/lock_preset.sv) under d_cosim, the bank preset to the picked
-     code plus $SIGNOFF_PRESET (-1 or +1) and the amplitude code from step 1, from the
-     operating point of that state. One ngspice session in pipe mode (stop, alter, resume):
+     bench wrapper benches/cosim/lock_preset.sv) under d_cosim with the load model of its
+     supply current on its rail vddl (benches/loop.py, LOGIC_CURRENT: an estimate, from the routed
+     logic's gate-level run, started on the clk_ctl edge that enables injection), the bank
+     preset to the picked code plus $SIGNOFF_PRESET (-1 or +1) and the amplitude code from
+     step 1, from the operating point of that state. One ngspice session in pipe mode (stop,
+     alter, resume):
      - a 40 fC kick into the I tank starts the oscillator at time 0; the reset is held and
        the clock absent until the oscillator's chain gives a regular clk_ctl edge (64
        oscillator periods after the one before: regular_edge);
+     - there the preset is checked (check_preset): the preset code's free-running frequency
+       in this deck must lie one bank step from the band-search code's, on the side the
+       preset names; else the run ends with an error;
      - just after that edge the reset is released (lock_preset deposits the sequencer in
        WAIT_INJ, SYNC_AT_RELEASE), so injection enables on the next clk_ctl edge, 64
        oscillator periods later; the clock starts about one comparison cycle before
        enable, at the time that puts the I tank TARGET_ERROR degrees from its locked phase
        (the free-running phase extrapolated from the run, the locked phase from step 1);
      - the run goes on in steps of CHUNK comparison cycles until the phase has settled and
-       held for HOLD cycles and the lock flag is up, or N_BOUND cycles after enable.
+       held for HOLD cycles and the flag has been up FLAG_HOLD cycles, until the flag falls
+       after rising (a false lock), or N_BOUND cycles after enable.
   3. The starting error is measured against the run's own settled phase; under 90 degrees
      (section Checks asks at least 90) the closed loop runs once more, aimed past the first
      run's miss (retarget). Still under 90 is an error.
-Figures that fail: a run not settled with HOLD cycles to spare by N_BOUND prints
-cycles_to_lock = N_BOUND + 1; a flag not up at the end prints cycles_to_flag = N_BOUND + 1;
-without a settled tail spur_dbc and total_mw can't be measured, and the bench exits 1 after
-printing the two counts. A flag already high at injection enable is an error (exit 1).
-Exits non-zero when a simulation fails or a figure can't be measured.
+A flag already high at injection enable is an error. Exits non-zero when a simulation fails
+or a figure can't be measured.
 """
 from __future__ import annotations
 
@@ -79,6 +92,8 @@ RESET_INJ = 32                     # inj_code reset value: the injection code in
 INJ_WAIT = 1                       # clk_ctl edges from the reset's release to injection enable
 N_BOUND = 60                       # comparison cycles after enable at most
 HOLD = 20                          # cycles the settled phase must hold (section Checks)
+FLAG_HOLD = 8                      # cycles the run goes on after the flag rises, the flag held
+                                   # (section Checks)
 CHUNK = 1                          # cycles simulated between two looks at the run, after
                                    # the first look HOLD + 1 cycles after enable
 FINAL = 10                         # the settled phase: mean of the last FINAL cycles
@@ -102,8 +117,8 @@ T_CLOCK_OFF = 1.0                  # the clock's start before it is set: never i
 H_STEP = 1.0 / F_REF / 50          # maximum step: 50 a clock period (trap)
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
          "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
-         "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)"] + \
-        [f"i({s})" for s in loop.SUPPLY_SOURCES]
+         "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddd)",
+         "v(vddl)", "v(vss)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
 FAR_TAPS = {"i_p": "v(xana.ip_l4)", "q_p": "v(xana.qp_l4)", "i_n": "v(xana.in_l4)",
             "q_n": "v(xana.qn_l4)"}
 RTL = ([p.relative_to(cosim.ROOT).as_posix() for p in cosim.rtl_sources()]
@@ -116,6 +131,10 @@ class BenchError(RuntimeError):
 
 class FlagNotUp(measure.MeasureError):
     """The lock flag is low at the end of the run."""
+
+
+class FalseLock(measure.MeasureError):
+    """The lock flag rose before the phase had settled, or fell again after it rose."""
 
 
 def log(msg: str) -> None:
@@ -195,6 +214,8 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
         freqs = {}
         if code is None:
             code, freqs = band_search_code(lambda c: free_frequency(runs, c, amp))
+        else:
+            freqs = {c: free_frequency(runs, c, amp) for c in (code, code + 1) if c <= 31}
         preset_code = code + preset
         if not 0 <= preset_code <= 31:
             raise BenchError(f"band-search code {code} plus preset {preset} leaves the bank")
@@ -202,9 +223,38 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
     finally:
         runs.close()
     return dict(amp_code=int(amp), amp_walk=walk, code=int(code), preset_code=int(preset_code),
+                free_running_hz={int(k): float(v) for k, v in freqs.items()},
                 free_running_ghz={str(k): v / 1e9 for k, v in sorted(freqs.items())},
                 lean_locked_phase_deg=float(lk["phase_deg"]), lean_locked=bool(lk["locked"]),
                 lean_runs=runs.count, lean_ns=runs.sim_ns)
+
+
+def check_preset(f_free: float, preset: int, code: int, freqs: dict) -> dict:
+    """The preset code's free-running frequency in the closed loop's own deck (before the clock
+    starts) against the lean deck's codes: it must lie one bank step from the band-search
+    code's frequency, on the side the preset names (-1: the next faster code, +1: the next
+    slower one), within half a step of f(code) - preset * step, where step = f(code) -
+    f(code + 1); and on that side of the clock (-1 above it, +1 below). freqs: code -> Hz from
+    the lean deck, holding the band-search code and the next. Raises BenchError otherwise."""
+    if preset not in (-1, 1):
+        raise BenchError(f"preset {preset}: the check knows one step either side only")
+    if code not in freqs or code + 1 not in freqs:
+        raise BenchError(f"the lean deck did not measure codes {code} and {code + 1}: the preset "
+                         "can't be checked")
+    step = freqs[code] - freqs[code + 1]
+    if not step > 0:
+        raise BenchError(f"codes {code} and {code + 1} give a step of {step / 1e6:.1f} MHz")
+    want = freqs[code] - preset * step
+    rec = dict(f_free_ghz=f_free / 1e9, expected_ghz=want / 1e9, step_mhz=step / 1e6,
+               off_steps=(f_free - want) / step)
+    if abs(f_free - want) > 0.5 * step:
+        raise BenchError(f"the preset code runs free at {f_free / 1e9:.4f} GHz, "
+                         f"{rec['off_steps']:+.2f} steps from the {want / 1e9:.4f} GHz of one step "
+                         f"{'above' if preset < 0 else 'below'} the band-search code {code}")
+    if (f_free - F_REF) * preset >= 0:
+        raise BenchError(f"the preset code runs free at {f_free / 1e9:.4f} GHz, on the wrong side "
+                         f"of the {F_REF / 1e9:.1f} GHz clock for preset {preset:+d}")
+    return rec
 
 
 # ---------------------------------------------------------------------------------------------
@@ -240,13 +290,13 @@ def clock_alters(td: float) -> list[str]:
 
 
 def logic_lines(vvp: Path, vdd: float, inverted: set[str]) -> str:
-    """d_cosim lines of the logic; each code net driven by a kit cell on the switching supply
-    from its logic output, an inverter for the nets in `inverted` (whose bits lock_preset
+    """d_cosim lines of the logic; each code net driven by a kit cell on the logic's rail vddl
+    (analog/iresclk_top.spice) from its logic output, an inverter for the nets in `inverted` (whose bits lock_preset
     inverts), else a buffer. The reset: a pulse low just after time 0 (the logic needs an
     event), held low until the bench alters vrel to vdd (the release), through 1 kohm."""
     outs = [(port, f"{net}_l") for port, net in loop.CODE_OUTPUTS] + loop.FLAG_OUTPUTS
     text = cosim.instance("ctl", vvp, loop.LOGIC_INPUTS, outs, vdd)
-    text += "\n".join(f"xdrv_{net} {net} {net}_l vddd vss "
+    text += "\n".join(f"xdrv_{net} {net} {net}_l vddl vss "
                       f"{'sg13g2_inv_1' if net in inverted else 'sg13g2_buf_1'}"
                       for _, net in loop.CODE_OUTPUTS)
     text += "\n* bench inputs of the logic: reset through 1 kohm, SPI idle (chip select high)\n"
@@ -269,6 +319,18 @@ def op_values(preset_code: int, amp_code: int) -> dict:
     return vals
 
 
+def free_period(t, v_osc) -> float:
+    """The free-running oscillator's period from its last ten periods in the waveform."""
+    tc = measure.crossings(t, v_osc, 0.0, rising=True)
+    tc = tc[tc <= t[-1]]
+    if tc.size < 12:
+        raise measure.MeasureError(f"{tc.size} oscillator crossings before {t[-1] * 1e9:.2f} ns")
+    per = float(np.mean(np.diff(tc[-11:])))
+    if not 0.8 / F_REF < per < 1.25 / F_REF:
+        raise measure.MeasureError(f"oscillator period {per * 1e12:.1f} ps: not running near 7 GHz")
+    return per
+
+
 def aim_clock(t, v_osc, t_edge: float, phi_lock: float, target: float) -> tuple[float, float]:
     """The clock's start td for a starting error of `target` degrees, and the predicted enable.
 
@@ -277,13 +339,9 @@ def aim_clock(t, v_osc, t_edge: float, phi_lock: float, target: float) -> tuple[
     one before enable, t_x; its phase against a clock started at td is 360 f (t_x - td) mod
     360 (positive = lags), and that must be phi_lock + target. td is taken in the clock period
     that ends T_LEAD before enable."""
+    per = free_period(t, v_osc)
     tc = measure.crossings(t, v_osc, 0.0, rising=True)
     tc = tc[tc <= t[-1]]
-    if tc.size < 12:
-        raise measure.MeasureError(f"{tc.size} oscillator crossings before {t[-1] * 1e9:.2f} ns")
-    per = float(np.mean(np.diff(tc[-11:])))
-    if not 0.8 / F_REF < per < 1.25 / F_REF:
-        raise measure.MeasureError(f"oscillator period {per * 1e12:.1f} ps: not running near 7 GHz")
     t_en = t_edge + 64 * per
     n = math.floor((t_en - tc[-1]) / per)
     t_x = tc[-1] + n * per
@@ -312,13 +370,41 @@ def regular_edge(t, clk, v_osc, vdd: float, tol: float = 0.01) -> float | None:
     return None
 
 
+def flag_record(t, flag, t_start: float, period: float, threshold: float) -> dict:
+    """The lock flag after t_start: up (it rose), t_rise (its first rise), cycles_to_flag
+    (ceil of (t_rise - t_start) / period: the cycle in which it rose), fell (it fell again
+    after that rise), held (cycles from the rise to the end, while it has not fallen). Raises
+    MeasureError when the flag is already high at t_start (a flag that never rose after
+    enable says nothing of the lock) or the waveform is garbled."""
+    t = np.asarray(t, dtype=float)
+    f = np.asarray(flag, dtype=float)
+    if t.size < 2 or t.size != f.size:
+        raise measure.MeasureError("flag waveform: too short or of another length than its time")
+    if not t[0] <= t_start <= t[-1]:
+        raise measure.MeasureError(f"start {t_start:.3e} s is outside the waveform")
+    if np.interp(t_start, t, f) > threshold:
+        raise measure.MeasureError("the lock flag is already high at injection enable")
+    rises = measure.crossings(t, f, threshold, rising=True)
+    rises = rises[rises > t_start]
+    if rises.size == 0:
+        return dict(up=False, t_rise=None, cycles_to_flag=None, fell=False, held=0.0)
+    t_rise = float(rises[0])
+    falls = measure.crossings(t, f, threshold, rising=False)
+    fell = bool(np.any(falls > t_rise))
+    return dict(up=True, t_rise=t_rise,
+                cycles_to_flag=max(0, int(np.ceil((t_rise - t_start) / period - 1e-9))),
+                fell=fell, held=0.0 if fell else float((t[-1] - t_rise) / period))
+
+
 def run_state(w: dict, vdd: float) -> dict:
-    """Where a run stands: its enable, whole cycles since, settled (with HOLD to spare), flag."""
+    """Where a run stands: its enable, whole cycles since, settled (with HOLD to spare), the
+    flag (up now, held FLAG_HOLD cycles, fell after rising)."""
     t = w["time"]
     try:
         t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
     except measure.MeasureError:
-        return dict(t_en=None, cycles=0, settled=False, flag_up=False)
+        return dict(t_en=None, cycles=0, settled=False, flag_up=False, flag_held=False,
+                    flag_fell=False)
     n = int(math.floor((t[-1] - t_en) / T_CMP + 1e-9))
     settled = False
     if n >= HOLD + 1:
@@ -328,11 +414,17 @@ def run_state(w: dict, vdd: float) -> dict:
             settled = True
         except measure.MeasureError:
             settled = False
-    return dict(t_en=t_en, cycles=n, settled=settled, flag_up=bool(w["v(lock)"][-1] > vdd / 2))
+    fl = flag_record(t, w["v(lock)"], t_en, T_CMP, vdd / 2)
+    return dict(t_en=t_en, cycles=n, settled=settled, flag_up=bool(w["v(lock)"][-1] > vdd / 2),
+                flag_held=fl["up"] and not fl["fell"] and fl["held"] >= FLAG_HOLD,
+                flag_fell=fl["fell"])
 
 
 def should_stop(state: dict) -> bool:
-    return state["cycles"] >= N_BOUND or (state["settled"] and state["flag_up"])
+    """Stop at N_BOUND cycles, once the phase has settled (HOLD to spare) with the flag held
+    FLAG_HOLD cycles, or at once when the flag has fallen after rising (a false lock)."""
+    return (state["cycles"] >= N_BOUND or state["flag_fell"]
+            or (state["settled"] and state["flag_held"]))
 
 
 def ref_rises(w: dict) -> np.ndarray:
@@ -341,10 +433,12 @@ def ref_rises(w: dict) -> np.ndarray:
 
 def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: float,
                 phi_lock: float, target: float = TARGET_ERROR,
-                behavioural: frozenset = frozenset()) -> tuple[dict, dict]:
+                behavioural: frozenset = frozenset(), check=None) -> tuple[dict, dict]:
     """One closed-loop run in a pipe-mode session (step 2 of the module text); returns its
     waveforms and a record of its stops. behavioural: blocks taken from benches/behavioural/
-    in the closed loop (the bring-up of benches/bringup.py; the lean deck stays transistors)."""
+    in the closed loop (the bring-up of benches/bringup.py; the lean deck stays transistors).
+    check(f_free): called with the preset code's free-running frequency in this deck, before
+    the clock starts (check_preset; it raises to end the run there)."""
     run_dir = Path(workdir) / tag
     vvp = cosim.build(run_dir, "lock_preset", [spice.ROOT / s for s in RTL],
                       params=dict(PRESET_BANK=preset_code, PRESET_AMP=amp_code,
@@ -352,10 +446,12 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
                                   SYNC_AT_RELEASE=1))
     inverted = {net for net, bit in op_values(preset_code, amp_code).items() if bit}
     t_max = T_FIRST_MAX + (N_BOUND + 4) * T_CMP
+    dt_load, load_rows = loop.read_logic_current()
     last = None
     for solver in loop.SOLVERS:
         deck = loop.deck(run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd, inverted),
-                         t_stop=t_max, clock=clock_lines(T_CLOCK_OFF), extra=KICK, saves=SAVES,
+                         t_stop=t_max, clock=clock_lines(T_CLOCK_OFF),
+                         extra=KICK + "\n" + loop.logic_load_lines(load_rows), saves=SAVES,
                          solver=solver, analysis=False, behavioural=set(behavioural))
         sess = bank.Session(run_dir, deck, "loop", timeout_s=4 * 3600)
         try:
@@ -401,9 +497,16 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         if not td > t[-1] + 0.1e-9:
             raise BenchError(f"the clock's start {td * 1e9:.3f} ns is not after the look at "
                              f"{t[-1] * 1e9:.3f} ns")
+        # the logic's load model starts on the clk_ctl edge that enables injection
         sess.cmd(f"alter vrel dc = {vdd:g}\n" + "\n".join(clock_alters(td)))
+        for k in range(0, len(load_rows), 50):
+            sess.cmd("\n".join(loop.logic_load_alters(t_en_aim, vdd, dt_load, load_rows)[k:k + 50]))
         rec.update(t_regular_edge_ns=t_edge * 1e9, t_release_ns=float(t[-1]) * 1e9,
-                   t_clock_ns=td * 1e9, t_enable_aimed_ns=t_en_aim * 1e9)
+                   t_clock_ns=td * 1e9, t_enable_aimed_ns=t_en_aim * 1e9,
+                   t_logic_load_ns=t_en_aim * 1e9,
+                   f_free_preset_hz=1.0 / free_period(t, w["v(i_p)"] - w["v(i_n)"]))
+        if check is not None:
+            rec["preset_check"] = check(rec["f_free_preset_hz"])
         log(f"lock: {tag}: regular clk_ctl edge {t_edge * 1e9:.3f} ns, reset released at "
             f"{t[-1] * 1e9:.3f} ns, clock from {td * 1e9:.4f} ns, enable expected at "
             f"{t_en_aim * 1e9:.3f} ns")
@@ -441,23 +544,6 @@ def phase_at(t, v_osc, t_ref, t_at: float) -> float:
         raise measure.MeasureError(f"fewer than three oscillator crossings before {t_at*1e9:.2f} ns")
     k = np.searchsorted(t_ref, t_osc, side="right") - 1
     return math.degrees(np.angle(np.mean(np.exp(2j * np.pi * (t_osc - t_ref[k]) / (t_ref[k + 1] - t_ref[k]))))) % 360.0
-
-
-def cycles_to_flag(t, flag, t_start: float, period: float, threshold: float) -> int:
-    """measure.cycles_to_flag, refusing a flag already high at t_start (a flag that never
-    rose after enable says nothing of the lock). Raises FlagNotUp when the flag is low at the
-    end, MeasureError when it is high at t_start."""
-    t = np.asarray(t, dtype=float)
-    f = np.asarray(flag, dtype=float)
-    if t.size < 2 or t.size != f.size:
-        raise measure.MeasureError("flag waveform: too short or of another length than its time")
-    if not t[0] <= t_start <= t[-1]:
-        raise measure.MeasureError(f"start {t_start:.3e} s is outside the waveform")
-    if np.interp(t_start, t, f) > threshold:
-        raise measure.MeasureError("the lock flag is already high at injection enable")
-    if not f[-1] > threshold:
-        raise FlagNotUp("the lock flag is low at the end of the run")
-    return measure.cycles_to_flag(t, f, t_start, period, threshold)
 
 
 def window(t, v, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
@@ -524,10 +610,28 @@ def supply_power(w: dict, vdd: float, t0: float, t1: float) -> float:
     return float(total)
 
 
-def analyse(w: dict, vdd: float) -> dict:
-    """The run's figures. cycles_to_lock is N_BOUND + 1 when the phase did not settle with
-    HOLD cycles to spare, cycles_to_flag N_BOUND + 1 when the flag is low at the end; the
-    tail's figures (spur, power, quadrature) exist only for a settled run."""
+def load_power(w: dict, t0: float, t1: float, load: dict) -> float:
+    """Mean power (W) that the logic's load model takes over [t0, t1]: its current (known
+    from its rows and start, loop.logic_load_current) times the voltage between the logic's
+    rail vddl and vss."""
+    for key in ("v(vddl)", "v(vss)"):
+        if key not in w:
+            raise measure.MeasureError(f"no {key}: the load model's power can't be taken out")
+    t = w["time"]
+    i = loop.logic_load_current(t, load["t0"], load["vdd"], load["dt"], load["rows"])
+    tw, pw = window(t, (w["v(vddl)"] - w["v(vss)"]) * i, t0, t1)
+    return float(np.trapezoid(pw, tw) / (t1 - t0))
+
+
+def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
+    """The run's figures and its verdicts. settled_ok: the phase settled with HOLD cycles to
+    spare (every cycle from cycles_to_lock on a locked one: coherent, 32 oscillator periods,
+    within TOL_DEG); flag_ok: the flag rose after enable, did not fall, and was held at least
+    FLAG_HOLD cycles; false_lock: it rose before the phase had settled (before cycles_to_lock)
+    or fell again. good: settled, the flag held, no false lock; only a good run has figures
+    (cycles_to_lock, cycles_to_flag and the tail's spur, power and quadrature); the others
+    are None. load: the logic's load model (t0, vdd, dt, rows), whose power total_mw leaves
+    out (it is the logic's, row logic_power); None when the deck had none."""
     t = w["time"]
     t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
     n = int(math.floor((t[-1] - t_en) / T_CMP + 1e-9))
@@ -542,28 +646,53 @@ def analyse(w: dict, vdd: float) -> dict:
         c_lock = measure.cycles_to_settle(phase, TOL_DEG, HOLD, FINAL)
         settled_ok = True
     except measure.MeasureError:
-        c_lock, settled_ok = N_BOUND + 1, False
-    try:
-        c_flag = cycles_to_flag(t, w["v(lock)"], t_en, T_CMP, vdd / 2)
-        flag_ok = True
-    except FlagNotUp:
-        c_flag, flag_ok = N_BOUND + 1, False
+        c_lock, settled_ok = None, False
+    fl = flag_record(t, w["v(lock)"], t_en, T_CMP, vdd / 2)
+    false_lock = fl["up"] and (fl["fell"] or (settled_ok and fl["t_rise"] < t_en + c_lock * T_CMP))
+    flag_ok = fl["up"] and not fl["fell"] and fl["held"] >= FLAG_HOLD
+    good = settled_ok and flag_ok and not false_lock
     code = sum(int(w[f"v(b{i})"][-1] > vdd / 2) << i for i in range(5))
     a = dict(t_en=t_en, cycles=n, phase=phase, settled=settled, start_error=start_error,
-             cycles_to_lock=c_lock, settled_ok=settled_ok, cycles_to_flag=c_flag,
-             flag_ok=flag_ok, bank_code_end=code, tail=None)
-    if settled_ok:
+             settled_ok=settled_ok, settle_cycle=c_lock, flag=fl, flag_ok=flag_ok,
+             false_lock=false_lock, good=good,
+             cycles_to_lock=c_lock if good else None,
+             cycles_to_flag=fl["cycles_to_flag"] if good else None,
+             incoherent_cycles=[int(k) for k in np.nonzero(~phase.ok)[0]],
+             bank_code_end=code, tail=None)
+    if good:
         t0, t1 = t_en + c_lock * T_CMP, t_en + n * T_CMP
         sp = spur_dbc(t, w[FAR_TAPS["i_p"]], t0, t1)
         spd = spur_dbc(t, w[FAR_TAPS["i_p"]] - w[FAR_TAPS["i_n"]], t0, t1)
         q = measure.neighbour_phase_errors(t, {k: w[v] for k, v in FAR_TAPS.items()}, t0, t1)
+        p_all = supply_power(w, vdd, t0, t1)
+        p_load = load_power(w, t0, t1, load) if load is not None else 0.0
         a["tail"] = dict(t0_ns=t0 * 1e9, t1_ns=t1 * 1e9, cycles=n - c_lock,
                          spur_dbc=sp["spur_dbc"], spur_lower_dbc=sp["lower_dbc"],
                          spur_upper_dbc=sp["upper_dbc"], spur_differential_dbc=spd["spur_dbc"],
-                         total_mw=supply_power(w, vdd, t0, t1) * 1e3,
+                         total_mw=(p_all - p_load) * 1e3, supplies_mw=p_all * 1e3,
+                         logic_load_mw=p_load * 1e3,
                          quadrature_errors_deg=[float(x) for x in q],
                          quadrature_error_deg=float(np.max(np.abs(q))))
     return a
+
+
+def verdict(a: dict) -> str | None:
+    """Why a run has no figures (None for a good run)."""
+    if a["false_lock"]:
+        fl = a["flag"]
+        if fl["fell"]:
+            return (f"false lock: the lock flag rose in cycle {fl['cycles_to_flag']} and fell "
+                    "again")
+        return (f"false lock: the lock flag rose in cycle {fl['cycles_to_flag']}, before the "
+                f"phase had settled (cycle {a['settle_cycle']})")
+    if not a["settled_ok"]:
+        return (f"the phase did not settle with {HOLD} cycles to spare in {a['cycles']} cycles "
+                f"(bound {N_BOUND}; cycles not locked ones: {a['incoherent_cycles']})")
+    fl = a["flag"]
+    if not fl["up"]:
+        return f"the lock flag did not rise in {a['cycles']} cycles (bound {N_BOUND})"
+    return (f"the lock flag rose in cycle {fl['cycles_to_flag']} and was held {fl['held']:.1f} "
+            f"cycles, under {FLAG_HOLD}, when the run ended at {a['cycles']} cycles")
 
 
 def retarget(aimed: float, got: float) -> float:
@@ -586,7 +715,8 @@ def plot(w: dict, a: dict, path: Path, title: str, vdd: float) -> None:
     ax[0].plot(k, a["phase"] - a["settled"], "o-", ms=3, label="per comparison cycle")
     ax[0].plot([0.0], [a["start_error"]], "s", color="C3", ms=5, label="at enable")
     ax[0].axhspan(-TOL_DEG, TOL_DEG, color="g", alpha=0.15, label="within 5 deg")
-    ax[0].axvline(min(a["cycles_to_lock"], a["cycles"]), color="k", ls="--", lw=0.8)
+    if a["settle_cycle"] is not None:
+        ax[0].axvline(a["settle_cycle"], color="k", ls="--", lw=0.8)
     ax[0].set_ylabel("I-tank phase\nvs settled (deg)")
     ax[0].legend(loc="upper right", fontsize=8)
     ax[1].plot(cyc, code, drawstyle="steps-post")
@@ -622,7 +752,9 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         tag = s["runs"][-1]["tag"]
         w = measure.read_wrdata(folder / tag / "wave.txt", SAVES)
         vdd = spice.CORNERS[s["corner"]]["vdd"]
-        a = analyse(w, vdd)
+        dt, rows = loop.read_logic_current()
+        load = dict(t0=s["runs"][-1]["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt, rows=rows)
+        a = analyse(w, vdd, load)
     except (OSError, KeyError, IndexError, ValueError, measure.MeasureError) as exc:
         log(f"lock: can't replot {folder}: {exc}")
         return 1
@@ -682,10 +814,16 @@ def main(argv=None) -> int:
         phi = lean["lean_locked_phase_deg"]
         runs = []
         target = TARGET_ERROR
+        dt_load, load_rows = loop.read_logic_current()
+
+        def preset_ok(f_free: float) -> dict:
+            return check_preset(f_free, preset, lean["code"], lean["free_running_hz"])
+
         for tag in ("loop_a", "loop_b"):
             w, rec = closed_loop(workdir, tag, lean["preset_code"], lean["amp_code"], vdd, phi,
-                                 target=target, behavioural=behavioural)
-            a = analyse(w, vdd)
+                                 target=target, behavioural=behavioural, check=preset_ok)
+            load = dict(t0=rec["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt_load, rows=load_rows)
+            a = analyse(w, vdd, load)
             runs.append(dict(tag=tag, aimed_locked_phase_deg=phi, aimed_error_deg=target,
                              start_error_deg=a["start_error"], **rec))
             log(f"lock: {tag}: starting error {a['start_error']:.1f} deg (aimed at {target:.1f}), "
@@ -699,20 +837,28 @@ def main(argv=None) -> int:
         if a["settled_ok"] and abs(a["start_error"]) < 90.0:
             raise BenchError(f"starting phase error {a['start_error']:.1f} deg is under 90 in both runs")
     except (spice.SimulationError, measure.MeasureError, cosim.CosimError, BenchError,
-            bank.BenchError) as exc:
+            bank.BenchError, loop.LoadModelError) as exc:
         log(f"lock: FAILED: {exc}")
         return 1
+    fl = a["flag"]
     summary = dict(corner=c["name"], preset=preset,
                    band_search_code=lean["code"], preset_code=lean["preset_code"],
                    amp_code=lean["amp_code"], amp_walk=lean["amp_walk"],
                    free_running_ghz=lean["free_running_ghz"],
+                   preset_check=runs[-1].get("preset_check"),
                    lean_locked_phase_deg=lean["lean_locked_phase_deg"], runs=runs,
                    start_error_deg=a["start_error"], t_enable_ns=a["t_en"] * 1e9,
                    cycles_run=a["cycles"], settled_phase_deg=a["settled"],
                    cycles_to_lock=a["cycles_to_lock"], settled=a["settled_ok"],
-                   cycles_to_flag=a["cycles_to_flag"], flag_up=a["flag_ok"],
+                   settle_cycle=a["settle_cycle"], incoherent_cycles=a["incoherent_cycles"],
+                   cycles_to_flag=a["cycles_to_flag"], flag_up=fl["up"], flag_held=fl["held"],
+                   flag_fell=fl["fell"], flag_cycle=fl["cycles_to_flag"],
+                   false_lock=a["false_lock"], good=a["good"], verdict=verdict(a),
                    bank_code_end=a["bank_code_end"], tail=a["tail"],
                    package=dict(r_bond_ohm=loop.R_BOND, l_bond_nh=loop.L_BOND * 1e9),
+                   logic_load=dict(file=loop.LOGIC_CURRENT.relative_to(spice.ROOT).as_posix(),
+                                   t0_ns=runs[-1]["t_logic_load_ns"], scale=vdd / loop.LOGIC_VDD,
+                                   mean_ma=float(np.mean(load_rows)) * 1e3 * vdd / loop.LOGIC_VDD),
                    core_minutes=cost.core_seconds() / 60, wall_minutes=(time.monotonic() - t_wall) / 60,
                    behavioural=sorted(behavioural),
                    source=spice.netlist_source(spice.netlist_path(workdir)) if not behavioural else
@@ -724,18 +870,15 @@ def main(argv=None) -> int:
             c["name"], preset, lean["preset_code"], lean["code"], summary["source"],
             f"benches/lock.py{', ' + args.run_name if args.run_name else ''}, run folder "
             f"{workdir.name}"), vdd)
-    if not a["settled_ok"]:
-        log(f"lock: the phase did not settle with {HOLD} cycles to spare in {a['cycles']} cycles "
-            f"(bound {N_BOUND}): cycles_to_lock = {N_BOUND + 1} fails the row")
-    if not a["flag_ok"]:
-        log(f"lock: the lock flag is not up at the end: cycles_to_flag = {N_BOUND + 1} fails the row")
+    if not a["good"]:
+        log(f"lock: FAILED: {verdict(a)}: no figure")
+        return 1
     print(f"cycles_to_lock = {a['cycles_to_lock']}")
     print(f"cycles_to_flag = {a['cycles_to_flag']}")
-    if a["tail"] is None:
-        log("lock: no settled tail: spur_dbc and total_mw can't be measured")
-        return 1
     log(f"lock: locked tail of {a['tail']['cycles']} cycles: quadrature error "
-        f"{a['tail']['quadrature_error_deg']:.2f} deg at the far lane taps (diagnostic)")
+        f"{a['tail']['quadrature_error_deg']:.2f} deg at the far lane taps (diagnostic); the "
+        f"supplies deliver {a['tail']['supplies_mw']:.3f} mW, of which the logic's load model "
+        f"takes {a['tail']['logic_load_mw']:.3f} mW (left out of total_mw)")
     print(f"spur_dbc = {a['tail']['spur_dbc']:.2f}")
     print(f"total_mw = {a['tail']['total_mw']:.3f}")
     return 0

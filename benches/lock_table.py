@@ -4,8 +4,9 @@
 
 Each folder is one run of benches/lock.py; the table gives its corner, preset, codes, starting
 phase error, the four figures, the locked quadrature error (a diagnostic), the cycles run and
-the run's core-minutes. A figure from a run that did not settle, or whose flag is not up, is
-marked as failing. A folder without a summary (a run that failed) is listed as failed.
+the run's core-minutes. A run without figures (not settled, the flag not held, a false lock)
+gives its verdict in their place. A folder without a summary (a run that failed) is listed as
+failed.
 """
 from __future__ import annotations
 
@@ -31,8 +32,11 @@ def row(folder: Path) -> str:
     if not summ.is_file():
         return f"| {folder.name} | failed: no lock_summary.json |" + " |" * (NCOL - 2)
     s = json.loads(summ.read_text())
-    lock = f"{s['cycles_to_lock']}" + ("" if s["settled"] else " (not settled: fails)")
-    flag = f"{s['cycles_to_flag']}" + ("" if s["flag_up"] else " (flag not up: fails)")
+    if "good" in s and not s["good"]:
+        lock = flag = f"no figure: {s['verdict']}"
+    else:
+        lock = f"{s['cycles_to_lock']}" + ("" if s["settled"] else " (not settled: fails)")
+        flag = f"{s['cycles_to_flag']}" + ("" if s["flag_up"] else " (flag not up: fails)")
     tail = s.get("tail") or {}
     reruns = len(s.get("runs", [])) - 1
     err = f"{s['start_error_deg']:.1f}" + (f" (after {reruns} rerun)" if reruns > 0 else "")

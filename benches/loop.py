@@ -11,18 +11,20 @@ The deck holds:
   on each side, 25 ps 20-80% edges (iresclk specification, section Checks);
 - the wires' lane loads inside clk_wire;
 - the supply network (`supply_lines`): the IP's three supply pins (vdd, the analog supply;
-  vddd, the switching supply of the dividers, detector, comparators and the logic's cells;
-  vss) each behind a bond wire of the package, R_BOND and L_BOND (two bonds in parallel for
+  vddd, the switching supply of the dividers, detector, comparators and, through its strap,
+  the logic's rail vddl; vss) each behind a bond wire of the package, R_BOND and L_BOND (two bonds in parallel for
   vss), from ideal sources at the package's far side; no ideal source sits on an IP pin. The
   IP's own decoupling (kit MIM) is in analog/iresclk_top.spice;
 - the logic (rtl/iresclk_ctrl.sv, through the bench wrapper benches/cosim/lock_preset.sv that
   presets its codes) under d_cosim; each logic output drives its analog net through a kit
-  sg13g2_buf_1, as the logic's own output cells would.
+  sg13g2_buf_1 on the logic's rail vddl, as the logic's own output cells would; and the load
+  model of the logic's supply current on vddl (LOGIC_CURRENT, below).
 Blocks named in `behavioural` are taken from benches/behavioural/ instead of their transistor
 leaf (the bring-up path: close the loop on stand-ins first, then swap one block at a time).
 """
 from __future__ import annotations
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -71,6 +73,124 @@ def supply_lines() -> str:
         f"rbond_s vss bnd_s {R_BOND / 2:g}",
         f"lbond_s bnd_s 0 {L_BOND / 2:g}",
     ])
+
+
+# The logic's supply current (a load model; under d_cosim the RTL draws nothing): the routed
+# iresclk_ctrl's locked-state current from its rail vddl (analog/iresclk_top.spice) to vss
+# over one clk_ctl cycle, from its
+# gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py; t = 0 is
+# clk_ctl's rising edge at the logic's clock pin). In the deck, one current source for each
+# row that carries at least QUIET_FRAC of the mean, a triangle pulse two rows wide peaking at
+# its row's time and repeating every clk_ctl period, and one source for the quiet rest, their
+# mean as a constant: the file's cycle, linearly interpolated, every period, but for the quiet
+# rows' shape (in the file of 0768c52: 35 of 200 rows kept, and the cycle's harmonics up to
+# the 29th within 0.023 mA of the file's, whose 218.75 MHz content is 5.03 mA; every source is
+# a time step the simulator must take, and 200 of them made a lock run some 25 % dearer). The
+# sources sit idle (zero) until the bench sets their start (logic_load_alters) on a clk_ctl
+# rising edge of the run: so the load follows the run's own clk_ctl, and the locked loop's
+# clk_ctl period is exactly the file's. An estimate, and what it leaves out: what the file's
+# header says (glitches, each transition's real current shape, early paths, cycle-to-cycle
+# changes, the logic's own decoupling and its supply grid's resistance), the logic's current
+# before that edge (the reset and the free-running start), and the corners: the file is the
+# typical corner's; at another corner each charge is scaled by its supply (C V), the timing
+# kept.
+LOGIC_CURRENT = ROOT / "flow" / "logic_current_tt.csv"
+LOGIC_VDD = 1.2                            # the file's supply (typical)
+LOGIC_PERIOD = 2 * T_CMP                   # clk_ctl, 9.142857 ns
+QUIET_FRAC = 0.1                           # a row under 0.1 of the mean joins the constant
+PULSE_TOP = 1e-15                          # a triangle's top: ngspice reads a width of 0 as
+                                           # "not given" (the run's length)
+
+
+class LoadModelError(ValueError):
+    """The logic's current file is missing, garbled or not one clk_ctl cycle."""
+
+
+def read_logic_current(path: Path = LOGIC_CURRENT) -> tuple[float, list[float]]:
+    """(row step in s, the rows' currents in A) of the logic's current file: '#' comment
+    lines, the header t_ns,i_ma, then rows from t = 0 at a uniform step that fill exactly
+    one clk_ctl period; every current finite and not negative."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise LoadModelError(f"the logic's current file {path}: {exc}") from exc
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip() and not ln.startswith("#")]
+    if not lines or lines[0].replace(" ", "") != "t_ns,i_ma":
+        raise LoadModelError(f"{path}: no header t_ns,i_ma")
+    t_ns, i_ma = [], []
+    for ln in lines[1:]:
+        f = ln.split(",")
+        try:
+            if len(f) != 2:
+                raise ValueError(ln)
+            t_ns.append(float(f[0]))
+            i_ma.append(float(f[1]))
+        except ValueError as exc:
+            raise LoadModelError(f"{path}: the row {ln!r} is not two numbers") from exc
+    n = len(t_ns)
+    if n < 8:
+        raise LoadModelError(f"{path}: {n} rows, not a cycle")
+    dt = LOGIC_PERIOD * 1e9 / n
+    if any(abs(t - k * dt) > 1e-4 * dt + 1e-6 for k, t in enumerate(t_ns)):
+        raise LoadModelError(f"{path}: the rows are not {n} steps of {dt:.6f} ns from 0 over one "
+                             f"clk_ctl period of {LOGIC_PERIOD * 1e9:.6f} ns")
+    if not all(math.isfinite(i) and i >= 0 for i in i_ma):
+        raise LoadModelError(f"{path}: a current is negative or not finite")
+    return dt * 1e-9, [i * 1e-3 for i in i_ma]
+
+
+def load_model(rows: list[float]) -> tuple[list[tuple[int, float]], float]:
+    """The rows the deck draws as triangles, [(row, A)], and the constant (A) for the rest."""
+    mean = sum(rows) / len(rows)
+    kept = [(k, i) for k, i in enumerate(rows) if i >= QUIET_FRAC * mean]
+    quiet = [i for i in rows if i < QUIET_FRAC * mean]
+    return kept, (sum(quiet) / len(rows) if quiet else 0.0)
+
+
+def logic_load_lines(rows: list[float]) -> str:
+    """The load model's sources between the logic's rail vddl and vss, idle until
+    logic_load_alters."""
+    kept, _ = load_model(rows)
+    return "\n".join(["* the logic's supply current, a load model (benches/loop.py, "
+                      "LOGIC_CURRENT), idle until set"]
+                     + [f"ilg{k} vddl vss pulse(0 0 1 1e-12 1e-12 {PULSE_TOP:g} 1)" for k, _ in kept]
+                     + ["ilgq vddl vss pulse(0 0 1 1e-12 1e-12 1 2)"])
+
+
+def logic_load_alters(t0: float, vdd: float, dt: float, rows: list[float]) -> list[str]:
+    """alter lines that start the load model's cycle at t0 (a clk_ctl rising edge, at least
+    one row step ahead of the session's time): a kept row k's triangle rises from
+    t0 + (k-1) dt, peaks at t0 + k dt, returns to zero at t0 + (k+1) dt, every clk_ctl
+    period; the constant rises from t0 - dt to t0 and holds. Each current scaled by
+    vdd / LOGIC_VDD."""
+    scale = vdd / LOGIC_VDD
+    kept, quiet = load_model(rows)
+    out = [f"alter @ilg{k}[pulse] = [ 0 {i * scale:.6e} {t0 + (k - 1) * dt:.9e} {dt:.6e} "
+           f"{dt:.6e} {PULSE_TOP:g} {LOGIC_PERIOD:.9e} ]" for k, i in kept]
+    out.append(f"alter @ilgq[pulse] = [ 0 {quiet * scale:.6e} {t0 - dt:.9e} {dt:.6e} {dt:.6e} "
+               f"1 2 ]")
+    return out
+
+
+def logic_load_current(t, t0: float, vdd: float, dt: float, rows: list[float]):
+    """The load model's current (A) at the times t, started at t0 as logic_load_alters does:
+    zero before t0 - dt; then the kept rows' triangles, periodic, and the constant."""
+    import numpy as np
+    t = np.asarray(t, dtype=float)
+    kept, quiet = load_model(rows)
+    scale = vdd / LOGIC_VDD
+    n = len(rows)
+    x = (t - t0) / dt                       # in rows from t0
+    out = np.clip(x + 1.0, 0.0, 1.0) * quiet
+    for k, i in kept:
+        # the triangle of row k: centred on k + m n (m = 0, 1, ...), two rows wide
+        d = x - k
+        m = np.floor((d + 1.0) / n)
+        m = np.maximum(m, 0)                 # no triangle before its first one
+        u = d - m * n
+        out += i * np.clip(1.0 - np.abs(u), 0.0, None)
+    return out * scale
 
 
 # Solver settings, tried in this order when the operating point fails (see run_deck).
@@ -210,7 +330,7 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
     tstep = tstep or (1 / F_REF / 50)
     ana_ports = ("vdd vddd vss ref_p ref_n i_p i_n q_p q_n bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 "
                  "g0 g1 g2 g3 g4 g5 inj_en m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk "
-                 "clk_ctl bb_early bb_late ref_tick pk_high qmon_high")
+                 "clk_ctl bb_early bb_late ref_tick pk_high qmon_high vddl")
     parts = [
         "* iresclk closed loop (written by benches/loop.py)",
         f".include {hdr}",

@@ -88,8 +88,36 @@ def frequency(t, v, level: float = 0.0, t_from: float | None = None, t_to: float
     return (tc.size - 1) / (tc[-1] - tc[0])
 
 
+class CyclePhase(np.ndarray):
+    """The phase series of phase_per_cycle (degrees, unwrapped, positive = oscillator lags),
+    with per-cycle arrays beside it: .edges (oscillator rising crossings in the cycle),
+    .periods (oscillator periods in a comparison cycle at the cycle's own mean period),
+    .coherence (|mean of exp(j phase)| over the crossings, 1 for a constant phase), and .ok,
+    the cycles that can be locked ones (round(periods) the expected count, coherence at least
+    the bound)."""
+
+    def __new__(cls, phase, edges, periods, coherence, ok):
+        obj = np.asarray(phase, dtype=float).view(cls)
+        obj.edges = np.asarray(edges, dtype=int)
+        obj.periods = np.asarray(periods, dtype=float)
+        obj.coherence = np.asarray(coherence, dtype=float)
+        obj.ok = np.asarray(ok, dtype=bool)
+        return obj
+
+    def __array_finalize__(self, obj):
+        if obj is None:
+            return
+        for name in ("edges", "periods", "coherence", "ok"):
+            setattr(self, name, getattr(obj, name, None))
+
+
+EDGES_PER_CYCLE = 32      # oscillator periods in a comparison cycle (the chain divides by 32)
+MIN_COHERENCE = 0.9       # |mean exp(j phase)| of a locked cycle's edges
+
+
 def phase_per_cycle(t, v_osc, t_ref_rise: np.ndarray, t_start: float, period: float,
-                    n_cycles: int) -> np.ndarray:
+                    n_cycles: int, edges: int = EDGES_PER_CYCLE,
+                    min_coherence: float = MIN_COHERENCE) -> CyclePhase:
     """Phase of an oscillator against a reference clock, one value per comparison cycle.
 
     v_osc is the differential oscillator voltage; t_ref_rise the reference's rising crossings.
@@ -97,6 +125,18 @@ def phase_per_cycle(t, v_osc, t_ref_rise: np.ndarray, t_start: float, period: fl
     last reference rising crossing before it, taken in (-180, 180]. Cycle k covers
     [t_start + k*period, t_start + (k+1)*period); its value is the circular mean of the
     crossings in it. The series is unwrapped, in degrees: positive = oscillator lags.
+
+    A circular mean alone cannot tell a beat: an oscillator k x 218.75 MHz off the reference
+    gains k whole periods a comparison cycle, so every cycle's mean comes out the same. So
+    each cycle also carries its oscillator periods (period over the cycle's mean oscillator
+    period, from its first and last crossings) and its coherence (|mean exp(j phase)|), and
+    is marked ok only when the periods round to `edges` and the coherence is at least
+    min_coherence. A beat k x 218.75 MHz off turns the phase k times round within the cycle
+    (coherence near 0) and holds 32 + k periods; one 100 MHz off turns it by 165 degrees
+    (coherence 0.69). The periods, not the raw count of crossings, are compared, so that a
+    locked edge on a cycle's boundary (counted in one cycle or the next by a femtosecond)
+    does not mark two locked cycles. cycles_to_settle counts a cycle that is not ok as off
+    its settled value.
     """
     t_ref = np.asarray(t_ref_rise, dtype=float)
     if t_ref.size < 3 or np.any(np.diff(t_ref) <= 0):
@@ -104,18 +144,31 @@ def phase_per_cycle(t, v_osc, t_ref_rise: np.ndarray, t_start: float, period: fl
     t_osc = crossings(t, v_osc, 0.0, rising=True)
     if period <= 0 or n_cycles < 1:
         raise MeasureError("period and cycle count must be positive")
+    if edges < 2 or not 0.0 < min_coherence <= 1.0:
+        raise MeasureError(f"edges {edges} and coherence bound {min_coherence}: out of range")
     t_osc = t_osc[(t_osc > t_ref[0]) & (t_osc < t_ref[-1])]
     k = np.searchsorted(t_ref, t_osc, side="right") - 1
     t_period = t_ref[k + 1] - t_ref[k]
     ph = 2 * np.pi * (t_osc - t_ref[k]) / t_period
     out = np.empty(n_cycles)
+    count = np.empty(n_cycles, dtype=int)
+    periods = np.empty(n_cycles)
+    coh = np.empty(n_cycles)
     for c in range(n_cycles):
         lo, hi = t_start + c * period, t_start + (c + 1) * period
+        if hi > t_ref[-1]:
+            raise MeasureError(f"comparison cycle {c} ends after the reference's last edge")
         sel = (t_osc >= lo) & (t_osc < hi)
-        if np.count_nonzero(sel) < 2:
-            raise MeasureError(f"comparison cycle {c} holds {np.count_nonzero(sel)} oscillator edges")
-        out[c] = np.angle(np.mean(np.exp(1j * ph[sel])))
-    return np.degrees(np.unwrap(out))
+        count[c] = np.count_nonzero(sel)
+        if count[c] < 2:
+            raise MeasureError(f"comparison cycle {c} holds {count[c]} oscillator edges")
+        tc = t_osc[sel]
+        periods[c] = period * (count[c] - 1) / (tc[-1] - tc[0])
+        z = np.mean(np.exp(1j * ph[sel]))
+        out[c] = np.angle(z)
+        coh[c] = abs(z)
+    ok = (np.rint(periods).astype(int) == edges) & (coh >= min_coherence)
+    return CyclePhase(np.degrees(np.unwrap(out)), count, periods, coh, ok)
 
 
 def cycles_to_settle(phase_deg, tol_deg: float = 5.0, tail_cycles: int = 20,
@@ -124,13 +177,23 @@ def cycles_to_settle(phase_deg, tol_deg: float = 5.0, tail_cycles: int = 20,
 
     The settled value is the mean of the last final_cycles values. Returns k, the first cycle
     from which every later value is within tol_deg; the run must go on at least tail_cycles
-    after k, else MeasureError (the run is too short to call it settled).
+    after k, else MeasureError (the run is too short to call it settled). A series from
+    phase_per_cycle also carries .ok: a cycle that is not ok (wrong edge count, incoherent: a
+    beat) counts as off, and one among the last final_cycles leaves no settled value at all.
     """
     p = np.asarray(phase_deg, dtype=float)
     if p.ndim != 1 or p.size < final_cycles + 1 or not np.all(np.isfinite(p)):
         raise MeasureError(f"a phase series of {p.size} finite values is too short")
+    ok = getattr(phase_deg, "ok", None)
+    ok = np.ones(p.size, dtype=bool) if ok is None else np.asarray(ok, dtype=bool)
+    if ok.shape != p.shape:
+        raise MeasureError("the series' per-cycle marks differ from it in length")
+    if not np.all(ok[-final_cycles:]):
+        bad = [int(i) for i in np.nonzero(~ok)[0] if i >= p.size - final_cycles]
+        raise MeasureError(f"cycles {bad} of the last {final_cycles} are not locked ones (edge "
+                           "count or coherence): no settled phase")
     settled = p[-final_cycles:].mean()
-    off = np.abs(p - settled) > tol_deg
+    off = (np.abs(p - settled) > tol_deg) | ~ok
     bad = np.nonzero(off)[0]
     k = 0 if bad.size == 0 else int(bad[-1]) + 1
     if p.size - k < tail_cycles:
@@ -293,3 +356,50 @@ def worst_abs(values) -> float:
     if v.size == 0 or not np.all(np.isfinite(v)):
         raise MeasureError("no finite values to take the worst of")
     return float(np.max(np.abs(v)))
+
+
+# ---------------------------------------------------------------------------------------------
+# The phase sampler's code (osc_ph; rtl/lock_det.sv's header gives its meaning)
+
+GRAY = (0b00, 0b01, 0b11, 0b10)   # osc_ph for the divide-by-2 state k = 0, 1, 2, 3
+
+
+def sampled_codes(t, clk, bit0, bit1, threshold: float, t_from: float = 0.0,
+                  before: float = 50e-12) -> list[tuple[float, int]]:
+    """The phase sampler's 2-bit code as the logic's input register takes it: at each rising
+    crossing of clk (after t_from) the bits' levels `before` seconds ahead of the edge.
+    Returns [(edge time, code)], code = bit1 * 2 + bit0."""
+    t, c = _check(t, clk)
+    _, b0 = _check(t, bit0)
+    _, b1 = _check(t, bit1)
+    edges = crossings(t, c, threshold, rising=True)
+    edges = edges[(edges > t_from) & (edges - before > t[0])]
+    out = []
+    for e in edges:
+        v0 = float(np.interp(e - before, t, b0)) > threshold
+        v1 = float(np.interp(e - before, t, b1)) > threshold
+        out.append((float(e), int(v1) * 2 + int(v0)))
+    return out
+
+
+def code_travel(codes) -> dict:
+    """The Gray walk of a sequence of osc_ph codes: steps (+1: the oscillator gains half a
+    cycle, -1 loses it, the jumps of 2 apart), jumps (both bits changed), span (the largest
+    less the smallest of the summed steps: a net travel of 2 or more states is a beat) and
+    holds (no jump and a span of at most 1: the code keeps one value or dithers between two
+    neighbours)."""
+    states = []
+    for c in codes:
+        if c not in GRAY:
+            raise MeasureError(f"osc_ph code {c!r} is not a 2-bit code")
+        states.append(GRAY.index(c))
+    pos, walk, jumps = 0, [0], 0
+    for a, b in zip(states[:-1], states[1:]):
+        d = (b - a) % 4
+        if d == 2:
+            jumps += 1
+            continue
+        pos += {0: 0, 1: 1, 3: -1}[d]
+        walk.append(pos)
+    span = max(walk) - min(walk)
+    return dict(states=states, jumps=jumps, span=span, holds=jumps == 0 and span <= 1)

@@ -150,21 +150,52 @@ def test_sine_args_set_the_start_and_refuse_a_phase():
     assert "src_p " in text and "src_n " in text
 
 
-# --- flag and settling counts -------------------------------------------------------------------
+# --- the flag ---------------------------------------------------------------------------------
 
-def test_cycles_to_flag_exact_and_refusals():
-    t = np.linspace(0, 20 * T_CMP, 20001)
+def test_flag_record_rise_fall_and_hold():
+    t = np.linspace(0, 30 * T_CMP, 30001)
     t_en = 1 * T_CMP
-    flag = np.where(t > t_en + 2.5 * T_CMP, VDD, 0.0)
-    assert lock.cycles_to_flag(t, flag, t_en, T_CMP, VDD / 2) == 3
-    with pytest.raises(lock.FlagNotUp):
-        lock.cycles_to_flag(t, np.zeros_like(t), t_en, T_CMP, VDD / 2)
-    high = np.full_like(t, VDD)
-    with pytest.raises(measure.MeasureError) as exc:
-        lock.cycles_to_flag(t, high, t_en, T_CMP, VDD / 2)
-    assert not isinstance(exc.value, lock.FlagNotUp)
+    flag = np.where(t > t_en + 19.5 * T_CMP, VDD, 0.0)
+    fl = lock.flag_record(t, flag, t_en, T_CMP, VDD / 2)
+    assert fl["up"] and not fl["fell"] and fl["cycles_to_flag"] == 20
+    assert fl["held"] == pytest.approx(30 - 20.5, abs=0.01)
+    glitch = np.where((t > t_en + 19.5 * T_CMP) & ~((t > t_en + 24 * T_CMP) & (t < t_en + 25 * T_CMP)),
+                      VDD, 0.0)
+    fl = lock.flag_record(t, glitch, t_en, T_CMP, VDD / 2)
+    assert fl["up"] and fl["fell"] and fl["cycles_to_flag"] == 20 and fl["held"] == 0.0
+    fl = lock.flag_record(t, np.zeros_like(t), t_en, T_CMP, VDD / 2)
+    assert not fl["up"] and fl["cycles_to_flag"] is None
     with pytest.raises(measure.MeasureError):
-        lock.cycles_to_flag(t, flag[:-1], t_en, T_CMP, VDD / 2)
+        lock.flag_record(t, np.full_like(t, VDD), t_en, T_CMP, VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        lock.flag_record(t, flag[:-1], t_en, T_CMP, VDD / 2)
+
+
+# --- the preset ---------------------------------------------------------------------------------
+
+FREQS = {12: 7.020e9, 13: 6.990e9}          # band search ends at 12; a step of 30 MHz
+
+
+@pytest.mark.parametrize("preset,f", [(-1, 7.050e9), (-1, 7.040e9), (1, 6.990e9), (1, 6.978e9)])
+def test_check_preset_takes_one_step_on_the_named_side(preset, f):
+    rec = lock.check_preset(f, preset, 12, FREQS)
+    assert abs(rec["off_steps"]) < 0.5 and rec["step_mhz"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("preset,f", [(-1, 7.020e9), (-1, 7.070e9), (1, 7.020e9), (1, 6.955e9),
+                                      (1, 7.001e9)])
+def test_check_preset_refuses_another_code(preset, f):
+    with pytest.raises(lock.BenchError):
+        lock.check_preset(f, preset, 12, FREQS)
+
+
+def test_check_preset_refuses_a_wrong_side_of_the_clock_and_missing_codes():
+    with pytest.raises(lock.BenchError):         # one step below, but still above the clock
+        lock.check_preset(7.003e9, 1, 12, {12: 7.018e9, 13: 7.004e9})
+    with pytest.raises(lock.BenchError):
+        lock.check_preset(7.05e9, -1, 12, {12: 7.02e9})
+    with pytest.raises(lock.BenchError):
+        lock.check_preset(7.05e9, 2, 12, FREQS)
 
 
 # --- spur and power -----------------------------------------------------------------------------
@@ -227,28 +258,41 @@ def test_supply_power_known_currents():
 # --- analyse and main on synthetic runs ---------------------------------------------------------
 
 T_EN = 5e-9
+LOAD_DT, LOAD_ROWS = loop.read_logic_current()
 
 
-def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0):
-    """A synthetic closed-loop run: the clock at F, the I tank lagging it by phase_deg(t),
-    injection enabled at T_EN, the flag rising flag_at_cycles after it (None: never)."""
+def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0, flag_falls_at=None,
+         offset_hz=0.0):
+    """A synthetic closed-loop run: the clock at F, the I tank lagging it by phase_deg(t) (and
+    offset_hz above it), injection enabled at T_EN, the flag rising flag_at_cycles after it
+    (None: never) and falling at flag_falls_at (None: never); the supplies deliver 24 mW, of
+    which the logic's load model (started at T_EN) takes 1.2 V times its current."""
     t_end = T_EN + (n_cycles + 0.02) * T_CMP
     t = np.arange(0, t_end, 1 / (F * 40))
-    ph = np.radians(phase_deg(t))
+    ph = np.radians(phase_deg(t)) - 2 * np.pi * offset_hz * t
     wt = 2 * np.pi * F * t
     m = 2 * 10 ** (spur_db / 20)
     amp = 0.3 * (1 + m * np.cos(2 * np.pi * t / T_CMP))
+    flag = np.zeros_like(t)
+    if flag_at_cycles is not None:
+        flag = np.where(t > T_EN + flag_at_cycles * T_CMP, VDD, 0.0)
+        if flag_falls_at is not None:
+            flag[t > T_EN + flag_falls_at * T_CMP] = 0.0
     w = {"time": t, "v(ref_p)": 0.8 + 0.25 * np.sin(wt), "v(ref_n)": 0.8 - 0.25 * np.sin(wt),
          "v(i_p)": 1.0 + 0.4 * np.sin(wt - ph), "v(i_n)": 1.0 - 0.4 * np.sin(wt - ph),
-         "v(inj_en)": np.clip((t - T_EN) / 20e-12 + 0.5, 0, 1) * VDD,
-         "v(lock)": (np.zeros_like(t) if flag_at_cycles is None else
-                     np.where(t > T_EN + flag_at_cycles * T_CMP, VDD, 0.0)),
-         "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3)}
+         "v(inj_en)": np.clip((t - T_EN) / 20e-12 + 0.5, 0, 1) * VDD, "v(lock)": flag,
+         "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3),
+         "v(vddd)": np.full_like(t, VDD), "v(vddl)": np.full_like(t, VDD),
+         "v(vss)": np.zeros_like(t)}
     for i in range(5):
         w[f"v(b{i})"] = np.full_like(t, VDD if (11 >> i) & 1 else 0.0)
     for k, (name, sh) in enumerate((("ip", 0), ("qp", 90), ("in", 180), ("qn", 270))):
         w[f"v(xana.{name}_l4)"] = 0.9 + amp * np.sin(wt - ph - math.radians(sh))
     return w
+
+
+LOAD = dict(t0=T_EN, vdd=VDD, dt=LOAD_DT, rows=LOAD_ROWS)
+LOAD_MW = 1.2 * np.mean(LOAD_ROWS) * 1e3
 
 
 def _settles_at_3(t):
@@ -259,52 +303,90 @@ def _never_settles(t):
     return 360 * 3e6 * t         # 3 MHz off: 4.9 degrees a cycle
 
 
-def test_analyse_a_run_that_settles_at_cycle_3():
-    a = lock.analyse(_run(26, _settles_at_3, flag_at_cycles=2.5), VDD)
-    assert a["cycles"] == 26
+def test_analyse_a_run_that_settles_at_cycle_3_and_flags_at_20():
+    a = lock.analyse(_run(29, _settles_at_3, flag_at_cycles=19.5), VDD, LOAD)
+    assert a["good"] and not a["false_lock"] and a["flag_ok"]
+    assert a["cycles"] == 29
     assert a["cycles_to_lock"] == 3 and a["settled_ok"]
-    assert a["cycles_to_flag"] == 3 and a["flag_ok"]
+    assert a["cycles_to_flag"] == 20
     assert a["start_error"] == pytest.approx(150.0, abs=0.5)
     assert a["bank_code_end"] == 11
     tail = a["tail"]
-    assert tail["cycles"] == 23
+    assert tail["cycles"] == 26
     assert tail["spur_dbc"] == pytest.approx(-50.0, abs=0.1)
-    assert tail["total_mw"] == pytest.approx(24.0, rel=1e-4)
+    assert tail["supplies_mw"] == pytest.approx(24.0, rel=1e-4)
+    assert tail["logic_load_mw"] == pytest.approx(LOAD_MW, rel=0.02)
+    assert tail["total_mw"] == pytest.approx(24.0 - LOAD_MW, rel=1e-3)
     assert tail["quadrature_error_deg"] == pytest.approx(0.0, abs=0.2)
 
 
+def test_analyse_a_flag_held_under_8_cycles_has_no_figures():
+    a = lock.analyse(_run(26, _settles_at_3, flag_at_cycles=19.5), VDD, LOAD)
+    assert a["settled_ok"] and a["flag"]["up"] and not a["flag_ok"] and not a["good"]
+    assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
+    assert "under 8" in lock.verdict(a)
+
+
+@pytest.mark.parametrize("flag_at,falls_at,why", [(2.5, None, "before the phase had settled"),
+                                                  (12.5, 18.0, "fell again")])
+def test_analyse_a_false_lock_has_no_figures(flag_at, falls_at, why):
+    a = lock.analyse(_run(30, _settles_at_3, flag_at_cycles=flag_at, flag_falls_at=falls_at), VDD, LOAD)
+    assert a["false_lock"] and not a["good"]
+    assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
+    assert why in lock.verdict(a)
+
+
 def test_analyse_a_run_that_never_settles_and_never_flags():
-    a = lock.analyse(_run(40, _never_settles), VDD)
-    assert a["cycles_to_lock"] == lock.N_BOUND + 1 and not a["settled_ok"]
-    assert a["cycles_to_flag"] == lock.N_BOUND + 1 and not a["flag_ok"]
-    assert a["tail"] is None
+    a = lock.analyse(_run(40, _never_settles), VDD, LOAD)
+    assert not a["settled_ok"] and not a["flag"]["up"] and not a["good"]
+    assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
+
+
+@pytest.mark.parametrize("k", [1, 2, -1])
+def test_analyse_a_beat_k_times_the_comparison_rate_off_is_not_settled(k):
+    # a scratch oscillator k x 218.75 MHz off: the same mean phase every cycle
+    w = _run(30, lambda t: np.zeros_like(t), flag_at_cycles=19.5, offset_hz=k / T_CMP)
+    a = lock.analyse(w, VDD, LOAD)
+    assert not a["settled_ok"] and not a["good"] and a["tail"] is None
+    assert len(a["incoherent_cycles"]) == a["cycles"]
 
 
 def test_analyse_refuses_a_flag_high_at_enable():
-    w = _run(26, _settles_at_3, flag_at_cycles=2.5)
+    w = _run(29, _settles_at_3, flag_at_cycles=19.5)
     w["v(lock)"] = np.full_like(w["time"], VDD)
     with pytest.raises(measure.MeasureError):
-        lock.analyse(w, VDD)
+        lock.analyse(w, VDD, LOAD)
 
 
 def test_run_state_and_stop_rule():
-    st = lock.run_state(_run(24, _settles_at_3, flag_at_cycles=2.5), VDD)
-    assert st["cycles"] == 24 and st["settled"] and st["flag_up"] and lock.should_stop(st)
-    st = lock.run_state(_run(22, _settles_at_3, flag_at_cycles=2.5), VDD)   # 19 cycles held
+    st = lock.run_state(_run(29, _settles_at_3, flag_at_cycles=19.5), VDD)
+    assert st["cycles"] == 29 and st["settled"] and st["flag_held"] and lock.should_stop(st)
+    st = lock.run_state(_run(27, _settles_at_3, flag_at_cycles=19.5), VDD)   # held 7.5 cycles
+    assert st["settled"] and st["flag_up"] and not st["flag_held"] and not lock.should_stop(st)
+    st = lock.run_state(_run(22, _settles_at_3, flag_at_cycles=2.5), VDD)    # 19 cycles held
     assert not st["settled"] and not lock.should_stop(st)
-    st = lock.run_state(_run(24, _settles_at_3), VDD)                      # flag low
+    st = lock.run_state(_run(24, _settles_at_3), VDD)                        # flag low
     assert st["settled"] and not st["flag_up"] and not lock.should_stop(st)
-    assert lock.should_stop(dict(cycles=lock.N_BOUND, settled=False, flag_up=False))
-    assert not lock.should_stop(dict(cycles=lock.N_BOUND - 1, settled=False, flag_up=True))
+    st = lock.run_state(_run(19, _settles_at_3, flag_at_cycles=10.5, flag_falls_at=15), VDD)
+    assert st["flag_fell"] and lock.should_stop(st)                          # a false lock: stop
+    base = dict(settled=False, flag_up=False, flag_held=False, flag_fell=False)
+    assert lock.should_stop(dict(base, cycles=lock.N_BOUND))
+    assert not lock.should_stop(dict(base, cycles=lock.N_BOUND - 1, flag_up=True))
 
 
 def _patch_main(monkeypatch, runs):
     lean = dict(amp_code=28, amp_walk=None, code=12, preset_code=11, free_running_ghz={},
-                lean_locked_phase_deg=20.0, lean_locked=True, lean_runs=0, lean_ns=0.0)
+                free_running_hz=dict(FREQS), lean_locked_phase_deg=20.0, lean_locked=True,
+                lean_runs=0, lean_ns=0.0)
     monkeypatch.setattr(lock, "lean_measure", lambda *a, **k: lean)
     it = iter(runs)
-    monkeypatch.setattr(lock, "closed_loop",
-                        lambda *a, **k: (next(it), dict(t_clock_ns=0.0, stops=[])))
+
+    def fake_loop(*a, check=None, **k):
+        rec = dict(t_clock_ns=0.0, stops=[], t_logic_load_ns=T_EN * 1e9, f_free_preset_hz=7.05e9)
+        rec["preset_check"] = check(rec["f_free_preset_hz"])
+        return next(it), rec
+
+    monkeypatch.setattr(lock, "closed_loop", fake_loop)
     monkeypatch.setenv("IRESCLK_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
 
@@ -313,113 +395,42 @@ def test_main_on_a_run_that_never_settles_and_never_flags(monkeypatch, capsys, t
     _patch_main(monkeypatch, [_run(lock.N_BOUND, _never_settles)])
     assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert f"cycles_to_lock = {lock.N_BOUND + 1}" in out
-    assert f"cycles_to_flag = {lock.N_BOUND + 1}" in out
+    assert "cycles_to_lock" not in out and "cycles_to_flag" not in out
     assert "spur_dbc" not in out and "total_mw" not in out
     s = json.loads((tmp_path / "lock_summary.json").read_text())
-    assert s["settled"] is False and s["flag_up"] is False
+    assert s["settled"] is False and s["flag_up"] is False and s["good"] is False
+
+
+def test_main_on_a_false_lock_prints_no_figure(monkeypatch, capsys, tmp_path):
+    _patch_main(monkeypatch, [_run(30, _settles_at_3, flag_at_cycles=12.5, flag_falls_at=18.0)])
+    assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 1
+    cap = capsys.readouterr()
+    assert "=" not in cap.out and "false lock" in cap.err
 
 
 def test_main_on_a_run_that_settles(monkeypatch, capsys, tmp_path):
-    _patch_main(monkeypatch, [_run(26, _settles_at_3, flag_at_cycles=2.5)])
+    _patch_main(monkeypatch, [_run(29, _settles_at_3, flag_at_cycles=19.5)])
     assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "cycles_to_lock = 3\n" in out and "cycles_to_flag = 3\n" in out
-    assert "spur_dbc = -50.0" in out and "total_mw = 24.000" in out
+    assert "cycles_to_lock = 3\n" in out and "cycles_to_flag = 20\n" in out
+    assert "spur_dbc = -50.0" in out
+    total = float(out.split("total_mw = ")[1].split()[0])
+    assert total == pytest.approx(24.0 - LOAD_MW, rel=1e-3)
     s = json.loads((tmp_path / "lock_summary.json").read_text())
     assert s["tail"]["quadrature_error_deg"] == pytest.approx(0.0, abs=0.2)
     assert s["band_search_code"] == 12 and s["preset_code"] == 11
+    assert abs(s["preset_check"]["off_steps"]) < 0.5
+
+
+def test_main_stops_on_a_preset_on_the_wrong_side(monkeypatch, capsys, tmp_path):
+    _patch_main(monkeypatch, [_run(29, _settles_at_3, flag_at_cycles=19.5)])
+    assert lock.main(["--preset", "1", "--workdir", str(tmp_path)]) == 1
+    cap = capsys.readouterr()
+    assert "=" not in cap.out and "preset code runs free" in cap.err
 
 
 def test_main_reruns_a_start_under_90_degrees_and_fails_if_it_stays(monkeypatch, capsys, tmp_path):
     small = lambda t: np.where(t < T_EN + 3 * T_CMP, 40.0, 0.0)   # noqa: E731
-    _patch_main(monkeypatch, [_run(26, small, 2.5), _run(26, small, 2.5)])
-    assert lock.main(["--preset", "1", "--workdir", str(tmp_path)]) == 1
+    _patch_main(monkeypatch, [_run(29, small, 19.5), _run(29, small, 19.5)])
+    assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 1
     assert "under 90" in capsys.readouterr().err
-
-
-def test_preset_and_codes_must_be_given_and_whole(monkeypatch, tmp_path):
-    monkeypatch.delenv("SIGNOFF_PRESET", raising=False)
-    assert lock.main(["--workdir", str(tmp_path)]) == 2
-    assert lock.main(["--preset", "x", "--workdir", str(tmp_path)]) == 2
-    assert lock.main(["--preset", "1", "--code", "40", "--workdir", str(tmp_path)]) == 2
-    assert lock.main(["--preset", "1", "--amp", "64", "--workdir", str(tmp_path)]) == 2
-
-
-# --- deck pieces --------------------------------------------------------------------------------
-
-def test_omit_instances_leaves_out_only_the_named_lines():
-    text = ("xa 1 2 blk\nxpfd ref fb\n+ ck e l vdd vss bbpfd\nxb 3 4 blk\n")
-    out = loop.omit_instances(text, ["xpfd"])
-    assert "xa 1 2 blk" in out and "xb 3 4 blk" in out
-    assert "bbpfd" not in out and "ck e l" not in out
-    with pytest.raises(spice.SimulationError):
-        loop.omit_instances(text, ["xnone"])
-
-
-def test_omit_instances_of_the_top_level():
-    text = (spice.ROOT / "analog" / "iresclk_top.spice").read_text()
-    out = loop.omit_instances(text, loop.NOT_ON_TANKS)
-    names = {ln.split()[0].lower() for ln in out.splitlines() if ln.strip() and not ln.startswith("*")}
-    assert not names & set(loop.NOT_ON_TANKS)
-    assert {"xosc", "xli", "xbi", "xochain", "xinj", "xqdumd", "xcda"} <= names
-
-
-def test_top_level_loads_the_q_dummy_buffer_and_splits_the_supplies():
-    text = (spice.ROOT / "analog" / "iresclk_top.spice").read_text()
-    lines = {ln.split()[0]: ln.split() for ln in text.splitlines() if ln.startswith("x")}
-    assert lines["xqdumd"][1:3] == lines["xqdum"][3:5] and lines["xqdumd"][-1] == "cml_div2"
-    assert "vddd" in lines["xochain"] and "vddd" in lines["xpfd"] and "vdd" in lines["xosc"]
-    assert ".subckt iresclk_analog vdd vddd vss" in text
-
-
-def test_deck_puts_the_package_between_sources_and_pins(tmp_path):
-    monkey_deck = loop.deck(tmp_path, vvp=None, cosim_lines="", t_stop=1e-9, saves=["v(i_p)"],
-                            forced_codes={"b0": 1})
-    lines = [ln.split() for ln in monkey_deck.splitlines() if ln.strip()]
-    srcs = [ln for ln in lines if ln[0].lower().startswith("v")]
-    # no voltage source on an IP pin: the supplies sit behind the bonds
-    for ln in srcs:
-        assert not {"vdd", "vddd", "vss"} & set(ln[1:3]), ln
-    bonds = {ln[0]: ln for ln in lines if ln[0].startswith(("rbond", "lbond"))}
-    assert bonds["lbond_a"][2] == "vdd" and bonds["lbond_d"][2] == "vddd" and bonds["rbond_s"][1] == "vss"
-    assert "xtie_b0 b0 vddd vss sg13g2_tiehi" in monkey_deck
-
-
-def test_deck_refuses_to_omit_a_block_on_the_tanks(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        loop.deck(tmp_path, vvp=None, cosim_lines="", t_stop=1e-9, saves=["v(i_p)"],
-                  forced_codes={}, omit=("xosc",))
-
-
-def test_deck_refuses_a_clock_that_drives_no_source_node(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        loop.deck(tmp_path, vvp=None, cosim_lines="", t_stop=1e-9, saves=["v(i_p)"],
-                  forced_codes={}, clock="vx a 0 dc 0", analysis=False)
-
-
-@pytest.mark.parametrize("code,amp", [(0, 28), (11, 55), (31, 15)])
-def test_op_values_hold_the_preset_codes(code, amp):
-    vals = lock.op_values(code, amp)
-    assert sum(vals[f"b{i}"] << i for i in range(5)) == code
-    assert sum(vals[f"a{i}"] << i for i in range(6)) == amp
-    assert sum(vals[f"g{i}"] << i for i in range(6)) == lock.RESET_INJ
-    assert vals["bias_en"] == 1 and vals["inj_en"] == 0 and vals["qmon_en"] == 0
-    assert {net for _, net in loop.CODE_OUTPUTS} == set(vals)
-
-
-def test_logic_lines_invert_only_the_named_nets(tmp_path):
-    import cosim
-    vvp = cosim.build(tmp_path, "lock_preset", [spice.ROOT / s for s in lock.RTL],
-                      params=dict(PRESET_BANK=11, PRESET_AMP=28, PRESET_INJ=32, INJ_WAIT=1,
-                                  PRESET_AT_OP=1, SYNC_AT_RELEASE=1))
-    text = lock.logic_lines(vvp, 1.2, {"b0", "bias_en"})
-    cells = {ln.split()[1]: ln.split()[-1] for ln in text.splitlines() if ln.startswith("xdrv_")}
-    assert cells["b0"] == "sg13g2_inv_1" and cells["bias_en"] == "sg13g2_inv_1"
-    assert cells["b1"] == "sg13g2_buf_1" and cells["inj_en"] == "sg13g2_buf_1"
-    assert "vrel rst_src rst_a dc 0" in text
-
-
-def test_replot_needs_a_png_and_a_finished_run(tmp_path):
-    assert lock.main(["--replot", str(tmp_path)]) == 2
-    assert lock.main(["--replot", str(tmp_path), "--plot", str(tmp_path / "x.png")]) == 1

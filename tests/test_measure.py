@@ -94,3 +94,88 @@ def test_garbled_inputs_raise(tmp_path):
     assert m.read_wrdata(good, ["v(a)"])["v(a)"][2] == 3
     with pytest.raises(m.MeasureError):
         m.read_wrdata(good, ["v(b)"])
+
+
+# --- a beat cannot read as settled ---------------------------------------------------------------
+
+F_CMP = F0 / 32                         # 218.75 MHz
+
+
+def _beat_run(offset_hz, n_cycles=40, phase_deg=30.0):
+    """An oscillator offset_hz away from a 7 GHz reference, free-running (no pull)."""
+    f = F0 + offset_hz
+    t = np.arange(0, n_cycles * T_CMP, 1 / (F0 * 60))
+    v = np.sin(2 * np.pi * f * t - np.radians(phase_deg))
+    t_ref = np.arange(0, n_cycles * T_CMP + 2 / F0, 1 / F0)
+    return t, v, t_ref
+
+
+@pytest.mark.parametrize("k", [1, 2, -1, -2])
+def test_a_beat_k_times_the_comparison_rate_off_is_never_settled(k):
+    # each comparison cycle the oscillator gains k whole periods, so the phases of a cycle's
+    # crossings spread round the circle: its circular mean says nothing, its coherence and
+    # its period count do
+    t, v, t_ref = _beat_run(k * F_CMP)
+    p = m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 38)
+    assert not p.ok.any()
+    assert np.all(np.abs(p.periods - (32 + k)) < 0.05)
+    assert np.all(p.coherence < 0.2)
+    with pytest.raises(m.MeasureError):
+        m.cycles_to_settle(p, tol_deg=5.0, tail_cycles=20)
+
+
+def test_a_beat_100_mhz_off_is_incoherent():
+    t, v, t_ref = _beat_run(100e6)
+    p = m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 38)
+    # the phase turns by 360 x 100 MHz x 4.571 ns = 165 degrees a cycle: coherence 0.69
+    assert np.all(np.abs(p.coherence - 0.69) < 0.03)
+    assert not p.ok.any()
+
+
+def test_a_locked_wave_is_ok_every_cycle_also_with_edges_on_the_boundaries():
+    for phase in (30.0, 0.0):          # 0: every oscillator crossing on a reference edge
+        t, v, t_ref = _beat_run(0.0, phase_deg=phase)
+        p = m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 38)
+        assert p.ok.all() and np.all(p.coherence > 0.999)
+        assert np.all(np.abs(p.periods - 32) < 1e-6)
+        assert m.cycles_to_settle(p, tol_deg=5.0, tail_cycles=20) == 0
+
+
+def test_settle_counts_a_cycle_that_is_not_ok_as_off():
+    t, v, t_ref = _beat_run(0.0)
+    p = m.phase_per_cycle(t, v, t_ref, 0.0, T_CMP, 38)
+    p.ok[12] = False                   # one incoherent cycle inside the held tail
+    assert m.cycles_to_settle(p, tol_deg=5.0, tail_cycles=20) == 13
+    p.ok[35] = False                   # one among the last ten: no settled value
+    with pytest.raises(m.MeasureError):
+        m.cycles_to_settle(p, tol_deg=5.0, tail_cycles=20)
+
+
+# --- the phase sampler's code --------------------------------------------------------------------
+
+def test_code_travel_tells_a_hold_a_dither_a_walk_and_a_jump():
+    hold = m.code_travel([0b11] * 10)
+    assert hold["holds"] and hold["span"] == 0 and hold["jumps"] == 0
+    dither = m.code_travel([0b01, 0b11, 0b01, 0b11, 0b11, 0b01])
+    assert dither["holds"] and dither["span"] == 1
+    walk = m.code_travel([0b00, 0b01, 0b11, 0b10, 0b00])          # gains two cycles' states
+    assert not walk["holds"] and walk["span"] == 4 and walk["jumps"] == 0
+    back = m.code_travel([0b00, 0b10, 0b11])                      # -1, -1: a net travel of 2
+    assert not back["holds"] and back["span"] == 2
+    jump = m.code_travel([0b00, 0b11])
+    assert not jump["holds"] and jump["jumps"] == 1
+    with pytest.raises(m.MeasureError):
+        m.code_travel([0b00, 4])
+
+
+def test_sampled_codes_read_the_bits_just_before_each_clock_edge():
+    t = np.linspace(0, 100e-9, 100001)
+    per = 9.142857e-9
+    clk = np.where((t % per) < per / 2, 1.2, 0.0)
+    # bit 0 changes 0.3 ns after each edge (the kit flop's clock-to-output), from the 2nd on
+    k = np.floor((t - 0.3e-9) / per)
+    b0 = np.where(k % 2 == 1, 1.2, 0.0)
+    b1 = np.zeros_like(t)
+    codes = m.sampled_codes(t, clk, b0, b1, 0.6)
+    assert [c for _, c in codes][:4] == [0, 1, 0, 1]
+    assert codes[0][0] == pytest.approx(per, abs=1e-12)

@@ -49,7 +49,7 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 |---|---|---|
 | `analog/osc_chain_top.spice` | `osc_chain in_p in_n fb clk_ctl ib vdd vss` | cml_buf, cml_div2, cml2cmos, 4 tspc_div2 to `fb` (218.75 MHz), a fifth to `clk_ctl` |
 | `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick` |
-| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ...` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and logic cells) | every analog block, with the IP's own MIM decoupling on vdd and vddd: both tanks with coils, banks and wires, the injection, both chains, the detector, the amplitude loop's detector and comparator, the monitor (ports in its header) |
+| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... vddl` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector and comparators; vddl: the logic's rail, fed from vddd through a 2 ohm kit rsil strap, with its own 400 pF kit NMOS decoupling) | every analog block, with the IP's own MIM decoupling on vdd and vddd and the logic's rail: both tanks with coils, banks and wires, the injection, both chains, the detector, the amplitude loop's detector and comparator, the monitor (ports in its header) |
 
 ## Logic (`rtl/`, clock `clk_ctl`, 109.375 MHz)
 `iresclk_ctrl` is the top (ports as in the block page of the specification; `osc_ph[1:0]` is
