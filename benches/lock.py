@@ -676,6 +676,26 @@ def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
     return a
 
 
+def osc_ph_record(w: dict, vdd: float, t_en: float, t_flag: float | None) -> dict:
+    """The phase sampler's code (osc_ph) as the logic's input register took it, one a clk_ctl
+    cycle from injection enable: codes, and over those from the flag's rise on (the locked
+    loop) the Gray walk of measure.code_travel, which must hold (one value, or a dither
+    between two neighbours)."""
+    codes = measure.sampled_codes(w["time"], w["v(clk_ctl)"], w["v(osc_ph0)"], w["v(osc_ph1)"],
+                                  vdd / 2, t_from=t_en)
+    if not codes:
+        raise measure.MeasureError("no clk_ctl edge after enable to read osc_ph on")
+    rec = dict(codes=[c for _, c in codes], times_ns=[t * 1e9 for t, _ in codes])
+    locked = [c for t, c in codes if t_flag is not None and t > t_flag]
+    if locked:
+        tr = measure.code_travel(locked)
+        rec.update(locked_codes=len(locked), locked_span=tr["span"], locked_jumps=tr["jumps"],
+                   holds=tr["holds"])
+    else:
+        rec.update(locked_codes=0, locked_span=None, locked_jumps=None, holds=None)
+    return rec
+
+
 def verdict(a: dict) -> str | None:
     """Why a run has no figures (None for a good run)."""
     if a["false_lock"]:

@@ -43,3 +43,26 @@ def test_collect_groups_runs_by_bench(tmp_path):
 def test_collect_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         ci_cost.collect(tmp_path / "none")
+
+
+def test_schedule_from_the_run_folders_times(tmp_path):
+    import os
+    t0 = 1_000_000.0
+    for name, start, end in (("spec/lock/tt", 0, 900), ("spec/lock/slow", 0, 960),
+                             ("spec/flow/tt", 600, 1000), ("faults/qosc/tt", 1000, 1100)):
+        d = tmp_path / name
+        d.mkdir(parents=True)
+        (d / "command.log.cmd").write_text("cmd\n")
+        (d / "command.log").write_text("log\n")
+        os.utime(d / "command.log.cmd", (t0 + start, t0 + start))
+        os.utime(d / "command.log", (t0 + end, t0 + end))
+    runs = ci_cost.spans(tmp_path)
+    assert sorted(runs[("spec", "lock")]) == [(t0, t0 + 900), (t0, t0 + 960)]
+    md = ci_cost.schedule(runs)
+    assert "| spec | lock | 2 | 0.0 | 0.0 | 16.0 | 16.0 |" in md
+    assert "| faults | qosc | 1 | 16.7 | 16.7 | 18.3 | 1.7 |" in md
+    busy = [float(x) for x in md.splitlines()[-1].split()]
+    assert busy[0] == 2.0 and busy[12] == 3.0 and len(busy) == 19
+    (tmp_path / "spec/lock/tt/command.log.cmd").unlink()
+    with pytest.raises(SystemExit):
+        ci_cost.spans(tmp_path)

@@ -434,3 +434,22 @@ def test_main_reruns_a_start_under_90_degrees_and_fails_if_it_stays(monkeypatch,
     _patch_main(monkeypatch, [_run(29, small, 19.5), _run(29, small, 19.5)])
     assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 1
     assert "under 90" in capsys.readouterr().err
+
+
+def test_osc_ph_record_reads_the_code_and_judges_it_after_the_flag():
+    t = np.linspace(0, 60 * T_CMP, 120001)
+    per = 2 * T_CMP
+    clk = np.where((t % per) < per / 2, VDD, 0.0)
+    k = np.floor((t - 0.3e-9) / per)                  # a new code 0.3 ns after each edge
+    # a beat walking 00 -> 01 -> 11 -> 10 for 10 clk cycles, then locked on 11 / 01 (a dither)
+    walk = np.array([0b00, 0b01, 0b11, 0b10])
+    code = np.where(k < 10, walk[np.mod(k, 4).astype(int)], np.where(k % 3 == 0, 0b01, 0b11))
+    w = {"time": t, "v(clk_ctl)": clk, "v(osc_ph0)": np.where(code & 1, VDD, 0.0),
+         "v(osc_ph1)": np.where(code & 2, VDD, 0.0)}
+    rec = lock.osc_ph_record(w, VDD, 0.1 * T_CMP, 24 * T_CMP)
+    assert rec["codes"][:4] == [0b00, 0b01, 0b11, 0b10]
+    assert rec["holds"] and rec["locked_span"] == 1 and rec["locked_jumps"] == 0
+    rec = lock.osc_ph_record(w, VDD, 0.1 * T_CMP, 1 * T_CMP)        # the walk counted too
+    assert not rec["holds"]
+    rec = lock.osc_ph_record(w, VDD, 0.1 * T_CMP, None)
+    assert rec["holds"] is None and rec["locked_codes"] == 0
