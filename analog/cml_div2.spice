@@ -1,6 +1,9 @@
 * cml_div2: CML divide-by-2, 7.0 GHz in, 3.5 GHz out, two CML latches in a master-slave loop.
 *
-* Ports: clk_p clk_n out_p out_n ibias vdd vss
+* Ports: clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss
+*   tm_p/tm_n, ts_p/ts_n: buffered copies (taps) of the master latch (m_p/m_n) and of the
+*     slave latch (out_p/out_n), for the phase sampler (analog/osc_ph_top.spice); tm_p is
+*     high when m_p is, ts_p when out_p is.  Where nothing reads them they are left open.
 *   ibias: NMOS gate-bias voltage node (bias_cgm ib_cml; unit device w=2u l=0.26u = 50 uA).
 *
 * Topology: two-level CML latches with clocked current sources.  In each latch the two
@@ -73,9 +76,32 @@
 *       W = 47.4 uA / 24.9 uA/um = 1.9 um, 2 um; Mpm gives 45.3 uA at its |vds| of 0.503 V.
 *     Mu (nunit): vgs 0.550 V, vds 0.432 V, 47.4 uA; row l=0.26 vov=0.2 (gm/ID 8.53, ID/W
 *       23.0 uA/um): the 2 um unit.
+* Taps (XMtm_*, XRtm_*, XCtm_*; XMts_* ... the same on the slave): each a differential NMOS pair
+*   on the latch's two nodes, a tail of two bias units from ibias (w=4u l=0.26u ng=2, 100 uA)
+*   and kit rppd loads to vdd, with a cap_cmim on each output.  A sense amplifier put straight
+*   on the latch nodes loads each with its input pair (w=4u l=0.26u, some 15 fF, more than the
+*   node's own next stage) and kicks it at each sampling edge; the tap's pair is what the
+*   latch sees instead (docs/failures/osc_ph-sampler-on-latch-nodes.md).  Sizes:
+*   Pair w=2u l=0.13u: 50 uA a side at balance, 25 uA/um, row l=0.13 vov=0.175 (gm/ID 9.36,
+*     ID/W 24.98 uA/um) of gmid_nmos_tt.csv: W = 50 uA / 25 uA/um = 2 um; the latch's swing
+*     (0.43 to 1.11 V a side at 7 GHz, tt, in the scratch runs below) switches it fully (sqrt(2) vov = 0.25 V), and
+*     its gates add some 3 fF to each latch node (a 1u pair had half the load but needed
+*     0.35 V to switch).
+*   Loads rppd w=1u l=15.3u (about 4 kohm at 257 ohm/sq plus heads): 100 uA x 4 kohm = 0.4 V
+*     fully switched, the outputs between about 0.8 and 1.2 V, inside the range where sa_cmp
+*     was checked (up to 1.0 V common mode) or just above it, where its NMOS pair is faster.
+*   cap_cmim w=4u l=4u (about 25 fF) on each output: the sampler's kick-back when it
+*     precharges (its input pair's drains return to vdd at the clock's falling edge) pushed
+*     the undamped tap outputs to 1.55 V at tt (tap 5 kohm, 50 uA) and 1.55 V at fast (2.5
+*     kohm, 100 uA), near the kit's 1.6 V rating; with the cap the peak is 1.39 V at fast
+*     (vdd 1.26 V) in the scratch runs of the front end with two sa_cmp on the taps
+*     (docs/failures/osc_ph-tap-kickback-overshoot.md).  The tap is then a low-pass of some
+*     0.35 to 0.4 V pp differential at 3.5 GHz, delayed equally on the master and the slave.
+*   Current: 0.2 mA a divider (two taps), 0.24 mW at tt; three dividers carry taps in the top
+*     level (both chains and the Q tank's dummy), 0.6 mA, 0.72 mW in all.
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on internal nodes, 4 fF on latch outputs.
-.subckt cml_div2 clk_p clk_n out_p out_n ibias vdd vss
+.subckt cml_div2 clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss
 * replica bias for the clocked current sources
 XMu  pb ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMpd pb pb vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
@@ -105,6 +131,22 @@ XMs_h1 out_n out_p s_hld vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=
 XMs_h2 out_p out_n s_hld vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 XRs_p vdd out_p vss rppd w=1u l=4.5u b=0
 XRs_n vdd out_n vss rppd w=1u l=4.5u b=0
+* master tap: tm_p high when m_p > m_n
+XMtm_t tm_s ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMtm_1 tm_n m_p tm_s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtm_2 tm_p m_n tm_s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRtm_p vdd tm_p vss rppd w=1u l=15.3u b=0
+XRtm_n vdd tm_n vss rppd w=1u l=15.3u b=0
+XCtm_p tm_p vss cap_cmim w=4u l=4u
+XCtm_n tm_n vss cap_cmim w=4u l=4u
+* slave tap: ts_p high when out_p > out_n
+XMts_t ts_s ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMts_1 ts_n out_p ts_s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMts_2 ts_p out_n ts_s vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRts_p vdd ts_p vss rppd w=1u l=15.3u b=0
+XRts_n vdd ts_n vss rppd w=1u l=15.3u b=0
+XCts_p ts_p vss cap_cmim w=4u l=4u
+XCts_n ts_n vss cap_cmim w=4u l=4u
 * estimated wiring parasitics
 Cw_cp cp vss 2f
 Cw_cn cn vss 2f
@@ -118,4 +160,10 @@ Cw_mp m_p vss 4f
 Cw_mn m_n vss 4f
 Cw_op out_p vss 4f
 Cw_on out_n vss 4f
+Cw_tms tm_s vss 2f
+Cw_tss ts_s vss 2f
+Cw_tmp tm_p vss 2f
+Cw_tmn tm_n vss 2f
+Cw_tsp ts_p vss 2f
+Cw_tsn ts_n vss 2f
 .ends cml_div2

@@ -14,11 +14,15 @@
 *   bias_en a0..a5 b0..b4 g0..g5 inj_en      codes in: bias enable, amp_code, bank_code, inj_code
 *   m0..m5 qmon_swap qmon_clk                monitor: qmon_code, swap, comparator clock (gated)
 *   clk_ctl bb_early bb_late ref_tick pk_high qmon_high   out to the logic
+*   osc_ph0 osc_ph1                          out to the logic: the phase sampler's Gray code
+*                                            (bit 0, bit 1), CMOS on vddd
 *
 * Signal path (iresclk specification, Statement):
 *   ref_p/n -> inj_pair -> I tank; ref_p/n -> ref_chain -> ref (218.75 MHz), ref_tick
 *   qosc: I and Q tanks, each = coil (centre tap at vdd) + cap_bank + two clk_wire (I+ and I-)
 *   I tank -> osc_chain -> fb (218.75 MHz), clk_ctl (109.375 MHz); bbpfd(ref, fb) -> bb_early/late
+*   osc_chain's cml_div2 taps -> osc_ph (two sa_cmp clocked on ref's falling edge, kit flops
+*   on clk_ctl) -> osc_ph0/osc_ph1; the same taps of ref_chain's cml_div2 carry osc_ph's dummy
 *   I tank -> peak_det -> sa_cmp (vs vref_pk, clocked by clk_ctl) -> pk_high
 *   I, Q -> cml_buf x2 -> qmon_mixer -> qmon_avg -> sa_cmp (vs qmon_dac) -> qmon_high
 *   the Q tank carries a second peak detector and chain-input buffer as dummies, so that both
@@ -41,7 +45,7 @@
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
 + m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk
-+ clk_ctl bb_early bb_late ref_tick pk_high qmon_high
++ clk_ctl bb_early bb_late ref_tick pk_high qmon_high osc_ph0 osc_ph1
 
 * bias
 xbias bias_en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss bias_cgm
@@ -68,9 +72,12 @@ xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd vss inj_dac
 xinjq vss vss q_p q_n injq_tail inj_en vdd vss inj_pair
 
 * divider chains and the bang-bang detector
-xochain i_p i_n fb clk_ctl ib_cml vddd vss osc_chain
-xrchain ref_p ref_n ref ref_tick ib_cml vddd vss ref_chain
+xochain i_p i_n fb clk_ctl otm_p otm_n ots_p ots_n ib_cml vddd vss osc_chain
+xrchain ref_p ref_n ref ref_tick rtm_p rtm_n rts_p rts_n ib_cml vddd vss ref_chain
 xpfd ref fb clk_ctl bb_early bb_late vddd vss bbpfd
+* phase sampler: the oscillator chain's divide-by-2 sampled on ref's falling edge, retimed
+* into clk_ctl; its dummy on the reference chain's divide-by-2 (analog/osc_ph_top.spice)
+xph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1 vddd vss osc_ph
 * Q-tank dummy of the chain's input buffer, loaded by a cml_div2 as the chain's buffer is
 * (load balance; the divider's outputs are left open)
 xqdum q_p q_n qd_p qd_n ib_cml vddd vss cml_buf

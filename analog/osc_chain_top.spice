@@ -1,6 +1,6 @@
 * osc_chain: the oscillator's divider chain (a level of instances only, no devices).
 *
-* Ports: in_p in_n fb clk_ctl ib vdd vss
+* Ports: in_p in_n fb clk_ctl tm_p tm_n ts_p ts_n ib vdd vss
 *   in_p/in_n: the I tank (7.0 GHz, common mode about vdd).
 *   fb: 7.0 GHz / 32 = 218.75 MHz to the phase detector.
 *   clk_ctl: fb / 2 = 109.375 MHz, the logic's clock.
@@ -9,9 +9,9 @@
 * cml_buf -> cml_div2 -> cml2cmos -> 4 x tspc_div2 (-> fb) -> tspc_div2 (-> clk_ctl).
 * Matched with ref_chain up to fb: the same blocks in the same order, and fb carries the same
 * load as ref (the next tspc_div2's clock plus the detector's input).
-.subckt osc_chain in_p in_n fb clk_ctl ib vdd vss
+.subckt osc_chain in_p in_n fb clk_ctl tm_p tm_n ts_p ts_n ib vdd vss
 Xbuf in_p in_n b_p b_n ib vdd vss cml_buf
-Xdiv b_p b_n d_p d_n ib vdd vss cml_div2
+Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd vss cml_div2
 Xc2c d_p d_n c vdd vss cml2cmos
 Xt1 c  t1 t1b vdd vss tspc_div2
 Xt2 t1 t2 t2b vdd vss tspc_div2

@@ -1,6 +1,6 @@
 * ref_chain: the incoming clock's divider chain (a level of instances only, no devices).
 *
-* Ports: in_p in_n ref ref_tick ib vdd vss
+* Ports: in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss
 *   in_p/in_n: the incoming clock (7.0 GHz, common mode 0.8 V, 250 mV peak a side, 50 ohm).
 *   ref: 7.0 GHz / 32 = 218.75 MHz to the phase detector.
 *   ref_tick: ref / 8 = 27.34 MHz, a slow toggle for the loss-of-reference detector.
@@ -9,9 +9,9 @@
 * cml_buf -> cml_div2 -> cml2cmos -> 4 x tspc_div2 (-> ref) -> 3 x tspc_div2 (-> ref_tick).
 * Matched with osc_chain up to ref: the same blocks in the same order, and ref carries the
 * same load as fb (the next tspc_div2's clock plus the detector's input).
-.subckt ref_chain in_p in_n ref ref_tick ib vdd vss
+.subckt ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss
 Xbuf in_p in_n b_p b_n ib vdd vss cml_buf
-Xdiv b_p b_n d_p d_n ib vdd vss cml_div2
+Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd vss cml_div2
 Xc2c d_p d_n c vdd vss cml2cmos
 Xt1 c  t1 t1b vdd vss tspc_div2
 Xt2 t1 t2 t2b vdd vss tspc_div2

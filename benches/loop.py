@@ -33,7 +33,7 @@ ROOT = spice.ROOT
 F_REF = 7.0e9
 N_DIV = 32
 T_CMP = N_DIV / F_REF                     # one comparison cycle, 4.571 ns
-LEVELS = ["osc_chain_top.spice", "ref_chain_top.spice", "iresclk_top.spice"]
+LEVELS = ["osc_chain_top.spice", "ref_chain_top.spice", "osc_ph_top.spice", "iresclk_top.spice"]
 
 # logic outputs (Verilog port bit -> analog net of iresclk_analog)
 CODE_OUTPUTS = ([("bias_en", "bias_en"), ("inj_en", "inj_en")]
@@ -47,7 +47,7 @@ FLAG_OUTPUTS = [("lock", "lock"), ("lol", "lol"), ("lor", "lor"), ("band_fail", 
 LOGIC_INPUTS = [("clk_ctl", "clk"), ("rst_n", "rst_n"), ("bb_early", "bb_early"),
                 ("bb_late", "bb_late"), ("ref_tick", "ref_tick"), ("pk_high", "pk_high"),
                 ("qmon_high", "qmon_high"), ("spi_sclk", "spi_sclk"), ("spi_csn", "spi_csn"),
-                ("spi_mosi", "spi_mosi")]
+                ("spi_mosi", "spi_mosi"), ("osc_ph0", "osc_ph[0]"), ("osc_ph1", "osc_ph[1]")]
 
 
 # The package: one bond wire a supply pin, 0.15 ohm (the wire and the package trace) and 1 nH
@@ -80,12 +80,14 @@ def supply_lines() -> str:
 SOLVERS = ["klu rshunt=1e9", "klu rshunt=1e10", "rshunt=1e10"]
 
 # Instances of iresclk_analog that act on nothing the tanks or the logic's start-up sequence
-# see: the reference chain (on the incoming clock's side), the detector and the two
-# comparators (each reads a node and drives only a logic input). Runs that only measure the
+# see: the reference chain (on the incoming clock's side), the detector, the two
+# comparators and the phase sampler (each reads nodes and drives only logic inputs; the
+# sampler reads the chains' cml_div2 taps, which stay in, and its clock comes from the
+# reference chain). Runs that only measure the
 # free-running oscillator or its phase at injection enable (benches/lock.py: the code search
 # and the pre-run) may leave them out; in the logic's states up to injection (WAIT_INJ, INJ)
-# the bank and amplitude codes do not read bb_early, bb_late, ref_tick or pk_high.
-NOT_ON_TANKS = ("xrchain", "xpfd", "xpkc", "xmcmp")
+# the bank and amplitude codes do not read bb_early, bb_late, ref_tick, pk_high or osc_ph.
+NOT_ON_TANKS = ("xrchain", "xpfd", "xpkc", "xmcmp", "xph")
 
 
 def run_deck(make_deck, workdir: Path, name: str) -> str:
@@ -210,7 +212,7 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
     tstep = tstep or (1 / F_REF / 50)
     ana_ports = ("vdd vddd vss ref_p ref_n i_p i_n q_p q_n bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 "
                  "g0 g1 g2 g3 g4 g5 inj_en m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk "
-                 "clk_ctl bb_early bb_late ref_tick pk_high qmon_high")
+                 "clk_ctl bb_early bb_late ref_tick pk_high qmon_high osc_ph0 osc_ph1")
     parts = [
         "* iresclk closed loop (written by benches/loop.py)",
         f".include {hdr}",

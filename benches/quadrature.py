@@ -94,8 +94,8 @@ KICK = "Ikick i_n i_p pulse(0 {kick*2m} 0 10p 10p 10p 1)"
 # The Q tank's dummy chain buffer (Xqdum of qosc_tb's loads) drives a cml_div2 of its own,
 # outputs open, as the chain's buffer on I drives the chain's divider and as the top level's
 # xqdumd does: a buffer's input admittance depends on its load, and both tanks must see the same
-Q_DUMMY_LOAD = ["* the Q dummy buffer's load: a cml_div2 as the chain's buffer on I drives, outputs open",
-                "Xqdd qd_p qd_n qdd_p qdd_n ib_cml vdd 0 cml_div2"]
+Q_DUMMY_LOAD = ["* the Q dummy buffer's load: a cml_div2 as the chain's buffer on I drives, outputs and taps open",
+                "Xqdd qd_p qd_n qdd_p qdd_n qdt_mp qdt_mn qdt_sp qdt_sn ib_cml vdd 0 cml_div2"]
 SAVES = ["v(ip_l4)", "v(qp_l4)", "v(in_l4)", "v(qn_l4)", "v(ref_p)", "v(ref_n)", "v(i_p)",
          "v(i_n)", "v(q_p)", "v(q_n)", "v(pk)", "v(pkq)"]
 

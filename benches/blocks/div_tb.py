@@ -186,7 +186,7 @@ def source(c, kind, f):
     return tank_source(c, f) if kind == "tank" else clock_source(f)
 
 
-LEAVES = ("cml_buf", "cml_div2", "cml2cmos", "tspc_div2")
+LEAVES = ("cml_buf", "cml_div2", "cml2cmos", "tspc_div2", "sa_cmp")
 
 
 def deck_head(c, workdir):
@@ -203,6 +203,7 @@ def deck_head(c, workdir):
     lines += [f".include {spice.STDCELL_SPICE}",
               f".include {spice.ROOT / 'analog' / 'osc_chain_top.spice'}",
               f".include {spice.ROOT / 'analog' / 'ref_chain_top.spice'}",
+              f".include {spice.ROOT / 'analog' / 'osc_ph_top.spice'}",
               f"Vdd vdd 0 {c['vdd']}", ""]
     return "\n".join(lines)
 
@@ -236,7 +237,7 @@ Vid vdd vd_div 0
 Vic vdd vd_c2c 0
 Vit vdd vd_t1 0
 Xbuf in_p in_n b_p b_n ib vd_buf 0 cml_buf
-Xdiv b_p b_n d_p d_n ib vd_div 0 cml_div2
+Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vd_div 0 cml_div2
 Xc2c d_p d_n c vd_c2c 0 cml2cmos
 Xt1 c t1 t1b vd_t1 0 tspc_div2
 Xt2 t1 t2 t2b vdd 0 tspc_div2
@@ -295,7 +296,7 @@ def bench_buf(c, workdir, res):
 Vtp in_p 0 dc {vcm} ac 1
 Vtn in_n 0 dc {vcm}
 Xbuf in_p in_n b_p b_n ib vdd 0 cml_buf
-Xdiv b_p b_n d_p d_n ib vdd 0 cml_div2
+Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd 0 cml_div2
 .control
 ac lin 1 {F_IN} {F_IN}
 let cin_{kind} = abs(imag(i(Vtp)))/(2*pi*{F_IN})
@@ -397,6 +398,11 @@ def stage_delays(t, w, pre, vdd):
     return d
 
 
+def tap_nets(pre):
+    """The nets of a chain's cml_div2 taps (master, slave) in the chain decks."""
+    return " ".join(f"{pre}t{n}" for n in ("m_p", "m_n", "s_p", "s_n"))
+
+
 CHAINS = {
     # name: (wave prefix, instance, level, outputs (first: the 218.75 MHz one), supply source)
     "osc": ("o", "xosc", "osc_chain", ("fb", "clk_ctl"), "Vio"),
@@ -430,7 +436,7 @@ def chain_deck(c, workdir, f, n_start, n_cycles, tag, chains=("osc", "ref")):
         body.append(tank_source(c, f, "oi_p", "oi_n", "so") if ch == "osc"
                     else clock_source(f, "ri_p", "ri_n", "sr"))
         body.append(f"{vsrc} vdd vd_{pre} 0\n"
-                    f"X{inst[1:]} {pre}i_p {pre}i_n {out} {slow_out} ib vd_{pre} 0 {level}\n"
+                    f"X{inst[1:]} {pre}i_p {pre}i_n {out} {slow_out} {tap_nets(pre)} ib vd_{pre} 0 {level}\n"
                     + dff_load(f"d{out}", out) + dff_load(f"d{slow_out}", slow_out))
         dm = 0.0 if ch == "osc" else 0.01      # the two chains start from slightly different states
         ics.append(f"v({inst}.xdiv.m_p)={c['vdd'] - dm} v({inst}.xdiv.m_n)={c['vdd'] - 0.3 + dm}")
@@ -540,14 +546,172 @@ def bench_margin(c, workdir, res):
     bench_chain(c, workdir, res, F_LOW, prefix="low_", full=False, chains=("osc",))
 
 
+# ------------------------------------------------------------------ the phase sampler
+# The phase part: both chains with the phase sampler (analog/osc_ph_top.spice) between them,
+# the oscillator chain from the tank stand-in at F_IN + offset, the reference chain from the
+# incoming clock's source at F_IN, delayed by a fraction of a 7 GHz period.
+PH_OFFSET = 20e6             # Hz: the walk runs; 2 x 20 MHz x 9.14 ns = 0.37 states a sample
+PH_WALK_CYCLES = 800         # input cycles counted in a walk run (114 ns, 12.5 samples, 4.6
+                             # states of 25 ns: every state visited, at least four steps)
+PH_HOLD_CYCLES = 512         # input cycles counted in a zero-offset run (8 samples)
+PH_PHASES_DEG = (0, 120, 240)   # the incoming clock's delay at zero offset, degrees of 7 GHz
+GRAY_STATE = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}   # (bit 1, bit 0) -> state k
+PH_NAMES = ("oi_p", "oi_n", "ri_p", "ri_n", "oo", "ro", "clk_ctl", "ref_tick", "osc_ph0", "osc_ph1")
+
+
+def phase_deck(c, f_osc, f_ref, delay_s, n_start, n_cycles, tag):
+    """Deck of the two chains with the phase sampler: the oscillator chain from the tank
+    stand-in at f_osc, the reference chain from the incoming clock at f_ref (delayed by
+    delay_s), each chain and the sampler on its own supply source; fb, ref and ref_tick each
+    loaded by a kit flop's clock pin (the detector's input stand-in), clk_ctl by one too and
+    by the sampler's two flops, osc_ph0/osc_ph1 each by a kit inverter (a logic input)."""
+    T = 1.0 / f_ref
+    n_tot = n_start + n_cycles
+    src = tank_source(c, f_osc, "oi_p", "oi_n", "so")
+    # the incoming clock, delayed: clock_source's pulse lines, pulse(lo hi td ...) with the
+    # delay in td
+    lines = []
+    for ln in clock_source(f_ref, "ri_p", "ri_n", "sr").splitlines():
+        if "pulse(" in ln:
+            head, args = ln.split("pulse(", 1)
+            a = args.rstrip(")").split()
+            a[2] = f"{delay_s:.6e}"
+            ln = head + "pulse(" + " ".join(a) + ")"
+        lines.append(ln)
+    clk = "\n".join(lines) + "\n"
+    return deck_head(c, None) + bias_lines(c) + src + clk + f"""
+Vio vdd vd_o 0
+Vir vdd vd_r 0
+Vip vdd vd_p 0
+Xosc oi_p oi_n oo clk_ctl {tap_nets("o")} ib vd_o 0 osc_chain
+Xref ri_p ri_n ro ref_tick {tap_nets("r")} ib vd_r 0 ref_chain
+Xph ro oo clk_ctl {tap_nets("o")} {tap_nets("r")} osc_ph0 osc_ph1 vd_p 0 osc_ph
+{dff_load("doo", "oo")}{dff_load("dro", "ro")}{dff_load("dclk", "clk_ctl")}{dff_load("dtick", "ref_tick")}Xl0 osc_ph0_b osc_ph0 vdd 0 sg13g2_inv_1
+Xl1 osc_ph1_b osc_ph1 vdd 0 sg13g2_inv_1
+.ic v(xosc.xdiv.m_p)={c['vdd']} v(xosc.xdiv.m_n)={c['vdd'] - 0.3} v(xref.xdiv.m_p)={c['vdd'] - 0.01} v(xref.xdiv.m_n)={c['vdd'] - 0.29}
+.options method=trap rshunt=1e9
+.tran {T / PPC} {n_tot * T}
+.control
+run
+meas tran i_osc_{tag} avg i(Vio) from={n_start * T} to={n_tot * T}
+meas tran i_ref_{tag} avg i(Vir) from={n_start * T} to={n_tot * T}
+meas tran i_ph_{tag} avg i(Vip) from={n_start * T} to={n_tot * T}
+meas tran vmax_tap_{tag} max v(otm_p) from={n_start * T} to={n_tot * T}
+wrdata {tag}.txt {' '.join(f"v({n})" for n in PH_NAMES)}
+.endc
+.end
+"""
+
+
+def sampled_codes(t, w, vdd, t0):
+    """The codes (bit 1, bit 0) that the sampler's flops hold in each clk_ctl cycle after t0,
+    read 0.5 ns before the next clk_ctl rising edge.  Raises if a flop output sits between
+    the rails (0.2 to 0.8 vdd) where it is read."""
+    edges = crossings(t, w["clk_ctl"], vdd / 2, "rise")
+    edges = edges[edges >= t0]
+    codes = []
+    for x in edges[1:]:
+        tr = x - 0.5e-9
+        b = []
+        for n in ("osc_ph1", "osc_ph0"):
+            v = float(np.interp(tr, t, w[n]))
+            if 0.2 * vdd < v < 0.8 * vdd:
+                raise ValueError(f"{n} at {v:.3f} V at {tr * 1e9:.3f} ns: no logic level")
+            b.append(int(v > vdd / 2))
+        codes.append(tuple(b))
+    if len(codes) < 2:
+        raise ValueError("fewer than two clk_ctl cycles with a code")
+    return codes
+
+
+def gray_steps(codes):
+    """Each step between consecutive codes as a state change: 0, +1, -1, or 2 (a jump of two
+    states, whose direction is unknown)."""
+    k = [GRAY_STATE[x] for x in codes]
+    out = []
+    for a, b in zip(k[:-1], k[1:]):
+        d = (b - a) % 4
+        out.append({0: 0, 1: 1, 3: -1, 2: 2}[d])
+    return out
+
+
+def walk_span(steps):
+    """Largest less smallest of the running sum of the +-1 steps (2s ignored)."""
+    s, lo, hi = 0, 0, 0
+    for d in steps:
+        if d in (1, -1):
+            s += d
+            lo, hi = min(lo, s), max(hi, s)
+    return hi - lo
+
+
+def phase_run(c, workdir, res, name, f_osc, delay_s, n_cycles):
+    """One run of the phase deck; figures phase_<name>_*.  Returns (steps, chain_ok)."""
+    f_ref = F_IN
+    T = 1.0 / f_ref
+    tag = f"phase_{name}"
+    out = spice.run(phase_deck(c, f_osc, f_ref, delay_s, N_START, n_cycles, tag), workdir, tag)
+    fig = spice.figures(out)
+    for k in ("osc", "ref", "ph"):
+        if f"i_{k}_{tag}" not in fig:
+            raise spice.SimulationError(f"i_{k}_{tag} not printed")
+    t, w = read(workdir, f"{tag}.txt", PH_NAMES)
+    if t[-1] < (N_START + n_cycles) * T * 0.999:
+        raise spice.SimulationError(f"{tag}: transient ended at {t[-1]:.4g} s, short of its length")
+    t0 = N_START * T
+    counts = chain_counts(t, w, c["vdd"], t0)
+    for k, (r, ok) in counts.items():
+        res[f"{tag}_{k}_ratio"] = r
+    chain_ok = len(counts) == 4 and all(ok for _, ok in counts.values())
+    res[f"{tag}_chain_ok"] = int(chain_ok)
+    codes = sampled_codes(t, w, c["vdd"], t0)
+    steps = gray_steps(codes)
+    res[f"{tag}_samples"] = len(codes)
+    res[f"{tag}_states"] = len(set(codes))
+    res[f"{tag}_steps_up"] = steps.count(1)
+    res[f"{tag}_steps_down"] = steps.count(-1)
+    res[f"{tag}_steps_two"] = steps.count(2)
+    res[f"{tag}_span"] = walk_span(steps)
+    res[f"{tag}_first_state"] = GRAY_STATE[codes[0]]
+    res[f"{tag}_sampler_ma"] = fig[f"i_ph_{tag}"] * 1e3
+    res[f"{tag}_osc_chain_ma"] = fig[f"i_osc_{tag}"] * 1e3
+    res[f"{tag}_ref_chain_ma"] = fig[f"i_ref_{tag}"] * 1e3
+    res[f"{tag}_tap_max_v"] = fig[f"vmax_tap_{tag}"]
+    print(f"# {c['name']} {tag}: codes (bit1 bit0) " + " ".join(f"{a}{b}" for a, b in codes),
+          file=sys.stderr, flush=True)
+    return steps, chain_ok
+
+
+def bench_phase(c, workdir, res):
+    """The phase sampler between the two chains: a walk with the oscillator PH_OFFSET fast
+    (codes must step +1 only), one PH_OFFSET slow (-1 only), and zero offset at the delays
+    PH_PHASES_DEG (the code holds, or dithers by one: a span of at most 1); no jump of two
+    anywhere and every chain count right.  phase_ok is 1 only if all of it holds."""
+    ok = True
+    for name, df in (("fast", PH_OFFSET), ("slow", -PH_OFFSET)):
+        steps, chain_ok = phase_run(c, workdir, res, name, F_IN + df, 0.0, PH_WALK_CYCLES)
+        want, other = (1, -1) if df > 0 else (-1, 1)
+        good = (chain_ok and steps.count(2) == 0 and steps.count(other) == 0
+                and steps.count(want) >= 4 and res[f"phase_{name}_states"] == 4)
+        res[f"phase_{name}_ok"] = int(good)
+        ok &= good
+    for deg in PH_PHASES_DEG:
+        name = f"zero_{deg}"
+        steps, chain_ok = phase_run(c, workdir, res, name, F_IN, deg / 360.0 / F_IN, PH_HOLD_CYCLES)
+        good = chain_ok and steps.count(2) == 0 and res[f"phase_{name}_span"] <= 1
+        res[f"phase_{name}_ok"] = int(good)
+        ok &= good
+    res["phase_ok"] = int(ok)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default="tt,slow,fast")
-    ap.add_argument("--only", default="buf,div,range,chain,margin")
+    ap.add_argument("--only", default="buf,div,range,chain,margin,phase")
     ap.add_argument("--workdir", default=None, help=f"run folders DIR/CORNER (default {RUN})")
     a = ap.parse_args(argv)
     parts = set(a.only.split(","))
-    unknown = parts - {"buf", "div", "range", "chain", "margin"}
+    unknown = parts - {"buf", "div", "range", "chain", "margin", "phase"}
     if unknown:
         ap.error(f"unknown parts {sorted(unknown)}")
     failed = []
@@ -559,7 +723,7 @@ def main(argv=None):
         wd.mkdir(parents=True, exist_ok=True)
         steps = (("buf", bench_buf), ("div", bench_div), ("range", bench_range),
                  ("chain", bench_chain),
-                 ("margin", bench_margin))
+                 ("margin", bench_margin), ("phase", bench_phase))
         for part, fn in steps:
             if part not in parts:
                 continue
@@ -568,8 +732,12 @@ def main(argv=None):
             for k, v in res.items():           # each part's figures as soon as it ends
                 print(f"{cn}_{k} = {_fmt(v)}", flush=True)
             failed += [f"{cn}_{k}" for k, v in res.items() if k.endswith("chain_ok") and v != 1]
+            failed += [f"{cn}_{k}" for k, v in res.items()
+                       if k.startswith("phase_") and (k.endswith("_ok") and v != 1
+                                                      or k.endswith("steps_two") and v != 0)]
     if failed:
-        print("chain does not divide correctly: " + ", ".join(failed), file=sys.stderr)
+        print("chain does not divide correctly, or the phase sampler's code fails its check: "
+              + ", ".join(failed), file=sys.stderr)
         return 1
     return 0
 

@@ -148,7 +148,7 @@ LOAD_LINES = [
     "Xpki i_p i_n pk ib_pk vdd 0 peak_det",
     "Xpkq q_p q_n pkq ib_pk vdd 0 peak_det",
     "Xochb i_p i_n ch_p ch_n ib_cml vdd 0 cml_buf",
-    "Xochd ch_p ch_n chd_p chd_n ib_cml vdd 0 cml_div2",
+    "Xochd ch_p ch_n chd_p chd_n cht_mp cht_mn cht_sp cht_sn ib_cml vdd 0 cml_div2",
     "Xqdum q_p q_n qd_p qd_n ib_cml vdd 0 cml_buf",
     "Xmbi i_p i_n mi_p mi_n ib_mon vdd 0 cml_buf",
     "Xmbq q_p q_n mq_p mq_n ib_mon vdd 0 cml_buf",
