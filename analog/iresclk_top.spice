@@ -79,9 +79,9 @@ xpfd ref fb clk_ctl bb_early bb_late vddd vss bbpfd
 * into clk_ctl; its dummy on the reference chain's divide-by-2 (analog/osc_ph_top.spice)
 xph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1 vddd vss osc_ph
 * Q-tank dummy of the chain's input buffer, loaded by a cml_div2 as the chain's buffer is
-* (load balance; the divider's outputs are left open)
+* (load balance; the divider's outputs and taps are left open)
 xqdum q_p q_n qd_p qd_n ib_cml vddd vss cml_buf
-xqdumd qd_p qd_n qdd_p qdd_n ib_cml vddd vss cml_div2
+xqdumd qd_p qd_n qdd_p qdd_n qdt_mp qdt_mn qdt_sp qdt_sn ib_cml vddd vss cml_div2
 
 * amplitude loop: peak detector on I (dummy on Q), comparator at clk_ctl
 xpki i_p i_n pk ib_pk vdd vss peak_det

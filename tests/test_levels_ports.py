@@ -1,0 +1,71 @@
+"""Every instance in the levels above the leaves (analog/*_top.spice) and in the benches' fixed
+instance lines names as many nets as its subcircuit has ports."""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import bank  # noqa: E402
+import quadrature  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+import qosc_tb  # noqa: E402
+
+
+def _ports():
+    """Port counts of every .subckt in analog/ (leaves and levels) and of the kit cells used."""
+    out = {}
+    for f in sorted((ROOT / "analog").glob("*.spice")):
+        for ln in bank.logical_lines(f.read_text()):
+            tok = ln.split()
+            if len(tok) >= 2 and tok[0].lower() == ".subckt":
+                out[tok[1].lower()] = len([t for t in tok[2:] if "=" not in t])
+    out.update({"sg13g2_inv_1": 4, "sg13g2_tiehi": 3, "sg13g2_dfrbpq_1": 6})
+    return out
+
+
+def _check(lines, ports, where):
+    bad = []
+    for ln in bank.logical_lines("\n".join(lines)):
+        tok = [t for t in ln.split() if "=" not in t]
+        if not tok or tok[0][0] not in "xX":
+            continue
+        cell = tok[-1].lower()
+        if cell not in ports:
+            continue
+        if len(tok) - 2 != ports[cell]:
+            bad.append(f"{where}: {tok[0]} gives {len(tok) - 2} nets to {cell} ({ports[cell]} ports)")
+    return bad
+
+
+@pytest.mark.parametrize("level", sorted(p.name for p in (ROOT / "analog").glob("*_top.spice")))
+def test_level_instances_fit_their_subcircuits(level):
+    ports = _ports()
+    assert _check((ROOT / "analog" / level).read_text().splitlines(), ports, level) == []
+
+
+def test_bench_instance_lines_fit_their_subcircuits():
+    ports = _ports()
+    bad = _check(quadrature.Q_DUMMY_LOAD, ports, "quadrature.Q_DUMMY_LOAD")
+    bad += _check(qosc_tb.LOAD_LINES, ports, "qosc_tb.LOAD_LINES")
+    assert bad == []
+
+
+def test_the_check_sees_a_missing_net():
+    ports = _ports()
+    assert _check(["xd a b c d ib vdd vss cml_div2"], ports, "t")
+
+
+def test_top_level_reads_the_phase_sampler():
+    text = (ROOT / "analog" / "iresclk_top.spice").read_text()
+    hdr = [ln for ln in bank.logical_lines(text) if ln.lower().startswith(".subckt iresclk_analog")][0]
+    assert hdr.split()[-2:] == ["osc_ph0", "osc_ph1"]
+    lines = {ln.split()[0]: ln.split() for ln in bank.logical_lines(text) if ln.startswith("x")}
+    ph = lines["xph"]
+    assert ph[-1] == "osc_ph" and ph[1:4] == ["ref", "fb", "clk_ctl"]
+    # the sampler reads the oscillator chain's taps, its dummy the reference chain's
+    assert ph[4:8] == lines["xochain"][5:9] and ph[8:12] == lines["xrchain"][5:9]
+    assert ph[12:14] == ["osc_ph0", "osc_ph1"] and ph[14] == "vddd"
