@@ -93,7 +93,7 @@
 *   cap_cmim w=4u l=4u (about 25 fF) on each output: the sampler's kick-back when it
 *     precharges (its input pair's drains return to vdd at the clock's falling edge) pushed
 *     the undamped tap outputs to 1.55 V at tt (tap 5 kohm, 50 uA) and 1.55 V at fast (2.5
-*     kohm, 100 uA), near the kit's 1.6 V rating; with the cap the peak is 1.39 V at fast
+*     kohm, 100 uA, a few fF), near the kit's 1.6 V rating; with the cap the peak is 1.39 V at fast
 *     (vdd 1.26 V) in the scratch runs of the front end with two sa_cmp on the taps
 *     (docs/failures/osc_ph-tap-kickback-overshoot.md).  The tap is then a low-pass of some
 *     0.35 to 0.4 V pp differential at 3.5 GHz, delayed equally on the master and the slave.

@@ -7,8 +7,8 @@
 *     vdd  the analog supply: coils' centre taps (the oscillator's current), tail and injection
 *          DACs, bias, peak detectors, the monitor's buffers, mixer and DAC
 *     vddd the switching supply: both divider chains, the Q tank's dummy chain input, the
-*          bang-bang detector, both clocked comparators (and, in the bench, the logic's output
-*          cells): their edges at 3.5 GHz down to 109 MHz stay off the tanks' supply
+*          bang-bang detector, the phase sampler, both clocked comparators (and, in the bench,
+*          the logic's output cells): their edges at 3.5 GHz down to 109 MHz stay off the tanks' supply
 *     vss  the common ground of both (the bias voltages of bias_cgm are referred to it, so the
 *          blocks that take them share it)
 *   bias_en a0..a5 b0..b4 g0..g5 inj_en      codes in: bias enable, amp_code, bank_code, inj_code

@@ -215,3 +215,99 @@ def test_margin_points_cover_the_target():
     for cn in ("tt", "slow", "fast"):
         assert tb.F_MARGIN[cn] >= tb.MARGIN_FACTOR * tb.F_FREE_MAX[cn]
     assert tb.F_LOW < 6.111e9
+
+
+# ---------------------------------------------------------------- phase sampler
+GRAY = [(0, 0), (0, 1), (1, 1), (1, 0)]      # (bit 1, bit 0) for states 0..3
+
+
+def test_gray_steps_sees_up_down_and_two():
+    assert tb.gray_steps([(0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]) == [1, 1, 1, 1]
+    assert tb.gray_steps([(0, 0), (1, 0), (1, 1)]) == [-1, -1]
+    assert tb.gray_steps([(0, 0), (1, 1), (1, 1)]) == [2, 0]
+    assert tb.gray_steps([(0, 1), (1, 0)]) == [2]
+
+
+def test_gray_order_is_lock_dets():
+    # rtl/lock_det.sv: 00 -> 01 -> 11 -> 10 -> 00 is +1 each
+    assert [tb.GRAY_STATE[c] for c in GRAY] == [0, 1, 2, 3]
+
+
+def test_walk_span():
+    assert tb.walk_span([0, 0, 0]) == 0
+    assert tb.walk_span([1, -1, 1, -1]) == 1
+    assert tb.walk_span([1, 1, -1]) == 2
+    assert tb.walk_span([2, 2]) == 0
+
+
+def _samples(thetas, t0=0.0):
+    """Samples one clk_ctl period apart whose codes are the states floor(theta) mod 4."""
+    return [(t0 + i * tb.T_CTL, GRAY[int(math.floor(th)) % 4]) for i, th in enumerate(thetas)]
+
+
+def _run_schedule(offset=0.3, flip=None):
+    pts, segs = tb.ph_schedule(0.0)
+    times = np.arange(0.5, segs[-1][2] / tb.T_CTL - 0.5) * tb.T_CTL
+    samples = [(ts, GRAY[int(math.floor(tb.theta_at(pts, ts) + offset)) % 4]) for ts in times]
+    if flip:
+        samples = [(ts, flip(c)) for ts, c in samples]
+    return tb.judge_phase(samples, segs)
+
+
+def test_judge_phase_passes_a_right_walk():
+    r = _run_schedule()
+    assert r["steps_two"] == 0 and r["up_steps_up"] >= 4 and r["up_steps_down"] == 0
+    assert r["down_steps_down"] >= 1 and r["down_steps_up"] == 0 and r["up_states"] == 4
+    for h in ("hold_a", "hold_b", "hold_c"):
+        assert r[f"{h}_samples"] >= 2 and r[f"{h}_span"] == 0
+    assert tb.phase_ok(r) == 1
+
+
+def test_judge_phase_fails_swapped_bits():
+    # bits swapped: the walk runs the other way
+    r = _run_schedule(flip=lambda c: (c[1], c[0]))
+    assert r["up_steps_down"] >= 4 and tb.phase_ok(r) == 0
+
+
+def test_judge_phase_fails_one_inverted_bit():
+    r = _run_schedule(flip=lambda c: (c[0], 1 - c[1]))
+    assert tb.phase_ok(r) == 0
+
+
+def test_judge_phase_both_bits_inverted_only_shifts():
+    r = _run_schedule(flip=lambda c: (1 - c[0], 1 - c[1]))
+    assert tb.phase_ok(r) == 1
+
+
+def test_judge_phase_sees_a_jump_and_a_drifting_hold():
+    pts, segs = tb.ph_schedule(0.0)
+    times = np.arange(0.5, segs[-1][2] / tb.T_CTL - 0.5) * tb.T_CTL
+    th = [tb.theta_at(pts, ts) + 0.3 for ts in times]
+    # a hold that drifts by two states: the sampler lost the phase
+    a = next(i for i, ts in enumerate(times) if segs[0][1] <= ts < segs[0][2])
+    th2 = list(th)
+    th2[a + 1] += 1.0
+    th2[a + 2] += 2.0
+    r = tb.judge_phase([(ts, GRAY[int(math.floor(x)) % 4]) for ts, x in zip(times, th2)], segs)
+    assert r["hold_a_span"] >= 2 and tb.phase_ok(r) == 0
+    th3 = list(th)
+    th3[a + 1] += 2.0
+    r = tb.judge_phase([(ts, GRAY[int(math.floor(x)) % 4]) for ts, x in zip(times, th3)], segs)
+    assert r["steps_two"] >= 1 and tb.phase_ok(r) == 0
+
+
+def test_sampled_codes_reads_the_flops_and_their_sampling_edge():
+    vdd = 1.2
+    t = np.linspace(0, 40e-9, 40001)
+    clk = _square(t, tb.T_CTL, delay=1e-9, hi=vdd)
+    ref = _square(t, tb.T_CTL / 2, delay=1e-9, hi=vdd)
+    w = {"clk_ctl": clk, "ro": ref, "osc_ph0": np.full_like(t, vdd), "osc_ph1": np.zeros_like(t)}
+    out = tb.sampled_codes(t, w, vdd, 0.0)
+    assert all(c == (0, 1) for _, c in out) and len(out) >= 2
+    # each sampling edge is a falling edge of ref half a ref period before a clk_ctl edge
+    for ts, _ in out:
+        k = (ts - 1e-9 - tb.T_CTL / 4) / (tb.T_CTL / 2)
+        assert k == pytest.approx(round(k), abs=1e-3)
+    w["osc_ph0"] = np.full_like(t, 0.6)
+    with pytest.raises(ValueError):
+        tb.sampled_codes(t, w, vdd, 0.0)

@@ -20,7 +20,17 @@ and prints `name = number` figures from the schematics:
              and both chains there counted as above over 640 input cycles: the four ratios,
              margin_chain_ok (1 only if all four are right), supply currents.
   low_*      the same at low_ghz (6.0 GHz, below the lowest code's frequency at every corner).
-The bench exits non-zero if a chain_ok figure is 0 (a chain that does not divide correctly).
+  phase_*    the phase sampler (analog/osc_ph_top.spice) between both whole chains at 7.0 GHz,
+             one run: the oscillator chain's input phase held, walked up 4.33 states (the
+             oscillator 32.8 MHz fast: 0.6 states a clk_ctl period), held, walked down 1.67
+             states, held (three holds at 0, 0.33 and 0.67 of a state from one another).  The
+             code the sampler's flops give each clk_ctl period: steps of +1 / -1 / 2 in each
+             walk, the states visited, each hold's span (states); phase_code_ok (1: no jump of
+             2, the up walk +1 only through all four states, the down walk -1 only, every hold
+             within one state), the chains' counts over the schedule (phase_chain_ok), the
+             sampler's and the chains' currents, the highest tap voltage of each chain.
+The bench exits non-zero if a chain_ok figure is 0 (a chain that does not divide correctly),
+or if phase_code_ok is 0 or a jump of 2 is seen.
 
 Sources as the project asks: the tank stand-in is a 7 GHz sinusoid at the vdd common mode,
 0.45 V peak a side, through 25 ohm; the incoming clock is a 7 GHz trapezoid around 0.8 V,
@@ -28,7 +38,7 @@ Sources as the project asks: the tank stand-in is a 7 GHz sinusoid at the vdd co
 NMOS (w=2u l=0.26u) fed 50 uA from its own supply stands in for bias_cgm's ib_cml node.
 The chain outputs carry a kit sg13g2_dfrbp_1 clock pin each (the detector's input stand-in).
 
-Usage: python3 benches/blocks/div_tb.py [--corners tt,slow,fast] [--only buf,div,range,chain,margin]
+Usage: python3 benches/blocks/div_tb.py [--corners tt,slow,fast] [--only buf,div,range,chain,margin,phase]
        [--workdir DIR]
 """
 from __future__ import annotations
@@ -548,38 +558,66 @@ def bench_margin(c, workdir, res):
 
 # ------------------------------------------------------------------ the phase sampler
 # The phase part: both chains with the phase sampler (analog/osc_ph_top.spice) between them,
-# the oscillator chain from the tank stand-in at F_IN + offset, the reference chain from the
-# incoming clock's source at F_IN, delayed by a fraction of a 7 GHz period.
-PH_OFFSET = 20e6             # Hz: the walk runs; 2 x 20 MHz x 9.14 ns = 0.37 states a sample
-PH_WALK_CYCLES = 800         # input cycles counted in a walk run (114 ns, 12.5 samples, 4.6
-                             # states of 25 ns: every state visited, at least four steps)
-PH_HOLD_CYCLES = 512         # input cycles counted in a zero-offset run (8 samples)
-PH_PHASES_DEG = (0, 120, 240)   # the incoming clock's delay at zero offset, degrees of 7 GHz
+# in one run.  The reference chain runs from the incoming clock's source at F_IN; the
+# oscillator chain from the tank stand-in at F_IN whose phase follows the schedule PH_SCHEDULE
+# (in states of the divide-by-2, half a 7 GHz cycle = pi rad each): held, walked up (the
+# oscillator runs fast, PH_RATE states a clk_ctl period, 33 MHz above F_IN), held, walked down,
+# held.  The three holds sit at 0, 0.33 and 0.67 of a state from one another (three sampling
+# phases at zero offset); the up walk crosses four state boundaries or more.
+T_CTL = 64 / F_IN                  # a clk_ctl period, 9.14 ns: one code a period
+PH_RATE = 0.6                      # states a clk_ctl period while walking (0.6: a step of 2
+                                   # can't come from the walk itself, even with unequal states
+                                   # down to 0.6 of nominal)
+PH_HOLD = 3                        # clk_ctl periods a hold (the first may still show the walk)
+PH_UP, PH_DOWN = 13 / 3, -5 / 3    # states of the two walks
+PH_TAIL = 2                        # clk_ctl periods after the last hold (its samples are read
+                                   # at the clk_ctl edge after the one that took them)
+PH_PPC = 25                        # time steps a 7 GHz cycle at most in the phase deck: at tt
+                                   # the deck at 50 (PPC) gave the same codes at the same
+                                   # sampling times and currents within 0.01 %, for 28 % more
+                                   # time (docs/results/div.md)
 GRAY_STATE = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}   # (bit 1, bit 0) -> state k
-PH_NAMES = ("oi_p", "oi_n", "ri_p", "ri_n", "oo", "ro", "clk_ctl", "ref_tick", "osc_ph0", "osc_ph1")
+PH_NAMES = ("oi_p", "oi_n", "ri_p", "ri_n", "oo", "ro", "clk_ctl", "ref_tick", "osc_ph0", "osc_ph1",
+            "xph.sm_p", "xph.ss_p")
 
 
-def phase_deck(c, f_osc, f_ref, delay_s, n_start, n_cycles, tag):
+def ph_schedule(t_start):
+    """The phase schedule: [(t, theta)] corners of a piecewise-linear theta(t) in states, and
+    the segments [(name, t_from, t_to)]; hold_a from t_start (the start-up before it is held
+    at theta 0 too)."""
+    segs, pts = [], [(0.0, 0.0), (t_start, 0.0)]
+    t, th = t_start, 0.0
+    for name, d_th in (("hold_a", 0.0), ("up", PH_UP), ("hold_b", 0.0), ("down", PH_DOWN),
+                       ("hold_c", 0.0)):
+        dt = PH_HOLD * T_CTL if d_th == 0 else abs(d_th) / PH_RATE * T_CTL
+        segs.append((name, t, t + dt))
+        t, th = t + dt, th + d_th
+        pts.append((t, th))
+    return pts, segs
+
+
+def theta_at(pts, t):
+    return float(np.interp(t, [a for a, _ in pts], [b for _, b in pts]))
+
+
+def phase_deck(c, t_start, tag):
     """Deck of the two chains with the phase sampler: the oscillator chain from the tank
-    stand-in at f_osc, the reference chain from the incoming clock at f_ref (delayed by
-    delay_s), each chain and the sampler on its own supply source; fb, ref and ref_tick each
-    loaded by a kit flop's clock pin (the detector's input stand-in), clk_ctl by one too and
-    by the sampler's two flops, osc_ph0/osc_ph1 each by a kit inverter (a logic input)."""
-    T = 1.0 / f_ref
-    n_tot = n_start + n_cycles
-    src = tank_source(c, f_osc, "oi_p", "oi_n", "so")
-    # the incoming clock, delayed: clock_source's pulse lines, pulse(lo hi td ...) with the
-    # delay in td
-    lines = []
-    for ln in clock_source(f_ref, "ri_p", "ri_n", "sr").splitlines():
-        if "pulse(" in ln:
-            head, args = ln.split("pulse(", 1)
-            a = args.rstrip(")").split()
-            a[2] = f"{delay_s:.6e}"
-            ln = head + "pulse(" + " ".join(a) + ")"
-        lines.append(ln)
-    clk = "\n".join(lines) + "\n"
-    return deck_head(c, None) + bias_lines(c) + src + clk + f"""
+    stand-in (its phase on the schedule, from a PWL node through B sources; 0.45 V peak a side
+    at the vdd common mode behind 25 ohm as tank_source), the reference chain from the
+    incoming clock's source; each chain and the sampler on its own supply source; fb, ref,
+    ref_tick and clk_ctl each loaded by a kit flop's clock pin (the detector's input and the
+    logic's stand-in), clk_ctl also by the sampler's flops, osc_ph0/osc_ph1 each by a kit
+    inverter (a logic input)."""
+    pts, segs = ph_schedule(t_start)
+    t_stop = segs[-1][2] + PH_TAIL * T_CTL
+    T = 1.0 / F_IN
+    vcm = c["vdd"]
+    pwl = " ".join(f"{a:.6e} {b * math.pi:.6f}" for a, b in pts)
+    src = (f"Vphi phi 0 pwl({pwl})\n"
+           f"Bsop sop 0 v={vcm} + 0.45*sin(2*pi*{F_IN:.6e}*time + v(phi))\n"
+           f"Bson son 0 v={vcm} - 0.45*sin(2*pi*{F_IN:.6e}*time + v(phi))\n"
+           "Rsop sop oi_p 25\nRson son oi_n 25\n")
+    return deck_head(c, None) + bias_lines(c) + src + clock_source(F_IN, "ri_p", "ri_n", "sr") + f"""
 Vio vdd vd_o 0
 Vir vdd vd_r 0
 Vip vdd vd_p 0
@@ -588,51 +626,53 @@ Xref ri_p ri_n ro ref_tick {tap_nets("r")} ib vd_r 0 ref_chain
 Xph ro oo clk_ctl {tap_nets("o")} {tap_nets("r")} osc_ph0 osc_ph1 vd_p 0 osc_ph
 {dff_load("doo", "oo")}{dff_load("dro", "ro")}{dff_load("dclk", "clk_ctl")}{dff_load("dtick", "ref_tick")}Xl0 osc_ph0_b osc_ph0 vdd 0 sg13g2_inv_1
 Xl1 osc_ph1_b osc_ph1 vdd 0 sg13g2_inv_1
-.ic v(xosc.xdiv.m_p)={c['vdd']} v(xosc.xdiv.m_n)={c['vdd'] - 0.3} v(xref.xdiv.m_p)={c['vdd'] - 0.01} v(xref.xdiv.m_n)={c['vdd'] - 0.29}
+.ic v(xosc.xdiv.m_p)={vcm} v(xosc.xdiv.m_n)={vcm - 0.3} v(xref.xdiv.m_p)={vcm - 0.01} v(xref.xdiv.m_n)={vcm - 0.29}
 .options method=trap rshunt=1e9
-.tran {T / PPC} {n_tot * T}
+.tran {T / PH_PPC} {t_stop}
 .control
 run
-meas tran i_osc_{tag} avg i(Vio) from={n_start * T} to={n_tot * T}
-meas tran i_ref_{tag} avg i(Vir) from={n_start * T} to={n_tot * T}
-meas tran i_ph_{tag} avg i(Vip) from={n_start * T} to={n_tot * T}
-meas tran vmax_tap_{tag} max v(otm_p) from={n_start * T} to={n_tot * T}
+meas tran i_osc_{tag} avg i(Vio) from={t_start} to={t_stop}
+meas tran i_ref_{tag} avg i(Vir) from={t_start} to={t_stop}
+meas tran i_ph_{tag} avg i(Vip) from={t_start} to={t_stop}
+meas tran vmax_otap_{tag} max v(otm_p) from={t_start} to={t_stop}
+meas tran vmax_rtap_{tag} max v(rtm_p) from={t_start} to={t_stop}
 wrdata {tag}.txt {' '.join(f"v({n})" for n in PH_NAMES)}
 .endc
 .end
 """
 
 
-def sampled_codes(t, w, vdd, t0):
-    """The codes (bit 1, bit 0) that the sampler's flops hold in each clk_ctl cycle after t0,
-    read 0.5 ns before the next clk_ctl rising edge.  Raises if a flop output sits between
-    the rails (0.2 to 0.8 vdd) where it is read."""
+def sampled_codes(t, w, vdd, t0, sa_time=0.3e-9):
+    """The codes (bit 1, bit 0) that the sampler's flops take at each clk_ctl rising edge
+    after t0, read 0.5 ns before the next one, each with the time of the sampling edge it
+    holds: the latest falling edge of ref at least sa_time (the sampler's decision) before
+    the clk_ctl edge.  Raises if a flop output sits between 0.2 and 0.8 vdd where it is read."""
     edges = crossings(t, w["clk_ctl"], vdd / 2, "rise")
+    falls = crossings(t, w["ro"], vdd / 2, "fall")
     edges = edges[edges >= t0]
-    codes = []
-    for x in edges[1:]:
-        tr = x - 0.5e-9
-        b = []
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        tr = b - 0.5e-9
+        bits = []
         for n in ("osc_ph1", "osc_ph0"):
             v = float(np.interp(tr, t, w[n]))
             if 0.2 * vdd < v < 0.8 * vdd:
                 raise ValueError(f"{n} at {v:.3f} V at {tr * 1e9:.3f} ns: no logic level")
-            b.append(int(v > vdd / 2))
-        codes.append(tuple(b))
-    if len(codes) < 2:
+            bits.append(int(v > vdd / 2))
+        before = falls[falls <= a - sa_time]
+        if before.size == 0:
+            continue
+        out.append((float(before[-1]), tuple(bits)))
+    if len(out) < 2:
         raise ValueError("fewer than two clk_ctl cycles with a code")
-    return codes
+    return out
 
 
 def gray_steps(codes):
     """Each step between consecutive codes as a state change: 0, +1, -1, or 2 (a jump of two
     states, whose direction is unknown)."""
     k = [GRAY_STATE[x] for x in codes]
-    out = []
-    for a, b in zip(k[:-1], k[1:]):
-        d = (b - a) % 4
-        out.append({0: 0, 1: 1, 3: -1, 2: 2}[d])
-    return out
+    return [{0: 0, 1: 1, 3: -1, 2: 2}[(b - a) % 4] for a, b in zip(k[:-1], k[1:])]
 
 
 def walk_span(steps):
@@ -645,63 +685,119 @@ def walk_span(steps):
     return hi - lo
 
 
-def phase_run(c, workdir, res, name, f_osc, delay_s, n_cycles):
-    """One run of the phase deck; figures phase_<name>_*.  Returns (steps, chain_ok)."""
-    f_ref = F_IN
-    T = 1.0 / f_ref
-    tag = f"phase_{name}"
-    out = spice.run(phase_deck(c, f_osc, f_ref, delay_s, N_START, n_cycles, tag), workdir, tag)
-    fig = spice.figures(out)
-    for k in ("osc", "ref", "ph"):
-        if f"i_{k}_{tag}" not in fig:
-            raise spice.SimulationError(f"i_{k}_{tag} not printed")
-    t, w = read(workdir, f"{tag}.txt", PH_NAMES)
-    if t[-1] < (N_START + n_cycles) * T * 0.999:
-        raise spice.SimulationError(f"{tag}: transient ended at {t[-1]:.4g} s, short of its length")
-    t0 = N_START * T
-    counts = chain_counts(t, w, c["vdd"], t0)
-    for k, (r, ok) in counts.items():
-        res[f"{tag}_{k}_ratio"] = r
-    chain_ok = len(counts) == 4 and all(ok for _, ok in counts.values())
-    res[f"{tag}_chain_ok"] = int(chain_ok)
-    codes = sampled_codes(t, w, c["vdd"], t0)
+def judge_phase(samples, segs):
+    """Figures of the code sequence against the schedule.  samples: [(t_sample, code)];
+    segs: [(name, t_from, t_to)].  A step belongs to the segment of its later sample; a hold's
+    steps are those between its own samples after the first (which may still hold the walk's
+    last sample).  Returns a dict of figures (steps_two over the whole run)."""
+    codes = [c for _, c in samples]
     steps = gray_steps(codes)
-    res[f"{tag}_samples"] = len(codes)
-    res[f"{tag}_states"] = len(set(codes))
-    res[f"{tag}_steps_up"] = steps.count(1)
-    res[f"{tag}_steps_down"] = steps.count(-1)
-    res[f"{tag}_steps_two"] = steps.count(2)
-    res[f"{tag}_span"] = walk_span(steps)
-    res[f"{tag}_first_state"] = GRAY_STATE[codes[0]]
-    res[f"{tag}_sampler_ma"] = fig[f"i_ph_{tag}"] * 1e3
-    res[f"{tag}_osc_chain_ma"] = fig[f"i_osc_{tag}"] * 1e3
-    res[f"{tag}_ref_chain_ma"] = fig[f"i_ref_{tag}"] * 1e3
-    res[f"{tag}_tap_max_v"] = fig[f"vmax_tap_{tag}"]
-    print(f"# {c['name']} {tag}: codes (bit1 bit0) " + " ".join(f"{a}{b}" for a, b in codes),
-          file=sys.stderr, flush=True)
-    return steps, chain_ok
+    res = {"samples": len(codes), "steps_two": steps.count(2), "states": len(set(codes))}
+    seg_of = []
+    for ts, _ in samples:
+        name = next((n for n, a, b in segs if a <= ts < b), None)
+        seg_of.append(name)
+    for name, _, _ in segs:
+        idx = [i for i in range(1, len(codes)) if seg_of[i] == name]
+        if name.startswith("hold"):
+            own = [i for i in idx if seg_of[i - 1] == name]
+            st = [steps[i - 1] for i in own]
+            res[f"{name}_samples"] = len(own) + (1 if own else 0)
+            res[f"{name}_span"] = walk_span(st)
+            res[f"{name}_two"] = st.count(2)
+            res[f"{name}_state"] = GRAY_STATE[codes[own[-1]]] if own else -1
+        else:
+            # the walk's steps run from the last sample before it to the first after it
+            after = [i for i in range(1, len(codes)) if seg_of[i - 1] == name or seg_of[i] == name]
+            st = [steps[i - 1] for i in after]
+            res[f"{name}_steps_up"] = st.count(1)
+            res[f"{name}_steps_down"] = st.count(-1)
+            res[f"{name}_steps_two"] = st.count(2)
+            res[f"{name}_states"] = len({codes[i] for i in after} | {codes[i - 1] for i in after})
+    return res
+
+
+def edge_timing(t, w, vdd, t0):
+    """The sampler's edges in this run: the mean delay from ref's falling edge to a change of
+    a sampler's output (sa_delay_ps); the least time from such a change to the next clk_ctl
+    rising edge (sa_to_clk_ns) and from a clk_ctl rising edge to the next change
+    (clk_to_sa_ns); the offset of fb's rising edge after ref's (fb_after_ref_ns, modulo a
+    comparison period: set by the two chains' starting states)."""
+    h = vdd / 2
+    falls = crossings(t, w["ro"], h, "fall")
+    clk = crossings(t, w["clk_ctl"], h, "rise")
+    ch = np.sort(np.concatenate([crossings(t, w[n], h, "both") for n in ("xph.sm_p", "xph.ss_p")]))
+    ch = ch[ch > t0]
+    if ch.size == 0:
+        raise ValueError("no sampler output changed: no code moved")
+    d, pre, post = [], [], []
+    for x in ch:
+        f = falls[falls < x]
+        nxt, prv = clk[clk > x], clk[clk < x]
+        if f.size and nxt.size and prv.size:
+            d.append(x - f[-1])
+            pre.append(nxt[0] - x)
+            post.append(x - prv[-1])
+    if not d:
+        raise ValueError("no sampler output change between clk_ctl edges")
+    T_cmp = 32 / F_IN
+    fb = crossings(t, w["oo"], h, "rise")
+    rr = crossings(t, w["ro"], h, "rise")
+    fb = fb[fb > t0]
+    off = [(x - rr[rr <= x][-1]) % T_cmp for x in fb if np.any(rr <= x)]
+    return {"sa_delay_ps": float(np.mean(d)) * 1e12, "sa_to_clk_ns": float(np.min(pre)) * 1e9,
+            "clk_to_sa_ns": float(np.min(post)) * 1e9, "sa_changes": int(len(d)),
+            "fb_after_ref_ns": float(np.mean(off)) * 1e9}
+
+
+def phase_ok(r):
+    """1 only if: no jump of two anywhere; the up walk steps +1 only, at least 4 times,
+    through all four states; the down walk steps -1 only, at least once; each hold has at
+    least two own samples and spans at most one state."""
+    good = r["steps_two"] == 0
+    good &= r["up_steps_down"] == 0 and r["up_steps_up"] >= 4 and r["up_states"] == 4
+    good &= r["down_steps_up"] == 0 and r["down_steps_down"] >= 1
+    for h in ("hold_a", "hold_b", "hold_c"):
+        good &= r[f"{h}_samples"] >= 2 and r[f"{h}_span"] <= 1
+    return int(bool(good))
 
 
 def bench_phase(c, workdir, res):
-    """The phase sampler between the two chains: a walk with the oscillator PH_OFFSET fast
-    (codes must step +1 only), one PH_OFFSET slow (-1 only), and zero offset at the delays
-    PH_PHASES_DEG (the code holds, or dithers by one: a span of at most 1); no jump of two
-    anywhere and every chain count right.  phase_ok is 1 only if all of it holds."""
-    ok = True
-    for name, df in (("fast", PH_OFFSET), ("slow", -PH_OFFSET)):
-        steps, chain_ok = phase_run(c, workdir, res, name, F_IN + df, 0.0, PH_WALK_CYCLES)
-        want, other = (1, -1) if df > 0 else (-1, 1)
-        good = (chain_ok and steps.count(2) == 0 and steps.count(other) == 0
-                and steps.count(want) >= 4 and res[f"phase_{name}_states"] == 4)
-        res[f"phase_{name}_ok"] = int(good)
-        ok &= good
-    for deg in PH_PHASES_DEG:
-        name = f"zero_{deg}"
-        steps, chain_ok = phase_run(c, workdir, res, name, F_IN, deg / 360.0 / F_IN, PH_HOLD_CYCLES)
-        good = chain_ok and steps.count(2) == 0 and res[f"phase_{name}_span"] <= 1
-        res[f"phase_{name}_ok"] = int(good)
-        ok &= good
-    res["phase_ok"] = int(ok)
+    """The phase sampler between the two chains on the schedule of ph_schedule: the codes
+    against the walk and the holds (judge_phase, phase_ok), the chains' counts over the
+    whole schedule, the supply currents and the highest tap voltage of each chain."""
+    T = 1.0 / F_IN
+    t_start = N_START * T
+    tag = "phase"
+    pts, segs = ph_schedule(t_start)
+    out = spice.run(phase_deck(c, t_start, tag), workdir, tag)
+    fig = spice.figures(out)
+    for k in ("i_osc", "i_ref", "i_ph", "vmax_otap", "vmax_rtap"):
+        if f"{k}_{tag}" not in fig:
+            raise spice.SimulationError(f"{k}_{tag} not printed")
+    t, w = read(workdir, f"{tag}.txt", PH_NAMES)
+    if t[-1] < (segs[-1][2] + PH_TAIL * T_CTL) * 0.999:
+        raise spice.SimulationError(f"{tag}: transient ended at {t[-1]:.4g} s, short of its length")
+    counts = chain_counts(t, w, c["vdd"], t_start)
+    for k, (r, _) in counts.items():
+        res[f"phase_{k}_ratio"] = r
+    res["phase_chain_ok"] = int(len(counts) == 4 and all(ok for _, ok in counts.values()))
+    samples = sampled_codes(t, w, c["vdd"], t_start)
+    r = judge_phase(samples, segs)
+    for k, v in r.items():
+        res[f"phase_{k}"] = v
+    res["phase_code_ok"] = phase_ok(r)
+    res["phase_offset_mhz"] = PH_RATE / 2 / T_CTL / 1e6
+    res["phase_sampler_ma"] = fig[f"i_ph_{tag}"] * 1e3
+    res["phase_osc_chain_ma"] = fig[f"i_osc_{tag}"] * 1e3
+    res["phase_ref_chain_ma"] = fig[f"i_ref_{tag}"] * 1e3
+    res["phase_osc_tap_max_v"] = fig[f"vmax_otap_{tag}"]
+    res["phase_ref_tap_max_v"] = fig[f"vmax_rtap_{tag}"]
+    for k, v in edge_timing(t, w, c["vdd"], t_start).items():
+        res[f"phase_{k}"] = v
+    print(f"# {c['name']} phase codes (sample ns: theta, bit1 bit0): " + " ".join(
+        f"{ts * 1e9:.1f}:{theta_at(pts, ts):.2f},{a}{b}" for ts, (a, b) in samples),
+        file=sys.stderr, flush=True)
 
 
 def main(argv=None):
@@ -733,8 +829,7 @@ def main(argv=None):
                 print(f"{cn}_{k} = {_fmt(v)}", flush=True)
             failed += [f"{cn}_{k}" for k, v in res.items() if k.endswith("chain_ok") and v != 1]
             failed += [f"{cn}_{k}" for k, v in res.items()
-                       if k.startswith("phase_") and (k.endswith("_ok") and v != 1
-                                                      or k.endswith("steps_two") and v != 0)]
+                       if k in ("phase_code_ok", "phase_steps_two") and v != (1 if k.endswith("ok") else 0)]
     if failed:
         print("chain does not divide correctly, or the phase sampler's code fails its check: "
               + ", ".join(failed), file=sys.stderr)

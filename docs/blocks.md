@@ -35,7 +35,7 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
 | `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` | CML buffer |
-| `cml_div2` | `clk_p clk_n out_p out_n ibias vdd vss` | CML divide-by-2 (two CML latches) |
+| `cml_div2` | `clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss` | CML divide-by-2 (two CML latches); `tm_*`/`ts_*` are taps of the master and slave latch (a 2u NMOS pair, 100 uA from `ibias`, 4 kohm rppd loads, 25 fF cap_cmim on each output), read by the phase sampler, open where nothing reads them |
 | `cml2cmos` | `in_p in_n out vdd vss` | CML to rail-to-rail converter |
 | `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
 | `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of two hand-made resettable flops with an RC-delayed reset that releases at once, sa_cmp arbiter on the flops' outputs, TSPC retiming flop on an RC-delayed clk_rt (68 MOS with its sa_cmp) |
@@ -47,9 +47,10 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 ## Levels above the leaves (instances only)
 | file | subcircuit | what it holds |
 |---|---|---|
-| `analog/osc_chain_top.spice` | `osc_chain in_p in_n fb clk_ctl ib vdd vss` | cml_buf, cml_div2, cml2cmos, 4 tspc_div2 to `fb` (218.75 MHz), a fifth to `clk_ctl` |
-| `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick` |
-| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ...` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and logic cells) | every analog block, with the IP's own MIM decoupling on vdd and vddd: both tanks with coils, banks and wires, the injection, both chains, the detector, the amplitude loop's detector and comparator, the monitor (ports in its header) |
+| `analog/osc_chain_top.spice` | `osc_chain in_p in_n fb clk_ctl tm_p tm_n ts_p ts_n ib vdd vss` | cml_buf, cml_div2, cml2cmos, 4 tspc_div2 to `fb` (218.75 MHz), a fifth to `clk_ctl`; `tm_*`/`ts_*` the divider's taps |
+| `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick`; `tm_*`/`ts_*` the divider's taps (the phase sampler's dummy loads them) |
+| `analog/osc_ph_top.spice` | `osc_ph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1 vdd vss` | the phase sampler: two sa_cmp on the oscillator chain's taps (master to bit 0, slave to bit 1) clocked on `ref`'s falling edge through a kit sg13g2_inv_1, two kit sg13g2_dfrbpq_1 on `clk_ctl`'s rising edge (reset tied high by sg13g2_tiehi) giving `osc_ph0 osc_ph1`; the dummy: a kit inverter on `fb` clocking two sa_cmp on the reference chain's taps (outputs open) |
+| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... osc_ph0 osc_ph1` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators, phase sampler and logic cells; the last two ports the phase sampler's Gray code, bit 0 and bit 1, CMOS on vddd) | every analog block, with the IP's own MIM decoupling on vdd and vddd: both tanks with coils, banks and wires, the injection, both chains, the detector, the phase sampler, the amplitude loop's detector and comparator, the monitor (ports in its header) |
 
 ## Logic (`rtl/`, clock `clk_ctl`, 109.375 MHz)
 `iresclk_ctrl` is the top (ports as in the block page of the specification; `osc_ph[1:0]` is
