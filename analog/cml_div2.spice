@@ -19,7 +19,8 @@
 *   replica's current at zero clock: 315 uA against 45.3 uA in the .op below); with the clock
 *   the current rises further (square law): docs/results/div.md gives the divider's current
 *   in the chain at each corner (benches/blocks/div_tb.py, div_ma).  1.35 mA for the whole
-*   divider, bias branches included, in the tt .op at zero clock.
+*   divider, bias branches included, in the tt .op at zero clock (of the divider before the
+*   taps; the taps below add some 0.165 mA at tt).
 *   Master tracks while clk_p is high, slave while clk_n is high; the slave's outputs return
 *   crossed to the master's data inputs, so the loop divides by 2.  out_p/out_n are the
 *   slave's outputs.
@@ -77,7 +78,8 @@
 *     Mu (nunit): vgs 0.550 V, vds 0.432 V, 47.4 uA; row l=0.26 vov=0.2 (gm/ID 8.53, ID/W
 *       23.0 uA/um): the 2 um unit.
 * Taps (XMtm_*, XRtm_*, XCtm_*; XMts_* ... the same on the slave): each a differential NMOS pair
-*   on the latch's two nodes, a tail of two bias units from ibias (w=4u l=0.26u ng=2, 100 uA)
+*   on the latch's two nodes, a tail of two bias units from ibias (w=4u l=0.26u ng=2, 100 uA
+*   in saturation, some 80 uA a tap in the divider at tt: the current below)
 *   and kit rppd loads to vdd, with a cap_cmim on each output.  A sense amplifier put straight
 *   on the latch nodes loads each with its input pair (w=4u l=0.26u, some 15 fF, more than the
 *   node's own next stage) and kicks it at each sampling edge; the tap's pair is what the
@@ -97,8 +99,13 @@
 *     (vdd 1.26 V) in the scratch runs of the front end with two sa_cmp on the taps
 *     (docs/failures/osc_ph-tap-kickback-overshoot.md).  The tap is then a low-pass of some
 *     0.35 to 0.4 V pp differential at 3.5 GHz, delayed equally on the master and the slave.
-*   Current: 0.2 mA a divider (two taps), 0.24 mW at tt; three dividers carry taps in the top
-*     level (both chains and the Q tank's dummy), 0.6 mA, 0.72 mW in all.
+*   Current: 0.165 mA a divider at tt for the two taps, 0.20 mW: the chain part of
+*     benches/blocks/div_tb.py at 7.0 GHz, tt, gave 2.942 mA for the oscillator chain with
+*     the taps against 2.777 mA before them (docs/results/div.md); three dividers carry taps
+*     in the top level (both chains and the Q tank's dummy): some 0.50 mA, 0.59 mW at tt.
+*     The tails sit near their triode edge (the pair's sources a vgs below the latch's
+*     common mode, lower still at slow), so they draw less than two bias units: at the margin
+*     point 0.116 mA a divider at slow (2.444 against 2.328 mA a chain) and 0.170 mA at fast.
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on internal nodes, 4 fF on latch outputs.
 .subckt cml_div2 clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss

@@ -23,10 +23,17 @@
 * Topology:
 *   xiref   kit inverter on ref: the samplers' clock ck_s = NOT ref.  sa_cmp evaluates on the
 *           rising edge of its clock, so the samplers decide at ref's FALLING edge, half a
-*           comparison period (2.29 ns) from ref's rising edge.  Locked, ref's rising edge sits
-*           on fb's (bbpfd aligns them) and clk_ctl rises one tspc_div2 delay after every
-*           second rising fb edge: the samplers' outputs change some 2.3 ns before and after
-*           the retiming edges, never near a kit flop's aperture.
+*           comparison period (2.29 ns) from the rising edges that bbpfd compares: the
+*           samplers' switching and kick-back come between the detector's decisions, and ref
+*           carries one small inverter input instead of two sampler clocks.  Where the
+*           samples land against clk_ctl is not fixed: clk_ctl rises one tspc_div2 delay after
+*           every second rising fb edge, and fb's offset from ref, locked, is a whole number of
+*           oscillator cycles set by the two chains' starting states (2.78 ns at tt and 1.64 ns
+*           at slow in the lock bench's runs, docs/results/phase_sampler.md).  A sampler output
+*           can thus change near a retiming edge.  Locked away from a boundary the code holds
+*           and a repeated decision leaves a sampler's output as it is; on a boundary one
+*           sampler's output may change from sample to sample, one bit, which the kit flop
+*           takes old or new (see xf0 xf1).
 *   xsm xss two sa_cmp on the oscillator chain's taps (master -> bit 0, slave -> bit 1), clock
 *           ck_s.  They read the taps, not the latches: a sampler's kick-back on cml_div2's own
 *           nodes made the chain miscount (docs/failures/osc_ph-sampler-on-latch-nodes.md).
@@ -49,9 +56,10 @@
 *           inputs through the latch, so it is not needed for the match.  A lighter dummy
 *           (unclocked samplers, or gate capacitance alone) would save two sa_cmp of about
 *           12 uW each but leave the chains' taps loaded differently (no kick-back on one).
-* Current (tt): the four samplers at 218.75 MHz, a few tens of uW in all (sa_cmp's header
-*   gives 10 to 12 uW at 109 MHz a comparator), the two inverters and two flops a few uW
-*   more; the taps inside each cml_div2 (0.2 mA a divider) are counted in cml_div2.
+* Current: 0.0736 mA at tt (88 uW; 0.0693 mA at slow) for the four samplers at 218.75 MHz,
+*   the two inverters, the two flops and the tie cell, on their own supply source in the phase
+*   part of benches/blocks/div_tb.py; the taps inside each cml_div2 (0.21 mA a divider at tt)
+*   are counted in cml_div2.
 * Needs analog/sa_cmp.spice and the kit's standard cells (sg13g2_inv_1, sg13g2_dfrbpq_1,
 *   sg13g2_tiehi) in the deck that uses it.
 .subckt osc_ph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1

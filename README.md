@@ -20,6 +20,7 @@ lock, loss of lock and loss of reference, and has an SPI register block.
    I tank ─ osc_chain: cml_buf ─ cml_div2 ─ cml2cmos ─ tspc_div2 ... ─► fb 218.75 MHz, clk_ctl 109.375 MHz
                                   (the Q tank carries the same buffer and divider as a dummy load)
    bbpfd(ref, fb) ─► bb_early/bb_late ──┐
+   osc_chain's cml_div2 taps ─ 2 sa_cmp (on ref's fall) ─ kit flops (clk_ctl) ─► osc_ph[1:0] ──┤  (dummy on ref_chain's)
    I tank ─ peak_det ─ sa_cmp(vref_pk) ─► pk_high ──┤
    I, Q ─ 2 cml_buf ─ qmon_mixer(swap) ─ qmon_avg ─ sa_cmp ◄─ qmon_dac ─► qmon_high ──┤
                                                                  rtl/iresclk_ctrl (clk_ctl): seq, dlf_bank, dlf_amp,

@@ -35,7 +35,7 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
 | `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` | CML buffer |
-| `cml_div2` | `clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss` | CML divide-by-2 (two CML latches); `tm_*`/`ts_*` are taps of the master and slave latch (a 2u NMOS pair, 100 uA from `ibias`, 4 kohm rppd loads, 25 fF cap_cmim on each output), read by the phase sampler, open where nothing reads them |
+| `cml_div2` | `clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss` | CML divide-by-2 (two CML latches); `tm_*`/`ts_*` are taps of the master and slave latch (a 2u NMOS pair on a tail of two bias units from `ibias`, 4 kohm rppd loads, 25 fF cap_cmim on each output), read by the phase sampler, open where nothing reads them |
 | `cml2cmos` | `in_p in_n out vdd vss` | CML to rail-to-rail converter |
 | `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
 | `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of two hand-made resettable flops with an RC-delayed reset that releases at once, sa_cmp arbiter on the flops' outputs, TSPC retiming flop on an RC-delayed clk_rt (68 MOS with its sa_cmp) |

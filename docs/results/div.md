@@ -59,6 +59,64 @@ The earlier chains stopped between 7.5 and 8.0 GHz at the slow corner
   divider outputs' loads equal).
 Subcircuit names and ports are unchanged. The headers give each size's reason.
 
+## The phase sampler on the chains (2026-12-20)
+
+cml_div2 now carries two taps (a 2u NMOS pair on two bias units from `ibias`, 4 kohm rppd loads and
+25 fF on each output, one on each latch) that the phase sampler reads
+(docs/results/phase_sampler.md). **Schematic**; bench `benches/blocks/div_tb.py` outside
+signoff, its own corner headers; circuits and bench as of commit f922e5a (the netlists and
+bench code each run read differ from that commit's only in comments: the phase runs at tt and
+slow and the slow margin run were made before it, the others after it).
+
+The phase part, `python3 benches/blocks/div_tb.py --corners CORNER --only phase --workdir
+/tmp/ph_div/q` (run folders /tmp/ph_div/q/CORNER): both whole chains at 7.0 GHz with the phase
+sampler between them, the reference chain's taps carrying the sampler's dummy; the tank
+stand-in's phase held, walked up 4.33 states (32.8 MHz fast), held, walked down 1.67 states
+and held (three holds 0.33 state apart). One code a clk_ctl period from the sampler's kit
+flops.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| codes read | 20 | 20 | 20 |
+| up walk: steps +1 / -1 / 2, states visited | 4 / 0 / 0, 4 | 4 / 0 / 0, 4 | 4 / 0 / 0, 4 |
+| down walk: steps -1 / +1 / 2 | 2 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
+| holds a / b / c: span (states) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| phase_steps_two, phase_code_ok | 0, 1 | 0, 1 | 0, 1 |
+| fb / clk_ctl / ref / ref_tick (input cycles a period), phase_chain_ok | 32 / 64 / 32 / 256, 1 | 32 / 64 / 32 / 256, 1 | 32 / 64 / 32 / 256, 1 |
+| osc / ref chain current, sampler current | 2.946 / 2.919 mA, 0.0736 mA | 2.472 / 2.446 mA, 0.0693 mA | 3.386 / 3.357 mA, 0.0825 mA |
+| highest tap voltage, osc / ref chain | 1.261 / 1.261 V | 1.145 / 1.144 V | 1.387 / 1.388 V |
+| core-minutes | 13.1 | 12.1 | 13.2 |
+
+A simulation that fails or ends short, or a flop output read between the rails, prints
+nothing of the part and exits non-zero; the bench also exits non-zero on a jump of 2, a failed
+walk or hold (`phase_code_ok` 0) or a wrong count (`phase_chain_ok` 0). It takes 12 to 13
+core-minutes a corner, more than the few aimed at: the 191 ns schedule (120 input cycles of
+start-up, three holds of three codes, two walks at 0.6 states a code, two codes more) is what
+it takes to cross four boundaries in one direction and one in the other and to hold at three
+phases at that rate (no shorter schedule was tried); at most 25 time steps a 7 GHz cycle (50 in the other chain parts) gave the same codes
+and currents at tt for 22 % less time.
+
+The margin with the taps, `python3 benches/blocks/div_tb.py --corners CORNER --only margin
+--workdir /tmp/ph_div/m` (run folders /tmp/ph_div/m/CORNER), against the section above:
+
+| corner | point run | fb / clk_ctl / ref / ref_tick, margin_chain_ok | osc / ref chain current at the point (before the taps) | 6.0 GHz: fb / clk_ctl, ok; osc chain current | core-minutes |
+|---|---|---|---|---|---|
+| tt | 8.3 GHz | 32 / 64 / 32 / 256, 1 | 3.014 / 2.990 mA (2.865 / 2.841) | 32 / 64, 1; 2.861 mA | 7.6 |
+| slow | 8.0 GHz | 32 / 64 / 32 / 256, 1 | 2.444 / 2.413 mA (2.328 / 2.301) | 32 / 64, 1; 2.434 mA | 7.9 |
+| fast | 8.6 GHz | 32 / 64 / 32 / 256, 1 | 3.526 / 3.501 mA (3.356 / 3.332) | 32 / 64, 1; 3.278 mA | 9.6 |
+
+The tapped dividers divide at every corner's margin point and at 6.0 GHz. The taps add 0.116
+(slow), 0.149 (tt) and 0.170 mA (fast) a chain at the margin point; at slow their tails sit
+near the triode edge (the latch's common mode is lower there).
+
+The chain part at tt with the taps (open, as the chain deck leaves them), `python3
+benches/blocks/div_tb.py --corners tt --only chain --workdir /tmp/ph_div/c` (run folder
+/tmp/ph_div/c/tt; 5.6 core-minutes): fb / clk_ctl / ref / ref_tick 32 / 64 / 32 / 256,
+chain_ok 1; osc / ref chain current 2.942 / 2.919 mA (2.777 / 2.754 mA before the taps: 0.165
+mA a chain); input to fb / ref delay 545.3 / 546.0 ps (540.7 / 540.9 before; cml_div2 36.5 ps
+against 33.9, cml2cmos 151.8 against 150.0 ps in the oscillator chain), mismatch -0.72 ps
+(-0.22 before); fb / ref duty cycle 0.510 / 0.510. Slow and fast were not run in this part.
+
 ## The margin: both whole chains at the margin point, the oscillator chain at 6.0 GHz
 
 `python3 benches/blocks/div_tb.py --corners CORNER --only margin`. Both chains side by side,
