@@ -118,7 +118,7 @@ H_STEP = 1.0 / F_REF / 50          # maximum step: 50 a clock period (trap)
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
          "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
          "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddd)",
-         "v(vddl)", "v(vss)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
+         "v(vddl)", "v(vss)", "v(osc_ph0)", "v(osc_ph1)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
 FAR_TAPS = {"i_p": "v(xana.ip_l4)", "q_p": "v(xana.qp_l4)", "i_n": "v(xana.in_l4)",
             "q_n": "v(xana.qn_l4)"}
 RTL = ([p.relative_to(cosim.ROOT).as_posix() for p in cosim.rtl_sources()]
@@ -651,8 +651,11 @@ def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
     false_lock = fl["up"] and (fl["fell"] or (settled_ok and fl["t_rise"] < t_en + c_lock * T_CMP))
     flag_ok = fl["up"] and not fl["fell"] and fl["held"] >= FLAG_HOLD
     good = settled_ok and flag_ok and not false_lock
+    ph = osc_ph_record(w, vdd, t_en, fl["t_rise"] if fl["up"] else None)
+    if good and ph["holds"] is False:
+        good = False
     code = sum(int(w[f"v(b{i})"][-1] > vdd / 2) << i for i in range(5))
-    a = dict(t_en=t_en, cycles=n, phase=phase, settled=settled, start_error=start_error,
+    a = dict(t_en=t_en, cycles=n, phase=phase, settled=settled, start_error=start_error, osc_ph=ph,
              settled_ok=settled_ok, settle_cycle=c_lock, flag=fl, flag_ok=flag_ok,
              false_lock=false_lock, good=good,
              cycles_to_lock=c_lock if good else None,
@@ -698,6 +701,8 @@ def osc_ph_record(w: dict, vdd: float, t_en: float, t_flag: float | None) -> dic
 
 def verdict(a: dict) -> str | None:
     """Why a run has no figures (None for a good run)."""
+    if a["good"]:
+        return None
     if a["false_lock"]:
         fl = a["flag"]
         if fl["fell"]:
@@ -711,6 +716,10 @@ def verdict(a: dict) -> str | None:
     fl = a["flag"]
     if not fl["up"]:
         return f"the lock flag did not rise in {a['cycles']} cycles (bound {N_BOUND})"
+    if a["flag_ok"] and a["osc_ph"]["holds"] is False:
+        return (f"the phase sampler's code moved after the flag rose (span "
+                f"{a['osc_ph']['locked_span']} states, {a['osc_ph']['locked_jumps']} jumps of 2): "
+                "a locked loop's code holds")
     return (f"the lock flag rose in cycle {fl['cycles_to_flag']} and was held {fl['held']:.1f} "
             f"cycles, under {FLAG_HOLD}, when the run ended at {a['cycles']} cycles")
 
@@ -874,6 +883,7 @@ def main(argv=None) -> int:
                    cycles_to_flag=a["cycles_to_flag"], flag_up=fl["up"], flag_held=fl["held"],
                    flag_fell=fl["fell"], flag_cycle=fl["cycles_to_flag"],
                    false_lock=a["false_lock"], good=a["good"], verdict=verdict(a),
+                   osc_ph=a["osc_ph"],
                    bank_code_end=a["bank_code_end"], tail=a["tail"],
                    package=dict(r_bond_ohm=loop.R_BOND, l_bond_nh=loop.L_BOND * 1e9),
                    logic_load=dict(file=loop.LOGIC_CURRENT.relative_to(spice.ROOT).as_posix(),
@@ -890,6 +900,11 @@ def main(argv=None) -> int:
             c["name"], preset, lean["preset_code"], lean["code"], summary["source"],
             f"benches/lock.py{', ' + args.run_name if args.run_name else ''}, run folder "
             f"{workdir.name}"), vdd)
+    ph = a["osc_ph"]
+    print(f"# osc_ph, the phase sampler's code as the logic took it, one a clk_ctl cycle from "
+          f"injection enable: {' '.join(format(c, '02b') for c in ph['codes'])}; from the flag "
+          f"on {ph['locked_codes']} codes, span {ph['locked_span']} states, "
+          f"{ph['locked_jumps']} jumps of 2")
     if not a["good"]:
         log(f"lock: FAILED: {verdict(a)}: no figure")
         return 1

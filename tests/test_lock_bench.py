@@ -283,7 +283,8 @@ def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0, flag_falls_at=
          "v(inj_en)": np.clip((t - T_EN) / 20e-12 + 0.5, 0, 1) * VDD, "v(lock)": flag,
          "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3),
          "v(vddd)": np.full_like(t, VDD), "v(vddl)": np.full_like(t, VDD),
-         "v(vss)": np.zeros_like(t)}
+         "v(vss)": np.zeros_like(t), "v(clk_ctl)": np.where((t % (2 * T_CMP)) < T_CMP, VDD, 0.0),
+         "v(osc_ph0)": np.full_like(t, VDD), "v(osc_ph1)": np.zeros_like(t)}
     for i in range(5):
         w[f"v(b{i})"] = np.full_like(t, VDD if (11 >> i) & 1 else 0.0)
     for k, (name, sh) in enumerate((("ip", 0), ("qp", 90), ("in", 180), ("qn", 270))):
@@ -305,7 +306,8 @@ def _never_settles(t):
 
 def test_analyse_a_run_that_settles_at_cycle_3_and_flags_at_20():
     a = lock.analyse(_run(29, _settles_at_3, flag_at_cycles=19.5), VDD, LOAD)
-    assert a["good"] and not a["false_lock"] and a["flag_ok"]
+    assert a["good"] and not a["false_lock"] and a["flag_ok"] and lock.verdict(a) is None
+    assert a["osc_ph"]["holds"] and set(a["osc_ph"]["codes"]) == {0b01}
     assert a["cycles"] == 29
     assert a["cycles_to_lock"] == 3 and a["settled_ok"]
     assert a["cycles_to_flag"] == 20
@@ -349,6 +351,18 @@ def test_analyse_a_beat_k_times_the_comparison_rate_off_is_not_settled(k):
     a = lock.analyse(w, VDD, LOAD)
     assert not a["settled_ok"] and not a["good"] and a["tail"] is None
     assert len(a["incoherent_cycles"]) == a["cycles"]
+
+
+def test_analyse_a_code_that_walks_after_the_flag_has_no_figures():
+    w = _run(29, _settles_at_3, flag_at_cycles=19.5)
+    t = w["time"]
+    k = np.floor((t - 0.3e-9) / (2 * T_CMP))
+    walk = np.array([0b00, 0b01, 0b11, 0b10])[np.mod(k, 4).astype(int)]
+    w["v(osc_ph0)"] = np.where(walk & 1, VDD, 0.0)
+    w["v(osc_ph1)"] = np.where(walk & 2, VDD, 0.0)
+    a = lock.analyse(w, VDD, LOAD)
+    assert a["settled_ok"] and a["flag_ok"] and not a["good"] and a["tail"] is None
+    assert "code moved" in lock.verdict(a)
 
 
 def test_analyse_refuses_a_flag_high_at_enable():
@@ -413,6 +427,7 @@ def test_main_on_a_run_that_settles(monkeypatch, capsys, tmp_path):
     assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "cycles_to_lock = 3\n" in out and "cycles_to_flag = 20\n" in out
+    assert "# osc_ph" in out and "=" not in [ln for ln in out.splitlines() if ln.startswith("# osc_ph")][0]
     assert "spur_dbc = -50.0" in out
     total = float(out.split("total_mw = ")[1].split()[0])
     assert total == pytest.approx(24.0 - LOAD_MW, rel=1e-3)

@@ -20,7 +20,17 @@ and prints `name = number` figures from the schematics:
              and both chains there counted as above over 640 input cycles: the four ratios,
              margin_chain_ok (1 only if all four are right), supply currents.
   low_*      the same at low_ghz (6.0 GHz, below the lowest code's frequency at every corner).
-The bench exits non-zero if a chain_ok figure is 0 (a chain that does not divide correctly).
+  phase_*    the phase sampler (analog/osc_ph_top.spice) between both whole chains at 7.0 GHz,
+             one run: the oscillator chain's input phase held, walked up 4.33 states (the
+             oscillator 32.8 MHz fast: 0.6 states a clk_ctl period), held, walked down 1.67
+             states, held (three holds at 0, 0.33 and 0.67 of a state from one another).  The
+             code the sampler's flops give each clk_ctl period: steps of +1 / -1 / 2 in each
+             walk, the states visited, each hold's span (states); phase_code_ok (1: no jump of
+             2, the up walk +1 only through all four states, the down walk -1 only, every hold
+             within one state), the chains' counts over the schedule (phase_chain_ok), the
+             sampler's and the chains' currents, the highest tap voltage of each chain.
+The bench exits non-zero if a chain_ok figure is 0 (a chain that does not divide correctly),
+or if phase_code_ok is 0 or a jump of 2 is seen.
 
 Sources as the project asks: the tank stand-in is a 7 GHz sinusoid at the vdd common mode,
 0.45 V peak a side, through 25 ohm; the incoming clock is a 7 GHz trapezoid around 0.8 V,
@@ -28,7 +38,7 @@ Sources as the project asks: the tank stand-in is a 7 GHz sinusoid at the vdd co
 NMOS (w=2u l=0.26u) fed 50 uA from its own supply stands in for bias_cgm's ib_cml node.
 The chain outputs carry a kit sg13g2_dfrbp_1 clock pin each (the detector's input stand-in).
 
-Usage: python3 benches/blocks/div_tb.py [--corners tt,slow,fast] [--only buf,div,range,chain,margin]
+Usage: python3 benches/blocks/div_tb.py [--corners tt,slow,fast] [--only buf,div,range,chain,margin,phase]
        [--workdir DIR]
 """
 from __future__ import annotations
@@ -186,7 +196,7 @@ def source(c, kind, f):
     return tank_source(c, f) if kind == "tank" else clock_source(f)
 
 
-LEAVES = ("cml_buf", "cml_div2", "cml2cmos", "tspc_div2")
+LEAVES = ("cml_buf", "cml_div2", "cml2cmos", "tspc_div2", "sa_cmp")
 
 
 def deck_head(c, workdir):
@@ -203,6 +213,7 @@ def deck_head(c, workdir):
     lines += [f".include {spice.STDCELL_SPICE}",
               f".include {spice.ROOT / 'analog' / 'osc_chain_top.spice'}",
               f".include {spice.ROOT / 'analog' / 'ref_chain_top.spice'}",
+              f".include {spice.ROOT / 'analog' / 'osc_ph_top.spice'}",
               f"Vdd vdd 0 {c['vdd']}", ""]
     return "\n".join(lines)
 
@@ -236,7 +247,7 @@ Vid vdd vd_div 0
 Vic vdd vd_c2c 0
 Vit vdd vd_t1 0
 Xbuf in_p in_n b_p b_n ib vd_buf 0 cml_buf
-Xdiv b_p b_n d_p d_n ib vd_div 0 cml_div2
+Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vd_div 0 cml_div2
 Xc2c d_p d_n c vd_c2c 0 cml2cmos
 Xt1 c t1 t1b vd_t1 0 tspc_div2
 Xt2 t1 t2 t2b vdd 0 tspc_div2
@@ -295,7 +306,7 @@ def bench_buf(c, workdir, res):
 Vtp in_p 0 dc {vcm} ac 1
 Vtn in_n 0 dc {vcm}
 Xbuf in_p in_n b_p b_n ib vdd 0 cml_buf
-Xdiv b_p b_n d_p d_n ib vdd 0 cml_div2
+Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd 0 cml_div2
 .control
 ac lin 1 {F_IN} {F_IN}
 let cin_{kind} = abs(imag(i(Vtp)))/(2*pi*{F_IN})
@@ -397,6 +408,11 @@ def stage_delays(t, w, pre, vdd):
     return d
 
 
+def tap_nets(pre):
+    """The nets of a chain's cml_div2 taps (master, slave) in the chain decks."""
+    return " ".join(f"{pre}t{n}" for n in ("m_p", "m_n", "s_p", "s_n"))
+
+
 CHAINS = {
     # name: (wave prefix, instance, level, outputs (first: the 218.75 MHz one), supply source)
     "osc": ("o", "xosc", "osc_chain", ("fb", "clk_ctl"), "Vio"),
@@ -430,7 +446,7 @@ def chain_deck(c, workdir, f, n_start, n_cycles, tag, chains=("osc", "ref")):
         body.append(tank_source(c, f, "oi_p", "oi_n", "so") if ch == "osc"
                     else clock_source(f, "ri_p", "ri_n", "sr"))
         body.append(f"{vsrc} vdd vd_{pre} 0\n"
-                    f"X{inst[1:]} {pre}i_p {pre}i_n {out} {slow_out} ib vd_{pre} 0 {level}\n"
+                    f"X{inst[1:]} {pre}i_p {pre}i_n {out} {slow_out} {tap_nets(pre)} ib vd_{pre} 0 {level}\n"
                     + dff_load(f"d{out}", out) + dff_load(f"d{slow_out}", slow_out))
         dm = 0.0 if ch == "osc" else 0.01      # the two chains start from slightly different states
         ics.append(f"v({inst}.xdiv.m_p)={c['vdd'] - dm} v({inst}.xdiv.m_n)={c['vdd'] - 0.3 + dm}")
@@ -540,14 +556,258 @@ def bench_margin(c, workdir, res):
     bench_chain(c, workdir, res, F_LOW, prefix="low_", full=False, chains=("osc",))
 
 
+# ------------------------------------------------------------------ the phase sampler
+# The phase part: both chains with the phase sampler (analog/osc_ph_top.spice) between them,
+# in one run.  The reference chain runs from the incoming clock's source at F_IN; the
+# oscillator chain from the tank stand-in at F_IN whose phase follows the schedule PH_SCHEDULE
+# (in states of the divide-by-2, half a 7 GHz cycle = pi rad each): held, walked up (the
+# oscillator runs fast, PH_RATE states a clk_ctl period, 33 MHz above F_IN), held, walked down,
+# held.  The three holds sit at 0, 0.33 and 0.67 of a state from one another (three sampling
+# phases at zero offset); the up walk crosses four state boundaries or more.
+T_CTL = 64 / F_IN                  # a clk_ctl period, 9.14 ns: one code a period
+PH_RATE = 0.6                      # states a clk_ctl period while walking (0.6: a step of 2
+                                   # can't come from the walk itself, even with unequal states
+                                   # down to 0.6 of nominal)
+PH_HOLD = 3                        # clk_ctl periods a hold (the first may still show the walk)
+PH_UP, PH_DOWN = 13 / 3, -5 / 3    # states of the two walks
+PH_TAIL = 2                        # clk_ctl periods after the last hold (its samples are read
+                                   # at the clk_ctl edge after the one that took them)
+PH_PPC = 25                        # time steps a 7 GHz cycle at most in the phase deck: at tt
+                                   # the deck at 50 (PPC) gave the same codes at the same
+                                   # sampling times and currents within 0.01 %, for 28 % more
+                                   # time (docs/results/div.md)
+GRAY_STATE = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}   # (bit 1, bit 0) -> state k
+PH_NAMES = ("oi_p", "oi_n", "ri_p", "ri_n", "oo", "ro", "clk_ctl", "ref_tick", "osc_ph0", "osc_ph1",
+            "xph.sm_p", "xph.ss_p")
+
+
+def ph_schedule(t_start):
+    """The phase schedule: [(t, theta)] corners of a piecewise-linear theta(t) in states, and
+    the segments [(name, t_from, t_to)]; hold_a from t_start (the start-up before it is held
+    at theta 0 too)."""
+    segs, pts = [], [(0.0, 0.0), (t_start, 0.0)]
+    t, th = t_start, 0.0
+    for name, d_th in (("hold_a", 0.0), ("up", PH_UP), ("hold_b", 0.0), ("down", PH_DOWN),
+                       ("hold_c", 0.0)):
+        dt = PH_HOLD * T_CTL if d_th == 0 else abs(d_th) / PH_RATE * T_CTL
+        segs.append((name, t, t + dt))
+        t, th = t + dt, th + d_th
+        pts.append((t, th))
+    return pts, segs
+
+
+def theta_at(pts, t):
+    return float(np.interp(t, [a for a, _ in pts], [b for _, b in pts]))
+
+
+def phase_deck(c, t_start, tag):
+    """Deck of the two chains with the phase sampler: the oscillator chain from the tank
+    stand-in (its phase on the schedule, from a PWL node through B sources; 0.45 V peak a side
+    at the vdd common mode behind 25 ohm as tank_source), the reference chain from the
+    incoming clock's source; each chain and the sampler on its own supply source; fb, ref,
+    ref_tick and clk_ctl each loaded by a kit flop's clock pin (the detector's input and the
+    logic's stand-in), clk_ctl also by the sampler's flops, osc_ph0/osc_ph1 each by a kit
+    inverter (a logic input)."""
+    pts, segs = ph_schedule(t_start)
+    t_stop = segs[-1][2] + PH_TAIL * T_CTL
+    T = 1.0 / F_IN
+    vcm = c["vdd"]
+    pwl = " ".join(f"{a:.6e} {b * math.pi:.6f}" for a, b in pts)
+    src = (f"Vphi phi 0 pwl({pwl})\n"
+           f"Bsop sop 0 v={vcm} + 0.45*sin(2*pi*{F_IN:.6e}*time + v(phi))\n"
+           f"Bson son 0 v={vcm} - 0.45*sin(2*pi*{F_IN:.6e}*time + v(phi))\n"
+           "Rsop sop oi_p 25\nRson son oi_n 25\n")
+    return deck_head(c, None) + bias_lines(c) + src + clock_source(F_IN, "ri_p", "ri_n", "sr") + f"""
+Vio vdd vd_o 0
+Vir vdd vd_r 0
+Vip vdd vd_p 0
+Xosc oi_p oi_n oo clk_ctl {tap_nets("o")} ib vd_o 0 osc_chain
+Xref ri_p ri_n ro ref_tick {tap_nets("r")} ib vd_r 0 ref_chain
+Xph ro oo clk_ctl {tap_nets("o")} {tap_nets("r")} osc_ph0 osc_ph1 vd_p 0 osc_ph
+{dff_load("doo", "oo")}{dff_load("dro", "ro")}{dff_load("dclk", "clk_ctl")}{dff_load("dtick", "ref_tick")}Xl0 osc_ph0_b osc_ph0 vdd 0 sg13g2_inv_1
+Xl1 osc_ph1_b osc_ph1 vdd 0 sg13g2_inv_1
+.ic v(xosc.xdiv.m_p)={vcm} v(xosc.xdiv.m_n)={vcm - 0.3} v(xref.xdiv.m_p)={vcm - 0.01} v(xref.xdiv.m_n)={vcm - 0.29}
+.options method=trap rshunt=1e9
+.tran {T / PH_PPC} {t_stop}
+.control
+run
+meas tran i_osc_{tag} avg i(Vio) from={t_start} to={t_stop}
+meas tran i_ref_{tag} avg i(Vir) from={t_start} to={t_stop}
+meas tran i_ph_{tag} avg i(Vip) from={t_start} to={t_stop}
+meas tran vmax_otap_{tag} max v(otm_p) from={t_start} to={t_stop}
+meas tran vmax_rtap_{tag} max v(rtm_p) from={t_start} to={t_stop}
+wrdata {tag}.txt {' '.join(f"v({n})" for n in PH_NAMES)}
+.endc
+.end
+"""
+
+
+def sampled_codes(t, w, vdd, t0, sa_time=0.3e-9):
+    """The codes (bit 1, bit 0) that the sampler's flops take at each clk_ctl rising edge
+    after t0, read 0.5 ns before the next one, each with the time of the sampling edge it
+    holds: the latest falling edge of ref at least sa_time (the sampler's decision) before
+    the clk_ctl edge.  Raises if a flop output sits between 0.2 and 0.8 vdd where it is read."""
+    edges = crossings(t, w["clk_ctl"], vdd / 2, "rise")
+    falls = crossings(t, w["ro"], vdd / 2, "fall")
+    edges = edges[edges >= t0]
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        tr = b - 0.5e-9
+        bits = []
+        for n in ("osc_ph1", "osc_ph0"):
+            v = float(np.interp(tr, t, w[n]))
+            if 0.2 * vdd < v < 0.8 * vdd:
+                raise ValueError(f"{n} at {v:.3f} V at {tr * 1e9:.3f} ns: no logic level")
+            bits.append(int(v > vdd / 2))
+        before = falls[falls <= a - sa_time]
+        if before.size == 0:
+            continue
+        out.append((float(before[-1]), tuple(bits)))
+    if len(out) < 2:
+        raise ValueError("fewer than two clk_ctl cycles with a code")
+    return out
+
+
+def gray_steps(codes):
+    """Each step between consecutive codes as a state change: 0, +1, -1, or 2 (a jump of two
+    states, whose direction is unknown)."""
+    k = [GRAY_STATE[x] for x in codes]
+    return [{0: 0, 1: 1, 3: -1, 2: 2}[(b - a) % 4] for a, b in zip(k[:-1], k[1:])]
+
+
+def walk_span(steps):
+    """Largest less smallest of the running sum of the +-1 steps (2s ignored)."""
+    s, lo, hi = 0, 0, 0
+    for d in steps:
+        if d in (1, -1):
+            s += d
+            lo, hi = min(lo, s), max(hi, s)
+    return hi - lo
+
+
+def judge_phase(samples, segs):
+    """Figures of the code sequence against the schedule.  samples: [(t_sample, code)];
+    segs: [(name, t_from, t_to)].  A step belongs to the segment of its later sample; a hold's
+    steps are those between its own samples after the first (which may still hold the walk's
+    last sample).  Returns a dict of figures (steps_two over the whole run)."""
+    codes = [c for _, c in samples]
+    steps = gray_steps(codes)
+    res = {"samples": len(codes), "steps_two": steps.count(2), "states": len(set(codes))}
+    seg_of = []
+    for ts, _ in samples:
+        name = next((n for n, a, b in segs if a <= ts < b), None)
+        seg_of.append(name)
+    for name, _, _ in segs:
+        idx = [i for i in range(1, len(codes)) if seg_of[i] == name]
+        if name.startswith("hold"):
+            own = [i for i in idx if seg_of[i - 1] == name]
+            st = [steps[i - 1] for i in own]
+            res[f"{name}_samples"] = len(own) + (1 if own else 0)
+            res[f"{name}_span"] = walk_span(st)
+            res[f"{name}_two"] = st.count(2)
+            res[f"{name}_state"] = GRAY_STATE[codes[own[-1]]] if own else -1
+        else:
+            # the walk's steps run from the last sample before it to the first after it
+            after = [i for i in range(1, len(codes)) if seg_of[i - 1] == name or seg_of[i] == name]
+            st = [steps[i - 1] for i in after]
+            res[f"{name}_steps_up"] = st.count(1)
+            res[f"{name}_steps_down"] = st.count(-1)
+            res[f"{name}_steps_two"] = st.count(2)
+            res[f"{name}_states"] = len({codes[i] for i in after} | {codes[i - 1] for i in after})
+    return res
+
+
+def edge_timing(t, w, vdd, t0):
+    """The sampler's edges in this run: the mean delay from ref's falling edge to a change of
+    a sampler's output (sa_delay_ps); the least time from such a change to the next clk_ctl
+    rising edge (sa_to_clk_ns) and from a clk_ctl rising edge to the next change
+    (clk_to_sa_ns); the offset of fb's rising edge after ref's (fb_after_ref_ns, modulo a
+    comparison period: set by the two chains' starting states)."""
+    h = vdd / 2
+    falls = crossings(t, w["ro"], h, "fall")
+    clk = crossings(t, w["clk_ctl"], h, "rise")
+    ch = np.sort(np.concatenate([crossings(t, w[n], h, "both") for n in ("xph.sm_p", "xph.ss_p")]))
+    ch = ch[ch > t0]
+    if ch.size == 0:
+        raise ValueError("no sampler output changed: no code moved")
+    d, pre, post = [], [], []
+    for x in ch:
+        f = falls[falls < x]
+        nxt, prv = clk[clk > x], clk[clk < x]
+        if f.size and nxt.size and prv.size:
+            d.append(x - f[-1])
+            pre.append(nxt[0] - x)
+            post.append(x - prv[-1])
+    if not d:
+        raise ValueError("no sampler output change between clk_ctl edges")
+    T_cmp = 32 / F_IN
+    fb = crossings(t, w["oo"], h, "rise")
+    rr = crossings(t, w["ro"], h, "rise")
+    fb = fb[fb > t0]
+    off = [(x - rr[rr <= x][-1]) % T_cmp for x in fb if np.any(rr <= x)]
+    return {"sa_delay_ps": float(np.mean(d)) * 1e12, "sa_to_clk_ns": float(np.min(pre)) * 1e9,
+            "clk_to_sa_ns": float(np.min(post)) * 1e9, "sa_changes": int(len(d)),
+            "fb_after_ref_ns": float(np.mean(off)) * 1e9}
+
+
+def phase_ok(r):
+    """1 only if: no jump of two anywhere; the up walk steps +1 only, at least 4 times,
+    through all four states; the down walk steps -1 only, at least once; each hold has at
+    least two own samples and spans at most one state."""
+    good = r["steps_two"] == 0
+    good &= r["up_steps_down"] == 0 and r["up_steps_up"] >= 4 and r["up_states"] == 4
+    good &= r["down_steps_up"] == 0 and r["down_steps_down"] >= 1
+    for h in ("hold_a", "hold_b", "hold_c"):
+        good &= r[f"{h}_samples"] >= 2 and r[f"{h}_span"] <= 1
+    return int(bool(good))
+
+
+def bench_phase(c, workdir, res):
+    """The phase sampler between the two chains on the schedule of ph_schedule: the codes
+    against the walk and the holds (judge_phase, phase_ok), the chains' counts over the
+    whole schedule, the supply currents and the highest tap voltage of each chain."""
+    T = 1.0 / F_IN
+    t_start = N_START * T
+    tag = "phase"
+    pts, segs = ph_schedule(t_start)
+    out = spice.run(phase_deck(c, t_start, tag), workdir, tag)
+    fig = spice.figures(out)
+    for k in ("i_osc", "i_ref", "i_ph", "vmax_otap", "vmax_rtap"):
+        if f"{k}_{tag}" not in fig:
+            raise spice.SimulationError(f"{k}_{tag} not printed")
+    t, w = read(workdir, f"{tag}.txt", PH_NAMES)
+    if t[-1] < (segs[-1][2] + PH_TAIL * T_CTL) * 0.999:
+        raise spice.SimulationError(f"{tag}: transient ended at {t[-1]:.4g} s, short of its length")
+    counts = chain_counts(t, w, c["vdd"], t_start)
+    for k, (r, _) in counts.items():
+        res[f"phase_{k}_ratio"] = r
+    res["phase_chain_ok"] = int(len(counts) == 4 and all(ok for _, ok in counts.values()))
+    samples = sampled_codes(t, w, c["vdd"], t_start)
+    r = judge_phase(samples, segs)
+    for k, v in r.items():
+        res[f"phase_{k}"] = v
+    res["phase_code_ok"] = phase_ok(r)
+    res["phase_offset_mhz"] = PH_RATE / 2 / T_CTL / 1e6
+    res["phase_sampler_ma"] = fig[f"i_ph_{tag}"] * 1e3
+    res["phase_osc_chain_ma"] = fig[f"i_osc_{tag}"] * 1e3
+    res["phase_ref_chain_ma"] = fig[f"i_ref_{tag}"] * 1e3
+    res["phase_osc_tap_max_v"] = fig[f"vmax_otap_{tag}"]
+    res["phase_ref_tap_max_v"] = fig[f"vmax_rtap_{tag}"]
+    for k, v in edge_timing(t, w, c["vdd"], t_start).items():
+        res[f"phase_{k}"] = v
+    print(f"# {c['name']} phase codes (sample ns: theta, bit1 bit0): " + " ".join(
+        f"{ts * 1e9:.1f}:{theta_at(pts, ts):.2f},{a}{b}" for ts, (a, b) in samples),
+        file=sys.stderr, flush=True)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default="tt,slow,fast")
-    ap.add_argument("--only", default="buf,div,range,chain,margin")
+    ap.add_argument("--only", default="buf,div,range,chain,margin,phase")
     ap.add_argument("--workdir", default=None, help=f"run folders DIR/CORNER (default {RUN})")
     a = ap.parse_args(argv)
     parts = set(a.only.split(","))
-    unknown = parts - {"buf", "div", "range", "chain", "margin"}
+    unknown = parts - {"buf", "div", "range", "chain", "margin", "phase"}
     if unknown:
         ap.error(f"unknown parts {sorted(unknown)}")
     failed = []
@@ -559,7 +819,7 @@ def main(argv=None):
         wd.mkdir(parents=True, exist_ok=True)
         steps = (("buf", bench_buf), ("div", bench_div), ("range", bench_range),
                  ("chain", bench_chain),
-                 ("margin", bench_margin))
+                 ("margin", bench_margin), ("phase", bench_phase))
         for part, fn in steps:
             if part not in parts:
                 continue
@@ -568,8 +828,11 @@ def main(argv=None):
             for k, v in res.items():           # each part's figures as soon as it ends
                 print(f"{cn}_{k} = {_fmt(v)}", flush=True)
             failed += [f"{cn}_{k}" for k, v in res.items() if k.endswith("chain_ok") and v != 1]
+            failed += [f"{cn}_{k}" for k, v in res.items()
+                       if k in ("phase_code_ok", "phase_steps_two") and v != (1 if k.endswith("ok") else 0)]
     if failed:
-        print("chain does not divide correctly: " + ", ".join(failed), file=sys.stderr)
+        print("chain does not divide correctly, or the phase sampler's code fails its check: "
+              + ", ".join(failed), file=sys.stderr)
         return 1
     return 0
 
