@@ -187,6 +187,14 @@ the chains could be read from the run's waveforms; run folders
 | fb after ref, locked | 2.78 ns | 1.64 ns | 0.22 ns |
 | core-minutes | 19.0 | 19.3 | 19.1 |
 
+The same command in the worktree at commit 217efca (the committed lock bench, without the
+four extra saves; run folders /tmp/ph_lock2_CORNER/spec/lock/CORNER_preset_-1.0, 17.8 / 19.1 /
+17.6 core-minutes) gave the same starting errors, cycles_to_lock 2, cycles_to_flag 20, spur
+and power to every digit printed at each corner; signoff printed the seven base-mode rows it
+holds for each run (lock_time, lock_flag_time and their typical rows, spur, spur_stretch,
+power) as met on the schematic. The quadrature-injection runs that signoff adds exited 2 (the
+mode is not built).
+
 The codes were read 0.5 ns before each `clk_ctl` rising edge from the run's waveforms
 (scratch script, not part of the project). At slow and fast the one step after enable is +1,
 the direction of an oscillator one bank code fast (preset -1) gaining phase while it pulls
