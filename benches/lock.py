@@ -114,7 +114,13 @@ KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
 T_FIRST_STEP = 1e-9                # looks at the run before the first clk_ctl edge
 T_FIRST_MAX = 30e-9                # no clk_ctl edge by then: the chain did not start
 T_CLOCK_OFF = 1.0                  # the clock's start before it is set: never in the run
-H_STEP = 1.0 / F_REF / 50          # maximum step: 50 a clock period (trap)
+H_STEP = 1.0 / F_REF / 40          # maximum step: 40 a clock period (trap). Against 50, the
+                                   # same rows' figures at tt, preset -1 (lock 2, flag 20,
+                                   # spur -51.84 against -51.79 dBc, 20.212 mW both) with a
+                                   # fifth fewer time points; the trapezoidal rule's frequency
+                                   # error grows from 0.13 to 0.21 %, and the free-running
+                                   # preset code read 5 MHz (0.2 bank steps) lower
+                                   # (docs/results/lock.md, section Cost)
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
          "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
          "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddd)",

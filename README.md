@@ -26,7 +26,8 @@ lock, loss of lock and loss of reference, and has an SPI register block.
                                                                  rtl/iresclk_ctrl (clk_ctl): seq, dlf_bank, dlf_amp,
                                                                  lock_det, lor_det, qmon_ctrl, regs (SPI)
    supply pins: vdd (tanks, DACs, bias, detectors, monitor), vddd (dividers, detector, comparators,
-   logic), vss; the IP's own decoupling is kit MIM on vdd and vddd. bias_cgm feeds every bias.
+   phase sampler; through a 2 ohm strap the logic's own rail vddl), vss; the IP's own decoupling
+   is kit MIM on vdd and vddd and a 400 pF kit NMOS capacitor on vddl. bias_cgm feeds every bias.
 ```
 
 Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:

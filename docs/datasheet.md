@@ -25,7 +25,8 @@ the **routed logic**. Rows not met or not built are in
 | incoming clock | 7.0 GHz differential, 250 mV peak a side about 0.8 V, 50 ohm a side, 25 ps 20-80 % edges; AC-coupled into the injection pair |
 | comparison rate | 218.75 MHz (7.0 GHz / 32); logic clock clk_ctl 109.375 MHz |
 | loads | per wire: a ladder of 1.2 mm TopMetal2 with four 25 fF lane loads (clk_wire) |
-| supply network (every closed-loop run) | three pins: vdd (tanks' centre taps, DACs, bias, peak detectors, monitor), vddd (both divider chains, the Q dummy chain input, the detector, both comparators, the logic's output cells), vss. Each supply pin behind one bond wire of 0.15 ohm and 1 nH, vss behind two in parallel, from ideal sources at the package's far side; no ideal source on an IP pin. The IP's own decoupling is kit MIM (cap_cmim): on vdd 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm (the resistors damp the bond loops' resonances near 325 and 410 MHz) |
+| supply network (every closed-loop run) | three pins: vdd (tanks' centre taps, DACs, bias, peak detectors, monitor), vddd (both divider chains, the Q dummy chain input, the detector, the phase sampler, both comparators; through a kit rsil strap of 2.0 ohm at tt the logic's own rail vddl, which carries the logic's cells: in the bench its output cells and its current's load model), vss. Each supply pin behind one bond wire of 0.15 ohm and 1 nH, vss behind two in parallel, from ideal sources at the package's far side; no ideal source on an IP pin. The IP's own decoupling: kit MIM (cap_cmim) on vdd, 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm (the resistors damp the bond loops' resonances near 325 and 410 MHz); on vddl a kit thin-oxide NMOS capacitor of 400 pF at tt (31,200 um2 of gate) |
+| the logic's supply current (every closed-loop run) | the logic runs as RTL under d_cosim, which draws nothing; the deck draws its current from vddl to vss by a load model (benches/loop.py, LOGIC_CURRENT): the routed logic's current over one clk_ctl cycle in the locked state, from its gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py from the flow's run of 0768c52: mean 2.553 mA, two spikes of about 10 pC a cycle at the clock's edges, peak 142.5 mA; 5.03 mA at 218.75 MHz, 4.95 mA at 437.5 MHz), repeated every clk_ctl period from the clk_ctl edge that enables injection. **An estimate.** It leaves out: glitches (the gate-level run is zero-delay), each transition's real current shape (a rectangle over its transition time), arrivals earlier than the latest path, the cycle-to-cycle changes of the locked state (one mean cycle), the logic's own decoupling and its supply grid's resistance, its current before that edge (reset and the free-running start), and the corners (the file is typical; at slow and fast each charge is scaled by the supply, C V, and the timing kept). Rows below 0.1 of the mean current are drawn as their mean (the cycle's harmonics within 0.023 mA of the file's). Its power is left out of the power row (it is the row logic_power's) |
 | closed-loop start | bank preset one code off (-1 and +1) the code band search picks by rtl/dlf_bank.sv's rule (the highest code still above 7.0 GHz, from free-running runs with the incoming clock absent), amplitude code as the amplitude loop settles, starting phase error 117 to 122 degrees (at least 90 asked) |
 
 ## Ports
@@ -35,7 +36,9 @@ See [blocks.md](blocks.md) for every block's ports. The top level `iresclk_analo
 `iresclk_ctrl` (`rtl/iresclk_ctrl.sv`) meet at the code nets: `bias_en`, `amp_code[5:0]`,
 `bank_code[4:0]`, `inj_code[5:0]`, `inj_en`, `qmon_code[5:0]`, `qmon_swap`, `qmon_en`, and the
 detector and comparator outputs `bb_early`, `bb_late`, `pk_high`, `qmon_high`, `ref_tick`,
-with the logic clock `clk_ctl`. Reset values start the oscillator: bias_en 1, amp_code 28,
+the phase sampler's Gray code `osc_ph0 osc_ph1` (the logic's `osc_ph[1:0]`), with the logic
+clock `clk_ctl`; `vddl` is the logic's supply rail, which the analog top level feeds from
+vddd and decouples. Reset values start the oscillator: bias_en 1, amp_code 28,
 bank_code 16, inj_code 32, inj_en 0.
 
 ## Results by row of the iresclk specification (section Checks)
@@ -313,6 +316,40 @@ margin, counts, current", section "On the present design".
 | oscillator chain counts right at 6.0 GHz | yes | yes | yes |
 | chain current at 7.0 GHz, oscillator / reference chain | 2.777 / 2.754 mA | 2.328 / 2.303 mA | 3.198 / 3.176 mA |
 
+With the phase sampler's taps in every cml_div2 (commit f922e5a, `python3
+benches/blocks/div_tb.py --corners CORNER --only margin`, docs/results/div.md): both chains
+still count right at the margin points above and at 6.0 GHz; the taps add 0.116 / 0.149 /
+0.170 mA a chain at the margin point (slow / tt / fast) and 0.165 mA at tt at 7.0 GHz.
+
+### Phase sampler (benches/blocks/div_tb.py, part phase; docs/results/phase_sampler.md)
+
+The oscillator's phase against the incoming clock for the lock detector, as the 2-bit Gray
+code `osc_ph[1:0]`, half an oscillator cycle a step, one new code a clk_ctl cycle. Taps on
+both latches of the oscillator chain's cml_div2 (a small NMOS pair each, from the chain's own
+bias, rppd loads, a MIM capacitor that holds the samplers' kick-back) feed two sa_cmp clocked
+on ref's falling edge through a kit inverter (half a comparison period from the edges that
+bbpfd compares); two kit sg13g2_dfrbpq_1 retime them on clk_ctl's rising edge (the
+synchroniser's first stage; iresclk_ctrl's input register is the second). The same taps sit
+in the reference chain's divider (the same leaf), with two more sa_cmp on a kit inverter from
+fb as the dummy, so that fb and ref carry the same loads. Schematic, block bench of commit
+f922e5a (`python3 benches/blocks/div_tb.py --corners CORNER --only phase`, 2026-12-20): both
+whole chains at 7.0 GHz with the tank stand-in's phase held, walked up 4.33 states, held,
+walked down 1.67 states, held.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code steps in the up walk (+1 / -1 / jumps of 2) | 4 / 0 / 0 | 4 / 0 / 0 | 4 / 0 / 0 |
+| code steps in the down walk (-1 / +1 / jumps of 2) | 2 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
+| span in each of the three holds (states) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| chains count right with the sampler (fb, clk_ctl, ref, ref_tick) | yes | yes | yes |
+| samplers, inverters and flops, current | 0.0736 mA | 0.0693 mA | 0.0825 mA |
+| sampler decision after ref's falling edge (mean) | 354 ps | 576 ps | 276 ps |
+| highest tap voltage (kit rating 1.6 V) | 1.261 V | 1.145 V | 1.387 V |
+
+In the closed loop the code held one value from the flag on at every corner (the lock runs
+below print it). Not run: mismatch, the chains in other starting states (which move the
+sampling edge against clk_ctl), an extraction of the taps and samplers.
+
 ### Quadrature monitor (benches/blocks/qmon_tb.py)
 
 | figure | tt | slow | fast |
@@ -444,19 +481,22 @@ earlier runs, and what was cut: docs/results/ci-cost.md.
   logic routed). The logic and the analog blocks are not placed together: no top-level
   layout, no wiring between them beyond the estimates in the schematics.
 - The rows of the logic (logic_failures and the lor rows) run the RTL around the model with
-  the committed tt parameter file; the routed netlist runs only the cold start (for its
-  power's activity).
+  the committed tt parameter file; the flow bench runs every case of the logic bench again on
+  the routed netlist (zero delay, the kit's cell models).
 - Mismatch is sampled only where a row asks for it (quadrature_error, monitor_accuracy);
   every other figure is of nominal devices at the corner.
 - Noise enters only through the model's estimate (added_jitter, phase noise by source); no
   transistor bench simulates noise in time.
-- The false lock with the incoming clock just outside the lock range (logic_failures) is
-  not removed; a lock flag on such a clock can stand for some tens of comparison cycles.
-- The model's block runs hold the amplitude code at 40, not at the code in use (section
-  Phase-domain model above).
+- The lock detector reads the phase sampler's code once a clk_ctl cycle: a beat whose mean
+  frequency lies near a whole multiple of 218.75 MHz aliases (rtl/lock_det.sv's header); band
+  search leaves the oscillator within 1.4 bank steps, far from it, and the frequency check
+  drops lock at such an offset within about 120 comparison cycles. The phase sampler was not
+  run under mismatch, nor with the chains in other starting states.
+- The logic's supply current in the closed loop is a load model from the routed logic's
+  gate-level run at typical (section Operating conditions says what it leaves out).
 - From the block benches, not run again on the present design: div_tb's buffer, divider and
-  range parts (its chain and margin parts were), and qmon_tb at slow and fast (its blocks
-  hold no bank; tt gave the same figures).
+  range parts (its chain, margin and phase parts were), and qmon_tb at slow and fast (its
+  blocks hold no bank; tt gave the same figures).
 
 ## Plots
 

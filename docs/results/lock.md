@@ -12,45 +12,129 @@ the bench came to be.
 
 What one run does (the module text of benches/lock.py says it in full):
 1. On the lean deck of benches/bank.py (the IP's own top level without the blocks past the
-   tanks' buffers; one ngspice session, runs of 1.2 to 12 ns): the amplitude code that the
-   amplitude loop settles to at bank code 16 (benches/amp_loop.py's emulation of dlf_amp and
-   the sequencer, on the peak detector's decisions); the free-running frequencies that band
-   search needs, with injection gated and the incoming clock absent (both sides held at its
-   0.8 V common mode, so that the gated pair's feed-through cannot pull the oscillator); the
-   code that band search ends at by rtl/dlf_bank.sv's rule (the highest code whose oscillator
-   is still fast, f > 7.0 GHz; not the nearest code); the locked phase at the preset code.
+   tanks' buffers and without the phase sampler; one ngspice session, runs of 1.2 to 12 ns):
+   the amplitude code that the amplitude loop settles to at bank code 16 (benches/amp_loop.py's
+   emulation of dlf_amp and the sequencer, on the peak detector's decisions); the free-running
+   frequencies that band search needs, with injection gated and the incoming clock absent
+   (both sides held at its 0.8 V common mode, so that the gated pair's feed-through cannot pull
+   the oscillator); the code that band search ends at by rtl/dlf_bank.sv's rule (the highest
+   code whose oscillator is still fast, f > 7.0 GHz; not the nearest code); the locked phase
+   at the preset code.
 2. The closed loop, in one pipe-mode ngspice session: the bank preset to that code plus the
    preset (-1 or +1) and the amplitude code of step 1, from the operating point of that state;
    the reset held and the clock absent until the oscillator's chain gives a regular clk_ctl
-   edge; the reset released just after it, so that injection enables on the next clk_ctl edge;
-   the clock started about one comparison cycle before enable, at the time that aims the
-   starting error at 135 degrees; the run goes on one comparison cycle at a time until the
-   phase has settled and held for 20 cycles and the lock flag is up, at most 60 cycles after
-   enable.
+   edge. There the preset is checked: the preset code's free-running frequency in this deck
+   must lie within half a bank step of one step from the band-search code's (lean deck), on
+   the side the preset names, and on that side of the clock; else the run ends with an error.
+   The reset is released just after that edge, so that injection enables on the next clk_ctl
+   edge; the clock starts about one comparison cycle before enable, at the time that aims the
+   starting error at 135 degrees; the load model of the logic's supply current starts on the
+   enabling edge; the run goes on one comparison cycle at a time until the phase has settled
+   and held for 20 cycles and the lock flag has been up 8 cycles, until the flag falls after
+   rising, or 60 cycles after enable.
 3. A start under 90 degrees reruns the closed loop aimed past the first run's miss.
 
-It can fail: a phase not settled with 20 cycles to spare by cycle 60 prints
-`cycles_to_lock = 61`, a flag low at the end `cycles_to_flag = 61`; without a settled tail
-the spur and power can't be measured and the bench exits 1; a flag already high at enable is
-an error (tests/test_lock_bench.py runs `analyse` and `main` on synthetic runs that never
-settle and never flag, and pins their figures). The spur is the larger sideband at
-218.75 MHz offset of the far lane tap (1.05 mm) of the I+ wire, Hann-windowed over the locked
-tail (every whole cycle from the settling cycle to the end, at least 20); the power is what
-the supply sources deliver over the same tail (both supplies, the bonds' loss included); the
-run's summary also records the locked quadrature error at the four far lane taps (a
-diagnostic, not a row of this bench). On the time grid of the tt run below, a clean 7 GHz
-carrier reads -127 dBc, so the spur figures sit 50 dB above the measurement's own floor.
+The logic reads the phase sampler on transistors (`osc_ph`, analog/osc_ph_top.spice); the
+bench prints the code it read, one a clk_ctl cycle from enable, as a comment line (`# osc_ph
+...`), and a run whose code moves after the flag (a span of 2 states or a jump of 2) has no
+figures.
+
+What fails, and prints no figure (the bench exits 1; tests/test_lock_bench.py runs `analyse`
+and `main` on synthetic runs of each kind):
+- the phase not settled with 20 cycles to spare by cycle 60; every cycle from cycles_to_lock
+  on must be a locked one: measure.phase_per_cycle gives each comparison cycle its
+  coherence (|mean exp(j phase)| of its oscillator edges, at least 0.9) and its oscillator
+  periods (32), so that a beat 218.75 MHz or 437.5 MHz off, whose per-cycle mean phase is the
+  same every cycle, is never settled (tests/test_measure.py and tests/test_lock_bench.py:
+  synthetic waves at 1, 2, -1 and -2 times 218.75 MHz off, and 100 MHz off);
+- the flag not risen, or not held for 8 cycles, by then;
+- a false lock: the flag rising before the phase has settled (before cycles_to_lock), or
+  falling again after rising;
+- the phase sampler's code moving after the flag;
+- a flag already high at enable, or a preset whose free-running frequency is not one step
+  from the band-search code on its side (both errors).
+
+The spur is the larger sideband at 218.75 MHz offset of the far lane tap (1.05 mm) of the I+
+wire, Hann-windowed over the locked tail (every whole cycle from the settling cycle to the
+end, at least 20); the power is what the supply sources deliver over the same tail (both
+supplies, the bonds' loss included) less what the logic's load model takes; the run's
+summary also records the locked quadrature error at the four far lane taps (a diagnostic, not
+a row of this bench). On the time grid of an earlier tt run, a clean 7 GHz carrier read -127
+dBc, so the spur figures sit 70 dB above the measurement's own floor.
 
 Supply network (benches/loop.py and analog/iresclk_top.spice): the IP has three supply pins,
 vdd (the tanks' centre taps, the DACs, bias, peak detectors, the monitor), vddd (both divider
-chains, the Q tank's dummy chain input, the detector, both comparators and the logic's output
-cells) and vss; each supply pin comes through one bond wire of 0.15 ohm and 1 nH (about
-1 nH/mm of a 1 mm bond wire, with its resistance and the package trace's), vss through two in
-parallel, from ideal sources at the package's far side; no ideal source sits on an IP pin. The
-IP's own decoupling is kit MIM (cap_cmim): on vdd 40 pF direct and 120 pF behind a kit rsil of
-3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm; each series resistor is about the
-characteristic impedance of its supply's bond loop, so the loop's resonance (325 and 410 MHz)
-is damped instead of ringing with a Q near 10 at the comparison frequency's harmonics.
+chains, the Q tank's dummy chain input, the detector, the phase sampler, both comparators,
+and through a kit rsil strap of 2.0 ohm at tt the logic's own rail vddl) and vss; each supply
+pin comes through one bond wire of 0.15 ohm and 1 nH (about 1 nH/mm of a 1 mm bond wire, with
+its resistance and the package trace's), vss through two in parallel, from ideal sources at
+the package's far side; no ideal source sits on an IP pin. The IP's own decoupling is kit MIM
+(cap_cmim): on vdd 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct
+and 60 pF behind 5.4 ohm; each series resistor is about the characteristic impedance of its
+supply's bond loop, so the loop's resonance (325 and 410 MHz) is damped instead of ringing
+with a Q near 10 at the comparison frequency's harmonics. On vddl, a kit thin-oxide NMOS
+capacitor of 400 pF at tt.
+
+The logic's supply current (benches/loop.py, LOGIC_CURRENT): under d_cosim the logic draws
+nothing, so the deck draws the routed logic's locked-state current from vddl to vss, one
+clk_ctl cycle from its gate-level run (flow/logic_current_tt.csv, flow/logic_current.py, from
+the flow's run of 0768c52: mean 2.553 mA, two spikes of about 10 pC a cycle, peak 142.5 mA,
+5.03 mA at 218.75 MHz), started on the clk_ctl edge that enables injection and repeated every
+clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and the datasheet.
+Its power (2.7 to 3.1 mW in the runs below) is left out of total_mw: it is the row
+logic_power's.
+
+## The present design: phase sampler, the logic's current and rail
+
+2026-12-20, `signoff sim signoff/iresclk.toml lock --corner CORNER --at preset=PRESET`, each
+in a run folder of its own, the benches and circuits of commit 5bacc39 (the merge of the phase
+sampler; the CI run's commit differs from it in documents only), six runs at once on the
+machine's 8 cores beside one other developer's simulations. Generated by `python3
+benches/lock_table.py RUN_FOLDER...`:
+
+| run folder | corner | preset | band-search code | preset code | amp code | starting error (deg) | cycles_to_lock | cycles_to_flag | spur_dbc | total_mw | quadrature error (deg) | cycles run | core-minutes | source |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_preset_-1.0 | tt | -1 | 13 | 12 | 30 | 122.6 | 2 | 20 | -51.8 | 20.21 | 10.64 | 28 | 21.5 | schematic, cap_bank extracted |
+| tt_preset_1.0 | tt | +1 | 13 | 14 | 30 | 119.1 | 5 | 21 | -52.0 | 20.21 | 4.99 | 28 | 20.9 | schematic, cap_bank extracted |
+| slow_preset_-1.0 | slow | -1 | 5 | 4 | 57 | 118.5 | 2 | 20 | -56.5 | 21.69 | 9.56 | 28 | 21.3 | schematic, cap_bank extracted |
+| slow_preset_1.0 | slow | +1 | 5 | 6 | 57 | 117.5 | 3 | 23 | -57.2 | 21.69 | 8.42 | 30 | 23.0 | schematic, cap_bank extracted |
+| fast_preset_-1.0 | fast | -1 | 22 | 21 | 15 | 122.2 | 2 | 20 | -49.2 | 20.78 | 10.86 | 28 | 20.7 | schematic, cap_bank extracted |
+| fast_preset_1.0 | fast | +1 | 22 | 23 | 15 | 121.6 | 2 | 20 | -49.0 | 20.78 | 3.02 | 28 | 20.6 | schematic, cap_bank extracted |
+
+Every row is met at every corner: lock in 2 to 5 cycles and the flag in 20 to 23 (at most 30
+each; the flag, aimed at 20 or fewer, comes at 21 and 23 at tt and slow with preset +1), held
+8 cycles in every run; the spur -49.0 to -57.2 dBc (at most -40; the stretch row's -45 met);
+the power at tt 20.21 mW (at most 32). The phase sampler's code held one value from the flag
+on in every run (tt -1: 10 from enable on; tt +1: 10, 11, then 01 from the third code; slow:
+01; fast: 00, then 01). The preset check: the preset code ran free 0.26 steps (tt -1) from
+one step off the band-search code, within the half step asked at every run.
+
+What moved against the runs before (the sign-off run below, 866f7af): the flag from 28 and 29
+cycles to 20 to 23 (the lock detector that reads the phase sampler, LOCK_AT 10 samples); the
+spur from -78 to -84 dBc to -49 to -57 dBc, by the logic's supply current, which the deck did
+not draw before (the lock bench without the logic's own rail and with the load on vddd gave
+-47.9 dBc at tt and -46.9 at fast, preset -1, and at slow the chain dropped cycles:
+docs/failures/logic-current-droops-the-dividers-supply.md; on vddl -51.7 at tt and -56.6 at
+slow, before the phase sampler); the power from 19.48 to 20.21 mW at tt (the phase sampler's
+taps, samplers and flops some 0.7 mW; the logic's load model's power left out). The phase
+sampler alone, without the logic's current, gave -82.1 / -87.9 / -78.6 dBc and 20.17 / 21.66
+/ 20.71 mW at preset -1 (docs/results/phase_sampler.md).
+
+Cost: 20.6 to 23.0 core-minutes a run (the lean deck about 2.2 of them), with eight or nine
+simulations on the 8 cores; the closed loop about 7.4 s of one core a simulated nanosecond
+over 154 to 163 ns, every time point at the maximum step of 1/50 of a clock period.
+
+The maximum step is now 1/40 of a clock period (benches/lock.py, H_STEP): the same tt, preset
+-1 run with it (the bench of 8996497 with that one constant changed, 2026-12-20, `signoff sim
+signoff/iresclk.toml lock --corner tt --at preset=-1`, beside two other simulations) gave the
+same rows' figures: cycles_to_lock 2, cycles_to_flag 20, spur -51.84 dBc (-51.79 at 1/50),
+total_mw 20.212 (20.212), the same osc_ph code; a fifth fewer time points, 16.8
+core-minutes against 21.5 (the two runs shared the machine with different loads, so only the
+time points are a like-for-like measure). What moved: the preset code ran free at 7.0379 GHz
+against 7.0430 (5 MHz, 0.2 bank steps, as the trapezoidal rule's frequency error of (2 pi /
+N)^2 / 12 predicts, 0.21 % at 40 points against 0.13 % at 50; the lean deck stays at 50),
+the settled phase by 4 degrees, the starting error 118.2 against 122.6 degrees (at least 90
+asked), the diagnostic quadrature error 9.21 against 10.64 degrees.
 
 ## The sign-off run (the rows' figures)
 
