@@ -95,7 +95,9 @@ spec check has ended, their runs in parallel. So:
 
 On this machine, on this day, every bench costs more than in the runs of 2026-12-19: the osc
 bench, whose blocks have not changed, took 4.9 core-minutes for its three corners against 2.9
-in the run of 866f7af (below); the machine's speed was not measured otherwise. At that ratio
+in the run of 866f7af (below). Alone after the run, beside one other simulation, its tt run
+took 65.9 core-seconds (79.7 in the CI run, 72 at the start of the day); the machine's speed
+was not measured otherwise. At that ratio
 (1.7) this run's 274.8 core-minutes would be some 160 on the machine of 866f7af; that is an
 estimate from one bench, not a run. What the
 design added to the benches: the phase sampler, some 190 more elements in every deck that
@@ -110,7 +112,12 @@ shared machine, was not compared like for like).
 Not done, and what each would give, as estimates from this run's logs (nothing run):
 - the compare bench's whole-deck step without the blocks that act on nothing on the tanks
   (loop.NOT_ON_TANKS, as its free-running runs already leave them out): its step run took
-  4.2 of the 8.9 minutes at slow; the deck holds some 580 of its 1,800 elements there;
+  4.2 of the 8.9 minutes at slow; the deck holds some 580 of its 1,800 elements there. Tried
+  once, not taken: a scratch copy of 39ed9ad with that one change (`signoff sim
+  signoff/iresclk.toml compare --corner slow`, 2026-12-20, beside one other simulation)
+  took 6.1 core-minutes, its step run 1.6 minutes, and gave step_error_pct 11.58 against
+  11.27: the left-out blocks' supply current moves the whole deck's step response, which is
+  what the row judges;
 - the amplitude code's search, run again by each lock run, the model bench and the compare
   bench at every corner (12 times a CI run, 1.2 to 2.2 minutes each);
 - the model bench's and the compare bench's shared block runs (the bank law and the locked
