@@ -81,7 +81,7 @@ clk_ctl cycle from its gate-level run (flow/logic_current_tt.csv, flow/logic_cur
 the flow's run of 0768c52: mean 2.553 mA, two spikes of about 10 pC a cycle, peak 142.5 mA,
 5.03 mA at 218.75 MHz), started on the clk_ctl edge that enables injection and repeated every
 clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and the datasheet.
-Its power (2.7 to 3.1 mW in the runs below) is left out of total_mw: it is the row
+Its power (2.7 to 3.3 mW in the runs below) is left out of total_mw: it is the row
 logic_power's.
 
 ## The sign-off run of 28e45c6 (the rows' figures)
