@@ -52,8 +52,8 @@
 *     oscillator's codes span 6.54 to 7.48 GHz at tt (docs/results/bank.md). Bank C
 *     (differential, at 7 GHz): 53.9 fF at code 0, 134.4 fF at code 31, 2.60 fF a code step
 *     at tt (slow 56.6 to 147.0 fF, fast 51.1 to 121.8 fF); steps within 0.9 % of their mean
-*     at tt (1.8 % slow, 0.2 % fast). (benches/blocks/bank_sweep.py, 2026-12-19, run folders
-*     /tmp/bank/sweep_CORNER.)
+*     at tt (1.8 % slow, 0.2 % fast). (`python3 benches/blocks/bank_sweep.py` at each corner,
+*     2026-12-19, circuit of commit 5a430c1; schematic.)
 *   Switch: sg13_lv_nmos w = 6.7 um (3 fingers of 2.233 um), l = 0.13 um per cell. AC run of
 *     a 4 um, 2-finger device at tt, Vgs = 1.2 V, Vds = 0: Ron = 165 ohm, i.e. 660 ohm*um,
 *     so 98 ohm per cell; Ron*Cu = 0.83 ps (1.0 ps with the first 10 fF unit), an on-state

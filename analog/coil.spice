@@ -42,13 +42,15 @@
 *   differential capacitance at code 0 and 2.47 fF a step at tt against the schematic's
 *   53.9 and 2.60 with its wire estimates, put the slow corner's code 0 at 7.078 GHz in the bank bench (benches/bank.py,
 *   transistors), under the band's top of 7.15, and the fast corner's code 31 at 6.729 GHz
-*   (2026-12-19, run folder /tmp/integ3_bank, with 1.761 nH). Both edges scale as 1/sqrt(L);
+*   (`signoff sim signoff/iresclk.toml bank` at slow and fast, 2026-12-19, with 1.761 nH,
+*   the bench and circuits that commit b94eaa1 records). Both edges scale as 1/sqrt(L);
 *   the geometric mean of their ratios to the band's edges, sqrt((7.15/7.078) * (6.85/6.729))
 *   = 1.0141, gives l_coil_diff = 1.761 nH / 1.0141^2 = 1.7125 nH, which splits the margin
 *   equally. With the drawn bank as it stands (64.3 fF at code 0, 2.54 fF a step at tt,
 *   docs/results/bank_layout.md) and 1.7125 nH: slow code 0 at 7.184 GHz, fast code 31 at
 *   6.808 GHz, one and three codes beyond the band's edges; the code nearest 7.0 GHz 13 / 5 /
-*   23 at tt / slow / fast (run folder /tmp/integ5_bank). L_half = 0.571 nH (R_half from
+*   23 at tt / slow / fast (`signoff sim signoff/iresclk.toml bank`, the bench and circuits
+*   that commit f6cac44 records). L_half = 0.571 nH (R_half from
 *   the Q formula below).
 *
 * Loss: Q = 10 at 7.0 GHz, differential (Im(Z)/Re(Z) from p to n with ct at AC ground),

@@ -8,7 +8,7 @@ when the frequency check's drift reached 2 clk cycles or the decision changed fo
 the flag was high 116 (above) and 82 (below) comparison cycles, and row logic_failures
 printed 2. A sweep over 60 plant seeds (each seed draws the divider chains' starting states,
 so the divided clocks' phase at injection enable; `python3 benches/logic/bench.py
---sweep-nolock 60`, run folder /tmp/logic/sw_base, 2026-12-19, model with the typical
+--sweep-nolock 60`, the benches of commit 5983f7d, 2026-12-19, model with the typical
 parameters, RTL in Icarus) gave the flag in 60 of 60 no-lock runs.
 
 **Why it rose everywhere.** At r = 1.15 the oscillator beats at f_edge sqrt(r^2 - 1), some
@@ -25,7 +25,8 @@ until lock, any change of the decision raises lol, sticky until the sequencer's 
 keeps lock low. Lock itself as before (8 equal samples, the frequency check), at 16
 comparison cycles for a loop locked from the start.
 
-**Figure.** Run folders /tmp/logic/a1/bench and /tmp/logic/a1/sweep (2026-12-19, model with the
+**Figure.** `python3 benches/logic/bench.py` and `--sweep-nolock 100` on the logic with this
+attempt's change, a variant that was not kept (2026-12-19, model with the
 typical parameters, RTL in Icarus): the bench still prints failures = 2 (flag high 122 and
 88 comparison cycles: on the bench's seed the first change comes 44 clk cycles (below) and
 some 60 (above) after enable, past the window); over 100 seeds the flag stayed low in 11 of

@@ -8,14 +8,14 @@ one clk cycle of margin). Pull-in SETTLE tried at 4, 5 and 6 samples.
 **Figure.** `python3 benches/logic/bench.py` and `--sweep-nolock 100` (2026-12-19, model with
 the typical parameters, RTL in Icarus):
 
-| SETTLE | run folder | bench no_lock flag high (above / below) | no-lock runs with the flag never up, of 100 | one step off: flag at |
+| SETTLE | logic | bench no_lock flag high (above / below) | no-lock runs with the flag never up, of 100 | one step off: flag at |
 |---|---|---|---|---|
-| 4 | /tmp/logic/a2 | 110 / 76 | 28 | 28 (all 100) |
-| 5 (kept) | /tmp/logic/final_sweep_tt, and the bench in `signoff sim signoff/iresclk.toml logic` | 110 / 76 | 26 | 28 (all 100) |
-| 6 | /tmp/logic/a2s6 | 110 / 76 | 24 | 28 (all 100) |
+| 4 | a variant, not kept | 110 / 76 | 28 | 28 (all 100) |
+| 5 (kept) | commit 358d4c1 (also the bench in `signoff sim signoff/iresclk.toml logic`) | 110 / 76 | 26 | 28 (all 100) |
+| 6 | a variant, not kept | 110 / 76 | 24 | 28 (all 100) |
 
-With SETTLE = 5 on the model's slow and fast parameter files (run folders
-/tmp/logic/final_sweep_slow and _fast, `--sweep-corner`): 23 and 26 of 100; every run one
+With SETTLE = 5 on the model's slow and fast parameter files (`--sweep-nolock 100
+--sweep-corner slow` and `fast`, commit 358d4c1): 23 and 26 of 100; every run one
 step off locked with the flag at 28. failures = 2 in every bench run: the bench's own seed
 has its first decision change past sample 14 on both sides.
 

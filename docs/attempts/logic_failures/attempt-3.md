@@ -6,7 +6,8 @@ interval of 1 or 3 clk cycles) is a beat too (sticky lol). The old check, kept f
 after it, waits for a drift of 2, because a locked loop whose level changes sit on a clk_ctl
 edge is sampled one cycle early or late.
 
-**Figure.** Run folders /tmp/logic/a3/bench and /tmp/logic/a3/sweep (2026-12-19, model with the
+**Figure.** `python3 benches/logic/bench.py` and `--sweep-nolock 100` on the logic with this
+attempt's change, a variant that was not kept (2026-12-19, model with the
 typical parameters, RTL in Icarus): the bench still prints failures = 2 (flag high 110 and 76
 comparison cycles); over 100 seeds the flag stayed low in 36 of the no-lock runs, but 2 of
 the 100 runs one step off, which locked, never got the flag: lol at sample 6, a level change
