@@ -123,8 +123,8 @@ H_STEP = 1.0 / F_REF / 40          # maximum step: 40 a clock period (trap). Aga
                                    # (docs/results/lock.md, section Cost)
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
          "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
-         "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddd)",
-         "v(vddl)", "v(vss)", "v(osc_ph0)", "v(osc_ph1)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
+         "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddl)",
+         "v(vss)", "v(osc_ph0)", "v(osc_ph1)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
 FAR_TAPS = {"i_p": "v(xana.ip_l4)", "q_p": "v(xana.qp_l4)", "i_n": "v(xana.in_l4)",
             "q_n": "v(xana.qn_l4)"}
 RTL = ([p.relative_to(cosim.ROOT).as_posix() for p in cosim.rtl_sources()]
@@ -133,14 +133,6 @@ RTL = ([p.relative_to(cosim.ROOT).as_posix() for p in cosim.rtl_sources()]
 
 class BenchError(RuntimeError):
     """The bench could not make its run (band search fails, a bad start, bad input)."""
-
-
-class FlagNotUp(measure.MeasureError):
-    """The lock flag is low at the end of the run."""
-
-
-class FalseLock(measure.MeasureError):
-    """The lock flag rose before the phase had settled, or fell again after it rose."""
 
 
 def log(msg: str) -> None:
@@ -297,8 +289,8 @@ def clock_alters(td: float) -> list[str]:
 
 def logic_lines(vvp: Path, vdd: float, inverted: set[str]) -> str:
     """d_cosim lines of the logic; each code net driven by a kit cell on the logic's rail vddl
-    (analog/iresclk_top.spice) from its logic output, an inverter for the nets in `inverted` (whose bits lock_preset
-    inverts), else a buffer. The reset: a pulse low just after time 0 (the logic needs an
+    (analog/iresclk_top.spice) from its logic output, an inverter for the nets in `inverted`
+    (whose bits lock_preset inverts), else a buffer. The reset: a pulse low just after time 0 (the logic needs an
     event), held low until the bench alters vrel to vdd (the release), through 1 kohm."""
     outs = [(port, f"{net}_l") for port, net in loop.CODE_OUTPUTS] + loop.FLAG_OUTPUTS
     text = cosim.instance("ctl", vvp, loop.LOGIC_INPUTS, outs, vdd)

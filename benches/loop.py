@@ -12,8 +12,8 @@ The deck holds:
 - the wires' lane loads inside clk_wire;
 - the supply network (`supply_lines`): the IP's three supply pins (vdd, the analog supply;
   vddd, the switching supply of the dividers, detector, comparators and, through its strap,
-  the logic's rail vddl; vss) each behind a bond wire of the package, R_BOND and L_BOND (two bonds in parallel for
-  vss), from ideal sources at the package's far side; no ideal source sits on an IP pin. The
+  the logic's rail vddl; vss) each behind a bond wire of the package, R_BOND and L_BOND (two
+  bonds in parallel for vss), from ideal sources at the package's far side; no ideal source sits on an IP pin. The
   IP's own decoupling (kit MIM) is in analog/iresclk_top.spice;
 - the logic (rtl/iresclk_ctrl.sv, through the bench wrapper benches/cosim/lock_preset.sv that
   presets its codes) under d_cosim; each logic output drives its analog net through a kit
@@ -77,15 +77,14 @@ def supply_lines() -> str:
 
 # The logic's supply current (a load model; under d_cosim the RTL draws nothing): the routed
 # iresclk_ctrl's locked-state current from its rail vddl (analog/iresclk_top.spice) to vss
-# over one clk_ctl cycle, from its
-# gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py; t = 0 is
-# clk_ctl's rising edge at the logic's clock pin). In the deck, one current source for each
+# over one clk_ctl cycle, from its gate-level run (flow/logic_current_tt.csv, written by
+# flow/logic_current.py; t = 0 is clk_ctl's rising edge at the logic's clock pin). In the deck, one current source for each
 # row that carries at least QUIET_FRAC of the mean, a triangle pulse two rows wide peaking at
 # its row's time and repeating every clk_ctl period, and one source for the quiet rest, their
 # mean as a constant: the file's cycle, linearly interpolated, every period, but for the quiet
 # rows' shape (in the file of 0768c52: 35 of 200 rows kept, and the cycle's harmonics up to
-# the 29th within 0.023 mA of the file's, whose 218.75 MHz content is 5.03 mA; every source is
-# a time step the simulator must take, and 200 of them made a lock run some 25 % dearer). The
+# the 29th within 0.023 mA of the file's, whose 218.75 MHz content is 5.03 mA; each source's
+# corners are breakpoints the simulator must step on, 200 a clk_ctl cycle with every row). The
 # sources sit idle (zero) until the bench sets their start (logic_load_alters) on a clk_ctl
 # rising edge of the run: so the load follows the run's own clk_ctl, and the locked loop's
 # clk_ctl period is exactly the file's. An estimate, and what it leaves out: what the file's

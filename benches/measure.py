@@ -382,24 +382,33 @@ def sampled_codes(t, clk, bit0, bit1, threshold: float, t_from: float = 0.0,
     return out
 
 
-def code_travel(codes) -> dict:
-    """The Gray walk of a sequence of osc_ph codes: steps (+1: the oscillator gains half a
-    cycle, -1 loses it, the jumps of 2 apart), jumps (both bits changed), span (the largest
-    less the smallest of the summed steps: a net travel of 2 or more states is a beat) and
-    holds (no jump and a span of at most 1: the code keeps one value or dithers between two
-    neighbours)."""
+def gray_steps(codes) -> list[int]:
+    """Each step between consecutive osc_ph codes (bit 1 * 2 + bit 0) as a state change: 0,
+    +1 (the oscillator gains half a cycle), -1, or 2 (both bits changed: a jump of two
+    states, whose direction is unknown)."""
     states = []
     for c in codes:
         if c not in GRAY:
             raise MeasureError(f"osc_ph code {c!r} is not a 2-bit code")
         states.append(GRAY.index(c))
-    pos, walk, jumps = 0, [0], 0
-    for a, b in zip(states[:-1], states[1:]):
-        d = (b - a) % 4
-        if d == 2:
-            jumps += 1
-            continue
-        pos += {0: 0, 1: 1, 3: -1}[d]
-        walk.append(pos)
-    span = max(walk) - min(walk)
-    return dict(states=states, jumps=jumps, span=span, holds=jumps == 0 and span <= 1)
+    return [{0: 0, 1: 1, 3: -1, 2: 2}[(b - a) % 4] for a, b in zip(states[:-1], states[1:])]
+
+
+def walk_span(steps) -> int:
+    """The largest less the smallest of the running sum of the +-1 steps (jumps of 2 apart):
+    a net travel of 2 or more states is a beat."""
+    pos, lo, hi = 0, 0, 0
+    for d in steps:
+        if d in (1, -1):
+            pos += d
+            lo, hi = min(lo, pos), max(hi, pos)
+    return hi - lo
+
+
+def code_travel(codes) -> dict:
+    """The Gray walk of a sequence of osc_ph codes: jumps (both bits changed), span
+    (walk_span of the steps) and holds (no jump and a span of at most 1: the code keeps one
+    value or dithers between two neighbours)."""
+    steps = gray_steps(codes)
+    jumps, span = steps.count(2), walk_span(steps)
+    return dict(steps=steps, jumps=jumps, span=span, holds=jumps == 0 and span <= 1)

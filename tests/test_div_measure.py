@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+import measure
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
@@ -234,10 +236,10 @@ def test_gray_order_is_lock_dets():
 
 
 def test_walk_span():
-    assert tb.walk_span([0, 0, 0]) == 0
-    assert tb.walk_span([1, -1, 1, -1]) == 1
-    assert tb.walk_span([1, 1, -1]) == 2
-    assert tb.walk_span([2, 2]) == 0
+    assert measure.walk_span([0, 0, 0]) == 0
+    assert measure.walk_span([1, -1, 1, -1]) == 1
+    assert measure.walk_span([1, 1, -1]) == 2
+    assert measure.walk_span([2, 2]) == 0
 
 
 def _samples(thetas, t0=0.0):

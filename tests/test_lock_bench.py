@@ -282,7 +282,7 @@ def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0, flag_falls_at=
          "v(i_p)": 1.0 + 0.4 * np.sin(wt - ph), "v(i_n)": 1.0 - 0.4 * np.sin(wt - ph),
          "v(inj_en)": np.clip((t - T_EN) / 20e-12 + 0.5, 0, 1) * VDD, "v(lock)": flag,
          "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3),
-         "v(vddd)": np.full_like(t, VDD), "v(vddl)": np.full_like(t, VDD),
+         "v(vddl)": np.full_like(t, VDD),
          "v(vss)": np.zeros_like(t), "v(clk_ctl)": np.where((t % (2 * T_CMP)) < T_CMP, VDD, 0.0),
          "v(osc_ph0)": np.full_like(t, VDD), "v(osc_ph1)": np.zeros_like(t)}
     for i in range(5):

@@ -52,6 +52,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 RUN = Path("/tmp/work/div")
@@ -576,7 +577,7 @@ PH_PPC = 25                        # time steps a 7 GHz cycle at most in the pha
                                    # the deck at 50 (PPC) gave the same codes at the same
                                    # sampling times and currents within 0.01 %, for 28 % more
                                    # time (docs/results/div.md)
-GRAY_STATE = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}   # (bit 1, bit 0) -> state k
+GRAY_STATE = {((c >> 1) & 1, c & 1): k for k, c in enumerate(measure.GRAY)}   # (bit 1, bit 0) -> state k
 PH_NAMES = ("oi_p", "oi_n", "ri_p", "ri_n", "oo", "ro", "clk_ctl", "ref_tick", "osc_ph0", "osc_ph1",
             "xph.sm_p", "xph.ss_p")
 
@@ -669,20 +670,8 @@ def sampled_codes(t, w, vdd, t0, sa_time=0.3e-9):
 
 
 def gray_steps(codes):
-    """Each step between consecutive codes as a state change: 0, +1, -1, or 2 (a jump of two
-    states, whose direction is unknown)."""
-    k = [GRAY_STATE[x] for x in codes]
-    return [{0: 0, 1: 1, 3: -1, 2: 2}[(b - a) % 4] for a, b in zip(k[:-1], k[1:])]
-
-
-def walk_span(steps):
-    """Largest less smallest of the running sum of the +-1 steps (2s ignored)."""
-    s, lo, hi = 0, 0, 0
-    for d in steps:
-        if d in (1, -1):
-            s += d
-            lo, hi = min(lo, s), max(hi, s)
-    return hi - lo
+    """measure.gray_steps on codes given as (bit 1, bit 0)."""
+    return measure.gray_steps([b1 * 2 + b0 for b1, b0 in codes])
 
 
 def judge_phase(samples, segs):
@@ -703,7 +692,7 @@ def judge_phase(samples, segs):
             own = [i for i in idx if seg_of[i - 1] == name]
             st = [steps[i - 1] for i in own]
             res[f"{name}_samples"] = len(own) + (1 if own else 0)
-            res[f"{name}_span"] = walk_span(st)
+            res[f"{name}_span"] = measure.walk_span(st)
             res[f"{name}_two"] = st.count(2)
             res[f"{name}_state"] = GRAY_STATE[codes[own[-1]]] if own else -1
         else:
