@@ -68,8 +68,8 @@ signoff, its own corner headers; circuits and bench as of commit f922e5a (the ne
 bench code each run read differ from that commit's only in comments: the phase runs at tt and
 slow and the slow margin run were made before it, the others after it).
 
-The phase part, `python3 benches/blocks/div_tb.py --corners CORNER --only phase --workdir
-/tmp/ph_div/q` (run folders /tmp/ph_div/q/CORNER): both whole chains at 7.0 GHz with the phase
+The phase part, `python3 benches/blocks/div_tb.py --corners CORNER --only phase`, a run
+folder a corner: both whole chains at 7.0 GHz with the phase
 sampler between them, the reference chain's taps carrying the sampler's dummy; the tank
 stand-in's phase held, walked up 4.33 states (32.8 MHz fast), held, walked down 1.67 states
 and held (three holds 0.33 state apart). One code a clk_ctl period from the sampler's kit
@@ -96,8 +96,8 @@ it takes to cross four boundaries in one direction and one in the other and to h
 phases at that rate (no shorter schedule was tried); at most 25 time steps a 7 GHz cycle (50 in the other chain parts) gave the same codes
 and currents at tt for 22 % less time.
 
-The margin with the taps, `python3 benches/blocks/div_tb.py --corners CORNER --only margin
---workdir /tmp/ph_div/m` (run folders /tmp/ph_div/m/CORNER), against the section above:
+The margin with the taps, `python3 benches/blocks/div_tb.py --corners CORNER --only margin`,
+a run folder a corner, against the section above:
 
 | corner | point run | fb / clk_ctl / ref / ref_tick, margin_chain_ok | osc / ref chain current at the point (before the taps) | 6.0 GHz: fb / clk_ctl, ok; osc chain current | core-minutes |
 |---|---|---|---|---|---|
@@ -110,8 +110,8 @@ The tapped dividers divide at every corner's margin point and at 6.0 GHz. The ta
 near the triode edge (the latch's common mode is lower there).
 
 The chain part at tt with the taps (open, as the chain deck leaves them), `python3
-benches/blocks/div_tb.py --corners tt --only chain --workdir /tmp/ph_div/c` (run folder
-/tmp/ph_div/c/tt; 5.6 core-minutes): fb / clk_ctl / ref / ref_tick 32 / 64 / 32 / 256,
+benches/blocks/div_tb.py --corners tt --only chain` (5.6
+core-minutes): fb / clk_ctl / ref / ref_tick 32 / 64 / 32 / 256,
 chain_ok 1; osc / ref chain current 2.942 / 2.919 mA (2.777 / 2.754 mA before the taps: 0.165
 mA a chain); input to fb / ref delay 545.3 / 546.0 ps (540.7 / 540.9 before; cml_div2 36.5 ps
 against 33.9, cml2cmos 151.8 against 150.0 ps in the oscillator chain), mismatch -0.72 ps

@@ -166,12 +166,11 @@ within 0.1 mV, in 16.7 core-minutes; the phase part uses 25 steps a cycle.
 
 ### Closed loop (schematic, cap_bank extracted)
 
-`signoff sim signoff/iresclk.toml lock --corner CORNER --at preset=-1 -j 1 --out
-/tmp/ph_lock_CORNER`, 2026-12-20, circuits and benches of commit 4e6c2f6 run from a copy of
+`signoff sim signoff/iresclk.toml lock --corner CORNER --at preset=-1 -j 1`,
+2026-12-20, circuits and benches of commit 4e6c2f6 run from a copy of
 the worktree in which the lock bench's list of saved vectors had four more
 (`v(osc_ph0) v(osc_ph1) v(xana.fb) v(xana.ref)`, which change no figure), so that the code and
-the chains could be read from the run's waveforms; run folders
-/tmp/ph_lock_CORNER/spec/lock/CORNER_preset_-1.0. The logic reads the transistors' `osc_ph`.
+the chains could be read from the run's waveforms. The logic reads the transistors' `osc_ph`.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -188,8 +187,7 @@ the chains could be read from the run's waveforms; run folders
 | core-minutes | 19.0 | 19.3 | 19.1 |
 
 The same command in the worktree at commit 217efca (the committed lock bench, without the
-four extra saves; run folders /tmp/ph_lock2_CORNER/spec/lock/CORNER_preset_-1.0, 17.8 / 19.1 /
-17.6 core-minutes) gave the same starting errors, cycles_to_lock 2, cycles_to_flag 20, spur
+four extra saves; 17.8 / 19.1 / 17.6 core-minutes) gave the same starting errors, cycles_to_lock 2, cycles_to_flag 20, spur
 and power to every digit printed at each corner; signoff printed the seven base-mode rows it
 holds for each run (lock_time, lock_flag_time and their typical rows, spur, spur_stretch,
 power) as met on the schematic. The quadrature-injection runs that signoff adds exited 2 (the
