@@ -3,7 +3,7 @@
 Every figure here comes from the **schematic** (the transistor netlists of `analog/` on the IHP
 SG13G2 models; nothing is extracted) and names its run. All runs are of 2026-12-19, bench
 `benches/blocks/div_tb.py` outside signoff (its own corner headers, `benches/spice.py`), one
-ngspice process at a time, run folders `/tmp/work/div/CORNER`. The circuits are those of
+ngspice process at a time, a run folder a corner. The circuits are those of
 commit ece52a7 (cml_div2, cml2cmos, tspc_div2, osc_chain, ref_chain); the bench is that of
 9392347, which differs from ece52a7 only in the length of the 7.0 GHz chain run (the tt margin
 run was made with ece52a7's bench: the same margin code).
@@ -196,7 +196,7 @@ the chain), so the chains' delay is shorter than before; the two chains stay mat
 ## Power
 
 Against the earlier cells, the front end at tt and 8.3 GHz (scratch runs of div_tb's
-front_end, 2026-12-19, /tmp/div/probe/tt) drew 1.194 / 0.551 / 0.192 mA in cml_div2 /
+front_end, 2026-12-19) drew 1.194 / 0.551 / 0.192 mA in cml_div2 /
 cml2cmos / the first tspc_div2, now 1.495 / 0.586 / 0.201 mA: about 0.35 mA more a chain,
 0.8 mW for the two chains at tt, almost all of it the divider's wider clock devices. The
 chains' own currents at 7.0 GHz are in the section above.
