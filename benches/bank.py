@@ -410,6 +410,33 @@ class Session:
             raise spice.SimulationError(f"ngspice: {'; '.join(bad[:4])} (command {text[:60]!r})")
         return res
 
+    def tran_stages(self, h: float, stops: tuple[float, ...], saves, fname: str):
+        """One transient (step and maximum step h) taken on in stages: yields its saved
+        waveforms from 0 to each of stops in turn (at least to it; the stop falls on the first
+        time point past it), the same run continued by ngspice's stop and resume, so that a
+        longer look costs only the time added. The caller may stop asking after any stage;
+        the analysis is then left paused, and the next tran starts anew. The plot is
+        destroyed at the end either way."""
+        stops = tuple(float(x) for x in stops)
+        if not stops or stops[0] <= 0 or any(b <= a for a, b in zip(stops, stops[1:])):
+            raise spice.SimulationError(f"stages {stops}: need one or more ascending stop times")
+        try:
+            self.cmd(f"delete all\nstop when time > {stops[0]:.6e}\n"
+                     f"tran {h:.4e} {stops[-1]:.6e} 0 {h:.4e}")
+            for k, t_stop in enumerate(stops):
+                if k:
+                    self.cmd(f"delete all\nstop when time > {t_stop:.6e}\nresume"
+                             if k < len(stops) - 1 else "delete all\nresume")
+                path = self.workdir / fname
+                self.cmd(f"wrdata {fname} {' '.join(saves)}")
+                w = measure.read_wrdata(path, list(saves))
+                path.unlink()
+                if w["time"][-1] < t_stop * (1 - 1e-6):
+                    raise spice.SimulationError(f"stage to {t_stop:.4e} s ended at {w['time'][-1]:.4e} s")
+                yield w
+        finally:
+            self.cmd("delete all\ndestroy all")
+
     def close(self) -> None:
         try:
             self.proc.stdin.write(b"quit\n")
@@ -455,6 +482,41 @@ class Runs:
     def run(self, *, bank: int, amp: int, inj_en: int, f_ref: float, t_stop: float,
             pk_start: float | None = None, clock_scale: float = 1.0, t_step: float = None,
             clock_phase: float = 0.0, kick: tuple[float, float] = (40.0, 0.0)) -> dict:
+        self._set_up(bank, amp, inj_en, f_ref, pk_start, clock_scale, clock_phase, kick)
+        t0 = time.monotonic()
+        h = t_step or T_STEP
+        self.sess.cmd(f"tran {h:.4e} {t_stop:.6e} 0 {h:.4e}")
+        w = self._collect(t_stop)
+        self.sim_ns += t_stop * 1e9
+        log(f"bank: run {self.count:3d}: bank {bank:2d} amp {amp:2d} inj_en {inj_en} clock "
+            f"{f_ref / 1e9:.4f} GHz pk from {self._pk0:.4f} V, {t_stop * 1e9:.1f} ns in "
+            f"{time.monotonic() - t0:.1f} s")
+        return w
+
+    def staged(self, *, bank: int, amp: int, inj_en: int, f_ref: float, stops: tuple[float, ...],
+               pk_start: float | None = None, clock_scale: float = 1.0,
+               clock_phase: float = 0.0, kick: tuple[float, float] = (40.0, 0.0)):
+        """One run taken on in stages: yields its waveform from 0 to each of stops in turn
+        (ascending), the same run continued (ngspice's stop and resume), not a new run from
+        the operating point, so that a longer look costs only the time added. The caller
+        stops asking once a stage has told it what it needs; the run is then left, and the
+        next one starts from its own operating point as every run does."""
+        self._set_up(bank, amp, inj_en, f_ref, pk_start, clock_scale, clock_phase, kick)
+        t0, done = time.monotonic(), 0.0
+        stages = self.sess.tran_stages(T_STEP, stops, SAVES_FREE, f"run{self.count:03d}.txt")
+        try:
+            for t_stop, w in zip(stops, stages):
+                self.sim_ns += (t_stop - done) * 1e9
+                done = t_stop
+                log(f"bank: run {self.count + 1:3d}: bank {bank:2d} amp {amp:2d} inj_en {inj_en} clock "
+                    f"{f_ref / 1e9:.4f} GHz pk from {self._pk0:.4f} V, on to {t_stop * 1e9:.1f} ns "
+                    f"in {time.monotonic() - t0:.1f} s")
+                yield w
+        finally:
+            stages.close()
+            self.count += 1
+
+    def _set_up(self, bank, amp, inj_en, f_ref, pk_start, clock_scale, clock_phase, kick) -> None:
         lv = code_levels(bank, amp, inj_en)
         saves = SAVES_FREE
         pk0 = self.vref_pk if pk_start is None else pk_start
@@ -472,21 +534,18 @@ class Runs:
         cmds.append(f"alter @ikick[pulse] = [ 0 {q_i * 1e-15 / 20e-12:.6g} 0 10p 10p 10p 1 ]")
         cmds.append(f"alter @ikickq[pulse] = [ 0 {q_q * 1e-15 / 20e-12:.6g} {0.25 / F_REF:.6g} 10p 10p 10p 1 ]")
         cmds.append(f"save {' '.join(saves)}")
-        t0 = time.monotonic()
         self.sess.cmd("\n".join(cmds))
-        h = t_step or T_STEP
-        self.sess.cmd(f"tran {h:.4e} {t_stop:.6e} 0 {h:.4e}")
+        self._pk0 = pk0
+
+    def _collect(self, t_stop: float) -> dict:
+        """The run's saved waveforms; the plot is destroyed."""
         fname = f"run{self.count:03d}.txt"
-        self.sess.cmd(f"wrdata {fname} {' '.join(saves)}\ndestroy all")
-        w = measure.read_wrdata(self.workdir / fname, saves)
+        self.sess.cmd(f"wrdata {fname} {' '.join(SAVES_FREE)}\ndestroy all")
+        w = measure.read_wrdata(self.workdir / fname, SAVES_FREE)
         (self.workdir / fname).unlink()
         self.count += 1
-        self.sim_ns += t_stop * 1e9
         if w["time"][-1] < t_stop * (1 - 1e-6):
             raise spice.SimulationError(f"run {self.count}: ended at {w['time'][-1]:.4e} s, not {t_stop:.4e} s")
-        log(f"bank: run {self.count:3d}: bank {bank:2d} amp {amp:2d} inj_en {inj_en} clock "
-            f"{f_ref / 1e9:.4f} GHz pk from {pk0:.4f} V, {t_stop * 1e9:.1f} ns in "
-            f"{time.monotonic() - t0:.1f} s")
         return w
 
     def close(self) -> None:
@@ -769,42 +828,64 @@ def secant_guess(offset_at, c_a: int, c_b: int, steps: int = SECANT_STEPS,
     return guess
 
 
-def settled_amp_code(runs: Runs) -> tuple[int, dict]:
+def recorded_amp_code(corner: str) -> int | None:
+    """The amplitude code in use recorded for the corner (benches/blocks/qosc_tb.py,
+    AMP_IN_USE, at which the osc and quadrature benches run), or None."""
+    blocks = str(Path(__file__).resolve().parent / "blocks")
+    if blocks not in sys.path:
+        sys.path.insert(0, blocks)
+    import qosc_tb  # noqa: E402
+    return qosc_tb.AMP_IN_USE.get(corner)
+
+
+def settled_amp_code(runs: Runs, start: int | None = None) -> tuple[int, dict]:
     """The amplitude code the amplitude loop settles to at bank code 16 (benches/amp_loop.py),
     with pk_high_at(code) from a decision run: the I detector's hold node free, loaded by the
     amplitude comparator as in the top level, started at vref_pk; pk_high when it settles
-    above vref_pk (settled_side). A run that leaves it undecided is run again, longer
-    (DEC_STAGES); still undecided, the bench fails. The search starts from the code where the detector
-    output's offset from vref_pk at the end of the runs at the reset code and 4 codes below,
-    followed by secant steps (secant_guess), crosses zero."""
+    above vref_pk (settled_side). A run that leaves it undecided is taken on, longer
+    (DEC_STAGES, the same run continued: Runs.staged); still undecided, the bench fails. The
+    search (amp_loop.threshold_code: a bracket widened from its start, then a bisection)
+    starts at `start`, else at the code recorded for the corner (recorded_amp_code), else at
+    the code where the detector output's offset from vref_pk at the end of the runs at the
+    reset code and 4 codes below, followed by secant steps (secant_guess), crosses zero. The
+    start sets only how many codes are asked: a stale record costs runs, not the answer."""
     seen: dict[int, dict] = {}
 
     def ask(code: int) -> dict:
         if code in seen:
             return seen[code]
-        for t_stop, t_from, margin, frac in DEC_STAGES:
-            w = runs.run(bank=RESET_BANK, amp=code, inj_en=0, f_ref=F_REF, t_stop=t_stop,
-                         kick=DEC_KICK)
-            t, vi, a = started(w, t_from, f"amplitude code {code}")
-            tm, dm = cycle_means(t, w["v(xana.pk)"] - w["v(xana.vref_pk)"], vi, t_from)
-            dec = settled_side(tm, dm, margin, frac)
-            log(f"bank: amplitude code {code} ({t_stop * 1e9:.0f} ns): pk - vref_pk {dec['last_v'] * 1e3:+.3f} mV "
-                f"at the end, moving {dec['slope_v_per_s'] * 1e3 / 1e9:+.3f} mV/ns"
-                + (f", fitted settled level {dec['settled_v'] * 1e3:+.3f} mV" if dec["settled_v"] is not None else "")
-                + (f": pk_high {int(dec['high'])} ({dec['rule']})" if dec["decided"] else ": undecided")
-                + f"; I tank {a:.3f} V peak differential")
-            if dec["decided"]:
-                seen[code] = dict(dec, pk_high=dec["high"], run_ns=t_stop * 1e9, amplitude_v=a,
-                                  frequency_ghz=window_frequency(t, vi, t_from) / 1e9)
-                return seen[code]
+        stages = runs.staged(bank=RESET_BANK, amp=code, inj_en=0, f_ref=F_REF,
+                             stops=tuple(st[0] for st in DEC_STAGES), kick=DEC_KICK)
+        dec = None
+        try:
+            for (t_stop, t_from, margin, frac), w in zip(DEC_STAGES, stages):
+                t, vi, a = started(w, t_from, f"amplitude code {code}")
+                tm, dm = cycle_means(t, w["v(xana.pk)"] - w["v(xana.vref_pk)"], vi, t_from)
+                dec = settled_side(tm, dm, margin, frac)
+                log(f"bank: amplitude code {code} ({t_stop * 1e9:.0f} ns): pk - vref_pk {dec['last_v'] * 1e3:+.3f} mV "
+                    f"at the end, moving {dec['slope_v_per_s'] * 1e3 / 1e9:+.3f} mV/ns"
+                    + (f", fitted settled level {dec['settled_v'] * 1e3:+.3f} mV" if dec["settled_v"] is not None else "")
+                    + (f": pk_high {int(dec['high'])} ({dec['rule']})" if dec["decided"] else ": undecided")
+                    + f"; I tank {a:.3f} V peak differential")
+                if dec["decided"]:
+                    seen[code] = dict(dec, pk_high=dec["high"], run_ns=t_stop * 1e9, amplitude_v=a,
+                                      frequency_ghz=window_frequency(t, vi, t_from) / 1e9)
+                    return seen[code]
+        finally:
+            stages.close()
         raise BenchError(f"amplitude code {code}: the detector output does not settle clearly on one "
                          f"side of vref_pk in {DEC_STAGES[-1][0] * 1e9:.0f} ns (last {dec['last_v'] * 1e3:+.3f} mV, "
                          f"moving {dec['slope_v_per_s'] * 1e3 / 1e9:+.3f} mV/ns)")
 
-    top = min(RESET_AMP, amp_loop.MAX_CODE)
-    guess = secant_guess(lambda c: ask(c)["last_v"], top, max(top - 4, 0))
+    if start is None:
+        start = recorded_amp_code(spice.corner()["name"])
+    if start is not None:
+        guess, how = int(start), "recorded"
+    else:
+        top = min(RESET_AMP, amp_loop.MAX_CODE)
+        guess, how = secant_guess(lambda c: ask(c)["last_v"], top, max(top - 4, 0)), "secant"
     settled = amp_loop.settled_amp_code(lambda c: ask(c)["pk_high"], guess=guess, reset_code=RESET_AMP)
-    info = dict(guess=guess, threshold=settled.threshold, path=settled.path,
+    info = dict(guess=guess, guess_from=how, threshold=settled.threshold, path=settled.path,
                 reversals=settled.reversals, by_timeout=settled.by_timeout,
                 asked={str(k): v for k, v in sorted(seen.items())})
     if settled.by_timeout:

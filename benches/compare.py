@@ -10,10 +10,12 @@ The model is fitted to one stimulus and judged on another: its locked dynamics (
 range and psi0, the slow part) come from the block deck's step of the incoming clock DOWN by
 half a bank step (benches/model_bench.py, FIT_STEP), and the row judges its answer to a step UP
 by half a bank step (JUDGE_STEP), which the model never saw.
-What it runs, at the corner of $SIGNOFF_HEADER:
+What it runs, at the corner of $SIGNOFF_HEADER (after the amplitude code and the model's
+free-running runs, the model's lock-step runs, the whole deck's two free-running runs and then
+its step run go side by side, one ngspice process each, at most four at once):
   1. the model's inputs, from the model bench's own block runs on the oscillator deck of
-     benches/model_decks.py (benches/model_bench.py, model_inputs; no ISF and no noise, which the
-     step does not need): the amplitude code in use (the code the amplitude loop settles to,
+     benches/model_decks.py (benches/model_bench.py, model_codes then model_lock; no ISF and no
+     noise, which the step does not need): the amplitude code in use (the code the amplitude loop settles to,
      on the lean deck of benches/bank.py, as the lock bench finds it), the bank law and the
      step between the code that band search picks (c, the highest code still above 7.0 GHz)
      and c + 1, the frequency with injection on, and Adler's equation with its slow part
@@ -159,22 +161,27 @@ def main() -> int:
     workdir = Path(os.environ.get("SIGNOFF_DIR") or f"build/compare_{c['name']}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        # 1. the model's inputs
-        mi = mb.model_inputs(workdir, with_kicks=False)
+        # 1. the model's codes (the amplitude code in use, the bank law, the band-search code)
+        mi = mb.model_codes(workdir, amp_step=False)
+        code, a_code, step_model = mi["code"], mi["amp"]["code"], mi["step"]
+        with ThreadPoolExecutor(3) as pool:
+            # 1. (cont.) the model's lock-step run and its fit, beside 2. and 3.
+            lock_job = pool.submit(mb.model_lock, workdir, mi, False)
+            # 2. the whole deck's bank step at mid-band
+            free_jobs = {k: pool.submit(deck_free, workdir, k, a_code, mi["free"][k]["amp"])
+                         for k in (code, code + 1)}
+            fd = {k: job.result() for k, job in free_jobs.items()}
+            for k, f in fd.items():
+                log(f"compare: whole deck, code {k}: {f / 1e9:.5f} GHz gated")
+            step_deck = fd[code] - fd[code + 1]
+            # 3. the whole deck's answer to the clock's step (the judged stimulus, not the fit's)
+            df = mb.JUDGE_STEP * step_deck
+            step_job = pool.submit(deck_step, workdir, code, a_code, loop.F_REF, loop.F_REF + df)
+            mi = lock_job.result()
+            fig = step_job.result()
         if mi["lk"] is None:
             raise measure.MeasureError(f"the block deck does not lock: {mi['lk_error']}")
-        code, lk, f_on, a_code = mi["code"], mi["lk"], mi["f_on"], mi["amp"]["code"]
-        step_model = mi["step"]
-        # 2. the whole deck's bank step at mid-band
-        with ThreadPoolExecutor(2) as pool:
-            fd = dict(zip((code, code + 1), pool.map(
-                lambda k: deck_free(workdir, k, a_code, mi["free"][k]["amp"]), (code, code + 1))))
-        for k, f in fd.items():
-            log(f"compare: whole deck, code {k}: {f / 1e9:.5f} GHz gated")
-        step_deck = fd[code] - fd[code + 1]
-        # 3. the whole deck's answer to the clock's step (the judged stimulus, not the fit's)
-        df = mb.JUDGE_STEP * step_deck
-        fig = deck_step(workdir, code, a_code, loop.F_REF, loop.F_REF + df)
+        lk, f_on = mi["lk"], mi["f_on"]
         # 4. the model's answer: Adler's equation, the lock range and slow part fitted to the
         # block deck's step of FIT_STEP, its own f_on, measured as the deck's run is
         m = mb.predicted_step(f_on, loop.F_REF, loop.F_REF + df, lk)

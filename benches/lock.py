@@ -45,8 +45,12 @@ What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signo
      step 1, from the operating point of that state. One ngspice session in pipe mode (stop,
      alter, resume):
      - a 40 fC kick into the I tank starts the oscillator at time 0; the reset is held and
-       the clock absent until the oscillator's chain gives a regular clk_ctl edge (64
-       oscillator periods after the one before: regular_edge);
+       the clock absent until the oscillator's chain gives its first clk_ctl edge after
+       MIN_RUN_PERIODS oscillator periods (start_edge); the next edge, which enables
+       injection, must then come 64 oscillator periods later (enable_on_count, checked just
+       after it); if it does not, the chain's first edges were off its count, and the run is
+       made again, released after a regular edge instead (64 periods after the one before:
+       regular_edge), one clk_ctl period later;
      - there the preset is checked (check_preset): the preset code's free-running frequency
        in this deck must lie one bank step from the band-search code's, on the side the
        preset names; else the run ends with an error;
@@ -108,6 +112,11 @@ TARGET_ERROR = 135.0               # the starting error aimed at, degrees: at le
 T_LEAD = T_CMP                     # the clock starts one comparison cycle (and up to one clock
                                    # period more) before enable: the reference chain runs and
                                    # the detector has a reference edge when injection starts
+MIN_RUN_PERIODS = 32               # oscillator periods before the clk_ctl edge after which
+                                   # the reset is released: the chain's stages have all
+                                   # toggled on a running oscillator (an edge at 3.1 ns, 21
+                                   # periods in, came off the count: docs/failures/
+                                   # lock-bench-first-clk-edge-irregular.md)
 KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
                                    # 2 mA for 20 ps (40 fC) into the I tank at time 0, from a
                                    # current source (no load on the tank once it is off)
@@ -349,6 +358,41 @@ def aim_clock(t, v_osc, t_edge: float, phi_lock: float, target: float) -> tuple[
     return td, t_en
 
 
+class EnableOffCount(RuntimeError):
+    """The clk_ctl edge after the reset's release did not come 64 oscillator periods after
+    the edge it was released on: the aim is off, the run must be made again."""
+
+
+def start_edge(t, clk, v_osc, vdd: float, min_periods: int = MIN_RUN_PERIODS) -> float | None:
+    """The first clk_ctl rising edge with at least min_periods oscillator periods (rising
+    crossings) before it; None while there is none yet. The reset is released after it, and
+    injection enable is aimed one clk_ctl period (64 oscillator periods) later."""
+    edges = measure.crossings(t, clk, vdd / 2, rising=True)
+    tc = measure.crossings(t, v_osc, 0.0, rising=True)
+    for e in edges[edges > 0.05e-9]:
+        if np.count_nonzero(tc < e) >= min_periods + 1:
+            return float(e)
+    return None
+
+
+def enable_on_count(t, clk, vdd: float, t_release: float, t_en_aim: float, per: float,
+                    tol: float = 0.01) -> float:
+    """The first clk_ctl rising edge after t_release, the one that enables injection; raises
+    EnableOffCount when it is more than tol of a clk_ctl period (64 per) from t_en_aim, or
+    has not come within that of it, and MeasureError when the waveform does not reach there."""
+    if t[-1] < t_en_aim + tol * 64 * per:
+        raise measure.MeasureError(f"the look at {t[-1] * 1e9:.3f} ns is before the expected "
+                                   f"enable at {t_en_aim * 1e9:.3f} ns")
+    edges = measure.crossings(t, clk, vdd / 2, rising=True)
+    edges = edges[edges > t_release]
+    if edges.size == 0 or abs(edges[0] - t_en_aim) > tol * 64 * per:
+        got = "none" if edges.size == 0 else f"{edges[0] * 1e9:.3f} ns"
+        raise EnableOffCount(f"the clk_ctl edge after the release came at {got}, not at "
+                             f"{t_en_aim * 1e9:.3f} ns (64 oscillator periods after the edge "
+                             f"it was released on)")
+    return float(edges[0])
+
+
 def regular_edge(t, clk, v_osc, vdd: float, tol: float = 0.01) -> float | None:
     """The first clk_ctl rising edge that follows the one before it by 64 oscillator periods
     (within tol): from there on the chain divides regularly, and the next edge comes 64
@@ -431,9 +475,13 @@ def ref_rises(w: dict) -> np.ndarray:
 
 def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: float,
                 phi_lock: float, target: float = TARGET_ERROR,
-                behavioural: frozenset = frozenset(), check=None) -> tuple[dict, dict]:
+                behavioural: frozenset = frozenset(), check=None,
+                release: str = "first") -> tuple[dict, dict]:
     """One closed-loop run in a pipe-mode session (step 2 of the module text); returns its
-    waveforms and a record of its stops. behavioural: blocks taken from benches/behavioural/
+    waveforms and a record of its stops. release: the reset is released after the chain's
+    first clk_ctl edge on a running oscillator ("first", start_edge; EnableOffCount when the
+    next edge is off the count) or after its first regular edge ("regular", regular_edge).
+    behavioural: blocks taken from benches/behavioural/
     in the closed loop (the bring-up of benches/bringup.py; the lean deck stays transistors).
     check(f_free): called with the preset code's free-running frequency in this deck, before
     the clock starts (check_preset; it raises to end the run there)."""
@@ -480,16 +528,19 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         sess.cmd(f"delete all\nstop when time > {t_next:.6e}\nresume")
 
     try:
-        # the first regular clk_ctl edge (the reset held, the clock absent)
+        # the clk_ctl edge the reset is released on (the reset held, the clock absent)
+        if release not in ("first", "regular"):
+            raise BenchError(f"release {release!r}: 'first' or 'regular'")
+        edge_of = start_edge if release == "first" else regular_edge
         while True:
             w = look()
             t = w["time"]
-            t_edge = regular_edge(t, w["v(clk_ctl)"], w["v(i_p)"] - w["v(i_n)"], vdd)
+            t_edge = edge_of(t, w["v(clk_ctl)"], w["v(i_p)"] - w["v(i_n)"], vdd)
             if t_edge is not None:
                 break
             if t[-1] >= T_FIRST_MAX:
-                raise BenchError(f"no regular clk_ctl edge in {T_FIRST_MAX * 1e9:.0f} ns: the chain "
-                                 "did not start")
+                raise BenchError(f"no {'' if release == 'first' else 'regular '}clk_ctl edge in "
+                                 f"{T_FIRST_MAX * 1e9:.0f} ns: the chain did not start")
             go_to(t[-1] + T_FIRST_STEP)
         td, t_en_aim = aim_clock(t, w["v(i_p)"] - w["v(i_n)"], t_edge, phi_lock, target)
         if not td > t[-1] + 0.1e-9:
@@ -499,15 +550,22 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         sess.cmd(f"alter vrel dc = {vdd:g}\n" + "\n".join(clock_alters(td)))
         for k in range(0, len(load_rows), 50):
             sess.cmd("\n".join(loop.logic_load_alters(t_en_aim, vdd, dt_load, load_rows)[k:k + 50]))
-        rec.update(t_regular_edge_ns=t_edge * 1e9, t_release_ns=float(t[-1]) * 1e9,
+        rec.update(release=release, t_release_edge_ns=t_edge * 1e9, t_release_ns=float(t[-1]) * 1e9,
                    t_clock_ns=td * 1e9, t_enable_aimed_ns=t_en_aim * 1e9,
                    t_logic_load_ns=t_en_aim * 1e9,
                    f_free_preset_hz=1.0 / free_period(t, w["v(i_p)"] - w["v(i_n)"]))
         if check is not None:
             rec["preset_check"] = check(rec["f_free_preset_hz"])
-        log(f"lock: {tag}: regular clk_ctl edge {t_edge * 1e9:.3f} ns, reset released at "
-            f"{t[-1] * 1e9:.3f} ns, clock from {td * 1e9:.4f} ns, enable expected at "
-            f"{t_en_aim * 1e9:.3f} ns")
+        log(f"lock: {tag}: {'first' if release == 'first' else 'regular'} clk_ctl edge "
+            f"{t_edge * 1e9:.3f} ns, reset released at {t[-1] * 1e9:.3f} ns, clock from "
+            f"{td * 1e9:.4f} ns, enable expected at {t_en_aim * 1e9:.3f} ns")
+        if release == "first":
+            t_rel = float(t[-1])
+            go_to(t_en_aim + 0.25 * T_CMP)
+            w = look()
+            rec["t_enable_edge_ns"] = 1e9 * enable_on_count(
+                w["time"], w["v(clk_ctl)"], vdd, t_rel, t_en_aim,
+                free_period(w["time"][w["time"] <= t_rel], (w["v(i_p)"] - w["v(i_n)"])[w["time"] <= t_rel]))
         t_next = t_en_aim + (HOLD + 1) * T_CMP + 0.05 * T_CMP
         while True:
             go_to(t_next)
@@ -846,9 +904,19 @@ def main(argv=None) -> int:
         def preset_ok(f_free: float) -> dict:
             return check_preset(f_free, preset, lean["code"], lean["free_running_hz"])
 
+        release = "first"
         for tag in ("loop_a", "loop_b"):
-            w, rec = closed_loop(workdir, tag, lean["preset_code"], lean["amp_code"], vdd, phi,
-                                 target=target, behavioural=behavioural, check=preset_ok)
+            while True:
+                try:
+                    w, rec = closed_loop(workdir, tag, lean["preset_code"], lean["amp_code"], vdd,
+                                         phi, target=target, behavioural=behavioural,
+                                         check=preset_ok, release=release)
+                    break
+                except EnableOffCount as exc:
+                    if release != "first":
+                        raise BenchError(str(exc)) from exc
+                    log(f"lock: {tag}: {exc}; made again, released after a regular edge")
+                    release = "regular"
             load = dict(t0=rec["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt_load, rows=load_rows)
             a = analyse(w, vdd, load)
             runs.append(dict(tag=tag, aimed_locked_phase_deg=phi, aimed_error_deg=target,

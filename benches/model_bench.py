@@ -575,14 +575,18 @@ def param_note(amp_code: int, step_code: int) -> list[str]:
 
 def model_inputs(workdir: Path, with_kicks: bool) -> dict:
     """The block runs that the model and the compare bench both need: the amplitude code in
-    use (amp_in_use), the bank law and the local step at that code, the frequency with
-    injection on, and the lock-step run (the fit's stimulus, FIT_STEP) with its Adler fit and
-    slow part. With with_kicks, the kick run gives the frequency with injection on (and the
-    ISF). out["lk"] is None, with the reason in out["lk_error"], when the block deck shows no
-    lock."""
+    use, the bank law and the local step at that code (model_codes), then the frequency with
+    injection on and the lock-step run with its fit (model_lock)."""
+    return model_lock(workdir, model_codes(workdir, with_kicks), with_kicks)
+
+
+def model_codes(workdir: Path, amp_step: bool) -> dict:
+    """The amplitude code in use (amp_in_use), the bank law from the free-running runs at
+    codes 8 and 24 (with amp_step, the one at 24 goes on with the amplitude loop's plant's
+    step, free_run), the code that band search picks (c) and the local step f(c) - f(c + 1)."""
     amp = amp_in_use(workdir)
     a_code = amp["code"]
-    pool_args = [(8, False), (24, with_kicks)]      # the amplitude step: the model bench's only
+    pool_args = [(8, False), (24, amp_step)]        # the amplitude step: the model bench's only
     with ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(lambda a: free_run(workdir, a[0], a_code, a[1], amp["amp_side_v"]),
                              pool_args))
@@ -604,21 +608,38 @@ def model_inputs(workdir: Path, with_kicks: bool) -> dict:
     if not step > 0:
         raise measure.MeasureError(f"codes {code} and {code + 1}: the frequency does not fall")
     law = bank.fit(sorted(free), [free[k]["f"] for k in sorted(free)])
-    out = dict(amp=amp, free=free, law=law, code=code, step=step)
+    return dict(amp=amp, free=free, law=law, code=code, step=step)
+
+
+def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
+    """On model_codes' out: the frequency with injection on (with with_kicks from the kick
+    run, which also gives the ISF; else a free run with injection on) and the lock-step run
+    (the fit's stimulus, FIT_STEP) with its Adler fit and slow part, the two runs side by side
+    (one ngspice process each). out["lk"] is None, with the reason in out["lk_error"], when
+    the block deck shows no lock."""
+    code, a_code, free, step = out["code"], out["amp"]["code"], out["free"], out["step"]
     f0, f1 = 7.0e9, 7.0e9 + FIT_STEP * step
-    # the lock-step run first: an oscillator that does not lock needs no kick run
-    try:
-        lk = lock_step_run(workdir, code, a_code, f0, f1)
-    except measure.MeasureError as exc:
-        out["lk"], out["lk_error"] = None, str(exc)
-        log(f"model: code {code}: the lock-step run shows no lock: {exc}")
-        return out
+
+    def on_run():
+        if with_kicks:
+            return main_run(workdir, code, a_code, free[code]["f"], free[code]["amp"])
+        return free_on_run(workdir, code, a_code, free[code]["amp"])
+
+    with ThreadPoolExecutor(2) as pool:
+        lk_job, on_job = pool.submit(lock_step_run, workdir, code, a_code, f0, f1), pool.submit(on_run)
+        try:
+            lk = lk_job.result()
+        except measure.MeasureError as exc:
+            on_job.cancel()
+            out["lk"], out["lk_error"] = None, str(exc)
+            log(f"model: code {code}: the lock-step run shows no lock: {exc}")
+            return out
+        on = on_job.result()
     if with_kicks:
-        w = main_run(workdir, code, a_code, free[code]["f"], free[code]["amp"])
-        out["kick"] = kick = analyse_kicks(w)
+        out["kick"] = kick = analyse_kicks(on)
         f_on = kick["f_free"]
     else:
-        f_on = free_on_run(workdir, code, a_code, free[code]["amp"])
+        f_on = on
     out["f_on"] = f_on
     try:
         fit_lock(lk, f_on)

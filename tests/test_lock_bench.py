@@ -130,6 +130,52 @@ def test_regular_edge_skips_an_irregular_first_edge():
     assert lock.regular_edge(t[cut], clk[cut], v[cut], VDD) is None
 
 
+def _clock(t, edges, per):
+    clk = np.zeros_like(t)
+    for e in edges:
+        clk[(t >= e) & (t < e + 32 * per)] = VDD
+    return clk
+
+
+def test_start_edge_takes_the_first_edge_on_a_running_oscillator():
+    f_osc = 7.04e9
+    per = 1 / f_osc
+    t = np.arange(0, 25e-9, per / 40)
+    v = np.sin(2 * np.pi * f_osc * t)
+    edges = [3.1e-9, 3.1e-9 + 64 * per + 2.6e-9]           # 21 and 104 periods in
+    edges.append(edges[-1] + 64 * per)
+    clk = _clock(t, edges, per)
+    assert lock.start_edge(t, clk, v, VDD) == pytest.approx(edges[1], abs=0.1e-12 + per / 40)
+    # with fewer periods asked, the first edge counts; with more, the third
+    assert lock.start_edge(t, clk, v, VDD, min_periods=16) == pytest.approx(edges[0], abs=per / 40)
+    assert lock.start_edge(t, clk, v, VDD, min_periods=120) == pytest.approx(edges[2], abs=per / 40)
+    cut = t < edges[1] - 1e-9
+    assert lock.start_edge(t[cut], clk[cut], v[cut], VDD) is None
+
+
+def test_enable_on_count_checks_the_edge_after_the_release():
+    f_osc = 7.04e9
+    per = 1 / f_osc
+    t = np.arange(0, 25e-9, per / 40)
+    e1 = 8.0e-9
+    aim = e1 + 64 * per
+    for off, ok in ((0.0, True), (0.5 * 0.01 * 64 * per, True), (2.6e-9, False), (-0.2e-9, False)):
+        clk = _clock(t, [e1, aim + off], per)
+        if ok:
+            assert lock.enable_on_count(t, clk, VDD, e1 + 1e-9, aim, per) == pytest.approx(
+                aim + off, abs=per / 40)
+        else:
+            with pytest.raises(lock.EnableOffCount):
+                lock.enable_on_count(t, clk, VDD, e1 + 1e-9, aim, per)
+    # no edge after the release by then: off the count; a look before the aim: can't tell
+    clk = _clock(t, [e1], per)
+    with pytest.raises(lock.EnableOffCount):
+        lock.enable_on_count(t, clk, VDD, e1 + 1e-9, aim, per)
+    cut = t < aim - 1e-9
+    with pytest.raises(measure.MeasureError):
+        lock.enable_on_count(t[cut], clk[cut], VDD, e1 + 1e-9, aim, per)
+
+
 def test_retarget_adds_the_miss():
     assert lock.retarget(135.0, 76.5) == pytest.approx(193.5)
     assert lock.retarget(135.0, 150.0) == pytest.approx(120.0)

@@ -22,12 +22,15 @@ What one run does (the module text of benches/lock.py says it in full):
    at the preset code.
 2. The closed loop, in one pipe-mode ngspice session: the bank preset to that code plus the
    preset (-1 or +1) and the amplitude code of step 1, from the operating point of that state;
-   the reset held and the clock absent until the oscillator's chain gives a regular clk_ctl
-   edge. There the preset is checked: the preset code's free-running frequency in this deck
-   must lie within half a bank step of one step from the band-search code's (lean deck), on
-   the side the preset names, and on that side of the clock; else the run ends with an error.
-   The reset is released just after that edge, so that injection enables on the next clk_ctl
-   edge; the clock starts about one comparison cycle before enable, at the time that aims the
+   the reset held and the clock absent until the oscillator's chain gives its first clk_ctl
+   edge after 32 oscillator periods (the bench of the CI runs of 2026-12-20 waited for a
+   regular edge, 64 periods after the one before, one clk_ctl period later: section Cost). There the preset is checked:
+   the preset code's free-running frequency in this deck must lie within half a bank step of
+   one step from the band-search code's (lean deck), on the side the preset names, and on
+   that side of the clock; else the run ends with an error. The reset is released just after
+   that edge, so that injection enables on the next clk_ctl edge, which the bench checks
+   comes 64 oscillator periods later (else the chain's first edges were off its count, and
+   the run is made again, released after a regular edge); the clock starts about one comparison cycle before enable, at the time that aims the
    starting error at 135 degrees; the load model of the logic's supply current starts on the
    enabling edge; the run goes on one comparison cycle at a time until the phase has settled
    and held for 20 cycles and the lock flag has been up 8 cycles, until the flag falls after
