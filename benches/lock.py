@@ -780,6 +780,23 @@ def verdict(a: dict) -> str | None:
             f"cycles, under {FLAG_HOLD}, when the run ended at {a['cycles']} cycles")
 
 
+def on_count(run, release: str, tag: str):
+    """run(release) for a closed-loop run; when the release on the chain's first edge finds
+    the enabling edge off the count (EnableOffCount), the run is made once more, released
+    after a regular edge. Returns run's result and the release rule it took; an enable off the
+    count under the regular rule is an error (BenchError)."""
+    try:
+        return run(release), release
+    except EnableOffCount as exc:
+        if release != "first":
+            raise BenchError(str(exc)) from exc
+        log(f"lock: {tag}: {exc}; made again, released after a regular edge")
+    try:
+        return run("regular"), "regular"
+    except EnableOffCount as exc:
+        raise BenchError(str(exc)) from exc
+
+
 def retarget(aimed: float, got: float) -> float:
     """The aim of a second run whose first started at `got` degrees when aimed at `aimed`:
     aimed plus the miss, so that the same miss lands it on the first aim."""
@@ -906,17 +923,10 @@ def main(argv=None) -> int:
 
         release = "first"
         for tag in ("loop_a", "loop_b"):
-            while True:
-                try:
-                    w, rec = closed_loop(workdir, tag, lean["preset_code"], lean["amp_code"], vdd,
-                                         phi, target=target, behavioural=behavioural,
-                                         check=preset_ok, release=release)
-                    break
-                except EnableOffCount as exc:
-                    if release != "first":
-                        raise BenchError(str(exc)) from exc
-                    log(f"lock: {tag}: {exc}; made again, released after a regular edge")
-                    release = "regular"
+            (w, rec), release = on_count(
+                lambda rel: closed_loop(workdir, tag, lean["preset_code"], lean["amp_code"], vdd,
+                                        phi, target=target, behavioural=behavioural,
+                                        check=preset_ok, release=rel), release, tag)
             load = dict(t0=rec["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt_load, rows=load_rows)
             a = analyse(w, vdd, load)
             runs.append(dict(tag=tag, aimed_locked_phase_deg=phi, aimed_error_deg=target,

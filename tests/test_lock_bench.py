@@ -176,6 +176,37 @@ def test_enable_on_count_checks_the_edge_after_the_release():
         lock.enable_on_count(t[cut], clk[cut], VDD, e1 + 1e-9, aim, per)
 
 
+def test_on_count_makes_the_run_again_on_a_regular_edge_once():
+    calls = []
+
+    def off_first(release):
+        calls.append(release)
+        if release == "first":
+            raise lock.EnableOffCount("off")
+        return "run"
+
+    assert lock.on_count(off_first, "first", "loop_a") == ("run", "regular")
+    assert calls == ["first", "regular"]
+    # on count at once: one run, the rule kept
+    calls.clear()
+    assert lock.on_count(lambda r: calls.append(r) or "run", "first", "loop_a") == ("run", "first")
+    assert calls == ["first"]
+    # off the count under either rule: an error, not a third run
+    calls.clear()
+
+    def always_off(release):
+        calls.append(release)
+        raise lock.EnableOffCount("off")
+
+    with pytest.raises(lock.BenchError):
+        lock.on_count(always_off, "first", "loop_a")
+    assert calls == ["first", "regular"]
+    calls.clear()
+    with pytest.raises(lock.BenchError):
+        lock.on_count(always_off, "regular", "loop_b")
+    assert calls == ["regular"]
+
+
 def test_retarget_adds_the_miss():
     assert lock.retarget(135.0, 76.5) == pytest.approx(193.5)
     assert lock.retarget(135.0, 150.0) == pytest.approx(120.0)
