@@ -106,7 +106,8 @@ benches/lock_table.py RUN_FOLDER...`:
 # cost: 0.2 core-seconds (user+sys of this bench and of its finished child processes)
 
 Every lock row is met at every corner; the enabling edge came on the chain's count in all six
-runs (no run made again). Against the CI run of 28e45c6 below (released one clk_ctl period
+runs (no run made again). The CI run of f8211fe an hour later gave the same figures (15.9 to
+16.5 core-minutes a run: the machine ran faster). Against the CI run of 28e45c6 below (released one clk_ctl period
 later): the same codes, lock counts and flags but at slow, preset -1 (21 against 20; its run
 went 29 cycles, to hold the flag 8), the starting errors within 0.3 degrees, the spur within
 0.2 dB, the power within 0.01 mW; each run 17.9 to 18.5 core-minutes against 18.5 to 19.1.
