@@ -459,8 +459,11 @@ power 3.105 mW at typical. Every case of the logic bench runs again on the route
 
 Not run again with the phase sampler and the logic's rail. Of their devices: the taps'
 highest voltage was 1.387 V at fast in the divider bench's phase part (docs/results/
-phase_sampler.md); the logic rail's NMOS decoupling has the rail's voltage across its gate
-(at most 1.26 V). The table below is of the design before them.
+phase_sampler.md); the logic rail's NMOS decoupling has the rail's voltage across its gate:
+v(vddl) - v(vss) at most 1.201 / 1.139 / 1.264 V at tt / slow / fast over the whole closed-loop
+runs of preset -1 (and 1.264 V at fast, preset +1) of the CI run of f8211fe (read from their
+waveforms, no new simulation; schematic, cap_bank extracted). The table below is of the design
+before them.
 
 Ratings: |Vgs|, |Vgd| at most 1.65 V (SG13G2 Process Specification, Rev. 1.2, section 2.1);
 |Vds| at most 1.5 V (the kit's low-voltage MOS model parameters). Locked at 7.0 GHz
