@@ -174,7 +174,12 @@ What is left, looked at and not done (estimates, nothing run):
   sampler) and the idle monitor are what the rows ask the deck to hold;
 - the faults' tail: signoff plants each fault's runs two at a time here, and the model-row
   fault is the compare bench at three corners, which no cheaper row of the model can stand
-  for (added_jitter is 0.011 ps against 1.5).
+  for (added_jitter is 0.011 ps against 1.5);
+- the compare bench's own critical path (the faults' tail is two of its runs end to end):
+  its two amplitude decisions side by side in two lean-deck sessions, and its whole-deck runs
+  started at the corner's recorded band-search code beside the model's free-running runs
+  (made again when the model's code differs), would save about a minute a run of wall time,
+  some 2 minutes of the faults' tail, and no core-minutes.
 
 ## The run of 28b3729
 
