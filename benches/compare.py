@@ -15,10 +15,11 @@ free-running runs, the model's lock-step runs, the whole deck's two free-running
 its step run go side by side, one ngspice process each, at most four at once):
   1. the model's inputs, from the model bench's own block runs on the oscillator deck of
      benches/model_decks.py (benches/model_bench.py, model_codes then model_lock; no ISF and no
-     noise, which the step does not need): the amplitude code in use (the code the amplitude loop settles to,
-     on the lean deck of benches/bank.py, as the lock bench finds it), the bank law and the
-     step between the code that band search picks (c, the highest code still above 7.0 GHz)
-     and c + 1, the frequency with injection on, and Adler's equation with its slow part
+     noise, which the step does not need): the amplitude code in use (the code the amplitude
+     loop settles to, on the lean deck of benches/bank.py, as the lock bench finds it), the
+     bank law and the step between the code that band search picks (c, the highest code
+     still above 7.0 GHz) and c + 1, the frequency with injection on, and Adler's equation
+     with its slow part
      fitted to the block deck's own step down by half a bank step;
   2. the whole deck of benches/loop.py (every analog block as transistors) at that amplitude
      code, free-running with injection gated at c and c + 1, the incoming clock held at its

@@ -485,6 +485,8 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
     in the closed loop (the bring-up of benches/bringup.py; the lean deck stays transistors).
     check(f_free): called with the preset code's free-running frequency in this deck, before
     the clock starts (check_preset; it raises to end the run there)."""
+    if release not in ("first", "regular"):
+        raise BenchError(f"release {release!r}: 'first' or 'regular'")
     run_dir = Path(workdir) / tag
     vvp = cosim.build(run_dir, "lock_preset", [spice.ROOT / s for s in RTL],
                       params=dict(PRESET_BANK=preset_code, PRESET_AMP=amp_code,
@@ -529,8 +531,6 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
 
     try:
         # the clk_ctl edge the reset is released on (the reset held, the clock absent)
-        if release not in ("first", "regular"):
-            raise BenchError(f"release {release!r}: 'first' or 'regular'")
         edge_of = start_edge if release == "first" else regular_edge
         while True:
             w = look()
@@ -556,7 +556,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
                    f_free_preset_hz=1.0 / free_period(t, w["v(i_p)"] - w["v(i_n)"]))
         if check is not None:
             rec["preset_check"] = check(rec["f_free_preset_hz"])
-        log(f"lock: {tag}: {'first' if release == 'first' else 'regular'} clk_ctl edge "
+        log(f"lock: {tag}: {release} clk_ctl edge "
             f"{t_edge * 1e9:.3f} ns, reset released at {t[-1] * 1e9:.3f} ns, clock from "
             f"{td * 1e9:.4f} ns, enable expected at {t_en_aim * 1e9:.3f} ns")
         if release == "first":
@@ -564,8 +564,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
             go_to(t_en_aim + 0.25 * T_CMP)
             w = look()
             rec["t_enable_edge_ns"] = 1e9 * enable_on_count(
-                w["time"], w["v(clk_ctl)"], vdd, t_rel, t_en_aim,
-                free_period(w["time"][w["time"] <= t_rel], (w["v(i_p)"] - w["v(i_n)"])[w["time"] <= t_rel]))
+                w["time"], w["v(clk_ctl)"], vdd, t_rel, t_en_aim, 1.0 / rec["f_free_preset_hz"])
         t_next = t_en_aim + (HOLD + 1) * T_CMP + 0.05 * T_CMP
         while True:
             go_to(t_next)

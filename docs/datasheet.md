@@ -238,10 +238,9 @@ the sign-off run. The sections from Oscillator on are of the present design (the
 bank, the coil at 1.7125 nH, amplitude codes 30 / 57 / 15 and quadrature's bank codes 13 / 5 /
 23 at tt / slow / fast): block benches run again on 2026-12-19 outside signoff (each corner's
 models from benches/spice.py, the leaves from analog/ with build/layout/cap_bank_pex.spice,
-the extraction that CI simulated; the benches of commit bbfd212; one run folder a run under
-/work/runs/data/), and the osc and model benches' figures read from the CI run of 2eda9bd
-(2026-12-19, `time bash .ci/run` in a fresh clone, whose values.csv is that of the sign-off
-run above; run folders kept in /work/runs/ci-2eda9bd-signoff/iresclk/spec/). Where a figure
+the extraction that CI simulated; the benches of commit bbfd212; one run folder a run), and
+the osc and model benches' figures read from the CI run of 2eda9bd (2026-12-19, `time bash
+.ci/run` in a fresh clone, whose values.csv is that of the sign-off run above). Where a figure
 moved by more than 2 % from its development run before (schematic bank with its wire
 estimates, coil at 1.761 nH), that figure stands beside it in brackets. Costs are user + sys.
 
@@ -287,11 +286,10 @@ and the bank's Q on the drawn wiring is not measured.
 ### Oscillator (benches/blocks/qosc_tb.py, benches/osc.py)
 
 Schematic, cap_bank extracted, at the amplitude code in use (the amplitude loop's at bank
-code 16). qosc_tb: `QOSC_RUN_DIR=/work/runs/data/qosc_CORNER python3 benches/blocks/qosc_tb.py
---corner CORNER --code 30|57|15 --bank 16` (one 20 ns start-up, injection gated, the tanks'
-other loads on), 2026-12-19, commit bbfd212, run folders /work/runs/data/qosc_tt, qosc_slow,
-qosc_fast, 0.4 core-minutes each. Coupling ratio and start-ups: the osc bench of the CI run of
-2eda9bd (run folders /work/runs/ci-2eda9bd-signoff/iresclk/spec/osc/CORNER). The figure before
+code 16). qosc_tb: `python3 benches/blocks/qosc_tb.py --corner CORNER --code 30|57|15 --bank 16` (one
+20 ns start-up, injection gated, the tanks' other loads on), 2026-12-19, commit bbfd212, a run
+folder a corner, 0.4 core-minutes each. Coupling ratio and start-ups: the osc bench of the CI
+run of 2eda9bd. The figure before
 in brackets where it moved by more than 2 %; results page "Oscillator, injection path and
 quadrature: results", section "On the present design".
 
@@ -309,9 +307,8 @@ quadrature: results", section "On the present design".
 The incoming clock is AC-coupled into `inj_pair` (kit MIM, gates biased from vdd through
 rhigh), so that `inj_dac`'s legs stay saturated; `inj_en` low grounds the gates' bias and
 shorts them. An identical pair, gated and with no tail current, sits on the Q tank.
-Schematic, cap_bank extracted: `SIGNOFF_DIR=/work/runs/data/inj_CORNER python3
-benches/blocks/inj_tb.py --corner CORNER`, 2026-12-19, commit bbfd212, run folders
-/work/runs/data/inj_CORNER, 0.16 to 0.17 core-minutes each.
+Schematic, cap_bank extracted: `python3 benches/blocks/inj_tb.py --corner CORNER`, 2026-12-19,
+commit bbfd212, a run folder a corner, 0.16 to 0.17 core-minutes each.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -322,16 +319,16 @@ benches/blocks/inj_tb.py --corner CORNER`, 2026-12-19, commit bbfd212, run folde
 
 Nothing of the injection path holds the bank or the coil: every figure is that of before.
 The last row is from the bench's load deck with one line added, the Q tank's dummy chain
-buffer loaded by a cml_div2 as analog/iresclk_top.spice loads it (`ngspice -b load.sp` in
-/work/runs/data/inj_CORNER_qdum_loaded). The bench's own deck leaves that buffer open while
+buffer loaded by a cml_div2 as analog/iresclk_top.spice loads it (`ngspice -b load.sp` on a
+copy of that run's load deck with the line added, not committed). The bench's own deck leaves that buffer open while
 its I buffer drives the chain's divider, and gives +0.02 / -0.03 / +0.11 fF (results page
 "Oscillator, injection path and quadrature: results", section "On the present design").
 
 ### Divider chains (benches/blocks/div_tb.py)
 
 Schematic (the chains hold no bank): `python3 benches/blocks/div_tb.py --corners CORNER --only
-chain,margin --workdir /work/runs/data/div_CORNER`, 2026-12-19, commit bbfd212, run folders
-/work/runs/data/div_CORNER, 8.5 / 8.5 / 8.7 core-minutes (the buffer, divider and range parts
+chain,margin --workdir DIR`, 2026-12-19, commit bbfd212, a run folder a corner, 8.5 / 8.5 / 8.7
+core-minutes (the buffer, divider and range parts
 not run again). The target is 1.1 times code 0's free-running frequency from the bank bench
 of the CI run of 2eda9bd (schematic, cap_bank extracted); results page "Divider chains:
 margin, counts, current", section "On the present design".
@@ -388,7 +385,7 @@ sampling edge against clk_ctl), an extraction of the taps and samplers.
 
 Schematic: the monitor's blocks hold no bank and no coil (tank stand-ins drive its buffers).
 The tt column was run again on the present leaves (`python3 benches/blocks/qmon_tb.py
---corner tt --workdir /work/runs/data/qmon_tt`, 2026-12-19, commit bbfd212, 0.29
+--corner tt --workdir DIR`, 2026-12-19, commit bbfd212, 0.29
 core-minutes) and gave every figure above to its last digit; slow and fast were not run
 again and stand from the development runs (results page "Quadrature monitor: blocks, search
 and bench", section "Gain and offset before and after the swap").
@@ -468,10 +465,9 @@ before them.
 Ratings: |Vgs|, |Vgd| at most 1.65 V (SG13G2 Process Specification, Rev. 1.2, section 2.1);
 |Vds| at most 1.5 V (the kit's low-voltage MOS model parameters). Locked at 7.0 GHz
 (injection code 32), schematic, cap_bank extracted, the coil at 1.7125 nH, at quadrature's
-bank code in use (13 / 5 / 23 at tt / slow / fast): `SIGNOFF_DIR=/work/runs/data/stress_CORNER
-python3 benches/blocks/stress_tb.py --corner CORNER --bank B --codes ...`, 2026-12-19, commit
-bbfd212, run folders /work/runs/data/stress_fast, stress_tt, stress_slow, 0.43 / 0.30 / 0.15
-core-minutes. In brackets the figure before (schematic bank, coil at 1.761 nH) where it moved
+bank code in use (13 / 5 / 23 at tt / slow / fast): `python3 benches/blocks/stress_tb.py
+--corner CORNER --bank B --codes ...`, 2026-12-19, commit bbfd212, a run folder a corner, 0.43
+/ 0.30 / 0.15 core-minutes at fast / tt / slow. In brackets the figure before (schematic bank, coil at 1.761 nH) where it moved
 by more than 2 % or changed its verdict; results page "Oscillator, injection path and
 quadrature: results", section "On the present design", subsection "Device stress".
 
@@ -562,10 +558,10 @@ and what is left: docs/results/ci-cost.md.
 - `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked (model,
   from block runs on the schematic with cap_bank extracted): the model bench's tt run of the
   CI run of 2eda9bd, drawn with no new simulation (`python3 benches/model_bench.py --replot
-  /work/runs/ci-2eda9bd-signoff/iresclk/spec/model/tt --plot docs/plots/phase_noise_tt.png
-  --run-name "sign-off run of 2eda9bd"`, commit 2265d5d, 2026-12-19, 0.06 core-minutes).
+  RUN_FOLDER --plot docs/plots/phase_noise_tt.png --run-name "sign-off run of 2eda9bd"`,
+  RUN_FOLDER that run's build/signoff/iresclk/spec/model/tt, commit 2265d5d, 2026-12-19, 0.06 core-minutes).
 - `docs/plots/coldstart_tt.png`: cold start and band search on the model (RTL in Icarus around
   the model's plant, the tt parameter file generated on the present design, schematic with
-  cap_bank extracted): `python3 benches/logic/bench.py --workdir /work/runs/logic_newparams
+  cap_bank extracted): `python3 benches/logic/bench.py --workdir DIR
   --plot docs/plots/coldstart_tt.png`, 2026-12-19, 0.21 core-minutes (failures = 2, the two
   of the case no_lock that signoff/pending lists).

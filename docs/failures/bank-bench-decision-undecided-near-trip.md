@@ -1,8 +1,8 @@
 # Bank bench: a decision run left undecided next to the trip at slow
 
 **What failed.** The first free-detector version of the bank bench failed at slow
-(`signoff sim signoff/iresclk.toml bank --corner slow`, 2026-12-19, run folder
-/tmp/bank/runs/slow/spec/bank/slow): at amplitude code 54 the I detector's output still lay
+(`signoff sim signoff/iresclk.toml bank --corner slow`, 2026-12-19, on the working copy of
+that day, not committed): at amplitude code 54 the I detector's output still lay
 1.16 mV below vref_pk after 12 ns, moving +0.03 mV/ns, with a fitted settled level 0.99 mV
 below; the bench asked for 1 mV and stopped with "does not settle clearly".
 
@@ -15,8 +15,7 @@ when at most a quarter of the output's distance from vref_pk is left to go by th
 margin, since its fit still misses the amplitude's own slow settling (2 mV at tt).
 
 **Seen again, not repaired.** 2026-12-19, `signoff sim signoff/iresclk.toml bank` at tt on a
-trial design (the drawn bank of 763802f with the coil at 1.761 nH; run folder
-/tmp/integ3_bank/spec/bank/tt): code 29 ended 0.40 mV under vref_pk, moving +0.25 mV/ns, its
+trial design (the drawn bank of 763802f with the coil at 1.761 nH, not committed): code 29 ended 0.40 mV under vref_pk, moving +0.25 mV/ns, its
 fitted level -0.73 mV on the other side: undecided in 12 ns, and the bench exited 1 (the
 row failed as not measured, as it should). The design that landed (the coil re-centred for
 the drawn bank) decides every code at every corner; a design whose amplitude lands within a

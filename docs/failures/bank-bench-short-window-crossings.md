@@ -1,8 +1,8 @@
 # Bank bench: a free-running window too short for its crossing count
 
 **What failed.** With the free-running window cut to [0.7, 1.2] ns the bench stopped at tt,
-code 3 (7.37 GHz): "3 rising crossings: fewer than 4" (`signoff sim ... bank --corner tt`,
-2026-12-19, run folder /tmp/bank/runs/tt1).
+code 3 (7.37 GHz): "3 rising crossings: fewer than 4" (`signoff sim signoff/iresclk.toml bank --corner tt`,
+2026-12-19, on the working copy of that day, not committed).
 
 **Cause.** A 0.5 ns window holds 3.1 to 3.8 periods across the codes, so three or four rising
 crossings, and the frequency measurement asked for three whole cycles (four crossings).

@@ -38,6 +38,6 @@ later quadrature-injection variant).
 
 Re-measured (2026-12-19, not a new attempt: the design is unchanged) with the Q tank's dummy
 chain buffer driving a cml_div2 as the I tank's buffer drives the chain's divider
-(`signoff sim signoff/iresclk.toml quadrature --corner C --samples 10 -j 1`, run folders
-/tmp/cost/qfinal_C, schematic): worst 5.02 degrees at tt, 5.71 at slow, 5.61 at fast, every
+(`signoff sim signoff/iresclk.toml quadrature --corner C --samples 10 -j 1` at each corner C,
+on the working copy of that day, schematic): worst 5.02 degrees at tt, 5.71 at slow, 5.61 at fast, every
 sample settled; the row's figure: 5.71 degrees (docs/results/osc.md).
