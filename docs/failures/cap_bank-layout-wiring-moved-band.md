@@ -4,7 +4,7 @@
 schematic whose band the design was centred on: extracted at tt, 75.7 fF of differential
 capacitance at code 0 against 53.9 with the schematic's wire estimates, and a step of 2.17 fF
 against 2.60. With that extraction in the IP's bank bench (signoff sim signoff/iresclk.toml
-bank, 2026-12-19, run folder /tmp/integ_bank) the slow corner had 28 codes below 6.85 GHz
+bank, 2026-12-19) the slow corner had 28 codes below 6.85 GHz
 and none above 7.15 GHz: the band was lost at slow (tt 19 below and 2 above, fast 7 and 10).
 
 **Cause.** Each bit's switch-node lines ran the whole 124 um of the column on Metal4, and the
@@ -21,8 +21,7 @@ with p and n wide enough that the extraction holds their coupling, 64.3 and 2.54
 (docs/results/bank_layout.md). Still some 10 fF over the estimate, which only a folded
 array would cut further: the coil was re-centred for the drawn bank, 1.761 to 1.7125 nH
 (analog/coil.spice gives the arithmetic). With it the bank bench put slow's code 0 at
-7.184 GHz and fast's code 31 at 6.808 GHz, one and three codes beyond the band's edges (run
-folder /tmp/integ5_bank).
+7.184 GHz and fast's code 31 at 6.808 GHz, one and three codes beyond the band's edges.
 
 **Left.** The margin at slow is one code (34 MHz).
 

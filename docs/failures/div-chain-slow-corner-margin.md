@@ -38,6 +38,6 @@ The front end now divides at 6.0, 8.0 and 8.5 GHz at the slow corner; the whole 
 counts at the margin points are in docs/results/div.md.
 
 **Run that showed it.** Scratch front-end transients of the decks of benches/blocks/div_tb.py
-(front_end, 110 input cycles, tank stand-in through 25 ohm), slow corner, 2026-12-19,
-/tmp/div/probe/slow: at 8.0 GHz with the earlier cells, `div=2 t1=2 t2=X`, divider swing
-0.587 V, cml2cmos output [-0.020, 0.993] V, duty 0.417, first cell's output [-0.024, 0.719] V.
+(front_end, 110 input cycles, tank stand-in through 25 ohm), slow corner, 2026-12-19: at
+8.0 GHz with the earlier cells, `div=2 t1=2 t2=X`, divider swing 0.587 V, cml2cmos output
+[-0.020, 0.993] V, duty 0.417, first cell's output [-0.024, 0.719] V.

@@ -4,10 +4,11 @@
 it saw and expected injection enable 64 oscillator periods later, where it aimed the incoming
 clock's start. At slow, preset -1 (code 5), the first edge came at 3.106 ns, the enable at
 14.784 ns instead of the 12.196 ns expected, and the run started 76.5 degrees from its locked
-phase instead of the 135 aimed at (run folder /tmp/lock/final1/spec/lock/slow_preset_-1,
-`signoff sim signoff/iresclk.toml lock`, 2026-12-19, schematic). Its rerun, aimed with the first
-run's locked phase, would have missed the same way and was stopped. At tt the first edge was
-regular (enable 90 ps after the aim).
+phase instead of the 135 aimed at (`signoff sim signoff/iresclk.toml lock`, 2026-12-19,
+schematic; the bench of commit c8a268c, the first run folder of the results page "Lock bench
+runs", section "The six runs"). Its rerun, aimed with the first run's locked phase, would
+have missed the same way and was stopped. At tt the first edge was regular (enable 90 ps
+after the aim).
 
 **Cause.** The divider chain starts from its operating point, and the TSPC stages' first
 output edges come when their dynamic nodes first resolve, not on the chain's count: the first

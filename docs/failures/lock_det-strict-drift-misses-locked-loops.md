@@ -2,9 +2,9 @@
 
 **What failed.** A trial of the lock detector (docs/attempts/logic_failures, attempt 3) took
 any ref_tick interval other than 2 clk cycles before lock as a beat and raised lol. Over 100
-plant seeds one step off at 7.0 GHz (`python3 benches/logic/bench.py --sweep-nolock 100`, run
-folder /tmp/logic/a3/sweep, 2026-12-19, model with the typical parameters, RTL in Icarus), 2
-loops that locked never got the lock flag.
+plant seeds one step off at 7.0 GHz (`python3 benches/logic/bench.py --sweep-nolock 100`,
+2026-12-19, on the working copy of that day, not committed, model with the typical
+parameters, RTL in Icarus), 2 loops that locked never got the lock flag.
 
 **Cause.** Both (seeds 248 and 252, the bank one code above the 7.0 GHz code) got lol at 12
 comparison cycles, sample 6: the interval counted then still spans the pull-in, while the

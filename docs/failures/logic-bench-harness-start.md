@@ -14,5 +14,5 @@ calls the runner; harness.Loop.start() starts the clock again whenever the previ
 clock task is done. Both are in the bench's code; a case that cannot run still counts as a
 failure (bench.read_results).
 
-**Run that showed it.** `python3 benches/logic/bench.py --workdir /tmp/...` while the bench
+**Run that showed it.** `python3 benches/logic/bench.py --workdir DIR` while the bench
 was written (its cases.log and results.xml).

@@ -14,5 +14,4 @@ some 200 here.
 **Fix.** The check's bound is now that figure plus the 30 cycles of the lock window
 (cases.slip_bound, the same bound as the no-lock case's). The design is unchanged.
 
-**Run that showed it.** `bench.run_cases(..., {"LOGIC_CORNER": "slow"})` and `"fast"` by hand
-(run folders /tmp/lw/corner_slow and /tmp/lw/corner_fast).
+**Run that showed it.** `bench.run_cases(..., {"LOGIC_CORNER": "slow"})` and `"fast"` by hand.

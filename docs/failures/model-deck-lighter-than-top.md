@@ -2,7 +2,7 @@
 
 **What failed.** In CI the compare bench printed step_error_pct = 22.93 at tt (limit 20; 12.06
 to 22.93 over the corners). Rerun on a copy of main at commit 44670c0 (the model bench's import
-fixed, nothing else; run /tmp/model/old_cmp_tt, 2026-12-19) it gave the same 22.93: the
+fixed, nothing else; 2026-12-19) it gave the same 22.93: the
 whole deck's settled shift -14.21 deg against the model's -10.95 (22.9 %), settling 6.27 against
 5.19 ns (17.2 %), bank step 29.97 against 30.38 MHz (1.4 %).
 
@@ -19,4 +19,4 @@ model's lock did not describe the deck's.
 **Fix.** The oscillator deck carries the pair's dummy on the Q tank (ref inputs at vss, tail
 open, en on inj_en) and the chain's cml_div2 behind the I tank's buffer. Its frequency now sits
 3.1 to 3.5 MHz under the whole deck's, both pick the same code, and step_error_pct is 5.89 /
-4.81 / 7.96 at tt / slow / fast (runs /tmp/model/M_cmp_CORNER, docs/results/model.md).
+4.81 / 7.96 at tt / slow / fast (docs/results/model.md).

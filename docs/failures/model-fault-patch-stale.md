@@ -10,8 +10,8 @@ onto gates with their own bias, ports ref_p ref_n out_p out_n tail en vdd vss), 
 changed no longer exists.
 
 **Fix.** The patch now couples MB's gate to ref_p (XCCN on ref_p where ref_n belongs): both
-gates swing together. Applied to a scratch copy (/tmp/model/faultcopy, 2026-12-19, runs
-/tmp/model/M_fault_CORNER) the model bench finds no settled lock in its lock-step run at any
+gates swing together. Applied to a scratch copy (2026-12-19, on the working copy of that
+day, not committed) the model bench finds no settled lock in its lock-step run at any
 corner (the phase still moves 0.0416 / 0.0191 / 0.152 rad over the last window at tt / slow /
 fast) and prints `added_jitter_ps = 1000`, a failing figure. The bench now runs its lock-step
 run before the kick run and stops there when nothing locks, so the fault costs the

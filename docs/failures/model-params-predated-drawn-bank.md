@@ -11,8 +11,8 @@ schematic" where the runs held the extracted bank.
 --write-params`), and the design change did not regenerate them; the header's source was a
 fixed word.
 
-**Fix.** The three files generated again on the present design (2026-12-19, run folders
-/work/runs/params/CORNER; every value the same as in the CI's model runs), their header now
-from the netlist's own source (spice.netlist_source). On them the logic bench's lor_flag is
+**Fix.** The three files generated again on the present design (2026-12-19; every value the
+same as in the CI's model runs), their header now from the netlist's own source
+(spice.netlist_source). On them the logic bench's lor_flag is
 12 cycles for 10 and the no_lock flag stands 30 and 38 cycles for 34 and 30
 (docs/results/logic.md, section With the parameter files of the drawn bank).

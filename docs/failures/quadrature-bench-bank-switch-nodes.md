@@ -1,8 +1,8 @@
 # Quadrature bench: the banks' off-switch nodes are still moving when the figure is read
 
 **What failed.** In a nominal tt run of the quadrature bench with each locked run 20 ns long
-(benches/quadrature.py deck with the bank's switch nodes saved, 40 steps a cycle, run folder
-/tmp/cost/long/tt, 2026-12-19, schematic) the lead error at plus half a step read +4.33,
+(benches/quadrature.py deck with the bank's switch nodes saved, 40 steps a cycle,
+2026-12-19, schematic) the lead error at plus half a step read +4.33,
 +4.32, +4.37, +4.40, +4.42, +4.43, +4.44, +4.45 degrees in the 1 ns windows that start at
 4, 6, ... 18 ns, and the I tank's phase against the clock fell from 146.53 to 146.17
 degrees; at minus half a step -3.81, -3.83, -3.81, -3.80, -3.78, -3.75, -3.75, -3.75.  Each 1 ns window moves by less
@@ -14,10 +14,10 @@ The drift is not an effect of the time step or of the clock's form: the same dec
 bench's start of before at 100 steps a cycle, 20 ns locked, read +4.22, +4.33, +4.38, +4.41,
 +4.43, +4.44 at plus half a step (windows from 8, 10, ... 18 ns) and -3.98, -3.91, -3.87,
 -3.85, -3.84, -3.83 at minus, with the clock from pulse sources, and within 0.04 degree of
-that with the clock as a function of time (run folders /tmp/cost/long/p100, /tmp/cost/long/b100,
-2026-12-19, 392 and 359 s of CPU); the switch node (I tank, bit 4, sb) fell from 1.2014 to
-1.1724 V in both.  The steps shrink (0.05, 0.03, 0.02, 0.01 degree each 2 ns at plus), so the
-settled values lie perhaps 0.05 degree beyond the last.
+that with the clock as a function of time (2026-12-19, 392 and 359 s of CPU); the switch
+node (I tank, bit 4, sb) fell from 1.2014 to 1.1724 V in both.  The steps shrink (0.05, 0.03,
+0.02, 0.01 degree each 2 ns at plus), so the settled values lie perhaps 0.05 degree beyond the
+last.
 
 **Cause.** The nodes between each off switch and its two MIM capacitors in cap_bank (sa and
 sb of the bits that are off, held near vdd by the 0.15/1.0 um pull-ups) are pumped by the

@@ -8,7 +8,7 @@ amplitude reset code 28), with this branch's benches/bank.py.
 
 ## Bank bench (`bank`): rows bank_low_spare, bank_high_spare, bank_step
 
-`signoff sim signoff/iresclk.toml bank --corner CORNER --out /tmp/bank/final_CORNER`,
+`signoff sim signoff/iresclk.toml bank --corner CORNER`,
 2026-12-19, schematic. Each run folder (spec/bank/CORNER) holds bank_summary.json (every figure
 below, each code's frequency and amplitude, each decision and lock run) and the session's deck
 and log. The method is in the module text of benches/bank.py.
@@ -44,24 +44,24 @@ I), so the tank's amplitude is up within about a nanosecond.
 
 **Same code as the probe at tt.** On main's design before the logic's reset-code change
 (92c58b4, reset code 40), the old probe method (main's benches/bank.py at 92c58b4, its
-amplitude search alone; run folder /tmp/bank/old_tt, 4 runs, 46 core-seconds) asked codes 40,
+amplitude search alone; 4 runs, 46 core-seconds) asked codes 40,
 36, 29 and 28 (probe currents +86.9, +53.8, +3.66, -2.47 uA): threshold 29, the walk from 40
-ends at 28. The new method on the same design (`signoff sim ... bank --corner tt`, run folder
-/tmp/bank/runs/tt2) asked 40, 36 and 29 (pk moving away above vref_pk, +56.7, +36.2 and
+ends at 28. The new method on the same design (`signoff sim ... bank --corner tt`) asked
+40, 36 and 29 (pk moving away above vref_pk, +56.7, +36.2 and
 +0.68 mV after 3 ns) and 28 (after 6 ns 4.1 mV below and moving down): threshold 29, code 28,
 the same. With the reset code now 28 the walk from 28 ends at 29 at tt (the loop's last
 reversal falls on the other code: amp_loop.walk, as the RTL).
 
 **The decisions against long free runs**, once, at tt:
-`python3 benches/bank.py check /tmp/bank/final_tt/spec/bank/tt/bank_summary.json amplitude`
-(run folder /tmp/bank/check_amp_tt, bank_checks.json; 2 runs of 40 ns, 323 core-seconds). At
-the two codes around the trip the free detector, read over [18, 40] ns (about one beat of the
-oscillator with the clock's feed-through), stays on the side the bench decided: code 28 from
--4.05 to -2.58 mV (mean -3.29 mV; the bench: low after 6 ns), code 29 from +5.42 to +6.82 mV
-(mean +6.17 mV; the bench: high after 3 ns). The pk ripple of about +-0.7 mV is the beat of
-the free-running oscillator (6.953 GHz at code 16) with the 7.0 GHz clock's feed-through,
-which also moves the tank amplitude by about +-0.25 % (an exploratory 40 ns run of the
-same kind at codes 28 and 29 on main at 92c58b4, run folder /tmp/bank/ref_tt).
+`python3 benches/bank.py check DIR/spec/bank/tt/bank_summary.json amplitude` (DIR the
+folder of the tt run of the table above; bank_checks.json in its own run folder; 2 runs of
+40 ns, 323 core-seconds). At the two codes around the trip the free detector, read over
+[18, 40] ns (about one beat of the oscillator with the clock's feed-through), stays on the side
+the bench decided: code 28 from -4.05 to -2.58 mV (mean -3.29 mV; the bench: low after 6 ns),
+code 29 from +5.42 to +6.82 mV (mean +6.17 mV; the bench: high after 3 ns). The pk ripple of
+about +-0.7 mV is the beat of the free-running oscillator (6.953 GHz at code 16) with the
+7.0 GHz clock's feed-through, which also moves the tank amplitude by about +-0.25 % (an
+exploratory 40 ns run of the same kind at codes 28 and 29 on main at 92c58b4).
 
 **The amplitude loop at slow now trips.** On the earlier design it held code 63 (never
 tripped). Now the trip at slow is code 55: code 55 settles above vref_pk (+1.56 mV after 6 ns
@@ -96,12 +96,13 @@ cycle than the project's 50.
 
 ### Checks of the shortcuts
 **Bench settings against the first bench's longer runs**, once, at tt:
-`python3 benches/bank.py check /tmp/bank/runs/tt2/spec/bank/tt/bank_summary.json long window`
-(run folder /tmp/bank/check_tt, bank_checks.json; 40 runs, 113 ns, 539 core-seconds), on main
-at 92c58b4 with the bench of this branch (amplitude code 28, both from the same summary). The
-"long" settings are the first bench's: a 40 fC kick into I alone, free-running window
-[1.3, 2.0] ns, lock runs of 5.5 ns fitted from 2.3 ns. Stated tolerance: the same counts, the
-step within 0.02, every code within 0.15 % (about 10 MHz).
+`python3 benches/bank.py check DIR/spec/bank/tt/bank_summary.json long window` (DIR the
+folder of the new method's tt run on main at 92c58b4, above; bank_checks.json in its own run
+folder; 40 runs, 113 ns, 539 core-seconds), on main at 92c58b4 with the bench of this branch
+(amplitude code 28, both from the same summary). The "long" settings are the first bench's: a
+40 fC kick into I alone, free-running window [1.3, 2.0] ns, lock runs of 5.5 ns fitted from
+2.3 ns. Stated tolerance: the same counts, the step within 0.02, every code within 0.15 %
+(about 10 MHz).
 
 | figure | bench settings | long settings |
 |---|---|---|
@@ -113,7 +114,7 @@ step within 0.02, every code within 0.15 % (about 10 MHz).
 
 Within the stated tolerance. The long settings read every code 2 to 8 MHz higher because a
 kick into I alone leaves the frequency still settling from above at 1.3 ns (an exploratory
-8 ns run at tt, code 8, on main at 92c58b4, run folder /tmp/bank/exp3: 7.2071 GHz over [1.3, 2.0] ns against
+8 ns run at tt, code 8, on main at 92c58b4: 7.2071 GHz over [1.3, 2.0] ns against
 7.2050 GHz over [4, 8] ns); against an 8 ns
 run read over [4, 8] ns (the same check, `window`, with the bench's kick) the bench's window
 lies -0.027 % (code 8, 7.2030 against 7.2050 GHz) and +0.021 % (code 24, 6.7244 against
@@ -129,7 +130,7 @@ are in benches/bank.py (`check SUMMARY lockdeck feedthrough timestep edges`).
 ## cap_bank: the two sides
 
 `python3 benches/blocks/bank_sweep.py` at each corner (IRESCLK_CORNER=tt, slow, fast;
-2026-12-19, run folders /tmp/bank/sweep_CORNER; about 25 core-seconds each), on the 2.33 um
+2026-12-19, a run folder a corner; about 25 core-seconds each), on the 2.33 um
 unit with the 3-finger switch. The bank alone, each code's two tank ports at vdd, its code
 lines held by kit tie cells; the two-port admittance at 7.0 GHz gives each side's capacitance
 to ground (Cp = Im(Y11 + Y12)/w, Cn = Im(Y22 + Y21)/w) and the differential one (balanced

@@ -50,7 +50,7 @@ at code 0 is mostly p's and n's fringe to the substrate along the 118 um column 
 side, a quarter of it counts), which only a folded, 2-D array would shorten.
 
 The drawn bank at the three corners (the CI run of commit f6cac44, 2026-12-19, `time bash
-.ci/run` in a fresh clone, /tmp/ci-integ2: `signoff run signoff/cap_bank.toml`, SIGNOFF PASS;
+.ci/run` in a fresh clone: `signoff run signoff/cap_bank.toml`, SIGNOFF PASS;
 extracted; the same figures as the layout's own runs):
 
 | corner | Cd at code 0 (fF) | Cd at code 31 (fF) | mean step (fF) | smallest / largest step (fF) | dnl_lsb (at most 0.5) |

@@ -14,12 +14,12 @@ code is that code plus the preset, not one step from a searched nearest code.
 
 | step | blocks added as transistors | nearest code | preset code | start error (deg) | cycles to lock | cycles to flag | bank code at end | result | run folder |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | (all stand-ins) (run with earlier stand-ins) | 12 (given) | 11 | -169 | 3 | 18 | 11 | locked | `/tmp/work/beh/bringup/step00` |
-| 1 | bias_cgm, peak_det (run with earlier stand-ins) | 12 (given) | 11 | 156 | 3 | 16 | 11 | locked | `/tmp/work/beh/bringup/step01` |
-| 2 | qosc, tail_dac | 12 (given) | 11 | -126 | 3 | 16 | 11 | locked | `/tmp/work/beh/bringup/step02` |
-| 3 | inj_pair, inj_dac | 12 (given) | 11 | 152 | 3 | 18 | 11 | locked | `/tmp/work/beh/bringup/step03` |
-| 4 | cml_buf | 12 (given) | 11 | 126 | 3 | 16 | 11 | locked | `/tmp/work/beh/bringup/step04` |
-| 5 | cml_div2 | 12 (given) | 11 | 133 | 3 | 16 | 11 | locked | `/tmp/work/beh/bringup/step05` |
+| 0 | (all stand-ins) (run with earlier stand-ins) | 12 (given) | 11 | -169 | 3 | 18 | 11 | locked | `step00` |
+| 1 | bias_cgm, peak_det (run with earlier stand-ins) | 12 (given) | 11 | 156 | 3 | 16 | 11 | locked | `step01` |
+| 2 | qosc, tail_dac | 12 (given) | 11 | -126 | 3 | 16 | 11 | locked | `step02` |
+| 3 | inj_pair, inj_dac | 12 (given) | 11 | 152 | 3 | 18 | 11 | locked | `step03` |
+| 4 | cml_buf | 12 (given) | 11 | 126 | 3 | 16 | 11 | locked | `step04` |
+| 5 | cml_div2 | 12 (given) | 11 | 133 | 3 | 16 | 11 | locked | `step05` |
 | 6 | cml2cmos | - | - | - | - | - | - | not run | - |
 | 7 | tspc_div2 | - | - | - | - | - | - | not run | - |
 | 8 | sa_cmp | - | - | - | - | - | - | not run | - |
@@ -33,9 +33,9 @@ Failures met on the way and their fixes (docs/failures/): behavioural-xspice-flo
 Not from bringup.py: steps 0 and 1 above ran before the qosc stand-in went from 90 fF to
 77 fF a side and the inj_pair and peak_det stand-ins got their leaves' tank loads; they were
 not rerun. The all-stand-in loop with the present stand-ins was run with
-`IRESCLK_CORNER=tt python3 benches/lock.py --preset -1 --code 12 --workdir /tmp/work/beh/all
+`IRESCLK_CORNER=tt python3 benches/lock.py --preset -1 --code 12 --workdir DIR
 --behavioural <every active block>`: cycles_to_lock = 2, cycles_to_flag = 20; with
-`--preset +1` (run folder /tmp/work/beh/all_p1): cycles_to_lock = 3, cycles_to_flag = 17.
+`--preset +1`: cycles_to_lock = 3, cycles_to_flag = 17.
 Step 2 failed first (the transistor oscillator ran 85 MHz fast behind the load-free inj_pair
-stand-in, run folder /tmp/work/beh/bringup_old/step02) and the row above is its rerun after
-the fix; see behavioural-stand-ins-without-tank-loads.md.
+stand-in) and the row above is its rerun after the fix; see
+behavioural-stand-ins-without-tank-loads.md.

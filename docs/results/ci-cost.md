@@ -357,8 +357,8 @@ whole, are set by the rows (a run must go on 20 cycles after settling and 8 afte
 ## The runs of 2026-12-19
 
 2026-12-19, `time bash .ci/run` in a fresh clone of commit 866f7af (the logic's OpenROAD flow
-as the bench `flow`, the model's parameter files generated again on the drawn bank; /tmp/ci-a,
-an empty HOME, nothing else running on the machine's 8 cores): `signoff run
+as the bench `flow`, the model's parameter files generated again on the drawn bank; an
+empty HOME, nothing else running on the machine's 8 cores): `signoff run
 signoff/cap_bank.toml` SIGNOFF PASS, then `signoff run signoff/iresclk.toml` SIGNOFF OPEN,
 after **26 min 30 s** in all; user 155 min 59 s, sys 1 min 44 s: **157.7 core-minutes**.
 iresclk's spec check 1396 s, its faults 168 s; pytest passed 508 cases. The iresclk benches:
@@ -394,7 +394,7 @@ the new parameter files); what made them cheaper on the same machine was not mea
 The last whole CI run, of commit bcdf0d8 (a review on top of deea10b: one helper for a
 finished run's source in benches/spice.py, the gate-level case through run_cases, a test,
 docs and failure notes), 2026-12-19/20, `bash .ci/run` under `/usr/bin/time` in a fresh
-clone (/tmp/ci-check, an empty HOME, nothing else running): cap_bank SIGNOFF PASS, iresclk
+clone (an empty HOME, nothing else running): cap_bank SIGNOFF PASS, iresclk
 SIGNOFF OPEN, exit 0, after **35 min 4 s**; user 207 min 30 s, sys 2 min 18 s: **209.8
 core-minutes** (spec check 1869 s, faults 194 s); pytest 510 passed; every figure of its
 values.csv the same as in the run of 866f7af. By bench: lock 93.4, quadrature 28.4, monitor
@@ -404,8 +404,8 @@ the 30 minutes and 200 core-minutes aimed at, at the machine's slower speed of t
 
 The whole CI run before it, of commit 859ecc2 (docs on top of 866f7af, and two small code changes:
 benches/readme_table.py prints a row with no limit as "printed", and the routed logic's plot
-title), 2026-12-19, `time bash .ci/run` in a fresh clone (/tmp/ci-b, an empty HOME, nothing
-else running): cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN, exit 0, after **37 min 17 s**;
+title), 2026-12-19, `time bash .ci/run` in a fresh clone (an empty HOME, nothing else
+running): cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN, exit 0, after **37 min 17 s**;
 user 221 min 56 s, sys 2 min 25 s: **224.4 core-minutes** (spec check 1989 s, faults 206 s);
 pytest 508 passed; every figure of its values.csv the same as in the run of 866f7af. Every
 bench cost some 40 % more than an hour before (lock 100.8 core-minutes for the six runs,
@@ -418,8 +418,8 @@ core-minutes aimed at; at the speed of the 866f7af run it meets both.
 ## The run of f6cac44
 
 2026-12-19, `time bash .ci/run` in a fresh clone of commit f6cac44 (the drawn bank in every
-bench that holds it, the coil re-centred for it; /tmp/ci-integ2, an empty HOME, nothing else
-running on the machine's 8 cores, the same machine as the run of 1185aa7 below): `signoff
+bench that holds it, the coil re-centred for it; an empty HOME, nothing else running on
+the machine's 8 cores, the same machine as the run of 1185aa7 below): `signoff
 run signoff/cap_bank.toml` SIGNOFF PASS, then `signoff run signoff/iresclk.toml` SIGNOFF OPEN,
 after **27 min 20 s** in all; user 183 min 57 s, sys 1 min 33 s: **185.5 core-minutes**. The
 drawn bank's own configuration took under a minute (layout, extraction, DRC, LVS, bank_dnl
@@ -449,14 +449,14 @@ at three corners and its fault); iresclk's spec check 1375 s, its faults 232 s; 
 
 The last whole CI run, of commit 2eda9bd (a review on top: benches/bank_cap.sp prints no
 figure unless every code was measured, benches/lock_table.py simplified, signoff/pending and
-failure notes), 2026-12-19, `time bash .ci/run` in a fresh clone (/tmp/ci-check, an empty
-HOME, the same machine): cap_bank SIGNOFF PASS (bank_dnl 0.1926 / 0.1808 / 0.2099, as before),
+failure notes), 2026-12-19, `time bash .ci/run` in a fresh clone (an empty HOME,
+the same machine): cap_bank SIGNOFF PASS (bank_dnl 0.1926 / 0.1808 / 0.2099, as before),
 iresclk SIGNOFF OPEN after **25 min 1 s**; user 170 min 20 s, sys 1 min 24 s: **171.7
 core-minutes**; pytest 496 passed; every figure of its values.csv the same as this run's.
 
 A second fresh-clone run on the same machine, of commit b94bb5b (the documents of this run,
 regenerated plots, benches/row_changes.py with its test, and the benches' source label on top
-of f6cac44), 2026-12-19, /tmp/ci-final2: cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN after
+of f6cac44), 2026-12-19: cap_bank SIGNOFF PASS, iresclk SIGNOFF OPEN after
 28 min 4 s; user 193 min 44 s, sys 1 min 38 s: 195.4 core-minutes; its values.csv is the
 same as this run's.
 
@@ -468,8 +468,8 @@ benches moved by a few percent either way. What made the lock runs cheaper was n
 ## The run of 1185aa7
 
 
-2026-12-19, `time bash .ci/run` in a fresh clone of commit 1185aa7 (/tmp/ci-base, an empty
-HOME, nothing else running on the machine's 8 cores): SIGNOFF OPEN after **31 min 24 s**;
+2026-12-19, `time bash .ci/run` in a fresh clone of commit 1185aa7 (an empty HOME,
+nothing else running on the machine's 8 cores): SIGNOFF OPEN after **31 min 24 s**;
 user 215 min 53 s, sys 1 min 49 s: **217.7 core-minutes**. The spec check took 1650 s, the
 faults 192 s; pytest passed its 484 cases. Every figure of its values.csv is the same as in
 the two earlier runs below.
@@ -498,7 +498,7 @@ The rest (pip, pytest, signoff's own work) is the difference, about 1.2 core-min
 | at most 60 minutes on 8 cores (aim 30) | 31.4 | met; the aim missed by 1.4 |
 
 A second fresh-clone run on the same machine, of commit faeb51a (these documents on top of
-1185aa7), 2026-12-19, /tmp/ci-final: SIGNOFF OPEN after 31 min 3 s; user 210 min 8 s, sys
+1185aa7), 2026-12-19: SIGNOFF OPEN after 31 min 3 s; user 210 min 8 s, sys
 1 min 48 s: 211.9 core-minutes (benches and faults 211.2: lock 106.7, quadrature 29.9,
 monitor 24.4, compare 14.4, bank 12.8, model 9.7, faults 9.6, osc 3.4); its values.csv is
 the same as this run's.
@@ -510,7 +510,7 @@ counts its cost. The same benches cost 338 and 354 core-minutes on the machine o
 over the budget by 98 and 114. What was measured of the difference, on this machine
 (docs/results/lock.md, section Cost): one lock run alone, tt, preset -1, took 17.4
 core-minutes (27.7 in the run of 19cc4ee, 17.4 in this CI run); one osc run alone at tt, 1.15
-(`signoff sim signoff/iresclk.toml osc --corner tt -j 1 --out /tmp/prof_osc`; 1.7 to 2.4 a
+(`signoff sim signoff/iresclk.toml osc --corner tt -j 1`; 1.7 to 2.4 a
 corner in the earlier runs); seven copies of a 4 ns piece of the lock deck at once, beside
 that lock run, 35.7 to 38.7 s of user time each against 38.7 s alone. On a machine like the
 earlier one, CI would again take about 340 core-minutes.
@@ -519,8 +519,8 @@ earlier one, CI would again take about 340 core-minutes.
 
 ### The run of 19cc4ee
 
-2026-12-19, `time bash .ci/run` in a fresh clone of commit 19cc4ee (/tmp/ci-check, an empty
-HOME, nothing else running on the machine's 8 cores): SIGNOFF OPEN after **50 min 12 s**;
+2026-12-19, `time bash .ci/run` in a fresh clone of commit 19cc4ee (an empty HOME,
+nothing else running on the machine's 8 cores): SIGNOFF OPEN after **50 min 12 s**;
 user 351 min 43 s, sys 2 min 23 s: **354.1 core-minutes**. The spec check took 2671 s, the
 faults 311 s.
 

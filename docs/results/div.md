@@ -16,10 +16,10 @@ holds code 0's free-running frequency from the bank bench of the CI run of 2eda9
 (schematic, cap_bank extracted, the coil at 1.7125 nH): 7.4318 / 7.1838 / 7.6645 GHz, so the
 targets are 8.1750 / 7.9022 / 8.4310 GHz, and the margin points 8.3 / 8.0 / 8.6 GHz still lie
 above them. The parts that the datasheet's table needs were run again:
-`python3 benches/blocks/div_tb.py --corners CORNER --only chain,margin --workdir
-/work/runs/data/div_CORNER` (schematic: the decks take the four chain leaves from analog/
-and the two chain levels, nothing extracted; run folders /work/runs/data/div_CORNER/CORNER),
-8.5 / 8.5 / 8.7 core-minutes at tt / slow / fast, three at once on the shared machine.
+`python3 benches/blocks/div_tb.py --corners CORNER --only chain,margin --workdir DIR`
+(schematic: the decks take the four chain leaves from analog/ and the two chain levels,
+nothing extracted; a run folder a corner), 8.5 / 8.5 / 8.7 core-minutes at tt / slow /
+fast, three at once on the shared machine.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -222,11 +222,11 @@ at 1.761 nH; the same figures as the runs of 19cc4ee and f82f101) gave:
 ## The six runs
 
 2026-12-19, schematic, `signoff sim signoff/iresclk.toml lock` (both presets of each corner):
-tt in run folder /tmp/lock/final1/spec/lock/tt_preset_PRESET (`--corner tt,slow,fast -j 3`,
-bench of commit c8a268c, which released the reset after the first clk_ctl edge; at tt that
-edge was regular, the enable came 87 to 89 ps after the aim); slow and fast in
-/tmp/lock/final2/spec/lock/CORNER_preset_PRESET (`--corner slow,fast -j 3`, bench of commit
-d309086, after a regular edge). The slow and fast runs of the first folder were stopped
+tt in the first run folder (`--corner tt,slow,fast -j 3`, bench of commit c8a268c, which
+released the reset after the first clk_ctl edge; at tt that edge was regular, the enable
+came 87 to 89 ps after the aim); slow and fast in the second (`--corner slow,fast -j 3`,
+bench of commit d309086, after a regular edge), each in spec/lock/CORNER_preset_PRESET of
+its folder. The slow and fast runs of the first folder were stopped
 (docs/failures/lock-bench-first-clk-edge-irregular.md). All six started at least 115 degrees
 from their locked phase in their first closed-loop run; none needed a second.
 
@@ -260,9 +260,9 @@ the project was drawn from a run of the merged design (next section).
 
 2026-12-19, schematic, bench of commit d1011ad (main merged: the new cml_div2, tspc_div2,
 cml2cmos and bank unit cell, the bank bench's profiles), `signoff sim signoff/iresclk.toml lock
---corner tt -j 2 --out /tmp/lock/merged_tt` (run folders /tmp/lock/merged_tt/spec/lock/tt_preset_PRESET)
-and, at slow, preset -1, `--corner slow --at preset=-1 -j 1 --out /tmp/lock/merged_slow`
-(run folder /tmp/lock/merged_slow/spec/lock/slow_preset_-1.0, its last row below). The fast corner and slow, preset +1, were not run on the merged design.
+--corner tt -j 2` (run folders tt_preset_PRESET) and, at slow, preset -1, `--corner slow
+--at preset=-1 -j 1` (run folder slow_preset_-1.0, its last row below). The fast corner and
+slow, preset +1, were not run on the merged design.
 
 | run folder | corner | preset | band-search code | preset code | amp code | starting error (deg) | cycles_to_lock | cycles_to_flag | spur_dbc | total_mw | quadrature error (deg) | cycles run | core-minutes | source |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -275,8 +275,8 @@ regular edge at 18.5 ns, earlier than the 23.7 ns before the merge). At tt it me
 -78.2 dBc, power 19.26 mW (1.2 mW more than before the merge: the new divider stages). The
 regular clk_ctl edge came at 16.9 and 17.0 ns (the new chain's first edges are irregular for
 longer), so the enable came at 26 ns and the run cost 27.5 core-minutes. The lock plot
-docs/plots/lock_tt.png is drawn from tt_preset_-1 of this folder (`python3 benches/lock.py
---replot /tmp/lock/merged_tt/spec/lock/tt_preset_-1 --plot docs/plots/lock_tt.png`).
+docs/plots/lock_tt.png is drawn from tt_preset_-1 of the tt run above (`python3
+benches/lock.py --replot DIR --plot docs/plots/lock_tt.png`, DIR that run folder).
 
 ## Cost
 
@@ -362,13 +362,13 @@ fewer instances in the divider chains, whose netlists are not this bench's (abou
 deck's instances).
 
 Profile of one run, on the machine of the 1185aa7 CI run (2026-12-19, commit 1185aa7,
-`signoff sim signoff/iresclk.toml lock --corner tt --at preset=-1 -j 1 --out /tmp/prof_lock`,
+`signoff sim signoff/iresclk.toml lock --corner tt --at preset=-1 -j 1`,
 the same figures as the CI run's tt, preset -1): 1042 core-seconds (17.4 core-minutes). The
 lean deck took 45 s of wall time; the closed loop ran 150 ns: the regular clk_ctl edge at
 16.9 ns, enable at 26.0 ns, 6.5 s of wall time a simulated nanosecond up to the first look
 at 122 ns, 6.1 s on the 28 ns after. A 4 ns piece of the same deck in batch mode (that run's
-loop.sp with `tran 2.857e-12 4e-9 0 2.857e-12` and `rusage all`, folder /tmp/cont): 1429 time
-points, every one at the 2.86 ps maximum step and none rejected, 4272 Newton iterations (3 a
+loop.sp with `tran 2.857e-12 4e-9 0 2.857e-12` and `rusage all`): 1429 time points, every
+one at the 2.86 ps maximum step and none rejected, 4272 Newton iterations (3 a
 point), 27.2 s of the transient's 31.2 s in the devices' evaluation (matrix load) and 1.5 s
 in factoring. The cost is the devices times the time points, and the time points are the
 maximum step's. Seven copies of that piece at once, beside the profile run (eight
@@ -377,9 +377,9 @@ one alone: on this machine, eight simulations at once do not raise each one's co
 
 ## Development run (before the lock detector of the merged logic)
 
-2026-12-19, run folder /tmp/lock/dev1/tt_m1, tt, preset -1, the bench of commit 13f88db (the
-lock detector then flagged at 18 cycles; the logic merged since flags no earlier than 28,
-rtl/lock_det.sv LOCK_AT): band-search code 14, preset code 13, amplitude code 28, starting
+2026-12-19, tt, preset -1, the bench of commit 13f88db (the lock detector then flagged at
+18 cycles; the logic merged since flags no earlier than 28, rtl/lock_det.sv LOCK_AT):
+band-search code 14, preset code 13, amplitude code 28, starting
 error 118.6 degrees, cycles_to_lock 2, cycles_to_flag 18, spur -77.8 dBc, 17.85 mW,
 quadrature error 11.27 degrees at the far lane taps, 25 cycles run, 21.75 core-minutes
 (user + sys of the whole bench). The enable came 90 ps after the aim.
@@ -394,7 +394,7 @@ figures is a valid measure of a row.
 
 ### Round 1: the incoming clock from time 0, its delay set from the pre-run
 
-2026-12-19, run folders /tmp/work/r2/lock_CORNER_PRESET. The oscillator was seeded by the
+2026-12-19, run folders lock_CORNER_PRESET. The oscillator was seeded by the
 incoming clock's first edges (docs/failures/lock-bench-start-phase-seeded-by-clock.md), so the
 delay did not set the starting error: slow, preset -1 started at -11.4 degrees (under the 90
 that the row asks for; its figures are not valid), and its second run was stopped.
@@ -410,7 +410,7 @@ that the row asks for; its figures are not valid), and its second run was stoppe
 
 ### Round 2: the oscillator's own kick, the clock from 3 ns, the delay from the locked phase
 
-2026-12-19, run folders /tmp/work/r3/lock_CORNER_PRESET. The clock's feed-through through the
+2026-12-19, run folders lock_CORNER_PRESET. The clock's feed-through through the
 gated injection pair pulled the free-running oscillator for some 20 ns before enable; at slow,
 preset -1 (one code, about 25 MHz, from the clock) it nearly locked it, and the run started
 at 26.6 degrees instead of the 135 aimed at; that run was stopped.
@@ -428,9 +428,8 @@ at 26.6 degrees instead of the 135 aimed at; that run was stopped.
 
 The clock starts between one comparison cycle and one cycle plus a clock period before
 injection enable, at the time the pre-run picks for a 135 degree starting error. A check run
-at slow, preset -1 (code 6; /tmp/work/r4/slow_m1, the pre-run and 3.5 cycles of the closed
-loop) started at 112.2 degrees: the clock's pull over those 4.7 ns takes about 23 degrees off
-the aim at slow.
+at slow, preset -1 (code 6; the pre-run and 3.5 cycles of the closed loop) started at
+112.2 degrees: the clock's pull over those 4.7 ns takes about 23 degrees off the aim at slow.
 
 The sign-off's own runs, 2026-12-19 CI run (`.ci/run` in a fresh clone, `signoff run signoff/iresclk.toml`); run folders build/signoff/iresclk/spec/lock/CORNER_preset_PRESET of that clone (45 minutes for the whole CI run on 8 cores; a second fresh-clone run of the next commit gave the same figures in 43 minutes):
 

@@ -46,11 +46,10 @@ constant for every corner, in benches/monitor.py and analog/qmon_mixer.spice:
 ## Gain and offset before and after the swap (nominal devices)
 
 `python3 benches/blocks/qmon_tb.py --corner C`, schematic, 2026-12-19, after merging main
-(run folders /tmp/work/qmon/C2; the runs before the merge gave the same figures): the
-summing node's threshold code from two plateaus (codes 24 and 40) read just before the
-comparator's decision, e = -6 and +6 degrees, the monitor bench's clocking,
-14 time steps a 7 GHz cycle. "Before the swap": each search alone; "after": the difference
-of the two, as the reading forms it.
+(the runs before the merge gave the same figures): the summing node's threshold code from two
+plateaus (codes 24 and 40) read just before the comparator's decision, e = -6 and +6 degrees,
+the monitor bench's clocking, 14 time steps a 7 GHz cycle. "Before the swap": each search
+alone; "after": the difference of the two, as the reading forms it.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -70,14 +69,14 @@ of the two, as the reading forms it.
 
 The offsets in the first rows include the DAC's centring (without it the thresholds' mean is
 about 32 codes below mid-scale at tt); they are the same in both states and cancel in the
-reading. Time discretisation: at 50 steps a cycle (tt, `--steps 50`, run folder
-/tmp/work/qmon/tt50) the gain after the swap is 1.297 (1.3 % under the 14-step figure), the
-common offset 0.8 codes lower, the offset after the swap -0.063 degree.
+reading. Time discretisation: at 50 steps a cycle (tt, `--steps 50`) the gain after the
+swap is 1.297 (1.3 % under the 14-step figure), the common offset 0.8 codes lower, the
+offset after the swap -0.063 degree.
 The offset centring sits +4.8 codes from tt at slow and -1.7 at fast: the mixer's own offset
 varies over the corners (docs/failures/qmon_mixer-systematic-offset.md).
 
 On the present design (the drawn bank's extraction and the coil at 1.7125 nH in the leaves):
-`python3 benches/blocks/qmon_tb.py --corner tt --workdir /work/runs/data/qmon_tt`,
+`python3 benches/blocks/qmon_tb.py --corner tt --workdir DIR`,
 2026-12-19, commit bbfd212, 0.29 core-minutes. The bench's netlist holds the extracted bank,
 but no block of its decks holds a bank or a coil (tank stand-ins drive the buffers), so its
 figures are of the schematic. Every figure of the tt column above came again to the digits of
@@ -88,13 +87,13 @@ slow and fast were not run again; their columns stand from the runs above.
 
 ## The row: monitor_accuracy (5 mismatch samples, qerr_deg -6 to 6, three corners)
 
-`signoff sim signoff/iresclk.toml monitor --samples 5 -j 2 --out /tmp/work/mon/final`,
+`signoff sim signoff/iresclk.toml monitor --samples 5 -j 2`,
 schematic, 2026-12-19, after merging main (the blocks the bench holds were not changed by the
 merge): all 75 runs of the row, the kit's mismatch models with signoff's seeds 1 to 5. No
 decision was still between the rails at the logic's edge (late_decisions = 0 in every run).
-An earlier run of the same deck (/tmp/work/mon/full3) gave the same readings in the 73 runs
-that finished; the bench refused the other two (a decision 69 ps before the logic's edge still
-between the rails) and now reads the decisions as the logic's input does.
+An earlier run of the same deck gave the same readings in the 73 runs that finished; the
+bench refused the other two (a decision 69 ps before the logic's edge still between the
+rails) and now reads the decisions as the logic's input does.
 
 | corner | qerr_deg | readings (samples 1..) | read_deg | worst read_error_deg |
 |---|---|---|---|---|
@@ -126,25 +125,24 @@ corners. Most of it is the searches' rounding: one unit of the reading is 0.38 d
 ## Cross-checks
 
 - At clk_ctl's own rate (`benches/monitor.py --at-speed`: 109.375 MHz, qmon_clk = NOT clk_ctl
-  through a kit nor2b cell, SETTLE = SETTLE_SWAP = 4, 60 cycles, 558 ns; run folder
-  /tmp/work/monitor/as_tt_p6, 430 s of CPU), tt, nominal devices, qerr +6: reading 77 (result0
-  38, result1 39), 5.68 degrees. The time-compressed bench at the same point (run folder
-  /tmp/work/monitor/c_tt_p6): reading 78 (result0 38, result1 40), 6.06 degrees. The swap-1
-  search lands one code apart (one unit of the reading, 0.38 degree): the characterisation puts
-  its threshold 0.35 code from the rounding boundary, and the comparator's kick-back differs
-  with its clock's rate and duty cycle. Only this one point was run at speed.
-- 50 time steps a cycle (`--steps 50`, tt, nominal, qerr +6, run folder
-  /tmp/work/monitor/s50_tt_p6): reading 77 (result0 37, result1 40), 5.68 degrees; the
-  threshold of the swap-0 search lies 0.2 code above 38 at 14 steps and 0.7 below it at 50
-  (the common offset's shift above), so that search rounds one code lower.
+  through a kit nor2b cell, SETTLE = SETTLE_SWAP = 4, 60 cycles, 558 ns; 430 s of CPU), tt,
+  nominal devices, qerr +6: reading 77 (result0 38, result1 39), 5.68 degrees. The
+  time-compressed bench at the same point: reading 78 (result0 38, result1 40), 6.06 degrees.
+  The swap-1 search lands one code apart (one unit of the reading, 0.38 degree): the
+  characterisation puts its threshold 0.35 code from the rounding boundary, and the
+  comparator's kick-back differs with its clock's rate and duty cycle. Only this one point was
+  run at speed.
+- 50 time steps a cycle (`--steps 50`, tt, nominal, qerr +6): reading 77 (result0 37, result1
+  40), 5.68 degrees; the threshold of the swap-0 search lies 0.2 code above 38 at 14 steps and
+  0.7 below it at 50 (the common offset's shift above), so that search rounds one code lower.
 
 ## Cost of the bench
 
 One run: 48.5 ns of transient at 14 time points a 7 GHz cycle (4750 points by the step alone),
 about 105 PSP instances (bias_cgm 30, the comparator 21, the DAC 24, the mixer 18, the buffers
 6, kit cells 6); an earlier 56.5 ns version of the deck at 16 points a cycle took 6607 points
-and 3.76 Newton iterations a point (`rusage` of a rerun of /tmp/work/mon/so4, slow, qerr +6,
-sample 1), 1.3 ms of device evaluation an iteration. The full row (run folder /tmp/work/mon/final, 75 runs
+and 3.76 Newton iterations a point (`rusage` of a rerun of that deck's run at slow, qerr +6,
+sample 1), 1.3 ms of device evaluation an iteration. The full row (the run above, 75 runs
 with -j 2 on the shared machine at a load of about 8 on 8 cores): **2582 s of CPU, 43
 core-minutes**, 1382 s of wall time. Single runs outside signoff took 26 to 45 s of CPU,
 depending on the machine's load.
@@ -154,10 +152,10 @@ that the row names are all in the deck (docs/failures/qmon-bench-simulation-cost
 
 ### What was tried to make it cheaper (not taken)
 
-Measured on the bench's deck, tt, qerr +6, nominal devices (2026-12-19, run folders under
-/tmp/cost, not kept; schematic):
+Measured on the bench's deck, tt, qerr +6, nominal devices (2026-12-19, run folders not kept;
+schematic):
 
-- The run's own statistics (ngspice rusage, whole run, /tmp/cost/mon_base_tt_p6): 6843 time
+- The run's own statistics (ngspice rusage, whole run): 6843 time
   points tried, 5586 accepted, 1257 rejected (18 %), 25303 Newton iterations, 37 of 44 s in
   loading the matrix, i.e. in device evaluation (perf: PSP 51 %, the exp, log and pow it calls
   15 %, the kit's r3_cmc resistors 5 %). The same whole run took 40.6 s of CPU with the machine
@@ -169,7 +167,7 @@ Measured on the bench's deck, tt, qerr +6, nominal devices (2026-12-19, run fold
 - More points a cycle: over the first 10 ns, 16 points a cycle took 4637 iterations with 10
   rejected points (14: 5149 and 249; 18: 4994; 20: 5421), and a whole run at 16 took 32.3 s
   against 40.6 (tt, qerr +6, reading 78, the same). The row's 75 runs at 16 points a cycle
-  (`signoff sim signoff/iresclk.toml monitor --samples 5 -j 1 --out /tmp/cost/monfinal`, a
+  (`signoff sim signoff/iresclk.toml monitor --samples 5 -j 1`, a
   bench with STEPS_PER_CYCLE = 16, the machine at a load of 6 to 8 on 8 cores): **2502 s user
   + 49 s system, 42.5 core-minutes**, 2623 s of wall time, worst read error 0.818 degree at
   each corner (met), no late decision; but 11 of the 75 readings differ from the 14-point run

@@ -5,8 +5,8 @@ IHP SG13G2 models in ngspice), or from the **model** where it says so; the secti
 present design" below is of the schematic with the drawn bank's capacitance-only extraction
 in place of its schematic (**schematic, cap_bank extracted**), every other section of the
 schematic bank with its wire estimates and the coil at 1.761 nH.  Each names the run that
-made it.  Runs of 2026-12-19 on this machine; run folders under /tmp/work (not kept), those
-of the section "On the present design" under /work/runs (kept).
+made it.  Runs of 2026-12-19 on this machine; their run folders were not kept, those of the
+section "On the present design" were kept.
 
 ## On the present design (cap_bank extracted, coil at 1.7125 nH)
 
@@ -16,22 +16,21 @@ of 2eda9bd simulated) and the coil re-centred for it (1.761 to 1.7125 nH), at th
 use now: amplitude 30 / 57 / 15 and quadrature's bank code 13 / 5 / 23 at tt / slow / fast.
 Outside signoff (each corner's models from benches/spice.py, the leaves from analog/ with
 the bank's extraction, one ngspice thread a run), 2026-12-19, the benches of commit bbfd212,
-one run folder a run under /work/runs/data/. Each bench's netlist (cells.spice in its run
+one run folder a run. Each bench's netlist (cells.spice in its run
 folder) holds the extracted bank (`spice.netlist_source`: "schematic, cap_bank extracted";
 at that commit the benches' own first output line named no source or said "schematic"; they
 print netlist_source's words since commit 60caa5b). Costs are user +
 sys of the whole invocation (`/usr/bin/time`). The osc bench's figures are from the CI run of
 2eda9bd (2026-12-19, `time bash .ci/run` in a fresh clone; `python3 benches/osc.py` under
-signoff; run folders /work/runs/ci-2eda9bd-signoff/iresclk/spec/osc/CORNER). In brackets, the
+signoff; run folders that run's build/signoff/iresclk/spec/osc/CORNER). In brackets, the
 figure before (sections below) where it moved by more than 2 %.
 
 ### Oscillator: supply, amplitude, coupling, start-ups
 
-`QOSC_RUN_DIR=/work/runs/data/qosc_CORNER python3 benches/blocks/qosc_tb.py --corner CORNER
---code 30|57|15 --bank 16`: one start-up from a kick, 20 ns, read over its last 20 cycles,
-injection path gated, with the tanks' other loads (peak detectors, the chain's buffer and
-divider on I, the dummy buffer on Q with its outputs open, the monitor's two buffers). Run
-folders /work/runs/data/qosc_tt, qosc_slow, qosc_fast (tb_CORNER inside).
+`python3 benches/blocks/qosc_tb.py --corner CORNER --code 30|57|15 --bank 16`: one start-up
+from a kick, 20 ns, read over its last 20 cycles, injection path gated, with the tanks' other
+loads (peak detectors, the chain's buffer and divider on I, the dummy buffer on Q with its
+outputs open, the monitor's two buffers). A run folder a corner (tb_CORNER inside).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -56,8 +55,8 @@ rose at tt and slow, and the supply at the code in use with it (tt +5.9 %, slow 
 
 ### Injection path
 
-`SIGNOFF_DIR=/work/runs/data/inj_CORNER python3 benches/blocks/inj_tb.py --corner CORNER`
-(run folders /work/runs/data/inj_CORNER/CORNER; 0.17 / 0.16 / 0.16 core-minutes):
+`python3 benches/blocks/inj_tb.py --corner CORNER`
+(a run folder a corner; 0.17 / 0.16 / 0.16 core-minutes):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -78,17 +77,17 @@ put the chain's cml_div2 behind the I buffer since the figure before, while its 
 buffer stays open (qosc_tb's LOAD_LINES, since commit 5822d34; failure note "The Q tank's dummy chain buffer does
 not load the Q tank as the real buffer loads I"): the open buffer carries about 0.4 fF more.
 With the one line `Xqdumd qd_p qd_n qdd_p qdd_n ib_cml vdd 0 cml_div2` added to the bench's
-load deck of the same runs (`ngspice -b load.sp` in /work/runs/data/inj_CORNER_qdum_loaded,
+load deck of the same runs (`ngspice -b load.sp` in a folder of its own a corner,
 0.01 core-minutes each) the difference is the pair's less the dummy's, as before. The bench
 itself was not changed.
 
 ### Device stress
 
-`SIGNOFF_DIR=/work/runs/data/stress_CORNER python3 benches/blocks/stress_tb.py --corner CORNER
---bank B --codes ...` (bank 23 at fast with codes 15 28 32, 13 at tt with 30 63, 5 at slow with
-57; locked at 7.0 GHz, injection code 32, the quadrature bench's deck with the tanks' other
-loads; run folders /work/runs/data/stress_CORNER/CORNER; 0.43 / 0.30 / 0.15 core-minutes at
-fast / tt / slow). The largest over the last ten cycles, with its device group:
+`python3 benches/blocks/stress_tb.py --corner CORNER --bank B --codes ...` (bank 23 at fast
+with codes 15 28 32, 13 at tt with 30 63, 5 at slow with 57; locked at 7.0 GHz, injection
+code 32, the quadrature bench's deck with the tanks' other loads; a run folder a corner;
+0.43 / 0.30 / 0.15 core-minutes at fast / tt / slow). The largest over the last ten cycles,
+with its device group:
 
 | corner, amplitude code | largest Vds | largest Vgs | largest Vgd | within ratings |
 |---|---|---|---|---|
@@ -241,13 +240,12 @@ quadrature bench use.  The detector in the tank trips at about 0.95 V peak diffe
 
 ## The quadrature row under mismatch (the row's own figure)
 
-`signoff sim signoff/iresclk.toml quadrature --corner C --samples 10 -j 1 --out
-/tmp/cost/qfinal_C` (the kit's mismatch sections, signoff's fixed seeds; schematic),
-2026-12-19, branch cost at commit 50e1e4c: the bench as in the previous round, with the Q
-tank's dummy chain buffer now driving a cml_div2 of its own (outputs open) as the chain's
-buffer on I drives the chain's divider, which the top level's dummy is being given
-(docs/failures/top-q-dummy-buffer-unloaded.md); run folders
-/tmp/cost/qfinal_C/spec/quadrature/C_sample_N:
+`signoff sim signoff/iresclk.toml quadrature --corner C --samples 10 -j 1` (the kit's
+mismatch sections, signoff's fixed seeds; schematic), 2026-12-19, branch cost at commit
+50e1e4c: the bench as in the previous round, with the Q tank's dummy chain buffer now driving a
+cml_div2 of its own (outputs open) as the chain's buffer on I drives the chain's divider, which
+the top level's dummy is being given (docs/failures/top-q-dummy-buffer-unloaded.md); run
+folders spec/quadrature/C_sample_N of each corner's run:
 
 | corner | bank code in use | phase_error_deg, 10 samples | worst | step (MHz) | lead error at +half / -half (ranges) | core-minutes (user + system, 10 samples) |
 |---|---|---|---|---|---|---|
@@ -271,16 +269,16 @@ the pulse sources' breakpoints move it by under 0.1 degree at this bench's start
 
 These samples ran before this branch merged main, whose cml_div2 has larger devices (the
 divider part's), the load of both chain buffers.  After the merge, nominal design runs
-(`python3 benches/quadrature.py --corner C`, no mismatch, 2026-12-19, run folders
-/tmp/cost/q16_C, 94 / 90 / 112 s of CPU): tt 4.172 (+4.169 / -4.086), slow 4.991 (+4.355 /
--4.990), fast 4.429 (+4.429 / -3.295), against 4.263, 4.996 and 4.423 before it
-(/tmp/cost/q_old_C, 84 / 66 / 88 s): the row's samples were not run again after the merge.
+(`python3 benches/quadrature.py --corner C`, no mismatch, 2026-12-19, 94 / 90 / 112 s of
+CPU): tt 4.172 (+4.169 / -4.086), slow 4.991 (+4.355 / -4.990), fast 4.429 (+4.429 /
+-3.295), against 4.263, 4.996 and 4.423 before it (84 / 66 / 88 s): the row's samples were
+not run again after the merge.
 
-The previous round (before the Q dummy's load; `-j 2`, run folders /tmp/work/mm4_C, not
-kept): worst 5.38 at tt (4.29 to 5.38, sigma 0.34; step 30.1 to 30.8 MHz), 5.61 at slow
+The previous round (before the Q dummy's load; `-j 2`, run folders not kept): worst 5.38
+at tt (4.29 to 5.38, sigma 0.34; step 30.1 to 30.8 MHz), 5.61 at slow
 (4.70 to 5.61, sigma 0.30; 33.9 to 34.7 MHz), 6.13 at fast (4.30 to 6.13, sigma 0.66; 26.8
 to 27.3 MHz), every sample settled, 15.7 / 15.5 / 16.9 core-minutes (user time).
-Earlier rounds (run folders under /tmp/work): before the merge of the bank's new switch
+Earlier rounds (run folders not kept): before the merge of the bank's new switch
 (mm3_C): worst 5.31 / 5.78 (one slow sample unsettled) / 6.04; with both chain buffers alike,
 i.e. the top's dummy loaded as the real buffer, on the bank's earlier switch (mm2_C): 4.96 /
 5.80 / 5.55, every sample settled; before tail_dac's change (mm_C): 5.47 / 6.18 / 5.52 (tt /
@@ -291,7 +289,7 @@ slow / fast).
 The bench's budget in CI is 30 core-minutes for the row's 30 samples (1.0 a sample); it cost
 48.0 in the runs above (about 1.6 a sample) and, with the Q dummy buffer's cml_div2 added,
 costs more (the section above).  What was tried, all with benches/quadrature.py design runs
-(no mismatch unless said; schematic; 2026-12-19; run folders under /tmp/cost, not kept):
+(no mismatch unless said; schematic; 2026-12-19; run folders not kept):
 
 | change | comparison (lead error at +half / -half, degrees; worst pair) | verdict |
 |---|---|---|

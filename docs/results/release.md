@@ -2,10 +2,8 @@
 
 `signoff run signoff/NAME.toml --release` ("the release bars; nothing may be open") on each
 configuration, 2026-12-19, in the fresh clone of commit 866f7af in which CI had just passed
-(/tmp/ci-a; an empty HOME, FLOW_HOME set as `.ci/run` sets it), one after the other, nothing
-else running on the machine's 8 cores. Run folders kept in /work/runs/release-866f7af-cap_bank
-and /work/runs/release-866f7af-iresclk, the logs in /work/runs/rel_cap_bank.log and
-rel_iresclk.log.
+(an empty HOME, FLOW_HOME set as `.ci/run` sets it), one after the other, nothing else
+running on the machine's 8 cores. The run folders and the logs of both were kept.
 
 ## cap_bank: SIGNOFF PASS (exit 0)
 

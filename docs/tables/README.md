@@ -12,9 +12,9 @@ Regenerate (all corners, about 5 minutes on one core, one ngspice process at a t
     python3 benches/tables/sweep.py --corner tt      # one corner
     python3 benches/tables/sweep.py --only gmid      # some tables: gmid, cml, tspc
 
-Scratch decks and waveforms go to `/tmp/work/tables` (`--workdir`). The script exits non-zero
-when a simulation or a measurement fails. The helpers it measures with are in
-`benches/tables/extract.py`, tested by `tests/test_tables.py`.
+Scratch decks and waveforms go to `--workdir DIR` (by default a folder outside the clone,
+never the repo). The script exits non-zero when a simulation or a measurement fails. The
+helpers it measures with are in `benches/tables/extract.py`, tested by `tests/test_tables.py`.
 
 ## gmid_nmos_<corner>.csv, gmid_pmos_<corner>.csv
 
