@@ -87,9 +87,9 @@ def row(r: dict) -> str:
               and r["cycles_to_lock"] <= 30 and r["cycles_to_flag"] <= 30)
         return (f"| {r['step']} | {added} | {code} | {r['preset_code']} | {r['start_error_deg']:.0f} | "
                 f"{r['cycles_to_lock']} | {r['cycles_to_flag']} | {r['bank_code_end']} | "
-                f"{'locked' if ok else 'MISSED'} | `{r['run_folder']}` |")
+                f"{'locked' if ok else 'MISSED'} | `{Path(r['run_folder']).name}` |")
     return (f"| {r['step']} | {added} | {code if r.get('code_given') is not None else '-'} | - | - | - | - | - | "
-            f"FAILED: {r['tail'][0][:120]} | `{r['run_folder']}` |")
+            f"FAILED: {r['tail'][0][:120]} | `{Path(r['run_folder']).name}` |")
 
 
 def main() -> int:

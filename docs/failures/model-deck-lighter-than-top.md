@@ -19,4 +19,5 @@ model's lock did not describe the deck's.
 **Fix.** The oscillator deck carries the pair's dummy on the Q tank (ref inputs at vss, tail
 open, en on inj_en) and the chain's cml_div2 behind the I tank's buffer. Its frequency now sits
 3.1 to 3.5 MHz under the whole deck's, both pick the same code, and step_error_pct is 5.89 /
-4.81 / 7.96 at tt / slow / fast (docs/results/model.md).
+4.81 / 7.96 at tt / slow / fast (docs/results/model.md as of commit 2900095; the page now
+gives later runs).

@@ -24,6 +24,7 @@ Neither is the same figure, so the step runs stay 10 + 12 ns.
 
 **Not fixed.** Both benches stay over their budget: on the merged design (with the div part's
 dividers) the compare bench took 8.3 / 8.5 / 8.4 core-minutes at tt / slow / fast and the
-model bench 5.7 / 5.2 / 5.2 (docs/results/model.md).
+model bench 5.7 / 5.2 / 5.2 (docs/results/model.md as of commit 2900095; the page now gives
+later runs).
 Faster switch nodes would need stiffer pull devices, which the bank's header rejects for the
 bank's Q; not tried here.
