@@ -45,7 +45,8 @@ bank_code 16, inj_code 32, inj_en 0.
 
 The sign-off run: 2026-12-20, `time bash .ci/run` in a fresh clone of commit c050347
 (`signoff run signoff/iresclk.toml`, SIGNOFF OPEN; 42 minutes 13 s on 8 cores, 272.0
-core-minutes, section Cost of CI; the CI run of f8211fe after it gave the same values.csv).
+core-minutes, section Cost of CI; the CI runs of f8211fe and 83d3920 after it gave the same
+values.csv).
 Its values.csv differs from that of the CI runs of 28e45c6
 and 28b3729 before it only in the lock bench's run (injection enabled one clk_ctl period
 earlier in each run, docs/results/lock.md section Cost): lock_flag_time at slow, preset -1,
@@ -498,9 +499,9 @@ be open.
 
 ## Cost of CI
 
-The last CI run, of f8211fe (`time bash .ci/run` in a fresh clone, 8 cores): 37 min 31 s,
-237.6 core-minutes, the same values.csv as the run of c050347 an hour before (42 min 13 s,
-272.0 core-minutes; the machine ran faster in the later hour); before the cuts of c050347,
+The last CI run, of 83d3920 (`time bash .ci/run` in a fresh clone, 8 cores): 38 min 52 s,
+246.7 core-minutes, the same values.csv as the runs of f8211fe (37 min 31 s, 237.6) and
+c050347 (42 min 13 s, 272.0 core-minutes) before it (the machine's speed moved between them); before the cuts of c050347,
 the run of 28b3729: 49 min 50 s, 292.5 core-minutes; against a budget of 200 core-minutes
 and 35 minutes: **not met**. In the run of c050347, by bench: the
 six closed-loop lock runs 109.1 core-minutes, the quadrature bench's 30 mismatch samples
