@@ -7,13 +7,14 @@
 *     vdd  the analog supply: coils' centre taps (the oscillator's current), tail and injection
 *          DACs, bias, peak detectors, the monitor's buffers, mixer and DAC
 *     vddd the switching supply: both divider chains, the Q tank's dummy chain input, the
-*          bang-bang detector, the phase sampler, both clocked comparators, and through its
-*          strap the logic's rail vddl: their edges at 3.5 GHz down to 109 MHz stay off the
-*          tanks' supply
+*          bang-bang detector, the phase sampler, both clocked comparators, the monitor's
+*          clock gate, and through its strap the logic's rail vddl: their edges at 3.5 GHz
+*          down to 109 MHz stay off the tanks' supply
 *     vss  the common ground of both (the bias voltages of bias_cgm are referred to it, so the
 *          blocks that take them share it)
 *   bias_en a0..a5 b0..b4 g0..g5 inj_en      codes in: bias enable, amp_code, bank_code, inj_code
-*   m0..m5 qmon_swap qmon_clk                monitor: qmon_code, swap, comparator clock (gated)
+*   m0..m5 qmon_swap qmon_en                 monitor: qmon_code, swap, and the enable that gates
+*                                            the monitor comparator's clock (xqg, below)
 *   clk_ctl bb_early bb_late ref_tick pk_high qmon_high   out to the logic
 *   vddl the logic's supply rail (iresclk_ctrl's cells and its output cells, in the bench):
 *        fed from vddd through the strap xrdl, with its own decoupling xcdl (see below)
@@ -27,7 +28,9 @@
 *   osc_chain's cml_div2 taps -> osc_ph (two sa_cmp clocked on ref's falling edge, kit flops
 *   on clk_ctl) -> osc_ph0/osc_ph1; the same taps of ref_chain's cml_div2 carry osc_ph's dummy
 *   I tank -> peak_det -> sa_cmp (vs vref_pk, clocked by clk_ctl) -> pk_high
-*   I, Q -> cml_buf x2 -> qmon_mixer -> qmon_avg -> sa_cmp (vs qmon_dac) -> qmon_high
+*   I, Q -> cml_buf x2 -> qmon_mixer -> qmon_avg -> sa_cmp (vs qmon_dac) -> qmon_high; the
+*   comparator clocked by qmon_gate (analog/qmon_gate_top.spice): NOT clk_ctl while qmon_en,
+*   so on clk_ctl's falling edge during a reading and not at all while the monitor is idle
 *   the Q tank carries a second peak detector and chain-input buffer as dummies, so that both
 *   tanks see the same load; the dummy buffer drives a cml_div2 (outputs open) as the chain's
 *   buffer on I drives the chain's cml_div2, since a buffer's input capacitance depends on its
@@ -62,7 +65,7 @@
 * drop is 2.55 mA x 2 ohm, 5 mV at tt. Vgs of the decap is the supply, within the kit's 1.6 V.
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
-+ m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk
++ m0 m1 m2 m3 m4 m5 qmon_swap qmon_en
 + clk_ctl bb_early bb_late ref_tick pk_high qmon_high vddl osc_ph0 osc_ph1
 
 * bias
@@ -112,6 +115,8 @@ xmbq q_p q_n mq_p mq_n ib_mon vdd vss cml_buf
 xmix mi_p mi_n mq_p mq_n qmon_swap mx_p mx_n vdd vss qmon_mixer
 xavg mx_p mx_n av_p av_n vss qmon_avg
 xmdac m0 m1 m2 m3 m4 m5 av_p av_n vdd vss qmon_dac
+* the comparator's clock: NOT clk_ctl while qmon_en (analog/qmon_gate_top.spice)
+xqg clk_ctl qmon_en qmon_clk vddd vss qmon_gate
 xmcmp qmon_clk av_p av_n qmon_high qmon_low vddd vss sa_cmp
 
 * on-die decoupling (see the header)

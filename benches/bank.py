@@ -29,13 +29,13 @@ KEEP_CHAIN.
   Out, and why: past cml_div2 in the oscillator chain (cml2cmos, the TSPC stages) and past
        the reference chain's buffer; the bang-bang detector; the phase sampler (its samplers
        read the taps inside cml_div2, which stay in with the divider); the monitor's
-       comparator and DAC. None is on a tank node: each sits behind a buffer stage that is in, or only reads
+       comparator, its clock gate (qmon_gate) and DAC. None is on a tank node: each sits behind a buffer stage that is in, or only reads
        a node. With the chain's TSPC stages out, clk_ctl (the amplitude comparator's clock)
        is held low by a kit tie cell: the comparator stays in precharge, its input pair a
        gate load on pk. The amplitude decision is read from the free hold node pk against
        bias_cgm's vref_pk, the comparator's two inputs (item 1 below); no source touches pk.
   Codes: bias_en, inj_code (32, the reset value and the code in use), qmon_code, qmon_swap,
-       the monitor's clock and clk_ctl are held by kit tie cells; the bank code, the amplitude code and
+       the monitor's enable qmon_en and clk_ctl are held by kit tie cells; the bank code, the amplitude code and
        inj_en are driven through kit inverters (sg13g2_inv_1, as the logic's output cells
        drive them) from DC levels that the bench alters between runs.
   The incoming clock: differential, 250 mV peak a side around 0.8 V, 50 ohm a side, each side
@@ -115,12 +115,12 @@ RESET_INJ = 32           # rtl reset value of inj_code: the injection code in us
 KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
 KICK_Q = f"ikickq q_n q_p pulse(0 0 {0.25 / 7.0e9:.6g} 10p 10p 10p 1)"
 VAR_LINES = [f"b{k}" for k in range(5)] + [f"a{k}" for k in range(6)] + ["inj_en"]
-DROP_TOP = ("bbpfd", "sa_cmp", "qmon_dac", "ref_chain", "osc_ph")   # subcircuit types left out of the top,
+DROP_TOP = ("bbpfd", "sa_cmp", "qmon_dac", "qmon_gate", "ref_chain", "osc_ph")   # subcircuit types left out of the top,
 AMP_CMP_INPUTS = ["pk", "vref_pk"]   # except the amplitude comparator (sa_cmp on these inputs)
 KEEP_CHAIN = {"osc_chain": ("cml_buf", "cml_div2")}
 LEVELS = ("osc_chain_top.spice", "ref_chain_top.spice", "iresclk_top.spice")
 TIE_HIGH_PORTS = ("bias_en",)
-TIE_LOW_PORTS = ("qmon_swap", "qmon_clk", "clk_ctl") + tuple(f"m{k}" for k in range(6))
+TIE_LOW_PORTS = ("qmon_swap", "qmon_en", "clk_ctl") + tuple(f"m{k}" for k in range(6))
 
 
 class BenchError(RuntimeError):

@@ -18,7 +18,13 @@ spur_stretch and power), for a good run only:
                        logic_power, from the routed logic)
 The locked tail is every whole comparison cycle from the settling cycle to the end of the run
 (at least 20). The run's summary (lock_summary.json in the run folder, and standard error)
-also records the locked quadrature error at the far lane taps (a diagnostic).
+also records the locked quadrature error at the far lane taps (a diagnostic), and the
+monitor's enable qmon_en and its gated comparator clock over the run (their edges: the
+logic starts no reading unless the SPI asks for one, so both stay low). Diagnostics printed
+as comment lines, not rows: the phase sampler's code (osc_ph) from enable, and for a good
+run the locked fb-to-ref edge offset, `# fb_after_ref_ps = X`: the time from the reference
+chain's divided edge (ref, the bbpfd input) to the oscillator chain's (fb), their rising
+crossings of vdd/2, a circular mean over the locked tail (measure.edge_offset), in ps.
 
 A run without figures prints none and exits 1: the phase not settled with 20 cycles to spare
 by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; or a false lock, a flag
@@ -130,10 +136,14 @@ H_STEP = 1.0 / F_REF / 40          # maximum step: 40 a clock period (trap). Aga
                                    # error grows from 0.13 to 0.21 %, and the free-running
                                    # preset code read 5 MHz (0.2 bank steps) lower
                                    # (docs/results/lock.md, section Cost)
-SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
-         "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
-         "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddl)",
-         "v(vss)", "v(osc_ph0)", "v(osc_ph1)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
+SAVES_BASE = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
+              "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
+              "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddl)",
+              "v(vss)", "v(osc_ph0)", "v(osc_ph1)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
+# the diagnostics' nets: the chains' divided edges (bbpfd's inputs), the monitor's enable and
+# its gated comparator clock (runs made before these were saved can still be replotted)
+SAVES_DIAG = ["v(xana.ref)", "v(xana.fb)", "v(qmon_en)", "v(xana.qmon_clk)"]
+SAVES = SAVES_BASE + SAVES_DIAG
 FAR_TAPS = {"i_p": "v(xana.ip_l4)", "q_p": "v(xana.qp_l4)", "i_n": "v(xana.in_l4)",
             "q_n": "v(xana.qn_l4)"}
 RTL = ([p.relative_to(cosim.ROOT).as_posix() for p in cosim.rtl_sources()]
@@ -711,6 +721,7 @@ def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
         good = False
     code = sum(int(w[f"v(b{i})"][-1] > vdd / 2) << i for i in range(5))
     a = dict(t_en=t_en, cycles=n, phase=phase, settled=settled, start_error=start_error, osc_ph=ph,
+             monitor=monitor_record(w, vdd),
              settled_ok=settled_ok, settle_cycle=c_lock, flag=fl, flag_ok=flag_ok,
              false_lock=false_lock, good=good,
              cycles_to_lock=c_lock if good else None,
@@ -725,6 +736,7 @@ def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
         p_all = supply_power(w, vdd, t0, t1)
         p_load = load_power(w, t0, t1, load) if load is not None else 0.0
         a["tail"] = dict(t0_ns=t0 * 1e9, t1_ns=t1 * 1e9, cycles=n - c_lock,
+                         **chain_offset(w, vdd, t0, t1),
                          spur_dbc=sp["spur_dbc"], spur_lower_dbc=sp["lower_dbc"],
                          spur_upper_dbc=sp["upper_dbc"], spur_differential_dbc=spd["spur_dbc"],
                          total_mw=(p_all - p_load) * 1e3, supplies_mw=p_all * 1e3,
@@ -732,6 +744,35 @@ def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
                          quadrature_errors_deg=[float(x) for x in q],
                          quadrature_error_deg=float(np.max(np.abs(q))))
     return a
+
+
+def chain_offset(w: dict, vdd: float, t0: float, t1: float) -> dict:
+    """The locked fb-to-ref edge offset over [t0, t1] (measure.edge_offset: ref's rising
+    edge to fb's, at vdd/2), in ps, with its spread; a diagnostic: when it can't be measured
+    the reason is recorded instead (fb_after_ref_error) and no offset."""
+    try:
+        e = measure.edge_offset(w["time"], w["v(xana.ref)"], w["v(xana.fb)"], vdd / 2, t0, t1,
+                                T_CMP)
+    except (KeyError, measure.MeasureError) as exc:
+        return dict(fb_after_ref_ps=None, fb_after_ref_error=str(exc))
+    return dict(fb_after_ref_ps=e["offset_s"] * 1e12, fb_after_ref_spread_ps=e["spread_s"] * 1e12,
+                fb_after_ref_edges=e["edges"])
+
+
+def monitor_record(w: dict, vdd: float) -> dict:
+    """The monitor's enable and its gated comparator clock over the whole run: their rising
+    and falling crossings of vdd/2 and their levels at the end (the logic's qmon_ctrl starts
+    a reading only when the SPI asks for one)."""
+    out = {}
+    for key, name in (("v(qmon_en)", "qmon_en"), ("v(xana.qmon_clk)", "qmon_clk")):
+        if key not in w:
+            out[name] = None             # a run made before the net was saved
+            continue
+        v = w[key]
+        out[name] = dict(rises=int(measure.crossings(w["time"], v, vdd / 2, True).size),
+                         falls=int(measure.crossings(w["time"], v, vdd / 2, False).size),
+                         high_at_end=bool(v[-1] > vdd / 2))
+    return out
 
 
 def osc_ph_record(w: dict, vdd: float, t_en: float, t_flag: float | None) -> dict:
@@ -851,7 +892,10 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
     try:
         s = json.loads((folder / "lock_summary.json").read_text())
         tag = s["runs"][-1]["tag"]
-        w = measure.read_wrdata(folder / tag / "wave.txt", SAVES)
+        try:
+            w = measure.read_wrdata(folder / tag / "wave.txt", SAVES)
+        except measure.MeasureError:
+            w = measure.read_wrdata(folder / tag / "wave.txt", SAVES_BASE)
         vdd = spice.CORNERS[s["corner"]]["vdd"]
         dt, rows = loop.read_logic_current()
         load = dict(t0=s["runs"][-1]["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt, rows=rows)
@@ -958,7 +1002,7 @@ def main(argv=None) -> int:
                    cycles_to_flag=a["cycles_to_flag"], flag_up=fl["up"], flag_held=fl["held"],
                    flag_fell=fl["fell"], flag_cycle=fl["cycles_to_flag"],
                    false_lock=a["false_lock"], good=a["good"], verdict=verdict(a),
-                   osc_ph=a["osc_ph"],
+                   osc_ph=a["osc_ph"], monitor=a["monitor"],
                    bank_code_end=a["bank_code_end"], tail=a["tail"],
                    package=dict(r_bond_ohm=loop.R_BOND, l_bond_nh=loop.L_BOND * 1e9),
                    logic_load=dict(file=loop.LOGIC_CURRENT.relative_to(spice.ROOT).as_posix(),
@@ -991,6 +1035,19 @@ def main(argv=None) -> int:
         f"takes {a['tail']['logic_load_mw']:.3f} mW (left out of total_mw)")
     print(f"spur_dbc = {a['tail']['spur_dbc']:.2f}")
     print(f"total_mw = {a['tail']['total_mw']:.3f}")
+    tail = a["tail"]
+    if tail["fb_after_ref_ps"] is not None:
+        print(f"# fb_after_ref_ps = {tail['fb_after_ref_ps']:.1f}: the locked fb-to-ref edge "
+              f"offset, ref's rising edge to fb's (the bbpfd inputs), mean over the locked "
+              f"tail's {tail['fb_after_ref_edges']} ref edges (spread "
+              f"{tail['fb_after_ref_spread_ps']:.1f} ps); a diagnostic, not a row")
+    else:
+        print(f"# fb-to-ref edge offset: not measured ({tail['fb_after_ref_error']})")
+    mon = a["monitor"]
+    if mon["qmon_en"] is not None and mon["qmon_clk"] is not None:
+        log(f"lock: qmon_en rose {mon['qmon_en']['rises']} and fell {mon['qmon_en']['falls']} "
+            f"times in the run, the monitor comparator's clock rose {mon['qmon_clk']['rises']} "
+            "times")
     return 0
 
 

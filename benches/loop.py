@@ -6,7 +6,8 @@ lock, spur and power benches measure. Used by benches/lock.py and `make`.
 The deck holds:
 - the corner's model header ($SIGNOFF_HEADER) and the leaf blocks ($SIGNOFF_NETLIST), and the
   levels above them (analog/*_top.spice), with the kit's standard cells (the logic's output
-  cells, the tie cells of free-running runs and the monitor's clock gate);
+  cells, the tie cells of free-running runs, and the cells of the levels: the phase sampler's
+  and the monitor's clock gate, analog/qmon_gate_top.spice, inside iresclk_analog);
 - the incoming clock: differential 7.0 GHz, 250 mV peak on each side around 0.8 V, from 50 ohm
   on each side, 25 ps 20-80% edges (iresclk specification, section Checks);
 - the wires' lane loads inside clk_wire;
@@ -35,7 +36,8 @@ ROOT = spice.ROOT
 F_REF = 7.0e9
 N_DIV = 32
 T_CMP = N_DIV / F_REF                     # one comparison cycle, 4.571 ns
-LEVELS = ["osc_chain_top.spice", "ref_chain_top.spice", "osc_ph_top.spice", "iresclk_top.spice"]
+LEVELS = ["osc_chain_top.spice", "ref_chain_top.spice", "osc_ph_top.spice", "qmon_gate_top.spice",
+          "iresclk_top.spice"]
 
 # logic outputs (Verilog port bit -> analog net of iresclk_analog)
 CODE_OUTPUTS = ([("bias_en", "bias_en"), ("inj_en", "inj_en")]
@@ -200,13 +202,14 @@ SOLVERS = ["klu rshunt=1e9", "klu rshunt=1e10", "rshunt=1e10"]
 
 # Instances of iresclk_analog that act on nothing the tanks or the logic's start-up sequence
 # see: the reference chain (on the incoming clock's side), the detector, the two
-# comparators and the phase sampler (each reads nodes and drives only logic inputs; the
+# comparators, the monitor comparator's clock gate (its only load is that comparator's
+# clock) and the phase sampler (each reads nodes and drives only logic inputs; the
 # sampler reads the chains' cml_div2 taps, which stay in, and its clock comes from the
 # reference chain). Runs that only measure the
 # free-running oscillator or its phase at injection enable (benches/lock.py: the code search
 # and the pre-run) may leave them out; in the logic's states up to injection (WAIT_INJ, INJ)
 # the bank and amplitude codes do not read bb_early, bb_late, ref_tick, pk_high or osc_ph.
-NOT_ON_TANKS = ("xrchain", "xpfd", "xpkc", "xmcmp", "xph")
+NOT_ON_TANKS = ("xrchain", "xpfd", "xpkc", "xqg", "xmcmp", "xph")
 
 
 def run_deck(make_deck, workdir: Path, name: str) -> str:
@@ -305,6 +308,27 @@ def clock_with_source(lines: str) -> str:
     return lines.rstrip("\n") + "\nrsrc_p src_p ref_p 50\nrsrc_n src_n ref_n 50"
 
 
+def top_ports(text: str | None = None) -> list[str]:
+    """The ports of iresclk_analog (analog/iresclk_top.spice, continuation lines joined): the
+    deck connects each to the net of its own name. Raises SimulationError when the .subckt
+    line is missing or a net that the deck drives or reads is not among them."""
+    if text is None:
+        text = (ROOT / "analog" / LEVELS[-1]).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(r"(?im)^\s*\.subckt\s+iresclk_analog\s+([^\n]*)$", joined)
+    if not m:
+        raise spice.SimulationError("no .subckt iresclk_analog in the top level")
+    ports = [p for p in m.group(1).split() if "=" not in p]
+    need = ({"vdd", "vddd", "vss", "ref_p", "ref_n", "i_p", "i_n", "vddl"}
+            | {net for _, net in CODE_OUTPUTS}
+            | {net for net, _ in LOGIC_INPUTS if net not in ("rst_n", "spi_sclk", "spi_csn",
+                                                             "spi_mosi")})
+    missing = sorted(need - set(ports))
+    if missing:
+        raise spice.SimulationError(f"iresclk_analog has no port {missing}")
+    return ports
+
+
 def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
          ref_delay: float = 0.0, behavioural: set[str] = frozenset(), saves: list[str],
          wrfile: str = "wave.txt", tstep: float | None = None, forced_codes: dict | None = None,
@@ -329,9 +353,7 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
     cells = workdir / "cells_loop.spice"
     cells.write_text(cells_text(workdir, set(behavioural)))
     tstep = tstep or (1 / F_REF / 50)
-    ana_ports = ("vdd vddd vss ref_p ref_n i_p i_n q_p q_n bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 "
-                 "g0 g1 g2 g3 g4 g5 inj_en m0 m1 m2 m3 m4 m5 qmon_swap qmon_clk "
-                 "clk_ctl bb_early bb_late ref_tick pk_high qmon_high vddl osc_ph0 osc_ph1")
+    ana_ports = " ".join(top_ports())
     parts = [
         "* iresclk closed loop (written by benches/loop.py)",
         f".include {hdr}",
@@ -341,8 +363,6 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
         supply_lines(),
         incoming_clock(ref_delay) if clock is None else clock_with_source(clock),
         f"xana {ana_ports} iresclk_analog",
-        # the monitor comparator's clock: clk_ctl gated by qmon_en (kit AND cell)
-        "xqclk qmon_clk clk_ctl qmon_en vddd vss sg13g2_and2_1",
     ]
     if forced_codes is not None:
         for net, val in forced_codes.items():

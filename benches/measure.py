@@ -412,3 +412,54 @@ def code_travel(codes) -> dict:
     steps = gray_steps(codes)
     jumps, span = steps.count(2), walk_span(steps)
     return dict(steps=steps, jumps=jumps, span=span, holds=jumps == 0 and span <= 1)
+
+
+# ---------------------------------------------------------------------------------------------
+# The two divider chains' edges (the bang-bang detector's inputs)
+
+def edge_offset(t, ref, fb, threshold: float, t_from: float, t_to: float, period: float,
+                min_edges: int = 8, tol: float = 0.02, max_spread: float = 0.1) -> dict:
+    """The time from each rising edge of ref to fb's, over [t_from, t_to], as the circular
+    mean modulo ref's period: in [0, period), so that an offset near 0 whose edges jitter
+    across ref's edge reads near 0, not as a mean of 0 and a period.
+
+    ref, fb: CMOS waveforms on t; threshold: the crossing level (vdd/2); period: the expected
+    edge period (the comparison period), which ref's mean period must match within tol (one
+    edge a period, every interval within tol of it, and fb the same); at least min_edges
+    rising edges of ref in the window. max_spread: the largest distance (in periods) of a
+    single offset from the mean; beyond it the two edges do not hold a fixed offset (not
+    locked). Returns {'offset_s', 'spread_s' (the largest distance from the mean), 'edges',
+    'period_s' (ref's mean period)}."""
+    t, r = _check(t, ref)
+    _, f = _check(t, fb)
+    if not (period > 0 and t_to > t_from):
+        raise MeasureError(f"period {period!r} or window [{t_from}, {t_to}] is not usable")
+    if t_from < t[0] or t_to > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"window [{t_from:.4e}, {t_to:.4e}] s is not inside the waveform")
+    tr = crossings(t, r, threshold, rising=True)
+    tr = tr[(tr >= t_from) & (tr <= t_to)]
+    tf = crossings(t, f, threshold, rising=True)
+    tf = tf[(tf >= t_from - period) & (tf <= t_to + period)]
+    if tr.size < min_edges:
+        raise MeasureError(f"{tr.size} rising edges of ref in the window, fewer than {min_edges}")
+    for name, e in (("ref", tr), ("fb", tf)):
+        if e.size < 2 or np.any(np.abs(np.diff(e) / period - 1.0) > tol):
+            raise MeasureError(f"{name}'s rising edges are not one a period of "
+                               f"{period * 1e9:.4f} ns within {tol:.0%} in the window")
+    per = float((tr[-1] - tr[0]) / (tr.size - 1))
+    if abs(per / period - 1.0) > tol:
+        raise MeasureError(f"ref's mean period {per * 1e9:.4f} ns is not {period * 1e9:.4f} ns")
+    # the nearest fb edge to each ref edge, its delay modulo the period
+    k = np.clip(np.searchsorted(tf, tr), 1, tf.size - 1)
+    near = np.where(np.abs(tf[k] - tr) < np.abs(tf[k - 1] - tr), tf[k], tf[k - 1])
+    ang = 2 * np.pi * np.mod(near - tr, per) / per
+    m = np.mean(np.exp(1j * ang))
+    if abs(m) < 1e-9:
+        raise MeasureError("the offsets spread over the whole period: no mean")
+    mean_ang = float(np.angle(m)) % (2 * np.pi)
+    dev = np.abs((ang - mean_ang + np.pi) % (2 * np.pi) - np.pi) / (2 * np.pi)
+    if np.max(dev) > max_spread:
+        raise MeasureError(f"an offset lies {np.max(dev):.3f} periods from the mean (more than "
+                           f"{max_spread}): the edges hold no fixed offset")
+    return dict(offset_s=mean_ang / (2 * np.pi) * per, spread_s=float(np.max(dev) * per),
+                edges=int(tr.size), period_s=per)

@@ -21,19 +21,21 @@ $SIGNOFF_QERR_DEG or --qerr; mismatch as signoff seeds it):
   bias_cgm (enabled), its ib_mon node feeding the monitor: two cml_buf (I and Q),
   qmon_mixer (swap from the logic), qmon_avg, qmon_dac (code from the logic) and sa_cmp on the
   summing node; the comparator's out_p drives the logic's qmon_high input and a kit inverter
-  (the logic's input load); the comparator's clock qmon_clk comes through a kit cell gated by
-  qmon_en (see the timing below).
+  (the logic's input load); the comparator's clock qmon_clk comes from the IP's own clock
+  gate, qmon_gate (analog/qmon_gate_top.spice: a kit nor2b, qmon_clk = NOT clk AND qmon_en),
+  on clk and qmon_en in both clockings (see the timing below).
   rtl/qmon_ctrl.sv under d_cosim (Icarus), with SETTLE = 0 and SETTLE_SWAP = 1. Its outputs
   reach the analog blocks through R_DRV (an estimate of a kit output cell's drive).
   Time compressed: the bench's clk runs at F0 / N_CLK = 292 MHz (3.43 ns), not at clk_ctl's
   109.375 MHz (F0 / 64, 9.14 ns), so that a reading of 13 decisions fits the CI budget, and
-  the comparator's clock (qmon_clk, through a kit and2 cell with qmon_en) is high for the last
-  T_CMP = 1.4 ns of each cycle: after a code step the summing node has about 2.0 ns before
-  the decision, the comparator about 1.3 ns to resolve before the logic takes it. In the IP
-  (qmon_clk = NOT clk_ctl while qmon_en, or clk_ctl itself with SETTLE of 1 or more) a code
-  step has 4.6 ns with SETTLE = 0 and 41 ns with the default SETTLE = 4: the IP's timing can
-  only settle further. --at-speed runs the IP's clocking (clk_ctl, NOT clk_ctl through a kit
-  nor2b cell, SETTLE = SETTLE_SWAP = 4) for a cross-check.
+  it is low for the last T_CMP = 1.4 ns of each cycle (high for the first 2.03 ns; qmon_ctrl
+  uses only its rising edge), so that the IP's gate, which clocks the comparator on clk's
+  falling edge, clocks it for the last T_CMP of each cycle: after a code step the summing
+  node has about 2.0 ns before the decision, the comparator about 1.3 ns to resolve before
+  the logic takes it. In the IP (clk_ctl, half its period high) a code step has 4.6 ns with
+  SETTLE = 0 and 41 ns with the default SETTLE = 4: the IP's timing can only settle further.
+  --at-speed runs the IP's clocking (clk_ctl at its own rate and duty cycle, SETTLE =
+  SETTLE_SWAP = 4) for a cross-check.
   The clock (0 to vdd, CLK_EDGE edges, through 50 ohm) is synchronous with the tank stand-ins
   (N_CLK cycles of 7 GHz a cycle), as clk_ctl is with the oscillator.
 Timeline: rst_n released at T_RST; start high during the clk cycle before the edge
@@ -67,7 +69,8 @@ ROOT = Path(__file__).resolve().parent.parent
 F0 = 7.0e9
 N_CLK = 24                    # bench clk = F0 / N_CLK (292 MHz; clk_ctl is F0 / 64)
 T_CLK = N_CLK / F0
-T_CMP = 1.4e-9                # the comparator's clock is high for the last T_CMP of each cycle
+T_CMP = 1.4e-9                # clk low, so the comparator's clock high, for the last T_CMP of
+                              # each cycle (time-compressed clocking)
 STEPS_PER_CYCLE = 14          # time steps a 7 GHz cycle (checked against 50 at tt: see
                               # docs/results/monitor.md; 16 rejects fewer time points but
                               # costs about the same and moves readings by one unit: not taken)
@@ -86,6 +89,7 @@ READING_ZERO = 62
 QMON_CELLS = ("qmon_mixer", "qmon_avg", "qmon_dac")
 CELLS = ("bias_cgm", "cml_buf", "sa_cmp") + QMON_CELLS
 BIAS_OUT = "ib_mon"           # the bias_cgm output that feeds the monitor
+GATE_LEVEL = ROOT / "analog" / "qmon_gate_top.spice"   # the IP's comparator clock gate
 
 
 # ---------------------------------------------------------------- measurement functions
@@ -278,17 +282,19 @@ class Timing:
         if self.steps < 8:
             raise ValueError("fewer than 8 time steps a 7 GHz cycle")
         self.apply, self.decide, self.n_read = schedule(self.settle, self.settle_swap)
+        # clk's falling edge starts here: at half the period (clk_ctl), or T_CMP before the
+        # cycle's end (time compressed), where the IP's gate clocks the comparator
+        self.t_fall = self.t_clk / 2 if at_speed else self.t_clk - T_CMP
 
-    def comparator_lines(self, vdd: float) -> list[str]:
-        if self.at_speed:
-            # the IP's clocking: qmon_clk = NOT clk_ctl AND qmon_en (kit nor2b)
-            return ["xqck qclk clk en vdd 0 sg13g2_nor2b_1"]
+    def clock_lines(self, vdd: float) -> list[str]:
+        """The logic's clock clk (through 50 ohm) and the comparator's clock qclk from the IP's
+        gate (analog/qmon_gate_top.spice) on clk and the logic's qmon_en (net en), in both
+        clockings."""
+        T = self.t_clk
         return [
-            # the comparator's clock: high for the last T_CMP of each logic cycle, gated
-            f"Vcclk cclks 0 PULSE(0 {vdd} {self.t_clk - T_CMP:.6e} {CLK_EDGE} {CLK_EDGE} "
-            f"{T_CMP - 2 * CLK_EDGE:.6e} {self.t_clk:.6e})",
-            "Rcclk cclks cclk 50",
-            "xqck qclk cclk en vdd 0 sg13g2_and2_1",
+            f"Vclk clks 0 PULSE(0 {vdd} 0 {CLK_EDGE} {CLK_EDGE} {self.t_fall - CLK_EDGE:.6e} {T:.6e})",
+            "Rclk clks clk 50",
+            "xqck clk en qclk vdd 0 qmon_gate",
         ]
 
 
@@ -344,6 +350,7 @@ def deck(workdir: Path, vvp: Path, c: dict, qerr_deg: float, netlist: Path,
         f".include {spice.header_path(workdir)}",
         f".include {spice.STDCELL_SPICE}",
         f".include {netlist}",
+        f".include {GATE_LEVEL}",
         "Vdd vdd 0 {vdd}",
         bias_line(text),
     ]
@@ -356,10 +363,8 @@ def deck(workdir: Path, vvp: Path, c: dict, qerr_deg: float, netlist: Path,
         "xdac m0 m1 m2 m3 m4 m5 sp sn vdd 0 qmon_dac",
         "xcmp qclk sp sn hi lo vdd 0 sa_cmp",
         "xhld hib hi vdd 0 sg13g2_inv_1",
-        # the logic's clock, reset and start
-        f"Vclk clks 0 PULSE(0 {vdd} 0 {CLK_EDGE} {CLK_EDGE} {T / 2 - CLK_EDGE:.6e} {T:.6e})",
-        "Rclk clks clk 50",
-    ] + tm.comparator_lines(vdd) + [
+        # the logic's clock and the comparator's, reset and start
+    ] + tm.clock_lines(vdd) + [
         f"Vrst rsts 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 50e-12:.4e} {vdd})",
         "Rrst rsts rst_n 1k",
         f"Vstart sts 0 PWL(0 0 {t_start_hi:.6e} 0 {t_start_hi + 50e-12:.6e} {vdd} "
@@ -438,7 +443,7 @@ def main(argv=None) -> int:
     ap.add_argument("--qerr", type=float, help="quadrature error, degrees (else $SIGNOFF_QERR_DEG)")
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--at-speed", action="store_true",
-                    help="clk at clk_ctl's 109.375 MHz, the comparator on NOT clk, SETTLE 4")
+                    help="clk at clk_ctl's 109.375 MHz and duty cycle, SETTLE 4")
     ap.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps a 7 GHz cycle")
     args = ap.parse_args(argv)
     if args.corner:

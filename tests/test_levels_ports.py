@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bank  # noqa: E402
+import loop  # noqa: E402
 import quadrature  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -23,7 +24,7 @@ def _ports():
             tok = ln.split()
             if len(tok) >= 2 and tok[0].lower() == ".subckt":
                 out[tok[1].lower()] = len([t for t in tok[2:] if "=" not in t])
-    out.update({"sg13g2_inv_1": 4, "sg13g2_tiehi": 3, "sg13g2_dfrbpq_1": 6})
+    out.update({"sg13g2_inv_1": 4, "sg13g2_tiehi": 3, "sg13g2_dfrbpq_1": 6, "sg13g2_nor2b_1": 5})
     return out
 
 
@@ -69,3 +70,26 @@ def test_top_level_reads_the_phase_sampler():
     # the sampler reads the oscillator chain's taps, its dummy the reference chain's
     assert ph[4:8] == lines["xochain"][5:9] and ph[8:12] == lines["xrchain"][5:9]
     assert ph[12:14] == ["osc_ph0", "osc_ph1"] and ph[14] == "vddd"
+
+
+def test_top_level_gates_the_monitor_comparator_itself():
+    # the logic gives qmon_en; the IP's own gate (analog/qmon_gate_top.spice) makes the
+    # comparator's clock from clk_ctl, and no port carries the gated clock
+    text = (ROOT / "analog" / "iresclk_top.spice").read_text()
+    ports = bank.subckt_ports(text, "iresclk_analog")
+    assert "qmon_en" in ports and "qmon_clk" not in ports
+    lines = {ln.split()[0]: ln.split() for ln in bank.logical_lines(text) if ln.startswith("x")}
+    assert lines["xqg"] == ["xqg", "clk_ctl", "qmon_en", "qmon_clk", "vddd", "vss", "qmon_gate"]
+    assert lines["xmcmp"][1] == "qmon_clk" and lines["xmcmp"][-1] == "sa_cmp"
+    gate = [ln.split() for ln in bank.logical_lines((ROOT / "analog" / "qmon_gate_top.spice").read_text())
+            if ln.lower().startswith("xg ")]
+    # kit nor2b (Y A B_N VDD VSS): Y = NOT clk_ctl AND qmon_en
+    assert gate == [["xg", "qmon_clk", "clk_ctl", "qmon_en", "vdd", "vss", "sg13g2_nor2b_1"]]
+
+
+def test_the_loop_deck_connects_every_port_of_the_top_level():
+    text = (ROOT / "analog" / "iresclk_top.spice").read_text()
+    assert loop.top_ports() == bank.subckt_ports(text, "iresclk_analog")
+    assert "qmon_gate_top.spice" in loop.LEVELS and loop.LEVELS[-1] == "iresclk_top.spice"
+    with pytest.raises(loop.spice.SimulationError, match="qmon_en"):
+        loop.top_ports(text.replace("qmon_swap qmon_en", "qmon_swap qmon_clk"))

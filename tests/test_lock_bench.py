@@ -335,6 +335,7 @@ def test_supply_power_known_currents():
 # --- analyse and main on synthetic runs ---------------------------------------------------------
 
 T_EN = 5e-9
+FB_AFTER_REF = 2.78e-9
 LOAD_DT, LOAD_ROWS = loop.read_logic_current()
 
 
@@ -361,7 +362,12 @@ def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0, flag_falls_at=
          "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3),
          "v(vddl)": np.full_like(t, VDD),
          "v(vss)": np.zeros_like(t), "v(clk_ctl)": np.where((t % (2 * T_CMP)) < T_CMP, VDD, 0.0),
-         "v(osc_ph0)": np.full_like(t, VDD), "v(osc_ph1)": np.zeros_like(t)}
+         "v(osc_ph0)": np.full_like(t, VDD), "v(osc_ph1)": np.zeros_like(t),
+         # the chains' divided edges: ref rises 0.1 ns into each comparison period, fb
+         # FB_AFTER_REF later; the monitor idle (qmon_en and its gated clock low)
+         "v(xana.ref)": np.where(((t - 0.1e-9) % T_CMP) < T_CMP / 2, VDD, 0.0),
+         "v(xana.fb)": np.where(((t - 0.1e-9 - FB_AFTER_REF) % T_CMP) < T_CMP / 2, VDD, 0.0),
+         "v(qmon_en)": np.zeros_like(t), "v(xana.qmon_clk)": np.zeros_like(t)}
     for i in range(5):
         w[f"v(b{i})"] = np.full_like(t, VDD if (11 >> i) & 1 else 0.0)
     for k, (name, sh) in enumerate((("ip", 0), ("qp", 90), ("in", 180), ("qn", 270))):
@@ -397,6 +403,17 @@ def test_analyse_a_run_that_settles_at_cycle_3_and_flags_at_20():
     assert tail["logic_load_mw"] == pytest.approx(LOAD_MW, rel=0.02)
     assert tail["total_mw"] == pytest.approx(24.0 - LOAD_MW, rel=1e-3)
     assert tail["quadrature_error_deg"] == pytest.approx(0.0, abs=0.2)
+    assert tail["fb_after_ref_ps"] == pytest.approx(FB_AFTER_REF * 1e12, abs=5.0)
+    assert tail["fb_after_ref_edges"] == 26
+    assert a["monitor"]["qmon_en"] == dict(rises=0, falls=0, high_at_end=False)
+
+
+def test_analyse_records_why_the_offset_was_not_measured():
+    w = _run(29, _settles_at_3, flag_at_cycles=19.5)
+    w["v(xana.fb)"] = np.zeros_like(w["time"])          # a chain that stopped
+    a = lock.analyse(w, VDD, LOAD)
+    assert a["good"] and a["tail"]["fb_after_ref_ps"] is None
+    assert "one a period" in a["tail"]["fb_after_ref_error"]
 
 
 def test_analyse_a_flag_held_under_8_cycles_has_no_figures():
@@ -487,7 +504,7 @@ def test_main_on_a_run_that_never_settles_and_never_flags(monkeypatch, capsys, t
     assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert "cycles_to_lock" not in out and "cycles_to_flag" not in out
-    assert "spur_dbc" not in out and "total_mw" not in out
+    assert "spur_dbc" not in out and "total_mw" not in out and "fb_after_ref" not in out
     s = json.loads((tmp_path / "lock_summary.json").read_text())
     assert s["settled"] is False and s["flag_up"] is False and s["good"] is False
 
@@ -506,6 +523,10 @@ def test_main_on_a_run_that_settles(monkeypatch, capsys, tmp_path):
     assert "cycles_to_lock = 3\n" in out and "cycles_to_flag = 20\n" in out
     assert "# osc_ph" in out and "=" not in [ln for ln in out.splitlines() if ln.startswith("# osc_ph")][0]
     assert "spur_dbc = -50.0" in out
+    # the offset is a comment line (no row), after the rows
+    off = [ln for ln in out.splitlines() if "fb_after_ref_ps" in ln]
+    assert len(off) == 1 and off[0].startswith("# fb_after_ref_ps = ")
+    assert float(off[0].split("= ")[1].split(":")[0]) == pytest.approx(FB_AFTER_REF * 1e12, abs=5.0)
     total = float(out.split("total_mw = ")[1].split()[0])
     assert total == pytest.approx(24.0 - LOAD_MW, rel=1e-3)
     s = json.loads((tmp_path / "lock_summary.json").read_text())

@@ -179,3 +179,61 @@ def test_sampled_codes_read_the_bits_just_before_each_clock_edge():
     codes = m.sampled_codes(t, clk, b0, b1, 0.6)
     assert [c for _, c in codes][:4] == [0, 1, 0, 1]
     assert codes[0][0] == pytest.approx(per, abs=1e-12)
+
+
+# --- the two chains' divided edges ----------------------------------------------------------------
+
+T_CMP = 32 / 7.0e9
+
+
+def _square(t, first_rise, period, edge=40e-12, vdd=1.2, jitter=None):
+    """A CMOS square wave rising at first_rise + k period (+ jitter[k]), half a period high,
+    with linear edges of `edge` (0 to 100 %)."""
+    n = int((t[-1] - first_rise) / period) + 1
+    jit = np.zeros(n) if jitter is None else np.resize(np.asarray(jitter, dtype=float), n)
+    v = np.zeros_like(t)
+    for k in range(n):
+        r = first_rise + k * period + jit[k]
+        v += np.clip((t - r) / edge + 0.5, 0, 1) - np.clip((t - r - period / 2) / edge + 0.5, 0, 1)
+    return vdd * v
+
+
+@pytest.mark.parametrize("offset", [2.78e-9, 0.22e-9, 4.23e-9])
+def test_edge_offset_reads_a_known_delay(offset):
+    t = np.arange(0, 40 * T_CMP, 1e-12)
+    ref = _square(t, 0.5e-9, T_CMP)
+    fb = _square(t, 0.5e-9 + offset, T_CMP)
+    e = m.edge_offset(t, ref, fb, 0.6, 5 * T_CMP, 35 * T_CMP, T_CMP)
+    assert e["offset_s"] == pytest.approx(offset, abs=1e-12)
+    assert e["spread_s"] < 1e-12 and e["edges"] == 30
+    assert e["period_s"] == pytest.approx(T_CMP, rel=1e-6)
+
+
+def test_edge_offset_near_zero_stays_near_zero_when_the_edges_jitter_across():
+    # fb 5 ps after ref with +-20 ps of alternating jitter: half its edges come before ref's,
+    # whose naive delays would be a period less; the circular mean reads 5 ps
+    t = np.arange(0, 40 * T_CMP, 1e-12)
+    jit = [20e-12 if k % 2 else -20e-12 for k in range(40)]
+    ref = _square(t, 0.5e-9, T_CMP)
+    fb = _square(t, 0.5e-9 + 5e-12, T_CMP, jitter=jit)
+    e = m.edge_offset(t, ref, fb, 0.6, 5 * T_CMP, 35 * T_CMP, T_CMP)
+    assert e["offset_s"] == pytest.approx(5e-12, abs=1.5e-12)
+    assert e["spread_s"] == pytest.approx(20e-12, abs=2e-12)
+
+
+def test_edge_offset_refuses_chains_that_do_not_hold_an_offset():
+    t = np.arange(0, 40 * T_CMP, 1e-12)
+    ref = _square(t, 0.5e-9, T_CMP)
+    # fb 1 % slow: every edge within the period check, but the offset drifts 0.3 periods
+    with pytest.raises(m.MeasureError, match="no fixed offset"):
+        m.edge_offset(t, ref, _square(t, 0.5e-9, 1.01 * T_CMP), 0.6, 5 * T_CMP, 35 * T_CMP, T_CMP)
+    # fb at half the rate (a chain that miscounts): not one edge a period
+    with pytest.raises(m.MeasureError, match="one a period"):
+        m.edge_offset(t, ref, _square(t, 0.5e-9, 2 * T_CMP), 0.6, 5 * T_CMP, 35 * T_CMP, T_CMP)
+    # too few edges, a window outside the waveform, flat waveforms
+    with pytest.raises(m.MeasureError, match="fewer than"):
+        m.edge_offset(t, ref, ref, 0.6, 5 * T_CMP, 9 * T_CMP, T_CMP)
+    with pytest.raises(m.MeasureError, match="not inside"):
+        m.edge_offset(t, ref, ref, 0.6, 5 * T_CMP, 45 * T_CMP, T_CMP)
+    with pytest.raises(m.MeasureError):
+        m.edge_offset(t, np.zeros_like(t), ref, 0.6, 5 * T_CMP, 35 * T_CMP, T_CMP)

@@ -4,6 +4,7 @@ Among them the specification's third measured-signal test: the mixer's output fo
 phase offset, here the ideal I times Q product averaged (product_phase_error_deg).
 """
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -209,11 +210,42 @@ def test_schedule_of_the_bench_and_the_ip():
 
 def test_both_timings_clock_the_comparator():
     # the comparator's clock node qclk must be driven in both clockings (a deck without it
-    # leaves sa_cmp in precharge and every decision the same)
+    # leaves sa_cmp in precharge and every decision the same), and by the IP's own gate on
+    # the logic's clock and qmon_en (net en), not by a source or a cell of the bench's own
     for at_speed in (False, True):
         tm = mon.Timing(at_speed=at_speed)
-        lines = tm.comparator_lines(1.2)
-        assert any(ln.split()[:2] == ["xqck", "qclk"] for ln in lines)
+        lines = tm.clock_lines(1.2)
+        gates = [ln.split() for ln in lines if ln.split()[-1] == "qmon_gate"]
+        assert gates == [["xqck", "clk", "en", "qclk", "vdd", "0", "qmon_gate"]]
+        assert not any("qclk" in ln.split()[1:] for ln in lines if not ln.startswith("x"))
+        assert [ln.split()[0] for ln in lines if ln[0] in "Vv"] == ["Vclk"]
+
+
+def test_the_gate_level_is_the_one_the_top_level_uses():
+    ports = mon.subckt_ports(mon.GATE_LEVEL.read_text(), "qmon_gate")
+    assert ports == ["clk_ctl", "qmon_en", "qmon_clk", "vdd", "vss"]
+    top = (mon.ROOT / "analog" / "iresclk_top.spice").read_text()
+    assert re.search(r"(?m)^xqg clk_ctl qmon_en qmon_clk vddd vss qmon_gate$", top)
+
+
+def _clk_edges(tm, vdd=1.2):
+    """(rising 50 % time, falling 50 % time) of the bench's clk source within one cycle."""
+    src = [ln for ln in tm.clock_lines(vdd) if ln.startswith("Vclk")][0]
+    args = [float(x) for x in re.search(r"PULSE\(([^)]*)\)", src).group(1).split()]
+    v1, v2, td, tr, tf, pw, per = args
+    assert (v1, v2, per) == (0.0, vdd, pytest.approx(tm.t_clk))
+    return td + tr / 2, td + tr + pw + tf / 2
+
+
+def test_the_clock_falls_where_the_comparator_must_decide():
+    # time compressed: clk low for the last T_CMP of each cycle, so the gate clocks the
+    # comparator there; at speed: clk_ctl's half period
+    rise, fall = _clk_edges(mon.Timing())
+    assert rise == pytest.approx(mon.CLK_EDGE / 2)
+    assert fall == pytest.approx(mon.T_CLK - mon.T_CMP + mon.CLK_EDGE / 2)
+    tm = mon.Timing(at_speed=True)
+    rise, fall = _clk_edges(tm)
+    assert fall - rise == pytest.approx(tm.t_clk / 2)
     assert mon.Timing(True).n_clk == 64 and mon.Timing().n_clk == mon.N_CLK
     assert mon.Timing(True).n_read == 60 and mon.Timing().n_read == 13
     with pytest.raises(ValueError):
