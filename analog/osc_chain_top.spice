@@ -8,7 +8,12 @@
 *
 * cml_buf -> cml_div2 -> cml2cmos -> 4 x tspc_div2 (-> fb) -> tspc_div2 (-> clk_ctl).
 * Matched with ref_chain up to fb: the same blocks in the same order, and fb carries the same
-* load as ref (the next tspc_div2's clock plus the detector's input).
+* load as ref (the next tspc_div2's clock, the detector's input and one kit inverter of the
+* phase sampler: its dummy's clock here, its sampling clock on ref).  The taps of the
+* cml_div2 (tm_*, ts_*) carry the phase sampler's two sa_cmp, clocked on ref's falling edge
+* (analog/osc_ph_top.spice).  clk_ctl drives the logic's clock, bbpfd's retiming clock, the
+* amplitude comparator, the phase sampler's two retiming flops and the monitor comparator's
+* clock gate (analog/qmon_gate_top.spice).
 .subckt osc_chain in_p in_n fb clk_ctl tm_p tm_n ts_p ts_n ib vdd vss
 Xbuf in_p in_n b_p b_n ib vdd vss cml_buf
 Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd vss cml_div2

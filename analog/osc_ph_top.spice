@@ -49,17 +49,27 @@
 *   The dummy: xifb (a kit inverter on fb) and xdm xds (two sa_cmp on the reference chain's
 *           taps, clocked by NOT fb): fb carries the same inverter input as ref, the inverter's
 *           output the same two sampler clocks, and the reference chain's cml_div2 the same
-*           taps' loads and the same kick-back at the same point of its cycle when locked
-*           (fb's falling edge near ref's).  bbpfd compares fb and ref, so both chains stay
-*           matched edge for edge up to their 218.75 MHz outputs.  The dummy samplers'
-*           outputs are left open: a sa_cmp's output load (a flop's D pin) does not reach its
-*           inputs through the latch, so it is not needed for the match.  A lighter dummy
-*           (unclocked samplers, or gate capacitance alone) would save two sa_cmp of about
-*           12 uW each but leave the chains' taps loaded differently (no kick-back on one).
+*           taps' loads and the same kick-back: two samplers' evaluation and precharge once
+*           a comparison period each.  bbpfd compares fb and ref, so both chains carry the same
+*           loads up to their 218.75 MHz outputs.  What the dummy does not match is where its
+*           kick-back lands in the chain's cycle: the samplers kick the oscillator chain's taps
+*           on ref's edges (evaluation on the falling edge, precharge on the rising one), d
+*           before fb's own edges; the dummy kicks the reference chain's on fb's edges, d
+*           after ref's (d: fb's offset from ref when locked, a whole number of oscillator
+*           cycles that the chains' starting states set, 0.22 to 4.23 ns in the lock and block
+*           benches' runs, docs/results/phase_sampler.md; the comparison period T is 4.57 ns).
+*           The kicks land at the same point of both chains' cycles only for d = 0 or T/2, so
+*           they are matched in size and number, not in their timing against each chain's
+*           edges (what that costs the detector's comparison was not measured).  The dummy
+*           samplers' outputs are left open: a sa_cmp's output load (a flop's D pin) does not
+*           reach its inputs through the latch, so it is not needed for the match.  A lighter
+*           dummy (unclocked samplers, or gate capacitance alone) would save two sa_cmp of
+*           about 12 uW each but leave the chains' taps loaded differently (no kick-back on
+*           one).
 * Current: 0.0736 mA at tt (88 uW; 0.0693 mA at slow) for the four samplers at 218.75 MHz,
 *   the two inverters, the two flops and the tie cell, on their own supply source in the phase
-*   part of benches/blocks/div_tb.py; the taps inside each cml_div2 (0.21 mA a divider at tt)
-*   are counted in cml_div2.
+*   part of benches/blocks/div_tb.py; the taps inside each cml_div2 (0.165 mA a divider at
+*   tt, analog/cml_div2.spice and docs/results/phase_sampler.md) are counted in cml_div2.
 * Needs analog/sa_cmp.spice and the kit's standard cells (sg13g2_inv_1, sg13g2_dfrbpq_1,
 *   sg13g2_tiehi) in the deck that uses it.
 .subckt osc_ph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1

@@ -8,7 +8,12 @@
 *
 * cml_buf -> cml_div2 -> cml2cmos -> 4 x tspc_div2 (-> ref) -> 3 x tspc_div2 (-> ref_tick).
 * Matched with osc_chain up to ref: the same blocks in the same order, and ref carries the
-* same load as fb (the next tspc_div2's clock plus the detector's input).
+* same load as fb (the next tspc_div2's clock, the detector's input and one kit inverter of the
+* phase sampler: its sampling clock here, its dummy's clock on fb).  The taps of the
+* cml_div2 (tm_*, ts_*) carry the phase sampler's dummy, two sa_cmp clocked on fb's falling
+* edge, as the oscillator chain's carry the two samplers clocked on ref's falling edge: the
+* same loads and kick-backs, landing at different points of the two chains' cycles when
+* locked (analog/osc_ph_top.spice).
 .subckt ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss
 Xbuf in_p in_n b_p b_n ib vdd vss cml_buf
 Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd vss cml_div2

@@ -15,17 +15,30 @@ Each synchronous input of iresclk_ctrl leaves a block of the analog side clocked
                      the slow corner with 0.25 mV of overdrive at 0.45 V common mode (the
                      latest of the range; benches/blocks/pfd_tb.py's resolution deck, WIRE_PF
                      more on each output), and at the fast corner with 100 mV at 0.8 V.
-  qmon_high          the same comparator clocked by qmon_clk = NOT clk_ctl while qmon_en (a kit
-                     nor2b, A = clk_ctl, B_N = qmon_en): clk_ctl's FALLING edge; the nor2b's
-                     delay from the kit's Liberty (A falling to Y rising, the comparator's clock
-                     load) plus the comparator's resolution over the monitor's range 0.6 to
-                     1.0 V (slow at 0.6 V and 0.25 mV, fast at 1.0 V and 100 mV).
+  qmon_high          the same comparator clocked by qmon_clk = NOT clk_ctl while qmon_en (the
+                     IP's gate qmon_gate, analog/qmon_gate_top.spice: a kit nor2b, A = clk_ctl,
+                     B_N = qmon_en): clk_ctl's FALLING edge; the nor2b's delay from the kit's
+                     Liberty (A falling to Y rising into QMON_CLK_PF, the comparator's clock
+                     and its wire) plus the comparator's resolution over the monitor's range
+                     0.6 to 1.0 V (slow at 0.6 V and 0.25 mV, fast at 1.0 V and 100 mV).
   osc_ph[1:0]        the phase sampler's Gray code retimed by one kit flop a bit
                      (sg13g2_dfrbpq_1) clocked by clk_ctl's rising edge: its clock-to-output
                      from the kit's Liberty at SLEW_NS of clock transition (the SDC's) and a
                      load of WIRE_PF (its wire and the logic's input cell).
 Each pin's transition (20 to 80 %, the kit Liberty's measure) comes from the same runs (the
 flop's from its Liberty), for the SDC's set_input_transition.
+One output as well (qmon_gate_figures, the kit's Liberty alone):
+  qmon_en            the logic's output into the same gate's B_N, which it must reach before
+                     clk_ctl's FALLING edge: while clk_ctl is high, A holds Y low whatever B_N
+                     does, and Y can move only when A falls, so B_N's change must have passed
+                     the cell's inner inverter (B_N to B) by then, or the comparator's clock
+                     edge comes late or as a runt. The kit's Liberty has no such check for a
+                     combinational cell; the whole B_N to Y delay (the inner inverter and the
+                     NOR stage, the larger of rising and falling, slow Liberty, SLEW_NS in and
+                     QMON_CLK_PF out) bounds the inverter's share from above, and the wire's
+                     Elmore delay is added (its length is what WIRE_PF holds less the pin, at
+                     the kit platform's Metal2 RC of the flow). The SDC sets their sum, rounded
+                     up, as qmon_en's -max output delay against clk_ctl's falling edge.
 The -max figures are the slow corner's (the transistor corner ss 1.14 V 125 C for the
 blocks, the kit's slow Liberty 1.08 V 125 C for the kit cells), the -min figures the fast
 corner's (ff 1.26 V -40 C; fast Liberty 1.32 V -40 C); each figure is rounded outwards to 10 ps.
@@ -36,6 +49,7 @@ Prints `name = number` lines (ns) and the SDC lines they make. Transistor-level 
 schematics (nominal devices) in ngspice, one at a time; about 3 core-minutes in all.
 
 Run: python3 flow/input_delays.py [--workdir DIR]   (default build/input_delays)
+     python3 flow/input_delays.py --liberty-only     (the kit-cell figures alone, no run)
 """
 from __future__ import annotations
 
@@ -57,7 +71,11 @@ WIRE_PF = 0.010            # each output's wire to the logic with the logic's in
 SLEW_NS = 0.15             # clk_ctl's transition (the SDC's set_clock_transition)
 ROUND_NS = 0.01
 SAMPLER_FLOP = "sg13g2_dfrbpq_1"
-QMON_GATE = "sg13g2_nor2b_1"
+QMON_GATE = "sg13g2_nor2b_1"   # analog/qmon_gate_top.spice
+QMON_CLK_PF = 0.015        # the gate's load: the comparator's clock (13.4 fF at tt, the charge of
+                           # a clock edge of analog/sa_cmp.spice alone) and its short wire
+M2_OHM_PER_UM = 2.53519    # the kit platform's Metal2 in OpenROAD-flow-scripts
+M2_PF_PER_UM = 1.69121e-4  # (platforms/ihp-sg13g2/setRC.tcl: kohm and pF a micrometre)
 
 
 def transitions(t, out, vdd: float, direction: str, near) -> list[float]:
@@ -176,17 +194,49 @@ def down(x: float) -> float:
     return max(0.0, math.floor(x / ROUND_NS + 1e-9) * ROUND_NS)
 
 
+def kit_libs() -> dict:
+    """The kit's slow and fast Liberty files (the corners of the SDC's -max and -min)."""
+    import spice
+    lib = Path(spice.PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    return {"slow": lib / "sg13g2_stdcell_slow_1p08V_125C.lib",
+            "fast": lib / "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+
+
+def qmon_gate_figures(libs: dict) -> dict:
+    """The monitor comparator's clock gate from the kit's Liberty (ns): A falling to Y rising
+    at slow and fast (qmon_high's part), and qmon_en's output delay against clk_ctl's falling
+    edge: the whole B_N to Y delay at slow (the larger of rise and fall) and the wire's Elmore
+    delay (module text)."""
+    a_s = liberty.delay(libs["slow"], QMON_GATE, "Y", "A", SLEW_NS, QMON_CLK_PF)
+    a_f = liberty.delay(libs["fast"], QMON_GATE, "Y", "A", SLEW_NS, QMON_CLK_PF)
+    b_s = liberty.delay(libs["slow"], QMON_GATE, "Y", "B_N", SLEW_NS, QMON_CLK_PF)
+    pin = float(liberty._attr(liberty.pins(libs["slow"], QMON_GATE)["B_N"], "capacitance"))
+    length = max(0.0, (WIRE_PF - pin) / M2_PF_PER_UM)
+    r_ohm = M2_OHM_PER_UM * length
+    wire = r_ohm * (M2_PF_PER_UM * length / 2 + pin) * 1e-12 * 1e9
+    setup = max(b_s["rise"], b_s["fall"])
+    return dict(qmon_gate_max_ns=a_s["rise"], qmon_gate_min_ns=a_f["rise"],
+                qmon_en_setup_ns=setup, qmon_en_wire_um=length, qmon_en_wire_ns=wire,
+                qmon_en_out_max_ns=setup + wire)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--workdir", default=str(ROOT / "build" / "input_delays"))
+    ap.add_argument("--liberty-only", action="store_true",
+                    help="print the kit-cell figures of the monitor's gate alone (no simulation)")
     args = ap.parse_args(argv)
+    libs = kit_libs()
+    gate = qmon_gate_figures(libs)
+    if args.liberty_only:
+        for k, v in gate.items():
+            print(f"{k} = {v:.4f}")
+        print(f"#   qmon_en -clock_fall -max: {up(gate['qmon_en_out_max_ns']):.2f}")
+        return 0
     import pfd_tb
     import spice
     pfd_tb.WORK = Path(args.workdir).resolve()
     pfd_tb.WORK.mkdir(parents=True, exist_ok=True)
-    lib = Path(spice.PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-    libs = {"slow": lib / "sg13g2_stdcell_slow_1p08V_125C.lib",
-            "fast": lib / "sg13g2_stdcell_fast_1p32V_m40C.lib"}
     figs = {}
     try:
         for corner in ("slow", "fast", "tt"):
@@ -223,12 +273,9 @@ def main(argv=None) -> int:
     figs["osc_ph_min_ns"] = min(flop_f["rise"], flop_f["fall"])
     figs["osc_ph_tr_max_ns"] = max(flop_s["rise_transition"], flop_s["fall_transition"])
     figs["osc_ph_tr_min_ns"] = min(flop_f["rise_transition"], flop_f["fall_transition"])
-    gate_s = liberty.delay(libs["slow"], QMON_GATE, "Y", "A", SLEW_NS, WIRE_PF)
-    gate_f = liberty.delay(libs["fast"], QMON_GATE, "Y", "A", SLEW_NS, WIRE_PF)
-    figs["qmon_gate_max_ns"] = gate_s["rise"]
-    figs["qmon_gate_min_ns"] = gate_f["rise"]
-    figs["qmon_max_ns"] = gate_s["rise"] + cmp[("slow", 0.6)]["t025"]
-    figs["qmon_min_ns"] = gate_f["rise"] + fastest(cmp[("fast", 1.0)])
+    figs.update(gate)
+    figs["qmon_max_ns"] = gate["qmon_gate_max_ns"] + cmp[("slow", 0.6)]["t025"]
+    figs["qmon_min_ns"] = gate["qmon_gate_min_ns"] + fastest(cmp[("fast", 1.0)])
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
     print("# SDC (input delay -max -min, input transition -max -min):")
@@ -240,6 +287,8 @@ def main(argv=None) -> int:
         thi = figs.get(f"{tr}_max_ns", figs.get(f"{tr}_max_ns_slow"))
         tlo = figs.get(f"{tr}_min_ns", figs.get(f"{tr}_min_ns_fast"))
         print(f"#   {port}: {up(hi):.2f} {down(lo):.2f}, {up(thi):.2f} {down(tlo):.2f}")
+    print("# SDC (output delay -max against clk_ctl's falling edge):")
+    print(f"#   qmon_en -clock_fall: {up(figs['qmon_en_out_max_ns']):.2f}")
     return 0
 
 

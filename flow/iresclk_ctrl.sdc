@@ -62,14 +62,15 @@ set_input_delay -clock clk_ctl -max 1.29 [get_ports pk_high]
 set_input_delay -clock clk_ctl -min 0.21 [get_ports pk_high]
 set_input_transition -max 0.27 [get_ports {pk_high qmon_high}]
 set_input_transition -min 0.13 [get_ports {pk_high qmon_high}]
-# qmon_high: the same comparator clocked by qmon_clk = NOT clk_ctl while qmon_en (a kit
-# sg13g2_nor2b_1, A = clk_ctl, B_N = qmon_en), so on clk_ctl's FALLING edge: the nor2b's A
-# falling to Y rising (Liberty, 0.15 ns in and 10 fF out: slow 0.185 ns, fast 0.093 ns) and
-# the comparator over the monitor's range 0.6 to 1.0 V (slow at 0.6 V and 0.25 mV 0.897 ns;
-# fast at 1.0 V and 100 mV 0.267 ns less tau * ln(12) with tau = 22.3 ps, 0.212 ns):
-# 1.082 and 0.304 ns.
-set_input_delay -clock clk_ctl -clock_fall -max 1.09 [get_ports qmon_high]
-set_input_delay -clock clk_ctl -clock_fall -min 0.30 [get_ports qmon_high]
+# qmon_high: the same comparator clocked by qmon_clk = NOT clk_ctl while qmon_en (the IP's
+# gate qmon_gate, analog/qmon_gate_top.spice: a kit sg13g2_nor2b_1, A = clk_ctl, B_N =
+# qmon_en), so on clk_ctl's FALLING edge: the nor2b's A falling to Y rising (Liberty, 0.15 ns
+# in and 15 fF out, the comparator's clock of 13.4 fF and its wire: slow 0.236 ns, fast
+# 0.118 ns) and the comparator over the monitor's range 0.6 to 1.0 V (slow at 0.6 V and
+# 0.25 mV 0.897 ns; fast at 1.0 V and 100 mV 0.267 ns less tau * ln(12) with tau = 22.3 ps,
+# 0.212 ns): 1.133 and 0.330 ns.
+set_input_delay -clock clk_ctl -clock_fall -max 1.14 [get_ports qmon_high]
+set_input_delay -clock clk_ctl -clock_fall -min 0.32 [get_ports qmon_high]
 # osc_ph[1:0]: the phase sampler's Gray code, retimed on the analog side by one kit flop a
 # bit (sg13g2_dfrbpq_1) on clk_ctl's rising edge: its CLK to Q (Liberty, 0.15 ns of clock
 # transition, 10 fF), slow 0.350 ns (rising; falling 0.345), fast 0.163 ns; its Q's transition
@@ -101,3 +102,26 @@ set_false_path -hold -from [get_ports rst_n]
 # period is left outside for the wire and the receiving stage; min 0 keeps a hold check.
 set_output_delay -clock clk_ctl -max [expr {0.30 * $clk_period}] [all_outputs]
 set_output_delay -clock clk_ctl -min 0.0 [all_outputs]
+
+# qmon_en: the enable of the monitor comparator's clock gate qmon_gate (above; a kit
+# sg13g2_nor2b_1, qmon_clk = NOT (clk_ctl OR NOT qmon_en)), not a code that settles for a
+# cycle. qmon_en leaves its flop after clk_ctl's rising edge, while clk_ctl is high and A
+# holds the gate's output low whatever B_N does; the output can move only when A falls. So
+# qmon_en must have passed the cell's inner inverter (B_N to B) before clk_ctl's FALLING edge
+# reaches A, or the comparator's clock edge comes late or as a runt (its first or last
+# decision of a reading lost). The kit's Liberty gives no setup for a combinational cell; the
+# whole B_N to Y delay bounds the inverter's share from above: slow Liberty, 0.15 ns in, 15
+# fF out, the larger of rising (0.299 ns) and falling (0.204 ns). The wire adds its Elmore
+# delay: the 10 fF of set_load less the B_N pin's 2.1 fF is 47 um of Metal2 at the kit
+# platform's RC (2.54 ohm and 0.169 fF a micrometre), 119 ohm into 6.1 fF, 0.7 ps. Their sum,
+# 0.300 ns, rounded up: qmon_en must arrive 0.30 ns before clk_ctl's falling edge, which the
+# setup check below takes from the edge half a period (4.57 ns) after the launching rising
+# edge, less the setup uncertainty. The hold side stays on the rising edge (-min 0, as for
+# every output): qmon_en must change after clk_ctl has risen at the gate's A, which sits on
+# the clk_ctl net ahead of the logic's clock tree, so any qmon_en that leaves a flop of the
+# tree after the edge meets it. Figures: `python3 flow/input_delays.py --liberty-only`.
+# The first line, without -add_delay, replaces both of qmon_en's delays above (OpenSTA keeps
+# no rising-edge -max for it: its one setup check is the falling edge's); the second puts the
+# rising edge's -min back.
+set_output_delay -clock clk_ctl -clock_fall -max 0.30 [get_ports qmon_en]
+set_output_delay -clock clk_ctl -min 0.0 -add_delay [get_ports qmon_en]

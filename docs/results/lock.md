@@ -42,6 +42,20 @@ bench prints the code it read, one a clk_ctl cycle from enable, as a comment lin
 ...`), and a run whose code moves after the flag (a span of 2 states or a jump of 2) has no
 figures.
 
+A good run also prints the locked fb-to-ref edge offset as a comment line, not a row
+(`# fb_after_ref_ps = X: ...`): the time from the reference chain's divided edge (`ref`, the
+bbpfd input) to the oscillator chain's (`fb`), their rising crossings of vdd/2, as a circular
+mean over the locked tail's ref edges (measure.edge_offset: the nearest fb edge to each ref
+edge, modulo ref's period, so that an offset near zero whose edges jitter across ref's reads
+near zero; it refuses edges that are not one a comparison period or hold no fixed offset,
+and the summary then records why instead of a figure; tests/test_measure.py and
+tests/test_lock_bench.py on synthetic waves). The offset is a whole number of oscillator
+cycles set by the two chains' starting states; it places the phase sampler's samples
+against clk_ctl and its dummy's kick-back in the reference chain's cycle
+(docs/results/phase_sampler.md). A run without figures prints none. The summary records as
+well how often the monitor's enable qmon_en and its gated comparator clock changed in the
+run (both saved since the gate moved into the IP).
+
 What fails, and prints no figure (the bench exits 1; tests/test_lock_bench.py runs `analyse`
 and `main` on synthetic runs of each kind):
 - the phase not settled with 20 cycles to spare by cycle 60; every cycle from cycles_to_lock
@@ -103,7 +117,6 @@ benches/lock_table.py RUN_FOLDER...`:
 | slow_preset_1 | slow | +1 | 5 | 6 | 57 | 112.5 | 3 | 21 | -57.5 | 21.69 | 9.91 | 28 | 18.2 | schematic, cap_bank extracted |
 | fast_preset_-1 | fast | -1 | 22 | 21 | 15 | 118.7 | 2 | 20 | -49.1 | 20.78 | 9.30 | 28 | 17.9 | schematic, cap_bank extracted |
 | fast_preset_1 | fast | +1 | 22 | 23 | 15 | 118.5 | 2 | 20 | -48.7 | 20.78 | 4.60 | 28 | 18.3 | schematic, cap_bank extracted |
-# cost: 0.2 core-seconds (user+sys of this bench and of its finished child processes)
 
 Every lock row is met at every corner; the enabling edge came on the chain's count in all six
 runs (no run made again). The CI run of f8211fe an hour later gave the same figures (15.9 to
@@ -203,7 +216,6 @@ by `python3 benches/lock_table.py RUN_FOLDER...`:
 | slow_preset_1 | slow | +1 | 5 | 6 | 57 | 117.4 | 3 | 29 | -82.5 | 21.09 | 8.45 | 28 | 14.8 | schematic, cap_bank extracted |
 | tt_preset_-1 | tt | -1 | 13 | 12 | 30 | 120.2 | 2 | 28 | -78.3 | 19.48 | 10.61 | 28 | 14.3 | schematic, cap_bank extracted |
 | tt_preset_1 | tt | +1 | 13 | 14 | 30 | 119.8 | 4 | 29 | -78.4 | 19.48 | 5.07 | 28 | 14.1 | schematic, cap_bank extracted |
-# cost: 0.1 core-seconds (user+sys of this bench and of its finished child processes)
 
 Every lock row is met at every corner: lock_time 2 to 4 cycles, lock_flag_time 28 to 29
 (at most 30; rtl/lock_det.sv flags no earlier than 28 cycles after enable, so the margin is 1

@@ -46,11 +46,19 @@ ref_chain:  cml_buf - cml_div2 - cml2cmos - 4 x tspc_div2 - ref - ...
   later of the period's two samples: one new code a cycle.
 - **The dummy**: a kit inverter on `fb` clocks two more sa_cmp on the reference chain's taps
   (the same leaf, so the same taps). `fb` and `ref` then carry the same loads, and both
-  chains' dividers the same tap loads and the same kick-back at the same point of their
-  cycle; bbpfd compares `fb` and `ref`, so the chains stay matched up to their 218.75 MHz
-  outputs. The dummy samplers' outputs are left open (a sampler's output load does not reach
-  its inputs). A lighter dummy (unclocked samplers, or gate capacitance only) would save two
-  sa_cmp but leave one chain without the kick-back the other sees.
+  chains' dividers the same tap loads and the same kick-back (two samplers' evaluation and
+  precharge once a comparison period); bbpfd compares `fb` and `ref`, so the chains carry the
+  same loads up to their 218.75 MHz outputs. The kick-backs do not land at the same point of
+  the two chains' cycles: the samplers kick the oscillator chain's taps on `ref`'s edges, d
+  before `fb`'s own, and the dummy kicks the reference chain's on `fb`'s edges, d after
+  `ref`'s, where d is `fb`'s locked offset from `ref` (0.22 to 4.23 ns in the runs below, a
+  whole number of oscillator cycles set by the chains' starting states; section Timing of
+  the edges). They coincide only for d = 0 or half the comparison period: the dummy matches
+  the kicks in size and number, not in timing (what the difference costs the detector's
+  comparison was not measured). The dummy samplers' outputs are left open (a sampler's
+  output load does not reach its inputs). A lighter dummy (unclocked samplers, or gate
+  capacitance only) would save two sa_cmp but leave one chain without the kick-back the
+  other sees.
 
 ## The code
 
@@ -101,7 +109,13 @@ between two neighbours when the sampling edge sits on a latch transition.
   docs/results/div.md); three dividers carry them (both chains and the Q tank's dummy
   divider), some 0.50 mA, 0.59 mW at tt. The tails sit near their triode edge and draw less
   than their two bias units: 0.116 mA a divider at slow and 0.170 mA at fast at the chain's
-  margin point.
+  margin point. The tails' own current, read through a 0 V source in each in a scratch
+  transient of a copy of the front end (cml_buf from a 7 GHz stand-in, the divider, cml2cmos,
+  one tspc_div2, the taps loaded by two sa_cmp clocked at 218.75 MHz, the bias from an ideal
+  50 uA into a unit diode; schematic, nominal devices, 2026-12-20, averaged over one
+  comparison period), agrees: 0.171 mA a divider at tt (0.087 master, 0.084 slave), 0.158 at
+  slow, 0.182 at fast at 7.0 GHz. The phase sampler's netlist had said 0.21 mA a divider; it
+  now gives the 0.165 mA of the chain run.
 - Samplers, inverters, flops: 0.0736 mA at tt (88 uW), 0.0693 mA at slow, 0.0825 mA at fast
   (phase_sampler_ma, on their own supply source in the block bench).
 - The closed loop's supply power at tt (below): 20.17 mW (the row's limit 32 mW).
