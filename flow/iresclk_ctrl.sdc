@@ -38,9 +38,11 @@ set_load 0.010 [all_outputs]
 # -min the fast corner's (ff 1.26 V -40 C; fast Liberty, 1.32 V -40 C), each rounded outwards
 # to 10 ps; each timing session holds both corners to them. The transistor figures are from
 # `python3 flow/input_delays.py` at commit d059e33 (nominal devices, the schematics of
-# analog/; it prints every figure below; the same at 94e1674), the kit-cell figures from the kit's Liberty (flow/liberty.py). Each input's
-# transition (20 to 80 %, as the kit's Liberty counts it) is set from the same runs, -max
-# slow and -min fast, in place of a driving cell, whose delay OpenSTA would add again in part.
+# analog/; it prints every figure below; the same at 94e1674 and at 583a33d, which adds the
+# clock gate's figures below), the kit-cell figures from the kit's Liberty (flow/liberty.py).
+# Each input's transition (20 to 80 %, as the kit's Liberty counts it) is set from the same
+# runs, -max slow and -min fast, in place of a driving cell, whose delay OpenSTA would add
+# again in part.
 #
 # bb_early, bb_late: analog/bbpfd.spice's TSPC retiming flop clocked by clk_rt = clk_ctl
 # through two kit RC stages (its retiming edge lands near the middle of the comparison

@@ -90,11 +90,19 @@ kit-inverter load. The kit-cell figures are the kit's Liberty at 0.15 ns in and 
 |---|---|---|---|---|
 | bb_early, bb_late | bbpfd's TSPC retiming flop on clk_rt (clk_ctl through two kit RC stages), then 1 or 2 inverters: clk_rt rising to every change | 3.071 to 3.303 ns (tt 2.333 to 2.479) | 1.746 to 1.843 ns | 3.31 / 1.74 ns; 0.15 / 0.06 ns |
 | pk_high | sa_cmp on clk_ctl's rising edge, 0.5 to 0.8 V | 1.289 ns (0.45 V, 0.25 mV) | 0.274 ns at 100 mV less tau ln 12 (tau 22.9 ps): 0.217 ns | 1.29 / 0.21 ns; 0.27 / 0.13 ns |
-| qmon_high | kit nor2b (qmon_clk = NOT clk_ctl while qmon_en) and sa_cmp, 0.6 to 1.0 V: from clk_ctl's falling edge | 0.185 + 0.897 = 1.082 ns | 0.093 + 0.212 = 0.304 ns | -clock_fall 1.09 / 0.30 ns; 0.27 / 0.13 ns |
+| qmon_high | the IP's clock gate qmon_gate (a kit nor2b, qmon_clk = NOT clk_ctl while qmon_en; 15 fF out, the comparator's clock and its wire) and sa_cmp, 0.6 to 1.0 V: from clk_ctl's falling edge | 0.236 + 0.897 = 1.133 ns | 0.118 + 0.212 = 0.330 ns | -clock_fall 1.14 / 0.32 ns; 0.27 / 0.13 ns |
 | osc_ph[1:0] | a kit sg13g2_dfrbpq_1 a bit on clk_ctl's rising edge, CLK to Q | 0.350 ns | 0.163 ns | 0.36 / 0.16 ns; 0.08 / 0.02 ns |
 
 Before, one guess served all four: -max 2.74 ns (30 % of the period), -min 0.30 ns, from
 the rising edge. The detector's outputs come up to 0.56 ns later than that at slow.
+(qmon_high's row: `python3 flow/input_delays.py` at 583a33d, the other figures the same as
+at d059e33; its gate's delay was taken into 10 fF before, 0.185 / 0.093 ns, -clock_fall 1.09
+/ 0.30 ns.) One output has its own delay: qmon_en, the gate's enable, -clock_fall -max
+0.30 ns, the gate's B_N to Y delay at the slow Liberty (0.299 ns into 15 fF) and 0.7 ps of
+wire, so that it reaches the gate before clk_ctl's falling edge; its hold stays on the
+rising edge, -min 0 (flow/iresclk_ctrl.sdc;
+docs/failures/qmon-clock-gate-only-in-the-benches.md). The routed logic was not run again
+with these constraints here.
 
 ## DRC: antenna, fill and the density rules
 
