@@ -28,8 +28,9 @@
 *           carries one small inverter input instead of two sampler clocks.  Where the
 *           samples land against clk_ctl is not fixed: clk_ctl rises one tspc_div2 delay after
 *           every second rising fb edge, and fb's offset from ref, locked, is a whole number of
-*           oscillator cycles set by the two chains' starting states (2.78 ns at tt and 1.64 ns
-*           at slow in the lock bench's runs, docs/results/phase_sampler.md).  A sampler output
+*           oscillator cycles set by the two chains' starting states plus the I tank's locked
+*           phase lag behind the incoming clock (0.22 to 4.23 ns in the lock and block benches'
+*           runs, docs/results/phase_sampler.md and docs/results/lock.md).  A sampler output
 *           can thus change near a retiming edge.  Locked away from a boundary the code holds
 *           and a repeated decision leaves a sampler's output as it is; on a boundary one
 *           sampler's output may change from sample to sample, one bit, which the kit flop
@@ -55,9 +56,8 @@
 *           kick-back lands in the chain's cycle: the samplers kick the oscillator chain's taps
 *           on ref's edges (evaluation on the falling edge, precharge on the rising one), d
 *           before fb's own edges; the dummy kicks the reference chain's on fb's edges, d
-*           after ref's (d: fb's offset from ref when locked, a whole number of oscillator
-*           cycles that the chains' starting states set, 0.22 to 4.23 ns in the lock and block
-*           benches' runs, docs/results/phase_sampler.md; the comparison period T is 4.57 ns).
+*           after ref's (d: fb's offset from ref when locked, as above; the comparison
+*           period T is 4.57 ns).
 *           The kicks land at the same point of both chains' cycles only for d = 0 or T/2, so
 *           they are matched in size and number, not in their timing against each chain's
 *           edges (what that costs the detector's comparison was not measured).  The dummy

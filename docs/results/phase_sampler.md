@@ -51,9 +51,8 @@ ref_chain:  cml_buf - cml_div2 - cml2cmos - 4 x tspc_div2 - ref - ...
   same loads up to their 218.75 MHz outputs. The kick-backs do not land at the same point of
   the two chains' cycles: the samplers kick the oscillator chain's taps on `ref`'s edges, d
   before `fb`'s own, and the dummy kicks the reference chain's on `fb`'s edges, d after
-  `ref`'s, where d is `fb`'s locked offset from `ref` (0.22 to 4.23 ns in the runs below, a
-  whole number of oscillator cycles set by the chains' starting states; section Timing of
-  the edges). They coincide only for d = 0 or half the comparison period: the dummy matches
+  `ref`'s, where d is `fb`'s locked offset from `ref` (0.22 to 4.23 ns in the runs below;
+  section Timing of the edges). They coincide only for d = 0 or half the comparison period: the dummy matches
   the kicks in size and number, not in timing (what the difference costs the detector's
   comparison was not measured). The dummy samplers' outputs are left open (a sampler's
   output load does not reach its inputs). A lighter dummy (unclocked samplers, or gate
@@ -83,9 +82,12 @@ between two neighbours when the sampling edge sits on a latch transition.
 - Retiming: `clk_ctl` rises one tspc_div2 delay after every second rising `fb` edge. Where that
   lands against the samples is set by `fb`'s offset from `ref`, and that offset, locked, is a
   whole number of oscillator cycles fixed by the two divide-by-32 chains' starting states,
-  which nothing in the loop aligns: `fb` rose 2.78 ns (tt), 1.64 ns (slow) and 0.22 ns (fast)
-  after `ref` in the lock bench's runs below, and 3.95 / 3.21 / 4.23 ns in the block
-  bench's. So no choice of sampling edge keeps a sampler's output change away from the
+  which nothing in the loop aligns, plus the I tank's locked phase lag behind the incoming
+  clock (the chains' own delays match: in the lock bench's tt runs of ae129c3,
+  docs/results/lock.md, 1213.7 ps = 8 cycles and a lag of 178.2 degrees, 70.7 ps, to 0.1 ps,
+  and 1656.8 ps = 11 cycles and 217.1 degrees to 0.8 ps): `fb` rose 2.78 ns (tt), 1.64 ns
+  (slow) and 0.22 ns (fast) after `ref` in the lock bench's runs below, 1.21 and 1.66 ns in
+  those tt runs, and 3.95 / 3.21 / 4.23 ns in the block bench's. So no choice of sampling edge keeps a sampler's output change away from the
   retiming edge for every start. With the tt lock run's offset a change of a sampler's
   output would come some 0.2 ns before a `clk_ctl` edge (ref's falling edge 2.29 ns after its
   rising edge, the decision some 0.35 ns later, the `clk_ctl` edge a tspc_div2 delay of some
