@@ -101,8 +101,13 @@ at d059e33; its gate's delay was taken into 10 fF before, 0.185 / 0.093 ns, -clo
 0.30 ns, the gate's B_N to Y delay at the slow Liberty (0.299 ns into 15 fF) and 0.7 ps of
 wire, so that it reaches the gate before clk_ctl's falling edge; its hold stays on the
 rising edge, -min 0 (flow/iresclk_ctrl.sdc;
-docs/failures/qmon-clock-gate-only-in-the-benches.md). The routed logic was not run again
-with these constraints here.
+docs/failures/qmon-clock-gate-only-in-the-benches.md). With these constraints, `python3
+flow/run.py --workdir build/flow --cores 3` at commit 59a0207 (2026-12-20, 12 min 27 s, 22.6
+core-minutes, the machine shared) printed setup_slack_ns 1.6256 and hold_slack_ns 0.0776
+(the worst of slow, fast and their filled forms) and unconstrained_endpoints 0; on its routed
+netlist and parasitics OpenSTA (a session of its own with the SDC) gave qmon_en 2.93 ns
+(slow) and 3.64 ns (fast) of setup slack against clk_ctl's falling edge and 1.03 / 0.42 ns of
+hold slack against the rising edge, and qmon_high 3.57 / 3.43 ns of setup slack.
 
 ## DRC: antenna, fill and the density rules
 
