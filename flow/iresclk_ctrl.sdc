@@ -110,8 +110,10 @@ set_output_delay -clock clk_ctl -min 0.0 [all_outputs]
 # cycle. qmon_en leaves its flop after clk_ctl's rising edge, while clk_ctl is high and A
 # holds the gate's output low whatever B_N does; the output can move only when A falls. So
 # qmon_en must have passed the cell's inner inverter (B_N to B) before clk_ctl's FALLING edge
-# reaches A, or the comparator's clock edge comes late or as a runt (its first or last
-# decision of a reading lost). The kit's Liberty gives no setup for a combinational cell; the
+# reaches A, or the comparator's clock edge comes late or as a runt, which may leave the
+# comparator half-decided (with qmon_ctrl's default SETTLE = 4 the first and last gated edges
+# of a reading carry no decision that the search uses, but the check keeps the gated clock
+# clean for any SETTLE). The kit's Liberty gives no setup for a combinational cell; the
 # whole B_N to Y delay bounds the inverter's share from above: slow Liberty, 0.15 ns in, 15
 # fF out, the larger of rising (0.299 ns) and falling (0.204 ns). The wire adds its Elmore
 # delay: the 10 fF of set_load less the B_N pin's 2.1 fF is 47 um of Metal2 at the kit
