@@ -38,9 +38,11 @@ set_load 0.010 [all_outputs]
 # -min the fast corner's (ff 1.26 V -40 C; fast Liberty, 1.32 V -40 C), each rounded outwards
 # to 10 ps; each timing session holds both corners to them. The transistor figures are from
 # `python3 flow/input_delays.py` at commit d059e33 (nominal devices, the schematics of
-# analog/; it prints every figure below; the same at 94e1674), the kit-cell figures from the kit's Liberty (flow/liberty.py). Each input's
-# transition (20 to 80 %, as the kit's Liberty counts it) is set from the same runs, -max
-# slow and -min fast, in place of a driving cell, whose delay OpenSTA would add again in part.
+# analog/; it prints every figure below; the same at 94e1674 and at 583a33d, which adds the
+# clock gate's figures below), the kit-cell figures from the kit's Liberty (flow/liberty.py).
+# Each input's transition (20 to 80 %, as the kit's Liberty counts it) is set from the same
+# runs, -max slow and -min fast, in place of a driving cell, whose delay OpenSTA would add
+# again in part.
 #
 # bb_early, bb_late: analog/bbpfd.spice's TSPC retiming flop clocked by clk_rt = clk_ctl
 # through two kit RC stages (its retiming edge lands near the middle of the comparison
@@ -62,14 +64,15 @@ set_input_delay -clock clk_ctl -max 1.29 [get_ports pk_high]
 set_input_delay -clock clk_ctl -min 0.21 [get_ports pk_high]
 set_input_transition -max 0.27 [get_ports {pk_high qmon_high}]
 set_input_transition -min 0.13 [get_ports {pk_high qmon_high}]
-# qmon_high: the same comparator clocked by qmon_clk = NOT clk_ctl while qmon_en (a kit
-# sg13g2_nor2b_1, A = clk_ctl, B_N = qmon_en), so on clk_ctl's FALLING edge: the nor2b's A
-# falling to Y rising (Liberty, 0.15 ns in and 10 fF out: slow 0.185 ns, fast 0.093 ns) and
-# the comparator over the monitor's range 0.6 to 1.0 V (slow at 0.6 V and 0.25 mV 0.897 ns;
-# fast at 1.0 V and 100 mV 0.267 ns less tau * ln(12) with tau = 22.3 ps, 0.212 ns):
-# 1.082 and 0.304 ns.
-set_input_delay -clock clk_ctl -clock_fall -max 1.09 [get_ports qmon_high]
-set_input_delay -clock clk_ctl -clock_fall -min 0.30 [get_ports qmon_high]
+# qmon_high: the same comparator clocked by qmon_clk = NOT clk_ctl while qmon_en (the IP's
+# gate qmon_gate, analog/qmon_gate_top.spice: a kit sg13g2_nor2b_1, A = clk_ctl, B_N =
+# qmon_en), so on clk_ctl's FALLING edge: the nor2b's A falling to Y rising (Liberty, 0.15 ns
+# in and 15 fF out, the comparator's clock of 13.4 fF and its wire: slow 0.236 ns, fast
+# 0.118 ns) and the comparator over the monitor's range 0.6 to 1.0 V (slow at 0.6 V and
+# 0.25 mV 0.897 ns; fast at 1.0 V and 100 mV 0.267 ns less tau * ln(12) with tau = 22.3 ps,
+# 0.212 ns): 1.133 and 0.330 ns.
+set_input_delay -clock clk_ctl -clock_fall -max 1.14 [get_ports qmon_high]
+set_input_delay -clock clk_ctl -clock_fall -min 0.32 [get_ports qmon_high]
 # osc_ph[1:0]: the phase sampler's Gray code, retimed on the analog side by one kit flop a
 # bit (sg13g2_dfrbpq_1) on clk_ctl's rising edge: its CLK to Q (Liberty, 0.15 ns of clock
 # transition, 10 fF), slow 0.350 ns (rising; falling 0.345), fast 0.163 ns; its Q's transition
@@ -101,3 +104,28 @@ set_false_path -hold -from [get_ports rst_n]
 # period is left outside for the wire and the receiving stage; min 0 keeps a hold check.
 set_output_delay -clock clk_ctl -max [expr {0.30 * $clk_period}] [all_outputs]
 set_output_delay -clock clk_ctl -min 0.0 [all_outputs]
+
+# qmon_en: the enable of the monitor comparator's clock gate qmon_gate (above; a kit
+# sg13g2_nor2b_1, qmon_clk = NOT (clk_ctl OR NOT qmon_en)), not a code that settles for a
+# cycle. qmon_en leaves its flop after clk_ctl's rising edge, while clk_ctl is high and A
+# holds the gate's output low whatever B_N does; the output can move only when A falls. So
+# qmon_en must have passed the cell's inner inverter (B_N to B) before clk_ctl's FALLING edge
+# reaches A, or the comparator's clock edge comes late or as a runt, which may leave the
+# comparator half-decided (with qmon_ctrl's default SETTLE = 4 the first and last gated edges
+# of a reading carry no decision that the search uses, but the check keeps the gated clock
+# clean for any SETTLE). The kit's Liberty gives no setup for a combinational cell; the
+# whole B_N to Y delay bounds the inverter's share from above: slow Liberty, 0.15 ns in, 15
+# fF out, the larger of rising (0.299 ns) and falling (0.204 ns). The wire adds its Elmore
+# delay: the 10 fF of set_load less the B_N pin's 2.1 fF is 47 um of Metal2 at the kit
+# platform's RC (2.54 ohm and 0.169 fF a micrometre), 119 ohm into 6.1 fF, 0.7 ps. Their sum,
+# 0.300 ns, rounded up: qmon_en must arrive 0.30 ns before clk_ctl's falling edge, which the
+# setup check below takes from the edge half a period (4.57 ns) after the launching rising
+# edge, less the setup uncertainty. The hold side stays on the rising edge (-min 0, as for
+# every output): qmon_en must change after clk_ctl has risen at the gate's A, which sits on
+# the clk_ctl net ahead of the logic's clock tree, so any qmon_en that leaves a flop of the
+# tree after the edge meets it. Figures: `python3 flow/input_delays.py --liberty-only`.
+# The first line, without -add_delay, replaces both of qmon_en's delays above (OpenSTA keeps
+# no rising-edge -max for it: its one setup check is the falling edge's); the second puts the
+# rising edge's -min back.
+set_output_delay -clock clk_ctl -clock_fall -max 0.30 [get_ports qmon_en]
+set_output_delay -clock clk_ctl -min 0.0 -add_delay [get_ports qmon_en]
