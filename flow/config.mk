@@ -50,13 +50,21 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
 # Fill cells only: the platform's decap cells break the kit's rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-# No metal fill in the flow (USE_FILL unset): the platform's fill step (OpenROAD's
-# density_fill) places its shapes on a grid of its own and left most of the free room
-# between the routes empty (Metal2 28 % and Metal3 33 % against the kit's minimum of 35 %,
-# with shapes at the kit's filler limits). flow/run.py fills Metal1 to TopMetal2 itself on the
-# final GDS (flow/metal_fill.py); the flow's database, netlist and parasitics are the same
-# with or without the platform's fill (OpenRCX does not see fill shapes). The front end
-# (Activ, GatPoly) is not filled: see DRC_APART in flow/run.py.
+# The platform's metal fill (OpenROAD's density_fill) over the whole die: the flow's own step
+# passes no -area and fills only the core, which left the margin (17.5 um, 23.5 % of the die)
+# empty, so USE_FILL stays unset and flow/density_fill.tcl, the flow's hook after that step,
+# runs the same command with -area set to the die. With the platform's rules file (its
+# fill.json: Metal1 to Metal5 shapes of 2 x 5 um only, 1.2 um apart and 1.0 um from other
+# metal) the whole die ended at Metal1 26.7 %, Metal2 16.6 %, Metal3 19.7 %, Metal4 32.2 %,
+# below the kit's 35 % (docs/results/flow.md). flow/fill.json is the same file with the
+# kit's own filler limits on Metal1 to Metal3 (rules MnFil.a1, a2: 1 to 5 um wide; MnFil.b,
+# MnFil.c: 0.42 um to other fill and to drawn metal), 5 um squares and then bars 1 um wide
+# along the layer's routes, and on Metal4 and Metal5 squares 1 um apart (0.42 um took them
+# past the 60 % maximum); TopMetal1 and TopMetal2 as the platform's. The platform sets its
+# file unconditionally after this one, hence `override`. The front end (Activ, GatPoly) is
+# filled after the flow by the kit's own filler (flow/run.py).
+export POST_DENSITY_FILL_TCL = $(FLOW_DIR)density_fill.tcl
+override export FILL_CONFIG = $(FLOW_DIR)fill.json
 
 # Settings that change no result of the flow, only its time (the stages' databases have the
 # same hashes with and without them, docs/results/flow.md): no metrics reports between the

@@ -243,15 +243,36 @@ def rules_of(text: str) -> list[str]:
     return [r for c in read_deck(text)[1] for r in c.rules]
 
 
+def outputs(text: str) -> list[str]:
+    """Every rule name that a deck's text outputs, read by its `.output("NAME"` alone (not
+    by the deck's form, as rules_of reads it)."""
+    return OUTPUT.findall(text)
+
+
+def check_parts(text: str, parts: list[str]) -> None:
+    """The parts hide no rule of the deck and run none twice: every `.output("NAME"` of the
+    deck is in exactly one part, and a part outputs nothing else."""
+    want = outputs(text)
+    got = [r for part in parts for r in outputs(part)]
+    if sorted(got) != sorted(want):
+        lost = sorted(set(want) - set(got))
+        twice = sorted({r for r in got if got.count(r) > want.count(r)})
+        raise SplitFailed(f"the parts do not output the deck's rules once each (missing: "
+                          f"{', '.join(lost) or 'none'}; more than once: {', '.join(twice) or 'none'})")
+
+
 def write_parts(deck: Path, out: Path, n: int) -> list[Path]:
-    """The parts of the kit's deck written into folder out (sg13g2_maximal_K.drc)."""
+    """The parts of the kit's deck written into folder out (sg13g2_maximal_K.drc), each rule
+    of the deck in one part (check_parts)."""
     try:
         text = deck.read_text()
     except OSError as exc:
         raise SplitFailed(f"the kit's deck {deck} is unreadable ({exc})")
     out.mkdir(parents=True, exist_ok=True)
     paths = []
-    for k, part in enumerate(split(text, n)):
+    parts = split(text, n)
+    check_parts(text, parts)
+    for k, part in enumerate(parts):
         f = out / f"{deck.stem}_{k + 1}.drc"
         # after the deck's first line, its magic comment
         first, _, rest = part.partition("\n")

@@ -3,22 +3,25 @@ and judged on what it leaves.
 
   1. OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2, flow/config.mk with
      flow/iresclk_ctrl.sdc): synthesis (Yosys, read_slang), floorplan, placement, clock tree
-     (on PLACE_CORES threads at most), routing, the final GDS (no metal fill).
-  2. The metal fill (flow/metal_fill.py): floating fill on the kit's filler datatype of
-     Metal1 to TopMetal2, drawn into a copy of the final GDS (6_final_fill.gds), every
-     metal's global density inside the kit's limits; steps 3 and 5 judge that GDS.
+     (on PLACE_CORES threads at most), routing, the platform's metal fill of Metal1 to
+     TopMetal2 over the whole die (OpenROAD's density_fill through the flow's hook,
+     flow/density_fill.tcl, with the kit's filler limits, flow/fill.json), the final GDS.
+  2. The front-end fill: the kit's own filler (its KLayout script filler.py, Activ and
+     GatPoly only) on that GDS, which it fills inside a seal ring's hole: a frame on EdgeSeal
+     along the die's edge is drawn into a scratch copy for it and taken out of its output
+     again (frontend_fill), 6_final_fill.gds; steps 3 and 5 judge that GDS.
   3. Timing (flow/sta.tcl in openroad, one session a corner): the routed database with the
      flow's OpenRCX parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
      Liberty, the SDC with its 5 % derate, and again with the parasitics extracted with the
-     fill grounded (flow/fill_rc.tcl: the flow's extraction does not see the fill; grounded,
-     it bounds what the floating fill adds); the worst setup and hold slack of the four. The
-     slow session also writes the routed netlist as CDL for LVS.
+     metal fill grounded (flow/fill_rc.tcl: the flow's extraction does not see the fill;
+     grounded, it bounds what the floating fill adds); the worst setup and hold slack of the
+     four. The slow session also writes the routed netlist as CDL for LVS.
   4. Power: the logic bench on the routed netlist in Icarus with the kit's cell models
      (benches/logic/bench.py --gate: every case, cold_start into its VCD), read by OpenSTA at
      the typical Liberty (1.20 V, 25 C) with the flow's parasitics.
   5. The kit's KLayout DRC deck on the filled GDS (run_drc.py: every rule table in one
      process, the antenna deck, the density deck; the extra rules, sg13g2_maximal.drc, in
-     EXTRA_PARTS processes of flow/drc_split.py), and its LVS deck (run_lvs.py
+     up to EXTRA_PARTS processes of flow/drc_split.py), and its LVS deck (run_lvs.py
      --run_mode=deep) of that GDS against the CDL (the flow's own `make lvs` fails as
      installed).
 Steps 3 to 5 run side by side once the fill exists: the DRC's processes on all threads but
@@ -28,26 +31,28 @@ flow_hold, flow_route, flow_drc, flow_lvs, logic_power):
   setup_slack_ns, hold_slack_ns   worst over both corners, with and without the fill, every
                                   path group
   route_violations                the detailed router's last count
-  drc_errors                      items of the DRC reports, the antenna deck's included, but
-                                  the two front-end global density minimums (AFil.g, GFil.g),
-                                  which are printed apart as drc_frontend_density (see
-                                  count_drc); drc_antenna is the antenna deck's share of
-                                  drc_errors
+  drc_errors                      every item of every DRC report, whatever its rule (see
+                                  count_drc); drc_antenna and drc_density are the antenna
+                                  deck's and the density rules' shares of it
   lvs_errors                      unmatched items of the LVS
   power_mw                        typical, at 109.375 MHz
 and unconstrained_endpoints, gate_failures, unannotated_pins and cells beside them (no
 power_mw unless the gate-level run passed and every pin has its activity, no slack while an
 endpoint is unconstrained or the count of unconstrained endpoints is missing). A step that
-can't run, or a report that can't be read, ends the bench with a non-zero exit and no figure.
+can't run, or a report that can't be read, ends the bench with a non-zero exit and no figure;
+so does a DRC report that holds no rule, a rule that a deck's log says it ran and its report
+lacks, or a density deck whose report and table of densities disagree (check_rules,
+check_density).
 Each step's wall time, core time and threads go to the standard error and to profile.csv
 in the run folder (the flow's own stages from its logs), and so do each timing session's
-slacks and each metal's fill and density (6_final_fill.gds.fill.txt).
+slacks, each layer's global density from the density deck's table, and the items of each
+rule that has any.
 No corner of the transistor models bears on it (no_corners in signoff/iresclk.toml).
 
 Run: python3 flow/run.py [--workdir DIR] [--cores N] [--plot PNG]
   (workdir defaults to $SIGNOFF_DIR, else build/flow; N threads at most at any time, for
-  openroad, the fill's and the DRC's processes and the rest, default 2; --plot draws the
-  routed logic from the filled GDS).
+  openroad, the DRC's processes and the rest, default 2; --plot draws the routed logic from
+  the filled GDS).
 """
 from __future__ import annotations
 
@@ -85,12 +90,17 @@ ORFS_LOGS = "orfs/logs/ihp-sg13g2/" + DESIGN + "/base"
 # a step that runs longer than this is a failure, not a figure (the longest takes about 6
 # minutes on 2 threads)
 STEP_LIMIT_S = 1800
-# The kit's rules of minimum global density that only a whole chip's front end meets: Activ
-# and GatPoly over the whole chip after the kit's own front-end filler (filler.py), which
-# fills only inside a seal ring. The metal fill (flow/metal_fill.py) covers Metal1 to
-# TopMetal2, so their density rules (M1.j to M5.j, M1.k to M5.k, TM1.c, TM1.d, TM2.c, TM2.d,
-# the local M1Fil.h to M5Fil.k) count as errors.
-DRC_APART = ("AFil.g", "GFil.g")
+# The kit's front-end filler (its KLayout script filler.py, which runs the macro
+# sg13g2_filler_ActGatP.lym): it fills Activ and GatPoly inside a seal ring's hole
+# (EdgeSeal.holes), so it runs on a scratch copy of the final GDS that holds a frame on
+# EdgeSeal (39/0) along the die's edge, FRAME_UM wide, and the frame is taken out of its
+# output again (frontend_fill).
+FILLER = KLAYOUT_TECH / "scripts/filler.py"
+EDGESEAL = (39, 0)
+FILLER_LAYERS = {(1, 22), (5, 22)}    # Activ:filler and GatPoly:filler
+# half the filler's widest space to other filler (GFil.c, 0.80 um; AFil.b, 0.42 um), so that
+# a neighbour's fill across the block's edge keeps the space too
+FRAME_UM = 0.4
 # The kit's extra-rule deck, run in parts of its own (flow/drc_split.py): in one process it
 # took 5.5 to 7.5 minutes on one thread, and it can start only once the final GDS exists.
 EXTRA_DECK = KLAYOUT_TECH / "drc/rule_decks/sg13g2_maximal.drc"
@@ -200,31 +210,104 @@ def flow(work: Path, cores: int) -> Path:
     return res
 
 
-def metal_fill(work: Path, res: Path, cores: int) -> Path:
-    """flow/metal_fill.py on the flow's final GDS (one process a layer, `cores` at most):
-    the filled GDS that the DRC and the LVS judge, with its report and its boxes beside it."""
-    out = work / "6_final_fill.gds"
-    for f in (out, Path(str(out) + ".fill.txt"), Path(str(out) + ".boxes.txt")):
-        if f.exists():
-            f.unlink()
-    run([sys.executable, HERE / "metal_fill.py", res / "6_final.gds", out, "--jobs", cores],
-        work / "fill.log", name="metal_fill", threads=cores)
-    for f in (out, Path(str(out) + ".boxes.txt")):
-        if not f.is_file():
-            raise FlowFailed(f"the metal fill left no {f.name}")
+def layer_counts(gds: Path) -> dict:
+    """(layer, datatype): the number of shapes of a GDS's one top cell, its hierarchy
+    flattened; a GDS that can't be read or has no single top cell is an error."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise FlowFailed(f"{gds.name} can't be read ({exc})")
+    if len(ly.top_cells()) != 1:
+        raise FlowFailed(f"{gds.name} has {len(ly.top_cells())} top cells, not one")
+    top = ly.top_cell()
+    out = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        n = sum(1 for _ in top.begin_shapes_rec(li).each())
+        if n:
+            out[(info.layer, info.datatype)] = n
     return out
 
 
-def fill_rc(work: Path, res: Path, filled: Path) -> Path:
-    """flow/fill_rc.tcl: the routed design's parasitics with the fill grounded."""
+def frame(gds: Path, out: Path) -> None:
+    """A copy of the final GDS with a frame on EdgeSeal along the die's edge (the die is
+    the flow's outline, 189/4, and the layout's extent), FRAME_UM wide: its hole is what the
+    kit's filler fills. A GDS that already holds EdgeSeal or filler shapes, or whose extent
+    is not its outline, is an error."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    for lay in (EDGESEAL, *FILLER_LAYERS):
+        li = ly.find_layer(*lay)
+        if li is not None and not top.begin_shapes_rec(li).at_end():
+            raise FlowFailed(f"{gds.name} already holds shapes on {lay[0]}/{lay[1]}")
+    li = ly.find_layer(189, 4)
+    die = kdb.Region(top.begin_shapes_rec(li)).bbox() if li is not None else kdb.Box()
+    if die.empty() or die != top.bbox():
+        raise FlowFailed(f"{gds.name}: its outline {die} is not its extent {top.bbox()}")
+    m = int(round(FRAME_UM / ly.dbu))
+    top.shapes(ly.layer(*EDGESEAL)).insert(kdb.Region(die) - kdb.Region(die.enlarged(-m, -m)))
+    ly.write(str(out))
+
+
+def unframe(gds: Path, out: Path) -> None:
+    """The filler's output without the frame (every EdgeSeal shape of the top cell)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    ly.top_cell().shapes(ly.layer(*EDGESEAL)).clear()
+    ly.write(str(out))
+
+
+def check_frontend_fill(before: dict, after: dict) -> None:
+    """The front-end fill added shapes on Activ:filler and GatPoly:filler and changed no other
+    layer (shape counts of layer_counts, before and after)."""
+    changed = sorted(k for k in set(before) | set(after)
+                     if k not in FILLER_LAYERS and before.get(k) != after.get(k))
+    if changed:
+        raise FlowFailed(f"the front-end fill changed layers {changed}")
+    empty = sorted(k for k in FILLER_LAYERS if not after.get(k))
+    if empty:
+        raise FlowFailed(f"the front-end fill drew nothing on {empty}")
+
+
+def frontend_fill(work: Path, res: Path) -> Path:
+    """The kit's filler (filler.py, Activ and GatPoly only) on the flow's final GDS, which
+    holds the platform's metal fill already: 6_final_fill.gds, the GDS that the DRC and the
+    LVS judge."""
+    out = work / "6_final_fill.gds"
+    framed = work / "6_final_framed.gds"
+    filled = work / "6_final_framed_filled.gds"
+    for f in (out, framed, filled):
+        if f.exists():
+            f.unlink()
+    before = layer_counts(res / "6_final.gds")
+    frame(res / "6_final.gds", framed)
+    # filler.py finds its macro under $PDK_ROOT/$PDK
+    run(["klayout", "-n", "sg13g2", "-zz", "-r", FILLER, "-rd", f"output_file={filled}",
+         "-rd", "no_metal", "-rd", "no_topmetal", framed], work / "frontend_fill.log",
+        env={"PDK_ROOT": str(PDK.parent), "PDK": PDK.name}, name="frontend_fill")
+    if not filled.is_file():
+        raise FlowFailed("the kit's filler wrote no GDS")
+    unframe(filled, out)
+    check_frontend_fill(before, layer_counts(out))
+    framed.unlink()
+    filled.unlink()
+    return out
+
+
+def fill_rc(work: Path, res: Path) -> Path:
+    """flow/fill_rc.tcl: the routed design's parasitics with the metal fill grounded."""
     rules = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/rcx_patterns.rules"
     spef = work / "6_final_fill.spef"
     if spef.exists():
         spef.unlink()
     run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", HERE / "fill_rc.tcl"],
         work / "fill_rc.log", name="fill_rc",
-        env={"FLOW_RESULTS": str(res), "FILL_BOXES": str(filled) + ".boxes.txt",
-             "RCX_RULES": str(rules), "FILL_SPEF": str(spef)})
+        env={"FLOW_RESULTS": str(res), "RCX_RULES": str(rules), "FILL_SPEF": str(spef)})
     if not spef.is_file():
         raise FlowFailed("the extraction with the fill grounded wrote no SPEF")
     return spef
@@ -360,12 +443,33 @@ def drc_shares(cores: int) -> tuple[int, int]:
     return max(1, cores), min(EXTRA_PARTS, max(1, cores - len(DRC_RUNS)))
 
 
+# Rules that the kit's decks run but write into their report only when they find something
+# (so a clean run leaves no category for them): in the rule tables MIM.gR (a chip's total MIM
+# area over its maximum) and Seal.l (shapes outside a seal ring, judged only where there is
+# one); in the density deck every density rule, global and local, which check_density judges
+# against the deck's own table of densities in its log instead.
+DENSITY_GLOBAL = {"AFil.g": ("Activ", "min"), "AFil.g1": ("Activ", "max"),
+                  "GFil.g": ("GatPoly", "min"),
+                  **{f"M{n}.{r}": (f"Metal{n}", lim) for n in range(1, 6)
+                     for r, lim in (("j", "min"), ("k", "max"))},
+                  **{f"TM{n}.{r}": (f"TopMetal{n}", lim) for n in (1, 2)
+                     for r, lim in (("c", "min"), ("d", "max"))},
+                  "LBE.i": ("LBE", "max")}
+# over any window of 800 x 800 um inside the chip
+DENSITY_LOCAL = ("AFil.g2", "AFil.g3", *(f"M{n}Fil.{r}" for n in range(1, 6) for r in "hk"))
+FINDINGS_ONLY = {"main": {"MIM.gR", "Seal.l"},
+                 "antenna": set(),
+                 "density": set(DENSITY_GLOBAL) | set(DENSITY_LOCAL)}
+
+
 def drc(work: Path, gds: Path, cores: int) -> dict:
     """The kit's DRC deck on the filled GDS in KLayout processes of one thread each, side by
     side (drc_shares): every rule table, the antenna deck and the density deck (DRC_RUNS,
-    each a run_drc.py) and the extra-rule deck in parts (drc_extra). A run that does not
-    finish, a deck that failed or left no log, or a report that can't be read is an error.
-    Returns count_drc's figures over every report."""
+    each a run_drc.py) and the extra-rule deck in parts (extra_part). A run that does not
+    finish, a deck that failed or left no log, a report that can't be read or holds no rule,
+    a rule that a deck's log says it ran and its report lacks (check_rules), or a density
+    deck whose report and table disagree (check_density) is an error. Returns count_drc's
+    figures over every report, with the density deck's table."""
     out = work / "drc"
     if out.exists():
         shutil.rmtree(out)
@@ -376,6 +480,7 @@ def drc(work: Path, gds: Path, cores: int) -> dict:
         decks = drc_split.write_parts(EXTRA_DECK, out / "extra_decks", parts)
     except drc_split.SplitFailed as exc:
         raise FlowFailed(f"the extra-rule deck could not be cut into parts: {exc}")
+    table = {}
 
     def kit_run(name: str, switches: list, logs: list) -> Path:
         folder = out / name
@@ -385,11 +490,13 @@ def drc(work: Path, gds: Path, cores: int) -> dict:
              f"--topcell={DESIGN}", f"--run_dir={folder}", "--mp=1", "--density_thr=1",
              *switches], log, name=f"drc_{name}", ok=(0, 1))
         check_drc_run(log.read_text(errors="replace"), folder, gds.stem, logs)
-        # one deck's report, or the merged report of several
-        report = folder / (f"{gds.stem}_{DESIGN}_{logs[0]}.lyrdb" if len(logs) == 1
-                           else f"{gds.stem}_{DESIGN}_full.lyrdb")
+        report = folder / f"{gds.stem}_{DESIGN}_{logs[0]}.lyrdb"
         if not report.is_file():
             raise FlowFailed(f"the DRC run {name} left no report {report.name}")
+        text = (folder / f"{gds.stem}_{DESIGN}_{logs[0]}.log").read_text(errors="replace")
+        check_rules(name, text, report)
+        if name == "density":
+            table.update(check_density(text, report))
         return report
 
     jobs = [lambda r=r: kit_run(*r) for r in DRC_RUNS[:1]]
@@ -400,7 +507,9 @@ def drc(work: Path, gds: Path, cores: int) -> dict:
         errors = [f.exception() for f in futures if f.exception() is not None]
     if errors:
         raise errors[0]
-    return count_drc([f.result() for f in futures])
+    figs = count_drc([f.result() for f in futures])
+    figs["density_table"] = table
+    return figs
 
 
 def extra_part(out: Path, gds: Path, k: int, deck: Path) -> Path:
@@ -419,7 +528,10 @@ def extra_part(out: Path, gds: Path, k: int, deck: Path) -> Path:
         out / f"{name}.out", name=f"drc_extra_{k + 1}")
     if not log.is_file() or "DRC run for maximum ruleSet completed" not in log.read_text(errors="replace"):
         raise FlowFailed(f"part {k + 1} of the extra-rule deck did not finish ({log.name})")
-    missing = set(drc_split.rules_of(deck.read_text())) - report_rules(report)
+    rules = set(drc_split.rules_of(deck.read_text()))
+    if not rules:
+        raise FlowFailed(f"part {k + 1} of the extra-rule deck holds no rule")
+    missing = rules - report_rules(report)
     if missing:
         raise FlowFailed(f"part {k + 1} of the extra-rule deck reports no "
                          f"{', '.join(sorted(missing))}")
@@ -442,6 +554,81 @@ def check_drc_run(text: str, out: Path, stem: str, logs: list) -> None:
             raise FlowFailed(f"the DRC deck {deck} left no log ({f.name})")
 
 
+def ran_rules(text: str) -> list[str]:
+    """The rules that a deck's log says it ran: its lines 'Executing rule NAME' and
+    'Executing rules NAME and NAME'."""
+    out = []
+    for m in re.finditer(r"Executing rules? (\S+)(?: and (\S+))?\s*$", text, re.M):
+        out += [r for r in m.groups() if r]
+    return out
+
+
+def check_rules(name: str, text: str, report: Path) -> None:
+    """The DRC run `name` ran rules and its report holds them: a log that names no rule, a
+    report with no rule in it, or a rule the log ran that the report lacks (but those of
+    FINDINGS_ONLY[name]) is an error. A rule is held by a category of its name, or of its
+    name and a suffix (the antenna deck's Ant.b_Metal1 for Ant.b), in any case (the kit's
+    tables log seal.b for Seal.b)."""
+    ran = ran_rules(text)
+    if not ran:
+        raise FlowFailed(f"the DRC deck {name} names no rule that it ran in its log")
+    held = {r.lower() for r in report_rules(report)}
+    held.discard("")
+    if not held:
+        raise FlowFailed(f"{report.name}: the DRC deck {name}'s report holds no rule")
+    skip = {r.lower() for r in FINDINGS_ONLY[name]}
+    missing = sorted({r for r in ran if r.lower() not in skip and r.lower() not in held
+                      and not any(h.startswith(r.lower() + "_") for h in held)})
+    if missing:
+        raise FlowFailed(f"{report.name}: the DRC deck {name} ran {', '.join(missing[:8])}"
+                         f"{' and more' if len(missing) > 8 else ''} but its report lacks them")
+
+
+DENSITY_ROW = re.compile(r"^.*?: (\w+)\s+Density % =\s*([\d.]+)%\s*\[(.*)\]\s*$", re.M)
+# the table's figures carry two decimals: a density this close to its limit may fall on
+# either side of it
+DENSITY_TOL = 0.005
+
+
+def check_density(text: str, report: Path) -> dict:
+    """The density deck's table of densities in its log, held against its report. Every
+    rule of DENSITY_GLOBAL and DENSITY_LOCAL must be among the rules it ran; every layer of
+    DENSITY_GLOBAL must have its density and limits in the table; and each global rule must
+    have an item in the report exactly where the table puts its layer beyond its limit (a
+    deck that computed nothing, or a report that lost a finding, fails). Returns the table:
+    layer: (density %, min % or None, max % or None)."""
+    ran = set(ran_rules(text))
+    lost = [r for r in (*DENSITY_GLOBAL, *DENSITY_LOCAL) if r not in ran]
+    if lost:
+        raise FlowFailed(f"the density deck did not run {', '.join(lost)}")
+    table = {}
+    for m in DENSITY_ROW.finditer(text):
+        lims = dict(re.findall(r"(Min|Max) = ([\d.]+)%", m.group(3)))
+        table[m.group(1)] = (float(m.group(2)), float(lims["Min"]) if "Min" in lims else None,
+                             float(lims["Max"]) if "Max" in lims else None)
+    missing = sorted({lay for lay, _ in DENSITY_GLOBAL.values()} - set(table))
+    if missing:
+        raise FlowFailed(f"the density deck's log has no density of {', '.join(missing)}")
+    fired = {}
+    items = read_report(report).find("items")
+    for it in ([] if items is None else items.findall("item")):
+        rule = (it.findtext("category") or "").strip("'")
+        fired[rule] = fired.get(rule, 0) + 1
+    for rule, (lay, side) in DENSITY_GLOBAL.items():
+        d, lo, hi = table[lay]
+        lim = lo if side == "min" else hi
+        if lim is None:
+            raise FlowFailed(f"the density deck's table gives {lay} no {side}imum ({rule})")
+        beyond = d - lim if side == "max" else lim - d
+        if abs(beyond) <= DENSITY_TOL:
+            continue
+        if (beyond > 0) != (rule in fired):
+            raise FlowFailed(f"the density deck's report and its table disagree on {rule}: "
+                             f"{lay} {d:.2f} % against its {side}imum {lim:.2f} %, "
+                             f"{fired.get(rule, 0)} items")
+    return table
+
+
 def read_report(report: Path) -> ET.Element:
     try:
         root = ET.parse(report).getroot()
@@ -459,24 +646,30 @@ def report_rules(report: Path) -> set:
 
 
 def count_drc(reports: list[Path]) -> dict:
-    """Figures of KLayout report databases together: errors (every item but those of
-    DRC_APART), antenna (the antenna deck's items, rules Ant.*, inside errors) and
-    frontend_density (the items of DRC_APART). The antenna deck's rules must be in a report
-    (it ran), whether or not they fired."""
-    figs = dict(errors=0, antenna=0, frontend_density=0)
+    """Figures of KLayout report databases together: errors (every item of every report,
+    whatever its rule), antenna (the antenna deck's items, rules Ant.*) and density (the
+    density rules' items, DENSITY_GLOBAL and DENSITY_LOCAL), both inside errors, and
+    by_rule (rule: items, for every rule with an item). A report with no rule in it is an
+    error, and the antenna deck's rules must be in a report (it ran), whether or not they
+    fired."""
+    figs = dict(errors=0, antenna=0, density=0, by_rule={})
     names = set()
+    density = set(DENSITY_GLOBAL) | set(DENSITY_LOCAL)
     for report in reports:
         root = read_report(report)
-        names |= report_rules(report)
+        rules = report_rules(report) - {""}
+        if not rules:
+            raise FlowFailed(f"{report}: the report holds no rule")
+        names |= rules
         items = root.find("items")
         for it in ([] if items is None else items.findall("item")):
             rule = (it.findtext("category") or "").strip("'")
-            if rule in DRC_APART:
-                figs["frontend_density"] += 1
-                continue
             figs["errors"] += 1
+            figs["by_rule"][rule] = figs["by_rule"].get(rule, 0) + 1
             if rule.startswith("Ant."):
                 figs["antenna"] += 1
+            if rule in density:
+                figs["density"] += 1
     if not {"Ant.a", "Ant.i"} <= names:
         raise FlowFailed(f"{', '.join(str(r) for r in reports)}: the antenna deck's rules are "
                          f"not in the report")
@@ -530,13 +723,13 @@ def count_lvs(lvsdb: Path) -> int:
 
 
 def schedule(work: Path, res: Path, cores: int) -> dict:
-    """Everything after the flow. The metal fill first (its layers side by side), then side
-    by side: the DRC of the filled GDS on all threads but one (drc_shares), and on that one
-    the timing sessions (the flow's parasitics, then the fill's grounded ones from fill_rc),
-    the LVS of the filled GDS and the gate-level run with its power session, one after
-    another. With one core, all of it one step at a time. Returns the figures; the first
-    step that failed raises once every step has ended."""
-    filled = metal_fill(work, res, cores)
+    """Everything after the flow. The front-end fill first (the kit's filler, one thread),
+    then side by side: the DRC of the filled GDS on all threads but one (drc_shares), and on
+    that one the timing sessions (the flow's parasitics, then the metal fill's grounded ones
+    from fill_rc), the LVS of the filled GDS and the gate-level run with its power session,
+    one after another. With one core, all of it one step at a time. Returns the figures; the
+    first step that failed raises once every step has ended."""
+    filled = frontend_fill(work, res)
     figs = {}
 
     def timing_chain() -> dict:
@@ -546,7 +739,7 @@ def schedule(work: Path, res: Path, cores: int) -> dict:
             raise FlowFailed("the routed netlist was not written as CDL")
         out = {"cells": len(re.findall(r"^X", cdl.read_text(), re.M))}
         sessions = {"slow": slow, "fast": sta(work, res, "fast")}
-        spef = fill_rc(work, res, filled)
+        spef = fill_rc(work, res)
         for corner in ("slow", "fast"):
             sessions[f"{corner}_fill"] = sta(work, res, corner, {"STA_SPEF": str(spef)},
                                              name=f"{corner}_fill")
@@ -641,8 +834,11 @@ def main(argv=None) -> int:
         return 1
     for k, (setup, hold) in figs.pop("slack_by_session").items():
         print(f"flow: timing {k}: setup {setup:+.4f} ns, hold {hold:+.4f} ns", file=sys.stderr)
-    for line in Path(str(work / "6_final_fill.gds") + ".fill.txt").read_text().splitlines()[1:]:
-        print(f"flow: fill: {line}", file=sys.stderr)
+    for lay, (d, lo, hi) in figs.pop("drc_density_table").items():
+        lims = ", ".join(f"{k} {v:.2f} %" for k, v in (("min", lo), ("max", hi)) if v is not None)
+        print(f"flow: density: {lay} {d:.2f} % ({lims})", file=sys.stderr)
+    for rule, n in sorted(figs.pop("drc_by_rule").items()):
+        print(f"flow: drc: {rule} {n}", file=sys.stderr)
     # the power is a figure only when its activity is whole: the case passed on the routed
     # netlist and every pin was annotated from its VCD
     power = figs.pop("power_mw")

@@ -1,6 +1,7 @@
 """flow/run.py: what it reads from the flow's, the timer's, the DRC's and the LVS's reports;
-flow/unconstrained.tcl, flow/liberty.py, flow/logic_current.py, flow/metal_fill.py,
-flow/drc_split.py and the SDC's kit-cell figures."""
+flow/unconstrained.tcl, flow/liberty.py, flow/logic_current.py, flow/drc_split.py, the
+fill's rules (flow/fill.json, flow/density_fill.tcl) and the front-end fill, and the SDC's
+kit-cell figures."""
 import math
 import re
 import subprocess
@@ -14,7 +15,6 @@ sys.path.insert(0, str(ROOT / "flow"))
 import drc_split  # noqa: E402
 import liberty  # noqa: E402
 import logic_current as lc  # noqa: E402
-import metal_fill  # noqa: E402
 import run as flow_run  # noqa: E402
 
 RDB = """<?xml version="1.0" encoding="utf-8"?>
@@ -57,16 +57,20 @@ def test_route_log_without_count_fails():
         flow_run.route_violations("[INFO DRT-0195] Start detailed routing.\n")
 
 
-def test_drc_counts_all_but_the_front_end_density(tmp_path):
+def test_drc_counts_every_item(tmp_path):
+    """Every item counts, whatever its rule: the front end's and the metals' global density
+    minimums as much as a spacing rule; the antenna and density shares inside the count."""
     tmp = tmp_path
-    assert flow_run.count_drc([write_rdb(tmp, [])]) == dict(errors=0, antenna=0, frontend_density=0)
-    # the two front-end global minimums apart, the metals' global minimum counted
+    zero = dict(errors=0, antenna=0, density=0, by_rule={})
+    assert flow_run.count_drc([write_rdb(tmp, [])]) == zero
     got = flow_run.count_drc([write_rdb(tmp, ["AFil.g", "GFil.g", "M1.j"])])
-    assert got == dict(errors=1, antenna=0, frontend_density=2)
+    assert got == dict(errors=3, antenna=0, density=3, by_rule={"AFil.g": 1, "GFil.g": 1, "M1.j": 1})
     got = flow_run.count_drc([write_rdb(tmp, ["M1.b", "Ant.a", "M1.b", "Ant.i", "AFil.g"])])
-    assert got == dict(errors=4, antenna=2, frontend_density=1)
+    assert got == dict(errors=5, antenna=2, density=1,
+                       by_rule={"M1.b": 2, "Ant.a": 1, "Ant.i": 1, "AFil.g": 1})
     # a rule the report does not describe counts as an error
     assert flow_run.count_drc([write_rdb(tmp, ["X.a"])])["errors"] == 1
+    assert not hasattr(flow_run, "DRC_APART")
 
 
 def test_drc_counts_every_report(tmp_path):
@@ -76,13 +80,27 @@ def test_drc_counts_every_report(tmp_path):
     # the extra rules' parts: no antenna deck of their own
     b = write_rdb(tmp_path / "b", ["M2Fil.b", "M2Fil.b", "LU.a"], antenna="")
     for order in ([a, b], [b, a]):
-        assert flow_run.count_drc(order) == dict(errors=4, antenna=0, frontend_density=1)
+        got = flow_run.count_drc(order)
+        assert (got["errors"], got["antenna"], got["density"]) == (5, 0, 1)
+        assert got["by_rule"] == {"M1.b": 1, "AFil.g": 1, "M2Fil.b": 2, "LU.a": 1}
     assert flow_run.report_rules(b) == {"AFil.g", "GFil.g", "M1.j", "M1.b"}
 
 
 def test_drc_without_the_antenna_deck_fails(tmp_path):
     with pytest.raises(flow_run.FlowFailed, match="antenna"):
         flow_run.count_drc([write_rdb(tmp_path, ["M1.b"], antenna="")])
+
+
+def test_drc_report_with_no_rule_fails(tmp_path):
+    """A report with no rule in it (a deck that computed nothing) is not a clean one."""
+    empty = tmp_path / "empty.lyrdb"
+    empty.write_text("<report-database><categories></categories><items/></report-database>")
+    (tmp_path / "a").mkdir()
+    with pytest.raises(flow_run.FlowFailed, match="no rule"):
+        flow_run.count_drc([write_rdb(tmp_path / "a", []), empty])
+    log = "x : Executing rule M1.a\n"
+    with pytest.raises(flow_run.FlowFailed, match="holds no rule"):
+        flow_run.check_rules("main", log, empty)
 
 
 @pytest.mark.parametrize("text", [None, "<report-database><items>", "<other/>"])
@@ -126,6 +144,126 @@ def test_drc_runs_are_every_deck():
     assert set(main) == {"--disable_extra_rules", "--no_density"}
     assert not any(sw.startswith(("--table", "--no_feol", "--no_beol", "--no_offgrid", "--no_angle",
                                   "--no_recommended", "--precheck")) for sw in switches)
+
+
+def _cats(tmp_path, rules, items=(), name="r.lyrdb"):
+    """A report database with categories `rules` and one item for each of `items`."""
+    f = tmp_path / name
+    cats = "".join(f"<category><name>'{r}'</name></category>" for r in rules)
+    f.write_text(f"<report-database><categories>{cats}</categories><items>"
+                 + "".join(item(r) for r in items) + "</items></report-database>")
+    return f
+
+
+STAMP = "2026-12-20 22:03:30 +0000: Memory Usage (417812K) : "
+
+
+def test_ran_rules():
+    log = "".join(STAMP + ln + "\n" for ln in (
+        "Starting 5.6 Activ:filler table", "Executing rule AFil.c1", "Executing rule seal.b_psd",
+        "Executing rules Ant.b and Ant.e", "Executing rule Padb.f"))
+    assert flow_run.ran_rules(log) == ["AFil.c1", "seal.b_psd", "Ant.b", "Ant.e", "Padb.f"]
+    assert flow_run.ran_rules(STAMP + "Tiling mode is enabled for Seal.l rule.\n") == []
+
+
+def test_drc_rules_ran_are_in_the_report(tmp_path):
+    """Each rule a deck's log says it ran must be in its report, by its name or its name and
+    a suffix, in any case; only the rules that write on a finding alone may be missing."""
+    log = "".join(STAMP + f"Executing rule {r}\n" for r in ("NW.b", "seal.b_psd", "MIM.gR", "Seal.l"))
+    log += STAMP + "Executing rules Ant.b and Ant.e\n"
+    held = _cats(tmp_path, ["NW.b", "Seal.b_psd", "Ant.b_Metal1", "Ant.e_Metal1"])
+    flow_run.check_rules("main", log, held)
+    # a rule that ran and left no category
+    with pytest.raises(flow_run.FlowFailed, match="NW.b"):
+        flow_run.check_rules("main", log, _cats(tmp_path, ["Seal.b_psd", "Ant.b_Metal1", "Ant.e_Metal1"],
+                                               name="lost.lyrdb"))
+    # MIM.gR and Seal.l only in the rule tables' run
+    with pytest.raises(flow_run.FlowFailed, match="MIM.gR, Seal.l"):
+        flow_run.check_rules("antenna", log, held)
+    # a log that names no rule: the deck ran nothing
+    with pytest.raises(flow_run.FlowFailed, match="names no rule"):
+        flow_run.check_rules("main", STAMP + "Starting IHP-SG13G2 DRC rules.\n", held)
+    # a prefix of a rule name is not the rule
+    with pytest.raises(flow_run.FlowFailed, match="NW.b1"):
+        flow_run.check_rules("main", STAMP + "Executing rule NW.b1\n", held)
+
+
+def density_log(densities=None, rules=None, drop=()):
+    """A density deck's log as the kit's deck writes it: its rules run, then its table."""
+    dens = {"Activ": (30.87, 35.0, 55.0), "GatPoly": (19.46, 15.0, None),
+            **{f"Metal{n}": (48.0, 35.0, 60.0) for n in range(1, 6)},
+            "TopMetal1": (38.4, 25.0, 70.0), "TopMetal2": (37.2, 25.0, 70.0),
+            "LBE": (0.0, None, 20.0), **(densities or {})}
+    rules = rules if rules is not None else [*flow_run.DENSITY_GLOBAL, *flow_run.DENSITY_LOCAL,
+                                             "Slt.i_M1"]
+    out = [STAMP + f"Executing rule {r}" for r in rules]
+    out += [STAMP + "Total Area     = 82900.81 um^2"]
+    for lay, (d, lo, hi) in dens.items():
+        if lay in drop:
+            continue
+        lims = ",  ".join(f"{k} = {v:.2f}%" for k, v in (("Min", lo), ("Max", hi)) if v is not None)
+        out += [STAMP + f"{lay:<10s} Area      = 1.00 \u00b5m\u00b2",
+                STAMP + f"{lay:<10s} Density % = {d:5.2f}%  [{lims}]", STAMP]
+    return "\n".join(out) + "\n"
+
+
+def test_density_table_against_its_report(tmp_path):
+    """The density deck's table in its log: each global rule has an item exactly where its
+    layer lies beyond its limit (Activ at 30.87 % below 35 %: AFil.g)."""
+    report = _cats(tmp_path, ["AFil.g", "Slt.i_M1"], ["AFil.g"])
+    table = flow_run.check_density(density_log(), report)
+    assert table["Activ"] == (30.87, 35.0, 55.0)
+    assert table["GatPoly"] == (19.46, 15.0, None) and table["LBE"] == (0.0, None, 20.0)
+    assert len(table) == 10
+    flow_run.check_rules("density", density_log(), report)
+    # above a maximum, and below a minimum on a metal
+    report = _cats(tmp_path, ["AFil.g", "M5.k", "M2.j", "Slt.i_M1"], ["AFil.g", "M5.k", "M2.j"])
+    flow_run.check_density(density_log({"Metal5": (61.2, 35.0, 60.0), "Metal2": (34.1, 35.0, 60.0)}),
+                           report)
+    # within the table's rounding of its limit: either way
+    for items in ([], ["GFil.g"]):
+        flow_run.check_density(density_log({"Activ": (40.0, 35.0, 55.0), "GatPoly": (15.0, 15.0, None)}),
+                               _cats(tmp_path, ["Slt.i_M1", *items], items))
+
+
+@pytest.mark.parametrize("case,what", [
+    ("lost_item", "disagree on AFil.g"), ("extra_item", "disagree on M3.j"),
+    ("no_table", "no density of"), ("no_layer", "no density of TopMetal2"),
+    ("rule_not_run", "did not run M4Fil.h"), ("nothing_ran", "did not run AFil.g")])
+def test_density_deck_that_computed_nothing_fails(tmp_path, case, what):
+    log, items = density_log(), ["AFil.g"]
+    if case == "lost_item":
+        items = []
+    elif case == "extra_item":
+        items = ["AFil.g", "M3.j"]
+    elif case == "no_table":
+        log = log.split(STAMP + "Total Area")[0]
+    elif case == "no_layer":
+        log = density_log(drop=("TopMetal2",))
+    elif case == "rule_not_run":
+        log = density_log(rules=[r for r in (*flow_run.DENSITY_GLOBAL, *flow_run.DENSITY_LOCAL)
+                                 if r != "M4Fil.h"])
+    elif case == "nothing_ran":
+        log = density_log(rules=[])
+    with pytest.raises(flow_run.FlowFailed, match=what):
+        flow_run.check_density(log, _cats(tmp_path, ["Slt.i_M1", *items], items))
+
+
+def test_density_rules_are_the_decks():
+    """The density rules that the bench holds the deck to are the ones the kit's density
+    deck runs (its 'Executing rule' lines, the metals' loops written out)."""
+    deck = (flow_run.KLAYOUT_TECH / "drc/rule_decks/density.drc").read_text()
+    said = set(re.findall(r"Executing rule ([A-Za-z0-9._#{}]+)", deck))
+    expand = {"M#{met_no}.j": [f"M{n}.j" for n in range(2, 6)],
+              "M#{met_no}.k": [f"M{n}.k" for n in range(2, 6)],
+              "M#{metalfiller_no}Fil.h": [f"M{n}Fil.h" for n in range(1, 6)],
+              "M#{metalfiller_no}Fil.k": [f"M{n}Fil.k" for n in range(1, 6)],
+              "Slt.i_#{met_abbrev}": []}
+    names = {r for s in said for r in expand.get(s, [s])}
+    assert names == set(flow_run.DENSITY_GLOBAL) | set(flow_run.DENSITY_LOCAL)
+    # and the table names each layer that a global rule judges
+    for lay, _ in flow_run.DENSITY_GLOBAL.values():
+        assert f"log_layer_density(logger, '{lay}'," in deck
 
 
 def test_sta_lines():
@@ -447,16 +585,65 @@ def test_logic_current_file():
     assert mean * lc.VDD == pytest.approx(float(m.group(1)), rel=1e-3)
 
 
-# ----------------------------------------------------------------------------- metal fill
-def _gds(tmp_path, size_um, shapes=(), name="a.gds"):
-    """A GDS of one top cell: a die outline (layer 189/4, as the flow's cells carry) of
-    size_um square and shapes (layer, datatype, x1, y1, x2, y2 in um)."""
+# ----------------------------------------------------------------------------- fill
+def test_fill_rules_are_the_kits():
+    """flow/fill.json, the platform's fill step's rules: every shape and space inside the
+    kit's filler rules, as its decks hold them (the extra rules' MnFil.a1 and MnFil.b,
+    TMnFil.a and TMnFil.b written into the deck; MnFil.a2, MnFil.c, TMnFil.a1, TMnFil.c from
+    the rule file that run_drc.py gives the tables)."""
+    import json
+    fill = json.loads((ROOT / "flow/fill.json").read_text())["layers"]
+    platform = json.loads((Path(flow_run.os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+                           / "platforms/ihp-sg13g2/fill.json").read_text())["layers"]
+    rules = json.loads((flow_run.KLAYOUT_TECH.parent / "python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+                       .read_text())["drc_rules"]
+    deck = flow_run.EXTRA_DECK.read_text()
+
+    def deck_value(layer, check):
+        m = re.search(rf"{layer}_filler\.ext_{check}\(([\d.]+)\.um", deck)
+        assert m, (layer, check)
+        return float(m.group(1))
+
+    assert set(fill) == set(platform) == {f"Metal{n}" for n in range(1, 6)} | {"TopMetal1", "TopMetal2"}
+    for name, lay in fill.items():
+        assert (lay["layer"], lay["datatype"]) == (platform[name]["layer"], 0)
+        f = lay["non-opc"]
+        assert f["datatype"] == 22
+        assert len(f["width"]) == len(f["height"]) > 0
+        if name.startswith("Metal"):
+            lo, hi, c = deck_value(name, "width"), rules["MFil_a2"], rules["MFil_c"]
+        else:
+            n = name[-1]
+            lo, hi, c = deck_value(name, "width"), rules[f"TM{n}Fil_a1"], rules[f"TM{n}Fil_c"]
+        assert all(lo <= v <= hi for v in f["width"] + f["height"]), name
+        assert f["space_to_fill"] >= deck_value(name, "space"), name
+        assert f["space_to_non_fill"] >= c, name
+        if name.startswith("TopMetal"):
+            assert lay == platform[name]
+
+
+def test_fill_edge_is_half_the_widest_fill_space():
+    import json
+    fill = json.loads((ROOT / "flow/fill.json").read_text())["layers"]
+    widest = max(lay["non-opc"]["space_to_fill"] for lay in fill.values())
+    m = re.search(r"^set EDGE_UM ([\d.]+)$", (ROOT / "flow/density_fill.tcl").read_text(), re.M)
+    assert m and float(m.group(1)) == widest / 2
+    config = (ROOT / "flow/config.mk").read_text()
+    assert re.search(r"^export POST_DENSITY_FILL_TCL = \$\(FLOW_DIR\)density_fill.tcl$", config, re.M)
+    assert re.search(r"^override export FILL_CONFIG = \$\(FLOW_DIR\)fill.json$", config, re.M)
+    assert not re.search(r"^\s*export USE_FILL", config, re.M)
+
+
+def _gds(tmp_path, size_um, shapes=(), name="6_final.gds", outline=True):
+    """A GDS of one top cell: a die outline (189/4, as the flow's GDS carries) of size_um
+    square and shapes (layer, datatype, x1, y1, x2, y2 in um)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell("top")
+    top = ly.create_cell(flow_run.DESIGN)
     s = int(round(size_um * 1000))
-    top.shapes(ly.layer(189, 4)).insert(kdb.Box(0, 0, s, s))
+    if outline:
+        top.shapes(ly.layer(189, 4)).insert(kdb.Box(0, 0, s, s))
     for lay, dt, *xy in shapes:
         top.shapes(ly.layer(lay, dt)).insert(kdb.Box(*[int(round(v * 1000)) for v in xy]))
     f = tmp_path / name
@@ -464,157 +651,67 @@ def _gds(tmp_path, size_um, shapes=(), name="a.gds"):
     return f
 
 
-def _room(f, k):
+def test_frame_for_the_kits_filler(tmp_path):
+    """The frame on EdgeSeal: the die less FRAME_UM at each side is its one hole."""
     import klayout.db as kdb
+    src = _gds(tmp_path, 40.0, [(8, 0, 1.0, 1.0, 39.0, 2.0)])
+    out = tmp_path / "framed.gds"
+    flow_run.frame(src, out)
     ly = kdb.Layout()
-    ly.read(str(f))
-    top = ly.top_cell()
-    return metal_fill.LayerRoom(ly, top, top.bbox(), metal_fill.LAYERS[k])
+    ly.read(str(out))
+    ring = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*flow_run.EDGESEAL)))
+    m = flow_run.FRAME_UM
+    assert ring.area() * 1e-6 == pytest.approx(40.0 ** 2 - (40.0 - 2 * m) ** 2, rel=1e-9)
+    # (GDS has no holes: the ring is written cut, and merges back to one)
+    holes = [p for p in ring.merged().each() if p.holes()]
+    assert len(holes) == 1 and holes[0].holes() == 1
+    assert kdb.Polygon(list(holes[0].each_point_hole(0))).bbox() == kdb.Box(400, 400, 39600, 39600)
+    assert flow_run.layer_counts(out) == {(189, 4): 1, (8, 0): 1, flow_run.EDGESEAL: 1}
+    back = tmp_path / "back.gds"
+    flow_run.unframe(out, back)
+    assert flow_run.layer_counts(back) == flow_run.layer_counts(src)
 
 
-def test_fill_on_an_empty_layer_known_area(tmp_path):
-    """An empty Metal4 on a die of 54.2 um at the densest rung (gap 0.42, 5 um pieces): the
-    die less 0.21 um at its edge, cut every 5.42 um from its origin, leaves per side one
-    piece of 4.79 um and nine of 5 um."""
-    room = _room(_gds(tmp_path, 54.2), 3)
-    fill = room.fill(0.42, 0.42)
-    assert fill.area() * 1e-6 == pytest.approx(49.79 ** 2, rel=1e-9)
-    assert fill.count() == 100
-    widths = sorted({round(p.bbox().width() * 1e-3, 3) for p in fill.each()})
-    assert widths == [4.79, 5.0]
-    drawn, total = room.density(fill)
-    assert drawn == 0.0 and total == pytest.approx(49.79 ** 2 / 54.2 ** 2, rel=1e-9)
-    # a wider gap: fewer, sparser pieces
-    assert room.fill(0.42, 2.0).area() < 0.75 * fill.area()
+@pytest.mark.parametrize("case", ["sealed", "filled", "no_outline", "outline_short"])
+def test_frame_refuses_a_gds_it_cannot_frame(tmp_path, case):
+    shapes = {"sealed": [(39, 0, 0.0, 0.0, 40.0, 1.0)], "filled": [(1, 22, 5.0, 5.0, 8.0, 8.0)],
+              "no_outline": [(8, 0, 0.0, 0.0, 1.0, 1.0)], "outline_short": [(8, 0, 0.0, 0.0, 41.0, 1.0)]}
+    src = _gds(tmp_path, 40.0, shapes[case], outline=case != "no_outline")
+    with pytest.raises(flow_run.FlowFailed):
+        flow_run.frame(src, tmp_path / "framed.gds")
 
 
-def test_fill_keeps_its_rules(tmp_path):
-    """Around drawn Metal2 wires and a pin, every rung's fill keeps the kit's filler rules:
-    width 1 to 5 um, 0.42 um apart, its rung's space from drawn metal."""
+def test_frontend_fill_changes_only_the_filler_layers():
+    before = {(1, 0): 10, (8, 0): 5, (189, 4): 1}
+    flow_run.check_frontend_fill(before, {**before, (1, 22): 3, (5, 22): 2})
+    with pytest.raises(flow_run.FlowFailed, match="changed layers"):
+        flow_run.check_frontend_fill(before, {**before, (1, 22): 3, (5, 22): 2, (8, 0): 4})
+    with pytest.raises(flow_run.FlowFailed, match="changed layers"):
+        flow_run.check_frontend_fill(before, {**before, (1, 22): 3, (5, 22): 2, (39, 0): 1})
+    with pytest.raises(flow_run.FlowFailed, match="nothing on"):
+        flow_run.check_frontend_fill(before, {**before, (1, 22): 3})
+
+
+def test_frontend_fill_by_the_kits_filler(tmp_path):
+    """The kit's filler.py on an empty die of 40 um: Activ and GatPoly filler inside the
+    frame's hole only, nothing else changed, the frame gone."""
     import klayout.db as kdb
-    wires = [(10, 0, 10.0, 0.0, 10.5, 60.0), (10, 0, 0.0, 30.0, 60.0, 30.3),
-             (10, 0, 20.0, 20.0, 20.3, 20.3), (10, 2, 40.0, 40.0, 41.0, 41.0),
-             (10, 0, 33.0, 5.0, 33.2, 5.9)]
-    room = _room(_gds(tmp_path, 60.0, wires), 1)
-    drawn = room.drawn
-    for space, gap in ((0.42, 0.42), (0.714, 0.504), (2.1, 2.94)):
-        fill = room.fill(space, gap)
-        assert fill.count() > 20
-        assert fill.width_check(1000).count() == 0
-        assert fill.space_check(420).count() == 0
-        assert fill.with_bbox_max(5001, None).count() == 0
-        assert drawn.separation_check(fill, int(round(space * 1000))).count() == 0
-        assert (fill & drawn.sized(int(round(space * 1000)) - 1)).is_empty()
-        # nothing within half the fill space of the die's edge
-        inner = kdb.Region(kdb.Box(210, 210, 60000 - 210, 60000 - 210))
-        assert (fill - inner).is_empty()
-
-
-def test_fill_takes_the_sparsest_rung_at_the_target(tmp_path):
-    f = _gds(tmp_path, 60.0)
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(f))
-    top = ly.top_cell()
-    got = metal_fill.choose(ly, top, top.bbox(), metal_fill.LAYERS[4])
-    assert got["total"] >= metal_fill.TARGET
-    room = _room(f, 4)
-    k = got["rung"]
-    assert k > 0
-    fs, fg = metal_fill.LADDER[k - 1]
-    assert room.density(room.fill(0.42 * fs, 0.42 * fg))[1] < metal_fill.TARGET
-
-
-def test_fill_gds_writes_fill_report_and_boxes(tmp_path):
-    import klayout.db as kdb
-    src = _gds(tmp_path, 60.0, [(8, 0, 0.0, 0.0, 60.0, 1.0), (134, 0, 0.0, 20.0, 60.0, 30.0)])
-    out = tmp_path / "filled.gds"
-    assert metal_fill.main([str(src), str(out)]) == 0
+    res = tmp_path / "res"
+    res.mkdir()
+    _gds(res, 40.0, [(8, 0, 1.0, 1.0, 39.0, 2.0)])
+    out = flow_run.frontend_fill(tmp_path, res)
+    counts = flow_run.layer_counts(out)
+    assert counts[(1, 22)] > 10 and counts[(5, 22)] > 5
+    assert {k: v for k, v in counts.items() if k not in flow_run.FILLER_LAYERS} == \
+        {(189, 4): 1, (8, 0): 1}
     ly = kdb.Layout()
     ly.read(str(out))
     top = ly.top_cell()
-    rows = {ln.split()[0]: ln.split() for ln in Path(str(out) + ".fill.txt").read_text().splitlines()
-            if not ln.startswith("#")}
-    assert set(rows) == {lay.name for lay in metal_fill.LAYERS}
-    a = 60.0 ** 2 * 1e6
-    for lay in metal_fill.LAYERS:
-        fill = kdb.Region(top.begin_shapes_rec(ly.layer(lay.gds, metal_fill.FILL_DT)))
-        drawn = kdb.Region(top.begin_shapes_rec(ly.layer(lay.gds, 0)))
-        assert float(rows[lay.name][5]) == pytest.approx((fill.area() + drawn.area()) / a, abs=1e-4)
-        assert lay.min_density < float(rows[lay.name][5]) < lay.max_density
-    # the drawn shapes are unchanged and nothing but the fill was added
-    assert kdb.Region(top.begin_shapes_rec(ly.layer(8, 0))).area() == 60000 * 1000
-    boxes = Path(str(out) + ".boxes.txt").read_text().splitlines()
-    assert boxes[0] == "dbu 0.001"
-    area = {}
-    for ln in boxes[1:]:
-        name, *xy = ln.split()
-        x1, y1, x2, y2 = map(int, xy)
-        area[name] = area.get(name, 0) + (x2 - x1) * (y2 - y1)
-    for lay in metal_fill.LAYERS:
-        fill = kdb.Region(top.begin_shapes_rec(ly.layer(lay.gds, metal_fill.FILL_DT)))
-        assert area[lay.name] == fill.area()
-    # the layers side by side give the same fill
-    out2 = tmp_path / "filled2.gds"
-    assert metal_fill.main([str(src), str(out2), "--jobs", "2"]) == 0
-    assert Path(str(out2) + ".fill.txt").read_text().splitlines()[1:] == \
-        Path(str(out) + ".fill.txt").read_text().splitlines()[1:]
-
-
-@pytest.mark.parametrize("case", ["missing", "garbled", "filled", "two_tops"])
-def test_fill_refuses_bad_input(tmp_path, case, capsys):
-    import klayout.db as kdb
-    src = tmp_path / "in.gds"
-    if case == "garbled":
-        src.write_text("not a GDS\n")
-    elif case == "filled":
-        src = _gds(tmp_path, 20.0, [(10, 22, 1.0, 1.0, 3.0, 3.0)])
-    elif case == "two_tops":
-        ly = kdb.Layout()
-        for n in ("a", "b"):
-            ly.create_cell(n).shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
-        ly.write(str(src))
-    out = tmp_path / "out.gds"
-    assert metal_fill.main([str(src), str(out)]) == 1
-    assert not out.exists() and not Path(str(out) + ".boxes.txt").exists()
-    assert "metal_fill:" in capsys.readouterr().err
-
-
-def test_fill_grid_check():
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    metal_fill.check_grid(ly, kdb.Region(kdb.Box(0, 0, 1000, 1005)), "x")
-    with pytest.raises(metal_fill.FillFailed, match="grid"):
-        metal_fill.check_grid(ly, kdb.Region(kdb.Box(0, 0, 1000, 1002)), "x")
-
-
-def test_fill_rules_are_the_kits():
-    """The fill's rules against the kit's DRC rule values (its JSON, where the deck takes
-    them from there)."""
-    import json
-    rules = json.loads((flow_run.KLAYOUT_TECH / "drc/rule_decks/sg13g2_tech_default.json")
-                       .read_text())["drc_rules"]
-    metals = [lay for lay in metal_fill.LAYERS if lay.name.startswith("Metal")]
-    tops = [lay for lay in metal_fill.LAYERS if lay.name.startswith("TopMetal")]
-    assert len(metals) == 5 and len(tops) == 2
-    for lay in metals:
-        assert lay.space_drawn == rules["MFil_c"] and lay.max_width == rules["MFil_a2"]
-        assert lay.min_density == rules["Mn_j"] == rules["M1_j"]
-        assert lay.max_density == rules["Mn_k"] == rules["M1_k"]
-    for lay, n in zip(tops, (1, 2)):
-        assert lay.min_width == rules[f"TM{n}Fil_a"] and lay.max_width == rules[f"TM{n}Fil_a1"]
-        assert lay.space_fill == rules[f"TM{n}Fil_b"] and lay.space_drawn == rules[f"TM{n}Fil_c"]
-        assert lay.space_trans == rules[f"TM{n}Fil_d"]
-        assert lay.min_density == rules[f"TM{n}_c"] and lay.max_density == rules[f"TM{n}_d"]
-    # the deck's own figures for Metal1 to Metal5 (MnFil.a1, MnFil.b, MnFil.d in the extra
-    # rules, written into the deck)
-    deck = flow_run.EXTRA_DECK.read_text()
-    for lay in metals:
-        n = lay.name[-1]
-        assert f"Metal{n}_filler.ext_width({lay.min_width}.um)" in deck
-        assert f"Metal{n}_filler.ext_space({lay.space_fill}.um)" in deck
-        assert f"Metal{n}_filler.ext_separation(TRANS, {lay.space_trans}.um)" in deck
+    inner = kdb.Region(kdb.Box(400, 400, 39600, 39600))
+    for lay in flow_run.FILLER_LAYERS:
+        fill = kdb.Region(top.begin_shapes_rec(ly.layer(*lay)))
+        assert (fill - inner).is_empty()
+    assert not (tmp_path / "6_final_framed.gds").exists()
 
 
 # ----------------------------------------------------------------------------- DRC parts
@@ -717,6 +814,19 @@ def test_split_of_the_kits_deck(tmp_path):
             if c.kind == "derive":
                 have.add(c.name)
     assert sorted(seen) == sorted(all_rules)
+
+
+def test_split_parts_hide_no_rule():
+    """The parts together output each of the deck's rules once, read by the rules' outputs
+    alone: a part that lost a rule, or a rule in two parts, fails the split."""
+    parts = drc_split.split(DECK, 2)
+    drc_split.check_parts(DECK, parts)
+    lost = [p.replace('end.().output("R4", "rule four: E")', "end.()") for p in parts]
+    with pytest.raises(drc_split.SplitFailed, match="missing: R4"):
+        drc_split.check_parts(DECK, lost)
+    with pytest.raises(drc_split.SplitFailed, match="more than once: R1"):
+        drc_split.check_parts(DECK, parts + ['-> do\nend.().output("R1", "again")\n'])
+    assert drc_split.outputs(DECK) == ["R1", "R2", "R3", "R4"]
 
 
 @pytest.mark.parametrize("case", ["whole", "unfinished", "rule_missing"])
