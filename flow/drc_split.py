@@ -3,9 +3,16 @@
 with the deck's whole set-up, a share of its rules and only the layer derivations that those
 rules need.
 
-Why: the deck is one KLayout script of some 570 layer derivations and 270 rules, on one
-thread (KLayout's threads do not shorten its deep mode), and it can start only once the final
-GDS exists: at 5.5 to 6 minutes it was the flow bench's tail (docs/results/flow.md).
+Why (time alone; the parts run the deck's own rules, every one once, see below): the deck is
+one KLayout script of some 570 layer derivations and 272 rules, on one thread (KLayout's
+threads do not shorten its deep mode), and it can start only once the final GDS exists. The
+kit's runner has no way to share it out: run_drc.py --mp=N runs each rule table, the
+antenna, the density and this deck each in a process of its own, so this deck stays one
+process. On the filled layout of the routed logic (docs/results/flow.md) it took 361 s in
+one process, and the kit's whole parallel run (run_drc.py --mp=4 --antenna) 397 s, this
+deck 391 s of it; in 4 parts side by side 91 to 106 s each (381 core-s against 357). The
+bench on 8 threads gives the DRC 7: the rule tables' run (122 s) beside the 4 parts and the
+antenna and density decks, about 4 minutes less on its critical path than the deck whole.
 
 How the deck is read: its set-up (switches, report, helper classes) runs to the line
 `$start_time = Time.now`; after it, every statement at the left margin is one of
@@ -22,7 +29,10 @@ the DRC then fails, and never runs a part short.
 
 The parts' reports together hold the same items as the deck's one report: each rule is
 evaluated once, in one part, from the same derivations (docs/results/flow.md compares the
-counts of each rule on a layout with planted errors).
+counts of each rule on a layout with planted errors). Each split is checked (check_parts):
+every `.output("NAME"` of the kit's deck, read by that alone and not by the deck's form, is
+in exactly one part, or the DRC fails; and each part's report must hold each of its rules
+(flow/run.py).
 """
 from __future__ import annotations
 

@@ -102,11 +102,13 @@ FILLER_LAYERS = {(1, 22), (5, 22)}    # Activ:filler and GatPoly:filler
 # a neighbour's fill across the block's edge keeps the space too
 FRAME_UM = 0.4
 # The kit's extra-rule deck, run in parts of its own (flow/drc_split.py): in one process it
-# took 5.5 to 7.5 minutes on one thread, and it can start only once the final GDS exists.
+# took 6 minutes on one thread (361 s, and 391 s in the kit's own parallel run, run_drc.py
+# --mp=4, whose other decks end well before it), and it can start only once the final GDS
+# exists; in 4 parts side by side, 91 to 106 s each (docs/results/flow.md).
 EXTRA_DECK = KLAYOUT_TECH / "drc/rule_decks/sg13g2_maximal.drc"
 # Its parts at most: the latch-up rule LU.a alone (200 steps of growing the NWell ties by
-# 0.1 um inside the NWell) takes some 2 minutes, which no cut shortens; the rest in the other
-# parts finishes beside it.
+# 0.1 um inside the NWell) takes 1.5 to 2 minutes, which no cut shortens; the rest in the
+# other parts finishes beside it.
 EXTRA_PARTS = 4
 # Synthesis, placement and the clock tree run on 2 threads at most: on 8 the global placer's
 # OpenMP threads spun, 36 s and 180 core-seconds for its two runs where 2 threads took 10 s
@@ -438,9 +440,10 @@ DRC_RUNS = [("main", ["--disable_extra_rules", "--no_density"], ["main"]),
 
 def drc_shares(cores: int) -> tuple[int, int]:
     """(KLayout processes at once, parts of the extra-rule deck) for the DRC's share of
-    `cores` threads: the three runs of DRC_RUNS and the extra-rule deck in up to EXTRA_PARTS
-    parts, all at once where there are threads for them, else the longest first."""
-    return max(1, cores), min(EXTRA_PARTS, max(1, cores - len(DRC_RUNS)))
+    `cores` threads: the rule tables' run beside the extra-rule deck in up to EXTRA_PARTS
+    parts, one thread each, the antenna and density decks (37 and 17 s) after them where
+    there are not threads for all; on one thread, one after another."""
+    return max(1, cores), min(EXTRA_PARTS, max(1, cores - 1))
 
 
 # Rules that the kit's decks run but write into their report only when they find something

@@ -112,8 +112,8 @@ def test_drc_garbled_or_missing_report_fails(tmp_path, text):
         flow_run.count_drc([write_rdb(tmp_path, []), f])
 
 
-@pytest.mark.parametrize("cores,shares", [(1, (1, 1)), (2, (2, 1)), (4, (4, 1)), (6, (6, 3)),
-                                          (7, (7, 4)), (12, (12, 4))])
+@pytest.mark.parametrize("cores,shares", [(1, (1, 1)), (2, (2, 1)), (3, (3, 2)), (4, (4, 3)),
+                                          (6, (6, 4)), (7, (7, 4)), (12, (12, 4))])
 def test_drc_shares(cores, shares):
     assert flow_run.drc_shares(cores) == shares
 
