@@ -51,7 +51,7 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 # Fill cells only: the platform's decap cells break the kit's rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # The platform's metal fill (OpenROAD's density_fill) over the whole die: the flow's own step
-# passes no -area and fills only the core, which left the margin (17.5 um, 23.5 % of the die)
+# passes no -area and fills only the core, which left the margin (17.5 um, 22.8 % of the die)
 # empty, so USE_FILL stays unset and flow/density_fill.tcl, the flow's hook after that step,
 # runs the same command with -area set to the die. With the platform's rules file (its
 # fill.json: Metal1 to Metal5 shapes of 2 x 5 um only, 1.2 um apart and 1.0 um from other

@@ -1,7 +1,7 @@
 # The platform's metal fill over the whole die (POST_DENSITY_FILL_TCL, flow/config.mk).
 # The flow's own fill step (ORFS density_fill.tcl, USE_FILL = 1) calls `density_fill -rules
 # $FILL_CONFIG` with no -area, so OpenROAD fills the core only and leaves the margin between
-# the core and the die's edge (17.5 um, the platform's power ring, 23.5 % of the die) empty on
+# the core and the die's edge (17.5 um, the platform's power ring, 22.8 % of the die) empty on
 # Metal1 to TopMetal2. Here the same command, with the same rules file (FILL_CONFIG), runs
 # with -area set to the die less EDGE_UM at each side; USE_FILL stays unset, so the stock
 # step only copies the routed database to 6_1_fill.odb, and this hook fills it and writes it

@@ -28,3 +28,8 @@ adjustments at 0.8 and 0.7) took Metal2 to 30.1 % but Metal4 down to 27.6 %
 
 **Closed.** The flow now draws its own metal fill on the final GDS, and every metal lands
 between 46 and 49 % (docs/failures/flow-drc-metal-density-short.md).
+
+**Revised.** Printing AFil.g and GFil.g apart was itself a waiver inside the figure: every
+item now counts in drc_errors, the kit's filler fills Activ and GatPoly on the block, and
+AFil.g, which a block alone cannot meet, stands on the sign-off's list of open items
+instead (docs/failures/flow-drc-figure-left-out-afil-g.md).

@@ -25,3 +25,9 @@ shape that the kit's filler width and space checks would flag. On the same route
 every metal now lands between 46 and 49 % (docs/results/flow.md), the kit's filler rules are
 clean, and the timing is judged with the fill's capacitance too (flow/fill_rc.tcl grounds
 the fill for a second extraction: a bound from above on what floating fill adds).
+
+**Revised.** The cause above was not the cause: the fill step filled only the core, because
+the flow's script gives density_fill no `-area`, and the die's margin stayed empty
+(docs/failures/flow-fill-core-only.md). The platform's fill over the whole die, through the
+flow's hook, now fills Metal1 to TopMetal2 inside the kit's limits, and flow/metal_fill.py
+is gone.
