@@ -53,14 +53,16 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # The platform's metal fill (OpenROAD's density_fill) over the whole die: the flow's own step
 # passes no -area and fills only the core, which left the margin (17.5 um, 22.8 % of the die)
 # empty, so USE_FILL stays unset and flow/density_fill.tcl, the flow's hook after that step,
-# runs the same command with -area set to the die. With the platform's rules file (its
+# runs the same command with -area set to the die (less 1.5 um at each side, the reason
+# there). With the platform's rules file (its
 # fill.json: Metal1 to Metal5 shapes of 2 x 5 um only, 1.2 um apart and 1.0 um from other
 # metal) the whole die ended at Metal1 26.7 %, Metal2 16.6 %, Metal3 19.7 %, Metal4 32.2 %,
 # below the kit's 35 % (docs/results/flow.md). flow/fill.json is the same file with the
 # kit's own filler limits on Metal1 to Metal3 (rules MnFil.a1, a2: 1 to 5 um wide; MnFil.b,
 # MnFil.c: 0.42 um to other fill and to drawn metal), 5 um squares and then bars 1 um wide
 # along the layer's routes, and on Metal4 and Metal5 squares 1 um apart (0.42 um took them
-# past the 60 % maximum); TopMetal1 and TopMetal2 as the platform's. The platform sets its
+# past the 60 % maximum in the run of d059e33, over the core alone); TopMetal1 and TopMetal2
+# as the platform's. The platform sets its
 # file unconditionally after this one, hence `override`. The front end (Activ, GatPoly) is
 # filled after the flow by the kit's own filler (flow/run.py).
 export POST_DENSITY_FILL_TCL = $(FLOW_DIR)density_fill.tcl
