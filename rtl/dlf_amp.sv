@@ -22,8 +22,12 @@
 // holds the code, the count and a pending step, which lor then keeps from ever landing; en
 // low drops a pending step.
 //
-// Override (ovr high, from the register block): the code follows ovr_code (clamped at
-// AMP_MAX_CODE) unless frozen; the sequencer then skips the amplitude loop.
+// Override (ovr high, from the register block): while en is high (the sequencer's AMP
+// state, which the override shortens to one cycle) the code takes ovr_code (clamped at
+// AMP_MAX_CODE) unless frozen; the sequencer then skips the amplitude loop.  As with the bank,
+// THE CODE MOVES ONLY WHILE en IS HIGH: an override written in another state (band search,
+// the wait for injection, injection, FAIL, LOR) lands at the next start-up, never under
+// injection.
 //
 // step pulses high for one cycle in the cycle after each update and up gives the direction
 // of that update, so that the sequencer can count the loop's direction reversals (the
@@ -69,13 +73,13 @@ module dlf_amp #(
             step <= 1'b0;
             if (freeze) begin
                 // Loss of reference: code, count and a pending step held.
+            end else if (!en) begin
+                cnt  <= '0;
+                pend <= 1'b0;
             end else if (ovr) begin
                 cnt  <= '0;
                 pend <= 1'b0;
                 code <= (ovr_code > MAXC) ? MAXC : ovr_code;
-            end else if (!en) begin
-                cnt  <= '0;
-                pend <= 1'b0;
             end else begin
                 // the decision, every M cycles (the count waits while a step is pending)
                 if (cnt != CW'(M - 1)) begin

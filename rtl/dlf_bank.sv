@@ -17,6 +17,9 @@
 //   3. failure: the check ends at code 0 still "late" (the reference is above the bank) or at
 //      code 31 still "early" (the reference is below the bank): fail rises, the code is left
 //      at that end of the bank.  Otherwise done rises and the code stays at c.
+// Relock (walk high while en rises, the sequencer's relock after a loss of lock): the search
+// starts at the present code with step 2, the neighbour check, and walks from there; a loop
+// that lost lock to a slow drift of its free-running frequency is at most a step or two off.
 // done and fail hold until en falls; en low returns the filter to idle with the code held
 // (the override's too).
 // The vote's length: a bang-bang detector decides which divided edge comes first, which is
@@ -61,6 +64,7 @@ module dlf_bank #(
     input  logic       ok,        // a vote may be applied in this cycle
     input  logic       ovr,       // override: the code follows ovr_code
     input  logic [4:0] ovr_code,
+    input  logic       walk,      // start from the present code: the neighbour check only
     input  logic       early,
     input  logic       late,
     output logic [4:0] code,
@@ -138,9 +142,13 @@ module dlf_bank #(
             end
             if (!ovr) case (state)
                 S_IDLE: begin
-                    state   <= S_SAR;
+                    if (walk) begin
+                        state <= S_CHK_LO;            // the present code, then its neighbours
+                    end else begin
+                        state <= S_SAR;
+                        code  <= 5'b10000;
+                    end
                     bitpos  <= 3'd4;
-                    code    <= 5'b10000;
                     nsamp   <= '0;
                     n_early <= '0;
                     n_late  <= '0;

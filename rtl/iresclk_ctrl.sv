@@ -20,6 +20,12 @@
 // filters step their codes only on a fresh level change of ref_tick (lor_det's ref_fresh)
 // that came after the step was decided, so that no step rests on a decision taken after the
 // reference stopped (rtl/lor_det.sv).
+// Loss of lock (lock_det's lol) that is not a loss of reference: with the register block's
+// CFG bit 0 set (its reset value) the sequencer relocks, RELOCK_WAIT cycles after lol rose if
+// lor has not come by then: injection gated, band search from the present code (dlf_bank's
+// walk: the neighbour check, no successive approximation), injection enabled again, which
+// starts lock_det afresh (lol falls); the register block counts the relocks (RELOCKS).
+// With CFG bit 0 clear, lol holds until a restart, as before.
 // Reset values START THE OSCILLATOR (clk_ctl comes from it): bias_en = 1, amp_code = 28,
 // bank_code = 16, inj_code = 32, inj_en = 0.  Every output is driven after reset (no x or z).
 // The amplitude reset code 28 keeps the core within its ratings at every corner from the
@@ -36,16 +42,16 @@ module iresclk_ctrl #(
     parameter int AMP_MAX_CODE = 63, // dlf_amp: highest amplitude code (device ratings)
     parameter int BANK_N    = 256,   // dlf_bank: decisions voted a step (see dlf_bank)
     parameter int BANK_SETTLE = 4,   // dlf_bank: samples ignored after a code change
-    parameter int LOCK_SETTLE = 5,   // lock_det: samples of pull-in before a decision change
-                                     // means a beat
-    parameter int LOCK_PH_SETTLE = 4, // lock_det: the sample whose osc_ph code is the
-                                     // reference of the beat check (a span of 2 states or a
-                                     // jump of 2 from then on is a beat)
-    parameter int LOCK_AT   = 10,    // lock_det: earliest sample after inj_en for lock (the
-                                     // flag 20 comparison cycles after inj_en at the earliest)
-    parameter int LOCK_WIN  = 8,     // lock_det: equal samples for lock
-    parameter int LOL_HOLD  = 4,     // lock_det: opposite samples for loss of lock
+    parameter int LOCK_PH_SETTLE = 4, // lock_det: samples of pull-in before the phase sampler's
+                                     // code is judged
+    parameter int LOCK_WIN  = 8,     // lock_det: samples over which the code's net travel is
+                                     // summed (a travel of 2 states is a beat)
+    parameter int LOCK_AT   = 11,    // lock_det: earliest sample after inj_en for lock (the
+                                     // flag 22 comparison cycles after inj_en at the earliest)
+    parameter int LOL_HOLD  = 4,     // lock_det: consecutive samples with a beat for lol
     parameter int FREQ_EV   = 2,     // lock_det: ref_tick level changes with no slip for lock
+    parameter int RELOCK_WAIT = 8,   // seq: clk cycles of lol before a relock (a loss of
+                                     // reference raises lor within them)
     parameter int LOR_CYCLES = 4     // lor_det: clk cycles with no ref_tick change for lor
 ) (
     input  logic       clk,
@@ -107,7 +113,7 @@ module iresclk_ctrl #(
 
     logic amp_en, bank_en, amp_step, amp_up, bank_done, bank_fail, seq_clear;
     logic [2:0] seq_state;
-    logic seq_restart, qmon_start, bank_ovr, amp_ovr;
+    logic seq_restart, qmon_start, bank_ovr, amp_ovr, relock_en, bank_walk, seq_relock;
     logic [4:0] ovr_bank;
     logic [5:0] ovr_amp;
     logic ref_ev, ref_fresh, lor_armed, lor_set, freeze;
@@ -122,13 +128,15 @@ module iresclk_ctrl #(
     );
 
     seq #(
-        .BIAS_WAIT(BIAS_WAIT), .AMP_REV(AMP_REV), .AMP_MAX(AMP_MAX), .INJ_WAIT(INJ_WAIT)
+        .BIAS_WAIT(BIAS_WAIT), .AMP_REV(AMP_REV), .AMP_MAX(AMP_MAX), .INJ_WAIT(INJ_WAIT),
+        .RELOCK_WAIT(RELOCK_WAIT)
     ) u_seq (
         .clk(clk), .rst_n(rst_sync_n), .restart(seq_restart),
         .amp_step(amp_step), .amp_up(amp_up), .bank_done(bank_done), .bank_fail(bank_fail),
-        .lor_trip(freeze), .amp_skip(amp_ovr),
+        .lor_trip(freeze), .amp_skip(amp_ovr), .lol(lol), .relock_en(relock_en),
         .bias_en(bias_en), .amp_en(amp_en), .bank_en(bank_en), .inj_en(inj_en),
-        .band_fail(band_fail), .clear(seq_clear), .state(seq_state)
+        .band_fail(band_fail), .clear(seq_clear), .walk(bank_walk), .relock(seq_relock),
+        .state(seq_state)
     );
 
     dlf_amp #(.M(AMP_M), .RESET_CODE(28), .AMP_MAX_CODE(AMP_MAX_CODE)) u_amp (
@@ -139,15 +147,14 @@ module iresclk_ctrl #(
 
     dlf_bank #(.N(BANK_N), .SETTLE(BANK_SETTLE), .RESET_CODE(16)) u_bank (
         .clk(clk), .rst_n(rst_sync_n), .en(bank_en), .inj_en(inj_en), .freeze(freeze),
-        .ok(ref_fresh), .ovr(bank_ovr), .ovr_code(ovr_bank),
+        .ok(ref_fresh), .ovr(bank_ovr), .ovr_code(ovr_bank), .walk(bank_walk),
         .early(early_q), .late(late_q), .code(bank_code), .done(bank_done), .fail(bank_fail)
     );
 
-    lock_det #(.LOCK_WIN(LOCK_WIN), .LOL_HOLD(LOL_HOLD), .FREQ_EV(FREQ_EV),
-               .SETTLE(LOCK_SETTLE), .PH_SETTLE(LOCK_PH_SETTLE), .LOCK_AT(LOCK_AT)) u_lock (
+    lock_det #(.PH_SETTLE(LOCK_PH_SETTLE), .WIN(LOCK_WIN), .LOL_HOLD(LOL_HOLD),
+               .FREQ_EV(FREQ_EV), .LOCK_AT(LOCK_AT)) u_lock (
         .clk(clk), .rst_n(rst_sync_n), .clear(seq_clear), .inj_en(inj_en),
-        .early(early_q), .late(late_q), .osc_ph(osc_ph_q), .ref_ev(ref_ev),
-        .lock(lock), .lol(lol)
+        .osc_ph(osc_ph_q), .ref_ev(ref_ev), .lock(lock), .lol(lol)
     );
 
     // the monitor's search keeps its own SETTLE (its module's default, set for its filter)
@@ -164,7 +171,9 @@ module iresclk_ctrl #(
         .bias_en(bias_en), .seq_state(seq_state), .bank_code(bank_code), .amp_code(amp_code),
         .qmon_reading(qmon_reading), .qmon_busy(qmon_busy), .qmon_done(qmon_done),
         .qmon_code(qmon_code), .qmon_swap(qmon_swap), .qmon_en(qmon_en),
+        .relock(seq_relock),
         .restart(seq_restart), .qmon_start(qmon_start), .bank_ovr(bank_ovr), .amp_ovr(amp_ovr),
+        .relock_en(relock_en),
         .ovr_bank(ovr_bank), .ovr_amp(ovr_amp), .inj_code(inj_code)
     );
 endmodule

@@ -30,6 +30,8 @@
 //   0x04  AMP        R   [5:0] amplitude code in use
 //   0x05  QMON_READ  R   [6:0] the monitor's last reading (sum of its two 6-bit results)
 //   0x06  QMON       R   [5:0] qmon_code  [6] qmon_swap  [7] qmon_en
+//   0x07  RELOCKS    R   [7:0] relocks since reset (the sequencer's relock after a loss of
+//                        lock), saturating at 255                  [0]
 //   0x08  CTRL       W   [0] restart: the sequencer starts again from BIAS (clears lol, lor,
 //                        band_fail)   [1] qmon_start: the monitor takes a reading.
 //                        Both are one-cycle pulses; the register reads 0.
@@ -37,9 +39,14 @@
 //   0x0A  OVR_BANK   RW  [4:0] bank code under override             [16]
 //   0x0B  OVR_AMP    RW  [5:0] amplitude code under override        [28]
 //   0x0C  INJ        RW  [5:0] inj_code, the injection strength     [32]
+//   0x0D  CFG        RW  [0] relock enable: after a loss of lock that is not a loss of
+//                        reference the sequencer gates injection, runs band search from
+//                        the present code and enables injection again [1]; bits [7:1]
+//                        read 0 (free for later mode bits)
 // Other addresses read 0 and ignore writes; unused bits read 0.
-// An override does not bypass the rules of the loops: the bank code still moves only while
-// injection is gated, and under loss of reference both codes stay frozen (dlf_bank, dlf_amp).
+// An override does not bypass the rules of the loops: the bank code moves only in band
+// search and the amplitude code only in the amplitude loop's state (injection gated in
+// both), and under loss of reference both codes stay frozen (dlf_bank, dlf_amp).
 module regs #(
     parameter logic [7:0] ID = 8'h71
 ) (
@@ -65,6 +72,7 @@ module regs #(
     input  logic [5:0] qmon_code,
     input  logic       qmon_swap,
     input  logic       qmon_en,
+    input  logic       relock,      // one-cycle pulse: the sequencer starts a relock
     // control
     output logic       restart,     // one-cycle pulse
     output logic       qmon_start,  // one-cycle pulse
@@ -72,11 +80,13 @@ module regs #(
     output logic       amp_ovr,
     output logic [4:0] ovr_bank,
     output logic [5:0] ovr_amp,
-    output logic [5:0] inj_code
+    output logic [5:0] inj_code,
+    output logic       relock_en
 );
     localparam logic [6:0] A_ID = 7'h00, A_STATUS = 7'h01, A_SEQ = 7'h02, A_BANK = 7'h03,
-                           A_AMP = 7'h04, A_QREAD = 7'h05, A_QMON = 7'h06, A_CTRL = 7'h08,
-                           A_OVR = 7'h09, A_OVR_BANK = 7'h0A, A_OVR_AMP = 7'h0B, A_INJ = 7'h0C;
+                           A_AMP = 7'h04, A_QREAD = 7'h05, A_QMON = 7'h06, A_RELOCKS = 7'h07,
+                           A_CTRL = 7'h08, A_OVR = 7'h09, A_OVR_BANK = 7'h0A, A_OVR_AMP = 7'h0B,
+                           A_INJ = 7'h0C, A_CFG = 7'h0D;
 
     // Synchronisers.
     logic [1:0] sclk_s, csn_s, mosi_s;
@@ -94,6 +104,7 @@ module regs #(
                            // low from reset until csn reads high in a real sample, so that a
                            // frame already under way when reset is released counts for nothing
     logic [1:0]  fill;     // synchroniser samples taken since reset (saturates at 2)
+    logic [7:0]  nrelock;  // relocks since reset (saturates at 255)
 
     // The read multiplexer.
     logic [7:0] rdata;
@@ -108,10 +119,12 @@ module regs #(
             A_AMP:      rdata = {2'd0, amp_code};
             A_QREAD:    rdata = {1'b0, qmon_reading};
             A_QMON:     rdata = {qmon_en, qmon_swap, qmon_code};
+            A_RELOCKS:  rdata = nrelock;
             A_OVR:      rdata = {6'd0, amp_ovr, bank_ovr};
             A_OVR_BANK: rdata = {3'd0, ovr_bank};
             A_OVR_AMP:  rdata = {2'd0, ovr_amp};
             A_INJ:      rdata = {2'd0, inj_code};
+            A_CFG:      rdata = {7'd0, relock_en};
             default:    rdata = 8'd0;
         endcase
     end
@@ -143,7 +156,10 @@ module regs #(
             ovr_bank   <= 5'd16;
             ovr_amp    <= 6'd28;
             inj_code   <= 6'd32;
+            relock_en  <= 1'b1;
+            nrelock    <= 8'd0;
         end else begin
+            if (relock && nrelock != 8'd255) nrelock <= nrelock + 8'd1;
             sclk_s  <= {sclk_s[0], spi_sclk};
             csn_s   <= {csn_s[0], spi_csn};
             mosi_s  <= {mosi_s[0], spi_mosi};
@@ -186,6 +202,7 @@ module regs #(
                     A_OVR_BANK: ovr_bank <= wdata[4:0];
                     A_OVR_AMP:  ovr_amp  <= wdata[5:0];
                     A_INJ:      inj_code <= wdata[5:0];
+                    A_CFG:      relock_en <= wdata[0];
                     default: ;
                 endcase
             end

@@ -79,8 +79,8 @@ def mutant(tmp_path: Path, module: str, old: str, new: str) -> list[Path]:
 
 
 BENCHES = {   # bench: the number of checks it runs
-    "tb_dlf_bank": 33, "tb_dlf_amp": 18, "tb_lock_det": 45, "tb_seq": 21,
-    "tb_lor_det": 11, "tb_regs": 25,
+    "tb_dlf_bank": 35, "tb_dlf_amp": 20, "tb_lock_det": 40, "tb_seq": 31,
+    "tb_lor_det": 11, "tb_regs": 31,
 }
 
 
@@ -93,11 +93,15 @@ def test_bench_passes(name, tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("return {g[1], g[1] ^ g[0]};", "return g;"),                        # binary, not Gray
-    ("ph_jump = (dk == 2'd2);", "ph_jump = 1'b0;"),                       # a jump not a beat
-    ("(max_nx - min_nx >= 3'sd2)", "(max_nx - min_nx >= 3'sd3)"),         # a travel of 3
-    ("2'd3:    ph_step = -3'sd1;", "2'd3:    ph_step = 3'sd1;"),          # the sign lost
-    ("ph_on  = have && nsamp >= NW'(PH_SETTLE);", "ph_on  = have;"),      # no pull-in
+    ("return {g[1], g[1] ^ g[0]};", "return g;"),                          # binary, not Gray
+    ("j_new   = pend;", "j_new   = 1'b0;"),                                 # a jump not a beat
+    ("(tr_nx >= TW'(2)) || (tr_nx <= -TW'(2))", "(tr_nx >= TW'(3)) || (tr_nx <= -TW'(3))"),
+                                                                            # a travel of 3
+    ("2'd3:    st_new = -2'sd1;", "2'd3:    st_new = 2'sd1;"),              # the sign lost
+    ("judged = !fresh && nsamp >= NW'(PH_SETTLE);", "judged = !fresh;"),    # no pull-in
+    ("pend_nx = !pend;", "pend_nx = 1'b0;"),                                # no glitch filter
+    ("lol_now = beat && (brun + HW'(1) >= HW'(LOL_HOLD));", "lol_now = beat;"),  # no hold
+    ("tr_nx = tr + TW'(st_new) - TW'(st_old);", "tr_nx = tr + TW'(st_new);"),     # no window
 ])
 def test_lock_det_phase_mutants_fail(tmp_path, old, new):
     """tb_lock_det catches a lock detector that reads osc_ph wrongly."""
@@ -132,8 +136,8 @@ def test_reset_test_checks_every_cycle(tmp_path):
     sequencer's band_fail from an unreset flop read only from cycle 128 on), 1 too."""
     res = run_bench("tb_reset", tmp_path / "ok")
     assert res["failures"] == 0 and res["figures"]["reset_unknown_outputs"] == 0
-    srcs = mutant(tmp_path / "m1", "lock_det", "            lock     <= 1'b0;\n            lol      <= 1'b0;\n",
-                  "            lock     <= 1'b0;\n")
+    srcs = mutant(tmp_path / "m1", "lock_det", "            lock   <= 1'b0;\n            lol    <= 1'b0;\n",
+                  "            lock   <= 1'b0;\n")
     res = run_bench("tb_reset", tmp_path / "w1", srcs)
     assert res["failures"] >= 1 and res["figures"]["reset_unknown_outputs"] == 1
     srcs = mutant(tmp_path / "m2", "seq", "band_fail <= (state_nx == FAIL);",

@@ -5,7 +5,8 @@
 // the clamps at 0 and 63 (no wrap), and the hold while disabled (reset code 28, the module's
 // default); then a second instance with AMP_MAX_CODE = 50: reset code 40 set, clamp at 50; a
 // step lands on the 3rd edge after its decision, ok low holds a decided step and ok high again
-// lands it at once, freeze holds, and the override sets the code (clamped at 50).
+// lands it at once, freeze holds, and the override sets the code (clamped at 50) while en is
+// high, and not while en is low (it lands when en rises again).
 module tb_dlf_amp;
     `include "tb_check.svh"
     localparam int M = 16;
@@ -125,6 +126,14 @@ module tb_dlf_amp;
         ovr_code2 = 6'd12;
         repeat (2) @(posedge clk);
         #1 check(code2 == 6'd12, $sformatf("override 12 (code %0d)", code2));
+        // en low (band search, the wait for injection, injection): the override does not move
+        // the code; it lands when en is high again (the next start-up's AMP cycle).
+        en2 = 0; ovr_code2 = 6'd20;
+        repeat (5) @(posedge clk);
+        #1 check(code2 == 6'd12, $sformatf("override 20 written with en low: code held at 12 (now %0d)", code2));
+        en2 = 1;
+        @(posedge clk);
+        #1 check(code2 == 6'd20, $sformatf("en high again: the override lands, code %0d (20)", code2));
         finish_bench("tb_dlf_amp");
     end
 endmodule

@@ -10,12 +10,14 @@
 // inj_en was high (random inj_en pulses during searches, and inj_en held high throughout).
 // Also: ok high only every other cycle (a vote waits for it), freeze (loss of reference) holds
 // the state and the code, and the override sets the code and done at once while en is high,
-// but neither with en low (before band search, after it) nor under inj_en.
+// but neither with en low (before band search, after it) nor under inj_en.  Walk (the
+// sequencer's relock): the search starts at the present code with the neighbour check and
+// walks from there, two codes off on either side, with no successive approximation.
 module tb_dlf_bank;
     `include "tb_check.svh"
     localparam real F0 = 7300.0, STEP = 15.0;
     logic rst_n;
-    logic clk = 0, en = 0, inj_en = 0, freeze = 0, ok = 1, ovr = 0;
+    logic clk = 0, en = 0, inj_en = 0, freeze = 0, ok = 1, ovr = 0, walk = 0;
     logic [4:0] ovr_code = 5'd7;
     logic early, late;
     logic [4:0] code;
@@ -28,7 +30,7 @@ module tb_dlf_bank;
 
     dlf_bank #(.N(8), .SETTLE(4)) dut (
         .clk(clk), .rst_n(rst_n), .en(en), .inj_en(inj_en), .freeze(freeze), .ok(ok),
-        .ovr(ovr), .ovr_code(ovr_code), .early(early), .late(late),
+        .ovr(ovr), .ovr_code(ovr_code), .walk(walk), .early(early), .late(late),
         .code(code), .done(done), .fail(fail));
 
     always #4.571 clk = ~clk;
@@ -192,6 +194,38 @@ module tb_dlf_bank;
                         code, expect_code(7050.0), cyc));
         check(moved_under_inj == 0,
               $sformatf("code moved on %0d edges with inj_en high (must be 0)", moved_under_inj));
+
+        // Walk: from the code of the last search, a reference two codes lower and then two
+        // codes higher; error-free decisions, so the votes can be counted: the check at the
+        // present code, two walking steps and the check of the next code, each of 15 cycles.
+        err_permille = 0;
+        begin
+            int c0, tr0;
+            int first_trial;
+            c0 = code;                       // the bracket of 7050 MHz
+            walk = 1;
+            fref = F0 - STEP * (c0 + 2) - 1.0;   // the bracket moved two codes up: c0 + 2
+            #1 en = 0;
+            repeat (3) @(posedge clk);
+            #1 en = 1;
+            @(posedge clk); @(posedge clk); #1 first_trial = code;
+            cyc = 2;
+            while (!done && !fail && cyc < 5000) begin @(posedge clk); cyc++; end
+            #1 check(first_trial == c0 && done && code == c0 + 2 && cyc < 6 * 15,
+                     $sformatf("walk: first trial at the present code %0d (%0d), done at %0d (expected %0d) after %0d cycles",
+                               c0, first_trial, code, c0 + 2, cyc));
+            fref = F0 - STEP * (c0 - 1) + 1.0;   // the bracket now at c0 - 2, four codes down
+            tr0 = code;
+            #1 en = 0;
+            repeat (3) @(posedge clk);
+            #1 en = 1;
+            cyc = 0;
+            while (!done && !fail && cyc < 5000) begin @(posedge clk); cyc++; end
+            #1 check(done && code == expect_code(fref) && cyc < 7 * 15,
+                     $sformatf("walk down from %0d: done at %0d (expected %0d) after %0d cycles",
+                               tr0, code, expect_code(fref), cyc));
+            walk = 0;
+        end
         finish_bench("tb_dlf_bank");
     end
 endmodule

@@ -5,7 +5,9 @@
 // OVR_AMP write and read back (unused bits 0) with their outputs; CTRL gives one-cycle pulses
 // of restart and qmon_start and reads 0; a frame cut short after 12 bits writes nothing; an
 // unknown address reads 0; miso is 0 from csn high to the 8th falling edge; the reset values;
-// a frame under way as reset is released writes nothing, and the next one does.
+// a frame under way as reset is released writes nothing, and the next one does.  CFG (0x0D):
+// relock enable resets to 1, writes and reads back (bits 7..1 read 0); RELOCKS (0x07) counts
+// the relock pulses from 0 at reset and saturates at 255.
 module tb_regs;
     `include "tb_check.svh"
     logic rst_n;
@@ -20,12 +22,13 @@ module tb_regs;
     logic restart, qmon_start, bank_ovr, amp_ovr;
     logic [4:0] ovr_bank;
     logic [5:0] ovr_amp, inj_code;
+    logic relock = 0, relock_en;
 
     regs dut (.clk, .rst_n, .spi_sclk(sclk), .spi_csn(csn), .spi_mosi(mosi), .spi_miso(miso),
               .lock, .lol, .lor, .band_fail, .inj_en, .bias_en, .seq_state, .bank_code,
               .amp_code, .qmon_reading, .qmon_busy, .qmon_done, .qmon_code, .qmon_swap,
-              .qmon_en, .restart, .qmon_start, .bank_ovr, .amp_ovr, .ovr_bank, .ovr_amp,
-              .inj_code);
+              .qmon_en, .relock, .restart, .qmon_start, .bank_ovr, .amp_ovr, .ovr_bank, .ovr_amp,
+              .inj_code, .relock_en);
 
     always #4.571 clk = ~clk;
     int n_restart = 0, n_qstart = 0, miso_high_outside = 0;
@@ -74,6 +77,17 @@ module tb_regs;
               && !restart && !qmon_start && !miso, "reset values: INJ 32, OVR_BANK 16, OVR_AMP 28, no override, miso 0");
         repeat (3) @(posedge clk);
         rd_reg(7'h00, v);  check(v == 8'h71, $sformatf("ID reads 0x%02h (0x71)", v));
+        rd_reg(7'h0D, v);
+        check(relock_en && v == 8'h01, $sformatf("CFG at reset: relock enable 1, reads 0x%02h (0x01)", v));
+        rd_reg(7'h07, v);  check(v == 8'd0, $sformatf("RELOCKS at reset reads %0d (0)", v));
+        wr_reg(7'h0D, 8'hFE); rd_reg(7'h0D, v);
+        check(!relock_en && v == 8'h00, $sformatf("CFG write 0xfe: relock enable 0, reads 0x%02h", v));
+        wr_reg(7'h0D, 8'hFF); rd_reg(7'h0D, v);
+        check(relock_en && v == 8'h01, $sformatf("CFG write 0xff: relock enable 1, reads 0x%02h (0x01)", v));
+        repeat (3) begin @(posedge clk); #1 relock = 1; @(posedge clk); #1 relock = 0; end
+        rd_reg(7'h07, v);  check(v == 8'd3, $sformatf("RELOCKS after 3 relock pulses reads %0d (3)", v));
+        #1 relock = 1; repeat (300) @(posedge clk); #1 relock = 0;
+        rd_reg(7'h07, v);  check(v == 8'd255, $sformatf("RELOCKS saturates: reads %0d (255)", v));
         // Status bits one at a time.
         begin
             logic [7:0] st;
