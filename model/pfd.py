@@ -6,7 +6,8 @@ releases blind_s after it; an edge that comes while a flop is set, or before the
 is lost. The arbiter decides at the first edge after a release which input came first:
 early (the oscillator's divided clock first) when t_fb - t_ref < offset_s (offset_s is the
 detector's switch point: 0 means the earlier edge wins), or when no incoming edge follows
-before the reset. Its latch holds the decision until the next comparison. The retiming flop
+before the reset. Its resolution: edges within window_s / 2 of the switch point give a decision
+drawn from a seeded generator (the arbiter's outcome there is not set by the edges' order). Its latch holds the decision until the next comparison. The retiming flop
 samples it retime_s after each clk_ctl edge; the logic reads that at the next clk_ctl edge.
 
 With a frequency offset the flops keep the sign of the accumulated phase (a phase-frequency
@@ -16,11 +17,18 @@ the oscillator's edge set DN first).
 """
 from __future__ import annotations
 
+import random
+
 
 class PFD:
-    def __init__(self, offset_s: float, reset_s: float, blind_s: float):
+    def __init__(self, offset_s: float, reset_s: float, blind_s: float, window_s: float = 0.0,
+                 seed: int = 0):
         if not (reset_s > 0 and blind_s >= reset_s):
             raise ValueError("reset_s must be positive and blind_s at least reset_s")
+        if not window_s >= 0:
+            raise ValueError("window_s must be 0 or more")
+        self.window = float(window_s)
+        self.rng = random.Random(seed)
         self.offset = offset_s
         self.reset = reset_s
         self.blind = blind_s
@@ -55,7 +63,11 @@ class PFD:
                     continue
                 self.dn_t = t
             if self.up_t is not None and self.dn_t is not None:
-                early = (self.dn_t - self.up_t) < self.offset
+                lead = self.dn_t - self.up_t
+                if abs(lead - self.offset) < 0.5 * self.window:
+                    early = self.rng.random() < 0.5          # within the resolution
+                else:
+                    early = lead < self.offset
                 first = min(self.up_t, self.dn_t)
                 self._decide(max(t, first + self.reset * 0.5), early)
                 self.pending = None

@@ -26,7 +26,9 @@ What is modelled, and from which equations (each module cites its sources):
   fourth-order Runge-Kutta in the oscillator's phase (32 steps a clk_ctl period); with
   injection on the free-running frequency moves by f_shift_hz (measured with the clock held);
 - the bang-bang detector: model/pfd.py, fed with the edges of the two divide-by-32 chains
-  (each chain's starting state is drawn from the seed); a stopped reference gives no edges;
+  (each chain's starting state is drawn from the seed); a stopped reference gives no edges.
+  Its resolution: edges closer than PFD_WINDOW_S / 2 to its switch point give a decision
+  drawn from the seed (a locked loop whose divided edges sit there dithers);
 - ref_tick: the incoming clock divided by 256 (a level change every 128 of its cycles, every
   4 comparison cycles); it holds when the reference stops;
 - osc_ph, the phase sampler (iresclk blocks and ports: two sense-amplifier samplers of the
@@ -47,6 +49,15 @@ What is modelled, and from which equations (each module cites its sources):
 - the monitor comparator: model/monitor.py (Q1), with the quadrature error of the state;
 - the quadrature error: error_deg_at_zero + error_deg_per_sin sin(psi - psi0) while injection
   acts, error_deg_at_zero free-running (measured by the model bench on the I and Q tanks).
+What a bench may move while the plant runs (each a physical drift or fault, none by default):
+- set_sampler_delay(d): the reference chain's delay against the divide-by-2 tap path, from
+  input to sample, less its value at the start (the sampling edge of osc_ph moves by d; the
+  detector's two divided edges move together, so its comparison does not);
+- set_free_shift(df): the free-running frequency moved by df (a temperature drift of the
+  tank, the bank frozen);
+- glitch_phase_sample(): the next osc_ph code read 2 states off (one bad sample);
+- set_chain_phase(x) and ref_off_for_edges(dt): the reference chain's starting state, and the
+  one that puts a locked loop's divided edges dt apart at the detector.
 Not modelled: noise (the plant is deterministic for a seed), the bank's switch settling, the
 amplitude's effect on the frequency, the pull of the gated injection pair, metastability
 (of the phase sampler's flop too: a sample taken on a latch transition reads one of the two
@@ -75,6 +86,12 @@ SA_DELAY_S = 0.1e-9        # s: a phase sample reaches the retiming flop this lo
                            # reference edge (the sense amplifier's decision and the flop's
                            # set-up; an estimate, not a simulated figure)
 GRAY = (0b00, 0b01, 0b11, 0b10)   # osc_ph for the divide-by-2 state k = 0, 1, 2, 3
+PFD_WINDOW_S = 0.225e-12   # s: the detector's resolution, the span between the smallest phase
+                           # offsets that the bbpfd bench saw decided right on either side
+                           # (benches/blocks/pfd_tb.py --part pfd, schematic, tt: -0.1165 and
+                           # +0.1088 ps; slow 0.220, fast 0.214 ps; at 0 ps its trials went
+                           # either way); its regeneration extrapolates a far narrower
+                           # metastable width (0.6 fs at tt), so this is an upper bound
 
 
 class PlantError(RuntimeError):
@@ -109,7 +126,8 @@ class Plant:
         if not self.i1_meas > 0:
             raise ParamError("injection current at the measured code is not positive")
         pf = params["pfd"]
-        self.pfd = PFD(float(pf["offset_s"]), float(pf["reset_s"]), float(pf["blind_s"]))
+        self.pfd = PFD(float(pf["offset_s"]), float(pf["reset_s"]), float(pf["blind_s"]),
+                       window_s=PFD_WINDOW_S, seed=seed)
         self.retime = float(pf["retime_s"])
         self.mon = params["monitor"]
         self.quad = params["quadrature"]
@@ -132,6 +150,10 @@ class Plant:
         # the phase sampler: (time, state k) of the latest reference edges; before the first
         # one the flop holds the state of the oscillator's phase at t = 0 (S1: k = 0)
         self._ph_samples = [(-math.inf, 0)]
+        self.ph_delay = 0.0         # s: set_sampler_delay
+        self.free_shift = 0.0       # Hz: set_free_shift
+        self._glitch = 0            # osc_ph codes still to read 2 states off
+        self._stop_after = None     # s: the reference stops this far into the next period
         self._state = dict(f_osc_hz=float("nan"), phase_deg=float("nan"), locked=False,
                            amplitude_v=float("nan"), quadrature_error_deg=float("nan"))
 
@@ -143,10 +165,51 @@ class Plant:
             raise PlantError("the incoming frequency must be positive")
         self.f_ref = float(f_ref_hz)
         self.ref_on = True
+        self._stop_after = None
 
-    def stop_reference(self) -> None:
-        """The incoming clock stops from now on: no more edges, ref_tick holds."""
-        self.ref_on = False
+    def stop_reference(self, after_s: float = 0.0) -> None:
+        """The incoming clock stops from now on: no more edges, ref_tick holds. after_s > 0: it
+        runs after_s into the next period and stops there (a stop inside a clk_ctl period;
+        modelled with injection gated only, as in band search and the amplitude loop)."""
+        if not (math.isfinite(after_s) and after_s >= 0):
+            raise PlantError("the stop's time into the period must be 0 or more")
+        if after_s == 0.0:
+            self.ref_on = False
+            self._stop_after = None
+        else:
+            self._stop_after = float(after_s)
+
+    # ---- drifts and faults a bench may apply (see the module's text)
+    def set_sampler_delay(self, d_s: float) -> None:
+        """The reference chain's delay against the divide-by-2 tap path moved by d_s (s) from
+        its value at the start: osc_ph's sampling edge moves by d_s from now on."""
+        if not math.isfinite(d_s):
+            raise PlantError("the sampler delay must be finite")
+        self.ph_delay = float(d_s)
+
+    def set_free_shift(self, df_hz: float) -> None:
+        """The free-running frequency moved by df_hz (Hz) from now on (the bank law plus it)."""
+        if not math.isfinite(df_hz):
+            raise PlantError("the free-running shift must be finite")
+        self.free_shift = float(df_hz)
+
+    def glitch_phase_sample(self, n: int = 1) -> None:
+        """The next n osc_ph codes read 2 states off (bad samples)."""
+        self._glitch = int(n)
+
+    def set_chain_phase(self, ref_off: float) -> None:
+        """The reference chain's starting state: its divided edges fall at phi_ref = ref_off +
+        2 pi 32 m (the seed draws it; the phase dynamics do not depend on it)."""
+        if not math.isfinite(ref_off):
+            raise PlantError("the chain phase must be finite")
+        self.ref_off = float(ref_off) % (TWO_PI * N_DIV)
+
+    def ref_off_for_edges(self, dt_s: float) -> float:
+        """The chain phase (set_chain_phase) that puts the oscillator's divided edges dt_s after
+        the incoming one's at the detector, for the phase against the incoming clock that the
+        plant holds now (locked: from now on)."""
+        psi = self.phi - self.phi_ref
+        return (-psi - TWO_PI * self.f_ref * dt_s) % (TWO_PI * N_DIV)
 
     @property
     def state(self) -> dict:
@@ -179,7 +242,7 @@ class Plant:
                              f"oscillator does not run and clk_ctl stops")
         if self.amp is None:
             self.amp = a_target
-        w_free = TWO_PI * float(bank.frequency(bank_code, self.a, self.b))
+        w_free = TWO_PI * (float(bank.frequency(bank_code, self.a, self.b)) + self.free_shift)
         w_ref = TWO_PI * self.f_ref if self.ref_on else 0.0
         injecting = bool(inj_en) and self.ref_on
         wl = math.pi * self.lock_range_hz(inj_code, self.amp) if injecting else 0.0
@@ -213,6 +276,11 @@ class Plant:
             dt_total = ts[-1] - t0
         t1 = t0 + dt_total
         pr1 = pr0 + w_ref * dt_total
+        stop_now = self._stop_after is not None and self.ref_on
+        if stop_now:
+            if injecting:
+                raise PlantError("a stop inside a period is modelled with injection gated only")
+            pr1 = pr0 + w_ref * min(dt_total, self._stop_after)
 
         # edges in (t0, t1]: the oscillator chain's at phi = 2 pi 32 n, the incoming one's
         fb_phis = [phi0 + TWO_PI * N_DIV * k for k in (1, 2)]
@@ -232,11 +300,16 @@ class Plant:
 
         # the phase sampler (S1): the retiming flop took, at t0, the latest sample at least
         # SA_DELAY_S old; then this period's samples
-        osc_ph = GRAY[self._sampled_state(t0)]
+        k_out = self._sampled_state(t0)
+        if self._glitch > 0:
+            k_out = (k_out + 2) % 4
+            self._glitch -= 1
+        osc_ph = GRAY[k_out]
         for te in ref_edges:
             phi_e = float(np.interp(te, ts, phis))
             psi_e = phi_e - (pr0 + w_ref * (te - t0))
-            k = int(math.floor((psi_e + self.ref_off) / math.pi)) % 4
+            # the sampling edge d later: the oscillator's phase there, w_ref d on
+            k = int(math.floor((psi_e + self.ref_off + w_ref * self.ph_delay) / math.pi)) % 4
             self._ph_samples.append((te, k))
         self._ph_samples = self._ph_samples[-4:]
 
@@ -273,6 +346,9 @@ class Plant:
             self.qmon_high = int(self.v_mon > 0.0)
 
         self.t, self.phi, self.phi_ref = t1, phi0 + span, pr1
+        if stop_now:
+            self.ref_on = False
+            self._stop_after = None
         self._state = dict(f_osc_hz=N_CTL / dt_total, phase_deg=math.degrees(psi_w),
                            locked=locked, amplitude_v=self.amp, quadrature_error_deg=q)
         return dict(bb_early=int(early), bb_late=int(not early), pk_high=pk_high,

@@ -22,6 +22,10 @@ lor_flag, lor_gate, lor_codes_held, band_search_failure, reset_unknowns):
   out_of_band_flagged    1 when band search reported failure at every reference outside the
                          bank (one step beyond codes 0 and 31, and far below and above it)
   reset_unknown_outputs  output bits that were x or z on any cycle of the reset test
+  starts_*               the seeded-start counts (benches/logic/starts.py, START_N starts a set:
+                         0.95 and 0.98 of the lock edge, the flag dropped; 1, 2 and 5 % beyond
+                         it, the flag risen; above and below), diagnostics, not rows; a count
+                         above 0 is a listed miss (a MISS line, counted in listed_misses)
 A figure whose case did not run is not printed (its row then fails). Exits non-zero when a
 simulation or a case could not run. The figures come from the RTL and the model (no circuit
 is simulated), so no corner bears on them: the bench runs once (no_corners in
@@ -32,11 +36,13 @@ Run: python3 benches/logic/bench.py [--workdir DIR] [--plot PNG]
   --gate NETLIST --vcd FILE  instead of the bench: every case on a routed netlist of
                              iresclk_ctrl (the kit's cell models, zero delay), cold_start first
                              with every net dumped to FILE (the flow's power reads the VCD);
-                             prints gate_failures (failed checks of all cases).
+                             prints gate_failures (failed checks of all cases). The seeded-start
+                             counts are not run there (they deposit the sequencer's state).
 Longer sweeps, not part of sign-off (their results are in docs/results/logic.md):
-  --sweep-lor N [--sweep-state 1|2] [--sweep-mode spread|steps]
+  --sweep-lor N [--sweep-state 1|2] [--sweep-mode spread|steps|window]
                                       the reference stopping at N points, or about each of the
-                                      state's first N code steps (sweep_lor.py);
+                                      state's first N code steps, on clk edges or inside the
+                                      periods of the synchroniser's window (sweep_lor.py);
   --sweep-nolock N [--sweep-corner C] the lock flag over N plant seeds (sweep_nolock.py).
 """
 from __future__ import annotations
@@ -58,11 +64,16 @@ import cosim  # noqa: E402
 import cost  # noqa: E402
 sys.path.insert(0, str(HERE))
 from logic_trace import TraceError, result_word  # noqa: E402
+import starts  # noqa: E402
 
 cost.report_at_exit()   # the bench's core-seconds as it exits (benches/cost.py)
 CASES = ["cold_start", "band_search", "lock_and_lol", "loss_of_reference", "out_of_band",
-         "no_lock", "lock_near_edge", "spi"]
+         "no_lock", "lock_near_edge", "lock_drift", "lock_glitch", "lock_dither", "spi"]
 COCOTB_VERSION = "2.1.0"
+START_N = 300             # seeded starts a set of the start counts
+START_SETS = ((0.95, +1), (0.95, -1), (0.98, +1), (0.98, -1), (1.01, +1), (1.01, -1),
+              (1.02, +1), (1.02, -1), (1.05, +1), (1.05, -1))
+START_SEED = 5001         # the first plant seed of the start counts
 
 
 class BenchFailed(RuntimeError):
@@ -282,8 +293,9 @@ def sweep(workdir: Path, n: int, state: int = 2, mode: str = "spread") -> int:
         return 1
     for r in rows:
         where = (f"cycle {r['offset']} of state {state}" if mode == "spread" else
-                 f"{r['stop_from_step']:+d} edges from the step at row {r['step_edge']} "
-                 f"({r['code_before_step']} to {r['code_without_stop']})")
+                 f"{r['stop_from_step']:+d} edges from the step at row {r['step_edge']}"
+                 + (f", {r['stop_fraction']:.2f} into the period" if mode == "window" else "")
+                 + f" ({r['code_before_step']} to {r['code_without_stop']})")
         print(f"stop at {where}: lor after {r['lor']} comparison cycles, {r['changes']} code "
               f"changes, code {r['code_after']} at the end", file=sys.stderr)
     for k, v in summary.items():
@@ -296,13 +308,15 @@ def lor_summary(rows: list, n: int, mode: str = "spread") -> dict:
     7 stops about each of n steps, and of the stops that moved a code, those that moved it
     once to the value of the run without a stop, and their offsets from the step. BenchFailed
     when a stop is missing, has no lor, or a row is garbled."""
-    want = n if mode == "spread" else 7 * n
+    want = {"spread": n, "steps": 7 * n, "window": 20 * n}.get(mode)
+    if want is None:
+        raise BenchFailed(f"unknown sweep mode {mode!r}")
     try:
         if len(rows) != want or any(r["lor"] is None for r in rows):
             raise BenchFailed(f"the sweep has {len(rows)} stops ({want} expected) or a stop "
                               f"with no lor")
         out = {}
-        if mode == "steps":
+        if mode in ("steps", "window"):
             landed = [r for r in rows if r["changes"]]
             out["sweep_steps"] = n
             out["sweep_steps_landed_as_without_stop"] = sum(
@@ -368,6 +382,36 @@ def nolock_summary(rows: list, n: int) -> dict:
     return out
 
 
+def start_counts(workdir: Path, figs: dict, n: int = START_N) -> dict:
+    """The seeded-start counts (benches/logic/starts.py) at the codes and lock edges that the
+    case no_lock measured (its figures); {figure name: count}. BenchFailed when those figures
+    are missing or the replay fails."""
+    try:
+        code = int(figs["held_bank_code"])
+        amp = int(figs["held_amp_code"])
+        f_code = float(figs["held_code_f_hz"])
+        edges = {+1: float(figs["lock_edge_above_hz"]), -1: float(figs["lock_edge_below_hz"])}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BenchFailed(f"the start counts need the case no_lock's codes and edges ({exc!r})")
+    sys.path.insert(0, str(ROOT))
+    from model.plant import Plant, load_params
+    fc = {code: f_code}
+    try:
+        res = starts.counts(workdir / "starts", Plant, load_params("tt"), fc, code, amp, edges,
+                            START_SETS, n, START_SEED)
+    except (starts.StartsError, OSError, subprocess.SubprocessError, cosim.CosimError) as exc:
+        raise BenchFailed(f"the start counts could not run: {exc}")
+    out = {}
+    for (ratio, sign), d in res.items():
+        if d["runs"] != n:
+            raise BenchFailed(f"start counts: {d['runs']} runs at {ratio}, {sign:+d} ({n} asked)")
+        if (ratio < 1.0) != (d["plant_locked"] == n) or (ratio > 1.0 and d["plant_locked"]):
+            raise BenchFailed(f"start counts at {ratio} of the edge: the plant locked in "
+                              f"{d['plant_locked']} of {n} (every one inside, none beyond)")
+        out[starts.figure_name(ratio, sign)] = d["count"]
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
@@ -376,9 +420,10 @@ def main(argv=None) -> int:
                     help="instead of the bench: the reference stops at N points of the band search")
     ap.add_argument("--sweep-state", type=int, default=2, choices=(1, 2),
                     help="the sweep's sequencer state: 2 band search, 1 amplitude loop")
-    ap.add_argument("--sweep-mode", default="spread", choices=("spread", "steps"),
-                    help="--sweep-lor: N stops spread over the state, or 7 stops about each of "
-                         "its first N code steps")
+    ap.add_argument("--sweep-mode", default="spread", choices=("spread", "steps", "window"),
+                    help="--sweep-lor: N stops spread over the state, 7 stops about each of "
+                         "its first N code steps, or 20 inside the synchroniser's window about "
+                         "each (5 periods, 4 points each)")
     ap.add_argument("--sweep-nolock", type=int, default=0, metavar="N",
                     help="instead of the bench: the lock flag just outside the lock range and one "
                          "step off, over N plant seeds")
@@ -436,9 +481,25 @@ def main(argv=None) -> int:
               f"listed misses (MISS lines, not counted in failures)", file=sys.stderr)
     else:
         failures += len(CASES)
+    # the seeded-start counts (not rows): a set whose count is above 0 is a listed miss; counts
+    # that could not run are one failure, and no count is printed
+    counts, start_misses = None, 0
+    if res is not None:
+        try:
+            counts = start_counts(workdir, res["figures"])
+        except BenchFailed as exc:
+            print(f"logic: {exc}", file=sys.stderr)
+            status = 1
+            failures += 1
+        else:
+            for name, v in counts.items():
+                if v > 0:
+                    start_misses += 1
+                    print(f"MISS: starts: {name} = {v} of {START_N} (a listed miss)",
+                          file=sys.stderr)
     print(f"failures = {failures}")
     if res is not None:
-        print(f"listed_misses = {res['listed_misses']}")
+        print(f"listed_misses = {res['listed_misses'] + start_misses}")
     if res is not None:
         f = res["figures"]
         for key in ("lor_cycles", "lor_gate_cycles", "lor_code_changes", "out_of_band_flagged"):
@@ -449,6 +510,10 @@ def main(argv=None) -> int:
                 print(f"{key} = {f[key]:.6g}" if isinstance(f[key], float) else f"{key} = {f[key]}")
     if rst is not None:
         print(f"reset_unknown_outputs = {rst['unknown']}")
+    if counts is not None:
+        print(f"starts_a_set = {START_N}")
+        for name, v in counts.items():
+            print(f"{name} = {v}")
     if args.plot and res is not None and "cold_start" not in res["missing"]:
         sys.path.insert(0, str(HERE))
         import plot_coldstart

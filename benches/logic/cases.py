@@ -29,8 +29,8 @@ import cocotb
 import harness
 from harness import BenchError, Checks, Loop
 from logic_trace import (both_high, cmp_cycles_to, code_changes, expected_band_code,
-                         first_high, first_low, flag_time_figures, high_cycles, lor_figures,
-                         monitor_reading_bounds, moves_from_wait)
+                         first_high, first_low, flag_time_figures, gray_travel, high_cycles,
+                         lor_figures, mean_offset_hz, monitor_reading_bounds, moves_from_wait)
 from model.plant import Plant, load_params
 
 CORNER = os.environ.get("LOGIC_CORNER", "tt")
@@ -54,6 +54,15 @@ LOCKED_RATIOS = (0.5, 0.7, 0.85, 0.95, 0.98)   # locked loops: the incoming cloc
                           # range, as a ratio to the lock edge
 LOCKED_SEEDS = 2          # plant seeds a ratio and side
 LOCKED_RUN = 40           # clk cycles run after inj_en in a locked loop (80 comparison cycles)
+DRIFT_CYCLES = 1000       # clk cycles of the drift case (2000 comparison cycles)
+SAMPLER_DELAY_S = (540.9e-12, 733.0e-12)
+                          # the reference chain's delay from input to sample at tt and at slow
+                          # (iresclk divider results, schematic): the drift case's span
+GLITCH_RUN = 60           # clk cycles run after the glitch
+DITHER_RUN = 100          # clk cycles run after inj_en with the divided edges within the
+                          # detector's resolution
+RELOCK_WAIT = 8           # iresclk_ctrl's RELOCK_WAIT: cycles of lol before the relock
+BEAT_TOL = 0.25           # no_lock: the plant's mean offset against Adler's beat, relative
 TRACE_KEYS = ("n", "bank_code", "amp_code", "inj_en", "lock", "lol", "lor", "band_fail",
               "f_osc_hz", "phase_deg", "locked")
 
@@ -187,13 +196,16 @@ async def hold_codes(loop: Loop, code: int, amp: int, seed: int) -> None:
 
 
 async def held_run(loop: Loop, chk: Checks, f_ref: float, seed: int, code: int, amp: int,
-                   n_run: int, tag: str):
+                   n_run: int, tag: str, chain_phase: float | None = None):
     """With the codes held (hold_codes): a restart through the register block (CTRL bit 0), a
     new plant at f_ref (seed) taken in the sequencer's bias wait that follows, the sequencer to
     injection (the overrides skip the amplitude loop and band search), then n_run cycles;
-    returns the trace index of inj_en rising, or None."""
+    returns the trace index of inj_en rising, or None. chain_phase, when given, sets the new
+    plant's reference chain state (Plant.set_chain_phase)."""
     await loop.spi(True, 0x08, 0x01)
     loop.plant = new_plant(f_ref, seed)
+    if chain_phase is not None:
+        loop.plant.set_chain_phase(chain_phase)
     k0 = len(loop.trace)
     await loop.run(START_LIMIT, until=lambda r: r["inj_en"] or r["band_fail"])
     k_inj = first_high(loop.trace, "inj_en", k0)
@@ -282,7 +294,10 @@ async def band_search(dut):
 
 @cocotb.test()
 async def lock_and_lol(dut):
-    """Lock at 7.0 GHz; the reference jumps out of the lock range: lol, sticky; restart."""
+    """Lock at 7.0 GHz; the reference jumps out of the lock range: lol, and the relock (the
+    register block's CFG bit 0, set at reset): injection gated, band search from the present
+    code, injection again and the flag again, RELOCKS counting one. Then with CFG bit 0 clear
+    a second jump: lol holds, no relock; a restart calibrates again and locks."""
     loop = loop_of(dut)
     chk = Checks("lock_and_lol", dut._log)
     fc = f_codes()
@@ -304,26 +319,75 @@ async def lock_and_lol(dut):
               f"reference to {f_jump / 1e9:.4f} GHz (twice the lock edge of "
               f"{edge / 1e6:.1f} MHz above the oscillator): lol after {n} comparison cycles "
               f"(at most {bound}, the frequency check's bound)")
+    figs = {} if n is None else dict(lol_cmp_cycles=n)
+    if n is None:
+        save("lock_and_lol", chk, figs)
+        return
+    # The relock: injection gated RELOCK_WAIT cycles after lol, band search from the code in
+    # use, injection again (lol falls with it) and the flag again.
+    k_lol = len(loop.trace) - 1
+    await loop.run(RELOCK_WAIT + 4, until=lambda r: not r["inj_en"])
+    k_off = first_low(loop.trace, "inj_en", k_lol)
+    if chk.check(k_off is not None and k_off - k_lol <= RELOCK_WAIT + 1,
+                 f"relock: injection gated {None if k_off is None else k_off - k_lol} cycles "
+                 f"after lol (at most {RELOCK_WAIT + 1})"):
+        await loop.run(START_LIMIT, until=lambda r: r["inj_en"] or r["band_fail"])
+        k_inj2 = first_high(loop.trace, "inj_en", k_off)
+        t = loop.trace
+        if chk.check(k_inj2 is not None, "relock: injection enabled again"):
+            band_ok(chk, fc, f_jump, t[k_inj2]["bank_code"], "the relock's band search")
+            chk.check(high_cycles(t, "lol", k_lol) >= k_inj2 - k_lol,
+                      "lol held from the loss of lock through the relock's band search")
+            figs["relock_cycles_lol_to_inj"] = k_inj2 - k_lol
+            figs["relock_codes_walked"] = abs(t[k_inj2]["bank_code"] - code)
+            await loop.run(40, until=lambda r: r["lock"])
+            n2 = cmp_cycles_to(loop.trace, "lock", k_inj2)
+            chk.check(n2 is not None and n2 <= LOCK_FLAG_MAX
+                      and high_cycles(loop.trace, "lol", k_inj2 + 1) == 0,
+                      f"after the relock: lol low, the flag {n2} comparison cycles after inj_en "
+                      f"(at most {LOCK_FLAG_MAX})")
+            await loop.run(20)
+            chk.check(loop.trace[-1]["lock"] == 1 and loop.trace[-1]["locked"] == 1,
+                      "after the relock: lock held, the plant locked")
+            v = await loop.spi(False, 0x07)
+            chk.check(v == 1, f"RELOCKS reads {v} (1)")
+            code = loop.trace[-1]["bank_code"]
+    # Relock disabled (CFG = 0): a second jump, lol holds with injection on, no relock.
+    await loop.spi(True, 0x0D, 0x00)
+    v = await loop.spi(False, 0x0D)
+    chk.check(v == 0, f"CFG written 0: reads {v}")
+    edge2 = harness.lock_edge(Plant, PARAMS, fc[code], code, amp, -1, SEED)
+    f_jump2 = fc[code] - 2.0 * edge2
+    k0 = len(loop.trace)
+    loop.plant.set_reference(f_jump2)
+    await loop.run(slip_bound(2.0, edge2) // 2 + 20, until=lambda r: r["lol"])
+    n3 = cmp_cycles_to(loop.trace, "lol", k0)
+    chk.check(n3 is not None, f"reference to {f_jump2 / 1e9:.4f} GHz, relock off: lol after "
+                              f"{n3} comparison cycles")
     k1 = len(loop.trace)
     await loop.run(200)
     t = loop.trace
-    chk.check(high_cycles(t, "lol", k1) == 200 and high_cycles(t, "lock", k1) == 0,
-              "lol sticky for 200 cycles, lock low")
+    chk.check(high_cycles(t, "lol", k1) == 200 and high_cycles(t, "lock", k1) == 0
+              and high_cycles(t, "inj_en", k1) == 200,
+              "relock off: lol sticky for 200 cycles, lock low, injection on (no relock)")
+    v = await loop.spi(False, 0x07)
+    chk.check(v == 1, f"relock off: RELOCKS still reads {v} (1)")
     # Restart through the register block: the sequencer calibrates again at the new frequency.
     await loop.spi(True, 0x08, 0x01)
     k2 = len(loop.trace)
     await loop.run(START_LIMIT, until=lambda r: r["inj_en"] or r["band_fail"])
-    k_inj2 = first_high(loop.trace, "inj_en", k2)
-    chk.check(first_low(loop.trace, "lol", k2 - 1) is not None and k_inj2 is not None,
+    k_inj3 = first_high(loop.trace, "inj_en", k2)
+    chk.check(first_low(loop.trace, "lol", k2 - 1) is not None and k_inj3 is not None,
               "restart (CTRL bit 0): lol clears, the sequencer runs again to injection")
-    if k_inj2 is not None:
-        band_ok(chk, fc, f_jump, loop.trace[k_inj2]["bank_code"], "new band search")
+    if k_inj3 is not None:
+        band_ok(chk, fc, f_jump2, loop.trace[k_inj3]["bank_code"], "new band search")
         await loop.run(40, until=lambda r: r["lock"])
-        n2 = cmp_cycles_to(loop.trace, "lock", k_inj2)
-        chk.check(n2 is not None and n2 <= LOCK_FLAG_MAX,
-                  f"locks again {n2} comparison cycles after inj_en")
+        n4 = cmp_cycles_to(loop.trace, "lock", k_inj3)
+        chk.check(n4 is not None and n4 <= LOCK_FLAG_MAX,
+                  f"locks again {n4} comparison cycles after inj_en")
+    await loop.spi(True, 0x0D, 0x01)
     invariants(chk, loop.trace)
-    save("lock_and_lol", chk, {} if n is None else dict(lol_cmp_cycles=n))
+    save("lock_and_lol", chk, figs)
 
 
 async def lor_case(loop: Loop, chk: Checks, k_stop_rel: int, tag: str) -> dict:
@@ -465,12 +529,17 @@ async def no_lock(dut):
     not rise. At 15 % beyond (the specification's case: the incoming clock just outside the
     lock range) every check counts, and the flag must also stay low from the frequency check's
     bound to the end; at 5 % and 2 % the flag's check is a listed miss when it fails (printed,
-    not counted in `failures`)."""
+    not counted in `failures`). At each: the plant's mean offset against Adler's beat, the
+    phase sampler's code moving, and lol rising (a listed miss at 5 % and 2 %). The relock is
+    off (CFG = 0), so the loop keeps beating with injection on after lol."""
     loop = loop_of(dut)
     chk = Checks("no_lock", dut._log)
     e = edge_setup()
     fc, code, amp = e["fc"], e["code"], e["amp"]
     await hold_codes(loop, code, amp, SEED + 31)
+    # relock off (CFG bit 0 clear): after lol the loop keeps beating with injection on, as
+    # the mean offset's check needs (with the codes held a relock would only restart it)
+    await loop.spi(True, 0x0D, 0x00)
     figs = {}
     for j, (ratio, listed) in enumerate(NO_LOCK_RATIOS):
         pct = round(100 * (ratio - 1.0))
@@ -484,13 +553,24 @@ async def no_lock(dut):
             if k_inj is None:
                 continue
             t = loop.trace
-            chk.check(not any(r["locked"] for r in t[k_inj:]), f"{tag}: the plant does not lock")
+            # the plant beats at Adler's mean offset, and the phase sampler's code shows it
+            f_beat = edge * math.sqrt(ratio ** 2 - 1.0)
+            off = abs(mean_offset_hz(t, k_inj + 5, f_nl))
+            chk.check(abs(off - f_beat) <= BEAT_TOL * f_beat,
+                      f"{tag}: the plant beats at a mean offset of {off / 1e6:.2f} MHz (Adler, "
+                      f"edge sqrt(r^2 - 1): {f_beat / 1e6:.2f} MHz, within {BEAT_TOL:.0%})")
+            tr = gray_travel(t, k_inj)
+            chk.check(tr["span"] >= 2 or tr["jumps"] >= 1,
+                      f"{tag}: the phase sampler's code moves (a span of {tr['span']} states, "
+                      f"{tr['jumps']} jumps of 2)")
             hi = high_cycles(t, "lock", k_inj)
             chk.check(hi == 0, f"{tag}: lock never rises after inj_en (it was high {2 * hi} "
                                f"comparison cycles)", listed=listed)
             key = f"no_lock_{name}" if not listed else f"no_lock_{pct}pct_{name}"
             figs[f"{key}_flag_high_cmp_cycles"] = 2 * hi
             n_lol = cmp_cycles_to(t, "lol", k_inj)
+            chk.check(n_lol is not None, f"{tag}: lol rises ({n_lol} comparison cycles after "
+                                         f"inj_en)", listed=listed)
             if n_lol is not None:
                 figs[f"{key}_lol_cmp_cycles"] = n_lol
             if not listed:
@@ -498,6 +578,8 @@ async def no_lock(dut):
                           f"{tag}: lock low from {bound} comparison cycles after inj_en to the "
                           f"end, lol {n_lol} comparison cycles after inj_en")
             invariants(chk, loop.trace)
+    figs.update(held_bank_code=code, held_amp_code=amp, held_code_f_hz=fc[code],
+                lock_edge_above_hz=e["edge"][+1], lock_edge_below_hz=e["edge"][-1])
     save("no_lock", chk, figs)
 
 
@@ -542,6 +624,119 @@ async def lock_near_edge(dut):
 
 
 @cocotb.test()
+async def lock_drift(dut):
+    """Locked at 7.0 GHz with the codes held; then over DRIFT_CYCLES clk cycles (2000
+    comparison cycles) the reference chain's delay drifts from its tt value to its slow one
+    (192.1 ps, 2.7 states of the phase sampler) and the free-running frequency by one bank
+    step, both linearly, the bank frozen: the flag stays up with no lol, the plant stays
+    locked, and the phase sampler's code travels by 2 states or more (the drift the detector
+    must follow)."""
+    loop = loop_of(dut)
+    chk = Checks("lock_drift", dut._log)
+    e = edge_setup()
+    fc, code, amp = e["fc"], e["code"], e["amp"]
+    await hold_codes(loop, code, amp, SEED + 50)
+    tag = "drift"
+    k_inj = await held_run(loop, chk, F_REF, SEED + 50, code, amp, 20, tag)
+    figs = {}
+    if k_inj is not None:
+        n = cmp_cycles_to(loop.trace, "lock", k_inj)
+        chk.check(n is not None and n <= LOCK_FLAG_MAX,
+                  f"{tag}: lock flag {n} comparison cycles after inj_en (at most {LOCK_FLAG_MAX})")
+        step = fc[code] - fc[code + 1]
+        d_span = SAMPLER_DELAY_S[1] - SAMPLER_DELAY_S[0]
+        k0 = len(loop.trace)
+        for i in range(DRIFT_CYCLES):
+            x = (i + 1) / DRIFT_CYCLES
+            loop.plant.set_sampler_delay(x * d_span)
+            loop.plant.set_free_shift(x * step)
+            await loop.run(1)
+        t = loop.trace
+        tr = gray_travel(t, k0)
+        chk.check(high_cycles(t, "lock", k0) == DRIFT_CYCLES and high_cycles(t, "lol", k_inj) == 0,
+                  f"{tag}: the sampler delay {d_span * 1e12:.1f} ps later and the free-running "
+                  f"frequency {step / 1e6:.1f} MHz (one step) higher over {2 * DRIFT_CYCLES} "
+                  f"comparison cycles: lock held throughout, no lol")
+        chk.check(all(r["locked"] for r in t[k0:]), f"{tag}: the plant stays locked")
+        chk.check(abs(tr["net"]) >= 2,
+                  f"{tag}: the phase sampler's code travels {tr['net']:+d} states net (span "
+                  f"{tr['span']}, {tr['jumps']} jumps): at least 2")
+        figs = dict(drift_code_travel_states=tr["net"], drift_cmp_cycles=2 * DRIFT_CYCLES)
+    invariants(chk, loop.trace)
+    save("lock_drift", chk, figs)
+
+
+@cocotb.test()
+async def lock_glitch(dut):
+    """Locked at 7.0 GHz with the codes held, one sample of the phase sampler's code 2 states
+    off: the flag stays up with no lol."""
+    loop = loop_of(dut)
+    chk = Checks("lock_glitch", dut._log)
+    e = edge_setup()
+    fc, code, amp = e["fc"], e["code"], e["amp"]
+    await hold_codes(loop, code, amp, SEED + 60)
+    tag = "glitch"
+    k_inj = await held_run(loop, chk, F_REF, SEED + 60, code, amp, 20, tag)
+    if k_inj is not None:
+        n = cmp_cycles_to(loop.trace, "lock", k_inj)
+        chk.check(n is not None and n <= LOCK_FLAG_MAX,
+                  f"{tag}: lock flag {n} comparison cycles after inj_en (at most {LOCK_FLAG_MAX})")
+        k0 = len(loop.trace)
+        loop.plant.glitch_phase_sample(1)
+        await loop.run(GLITCH_RUN)
+        t = loop.trace
+        tr = gray_travel(t, k0 - 1)
+        chk.check(tr["jumps"] == 2, f"{tag}: the code read 2 states off for one cycle ({tr['jumps']} "
+                                    f"jumps of 2, expected 2: off and back)")
+        chk.check(high_cycles(t, "lock", k0) == GLITCH_RUN and high_cycles(t, "lol", k_inj) == 0,
+                  f"{tag}: lock held {GLITCH_RUN} cycles after the glitch, no lol")
+    invariants(chk, loop.trace)
+    save("lock_glitch", chk)
+
+
+@cocotb.test()
+async def lock_dither(dut):
+    """Locked at 7.0 GHz with the codes held and the divided edges within the detector's
+    resolution (model/plant.py, PFD_WINDOW_S): a first run finds the locked phase, a second
+    with the same seed sets the reference chain's state that puts the edges together, so the
+    decision dithers; the flag rises within 30 comparison cycles and stays up with no lol."""
+    loop = loop_of(dut)
+    chk = Checks("lock_dither", dut._log)
+    e = edge_setup()
+    fc, code, amp = e["fc"], e["code"], e["amp"]
+    seed = SEED + 70
+    await hold_codes(loop, code, amp, seed)
+    figs = {}
+    k_probe = await held_run(loop, chk, F_REF, seed, code, amp, 30, "dither, the probe run")
+    if k_probe is not None and chk.check(loop.trace[-1]["locked"] == 1,
+                                         "dither, the probe run: the plant locked"):
+        chain = loop.plant.ref_off_for_edges(0.0)
+        tag = "dither (the divided edges together)"
+        k_inj = await held_run(loop, chk, F_REF, seed, code, amp, DITHER_RUN, tag,
+                               chain_phase=chain)
+        if k_inj is not None:
+            t = loop.trace
+            nd = code_changes(t, ("bb_early",), k_inj + 5)
+            chk.check(nd >= 10, f"{tag}: the decision changed {nd} times in the "
+                                f"{2 * (len(t) - k_inj - 5)} comparison cycles after the pull-in "
+                                f"(at least 10: it dithers)")
+            n = cmp_cycles_to(t, "lock", k_inj)
+            if chk.check(n is not None and n <= LOCK_FLAG_MAX,
+                         f"{tag}: lock flag {n} comparison cycles after inj_en (at most "
+                         f"{LOCK_FLAG_MAX})"):
+                k_lock = k_inj + n // 2
+                chk.check(high_cycles(t, "lock", k_lock) == len(t) - k_lock
+                          and high_cycles(t, "lol", k_inj) == 0,
+                          f"{tag}: lock held {len(t) - k_lock} cycles to the end, no lol")
+            chk.check(all(r["locked"] for r in t[k_inj + 10:]), f"{tag}: the plant locked")
+            figs = dict(dither_decision_changes=nd)
+            if n is not None:
+                figs["dither_flag_cmp_cycles"] = n
+    invariants(chk, loop.trace)
+    save("lock_dither", chk, figs)
+
+
+@cocotb.test()
 async def spi(dut):
     """The register block while locked: reads, writes, overrides, the monitor, restart."""
     loop = loop_of(dut)
@@ -553,6 +748,10 @@ async def spi(dut):
     await loop.run(10)
     v = await loop.spi(False, 0x00)
     chk.check(v == 0x71, f"ID reads 0x{v:02x} (0x71)")
+    v = await loop.spi(False, 0x0D)
+    chk.check(v == 0x01, f"CFG reads 0x{v:02x} (0x01: relock enabled at reset)")
+    v = await loop.spi(False, 0x07)
+    chk.check(v == 0, f"RELOCKS reads {v} (0: no relock since reset)")
     pins = loop.trace[-1]
     st = await loop.spi(False, 0x01)
     exp = (pins["lock"] | pins["lol"] << 1 | pins["lor"] << 2 | pins["band_fail"] << 3

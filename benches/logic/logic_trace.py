@@ -230,3 +230,43 @@ def result_word(item: dict) -> str:
     if ok:
         return "PASS"
     return "MISS" if listed else "FAIL"
+
+
+GRAY_STATE = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}   # osc_ph to the divide-by-2 state
+
+
+def gray_travel(trace, start: int = 0, key: str = "osc_ph") -> dict:
+    """The phase sampler's code from `start` on, unwrapped: steps of +1 and -1 summed (net),
+    the span of the sum (largest less smallest) and the number of jumps of 2 states (both bits
+    changed: no direction, not summed)."""
+    _start(trace, start)
+    col = _col(trace, key)
+    for n, v in enumerate(col):
+        if v not in GRAY_STATE:
+            raise TraceError(f"cycle {n}: {key} = {v!r} is not a 2-bit code")
+    pos = lo = hi = 0
+    jumps = 0
+    for n in range(start + 1, len(col)):
+        d = (GRAY_STATE[col[n]] - GRAY_STATE[col[n - 1]]) % 4
+        if d == 1:
+            pos += 1
+        elif d == 3:
+            pos -= 1
+        elif d == 2:
+            jumps += 1
+        lo, hi = min(lo, pos), max(hi, pos)
+    return dict(net=pos, span=hi - lo, jumps=jumps)
+
+
+def mean_offset_hz(trace, start: int, f_ref: float, key: str = "f_osc_hz") -> float:
+    """The oscillator's mean frequency from `start` on (the mean of the per-cycle frequencies,
+    each over 64 oscillator cycles) less f_ref: a beating loop's mean offset."""
+    _start(trace, start)
+    vals = []
+    for n in range(start, len(trace)):
+        v = trace[n].get(key) if isinstance(trace[n], dict) else None
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise TraceError(f"cycle {n}: {key} = {v!r} is not a positive frequency")
+        vals.append(float(v))
+    # the mean period (64 cycles each): the mean frequency over the whole span
+    return len(vals) / sum(1.0 / v for v in vals) - f_ref

@@ -9,7 +9,12 @@ one run each, as in the case loss_of_reference. Two forms (LOGIC_SWEEP_MODE):
           first LOGIC_SWEEP_N of those steps, the reference stops at each of the 7 clk edges
           from 5 before the step's edge to 1 after it (the same seed, so each run is the first
           one up to its stop). A step that lands after the stop was decided and confirmed
-          before it when it moves the code to the value of the run without a stop.
+          before it when it moves the code to the value of the run without a stop;
+  window  as steps, but the stops lie inside the synchroniser's window around each step: in
+          the periods of the 4 edges before the step's edge and of that edge (from 4 before to
+          0), each at 0, 1/4, 1/2 and 3/4 of the clk period (the plant's reference runs that
+          far into the period and stops there: model/plant.py, stop_reference), 20 stops a
+          step.
 
 For each stop it records the comparison cycles to lor and the bank or amplitude code changes
 from the stop to LOR_TAIL cycles after it, and writes LOGIC_RESULTS/sweep_lor.json. Run by
@@ -33,6 +38,10 @@ MODE = os.environ.get("LOGIC_SWEEP_MODE", "spread")
 SPAN = {1: 320, 2: 2400}[STATE]    # clk cycles of the state over which the stops are spread
 CODE = {1: "amp_code", 2: "bank_code"}[STATE]
 OFFSETS = range(-5, 2)             # steps mode: stops from 5 edges before a step to 1 after
+WINDOW = range(-4, 1)              # window mode: the periods of the 4 edges before a step's
+FRACTIONS = (0.0, 0.25, 0.5, 0.75) # edge and of that edge, each at these parts of the period
+CLK_S = 64 / F_REF                 # s: a clk_ctl period at 7.0 GHz (the reference's stop time
+                                   # into the period; the oscillator runs near it)
 
 
 async def to_state(loop, dut, seed: int, what: str) -> None:
@@ -43,14 +52,15 @@ async def to_state(loop, dut, seed: int, what: str) -> None:
         raise RuntimeError(f"{what}: state {STATE} not reached")
 
 
-async def stop_at(loop, off: int) -> dict:
-    """Run `off` cycles, stop the reference, run LOR_TAIL cycles; the stop's figures (the
-    changes counted from the row of the stop, whose edge the stop follows)."""
+async def stop_at(loop, off: int, frac: float = 0.0) -> dict:
+    """Run `off` cycles, stop the reference (frac of the next period into it), run LOR_TAIL
+    cycles; the stop's figures (the changes counted from the row of the stop, whose edge the
+    stop follows)."""
     if off < 0:
         raise RuntimeError(f"a stop {-off} cycles before the state was reached")
     await loop.run(off)
     k = len(loop.trace)
-    loop.plant.stop_reference()
+    loop.plant.stop_reference(frac * CLK_S)
     await loop.run(LOR_TAIL)
     t = loop.trace
     return dict(offset=off, lor=cmp_cycles_to(t, "lor", k),
@@ -80,7 +90,22 @@ async def sweep_lor(dut):
                 r.update(step_edge=y, stop_from_step=d, code_without_stop=ref[y][CODE],
                          code_before_step=ref[y - 1][CODE])
                 rows.append(r)
+    elif MODE == "window":
+        await to_state(loop, dut, SEED + 100, "the run without a stop")
+        await loop.run(SPAN)
+        ref = loop.trace
+        steps = [n for n in range(1, len(ref)) if ref[n][CODE] != ref[n - 1][CODE]][:N]
+        if len(steps) < N:
+            raise RuntimeError(f"{len(steps)} steps of {CODE} in {SPAN} cycles, {N} asked for")
+        for y in steps:
+            for d in WINDOW:
+                for fr in FRACTIONS:
+                    await to_state(loop, dut, SEED + 100, f"step at {y}, stop {d:+d} {fr}")
+                    r = await stop_at(loop, y + d - len(loop.trace), fr)
+                    r.update(step_edge=y, stop_from_step=d, stop_fraction=fr,
+                             code_without_stop=ref[y][CODE], code_before_step=ref[y - 1][CODE])
+                    rows.append(r)
     else:
-        raise RuntimeError(f"LOGIC_SWEEP_MODE {MODE!r}: spread or steps")
+        raise RuntimeError(f"LOGIC_SWEEP_MODE {MODE!r}: spread, steps or window")
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / "sweep_lor.json").write_text(json.dumps(rows, indent=1))
