@@ -41,7 +41,7 @@
 //     state on top of a drift of one state still sums to 1 at most;
 //   - the slowest beat that must be caught: 2 % beyond the lock edge (the plant's edges at tt
 //     are 86.9 MHz above and 97.2 MHz below), a beat of f_edge sqrt(1.02^2 - 1) = 17.5 and
-//     19.6 MHz, a slip every 6.2 and 5.6 samples.  Before lock the window spans every sample
+//     19.5 MHz, a slip every 6.3 and 5.6 samples.  Before lock the window spans every sample
 //     judged (samples PH_SETTLE + 1 to LOCK_AT, 7 samples), so a beat of up to 7 samples
 //     shows before the flag could rise.  After lock the window of 8 samples sees a slip of
 //     any beat (the slip itself takes 1 or 2 samples; the beat lingers between slips).

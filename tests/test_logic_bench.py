@@ -358,3 +358,82 @@ def test_lor_summary_spread_and_bad_rows():
     del rows[0]["changes"]
     with pytest.raises(bench.BenchFailed):
         bench.lor_summary(rows, 2)                       # garbled
+
+
+# --- the phase sampler's code and the mean offset (logic_trace) ------------------------------
+
+def test_gray_travel_known_answers():
+    # 00 01 11 10 00: +4 net; then back 10 11: -2; a jump 11 -> 00
+    t = trace(osc_ph=[0b00, 0b01, 0b11, 0b10, 0b00, 0b10, 0b11, 0b00])
+    tr = lt.gray_travel(t)
+    assert tr == dict(net=2, span=4, jumps=1)
+    assert lt.gray_travel(t, 4) == dict(net=-2, span=2, jumps=1)
+    with pytest.raises(lt.TraceError):
+        lt.gray_travel(trace(osc_ph=[0, 4]))
+    with pytest.raises(lt.TraceError):
+        lt.gray_travel(trace(osc_ph=[0, 1]), 5)
+
+
+def test_mean_offset_is_the_mean_over_periods():
+    # two periods of 64 cycles at 7.0 and 7.1 GHz: 128 cycles in 64/7.0 + 64/7.1 ns
+    t = trace(f_osc_hz=[7.0e9, 7.1e9])
+    want = 2 / (1 / 7.0e9 + 1 / 7.1e9) - 7.0e9
+    assert lt.mean_offset_hz(t, 0, 7.0e9) == pytest.approx(want, rel=1e-12)
+    assert lt.mean_offset_hz(t, 1, 7.0e9) == pytest.approx(0.1e9, rel=1e-9)
+    with pytest.raises(lt.TraceError):
+        lt.mean_offset_hz(trace(f_osc_hz=[7e9, float("nan")]), 0, 7e9)
+
+
+# --- the seeded-start counts (benches/logic/starts.py) ---------------------------------------
+
+import starts  # noqa: E402
+
+
+def starts_text(runs, n=None):
+    lines = [f"run {i} inj_ok {r[0]} lock_first {r[1]} lock_rows {r[2]} lol_first {r[3]} "
+             f"lock_last {r[4]}" for i, r in enumerate(runs)]
+    return "\n".join(lines + [f"tb_starts done {len(runs) if n is None else n}"]) + "\n"
+
+
+def test_starts_parse_and_good_lock():
+    run = starts.RUN
+    text = starts_text([(1, 11, run - 11, -1, 1), (1, 16, run - 16, -1, 1),
+                        (1, 11, 5, 20, 0), (1, -1, 0, 9, 0)])
+    rs = starts.parse(text, 4)
+    assert [starts.good_lock(r) for r in rs] == [True, False, False, False]
+    # the flag at 15 samples (30 comparison cycles) is still good; one row short is not
+    assert starts.good_lock(dict(lock_first=15, lock_rows=run - 15, lol_first=-1, lock_last=1))
+    assert not starts.good_lock(dict(lock_first=11, lock_rows=run - 12, lol_first=-1, lock_last=1))
+
+
+@pytest.mark.parametrize("text", [
+    "run 0 inj_ok 1 lock_first 11 lock_rows 25 lol_first -1 lock_last 1\n",        # no done line
+    "run 0 inj_ok 0 lock_first 11 lock_rows 25 lol_first -1 lock_last 1\ntb_starts done 1\n",
+    "run 1 inj_ok 1 lock_first 11 lock_rows 25 lol_first -1 lock_last 1\ntb_starts done 1\n",
+    "run 0 inj_ok 1 lock_first x lock_rows 25 lol_first -1 lock_last 1\ntb_starts done 1\n",
+])
+def test_starts_parse_rejects(text):
+    with pytest.raises(starts.StartsError):
+        starts.parse(text, 1)
+
+
+def test_starts_figure_names():
+    assert starts.figure_name(0.98, +1) == "starts_98pct_of_edge_above_flag_dropped"
+    assert starts.figure_name(1.02, -1) == "starts_2pct_beyond_edge_below_flag_rose"
+
+
+def test_start_counts_need_the_no_lock_figures(tmp_path):
+    with pytest.raises(bench.BenchFailed):
+        bench.start_counts(tmp_path, {"held_bank_code": 13})
+
+
+def test_lor_summary_window_counts_twenty_a_step():
+    rows = [dict(lor_row(d, 1 if (d, f) == (-1, 0.5) else 0, 13 if (d, f) == (-1, 0.5) else 12),
+                 stop_fraction=f) for d in range(-4, 1) for f in (0.0, 0.25, 0.5, 0.75)]
+    s = bench.lor_summary(rows, 1, "window")
+    assert (s["sweep_stops"], s["sweep_stops_with_changes"],
+            s["sweep_steps_landed_as_without_stop"]) == (20, 1, 1)
+    with pytest.raises(bench.BenchFailed):
+        bench.lor_summary(rows[:-1], 1, "window")
+    with pytest.raises(bench.BenchFailed):
+        bench.lor_summary(rows, 1, "sideways")

@@ -244,3 +244,101 @@ def test_phase_code_retimed_from_the_latest_sample_old_enough():
     assert pl._sampled_state(5.0e-9 + 0.5 * SA_DELAY_S) == 1
     assert pl._sampled_state(5.0e-9 + 1.5 * SA_DELAY_S) == 2
     assert pl._sampled_state(20e-9) == 3
+
+
+# --- drifts and faults a bench may apply ------------------------------------------------------
+
+def locked_plant(seed=5, n=40):
+    pl = Plant(params(), seed=seed)
+    near = bank.nearest_code(7.0e9, pl.a, pl.b)
+    outs = run(pl, n, bank_code=near, inj_en=1)
+    assert pl.state["locked"]
+    return pl, near, outs
+
+
+def test_sampler_delay_moves_the_code_by_its_phase():
+    """A sampler delay d moves the locked code by floor(w d / pi) states: one oscillator
+    period (1 / f) is two states."""
+    pl, near, outs = locked_plant()
+    k0 = STATE[outs[-1]["osc_ph"]]
+    psi = pl.phi - pl.phi_ref
+    d = 1.0 / 7.0e9                       # one period: two states
+    pl.set_sampler_delay(d)
+    codes = [o["osc_ph"] for o in run(pl, 6, bank_code=near, inj_en=1)][2:]
+    assert len(set(codes)) == 1
+    want = math.floor((psi + pl.ref_off + 2 * math.pi * pl.f_ref * d) / math.pi) % 4
+    assert STATE[codes[0]] == want == (k0 + 2) % 4
+    with pytest.raises(PlantError):
+        pl.set_sampler_delay(float("nan"))
+
+
+def test_free_shift_moves_the_free_running_frequency():
+    pl = Plant(params(), seed=2)
+    run(pl, 3)
+    f0 = pl.state["f_osc_hz"]
+    pl.set_free_shift(-30e6)
+    run(pl, 1)
+    assert pl.state["f_osc_hz"] == pytest.approx(f0 - 30e6, rel=1e-9)
+    with pytest.raises(PlantError):
+        pl.set_free_shift(float("inf"))
+
+
+def test_glitch_reads_one_code_two_states_off():
+    pl, near, outs = locked_plant()
+    k0 = STATE[outs[-1]["osc_ph"]]
+    pl.glitch_phase_sample(1)
+    codes = [STATE[o["osc_ph"]] for o in run(pl, 4, bank_code=near, inj_en=1)]
+    assert codes == [(k0 + 2) % 4, k0, k0, k0]
+
+
+def test_edges_together_make_the_decision_dither():
+    """A plant whose chain phase puts the locked divided edges together (ref_off_for_edges(0))
+    dithers its decision (the detector's resolution, PFD_WINDOW_S); 10 ps apart it holds."""
+    for dt, dithers in ((0.0, True), (10e-12, False)):
+        pl, near, _ = locked_plant(seed=7)
+        x = pl.ref_off_for_edges(dt)
+        pl2 = Plant(params(), seed=7)
+        pl2.set_chain_phase(x)
+        decs = [o["bb_early"] for o in run(pl2, 80, bank_code=near, inj_en=1)][40:]
+        assert pl2.state["locked"]
+        assert (len(set(decs)) == 2) == dithers
+
+
+def test_detector_window_decides_by_the_seed_inside_and_by_order_outside():
+    from model.pfd import PFD
+    p = PFD(0.0, 3.7e-10, 6.6e-10, window_s=1e-12, seed=3)
+    t = 1e-9
+    got = set()
+    for k in range(40):
+        p.feed([t], [t + 0.2e-12 * (1 if k % 2 else -1)], t + 2e-9)
+        got.add(p.decision_at(t + 1.9e-9))
+        t += 5e-9
+    assert got == {True, False}
+    q = PFD(0.0, 3.7e-10, 6.6e-10, window_s=1e-12, seed=3)
+    q.feed([1e-9], [1e-9 + 2e-12], 3e-9)            # the oscillator's edge 2 ps late: late
+    assert q.decision_at(2.9e-9) is False
+    with pytest.raises(ValueError):
+        PFD(0.0, 3.7e-10, 6.6e-10, window_s=-1.0)
+
+
+def test_stop_inside_a_period():
+    """stop_reference(after): the reference runs that far into the next period (its edges and
+    ref_tick), then stops; with injection on it is refused."""
+    pl = Plant(params(), seed=3)
+    run(pl, 4)
+    t_per = 64 / pl.state["f_osc_hz"]
+    pr0 = pl.phi_ref
+    pl.stop_reference(0.5 * t_per)
+    run(pl, 1)
+    assert pl.ref_on is False
+    assert pl.phi_ref - pr0 == pytest.approx(2 * math.pi * pl.f_ref * 0.5 * t_per, rel=1e-9)
+    pr1 = pl.phi_ref
+    run(pl, 3)
+    assert pl.phi_ref == pr1
+    pl2 = Plant(params(), seed=3)
+    run(pl2, 4)
+    pl2.stop_reference(1e-9)
+    with pytest.raises(PlantError):
+        run(pl2, 1, inj_en=1)
+    with pytest.raises(PlantError):
+        pl2.stop_reference(-1.0)
