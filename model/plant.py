@@ -47,6 +47,8 @@ What is modelled, and from which equations (each module cites its sources):
   that flop's output at the period's end: one new code a clk_ctl period, one of the two
   reference edges of that period, and no new code while the reference is stopped;
 - the monitor comparator: model/monitor.py (Q1), with the quadrature error of the state;
+- state["decision_after_stop"]: the period's bang-bang decision was latched after the
+  reference stopped (what a loop filter must never act on);
 - the quadrature error: error_deg_at_zero + error_deg_per_sin sin(psi - psi0) while injection
   acts, error_deg_at_zero free-running (measured by the model bench on the I and Q tanks).
 What a bench may move while the plant runs (each a physical drift or fault, none by default):
@@ -154,7 +156,9 @@ class Plant:
         self.free_shift = 0.0       # Hz: set_free_shift
         self._glitch = 0            # osc_ph codes still to read 2 states off
         self._stop_after = None     # s: the reference stops this far into the next period
-        self._state = dict(f_osc_hz=float("nan"), phase_deg=float("nan"), locked=False,
+        self._t_stop = None         # s: when the reference stopped (None: it runs)
+        self._state = dict(decision_after_stop=False,
+                           f_osc_hz=float("nan"), phase_deg=float("nan"), locked=False,
                            amplitude_v=float("nan"), quadrature_error_deg=float("nan"))
 
     # ---- the incoming clock
@@ -166,6 +170,7 @@ class Plant:
         self.f_ref = float(f_ref_hz)
         self.ref_on = True
         self._stop_after = None
+        self._t_stop = None
 
     def stop_reference(self, after_s: float = 0.0) -> None:
         """The incoming clock stops from now on: no more edges, ref_tick holds. after_s > 0: it
@@ -174,6 +179,8 @@ class Plant:
         if not (math.isfinite(after_s) and after_s >= 0):
             raise PlantError("the stop's time into the period must be 0 or more")
         if after_s == 0.0:
+            if self.ref_on:
+                self._t_stop = self.t
             self.ref_on = False
             self._stop_after = None
         else:
@@ -281,6 +288,7 @@ class Plant:
             if injecting:
                 raise PlantError("a stop inside a period is modelled with injection gated only")
             pr1 = pr0 + w_ref * min(dt_total, self._stop_after)
+            self._t_stop = t0 + min(dt_total, self._stop_after)
 
         # edges in (t0, t1]: the oscillator chain's at phi = 2 pi 32 n, the incoming one's
         fb_phis = [phi0 + TWO_PI * N_DIV * k for k in (1, 2)]
@@ -349,7 +357,9 @@ class Plant:
         if stop_now:
             self.ref_on = False
             self._stop_after = None
-        self._state = dict(f_osc_hz=N_CTL / dt_total, phase_deg=math.degrees(psi_w),
+        after_stop = self._t_stop is not None and t0 + self.retime > self._t_stop
+        self._state = dict(decision_after_stop=after_stop,
+                           f_osc_hz=N_CTL / dt_total, phase_deg=math.degrees(psi_w),
                            locked=locked, amplitude_v=self.amp, quadrature_error_deg=q)
         return dict(bb_early=int(early), bb_late=int(not early), pk_high=pk_high,
                     qmon_high=self.qmon_high, ref_tick=ref_tick, osc_ph=osc_ph)

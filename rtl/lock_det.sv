@@ -72,9 +72,10 @@
 //         come since inj_en rose, or since the last slip, with no slip.  The flag so comes
 //         22 comparison cycles after inj_en at the earliest; a pull-in that has settled by
 //         sample PH_SETTLE gets it then (row lock_flag_time of the iresclk specification:
-//         at most 30).  LOCK_AT = 11 rather than 10: with 6 samples judged, 2 of 600 starts
-//         2 % beyond the lock edge got the flag in an emulation of this rule on the model's
-//         plant (tt), with 7 none.
+//         at most 30).  LOCK_AT = 11 rather than 10: over the logic bench's seeded starts
+//         (300 a set on the model's plant at tt, docs/results/logic.md) LOCK_AT = 10 let the
+//         flag rise in 2 of 300 starts 2 % above the lock edge (and in 271 and 104 of 300 at
+//         1 % above and below), LOCK_AT = 11 in none (126 and 12 at 1 %).
 //   lol   the beat held LOL_HOLD samples (before or after lock), a slip after lock, or
 //         inj_en falling after lock.  lol keeps lock low and holds until clear (a restart),
 //         reset, or injection enabled again (the sequencer's relock: it gates injection,

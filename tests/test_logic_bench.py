@@ -429,10 +429,12 @@ def test_start_counts_need_the_no_lock_figures(tmp_path):
 
 def test_lor_summary_window_counts_twenty_a_step():
     rows = [dict(lor_row(d, 1 if (d, f) == (-1, 0.5) else 0, 13 if (d, f) == (-1, 0.5) else 12),
-                 stop_fraction=f) for d in range(-4, 1) for f in (0.0, 0.25, 0.5, 0.75)]
+                 stop_fraction=f, steps_on_decisions_after_stop=int((d, f) == (-1, 0.5)))
+            for d in range(-4, 1) for f in (0.0, 0.25, 0.5, 0.75)]
     s = bench.lor_summary(rows, 1, "window")
     assert (s["sweep_stops"], s["sweep_stops_with_changes"],
-            s["sweep_steps_landed_as_without_stop"]) == (20, 1, 1)
+            s["sweep_steps_landed_as_without_stop"],
+            s["sweep_steps_on_decisions_after_stop"]) == (20, 1, 1, 1)
     with pytest.raises(bench.BenchFailed):
         bench.lor_summary(rows[:-1], 1, "window")
     with pytest.raises(bench.BenchFailed):

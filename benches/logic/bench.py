@@ -308,7 +308,8 @@ def lor_summary(rows: list, n: int, mode: str = "spread") -> dict:
     7 stops about each of n steps, and of the stops that moved a code, those that moved it
     once to the value of the run without a stop, and their offsets from the step. BenchFailed
     when a stop is missing, has no lor, or a row is garbled."""
-    want = {"spread": n, "steps": 7 * n, "window": 20 * n}.get(mode)
+    nfrac = len(os.environ.get("LOGIC_SWEEP_FRACS", "0,0.25,0.5,0.75").split(","))
+    want = {"spread": n, "steps": 7 * n, "window": 5 * nfrac * n}.get(mode)
     if want is None:
         raise BenchFailed(f"unknown sweep mode {mode!r}")
     try:
@@ -323,6 +324,9 @@ def lor_summary(rows: list, n: int, mode: str = "spread") -> dict:
                 1 for r in landed if r["changes"] == 1 and r["code_after"] == r["code_without_stop"])
             out["sweep_step_offsets_with_changes"] = ",".join(
                 f"{d:+d}" for d in sorted({r["stop_from_step"] for r in landed}))
+        if mode == "window":
+            out["sweep_steps_on_decisions_after_stop"] = sum(
+                r["steps_on_decisions_after_stop"] for r in rows)
         out["sweep_stops"] = len(rows)
         out["sweep_lor_cycles_max"] = max(r["lor"] for r in rows)
         out["sweep_code_changes"] = sum(r["changes"] for r in rows)

@@ -623,6 +623,20 @@ async def lock_near_edge(dut):
     save("lock_near_edge", chk, flag_time_figures(times, "locked"))
 
 
+async def held_lock(loop: Loop, chk: Checks, seed: int, tag: str):
+    """At 7.0 GHz with the codes held (the 7.0 GHz code and the amplitude loop's code), to
+    injection and 20 cycles on, the flag checked; returns (k_inj or None, fc, code)."""
+    e = edge_setup()
+    fc, code, amp = e["fc"], e["code"], e["amp"]
+    await hold_codes(loop, code, amp, seed)
+    k_inj = await held_run(loop, chk, F_REF, seed, code, amp, 20, tag)
+    if k_inj is not None:
+        n = cmp_cycles_to(loop.trace, "lock", k_inj)
+        chk.check(n is not None and n <= LOCK_FLAG_MAX,
+                  f"{tag}: lock flag {n} comparison cycles after inj_en (at most {LOCK_FLAG_MAX})")
+    return k_inj, fc, code
+
+
 @cocotb.test()
 async def lock_drift(dut):
     """Locked at 7.0 GHz with the codes held; then over DRIFT_CYCLES clk cycles (2000
@@ -633,16 +647,10 @@ async def lock_drift(dut):
     must follow)."""
     loop = loop_of(dut)
     chk = Checks("lock_drift", dut._log)
-    e = edge_setup()
-    fc, code, amp = e["fc"], e["code"], e["amp"]
-    await hold_codes(loop, code, amp, SEED + 50)
     tag = "drift"
-    k_inj = await held_run(loop, chk, F_REF, SEED + 50, code, amp, 20, tag)
+    k_inj, fc, code = await held_lock(loop, chk, SEED + 50, tag)
     figs = {}
     if k_inj is not None:
-        n = cmp_cycles_to(loop.trace, "lock", k_inj)
-        chk.check(n is not None and n <= LOCK_FLAG_MAX,
-                  f"{tag}: lock flag {n} comparison cycles after inj_en (at most {LOCK_FLAG_MAX})")
         step = fc[code] - fc[code + 1]
         d_span = SAMPLER_DELAY_S[1] - SAMPLER_DELAY_S[0]
         k0 = len(loop.trace)
@@ -672,15 +680,9 @@ async def lock_glitch(dut):
     off: the flag stays up with no lol."""
     loop = loop_of(dut)
     chk = Checks("lock_glitch", dut._log)
-    e = edge_setup()
-    fc, code, amp = e["fc"], e["code"], e["amp"]
-    await hold_codes(loop, code, amp, SEED + 60)
     tag = "glitch"
-    k_inj = await held_run(loop, chk, F_REF, SEED + 60, code, amp, 20, tag)
+    k_inj, _, _ = await held_lock(loop, chk, SEED + 60, tag)
     if k_inj is not None:
-        n = cmp_cycles_to(loop.trace, "lock", k_inj)
-        chk.check(n is not None and n <= LOCK_FLAG_MAX,
-                  f"{tag}: lock flag {n} comparison cycles after inj_en (at most {LOCK_FLAG_MAX})")
         k0 = len(loop.trace)
         loop.plant.glitch_phase_sample(1)
         await loop.run(GLITCH_RUN)

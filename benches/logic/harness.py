@@ -108,6 +108,7 @@ class Loop:
             row["phase_deg"] = float(st["phase_deg"])
             row["locked"] = int(bool(st["locked"]))
             row["amplitude_v"] = float(st["amplitude_v"])
+            row["after_stop"] = int(bool(st.get("decision_after_stop", False)))
             row.update({k: int(ins[k]) for k in PLANT_INPUTS})
             for k in PLANT_INPUTS:
                 getattr(self.dut, k).value = int(ins[k])
