@@ -47,8 +47,9 @@ What is modelled, and from which equations (each module cites its sources):
   that flop's output at the period's end: one new code a clk_ctl period, one of the two
   reference edges of that period, and no new code while the reference is stopped;
 - the monitor comparator: model/monitor.py (Q1), with the quadrature error of the state;
-- state["decision_after_stop"]: the period's bang-bang decision was latched after the
-  reference stopped (what a loop filter must never act on);
+- state["decision_after_stop"] and state["pk_after_stop"]: the period's bang-bang decision
+  (latched retime_s into it) and its peak comparator sample (at its end) were taken after the
+  reference stopped (what a loop filter's step must never rest on);
 - the quadrature error: error_deg_at_zero + error_deg_per_sin sin(psi - psi0) while injection
   acts, error_deg_at_zero free-running (measured by the model bench on the I and Q tanks).
 What a bench may move while the plant runs (each a physical drift or fault, none by default):
@@ -157,7 +158,7 @@ class Plant:
         self._glitch = 0            # osc_ph codes still to read 2 states off
         self._stop_after = None     # s: the reference stops this far into the next period
         self._t_stop = None         # s: when the reference stopped (None: it runs)
-        self._state = dict(decision_after_stop=False,
+        self._state = dict(decision_after_stop=False, pk_after_stop=False,
                            f_osc_hz=float("nan"), phase_deg=float("nan"), locked=False,
                            amplitude_v=float("nan"), quadrature_error_deg=float("nan"))
 
@@ -358,7 +359,8 @@ class Plant:
             self.ref_on = False
             self._stop_after = None
         after_stop = self._t_stop is not None and t0 + self.retime > self._t_stop
-        self._state = dict(decision_after_stop=after_stop,
+        pk_after_stop = self._t_stop is not None and t1 > self._t_stop
+        self._state = dict(decision_after_stop=after_stop, pk_after_stop=pk_after_stop,
                            f_osc_hz=N_CTL / dt_total, phase_deg=math.degrees(psi_w),
                            locked=locked, amplitude_v=self.amp, quadrature_error_deg=q)
         return dict(bb_early=int(early), bb_late=int(not early), pk_high=pk_high,

@@ -294,10 +294,11 @@ async def band_search(dut):
 
 @cocotb.test()
 async def lock_and_lol(dut):
-    """Lock at 7.0 GHz; the reference jumps out of the lock range: lol, and the relock (the
+    """Lock at 7.0 GHz; the reference jumps out of the lock range (twice the lock edge above,
+    or below when above lands within a step of the bank's top): lol, and the relock (the
     register block's CFG bit 0, set at reset): injection gated, band search from the present
     code, injection again and the flag again, RELOCKS counting one. Then with CFG bit 0 clear
-    a second jump: lol holds, no relock; a restart calibrates again and locks."""
+    a second jump the other way: lol holds, no relock; a restart calibrates again and locks."""
     loop = loop_of(dut)
     chk = Checks("lock_and_lol", dut._log)
     fc = f_codes()
@@ -307,8 +308,14 @@ async def lock_and_lol(dut):
         return
     code = loop.trace[k_inj]["bank_code"]
     amp = loop.trace[k_inj]["amp_code"]
-    edge = harness.lock_edge(Plant, PARAMS, fc[code], code, amp, +1, SEED)
-    f_jump = fc[code] + 2.0 * edge
+    # the jump goes up unless that lands within a bank step of the bank's top (where a vote of
+    # band search can go either way and the relock may end in band_fail): then down
+    side = +1
+    edge = harness.lock_edge(Plant, PARAMS, fc[code], code, amp, side, SEED)
+    if fc[code] + 2.0 * edge > fc[0] - (fc[0] - fc[1]):
+        side = -1
+        edge = harness.lock_edge(Plant, PARAMS, fc[code], code, amp, side, SEED)
+    f_jump = fc[code] + side * 2.0 * edge
     await loop.run(20)
     k0 = len(loop.trace)
     loop.plant.set_reference(f_jump)
@@ -317,8 +324,8 @@ async def lock_and_lol(dut):
     n = cmp_cycles_to(loop.trace, "lol", k0)
     chk.check(n is not None and n <= bound,
               f"reference to {f_jump / 1e9:.4f} GHz (twice the lock edge of "
-              f"{edge / 1e6:.1f} MHz above the oscillator): lol after {n} comparison cycles "
-              f"(at most {bound}, the frequency check's bound)")
+              f"{edge / 1e6:.1f} MHz {'above' if side > 0 else 'below'} the oscillator): lol "
+              f"after {n} comparison cycles (at most {bound}, the frequency check's bound)")
     figs = {} if n is None else dict(lol_cmp_cycles=n)
     if n is None:
         save("lock_and_lol", chk, figs)
@@ -356,8 +363,8 @@ async def lock_and_lol(dut):
     await loop.spi(True, 0x0D, 0x00)
     v = await loop.spi(False, 0x0D)
     chk.check(v == 0, f"CFG written 0: reads {v}")
-    edge2 = harness.lock_edge(Plant, PARAMS, fc[code], code, amp, -1, SEED)
-    f_jump2 = fc[code] - 2.0 * edge2
+    edge2 = harness.lock_edge(Plant, PARAMS, fc[code], code, amp, -side, SEED)
+    f_jump2 = fc[code] - side * 2.0 * edge2
     k0 = len(loop.trace)
     loop.plant.set_reference(f_jump2)
     await loop.run(slip_bound(2.0, edge2) // 2 + 20, until=lambda r: r["lol"])

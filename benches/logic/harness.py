@@ -109,6 +109,7 @@ class Loop:
             row["locked"] = int(bool(st["locked"]))
             row["amplitude_v"] = float(st["amplitude_v"])
             row["after_stop"] = int(bool(st.get("decision_after_stop", False)))
+            row["pk_after_stop"] = int(bool(st.get("pk_after_stop", False)))
             row.update({k: int(ins[k]) for k in PLANT_INPUTS})
             for k in PLANT_INPUTS:
                 getattr(self.dut, k).value = int(ins[k])

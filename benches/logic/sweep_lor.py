@@ -16,9 +16,10 @@ one run each, as in the case loss_of_reference. Two forms (LOGIC_SWEEP_MODE):
           others; the plant's reference runs that far into the period and stops there:
           model/plant.py, stop_reference), 20 stops a step with the default four.  For each stop that moved a code it also records whether the step's decision
           (the vote's last sample in band search, dlf_bank's vote full; the amplitude loop's
-          decision, dlf_amp's pending step) came from a detector decision latched after the
-          stop (the plant's decision_after_stop, two rows before: the retiming flop and the
-          input register), which no step may rest on, with the rows of the stop, of the
+          decision, dlf_amp's pending step) came from an input taken after the stop (the
+          plant's decision_after_stop for the detector's decision, pk_after_stop for the peak
+          comparator's sample, of the row two before: the retiming flop and the input
+          register), which no step may rest on, with the rows of the stop, of the
           decisions near it, of the code changes and of the decisions latched after the stop.
 
 For each stop it records the comparison cycles to lor and the bank or amplitude code changes
@@ -42,6 +43,7 @@ STATE = int(os.environ.get("LOGIC_SWEEP_STATE", "2"))
 MODE = os.environ.get("LOGIC_SWEEP_MODE", "spread")
 SPAN = {1: 320, 2: 2400}[STATE]    # clk cycles of the state over which the stops are spread
 CODE = {1: "amp_code", 2: "bank_code"}[STATE]
+AFTER = {1: "pk_after_stop", 2: "after_stop"}[STATE]   # the decision's input taken after the stop
 OFFSETS = range(-5, 2)             # steps mode: stops from 5 edges before a step to 1 after
 WINDOW = range(-4, 1)              # window mode: the periods of the 4 edges before a step's
 FRACTIONS = tuple(float(x) for x in os.environ.get("LOGIC_SWEEP_FRACS",
@@ -102,14 +104,14 @@ async def stop_at(loop, off: int, frac: float = 0.0, dut=None) -> dict:
         for c in range(max(k, 1), len(t)):
             if t[c][CODE] != t[c - 1][CODE]:
                 m = [x for x in marks if x <= c]
-                if m and m[-1] >= 2 and t[m[-1] - 2]["after_stop"]:
+                if m and m[-1] >= 2 and t[m[-1] - 2][AFTER]:
                     late += 1
         out["steps_on_decisions_after_stop"] = late
         out["stop_row"] = k
         out["decision_rows"] = [x for x in marks if x >= k - 12]
         out["change_rows"] = [c for c in range(max(k, 1), len(t)) if t[c][CODE] != t[c - 1][CODE]]
         out["rows_after_stop"] = [c for c in range(max(k - 2, 0), min(k + 4, len(t)))
-                                  if t[c]["after_stop"]]
+                                  if t[c][AFTER]]
     return out
 
 
