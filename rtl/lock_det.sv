@@ -16,8 +16,9 @@
 // Locked, the phase against the incoming clock keeps still: the code holds one value, or
 // dithers between two neighbours when the sampling edge sits on a latch transition.  Which
 // value is not fixed: the reference chain's delay against the divide-by-2 tap path (540.9 /
-// 733.0 / 410.8 ps from input to sample at tt / slow / fast, iresclk divider results) moves
-// with temperature and supply by more than an oscillator period (192 ps, 2.7 states), and
+// 733.0 / 410.8 ps from input to sample at tt / slow / fast: Divider chains, section On the
+// present design) moves with temperature and supply by more than an oscillator period (192
+// ps, 2.7 states), and
 // with the bank frozen the locked phase asin(dw / wL) walks as the free-running frequency
 // drifts.  A beat slips a whole oscillator cycle, two states, every beat period.
 //
@@ -36,8 +37,8 @@
 // Window and hold, from two figures:
 //   - the fastest drift a locked loop shows: the whole spread of the reference chain's delay
 //     over the corners, 192 ps, even within 1 us (no temperature ramp or supply change moves
-//     it so fast) is 0.19 ps a ns, 1.4 ps over a window of WIN samples (73 ns): a drift of
-//     2 states (143 ps) within the window needs 100 times that, and a locked dither of one
+//     it so fast) is 0.19 ps a ns, 14 ps over a window of WIN samples (73 ns): a drift of
+//     2 states (143 ps) within the window needs 10 times that, and a locked dither of one
 //     state on top of a drift of one state still sums to 1 at most;
 //   - the slowest beat that must be caught: 2 % beyond the lock edge (the plant's edges at tt
 //     are 86.9 MHz above and 97.2 MHz below), a beat of f_edge sqrt(1.02^2 - 1) = 17.5 and

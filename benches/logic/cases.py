@@ -57,7 +57,8 @@ LOCKED_RUN = 40           # clk cycles run after inj_en in a locked loop (80 com
 DRIFT_CYCLES = 1000       # clk cycles of the drift case (2000 comparison cycles)
 SAMPLER_DELAY_S = (540.9e-12, 733.0e-12)
                           # the reference chain's delay from input to sample at tt and at slow
-                          # (iresclk divider results, schematic): the drift case's span
+                          # (Divider chains, section On the present design; schematic): the
+                          # drift case's span
 GLITCH_RUN = 60           # clk cycles run after the glitch
 DITHER_RUN = 100          # clk cycles run after inj_en with the divided edges within the
                           # detector's resolution

@@ -5,7 +5,8 @@
 so the travel added up for as long as the loop stayed locked, and a span of 2 Gray states, or
 one jump of 2, raised lol at once, sticky, with no hold and no retry. A locked loop's code moves:
 the reference chain's delay against the divide-by-2 tap path (540.9 / 733.0 / 410.8 ps from
-input to sample at tt / slow / fast, iresclk divider results) spreads by 192 ps, 2.7 states, and
+input to sample at tt / slow / fast, Divider chains: margin, counts, current, section On the present
+design) spreads by 192 ps, 2.7 states, and
 moves with temperature and supply; with the bank frozen the locked phase asin(dw / wL) walks as
 the free-running frequency drifts. A drift of 1 to 2 states after lock, or a single sample 2
 states off, dropped a real lock for good. Near the edge a pull-in slip that straddled the
