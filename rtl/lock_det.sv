@@ -17,10 +17,10 @@
 // dithers between two neighbours when the sampling edge sits on a latch transition.  Which
 // value is not fixed: the reference chain's delay against the divide-by-2 tap path (540.9 /
 // 733.0 / 410.8 ps from input to sample at tt / slow / fast: Divider chains, section On the
-// present design) moves with temperature and supply by more than an oscillator period (192
-// ps, 2.7 states), and
-// with the bank frozen the locked phase asin(dw / wL) walks as the free-running frequency
-// drifts.  A beat slips a whole oscillator cycle, two states, every beat period.
+// present design) moves with temperature and supply by more than an oscillator period
+// (192 ps, 2.7 states), and with the bank frozen the locked phase asin(dw / wL) walks as the
+// free-running frequency drifts.  A beat slips a whole oscillator cycle, two states, every
+// beat period.
 //
 // The beat rule: the net travel of the code within a bounded window.  From sample
 // PH_SETTLE + 1 after inj_en on (the samples before it are the pull-in), each sample's code
@@ -74,9 +74,10 @@
 //         22 comparison cycles after inj_en at the earliest; a pull-in that has settled by
 //         sample PH_SETTLE gets it then (row lock_flag_time of the iresclk specification:
 //         at most 30).  LOCK_AT = 11 rather than 10: over the logic bench's seeded starts
-//         (300 a set on the model's plant at tt, docs/results/logic.md) LOCK_AT = 10 let the
-//         flag rise in 2 of 300 starts 2 % above the lock edge (and in 271 and 104 of 300 at
-//         1 % above and below), LOCK_AT = 11 in none (126 and 12 at 1 %).
+//         (300 a set on the model's plant at tt; The logic: results, section The
+//         seeded-start counts) LOCK_AT = 10 let the flag rise in 2 of 300 starts 2 % above
+//         the lock edge (and in 271 and 104 of 300 at 1 % above and below), LOCK_AT = 11 in
+//         none (126 and 12 at 1 %).
 //   lol   the beat held LOL_HOLD samples (before or after lock), a slip after lock, or
 //         inj_en falling after lock.  lol keeps lock low and holds until clear (a restart),
 //         reset, or injection enabled again (the sequencer's relock: it gates injection,

@@ -276,10 +276,9 @@ def test_cosim_demo(tmp_path):
     assert res["inj_code_end"] == cosim_demo.PRESET["PRESET_INJ"]
     assert (res["bank_code_reset"], res["amp_code_reset"], res["inj_code_reset"]) == (16, 28, 32)
     assert res["lol_end"] == 0 and res["band_fail_end"] == 0
-    # Decisions settle SETTLE_CYCLES (3) after inj_en, within lock_det's pull-in of 5 samples,
-    # and osc_ph (tied low by cosim.instance) holds; lock then rises on sample LOCK_AT = 10, or
-    # once the run of LOCK_WIN = 8 equal decisions is in, whichever comes later.
-    assert round(res["inj_to_lock_clk_cycles"]) == max(10, cosim_demo.SETTLE_CYCLES + 8)
+    # lock_det reads no decision; osc_ph (tied low by cosim.instance) holds and ref_tick runs,
+    # so lock rises on sample LOCK_AT = 11 whatever the decisions do after inj_en.
+    assert round(res["inj_to_lock_clk_cycles"]) == 11
 
 
 def test_lock_preset_holds_the_codes_from_the_operating_point(tmp_path):
