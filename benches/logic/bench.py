@@ -12,9 +12,10 @@ around the model, and the Icarus reset test.
 Prints, as `name = number` (iresclk specification, section Checks, rows logic_failures,
 lor_flag, lor_gate, lor_codes_held, band_search_failure, reset_unknowns):
   failures               failed checks of all cases, plus one for each case that did not run to
-                         its end (a crash, a missing result); a failed check that is a listed
-                         miss (the lock flag 5 % and 2 % beyond the lock edge) counts apart,
-                         in listed_misses, and is printed as a MISS line
+                         its end (a crash, a missing result) and one when the start counts
+                         could not run; a failed check that is a listed miss (the lock flag and
+                         lol 5 % and 2 % beyond the lock edge) counts apart, in listed_misses,
+                         with each start count above 0, and is printed as a MISS line
   lor_cycles             comparison cycles from the reference stopping to lor (worst case)
   lor_gate_cycles        comparison cycles from the reference stopping to injection gated off
   lor_code_changes       bank or amplitude code changes after the reference stops: two seeded
