@@ -483,7 +483,8 @@ def main(argv=None) -> int:
             status = 1
         failures += res["failures"]
         print(f"logic: {res['checks']} checks in {len(CASES)} cases, {res['listed_misses']} "
-              f"listed misses (MISS lines, not counted in failures)", file=sys.stderr)
+              f"of them listed misses (MISS lines, not counted in failures; the seeded-start "
+              f"counts' misses follow)", file=sys.stderr)
     else:
         failures += len(CASES)
     # the seeded-start counts (not rows): a set whose count is above 0 is a listed miss; counts

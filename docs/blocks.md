@@ -60,13 +60,17 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 the phase sampler's Gray code, which the analog side's kit flop retimes and the top's input
 register takes as the synchroniser's second stage). Inside:
 `seq` (bias, amplitude, band search with injection gated, injection on; LOR on loss of
-reference, left only by a restart), `dlf_bank` (binary band search voting 256 decisions a
-trial; the code, the override's too, moves only while band search runs, `en` high and
-`inj_en` low, frozen under loss of reference), `dlf_amp` (clamped at `AMP_MAX_CODE`),
-`lock_det` (a beat, and so lol and no lock, when `osc_ph` spans two states or jumps by two
-from sample 4 after `inj_en`, or the phase decision changes after the pull-in; lock from sample
-10, 20 comparison cycles, on equal phase decisions and no slip of `ref_tick` against
-`clk_ctl`; loss of lock), `lor_det` (`ref_tick` through a two-flop synchroniser; lor after 4
+reference, left only by a restart; with CFG's relock enable, set at reset, a loss of lock held
+8 clk cycles with no loss of reference gates injection, runs band search again from the present
+code and enables injection again, and RELOCKS counts it), `dlf_bank` (binary band search voting
+256 decisions a trial, or from the present code after a relock; the code, the override's too,
+moves only while band search runs, `en` high and `inj_en` low, frozen under loss of reference),
+`dlf_amp` (clamped at `AMP_MAX_CODE`; the override too moves the code only in the amplitude
+loop's state), `lock_det` (a beat when the phase sampler's code `osc_ph` travels 2 states net
+within the last 8 samples, or a jump of 2 is confirmed by the next sample, judged from sample 5
+after `inj_en`; lol when the beat holds 4 samples, on a slip of `ref_tick` against `clk_ctl`
+after lock, or when injection falls after lock; lock from sample 11, 22 comparison cycles, with
+no beat and no slip; the bang-bang decision plays no part), `lor_det` (`ref_tick` through a two-flop synchroniser; lor after 4
 clk cycles without a level change; both loop filters land a step only on a level change
 that came after the step's decision), `qmon_ctrl` (the monitor's two 6-bit searches, swap low
 then high; `reading` = the sum of the swap-0 result and the swap-1 register, 62 at no

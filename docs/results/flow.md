@@ -40,6 +40,16 @@ parasitics, and the filled GDS); no transistor corner bears on it.
 | flow_lvs | 0 unmatched items (1,875 cells in the CDL) | 0 | met |
 | logic_power | 3.105 mW at typical | printed | stretch row |
 
+The CI run of 0068089 (2026-12-21, `.ci/run` in a fresh clone: the bench `flow` under signoff on
+8 threads, 8.0 min and 25.9 core-minutes on a machine about twice as slow as on the days of the
+runs below) routed the present logic (the lock detector's new rule, the sequencer's relock, the
+registers CFG and RELOCKS, and the SDC's own output delay for qmon_en): 1,906 cells; setup
++1.602 ns, hold +0.0874 ns (both worst over slow and fast, with and without the fill grounded),
+0 route violations, flow_drc 1 (AFil.g: Activ 30.10 %), drc_antenna 0, LVS 0, every case of
+the logic bench on the routed netlist passed (gate_failures 0), logic_power 2.931 mW. Those are
+the figures of the README's table; the table above and the sections below are of the run of
+f7c6f55 on the logic before those changes.
+
 The routed logic is the one of 0768c52 (rtl/ and the flow's settings unchanged since but the
 fill; the same 1,875 cells and the same slacks with the flow's parasitics; the fill changes
 no database of the flow before 6_1_fill.odb, and neither the netlist nor the SPEF: OpenRCX
