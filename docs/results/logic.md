@@ -48,6 +48,11 @@ relock in lock_and_lol) some 20 s. The bench of commit 798cce4 (the new lock det
 earlier 8 cases: 291 checks, 0 failures) took 32.0 core-seconds the same hour, so the new cases
 and counts add some 80 to 100 core-seconds (1.3 to 1.7 core-minutes) to CI.
 
+The CI run of 0068089 (2026-12-21, `.ci/run` in a fresh clone; the bench under signoff, on a
+machine about twice as slow as on the days of the runs above, docs/results/ci-cost.md) gave the
+same rows' figures and the same seeded-start counts, in 2.2 core-minutes; the planted fault was
+caught there by signoff's own fault run (lor_flag 20 cycles against at most 16).
+
 The same bench through `signoff sim signoff/iresclk.toml logic --corner tt -j 1 --out
 build/sim_logic` at commit c9bdd30 (2026-12-20): rows logic_failures 0, lor_flag 12 cycles,
 lor_gate 12 cycles, lor_codes_held 0, band_search_failure 1, reset_unknowns 0, each met ("Not
