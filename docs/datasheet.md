@@ -26,8 +26,8 @@ the **routed logic**. Rows not met or not built are in
 | comparison rate | 218.75 MHz (7.0 GHz / 32); logic clock clk_ctl 109.375 MHz |
 | loads | per wire: a ladder of 1.2 mm TopMetal2 with four 25 fF lane loads (clk_wire) |
 | supply network (every closed-loop run) | three pins: vdd (tanks' centre taps, DACs, bias, peak detectors, monitor), vddd (both divider chains, the Q dummy chain input, the detector, the phase sampler, both comparators; through a kit rsil strap of 2.0 ohm at tt the logic's own rail vddl, which carries the logic's cells: in the bench its output cells and its current's load model), vss. Each supply pin behind one bond wire of 0.15 ohm and 1 nH, vss behind two in parallel, from ideal sources at the package's far side; no ideal source on an IP pin. The IP's own decoupling: kit MIM (cap_cmim) on vdd, 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm (the resistors damp the bond loops' resonances near 325 and 410 MHz); on vddl a kit thin-oxide NMOS capacitor of 400 pF at tt (31,200 um2 of gate) |
-| the logic's supply current (every closed-loop run) | the logic runs as RTL under d_cosim, which draws nothing; the deck draws its current from vddl to vss by a load model (benches/loop.py, LOGIC_CURRENT): the routed logic's current over one clk_ctl cycle in the locked state, from its gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py from the flow's run of 0768c52: mean 2.553 mA, two spikes of about 10 pC a cycle at the clock's edges, peak 142.5 mA; 5.03 mA at 218.75 MHz, 4.95 mA at 437.5 MHz), repeated every clk_ctl period from the clk_ctl edge that enables injection. **An estimate.** It leaves out: glitches (the gate-level run is zero-delay), each transition's real current shape (a rectangle over its transition time), arrivals earlier than the latest path, the cycle-to-cycle changes of the locked state (one mean cycle), the logic's own decoupling and its supply grid's resistance, its current before that edge (reset and the free-running start), and the corners (the file is typical; at slow and fast each charge is scaled by the supply, C V, and the timing kept). Rows below 0.1 of the mean current are drawn as their mean (the cycle's harmonics within 0.023 mA of the file's). Its power is left out of the power row (it is the row logic_power's) |
-| closed-loop start | bank preset one code off (-1 and +1) the code band search picks by rtl/dlf_bank.sv's rule (the highest code still above 7.0 GHz, from free-running runs with the incoming clock absent), amplitude code as the amplitude loop settles, starting phase error 112.5 to 118.7 degrees in the sign-off run of c050347 (at least 90 asked); the preset code's free-running frequency checked in each run, one step from the band-search code's on the preset's side |
+| the logic's supply current (every closed-loop run) | the logic runs as RTL under d_cosim, which draws nothing; the deck draws its current from vddl to vss by a load model (benches/loop.py, LOGIC_CURRENT): the routed logic's current over one clk_ctl cycle in the locked state, from its gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py, `make logic-current`, from the run of `make flow` on the routed logic of b8f91d4, the present logic: mean 2.423 mA, 2.907 mW at typical, two spikes of about 10 and 12 pC a cycle at the clock's edges, peak 195.0 mA; 4.79 mA at 218.75 MHz, 4.70 mA at 437.5 MHz, from the file's header; the file before, of 0768c52's logic, had a mean of 2.553 mA), repeated every clk_ctl period from the clk_ctl edge that enables injection. **An estimate.** It leaves out: glitches (the gate-level run is zero-delay), each transition's real current shape (a rectangle over its transition time), arrivals earlier than the latest path, the cycle-to-cycle changes of the locked state (one mean cycle), the logic's own decoupling and its supply grid's resistance, its current before that edge (reset and the free-running start), and the corners (the file is typical; at slow and fast each charge is scaled by the supply, C V, and the timing kept). Rows below 0.1 of the mean current are drawn as their mean (39 of the 200 rows kept; the cycle's harmonics up to the 29th within 0.01 mA of the file's, computed from the file, with no simulation). Its power is left out of the power row (it is the row logic_power's) |
+| closed-loop start | bank preset one code off (-1 and +1) the code band search picks by rtl/dlf_bank.sv's rule (the highest code still above 7.0 GHz, from free-running runs with the incoming clock absent), amplitude code as the amplitude loop settles, starting phase error 112.5 to 118.7 degrees in the CI run of 0068089, as in that of c050347 (at least 90 asked); the preset code's free-running frequency checked in each run, one step from the band-search code's on the preset's side |
 
 ## Ports
 
@@ -38,20 +38,40 @@ See [blocks.md](blocks.md) for every block's ports. The top level `iresclk_analo
 detector and comparator outputs `bb_early`, `bb_late`, `pk_high`, `qmon_high`, `ref_tick`,
 the phase sampler's Gray code `osc_ph0 osc_ph1` (the logic's `osc_ph[1:0]`), with the logic
 clock `clk_ctl`; `vddl` is the logic's supply rail, which the analog top level feeds from
-vddd and decouples. Reset values start the oscillator: bias_en 1, amp_code 28,
-bank_code 16, inj_code 32, inj_en 0.
+vddd and decouples. `qmon_en` enables the monitor comparator's clock gate, a cell of the IP
+(qmon_gate, analog/qmon_gate_top.spice, a kit nor2b inside iresclk_analog: qmon_clk = NOT
+clk_ctl while qmon_en), so iresclk_analog takes the enable, not a gated clock. Reset values
+start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 32, inj_en 0.
+
+The SPI register block's map is in rtl/regs.sv's header. Besides the status, code and
+override registers it holds RELOCKS (0x07, read: the sequencer's relocks since reset,
+saturating at 255) and CFG (0x0D, read and write: bit 0 the relock enable, 1 at reset). With
+the relock enabled, after a loss of lock that is not a loss of reference the sequencer gates
+injection, runs band search again from the present code and enables injection again; an
+override moves the bank code only in band search and the amplitude code only in the
+amplitude loop's state (injection gated in both), and under loss of reference both codes
+stay frozen.
 
 ## Results by row of the iresclk specification (section Checks)
 
-The sign-off run: 2026-12-20, `time bash .ci/run` in a fresh clone of commit c050347
-(`signoff run signoff/iresclk.toml`, SIGNOFF OPEN; 42 minutes 13 s on 8 cores, 272.0
-core-minutes, section Cost of CI; the CI runs of f8211fe and 83d3920 after it gave the same
-values.csv).
-Its values.csv differs from that of the CI runs of 28e45c6
-and 28b3729 before it only in the lock bench's run (injection enabled one clk_ctl period
-earlier in each run, docs/results/lock.md section Cost): lock_flag_time at slow, preset -1,
-21 cycles (20), the spur by 0.2 dB at most, the power by 0.003 mW. Worst figure of the runs at each corner (how many runs in
-brackets); generated by `python3 benches/readme_table.py` from the run's values.csv and
+The sign-off run: 2026-12-21, `/usr/bin/time -v bash .ci/run` in a fresh clone of commit
+0068089 (`signoff run signoff/iresclk.toml`, SIGNOFF OPEN, everything that failed on
+signoff/pending; `signoff run signoff/cap_bank.toml` SIGNOFF PASS; exit 0; 72 minutes 11 s on 8
+cores, 476.6 core-minutes, on a machine that ran about twice as slow as on the days of the runs
+before: section Cost of CI; pytest 761 passed; all four planted faults caught). Against the CI
+run of c050347 (whose values.csv the CI runs of f8211fe and 83d3920 gave again) it carries the
+present logic (the lock detector's net-travel rule with the flag at sample 11, the sequencer's
+relock, the registers RELOCKS and CFG), the monitor comparator's clock gate inside
+iresclk_analog, the platform's metal fill and the kit's Activ and GatPoly filler on the routed
+logic with every item of the DRC decks counted, and the logic's load model made from the
+present logic. What moved: lock_flag_time 23 / 23 / 22 cycles (21 / 21 / 20), the new
+detector's flag one sample, 2 comparison cycles, later; monitor_accuracy at fast 1.197 degrees
+(0.8182); model_agreement 3.716 / 11.27 / 0.8425 % (4.186 / 11.27 / 0.9544); the spur -52.39 /
+-57.02 / -49.07 dBc (-52 / -56.53 / -48.71); the power 20.21 mW (20.22); lor_gate 12 cycles
+(10); flow_setup +1.602 ns (+1.614), flow_hold +0.0874 ns (+0.0758), flow_drc 1 (0: AFil.g now
+counts), logic_power 2.931 mW (3.105), the goal total_power_mw 23.15 mW (23.32); every other
+row gave the same figure. Worst figure of the runs at each corner (how many runs in brackets);
+generated by `python3 benches/readme_table.py RUN_FOLDER RUN` from the run's values.csv and
 report.json, as the README's.
 
 | row | figure: worst at tt / slow / fast (runs) | limit | status | source |
@@ -60,21 +80,21 @@ report.json, as the README's.
 | bank_high_spare | 9 / 1 / 18 codes | at least 1 codes | met | schematic; cap_bank extracted |
 | bank_step | 0.3771 / 0.5063 / 0.2855  | at most 1.0  | met | schematic; cap_bank extracted |
 | lock_time | 3 (2) / 3 (2) / 2 (2) cycles | at most 30 cycles | met | schematic; cap_bank extracted |
-| lock_flag_time | 21 (2) / 21 (2) / 20 (2) cycles | at most 30 cycles | met | schematic; cap_bank extracted |
+| lock_flag_time | 23 (2) / 23 (2) / 22 (2) cycles | at most 30 cycles | met | schematic; cap_bank extracted |
 | lock_time_typical | 3 (2) / - / - cycles | at most 30 cycles | met | schematic; cap_bank extracted |
-| lock_flag_time_typical | 21 (2) / - / - cycles | at most 30 cycles | met | schematic; cap_bank extracted |
+| lock_flag_time_typical | 23 (2) / - / - cycles | at most 30 cycles | met | schematic; cap_bank extracted |
 | quadrature_error | 5.647 (10) / 6.294 (10) / 4.53 (10) deg | at most 4 deg | **unmet** (out of reach) (pending) | schematic; cap_bank extracted |
 | quadrature_error_qinj | not measured | at most 4 deg | open: not built yet: the quadrature-injection mode (iresclk specification, section Modes) has no ref_ppf, no injection into the Q tank and no qinj register bit; the quadrature bench stops before any simulation when SIGNOFF_QINJ = 1 | - |
 | quadrature_error_qinj_stretch | not measured | at most 1.5 deg | open: stretch row (gates nothing), not measured in this run | - |
 | lock_time_qinj | not measured | at most 30 cycles | open: not built yet: the quadrature-injection mode has no circuit; the lock bench stops before any simulation when SIGNOFF_QINJ = 1 | - |
 | lock_flag_time_qinj | not measured | at most 30 cycles | open: not built yet: the quadrature-injection mode has no circuit; the lock bench stops before any simulation when SIGNOFF_QINJ = 1 | - |
 | power_qinj | not measured | at most 32 mW | open: not built yet: the quadrature-injection mode has no circuit; the lock bench stops before any simulation when SIGNOFF_QINJ = 1 | - |
-| monitor_accuracy | 0.8182 (25) / 0.8182 (25) / 0.8182 (25) deg | at most 1.5 deg | met | schematic |
+| monitor_accuracy | 0.8182 (25) / 0.8182 (25) / 1.197 (25) deg | at most 1.5 deg | met | schematic |
 | added_jitter | 0.0083 / 0.01132 / 0.006584 ps | at most 1.5 ps | met | model (estimate from device noise), fed by block runs on the schematic; cap_bank extracted |
-| model_agreement | 4.186 / 11.27 / 0.9544 % | at most 20 % | met | model against the schematic's whole transistor deck; cap_bank extracted |
-| spur | -52 (2) / -56.53 (2) / -48.71 (2) dBc | at most -40 dBc | met | schematic; cap_bank extracted |
-| spur_stretch | -52 (2) / -56.53 (2) / -48.71 (2) dBc | at most -45 dBc | met on the schematic (stretch) | schematic; cap_bank extracted |
-| power | 20.22 (2) / - / - mW | at most 32 mW | met | schematic; cap_bank extracted |
+| model_agreement | 3.716 / 11.27 / 0.8425 % | at most 20 % | met | model against the schematic's whole transistor deck; cap_bank extracted |
+| spur | -52.39 (2) / -57.02 (2) / -49.07 (2) dBc | at most -40 dBc | met | schematic; cap_bank extracted |
+| spur_stretch | -52.39 (2) / -57.02 (2) / -49.07 (2) dBc | at most -45 dBc | met on the schematic (stretch) | schematic; cap_bank extracted |
+| power | 20.21 (2) / - / - mW | at most 32 mW | met | schematic; cap_bank extracted |
 | coupling_ratio | 0.366 / 0.3719 / 0.3636  | at least 0.1 and at most 0.4  | met | schematic; cap_bank extracted |
 | stable_mode | 0 / 0 / 0 starts | at most 0 starts | met | schematic; cap_bank extracted |
 | startup | 0 / 0 / 0 starts | at most 0 starts | met | schematic; cap_bank extracted |
@@ -84,44 +104,57 @@ report.json, as the README's.
 | coil_q | 10 / - / -  | at least 9.5 and at most 10.5  | met | schematic; cap_bank extracted |
 | logic_failures | 0 / - / -  | at most 0  | met | RTL in Icarus around the model's plant |
 | lor_flag | 12 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
-| lor_gate | 10 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
+| lor_gate | 12 / - / - cycles | at most 16 cycles | met | RTL in Icarus around the model's plant |
 | lor_codes_held | 0 / - / -  | at most 0  | met | RTL in Icarus around the model's plant |
 | band_search_failure | 1 / - / -  | at least 1  | met | RTL in Icarus around the model's plant |
 | reset_unknowns | 0 / - / -  | at most 0  | met | RTL in Icarus (reset test) |
-| flow_setup | 1.614 / - / - ns | at least 0 ns | met | routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty |
-| flow_hold | 0.0758 / - / - ns | at least 0 ns | met | routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty |
+| flow_setup | 1.602 / - / - ns | at least 0 ns | met | routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty |
+| flow_hold | 0.0874 / - / - ns | at least 0 ns | met | routed logic (OpenROAD flow), OpenSTA at the kit's slow and fast Liberty |
 | flow_route | 0 / - / -  | at most 0  | met | routed logic (OpenROAD flow), the detailed router's count |
-| flow_drc | 0 / - / -  | at most 0  | met | routed logic's GDS, the kit's KLayout DRC deck |
+| flow_drc | 1 / - / -  | at most 0  | **unmet** (pending) | routed logic's GDS, the kit's KLayout DRC deck |
 | flow_lvs | 0 / - / -  | at most 0  | met | routed logic's GDS against its netlist, the kit's KLayout LVS deck |
-| logic_power | 3.105 / - / - mW | no limit mW | printed (stretch) | routed logic (OpenROAD flow), OpenSTA at typical, activity of the logic bench's cold start on the routed netlist |
-| goal total_power_mw | 23.32 = 20.22 (spec.power) + 3.105 (spec.logic_power) at tt | at most 32 mW | met | the rows it sums |
+| logic_power | 2.931 / - / - mW | no limit mW | printed (stretch) | routed logic (OpenROAD flow), OpenSTA at typical, activity of the logic bench's cold start on the routed netlist |
+| goal total_power_mw | 23.15 = 20.21 (spec.power) + 2.931 (spec.logic_power) at tt | at most 32 mW | met | the rows it sums |
 
-Goal total_power_mw (power + logic_power at tt, at most 32 mW): 23.319 mW in signoff's goals
-check, met (section Power).
+Goal total_power_mw (power + logic_power at tt, at most 32 mW): 23.146 mW in signoff's goals
+check of the CI run of 0068089, met (section Power).
 
 Notes on the rows:
 - lock_time, lock_flag_time: a run has figures only if the phase settled and held 20 cycles
   (every cycle from cycles_to_lock on coherent, with 32 oscillator periods) and the flag rose
   after that and was held 8 cycles; a false lock (the flag before the phase settled, or
-  falling again) prints none. rtl/lock_det.sv raises the flag at sample 10 after enable at
-  the earliest (20 comparison cycles); it came at 20 or 21 in every run.
+  falling again) prints none. rtl/lock_det.sv raises the flag at sample 11 after enable at
+  the earliest (22 comparison cycles); it came at 22 or 23 in every run.
 - quadrature_error (unmet, out of reach in the base mode): 10 mismatch samples a corner, at
   plus and minus half a bank step of residual detuning; floor analysis, three attempts and a
   fourth look in docs/attempts/quadrature_error/. The lock runs' own locked quadrature error
   at the far lane taps, a full bank step off the free-running code, is 4.6 to 9.9 degrees
   (docs/results/lock.md). The quadrature-injection mode's rows are not built yet.
 - monitor_accuracy: 5 mismatch samples at each of qerr -6, -3, 0, 3, 6 degrees and each
-  corner, searched by rtl/qmon_ctrl.sv under d_cosim.
+  corner, searched by rtl/qmon_ctrl.sv under d_cosim, the comparator clocked through the IP's
+  own gate qmon_gate (section Quadrature monitor). The worst at fast, 1.197 degrees, is qerr
+  -6, sample 2, reading 43 where the runs on the monitor's results page read 44: one unit of
+  the reading (0.38 degree); tt and slow 0.818 as before (docs/results/monitor.md).
 - added_jitter is an estimate from device noise (the ISF from charge kicks and .noise at the
   cycle's bias points), not a transient's jitter: ngspice's devices are silent in transient.
 - model_agreement: the model fitted to the block deck's step of the incoming clock down by
   half a bank step, judged against the whole transistor deck's step up by half a step (a
   stimulus it was not fitted to; docs/results/model.md).
 - spur, power: with the logic's supply current drawn by its load model (section Operating
-  conditions); the spur moved from -78 to -84 dBc without it to -49 to -57 dBc with it.
-- logic rows: the RTL in Icarus (cocotb) around the model's plant with the tt parameters;
-  the lock detector reads the phase sampler's code, and the beats 15 %, 5 % and 2 % beyond
-  the lock edge never raise the flag (docs/results/logic.md).
+  conditions); the spur moved from -78 to -84 dBc without it to -49 to -58 dBc with it.
+- logic rows: the RTL in Icarus (cocotb) around the model's plant with the tt parameters.
+  The lock detector reads the phase sampler's code and judges a beat by its net travel within
+  the last 8 samples (or a confirmed jump of 2 states), a loss of lock needing the beat held 4
+  samples; the bang-bang decision plays no part. The beats 15 %, 5 % and 2 % beyond the lock
+  edge never raise the flag in the bench's cases; of 300 seeded starts a set on each side,
+  none 2 % or 5 % beyond raises it, 126 above and 12 below 1 % beyond do, and 1 and 11 of
+  600 locked starts at 0.95 and 0.98 of the edge drop their flag and relock (listed misses,
+  not failures; docs/results/logic.md). The flag holds over a drift of the chains' delay
+  from its tt to its slow value and of one bank step over 2000 comparison cycles, over a
+  glitch of 2 states and with a dithering decision, and a beat after lock relocks. lor_gate,
+  12 cycles (10 in the run of c050347): the bench's stop of the reference while locked is
+  counted from the flag, which comes a sample later, so it falls at another phase of
+  ref_tick's level changes; lor_flag's worst did not move.
 - flow rows: the routed logic (section The logic routed); slack over both of the kit's
   Liberty corners, so one column.
 
@@ -203,31 +236,45 @@ bank or the coil's inductance in their figure and did not move; lock_flag_time d
 
 ## Lock runs (the sign-off run; schematic, cap_bank extracted)
 
-From the lock runs of the sign-off run of c050347 (their lock_summary.json files): the
-closed loop with the phase sampler on transistors, the logic's supply current drawn by its
-load model on the logic's rail. *Flag held*: cycles from the flag's rise to the run's end (at
-least 8); *preset check*: the preset code's free-running frequency in the run, in bank steps
-from one step off the band-search code's (within 0.5 asked); *osc_ph*: the phase sampler's
-code from enable, one a clk_ctl cycle (it held one value from the flag on in every run);
-*load model*: the power that the logic's load model took, left out of the power.
+From the lock runs of the CI run of 0068089 (their lock_summary.json files and the summary
+line of each run's log): the closed loop with the phase sampler on transistors, the logic's
+supply current drawn by its load model on the logic's rail. *Flag held*: cycles from the
+flag's rise to the run's end (at least 8); *preset check*: the preset code's free-running
+frequency in the run, in bank steps from one step off the band-search code's (within 0.5
+asked); *osc_ph*: the phase sampler's code from enable, one a clk_ctl cycle (it held one
+value from the flag on in every run: span 0 states, no jump of 2); *load model*: the power
+that the logic's load model took, left out of the power.
 
 | corner | preset | band-search code | preset code | amplitude code | start error (deg) | cycles to lock | cycles to flag | flag held | preset check (steps) | osc_ph | spur (dBc) | power (mW) | load model (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -1 | 13 | 12 | 30 | 117.9 | 2 | 20 | 8.1 | +0.06 | 00 01 11 11 ... held | -52.0 | 20.21 | 3.03 |
-| tt | +1 | 13 | 14 | 30 | 115.1 | 3 | 21 | 8.0 | -0.18 | 01 00 10 10 ... held | -52.2 | 20.22 | 3.03 |
-| slow | -1 | 5 | 4 | 57 | 113.8 | 2 | 21 | 8.9 | +0.06 | 01 01 01 01 ... held | -56.5 | 21.68 | 2.73 |
-| slow | +1 | 5 | 6 | 57 | 112.5 | 3 | 21 | 8.0 | -0.16 | 11 00 10 10 ... held | -57.5 | 21.69 | 2.73 |
-| fast | -1 | 22 | 21 | 15 | 118.7 | 2 | 20 | 8.1 | -0.15 | 11 10 10 10 ... held | -49.1 | 20.78 | 3.34 |
-| fast | +1 | 22 | 23 | 15 | 118.5 | 2 | 20 | 8.1 | -0.19 | 00 01 01 01 ... held | -48.7 | 20.78 | 3.34 |
+| tt | -1 | 13 | 12 | 30 | 117.9 | 2 | 22 | 8.1 | +0.06 | 00 01 11 11 ... held | -52.4 | 20.21 | 2.87 |
+| tt | +1 | 13 | 14 | 30 | 115.1 | 3 | 23 | 8.0 | -0.18 | 01 00 10 10 ... held | -52.6 | 20.21 | 2.88 |
+| slow | -1 | 5 | 4 | 57 | 113.8 | 2 | 22 | 8.1 | +0.06 | 01 01 01 01 ... held | -57.0 | 21.69 | 2.59 |
+| slow | +1 | 5 | 6 | 57 | 112.5 | 3 | 23 | 8.0 | -0.16 | 11 00 10 10 ... held | -57.9 | 21.69 | 2.60 |
+| fast | -1 | 22 | 21 | 15 | 118.7 | 2 | 22 | 8.1 | -0.15 | 11 10 10 10 ... held | -49.4 | 20.78 | 3.17 |
+| fast | +1 | 22 | 23 | 15 | 118.5 | 2 | 22 | 8.1 | -0.19 | 00 01 01 01 ... held | -49.1 | 20.78 | 3.17 |
 
-Against the CI runs of 28e45c6 and 28b3729 (the reset released after the chain's first
-regular clk_ctl edge, one clk_ctl period later): the same codes, lock and flag counts but
-the flag at slow, preset -1 (20 there), the starting errors within 0.3 degrees, the spur
-within 0.2 dB, the power within 0.01 mW. Against the runs before those (the sign-off run of
-866f7af, 2026-12-19): the flag from 28 and 29 cycles to 20 and 21; the spur from -78 to -84 dBc to -49 to -57 dBc (the logic's current,
-which the deck did not draw before); the power at tt from 19.48 to 20.21 mW (the phase
-sampler, some 0.7 mW). docs/results/lock.md holds these runs and the development runs before
-them.
+Each run went 30 comparison cycles after enable (28, and 29 at slow, preset -1, in the run of
+c050347), to hold the flag 8. The locked fb-to-ref edge offset, which the bench now prints as a
+diagnostic (`# fb_after_ref_ps`, not a row): 1213.7 / 1656.9 ps at tt (preset -1 / +1), 2062.4
+/ 2226.6 at slow, 2922.1 / 3073.5 at fast, each a mean over the locked tail's 27 or 28 ref
+edges with a spread of 0.3 to 3.2 ps; at tt within 0.1 ps of the tt runs of ae129c3
+(docs/results/lock.md). qmon_en did not change in any run, so the monitor's gate never clocked
+the comparator.
+
+Against the CI run of c050347: the same codes, lock counts, starting errors, preset checks and
+osc_ph codes; the flag 2 cycles later (22 and 23 against 20 and 21; 1 later at slow, preset -1,
+22 against 21: the present lock detector's flag at sample 11 against 10); the spur 0.3 to 0.5
+dB lower (the rows' worst by 0.39 / 0.49 / 0.36 dB at tt / slow / fast); the power within 0.01
+mW; the load model's power about 5 % lower (2.59 to 3.17 mW against 2.73 to 3.34: the load
+model of the present logic, 2.423 mA mean against 2.553). The runs before it (the CI runs of
+28e45c6 and 28b3729, the reset released one clk_ctl period later) differed from c050347's only
+in the flag at slow, preset -1 (20 there), the starting errors by 0.3 degrees, the spur by 0.2
+dB and the power by 0.01 mW. Against the sign-off run of 866f7af (2026-12-19, before the phase
+sampler and the logic's current): the flag then 28 and 29 cycles; the spur -78 to -84 dBc (the
+logic's current, which the deck did not draw before); the power at tt 19.48 mW (the phase
+sampler adds some 0.7 mW). docs/results/lock.md holds these runs and the development runs
+before them.
 
 ## Block figures (block benches; schematic, cap_bank extracted where the bench holds the bank)
 
@@ -247,9 +294,9 @@ estimates, coil at 1.761 nH), that figure stands beside it in brackets. Costs ar
 
 ### Tanks and bank (benches/bank.py; docs/results/bank.md)
 
-From the bank bench of the sign-off run (schematic, cap_bank extracted; run folders
-build/signoff/iresclk/spec/bank/CORNER of the f6cac44 clone; the CI runs of 2eda9bd and
-866f7af gave the same row figures):
+From the bank bench of the sign-off run of f6cac44 (schematic, cap_bank extracted; run folders
+build/signoff/iresclk/spec/bank/CORNER of the f6cac44 clone; the CI runs of 2eda9bd, 866f7af
+and 0068089 gave the same row figures):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -395,11 +442,23 @@ levels); the mixer's LO and RF are AC-coupled onto their own gate bias, and its 
 sits inside the comparator's range at every corner (0.58 to 0.64 V). A reading is
 (reading - 62) / 2.64 degrees.
 
+The comparator's clock comes from the IP's own gate qmon_gate (analog/qmon_gate_top.spice, one
+kit sg13g2_nor2b_1 inside iresclk_analog): qmon_clk = NOT clk_ctl while qmon_en, low
+otherwise, so the comparator decides on clk_ctl's falling edge, half a period after each code
+step, and is not clocked while the monitor is idle; iresclk_analog takes qmon_en from the
+logic in place of a gated clock. The monitor bench instances the same gate, in its
+time-compressed clocking on the bench's own clk. In the CI run of 0068089 the row's 75
+readings (schematic, 5 mismatch samples at each of five errors and each corner, the
+comparator clocked through that gate) were at worst 0.818 / 0.818 / 1.197 degrees at tt /
+slow / fast (limit 1.5), the fast worst at qerr -6, sample 2 (reading 43, one unit below the
+44 of the runs before it on the monitor's results page); no decision came late.
+
 ### Phase-domain model (benches/model_bench.py)
 
 Figures of the **model**, fed by block runs on the schematic with cap_bank extracted at each
-corner, from the model bench of the sign-off run of c050347 (read from its logs, not run
-again; docs/results/model.md gives the method and the runs before). Every block run holds the
+corner, from the model bench of the CI run of 0068089 (read from its logs, not run again; the
+same figures as the model bench of the CI run of c050347; docs/results/model.md gives the
+method and the runs before). Every block run holds the
 amplitude code that the amplitude loop settles to, found on the lean deck as the lock bench
 finds it (30 / 57 / 15 at tt / slow / fast). The lock range (Adler's equation, fitted to the
 locked oscillator's response to a step of the incoming clock down by half a bank step)
@@ -410,14 +469,16 @@ single corner 85.8 / 62.8 / 102.6 MHz. Added jitter 0.0083 / 0.01132 / 0.006584 
 estimate from device noise; with Adler's single corner it would be 0.008554 / 0.01164 /
 0.00685 ps); free-running jitter (10 kHz to 100 MHz) 5.265 / 1.912 / 4.918 ps. The row
 model_agreement is judged on the whole deck's step up by half a bank step, which the model
-was not fitted to: 4.186 / 11.27 / 0.9544 % (at most 20).
+was not fitted to: 3.716 / 11.27 / 0.8425 % (at most 20) in the compare bench of the CI run of
+0068089, whose whole deck carries the present top level and load model (4.186 / 11.27 /
+0.9544 % in that of c050347).
 
 ## Power
 
 Over the locked tail of the lock bench's runs (both supply pins, the bond wires' loss
 included, less what the logic's load model takes; **schematic, cap_bank extracted**, the
-sign-off run of c050347): 20.22 mW at tt (21.69 at slow, 20.78 at fast; 19.48 / 21.09 /
-19.87 in the run of 866f7af, before the phase sampler). The phase sampler: its taps about
+CI run of 0068089): 20.21 mW at tt (21.69 at slow, 20.78 at fast; 20.22 / 21.69 / 20.78 in the
+CI run of c050347; 19.48 / 21.09 / 19.87 in the run of 866f7af, before the phase sampler). The phase sampler: its taps about
 0.165 mA a divider at tt in three dividers (both chains and the Q tank's dummy), its
 samplers, inverters and flops 0.074 mA (docs/results/phase_sampler.md), some 0.7 mW. From
 the block benches at tt, before the phase sampler: the two divider chains about 6.6 mW (5.53
@@ -427,31 +488,41 @@ the monitor, idle, about 0.22 mW; the rest (bias, peak detectors, the chains' an
 buffers, the Q dummy's divider, detector, comparators, logic output cells, the logic rail's
 strap, bond-wire loss) is the difference, not measured block by block.
 
-The logic (routed, section The logic routed below): 3.105 mW at typical (flow/run.py,
-OpenSTA at the kit's typical Liberty with the activity of the logic bench's cold start on the
-routed netlist). In the lock runs its supply current is drawn by a load model (section
-Operating conditions), whose power (3.03 mW at tt, 2.73 at slow, 3.34 at fast, on the rail
+The logic (routed, section The logic routed below): 2.931 mW at typical in the bench flow of
+the CI run of 0068089 (flow/run.py, OpenSTA at the kit's typical Liberty with the activity of
+the logic bench's cold start on the routed netlist; 3.105 mW on the logic before, in the CI
+run of c050347). In the lock runs its supply current is drawn by a load model (section
+Operating conditions; 2.907 mW at typical, from the locked window of the same case), whose
+power in the runs (2.87 to 2.88 mW at tt, 2.59 to 2.60 at slow, 3.17 at fast, on the rail
 vddl) is taken out of the power row so that the two do not overlap. The whole IP at typical,
-the goal total_power_mw: 20.22 + 3.105 = **23.32 mW** (signoff's goals check in the CI run of
-c050347: 23.321; at most 32 mW), met.
+the goal total_power_mw: 20.21 + 2.931 = **23.15 mW** (signoff's goals check in the CI run of
+0068089: 23.146; at most 32 mW), met.
 
 ## The logic routed (flow/run.py; docs/results/flow.md)
 
 `iresclk_ctrl` through the kit's stock OpenROAD flow by one script (`make flow`; the signoff
-bench `flow`), judged on the **routed logic**: 1,875 cells on 279.75 x 279.75 um, one clock
-(clk_ctl, 109.375 MHz). The bench flow of the sign-off run of c050347: setup slack +1.614 ns
-(worst at slow, with the metal fill grounded), hold slack +0.0758 ns (worst at fast), over
-every path group with a 5 % derate on cells and nets at the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) Liberty, on the flow's OpenRCX parasitics and again with the fill
-grounded; every synchronous input's delay from its block's own timing (flow/input_delays.py:
-the detector's retiming edge, the comparators' clock to output, qmon_high on clk_ctl's
-falling edge, osc_ph the kit flop's); the router leaves 0 violations; the kit's KLayout DRC
-finds 0 errors over every rule table, the antenna deck, the density deck (every metal layer's
-global density inside its limits after the flow's own metal fill, flow/metal_fill.py) and
-the extra-rule deck (in 4 parts), with only the front-end rule AFil.g printed apart (it
-judges a whole chip's fill); the kit's KLayout LVS matches the GDS to the routed netlist;
-power 3.105 mW at typical. Every case of the logic bench runs again on the routed netlist
-(the kit's cell models, zero delay) and passes.
+bench `flow`), judged on the **routed logic**: 1,906 cells on 279.75 x 279.75 um, one clock
+(clk_ctl, 109.375 MHz), the present logic (the lock detector's net-travel rule, the
+sequencer's relock, the registers RELOCKS and CFG, and the SDC's own output delay for
+qmon_en). The bench flow of the CI run of 0068089: setup slack +1.602 ns (worst at slow, with
+the metal fill grounded), hold slack +0.0874 ns (worst at fast), over every path group with a
+5 % derate on cells and nets at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty, on the flow's OpenRCX parasitics and again with the fill grounded; every
+synchronous input's delay from its block's own timing (flow/input_delays.py: the detector's
+retiming edge, the comparators' clock to output, qmon_high on clk_ctl's falling edge, osc_ph
+the kit flop's); the router leaves 0 violations. The die is filled by the platform's own
+metal fill (OpenROAD's density_fill through the flow's hook, Metal1 to TopMetal2 over the
+whole die) and the kit's own Activ and GatPoly filler (its filler.py); the kit's KLayout DRC
+counts every item of every rule table, the antenna deck, the density deck and the extra-rule
+deck (in 4 parts), nothing set apart, and finds one: **AFil.g**, the global Activ density of
+a whole chip (30.10 % in the logic's die against at least 35 %), which the block's cell rows
+cannot reach and which stands on signoff/pending (flow_drc 1, unmet); every other item is 0
+(antenna 0; every metal layer's and GatPoly's global density inside its limits). The kit's
+KLayout LVS matches the GDS to the routed netlist; power 2.931 mW at typical. Every case of
+the logic bench runs again on the routed netlist (the kit's cell models, zero delay) and
+passes (gate_failures 0). In the CI run of c050347 the logic before these changes gave 1,875
+cells, +1.614 / +0.0758 ns, and flow_drc 0, when the flow filled the metal by a script of its
+own and AFil.g was printed apart from the figure.
 
 ## Device stress (benches/blocks/stress_tb.py)
 
@@ -459,8 +530,9 @@ Not run again with the phase sampler and the logic's rail. Of their devices: the
 highest voltage was 1.387 V at fast in the divider bench's phase part (docs/results/
 phase_sampler.md); the logic rail's NMOS decoupling has the rail's voltage across its gate:
 v(vddl) - v(vss) at most 1.201 / 1.139 / 1.264 V at tt / slow / fast over the whole closed-loop
-runs of preset -1 (and 1.264 V at fast, preset +1) of the CI run of f8211fe (read from their
-waveforms, no new simulation; schematic, cap_bank extracted). The table below is of the design
+runs of both presets of the CI run of 0068089, with the present load model (read from their
+waveforms, no new simulation; schematic, cap_bank extracted; the same as in the runs of preset
+-1 of the CI run of f8211fe). The table below is of the design
 before them.
 
 Ratings: |Vgs|, |Vgd| at most 1.65 V (SG13G2 Process Specification, Rev. 1.2, section 2.1);
@@ -499,18 +571,23 @@ be open.
 
 ## Cost of CI
 
-The last CI run, of 83d3920 (`time bash .ci/run` in a fresh clone, 8 cores): 38 min 52 s,
-246.7 core-minutes, the same values.csv as the runs of f8211fe (37 min 31 s, 237.6) and
-c050347 (42 min 13 s, 272.0 core-minutes) before it (the machine's speed moved between them); before the cuts of c050347,
-the run of 28b3729: 49 min 50 s, 292.5 core-minutes; against a budget of 200 core-minutes
-and 35 minutes: **not met**. In the run of c050347, by bench: the
-six closed-loop lock runs 109.1 core-minutes, the quadrature bench's 30 mismatch samples
-38.1, the monitor's 75 runs 26.9, compare 21.7, model 14.2, bank 13.7, the logic's flow 12.9,
-osc 4.9, the faults 27.4. The osc bench, whose blocks have not changed, took 4.9 core-minutes
-against 2.9 in the run of 866f7af (157.7 core-minutes, 26 min 30 s): the machine ran slower
-that day than on the days of the runs that met the budget; the design has added the phase
-sampler and the logic's current load since. The schedule, per-bench tables, what was cut
-and what is left: docs/results/ci-cost.md.
+The last CI run, of 0068089 (`/usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores): 72 min
+11 s, 476.6 core-minutes (the spec check 3382 s, the faults 871 s; pytest 761 cases), against a
+budget of at most 200 core-minutes and 35 minutes on 8 cores (aiming at 30, so that a machine
+twice as slow still ends within CI's 120 minutes): **not met**. The machine ran about twice as
+slow as on the days of the runs before it: the osc bench, whose deck this revision does not
+change, took 9.4 core-minutes for its three corners against 3.7 in the run of 83d3920, and its
+tt run alone 134.8 core-seconds after the run against 65.9 on an earlier day. By bench: the six
+closed-loop lock runs 183.8 core-minutes (the unbuilt mode's two stop at once; 30.2 to 31.1 a
+run, 30 comparison cycles each, against 28 or 29 before, with the flag at 22 or 23), the
+quadrature bench's 60 runs 69.4, the monitor's 75 runs 42.9, compare 38.1, model 28.0, the
+logic's flow 25.9, bank 25.5, osc 9.4, the logic bench 2.2, the faults 47.4. The run before, of
+83d3920 with the lock flag at 20 or 21, took 246.7 core-minutes and 38 minutes 52 s (the same
+values.csv as the runs of f8211fe, 37 min 31 s and 237.6, and c050347, 42 min 13 s and 272.0);
+its benches moved by about the osc bench's factor, the lock runs by less (1.72). Scaled by that
+factor (about 2.0 to 2.5, one bench's, an estimate), this run stands for some 190 to 240
+core-minutes on the machine of the runs before: over the budget, as they were. The schedule,
+per-bench tables, what was cut and what is left: docs/results/ci-cost.md.
 
 ## Not covered
 
@@ -520,9 +597,10 @@ and what is left: docs/results/ci-cost.md.
   within it.
 - The routed logic is timed on the flow's OpenRCX parasitics with the platform's nominal
   rules; its slow and fast corners differ in Liberty only, and the 5 % derate stands for the
-  wires' spread. Its DRC leaves the chip's global density minimums to the chip (section The
-  logic routed). The logic and the analog blocks are not placed together: no top-level
-  layout, no wiring between them beyond the estimates in the schematics.
+  wires' spread. Its DRC counts every item; the one it finds, AFil.g, the global Activ
+  density of a whole chip, stands on signoff/pending (section The logic routed). The logic
+  and the analog blocks are not placed together: no top-level layout, no wiring between
+  them beyond the estimates in the schematics.
 - The rows of the logic (logic_failures and the lor rows) run the RTL around the model with
   the committed tt parameter file; the flow bench runs every case of the logic bench again on
   the routed netlist (zero delay, the kit's cell models).
@@ -531,10 +609,14 @@ and what is left: docs/results/ci-cost.md.
 - Noise enters only through the model's estimate (added_jitter, phase noise by source); no
   transistor bench simulates noise in time.
 - The lock detector reads the phase sampler's code once a clk_ctl cycle: a beat whose mean
-  frequency lies near a whole multiple of 218.75 MHz aliases (rtl/lock_det.sv's header); band
-  search leaves the oscillator within 1.4 bank steps, far from it, and the frequency check
-  drops lock at such an offset within about 120 comparison cycles. The phase sampler was not
-  run under mismatch, nor with the chains in other starting states.
+  frequency lies near a whole multiple of 218.75 MHz aliases, some 8 bank steps from the
+  oscillator, where band search never leaves it; the detector's frequency check (ref_tick's
+  level changes against clk_ctl) sees what the sampler aliases (rtl/lock_det.sv's header).
+  How soon it drops lock at such an offset is not stated here for the present detector (the
+  detector before gave about 120 comparison cycles in its header).
+  The phase sampler was not run under mismatch, nor with the chains in other starting states.
+- The sequencer's relock after a loss of lock was run on the model's plant only (the logic
+  bench's cases and seeded starts); no closed-loop transistor run loses lock or relocks.
 - The logic's supply current in the closed loop is a load model from the routed logic's
   gate-level run at typical (section Operating conditions says what it leaves out).
 - From the block benches, not run again on the present design: div_tb's buffer, divider and
@@ -545,16 +627,19 @@ and what is left: docs/results/ci-cost.md.
 
 - `docs/plots/lock_tt.png`, `lock_slow.png`, `lock_fast.png`: the closed loop at each corner
   from preset -1 (schematic, cap_bank extracted), drawn with no new simulation from the lock
-  runs of the CI run of c050347 (`python3 benches/lock.py --replot RUN_FOLDER --plot
-  docs/plots/lock_CORNER.png --run-name "CI run of c050347"`, RUN_FOLDER that run's
-  build/signoff/iresclk/spec/lock/CORNER_preset_-1, 2026-12-20, 0.05 core-minutes each).
+  runs of the CI run of 0068089 (`python3 benches/lock.py --replot RUN_FOLDER --plot
+  docs/plots/lock_CORNER.png --run-name "CI run of 0068089"`, RUN_FOLDER that run's
+  build/signoff/iresclk/spec/lock/CORNER_preset_-1, 2026-12-21, 0.06 core-minutes each): the
+  phase settled by cycle 2, the flag at cycle 22, the bank code held at the preset, 30 cycles
+  drawn.
 - `docs/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png`: the 32 codes'
   free-running frequency with the band, from the bank bench of the sign-off run of f6cac44
   (schematic, cap_bank extracted; `python3 benches/bank.py plot RUN_FOLDER...`).
 - `docs/plots/cap_bank_layout.png`: the drawn bank, from its GDS (`python3 layout/cap_bank.py
   --plot`).
-- `docs/plots/logic_layout.png`: the routed logic, the final GDS of the bench flow in the CI
-  run of 866f7af drawn by KLayout with flow/run.py's plot (`make flow` draws it from its own
+- `docs/plots/logic_layout.png`: the routed logic, the filled GDS of `make flow` on the
+  logic of b8f91d4 (the present logic, redrawn in commit 0068089) drawn by KLayout with
+  flow/run.py's plot (`make flow` draws it from its own
   run: `python3 flow/run.py --workdir build/flow --cores 4 --plot docs/plots/logic_layout.png`).
 - `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked (model,
   from block runs on the schematic with cap_bank extracted): the model bench's tt run of the
@@ -564,5 +649,6 @@ and what is left: docs/results/ci-cost.md.
 - `docs/plots/coldstart_tt.png`: cold start and band search on the model (RTL in Icarus around
   the model's plant, the tt parameter file generated on the present design, schematic with
   cap_bank extracted): `python3 benches/logic/bench.py --workdir DIR
-  --plot docs/plots/coldstart_tt.png`, 2026-12-19, 0.21 core-minutes (failures = 2, the two
-  of the case no_lock that signoff/pending lists).
+  --plot docs/plots/coldstart_tt.png`, 2026-12-19, 0.21 core-minutes, on the logic of that
+  day (failures = 2 then, the two of its case no_lock, which signoff/pending listed then; the
+  present logic's bench gives failures = 0). Not drawn again with the present lock detector.
