@@ -143,12 +143,12 @@ def logical_lines(text: str) -> list[str]:
 
 
 def subckt_ports(text: str, name: str) -> list[str]:
-    """The port names (lower case) of `.subckt name ...` in text; BenchError if missing."""
-    for ln in logical_lines(text):
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
-            return [t.lower() for t in tok[2:] if "=" not in t]
-    raise BenchError(f"no .subckt {name}")
+    """The port names (lower case) of `.subckt name ...` in text (spice.subckt_ports);
+    BenchError if missing."""
+    try:
+        return spice.subckt_ports(text, name)
+    except spice.SimulationError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def instance_type(line: str) -> str | None:

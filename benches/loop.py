@@ -314,11 +314,7 @@ def top_ports(text: str | None = None) -> list[str]:
     line is missing or a net that the deck drives or reads is not among them."""
     if text is None:
         text = (ROOT / "analog" / LEVELS[-1]).read_text()
-    joined = re.sub(r"\n\+", " ", text)
-    m = re.search(r"(?im)^\s*\.subckt\s+iresclk_analog\s+([^\n]*)$", joined)
-    if not m:
-        raise spice.SimulationError("no .subckt iresclk_analog in the top level")
-    ports = [p for p in m.group(1).split() if "=" not in p]
+    ports = spice.subckt_ports(text, "iresclk_analog")
     need = ({"vdd", "vddd", "vss", "ref_p", "ref_n", "i_p", "i_n", "vddl"}
             | {net for _, net in CODE_OUTPUTS}
             | {net for net, _ in LOGIC_INPUTS if net not in ("rst_n", "spi_sclk", "spi_csn",

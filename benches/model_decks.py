@@ -36,19 +36,7 @@ V_LO, V_HI, V_CM = 0.55, 1.05, 0.8
 STEPS_PER_CYCLE = 50
 
 
-def subckt_ports(netlist_text: str, name: str) -> list[str]:
-    """The port list of .subckt name (continuation lines included)."""
-    lines = netlist_text.splitlines()
-    for i, ln in enumerate(lines):
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name.lower():
-            ports = [t for t in tok[2:] if "=" not in t]
-            j = i + 1
-            while j < len(lines) and lines[j].lstrip().startswith("+"):
-                ports += [t for t in lines[j].lstrip()[1:].split() if "=" not in t]
-                j += 1
-            return [p.lower() for p in ports]
-    raise spice.SimulationError(f"no .subckt {name} in the netlist")
+subckt_ports = spice.subckt_ports   # port names of `.subckt name ...` in a netlist
 
 
 def instance(netlist_text: str, inst: str, cell: str, nets: dict[str, str]) -> str:

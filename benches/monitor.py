@@ -54,7 +54,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -299,13 +298,7 @@ class Timing:
 
 
 # ---------------------------------------------------------------- the deck
-def subckt_ports(netlist_text: str, name: str) -> list[str]:
-    """Port names of `.subckt name ...` in a netlist (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", netlist_text)
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
-    if not m:
-        raise spice.SimulationError(f"no .subckt {name} in the netlist")
-    return [p for p in m.group(1).split() if "=" not in p]
+subckt_ports = spice.subckt_ports   # port names of `.subckt name ...` in a netlist
 
 
 def bias_line(netlist_text: str) -> str:

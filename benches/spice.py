@@ -48,6 +48,16 @@ QINJ_NOT_BUILT = ("the quadrature-injection mode (iresclk specification, section
                   "register bit; no simulation was run")
 
 
+def subckt_ports(netlist_text: str, name: str) -> list[str]:
+    """The port names (lower case) of `.subckt name ...` in a netlist, its '+' continuation
+    lines joined and parameters (name=value) left out; SimulationError when it has none."""
+    text = re.sub(r"\n[ \t]*\+", " ", netlist_text)
+    m = re.search(rf"(?im)^[ \t]*\.subckt[ \t]+{re.escape(name)}(?:[ \t]+([^\n]*))?$", text)
+    if not m:
+        raise SimulationError(f"no .subckt {name} in the netlist")
+    return [tok.lower() for tok in (m.group(1) or "").split() if "=" not in tok]
+
+
 def qinj() -> bool:
     """The mode that signoff asks for: $SIGNOFF_QINJ = 1 is the quadrature-injection mode, unset
     or 0 the base mode.  Any other value is an error."""
