@@ -145,6 +145,21 @@ lower (the present logic's file). Each run took 30.2 to 31.1 core-minutes agains
 for a deck that did not change (docs/results/ci-cost.md, section The last CI run): the two
 more cycles add some 7 % of simulated time, the machine the rest.
 
+## A point between the corners (tt process, 1.17 V, 85 C, preset -1)
+
+`IRESCLK_CORNER=tt SIGNOFF_VDD=1.17 SIGNOFF_TEMP=85 python3 benches/lock.py --preset -1
+--workdir build/lock_mid` at commit ec5b36a (2026-12-21, by hand, not under signoff, beside a
+CI run), **schematic**, cap_bank extracted: one lock run at a supply and temperature point
+inside the specification's range that no row runs, with the lock detector of the present RTL.
+Band-search code 12, preset code 11 (its free-running frequency 0.34 steps short of one step
+off, on the preset's side), amplitude code 35, starting error 116.3 degrees; the phase settled
+at cycle 2, the flag rose at 22 comparison cycles and was held 8.1 cycles, osc_ph held one code
+from the flag on (span 0, no jump); spur -55.10 dBc, total_mw 21.899 (the supplies 24.628 mW,
+the load model 2.729 mW); the locked fb-to-ref offset 1070.8 ps (spread 0.2 ps); qmon_en never
+rose. 29.5 core-minutes. As in every lock run of the bench as it is, the incoming clock starts
+4.6 ns before enable, not through the band search, and the band-search code comes from the
+lean deck's free-running runs; preset +1 and other points were not run.
+
 ## The clock gate in the IP (tt, both presets)
 
 2026-12-20, `signoff sim signoff/iresclk.toml lock --corner tt -j 2 --out
