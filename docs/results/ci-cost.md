@@ -93,6 +93,13 @@ Scaled by the osc bench's factor of about 2.0 to 2.5 (an estimate: the factor is
 this run's 476.6 core-minutes stand for some 190 to 240 on the machine of the runs below: over
 the budget, as they were.
 
+The same command in a fresh clone of ec5b36a (on top of 0068089: one parser of a subcircuit's
+ports for four benches, one printed line of the logic bench, documents), 2026-12-21, with one
+lock run by hand beside it for its first 35 minutes: cap_bank SIGNOFF PASS, iresclk SIGNOFF
+OPEN, exit 0, after **68 min 34 s**; user 411 min 38 s, sys 3 min 9 s: **414.8 core-minutes**;
+spec check 3213 s; pytest passed 761 cases; all four faults caught; its values.csv the same,
+figure for figure, as the run of 0068089.
+
 ## The run of 83d3920
 
 2026-12-20, `/usr/bin/time -v bash .ci/run` in a fresh clone of commit 83d3920 (on top of the
