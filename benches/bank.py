@@ -474,8 +474,14 @@ class Runs:
     """The bench's runs in one ngspice session: each run resets the circuit, sets its codes,
     clock and start (kicks, the detectors' initial level), and returns its saved waveforms. A log line per run goes to stderr."""
 
-    def __init__(self, workdir: Path, vdd: float, vref_pk: float):
+    def __init__(self, workdir: Path, vdd: float, vref_pk: float, t_step: float | None = None):
+        """t_step: the time step and maximum step of every run (trap); T_STEP unless given (the
+        lock bench runs its lean deck at its closed loop's step)."""
         self.workdir, self.vdd, self.vref_pk = Path(workdir), vdd, vref_pk
+        self.t_step = T_STEP if t_step is None else float(t_step)
+        if not 0 < self.t_step <= 1.0 / F_REF / 20:
+            raise BenchError(f"time step {self.t_step:.4e} s: not above 0 and at most a twentieth "
+                             "of a clock period")
         self.sess = Session(self.workdir, lean_deck(self.workdir, vdd, vref_pk), "bank")
         self.count, self.sim_ns = 0, 0.0
 
@@ -484,7 +490,7 @@ class Runs:
             clock_phase: float = 0.0, kick: tuple[float, float] = (40.0, 0.0)) -> dict:
         self._set_up(bank, amp, inj_en, f_ref, pk_start, clock_scale, clock_phase, kick)
         t0 = time.monotonic()
-        h = t_step or T_STEP
+        h = t_step or self.t_step
         self.sess.cmd(f"tran {h:.4e} {t_stop:.6e} 0 {h:.4e}")
         w = self._collect(t_stop)
         self.sim_ns += t_stop * 1e9
@@ -503,7 +509,7 @@ class Runs:
         next one starts from its own operating point as every run does."""
         self._set_up(bank, amp, inj_en, f_ref, pk_start, clock_scale, clock_phase, kick)
         t0, done = time.monotonic(), 0.0
-        stages = self.sess.tran_stages(T_STEP, stops, SAVES_FREE, f"run{self.count:03d}.txt")
+        stages = self.sess.tran_stages(self.t_step, stops, SAVES_FREE, f"run{self.count:03d}.txt")
         try:
             for t_stop, w in zip(stops, stages):
                 self.sim_ns += (t_stop - done) * 1e9
@@ -712,6 +718,15 @@ def lock_range_from_phases(delta_hz: float, phi_plus: float, phi_minus: float) -
 # that part is over and a nearly settled output decides.
 DEC_STAGES = ((3.0e-9, 1.5e-9, None, None), (6.0e-9, 2.0e-9, 3e-3, None), (12e-9, 4.0e-9, 1e-3, 0.25))
 DEC_KICK = (200.0, 200.0)   # fC into I and Q: both tanks start near their amplitude and mode
+# The amplitude comparator's (sa_cmp's) input offset spread with the kit's mismatch models:
+# rms 4.59 mV (analog/sa_cmp.spice, measured by benches/blocks/pfd_tb.py part mm, tt, 0.6 V,
+# seeds 1-3; its nominal offset and hysteresis are 0.000 mV to the bisection's 0.066 mV). A
+# detector output still undecided after the last decision run and within this of vref_pk is
+# a code whose decision a real comparator takes by its own offset (and noise, which its bench
+# does not measure; the offset spread is the larger term at the loop's 16-cycle steps): either
+# way. The search then takes the nominal comparator's side (the sign of the output) and also
+# gives the code the loop holds with the other decision, which the benches must show works.
+CMP_OFFSET_RMS = 4.59e-3
 SECANT_STEPS = 3        # secant steps of the search's starting guess
 # Run settings of the free-running and lock-range runs. "bench" is what the bench runs; "long"
 # is the first bench's (a 40 fC kick into I alone, longer runs), against which "bench" is
@@ -797,6 +812,7 @@ def settled_side(tm, dm, margin: float | None, settled_fraction: float | None = 
         return out
     fit = fit_relaxation(tm, dm)
     out["settled_v"] = fit["p_inf"]
+    out["fit_at_edge"] = fit["at_edge"]
     left = abs(fit["p_inf"] - last)
     if not fit["at_edge"] and side * fit["p_inf"] >= margin:
         out.update(decided=True, rule=f"fitted settled level {fit['p_inf'] * 1e3:+.2f} mV")
@@ -873,9 +889,19 @@ def settled_amp_code(runs: Runs, start: int | None = None) -> tuple[int, dict]:
                     return seen[code]
         finally:
             stages.close()
+        est = (dec["settled_v"] if dec["settled_v"] is not None and not dec.get("fit_at_edge")
+               else dec["last_v"])
+        if max(abs(est), abs(dec["last_v"])) < CMP_OFFSET_RMS:
+            log(f"bank: amplitude code {code}: pk - vref_pk {dec['last_v'] * 1e3:+.3f} mV at the end, "
+                f"within the comparator's offset spread ({CMP_OFFSET_RMS * 1e3:.2f} mV rms): either "
+                f"decision; the nominal comparator's is pk_high {int(est > 0)}")
+            seen[code] = dict(dec, pk_high=bool(est > 0), ambiguous=True, run_ns=DEC_STAGES[-1][0] * 1e9,
+                              amplitude_v=a, frequency_ghz=window_frequency(t, vi, t_from) / 1e9)
+            return seen[code]
         raise BenchError(f"amplitude code {code}: the detector output does not settle clearly on one "
                          f"side of vref_pk in {DEC_STAGES[-1][0] * 1e9:.0f} ns (last {dec['last_v'] * 1e3:+.3f} mV, "
-                         f"moving {dec['slope_v_per_s'] * 1e3 / 1e9:+.3f} mV/ns)")
+                         f"moving {dec['slope_v_per_s'] * 1e3 / 1e9:+.3f} mV/ns), and beyond the "
+                         f"comparator's offset spread of {CMP_OFFSET_RMS * 1e3:.2f} mV rms")
 
     if start is None:
         start = recorded_amp_code(spice.corner()["name"])
@@ -885,13 +911,35 @@ def settled_amp_code(runs: Runs, start: int | None = None) -> tuple[int, dict]:
         top = min(RESET_AMP, amp_loop.MAX_CODE)
         guess, how = secant_guess(lambda c: ask(c)["last_v"], top, max(top - 4, 0)), "secant"
     settled = amp_loop.settled_amp_code(lambda c: ask(c)["pk_high"], guess=guess, reset_code=RESET_AMP)
+    ambiguous = sorted(c for c, d in seen.items() if d.get("ambiguous"))
+    alt = other_decision_code(settled.threshold, ambiguous)
     info = dict(guess=guess, guess_from=how, threshold=settled.threshold, path=settled.path,
                 reversals=settled.reversals, by_timeout=settled.by_timeout,
-                asked={str(k): v for k, v in sorted(seen.items())})
+                ambiguous_codes=ambiguous, other_threshold=alt,
+                other_code=None, asked={str(k): v for k, v in sorted(seen.items())})
+    if alt is not None:
+        other = amp_loop.walk(lambda c: c >= alt, reset_code=RESET_AMP)
+        info["other_code"] = int(other.code) if other.code != settled.code else None
+        log(f"bank: with the other decision at code {sorted(set(ambiguous) & {alt, alt - 1})} the "
+            f"threshold is {alt} and the loop holds code {other.code} (against {settled.code})")
     if settled.by_timeout:
         log(f"bank: the amplitude loop did not settle: the sequencer leaves AMP at its cycle limit "
             f"and holds code {settled.code} (threshold {settled.threshold})")
     return int(settled.code), info
+
+
+def other_decision_code(threshold: int | None, ambiguous: list[int]) -> int | None:
+    """The threshold with the other decision at an ambiguous code next to it (the decision at
+    the threshold flipped low moves it up by one; at the code below it, flipped high, down by
+    one); None when no ambiguous code is next to the threshold (a code decided either way
+    elsewhere does not move the walk's threshold), or the threshold is None (never high)."""
+    if threshold is None:
+        return None
+    if threshold in ambiguous:
+        return threshold + 1
+    if threshold - 1 in ambiguous:
+        return threshold - 1
+    return None
 
 
 def free_running(runs: Runs, amp: int, prof: dict) -> tuple[np.ndarray, list[dict]]:

@@ -14,7 +14,8 @@ spur_stretch and power), for a good run only:
                        wire (1.05 mm), dBc, Hann-windowed over the locked tail
   total_mw = X         what the supplies deliver to the whole transistor deck (every supply
                        pin, the package's bonds included), averaged over the locked tail, less
-                       what the logic's load model takes (the logic's own power is the row
+                       what the logic's load model took, read from the run's own current
+                       through the model's meter vlgm (the logic's own power is the row
                        logic_power, from the routed logic)
 The locked tail is every whole comparison cycle from the settling cycle to the end of the run
 (at least 20). The run's summary (lock_summary.json in the run folder, and standard error)
@@ -28,51 +29,67 @@ crossings of vdd/2, a circular mean over the locked tail (measure.edge_offset), 
 
 A run without figures prints none and exits 1: the phase not settled with 20 cycles to spare
 by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; or a false lock, a flag
-that rises before the phase has settled (before cycles_to_lock) or falls again after rising.
+that rises before the phase has settled (before cycles_to_lock) or falls again after rising,
+in any closed-loop run the bench made (a first run made again for its starting error too).
+Diagnostics printed as comment lines: the gated pull (`# gated_pull code N`) at the
+band-search and preset codes.
 
-What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff):
+What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff). Both
+decks take one step rule, STEPS_PER_PERIOD (40) time steps a clock period (trap):
   1. On the lean deck of benches/bank.py (the IP's own top level without the blocks past the
-     tanks' buffers, one ngspice session; its module text says which blocks are in): the
-     amplitude code that the amplitude loop settles to at the reset bank code 16
-     (bank.settled_amp_code: benches/amp_loop.py's emulation of dlf_amp with the sequencer on
-     the peak detector's decisions); then the free-running frequency of the codes the search
-     visits, injection gated and the incoming clock ABSENT (both sides held at their 0.8 V
-     common mode, so the gated pair's feed-through has nothing to pull with); then the code
-     that band search picks by rtl/dlf_bank.sv's rule, the highest code whose oscillator is
-     still fast ("early": f(code) > 7.0 GHz; a tie votes "late"), not the nearest code; and
-     the I tank's locked phase against the clock at the preset code (bank.locked_phase), which
-     aims the starting error.
+     tanks' buffers, one ngspice session; its module text says which blocks are in), the
+     incoming clock running from time 0 in every run, as upstream's clock runs through
+     calibration: the amplitude code that the amplitude loop settles to at the reset bank
+     code 16 (bank.settled_amp_code: benches/amp_loop.py's emulation of dlf_amp with the
+     sequencer on the peak detector's decisions; a code left undecided within the amplitude
+     comparator's offset spread is taken either way, and the code the loop holds with the
+     other decision must lock at the preset code too); then the free-running frequency of
+     the codes the search visits, injection gated; the code that band search picks by
+     rtl/dlf_bank.sv's rule, the highest code whose oscillator is still fast ("early":
+     f(code) > 7.0 GHz; a tie votes "late"), not the nearest code; the gated pull at the
+     band-search code and the preset code (gated_pull: the frequency with the clock at two
+     phases against that with the clock held at its common mode); and the I tank's locked
+     phase against the clock at the preset code (bank.locked_phase), which aims the
+     starting error.
   2. The closed loop: every analog block as transistors (analog/iresclk_top.spice) behind the
      package of benches/loop.py (a bond wire on each supply pin), the logic (rtl/, through the
      bench wrapper benches/cosim/lock_preset.sv) under d_cosim with the load model of its
-     supply current on its rail vddl (benches/loop.py, LOGIC_CURRENT: an estimate, from the routed
-     logic's gate-level run, started on the clk_ctl edge that enables injection), the bank
-     preset to the picked code plus $SIGNOFF_PRESET (-1 or +1) and the amplitude code from
-     step 1, from the operating point of that state. One ngspice session in pipe mode (stop,
-     alter, resume):
-     - a 40 fC kick into the I tank starts the oscillator at time 0; the reset is held and
-       the clock absent until the oscillator's chain gives its first clk_ctl edge after
-       MIN_RUN_PERIODS oscillator periods (start_edge); the next edge, which enables
-       injection, must then come 64 oscillator periods later (enable_on_count, checked just
-       after it); if it does not, the chain's first edges were off its count, and the run is
-       made again, released after a regular edge instead (64 periods after the one before:
-       regular_edge), one clk_ctl period later;
+     supply current on its rail vddl (benches/loop.py, LOGIC_CURRENT: an estimate, from the
+     routed logic's gate-level run, started on the clk_ctl edge that enables injection,
+     metered by vlgm), the bank preset to the picked code plus $SIGNOFF_PRESET (-1 or +1) and
+     the amplitude code from step 1, from the operating point of that state, the incoming
+     clock running from time 0 (its phase there a parameter of the run). One ngspice session
+     in pipe mode (stop, alter, resume):
+     - a 40 fC kick into the I tank starts the oscillator at time 0; the reset is held until
+       the oscillator's chain gives its first clk_ctl edge after MIN_RUN_PERIODS oscillator
+       periods (start_edge);
      - there the preset is checked (check_preset): the preset code's free-running frequency
-       in this deck must lie one bank step from the band-search code's, on the side the
-       preset names; else the run ends with an error;
+       in this deck, the clock running, must lie one bank step from the band-search code's,
+       on the side the preset names; else the run ends with an error;
+     - the starting error that enable on the next clk_ctl edge would give is predicted from
+       the free-running phase extrapolated from the run and the locked phase from step 1
+       (predicted_error); the reset is released after the first of that edge and the
+       WAIT_EDGES edges after it (each checked to come 64 oscillator periods after the one
+       before) whose prediction lies inside AIM (120 to 170 degrees either way); when none
+       does, the run is made again from time 0 with the clock's phase there set so that the
+       first edge predicts TARGET_ERROR (Reaim, at most MAX_REAIMS times). The starting error
+       is so set by the clock's phase at time 0 and the choice of the enabling edge, never by
+       starting the clock late;
      - just after that edge the reset is released (lock_preset deposits the sequencer in
-       WAIT_INJ, SYNC_AT_RELEASE), so injection enables on the next clk_ctl edge, 64
-       oscillator periods later; the clock starts about one comparison cycle before
-       enable, at the time that puts the I tank TARGET_ERROR degrees from its locked phase
-       (the free-running phase extrapolated from the run, the locked phase from step 1);
+       WAIT_INJ, SYNC_AT_RELEASE), so injection enables on the next clk_ctl edge, which must
+       come 64 oscillator periods later whatever the release rule (enable_on_count); if it
+       does not, the chain's first edges were off its count, and the run is made again,
+       released after a regular edge instead (64 periods after the one before: regular_edge);
      - the run goes on in steps of CHUNK comparison cycles until the phase has settled and
        held for HOLD cycles and the flag has been up FLAG_HOLD cycles, until the flag falls
        after rising (a false lock), or N_BOUND cycles after enable.
   3. The starting error is measured against the run's own settled phase; under 90 degrees
      (section Checks asks at least 90) the closed loop runs once more, aimed past the first
-     run's miss (retarget). Still under 90 is an error.
+     run's miss (retarget: the locked phase corrected by it). Still under 90 is an error. The
+     first run's verdict stands: a false lock in it fails the bench.
 A flag already high at injection enable is an error. Exits non-zero when a simulation fails
-or a figure can't be measured.
+or a figure can't be measured. --steps-per-period sets the step rule of both decks (a
+convergence run: 80).
 """
 from __future__ import annotations
 
@@ -110,14 +127,21 @@ FINAL = 10                         # the settled phase: mean of the last FINAL c
 TOL_DEG = 5.0
 TAIL_MIN = 16                      # the spur's locked tail: at least 16 cycles (section Checks)
 POWER_MIN = 8                      # the power's average: at least 8 cycles
-TARGET_ERROR = 135.0               # the starting error aimed at, degrees: at least 90 is the
-                                   # condition; 135 keeps 45 degrees to it for the aim's error
-                                   # (the clock's pull through the gated pair in the cycle
-                                   # before enable, the lean deck's locked phase) and 45 from
-                                   # the unstable balance at 180
-T_LEAD = T_CMP                     # the clock starts one comparison cycle (and up to one clock
-                                   # period more) before enable: the reference chain runs and
-                                   # the detector has a reference edge when injection starts
+TARGET_ERROR = 145.0               # the starting error aimed at when the clock's phase at time
+                                   # 0 is set (reaim), degrees: the middle of AIM
+AIM = (120.0, 170.0)               # the predicted starting error (magnitude) on which the reset
+                                   # is released: at least 90 is the condition (section Checks);
+                                   # 120 keeps 30 degrees for the prediction's error (the lean
+                                   # deck's locked phase against the closed loop's settled one
+                                   # read some 20 degrees apart in the runs of 0068089), 170
+                                   # keeps 10 from the unstable balance at 180
+WAIT_EDGES = 1                     # clk_ctl edges the release may wait past the first for a
+                                   # predicted error inside AIM (each costs one clk_ctl period,
+                                   # two comparison cycles); none inside: the run is made again
+                                   # with the clock's phase at time 0 set (Reaim)
+MAX_REAIMS = 2                     # runs made again with the clock's phase set, at most
+MAX_RUNS = 3                       # closed-loop runs in all, at most (made again for the aim or
+                                   # the enabling edge, and the rerun for a start under 90)
 MIN_RUN_PERIODS = 32               # oscillator periods before the clk_ctl edge after which
                                    # the reset is released: the chain's stages have all
                                    # toggled on a running oscillator (an edge at 3.1 ns, 21
@@ -128,18 +152,18 @@ KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
                                    # current source (no load on the tank once it is off)
 T_FIRST_STEP = 1e-9                # looks at the run before the first clk_ctl edge
 T_FIRST_MAX = 30e-9                # no clk_ctl edge by then: the chain did not start
-T_CLOCK_OFF = 1.0                  # the clock's start before it is set: never in the run
-H_STEP = 1.0 / F_REF / 40          # maximum step: 40 a clock period (trap). Against 50, the
-                                   # same rows' figures at tt, preset -1 (lock 2, flag 20,
-                                   # spur -51.84 against -51.79 dBc, 20.212 mW both) with a
-                                   # fifth fewer time points; the trapezoidal rule's frequency
-                                   # error grows from 0.13 to 0.21 %, and the free-running
-                                   # preset code read 5 MHz (0.2 bank steps) lower
-                                   # (docs/results/lock.md, section Cost)
+STEPS_PER_PERIOD = 40              # the step rule of both decks, the lean deck's runs and the
+                                   # closed loop: a time step and maximum step of 1/40 of a
+                                   # clock period (trap), whose frequency error (about 0.21 %)
+                                   # is then the same in the band-search pick, the preset check
+                                   # and the closed loop; its convergence against 80 a period
+                                   # (--steps-per-period 80): docs/results/lock.md, section
+                                   # The step rule
 SAVES_BASE = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
               "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
               "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddl)",
-              "v(vss)", "v(osc_ph0)", "v(osc_ph1)"] + [f"i({s})" for s in loop.SUPPLY_SOURCES]
+              "v(vss)", "v(osc_ph0)", "v(osc_ph1)", f"i({loop.LOAD_METER})"] + [
+              f"i({s})" for s in loop.SUPPLY_SOURCES]
 # the diagnostics' nets: the chains' divided edges (bbpfd's inputs), the monitor's enable and
 # its gated comparator clock (runs made before these were saved can still be replotted)
 SAVES_DIAG = ["v(xana.ref)", "v(xana.fb)", "v(qmon_en)", "v(xana.qmon_clk)"]
@@ -205,24 +229,43 @@ def band_search_code(freq_of) -> tuple[int, dict]:
     raise BenchError("band search walked without ending (frequencies not monotonic)")
 
 
-def free_frequency(runs, code: int, amp: int) -> float:
-    """Free-running frequency at a bank code on the lean deck: injection gated, the clock
-    absent (both sides at the 0.8 V common mode: clock_scale 0), started near its amplitude by
-    the bank bench's kicks (its "bench" profile, the run's length and window too)."""
+def free_frequency(runs, code: int, amp: int, clock_scale: float = 1.0,
+                   clock_phase: float = 0.0) -> float:
+    """Free-running frequency at a bank code on the lean deck: injection gated, the incoming
+    clock running from time 0 as it does through calibration (clock_scale 0: held at its
+    0.8 V common mode, for the gated pull's reference; clock_phase: its phase at time 0),
+    started near its amplitude by the bank bench's kicks (its "bench" profile, the run's
+    length and window too)."""
     prof = bank.PROFILES["bench"]
-    w = runs.run(bank=code, amp=amp, inj_en=0, f_ref=F_REF, t_stop=prof["t_free"], clock_scale=0.0,
-                 kick=prof["free_kick"])
+    w = runs.run(bank=code, amp=amp, inj_en=0, f_ref=F_REF, t_stop=prof["t_free"],
+                 clock_scale=clock_scale, clock_phase=clock_phase, kick=prof["free_kick"])
     t, vi, _ = bank.started(w, prof["t_free_from"], f"bank code {code}")
     return bank.window_frequency(t, vi, prof["t_free_from"], min_cycles=bank.FREE_MIN_CYCLES)
 
 
+def gated_pull(f_absent: float, f_0: float, f_90: float, f_clock: float = F_REF) -> dict:
+    """The gated injection pair's pull at one code: its free-running frequency with the clock
+    running (clock phases 0 and 90 degrees at time 0) less that with the clock absent. Within
+    a window much shorter than the beat the pull shifts the frequency by about w_g sin(phi),
+    phi the oscillator's phase against the clock, so the two shifts are two quadrature samples
+    and their root-sum-square is the peak shift, w_g (half the gated pair's lock range). The
+    pull can move a band-search decision at a code whose distance from the clock is under it."""
+    s0, s90 = f_0 - f_absent, f_90 - f_absent
+    peak = math.hypot(s0, s90)
+    return dict(shift_0_mhz=s0 / 1e6, shift_90_mhz=s90 / 1e6, peak_mhz=peak / 1e6,
+                from_clock_mhz=(f_absent - f_clock) / 1e6,
+                can_move_decision=bool(peak >= abs(f_absent - f_clock)))
+
+
 def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None,
-                 amp: int | None = None) -> dict:
-    """Step 1 on the lean deck: amplitude code, band-search code, locked phase at the preset."""
+                 amp: int | None = None, t_step: float | None = None) -> dict:
+    """Step 1 on the lean deck: amplitude code, band-search code (the clock running), the
+    gated pull at the band-search and preset codes, and the locked phase at the preset."""
     lean_dir = Path(workdir) / "lean"
     lean_dir.mkdir(parents=True, exist_ok=True)
     vref = bank.operating_vref(lean_dir, vdd)
-    runs = bank.Runs(lean_dir, vdd, vref)
+    runs = bank.Runs(lean_dir, vdd, vref, t_step=t_step)
+    other = None
     try:
         walk = None
         if amp is None:
@@ -236,14 +279,38 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
         preset_code = code + preset
         if not 0 <= preset_code <= 31:
             raise BenchError(f"band-search code {code} plus preset {preset} leaves the bank")
+        if preset_code not in freqs:
+            freqs[preset_code] = free_frequency(runs, preset_code, amp)
+        pull = {}
+        for c in sorted({code, preset_code}):
+            pull[str(c)] = gated_pull(free_frequency(runs, c, amp, clock_scale=0.0), freqs[c],
+                                      free_frequency(runs, c, amp, clock_phase=90.0))
+            log(f"lock: gated pull at code {c}: {pull[str(c)]['peak_mhz']:.3f} MHz peak (shifts "
+                f"{pull[str(c)]['shift_0_mhz']:+.3f} / {pull[str(c)]['shift_90_mhz']:+.3f} MHz at "
+                f"clock phases 0 / 90), the code {pull[str(c)]['from_clock_mhz']:+.2f} MHz from "
+                "the clock")
         lk = bank.locked_phase(runs, preset_code, amp, F_REF, bank.PROFILES["bench"])
+        if walk is not None and walk.get("other_code") is not None:
+            # the comparator may end the amplitude loop on the neighbouring code: it must lock
+            ok = bank.locked_phase(runs, preset_code, walk["other_code"], F_REF,
+                                   bank.PROFILES["bench"])
+            other = dict(amp_code=walk["other_code"], locked=bool(ok["locked"]),
+                         phase_deg=float(ok["phase_deg"]))
+            if not ok["locked"]:
+                raise BenchError(f"amplitude code {walk['other_code']}, which the loop holds with "
+                                 f"the other decision at code(s) {walk['ambiguous_codes']}, does "
+                                 f"not lock at the preset code {preset_code} on the lean deck")
+            log(f"lock: amplitude code {walk['other_code']} (the other decision) locks too at "
+                f"the preset code {preset_code} on the lean deck")
     finally:
         runs.close()
-    return dict(amp_code=int(amp), amp_walk=walk, code=int(code), preset_code=int(preset_code),
+    return dict(amp_code=int(amp), amp_walk=walk, amp_other=other, code=int(code),
+                preset_code=int(preset_code),
                 free_running_hz={int(k): float(v) for k, v in freqs.items()},
                 free_running_ghz={str(k): v / 1e9 for k, v in sorted(freqs.items())},
+                gated_pull=pull,
                 lean_locked_phase_deg=float(lk["phase_deg"]), lean_locked=bool(lk["locked"]),
-                lean_runs=runs.count, lean_ns=runs.sim_ns)
+                lean_runs=runs.count, lean_ns=runs.sim_ns, lean_step_s=runs.t_step)
 
 
 def check_preset(f_free: float, preset: int, code: int, freqs: dict) -> dict:
@@ -277,33 +344,18 @@ def check_preset(f_free: float, preset: int, code: int, freqs: dict) -> dict:
 # ---------------------------------------------------------------------------------------------
 # step 2: the closed loop
 
-def clock_lines(td: float) -> str:
+def clock_lines(phase_deg: float) -> str:
     """The incoming clock, each side the specification's trapezoid to its 5th harmonic
     (bank.clock_sines: 250 mV peak a side about 0.8 V, 24.5 ps 20-80 % edges, no corners),
-    starting at td at a rising zero crossing of the differential clock; before td each side
-    sits at its 0.8 V common mode (a sine source holds vo + va sin(phase) = vo there)."""
+    running from time 0 with its phase there phase_deg: its rising zero crossings (of the
+    differential source) fall at (n - phase_deg / 360) / F_REF."""
     lines = []
     for side in ("p", "n"):
-        sines = bank.clock_sines(F_REF, side)
+        sines = bank.clock_sines(F_REF, side, 1.0, phase_deg)
         nodes = ["0"] + [f"src_{side}_{k}" for k in range(1, len(sines))] + [f"src_{side}"]
         for (suffix, args), a, b in zip(sines, nodes[:-1], nodes[1:]):
-            lines.append(f"vref_{side}{suffix} {b} {a} sin({sine_args(args, td)})")
+            lines.append(f"vref_{side}{suffix} {b} {a} sin({args})")
     return "\n".join(lines)
-
-
-def sine_args(args: str, td: float) -> str:
-    """A sin() argument list (vo va freq td theta phase) with its start set to td; the phase
-    must be 0, so that each source starts from its own vo."""
-    f = args.split()
-    if len(f) != 6 or float(f[5]) != 0.0:
-        raise BenchError(f"clock source arguments {args!r}: not vo va freq td theta 0")
-    f[3] = f"{td:.9e}"
-    return " ".join(f)
-
-
-def clock_alters(td: float) -> list[str]:
-    return [f"alter @vref_{side}{suffix}[sin] = [ {sine_args(args, td)} ]"
-            for side in ("p", "n") for suffix, args in bank.clock_sines(F_REF, side)]
 
 
 def logic_lines(vvp: Path, vdd: float, inverted: set[str]) -> str:
@@ -348,24 +400,43 @@ def free_period(t, v_osc) -> float:
     return per
 
 
-def aim_clock(t, v_osc, t_edge: float, phi_lock: float, target: float) -> tuple[float, float]:
-    """The clock's start td for a starting error of `target` degrees, and the predicted enable.
+def wrap180(x: float) -> float:
+    return (x + 180.0) % 360.0 - 180.0
 
-    Enable comes 64 oscillator periods (one clk_ctl period) after the clk_ctl edge at t_edge.
-    The oscillator's rising crossings are extrapolated from the last ten periods to the last
-    one before enable, t_x; its phase against a clock started at td is 360 f (t_x - td) mod
-    360 (positive = lags), and that must be phi_lock + target. td is taken in the clock period
-    that ends T_LEAD before enable."""
+
+def predicted_error(t, v_osc, t_en: float, clock_phase: float, phi_lock: float) -> dict:
+    """The starting error that enable at t_en would give: the oscillator's rising crossings,
+    extrapolated from its last ten periods to the last one before t_en, t_x, lag the clock
+    (running from time 0 with phase clock_phase) by (360 F_REF t_x + clock_phase) mod 360
+    degrees; less the locked phase phi_lock, wrapped to -180 .. 180."""
     per = free_period(t, v_osc)
     tc = measure.crossings(t, v_osc, 0.0, rising=True)
     tc = tc[tc <= t[-1]]
-    t_en = t_edge + 64 * per
-    n = math.floor((t_en - tc[-1]) / per)
-    t_x = tc[-1] + n * per
-    base = t_x - ((phi_lock + target) / 360.0) / F_REF
-    hi = t_en - T_LEAD
-    td = base + math.floor((hi - base) * F_REF) / F_REF
-    return td, t_en
+    t_x = tc[-1] + math.floor((t_en - tc[-1]) / per) * per
+    lag = (360.0 * F_REF * t_x + clock_phase) % 360.0
+    return dict(t_x=float(t_x), lag_deg=float(lag), error_deg=wrap180(lag - phi_lock),
+                period_s=per)
+
+
+def in_aim(err: float) -> bool:
+    return AIM[0] <= abs(err) <= AIM[1]
+
+
+def reaimed_phase(t_x: float, phi_lock: float, target: float = TARGET_ERROR) -> float:
+    """The clock's phase at time 0 that puts the oscillator's crossing t_x target degrees
+    from its locked phase phi_lock (the oscillator runs the same up to there whatever the
+    clock's phase, but for the gated pair's pull)."""
+    return (phi_lock + target - 360.0 * F_REF * t_x) % 360.0
+
+
+class Reaim(RuntimeError):
+    """No clk_ctl edge within WAIT_EDGES of the first gives a predicted starting error inside
+    AIM: the run is made again from time 0 with the clock's phase set (clock_phase)."""
+
+    def __init__(self, msg: str, clock_phase: float, record: dict):
+        super().__init__(msg)
+        self.clock_phase = clock_phase
+        self.record = record
 
 
 class EnableOffCount(RuntimeError):
@@ -484,17 +555,21 @@ def ref_rises(w: dict) -> np.ndarray:
 
 
 def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: float,
-                phi_lock: float, target: float = TARGET_ERROR,
+                phi_lock: float, clock_phase: float = 0.0,
                 behavioural: frozenset = frozenset(), check=None,
-                release: str = "first") -> tuple[dict, dict]:
+                release: str = "first", h_step: float = 1.0 / F_REF / STEPS_PER_PERIOD
+                ) -> tuple[dict, dict]:
     """One closed-loop run in a pipe-mode session (step 2 of the module text); returns its
-    waveforms and a record of its stops. release: the reset is released after the chain's
-    first clk_ctl edge on a running oscillator ("first", start_edge; EnableOffCount when the
-    next edge is off the count) or after its first regular edge ("regular", regular_edge).
-    behavioural: blocks taken from benches/behavioural/
-    in the closed loop (the bring-up of benches/bringup.py; the lean deck stays transistors).
-    check(f_free): called with the preset code's free-running frequency in this deck, before
-    the clock starts (check_preset; it raises to end the run there)."""
+    waveforms and a record of its stops. The incoming clock runs from time 0 with its phase
+    there clock_phase. release: the reset is released after the chain's first clk_ctl edge on
+    a running oscillator ("first", start_edge) or after its first regular edge ("regular",
+    regular_edge), or after one of the WAIT_EDGES edges that follow, the first whose
+    predicted starting error lies inside AIM; raises Reaim when none does, EnableOffCount
+    when an edge comes off the chain's count (a waited-for edge, or the enabling one).
+    behavioural: blocks taken from benches/behavioural/ in the closed loop (the bring-up of
+    benches/bringup.py; the lean deck stays transistors). check(f_free): called with the
+    preset code's free-running frequency in this deck, at the release (check_preset; it
+    raises to end the run there)."""
     if release not in ("first", "regular"):
         raise BenchError(f"release {release!r}: 'first' or 'regular'")
     run_dir = Path(workdir) / tag
@@ -503,19 +578,19 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
                                   PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT, PRESET_AT_OP=1,
                                   SYNC_AT_RELEASE=1))
     inverted = {net for net, bit in op_values(preset_code, amp_code).items() if bit}
-    t_max = T_FIRST_MAX + (N_BOUND + 4) * T_CMP
+    t_max = T_FIRST_MAX + (N_BOUND + 4 + 2 * (WAIT_EDGES + 1)) * T_CMP
     dt_load, load_rows = loop.read_logic_current()
     last = None
     for solver in loop.SOLVERS:
         deck = loop.deck(run_dir, vvp=vvp, cosim_lines=logic_lines(vvp, vdd, inverted),
-                         t_stop=t_max, clock=clock_lines(T_CLOCK_OFF),
+                         t_stop=t_max, clock=clock_lines(clock_phase),
                          extra=KICK + "\n" + loop.logic_load_lines(load_rows), saves=SAVES,
                          solver=solver, analysis=False, behavioural=set(behavioural))
         sess = bank.Session(run_dir, deck, "loop", timeout_s=4 * 3600)
         try:
             sess.cmd("save " + " ".join(SAVES))
             sess.cmd(f"stop when time > {T_FIRST_STEP:.6e}")
-            sess.cmd(f"tran {H_STEP:.4e} {t_max:.6e} 0 {H_STEP:.4e}")
+            sess.cmd(f"tran {h_step:.4e} {t_max:.6e} 0 {h_step:.4e}")
             break
         except spice.SimulationError as exc:
             sess.close()
@@ -525,7 +600,8 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
             last = exc
     else:
         raise spice.SimulationError(f"no operating point with any of {loop.SOLVERS}: {last}")
-    rec = dict(solver=solver, stops=[])
+    rec = dict(solver=solver, stops=[], clock_phase_deg=float(clock_phase), h_step_s=h_step,
+               predictions=[])
     wave = run_dir / "wave.txt"
 
     def look() -> dict:
@@ -540,7 +616,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         sess.cmd(f"delete all\nstop when time > {t_next:.6e}\nresume")
 
     try:
-        # the clk_ctl edge the reset is released on (the reset held, the clock absent)
+        # the clk_ctl edge the reset is released on (the reset held, the clock running)
         edge_of = start_edge if release == "first" else regular_edge
         while True:
             w = look()
@@ -552,29 +628,54 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
                 raise BenchError(f"no {'' if release == 'first' else 'regular '}clk_ctl edge in "
                                  f"{T_FIRST_MAX * 1e9:.0f} ns: the chain did not start")
             go_to(t[-1] + T_FIRST_STEP)
-        td, t_en_aim = aim_clock(t, w["v(i_p)"] - w["v(i_n)"], t_edge, phi_lock, target)
-        if not td > t[-1] + 0.1e-9:
-            raise BenchError(f"the clock's start {td * 1e9:.3f} ns is not after the look at "
-                             f"{t[-1] * 1e9:.3f} ns")
-        # the logic's load model starts on the clk_ctl edge that enables injection
-        sess.cmd(f"alter vrel dc = {vdd:g}\n" + "\n".join(clock_alters(td)))
-        for k in range(0, len(load_rows), 50):
-            sess.cmd("\n".join(loop.logic_load_alters(t_en_aim, vdd, dt_load, load_rows)[k:k + 50]))
-        rec.update(release=release, t_release_edge_ns=t_edge * 1e9, t_release_ns=float(t[-1]) * 1e9,
-                   t_clock_ns=td * 1e9, t_enable_aimed_ns=t_en_aim * 1e9,
-                   t_logic_load_ns=t_en_aim * 1e9,
-                   f_free_preset_hz=1.0 / free_period(t, w["v(i_p)"] - w["v(i_n)"]))
+        v_osc = w["v(i_p)"] - w["v(i_n)"]
+        per = free_period(t, v_osc)
+        rec.update(release=release, t_first_edge_ns=t_edge * 1e9, f_free_preset_hz=1.0 / per)
         if check is not None:
             rec["preset_check"] = check(rec["f_free_preset_hz"])
-        log(f"lock: {tag}: {release} clk_ctl edge "
-            f"{t_edge * 1e9:.3f} ns, reset released at {t[-1] * 1e9:.3f} ns, clock from "
-            f"{td * 1e9:.4f} ns, enable expected at {t_en_aim * 1e9:.3f} ns")
-        if release == "first":
-            t_rel = float(t[-1])
-            go_to(t_en_aim + 0.25 * T_CMP)
-            w = look()
-            rec["t_enable_edge_ns"] = 1e9 * enable_on_count(
-                w["time"], w["v(clk_ctl)"], vdd, t_rel, t_en_aim, 1.0 / rec["f_free_preset_hz"])
+        # the edges that may release the reset: the first and the WAIT_EDGES after it
+        ahead = [predicted_error(t, v_osc, t_edge + (k + 1) * 64 * per, clock_phase, phi_lock)
+                 for k in range(WAIT_EDGES + 1)]
+        rec["predictions"] = [dict(edge=k, error_deg=p["error_deg"]) for k, p in enumerate(ahead)]
+        if not any(in_aim(p["error_deg"]) for p in ahead):
+            new = reaimed_phase(ahead[0]["t_x"], phi_lock)
+            raise Reaim(f"predicted starting errors {[round(p['error_deg'], 1) for p in ahead]} "
+                        f"deg on the first {WAIT_EDGES + 1} clk_ctl edges, none inside {AIM}: "
+                        f"made again with the clock's phase at time 0 at {new:.1f} deg", new, rec)
+        waited = 0
+        while True:
+            pred = predicted_error(t, v_osc, t_edge + 64 * per, clock_phase, phi_lock)
+            if in_aim(pred["error_deg"]) or waited == WAIT_EDGES:
+                break
+            # wait for the next edge: it must come on the chain's count
+            t_next, w = enable_on_count_after(go_to, look, vdd, t_edge, per)
+            t, v_osc = w["time"], w["v(i_p)"] - w["v(i_n)"]
+            t_edge, waited = t_next, waited + 1
+            per = free_period(t, v_osc)
+        if not in_aim(pred["error_deg"]):
+            new = reaimed_phase(pred["t_x"], phi_lock)
+            raise Reaim(f"predicted starting error {pred['error_deg']:.1f} deg at the clk_ctl "
+                        f"edge the release waited for, outside {AIM}: made again with the "
+                        f"clock's phase at time 0 at {new:.1f} deg", new, rec)
+        t_en_aim = t_edge + 64 * per
+        # release: the reset goes high now, injection enables on the next clk_ctl edge, and
+        # the logic's load model starts on that edge
+        sess.cmd(f"alter vrel dc = {vdd:g}")
+        for k in range(0, len(load_rows), 50):
+            sess.cmd("\n".join(loop.logic_load_alters(t_en_aim, vdd, dt_load, load_rows)[k:k + 50]))
+        t_rel = float(t[-1])
+        rec.update(t_release_edge_ns=t_edge * 1e9, edges_waited=waited, t_release_ns=t_rel * 1e9,
+                   t_enable_aimed_ns=t_en_aim * 1e9, t_logic_load_ns=t_en_aim * 1e9,
+                   predicted_error_deg=pred["error_deg"], predicted_lag_deg=pred["lag_deg"])
+        log(f"lock: {tag}: {release} clk_ctl edge {rec['t_first_edge_ns']:.3f} ns, released after "
+            f"the edge at {t_edge * 1e9:.3f} ns ({waited} waited), at {t_rel * 1e9:.3f} ns; clock "
+            f"phase at 0 {clock_phase:.1f} deg; predicted starting error {pred['error_deg']:.1f} "
+            f"deg; enable expected at {t_en_aim * 1e9:.3f} ns")
+        # the enabling edge must come on the chain's count, whatever the release rule
+        go_to(t_en_aim + 0.25 * T_CMP)
+        w = look()
+        rec["t_enable_edge_ns"] = 1e9 * enable_on_count(w["time"], w["v(clk_ctl)"], vdd, t_rel,
+                                                        t_en_aim, per)
         t_next = t_en_aim + (HOLD + 1) * T_CMP + 0.05 * T_CMP
         while True:
             go_to(t_next)
@@ -595,6 +696,16 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         sess.close()
     rec["t_end_ns"] = float(w["time"][-1]) * 1e9
     return w, rec
+
+
+def enable_on_count_after(go_to, look, vdd: float, t_edge: float, per: float) -> tuple[float, dict]:
+    """Runs on past the clk_ctl edge that should follow t_edge 64 oscillator periods later;
+    returns that edge and the waveforms (EnableOffCount when it comes off the count)."""
+    t_aim = t_edge + 64 * per
+    go_to(t_aim + 0.05 * T_CMP)
+    w = look()
+    return enable_on_count(w["time"], w["v(clk_ctl)"], vdd, t_edge + 0.5 * 64 * per, t_aim,
+                           per), w
 
 
 # ---------------------------------------------------------------------------------------------
@@ -675,28 +786,27 @@ def supply_power(w: dict, vdd: float, t0: float, t1: float) -> float:
     return float(total)
 
 
-def load_power(w: dict, t0: float, t1: float, load: dict) -> float:
-    """Mean power (W) that the logic's load model takes over [t0, t1]: its current (known
-    from its rows and start, loop.logic_load_current) times the voltage between the logic's
-    rail vddl and vss."""
-    for key in ("v(vddl)", "v(vss)"):
-        if key not in w:
-            raise measure.MeasureError(f"no {key}: the load model's power can't be taken out")
-    t = w["time"]
-    i = loop.logic_load_current(t, load["t0"], load["vdd"], load["dt"], load["rows"])
-    tw, pw = window(t, (w["v(vddl)"] - w["v(vss)"]) * i, t0, t1)
+def load_power(w: dict, t0: float, t1: float) -> float:
+    """Mean power (W) that the logic's load model took over [t0, t1]: the run's own current
+    through its meter, i(vlgm) (benches/loop.py, LOAD_METER), times the voltage between the
+    logic's rail vddl and vss."""
+    key = f"i({loop.LOAD_METER})"
+    for k in (key, "v(vddl)", "v(vss)"):
+        if k not in w:
+            raise measure.MeasureError(f"no {k}: the load model's power can't be taken out")
+    tw, pw = window(w["time"], (w["v(vddl)"] - w["v(vss)"]) * w[key], t0, t1)
     return float(np.trapezoid(pw, tw) / (t1 - t0))
 
 
-def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
+def analyse(w: dict, vdd: float) -> dict:
     """The run's figures and its verdicts. settled_ok: the phase settled with HOLD cycles to
     spare (every cycle from cycles_to_lock on a locked one: coherent, 32 oscillator periods,
     within TOL_DEG); flag_ok: the flag rose after enable, did not fall, and was held at least
     FLAG_HOLD cycles; false_lock: it rose before the phase had settled (before cycles_to_lock)
     or fell again. good: settled, the flag held, no false lock; only a good run has figures
     (cycles_to_lock, cycles_to_flag and the tail's spur, power and quadrature); the others
-    are None. load: the logic's load model (t0, vdd, dt, rows), whose power total_mw leaves
-    out (it is the logic's, row logic_power); None when the deck had none."""
+    are None. total_mw leaves out the power that the logic's load model took, read from the
+    run's own current through its meter (load_power; it is the logic's, row logic_power)."""
     t = w["time"]
     t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
     n = int(math.floor((t[-1] - t_en) / T_CMP + 1e-9))
@@ -734,7 +844,7 @@ def analyse(w: dict, vdd: float, load: dict | None = None) -> dict:
         spd = spur_dbc(t, w[FAR_TAPS["i_p"]] - w[FAR_TAPS["i_n"]], t0, t1)
         q = measure.neighbour_phase_errors(t, {k: w[v] for k, v in FAR_TAPS.items()}, t0, t1)
         p_all = supply_power(w, vdd, t0, t1)
-        p_load = load_power(w, t0, t1, load) if load is not None else 0.0
+        p_load = load_power(w, t0, t1)
         a["tail"] = dict(t0_ns=t0 * 1e9, t1_ns=t1 * 1e9, cycles=n - c_lock,
                          **chain_offset(w, vdd, t0, t1),
                          spur_dbc=sp["spur_dbc"], spur_lower_dbc=sp["lower_dbc"],
@@ -822,9 +932,9 @@ def verdict(a: dict) -> str | None:
 
 def on_count(run, release: str, tag: str):
     """run(release) for a closed-loop run; when the release on the chain's first edge finds
-    the enabling edge off the count (EnableOffCount), the run is made once more, released
-    after a regular edge. Returns run's result and the release rule it took; an enable off the
-    count under the regular rule is an error (BenchError)."""
+    an edge off the count (EnableOffCount), the run is made once more, released after a
+    regular edge. Returns run's result and the release rule it took; an edge off the count
+    under the regular rule is an error (BenchError)."""
     try:
         return run(release), release
     except EnableOffCount as exc:
@@ -837,10 +947,34 @@ def on_count(run, release: str, tag: str):
         raise BenchError(str(exc)) from exc
 
 
-def retarget(aimed: float, got: float) -> float:
-    """The aim of a second run whose first started at `got` degrees when aimed at `aimed`:
-    aimed plus the miss, so that the same miss lands it on the first aim."""
-    return aimed + (aimed - got)
+def aimed_run(run, tag: str, clock_phase: float, phi_lock: float, release: str):
+    """run(tag, clock_phase, phi_lock, release) -> (w, rec), made again from time 0 with the
+    clock's phase set when it raises Reaim, at most MAX_REAIMS times (then BenchError).
+    Returns (w, rec, release, attempts): attempts records every try that was made again."""
+    attempts = []
+    for k in range(MAX_REAIMS + 1):
+        name = tag if k == 0 else f"{tag}_reaim{k}"
+        try:
+            (w, rec), release = on_count(lambda rel: run(name, clock_phase, phi_lock, rel),
+                                         release, name)
+            rec["tag"] = name
+            return w, rec, release, attempts
+        except Reaim as exc:
+            log(f"lock: {name}: {exc}")
+            attempts.append(dict(tag=name, reason=str(exc), **exc.record))
+            clock_phase = exc.clock_phase
+    raise BenchError(f"{tag}: no start inside {AIM} after {MAX_REAIMS} runs made again with the "
+                     "clock's phase set")
+
+
+def retarget(clock_phase: float, phi_lock: float, predicted: float, got: float) -> tuple[float, float]:
+    """The clock's phase at time 0 and the locked phase for a second run whose first started
+    at `got` degrees (against its own settled phase) where `predicted` was aimed at: the
+    locked phase corrected by the miss (the settled phase lay predicted - got degrees past
+    phi_lock), and the clock's phase moved by the miss from TARGET_ERROR with got's sign, so
+    that the same release edge predicts that target."""
+    target = math.copysign(TARGET_ERROR, got if got != 0 else 1.0)
+    return (clock_phase + target - got) % 360.0, (phi_lock + predicted - got) % 360.0
 
 
 # ---------------------------------------------------------------------------------------------
@@ -897,9 +1031,7 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         except measure.MeasureError:
             w = measure.read_wrdata(folder / tag / "wave.txt", SAVES_BASE)
         vdd = spice.CORNERS[s["corner"]]["vdd"]
-        dt, rows = loop.read_logic_current()
-        load = dict(t0=s["runs"][-1]["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt, rows=rows)
-        a = analyse(w, vdd, load)
+        a = analyse(w, vdd)
     except (OSError, KeyError, IndexError, ValueError, measure.MeasureError) as exc:
         log(f"lock: can't replot {folder}: {exc}")
         return 1
@@ -926,6 +1058,9 @@ def main(argv=None) -> int:
                     help="no simulation: plot the last closed-loop run of this run folder (--plot)")
     ap.add_argument("--run-name", default=None,
                     help="the run named in the plot's title (e.g. \"sign-off run of 2eda9bd\")")
+    ap.add_argument("--steps-per-period", type=int, default=STEPS_PER_PERIOD,
+                    help=f"time steps a clock period in both decks (default {STEPS_PER_PERIOD}; "
+                         "a convergence run takes twice that)")
     args = ap.parse_args(argv)
     if args.replot is not None:
         return replot(Path(args.replot), args.plot, args.run_name)
@@ -945,6 +1080,10 @@ def main(argv=None) -> int:
     if args.amp is not None and not 0 <= args.amp <= 63:
         log(f"lock: amplitude code {args.amp} is outside 0..63")
         return 2
+    if not 20 <= args.steps_per_period <= 400:
+        log(f"lock: {args.steps_per_period} steps a clock period is outside 20..400")
+        return 2
+    h_step = 1.0 / F_REF / args.steps_per_period
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or "build/lock").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     c = spice.corner()
@@ -952,44 +1091,57 @@ def main(argv=None) -> int:
     behavioural = frozenset(b for b in args.behavioural.split(",") if b)
     t_wall = time.monotonic()
     try:
-        lean = lean_measure(workdir, vdd, preset, args.code, args.amp)
+        lean = lean_measure(workdir, vdd, preset, args.code, args.amp, t_step=h_step)
         log(f"lock: corner {c['name']}: band-search code {lean['code']}, preset code "
             f"{lean['preset_code']}, amplitude code {lean['amp_code']}; lean-deck locked phase "
             f"{lean['lean_locked_phase_deg']:.1f} deg")
-        phi = lean["lean_locked_phase_deg"]
-        runs = []
-        target = TARGET_ERROR
-        dt_load, load_rows = loop.read_logic_current()
 
         def preset_ok(f_free: float) -> dict:
             return check_preset(f_free, preset, lean["code"], lean["free_running_hz"])
 
-        release = "first"
+        made = []
+
+        def one(name, clock_phase, phi_lock, rel):
+            if len(made) >= MAX_RUNS:
+                raise BenchError(f"{name}: the bench makes at most {MAX_RUNS} closed-loop runs "
+                                 f"({', '.join(made)} made)")
+            made.append(name)
+            return closed_loop(workdir, name, lean["preset_code"], lean["amp_code"], vdd,
+                               phi_lock, clock_phase=clock_phase, behavioural=behavioural,
+                               check=preset_ok, release=rel, h_step=h_step)
+
+        runs, verdicts = [], []
+        phi, clock_phase, release = lean["lean_locked_phase_deg"], 0.0, "first"
         for tag in ("loop_a", "loop_b"):
-            (w, rec), release = on_count(
-                lambda rel: closed_loop(workdir, tag, lean["preset_code"], lean["amp_code"], vdd,
-                                        phi, target=target, behavioural=behavioural,
-                                        check=preset_ok, release=rel), release, tag)
-            load = dict(t0=rec["t_logic_load_ns"] * 1e-9, vdd=vdd, dt=dt_load, rows=load_rows)
-            a = analyse(w, vdd, load)
-            runs.append(dict(tag=tag, aimed_locked_phase_deg=phi, aimed_error_deg=target,
-                             start_error_deg=a["start_error"], **rec))
-            log(f"lock: {tag}: starting error {a['start_error']:.1f} deg (aimed at {target:.1f}), "
-                f"{a['cycles']} cycles, settled {a['settled_ok']}")
-            if not a["settled_ok"] or abs(a["start_error"]) >= 90.0:
+            w, rec, release, tries = aimed_run(one, tag, clock_phase, phi, release)
+            a = analyse(w, vdd)
+            runs.extend(dict(t, made_again=True) for t in tries)
+            runs.append(dict(rec, aimed_locked_phase_deg=phi, start_error_deg=a["start_error"],
+                             good=a["good"], false_lock=a["false_lock"], verdict=verdict(a),
+                             cycles_run=a["cycles"]))
+            verdicts.append((rec["tag"], a))
+            log(f"lock: {rec['tag']}: starting error {a['start_error']:.1f} deg (predicted "
+                f"{rec['predicted_error_deg']:.1f}), {a['cycles']} cycles, settled "
+                f"{a['settled_ok']}, {'good' if a['good'] else verdict(a)}")
+            if not a["settled_ok"] or abs(a["start_error"]) >= 90.0 or a["false_lock"]:
                 break
-            # the oscillator runs the same up to the clock's start in both runs: aim the second
-            # run past the first one's miss (the clock's pull before enable, the lean deck's
-            # locked phase)
-            target = retarget(target, a["start_error"])
-        if a["settled_ok"] and abs(a["start_error"]) < 90.0:
+            # the oscillator runs the same up to enable in both runs: the second is aimed past
+            # the first one's miss (the lean deck's locked phase against the settled one)
+            clock_phase, phi = retarget(rec["clock_phase_deg"], phi, rec["predicted_error_deg"],
+                                        a["start_error"])
+        if a["settled_ok"] and abs(a["start_error"]) < 90.0 and not a["false_lock"]:
             raise BenchError(f"starting phase error {a['start_error']:.1f} deg is under 90 in both runs")
     except (spice.SimulationError, measure.MeasureError, cosim.CosimError, BenchError,
             bank.BenchError, loop.LoadModelError) as exc:
         log(f"lock: FAILED: {exc}")
         return 1
+    # a flag that fell, or rose before the phase had settled, in any run fails the bench
+    false = [f"{tag}: {verdict(x)}" for tag, x in verdicts if x["false_lock"]]
     fl = a["flag"]
-    summary = dict(corner=c["name"], preset=preset,
+    _, load_rows = loop.read_logic_current()
+    summary = dict(corner=c["name"], preset=preset, steps_per_period=args.steps_per_period,
+                   gated_pull=lean["gated_pull"], amp_other=lean["amp_other"],
+                   false_locks=false,
                    band_search_code=lean["code"], preset_code=lean["preset_code"],
                    amp_code=lean["amp_code"], amp_walk=lean["amp_walk"],
                    free_running_ghz=lean["free_running_ghz"],
@@ -1001,7 +1153,8 @@ def main(argv=None) -> int:
                    settle_cycle=a["settle_cycle"], incoherent_cycles=a["incoherent_cycles"],
                    cycles_to_flag=a["cycles_to_flag"], flag_up=fl["up"], flag_held=fl["held"],
                    flag_fell=fl["fell"], flag_cycle=fl["cycles_to_flag"],
-                   false_lock=a["false_lock"], good=a["good"], verdict=verdict(a),
+                   false_lock=a["false_lock"], good=a["good"] and not false,
+                   verdict=verdict(a) or ("; ".join(false) if false else None),
                    osc_ph=a["osc_ph"], monitor=a["monitor"],
                    bank_code_end=a["bank_code_end"], tail=a["tail"],
                    package=dict(r_bond_ohm=loop.R_BOND, l_bond_nh=loop.L_BOND * 1e9),
@@ -1024,6 +1177,15 @@ def main(argv=None) -> int:
           f"injection enable: {' '.join(format(c, '02b') for c in ph['codes'])}; from the flag "
           f"on {ph['locked_codes']} codes, span {ph['locked_span']} states, "
           f"{ph['locked_jumps']} jumps of 2")
+    for code, pl in sorted(lean["gated_pull"].items(), key=lambda kv: int(kv[0])):
+        print(f"# gated_pull code {code}: {pl['peak_mhz']:.3f} MHz peak shift of the free-running "
+              f"frequency by the incoming clock, injection gated (shifts {pl['shift_0_mhz']:+.3f} "
+              f"/ {pl['shift_90_mhz']:+.3f} MHz at clock phases 0 / 90 deg), the code "
+              f"{pl['from_clock_mhz']:+.2f} MHz from the clock"
+              + ("; the pull can move its band-search decision" if pl["can_move_decision"] else ""))
+    if false:
+        log(f"lock: FAILED: a false lock in {'; '.join(false)}: no figure")
+        return 1
     if not a["good"]:
         log(f"lock: FAILED: {verdict(a)}: no figure")
         return 1

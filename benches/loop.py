@@ -149,14 +149,22 @@ def load_model(rows: list[float]) -> tuple[list[tuple[int, float]], float]:
     return kept, (sum(quiet) / len(rows) if quiet else 0.0)
 
 
+LOAD_METER = "vlgm"                         # the 0 V source in series with the load model
+LOAD_NODE = "vddl_lm"                      # the load model's side of it
+
+
 def logic_load_lines(rows: list[float]) -> str:
     """The load model's sources between the logic's rail vddl and vss, idle until
-    logic_load_alters."""
+    logic_load_alters, all behind one 0 V source LOAD_METER (vddl to LOAD_NODE): the run's own
+    i(vlgm) is the current the model draws, so that a bench reads what was drawn, not what the
+    model was asked to draw (an alter that did not take shows as no current)."""
     kept, _ = load_model(rows)
     return "\n".join(["* the logic's supply current, a load model (benches/loop.py, "
-                      "LOGIC_CURRENT), idle until set"]
-                     + [f"ilg{k} vddl vss pulse(0 0 1 1e-12 1e-12 {PULSE_TOP:g} 1)" for k, _ in kept]
-                     + ["ilgq vddl vss pulse(0 0 1 1e-12 1e-12 1 2)"])
+                      "LOGIC_CURRENT), idle until set, metered by vlgm",
+                      f"{LOAD_METER} vddl {LOAD_NODE} 0"]
+                     + [f"ilg{k} {LOAD_NODE} vss pulse(0 0 1 1e-12 1e-12 {PULSE_TOP:g} 1)"
+                        for k, _ in kept]
+                     + [f"ilgq {LOAD_NODE} vss pulse(0 0 1 1e-12 1e-12 1 2)"])
 
 
 def logic_load_alters(t0: float, vdd: float, dt: float, rows: list[float]) -> list[str]:

@@ -98,21 +98,42 @@ def test_band_search_refuses_a_bank_that_does_not_tune_or_a_bad_frequency():
 
 # --- the clock's aim ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lag0,phi_lock,target", [(10.0, 40.0, 135.0), (250.0, 300.0, 135.0),
-                                                  (100.0, 0.0, -135.0)])
-def test_aim_clock_gives_the_target_error(lag0, phi_lock, target):
+@pytest.mark.parametrize("lag0,phi_lock,clock_phase", [(10.0, 40.0, 0.0), (250.0, 300.0, 77.0),
+                                                       (100.0, 0.0, 300.0)])
+def test_predicted_error_of_a_clock_running_from_time_0(lag0, phi_lock, clock_phase):
     f_osc = 7.02e9
     t = np.arange(0, 6e-9, 1 / (f_osc * 60))
     v = np.sin(2 * np.pi * f_osc * t - math.radians(lag0))
-    t_edge = 5.3e-9
-    td, t_en = lock.aim_clock(t, v, t_edge, phi_lock, target)
-    assert t_en == pytest.approx(t_edge + 64 / f_osc, rel=1e-6)
-    assert t_en - lock.T_LEAD - 1 / F <= td <= t_en - lock.T_LEAD + 1e-15
-    # the oscillator's last rising crossing before enable, against the clock started at td
+    t_en = 5.3e-9 + 64 / f_osc
+    p = lock.predicted_error(t, v, t_en, clock_phase, phi_lock)
+    # the oscillator's last rising crossing before enable, against the clock's rising
+    # crossings at (n - clock_phase / 360) / F
     k = math.floor((t_en * f_osc - lag0 / 360))
     t_x = (k + lag0 / 360) / f_osc
-    err = ((t_x - td) * F * 360 - phi_lock - target + 180) % 360 - 180
-    assert err == pytest.approx(0.0, abs=0.3)
+    assert p["t_x"] == pytest.approx(t_x, abs=0.05e-12)
+    t_c = (math.floor(t_x * F + clock_phase / 360) - clock_phase / 360) / F
+    lag = (t_x - t_c) * F * 360
+    assert p["lag_deg"] == pytest.approx(lag, abs=0.3)
+    assert p["error_deg"] == pytest.approx(((lag - phi_lock + 180) % 360) - 180, abs=0.3)
+    # the phase reaimed_phase gives puts that crossing TARGET_ERROR from the locked phase
+    new = lock.reaimed_phase(p["t_x"], phi_lock)
+    q = lock.predicted_error(t, v, t_en, new, phi_lock)
+    assert q["error_deg"] == pytest.approx(lock.TARGET_ERROR, abs=0.3) and lock.in_aim(q["error_deg"])
+
+
+def test_predicted_error_needs_a_running_oscillator():
+    t = np.linspace(0, 1e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        lock.predicted_error(t, np.zeros_like(t), 2e-9, 0.0, 0.0)
+
+
+def test_in_aim_takes_either_sign_between_its_bounds():
+    lo, hi = lock.AIM
+    assert lo >= 90.0 + 20.0 and hi < 180.0
+    for e in (lo, hi, -lo, -hi, 0.5 * (lo + hi)):
+        assert lock.in_aim(e)
+    for e in (lo - 0.1, hi + 0.1, -(lo - 0.1), 0.0, 180.0, 95.0):
+        assert not lock.in_aim(e)
 
 
 def test_regular_edge_skips_an_irregular_first_edge():
@@ -207,27 +228,65 @@ def test_on_count_makes_the_run_again_on_a_regular_edge_once():
     assert calls == ["regular"]
 
 
-def test_retarget_adds_the_miss():
-    assert lock.retarget(135.0, 76.5) == pytest.approx(193.5)
-    assert lock.retarget(135.0, 150.0) == pytest.approx(120.0)
+def test_retarget_corrects_the_locked_phase_and_moves_the_clock_by_the_miss():
+    # predicted 140, it started at 76.5 against its own settled phase
+    ph, phi = lock.retarget(10.0, 300.0, 140.0, 76.5)
+    assert phi == pytest.approx((300.0 + 140.0 - 76.5) % 360)
+    assert ph == pytest.approx((10.0 + lock.TARGET_ERROR - 76.5) % 360)
+    ph, phi = lock.retarget(350.0, 20.0, -150.0, -80.0)       # a negative start keeps its sign
+    assert ph == pytest.approx((350.0 - lock.TARGET_ERROR + 80.0) % 360)
+    assert phi == pytest.approx((20.0 - 150.0 + 80.0) % 360)
 
 
-def test_aim_clock_needs_a_running_oscillator():
-    t = np.linspace(0, 1e-9, 100)
-    with pytest.raises(measure.MeasureError):
-        lock.aim_clock(t, np.zeros_like(t), 0.5e-9, 0.0, 135.0)
+def test_aimed_run_makes_the_run_again_with_the_reaimed_phase():
+    calls = []
 
+    def run(name, phase, phi, rel):
+        calls.append((name, phase, rel))
+        if len(calls) == 1:
+            raise lock.Reaim("none inside", 123.0, dict(predictions=[]))
+        return {"w": 1}, dict(predicted_error_deg=140.0)
 
-def test_sine_args_set_the_start_and_refuse_a_phase():
-    assert lock.sine_args("0.8 0.3 7e9 0 0 0", 2.5e-9).split()[3] == "2.500000000e-09"
+    w, rec, rel, tries = lock.aimed_run(run, "loop_a", 0.0, 20.0, "first")
+    assert [c[:2] for c in calls] == [("loop_a", 0.0), ("loop_a_reaim1", 123.0)]
+    assert rec["tag"] == "loop_a_reaim1" and len(tries) == 1 and rel == "first"
+
+    def never(name, phase, phi, rel):
+        raise lock.Reaim("none inside", phase + 1.0, {})
+
     with pytest.raises(lock.BenchError):
-        lock.sine_args("0.8 0.3 7e9 0 0 90", 1e-9)
-    text = lock.clock_lines(1.0)
-    assert len([ln for ln in text.splitlines() if ln.startswith("vref_")]) == 6
-    assert "src_p " in text and "src_n " in text
+        lock.aimed_run(never, "loop_a", 0.0, 20.0, "first")
 
 
-# --- the flag ---------------------------------------------------------------------------------
+def test_aimed_run_takes_the_regular_edge_when_the_first_is_off_the_count():
+    calls = []
+
+    def run(name, phase, phi, rel):
+        calls.append(rel)
+        if rel == "first":
+            raise lock.EnableOffCount("off")
+        return {}, {}
+
+    _, rec, rel, _ = lock.aimed_run(run, "loop_a", 0.0, 20.0, "first")
+    assert calls == ["first", "regular"] and rel == "regular"
+
+
+def test_gated_pull_is_the_root_sum_square_of_the_quadrature_shifts():
+    g = lock.gated_pull(7.010e9, 7.010e9 + 0.3e6, 7.010e9 - 0.4e6)
+    assert g["peak_mhz"] == pytest.approx(0.5) and g["from_clock_mhz"] == pytest.approx(10.0)
+    assert not g["can_move_decision"]
+    assert lock.gated_pull(7.0004e9, 7.0004e9, 7.0004e9 + 0.5e6)["can_move_decision"]
+
+
+def test_clock_lines_run_from_time_0_at_their_phase():
+    text = lock.clock_lines(90.0)
+    assert text.count("sin(") == 6 and "rsrc" not in text
+    for ln in text.splitlines():
+        f = ln.split("sin(")[1].rstrip(")").split()
+        assert float(f[3]) == 0.0                      # no delay: running from time 0
+        k = round(float(f[2]) / F)
+        assert float(f[5]) == pytest.approx(k * 90.0)  # each harmonic at k times the phase
+
 
 def test_flag_record_rise_fall_and_hold():
     t = np.linspace(0, 30 * T_CMP, 30001)
@@ -361,6 +420,7 @@ def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0, flag_falls_at=
          "v(inj_en)": np.clip((t - T_EN) / 20e-12 + 0.5, 0, 1) * VDD, "v(lock)": flag,
          "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3),
          "v(vddl)": np.full_like(t, VDD),
+         f"i({loop.LOAD_METER})": loop.logic_load_current(t, T_EN, VDD, LOAD_DT, LOAD_ROWS),
          "v(vss)": np.zeros_like(t), "v(clk_ctl)": np.where((t % (2 * T_CMP)) < T_CMP, VDD, 0.0),
          "v(osc_ph0)": np.full_like(t, VDD), "v(osc_ph1)": np.zeros_like(t),
          # the chains' divided edges: ref rises 0.1 ns into each comparison period, fb
@@ -388,7 +448,7 @@ def _never_settles(t):
 
 
 def test_analyse_a_run_that_settles_at_cycle_3_and_flags_at_20():
-    a = lock.analyse(_run(29, _settles_at_3, flag_at_cycles=19.5), VDD, LOAD)
+    a = lock.analyse(_run(29, _settles_at_3, flag_at_cycles=19.5), VDD)
     assert a["good"] and not a["false_lock"] and a["flag_ok"] and lock.verdict(a) is None
     assert a["osc_ph"]["holds"] and set(a["osc_ph"]["codes"]) == {0b01}
     assert a["cycles"] == 29
@@ -411,13 +471,13 @@ def test_analyse_a_run_that_settles_at_cycle_3_and_flags_at_20():
 def test_analyse_records_why_the_offset_was_not_measured():
     w = _run(29, _settles_at_3, flag_at_cycles=19.5)
     w["v(xana.fb)"] = np.zeros_like(w["time"])          # a chain that stopped
-    a = lock.analyse(w, VDD, LOAD)
+    a = lock.analyse(w, VDD)
     assert a["good"] and a["tail"]["fb_after_ref_ps"] is None
     assert "one a period" in a["tail"]["fb_after_ref_error"]
 
 
 def test_analyse_a_flag_held_under_8_cycles_has_no_figures():
-    a = lock.analyse(_run(26, _settles_at_3, flag_at_cycles=19.5), VDD, LOAD)
+    a = lock.analyse(_run(26, _settles_at_3, flag_at_cycles=19.5), VDD)
     assert a["settled_ok"] and a["flag"]["up"] and not a["flag_ok"] and not a["good"]
     assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
     assert "under 8" in lock.verdict(a)
@@ -426,14 +486,14 @@ def test_analyse_a_flag_held_under_8_cycles_has_no_figures():
 @pytest.mark.parametrize("flag_at,falls_at,why", [(2.5, None, "before the phase had settled"),
                                                   (12.5, 18.0, "fell again")])
 def test_analyse_a_false_lock_has_no_figures(flag_at, falls_at, why):
-    a = lock.analyse(_run(30, _settles_at_3, flag_at_cycles=flag_at, flag_falls_at=falls_at), VDD, LOAD)
+    a = lock.analyse(_run(30, _settles_at_3, flag_at_cycles=flag_at, flag_falls_at=falls_at), VDD)
     assert a["false_lock"] and not a["good"]
     assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
     assert why in lock.verdict(a)
 
 
 def test_analyse_a_run_that_never_settles_and_never_flags():
-    a = lock.analyse(_run(40, _never_settles), VDD, LOAD)
+    a = lock.analyse(_run(40, _never_settles), VDD)
     assert not a["settled_ok"] and not a["flag"]["up"] and not a["good"]
     assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
 
@@ -442,7 +502,7 @@ def test_analyse_a_run_that_never_settles_and_never_flags():
 def test_analyse_a_beat_k_times_the_comparison_rate_off_is_not_settled(k):
     # a scratch oscillator k x 218.75 MHz off: the same mean phase every cycle
     w = _run(30, lambda t: np.zeros_like(t), flag_at_cycles=19.5, offset_hz=k / T_CMP)
-    a = lock.analyse(w, VDD, LOAD)
+    a = lock.analyse(w, VDD)
     assert not a["settled_ok"] and not a["good"] and a["tail"] is None
     assert len(a["incoherent_cycles"]) == a["cycles"]
 
@@ -454,7 +514,7 @@ def test_analyse_a_code_that_walks_after_the_flag_has_no_figures():
     walk = np.array([0b00, 0b01, 0b11, 0b10])[np.mod(k, 4).astype(int)]
     w["v(osc_ph0)"] = np.where(walk & 1, VDD, 0.0)
     w["v(osc_ph1)"] = np.where(walk & 2, VDD, 0.0)
-    a = lock.analyse(w, VDD, LOAD)
+    a = lock.analyse(w, VDD)
     assert a["settled_ok"] and a["flag_ok"] and not a["good"] and a["tail"] is None
     assert "code moved" in lock.verdict(a)
 
@@ -463,7 +523,7 @@ def test_analyse_refuses_a_flag_high_at_enable():
     w = _run(29, _settles_at_3, flag_at_cycles=19.5)
     w["v(lock)"] = np.full_like(w["time"], VDD)
     with pytest.raises(measure.MeasureError):
-        lock.analyse(w, VDD, LOAD)
+        lock.analyse(w, VDD)
 
 
 def test_run_state_and_stop_rule():
@@ -483,14 +543,17 @@ def test_run_state_and_stop_rule():
 
 
 def _patch_main(monkeypatch, runs):
-    lean = dict(amp_code=28, amp_walk=None, code=12, preset_code=11, free_running_ghz={},
-                free_running_hz=dict(FREQS), lean_locked_phase_deg=20.0, lean_locked=True,
-                lean_runs=0, lean_ns=0.0)
+    lean = dict(amp_code=28, amp_walk=None, amp_other=None, code=12, preset_code=11,
+                free_running_ghz={}, free_running_hz=dict(FREQS), lean_locked_phase_deg=20.0,
+                lean_locked=True, lean_runs=0, lean_ns=0.0,
+                gated_pull={"11": lock.gated_pull(7.05e9, 7.0501e9, 7.0499e9),
+                            "12": lock.gated_pull(7.02e9, 7.0201e9, 7.0199e9)})
     monkeypatch.setattr(lock, "lean_measure", lambda *a, **k: lean)
     it = iter(runs)
 
     def fake_loop(*a, check=None, **k):
-        rec = dict(t_clock_ns=0.0, stops=[], t_logic_load_ns=T_EN * 1e9, f_free_preset_hz=7.05e9)
+        rec = dict(clock_phase_deg=k.get("clock_phase", 0.0), stops=[], predicted_error_deg=140.0,
+                   t_logic_load_ns=T_EN * 1e9, f_free_preset_hz=7.05e9)
         rec["preset_check"] = check(rec["f_free_preset_hz"])
         return next(it), rec
 
@@ -540,6 +603,32 @@ def test_main_stops_on_a_preset_on_the_wrong_side(monkeypatch, capsys, tmp_path)
     assert lock.main(["--preset", "1", "--workdir", str(tmp_path)]) == 1
     cap = capsys.readouterr()
     assert "=" not in cap.out and "preset code runs free" in cap.err
+
+
+def test_main_fails_on_a_false_lock_in_a_first_run_behind_a_rerun(monkeypatch, capsys, tmp_path):
+    # the first run settles but starts under 90 degrees and its flag rises at 12.5 and falls
+    # at 18; the second run is good: the bench still fails and prints no figure
+    small = lambda t: np.where(t < T_EN + 3 * T_CMP, 40.0, 0.0)   # noqa: E731
+    _patch_main(monkeypatch, [_run(30, small, flag_at_cycles=12.5, flag_falls_at=18.0),
+                              _run(29, _settles_at_3, flag_at_cycles=19.5)])
+    assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 1
+    cap = capsys.readouterr()
+    assert "cycles_to_lock" not in cap.out and "total_mw" not in cap.out
+    assert "false lock" in cap.err and "loop_a" in cap.err
+    s = json.loads((tmp_path / "lock_summary.json").read_text())
+    assert s["good"] is False and s["false_locks"]
+
+
+def test_main_rerun_keeps_the_first_runs_verdict(monkeypatch, capsys, tmp_path):
+    # the first run starts under 90 degrees with a good flag: the second, good, gives figures
+    small = lambda t: np.where(t < T_EN + 3 * T_CMP, 40.0, 0.0)   # noqa: E731
+    _patch_main(monkeypatch, [_run(29, small, flag_at_cycles=19.5),
+                              _run(29, _settles_at_3, flag_at_cycles=19.5)])
+    assert lock.main(["--preset", "-1", "--workdir", str(tmp_path)]) == 0
+    s = json.loads((tmp_path / "lock_summary.json").read_text())
+    assert [r["tag"] for r in s["runs"]] == ["loop_a", "loop_b"]
+    assert s["runs"][0]["good"] is True and s["runs"][0]["start_error_deg"] < 90
+    assert "gated_pull code 11" in capsys.readouterr().out
 
 
 def test_main_reruns_a_start_under_90_degrees_and_fails_if_it_stays(monkeypatch, capsys, tmp_path):

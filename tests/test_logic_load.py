@@ -69,17 +69,18 @@ def test_ngspice_draws_the_cycle_once_started(tmp_path):
                       loop.logic_load_lines(rows), ".end"]) + "\n"
     sess = bank.Session(tmp_path, deck, "load", timeout_s=120)
     try:
-        sess.cmd("save i(vd)")
+        sess.cmd("save i(vd) i(vlgm)")
         sess.cmd("stop when time > 1e-9")
         sess.cmd("tran 5e-12 30e-9 0 5e-12")
         t0 = 4e-9
         sess.cmd("\n".join(loop.logic_load_alters(t0, 1.2, dt, rows)))
         sess.cmd("delete all\nresume")
-        sess.cmd("wrdata w.txt i(vd)")
+        sess.cmd("wrdata w.txt i(vd) i(vlgm)")
     finally:
         sess.close()
-    w = measure.read_wrdata(tmp_path / "w.txt", ["i(vd)"])
+    w = measure.read_wrdata(tmp_path / "w.txt", ["i(vd)", "i(vlgm)"])
     t, i = w["time"], -w["i(vd)"]
+    assert np.max(np.abs(w["i(vlgm)"] - i)) < 1e-9                # the meter reads the load
     want = loop.logic_load_current(t, t0, 1.2, dt, rows)
     assert np.max(np.abs(i[t < t0 - dt])) < 1e-9                  # idle before the start
     assert np.max(np.abs(i - want)) < 0.02 * max(rows)
