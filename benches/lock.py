@@ -243,18 +243,32 @@ def free_frequency(runs, code: int, amp: int, clock_scale: float = 1.0,
     return bank.window_frequency(t, vi, prof["t_free_from"], min_cycles=bank.FREE_MIN_CYCLES)
 
 
-def gated_pull(f_absent: float, f_0: float, f_90: float, f_clock: float = F_REF) -> dict:
+def gated_pull(f_absent: float, f_0: float, f_90: float, f_180: float,
+               f_clock: float = F_REF) -> dict:
     """The gated injection pair's pull at one code: its free-running frequency with the clock
-    running (clock phases 0 and 90 degrees at time 0) less that with the clock absent. Within
-    a window much shorter than the beat the pull shifts the frequency by about w_g sin(phi),
-    phi the oscillator's phase against the clock, so the two shifts are two quadrature samples
-    and their root-sum-square is the peak shift, w_g (half the gated pair's lock range). The
-    pull can move a band-search decision at a code whose distance from the clock is under it."""
-    s0, s90 = f_0 - f_absent, f_90 - f_absent
-    peak = math.hypot(s0, s90)
-    return dict(shift_0_mhz=s0 / 1e6, shift_90_mhz=s90 / 1e6, peak_mhz=peak / 1e6,
+    running (clock phases 0, 90 and 180 degrees at time 0) less that with the clock held at
+    its common mode. Within a window much shorter than the beat the clock shifts the
+    frequency by m + w_g sin(phi), phi the oscillator's phase against the clock: m, a shift
+    whatever the phase (the mean of the shifts at 0 and 180), and w_g, the pull proper (half
+    the gated pair's lock range: the root-sum-square of the quadrature parts). The clock can
+    move a band-search decision at a code whose distance from it is under |m| + w_g."""
+    s0, s90, s180 = f_0 - f_absent, f_90 - f_absent, f_180 - f_absent
+    m = 0.5 * (s0 + s180)
+    w_g = math.hypot(0.5 * (s0 - s180), s90 - m)
+    return dict(shift_0_mhz=s0 / 1e6, shift_90_mhz=s90 / 1e6, shift_180_mhz=s180 / 1e6,
+                mean_mhz=m / 1e6, pull_mhz=w_g / 1e6, peak_mhz=(abs(m) + w_g) / 1e6,
                 from_clock_mhz=(f_absent - f_clock) / 1e6,
-                can_move_decision=bool(peak >= abs(f_absent - f_clock)))
+                can_move_decision=bool(abs(m) + w_g >= abs(f_absent - f_clock)))
+
+
+def pull_text(pl: dict) -> str:
+    return (f"the incoming clock shifts the free-running frequency, injection gated, by "
+            f"{pl['peak_mhz']:.3f} MHz at most ({pl['mean_mhz']:+.3f} MHz whatever its phase, "
+            f"{pl['pull_mhz']:.3f} MHz of pull; shifts {pl['shift_0_mhz']:+.3f} / "
+            f"{pl['shift_90_mhz']:+.3f} / {pl['shift_180_mhz']:+.3f} MHz at clock phases 0 / 90 / "
+            f"180 deg); the code runs {pl['from_clock_mhz']:+.2f} MHz from the clock"
+            + ("; the clock can move its band-search decision" if pl["can_move_decision"] else
+               "; too little to move its band-search decision"))
 
 
 def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None,
@@ -284,11 +298,9 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
         pull = {}
         for c in sorted({code, preset_code}):
             pull[str(c)] = gated_pull(free_frequency(runs, c, amp, clock_scale=0.0), freqs[c],
-                                      free_frequency(runs, c, amp, clock_phase=90.0))
-            log(f"lock: gated pull at code {c}: {pull[str(c)]['peak_mhz']:.3f} MHz peak (shifts "
-                f"{pull[str(c)]['shift_0_mhz']:+.3f} / {pull[str(c)]['shift_90_mhz']:+.3f} MHz at "
-                f"clock phases 0 / 90), the code {pull[str(c)]['from_clock_mhz']:+.2f} MHz from "
-                "the clock")
+                                      free_frequency(runs, c, amp, clock_phase=90.0),
+                                      free_frequency(runs, c, amp, clock_phase=180.0))
+            log(f"lock: gated pull at code {c}: {pull_text(pull[str(c)])}")
         lk = bank.locked_phase(runs, preset_code, amp, F_REF, bank.PROFILES["bench"])
         if walk is not None and walk.get("other_code") is not None:
             # the comparator may end the amplitude loop on the neighbouring code: it must lock
@@ -1178,11 +1190,7 @@ def main(argv=None) -> int:
           f"on {ph['locked_codes']} codes, span {ph['locked_span']} states, "
           f"{ph['locked_jumps']} jumps of 2")
     for code, pl in sorted(lean["gated_pull"].items(), key=lambda kv: int(kv[0])):
-        print(f"# gated_pull code {code}: {pl['peak_mhz']:.3f} MHz peak shift of the free-running "
-              f"frequency by the incoming clock, injection gated (shifts {pl['shift_0_mhz']:+.3f} "
-              f"/ {pl['shift_90_mhz']:+.3f} MHz at clock phases 0 / 90 deg), the code "
-              f"{pl['from_clock_mhz']:+.2f} MHz from the clock"
-              + ("; the pull can move its band-search decision" if pl["can_move_decision"] else ""))
+        print(f"# gated_pull code {code}: {pull_text(pl)}")
     if false:
         log(f"lock: FAILED: a false lock in {'; '.join(false)}: no figure")
         return 1

@@ -271,11 +271,17 @@ def test_aimed_run_takes_the_regular_edge_when_the_first_is_off_the_count():
     assert calls == ["first", "regular"] and rel == "regular"
 
 
-def test_gated_pull_is_the_root_sum_square_of_the_quadrature_shifts():
-    g = lock.gated_pull(7.010e9, 7.010e9 + 0.3e6, 7.010e9 - 0.4e6)
-    assert g["peak_mhz"] == pytest.approx(0.5) and g["from_clock_mhz"] == pytest.approx(10.0)
+def test_gated_pull_separates_the_mean_shift_from_the_pull():
+    f = 7.010e9
+    # m = +0.2 MHz whatever the phase, a pull of 0.5 MHz at phi = 37 deg
+    ph = math.radians(37.0)
+    sh = [0.2e6 + 0.5e6 * math.sin(ph + math.radians(d)) for d in (0.0, 90.0, 180.0)]
+    g = lock.gated_pull(f, f + sh[0], f + sh[1], f + sh[2])
+    assert g["mean_mhz"] == pytest.approx(0.2) and g["pull_mhz"] == pytest.approx(0.5)
+    assert g["peak_mhz"] == pytest.approx(0.7) and g["from_clock_mhz"] == pytest.approx(10.0)
     assert not g["can_move_decision"]
-    assert lock.gated_pull(7.0004e9, 7.0004e9, 7.0004e9 + 0.5e6)["can_move_decision"]
+    assert lock.gated_pull(7.0004e9, 7.0004e9, 7.0004e9 + 0.5e6, 7.0004e9)["can_move_decision"]
+    assert "too little" in lock.pull_text(g)
 
 
 def test_clock_lines_run_from_time_0_at_their_phase():
@@ -546,8 +552,8 @@ def _patch_main(monkeypatch, runs):
     lean = dict(amp_code=28, amp_walk=None, amp_other=None, code=12, preset_code=11,
                 free_running_ghz={}, free_running_hz=dict(FREQS), lean_locked_phase_deg=20.0,
                 lean_locked=True, lean_runs=0, lean_ns=0.0,
-                gated_pull={"11": lock.gated_pull(7.05e9, 7.0501e9, 7.0499e9),
-                            "12": lock.gated_pull(7.02e9, 7.0201e9, 7.0199e9)})
+                gated_pull={"11": lock.gated_pull(7.05e9, 7.0501e9, 7.0499e9, 7.0499e9),
+                            "12": lock.gated_pull(7.02e9, 7.0201e9, 7.0199e9, 7.0199e9)})
     monkeypatch.setattr(lock, "lean_measure", lambda *a, **k: lean)
     it = iter(runs)
 
