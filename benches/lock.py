@@ -426,7 +426,7 @@ def predicted_error(t, v_osc, t_en: float, clock_phase: float, phi_lock: float) 
     tc = tc[tc <= t[-1]]
     t_x = tc[-1] + math.floor((t_en - tc[-1]) / per) * per
     lag = (360.0 * F_REF * t_x + clock_phase) % 360.0
-    return dict(t_x=float(t_x), lag_deg=float(lag), error_deg=wrap180(lag - phi_lock),
+    return dict(t_x=float(t_x), lag_deg=float(lag), error_deg=float(wrap180(lag - phi_lock)),
                 period_s=per)
 
 
@@ -651,7 +651,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         rec["predictions"] = [dict(edge=k, error_deg=p["error_deg"]) for k, p in enumerate(ahead)]
         if not any(in_aim(p["error_deg"]) for p in ahead):
             new = reaimed_phase(ahead[0]["t_x"], phi_lock)
-            raise Reaim(f"predicted starting errors {[round(p['error_deg'], 1) for p in ahead]} "
+            raise Reaim(f"predicted starting errors {[round(float(p['error_deg']), 1) for p in ahead]} "
                         f"deg on the first {WAIT_EDGES + 1} clk_ctl edges, none inside {AIM}: "
                         f"made again with the clock's phase at time 0 at {new:.1f} deg", new, rec)
         waited = 0
