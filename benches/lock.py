@@ -32,7 +32,7 @@ by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; or a false
 that rises before the phase has settled (before cycles_to_lock) or falls again after rising,
 in any closed-loop run the bench made (a first run made again for its starting error too).
 Diagnostics printed as comment lines: the gated pull (`# gated_pull code N`) at the
-band-search and preset codes.
+band-search code, the next one (the two decisions that end band search) and the preset code.
 
 What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff). Both
 decks take one step rule, STEPS_PER_PERIOD (40) time steps a clock period (trap):
@@ -47,10 +47,10 @@ decks take one step rule, STEPS_PER_PERIOD (40) time steps a clock period (trap)
      the codes the search visits, injection gated; the code that band search picks by
      rtl/dlf_bank.sv's rule, the highest code whose oscillator is still fast ("early":
      f(code) > 7.0 GHz; a tie votes "late"), not the nearest code; the gated pull at the
-     band-search code and the preset code (gated_pull: the frequency with the clock at two
-     phases against that with the clock held at its common mode); and the I tank's locked
-     phase against the clock at the preset code (bank.locked_phase), which aims the
-     starting error.
+     band-search code, the next one and the preset code (gated_pull: the frequency with the
+     clock at three phases against that with the clock held at its common mode); and the I
+     tank's locked phase against the clock at the preset code (bank.locked_phase), which aims
+     the starting error.
   2. The closed loop: every analog block as transistors (analog/iresclk_top.spice) behind the
      package of benches/loop.py (a bond wire on each supply pin), the logic (rtl/, through the
      bench wrapper benches/cosim/lock_preset.sv) under d_cosim with the load model of its
@@ -274,7 +274,8 @@ def pull_text(pl: dict) -> str:
 def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None,
                  amp: int | None = None, t_step: float | None = None) -> dict:
     """Step 1 on the lean deck: amplitude code, band-search code (the clock running), the
-    gated pull at the band-search and preset codes, and the locked phase at the preset."""
+    gated pull at the band-search code, the next one and the preset code, and the locked
+    phase at the preset."""
     lean_dir = Path(workdir) / "lean"
     lean_dir.mkdir(parents=True, exist_ok=True)
     vref = bank.operating_vref(lean_dir, vdd)
@@ -296,7 +297,9 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
         if preset_code not in freqs:
             freqs[preset_code] = free_frequency(runs, preset_code, amp)
         pull = {}
-        for c in sorted({code, preset_code}):
+        # the band-search code and the next (the two decisions that end the search) and the
+        # preset code
+        for c in sorted({code, code + 1, preset_code} & set(range(32))):
             pull[str(c)] = gated_pull(free_frequency(runs, c, amp, clock_scale=0.0), freqs[c],
                                       free_frequency(runs, c, amp, clock_phase=90.0),
                                       free_frequency(runs, c, amp, clock_phase=180.0))
