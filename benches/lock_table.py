@@ -38,8 +38,12 @@ def row(folder: Path) -> str:
         lock = f"{s['cycles_to_lock']}" + ("" if s["settled"] else " (not settled: fails)")
         flag = f"{s['cycles_to_flag']}" + ("" if s["flag_up"] else " (flag not up: fails)")
     tail = s.get("tail") or {}
-    reruns = len(s.get("runs", [])) - 1
-    err = f"{s['start_error_deg']:.1f}" + (f" (after {reruns} rerun)" if reruns > 0 else "")
+    runs = s.get("runs", [])
+    made = sum(1 for r in runs if r.get("made_again"))    # stopped at the release and made again
+    reruns = len(runs) - made - 1                          # whole runs made again (start under 90)
+    notes = ([f"{made} made again for its aim"] if made else []) + (
+        [f"after {reruns} rerun"] if reruns > 0 else [])
+    err = f"{s['start_error_deg']:.1f}" + (f" ({', '.join(notes)})" if notes else "")
     return (f"| {folder.name} | {s['corner']} | {s['preset']:+d} | {s['band_search_code']} | "
             f"{s['preset_code']} | {s['amp_code']} | {err} | {lock} | {flag} | "
             f"{fmt(tail.get('spur_dbc'), '.1f')} | {fmt(tail.get('total_mw'), '.2f')} | "

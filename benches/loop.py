@@ -19,7 +19,8 @@ The deck holds:
 - the logic (rtl/iresclk_ctrl.sv, through the bench wrapper benches/cosim/lock_preset.sv that
   presets its codes) under d_cosim; each logic output drives its analog net through a kit
   sg13g2_buf_1 on the logic's rail vddl, as the logic's own output cells would; and the load
-  model of the logic's supply current on vddl (LOGIC_CURRENT, below).
+  model of the logic's supply current on vddl (LOGIC_CURRENT, below), behind its meter vlgm
+  (a 0 V source whose current the benches read back).
 Blocks named in `behavioural` are taken from benches/behavioural/ instead of their transistor
 leaf (the bring-up path: close the loop on stand-ins first, then swap one block at a time).
 """

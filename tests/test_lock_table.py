@@ -24,6 +24,15 @@ def test_row_reads_the_summary(tmp_path):
     assert r.count("|") == lock_table.HEAD.count("|")
 
 
+def test_row_tells_a_run_made_again_for_its_aim_from_a_rerun(tmp_path):
+    d = tmp_path / "run4"
+    d.mkdir()
+    (d / "lock_summary.json").write_text(json.dumps(_summary(runs=[{"made_again": True}, {}])))
+    assert "| -135.0 (1 made again for its aim) |" in lock_table.row(d)
+    (d / "lock_summary.json").write_text(json.dumps(_summary(runs=[{"made_again": True}, {}, {}])))
+    assert "| -135.0 (1 made again for its aim, after 1 rerun) |" in lock_table.row(d)
+
+
 def test_row_of_an_unsettled_run_has_no_tail(tmp_path):
     d = tmp_path / "run3"
     d.mkdir()

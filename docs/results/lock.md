@@ -10,32 +10,48 @@ the bench came to be.
 
 ## The bench
 
-What one run does (the module text of benches/lock.py says it in full):
+What one run does (the module text of benches/lock.py says it in full). Both decks take one
+step rule, a time step of 1/40 of a clock period (trap; section The step rule), and in both
+the incoming clock runs from time 0, as upstream's clock runs before and through calibration
+(before the commits of this section's runs it was held at its common mode in the lean deck's
+band search and started about one comparison cycle before enable in the closed loop:
+docs/failures/lock-bench-clock-absent-through-calibration.md):
 1. On the lean deck of benches/bank.py (the IP's own top level without the blocks past the
    tanks' buffers and without the phase sampler; one ngspice session, runs of 1.2 to 12 ns):
    the amplitude code that the amplitude loop settles to at bank code 16 (benches/amp_loop.py's
-   emulation of dlf_amp and the sequencer, on the peak detector's decisions); the free-running
-   frequencies that band search needs, with injection gated and the incoming clock absent
-   (both sides held at its 0.8 V common mode, so that the gated pair's feed-through cannot pull
-   the oscillator); the code that band search ends at by rtl/dlf_bank.sv's rule (the highest
-   code whose oscillator is still fast, f > 7.0 GHz; not the nearest code); the locked phase
-   at the preset code.
+   emulation of dlf_amp and the sequencer, on the peak detector's decisions; a code whose
+   decision its runs leave undecided within the amplitude comparator's offset spread, 4.59 mV
+   rms, is taken by the nominal comparator's side, and the code the loop holds with the other
+   decision must lock at the preset code too: docs/failures/
+   lock-bench-amplitude-search-stopped-at-a-dither.md); the free-running frequencies that band
+   search needs, with injection gated; the code that band search ends at by rtl/dlf_bank.sv's
+   rule (the highest code whose oscillator is still fast, f > 7.0 GHz; not the nearest code);
+   the gated pull at the band-search code, the next one and the preset code (section The
+   gated pull); the locked phase at the preset code.
 2. The closed loop, in one pipe-mode ngspice session: the bank preset to that code plus the
    preset (-1 or +1) and the amplitude code of step 1, from the operating point of that state;
-   the reset held and the clock absent until the oscillator's chain gives its first clk_ctl
-   edge after 32 oscillator periods (the bench of the CI runs of 2026-12-20 waited for a
-   regular edge, 64 periods after the one before, one clk_ctl period later: section Cost). There the preset is checked:
-   the preset code's free-running frequency in this deck must lie within half a bank step of
-   one step from the band-search code's (lean deck), on the side the preset names, and on
-   that side of the clock; else the run ends with an error. The reset is released just after
-   that edge, so that injection enables on the next clk_ctl edge, which the bench checks
-   comes 64 oscillator periods later (else the chain's first edges were off its count, and
-   the run is made again, released after a regular edge); the clock starts about one comparison cycle before enable, at the time that aims the
-   starting error at 135 degrees; the load model of the logic's supply current starts on the
-   enabling edge; the run goes on one comparison cycle at a time until the phase has settled
-   and held for 20 cycles and the lock flag has been up 8 cycles, until the flag falls after
-   rising, or 60 cycles after enable.
-3. A start under 90 degrees reruns the closed loop aimed past the first run's miss.
+   the reset held until the oscillator's chain gives its first clk_ctl edge after 32
+   oscillator periods. There the preset is checked: the preset code's free-running frequency
+   in this deck must lie within half a bank step of one step from the band-search code's
+   (lean deck), on the side the preset names, and on that side of the clock; else the run
+   ends with an error. The bench then predicts the starting error that enable on the next
+   clk_ctl edge would give (the oscillator's crossings extrapolated from its last ten periods,
+   against the clock's known phase, less the lean deck's locked phase), and the same for the
+   edge after; it releases the reset after the first of the two whose prediction lies within
+   120 to 170 degrees either way, or, when neither does, makes the run again from time 0
+   with the clock's phase there set for a prediction of 145 degrees on the first edge. So the
+   starting error is set by the clock's phase at time 0 and the choice of the enabling edge,
+   never by starting the clock late. Injection enables on the clk_ctl edge after the release,
+   which the bench checks comes 64 oscillator periods later whatever the release rule (else
+   the chain's first edges were off its count, and the run is made again, released after a
+   regular edge); the load model of the logic's supply current starts on the enabling edge;
+   the run goes on one comparison cycle at a time until the phase has settled and held for 20
+   cycles and the lock flag has been up 8 cycles, until the flag falls after rising, or 60
+   cycles after enable.
+3. A start under 90 degrees reruns the closed loop aimed past the first run's miss (the
+   locked phase corrected by it). At most three closed-loop runs are made in all, and the
+   verdict of each stands: a flag that falls, or rises before the phase has settled, in any
+   of them fails the bench (docs/failures/lock-bench-rerun-hid-a-false-lock.md).
 
 The logic reads the phase sampler on transistors (`osc_ph`, analog/osc_ph_top.spice); the
 bench prints the code it read, one a clk_ctl cycle from enable, as a comment line (`# osc_ph
@@ -74,8 +90,9 @@ and `main` on synthetic runs of each kind):
 
 The spur is the larger sideband at 218.75 MHz offset of the far lane tap (1.05 mm) of the I+
 wire, Hann-windowed over the locked tail (every whole cycle from the settling cycle to the
-end, at least 20); the power is what the supply sources deliver over the same tail (both
-supplies, the bonds' loss included) less what the logic's load model takes; the run's
+end, at least 20); the power is what the supply sources deliver over the same tail (every
+supply, the bonds' loss included) less what the logic's load model drew, read from the run's
+own current through the model's meter vlgm (docs/failures/lock-bench-power-less-a-computed-load.md); the run's
 summary also records the locked quadrature error at the four far lane taps (a diagnostic, not
 a row of this bench). On the time grid of an earlier tt run, a clean 7 GHz carrier read -127
 dBc, so the spur figures sit 70 dB above the measurement's own floor.
@@ -103,6 +120,64 @@ the file of 0768c52's logic: mean 2.553 mA, two spikes of about 10 pC a cycle, p
 clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and the datasheet.
 Its power (2.6 to 3.3 mW in the runs below) is left out of total_mw: it is the row
 logic_power's.
+
+## The clock from time 0 (tt, both presets)
+
+`signoff sim signoff/iresclk.toml lock --corner tt -j 2 --out build/signoff/dev_lock` at
+6a2fe12 (the bench of this page's section The bench, but the gated pull then taken at two
+clock phases and at the band-search and preset codes only; two runs side by side on a machine
+running nine simulations on its eight cores), schematic with the drawn bank extracted.
+Generated by `python3 benches/lock_table.py RUN_FOLDER...`:
+
+| run folder | corner | preset | band-search code | preset code | amp code | starting error (deg) | cycles_to_lock | cycles_to_flag | spur_dbc | total_mw | quadrature error (deg) | cycles run | core-minutes | source |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_preset_-1 | tt | -1 | 13 | 12 | 30 | 145.2 | 2 | 22 | -52.4 | 20.21 | 9.20 | 30 | 31.7 | schematic, cap_bank extracted |
+| tt_preset_1 | tt | +1 | 13 | 14 | 30 | 123.3 (1 made again for its aim) | 3 | 23 | -52.6 | 20.21 | 6.49 | 30 | 31.7 | schematic, cap_bank extracted |
+
+The same codes, lock and flag counts as the CI run of 0068089 (section below), the spur within
+0.03 dB (-52.40 / -52.57 against -52.39 / -52.6 dBc) and the power within 0.003 mW (20.212 /
+20.214 mW), now less the load model's metered power (2.873 / 2.880 mW, against 2.87 / 2.88
+computed before). The releases: at preset -1 the first edge (7.96 ns) predicted an error
+outside 120 to 170 degrees and the next (17.05 ns) 159.5, so injection enabled at 26.1 ns, one
+clk_ctl period later than a release on the first edge; at preset +1 the first two edges
+predicted -117.5 and -49.0 degrees, and the run was made again from time 0 with the clock's
+phase there at 262.5 degrees, whose first edge predicted 138.7. The starting errors came 14
+and 15 degrees under the predictions (145.2 against 159.5, 123.3 against 138.7): the lean
+deck's locked phase against the closed loop's settled one, as in the runs before (some 20
+degrees under the 135 aimed at in the CI run of 0068089), and the window's lower bound keeps
+that to 90. The run made again cost its first 8 ns again (the first clk_ctl edge, 7.45 ns at
+code 14); each run 31.7 core-minutes, against 30.2 to 31.1 in the CI run of 0068089.
+
+## The gated pull
+
+With injection gated, the incoming clock still reaches the I tank through the gated pair
+(its residual injection, 1.08 / 1.66 / 0.76 % of code 32's at tt / slow / fast, is the
+injection path's block figure in the datasheet). The lean deck measures what that does to
+the free-running frequency at the codes that decide band search: the frequency over the
+bank bench's window (0.7 to 1.2 ns, much shorter than any beat) with the clock running from
+time 0 at phases 0, 90 and 180 degrees, less that with the clock held at its common mode
+(lock.gated_pull). The mean of the shifts at 0 and 180 degrees is the part that does not
+depend on the phase; the rest is the pull proper, w_g sin(phi), whose amplitude w_g (half the
+gated pair's lock range) is the root-sum-square of its two quadrature parts. The clock can
+move a band-search decision only at a code closer to it than |mean| + w_g.
+
+From the lean decks of the runs named here (schematic, cap_bank extracted; at 0c9d523,
+`IRESCLK_CORNER=C python3 benches/lock.py --preset P --workdir FOLDER [--steps-per-period
+80]`, the bench of this page but for the code after the band-search one):
+
+| corner, step | code | from the clock (MHz) | mean shift (MHz) | pull w_g (MHz) | at most (MHz) |
+|---|---|---|---|---|---|
+| tt, 80 a period | 12 (preset -1) | +47.84 | -0.002 | 0.881 | 0.882 |
+| tt, 80 a period | 13 (band search) | +15.55 | -0.014 | 0.844 | 0.858 |
+| tt, 80 a period | 14 (preset +1) | -10.77 | +0.017 | 0.821 | 0.838 |
+| slow, 40 a period | 3 (preset -1) | +70.19 | -0.008 | 1.083 | 1.091 |
+| slow, 40 a period | 4 (band search) | +31.96 | -0.004 | 1.164 | 1.168 |
+
+The pull is about 0.8 MHz at tt and 1.1 MHz at slow, in the ratio of the residual injection;
+the codes that end band search ran 5.1 MHz (tt, code 13, 40 a period) and 3.3 MHz (slow,
+code 5, 40 a period) from the clock, three times the pull or more: it does not move the pick. The figures of the CI run,
+which takes the pull at the band-search code, the next one and the preset code, stand in the
+datasheet's section Lock runs.
 
 ## The CI run of 0068089 (the rows' figures)
 
