@@ -8,16 +8,16 @@
 *          DACs, bias, peak detectors, the monitor's buffers, mixer and DAC
 *     vddd the switching supply: both divider chains, the Q tank's dummy chain input, the
 *          bang-bang detector, the phase sampler, both clocked comparators, the monitor's
-*          clock gate, and through its strap the logic's rail vddl: their edges at 3.5 GHz
-*          down to 109 MHz stay off the tanks' supply
+*          clock gate: their edges at 3.5 GHz down to 109 MHz stay off the tanks' supply
 *     vss  the common ground of both (the bias voltages of bias_cgm are referred to it, so the
 *          blocks that take them share it)
 *   bias_en a0..a5 b0..b4 g0..g5 inj_en      codes in: bias enable, amp_code, bank_code, inj_code
 *   m0..m5 qmon_swap qmon_en                 monitor: qmon_code, swap, and the enable that gates
 *                                            the monitor comparator's clock (xqg, below)
 *   clk_ctl bb_early bb_late ref_tick pk_high qmon_high   out to the logic
-*   vddl the logic's supply rail (iresclk_ctrl's cells and its output cells, in the bench):
-*        fed from vddd through the strap xrdl, with its own decoupling xcdl (see below)
+*   vddl the logic's supply pin and rail, an IP pin of its own with its own bond wire
+*        (iresclk_ctrl's cells and its output cells, in the bench), with its own decoupling
+*        xcdl and xcdm (see below); nothing ties it to vddd on the die
 *   osc_ph0 osc_ph1                          out to the logic: the phase sampler's Gray code
 *                                            (bit 0, bit 1), CMOS on vddd
 *
@@ -50,19 +50,42 @@
 * impedance of a few ohm at most instead of a resonance of Q about 10.
 * The logic's rail vddl: the routed logic draws its current in two spikes a clk_ctl cycle,
 * about 10 pC each within some 0.2 ns (the clock tree and the flops at both clock edges;
-* flow/logic_current_tt.csv, from its gate-level run). On vddd itself, whose 100 pF must
-* then give that charge, it pulled vddd down by about 195 mV at slow (0.946 V) and the
-* oscillator chain's first TSPC stage dropped input cycles (clk_ctl periods of 10.9 to 12.2 ns
-* against 9.14; docs/failures/logic-current-droops-the-dividers-supply.md). So the logic has
-* a rail of its own: its charge comes from its own decoupling xcdl, a kit thin-oxide NMOS
-* (gate on vddl; source, drain and bulk on vss) of w=10u l=2u m=1560, 31,200 um2 of gate,
-* 400 pF at tt (12.8 fF/um2 from the kit's model: 243 / 256 / 269 fF a unit at slow / tt /
-* fast; 0.03 mm2, a tenth of a MIM decap's area), and the rail is fed from vddd through the
-* strap xrdl, rsil w=40u l=10u (2.0 ohm at tt, 2.9 at slow, 1.4 at fast), which keeps the
-* spikes' fast edges on the logic's side: with 2 ohm and 400 pF (0.8 ns) a scratch run of the
-* supply network alone with the logic's current at slow (ideal R and C) held vddd within
-* 1.121 to 1.146 V and vddl above 1.114 V, against 0.934 V with the logic on vddd. The strap's
-* drop is 2.55 mA x 2 ohm, 5 mV at tt. Vgs of the decap is the supply, within the kit's 1.6 V.
+* flow/logic_current_tt.csv, from its gate-level run: 4.79 mA at 218.75 MHz, 4.70 mA at
+* 437.5 MHz, 0.32 mA at 109.375 MHz). On vddd itself it drooped the dividers' supply
+* (docs/failures/logic-current-droops-the-dividers-supply.md); fed from vddd through a 2 ohm
+* strap with 400 pF (a corner of 199 MHz) it still passed 67 to 78 % of the 218.75 MHz line
+* to vddd, and the spur stayed at -52.0 / -56.5 / -48.7 dBc (tt / slow / fast). So vddl is an
+* IP pin of its own, behind its own bond wire (benches/loop.py), and nothing joins it to vddd
+* on the die; the logic's current returns through vss, which it shares.
+* Its decoupling is sized for the droop and for the 218.75 MHz line that the bond loop
+* carries. The bond loop is the vddl and vss bonds in series, 1.5 nH: with the 400 pF of the
+* strap's design alone it would resonate at 205 MHz, next to 218.75, and a scratch
+* calculation of the supply network alone (ideal R, L and C: the three supply bonds, the
+* shared ground bond, the on-die decoupling of vdd, vddd and vddl; the file's current as a
+* source, harmonic by harmonic) gives for it 34 mV of vddl ripple at 218.75 MHz and 16 mV on
+* vddd - vss, 17 mV on vdd - vss, through the shared ground bond, against 11.5 / 8.4 / 4.0 mV
+* with the strap. The capacitance must therefore put that resonance well below 218.75 MHz
+* (and take the line's current off the ground bond), and a resistor of about the loop's
+* characteristic impedance damps it:
+*   xcdl: kit thin-oxide NMOS capacitors (gate on vddl; source, drain and bulk on vss),
+*         w=10u l=2u m=3125, 800 pF direct at tt;
+*   xcdm: the same devices, m=1563, 400 pF, behind xrdm, a kit rsil w=80u l=10u (1.0 ohm at
+*         tt, 1.45 at slow, 0.69 at fast; sqrt(1.5 nH / 1.2 nF) = 1.12 ohm).
+*   1.2 nF in all at tt (255.9 / 242.5 / 268.9 fF a unit at tt / slow / fast from the kit's
+*   model, an AC run of one unit): the loop resonates near 119 MHz, half an octave below
+*   218.75 MHz, damped by xrdm. In the same scratch calculation: at 218.75 MHz 4.2 mV of vddl
+*   ripple (11.5 with the strap), 2.0 mV on vddd - vss and 2.2 mV on vdd - vss (8.4 and 4.0),
+*   2.4 mA of the line in the ground bond (4.5); at 109.375 MHz 1.1 mV on vddl (0.9), where
+*   the loop's resonance lifts the file's 0.32 mA; at 437.5 MHz 1.9 mV (4.4). The droop: the
+*   rail 15 mV peak to peak over the cycle (30 with the strap), at most 10 mV below its mean
+*   (about 10 pC / 1.2 nF a spike).
+* Why MOS and not kit MIM: the thin-oxide gate gives 12.8 fF/um2 against about 1.5 fF/um2 of
+* cap_cmim, so 1.2 nF is 93,760 um2 (0.094 mm2) of gate (4688 units of 20 um2), about
+* 0.13 mm2 drawn as shared-diffusion fingers (an estimate, about 2.6 x 10.6 um a unit; not
+* drawn), where MIM would need 0.8 mm2; the rsil adds some 0.001 mm2. Not in any area figure
+* before this one; docs/datasheet.md, section Area, counts it. Ratings: Vgs of each unit is
+* the rail, at most 1.26 V plus the ripple, within the kit's 1.6 V; xcdm's Vgs is lower by
+* the resistor's drop. No DC flows in xrdm but the gates' leakage.
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
 + m0 m1 m2 m3 m4 m5 qmon_swap qmon_en
@@ -126,7 +149,8 @@ xrda dmp_a vss vss rsil w=20u l=8u b=0
 xcdd vddd vss cap_cmim w=25u l=25u m=43
 xcde vddd dmp_d cap_cmim w=25u l=25u m=64
 xrdd dmp_d vss vss rsil w=20u l=14u b=0
-* the logic's rail (see the header)
-xrdl vddd vddl vss rsil w=40u l=10u b=0
-xcdl vss vddl vss vss sg13_lv_nmos w=10u l=2u ng=1 m=1560
+* the logic's supply pin vddl and its decoupling (see the header)
+xcdl vss vddl vss vss sg13_lv_nmos w=10u l=2u ng=1 m=3125
+xcdm vss dmp_l vss vss sg13_lv_nmos w=10u l=2u ng=1 m=1563
+xrdm vddl dmp_l vss rsil w=80u l=10u b=0
 .ends iresclk_analog

@@ -50,7 +50,8 @@ KEEP_CHAIN.
        some 6 cycles, against some 12 from a kick into I alone), the lock-range runs from the
        injection alone (its driven start lies nearer the locked phase); both peak detectors'
        hold nodes start at vref_pk (.ic), where the amplitude loop holds them.
-  The supply is ideal at the top level's supply pins (the package belongs to the closed-loop
+  The supply is ideal at the top level's supply pins: vdd, vddd and the logic's pin vddl all
+       on the deck's one source vdd (top_instance; the package belongs to the closed-loop
        bench); nodes that the pruned top leaves without a load (fb, clk_ctl, the flags, the
        monitor's code lines) see only rshunt (1 Gohm to ground on every node, as benches/loop.py).
 

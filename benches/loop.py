@@ -11,11 +11,12 @@ The deck holds:
 - the incoming clock: differential 7.0 GHz, 250 mV peak on each side around 0.8 V, from 50 ohm
   on each side, 25 ps 20-80% edges (iresclk specification, section Checks);
 - the wires' lane loads inside clk_wire;
-- the supply network (`supply_lines`): the IP's three supply pins (vdd, the analog supply;
-  vddd, the switching supply of the dividers, detector, comparators and, through its strap,
-  the logic's rail vddl; vss) each behind a bond wire of the package, R_BOND and L_BOND (two
-  bonds in parallel for vss), from ideal sources at the package's far side; no ideal source sits on an IP pin. The
-  IP's own decoupling (kit MIM) is in analog/iresclk_top.spice;
+- the supply network (`supply_lines`): the IP's four supply pins (vdd, the analog supply;
+  vddd, the switching supply of the dividers, detector, comparators and phase sampler; vddl,
+  the logic's own supply; vss) each behind a bond wire of the package, R_BOND and L_BOND (two
+  bonds in parallel for vss), from ideal sources at the package's far side; no ideal source
+  sits on an IP pin. The IP's own decoupling (kit MIM on vdd and vddd, kit thin-oxide NMOS on
+  vddl) is in analog/iresclk_top.spice;
 - the logic (rtl/iresclk_ctrl.sv, through the bench wrapper benches/cosim/lock_preset.sv that
   presets its codes) under d_cosim; each logic output drives its analog net through a kit
   sg13g2_buf_1 on the logic's rail vddl, as the logic's own output cells would; and the load
@@ -59,11 +60,11 @@ LOGIC_INPUTS = [("clk_ctl", "clk"), ("rst_n", "rst_n"), ("bb_early", "bb_early")
 # is what its ideal sources deliver (the bonds' loss, some 0.1 mW, included).
 R_BOND = 0.15
 L_BOND = 1e-9
-SUPPLY_SOURCES = ("vsup_a", "vsup_d")      # the ideal sources behind vdd and vddd
+SUPPLY_SOURCES = ("vsup_a", "vsup_d", "vsup_l")   # the ideal sources behind vdd, vddd, vddl
 
 
 def supply_lines() -> str:
-    """The package between the bench's ideal supply and the IP's pins vdd, vddd and vss."""
+    """The package between the bench's ideal supply and the IP's pins vdd, vddd, vddl and vss."""
     return "\n".join([
         "* package: a bond wire on each supply pin, two on ground (benches/loop.py)",
         "vsup_a sup_a 0 {vdd}",
@@ -72,6 +73,9 @@ def supply_lines() -> str:
         "vsup_d sup_d 0 {vdd}",
         f"rbond_d sup_d bnd_d {R_BOND:g}",
         f"lbond_d bnd_d vddd {L_BOND:g}",
+        "vsup_l sup_l 0 {vdd}",
+        f"rbond_l sup_l bnd_l {R_BOND:g}",
+        f"lbond_l bnd_l vddl {L_BOND:g}",
         f"rbond_s vss bnd_s {R_BOND / 2:g}",
         f"lbond_s bnd_s 0 {L_BOND / 2:g}",
     ])

@@ -324,12 +324,16 @@ def test_spur_window_must_be_whole_and_long_and_inside():
 def test_supply_power_known_currents():
     t = np.linspace(0, 12 * T_CMP, 5000)
     w = {"time": t, "i(vsup_a)": np.full_like(t, -15e-3),
-         "i(vsup_d)": -5e-3 + 2e-3 * np.sin(2 * np.pi * 7e9 * t)}
-    assert lock.supply_power(w, VDD, 1 * T_CMP, 11 * T_CMP) == pytest.approx(24e-3, rel=1e-4)
+         "i(vsup_d)": -5e-3 + 2e-3 * np.sin(2 * np.pi * 7e9 * t),
+         "i(vsup_l)": -2.5e-3 + 20e-3 * np.sin(2 * np.pi * 218.75e6 * t)}
+    # every supply pin's source counts, the logic's own pin vddl too: (15 + 5 + 2.5) mA x 1.2 V
+    assert lock.supply_power(w, VDD, 1 * T_CMP, 11 * T_CMP) == pytest.approx(27e-3, rel=1e-4)
     with pytest.raises(measure.MeasureError):
         lock.supply_power(w, VDD, 1 * T_CMP, 5 * T_CMP)        # under 8 cycles
     with pytest.raises(measure.MeasureError):
         lock.supply_power({"time": t, "i(vsup_a)": w["i(vsup_a)"]}, VDD, 0.0, 10 * T_CMP)
+    with pytest.raises(measure.MeasureError):                  # vddl's source not saved
+        lock.supply_power({k: v for k, v in w.items() if k != "i(vsup_l)"}, VDD, 0.0, 10 * T_CMP)
 
 
 # --- analyse and main on synthetic runs ---------------------------------------------------------
@@ -359,7 +363,8 @@ def _run(n_cycles, phase_deg, flag_at_cycles=None, spur_db=-50.0, flag_falls_at=
     w = {"time": t, "v(ref_p)": 0.8 + 0.25 * np.sin(wt), "v(ref_n)": 0.8 - 0.25 * np.sin(wt),
          "v(i_p)": 1.0 + 0.4 * np.sin(wt - ph), "v(i_n)": 1.0 - 0.4 * np.sin(wt - ph),
          "v(inj_en)": np.clip((t - T_EN) / 20e-12 + 0.5, 0, 1) * VDD, "v(lock)": flag,
-         "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -4e-3),
+         "i(vsup_a)": np.full_like(t, -16e-3), "i(vsup_d)": np.full_like(t, -1.5e-3),
+         "i(vsup_l)": np.full_like(t, -2.5e-3),
          "v(vddl)": np.full_like(t, VDD),
          "v(vss)": np.zeros_like(t), "v(clk_ctl)": np.where((t % (2 * T_CMP)) < T_CMP, VDD, 0.0),
          "v(osc_ph0)": np.full_like(t, VDD), "v(osc_ph1)": np.zeros_like(t),
