@@ -463,3 +463,46 @@ def edge_offset(t, ref, fb, threshold: float, t_from: float, t_to: float, period
                            f"{max_spread}): the edges hold no fixed offset")
     return dict(offset_s=mean_ang / (2 * np.pi) * per, spread_s=float(np.max(dev) * per),
                 edges=int(tr.size), period_s=per)
+
+
+def sidebands(t, v, t0: float, t1: float, f_c: float, f_m: float, min_periods: int = 2) -> dict:
+    """The sidebands of v at f_c - f_m and f_c + f_m against its carrier at f_c, in dBc, over
+    the window [t0, t1] (both ends interpolated in), Hann-windowed as the lock bench's spur.
+
+    The window must hold a whole number of periods of f_m (within 1e-6 of one), at least
+    min_periods of them: then both sidebands and, when f_c is a whole multiple of f_m, the
+    carrier fall on bins of the window, and the Hann window's side lobes take nothing of the
+    carrier into the sidebands. Each line's amplitude is the windowed Fourier integral of the
+    samples as they come (any time step, no resampling; the trapezoid rule), with the
+    window's mean taken out first and the window's coherent gain of 1/2 divided out, so that
+    a cosine of amplitude A at one of the three frequencies reads A. The rule's own floor
+    follows the time step: a clean carrier reads some -82 to -91 dBc on a random uneven grid
+    of about 40 points a carrier period (the closed loop's finest), about -106 at 100.
+    Returns {'lower_dbc',
+    'upper_dbc', 'worst_dbc' (the larger), 'carrier_v', 'lower_v', 'upper_v', 'periods'}."""
+    t, v = _check(t, v)
+    if not (f_c > f_m > 0):
+        raise MeasureError(f"f_c {f_c!r} and f_m {f_m!r}: need f_c > f_m > 0")
+    periods = (t1 - t0) * f_m
+    if not (t1 > t0) or abs(periods - round(periods)) > 1e-6 or round(periods) < min_periods:
+        raise MeasureError(f"sideband window of {periods:.6f} periods of {f_m / 1e6:.4f} MHz: "
+                           f"not a whole number of at least {min_periods}")
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"window [{t0:.4e}, {t1:.4e}] s is not inside the waveform")
+    t1 = min(t1, float(t[-1]))
+    inner = (t > t0) & (t < t1)
+    tw = np.r_[t0, t[inner], t1]
+    vw = np.r_[np.interp(t0, t, v), v[inner], np.interp(t1, t, v)]
+    span = t1 - t0
+    hann = np.sin(np.pi * (tw - t0) / span) ** 2
+    ac = vw - np.trapezoid(vw, tw) / span
+    freqs = np.array([f_c - f_m, f_c, f_c + f_m])
+    kernel = np.exp(-2j * np.pi * np.outer(freqs, tw - t0))
+    lo, car, hi = np.abs(np.trapezoid(kernel * (hann * ac), tw, axis=1)) * 4.0 / span
+    if not car > 0:
+        raise MeasureError("no carrier in the sideband window")
+    def dbc(a: float) -> float:
+        return float(20.0 * np.log10(max(a, 1e-30) / car))
+    return dict(lower_dbc=dbc(lo), upper_dbc=dbc(hi), worst_dbc=max(dbc(lo), dbc(hi)),
+                carrier_v=float(car), lower_v=float(lo), upper_v=float(hi),
+                periods=int(round(periods)))

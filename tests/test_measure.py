@@ -237,3 +237,77 @@ def test_edge_offset_refuses_chains_that_do_not_hold_an_offset():
         m.edge_offset(t, ref, ref, 0.6, 5 * T_CMP, 45 * T_CMP, T_CMP)
     with pytest.raises(m.MeasureError):
         m.edge_offset(t, np.zeros_like(t), ref, 0.6, 5 * T_CMP, 35 * T_CMP, T_CMP)
+
+
+# --- sidebands ------------------------------------------------------------------------------
+
+F_M = F0 / 64                       # 109.375 MHz, half the comparison rate
+
+
+def _am_pm(t, car=0.3, lo_db=-60.0, hi_db=-70.0, extra=None):
+    """A 7 GHz carrier with lines at F0 - F_M and F0 + F_M of known size (dBc), and optional
+    further lines {f: (dBc)}."""
+    v = 0.9 + car * np.cos(2 * np.pi * F0 * t)
+    v += car * 10 ** (lo_db / 20) * np.cos(2 * np.pi * (F0 - F_M) * t + 0.7)
+    v += car * 10 ** (hi_db / 20) * np.cos(2 * np.pi * (F0 + F_M) * t - 1.1)
+    for f, db in (extra or {}).items():
+        v += car * 10 ** (db / 20) * np.cos(2 * np.pi * f * t + 0.3)
+    return v
+
+
+def test_sidebands_read_known_lines_on_an_uneven_time_step():
+    rng = np.random.default_rng(1)
+    # about 100 points a carrier period, uneven: the trapezoid rule's own floor on such a
+    # grid is near -106 dBc (about -91 at 40 points, the closed loop's finest step), so it
+    # moves a -60 dBc line by under 0.05 dB
+    t = np.cumsum(rng.uniform(0.5, 1.5, 1000000)) / (F0 * 100)
+    v = _am_pm(t, extra={F0 - 2 * F_M: -40.0, F0 + 2 * F_M: -45.0})  # the 218.75 MHz spur
+    t0 = 2e-9
+    t1 = t0 + 8 / F_M                                                 # 8 periods of 109.375 MHz
+    s = m.sidebands(t, v, t0, t1, F0, F_M)
+    assert s["periods"] == 8
+    assert s["carrier_v"] == pytest.approx(0.3, rel=1e-3)
+    assert s["lower_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert s["upper_dbc"] == pytest.approx(-70.0, abs=0.1)
+    assert s["worst_dbc"] == s["lower_dbc"]
+    # the same window at 218.75 MHz offset reads the spur lines, as lock.spur_dbc does
+    s2 = m.sidebands(t, v, t0, t1, F0, 2 * F_M)
+    assert s2["lower_dbc"] == pytest.approx(-40.0, abs=0.02)
+    assert s2["upper_dbc"] == pytest.approx(-45.0, abs=0.02)
+
+
+def test_sidebands_of_a_clean_carrier_sit_far_down():
+    t = np.linspace(0, 200e-9, 1200001)
+    v = 0.9 + 0.3 * np.cos(2 * np.pi * F0 * t)
+    s = m.sidebands(t, v, 10e-9, 10e-9 + 16 / F_M, F0, F_M)
+    assert s["worst_dbc"] < -100.0
+    # on a random uneven grid of about 40 points a period the rule's floor stays near -80 to
+    # -90 dBc (seed 2: -82.5)
+    rng = np.random.default_rng(2)
+    tu = np.cumsum(rng.uniform(0.5, 1.5, 400000)) / (F0 * 40)
+    vu = 0.9 + 0.3 * np.cos(2 * np.pi * F0 * tu)
+    assert m.sidebands(tu, vu, 2e-9, 2e-9 + 8 / F_M, F0, F_M)["worst_dbc"] < -78.0
+
+
+def test_sidebands_of_phase_modulation_are_half_the_index():
+    t = np.linspace(0, 120e-9, 900001)
+    beta = 2e-3                                   # each sideband beta/2: -60 dBc
+    v = np.cos(2 * np.pi * F0 * t + beta * np.sin(2 * np.pi * F_M * t))
+    s = m.sidebands(t, v, 5e-9, 5e-9 + 10 / F_M, F0, F_M)
+    assert s["lower_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert s["upper_dbc"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_sidebands_refuse_windows_they_cannot_judge():
+    t = np.linspace(0, 100e-9, 600001)
+    v = _am_pm(t)
+    with pytest.raises(m.MeasureError):
+        m.sidebands(t, v, 1e-9, 1e-9 + 7.5 / F_M, F0, F_M)      # not whole periods
+    with pytest.raises(m.MeasureError):
+        m.sidebands(t, v, 1e-9, 1e-9 + 1 / F_M, F0, F_M)        # under min_periods
+    with pytest.raises(m.MeasureError):
+        m.sidebands(t, v, 50e-9, 50e-9 + 8 / F_M, F0, F_M)      # past the waveform's end
+    with pytest.raises(m.MeasureError):
+        m.sidebands(t, v, 1e-9, 1e-9 + 4 / F_M, F_M, F0)        # f_m above f_c
+    with pytest.raises(m.MeasureError):
+        m.sidebands(t, np.zeros_like(t), 1e-9, 1e-9 + 4 / F_M, F0, F_M)   # no carrier

@@ -27,8 +27,9 @@ lock, loss of lock and loss of reference, and has an SPI register block.
                                                                  rtl/iresclk_ctrl (clk_ctl): seq (with relock), dlf_bank,
                                                                  dlf_amp, lock_det, lor_det, qmon_ctrl, regs (SPI)
    supply pins: vdd (tanks, DACs, bias, detectors, monitor), vddd (dividers, detector, comparators,
-   phase sampler; through a 2 ohm strap the logic's own rail vddl), vss; the IP's own decoupling
-   is kit MIM on vdd and vddd and a 400 pF kit NMOS capacitor on vddl. bias_cgm feeds every bias.
+   phase sampler), vddl (the logic alone, its own pin and bond wire), vss; the IP's own
+   decoupling is kit MIM on vdd and vddd and 1.2 nF of kit NMOS capacitors on vddl (800 pF
+   direct, 400 pF behind 1.0 ohm). bias_cgm feeds every bias.
 ```
 
 Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:

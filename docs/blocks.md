@@ -53,7 +53,7 @@ are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 | `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick`; `tm_*`/`ts_*` the divider's taps (the phase sampler's dummy loads them) |
 | `analog/osc_ph_top.spice` | `osc_ph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1 vdd vss` | the phase sampler: two sa_cmp on the oscillator chain's taps (master to bit 0, slave to bit 1) clocked on `ref`'s falling edge through a kit sg13g2_inv_1, two kit sg13g2_dfrbpq_1 on `clk_ctl`'s rising edge (reset tied high by sg13g2_tiehi) giving `osc_ph0 osc_ph1`; the dummy: a kit inverter on `fb` clocking two sa_cmp on the reference chain's taps (outputs open): the same loads and kick-backs on both chains, which land at the same point of their cycles only when `fb`'s locked offset from `ref` is 0 or half a period (it was 0.22 to 4.23 ns in the benches' runs) |
 | `analog/qmon_gate_top.spice` | `qmon_gate clk_ctl qmon_en qmon_clk vdd vss` | the monitor comparator's clock gate: one kit sg13g2_nor2b_1 (A = `clk_ctl`, B_N = `qmon_en`), `qmon_clk` = NOT `clk_ctl` while `qmon_en`: the comparator decides on `clk_ctl`'s falling edge, half a period after each code step of rtl/qmon_ctrl.sv, and is not clocked while the monitor is idle; `qmon_en` must settle before that falling edge (its output delay in flow/iresclk_ctrl.sdc) |
-| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... vddl osc_ph0 osc_ph1` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and phase sampler; vddl: the logic's rail, fed from vddd through a 2 ohm kit rsil strap, with its own 400 pF kit NMOS decoupling; the last two ports the phase sampler's Gray code, bit 0 and bit 1, CMOS on vddd) | every analog block, with the IP's own MIM decoupling on vdd and vddd and the logic's rail: both tanks with coils, banks and wires, the injection, both chains, the detector, the phase sampler, the amplitude loop's detector and comparator, the monitor with its comparator's clock gate (`qmon_gate` on `clk_ctl` and the logic's `qmon_en`, which is a port in place of a gated clock; ports in its header) |
+| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... vddl osc_ph0 osc_ph1` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and phase sampler; vddl: the logic's supply pin and rail, an IP pin of its own behind its own bond wire (nothing joins it to vddd on the die), with its own kit NMOS decoupling, 800 pF direct and 400 pF behind a 1.0 ohm kit rsil; the last two ports the phase sampler's Gray code, bit 0 and bit 1, CMOS on vddd) | every analog block, with the IP's own MIM decoupling on vdd and vddd and the logic's pin vddl with its decoupling: both tanks with coils, banks and wires, the injection, both chains, the detector, the phase sampler, the amplitude loop's detector and comparator, the monitor with its comparator's clock gate (`qmon_gate` on `clk_ctl` and the logic's `qmon_en`, which is a port in place of a gated clock; ports in its header) |
 
 ## Logic (`rtl/`, clock `clk_ctl`, 109.375 MHz)
 `iresclk_ctrl` is the top (ports as in the block page of the specification; `osc_ph[1:0]` is
