@@ -85,7 +85,8 @@
 * drawn), where MIM would need 0.8 mm2; the rsil adds some 0.001 mm2. Not in any area figure
 * before this one; docs/datasheet.md, section Area, counts it. Ratings: Vgs of each unit is
 * the rail, at most 1.26 V plus the ripple, within the kit's 1.6 V; xcdm's Vgs is lower by
-* the resistor's drop. No DC flows in xrdm but the gates' leakage.
+* the resistor's drop. No DC flows in xrdm but the gates' leakage: 0.042 / 0.015 / 0.115 mA
+* for the 1.2 nF at tt / slow / fast (an .op of the units alone), 0.05 / 0.02 / 0.15 mW.
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
 + m0 m1 m2 m3 m4 m5 qmon_swap qmon_en

@@ -165,6 +165,16 @@ I+, the power that of the supplies less the logic's load model, over the locked 
 Datasheet: [docs/datasheet.md](docs/datasheet.md); lock runs:
 [docs/results/lock.md](docs/results/lock.md).
 
+Since commit 6d442d1 the logic's rail vddl is a supply pin of its own, with its own bond wire
+and 1.2 nF of kit NMOS decoupling (800 pF direct, 400 pF behind a 1.0 ohm kit rsil; 93,760 um2
+of gate, about 0.13 mm2 drawn, an estimate), in place of the strap from vddd. In the lock
+bench's runs at that commit, `signoff sim -j 1 --out build/vddl/CORNER signoff/iresclk.toml
+lock --corner CORNER` (both presets at each corner; schematic, cap_bank extracted; outside
+CI), the spur is -57.79 / -59.62 / -57.49 dBc at tt / slow / fast (-52.39 / -57.02 / -49.07 in
+the table above), the ±109.375 MHz sidebands at most -71.3 / -76.9 / -68.1 dBc (a diagnostic),
+the power 20.244 mW at tt; every lock row met. No CI run has been made of it yet, so the
+table above still shows the strap's design (datasheet, section The logic's supply pin vddl).
+
 ## Commands
 
 Both commands do all their own set-up (they need the machine's ngspice 45 with d_cosim,

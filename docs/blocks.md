@@ -8,6 +8,14 @@ the leaves. Ports are
 in subcircuit order; `vdd` is the 1.2 V core supply, `vss` ground and substrate; `_p`/`_n`
 are the two sides of a differential pair; codes are CMOS levels, bit 0 first.
 
+## IP pins
+`vdd vddd vddl vss ref_p ref_n i_p i_n q_p q_n clk_ctl rst_n spi_sclk spi_csn spi_mosi
+spi_miso lock`; `i_*`/`q_*` are the tank ends of the four clock wires. Three 1.2 V supplies,
+each on its own pins and bond wires: `vdd` the tanks, DACs, bias, detectors and monitor;
+`vddd` the dividers, the bang-bang detector, the comparators and the phase sampler; `vddl`
+the logic alone (its cells and output cells; a port of `iresclk_analog`, which holds its
+decoupling), so that its clock-edge current does not ride on the chains' and tanks' rails.
+
 ## Conventions
 - **Devices.** sg13_lv_nmos and sg13_lv_pmos with junction areas (ad, as, pd, ps) from their
   finger layout; kit resistors (rppd) and capacitors (cap_cmim). Plain R, L, C stand only for

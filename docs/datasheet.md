@@ -25,11 +25,18 @@ the **routed logic**. Rows not met or not built are in
 | incoming clock | 7.0 GHz differential, 250 mV peak a side about 0.8 V, 50 ohm a side, 25 ps 20-80 % edges; AC-coupled into the injection pair |
 | comparison rate | 218.75 MHz (7.0 GHz / 32); logic clock clk_ctl 109.375 MHz |
 | loads | per wire: a ladder of 1.2 mm TopMetal2 with four 25 fF lane loads (clk_wire) |
-| supply network (every closed-loop run) | three pins: vdd (tanks' centre taps, DACs, bias, peak detectors, monitor), vddd (both divider chains, the Q dummy chain input, the detector, the phase sampler, both comparators; through a kit rsil strap of 2.0 ohm at tt the logic's own rail vddl, which carries the logic's cells: in the bench its output cells and its current's load model), vss. Each supply pin behind one bond wire of 0.15 ohm and 1 nH, vss behind two in parallel, from ideal sources at the package's far side; no ideal source on an IP pin. The IP's own decoupling: kit MIM (cap_cmim) on vdd, 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm (the resistors damp the bond loops' resonances near 325 and 410 MHz); on vddl a kit thin-oxide NMOS capacitor of 400 pF at tt (31,200 um2 of gate) |
+| supply network (every closed-loop run) | four pins: vdd (tanks' centre taps, DACs, bias, peak detectors, monitor), vddd (both divider chains, the Q dummy chain input, the detector, the phase sampler, both comparators), vddl (the logic alone: in the bench its output cells and its current's load model), vss. Each supply pin behind one bond wire of 0.15 ohm and 1 nH, vss behind two in parallel, from ideal sources at the package's far side; no ideal source on an IP pin. The IP's own decoupling: kit MIM (cap_cmim) on vdd, 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm (the resistors damp the bond loops' resonances near 325 and 410 MHz); on vddl kit thin-oxide NMOS capacitors, 800 pF direct and 400 pF behind a kit rsil of 1.0 ohm at tt (93,760 um2 of gate; section Area). Since commit 6d442d1: the rows' table below is of the CI run of 0068089, in which vddl was a rail fed from vddd through a kit rsil strap of 2.0 ohm with 400 pF of NMOS decoupling (31,200 um2 of gate); the lock runs on the present pin are in section The logic's supply pin vddl |
 | the logic's supply current (every closed-loop run) | the logic runs as RTL under d_cosim, which draws nothing; the deck draws its current from vddl to vss by a load model (benches/loop.py, LOGIC_CURRENT): the routed logic's current over one clk_ctl cycle in the locked state, from its gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py, `make logic-current`, from the run of `make flow` on the routed logic of b8f91d4, the present logic: mean 2.423 mA, 2.907 mW at typical, two spikes of about 10 and 12 pC a cycle at the clock's edges, peak 195.0 mA; 4.79 mA at 218.75 MHz, 4.70 mA at 437.5 MHz, from the file's header; the file before, of 0768c52's logic, had a mean of 2.553 mA), repeated every clk_ctl period from the clk_ctl edge that enables injection. **An estimate.** It leaves out: glitches (the gate-level run is zero-delay), each transition's real current shape (a rectangle over its transition time), arrivals earlier than the latest path, the cycle-to-cycle changes of the locked state (one mean cycle), the logic's own decoupling and its supply grid's resistance, its current before that edge (reset and the free-running start), and the corners (the file is typical; at slow and fast each charge is scaled by the supply, C V, and the timing kept). Rows below 0.1 of the mean current are drawn as their mean (39 of the 200 rows kept; the cycle's harmonics up to the 29th within 0.01 mA of the file's, computed from the file, with no simulation). Its power is left out of the power row (it is the row logic_power's) |
 | closed-loop start | bank preset one code off (-1 and +1) the code band search picks by rtl/dlf_bank.sv's rule (the highest code still above 7.0 GHz, from free-running runs with the incoming clock absent), amplitude code as the amplitude loop settles, starting phase error 112.5 to 118.7 degrees in the CI run of 0068089, as in that of c050347 (at least 90 asked); the preset code's free-running frequency checked in each run, one step from the band-search code's on the preset's side |
 
 ## Ports
+
+IP pins: `vdd vddd vddl vss ref_p ref_n i_p i_n q_p q_n clk_ctl rst_n spi_sclk spi_csn
+spi_mosi spi_miso lock`. Three 1.2 V supplies, each on its own pin and bond wire: `vdd` the
+tanks, DACs, bias, detectors and monitor; `vddd` the dividers, the bang-bang detector, the
+comparators and the phase sampler; `vddl` the logic alone (its cells and output cells), so
+that its clock-edge current does not ride on the chains' and tanks' rails; `vss` the common
+ground (two bonds).
 
 See [blocks.md](blocks.md) for every block's ports. The top level `iresclk_analog`
 (`analog/iresclk_top.spice`: `vdd vddd vss ref_p ref_n i_p i_n q_p q_n ...`) and the logic
@@ -37,8 +44,8 @@ See [blocks.md](blocks.md) for every block's ports. The top level `iresclk_analo
 `bank_code[4:0]`, `inj_code[5:0]`, `inj_en`, `qmon_code[5:0]`, `qmon_swap`, `qmon_en`, and the
 detector and comparator outputs `bb_early`, `bb_late`, `pk_high`, `qmon_high`, `ref_tick`,
 the phase sampler's Gray code `osc_ph0 osc_ph1` (the logic's `osc_ph[1:0]`), with the logic
-clock `clk_ctl`; `vddl` is the logic's supply rail, which the analog top level feeds from
-vddd and decouples. `qmon_en` enables the monitor comparator's clock gate, a cell of the IP
+clock `clk_ctl`; `vddl` is the logic's supply pin, a port of the analog top level, which
+decouples it (and, since 6d442d1, no longer feeds it from vddd). `qmon_en` enables the monitor comparator's clock gate, a cell of the IP
 (qmon_gate, analog/qmon_gate_top.spice, a kit nor2b inside iresclk_analog: qmon_clk = NOT
 clk_ctl while qmon_en), so iresclk_analog takes the enable, not a gated clock. Reset values
 start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 32, inj_en 0.
@@ -141,7 +148,10 @@ Notes on the rows:
   half a bank step, judged against the whole transistor deck's step up by half a step (a
   stimulus it was not fitted to; docs/results/model.md).
 - spur, power: with the logic's supply current drawn by its load model (section Operating
-  conditions); the spur moved from -78 to -84 dBc without it to -49 to -58 dBc with it.
+  conditions); the spur moved from -78 to -84 dBc without it to -49 to -58 dBc with it (the
+  logic's rail then fed from vddd through a 2 ohm strap). With vddl a pin of its own (commit
+  6d442d1, section The logic's supply pin vddl; lock runs outside CI, not yet a CI run): spur
+  -57.79 / -59.62 / -57.49 dBc at tt / slow / fast, power 20.244 mW at tt.
 - logic rows: the RTL in Icarus (cocotb) around the model's plant with the tt parameters.
   The lock detector reads the phase sampler's code and judges a beat by its net travel within
   the last 8 samples (or a confirmed jump of 2 states), a loss of lock needing the beat held 4
@@ -275,6 +285,68 @@ sampler and the logic's current): the flag then 28 and 29 cycles; the spur -78 t
 logic's current, which the deck did not draw before); the power at tt 19.48 mW (the phase
 sampler adds some 0.7 mW). docs/results/lock.md holds these runs and the development runs
 before them.
+
+## The logic's supply pin vddl (lock runs of 6d442d1; schematic, cap_bank extracted)
+
+Since commit 6d442d1 the logic's rail vddl is an IP supply pin of its own, behind its own bond
+wire (benches/loop.py: the source vsup_l, 0.15 ohm and 1 nH, counted in the supply power), and
+nothing joins it to vddd on the die. Its decoupling (analog/iresclk_top.spice, whose header
+gives the sizing): 800 pF of kit thin-oxide NMOS direct and 400 pF behind a kit rsil of 1.0
+ohm at tt (1.45 at slow, 0.69 at fast), 1.2 nF in all; the vddl and vss bonds' 1.5 nH then
+resonate near 119 MHz, damped, below the 218.75 MHz line. The size came from a scratch
+calculation of the supply network alone (ideal R, L and C, the logic's current file as a
+source harmonic by harmonic, no transistor): the 400 pF of the strap's design on its own pin
+would have resonated at 205 MHz, with 34 mV of vddl ripple and 16 to 17 mV on vddd and vdd at
+218.75 MHz through the shared ground bond (11.5, 8.4 and 4.0 mV with the strap), so it was not
+run; 1.2 nF gives 4.2 mV on vddl, 2.0 and 2.2 mV on vddd and vdd. Its area: section Area.
+
+Runs: `signoff sim -j 1 --out build/vddl/CORNER signoff/iresclk.toml lock --corner CORNER` at
+commit 6d442d1, 2026-12-21, the three corners side by side, each running the rows' presets -1
+and +1 in turn (and the quadrature-injection mode's rows, which stop at once): **schematic,
+cap_bank extracted**, the logic's current drawn by its load model on vddl (section Operating
+conditions). The ±109.375 MHz sidebands (half the comparison rate, clk_ctl's rate), a
+diagnostic and not a row, from the same runs with no new simulation: `python3
+benches/lock_sidebands.py RUN_FOLDER...` at commit 4eaaf39 (measure.sidebands: the far lane
+tap of I+, Hann-windowed over the longest even number of comparison cycles of the locked tail,
+ending at its end: 28 cycles, 14 periods of 109.375 MHz, or 26 where the tail held 27).
+
+| corner | preset | cycles to lock | cycles to flag | spur (dBc) | spur in the CI run of 0068089 (dBc) | ±109.375 MHz sidebands, lower / upper (dBc) | vddl - vss over the window, lowest / highest (V) | vddl's line at 218.75 / 109.375 MHz (mV) | vss at 218.75 MHz (mV) | power (mW) | load model (mW) | core-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -1 | 2 | 22 | -58.33 | -52.4 | -70.8 / -89.3 | 1.188 / 1.203 | 4.26 / 1.00 | 1.64 | 20.244 | 2.896 | 30.2 |
+| tt | +1 | 3 | 23 | -57.79 | -52.6 | -71.3 / -87.5 | 1.188 / 1.203 | 4.24 / 1.04 | 1.65 | 20.239 | 2.904 | 30.3 |
+| slow | -1 | 2 | 22 | -59.94 | -57.0 | -77.9 / -78.3 | 1.128 / 1.143 | 4.60 / 0.82 | 1.74 | 21.695 | 2.612 | 30.9 |
+| slow | +1 | 3 | 23 | -59.62 | -57.9 | -76.9 / -79.7 | 1.128 / 1.143 | 4.59 / 0.78 | 1.74 | 21.692 | 2.619 | 30.7 |
+| fast | -1 | 2 | 22 | -57.70 | -49.4 | -69.7 / -88.4 | 1.248 / 1.263 | 4.06 / 1.11 | 1.57 | 20.882 | 3.195 | 30.4 |
+| fast | +1 | 2 | 22 | -57.49 | -49.1 | -68.1 / -83.0 | 1.248 / 1.263 | 4.05 / 1.03 | 1.56 | 20.881 | 3.194 | 29.9 |
+
+The spur, the rows' worst at each corner: **-57.79 / -59.62 / -57.49 dBc** at tt / slow / fast
+(the CI run of 0068089, with the strap: -52.39 / -57.02 / -49.07), so -55 dBc or better at
+every corner and preset, 2.5 dB to spare at the worst (fast, preset +1); the rows spur (at most
+-40) and spur_stretch (at most -45) are met in these runs. It fell by 5.2 to 5.9 dB at tt, 1.7
+to 2.9 at slow and 8.3 to 8.4 at fast. The **±109.375 MHz sidebands** (diagnostic): the larger
+of each run -70.8 / -71.3 dBc at tt, -77.9 / -76.9 at slow, -69.7 / -68.1 at fast (preset -1 /
++1), so -68.1 dBc at worst, at least 10.6 dB under the same run's spur; the lower sideband is
+the larger in every run (at slow the two lie within 0.4 and 2.8 dB). The one run of the strap's design whose waveforms are at hand, the point between the
+corners of docs/results/lock.md (tt process, 1.17 V, 85 C, preset -1, commit ec5b36a), reads
+-78.6 / -89.5 dBc there with the same command, against -70.8 / -71.3 dBc at tt now: the
+half-rate sidebands rose by some 7 to 8 dB, most likely since the vddl bond loop's resonance near 119 MHz now lies next to 109.375 MHz (the scratch
+calculation puts 1.1 mA of the file's 0.32 mA line in the ground bond there, 0.4 mA with the
+strap); no row limits them. The other figures of these runs against the CI run of 0068089:
+the same codes, lock and flag counts (2 or 3, and 22 or 23 cycles), flag held 8.0 to 8.1 cycles,
+osc_ph held from the flag on (span 0), starting errors 112.5 to 118.7 degrees, preset checks
+within 0.19 steps; the power 0.03 mW higher at tt (20.244 against 20.21), the same at slow and
+0.10 mW higher at fast: the gate leakage of the larger decoupling, 0.042 / 0.015 / 0.115 mA for
+the 1.2 nF at tt / slow / fast from an .op of its units alone at each corner (a third of that
+for the 400 pF before), which the power counts; the load model's power, left out of it, 2.61
+to 3.20 mW. The rail measured
+in the runs matches the scratch calculation: vddl's 218.75 MHz line 4.05 to 4.60 mV (4.2
+calculated at tt), vss's 1.56 to 1.74 mV (1.7); in the strap's run at the point between the
+corners 10.7 and 2.6 mV (11.5 and 3.1 calculated at tt). The droop: vddl - vss 12 mV under
+its supply at the lowest, 15 mV peak to peak, at every corner. Each run: one ngspice process
+on one thread, 29.9 to 30.9 core-minutes (31.1 to 32.4 minutes of wall time, three at once on
+a machine shared with other runs). The locked fb-to-ref edge offsets (diagnostic): 1354.1 /
+1653.9 ps at tt, 1776.2 / 1797.7 at slow, 2642.1 / 2795.2 at fast (1213.7 / 1656.9, 2062.4 /
+2226.6 and 2922.1 / 3073.5 in the CI run of 0068089).
 
 ## Block figures (block benches; schematic, cap_bank extracted where the bench holds the bank)
 
@@ -488,6 +560,17 @@ the monitor, idle, about 0.22 mW; the rest (bias, peak detectors, the chains' an
 buffers, the Q dummy's divider, detector, comparators, logic output cells, the logic rail's
 strap, bond-wire loss) is the difference, not measured block by block.
 
+With vddl a pin of its own (commit 6d442d1; every supply pin's source counted, vsup_l's too;
+section The logic's supply pin vddl, the lock runs of `signoff sim -j 1 --out
+build/vddl/CORNER signoff/iresclk.toml lock --corner CORNER` at that commit, **schematic,
+cap_bank extracted**, not a CI run): 20.244 / 20.239 mW at tt (preset -1 / +1), 21.695 /
+21.692 at slow, 20.882 / 20.881 at fast, so the row power's worst 20.244 mW at tt, against
+32. The 0.03 mW more at tt (0.10 at fast) than in the CI run of 0068089 is about the larger
+decoupling's gate leakage, 0.042 mA at tt (0.115 at fast; an .op of its units alone; a third of
+that before). The goal
+total_power_mw on those figures would be 20.244 + 2.931 = 23.18 mW (signoff's goals check
+has not judged it: no CI run of 6d442d1).
+
 The logic (routed, section The logic routed below): 2.931 mW at typical in the bench flow of
 the CI run of 0068089 (flow/run.py, OpenSTA at the kit's typical Liberty with the activity of
 the logic bench's cold start on the routed netlist; 3.105 mW on the logic before, in the CI
@@ -497,6 +580,24 @@ power in the runs (2.87 to 2.88 mW at tt, 2.59 to 2.60 at slow, 3.17 at fast, on
 vddl) is taken out of the power row so that the two do not overlap. The whole IP at typical,
 the goal total_power_mw: 20.21 + 2.931 = **23.15 mW** (signoff's goals check in the CI run of
 0068089: 23.146; at most 32 mW), met.
+
+## Area
+
+Only the bank and the logic are drawn; no other block and no top level has a layout, so the
+IP has no total area yet. What is known, by part:
+
+| part | area | from |
+|---|---|---|
+| cap_bank, drawn (one a tank, two in the IP) | 5,056 um2 each (39.96 x 126.53 um), 0.0051 mm2 | layout/cap_bank.py, its GDS |
+| the logic, routed | 78,260 um2 (die of 279.75 x 279.75 um), 0.078 mm2 | flow/run.py, the routed logic |
+| **vddl's decoupling**, xcdl and xcdm: 4,688 kit thin-oxide NMOS units of w=10u l=2u (1.2 nF at tt) | **93,760 um2 of gate, 0.094 mm2**; about 130,000 um2, **0.13 mm2**, drawn as shared-diffusion fingers (an estimate, about 2.6 x 10.6 um a unit; not drawn) | schematic, analog/iresclk_top.spice |
+| its damping resistor xrdm, kit rsil w=80u l=10u | 800 um2 of body, about 0.001 mm2 with its contacts (estimate) | schematic |
+| vdd's and vddd's decoupling, 278 kit MIM units of 25 x 25 um (260 pF at tt) | 173,750 um2 of MIM, 0.174 mm2 (MIM sits in the metal stack, above devices) | schematic |
+
+The logic's decoupling was counted in no area figure before: the 400 pF of the strap's design
+were 31,200 um2 of gate, about 0.04 mm2 drawn, half the logic's die; the present 1.2 nF is
+about 1.7 times the logic's die (its sizing: section The logic's supply pin vddl). Kit MIM
+instead of MOS would take about 0.8 mm2 for the same 1.2 nF (about 1.5 fF/um2 against 12.8).
 
 ## The logic routed (flow/run.py; docs/results/flow.md)
 
@@ -526,7 +627,12 @@ own and AFil.g was printed apart from the figure.
 
 ## Device stress (benches/blocks/stress_tb.py)
 
-Not run again with the phase sampler and the logic's rail. Of their devices: the taps'
+Not run again with the phase sampler and the logic's rail. Of their devices: the logic's
+decoupling on its own pin (commit 6d442d1) has v(vddl) - v(vss) at most 1.204 / 1.144 / 1.264
+V across its gates at tt / slow / fast over the whole closed-loop runs of both presets
+(`python3 benches/lock_sidebands.py RUN_FOLDER...`, vddl_run_max_v, on the lock runs of
+section The logic's supply pin vddl; schematic, cap_bank extracted), within the kit's 1.6 V;
+the damped part's gates (xcdm, behind xrdm) see less. The taps'
 highest voltage was 1.387 V at fast in the divider bench's phase part (docs/results/
 phase_sampler.md); the logic rail's NMOS decoupling has the rail's voltage across its gate:
 v(vddl) - v(vss) at most 1.201 / 1.139 / 1.264 V at tt / slow / fast over the whole closed-loop
@@ -619,6 +725,12 @@ per-bench tables, what was cut and what is left: docs/results/ci-cost.md.
   bench's cases and seeded starts); no closed-loop transistor run loses lock or relocks.
 - The logic's supply current in the closed loop is a load model from the routed logic's
   gate-level run at typical (section Operating conditions says what it leaves out).
+- The logic's supply pin vddl (commit 6d442d1) was run in the lock bench at the three corners
+  and both presets outside CI; no CI run, and no other bench's figure (compare, bank, model)
+  has been run again with it. Its decoupling is not drawn: its area is an estimate from its
+  gate area (section Area), and its wiring's resistance and the logic's own supply grid are
+  not in the deck. The size was not searched downward: a smaller decoupling that still gives
+  -55 dBc was not tried.
 - From the block benches, not run again on the present design: div_tb's buffer, divider and
   range parts (its chain, margin and phase parts were), and qmon_tb at slow and fast (its
   blocks hold no bank; tt gave the same figures).

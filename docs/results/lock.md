@@ -74,24 +74,26 @@ and `main` on synthetic runs of each kind):
 
 The spur is the larger sideband at 218.75 MHz offset of the far lane tap (1.05 mm) of the I+
 wire, Hann-windowed over the locked tail (every whole cycle from the settling cycle to the
-end, at least 20); the power is what the supply sources deliver over the same tail (both
-supplies, the bonds' loss included) less what the logic's load model takes; the run's
+end, at least 20); the power is what the supply sources deliver over the same tail (every
+supply pin's source, vddl's too since 6d442d1, the bonds' loss included) less what the logic's load model takes; the run's
 summary also records the locked quadrature error at the four far lane taps (a diagnostic, not
 a row of this bench). On the time grid of an earlier tt run, a clean 7 GHz carrier read -127
 dBc, so the spur figures sit 70 dB above the measurement's own floor.
 
-Supply network (benches/loop.py and analog/iresclk_top.spice): the IP has three supply pins,
+Supply network (benches/loop.py and analog/iresclk_top.spice): the IP has four supply pins,
 vdd (the tanks' centre taps, the DACs, bias, peak detectors, the monitor), vddd (both divider
-chains, the Q tank's dummy chain input, the detector, the phase sampler, both comparators,
-and through a kit rsil strap of 2.0 ohm at tt the logic's own rail vddl) and vss; each supply
+chains, the Q tank's dummy chain input, the detector, the phase sampler, both comparators),
+vddl (the logic alone: in the bench its output cells and its current's load model; before
+6d442d1 a rail fed from vddd through a kit rsil strap of 2.0 ohm at tt) and vss; each supply
 pin comes through one bond wire of 0.15 ohm and 1 nH (about 1 nH/mm of a 1 mm bond wire, with
 its resistance and the package trace's), vss through two in parallel, from ideal sources at
 the package's far side; no ideal source sits on an IP pin. The IP's own decoupling is kit MIM
 (cap_cmim): on vdd 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct
 and 60 pF behind 5.4 ohm; each series resistor is about the characteristic impedance of its
 supply's bond loop, so the loop's resonance (325 and 410 MHz) is damped instead of ringing
-with a Q near 10 at the comparison frequency's harmonics. On vddl, a kit thin-oxide NMOS
-capacitor of 400 pF at tt.
+with a Q near 10 at the comparison frequency's harmonics. On vddl, kit thin-oxide NMOS
+capacitors: 800 pF direct and 400 pF behind a kit rsil of 1.0 ohm at tt (since 6d442d1; 400 pF
+and the strap before, section The logic's supply pin).
 
 The logic's supply current (benches/loop.py, LOGIC_CURRENT): under d_cosim the logic draws
 nothing, so the deck draws the routed logic's locked-state current from vddl to vss, one
@@ -103,6 +105,81 @@ the file of 0768c52's logic: mean 2.553 mA, two spikes of about 10 pC a cycle, p
 clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and the datasheet.
 Its power (2.6 to 3.3 mW in the runs below) is left out of total_mw: it is the row
 logic_power's.
+
+## The logic's supply pin (2026-12-21, commit 6d442d1; the rows' figures of the lock bench)
+
+The logic's rail vddl is an IP supply pin of its own since commit 6d442d1: behind its own bond
+wire (benches/loop.py, supply_lines: the ideal source vsup_l, 0.15 ohm and 1 nH, in
+SUPPLY_SOURCES, so the power counts it), nothing joining it to vddd on the die (the 2 ohm
+strap xrdl is gone), and its decoupling 800 pF of kit thin-oxide NMOS direct (xcdl) and 400 pF
+behind a kit rsil of 1.0 ohm at tt (xcdm, xrdm), 1.2 nF in all, 93,760 um2 of gate (0.094
+mm2; about 0.13 mm2 drawn, an estimate; the datasheet's section Area). Before it: the rail fed
+from vddd through 2 ohm with 400 pF (a corner of 199 MHz), which passed 67 to 78 % of the
+218.75 MHz line to vddd, and the spur -52.39 / -57.02 / -49.07 dBc at tt / slow / fast (the CI
+run of 0068089 above).
+
+Sizing (analog/iresclk_top.spice's header): a scratch calculation of the supply network alone,
+no transistor and no run of this bench (ideal R, L and C: the three supply bonds, the shared
+ground bond, the on-die decoupling of vdd, vddd and vddl; the current file's harmonics as
+sources). With the 400 pF alone on its own pin, the vddl and vss bonds' 1.5 nH would resonate
+at 205 MHz, beside the 218.75 MHz line: 34 mV of vddl ripple there and 16 to 17 mV on vddd and
+vdd through the ground bond (11.5, 8.4 and 4.0 mV with the strap), so that was not run. The
+capacitance that puts the resonance well below the line (near 119 MHz) with about 1.1 ohm of
+damping, 1.2 nF, gives 4.2 mV on vddl and 2.0 and 2.2 mV on vddd and vdd, and a droop of 15 mV
+peak to peak. The runs below measured 4.05 to 4.60 mV of vddl's line and 1.56 to 1.74 mV on
+vss (1.7 calculated), so the calculation held.
+
+Runs: `signoff sim -j 1 --out build/vddl/CORNER signoff/iresclk.toml lock --corner CORNER` at
+commit 6d442d1 for tt, slow and fast, three side by side (run folders build/vddl/CORNER/spec/
+lock/CORNER_preset_PRESET); each ran the rows' presets -1 and +1 in turn, one ngspice process
+on one thread a run (`SIGNOFF_PRESET` in the environment does not pick one preset under
+`signoff sim`: signoff sets each run's preset from the rows). **Schematic, cap_bank
+extracted**; the logic under d_cosim with its current's load model on vddl. Generated by
+`python3 benches/lock_table.py RUN_FOLDER...`:
+
+| run folder | corner | preset | band-search code | preset code | amp code | starting error (deg) | cycles_to_lock | cycles_to_flag | spur_dbc | total_mw | quadrature error (deg) | cycles run | core-minutes | source |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_preset_-1 | tt | -1 | 13 | 12 | 30 | 118.7 | 2 | 22 | -58.3 | 20.24 | 9.31 | 30 | 30.2 | schematic, cap_bank extracted |
+| tt_preset_1 | tt | +1 | 13 | 14 | 30 | 115.7 | 3 | 23 | -57.8 | 20.24 | 6.22 | 30 | 30.3 | schematic, cap_bank extracted |
+| slow_preset_-1 | slow | -1 | 5 | 4 | 57 | 113.8 | 2 | 22 | -59.9 | 21.69 | 8.21 | 30 | 30.9 | schematic, cap_bank extracted |
+| slow_preset_1 | slow | +1 | 5 | 6 | 57 | 112.5 | 3 | 23 | -59.6 | 21.69 | 9.78 | 30 | 30.7 | schematic, cap_bank extracted |
+| fast_preset_-1 | fast | -1 | 22 | 21 | 15 | 118.2 | 2 | 22 | -57.7 | 20.88 | 9.29 | 30 | 30.4 | schematic, cap_bank extracted |
+| fast_preset_1 | fast | +1 | 22 | 23 | 15 | 118.1 | 2 | 22 | -57.5 | 20.88 | 4.28 | 30 | 29.9 | schematic, cap_bank extracted |
+
+Every lock row is met (lock 2 or 3 cycles, flag 22 or 23, held 8.0 to 8.1 cycles; osc_ph held
+one value from the flag on, span 0, in every run; the enabling edge on the chain's count, no
+run made again; qmon_en never rose). signoff printed the rows spur, spur_stretch and power met
+at each corner: **spur -57.79 / -59.62 / -57.49 dBc** at tt / slow / fast (worst of the two
+presets; -58.33 / -59.94 / -57.70 at preset -1), against -52.39 / -57.02 / -49.07 with the
+strap, so the aim of -55 dBc or better holds at every corner and preset; spur_stretch (at most
+-45) is met; power 20.244 mW at tt (20.21 in the CI run of 0068089: the larger decoupling's
+gate leakage, 0.042 mA at tt, 0.115 at fast from an .op of its units alone). The decoupling
+was not iterated: the first size met the aim.
+
+The ±109.375 MHz sidebands, a diagnostic (no row): `python3 benches/lock_sidebands.py
+RUN_FOLDER...` at commit 4eaaf39 on the same run folders, no simulation (measure.sidebands:
+the far lane tap of I+, Hann-windowed over the longest even number of comparison cycles of the
+locked tail, ending at its end: 28, or 26 where the tail held 27; its tests in
+tests/test_measure.py and tests/test_supply_pins.py). Lower / upper, dBc:
+
+| corner | preset | window (cycles) | ±109.375 MHz | ±218.75 MHz over the same window | vddl - vss, lowest / highest in the window (V) | vddl's line at 218.75 / 109.375 MHz (mV) | vss at 218.75 MHz (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -1 | 28 | -70.80 / -89.29 | -58.33 / -62.70 | 1.188 / 1.203 | 4.26 / 1.00 | 1.64 |
+| tt | +1 | 26 | -71.34 / -87.47 | -57.80 / -62.71 | 1.188 / 1.203 | 4.24 / 1.04 | 1.65 |
+| slow | -1 | 28 | -77.94 / -78.34 | -59.94 / -61.59 | 1.128 / 1.143 | 4.60 / 0.82 | 1.74 |
+| slow | +1 | 26 | -76.88 / -79.66 | -59.62 / -61.53 | 1.128 / 1.143 | 4.59 / 0.78 | 1.74 |
+| fast | -1 | 28 | -69.65 / -88.43 | -57.70 / -62.65 | 1.248 / 1.263 | 4.06 / 1.11 | 1.57 |
+| fast | +1 | 28 | -68.07 / -83.00 | -57.49 / -61.88 | 1.248 / 1.263 | 4.05 / 1.03 | 1.56 |
+
+The worst ±109.375 MHz sideband, -68.07 dBc (fast, preset +1), lies 10.6 dB under that run's
+spur. The one run of the strap's design whose waveforms are at hand, the point between the
+corners below (commit ec5b36a, tt process, 1.17 V, 85 C, preset -1), gives with the same
+command -78.60 / -89.47 dBc at ±109.375 MHz, -55.10 / -59.84 at ±218.75, vddl's line 10.74 /
+0.87 mV and vss 2.60 mV: the half-rate sidebands rose by some 7 to 8 dB against tt now, most
+likely by the vddl bond loop's resonance near 119 MHz, which lifts the file's small 109.375
+MHz line (0.32 mA) in the ground bond to about 1.1 mA (0.4 with the strap; the scratch
+calculation). Cost: 29.9 to 30.9 core-minutes a run (31.1 to 32.4 minutes of wall time), the
+sidebands 8 core-seconds for the six folders.
 
 ## The CI run of 0068089 (the rows' figures)
 
