@@ -59,10 +59,10 @@
 * on the die; the logic's current returns through vss, which it shares.
 * Its decoupling is sized for the droop and for the 218.75 MHz line that the bond loop
 * carries. The bond loop is the vddl and vss bonds in series, 1.5 nH: with the 400 pF of the
-* strap's design alone it would resonate at 205 MHz, next to 218.75, and a scratch
-* calculation of the supply network alone (ideal R, L and C: the three supply bonds, the
-* shared ground bond, the on-die decoupling of vdd, vddd and vddl; the file's current as a
-* source, harmonic by harmonic) gives for it 34 mV of vddl ripple at 218.75 MHz and 16 mV on
+* strap's design alone it would resonate at 205 MHz, next to 218.75, and the supply network
+* alone (benches/supply_network.py: ideal R, L and C, the three supply bonds, the shared
+* ground bond, the on-die decoupling of vdd, vddd and vddl; the file's current as a source,
+* harmonic by harmonic; tt) gives for it 34 mV of vddl ripple at 218.75 MHz and 16 mV on
 * vddd - vss, 17 mV on vdd - vss, through the shared ground bond, against 11.5 / 8.4 / 4.0 mV
 * with the strap. The capacitance must therefore put that resonance well below 218.75 MHz
 * (and take the line's current off the ground bond), and a resistor of about the loop's
@@ -72,8 +72,8 @@
 *   xcdm: the same devices, m=1563, 400 pF, behind xrdm, a kit rsil w=80u l=10u (1.0 ohm at
 *         tt, 1.45 at slow, 0.69 at fast; sqrt(1.5 nH / 1.2 nF) = 1.12 ohm).
 *   1.2 nF in all at tt (255.9 / 242.5 / 268.9 fF a unit at tt / slow / fast from the kit's
-*   model, an AC run of one unit): the loop resonates near 119 MHz, half an octave below
-*   218.75 MHz, damped by xrdm. In the same scratch calculation: at 218.75 MHz 4.2 mV of vddl
+*   model, an AC run of one unit: benches/supply_network.py --devices): the loop resonates near 119 MHz, half an octave below
+*   218.75 MHz, damped by xrdm. In the same calculation: at 218.75 MHz 4.2 mV of vddl
 *   ripple (11.5 with the strap), 2.0 mV on vddd - vss and 2.2 mV on vdd - vss (8.4 and 4.0),
 *   2.4 mA of the line in the ground bond (4.5); at 109.375 MHz 1.1 mV on vddl (0.9), where
 *   the loop's resonance lifts the file's 0.32 mA; at 437.5 MHz 1.9 mV (4.4). The droop: the
@@ -86,7 +86,8 @@
 * before this one; docs/datasheet.md, section Area, counts it. Ratings: Vgs of each unit is
 * the rail, at most 1.26 V plus the ripple, within the kit's 1.6 V; xcdm's Vgs is lower by
 * the resistor's drop. No DC flows in xrdm but the gates' leakage: 0.042 / 0.015 / 0.115 mA
-* for the 1.2 nF at tt / slow / fast (an .op of the units alone), 0.05 / 0.02 / 0.15 mW.
+* for the 1.2 nF at tt / slow / fast (an .op of the units alone, supply_network.py
+* --devices), 0.05 / 0.02 / 0.15 mW.
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
 + m0 m1 m2 m3 m4 m5 qmon_swap qmon_en

@@ -171,7 +171,7 @@ of gate, about 0.13 mm2 drawn, an estimate), in place of the strap from vddd. In
 bench's runs at that commit, `signoff sim -j 1 --out build/vddl/CORNER signoff/iresclk.toml
 lock --corner CORNER` (both presets at each corner; schematic, cap_bank extracted; outside
 CI), the spur is -57.79 / -59.62 / -57.49 dBc at tt / slow / fast (-52.39 / -57.02 / -49.07 in
-the table above), the ±109.375 MHz sidebands at most -71.3 / -76.9 / -68.1 dBc (a diagnostic),
+the table above), the ±109.375 MHz sidebands at most -70.8 / -76.9 / -68.1 dBc (a diagnostic),
 the power 20.244 mW at tt; every lock row met. No CI run has been made of it yet, so the
 table above still shows the strap's design (datasheet, section The logic's supply pin vddl).
 

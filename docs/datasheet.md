@@ -293,9 +293,9 @@ wire (benches/loop.py: the source vsup_l, 0.15 ohm and 1 nH, counted in the supp
 nothing joins it to vddd on the die. Its decoupling (analog/iresclk_top.spice, whose header
 gives the sizing): 800 pF of kit thin-oxide NMOS direct and 400 pF behind a kit rsil of 1.0
 ohm at tt (1.45 at slow, 0.69 at fast), 1.2 nF in all; the vddl and vss bonds' 1.5 nH then
-resonate near 119 MHz, damped, below the 218.75 MHz line. The size came from a scratch
-calculation of the supply network alone (ideal R, L and C, the logic's current file as a
-source harmonic by harmonic, no transistor): the 400 pF of the strap's design on its own pin
+resonate near 119 MHz, damped, below the 218.75 MHz line. The size came from the supply
+network alone (`python3 benches/supply_network.py --devices` at commit 74a0e76: ideal R, L and C at tt, the logic's current file as a source harmonic
+by harmonic, no transistor): the 400 pF of the strap's design on its own pin
 would have resonated at 205 MHz, with 34 mV of vddl ripple and 16 to 17 mV on vddd and vdd at
 218.75 MHz through the shared ground bond (11.5, 8.4 and 4.0 mV with the strap), so it was not
 run; 1.2 nF gives 4.2 mV on vddl, 2.0 and 2.2 mV on vddd and vdd. Its area: section Area.
@@ -329,17 +329,18 @@ of each run -70.8 / -71.3 dBc at tt, -77.9 / -76.9 at slow, -69.7 / -68.1 at fas
 the larger in every run (at slow the two lie within 0.4 and 2.8 dB). The one run of the strap's design whose waveforms are at hand, the point between the
 corners of docs/results/lock.md (tt process, 1.17 V, 85 C, preset -1, commit ec5b36a), reads
 -78.6 / -89.5 dBc there with the same command, against -70.8 / -71.3 dBc at tt now: the
-half-rate sidebands rose by some 7 to 8 dB, most likely since the vddl bond loop's resonance near 119 MHz now lies next to 109.375 MHz (the scratch
-calculation puts 1.1 mA of the file's 0.32 mA line in the ground bond there, 0.4 mA with the
+half-rate sidebands rose by some 7 to 8 dB, most likely since the vddl bond loop's resonance near 119 MHz now lies next to 109.375 MHz (the supply
+network's calculation puts 1.1 mA of the file's 0.32 mA line in the ground bond there, 0.4 mA with the
 strap); no row limits them. The other figures of these runs against the CI run of 0068089:
 the same codes, lock and flag counts (2 or 3, and 22 or 23 cycles), flag held 8.0 to 8.1 cycles,
 osc_ph held from the flag on (span 0), starting errors 112.5 to 118.7 degrees, preset checks
 within 0.19 steps; the power 0.03 mW higher at tt (20.244 against 20.21), the same at slow and
 0.10 mW higher at fast: the gate leakage of the larger decoupling, 0.042 / 0.015 / 0.115 mA for
-the 1.2 nF at tt / slow / fast from an .op of its units alone at each corner (a third of that
+the 1.2 nF at tt / slow / fast from an .op of its units alone at each corner (the same
+command) (a third of that
 for the 400 pF before), which the power counts; the load model's power, left out of it, 2.61
 to 3.20 mW. The rail measured
-in the runs matches the scratch calculation: vddl's 218.75 MHz line 4.05 to 4.60 mV (4.2
+in the runs matches that calculation: vddl's 218.75 MHz line 4.05 to 4.60 mV (4.2
 calculated at tt), vss's 1.56 to 1.74 mV (1.7); in the strap's run at the point between the
 corners 10.7 and 2.6 mV (11.5 and 3.1 calculated at tt). The droop: vddl - vss 12 mV under
 its supply at the lowest, 15 mV peak to peak, at every corner. Each run: one ngspice process
@@ -566,8 +567,8 @@ build/vddl/CORNER signoff/iresclk.toml lock --corner CORNER` at that commit, **s
 cap_bank extracted**, not a CI run): 20.244 / 20.239 mW at tt (preset -1 / +1), 21.695 /
 21.692 at slow, 20.882 / 20.881 at fast, so the row power's worst 20.244 mW at tt, against
 32. The 0.03 mW more at tt (0.10 at fast) than in the CI run of 0068089 is about the larger
-decoupling's gate leakage, 0.042 mA at tt (0.115 at fast; an .op of its units alone; a third of
-that before). The goal
+decoupling's gate leakage, 0.042 mA at tt (0.115 at fast; an .op of its units alone, the
+same command; a third of that before). The goal
 total_power_mw on those figures would be 20.244 + 2.931 = 23.18 mW (signoff's goals check
 has not judged it: no CI run of 6d442d1).
 

@@ -118,8 +118,8 @@ from vddd through 2 ohm with 400 pF (a corner of 199 MHz), which passed 67 to 78
 218.75 MHz line to vddd, and the spur -52.39 / -57.02 / -49.07 dBc at tt / slow / fast (the CI
 run of 0068089 above).
 
-Sizing (analog/iresclk_top.spice's header): a scratch calculation of the supply network alone,
-no transistor and no run of this bench (ideal R, L and C: the three supply bonds, the shared
+Sizing (analog/iresclk_top.spice's header): the supply network alone, `python3 benches/supply_network.py --devices` at commit 74a0e76,
+no transistor and no run of this bench (ideal R, L and C at tt: the three supply bonds, the shared
 ground bond, the on-die decoupling of vdd, vddd and vddl; the current file's harmonics as
 sources). With the 400 pF alone on its own pin, the vddl and vss bonds' 1.5 nH would resonate
 at 205 MHz, beside the 218.75 MHz line: 34 mV of vddl ripple there and 16 to 17 mV on vddd and
@@ -153,7 +153,8 @@ at each corner: **spur -57.79 / -59.62 / -57.49 dBc** at tt / slow / fast (worst
 presets; -58.33 / -59.94 / -57.70 at preset -1), against -52.39 / -57.02 / -49.07 with the
 strap, so the aim of -55 dBc or better holds at every corner and preset; spur_stretch (at most
 -45) is met; power 20.244 mW at tt (20.21 in the CI run of 0068089: the larger decoupling's
-gate leakage, 0.042 mA at tt, 0.115 at fast from an .op of its units alone). The decoupling
+gate leakage, 0.042 mA at tt, 0.115 at fast from an .op of its units alone, the same
+command). The decoupling
 was not iterated: the first size met the aim.
 
 The ±109.375 MHz sidebands, a diagnostic (no row): `python3 benches/lock_sidebands.py
@@ -177,7 +178,7 @@ corners below (commit ec5b36a, tt process, 1.17 V, 85 C, preset -1), gives with 
 command -78.60 / -89.47 dBc at ±109.375 MHz, -55.10 / -59.84 at ±218.75, vddl's line 10.74 /
 0.87 mV and vss 2.60 mV: the half-rate sidebands rose by some 7 to 8 dB against tt now, most
 likely by the vddl bond loop's resonance near 119 MHz, which lifts the file's small 109.375
-MHz line (0.32 mA) in the ground bond to about 1.1 mA (0.4 with the strap; the scratch
+MHz line (0.32 mA) in the ground bond to about 1.1 mA (0.4 with the strap; the same
 calculation). Cost: 29.9 to 30.9 core-minutes a run (31.1 to 32.4 minutes of wall time), the
 sidebands 8 core-seconds for the six folders.
 
