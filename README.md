@@ -27,8 +27,9 @@ lock, loss of lock and loss of reference, and has an SPI register block.
                                                                  rtl/iresclk_ctrl (clk_ctl): seq (with relock), dlf_bank,
                                                                  dlf_amp, lock_det, lor_det, qmon_ctrl, regs (SPI)
    supply pins: vdd (tanks, DACs, bias, detectors, monitor), vddd (dividers, detector, comparators,
-   phase sampler; through a 2 ohm strap the logic's own rail vddl), vss; the IP's own decoupling
-   is kit MIM on vdd and vddd and a 400 pF kit NMOS capacitor on vddl. bias_cgm feeds every bias.
+   phase sampler), vddl (the logic alone, its own pin and bond wire), vss; the IP's own
+   decoupling is kit MIM on vdd and vddd and 1.2 nF of kit NMOS capacitors on vddl (800 pF
+   direct, 400 pF behind 1.0 ohm). bias_cgm feeds every bias.
 ```
 
 Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:
@@ -163,6 +164,16 @@ false lock prints no figure. The spur is the sideband at 218.75 MHz at the far l
 I+, the power that of the supplies less the logic's load model, over the locked tail.
 Datasheet: [docs/datasheet.md](docs/datasheet.md); lock runs:
 [docs/results/lock.md](docs/results/lock.md).
+
+Since commit 6d442d1 the logic's rail vddl is a supply pin of its own, with its own bond wire
+and 1.2 nF of kit NMOS decoupling (800 pF direct, 400 pF behind a 1.0 ohm kit rsil; 93,760 um2
+of gate, about 0.13 mm2 drawn, an estimate), in place of the strap from vddd. In the lock
+bench's runs at that commit, `signoff sim -j 1 --out build/vddl/CORNER signoff/iresclk.toml
+lock --corner CORNER` (both presets at each corner; schematic, cap_bank extracted; outside
+CI), the spur is -57.79 / -59.62 / -57.49 dBc at tt / slow / fast (-52.39 / -57.02 / -49.07 in
+the table above), the ±109.375 MHz sidebands at most -70.8 / -76.9 / -68.1 dBc (a diagnostic),
+the power 20.244 mW at tt; every lock row met. No CI run has been made of it yet, so the
+table above still shows the strap's design (datasheet, section The logic's supply pin vddl).
 
 ## Commands
 
