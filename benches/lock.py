@@ -23,7 +23,9 @@ also records the locked quadrature error at the far lane taps (a diagnostic), an
 monitor's enable qmon_en and its gated comparator clock over the run (their edges: the
 logic starts no reading unless the SPI asks for one, so both stay low). Diagnostics printed
 as comment lines, not rows: the phase sampler's code (osc_ph) from enable, and for a good
-run the locked fb-to-ref edge offset, `# fb_after_ref_ps = X`: the time from the reference
+run the +-109.375 MHz sidebands of the spur's tap (`# sidebands_109_dbc = X`, the larger,
+over an even number of the tail's cycles) and the locked fb-to-ref edge offset,
+`# fb_after_ref_ps = X`: the time from the reference
 chain's divided edge (ref, the bbpfd input) to the oscillator chain's (fb), their rising
 crossings of vdd/2, a circular mean over the locked tail (measure.edge_offset), in ps.
 
@@ -860,7 +862,13 @@ def analyse(w: dict, vdd: float) -> dict:
         q = measure.neighbour_phase_errors(t, {k: w[v] for k, v in FAR_TAPS.items()}, t0, t1)
         p_all = supply_power(w, vdd, t0, t1)
         p_load = load_power(w, t0, t1)
+        # the +-109.375 MHz sidebands (clk_ctl, the logic's clock): a diagnostic, over the
+        # longest even number of the tail's cycles, ending at its end
+        n_half = 2 * ((n - c_lock) // 2)
+        hb = measure.sidebands(t, w[FAR_TAPS["i_p"]], t1 - n_half * T_CMP, t1, F_REF, F_CMP / 2)
         a["tail"] = dict(t0_ns=t0 * 1e9, t1_ns=t1 * 1e9, cycles=n - c_lock,
+                         half_rate_dbc=hb["worst_dbc"], half_rate_lower_dbc=hb["lower_dbc"],
+                         half_rate_upper_dbc=hb["upper_dbc"], half_rate_cycles=n_half,
                          **chain_offset(w, vdd, t0, t1),
                          spur_dbc=sp["spur_dbc"], spur_lower_dbc=sp["lower_dbc"],
                          spur_upper_dbc=sp["upper_dbc"], spur_differential_dbc=spd["spur_dbc"],
@@ -1209,6 +1217,10 @@ def main(argv=None) -> int:
     print(f"spur_dbc = {a['tail']['spur_dbc']:.2f}")
     print(f"total_mw = {a['tail']['total_mw']:.3f}")
     tail = a["tail"]
+    print(f"# sidebands_109_dbc = {tail['half_rate_dbc']:.2f}: the larger sideband at 109.375 MHz "
+          f"offset (clk_ctl, the logic's clock) of the spur's tap, over the locked tail's last "
+          f"{tail['half_rate_cycles']} cycles (lower {tail['half_rate_lower_dbc']:.2f}, upper "
+          f"{tail['half_rate_upper_dbc']:.2f} dBc); a diagnostic, not a row")
     if tail["fb_after_ref_ps"] is not None:
         print(f"# fb_after_ref_ps = {tail['fb_after_ref_ps']:.1f}: the locked fb-to-ref edge "
               f"offset, ref's rising edge to fb's (the bbpfd inputs), mean over the locked "

@@ -597,6 +597,10 @@ def test_main_on_a_run_that_settles(monkeypatch, capsys, tmp_path):
     assert "cycles_to_lock = 3\n" in out and "cycles_to_flag = 20\n" in out
     assert "# osc_ph" in out and "=" not in [ln for ln in out.splitlines() if ln.startswith("# osc_ph")][0]
     assert "spur_dbc = -50.0" in out
+    # the half-rate sidebands: a comment line, no row; the synthetic run has none (far down)
+    sb = [ln for ln in out.splitlines() if "sidebands_109_dbc" in ln]
+    assert len(sb) == 1 and sb[0].startswith("# sidebands_109_dbc = ")
+    assert float(sb[0].split("= ")[1].split(":")[0]) < -80
     # the offset is a comment line (no row), after the rows
     off = [ln for ln in out.splitlines() if "fb_after_ref_ps" in ln]
     assert len(off) == 1 and off[0].startswith("# fb_after_ref_ps = ")
