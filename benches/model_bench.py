@@ -12,40 +12,59 @@ tanks with every block that acts on them, as transistors):
      reset bank code 16 (bank.settled_amp_code: benches/amp_loop.py's emulation of dlf_amp
      and the sequencer on the peak detector's settled decisions; amp_in_use). Every run below
      holds that code;
-  1. free-running runs with injection gated (inj_en low), 4.5 ns each from a 400 fC kick, the
-     peak detectors' hold nodes started near their settled level (pk_start), the frequency over
-     the last 2 ns (window_frequency: a window whose halves differ by more than 1 MHz is not
-     settled and fails): bank codes 8 and 24 (24 then steps its amplitude code by AMP_STEP
-     codes for 10 ns), then the code that band search picks by their law (the highest code
-     still above 7.0 GHz, rtl/dlf_bank.sv) and the next. They give the bank law (model/bank.py,
-     B1) and its step at mid-band (the bank bench's method: the difference of two neighbouring
-     codes' frequencies on transistors), the amplitude at two codes and its time constant;
+  1. free-running runs with injection gated (inj_en low) and the incoming clock running at
+     7.0 GHz, as the chip runs them (upstream's clock runs before and through calibration;
+     its feed-through across the gated pair is part of what is measured; the clock to its 5th
+     harmonic, as the bank bench's free-running runs feed it), 4.5 ns each from
+     a 400 fC kick, the peak detectors' hold nodes started near their settled level
+     (pk_start), the frequency over the last 2 ns (window_frequency: a window whose halves
+     differ by more than 1 MHz is not settled and fails): bank codes 8 and 24 (24 then steps
+     its amplitude code by AMP_STEP codes for 10 ns), then the code that band search picks by
+     their law (the highest code still above 7.0 GHz, rtl/dlf_bank.sv) and the next. They give
+     the bank law (model/bank.py, B1) and its step at mid-band (the bank bench's method: the
+     difference of two neighbouring codes' frequencies on transistors), the amplitude at two
+     codes and the envelope's time constant;
   2. the lock-step run, the stimulus that the model's locked dynamics are fitted to: the
      incoming clock at 7.0 GHz from time 0 (its injection starts the oscillator in lock), a
      phase-continuous step by FIT_STEP (-1/2) of the bank step at 10 ns, 12 ns more: the phase
-     response of the locked oscillator. An oscillator that shows no settled lock there ends
-     the bench before the kick run, with no figure and a non-zero exit. (The compare bench
-     judges the model on a step of the other sign, JUDGE_STEP, which nothing here is fitted
-     to.);
+     response of the locked oscillator, and the I-to-Q phase's relaxation after the step. An
+     oscillator that shows no settled lock there ends the bench before the kick run, with no
+     figure and a non-zero exit. (The compare bench judges the model on a phase step of the
+     incoming clock, JUDGE_PHASE_DEG, which nothing here is fitted to.);
   3. the kick run at the band-search code, injection enabled with the incoming clock held at
-     its common mode: the oscillator starts from a 400 fC kick, settles for 5 ns and takes 20
-     charge kicks of 7.5 fC into the I tank a 14-cycle segment apart (the ISF, model/isf.py);
-     its period is the free-running frequency with injection on. With it, the lock-step run's
-     two locked phases give the lock range and phase offset of Adler's equation
-     (model/adler.py, fit_two_locks), at the locked amplitude; the part of its response that
-     settles slower than Adler's equation does (the states the equation leaves out) is fitted
-     as a second pole (fit_slow_part);
+     its common mode (a running clock would lock the oscillator, and the ISF is the
+     free-running oscillator's): the oscillator starts from a 400 fC kick, settles for 5 ns
+     and takes 20 charge kicks of 7.5 fC into the I tank a 14-cycle segment apart (the ISF,
+     model/isf.py); its period is the free-running frequency with injection on. With it, the
+     lock-step run's two locked phases give the lock range and phase offset of Adler's
+     equation (model/adler.py, fit_two_locks), at the locked amplitude; the part of its
+     response that Adler's equation has no state for is fitted as the quadrature part, a
+     weight and a time constant (fit_quadrature_part; model/adler.py, A4). Its origin is the
+     Q tank's phase, which follows the injected I tank through the coupling: the I-to-Q
+     phase relaxes after the step with a time constant near the part's (iq_relax_tau, the
+     same run), while the I tank's amplitude hardly moves (amp_relax_tau: under 1 mV at tt);
+     the coupled tanks' time constant is set, as the envelope's (the amplitude step of run 1),
+     by the tanks' bandwidth and the cores' excess gain, so the two lie close. It is slower
+     than Adler's pole at tt and fast, and may be faster at slow;
   4. .noise at 16 bias points of the cycle (the last cycle before the kicks), each device's
-     Norton current at the I and the Q port (benches/model_decks.py, noise_deck);
-  5. the model: phase noise by source (model/phasenoise.py, P1), locked (P2) at the largest
-     residual detuning that band search leaves (one bank step: dlf_bank keeps the highest
-     code still early), through the locked dynamics' transfer: the two real poles of
-     model/adler.py (A4) fitted to the model's own answer to a small step there (Adler's
-     stiffness with the fitted slow part; locked_dynamics), and the added jitter (P3).
-     Adler's single corner and the jitter it would give are printed beside it as a comment.
+     Norton current at the I and the Q port, at each point an AC run of a current into icore
+     (the sign of each port's answer), and at the first point the injection DAC's sink
+     current and its noise (benches/model_decks.py, noise_deck);
+  5. the model: phase noise by source (model/phasenoise.py, P1), the tail DAC's and the
+     bias's devices with their I and Q parts summed with their signs (P1c: both tanks' tails
+     hang on the DAC's node icore, so the two ports' parts are one source's), locked (P2) at
+     the largest residual detuning that band search leaves (one bank step: dlf_bank keeps the
+     highest code still early) through the model's own transfer (model/adler.py, A5: Adler's
+     pole with the fitted lock range and the quadrature part; locked_dynamics), plus the
+     injection DAC's noise through the lock range (P4: low-passed, at that detuning; with the
+     clock at its common mode in .noise the balanced pair carries none of it to the tank),
+     and the added jitter (P3), with each source group's share. Adler's single corner and the
+     jitter it would give are printed beside it as a comment.
 The Q port's sensitivity is the I port's a quarter cycle later (the oscillator maps onto
-itself with I -> Q, Q -> -I); the noise of the two ports is taken uncorrelated. The locked
-noise takes the sources of the free-running cycle (the clock at its common mode).
+itself with I -> Q, Q -> -I); the noise of the two ports is taken uncorrelated for every
+device but the tail DAC's and the bias's (whose other paths, to the buffers, detectors and
+the injection DAC's mirror, are taken as that one). The locked noise takes the sources of the
+free-running cycle (the clock at its common mode).
 Parameters of the plant (model/params.py) go to $SIGNOFF_DIR/params/CORNER.toml, and with
 --write-params to model/params/CORNER.toml (the committed files); --plot writes the phase
 noise plot. Exits non-zero, with no figure, when a simulation fails, a figure can't be
@@ -115,13 +134,19 @@ N_BIAS = 16
 F1, F2 = 1e4, 1e8        # the specification's integration range
 F_WHITE = 1e9            # white reference of the low-band noise
 # The block deck's lock-step run steps the incoming clock by FIT_STEP bank steps: the lock
-# range, psi0 and the slow part are fitted to it. The compare bench judges the model on
-# JUDGE_STEP bank steps (the other sign), a stimulus the model was not fitted to.
+# range, psi0 and the quadrature part are fitted to it. The compare bench judges the model on a
+# phase step of the incoming clock by JUDGE_PHASE_DEG, its phase advanced within one period
+# of 7.0 GHz (JUDGE_RAMP), a stimulus the model was not fitted to (compare.py's text says why
+# it tests the model).
 FIT_STEP = -0.5
-JUDGE_STEP = +0.5
+JUDGE_PHASE_DEG = 90.0
+JUDGE_RAMP = 1.0 / 7.0e9
 
 # source groups for the phase-noise plot: (label, instance paths below the deck's top, each
 # matched as a whole name or a name prefix ending in '*')
+# the devices whose I and Q parts are one source's (both tanks' tails on the DAC's node icore)
+CORRELATED = ("xtdac", "xbias")
+LOCK_RANGE_GROUP = "injection DAC: lock range"
 GROUPS = [
     ("cross-coupled pairs", ("xosc.xmi1", "xosc.xmi2", "xosc.xmq1", "xosc.xmq2")),
     ("core tails", ("xosc.xmti", "xosc.xmtq")),
@@ -131,8 +156,7 @@ GROUPS = [
     ("coils", ("xli", "xlq")),
     ("banks", ("xbi", "xbq")),
     ("wires", ("xwip", "xwin", "xwqp", "xwqn")),
-    ("tail DAC", ("xtdac",)),
-    ("bias", ("xbias",)),
+    ("tail DAC and bias (I and Q correlated)", ("xtdac", "xbias")),
     ("injection pair, its dummy and DAC", ("xinj", "xinjq", "xidac")),
     ("buffers, divider and peak detectors", ("xcbi", "xcbq", "xcdiv", "xmbi", "xmbq", "xpki",
                                             "xpkq")),
@@ -218,14 +242,15 @@ def window_frequency(t, v, what: str) -> float:
 
 def free_run(workdir: Path, code: int, amp_code: int, amp_step: bool, amp_guess: float) -> dict:
     """A free-running run at bank code `code` and amplitude code amp_code (injection gated, the
-    clock at its common mode), the hold nodes started for each side's amplitude amp_guess;
+    clock running at 7.0 GHz from time 0 as the bank bench's free-running runs feed it:
+    model_decks.sine_clock_lines), the hold nodes started for each side's amplitude amp_guess;
     with amp_step, the amplitude code then steps to amp_step_code(amp_code) for T_AMP_STEP."""
     run_dir = workdir / f"free_{code:02d}"
     t_stop = T_FREE + (T_AMP_STEP if amp_step else 0.0)
     saves = ("v(i_p)", "v(i_n)", "v(pki)", "v(vref_pk)")
     pk0 = pk_start(amp_guess)
     deck = md.osc_deck(run_dir, t_stop=t_stop, saves=saves, bank_code=code, amp_code=amp_code,
-                       inj_code=INJ_CODE, inj_en=0, extra=START_KICK,
+                       inj_code=INJ_CODE, inj_en=0, extra=START_KICK, t_clock="sines",
                        amp_steps=[(T_FREE, amp_step_code(amp_code))] if amp_step else (),
                        ic={"pki": pk0, "pkq": pk0})
     spice.run(deck, run_dir, "free")
@@ -305,7 +330,8 @@ def main_run(workdir: Path, code: int, amp_code: int, f_est: float, amp_guess: f
 
 def free_on_run(workdir: Path, code: int, amp_code: int, amp_guess: float) -> float:
     """Free-running frequency with injection enabled, the clock at its common mode (T_FREE,
-    the hold nodes started at amp_guess as in free_run)."""
+    the hold nodes started at amp_guess as in free_run): the kick run's frequency, for the
+    compare bench, which needs no ISF (a running clock would lock the oscillator)."""
     run_dir = workdir / f"free_on_{code:02d}"
     saves = ("v(i_p)", "v(i_n)")
     pk0 = pk_start(amp_guess)
@@ -353,12 +379,65 @@ def analyse_lock_step(w: dict, f0: float, f1: float) -> dict:
         raise measure.MeasureError(f"the oscillator has {amp:.3f} V before the step: it did not "
                                    f"start from the injected clock")
     fig = step_figures(ti, psi, T_STEP, WINDOW)
+    fig["amp_relax_tau_s"] = amp_relax_tau(t, vi, T_STEP, WINDOW)
     tq = measure.crossings(t, vq)
+    fig["iq_relax_tau_s"], fig["iq_change_deg"] = iq_relax_tau(ti, tq, T_STEP, WINDOW)
     fig["q_before_deg"] = iq_lead_deg(ti, tq, T_STEP - WINDOW, T_STEP) - 90.0
     fig["q_after_deg"] = iq_lead_deg(ti, tq, t[-1] - WINDOW, t[-1]) - 90.0
     fig["amp"] = amp
     fig.update(f0=f0, f1=f1, t=ti, psi=psi)
     return fig
+
+
+def amp_relax_tau(t, v, t_step: float, window: float) -> float | None:
+    """The locked amplitude's time constant after the clock's step (relax_time on the cycle
+    amplitudes, from the mean over the window before the step to the mean over the last
+    window); None when the amplitude moves by less than 1 mV or does not settle."""
+    amp, tm = cycle_amp(t, v)
+    pre = (tm >= t_step - window) & (tm < t_step)
+    post = tm >= tm[-1] - window
+    if np.count_nonzero(pre) < 3 or np.count_nonzero(post) < 3:
+        return None
+    try:
+        return relax_time(tm, amp, t_step, float(amp[pre].mean()), float(amp[post].mean()))
+    except measure.MeasureError:
+        return None
+
+
+def iq_relax_tau(ti, tq, t_step: float, window: float) -> tuple[float | None, float]:
+    """The I-to-Q phase's time constant after the clock's step (relax_time on the lead of Q's
+    crossing after each I crossing, from its mean over the window before the step to its
+    mean over the last window) and its change (degrees); None when it changes by less than
+    0.2 degree or does not settle."""
+    ti = np.asarray(ti, dtype=float)
+    tq = np.asarray(tq, dtype=float)
+    x = ti[:-1]
+    j = np.searchsorted(tq, x)
+    ok = j < tq.size
+    x, j = x[ok], j[ok]
+    lead = 360.0 * (tq[j] - x) / np.diff(ti)[:x.size]
+    pre = (x >= t_step - window) & (x < t_step)
+    post = x >= x[-1] - window
+    if np.count_nonzero(pre) < 3 or np.count_nonzero(post) < 3:
+        raise measure.MeasureError("too few I and Q crossings about the step")
+    l0, l1 = float(lead[pre].mean()), float(lead[post].mean())
+    if abs(l1 - l0) < 0.2:
+        return None, l1 - l0
+    try:
+        return relax_time(x, lead, t_step, l0, l1), l1 - l0
+    except measure.MeasureError:
+        return None, l1 - l0
+
+
+def osc_phase_unstepped(t, v_osc, f_ref: float):
+    """The oscillator's phase (rad, unwrapped) at each of its rising crossings against the
+    clock's time base before any step (rising crossings at whole periods of f_ref from 0, as
+    model_decks.clock_edges starts the clock), and those crossing times: a phase step of the
+    clock then shows as the oscillator's own phase change."""
+    ti = measure.crossings(t, v_osc)
+    if ti.size < 8:
+        raise measure.MeasureError("too few oscillator crossings for its phase")
+    return ti, np.unwrap(2 * math.pi * np.mod(-f_ref * ti, 1.0))
 
 
 def step_figures(t, psi, t_step: float, window: float) -> dict:
@@ -446,13 +525,20 @@ def noise_run(workdir: Path, code: int, amp_code: int, bias_points: list[dict], 
 
 
 def read_noise_run(run_dir: Path, n_bias: int) -> dict:
-    """The noise run's outputs: each bias point's and port's device noise, low band and at f0."""
+    """The noise run's outputs: each bias point's and port's device noise, low band and at f0;
+    under "signs" each point's signs of the I and Q ports' answers to a current into icore;
+    under "tail" the injection DAC's sink current (A) and its noise (frequencies, A/rtHz, the
+    total of every device)."""
     out = {}
     for k in range(n_bias):
         for port in ("i", "q"):
             f_lf, lf = md.read_noise(run_dir / f"nz_{k}_{port}_lf.txt")
             f_w, wf = md.read_noise(run_dir / f"nz_{k}_{port}_f0.txt")
             out[(k, port)] = (f_lf, lf, wf)
+    g = np.array([md.read_ac_signs(run_dir / f"ac_{k}.txt") for k in range(n_bias)])
+    out["signs"] = np.sign(g)
+    f_t, tail = md.read_noise(run_dir / "nz_0_t_lf.txt")
+    out["tail"] = dict(i_dc=md.read_tail_dc(run_dir / "tail_dc.txt"), f=f_t, noise=tail["_total"])
     return out
 
 
@@ -470,14 +556,18 @@ def in_group(device: str, paths) -> bool:
 
 
 def phase_noise(kick: dict, nz: dict, f_grid: np.ndarray) -> dict:
-    """S_phi(f) of each device and each group, free-running (P1)."""
+    """S_phi(f) of each device and each group, free-running: (P1) for each port, the ports
+    added as uncorrelated; the devices of CORRELATED (the tail DAC's, the bias's) by (P1c),
+    their two ports' parts with the signs of nz["signs"]. Under "uncorrelated", the same
+    group's S_phi with its ports added as uncorrelated (P1), for the record."""
     x = kick["bias_x"]
     h = {"i": isf.evaluate(kick["coef"], x), "q": isf.evaluate(kick["coef"], x - math.pi / 2)}
+    signs = {"i": nz["signs"][:, 0], "q": nz["signs"][:, 1]}
     devices = sorted(set(nz[(0, "i")][1]) - {"_total"})
     f_lf = nz[(0, "i")][0]
-    per_dev = {}
+    per_dev, per_dev_unc = {}, {}
     for d in devices:
-        total = np.zeros_like(f_grid)
+        parts = {}
         for port in ("i", "q"):
             sw = np.array([nz[(k, port)][2][d][0] ** 2 for k in range(len(x))])
             s_lf = np.array([nz[(k, port)][1][d] ** 2 for k in range(len(x))])   # (K, M)
@@ -487,8 +577,16 @@ def phase_noise(kick: dict, nz: dict, f_grid: np.ndarray) -> dict:
             fl_grid = np.exp(np.array([np.interp(np.log(f_grid), np.log(f_lf),
                                                  np.log(np.maximum(row, 1e-60))) for row in fl]))
             fl_grid[:, f_grid >= f_lf[-1]] = 0.0
-            total += phasenoise.source_phase_psd(h[port], sw, f_grid, fl_grid)
-        per_dev[d] = total
+            parts[port] = (sw, fl_grid)
+        unc = sum(phasenoise.source_phase_psd(h[pt], parts[pt][0], f_grid, parts[pt][1])
+                  for pt in ("i", "q"))
+        if in_group(d, CORRELATED):
+            per_dev_unc[d] = unc
+            per_dev[d] = phasenoise.correlated_phase_psd(
+                [h["i"], h["q"]], [signs["i"], signs["q"]], [parts["i"][0], parts["q"][0]],
+                f_grid, [parts["i"][1], parts["q"][1]])
+        else:
+            per_dev[d] = unc
     groups, grouped = {}, set()
     for label, paths in GROUPS:
         sel = [d for d in devices if in_group(d, paths)]
@@ -496,7 +594,40 @@ def phase_noise(kick: dict, nz: dict, f_grid: np.ndarray) -> dict:
         groups[label] = sum((per_dev[d] for d in sel), np.zeros_like(f_grid))
     groups["other"] = sum((per_dev[d] for d in devices if d not in grouped), np.zeros_like(f_grid))
     total = sum(per_dev.values())
-    return dict(per_dev=per_dev, groups=groups, total=total)
+    corr = sum((per_dev[d] for d in per_dev_unc), np.zeros_like(f_grid))
+    unc = sum(per_dev_unc.values(), np.zeros_like(f_grid))
+    return dict(per_dev=per_dev, groups=groups, total=total, correlated=corr, uncorrelated=unc)
+
+
+def inj_slope(i1: list[float], codes: list[int]) -> float:
+    """k = d ln I1 / d ln I_dac of the injection pair's first harmonic at the code in use, from
+    its figures at codes 16 and 63 (the DAC's current is proportional to its code): the
+    lock range's relative change for a relative change of the DAC's current."""
+    c = dict(zip(codes, i1))
+    if not (c.get(16, 0) > 0 and c.get(63, 0) > 0):
+        raise measure.MeasureError("the injection pair's first harmonic at codes 16 and 63 is missing")
+    return math.log(c[63] / c[16]) / math.log(63 / 16)
+
+
+def lock_range_noise(nz: dict, f_grid, k_inj: float, ld: dict) -> np.ndarray:
+    """(P4): the locked phase noise of the injection DAC's current noise (relative to its
+    sink current) through the lock range, at the locked dynamics' detuning."""
+    tail = nz["tail"]
+    s_rel = (np.exp(np.interp(np.log(f_grid), np.log(tail["f"]), np.log(tail["noise"] ** 2)))
+             / tail["i_dc"] ** 2)
+    return phasenoise.lock_range_psd(f_grid, s_rel, k_inj, 2 * math.pi * ld["detune_hz"],
+                                     ld["q"], ld["frac"], ld["tau_s"])
+
+
+def shares(f_grid, parts: dict, f0: float) -> dict:
+    """Each part's jitter alone (ps) and its share (%) of the total's variance: parts are
+    locked phase-noise densities that add up to the total."""
+    var = {k: phasenoise.integrate_log(f_grid, v, F1, F2) for k, v in parts.items() if np.all(v > 0)}
+    tot = sum(var.values())
+    if not tot > 0:
+        raise phasenoise.PhaseNoiseError("no noise to share")
+    return {k: dict(ps=math.sqrt(v) / (2 * math.pi * f0) * 1e12, share_pct=100 * v / tot)
+            for k, v in var.items()}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -614,7 +745,7 @@ def model_codes(workdir: Path, amp_step: bool) -> dict:
 def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
     """On model_codes' out: the frequency with injection on (with with_kicks from the kick
     run, which also gives the ISF; else a free run with injection on) and the lock-step run
-    (the fit's stimulus, FIT_STEP) with its Adler fit and slow part, the two runs side by side
+    (the fit's stimulus, FIT_STEP) with its Adler fit and quadrature part, the two runs side by side
     (one ngspice process each). out["lk"] is None, with the reason in out["lk_error"], when
     the block deck shows no lock."""
     code, a_code, free, step = out["code"], out["amp"]["code"], out["free"], out["step"]
@@ -653,8 +784,15 @@ def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
         f"locked at {math.degrees(lk['before']):.2f} deg, {math.degrees(lk['shift_rad']):.2f} "
         f"deg after {FIT_STEP * step / 1e6:+.2f} MHz (the fit's stimulus), settled in "
         f"{lk['t_settle_s'] * 1e9:.2f} ns (Adler alone {lk['settle_adler_s'] * 1e9:.2f} ns; with "
-        f"a slow part of {lk['slow_frac']:.3f} at {lk['slow_tau_s'] * 1e9:.2f} ns: "
-        f"{lk['settle_model_s'] * 1e9:.2f} ns); lock range {lk['lock_range_hz'] / 1e6:.2f} MHz")
+        f"a quadrature part of {lk['quad_frac']:.3f} at {lk['quad_tau_s'] * 1e9:.2f} ns: "
+        f"{lk['settle_model_s'] * 1e9:.2f} ns); lock range {lk['lock_range_hz'] / 1e6:.2f} MHz; "
+        f"the locked amplitude relaxes in "
+        + ("(under 1 mV of change)" if lk["amp_relax_tau_s"] is None
+           else f"{lk['amp_relax_tau_s'] * 1e9:.2f} ns")
+        + f", the I-to-Q phase moves {lk['iq_change_deg']:+.2f} deg, in "
+        + ("(too little to time)" if lk["iq_relax_tau_s"] is None
+           else f"{lk['iq_relax_tau_s'] * 1e9:.2f} ns")
+        + f"; Adler's pole after the step {1e9 / lk['q_fit']:.2f} ns")
     return out
 
 
@@ -662,9 +800,10 @@ def fit_lock(lk: dict, f_on: float) -> dict:
     """The model's locked dynamics fitted to a lock-step run (analyse_lock_step's lk, the
     clock from lk["f0"] to lk["f1"]) with the free-running frequency f_on (injection on):
     Adler's lock range and psi0 from the two locked phases (adler.fit_two_locks), then the
-    slow part of the response after the step, which Adler's equation has no state for
-    (adler.fit_slow_part). Adds them to lk, with the fit's own settling (predicted_step on the
-    same stimulus) and Adler's alone; AdlerError when the phases are not those of a lock."""
+    quadrature part of the response after the step, which Adler's equation has no state for
+    (adler.fit_quadrature_part). Adds them to lk, with the fit's own settling (predicted_step
+    on the same stimulus), Adler's alone and Adler's pole after the step (q_fit, 1/s);
+    AdlerError when the phases are not those of a lock."""
     f0, f1 = lk["f0"], lk["f1"]
     slip = lambda f: 2 * math.pi * (f_on - f) / f  # noqa: E731
     amp, psi0 = adler.fit_two_locks(lk["before"], lk["after"], slip(f0), slip(f1))
@@ -674,8 +813,8 @@ def fit_lock(lk: dict, f_on: float) -> dict:
     ts = lk["t"][sel] - T_STEP
     y = (lk["psi"][sel] - lk["before"]) / lk["shift_rad"]
     y_fast = adler.normalized_response(ts, dw0, dw1, lk["wl"])
-    frac, tau, rms = adler.fit_slow_part(ts, y, y_fast)
-    lk.update(slow_frac=frac, slow_tau_s=tau, slow_rms=rms)
+    frac, tau, rms = adler.fit_quadrature_part(ts, y, y_fast)
+    lk.update(quad_frac=frac, quad_tau_s=tau, quad_rms=rms, q_fit=adler.locking_rate(dw1, lk["wl"]))
     lk["settle_adler_s"] = adler.step_response(dw0, dw1, lk["wl"])["t_settle_s"]
     lk["settle_model_s"] = predicted_step(f_on, f0, f1, lk)["t_settle_s"]
     return lk
@@ -684,19 +823,36 @@ def fit_lock(lk: dict, f_on: float) -> dict:
 def predicted_step(f_on: float, f0: float, f1: float, lk: dict) -> dict:
     """The model's locked phase against a step of the incoming clock from f0 to f1 at
     T_STEP, once a cycle of f1 up to T_STEP + T_AFTER: Adler's equation with the fitted lock
-    range (its settled shift), its response with the slow part of lk, measured as the runs
-    are (step_figures)."""
+    range (its settled shift), its response with the quadrature part of lk, measured as the
+    runs are (step_figures)."""
     dw0, dw1 = 2 * math.pi * (f_on - f0), 2 * math.pi * (f_on - f1)
     shift = adler.step_response(dw0, dw1, lk["wl"])["shift_rad"]
     t = np.arange(0.0, T_STEP + T_AFTER, 1.0 / f1)
-    y = adler.with_slow_part(adler.normalized_response(t - T_STEP, dw0, dw1, lk["wl"]),
-                             t - T_STEP, lk["slow_frac"], lk["slow_tau_s"])
+    y = adler.with_quadrature_part(adler.normalized_response(t - T_STEP, dw0, dw1, lk["wl"]),
+                                  t - T_STEP, lk["quad_frac"], lk["quad_tau_s"])
     return step_figures(t, shift * y, T_STEP, WINDOW)
 
 
-def plot(path: Path, f, pn: dict, xfer, f_corner: float, title: str) -> None:
+def predicted_phase_step(f_on: float, f_ref: float, dphi: float, t_ramp: float, lk: dict,
+                         t_end: float = T_STEP + T_AFTER) -> dict:
+    """The model's answer to a phase step of the incoming clock (at f_ref, its phase advanced
+    by dphi rad within t_ramp from T_STEP): the oscillator's own phase against the clock's
+    time base before the step, once a cycle of f_ref up to t_end: Adler's equation with the
+    fitted lock range (adler.phase_step_response) for the part 1 - a, the quadrature part of lk
+    for a (with_quadrature_part on the normalised response, as the fit's), measured as the
+    runs are (step_figures on the oscillator's phase)."""
+    dw = 2 * math.pi * (f_on - f_ref)
+    r = adler.phase_step_response(dw, lk["wl"], dphi, t_ramp, t_end - T_STEP)
+    t = np.arange(0.0, t_end, 1.0 / f_ref)
+    y_fast = np.where(t < T_STEP, 0.0, np.interp(t - T_STEP, r["t"], r["osc"] / dphi))
+    y = adler.with_quadrature_part(y_fast, t - T_STEP, lk["quad_frac"], lk["quad_tau_s"])
+    return step_figures(t, dphi * y, T_STEP, WINDOW)
+
+
+def plot(path: Path, f, pn: dict, xfer, f_corner: float, title: str, lr=None) -> None:
     """Phase noise by source, free-running and locked (the free-running noise times xfer,
-    the locked dynamics' transfer (P2) on f)."""
+    the locked dynamics' transfer (P2) on f, and lr, the injection DAC's noise through the
+    lock range (P4), on the locked side)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -709,6 +865,9 @@ def plot(path: Path, f, pn: dict, xfer, f_corner: float, title: str) -> None:
             s2 = s if filt is None else s * filt
             a.semilogx(f, 10 * np.log10(s2 / 2), lw=1, label=label)
         tot = pn["total"] if filt is None else pn["total"] * filt
+        if filt is not None and lr is not None:
+            a.semilogx(f, 10 * np.log10(lr / 2), lw=1, ls="--", label=LOCK_RANGE_GROUP)
+            tot = tot + lr
         a.semilogx(f, 10 * np.log10(tot / 2), "k", lw=2, label="total")
         a.set_title(name + ("" if filt is None else f" (corner {f_corner / 1e6:.0f} MHz)"), fontsize=9)
         a.set_xlabel("offset (Hz)")
@@ -736,8 +895,8 @@ def transfer_plot(folders, png: str, run_name: str | None = None) -> int:
             s = json.loads((Path(folder) / "model_summary.json").read_text())
             ld = s["lock_dyn"]
             col = f"C{k}"
-            x2 = phasenoise.two_pole_transfer(f, ld["q"], ld["p1"], ld["p2"])
-            x1 = phasenoise.two_pole_transfer(f, ld["q"], ld["q"], ld["q"])
+            x2 = phasenoise.parts_transfer(f, ld["q"], ld["frac"], ld["tau_s"])
+            x1 = phasenoise.parts_transfer(f, ld["q"], 0.0, 1.0 / ld["q"])
             ax.semilogx(f, 10 * np.log10(x2), col, lw=2,
                         label=f"{s['corner']}: fitted dynamics, added jitter {s['added_jitter_ps']:.4g} ps")
             ax.semilogx(f, 10 * np.log10(x1), col, ls="--", lw=1,
@@ -785,14 +944,16 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         w.update(kicks=kicks, t_clock=T_WARM + N_KICK * SEG * period + 10 * period)
         kick = analyse_kicks(w)
         nz = read_noise_run(folder / "noise", N_BIAS)
-    except (OSError, KeyError, ValueError, measure.MeasureError, isf.ISFError) as exc:
+    except (OSError, KeyError, ValueError, measure.MeasureError, isf.ISFError,
+            spice.SimulationError) as exc:
         log(f"model: can't replot {folder}: {exc}")
         return 1
     f_grid = np.logspace(math.log10(F1), math.log10(F2), 41)
     pn = phase_noise(kick, nz, f_grid)
     jit_free = phasenoise.jitter_s(f_grid, pn["total"], 7.0e9) * 1e12
-    xfer = phasenoise.two_pole_transfer(f_grid, ld["q"], ld["p1"], ld["p2"])
-    jit = phasenoise.jitter_s(f_grid, pn["total"] * xfer, 7.0e9) * 1e12
+    xfer = phasenoise.parts_transfer(f_grid, ld["q"], ld["frac"], ld["tau_s"])
+    lr = lock_range_noise(nz, f_grid, s["inj_k"], ld)
+    jit = phasenoise.jitter_s(f_grid, pn["total"] * xfer + lr, 7.0e9) * 1e12
     if (abs(jit_free - s["jitter_free_ps"]) > 1e-6 * s["jitter_free_ps"]
             or abs(jit - s["added_jitter_ps"]) > 1e-6 * s["added_jitter_ps"]):
         log(f"model: {folder}: the outputs give {jit_free:.6g} / {jit:.6g} ps, the summary "
@@ -800,7 +961,7 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         return 1
     source = spice.run_source(folder, s.get("source"))
     run = f"{run_name + ', ' if run_name else ''}run folder {folder.parent.name}/{folder.name}"
-    plot(Path(png), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(s["corner"], source, run))
+    plot(Path(png), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(s["corner"], source, run), lr)
     log(f"model: replotted {folder}: free-running jitter {jit_free:.4g} ps, added {jit:.4g} ps, "
         f"as its summary")
     return 0
@@ -874,8 +1035,15 @@ def main(argv=None) -> int:
                    psi0_rad=lk["psi0"], locked_shift_deg=math.degrees(lk["shift_rad"]),
                    locked_settle_ns=lk["t_settle_s"] * 1e9,
                    adler_settle_ns=lk["settle_adler_s"] * 1e9,
-                   model_settle_ns=lk["settle_model_s"] * 1e9, slow_frac=lk["slow_frac"],
-                   slow_tau_ns=lk["slow_tau_s"] * 1e9, locked_amp_v=lk["amp"],
+                   model_settle_ns=lk["settle_model_s"] * 1e9, quad_part_frac=lk["quad_frac"],
+                   quad_part_tau_ns=lk["quad_tau_s"] * 1e9,
+                   adler_pole_fit_ns=1e9 / lk["q_fit"],
+                   locked_amp_relax_ns=(None if lk["amp_relax_tau_s"] is None
+                                        else lk["amp_relax_tau_s"] * 1e9),
+                   iq_relax_ns=(None if lk["iq_relax_tau_s"] is None
+                                else lk["iq_relax_tau_s"] * 1e9),
+                   iq_change_deg=lk["iq_change_deg"],
+                   envelope_tau_ns=mi["free"][24]["tau_s"] * 1e9, locked_amp_v=lk["amp"],
                    quadrature_locked_deg=[lk["q_before_deg"], lk["q_after_deg"]],
                    isf_rms=isf.rms(kick["coef"]), isf_coef=list(kick["coef"]), amp_v=kick["amp"],
                    iq_deg_free=kick["iq_deg"], jitter_free_ps=jit_free * 1e12,
@@ -888,30 +1056,50 @@ def main(argv=None) -> int:
         (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
         log(f"model: FAILED: {exc}: no added jitter to measure")
         return 1
-    xfer = phasenoise.two_pole_transfer(f_grid, ld["q"], ld["p1"], ld["p2"])
-    jit = phasenoise.jitter_s(f_grid, pn["total"] * xfer, 7.0e9)
-    jit_adler = phasenoise.jitter_s(f_grid, phasenoise.locked(pn["total"], f_grid, ld["f_p_adler_hz"]),
+    xfer = phasenoise.parts_transfer(f_grid, ld["q"], ld["frac"], ld["tau_s"])
+    try:
+        k_inj = inj_slope(params["injection"]["i1_a"], params["injection"]["codes"])
+        lr = lock_range_noise(nz, f_grid, k_inj, ld)
+    except (measure.MeasureError, phasenoise.PhaseNoiseError) as exc:
+        summary["added_jitter_ps"] = None
+        (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
+        log(f"model: FAILED: the injection DAC's noise: {exc}: no added jitter to measure")
+        return 1
+    locked_total = pn["total"] * xfer + lr
+    jit = phasenoise.jitter_s(f_grid, locked_total, 7.0e9)
+    jit_adler = phasenoise.jitter_s(f_grid, phasenoise.locked(pn["total"], f_grid, ld["f_p_adler_hz"]) + lr,
                                     7.0e9)
-    by_group = {k: phasenoise.jitter_s(f_grid, v * xfer, 7.0e9) * 1e12
-                for k, v in pn["groups"].items() if np.all(v > 0)}
+    parts = {k: v * xfer for k, v in pn["groups"].items()}
+    parts[LOCK_RANGE_GROUP] = lr
+    by_group = shares(f_grid, parts, 7.0e9)
+    unc_ps = phasenoise.jitter_s(f_grid, (pn["total"] - pn["correlated"] + pn["uncorrelated"]) * xfer
+                                 + lr, 7.0e9) * 1e12
     summary.update(lock_dyn=ld, f_p_hz=ld["f_corner_hz"], added_jitter_ps=jit * 1e12,
-                   added_jitter_adler_ps=jit_adler * 1e12, jitter_by_group_ps=by_group,
+                   added_jitter_adler_ps=jit_adler * 1e12, jitter_by_group=by_group,
+                   added_jitter_tail_uncorrelated_ps=unc_ps,
+                   inj_tail_a=nz["tail"]["i_dc"], inj_k=k_inj,
                    l_free_1mhz_dbc=float(10 * np.log10(np.interp(1e6, f_grid, pn["total"]) / 2)))
     (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     if args.plot:
         plot(Path(args.plot), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(
             c["name"], spice.netlist_source(spice.netlist_path(workdir)),
-            f"{args.run_name + ', ' if args.run_name else ''}run folder {workdir.name}"))
+            f"{args.run_name + ', ' if args.run_name else ''}run folder {workdir.name}"), lr)
     print(f"# corner {c['name']}: amplitude code {a_code} (the amplitude loop's, lean deck: "
           f"{mi['amp']['runs']} runs, {mi['amp']['core_s'] / 60:.2f} core-minutes), band-search "
           f"code {code}, lock range {lk['lock_range_hz'] / 1e6:.1f} MHz (fitted to a step of "
           f"{FIT_STEP * step / 1e6:+.2f} MHz), step {step / 1e6:.2f} MHz")
-    print(f"# locked dynamics at one step of detuning: poles {ld['p1'] / 2e6 / math.pi:.1f} and "
-          f"{ld['p2'] / 2e6 / math.pi:.1f} MHz, corner {ld['f_corner_hz'] / 1e6:.1f} MHz (Adler "
-          f"alone {ld['f_p_adler_hz'] / 1e6:.1f} MHz: added jitter {jit_adler * 1e12:.4g} ps); "
-          f"free-running jitter (10 kHz-100 MHz) {jit_free * 1e12:.3f} ps; estimate from device "
-          f"noise (model)")
+    print(f"# locked dynamics at one step of detuning: Adler's pole {ld['q'] / 2e6 / math.pi:.1f} MHz "
+          f"(weight {1 - ld['frac']:.3f}), the quadrature part's {ld['f_quad_hz'] / 1e6:.1f} MHz "
+          f"({ld['tau_s'] * 1e9:.2f} ns, weight {ld['frac']:.3f}), corner {ld['f_corner_hz'] / 1e6:.1f} "
+          f"MHz (Adler alone {ld['f_p_adler_hz'] / 1e6:.1f} MHz: added jitter {jit_adler * 1e12:.4g} "
+          f"ps); free-running jitter (10 kHz-100 MHz) {jit_free * 1e12:.3f} ps; estimate from "
+          f"device noise (model)")
+    for name, g in sorted(by_group.items(), key=lambda kv: -kv[1]["share_pct"]):
+        print(f"# share of the added jitter: {name}: {g['ps']:.4g} ps alone, {g['share_pct']:.3g} % "
+              f"of its variance")
+    print(f"# the tail DAC and bias with their I and Q parts added as uncorrelated (as before): "
+          f"added jitter {unc_ps:.4g} ps")
     print(f"added_jitter_ps = {jit * 1e12:.4g}")
     return 0
 
@@ -919,9 +1107,9 @@ def main(argv=None) -> int:
 def locked_dynamics(lk: dict, detune_hz: float) -> dict:
     """The locked dynamics at a residual detuning of detune_hz (one bank step, the largest that
     band search leaves: dlf_bank keeps the highest code still early): the stiffness q of
-    Adler's equation with the fitted lock range (A3), the model's normalised answer to a small
-    step there (Adler's single pole at q with lk's slow part, adler.with_slow_part) and the two
-    poles of (A4) fitted to it (adler.two_pole_fit), the locking corner of (P2) and Adler's own
+    Adler's equation with the fitted lock range (A3) and the quadrature part of lk (weight and
+    time constant), the model's transfer (model/adler.py, A5; no pole is fitted here), its
+    locking corner (half its value far above the poles), that far value, and Adler's own
     f_p. AdlerError when the detuning reaches half the lock range (no lock)."""
     dw = 2 * math.pi * detune_hz
     if dw >= lk["wl"]:
@@ -929,11 +1117,10 @@ def locked_dynamics(lk: dict, detune_hz: float) -> dict:
                                f"range ({lk['lock_range_hz'] / 2e6:.2f} MHz): the oscillator would "
                                f"not lock after band search")
     q = adler.locking_rate(dw, lk["wl"])
-    t = np.arange(0.0, T_AFTER, 1.0 / 7.0e9)
-    y = adler.with_slow_part(1.0 - np.exp(-q * t), t, lk["slow_frac"], lk["slow_tau_s"])
-    p1, p2, rms = adler.two_pole_fit(t, y, q)
-    return dict(detune_hz=detune_hz, q=q, p1=p1, p2=p2, fit_rms=rms,
-                f_corner_hz=phasenoise.corner_hz(q, p1, p2), f_p_adler_hz=q / (2 * math.pi))
+    frac, tau = lk["quad_frac"], lk["quad_tau_s"]
+    return dict(detune_hz=detune_hz, q=q, frac=frac, tau_s=tau,
+                f_quad_hz=1 / (2 * math.pi * tau), high_limit=phasenoise.high_limit(q, frac, tau),
+                f_corner_hz=phasenoise.corner_hz(q, frac, tau), f_p_adler_hz=q / (2 * math.pi))
 
 
 if __name__ == "__main__":

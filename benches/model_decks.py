@@ -24,6 +24,7 @@ gains a port (a bias output) still fits: a port with no net of the deck gets a n
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -109,13 +110,28 @@ def clock_pwl(segments, t_on: float, t_stop: float) -> tuple[str, str, list[floa
     return text(clean), text(pts_n), cross
 
 
+def sine_clock_lines(f: float = F_REF) -> list[str]:
+    """The incoming clock at f as the bank bench's free-running runs feed it
+    (benches/bank.py, clock_sines: the specification's trapezoid to its 5th harmonic, 24.5 ps
+    20-80 % edges, no corners and so no breakpoints), each side a series string of SIN
+    sources from ground to src_p / src_n (the 50 ohm are the deck's)."""
+    import bank as bank_bench
+    # bank.clock_lines less its 50 ohm (rsrc_p, rsrc_n), which osc_lines and loop.deck add
+    lines = [ln for ln in bank_bench.clock_lines(f) if not ln.lower().startswith("rsrc_")]
+    if len(lines) != 2 * len(bank_bench.CLOCK_HARMONICS):
+        raise spice.SimulationError(f"the bank bench's clock gave {len(lines)} source lines")
+    return lines
+
+
 def osc_lines(workdir: Path, *, bank_code: int, amp_code: int, inj_code: int, inj_en: int,
-              t_stop: float, segments=((0.0, F_REF),), t_clock: float | None = None,
-              amp_steps=(), extra: str = "") -> list[str]:
+              t_stop: float, segments=((0.0, F_REF),), t_clock: float | str | None = None,
+              amp_steps=(), extra: str = "", inj_tail_probe: bool = False) -> list[str]:
     """The oscillator deck's circuit lines (see the module's text). t_clock: when the clock
-    starts (None: it stays at its common mode). amp_steps: [(t, code)]: the amplitude code's
+    starts (None: it stays at its common mode; "sines": sine_clock_lines at F_REF from time
+    0, for the free-running runs, injection gated, as the bank bench's). amp_steps: [(t, code)]: the amplitude code's
     bits switch to another code at t through 20 ps ramps (the bits are then PWL sources at
-    the rails)."""
+    the rails). inj_tail_probe: the injection DAC's tail reaches the pair through a 0 V
+    source vmt (its current i(vmt), the DAC's sink current, for the noise deck)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     hdr = spice.header_path(workdir)
@@ -193,11 +209,15 @@ def osc_lines(workdir: Path, *, bank_code: int, amp_code: int, inj_code: int, in
     inst.append(instance(text, "xcdivq", "cml_div2", dict(
         clk_p="cbq_p", clk_n="cbq_n", ibias="ib_cml", vdd="vdd", vss="0")))
     inst.append(instance(text, "xidac", "inj_dac", dict(
-        **{f"g{i}": g_nets[i] for i in range(6)}, en=en, ibias="ib_inj", tail="inj_tail",
-        vdd="vdd", vss="0")))
+        **{f"g{i}": g_nets[i] for i in range(6)}, en=en, ibias="ib_inj",
+        tail="inj_tail_d" if inj_tail_probe else "inj_tail", vdd="vdd", vss="0")))
+    if inj_tail_probe:
+        inst.append("vmt inj_tail inj_tail_d dc 0")
     lines += inst
     if t_clock is None:
         lines += [f"vref_p src_p 0 {V_CM}", f"vref_n src_n 0 {V_CM}"]
+    elif t_clock == "sines":
+        lines += sine_clock_lines()
     else:
         pp, pn, _ = clock_pwl(segments, t_clock, t_stop)
         lines += [f"vref_p src_p 0 pwl({pp})", f"vref_n src_n 0 pwl({pn})"]
@@ -238,11 +258,15 @@ def noise_deck(workdir: Path, bias_points: list[dict], f0: float, low_f=(1e4, 1e
 
     bias_points: one dict a point, node -> voltage, for PORT_NODES and SOFT_NODES. For each
     point the deck runs op, then .noise of the I port's differential Norton current
-    (v(outi) = (i(vhi_p) - i(vhi_n)) / 2 in V per A) from low_f[0] to low_f[1] (a point a
+    (v(outi) = (i(vh_i_p) - i(vh_i_n)) / 2 in V per A) from low_f[0] to low_f[1] (a point a
     decade) and at f0 (two points, so that every analysis makes its two plots, the spectra
     and the integral), then the same for the Q port; each spectrum with every device's
-    contribution goes to nz_<k>_<port>_<band>.txt."""
-    lines = osc_lines(workdir, t_stop=1e-9, **circuit)
+    contribution goes to nz_<k>_<port>_<band>.txt. Then an AC run at AC_F of a 1 A current
+    into icore (the tail DAC's gate node, which both tanks' tails share; the source iacc,
+    0 A outside this run): the two ports' Norton currents, real parts, to ac_<k>.txt.
+    At the first point also: the injection DAC's sink current i(vmt) (nz_0_t_lf.txt, its
+    noise from low_f[0] to low_f[1]; tail_dc.txt, its value)."""
+    lines = osc_lines(workdir, t_stop=1e-9, inj_tail_probe=True, **circuit)
     first = bias_points[0]
     for node in PORT_NODES:
         lines.append(f"vh_{node} {node} 0 dc {first[node]:.6f}")
@@ -251,6 +275,7 @@ def noise_deck(workdir: Path, bias_points: list[dict], f0: float, low_f=(1e4, 1e
         lines += [f"lh_{tag} {node} hs_{tag} {L_HOLD:g}", f"vh_{tag} hs_{tag} 0 dc {first[node]:.6f}"]
     lines += ["hi_p outi mi vh_i_p 0.5", "hi_n mi 0 vh_i_n -0.5",
               "hq_p outq mq vh_q_p 0.5", "hq_n mq 0 vh_q_n -0.5",
+              "ht outt 0 vmt 1", "iacc 0 icore dc 0 ac 0",
               "vdum dum 0 dc 0 ac 1", "rdum dum 0 1k noisy=0",
               ".options reltol=1e-4 abstol=1e-12 vntol=1e-7",
               ".control", "set wr_vecnames", "option numdgt=9"]
@@ -260,14 +285,55 @@ def noise_deck(workdir: Path, bias_points: list[dict], f0: float, low_f=(1e4, 1e
         for node in SOFT_NODES:
             lines.append(f"alter vh_{node.replace('.', '_')} = {bp[node]:.6f}")
         lines.append("op")
-        for port in ("i", "q"):
-            for band, spec in (("lf", f"dec 1 {low_f[0]:g} {low_f[1]:g} 1"),
-                               ("f0", f"lin 2 {f0:.6e} {f0 * 1.0001:.6e} 1")):
+        if k == 0:
+            lines.append("print vmt#branch > tail_dc.txt")
+        ports = ("i", "q", "t") if k == 0 else ("i", "q")
+        for port in ports:
+            bands = (("lf", f"dec 1 {low_f[0]:g} {low_f[1]:g} 1"),
+                     ("f0", f"lin 2 {f0:.6e} {f0 * 1.0001:.6e} 1"))
+            for band, spec in bands[:1] if port == "t" else bands:
                 # the spectra are plot noise1 once the plots before are destroyed
                 lines += [f"noise v(out{port}) vdum {spec}", "setplot noise1",
                           f"wrdata nz_{k}_{port}_{band}.txt all", "destroy all"]
+        lines += ["alter @iacc[acmag]=1", f"ac lin 1 {AC_F:g} {AC_F:g}",
+                  "let gi_ = real(v(outi))", "let gq_ = real(v(outq))",
+                  f"wrdata ac_{k}.txt gi_ gq_", "destroy all", "alter @iacc[acmag]=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+AC_F = 1e5              # Hz: the AC run's frequency (the transfers' sign at low offsets)
+
+
+def read_ac_signs(path: Path) -> tuple[float, float]:
+    """An ac_<k>.txt of noise_deck: the I and Q ports' Norton currents (A per A into icore)."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path}: no AC output")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) != 2 or lines[0] != ["frequency", "gi_", "frequency", "gq_"] or len(lines[1]) != 4:
+        raise spice.SimulationError(f"{path}: not the AC run's two transfers")
+    try:
+        gi, gq = float(lines[1][1]), float(lines[1][3])
+    except ValueError as exc:
+        raise spice.SimulationError(f"{path}: a value does not parse ({exc})") from exc
+    if not (math.isfinite(gi) and math.isfinite(gq)) or gi == 0.0 or gq == 0.0:
+        raise spice.SimulationError(f"{path}: a transfer is zero or not finite")
+    return gi, gq
+
+
+def read_tail_dc(path: Path) -> float:
+    """tail_dc.txt of noise_deck: the injection DAC's sink current (A), which must be positive."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path}: no operating point of the injection tail")
+    m = re.search(r"vmt#branch\s*=\s*([-+0-9.eE]+)", path.read_text())
+    if not m:
+        raise spice.SimulationError(f"{path}: holds no vmt#branch")
+    i = float(m.group(1))
+    if not i > 0:
+        raise spice.SimulationError(f"{path}: the injection DAC sinks {i:.4g} A: not running")
+    return i
 
 
 def read_noise(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:

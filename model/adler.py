@@ -24,22 +24,35 @@ w0 (Pmax - Pmin) / (2 pi N) (eq. 2.3; N = 1 here). With (A1), P(psi) = -(2 pi / 
 sin(psi - psi0) and eq. 2.3 gives 2 w_L. `pdr_from_beat` measures P from the beat of an
 oscillator injected just outside its lock range, where psi runs through every value.
 
-The locked dynamics, linearised (`two_pole_fit`, `two_pole_response`): about a lock, the phase
-error psi answers a detuning d(w) (a change of the incoming frequency, or of the oscillator's
-own: its frequency noise) through G(s) = psi / d(w). Two limits hold whatever states the
-oscillator has beyond Adler's one: the settled answer G(0) = 1 / q, q = w_L cos(psi_lock -
-psi0) of (A3) (the lock's stiffness, which the fit to two locked phases sets), and s G(s) -> 1
-at high frequency (the injection moves the phase no faster than the detuning itself slips
-it). With two real poles p1 >= q >= p2:
+The locked dynamics, linearised (`parts_response`): about a lock, the phase error psi answers
+a detuning d(w) (a change of the incoming frequency, or of the oscillator's own: its frequency
+noise) through G(s) = psi / d(w), whose settled value is G(0) = 1 / q, q = w_L cos(psi_lock -
+psi0) of (A3) (the lock's stiffness, which the fit to two locked phases sets). The model's
+answer to a small step is Adler's pole q for the part 1 - a and the quadrature part a with its
+own time constant tau (`with_quadrature_part`, fitted to the block deck's phase response):
 
-    G(s) = (s + z) / ((s + p1)(s + p2)),   z = p1 p2 / q                         (A4)
+    y(t) = (1 - a) (1 - exp(-q t)) + a (1 - exp(-t / tau))                        (A4)
+    G(s) = (1 - a) / (s + q) + (a / (q tau)) / (s + 1 / tau)                       (A5)
 
-whose answer to a step, divided by its settled value, is
+(a = 0 is Adler's single pole). Both poles are identified: q by the lock range and the
+detuning, 1 / tau by the fit. The quadrature part is the Q tank's phase: injected into the I
+tank alone, the clock pulls I, and Q follows through the coupling with the coupled tanks' own
+time constant (set, as the envelope's, by the tanks' bandwidth and the cores' excess gain;
+hence near the amplitude's); through the coupling Q's lag acts back on I's phase. The I tank's
+amplitude hardly moves in a locked step (under 1 mV at tt). (A5) holds
+over the band the added jitter integrates (to 100 MHz); far above the lock, s G(s) tends to
+(1 - a) + a / (q tau) rather than 1: the fast states that would carry it back to 1 are not
+identified by the runs (a third pole fitted to them once took about 1 % of the weight and
+moved from 1.06 to 4.3 GHz on a 3 % change of its input), so the model has none.
+The oscillator's own phase noise, locked, is its free-running noise times |s G(s)|^2
+(model/phasenoise.py, P2).
 
-    y(t) = 1 - w1 exp(-p1 t) - w2 exp(-p2 t),  w1 = (q - p2)/(p1 - p2),  w2 = 1 - w1   (A5)
-
-(p1 = p2 = q, or w1 = 0, is Adler's single pole). The oscillator's own phase noise, locked,
-is its free-running noise times |s G(s)|^2 (model/phasenoise.py, P2).
+A phase step of the incoming clock (`phase_step_response`): the clock's phase advances by
+dphi within t_ramp (its frequency w_ref + dphi / t_ramp meanwhile); (A1) carries psi from
+psi_lock - dphi back to psi_lock, and the oscillator's own phase, against the clock's time
+base before the step, moves by dphi in all. Far from the lock Adler's restoring term w_L
+sin(psi - psi0) falls below its linear slope (by 36 % at a quarter turn): the step tests the
+sine's curvature and the lock range, which no small frequency step reaches.
 """
 from __future__ import annotations
 
@@ -275,26 +288,28 @@ def normalized_response(t, dw_before: float, dw_after: float, wl: float) -> np.n
     return np.where(np.asarray(t) < 0, 0.0, y)
 
 
-def with_slow_part(y_fast, t, frac: float, tau: float) -> np.ndarray:
+def with_quadrature_part(y_fast, t, frac: float, tau: float) -> np.ndarray:
     """A normalised step response whose part `frac` settles with the time constant tau
-    instead of Adler's: (1 - frac) y_fast + frac (1 - exp(-t / tau)) (0 before the step).
+    instead of Adler's: (1 - frac) y_fast + frac (1 - exp(-t / tau)) (0 before the step), the
+    model's answer (A4).
 
-    The locked oscillator's phase has states that Adler's equation leaves out (the peak
-    detectors' hold nodes, the bank's switch nodes, the bias of the tails follow the
-    amplitude over some nanoseconds): a slow second pole."""
+    The locked oscillator's phase has a state that Adler's equation leaves out: the Q tank's
+    phase, which follows the injected I tank through the coupling with the coupled tanks' own
+    time constant and acts back on I's phase (the module's text). Slower than Adler's pole at
+    tt and fast; at slow it may be faster."""
     t = np.asarray(t, dtype=float)
-    slow = np.where(t < 0, 0.0, 1.0 - np.exp(-np.maximum(t, 0.0) / tau))
-    return (1.0 - frac) * np.asarray(y_fast, dtype=float) + frac * slow
+    part = np.where(t < 0, 0.0, 1.0 - np.exp(-np.maximum(t, 0.0) / tau))
+    return (1.0 - frac) * np.asarray(y_fast, dtype=float) + frac * part
 
 
-def fit_slow_part(t, y, y_fast, taus=None) -> tuple[float, float, float]:
-    """(frac, tau, rms) of with_slow_part fitted to a measured normalised response y(t)
+def fit_quadrature_part(t, y, y_fast, taus=None) -> tuple[float, float, float]:
+    """(frac, tau, rms) of with_quadrature_part fitted to a measured normalised response y(t)
     (least squares: frac exactly for each tau of a grid, the best tau kept)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     yf = np.asarray(y_fast, dtype=float)
     if not (t.shape == y.shape == yf.shape) or t.size < 8 or not np.all(np.isfinite(y)):
-        raise AdlerError("a slow-part fit needs eight or more finite samples of equal shapes")
+        raise AdlerError("a quadrature-part fit needs eight or more finite samples of equal shapes")
     taus = np.geomspace(0.2e-9, 20e-9, 200) if taus is None else np.asarray(taus)
     best = None
     d = y - yf
@@ -308,38 +323,48 @@ def fit_slow_part(t, y, y_fast, taus=None) -> tuple[float, float, float]:
         if best is None or rms < best[2]:
             best = (frac, float(tau), rms)
     if best is None:
-        raise AdlerError("no slow part fits")
+        raise AdlerError("no quadrature part fits")
     return best
 
 
-def two_pole_response(t, q: float, p1: float, p2: float) -> np.ndarray:
-    """(A5): the normalised step response of (A4) at the times t (s from the step; 0 before)."""
-    if not (q > 0 and p1 >= q >= p2 > 0):
-        raise AdlerError(f"poles {p1:.4g}, {p2:.4g} 1/s do not bracket the stiffness {q:.4g} 1/s")
+def parts_response(t, q: float, frac: float, tau: float) -> np.ndarray:
+    """(A4): the model's normalised answer to a small detuning step at the times t (s from
+    the step; 0 before)."""
+    if not (q > 0 and tau > 0 and 0.0 <= frac <= 1.0):
+        raise AdlerError(f"q {q:.4g} 1/s, tau {tau:.4g} s and weight {frac:.4g}: out of range")
     t = np.asarray(t, dtype=float)
     tp = np.maximum(t, 0.0)
-    if p1 - p2 <= 1e-9 * q:
-        y = 1.0 - np.exp(-q * tp)
-    else:
-        w1 = (q - p2) / (p1 - p2)
-        y = 1.0 - w1 * np.exp(-p1 * tp) - (1.0 - w1) * np.exp(-p2 * tp)
+    y = (1.0 - frac) * (1.0 - np.exp(-q * tp)) + frac * (1.0 - np.exp(-tp / tau))
     return np.where(t < 0, 0.0, y)
 
 
-def two_pole_fit(t, y, q: float, n_grid: int = 121) -> tuple[float, float, float]:
-    """(p1, p2, rms) of (A4) with the stiffness q fitted to a normalised step response y(t)
-    (least squares on a grid: p2 from q / 20 to q, p1 from q to 50 q, both log-spaced). A
-    response that settles as fast as Adler's single pole or faster gives p2 = q (w1 = 0)."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.shape != y.shape or t.size < 8 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise AdlerError("a two-pole fit needs eight or more finite samples of equal shapes")
-    if not q > 0:
-        raise AdlerError("the stiffness q must be positive")
-    best = None
-    for p2 in q * np.geomspace(1 / 20, 1.0, n_grid):
-        for p1 in q * np.geomspace(1.0, 50.0, n_grid):
-            rms = float(np.sqrt(np.mean((two_pole_response(t, q, p1, p2) - y) ** 2)))
-            if best is None or rms < best[2]:
-                best = (float(p1), float(p2), rms)
-    return best
+def integrate_pieces(psi_start: float, pieces, wl: float, dt: float,
+                     psi0: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
+    """(A1) by RK4 through pieces [(duration, dw), ...] of constant detuning in turn, steps
+    of at most dt: the times from the start and psi."""
+    ts, ps, t0, x = [np.zeros(1)], [np.array([psi_start])], 0.0, psi_start
+    for dur, dw in pieces:
+        if not dur > 0:
+            raise AdlerError("every piece needs a positive duration")
+        t, psi = integrate(x, dw, wl, dur, dt, psi0)
+        ts.append(t0 + t[1:])
+        ps.append(psi[1:])
+        t0, x = t0 + dur, float(psi[-1])
+    return np.concatenate(ts), np.concatenate(ps)
+
+
+def phase_step_response(dw: float, wl: float, dphi: float, t_ramp: float, t_end: float,
+                        dt: float | None = None) -> dict:
+    """The locked oscillator's answer to a phase step of the incoming clock (the module's
+    text): locked at (A2) for dw = w_free - w_ref, the clock's phase advances by dphi (rad)
+    within t_ramp, then (A1) to t_end. Returns the times from the step's start, the
+    oscillator's phase change against the clock's time base before the step (dphi once
+    settled) and psi."""
+    if not (0 < abs(dphi) < math.pi and t_ramp > 0 and t_end > t_ramp):
+        raise AdlerError("a phase step needs 0 < |dphi| < pi and 0 < t_ramp < t_end")
+    p_lock = locked_phase(dw, wl)
+    rate = locking_rate(dw, wl)
+    dt = dt or 0.01 / max(rate, wl)
+    t, psi = integrate_pieces(p_lock, [(t_ramp, dw - dphi / t_ramp), (t_end - t_ramp, dw)], wl, dt)
+    clock = dphi * np.minimum(t / t_ramp, 1.0)
+    return dict(t=t, osc=psi - p_lock + clock, psi=psi, psi_lock=p_lock)

@@ -12,16 +12,38 @@ noise density (A^2/Hz) of a source at the bias point of phase x (from .noise the
 < > the mean over the cycle's bias points, S_w the white density (taken at the oscillation
 frequency), S_fl = S - S_w the flicker excess at f. L(f) = S_phi(f) / 2 (single sideband).
 
+Sources whose noise reaches both tanks at once (the tail DAC and the bias: both tanks' tails
+hang on the DAC's gate node icore) act through the sum of their two ports' effects, with the
+sign of each port's transfer at each bias point, g_I(x) and g_Q(x) (+-1: the Norton current's
+answer at that port to a current into icore, from an AC run at the bias point):
+
+    S_phi(f) = [ < e_w(x)^2 > + < e_fl(x, f) >^2 ] / (2 pi f)^2,
+    e(x) = h_I(x) g_I(x) sqrt(S_I(x)) + h_Q(x) g_Q(x) sqrt(S_Q(x))                   (P1c)
+
+(`correlated_phase_psd`; uncorrelated ports would add their (P1) instead).
+
 Injection locking (Adler, "A Study of Locking Phenomena in Oscillators"; model/adler.py):
 linearised about the lock, the oscillator's own frequency noise acts as a detuning, so its
 phase error answers it through G(s) of the locked dynamics and its phase, against the
-(noiseless) incoming clock, is its free-running phase noise times |s G(s)|^2. With the two
-real poles of model/adler.py (A4), w = 2 pi f:
+(noiseless) incoming clock, is its free-running phase noise times |s G(s)|^2. With the model's
+two parts (model/adler.py, A5: Adler's pole q, weight 1 - a, and the quadrature part 1 / tau,
+weight a), w = 2 pi f:
 
-    S_phi,locked(f) = S_phi(f) w^2 (w^2 + z^2) / ((w^2 + p1^2)(w^2 + p2^2)),  z = p1 p2 / q   (P2)
+    S_phi,locked(f) = S_phi(f) |s G(s)|^2,
+    s G(s) = s [ (1 - a) / (s + q) + (a / (q tau)) / (s + 1 / tau) ]                 (P2)
 
-For Adler's equation alone (p1 = p2 = q = p, p = sqrt(w_L^2 - dw^2)) this is the high-pass
+For Adler's equation alone (a = 0, q = p = sqrt(w_L^2 - dw^2)) this is the high-pass
 S_phi(f) f^2 / (f^2 + f_p^2) at f_p = p / (2 pi) (`locked`).
+
+The injection's strength: noise n(t) of the injection DAC's current, relative to it, moves the
+lock range, w_L (1 + k n) with k = d ln I1 / d ln I_dac (the injection pair's first harmonic
+against its tail current). In (A1) at a residual detuning dw it acts as a detuning of -dw k n,
+so the locked phase answers it through G(s) itself, low-passed, not through s G(s):
+
+    S_phi,lock range(f) = (k dw)^2 S_n(f) |G(s)|^2                                  (P4)
+
+(`lock_range_psd`; it vanishes at zero detuning and is the largest at the largest residual
+detuning).
 
 The incoming clock is taken noiseless (the added jitter is that of the IP's own devices).
 The added rms jitter from f1 to f2 (10 kHz to 100 MHz in the iresclk specification):
@@ -70,33 +92,81 @@ def locked(s_phi, f, f_p: float) -> np.ndarray:
     return np.asarray(s_phi, dtype=float) * f ** 2 / (f ** 2 + f_p ** 2)
 
 
-def two_pole_transfer(f, q: float, p1: float, p2: float) -> np.ndarray:
+def parts_gain(f, q: float, frac: float, tau: float) -> np.ndarray:
+    """G(j 2 pi f) of (P2) (s per rad): the locked phase error's answer to a detuning."""
+    if not (q > 0 and tau > 0 and 0.0 <= frac <= 1.0):
+        raise PhaseNoiseError(f"q {q:.4g} 1/s, tau {tau:.4g} s, weight {frac:.4g}: out of range")
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return (1.0 - frac) / (s + q) + (frac / (q * tau)) / (s + 1.0 / tau)
+
+
+def parts_transfer(f, q: float, frac: float, tau: float) -> np.ndarray:
     """|s G(s)|^2 of (P2) at the offsets f (Hz): from the free-running to the locked noise."""
-    if not (q > 0 and p1 >= q >= p2 > 0):
-        raise PhaseNoiseError(f"poles {p1:.4g}, {p2:.4g} 1/s do not bracket the stiffness {q:.4g} 1/s")
-    w2 = (2 * math.pi * np.asarray(f, dtype=float)) ** 2
-    z = p1 * p2 / q
-    return w2 * (w2 + z * z) / ((w2 + p1 * p1) * (w2 + p2 * p2))
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return np.abs(s * parts_gain(f, q, frac, tau)) ** 2
 
 
-def locked_two_pole(s_phi, f, q: float, p1: float, p2: float) -> np.ndarray:
-    """(P2) with the locked dynamics' two poles (model/adler.py, A4)."""
-    return np.asarray(s_phi, dtype=float) * two_pole_transfer(f, q, p1, p2)
+def high_limit(q: float, frac: float, tau: float) -> float:
+    """|s G(s)|^2 of (P2) far above both poles: ((1 - a) + a / (q tau))^2."""
+    return ((1.0 - frac) + frac / (q * tau)) ** 2
 
 
-def corner_hz(q: float, p1: float, p2: float) -> float:
-    """The offset (Hz) where (P2)'s transfer reaches one half: the locking corner (f_p of
-    Adler's single pole)."""
-    lo, hi = 1e-3 * p2 / (2 * math.pi), 1e3 * p1 / (2 * math.pi)
-    if not (two_pole_transfer([lo], q, p1, p2)[0] < 0.5 < two_pole_transfer([hi], q, p1, p2)[0]):
-        raise PhaseNoiseError("the transfer does not cross one half")
+def corner_hz(q: float, frac: float, tau: float) -> float:
+    """The offset (Hz) where (P2)'s transfer reaches half its value far above the poles (the
+    locking corner; f_p of Adler's single pole)."""
+    top = high_limit(q, frac, tau)
+    lo, hi = 1e-3 * min(q, 1 / tau) / (2 * math.pi), 1e3 * max(q, 1 / tau) / (2 * math.pi)
+    if not (parts_transfer([lo], q, frac, tau)[0] < 0.5 * top < parts_transfer([hi], q, frac, tau)[0]):
+        raise PhaseNoiseError("the transfer does not cross half its high-frequency value")
     for _ in range(200):
         mid = math.sqrt(lo * hi)
-        if two_pole_transfer([mid], q, p1, p2)[0] < 0.5:
+        if parts_transfer([mid], q, frac, tau)[0] < 0.5 * top:
             lo = mid
         else:
             hi = mid
     return math.sqrt(lo * hi)
+
+
+def correlated_phase_psd(hs, signs, s_whites, f, s_flickers=None) -> np.ndarray:
+    """(P1c) for one source seen at several ports. hs, signs, s_whites: one (K,) array a port
+    (the ISF at the port, the sign of the port's transfer, the white density in A^2/Hz);
+    s_flickers: one (K, M) array a port, or None."""
+    f = np.asarray(f, dtype=float)
+    if not (len(hs) == len(signs) == len(s_whites)) or not hs:
+        raise PhaseNoiseError("one ISF, sign and density a port")
+    if s_flickers is not None and len(s_flickers) != len(hs):
+        raise PhaseNoiseError("one flicker density a port")
+    if np.any(f <= 0):
+        raise PhaseNoiseError("offset frequencies must be positive")
+    k = np.asarray(hs[0]).size
+    e_w = np.zeros(k)
+    e_fl = np.zeros((k, f.size))
+    for j, (h, g, sw) in enumerate(zip(hs, signs, s_whites)):
+        h, g, sw = (np.asarray(x, dtype=float) for x in (h, g, sw))
+        if h.shape != (k,) or g.shape != (k,) or sw.shape != (k,) or k < 2:
+            raise PhaseNoiseError("each port needs one ISF value, sign and density per bias point")
+        if np.any(sw < 0) or not (np.all(np.isfinite(sw)) and np.all(np.isfinite(h))):
+            raise PhaseNoiseError("densities must be finite and non-negative")
+        if not np.all(np.isin(g, (-1.0, 1.0))):
+            raise PhaseNoiseError("a port's transfer sign must be +1 or -1")
+        e_w += h * g * np.sqrt(sw)
+        if s_flickers is not None:
+            sf = np.asarray(s_flickers[j], dtype=float)
+            if sf.shape != (k, f.size) or np.any(sf < 0):
+                raise PhaseNoiseError(f"flicker densities need shape {(k, f.size)}, non-negative")
+            e_fl += (h * g)[:, None] * np.sqrt(sf)
+    return (np.mean(e_w ** 2) + np.mean(e_fl, axis=0) ** 2) / (2 * math.pi * f) ** 2
+
+
+def lock_range_psd(f, s_rel, k_inj: float, dw: float, q: float, frac: float, tau: float) -> np.ndarray:
+    """(P4): the locked phase noise (rad^2/Hz) that the injection current's relative noise
+    s_rel (1/Hz at f) makes through the lock range, at a residual detuning dw (rad/s)."""
+    s_rel = np.asarray(s_rel, dtype=float)
+    if s_rel.shape != np.shape(f) or np.any(s_rel < 0) or not np.all(np.isfinite(s_rel)):
+        raise PhaseNoiseError("the relative densities need one finite, non-negative value an offset")
+    if not (k_inj > 0 and math.isfinite(dw)):
+        raise PhaseNoiseError("the first harmonic's slope must be positive and the detuning finite")
+    return (k_inj * dw) ** 2 * s_rel * np.abs(parts_gain(f, q, frac, tau)) ** 2
 
 
 def integrate_log(f, s, f1: float, f2: float) -> float:

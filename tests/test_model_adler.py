@@ -116,40 +116,62 @@ def test_fit_two_locks_recovers_wl_and_psi0(sa, sb):
 
 
 @pytest.mark.parametrize("frac,tau", [(0.3, 3e-9), (0.0, 1e-9), (0.15, 6e-9)])
-def test_fit_slow_part_recovers_a_known_second_pole(frac, tau):
+def test_fit_quadrature_part_recovers_a_known_part(frac, tau):
     wl = adler.omega_l(150e6)
     t = np.arange(0, 12e-9, 1 / F0)
     yf = adler.normalized_response(t, 0.1 * wl, 0.35 * wl, wl)
     assert yf[-1] == pytest.approx(1.0, abs=1e-2) and yf[0] == pytest.approx(0.0, abs=1e-9)
-    y = adler.with_slow_part(yf, t, frac, tau)
-    f, ta, rms = adler.fit_slow_part(t, y, yf)
+    y = adler.with_quadrature_part(yf, t, frac, tau)
+    f, ta, rms = adler.fit_quadrature_part(t, y, yf)
     assert f == pytest.approx(frac, abs=0.01)
     if frac > 0:
         assert ta == pytest.approx(tau, rel=0.05)
     assert rms < 1e-3
+    with pytest.raises(adler.AdlerError):
+        adler.fit_quadrature_part(t[:5], y[:5], yf[:5])
 
 
-def test_two_pole_response_and_fit_recover_known_poles():
-    """(A5): y(0) = 0, y'(0) = q (the detuning slips the phase at first), y -> 1; the fit
-    finds the poles of a response made with them, and a single pole at q for Adler's."""
-    q = 2 * math.pi * 70e6
-    p1, p2 = 4.0 * q, 0.5 * q
-    t = np.arange(0.0, 12e-9, 1 / 7e9)
-    y = adler.two_pole_response(t, q, p1, p2)
-    w1 = (q - p2) / (p1 - p2)
-    assert y[0] == 0.0
-    assert y[-1] == pytest.approx(1 - w1 * math.exp(-p1 * t[-1]) - (1 - w1) * math.exp(-p2 * t[-1]))
-    assert adler.two_pole_response(np.array([200e-9]), q, p1, p2)[0] == pytest.approx(1.0, abs=1e-9)
-    h = 1e-15
-    slope = (adler.two_pole_response(np.array([h]), q, p1, p2)[0]) / h
-    assert slope == pytest.approx(q, rel=1e-4)
-    f1, f2, rms = adler.two_pole_fit(t, y, q)
-    assert f1 == pytest.approx(p1, rel=0.05) and f2 == pytest.approx(p2, rel=0.05)
-    assert rms < 1e-3
-    # Adler's single pole: one of the poles at q (the other's weight is then zero)
-    g1, g2, rms = adler.two_pole_fit(t, 1 - np.exp(-q * t), q)
-    assert min(abs(g1 - q), abs(g2 - q)) < 1e-6 * q and rms < 1e-9
+def test_parts_response_is_its_two_exponentials():
+    """(A4): y(0) = 0, y -> 1; a = 0 is Adler's single pole; each part at its own rate."""
+    q, tau, a = 2 * math.pi * 70e6, 2.5e-9, 0.4
+    t = np.array([-1e-9, 0.0, 1e-9, 3e-9, 200e-9])
+    y = adler.parts_response(t, q, a, tau)
+    assert y[0] == 0.0 and y[1] == 0.0 and y[-1] == pytest.approx(1.0, abs=1e-12)
+    assert y[3] == pytest.approx((1 - a) * (1 - math.exp(-q * 3e-9)) + a * (1 - math.exp(-3e-9 / tau)))
+    assert adler.parts_response(t, q, 0.0, tau) == pytest.approx(np.where(t < 0, 0, 1 - np.exp(-q * np.maximum(t, 0))))
+    for bad in ((q, 1.2, tau), (q, 0.3, 0.0), (-q, 0.3, tau)):
+        with pytest.raises(adler.AdlerError):
+            adler.parts_response(t, *bad)
+
+
+def test_phase_step_at_the_centre_returns_as_the_half_angle_law():
+    """At zero detuning (A1) after an instant phase step dphi reads d psi / dt = -w_L sin psi:
+    tan(psi / 2) = tan(-dphi / 2) exp(-w_L t). The oscillator's own phase moves by dphi in
+    all, and for a quarter turn it settles within 10 % later than the linear ln(10) / w_L."""
+    wl = adler.omega_l(180e6)
+    dphi = math.pi / 2
+    ramp = 1e-13                       # an instant step against w_L
+    r = adler.phase_step_response(0.0, wl, dphi, ramp, 20e-9, dt=2e-13)
+    t = r["t"]
+    exact = 2 * np.arctan(math.tan(-dphi / 2) * np.exp(-wl * np.maximum(t - ramp, 0)))
+    sel = t > 5 * ramp
+    assert r["psi"][sel] == pytest.approx(exact[sel], abs=2e-3)
+    assert r["osc"][-1] == pytest.approx(dphi, abs=1e-4)
+    ts = adler.settle_time(t, r["osc"], dphi)
+    assert ts == pytest.approx(math.log(math.tan(dphi / 2) / math.tan(0.1 * dphi / 2)) / wl, rel=0.01)
+    assert ts > 1.05 * math.log(10) / wl
+    # a small step follows the linear law, and a detuned lock returns at its own rate q
+    small = adler.phase_step_response(0.0, wl, 0.01, ramp, 20e-9, dt=2e-13)
+    assert adler.settle_time(small["t"], small["osc"], 0.01) == pytest.approx(math.log(10) / wl, rel=0.01)
+    dw = 0.6 * wl
+    det = adler.phase_step_response(dw, wl, 0.01, ramp, 30e-9, dt=2e-13)
+    q = adler.locking_rate(dw, wl)
+    assert adler.settle_time(det["t"], det["osc"], 0.01) == pytest.approx(math.log(10) / q, rel=0.01)
+    # the phase gained within a ramp: the clock's own, so the oscillator's starts at zero
+    slow_ramp = adler.phase_step_response(0.0, wl, dphi, 1 / 7e9, 20e-9)
+    assert slow_ramp["osc"][0] == 0.0 and slow_ramp["osc"][-1] == pytest.approx(dphi, abs=1e-4)
+    for bad in ((0.0, wl, 0.0, ramp, 1e-8), (0.0, wl, 4.0, ramp, 1e-8), (0.0, wl, 1.0, 2e-8, 1e-8)):
+        with pytest.raises(adler.AdlerError):
+            adler.phase_step_response(*bad)
     with pytest.raises(adler.AdlerError):
-        adler.two_pole_response(t, q, 0.5 * q, 0.4 * q)      # the poles must bracket q
-    with pytest.raises(adler.AdlerError):
-        adler.two_pole_fit(t[:5], y[:5], q)
+        adler.phase_step_response(1.1 * wl, wl, 1.0, ramp, 1e-8)        # no lock to start from

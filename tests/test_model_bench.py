@@ -83,10 +83,40 @@ def test_with_clock_replaces_both_sources_or_fails():
     deck = "* t\nvref_p src_p 0 pulse(0 1 0)\nrsrc_p src_p ref_p 50\nvref_n src_n 0 pulse(1 0 0)\n.end\n"
     out = compare.with_clock(deck, [(0.0, 7e9)], 0.0, 1e-9)
     assert out.count("pwl(") == 2 and "pulse" not in out
-    held = compare.with_clock(deck, None, 0.0, 1e-9)
-    assert held.count(f"pwl(0 {md.V_CM} 1 {md.V_CM})") == 2
     with pytest.raises(spice.SimulationError):
         compare.with_clock("* t\nvref_p src_p 0 1\n.end\n", [(0.0, 7e9)], 0.0, 1e-9)
+
+
+def test_sine_clock_lines_are_the_bank_bench_clock():
+    """Each side three SIN sources in series from ground to src_p / src_n: the common mode
+    0.8 V on the fundamental's, the n side the p side inverted, the fundamental's amplitude
+    that of the 25 ps trapezoid's first harmonic (4 A / pi sinc)."""
+    lines = md.sine_clock_lines()
+    assert len(lines) == 6
+    args = {ln.split()[0]: [float(x) for x in ln.split("sin(")[1].rstrip(")").split()] for ln in lines}
+    assert args["vref_ph1"][0] == pytest.approx(0.8) and args["vref_ph3"][0] == 0.0
+    assert args["vref_ph1"][2] == pytest.approx(7e9) and args["vref_ph5"][2] == pytest.approx(35e9)
+    u = math.pi * 25e-12 / 0.6 * 7e9
+    assert args["vref_ph1"][1] == pytest.approx(4 * 0.25 / math.pi * math.sin(u) / u, rel=1e-6)
+    for k in (1, 3, 5):
+        assert args[f"vref_nh{k}"][1] == pytest.approx(-args[f"vref_ph{k}"][1])
+    assert lines[2].split()[1:3] == ["src_p", "src_p_2"] and lines[5].split()[1:3] == ["src_n", "src_n_2"]
+
+
+def test_iq_relax_tau_of_a_relaxing_quadrature():
+    """I at 7 GHz, Q lagging it by 90 degrees, then by 86 degrees relaxing with 2.5 ns from
+    10 ns on: the change and the time to cover 1 - 1/e of it."""
+    f = 7e9
+    ti = np.arange(0, 22e-9, 1 / f)
+    lag = np.where(ti < 10e-9, 90.0, 86.0 + 4.0 * np.exp(-(ti - 10e-9) / 2.5e-9))
+    tq = ti + lag / 360.0 / f
+    tau, change = mb.iq_relax_tau(ti, tq, 10e-9, 2e-9)
+    # against the mean over the last 2 ns
+    assert change == pytest.approx(-4.0 * (1 - 1.25 * (math.exp(-4.0) - math.exp(-4.8))), rel=5e-3)
+    assert tau == pytest.approx(2.5e-9, rel=0.03)
+    assert mb.iq_relax_tau(ti, ti + 0.25 / f, 10e-9, 2e-9) == (None, pytest.approx(0.0, abs=1e-9))
+    with pytest.raises(mb.measure.MeasureError):
+        mb.iq_relax_tau(ti[:10], tq[:10], 10e-9, 2e-9)
 
 
 def test_relax_time_of_a_first_order_step():
@@ -168,6 +198,7 @@ def test_phase_noise_of_an_ideal_lc_tank_is_the_closed_form():
                         {dev: np.array([white, white]), "_total": np.array([white, white])})
         nz[(k, "q")] = (f_lf, {dev: np.zeros(f_lf.size), "_total": np.zeros(f_lf.size)},
                         {dev: np.zeros(2), "_total": np.zeros(2)})
+    nz["signs"] = np.ones((mb.N_BIAS, 2))
     f = np.array([1e5, 1e6, 1e7])
     pn = mb.phase_noise(kick, nz, f)
     q_tank = 2 * math.pi * f0 * r_tank * c_tank
@@ -182,27 +213,118 @@ def test_phase_noise_of_an_ideal_lc_tank_is_the_closed_form():
 
 
 def test_locked_dynamics_of_adler_alone_is_its_single_corner():
-    """With no slow part the locked dynamics are Adler's single pole at q = sqrt(w_L^2 - dw^2):
-    the corner is q / (2 pi). A slow part at twice Adler's time constant keeps the lock's
-    stiffness (the same transfer far below the corner) and the high-frequency limit of 1,
-    and settles slower: a second pole near q / 2."""
+    """With no quadrature part the locked dynamics are Adler's single pole at q = sqrt(w_L^2 -
+    dw^2): the corner is q / (2 pi). A quadrature part at twice Adler's time constant keeps
+    the lock's stiffness (the same transfer far below the corner) and ends far above it at
+    ((1 - a) + a / (q tau))^2."""
     wl = 2 * math.pi * 80e6
-    lk = dict(wl=wl, lock_range_hz=160e6, slow_frac=0.0, slow_tau_s=2.3e-9)
+    lk = dict(wl=wl, lock_range_hz=160e6, quad_frac=0.0, quad_tau_s=2.3e-9)
     ld = mb.locked_dynamics(lk, 30e6)
     q = math.sqrt(wl ** 2 - (2 * math.pi * 30e6) ** 2)
     assert ld["q"] == pytest.approx(q)
     assert ld["f_corner_hz"] == pytest.approx(q / (2 * math.pi), rel=1e-3)
     assert ld["f_p_adler_hz"] == pytest.approx(q / (2 * math.pi))
-    slow = mb.locked_dynamics(dict(lk, slow_frac=0.9, slow_tau_s=2.0 / q), 30e6)
-    assert slow["p2"] == pytest.approx(q / 2, rel=0.1)
-    f = np.array([1e5, 1e6, 1e11])
-    x_adler = mb.phasenoise.two_pole_transfer(f, q, ld["p1"], ld["p2"])
-    x_slow = mb.phasenoise.two_pole_transfer(f, q, slow["p1"], slow["p2"])
+    slow = mb.locked_dynamics(dict(lk, quad_frac=0.9, quad_tau_s=2.0 / q), 30e6)
+    assert slow["f_quad_hz"] == pytest.approx(q / (4 * math.pi))
+    assert slow["high_limit"] == pytest.approx((0.1 + 0.45) ** 2)
+    f = np.array([1e5, 1e6, 1e12])
+    x_adler = mb.phasenoise.parts_transfer(f, q, ld["frac"], ld["tau_s"])
+    x_slow = mb.phasenoise.parts_transfer(f, q, slow["frac"], slow["tau_s"])
     assert x_slow[:2] == pytest.approx(x_adler[:2], rel=1e-3)
     assert x_adler[:2] == pytest.approx((2 * math.pi * f[:2] / q) ** 2, rel=1e-3)
-    assert x_slow[2] == pytest.approx(1.0, rel=1e-2)
+    assert x_slow[2] == pytest.approx(0.55 ** 2, rel=1e-3) and x_adler[2] == pytest.approx(1.0, rel=1e-6)
     with pytest.raises(mb.adler.AdlerError):
         mb.locked_dynamics(lk, 80e6)                   # a step at half the lock range: no lock
+
+
+def test_osc_phase_unstepped_reads_a_phase_step():
+    """A tone at 7 GHz that leads by 0.3 rad, then by 0.3 + pi/2 after 5 ns (the clock's
+    quarter-turn advance followed): its phase against the time base before the step."""
+    f = 7e9
+    t = np.linspace(0, 10e-9, 700_001)
+    ph = 0.3 + np.where(t > 5e-9, math.pi / 2, 0.0)
+    v = np.sin(2 * math.pi * f * t + ph)
+    ti, phase = mb.osc_phase_unstepped(t, v, f)
+    assert np.median(phase[ti < 4.5e-9]) == pytest.approx(0.3 + math.pi / 2 - math.pi / 2, abs=1e-3)
+    assert np.median(phase[ti > 5.5e-9]) - np.median(phase[ti < 4.5e-9]) == pytest.approx(math.pi / 2, abs=1e-3)
+    with pytest.raises(mb.measure.MeasureError):
+        mb.osc_phase_unstepped(t[:100], v[:100], f)
+
+
+def test_judged_clock_advances_a_quarter_turn_in_one_period():
+    seg = compare.judged_clock()
+    assert seg[0] == (0.0, 7e9) and seg[1][0] == mb.T_STEP and seg[2] == (mb.T_STEP + mb.JUDGE_RAMP, 7e9)
+    e = np.array(md.clock_edges(seg, 0.0, 12e-9))
+    rise = e[::2]
+    before = rise[rise < mb.T_STEP]
+    after = rise[rise > mb.T_STEP + mb.JUDGE_RAMP]
+    # rising edges at whole periods before the step, a quarter period earlier after it
+    assert np.allclose(before * 7e9, np.round(before * 7e9), atol=1e-6)
+    assert np.allclose(after * 7e9 + 0.25, np.round(after * 7e9 + 0.25), atol=1e-6)
+    # every half period at least the PWL's full edge (no edge cut short)
+    assert np.min(np.diff(e)) > md.EDGE
+
+
+def test_predicted_phase_step_of_adler_alone():
+    """The model's answer with no quadrature part: the step itself as the shift, and the
+    settling of (A1) from a quarter turn off the lock (longer than the linear ln(10) / q)."""
+    wl = 2 * math.pi * 90e6
+    lk = dict(wl=wl, quad_frac=0.0, quad_tau_s=2e-9)
+    m = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, lk)
+    assert m["shift_rad"] == pytest.approx(math.pi / 2, rel=5e-3)   # the last window: still 0.3 % short
+    q = mb.adler.locking_rate(2 * math.pi * 5e6, wl)
+    assert 1.05 * math.log(10) / q < m["t_settle_s"] < 1.3 * math.log(10) / q
+    # a quadrature part slower than Adler's settles later
+    m2 = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, dict(lk, quad_frac=0.5, quad_tau_s=3e-9))
+    assert m2["t_settle_s"] > 1.2 * m["t_settle_s"]
+
+
+def test_read_ac_signs_and_tail_dc(tmp_path):
+    f = tmp_path / "ac_0.txt"
+    f.write_text(" frequency gi_ frequency gq_\n 1.0e+05 -3.5e-02 1.0e+05 2.0e-02\n")
+    assert md.read_ac_signs(f) == (-3.5e-02, 2.0e-02)
+    d = tmp_path / "tail_dc.txt"
+    d.write_text("vmt#branch = 1.234000000e-03\n")
+    assert md.read_tail_dc(d) == pytest.approx(1.234e-3)
+    bad = [(f, " frequency gi_ frequency gq_\n 1.0e+05 0.0 1.0e+05 2.0e-02\n", md.read_ac_signs),
+           (f, " frequency gi_\n 1.0e+05 1.0\n", md.read_ac_signs),
+           (d, "vmt#branch = -1.0e-03\n", md.read_tail_dc),   # the DAC sinks no current
+           (d, "nothing\n", md.read_tail_dc)]
+    for path, text, reader in bad:
+        path.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            reader(path)
+    for reader in (md.read_ac_signs, md.read_tail_dc):
+        with pytest.raises(spice.SimulationError):
+            reader(tmp_path / "missing.txt")
+
+
+def test_inj_slope_and_shares():
+    # I1 proportional to the code to the power 0.8: the slope is 0.8
+    codes = [0, 16, 32, 63]
+    i1 = [0.0] + [1e-3 * (c / 32) ** 0.8 for c in codes[1:]]
+    assert mb.inj_slope(i1, codes) == pytest.approx(0.8)
+    with pytest.raises(mb.measure.MeasureError):
+        mb.inj_slope([0.0, 0.0, 1e-3, 2e-3], codes)
+    f = np.logspace(4, 8, 41)
+    a, b = np.full(f.size, 1e-16), np.full(f.size, 3e-16)
+    sh = mb.shares(f, {"a": a, "b": b}, 7e9)
+    assert sh["a"]["share_pct"] == pytest.approx(25.0) and sh["b"]["share_pct"] == pytest.approx(75.0)
+    assert sh["b"]["ps"] == pytest.approx(math.sqrt(3) * sh["a"]["ps"])
+    sh2 = mb.shares(f, {"b": b, "a": a}, 7e9)
+    assert sh2 == sh
+    with pytest.raises(mb.phasenoise.PhaseNoiseError):
+        mb.shares(f, {"a": np.zeros(f.size)}, 7e9)
+
+
+def test_amp_relax_tau_of_a_stepping_amplitude():
+    f = 7e9
+    t = np.linspace(0, 22e-9, 22 * 7 * 50 + 1)
+    tau = 2.2e-9
+    a = np.where(t < 10e-9, 0.5, 0.6 - 0.1 * np.exp(-(t - 10e-9) / tau))
+    v = 2 * a * np.sin(2 * math.pi * f * t)
+    assert mb.amp_relax_tau(t, v, 10e-9, 2e-9) == pytest.approx(tau, rel=0.1)
+    assert mb.amp_relax_tau(t, np.sin(2 * math.pi * f * t), 10e-9, 2e-9) is None
 
 
 def test_amp_step_code_stays_in_the_code():
