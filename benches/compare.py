@@ -16,13 +16,18 @@ Why this stimulus tests the model: the fit's frequency step moves the locked pha
 18 degrees about a residual detuning of 0.05 to 0.7 of half the lock range; at tt and fast
 that is where Adler's sine is nearly linear, and a step up of the same size there is the fit's
 own step down mirrored (negating the block deck's step-down response predicted it to 0.0 /
-0.2 % at tt and 1.6 / 5.9 % at fast). The phase step throws the phase error a quarter turn
-from the lock, where Adler's restoring term w_L sin(psi - psi0) lies 36 % below its linear
-slope (at zero detuning): the return's rate is set by the lock range itself across the
-sine's curved part, and the response is a return, not a shift, so no sign change or scaling
-of the fit's step response gives it. The figure (b) carries the test; (a), the oscillator's
-own settled phase change against the clock's time base before the step, is the step itself
-plus any change of the locked phase, which checks that the deck settles back to its lock.
+0.2 % at tt and 1.6 / 5.9 % at fast). A phase step is another input: the phase error starts
+a quarter turn from the lock and returns, so no sign change or scaling of the fit's response
+gives the deck's answer; the model has to carry its two parts (Adler's pole, set by the
+fitted lock range, and the quadrature part) from a shift to a return, and Adler's sine far
+from the lock (36 % below its linear slope at a quarter turn, at zero detuning). How much each
+of these moves the figure at each corner is in docs/results/model.md. The figure (b)
+carries the test; (a), the oscillator's own settled phase change against the clock's time
+base before the step, is the step itself plus any change of the locked phase, which checks
+that the deck settles back to its lock. (A step from a lock at 0.6 of half the lock range
+would test the sine harder, but the planted fault fault_circuit_model_row, which leaves the
+whole deck about half the injection, would then start the deck outside its own lock range
+or step it out of it: no figure, where the row must print a failing one.)
 What it runs, at the corner of $SIGNOFF_HEADER (after the amplitude code and the model's
 free-running runs, the model's lock-step runs and the whole deck's runs go side by side, at
 most MAX_RUNS ngspice processes at once, one thread each):
