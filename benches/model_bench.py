@@ -883,8 +883,8 @@ def plot(path: Path, f, pn: dict, xfer, f_corner: float, title: str, lr=None) ->
 
 def transfer_plot(folders, png: str, run_name: str | None = None) -> int:
     """The locked transfer (P2) of finished runs, with no simulation: from each folder's
-    model_summary.json, the two-pole transfer of the fitted locked dynamics against Adler's
-    single corner, at one bank step of detuning."""
+    model_summary.json, the model's transfer (Adler's pole with the quadrature part, A5)
+    against Adler's single corner, at one bank step of detuning."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -898,7 +898,7 @@ def transfer_plot(folders, png: str, run_name: str | None = None) -> int:
             x2 = phasenoise.parts_transfer(f, ld["q"], ld["frac"], ld["tau_s"])
             x1 = phasenoise.parts_transfer(f, ld["q"], 0.0, 1.0 / ld["q"])
             ax.semilogx(f, 10 * np.log10(x2), col, lw=2,
-                        label=f"{s['corner']}: fitted dynamics, added jitter {s['added_jitter_ps']:.4g} ps")
+                        label=f"{s['corner']}: the model's transfer, added jitter {s['added_jitter_ps']:.4g} ps")
             ax.semilogx(f, 10 * np.log10(x1), col, ls="--", lw=1,
                         label=f"{s['corner']}: Adler's corner {ld['f_p_adler_hz'] / 1e6:.0f} MHz, "
                               f"{s['added_jitter_adler_ps']:.4g} ps")
