@@ -17,7 +17,11 @@ cell drives them and as benches/loop.py ties them in its free-running runs; the 
 The incoming clock is differential, 0.55 to 1.05 V each side (250 mV peak about 0.8 V), 25 ps
 20-80 % edges, behind 50 ohm on each side, as a PWL written here: held at its common mode
 (0.8 V both sides: the injection pair balanced, no injection) until it starts, then
-phase-continuous through every frequency change (iresclk specification, section Checks).
+phase-continuous through every frequency change (iresclk specification, section Checks);
+a phase step is a short segment of a higher frequency (benches/compare.py, judged_clock). The
+free-running runs (injection gated) take the bank bench's clock of sines instead
+(sine_clock_lines), which sets no breakpoints. The noise deck adds a 0 V source in the
+injection DAC's tail line and an AC current source into icore (noise_deck).
 Instances are written from each subcircuit's own port list by port name, so a block that
 gains a port (a bias output) still fits: a port with no net of the deck gets a net of its own.
 """

@@ -137,9 +137,14 @@ Notes on the rows:
   the reading (0.38 degree); tt and slow 0.818 as before (docs/results/monitor.md).
 - added_jitter is an estimate from device noise (the ISF from charge kicks and .noise at the
   cycle's bias points), not a transient's jitter: ngspice's devices are silent in transient.
+  The results table above is the CI run of 0068089's; with the tail DAC's and bias's I and Q
+  parts added with their signs and the injection DAC's noise through the lock range, the runs
+  of the model section read 0.02058 / 0.01801 / 0.01257 ps.
 - model_agreement: the model fitted to the block deck's step of the incoming clock down by
-  half a bank step, judged against the whole transistor deck's step up by half a step (a
-  stimulus it was not fitted to; docs/results/model.md).
+  half a bank step, judged against the whole transistor deck's answer to a 90 degree phase
+  step of the incoming clock (a stimulus it was not fitted to and cannot mirror;
+  docs/results/model.md). The results table above is the CI run of 0068089's, on the step
+  up: the phase step reads 4.272 / 13.37 / 17.38 % in the runs of the model section.
 - spur, power: with the logic's supply current drawn by its load model (section Operating
   conditions); the spur moved from -78 to -84 dBc without it to -49 to -58 dBc with it.
 - logic rows: the RTL in Icarus (cocotb) around the model's plant with the tt parameters.
@@ -456,22 +461,30 @@ slow / fast (limit 1.5), the fast worst at qerr -6, sample 2 (reading 43, one un
 ### Phase-domain model (benches/model_bench.py)
 
 Figures of the **model**, fed by block runs on the schematic with cap_bank extracted at each
-corner, from the model bench of the CI run of 0068089 (read from its logs, not run again; the
-same figures as the model bench of the CI run of c050347; docs/results/model.md gives the
-method and the runs before). Every block run holds the
-amplitude code that the amplitude loop settles to, found on the lean deck as the lock bench
-finds it (30 / 57 / 15 at tt / slow / fast). The lock range (Adler's equation, fitted to the
+corner, from `signoff sim signoff/iresclk.toml model --corner CORNER` at commit 92fe315 (tt)
+and c6a960c (slow, fast; the same bench code), 2026-12-21; docs/results/model.md gives the
+method, the runs before and what changed. Every block run holds the amplitude code that the
+amplitude loop settles to, found on the lean deck as the lock bench finds it (30 / 57 / 15
+at tt / slow / fast), and every free-running run has the incoming clock running with
+injection gated, as band search sees it. The lock range (Adler's equation, fitted to the
 locked oscillator's response to a step of the incoming clock down by half a bank step)
-179.4 / 145.2 / 210.2 MHz; the locked dynamics at one bank step of detuning have two real
-poles, 1090.7 and 73.8 MHz at tt (3138.4 and 56.8 at slow, 1304.8 and 82.0 at fast), and the
-locked noise goes through that transfer: its corner 105.8 / 71.1 / 153.3 MHz against Adler's
-single corner 85.8 / 62.8 / 102.6 MHz. Added jitter 0.0083 / 0.01132 / 0.006584 ps (an
-estimate from device noise; with Adler's single corner it would be 0.008554 / 0.01164 /
-0.00685 ps); free-running jitter (10 kHz to 100 MHz) 5.265 / 1.912 / 4.918 ps. The row
-model_agreement is judged on the whole deck's step up by half a bank step, which the model
-was not fitted to: 3.716 / 11.27 / 0.8425 % (at most 20) in the compare bench of the CI run of
-0068089, whose whole deck carries the present top level and load model (4.186 / 11.27 /
-0.9544 % in that of c050347).
+179.4 / 145.1 / 210.3 MHz. The locked dynamics at one bank step of detuning are the model's own, with
+no fitted pole: Adler's pole 85.7 / 62.9 / 102.6 MHz and the quadrature part (the Q tank's phase
+following the injected I tank through the coupling) at 70.1 / 56.9 / 66.9 MHz, weight
+0.65 / 1.00 / 0.46 (at slow faster than Adler's pole after the fit's step); the locked noise's corner
+76.3 / 56.9 / 90.1 MHz. Added jitter **0.02058 / 0.01801 / 0.01257 ps** (an estimate from device noise;
+limit 1.5), against 0.0083 / 0.01132 / 0.006584 ps in the CI run of 0068089: the tail DAC and
+the bias now add their I and Q parts with their signs (both tanks' tails hang on their node
+icore), 73.5 / 7.1 / 63.4 % of the added jitter's variance, and the injection DAC's noise now acts through
+the lock range, low-passed, 13.2 / 53.0 / 15.0 %. Free-running jitter (10 kHz to 100 MHz)
+28.96 / 6.13 / 18.80 ps. The row model_agreement is judged on the whole deck's answer to a
+90 degree phase step of the incoming clock while locked at 7.0 GHz, which the model was not
+fitted to: **4.272 / 13.37 / 17.38 %** (at most 20; `signoff sim signoff/iresclk.toml compare
+--corner CORNER` at the same commits; the model against the schematic's whole transistor
+deck), the worst part each time the settling (4.64 / 5.25 / 3.80 ns on the deck against
+4.84 / 5.96 / 4.46 ns on the model). On the step up by half a bank step, the stimulus before, the CI
+run of 0068089 read 3.716 / 11.27 / 0.8425 %. The planted fault fault_circuit_model_row (a
+copy of 759ffab with the patch, compare at tt) reads 29.08 %.
 
 ## Power
 
@@ -641,11 +654,17 @@ per-bench tables, what was cut and what is left: docs/results/ci-cost.md.
   logic of b8f91d4 (the present logic, redrawn in commit 0068089) drawn by KLayout with
   flow/run.py's plot (`make flow` draws it from its own
   run: `python3 flow/run.py --workdir build/flow --cores 4 --plot docs/plots/logic_layout.png`).
-- `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked (model,
-  from block runs on the schematic with cap_bank extracted): the model bench's tt run of the
-  CI run of 2eda9bd, drawn with no new simulation (`python3 benches/model_bench.py --replot
-  RUN_FOLDER --plot docs/plots/phase_noise_tt.png --run-name "sign-off run of 2eda9bd"`,
-  RUN_FOLDER that run's build/signoff/iresclk/spec/model/tt, commit 2265d5d, 2026-12-19, 0.06 core-minutes).
+- `docs/plots/phase_noise_tt.png`: phase noise by source, free-running and locked, the
+  injection DAC's part through the lock range dashed (model, from block runs on the schematic
+  with cap_bank extracted): the run of `signoff sim signoff/iresclk.toml model --corner tt` at
+  commit 92fe315 (2026-12-21), drawn with no new simulation (`python3 benches/model_bench.py
+  --replot RUN_FOLDER --plot docs/plots/phase_noise_tt.png --run-name "signoff sim run of
+  92fe315"`, RUN_FOLDER that run's spec/model/tt, 8.0 core-seconds).
+- `docs/plots/locked_transfer.png`: the locked transfer at one bank step of detuning at each
+  corner, the model's against Adler's single corner (model): `python3 benches/model_bench.py
+  --transfer-plot RUN/model/tt RUN/model/slow RUN/model/fast --plot
+  docs/plots/locked_transfer.png`, from the model runs of 92fe315 (tt) and c6a960c (slow,
+  fast), 3.3 core-seconds.
 - `docs/plots/coldstart_tt.png`: cold start and band search on the model (RTL in Icarus around
   the model's plant, the tt parameter file generated on the present design, schematic with
   cap_bank extracted): `python3 benches/logic/bench.py --workdir DIR
