@@ -323,7 +323,7 @@ signoff/iresclk.toml compare --corner tt` gave **step_error_pct = 29.08** (at mo
 a measured, failing figure: the whole deck settles in 6.79 ns against the model's 4.81 ((b)
 29.08 %), its phase changes by 86.93 against 89.42 degrees ((a) 2.86 %), and the bank
 step is the same ((c) 0.00 %); 729.8 core-seconds. The same copy and command at the other corners:
-at slow: FAULT_SLOW; at fast: FAULT_FAST. signoff's own faults check (`signoff run signoff/iresclk.toml --only faults`)
+at slow: not run; at fast: not run. signoff's own faults check (`signoff run signoff/iresclk.toml --only faults`)
 was not run.
 
 ## Tests with known answers (tests/test_model_*.py)
