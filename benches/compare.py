@@ -18,10 +18,10 @@ that is where Adler's sine is nearly linear, and a step up of the same size ther
 own step down mirrored (negating the block deck's step-down response predicted it to 0.0 /
 0.2 % at tt and 1.6 / 5.9 % at fast). A phase step is another input: the phase error starts
 a quarter turn from the lock and returns, so no sign change or scaling of the fit's response
-gives the deck's answer; the model has to carry its two parts (Adler's pole, set by the
-fitted lock range, and the quadrature part) from a shift to a return, and Adler's sine far
-from the lock (36 % below its linear slope at a quarter turn, at zero detuning). How much each
-of these moves the figure at each corner is in docs/results/model.md. The figure (b)
+gives the deck's answer; the model's return is Adler's equation with the lock range fitted
+to the step down, across the sine far from the lock (36 % below its linear slope at a quarter
+turn, at zero detuning). How much the sine's curvature and the quadrature part would move the
+figure at each corner is in docs/results/model.md. The figure (b)
 carries the test; (a), the oscillator's own settled phase change against the clock's time
 base before the step, is the step itself plus any change of the locked phase, which checks
 that the deck settles back to its lock. (A step from a lock at 0.6 of half the lock range
@@ -57,8 +57,10 @@ most MAX_RUNS ngspice processes at once, one thread each):
      (benches/model_bench.py, osc_phase_unstepped, step_figures);
   4. the model's answer to the same step (benches/model_bench.py, predicted_phase_step):
      Adler's equation (model/adler.py, phase_step_response) with the fitted lock range and the
-     model's own free-running frequency with injection on, and the fitted quadrature part,
-     measured on the model's trajectory as the deck's run is measured.
+     model's own free-running frequency with injection on, measured on the model's trajectory
+     as the deck's run is measured. The fitted quadrature part settles a change of the lock
+     (the Q tank's lag taking up a new locked state); a phase step leaves the lock where it
+     was, so the part takes no share of the return.
 The row's figure is the worst of (a), (b) and (c) (worst_error).
 Exits non-zero when a simulation fails or a figure can't be measured (a phase that has not
 settled by the end of the run fails, never a bound). Summary in compare_summary.json.

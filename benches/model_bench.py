@@ -837,15 +837,17 @@ def predicted_phase_step(f_on: float, f_ref: float, dphi: float, t_ramp: float, 
                          t_end: float = T_STEP + T_AFTER) -> dict:
     """The model's answer to a phase step of the incoming clock (at f_ref, its phase advanced
     by dphi rad within t_ramp from T_STEP): the oscillator's own phase against the clock's
-    time base before the step, once a cycle of f_ref up to t_end: Adler's equation with the
-    fitted lock range (adler.phase_step_response) for the part 1 - a, the quadrature part of lk
-    for a (with_quadrature_part on the normalised response, as the fit's), measured as the
-    runs are (step_figures on the oscillator's phase)."""
+    time base before the step, once a cycle of f_ref up to t_end, measured as the runs are
+    (step_figures on the oscillator's phase). Adler's equation with the fitted lock range
+    carries the return (adler.phase_step_response). The quadrature part settles a change of
+    the locked state (the Q tank's lag taking up a new lock, as after a frequency step); a
+    phase step leaves the lock where it was (the same detuning, the same locked phase and
+    I-to-Q phase before and after), so the part takes no share of the return: lk's weight
+    and time constant do not enter."""
     dw = 2 * math.pi * (f_on - f_ref)
     r = adler.phase_step_response(dw, lk["wl"], dphi, t_ramp, t_end - T_STEP)
     t = np.arange(0.0, t_end, 1.0 / f_ref)
-    y_fast = np.where(t < T_STEP, 0.0, np.interp(t - T_STEP, r["t"], r["osc"] / dphi))
-    y = adler.with_quadrature_part(y_fast, t - T_STEP, lk["quad_frac"], lk["quad_tau_s"])
+    y = np.where(t < T_STEP, 0.0, np.interp(t - T_STEP, r["t"], r["osc"] / dphi))
     return step_figures(t, dphi * y, T_STEP, WINDOW)
 
 

@@ -274,9 +274,12 @@ def test_predicted_phase_step_of_adler_alone():
     assert m["shift_rad"] == pytest.approx(math.pi / 2, rel=5e-3)   # the last window: still 0.3 % short
     q = mb.adler.locking_rate(2 * math.pi * 5e6, wl)
     assert 1.05 * math.log(10) / q < m["t_settle_s"] < 1.3 * math.log(10) / q
-    # a quadrature part slower than Adler's settles later
+    # the quadrature part settles a change of the lock, which a phase step does not make
     m2 = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, dict(lk, quad_frac=0.5, quad_tau_s=3e-9))
-    assert m2["t_settle_s"] > 1.2 * m["t_settle_s"]
+    assert m2["t_settle_s"] == m["t_settle_s"] and m2["shift_rad"] == m["shift_rad"]
+    # a detuned lock returns later (Adler's q falls with the detuning)
+    m3 = mb.predicted_phase_step(7.0e9 + 54e6, 7.0e9, math.pi / 2, 1 / 7e9, lk)
+    assert m3["t_settle_s"] > m["t_settle_s"]
 
 
 def test_read_ac_signs_and_tail_dc(tmp_path):
