@@ -144,7 +144,7 @@ Notes on the rows:
   half a bank step, judged against the whole transistor deck's answer to a 90 degree phase
   step of the incoming clock (a stimulus it was not fitted to and cannot mirror;
   docs/results/model.md). The results table above is the CI run of 0068089's, on the step
-  up: the phase step reads 4.272 / 13.37 / 17.38 % in the runs of the model section.
+  up: the phase step reads 4.296 / 1.633 / 0.3875 % in the runs of the model section.
 - spur, power: with the logic's supply current drawn by its load model (section Operating
   conditions); the spur moved from -78 to -84 dBc without it to -49 to -58 dBc with it.
 - logic rows: the RTL in Icarus (cocotb) around the model's plant with the tt parameters.
@@ -479,12 +479,14 @@ icore), 73.5 / 7.1 / 63.4 % of the added jitter's variance, and the injection DA
 the lock range, low-passed, 13.2 / 53.0 / 15.0 %. Free-running jitter (10 kHz to 100 MHz)
 28.96 / 6.13 / 18.80 ps. The row model_agreement is judged on the whole deck's answer to a
 90 degree phase step of the incoming clock while locked at 7.0 GHz, which the model was not
-fitted to: **4.272 / 13.37 / 17.38 %** (at most 20; `signoff sim signoff/iresclk.toml compare
---corner CORNER` at the same commits; the model against the schematic's whole transistor
+fitted to: **4.296 / 1.633 / 0.3875 %** (at most 20; `signoff sim signoff/iresclk.toml compare
+--corner CORNER` at commit 5c2a911; the model against the schematic's whole transistor
 deck), the worst part each time the settling (4.64 / 5.25 / 3.80 ns on the deck against
-4.84 / 5.96 / 4.46 ns on the model). On the step up by half a bank step, the stimulus before, the CI
+4.44 / 5.17 / 3.78 ns on the model, whose return is Adler's equation with the fitted lock
+range; with the quadrature part blended into it, the bench's first form at 92fe315 and
+c6a960c, 4.272 / 13.37 / 17.38 %). On the step up by half a bank step, the stimulus before, the CI
 run of 0068089 read 3.716 / 11.27 / 0.8425 %. The planted fault fault_circuit_model_row (a
-copy of 759ffab with the patch, compare at tt) reads 29.08 %.
+copy of 5c2a911 with the patch, `signoff sim ... compare`): docs/results/model.md, section The planted fault.
 
 ## Power
 

@@ -14,9 +14,12 @@ response is linear, so any linear predictor built from the fit passed.
 **Fix.** The row is judged on a 90 degree phase step of the incoming clock while locked
 (benches/compare.py, judged_clock; the model's answer from Adler's equation with the clock's
 phase ramp, model/adler.py phase_step_response): a return from a quarter turn, which no sign
-or scaling of the fit's response gives. On it the model's quadrature part (fitted to the
-frequency step) makes the model settle 13 and 17 % later than the deck at slow and fast,
-where Adler's equation alone comes within 2 %: the stimulus now finds what the fit leaves
-open (docs/results/model.md, section "Fitted on one stimulus, judged on another"). A step from
-a lock at 0.6 of half the lock range was not taken: the planted fault fault_circuit_model_row
-would leave its whole deck outside its own lock range, with no figure.
+or scaling of the fit's response gives. Its first form blended the quadrature part (fitted to
+the frequency step) into the return as well; the model then settled 13 and 17 % later than the
+deck at slow and fast, and the planted fault fault_circuit_model_row read 16.11 % at slow,
+not caught. The quadrature part settles a change of the lock (the Q tank's lag taking up a
+new locked state), which a phase step does not make: from 5c2a911 the model's return is
+Adler's alone (docs/results/model.md, section "Fitted on one stimulus, judged on another").
+That rule was made after the first form's runs, with their answers in view.
+A step from a lock at 0.6 of half the lock range was not taken: the planted fault would leave
+its whole deck outside its own lock range, with no figure.
