@@ -486,7 +486,7 @@ deck), the worst part each time the settling (4.64 / 5.25 / 3.80 ns on the deck 
 range; with the quadrature part blended into it, the bench's first form at 92fe315 and
 c6a960c, 4.272 / 13.37 / 17.38 %). On the step up by half a bank step, the stimulus before, the CI
 run of 0068089 read 3.716 / 11.27 / 0.8425 %. The planted fault fault_circuit_model_row (a
-copy of 5c2a911 with the patch, `signoff sim ... compare`) reads 34.58 % at tt and 27.21 % at slow (fast: docs/results/model.md, section The planted fault).
+copy of 5c2a911 with the patch, `signoff sim ... compare`) reads 34.58 / 27.21 / 34.89 % at tt / slow / fast: missed at every corner.
 
 ## Power
 

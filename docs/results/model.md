@@ -331,7 +331,7 @@ leg, the DAC sinks half its current and the pair's first harmonic falls to that 
 the top level's wiring; the compare bench's whole deck does.
 
 On a copy of commit 5c2a911 with the patch applied (not committed), `signoff sim
-signoff/iresclk.toml compare --corner CORNER` gave at tt **step_error_pct = 34.58** (missed; the deck settles in 6.79 ns against the model's 4.44, errors (a) 3.23 (b) 34.58 (c) 0.00 %; 721.4 core-seconds); at slow **step_error_pct = 27.21** (missed; the deck settles in 7.10 ns against the model's 5.17, errors (a) 1.71 (b) 27.21 (c) 0.04 %; 824.5 core-seconds); at fast not run. With the first form of
+signoff/iresclk.toml compare --corner CORNER` gave at tt **step_error_pct = 34.58** (missed; the deck settles in 6.79 ns against the model's 4.44, errors (a) 3.23 (b) 34.58 (c) 0.00 %; 721.4 core-seconds); at slow **step_error_pct = 27.21** (missed; the deck settles in 7.10 ns against the model's 5.17, errors (a) 1.71 (b) 27.21 (c) 0.04 %; 824.5 core-seconds); at fast **step_error_pct = 34.89** (missed; the deck settles in 5.81 ns against the model's 3.78, errors (a) 1.95 (b) 34.89 (c) 0.14 %; 705.7 core-seconds). With the first form of
 the model's answer (a copy of 759ffab with the patch) it read tt 29.08 %, slow 16.11 %: the slow corner
 inside the limit, the fault not caught there; that is what the first form's late settling cost.
 signoff's own faults check (`signoff run signoff/iresclk.toml --only faults`) was not run.
