@@ -1,6 +1,13 @@
 """Table of lock-bench runs, from the lock_summary.json files that benches/lock.py writes.
 
     python3 benches/lock_table.py RUN_FOLDER... > docs/results/lock.md-part
+    python3 benches/lock_table.py --start RUN_FOLDER...
+
+The second form gives each run's start and diagnostics instead: the release (the clk_ctl
+edges waited past the first, the runs made again for the aim, the clock's phase at time 0),
+the predicted and measured starting errors, the flag's hold, the preset check, the gated
+pull at the codes the lean deck took it (at most, MHz), the +-109.375 MHz sidebands and the
+load model's metered power.
 
 Each folder is one run of benches/lock.py; the table gives its corner, preset, codes, starting
 phase error, the four figures, the locked quadrature error (a diagnostic), the cycles run and
@@ -51,6 +58,34 @@ def row(folder: Path) -> str:
             f"{fmt(s.get('core_minutes'), '.1f')} | {source(folder, s)} |")
 
 
+START_HEAD = ("| run folder | corner | preset | release | clock phase at 0 (deg) | predicted / "
+              "measured starting error (deg) | flag held (cycles) | preset check (steps) | "
+              "gated pull, at most (MHz) | +-109.375 MHz sideband (dBc) | load model (mW) |")
+START_NCOL = START_HEAD.count("|") - 1
+
+
+def start_row(folder: Path) -> str:
+    summ = folder / "lock_summary.json"
+    if not summ.is_file():
+        return f"| {folder.name} | failed: no lock_summary.json |" + " |" * (START_NCOL - 2)
+    s = json.loads(summ.read_text())
+    runs = s.get("runs", [])
+    last = runs[-1] if runs else {}
+    made = sum(1 for r in runs if r.get("made_again"))
+    rel = f"{last.get('release', '-')} edge" + (
+        f", {last['edges_waited']} waited" if last.get("edges_waited") else "") + (
+        f", {made} made again" if made else "")
+    pull = "; ".join(f"{c}: {g['peak_mhz']:.2f}" for c, g in
+                     sorted((s.get("gated_pull") or {}).items(), key=lambda kv: int(kv[0])))
+    tail = s.get("tail") or {}
+    chk = (s.get("preset_check") or {}).get("off_steps")
+    return (f"| {folder.name} | {s['corner']} | {s['preset']:+d} | {rel} | "
+            f"{fmt(last.get('clock_phase_deg'), '.1f')} | "
+            f"{fmt(last.get('predicted_error_deg'), '.1f')} / {fmt(s.get('start_error_deg'), '.1f')} | "
+            f"{fmt(s.get('flag_held'), '.1f')} | {fmt(chk, '+.2f')} | {pull or '-'} | "
+            f"{fmt(tail.get('half_rate_dbc'), '.1f')} | {fmt(tail.get('logic_load_mw'), '.3f')} |")
+
+
 def source(folder: Path, s: dict) -> str:
     """The netlist the run simulated, from its folder's cells.spice where it is still there
     (a summary written before the benches named the extracted bank says only schematic)."""
@@ -60,9 +95,13 @@ def source(folder: Path, s: dict) -> str:
 
 
 def main(argv: list[str]) -> int:
+    start = bool(argv) and argv[0] == "--start"
+    if start:
+        argv = argv[1:]
     if not argv:
         print(__doc__, file=sys.stderr)
         return 2
+    head, ncol, make = (START_HEAD, START_NCOL, start_row) if start else (HEAD, NCOL, row)
     rows = []
     for a in argv:
         folder = Path(a)
@@ -70,12 +109,12 @@ def main(argv: list[str]) -> int:
             print(f"lock_table: no folder {folder}", file=sys.stderr)
             return 1
         try:
-            rows.append(row(folder))
+            rows.append(make(folder))
         except (KeyError, ValueError, TypeError) as exc:
             print(f"lock_table: {folder}: garbled lock_summary.json ({exc!r})", file=sys.stderr)
             return 1
-    print(HEAD)
-    print("|---" * NCOL + "|")
+    print(head)
+    print("|---" * ncol + "|")
     print("\n".join(rows))
     return 0
 

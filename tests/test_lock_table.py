@@ -50,3 +50,20 @@ def test_failed_run_missing_folder_and_garbled_summary(tmp_path, capsys):
     assert lock_table.main([]) == 2
     (d / "lock_summary.json").write_text(json.dumps({"corner": "tt"}))
     assert lock_table.main([str(d)]) == 1
+
+
+def test_start_row_reads_the_release_pull_and_sidebands(tmp_path):
+    d = tmp_path / "run5"
+    d.mkdir()
+    s = _summary(runs=[{"made_again": True},
+                       {"release": "first", "edges_waited": 1, "clock_phase_deg": 262.5,
+                        "predicted_error_deg": 138.7}],
+                 flag_held=8.04, preset_check={"off_steps": -0.18},
+                 gated_pull={"14": {"peak_mhz": 0.838}, "13": {"peak_mhz": 0.858}},
+                 tail=dict(half_rate_dbc=-70.81, logic_load_mw=2.8796))
+    (d / "lock_summary.json").write_text(json.dumps(s))
+    r = lock_table.start_row(d)
+    assert r == ("| run5 | slow | -1 | first edge, 1 waited, 1 made again | 262.5 | 138.7 / -135.0 | "
+                 "8.0 | -0.18 | 13: 0.86; 14: 0.84 | -70.8 | 2.880 |")
+    assert r.count("|") == lock_table.START_HEAD.count("|")
+    assert "failed" in lock_table.start_row(tmp_path)
