@@ -19,6 +19,14 @@ processes at once, one thread each).
 The machine was shared with other simulations. Figures of earlier commits are named with their
 commit where they are quoted.
 
+The CI run of 460a20c (2026-12-21, `/usr/bin/time -v bash .ci/run` in a fresh clone; the same
+benches, on top of them the logic's own supply pin vddl in the whole deck): added_jitter
+**0.02058 / 0.01801 / 0.01257 ps** (tt / slow / fast), the figures of this page's runs;
+model_agreement **4.333 / 1.623 / 0.4625 %** (4.296 / 1.633 / 0.3875 in this page's runs at
+5c2a911, before vddl's pin); the planted fault fault_circuit_model_row 27.2 to 34.9 % (at most
+20): caught. Costs there: model 8.6 / 9.2 / 8.3 core-minutes, compare 11.6 / 12.3 / 11.3, the
+fault's three compare runs 32.1 in all (docs/results/ci-cost.md).
+
 ## What the model is
 
 | module | equations | source |
