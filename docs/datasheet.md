@@ -772,11 +772,12 @@ what was cut and what is left: docs/results/ci-cost.md.
 
 - `docs/plots/lock_tt.png`, `lock_slow.png`, `lock_fast.png`: the closed loop at each corner
   from preset -1 (schematic, cap_bank extracted), drawn with no new simulation from the lock
-  runs of the CI run of 0068089 (`python3 benches/lock.py --replot RUN_FOLDER --plot
-  docs/plots/lock_CORNER.png --run-name "CI run of 0068089"`, RUN_FOLDER that run's
-  build/signoff/iresclk/spec/lock/CORNER_preset_-1, 2026-12-21, 0.06 core-minutes each): the
-  phase settled by cycle 2, the flag at cycle 22, the bank code held at the preset, 30 cycles
-  drawn.
+  runs of the CI run of 460a20c (`python3 benches/lock.py --replot RUN_FOLDER --plot
+  docs/plots/lock_CORNER.png --run-name "CI run of 460a20c"`, RUN_FOLDER that run's
+  build/signoff/iresclk/spec/lock/CORNER_preset_-1, 2026-12-21, 0.07 core-minutes each): the
+  phase settled by cycle 2 (tt, fast) and 6 (slow), the flag at cycle 22, the bank code held at
+  the preset, 30 cycles drawn. The phase axis wraps at 180 degrees: slow's start at -152.3
+  degrees is drawn below, its first cycle (158 degrees) above.
 - `docs/plots/tuning_tt.png`, `tuning_slow.png`, `tuning_fast.png`: the 32 codes'
   free-running frequency with the band, from the bank bench of the sign-off run of f6cac44
   (schematic, cap_bank extracted; `python3 benches/bank.py plot RUN_FOLDER...`).
