@@ -181,7 +181,7 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, Yosys and KLayou
 OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, section Sign-off below).
 
     make          # the closed loop at typical from a preset code one step off: prints its
-                  # figures and writes docs/plots/lock_tt.png (one lock run: 16 to 31
+                  # figures and writes docs/plots/lock_tt.png (one lock run: 16 to 32
                   # core-minutes in the CI runs of docs/results/ci-cost.md, as the machine's
                   # speed moved; it builds and extracts the drawn bank first)
     make test     # pytest, then the drawn bank (make pex), then `signoff run` on every
@@ -199,17 +199,13 @@ targets (`make tables`); their results are recorded in docs/results/.
 
 Simulation cost ([docs/results/ci-cost.md](docs/results/ci-cost.md)): CI's budget is at most
 200 core-minutes and 35 minutes on 8 cores (aiming at 30), so that a machine twice as slow
-still ends within CI's 120 minutes. The CI run above is over it: 476.6 core-minutes and 72
-minutes 11 s (the spec check 3382 s, the faults 871 s; pytest 761 cases), on a machine that ran
-about twice as slow as on the days of the runs before it (the osc bench, whose deck this
-revision does not change, 9.4 core-minutes for its three corners against 3.7 in the run of
-83d3920; its tt run alone 134.8 core-seconds after the run against 65.9 on an earlier day). By
-bench: the six closed-loop lock runs 183.8 core-minutes (the unbuilt mode's two stop at once; 30.2
-to 31.1 a run, 30 comparison cycles each, 2 more than before with the flag at 22 or 23), the
-quadrature bench's 60 runs 69.4, the monitor's 75 runs 42.9, compare 38.1, model 28.0, the
-logic's flow 25.9, bank 25.5, osc 9.4, the logic bench 2.2, the faults 47.4. The run before,
-of 83d3920 with the lock flag at 20 or 21, took 246.7 core-minutes and 38 minutes 52 s; its
-benches moved by about the osc bench's factor, the lock runs by less (1.72). What is left to
+still ends within CI's 120 minutes. The CI run above is over it: 463.3 core-minutes and 70
+minutes 43 s (the spec check 3321 s, the faults 836 s; pytest 802 cases), on a machine that ran
+about twice as slow as on the days before 2026-12-21 (the osc bench, whose deck has not changed
+since, 8.8 core-minutes for its three corners against 3.7 in the run of 83d3920). By bench: the
+six closed-loop lock runs 186.8 core-minutes (29.8 to 32.0 a run, 30 comparison cycles each),
+the quadrature bench's 60 runs 61.2, the monitor's 75 runs 46.2, compare 35.1, model 26.0, bank
+25.3, the logic's flow 23.4, osc 8.8, the logic bench 2.2, the faults 44.2. What is left to
 cut, and the schedule: docs/results/ci-cost.md.
 
 ## Sign-off
