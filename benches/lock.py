@@ -754,36 +754,15 @@ def window(t, v, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
     return tw, vw
 
 
-def spectrum_at(t, v, freqs) -> np.ndarray:
-    """|amplitude| of v at each frequency over [t[0], t[-1]], Hann-windowed: the windowed
-    Fourier integral by the trapezoid rule on the samples as they are (no resampling), scaled
-    so that a cosine of amplitude A on a whole number of its periods reads A."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    T = t[-1] - t[0]
-    x = (t - t[0]) / T
-    wv = 0.5 * (1 - np.cos(2 * np.pi * x)) * (v - np.trapezoid(v, t) / T)
-    out = []
-    for f in freqs:
-        out.append(abs(np.trapezoid(wv * np.exp(-2j * np.pi * f * (t - t[0])), t)) * 4 / T)
-    return np.array(out)
-
-
 def spur_dbc(t, v, t0: float, t1: float, f_c: float = F_REF, f_m: float = F_CMP) -> dict:
     """The larger sideband at f_c -+ f_m against the carrier at f_c, in dBc, over [t0, t1],
     which must hold a whole number (at least TAIL_MIN) of periods of f_m: then the carrier
     and both sidebands fall on bins of the window, and the Hann window takes no carrier into
-    the sidebands."""
-    n = (t1 - t0) * f_m
-    if abs(n - round(n)) > 1e-6 or round(n) < TAIL_MIN:
-        raise measure.MeasureError(f"spur window of {n:.4f} periods of {f_m / 1e6:.2f} MHz: "
-                                   f"not a whole number of at least {TAIL_MIN}")
-    tw, vw = window(t, v, t0, t1)
-    c, lo, hi = spectrum_at(tw, vw, [f_c, f_c - f_m, f_c + f_m])
-    if not c > 0:
-        raise measure.MeasureError("no carrier in the spur window")
-    return dict(spur_dbc=20 * math.log10(max(lo, hi) / c), lower_dbc=20 * math.log10(max(lo, 1e-30) / c),
-                upper_dbc=20 * math.log10(max(hi, 1e-30) / c), carrier_v=float(c), cycles=int(round(n)))
+    the sidebands (measure.sidebands, the windowed Fourier integral of the samples as they
+    are)."""
+    s = measure.sidebands(t, v, t0, t1, f_c, f_m, min_periods=TAIL_MIN)
+    return dict(spur_dbc=s["worst_dbc"], lower_dbc=s["lower_dbc"], upper_dbc=s["upper_dbc"],
+                carrier_v=s["carrier_v"], cycles=s["periods"])
 
 
 def supply_power(w: dict, vdd: float, t0: float, t1: float) -> float:
