@@ -27,7 +27,7 @@
 // starts lock_det afresh (lol falls); the register block counts the relocks (RELOCKS).
 // With CFG bit 0 clear, lol holds until a restart, as before.
 // Reset values START THE OSCILLATOR (clk_ctl comes from it): bias_en = 1, amp_code = 28,
-// bank_code = 16, inj_code = 32, inj_en = 0.  Every output is driven after reset (no x or z).
+// bank_code = 16, inj_code = 32, inj_en = 0, qinj = 0 (the base mode).  Every output is driven after reset (no x or z).
 // The amplitude reset code 28 keeps the core within its ratings at every corner from the
 // first cycle: at the fast corner, cold, codes above 31 overstress it (Vds 1.51 V at code 32,
 // rating 1.5 V), so a higher reset code would do so until the loop walked down.  From 28 the
@@ -71,6 +71,8 @@ module iresclk_ctrl #(
     output logic [4:0] bank_code,
     output logic [5:0] inj_code,
     output logic       inj_en,
+    output logic       qinj,       // the quadrature-injection mode (register CFG bit 1, applied
+                                   // while injection is gated; rtl/regs.sv)
     output logic [5:0] qmon_code,
     output logic       qmon_swap,
     output logic       qmon_en,
@@ -173,7 +175,7 @@ module iresclk_ctrl #(
         .qmon_code(qmon_code), .qmon_swap(qmon_swap), .qmon_en(qmon_en),
         .relock(seq_relock),
         .restart(seq_restart), .qmon_start(qmon_start), .bank_ovr(bank_ovr), .amp_ovr(amp_ovr),
-        .relock_en(relock_en),
+        .relock_en(relock_en), .qinj(qinj),
         .ovr_bank(ovr_bank), .ovr_amp(ovr_amp), .inj_code(inj_code)
     );
 endmodule

@@ -25,7 +25,7 @@
 //   0x01  STATUS     R   [0] lock  [1] lol  [2] lor  [3] band_fail  [4] inj_en  [5] bias_en
 //                        [6] qmon_busy  [7] qmon_done
 //   0x02  SEQ        R   [2:0] sequencer state (0 BIAS, 1 AMP, 2 BAND, 3 WAIT_INJ, 4 INJ,
-//                        5 FAIL, 6 LOR)
+//                        5 FAIL, 6 LOR)  [3] qinj, the mode in use (below, CFG bit 1)
 //   0x03  BANK       R   [4:0] bank code in use
 //   0x04  AMP        R   [5:0] amplitude code in use
 //   0x05  QMON_READ  R   [6:0] the monitor's last reading (sum of its two 6-bit results)
@@ -41,8 +41,17 @@
 //   0x0C  INJ        RW  [5:0] inj_code, the injection strength     [32]
 //   0x0D  CFG        RW  [0] relock enable: after a loss of lock that is not a loss of
 //                        reference the sequencer gates injection, runs band search from
-//                        the present code and enables injection again [1]; bits [7:1]
-//                        read 0 (free for later mode bits)
+//                        the present code and enables injection again [1]
+//                        [1] quadrature-injection mode (iresclk specification, section
+//                        Modes): the incoming clock split into I and Q and injected into
+//                        both tanks [0, the base mode]; bits [7:2] read 0
+// The mode in use (the output qinj, read back in SEQ bit 3) follows CFG bit 1 only while
+// injection is gated (inj_en low): a write while the loop is injected takes effect at the
+// next band search (a restart, or a relock), so that the Q tank's injection never switches
+// on or off under a running lock, where the step in the Q tank's drive would pull the
+// locked phases and lock_det could read it as a beat.  Band search, the amplitude loop and
+// lock detection work in the mode as in the base mode; only the analog side's Q injection
+// pair (enabled by inj_en AND qinj) differs.
 // Other addresses read 0 and ignore writes; unused bits read 0.
 // An override does not bypass the rules of the loops: the bank code moves only in band
 // search and the amplitude code only in the amplitude loop's state (injection gated in
@@ -81,7 +90,8 @@ module regs #(
     output logic [4:0] ovr_bank,
     output logic [5:0] ovr_amp,
     output logic [5:0] inj_code,
-    output logic       relock_en
+    output logic       relock_en,
+    output logic       qinj         // the mode in use (CFG bit 1, taken while inj_en is low)
 );
     localparam logic [6:0] A_ID = 7'h00, A_STATUS = 7'h01, A_SEQ = 7'h02, A_BANK = 7'h03,
                            A_AMP = 7'h04, A_QREAD = 7'h05, A_QMON = 7'h06, A_RELOCKS = 7'h07,
@@ -105,6 +115,7 @@ module regs #(
                            // frame already under way when reset is released counts for nothing
     logic [1:0]  fill;     // synchroniser samples taken since reset (saturates at 2)
     logic [7:0]  nrelock;  // relocks since reset (saturates at 255)
+    logic        qinj_cfg; // CFG bit 1: the mode asked for
 
     // The read multiplexer.
     logic [7:0] rdata;
@@ -114,7 +125,7 @@ module regs #(
         case (raddr)
             A_ID:       rdata = ID;
             A_STATUS:   rdata = {qmon_done, qmon_busy, bias_en, inj_en, band_fail, lor, lol, lock};
-            A_SEQ:      rdata = {5'd0, seq_state};
+            A_SEQ:      rdata = {4'd0, qinj, seq_state};
             A_BANK:     rdata = {3'd0, bank_code};
             A_AMP:      rdata = {2'd0, amp_code};
             A_QREAD:    rdata = {1'b0, qmon_reading};
@@ -124,7 +135,7 @@ module regs #(
             A_OVR_BANK: rdata = {3'd0, ovr_bank};
             A_OVR_AMP:  rdata = {2'd0, ovr_amp};
             A_INJ:      rdata = {2'd0, inj_code};
-            A_CFG:      rdata = {7'd0, relock_en};
+            A_CFG:      rdata = {6'd0, qinj_cfg, relock_en};
             default:    rdata = 8'd0;
         endcase
     end
@@ -157,8 +168,11 @@ module regs #(
             ovr_amp    <= 6'd28;
             inj_code   <= 6'd32;
             relock_en  <= 1'b1;
+            qinj_cfg   <= 1'b0;
+            qinj       <= 1'b0;
             nrelock    <= 8'd0;
         end else begin
+            if (!inj_en) qinj <= qinj_cfg;
             if (relock && nrelock != 8'd255) nrelock <= nrelock + 8'd1;
             sclk_s  <= {sclk_s[0], spi_sclk};
             csn_s   <= {csn_s[0], spi_csn};
@@ -202,7 +216,7 @@ module regs #(
                     A_OVR_BANK: ovr_bank <= wdata[4:0];
                     A_OVR_AMP:  ovr_amp  <= wdata[5:0];
                     A_INJ:      inj_code <= wdata[5:0];
-                    A_CFG:      relock_en <= wdata[0];
+                    A_CFG:      {qinj_cfg, relock_en} <= wdata[1:0];
                     default: ;
                 endcase
             end

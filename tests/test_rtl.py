@@ -80,7 +80,7 @@ def mutant(tmp_path: Path, module: str, old: str, new: str) -> list[Path]:
 
 BENCHES = {   # bench: the number of checks it runs
     "tb_dlf_bank": 35, "tb_dlf_amp": 20, "tb_lock_det": 40, "tb_seq": 31,
-    "tb_lor_det": 11, "tb_regs": 31,
+    "tb_lor_det": 11, "tb_regs": 39,
 }
 
 
@@ -193,7 +193,7 @@ def test_ports_in_module_order(top_vvp):
         ("spi_mosi", 1)]
     assert [(n, w) for d, w, n in p if d == "output"] == [
         ("bias_en", 1), ("amp_code", 6), ("bank_code", 5), ("inj_code", 6), ("inj_en", 1),
-        ("qmon_code", 6), ("qmon_swap", 1), ("qmon_en", 1), ("lock", 1), ("lol", 1),
+        ("qinj", 1), ("qmon_code", 6), ("qmon_swap", 1), ("qmon_en", 1), ("lock", 1), ("lol", 1),
         ("lor", 1), ("band_fail", 1), ("spi_miso", 1)]
 
 
@@ -203,7 +203,7 @@ def test_instance_orders_bits_msb_first(top_vvp):
     main = next(ln for ln in text.splitlines() if ln.startswith("Au1 "))
     ins, outs = re.findall(r"\[([^\]]*)\]", main)
     ins, outs = ins.split(), outs.split()
-    assert len(ins) == 12 and len(outs) == 32
+    assert len(ins) == 12 and len(outs) == 33
     assert ins[:2] == ["u1_i_clk", "u1_i_rst_n"] and set(ins[2:]) == {"u1_lo"}
     assert outs[1] == "u1_o_amp_code_5" and outs[6] == "u1_o_amp_code_0"
     dac = next(ln for ln in text.splitlines() if ln.startswith("Au1_dac "))

@@ -7,6 +7,7 @@
 //   - the sequencer into WAIT_INJ with its down-counter at INJ_WAIT,
 //   - the bank code at PRESET_BANK, the amplitude code at PRESET_AMP,
 //   - the injection code (the register block's INJ register) at PRESET_INJ,
+//   - the mode (the register block's CFG bit 1 and the mode in use, qinj) at PRESET_QINJ,
 // so that inj_en rises INJ_WAIT clk cycles after the release (INJ_WAIT >= 1), with the codes
 // preset; from there on the logic runs unchanged (lock_det, the bank freeze).  The deposit
 // happens again at every release of reset.  The values are checked after the deposit and a
@@ -34,6 +35,7 @@ module lock_preset #(
     parameter int PRESET_BANK = 16,
     parameter int PRESET_AMP  = 40,
     parameter int PRESET_INJ  = 32,
+    parameter bit PRESET_QINJ = 1'b0,
     parameter int INJ_WAIT    = 8,
     parameter bit PRESET_AT_OP = 1'b0,
     parameter bit SYNC_AT_RELEASE = 1'b0
@@ -54,6 +56,7 @@ module lock_preset #(
     output logic [4:0] bank_code,
     output logic [5:0] inj_code,
     output logic       inj_en,
+    output logic       qinj,
     output logic [5:0] qmon_code,
     output logic       qmon_swap,
     output logic       qmon_en,
@@ -63,7 +66,7 @@ module lock_preset #(
     output logic       band_fail,
     output logic       spi_miso
 );
-    logic       c_bias_en;
+    logic       c_bias_en, c_qinj;
     logic [5:0] c_amp_code, c_inj_code;
     logic [4:0] c_bank_code;
 
@@ -71,7 +74,7 @@ module lock_preset #(
         .clk, .rst_n, .bb_early, .bb_late, .ref_tick, .osc_ph, .pk_high, .qmon_high,
         .spi_sclk, .spi_csn, .spi_mosi,
         .bias_en(c_bias_en), .amp_code(c_amp_code), .bank_code(c_bank_code),
-        .inj_code(c_inj_code), .inj_en, .qmon_code, .qmon_swap, .qmon_en,
+        .inj_code(c_inj_code), .inj_en, .qinj(c_qinj), .qmon_code, .qmon_swap, .qmon_en,
         .lock, .lol, .lor, .band_fail, .spi_miso
     );
 
@@ -82,12 +85,15 @@ module lock_preset #(
     assign amp_code  = c_amp_code ^ MASK_AMP;
     assign bank_code = c_bank_code ^ MASK_BANK;
     assign inj_code  = c_inj_code ^ MASK_INJ;
+    assign qinj      = c_qinj ^ (PRESET_AT_OP & PRESET_QINJ);
 
     initial begin
         if (PRESET_AT_OP) begin
             force u_ctrl.u_bank.code = 5'(PRESET_BANK);
             force u_ctrl.u_amp.code  = 6'(PRESET_AMP);
             force u_ctrl.u_regs.inj_code  = 6'(PRESET_INJ);
+            force u_ctrl.u_regs.qinj_cfg  = PRESET_QINJ;
+            force u_ctrl.u_regs.qinj      = PRESET_QINJ;
         end
     end
 
@@ -108,18 +114,23 @@ module lock_preset #(
                 release u_ctrl.u_bank.code;
                 release u_ctrl.u_amp.code;
                 release u_ctrl.u_regs.inj_code;
+                release u_ctrl.u_regs.qinj_cfg;
+                release u_ctrl.u_regs.qinj;
             end
             u_ctrl.u_seq.state  = u_ctrl.u_seq.WAIT_INJ;
             u_ctrl.u_seq.cnt    = INJ_WAIT;
             u_ctrl.u_bank.code  = PRESET_BANK;
             u_ctrl.u_amp.code   = PRESET_AMP;
             u_ctrl.u_regs.inj_code   = PRESET_INJ;
+            u_ctrl.u_regs.qinj_cfg   = PRESET_QINJ;
+            u_ctrl.u_regs.qinj       = PRESET_QINJ;
             #0;
             if (u_ctrl.u_seq.state !== u_ctrl.u_seq.WAIT_INJ || c_bank_code !== 5'(PRESET_BANK) ||
-                c_amp_code !== 6'(PRESET_AMP) || c_inj_code !== 6'(PRESET_INJ))
+                c_amp_code !== 6'(PRESET_AMP) || c_inj_code !== 6'(PRESET_INJ) ||
+                c_qinj !== PRESET_QINJ)
                 $fatal(1, "lock_preset: deposit did not take");
-            $display("lock_preset: deposited at %0.3f ns: WAIT_INJ cnt=%0d bank=%0d amp=%0d inj=%0d",
-                     $realtime, INJ_WAIT, PRESET_BANK, PRESET_AMP, PRESET_INJ);
+            $display("lock_preset: deposited at %0.3f ns: WAIT_INJ cnt=%0d bank=%0d amp=%0d inj=%0d qinj=%0d",
+                     $realtime, INJ_WAIT, PRESET_BANK, PRESET_AMP, PRESET_INJ, PRESET_QINJ);
         end
     end
 endmodule

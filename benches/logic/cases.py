@@ -817,5 +817,32 @@ async def spi(dut):
               "restart: injection off and lock low")
     await loop.run(START_LIMIT, until=lambda r: r["lock"])
     chk.check(loop.trace[-1]["lock"] == 1, "locks again after the restart")
+    # The quadrature-injection mode (CFG bit 1): written while locked it waits for injection to
+    # be gated; a restart takes it, and the loop locks in it as in the base mode (the plant is
+    # the base mode's: the mode's analog difference is not modelled here).
+    chk.check(all(r["qinj"] == 0 for r in loop.trace), "qinj 0 from reset on (the base mode)")
+    k4 = len(loop.trace)
+    await loop.spi(True, 0x0D, 0x03)
+    v = await loop.spi(False, 0x0D)
+    await loop.run(20)
+    chk.check(v == 0x03 and high_cycles(loop.trace, "qinj", k4) == 0
+              and loop.trace[-1]["lock"] == 1,
+              f"CFG written 0x03 while locked: reads 0x{v:02x}, qinj stays 0 under injection, "
+              "lock holds")
+    k5 = len(loop.trace)
+    await loop.spi(True, 0x08, 0x01)
+    await loop.run(START_LIMIT, until=lambda r: r["lock"])
+    t5 = loop.trace[k5:]
+    k_off5 = next((i for i, r in enumerate(t5) if not r["inj_en"]), None)
+    k_on = next((i for i, r in enumerate(t5) if r["qinj"]), None)
+    k_inj5 = (next((i for i, r in enumerate(t5) if i > k_off5 and r["inj_en"]), None)
+              if k_off5 is not None else None)
+    chk.check(None not in (k_off5, k_on, k_inj5) and k_off5 <= k_on < k_inj5
+              and all(r["qinj"] for r in t5[k_on:]),
+              f"restart: injection gated at cycle {k_off5}, qinj rises at {k_on}, before "
+              f"injection comes back (at {k_inj5}), and stays up")
+    chk.check(loop.trace[-1]["lock"] == 1, "locks in the quadrature-injection mode")
+    v = await loop.spi(False, 0x02)
+    chk.check(v == 0x0C, f"SEQ reads 0x{v:02x} (0x0c: INJ, the mode in use)")
     invariants(chk, loop.trace[k2:])
     save("spi", chk)

@@ -24,7 +24,7 @@ from logic_trace import spi_frame_bits, bits_value, result_word
 CLK_PS = 9142            # clk_ctl period in ps (109.375 MHz: 9142.857 ps)
 SPI_HALF = 5             # clk cycles of sclk high and of sclk low (45.7 ns; 10.9 MHz)
 
-OUTPUTS = ["bias_en", "amp_code", "bank_code", "inj_code", "inj_en", "qmon_code",
+OUTPUTS = ["bias_en", "amp_code", "bank_code", "inj_code", "inj_en", "qinj", "qmon_code",
            "qmon_swap", "qmon_en", "lock", "lol", "lor", "band_fail", "spi_miso"]
 PLANT_INPUTS = ["bb_early", "bb_late", "pk_high", "qmon_high", "ref_tick", "osc_ph"]
 

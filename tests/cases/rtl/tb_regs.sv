@@ -6,8 +6,10 @@
 // of restart and qmon_start and reads 0; a frame cut short after 12 bits writes nothing; an
 // unknown address reads 0; miso is 0 from csn high to the 8th falling edge; the reset values;
 // a frame under way as reset is released writes nothing, and the next one does.  CFG (0x0D):
-// relock enable resets to 1, writes and reads back (bits 7..1 read 0); RELOCKS (0x07) counts
-// the relock pulses from 0 at reset and saturates at 255.
+// relock enable resets to 1 and the mode bit qinj to 0, both write and read back (bits 7..2
+// read 0); the mode in use (output qinj, SEQ bit 3) follows CFG bit 1 while inj_en is low and
+// holds while inj_en is high; RELOCKS (0x07) counts the relock pulses from 0 at reset and
+// saturates at 255.
 module tb_regs;
     `include "tb_check.svh"
     logic rst_n;
@@ -22,13 +24,13 @@ module tb_regs;
     logic restart, qmon_start, bank_ovr, amp_ovr;
     logic [4:0] ovr_bank;
     logic [5:0] ovr_amp, inj_code;
-    logic relock = 0, relock_en;
+    logic relock = 0, relock_en, qinj;
 
     regs dut (.clk, .rst_n, .spi_sclk(sclk), .spi_csn(csn), .spi_mosi(mosi), .spi_miso(miso),
               .lock, .lol, .lor, .band_fail, .inj_en, .bias_en, .seq_state, .bank_code,
               .amp_code, .qmon_reading, .qmon_busy, .qmon_done, .qmon_code, .qmon_swap,
               .qmon_en, .relock, .restart, .qmon_start, .bank_ovr, .amp_ovr, .ovr_bank, .ovr_amp,
-              .inj_code, .relock_en);
+              .inj_code, .relock_en, .qinj);
 
     always #4.571 clk = ~clk;
     int n_restart = 0, n_qstart = 0, miso_high_outside = 0;
@@ -78,12 +80,32 @@ module tb_regs;
         repeat (3) @(posedge clk);
         rd_reg(7'h00, v);  check(v == 8'h71, $sformatf("ID reads 0x%02h (0x71)", v));
         rd_reg(7'h0D, v);
-        check(relock_en && v == 8'h01, $sformatf("CFG at reset: relock enable 1, reads 0x%02h (0x01)", v));
+        check(relock_en && !qinj && v == 8'h01, $sformatf("CFG at reset: relock enable 1, qinj 0, reads 0x%02h (0x01)", v));
         rd_reg(7'h07, v);  check(v == 8'd0, $sformatf("RELOCKS at reset reads %0d (0)", v));
         wr_reg(7'h0D, 8'hFE); rd_reg(7'h0D, v);
-        check(!relock_en && v == 8'h00, $sformatf("CFG write 0xfe: relock enable 0, reads 0x%02h", v));
+        check(!relock_en && qinj && v == 8'h02, $sformatf("CFG write 0xfe: relock enable 0, qinj 1 (inj_en low), reads 0x%02h (0x02)", v));
         wr_reg(7'h0D, 8'hFF); rd_reg(7'h0D, v);
-        check(relock_en && v == 8'h01, $sformatf("CFG write 0xff: relock enable 1, reads 0x%02h (0x01)", v));
+        check(relock_en && qinj && v == 8'h03, $sformatf("CFG write 0xff: relock enable 1, qinj 1, reads 0x%02h (0x03)", v));
+        rd_reg(7'h02, v); check(v == 8'h08, $sformatf("SEQ bit 3: the mode in use, reads 0x%02h (0x08)", v));
+        // The mode holds while injection is on, and takes the register's value once it is gated.
+        inj_en = 1;
+        wr_reg(7'h0D, 8'h01); rd_reg(7'h0D, v);
+        check(qinj && v == 8'h01, $sformatf("CFG write 0x01 with inj_en high: reads 0x%02h (0x01), qinj held at 1 (%0b)", v, qinj));
+        repeat (20) @(posedge clk);
+        check(qinj, "qinj still held 20 cycles later with inj_en high");
+        @(negedge clk) inj_en = 0;
+        repeat (2) @(posedge clk);
+        #1 check(!qinj, "qinj 0 once inj_en is low");
+        rd_reg(7'h02, v); check(v == 8'h00, $sformatf("SEQ bit 3 clear: reads 0x%02h (0x00)", v));
+        inj_en = 1;
+        wr_reg(7'h0D, 8'h03);
+        #1 check(!qinj, "CFG write 0x03 with inj_en high: qinj held at 0");
+        @(negedge clk) inj_en = 0;
+        repeat (2) @(posedge clk);
+        #1 check(qinj, "qinj 1 once inj_en is low");
+        wr_reg(7'h0D, 8'h01);
+        repeat (2) @(posedge clk);
+        #1 check(!qinj, "CFG write 0x01 with inj_en low: qinj 0");
         repeat (3) begin @(posedge clk); #1 relock = 1; @(posedge clk); #1 relock = 0; end
         rd_reg(7'h07, v);  check(v == 8'd3, $sformatf("RELOCKS after 3 relock pulses reads %0d (3)", v));
         #1 relock = 1; repeat (300) @(posedge clk); #1 relock = 0;

@@ -48,11 +48,15 @@ clock `clk_ctl`; `vddl` is the logic's supply pin, a port of the analog top leve
 decouples it (and, since 6d442d1, no longer feeds it from vddd). `qmon_en` enables the monitor comparator's clock gate, a cell of the IP
 (qmon_gate, analog/qmon_gate_top.spice, a kit nor2b inside iresclk_analog: qmon_clk = NOT
 clk_ctl while qmon_en), so iresclk_analog takes the enable, not a gated clock. Reset values
-start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 32, inj_en 0.
+start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 32, inj_en 0, qinj 0 (the
+base mode).
 
 The SPI register block's map is in rtl/regs.sv's header. Besides the status, code and
 override registers it holds RELOCKS (0x07, read: the sequencer's relocks since reset,
-saturating at 255) and CFG (0x0D, read and write: bit 0 the relock enable, 1 at reset). With
+saturating at 255) and CFG (0x0D, read and write: bit 0 the relock enable, 1 at reset; bit 1
+the quadrature-injection mode, 0 at reset, which the logic's output qinj takes only while
+injection is gated, so that a write under lock takes effect at the next band search; SEQ bit 3
+reads the mode in use). With
 the relock enabled, after a loss of lock that is not a loss of reference the sequencer gates
 injection, runs band search again from the present code and enables injection again; an
 override moves the bank code only in band search and the amplitude code only in the

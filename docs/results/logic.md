@@ -196,7 +196,7 @@ phase sampler holds).
 | lock_drift | the codes held, 7.0 GHz; once locked, 1000 clk cycles (2000 comparison cycles) over which the reference chain's delay drifts linearly from its tt value to its slow one (192.1 ps; Plant.set_sampler_delay) and the free-running frequency by one bank step (28.5 MHz; Plant.set_free_shift), the bank frozen: the flag within 30 comparison cycles, up throughout with no lol, the plant locked, the phase sampler's code travelling 2 states or more (it travels +3) |
 | lock_glitch | the codes held, 7.0 GHz; once locked, one sample of the phase sampler's code 2 states off (Plant.glitch_phase_sample): the code read off for one cycle, lock held 60 cycles after it with no lol |
 | lock_dither | the codes held, 7.0 GHz; a probe run finds the locked phase, a second run of the same seed sets the reference chain's state that puts the divided edges together (within the detector's resolution): the decision changes at least 10 times after the pull-in (53), the flag within 30 comparison cycles (22), held to the run's end (100 cycles) with no lol, the plant locked |
-| spi | while locked: ID, CFG (0x01 at reset) and RELOCKS (0), STATUS against the pins, SEQ, BANK and AMP read back; INJ written and read back with the pin and lock holding; a frame cut after 12 bits writes nothing; the bank override written under injection does not move the bank; a monitor reading on request (qmon_en during it, QMON_READ within the range the plant's quadrature error gives: floor(63 + 2 p) - 2 to floor(63 + 2 p) + 1, p = gain sin(error) / DAC step); a restart gates injection at once and the loop locks again |
+| spi | while locked: ID, CFG (0x01 at reset) and RELOCKS (0), STATUS against the pins, SEQ, BANK and AMP read back; INJ written and read back with the pin and lock holding; a frame cut after 12 bits writes nothing; the bank override written under injection does not move the bank; a monitor reading on request (qmon_en during it, QMON_READ within the range the plant's quadrature error gives: floor(63 + 2 p) - 2 to floor(63 + 2 p) + 1, p = gain sin(error) / DAC step); a restart gates injection at once and the loop locks again; CFG written 0x03 while locked leaves qinj at 0 under injection, the next restart raises qinj while injection is gated, and the loop locks in the mode (SEQ 0x0c) |
 
 With the tt parameters the plant's bank spans 6.5451 to 7.4145 GHz.
 
@@ -377,7 +377,7 @@ pins pass two-flop synchronisers in the clk_ctl domain: sclk high and low for at
 |---|---|---|---|
 | 0x00 | ID | R | 0x71 |
 | 0x01 | STATUS | R | [0] lock [1] lol [2] lor [3] band_fail [4] inj_en [5] bias_en [6] qmon_busy [7] qmon_done |
-| 0x02 | SEQ | R | [2:0] sequencer state: 0 BIAS, 1 AMP, 2 BAND, 3 WAIT_INJ, 4 INJ, 5 FAIL, 6 LOR |
+| 0x02 | SEQ | R | [2:0] sequencer state: 0 BIAS, 1 AMP, 2 BAND, 3 WAIT_INJ, 4 INJ, 5 FAIL, 6 LOR; [3] qinj, the mode in use |
 | 0x03 | BANK | R | [4:0] bank code in use |
 | 0x04 | AMP | R | [5:0] amplitude code in use |
 | 0x05 | QMON_READ | R | [6:0] the monitor's last reading (the sum of its two 6-bit results) |
@@ -388,7 +388,7 @@ pins pass two-flop synchronisers in the clk_ctl domain: sclk high and low for at
 | 0x0A | OVR_BANK | RW | [4:0] bank code under override (16) |
 | 0x0B | OVR_AMP | RW | [5:0] amplitude code under override (28), clamped at AMP_MAX_CODE |
 | 0x0C | INJ | RW | [5:0] inj_code (32) |
-| 0x0D | CFG | RW | [0] relock enable (1); bits 7..1 read 0, free for later mode bits |
+| 0x0D | CFG | RW | [0] relock enable (1); [1] the quadrature-injection mode (0, the base mode), taken into the output qinj only while inj_en is low; bits 7..2 read 0 |
 
 Other addresses read 0 and ignore writes. The overrides keep the loops' rules: the bank code
 moves only during band search and the amplitude code only in the amplitude loop's state (an
