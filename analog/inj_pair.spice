@@ -77,14 +77,17 @@ XCCP ref_p g_p cap_cmim w=10u l=10u
 XCCN ref_n g_n cap_cmim w=10u l=10u
 XRGP g_p vbg vss rhigh w=0.5u l=1.5u b=0
 XRGN g_n vbg vss rhigh w=0.5u l=1.5u b=0
-* gate-bias divider, gated by en
+* gate bias: vdd while en is high, the divider's 0.28 vdd while en is low
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBP vbg enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMBN vbg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRBT vdd vbg vss rhigh w=0.5u l=28.8u b=0
+XRBB vbg vbb vss rhigh w=0.5u l=11.2u b=0
+XMBN vbb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCBG vbg vss cap_cmim w=14u l=14u
-* differential short of the gates while injection is off
-XMSH g_p enb g_n vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.64p as=4.56p pd=28.64u ps=27.04u
+* while injection is off: the gates shorted together, the tail held at the gates' bias
+XMSH g_p enb g_n vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.24p as=12.16p pd=73.71u ps=72.11u
+XMTC tail enb vbg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * estimated wiring parasitics (not extracted)
 Cw_op out_p vss 3f
 Cw_on out_n vss 3f
@@ -94,5 +97,6 @@ Cw_rp ref_p vss 2f
 Cw_rn ref_n vss 2f
 Cw_t tail vss 5f
 Cw_vbg vbg vss 2f
+Cw_vbb vbb vss 1f
 Cw_enb enb vss 2f
 .ends inj_pair
