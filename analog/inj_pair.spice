@@ -3,11 +3,12 @@
 * Ports: ref_p ref_n out_p out_n tail en vdd vss
 *   ref_p/ref_n  the incoming clock (differential 7.0 GHz, 250 mV peak each side around
 *                0.8 V, from 50 ohm each side), or, for the Q tank's dummy, both tied to vss
-*   out_p/out_n  drains on the tank (common mode ~vdd); MA (gate g_p, from ref_p) draws from
-*                out_p
+*   out_p/out_n  drains on the tank (common mode ~vdd, peaks at vdd + A); MA (gate g_p, from
+*                ref_p) draws from out_p
 *   tail         common source, sunk by inj_dac (the dummy's tail is left open)
-*   en           CMOS, high = injection on (inj_en); low = gate bias at vss and the two gates
-*                shorted together: no current and almost no feed-through
+*   en           CMOS, high = injection on (inj_en); low = gates and tail held at 0.28 vdd and
+*                the two gates shorted together: no current, within the kit's 1.6 V rating on
+*                the tank, and almost no feed-through
 *   vdd, vss     supply (the gate bias and the en inverter) and ground
 *
 * Topology:
@@ -16,16 +17,31 @@
 *     frequency;
 *   - AC coupling: cap_cmim CCP/CCN from ref_p/ref_n to the gates g_p/g_n, each gate biased
 *     from vbg through an rhigh resistor RGP/RGN.  The clock's own 0.8 V common mode no
-*     longer sets the tail: with the gates at vbg = vdd the tail sits 0.42 V up or more at
+*     longer sets the tail: with the gates at vbg = vdd the tail sits 0.41 V up or more at
 *     code 63, so that inj_dac's legs stay saturated at slow, 1.14 V (the first version, gates
 *     at 0.8 V, left them in triode: code 63 gave 1.13 mA against 1.56 mA);
-*   - gate bias vbg: the PMOS switch MBP ties it to vdd while en is high, MBN pulls it to vss
-*     while en is low; cap_cmim CBG holds it against the gates' swing through RGP/RGN;
+*   - gate bias vbg: the PMOS switch MBP ties it to vdd while en is high; while en is low the
+*     rhigh divider RBT/RBB, its foot switched by MBN, holds it at 0.28 vdd; cap_cmim CBG holds
+*     it against the gates' swing through RGP/RGN;
 *   - gating: with en low the short switch MSH (NMOS between g_p and g_n, gate enb) shorts
-*     the clock's differential drive at the gates, and vbg = 0 keeps both devices off; the
-*     residual differential drain current is what passes the pair's gate-drain capacitance
-*     from the gates' remaining differential swing (the first version, with the clock on its
-*     gates at 0.8 V, fed 0.15 mA through into the tank with injection disabled);
+*     the clock's differential drive at the gates, and MTC (NMOS, gate enb) ties the tail to
+*     vbg, so both devices sit at Vgs = 0; the residual differential drain current is what
+*     passes the pair's gate-drain capacitance from the gates' remaining differential swing
+*     (the first version, with the clock on its gates at 0.8 V, fed 0.15 mA through into the
+*     tank with injection disabled);
+*   - why 0.28 vdd and not vss while gated: the drains sit on the tank, whose peaks reach
+*     vdd + A, 1.63 to 1.71 V at the amplitude codes in use and about 1.9 V at fast, -40 C,
+*     at the reset amplitude code 28.  With the gates at vss (the version before this one)
+*     |Vgd| reached 1.63 / 1.68 / 1.71 V (slow / tt / fast) through every band search and
+*     every loss of reference, and about 1.9 V at fast at reset, over the kit's 1.6 V
+*     (VGD_MAX of the lv MOS models); a floating tail left Vds as high.  At 0.28 vdd (0.33 /
+*     0.35 / 0.36 V at slow / tt / fast) |Vgd| and Vds stay within 1.6 V for a tank peak up to
+*     1.93 / 1.95 / 1.96 V.  The bias cannot go much higher: the short switch MSH, its
+*     channel at vbg, has vdd - vbg of gate drive, and its on-resistance sets the
+*     feed-through (below); nor lower: 0.20 vdd (0.23 to 0.25 V) would leave fast's reset
+*     state 1.65 V of Vgd.  The drain-to-bulk voltage (the tank against vss) is the tank's
+*     and no bias of this block changes it (benches/blocks/stress_tb.py; the results page on
+*     device stress);
 *   - enb from the inverter MIP/MIN.
 * The Q tank carries an identical instance as its dummy (analog/iresclk_top.spice), its ref
 * inputs at vss, tail open and en on inj_en, so that both tanks carry the same capacitance.
@@ -40,34 +56,51 @@
 *     docs/tables/gmid_nmos_tt.csv (gm/ID 9.36, ID/W 25.0 uA/um): W = 0.382 mA / 25.0 uA/um
 *     = 15.3 um, drawn as 16 um.
 *   CCP/CCN cap_cmim 10u x 10u (about 155 fF): the pair's gate (about 30 fF with overlaps)
-*     and the short switch's junctions (about 12 fF) leave 0.78 of the source's swing at the
-*     gate; a 6u x 6u (55 fF) coupling would leave 0.55.
+*     and the short switch's junctions (about 32 fF at 64 um) leave 0.70 of the source's swing
+*     at the gate (0.78 with the 24 um switch of the version before); a 12u x 12u coupling
+*     would give the 0.78 back, but it lowers the coupling's impedance at 7 GHz, and the
+*     gated feed-through rises with it (R_MSH / |2 (50 ohm + 1 / (j w Cc))|).
 *   RGP/RGN rhigh w=0.5u l=1.5u (about 5 kohm): high-pass corner 1 / (2 pi R (Cc + Cg)),
 *     about 180 MHz, far below 7 GHz, and a gate bias that follows en within a nanosecond;
 *     against the gate's 0.75 kohm at 7 GHz it takes under 2 % of the swing.  (20 kohm was
 *     the first choice; its 3.6 ns time constant was cut to shorten settling.)
 *   CBG cap_cmim 14u x 14u (0.3 pF) on vbg.
+*   RBT/RBB rhigh w=0.5u l=28.8u / l=11.2u: 93.6 / 36.6 kohm at tt (an .op of each alone),
+*     0.28 of vdd at vbg, 9.2 uA from vdd while gated only (11 uW at tt); en high, MBN is
+*     open and RBT carries nothing (vbg = vdd).  vbg falls to its gated level with (RBT || RBB)
+*     CBG, about 8 ns, and rises to vdd through MBP, as before.
 *   MBP PMOS w=1u l=0.13u, MBN NMOS w=0.5u l=0.13u, MIP/MIN inverter (1u / 0.5u): logic
-*     switches that carry no DC current (the gates draw none).
-*   MSH NMOS w=24u l=0.13u ng=12 (fingers of 2u): with en low (vbg = 0, gate at vdd) its
-*     channel is about 27 ohm (660 ohm um at vgs = vdd, the bank switch's AC run); the gates'
-*     differential drive falls to R / |2 (50 ohm + 1 / (j w Cc))| of the source's, about 0.1.
-*     Off (en high) it sits at vgs = -1.2 V (.op above).
+*     switches that carry no DC current (MBN the divider's 9 uA while gated).
+*   MSH NMOS w=64u l=0.13u ng=32 (fingers of 2u): with en low its channel sits at vbg, 0.28
+*     vdd above its bulk, with vdd - vbg of gate drive (0.82 V at slow); the 24 um of the
+*     version before, fine with its channel at vss (about 27 ohm), fed 4.5 % through at slow
+*     with it at 0.28 vdd; 48 um gave 2.4 %, 56 um 1.9 %, 64 um 1.7 %, 72 um 1.7 % (inj_tb's
+*     current runs at slow, code 32).  64 um: the residual at slow back to what it was, for
+*     the least capacitance on the gates.  Off (en high) it sits at vgs = -1.2 V.
+*   MTC NMOS w=0.5u l=0.13u: ties the tail to vbg while en is low (no DC but leakage); off
+*     while injecting (gate at vss, source at the tail).
 * Junction areas from the finger layout (ends 0.34u, shared diffusions 0.38u): ng=8 wf=2u:
 *   source 2 ends + 3 shared, drain 4 shared; ng=12 wf=2u: one side 2 ends + 5 shared, the
-*   other 6 shared; ng=1: 0.34u each side.
+*   other 6 shared, ng=32 wf=2u in the same way (one side 2 ends + 15 shared, the other 16
+*   shared); ng=1: 0.34u each side.
 * Estimated wiring parasitics (Cw_*): 3 fF on each drain, 2 fF on each gate and on each ref
-*   input, 5 fF on tail, 2 fF on vbg and enb; stated estimates, not extracted.
-* Measured (schematic, benches/blocks/inj_tb.py: bias_cgm, inj_dac at the code, the pair's
-* drains held at vdd, the incoming clock from 50 ohm a side; tt / slow / fast):
-*   DAC current (the drains' mean): code 16 0.407 / 0.394 / 0.454 mA, code 32 0.800 / 0.775 /
-*     0.891 mA, code 63 1.535 / 1.484 / 1.709 mA, the tail at 0.49 / 0.42 / 0.55 V or more;
-*   first harmonic of i(out_p) - i(out_n) at 7 GHz: code 16 0.592 / 0.568 / 0.654 mA, code 32
-*     1.068 / 1.016 / 1.181 mA, code 63 1.869 / 1.723 / 2.074 mA;
-*   en low, code 32: residual first harmonic 1.08 / 1.66 / 0.76 % of the injection at code 32;
-*   differential load at 7 GHz, injecting (en high, code 32, at balance): 6.62 / 6.56 /
-*     6.72 fF and 5.6 / 6.2 / 5.1 kohm; the dummy (en high, no current): 6.13 / 6.14 / 6.14 fF
-*     and above 2 Mohm; gated, the pair is the same device as its dummy.
+*   input, 5 fF on tail, 2 fF on vbg and enb, 1 fF on the divider's foot; stated estimates,
+*   not extracted.
+* Measured (schematic with the drawn bank extracted, commit 9b8a75e, `python3
+* benches/blocks/inj_tb.py --corner tt slow fast`: bias_cgm, inj_dac at the code, the pair's
+* drains held at vdd, the incoming clock from 50 ohm a side; tt / slow / fast; the version
+* before, gates at vss when gated and a 24 um short, in brackets):
+*   DAC current (the drains' mean): code 16 0.404 / 0.391 / 0.451 mA, code 32 0.794 / 0.769 /
+*     0.885 mA, code 63 1.523 / 1.470 / 1.698 mA, the tail at 0.48 / 0.41 / 0.55 V or more;
+*   first harmonic of i(out_p) - i(out_n) at 7 GHz: code 16 0.574 / 0.550 / 0.635 mA (0.592 /
+*     0.568 / 0.654), code 32 1.029 / 0.973 / 1.138 mA (1.068 / 1.016 / 1.181), code 63
+*     1.766 / 1.616 / 1.958 mA (1.869 / 1.723 / 2.074): 3.7 to 6.2 % less, the larger short
+*     switch's junctions on the gates;
+*   en low, code 32: residual first harmonic 1.04 / 1.70 / 0.66 % (1.08 / 1.66 / 0.76) of the
+*     injection at code 32, the tail held at 0.347 / 0.332 / 0.364 V;
+*   differential load at 7 GHz, injecting (en high, code 32, at balance): 6.56 / 6.51 /
+*     6.64 fF and 5.8 / 6.4 / 5.3 kohm; the dummy (en high, no current): 6.14 / 6.15 / 6.16
+*     fF and above 2 Mohm; gated, the pair is the same device as its dummy.
 .subckt inj_pair ref_p ref_n out_p out_n tail en vdd vss
 * pair
 XMA out_p g_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
@@ -77,13 +110,15 @@ XCCP ref_p g_p cap_cmim w=10u l=10u
 XCCN ref_n g_n cap_cmim w=10u l=10u
 XRGP g_p vbg vss rhigh w=0.5u l=1.5u b=0
 XRGN g_n vbg vss rhigh w=0.5u l=1.5u b=0
-* gate bias: vdd while en is high, the divider's 0.28 vdd while en is low
+* gate bias from the rhigh string: its upper tap vbh (0.85 vdd) while en is high, its lower
+* tap vbl (0.28 vdd) while en is low
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMBP vbg enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRBT vdd vbg vss rhigh w=0.5u l=28.8u b=0
-XRBB vbg vbb vss rhigh w=0.5u l=11.2u b=0
-XMBN vbb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRBA vdd vbh vss rhigh w=0.5u l=2.91u b=0
+XRBB vbh vbl vss rhigh w=0.5u l=11.34u b=0
+XRBC vbl vss vss rhigh w=0.5u l=5.52u b=0
+XMBP vbg enb vbh vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMBN vbg enb vbl vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCBG vbg vss cap_cmim w=14u l=14u
 * while injection is off: the gates shorted together, the tail held at the gates' bias
 XMSH g_p enb g_n vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.24p as=12.16p pd=73.71u ps=72.11u
@@ -97,6 +132,7 @@ Cw_rp ref_p vss 2f
 Cw_rn ref_n vss 2f
 Cw_t tail vss 5f
 Cw_vbg vbg vss 2f
-Cw_vbb vbb vss 1f
+Cw_vbh vbh vss 1f
+Cw_vbl vbl vss 1f
 Cw_enb enb vss 2f
 .ends inj_pair
