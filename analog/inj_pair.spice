@@ -6,9 +6,9 @@
 *   out_p/out_n  drains on the tank (common mode ~vdd, peaks at vdd + A); MA (gate g_p, from
 *                ref_p) draws from out_p
 *   tail         common source, sunk by inj_dac (the dummy's tail is left open)
-*   en           CMOS, high = injection on (inj_en); low = gates and tail held at 0.28 vdd and
-*                the two gates shorted together: no current, within the kit's 1.6 V rating on
-*                the tank, and almost no feed-through
+*   en           CMOS, high = injection on (inj_en), gates biased at vdd; low = gates and
+*                tail held at 0.28 vdd and the two gates shorted together: no current, within
+*                the kit's 1.6 V rating on the tank, and almost no feed-through
 *   vdd, vss     supply (the gate bias and the en inverter) and ground
 *
 * Topology:
@@ -23,6 +23,21 @@
 *   - gate bias vbg: the PMOS switch MBP ties it to vdd while en is high; while en is low the
 *     rhigh divider RBT/RBB, its foot switched by MBN, holds it at 0.28 vdd; cap_cmim CBG holds
 *     it against the gates' swing through RGP/RGN;
+*   - the pair in triode while locked, and why the gates stay at vdd: at the centre of the
+*     lock range the conducting device's gate peaks (vdd plus the clock's share at the gate)
+*     while its drain is at the tank's trough, vdd - A: its Vgd reaches 0.73 / 0.77 / 0.70 V
+*     at tt / slow / fast, above Vth, and each device spends about a quarter of the cycle in
+*     triode (Vds below the model's vdss), carrying some 40 % of its charge there; the
+*     fundamental of the pair's differential current on the locked tank is 0.76 / 0.63 mA at
+*     code 32 at tt / slow, against 1.03 / 0.97 mA with the drains held at vdd
+*     (benches/blocks/stress_tb.py, state locked, its centre run; inj_tb; figures in the
+*     results page on device stress).  Tried: the gates at 0.85 vdd while injecting (one rhigh
+*     string with a tap for each state): at the centre 13 / 19 % of the cycle in triode and
+*     0.83 / 0.73 mA (+9 / +17 %), but the tail 0.15 V lower (inj_dac's code 32 0.73 mA
+*     against 0.77 at slow, drains held), and the lock range, which the bank bench judges at
+*     the lock's edges, where the drain's trough no longer meets the gate's peak, fell at tt
+*     from 82.74 to 75.97 MHz (half range; bank_step 0.4106 to 0.4473).  Not kept: the triode
+*     share at the centre does not set the row, the gates' bias at vdd gives the wider lock;
 *   - gating: with en low the short switch MSH (NMOS between g_p and g_n, gate enb) shorts
 *     the clock's differential drive at the gates, and MTC (NMOS, gate enb) ties the tail to
 *     vbg, so both devices sit at Vgs = 0; the residual differential drain current is what
@@ -66,9 +81,10 @@
 *     the first choice; its 3.6 ns time constant was cut to shorten settling.)
 *   CBG cap_cmim 14u x 14u (0.3 pF) on vbg.
 *   RBT/RBB rhigh w=0.5u l=28.8u / l=11.2u: 93.6 / 36.6 kohm at tt (an .op of each alone),
-*     0.28 of vdd at vbg, 9.2 uA from vdd while gated only (11 uW at tt); en high, MBN is
-*     open and RBT carries nothing (vbg = vdd).  vbg falls to its gated level with (RBT || RBB)
-*     CBG, about 8 ns, and rises to vdd through MBP, as before.
+*     0.28 of vdd at vbg (0.347 / 0.332 / 0.364 V at tt / slow / fast, the tail's level in
+*     inj_tb's gated run), 9.2 uA from vdd while gated only (11 uW at tt); en high, MBN is
+*     open and RBT carries nothing (vbg = vdd).  vbg falls to its gated level with
+*     (RBT || RBB) CBG, about 8 ns, and rises to vdd through MBP, as before.
 *   MBP PMOS w=1u l=0.13u, MBN NMOS w=0.5u l=0.13u, MIP/MIN inverter (1u / 0.5u): logic
 *     switches that carry no DC current (MBN the divider's 9 uA while gated).
 *   MSH NMOS w=64u l=0.13u ng=32 (fingers of 2u): with en low its channel sits at vbg, 0.28
@@ -110,15 +126,13 @@ XCCP ref_p g_p cap_cmim w=10u l=10u
 XCCN ref_n g_n cap_cmim w=10u l=10u
 XRGP g_p vbg vss rhigh w=0.5u l=1.5u b=0
 XRGN g_n vbg vss rhigh w=0.5u l=1.5u b=0
-* gate bias from the rhigh string: its upper tap vbh (0.85 vdd) while en is high, its lower
-* tap vbl (0.28 vdd) while en is low
+* gate bias: vdd while en is high, the divider's 0.3 vdd while en is low
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRBA vdd vbh vss rhigh w=0.5u l=2.91u b=0
-XRBB vbh vbl vss rhigh w=0.5u l=11.34u b=0
-XRBC vbl vss vss rhigh w=0.5u l=5.52u b=0
-XMBP vbg enb vbh vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMBN vbg enb vbl vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMBP vbg enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRBT vdd vbg vss rhigh w=0.5u l=28.8u b=0
+XRBB vbg vbb vss rhigh w=0.5u l=12.28u b=0
+XMBN vbb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCBG vbg vss cap_cmim w=14u l=14u
 * while injection is off: the gates shorted together, the tail held at the gates' bias
 XMSH g_p enb g_n vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.24p as=12.16p pd=73.71u ps=72.11u
@@ -132,7 +146,6 @@ Cw_rp ref_p vss 2f
 Cw_rn ref_n vss 2f
 Cw_t tail vss 5f
 Cw_vbg vbg vss 2f
-Cw_vbh vbh vss 1f
-Cw_vbl vbl vss 1f
+Cw_vbb vbb vss 1f
 Cw_enb enb vss 2f
 .ends inj_pair

@@ -13,13 +13,12 @@ driving the chain's cml_div2, the Q dummy buffer driving its own cml_div2, the m
 buffers), one ngspice process a state family:
   reset        amplitude code 28 and bank code 16 (the logic's reset codes), injection gated
                (en low), the incoming clock running from 0.1 ns (upstream's clock runs through
-               calibration); the quadrature deck's free-running run (bank bit 0 flips at 5.5
-               ns: codes 16 and 17)
+               calibration); the quadrature deck's free-running run, its first window (bit
+               0's change at 5.5 ns is no step of the IP at the reset amplitude)
   band_search  the same at the amplitude code in use (qosc_tb.AMP_IN_USE) and the bank code
                in use (quadrature.CODE_IN_USE) and its neighbour (bit 0 flipped), and the code
-               steps themselves: the windows across bit 0's change in this deck and in the
-               reset deck (the search's first step from the reset code), no settling asked,
-               bit 0's devices as the group bank_step
+               step itself: the window across bit 0's change (T_SWITCH - 0.1 ns to T_WIN_B),
+               no settling asked, bit 0's devices as the group bank_step
   lor          loss of reference: the codes in use held, injection gated, the incoming clock
                stopped (held at its 0.8 V common mode); the quadrature deck's run A
   locked       the base mode, locked: the quadrature deck's runs B and C (injection enabled at
@@ -30,8 +29,8 @@ its coupling pairs and tails, both banks' switches, the injection pair and its d
 their switches, both peak detectors, the chain's input buffer, the Q dummy buffer, the
 monitor's two buffers), read from the netlist (flattened through its subcircuits), so that a
 device added to a block is covered without a change here.  Windows: in the free-running runs
-the last ten cycles at each bank code ([T_WIN_A, T_SWITCH], [T_WIN_B, T_FREE]), in the locked
-runs the last WIN of each.  Over each window, for each device, the largest |V| between each
+the last ten cycles at each bank code ([T_WIN_A, T_SWITCH], [T_WIN_B, T_FREE]; reset the first
+alone), in the locked runs the last WIN of each.  Over each window, for each device, the largest |V| between each
 terminal pair (Vgs, Vgd, Vds, Vgb, Vdb, Vsb) from the simulated node voltages.
 The bank's devices are grouped by their cell's bit: bank_on (bit set in that window),
 bank_off (bit clear, and the always-off dummies), bank_step (the cell whose bit changes within
@@ -452,12 +451,16 @@ def family_runs(c: dict, wd: Path, header: Path, netlist: Path, family: str) -> 
     wins_free = [dict(w=free, t0=quadrature.T_WIN_A, t1=quadrature.T_SWITCH - 50e-12, code=code),
                  dict(w=free, t0=quadrature.T_WIN_B, t1=quadrature.T_FREE, code=code ^ 1)]
     res = {"devices": devs_by_inst, "soa": soa, "amp": amp, "code": code, "out": out, "free": free}
+    if family == "reset":
+        # the reset codes alone (the deck's bit 0 change at T_SWITCH is no step of the IP at the
+        # reset amplitude: the amplitude loop runs before band search)
+        res[family] = wins_free[:1]
+        return res
     if family != "quad":
         # a band-search step: bank bit 0 changes at T_SWITCH (its cell's devices as bank_step)
         step_win = dict(w=free, t0=quadrature.T_SWITCH - 0.1e-9, t1=quadrature.T_WIN_B,
                         code=code ^ 1, step_bit=0, transition=True)
-        res[family] = wins_free
-        res["band_search_step"] = [step_win]
+        res[family] = wins_free + [step_win]
         return res
     res["lor"] = wins_free
     res["locked"] = []
@@ -625,14 +628,9 @@ def run_corner(name: str, states: list[str]) -> tuple[list[str], bool]:
             continue
         fam = state if state in ("reset", "band_search") else "quad"
         r = results[fam]
-        out.append(f"# state {state}: amplitude code {r['amp']}, bank code {r['code']} and {r['code'] ^ 1}")
-        windows = list(r[state])
-        if state == "band_search":
-            # the code steps of band search: bit 0's change in the reset deck (from the reset
-            # code, the search's first step) and in the band-search deck
-            windows += r["band_search_step"] + (results["reset"]["band_search_step"]
-                                                if "reset" in results else [])
-        fig = state_figures(windows, r["devices"])
+        codes = f"{r['code']}" if state == "reset" else f"{r['code']} and {r['code'] ^ 1}"
+        out.append(f"# state {state}: amplitude code {r['amp']}, bank code {codes}")
+        fig = state_figures(r[state], r["devices"])
         lines, n_over = report_state(state, fig)
         out += lines
         ok &= n_over >= 0
