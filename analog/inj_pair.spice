@@ -7,7 +7,7 @@
 *                ref_p) draws from out_p
 *   tail         common source, sunk by inj_dac (the dummy's tail is left open)
 *   en           CMOS, high = injection on (inj_en), gates biased at vdd; low = gates and
-*                tail held at 0.28 vdd and the two gates shorted together: no current, within
+*                tail held at 0.3 vdd and the two gates shorted together: no current, within
 *                the kit's 1.6 V rating on the tank, and almost no feed-through
 *   vdd, vss     supply (the gate bias and the en inverter) and ground
 *
@@ -21,15 +21,15 @@
 *     code 63, so that inj_dac's legs stay saturated at slow, 1.14 V (the first version, gates
 *     at 0.8 V, left them in triode: code 63 gave 1.13 mA against 1.56 mA);
 *   - gate bias vbg: the PMOS switch MBP ties it to vdd while en is high; while en is low the
-*     rhigh divider RBT/RBB, its foot switched by MBN, holds it at 0.28 vdd; cap_cmim CBG holds
+*     rhigh divider RBT/RBB, its foot switched by MBN, holds it at 0.3 vdd; cap_cmim CBG holds
 *     it against the gates' swing through RGP/RGN;
 *   - the pair in triode while locked, and why the gates stay at vdd: at the centre of the
 *     lock range the conducting device's gate peaks (vdd plus the clock's share at the gate)
-*     while its drain is at the tank's trough, vdd - A: its Vgd reaches 0.73 / 0.77 / 0.70 V
+*     while its drain is at the tank's trough, vdd - A: its Vgd reaches 0.73 / 0.77 / 0.69 V
 *     at tt / slow / fast, above Vth, and each device spends about a quarter of the cycle in
 *     triode (Vds below the model's vdss), carrying some 40 % of its charge there; the
-*     fundamental of the pair's differential current on the locked tank is 0.76 / 0.63 mA at
-*     code 32 at tt / slow, against 1.03 / 0.97 mA with the drains held at vdd
+*     fundamental of the pair's differential current on the locked tank is 0.76 / 0.63 / 0.89
+*     mA at code 32, against 1.03 / 0.97 / 1.14 mA with the drains held at vdd
 *     (benches/blocks/stress_tb.py, state locked, its centre run; inj_tb; figures in the
 *     results page on device stress).  Tried: the gates at 0.85 vdd while injecting (one rhigh
 *     string with a tap for each state): at the centre 13 / 19 % of the cycle in triode and
@@ -44,19 +44,20 @@
 *     passes the pair's gate-drain capacitance from the gates' remaining differential swing
 *     (the first version, with the clock on its gates at 0.8 V, fed 0.15 mA through into the
 *     tank with injection disabled);
-*   - why 0.28 vdd and not vss while gated: the drains sit on the tank, whose peaks reach
-*     vdd + A, 1.63 to 1.71 V at the amplitude codes in use and about 1.9 V at fast, -40 C,
-*     at the reset amplitude code 28.  With the gates at vss (the version before this one)
-*     |Vgd| reached 1.63 / 1.68 / 1.71 V (slow / tt / fast) through every band search and
-*     every loss of reference, and about 1.9 V at fast at reset, over the kit's 1.6 V
-*     (VGD_MAX of the lv MOS models); a floating tail left Vds as high.  At 0.28 vdd (0.33 /
-*     0.35 / 0.36 V at slow / tt / fast) |Vgd| and Vds stay within 1.6 V for a tank peak up to
-*     1.93 / 1.95 / 1.96 V.  The bias cannot go much higher: the short switch MSH, its
-*     channel at vbg, has vdd - vbg of gate drive, and its on-resistance sets the
-*     feed-through (below); nor lower: 0.20 vdd (0.23 to 0.25 V) would leave fast's reset
-*     state 1.65 V of Vgd.  The drain-to-bulk voltage (the tank against vss) is the tank's
-*     and no bias of this block changes it (benches/blocks/stress_tb.py; the results page on
-*     device stress);
+*   - why 0.3 vdd and not vss while gated: the drains sit on the tank, whose peaks reach
+*     vdd + A, 1.66 to 1.68 V at the amplitude codes in use with injection gated and 1.95 V
+*     at fast, -40 C, at the reset amplitude code 28.  With the gates at vss (the version
+*     before this one) |Vgd| reached about 1.63 / 1.68 / 1.71 V (slow / tt / fast) through
+*     every band search and every loss of reference, and 1.968 V at fast at reset (the stress
+*     bench on that version), over the kit's 1.6 V (VGD_MAX of the lv MOS models); a floating
+*     tail left Vds as high.  At 0.3 vdd (0.353 / 0.369 / 0.387 V at slow / tt / fast, as the
+*     tail reads it in inj_tb's gated run) |Vgd| and Vds stay within 1.6 V for a tank peak up
+*     to 1.95 / 1.97 / 1.99 V less the gates' own ripple (about 14 mV).  0.28 vdd left the
+*     gated pair's Vgd at 1.6001 V at fast at reset (the tank at 1.950 V); the bias cannot go
+*     much higher, for the short switch MSH, its channel at vbg, has vdd - vbg of gate drive,
+*     and its on-resistance sets the feed-through (below).  The drain-to-bulk voltage (the
+*     tank against vss) is the tank's and no bias of this block changes it (the results page
+*     on device stress);
 *   - enb from the inverter MIP/MIN.
 * The Q tank carries an identical instance as its dummy (analog/iresclk_top.spice), its ref
 * inputs at vss, tail open and en on inj_en, so that both tanks carry the same capacitance.
@@ -80,19 +81,21 @@
 *     against the gate's 0.75 kohm at 7 GHz it takes under 2 % of the swing.  (20 kohm was
 *     the first choice; its 3.6 ns time constant was cut to shorten settling.)
 *   CBG cap_cmim 14u x 14u (0.3 pF) on vbg.
-*   RBT/RBB rhigh w=0.5u l=28.8u / l=11.2u: 93.6 / 36.6 kohm at tt (an .op of each alone),
-*     0.28 of vdd at vbg (0.347 / 0.332 / 0.364 V at tt / slow / fast, the tail's level in
-*     inj_tb's gated run), 9.2 uA from vdd while gated only (11 uW at tt); en high, MBN is
-*     open and RBT carries nothing (vbg = vdd).  vbg falls to its gated level with
-*     (RBT || RBB) CBG, about 8 ns, and rises to vdd through MBP, as before.
+*   RBT/RBB rhigh w=0.5u l=28.8u / l=12.28u: 93.6 / about 40.1 kohm at tt (R = 0.32 kohm +
+*     3.24 kohm/um of length, from an .op of l=11.2u and l=28.8u alone: 36.6 and 93.6 kohm),
+*     0.30 of vdd, 0.31 with MBN's drop (0.369 / 0.353 / 0.387 V at tt / slow / fast);
+*     9 uA from vdd while gated only (11 uW at tt); en high, MBN is open and RBT carries
+*     nothing (vbg = vdd).  vbg falls to its gated level with (RBT || RBB) CBG, about 8 ns,
+*     and rises to vdd through MBP, as before.
 *   MBP PMOS w=1u l=0.13u, MBN NMOS w=0.5u l=0.13u, MIP/MIN inverter (1u / 0.5u): logic
 *     switches that carry no DC current (MBN the divider's 9 uA while gated).
-*   MSH NMOS w=64u l=0.13u ng=32 (fingers of 2u): with en low its channel sits at vbg, 0.28
-*     vdd above its bulk, with vdd - vbg of gate drive (0.82 V at slow); the 24 um of the
+*   MSH NMOS w=64u l=0.13u ng=32 (fingers of 2u): with en low its channel sits at vbg, 0.3
+*     vdd above its bulk, with vdd - vbg of gate drive (0.79 V at slow); the 24 um of the
 *     version before, fine with its channel at vss (about 27 ohm), fed 4.5 % through at slow
 *     with it at 0.28 vdd; 48 um gave 2.4 %, 56 um 1.9 %, 64 um 1.7 %, 72 um 1.7 % (inj_tb's
-*     current runs at slow, code 32).  64 um: the residual at slow back to what it was, for
-*     the least capacitance on the gates.  Off (en high) it sits at vgs = -1.2 V.
+*     current runs at slow, code 32, the gates at 0.28 vdd), 1.87 % at 64 um and 0.3 vdd.
+*     64 um: within the 2 % for the least capacitance on the gates.  Off (en high) it sits at
+*     vgs = -1.2 V.
 *   MTC NMOS w=0.5u l=0.13u: ties the tail to vbg while en is low (no DC but leakage); off
 *     while injecting (gate at vss, source at the tail).
 * Junction areas from the finger layout (ends 0.34u, shared diffusions 0.38u): ng=8 wf=2u:
@@ -102,7 +105,7 @@
 * Estimated wiring parasitics (Cw_*): 3 fF on each drain, 2 fF on each gate and on each ref
 *   input, 5 fF on tail, 2 fF on vbg and enb, 1 fF on the divider's foot; stated estimates,
 *   not extracted.
-* Measured (schematic with the drawn bank extracted, commit 9b8a75e, `python3
+* Measured (schematic with the drawn bank extracted, commit d81503a, `python3
 * benches/blocks/inj_tb.py --corner tt slow fast`: bias_cgm, inj_dac at the code, the pair's
 * drains held at vdd, the incoming clock from 50 ohm a side; tt / slow / fast; the version
 * before, gates at vss when gated and a 24 um short, in brackets):
@@ -111,12 +114,27 @@
 *   first harmonic of i(out_p) - i(out_n) at 7 GHz: code 16 0.574 / 0.550 / 0.635 mA (0.592 /
 *     0.568 / 0.654), code 32 1.029 / 0.973 / 1.138 mA (1.068 / 1.016 / 1.181), code 63
 *     1.766 / 1.616 / 1.958 mA (1.869 / 1.723 / 2.074): 3.7 to 6.2 % less, the larger short
-*     switch's junctions on the gates;
-*   en low, code 32: residual first harmonic 1.04 / 1.70 / 0.66 % (1.08 / 1.66 / 0.76) of the
-*     injection at code 32, the tail held at 0.347 / 0.332 / 0.364 V;
+*     switch's junctions on the gates (the gate's share of the source's swing by the
+*     capacitive division, an estimate: 0.70 against 0.78);
+*   en low, code 32: residual first harmonic 1.146 / 1.873 / 0.717 % (1.08 / 1.66 / 0.76) of
+*     the injection at code 32, the tail held at 0.369 / 0.353 / 0.387 V;
 *   differential load at 7 GHz, injecting (en high, code 32, at balance): 6.56 / 6.51 /
 *     6.64 fF and 5.8 / 6.4 / 5.3 kohm; the dummy (en high, no current): 6.14 / 6.15 / 6.16
 *     fF and above 2 Mohm; gated, the pair is the same device as its dummy.
+* On the tank, locked (benches/blocks/stress_tb.py, state locked, the centre run: the
+* quadrature bench's deck, code 32, the clock at the free-running frequency; commit 9b8a75e,
+* whose pair is this one while injecting): tail at least 0.538 / 0.463 / 0.604 V; each device
+* in triode 25 / 27 / 25 % of the cycle, 41 / 41 / 42 % of its charge; fundamental of
+* ids(MA) - ids(MB) 0.763 / 0.629 / 0.886 mA against the tank's 1.138 / 1.191 / 1.094 V peak
+* differential, -146 / -151 / -144 degrees from it.
+* The lock range that this buys (the bank bench at tt, `signoff sim signoff/iresclk.toml bank
+* --corner tt`, commit 9b8a75e): half range 82.74 MHz (90.45 before), bank_step 0.4106
+* (0.3762); at slow 71.34 MHz (75.99), 0.5398 (0.5063).  The gated pull at tt (the lock
+* bench's lean deck, lock.lean_measure at the band-search code 13, amplitude code 30, preset
+* -1, 40 steps a period; commit d81503a): 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14
+* (0.845 / 0.825 / 0.842 with the version before, the same deck); gated, the tank runs about
+* 2.1 MHz lower than with the version before (the tail held, the gates at 0.3 vdd), so code
+* 13 sits 2.99 MHz above the clock (5.07 before).
 .subckt inj_pair ref_p ref_n out_p out_n tail en vdd vss
 * pair
 XMA out_p g_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
