@@ -40,7 +40,7 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `clk_wire` | `drv lane1 lane2 lane3 lane4 vss` | 1.2 mm TopMetal2 wire, 16 pi sections, four 25 fF lane loads; `wire_r`, `wire_c` |
 | `cap_bank` | `p n d0 d1 d2 d3 d4 vdd vss` | 5-bit binary-weighted cap_cmim bank, 3-finger sg13_lv_nmos switches (each switch node one end and one shared diffusion: p and n sides equal at every code); the block that is drawn (layout/cap_bank.py, signoff/cap_bank.toml; every bench of the IP that holds it simulates its extraction) |
 | `tail_dac` | `a0 a1 a2 a3 a4 a5 ibias icore icpl vdd vss` | amplitude DAC: core and coupling tail references from `amp_code` |
-| `inj_pair` | `ref_p ref_n out_p out_n tail en vdd vss` | differential NMOS pair, AC-coupled from the incoming clock with its gates biased at vdd, drains on the I tank; `en` low (inj_en) grounds the gate bias and shorts the gates; an identical instance with its inputs at vss and tail open is the Q tank's dummy |
+| `inj_pair` | `ref_p ref_n out_p out_n tail en vdd vss` | differential NMOS pair, AC-coupled from the incoming clock with its gates biased at vdd, drains on the I tank; `en` low (inj_en) holds the gates and the tail at 0.3 vdd (within the kit's 1.6 V against the tank) and shorts the gates; an identical instance with its inputs at vss and tail open is the Q tank's dummy |
 | `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |

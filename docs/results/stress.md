@@ -217,14 +217,27 @@ The base mode's rows with the gated pair of this page (gates at vdd while inject
   is 8.5 / 6.1 % narrower: the short switch's larger junctions on the gates (64 um against
   24 um) take a share of the clock's swing at the gates (0.70 of the source's against 0.78,
   by the capacitive division, an estimate). Every bank row stays met. Fast not run.
-- quadrature (the row out of reach): not run on this pair in this time.
+- quadrature (the row out of reach; design runs at nominal, no mismatch, `python3
+  benches/quadrature.py --corner tt`, commit d81503a, and the same with a1e033e's inj_pair
+  through SIGNOFF_NETLIST): phase_error_deg 4.809 (4.430 before); +half step 3.980 (4.405),
+  -half step -4.805 (-4.302) (lead_error_plus_deg, lead_error_minus_deg); run A's gated free-running frequency 7.00473 GHz (7.00687), the
+  step 32.25 MHz in both. The mean of the two signs is unchanged (4.39 against 4.35 degrees):
+  the bench detunes by half a step from the gated frequency, which the new gated state lowers
+  by 2.1 MHz (the gated pull's table), while the locked runs see the enabled pair as before;
+  against what the locked runs see, one detuning is then 2.1 MHz smaller and the other 2.1
+  MHz larger than with the pair before (of 16.1 MHz, half the step), and the larger gives the
+  larger error. So the row's figure (5.647 / 6.294 / 4.53 degrees under mismatch in
+  the CI run of 460a20c) is expected to rise by about 0.4 degree at tt; not run under
+  mismatch. The cause is the gates' gated level (0.3 vdd instead of vss: Vgd -0.83 V instead
+  of -1.2 V at the tank's mean, a little more gate-drain capacitance), which the rating asks
+  for.
 - lock rows, spur and power: not run (the lock bench takes about 30 minutes a run). The
   gated divider draws 9 uA from vdd only while gated, nothing while injecting.
 
 ## The tank's own peaks: over the rating, and what would bring them within it
 
 **Not brought within the rating in this time.** Every device with a terminal on a tank node
-and its bulk (or a follower's source) at vss sees the tank's peak, vdd + A, between those two
+and its bulk at vss sees the tank's peak, vdd + A, between those two
 terminals: Vdb of the core, coupling, injection and dummy devices, Vgb of the core's gates
 and of the peak detectors' followers. Over the kit's 1.6 V (VDB_MAX, VGB_MAX), from the
 table above (device, pair, state, corner, volts):
@@ -288,11 +301,13 @@ Every run of this page, outside signoff, 2026-12-21, schematic with the drawn ba
 | the gated pair before (fast, reset) | `SIGNOFF_NETLIST=CELLS python3 benches/blocks/stress_tb.py --corner fast --states reset band_search`, CELLS the leaf netlist with a1e033e's inj_pair | bench of 0b87536, pair of a1e033e |
 | locked, the centre run, gates at vdd | `python3 benches/blocks/stress_tb.py --corner tt` (slow, fast) | 9b8a75e (tt, slow); fast with 9b8a75e's pair at 0b87536's bench; tt again at d81503a, the same figures |
 | locked, the centre run, gates at 0.85 vdd | `python3 benches/blocks/stress_tb.py --corner tt --states locked` (slow); fast in a whole run | 0b87536 |
-| feed-through, injection current, the pair's load | `python3 benches/blocks/inj_tb.py --corner tt slow fast` | d81503a (0.3 vdd); 9b8a75e (0.28 vdd); `--corner slow` at 0b87536 |
+| feed-through, injection current, the pair's load | `python3 benches/blocks/inj_tb.py --corner tt slow fast` | d81503a (0.3 vdd; made twice, the same figures); 9b8a75e (0.28 vdd); `--corner slow` at 0b87536 |
+| quadrature, nominal | `python3 benches/quadrature.py --corner tt` | d81503a; a1e033e's pair |
 | short switch width and gated bias, sizing | inj_tb's current deck with variants of the pair (a design script, not kept) | on a1e033e |
-| bank rows | `signoff sim signoff/iresclk.toml bank --corner tt -j 1` (slow) | 9b8a75e (tt, slow); 0b87536 (tt) |
+| bank rows | `signoff sim signoff/iresclk.toml bank --corner tt -j 1` (slow, fast) | 9b8a75e (tt, slow); d81503a's pair (fast); 0b87536 (tt) |
 | gated pull | the lean-deck call above | 9b8a75e; d81503a; a1e033e's pair |
 
-Not run: the lock bench (lock rows, spur, power), the quadrature bench, the osc bench and
-the monitor bench on the new pair; the bank bench at fast; the stress of the bank's other
-cells across a code step; the quadrature-injection mode (not built).
+Not run: the lock bench (lock rows, spur, power), the quadrature bench under mismatch (its
+row), the osc bench (start-ups at the reset codes, with the gated pair on the tanks) and the
+monitor bench on the new pair; the stress of the bank's other cells across a code step; the
+quadrature-injection mode (not built).
