@@ -55,6 +55,11 @@ rose at tt and slow, and the supply at the code in use with it (tt +5.9 %, slow 
 
 ### Injection path
 
+The injection pair changed on 2026-12-21 (commit d81503a: gated, its gates and tail at 0.3 vdd
+and a 64 um short switch; the gates at vdd while injecting as before): its figures now stand in
+its block's header and the results page "Device stress: results"; those below are of the pair
+before.
+
 `python3 benches/blocks/inj_tb.py --corner CORNER`
 (a run folder a corner; 0.17 / 0.16 / 0.16 core-minutes):
 
@@ -82,6 +87,11 @@ load deck of the same runs (`ngspice -b load.sp` in a folder of its own a corner
 itself was not changed.
 
 ### Device stress
+
+Superseded (2026-12-21): these figures are of the bench's earlier form (one locked state, Vgs
+and Vgd against 1.65 V and Vds against 1.5 V, an amplitude-code sweep with --codes, options it
+no longer has); the kit's rating is 1.6 V on every terminal pair, and the bench now runs every
+state at every corner: results page "Device stress: results".
 
 `python3 benches/blocks/stress_tb.py --corner CORNER --bank B --codes ...` (bank 23 at fast
 with codes 15 28 32, 13 at tt with 30 63, 5 at slow with 57; locked at 7.0 GHz, injection
@@ -125,6 +135,11 @@ lines), `benches/behavioural/inj_pair.spice` (port list), `docs/blocks.md` (rows
 inj_pair).
 
 ## Injection path (benches/blocks/inj_tb.py)
+
+The injection pair changed on 2026-12-21 (commit d81503a: gated, its gates and tail at 0.3 vdd
+and a 64 um short switch; the gates at vdd while injecting as before): its figures now stand in
+its block's header and the results page "Device stress: results"; those below are of the pair
+before.
 
 The pair with inj_dac and bias_cgm, drains held at vdd by sources whose currents are read,
 the incoming clock (7.0 GHz trapezoid, 250 mV peak a side about 0.8 V, 50 ohm a side, 25 ps
@@ -333,6 +348,11 @@ reruns of the wrong-mode starts to 15 ns included.  The row stable_mode fails at
 corner, as the fault's entry asks.
 
 ## Device stress (benches/blocks/stress_tb.py)
+
+Superseded (2026-12-21): these figures are of the bench's earlier form (one locked state, Vgs
+and Vgd against 1.65 V and Vds against 1.5 V, an amplitude-code sweep with --codes, options it
+no longer has); the kit's rating is 1.6 V on every terminal pair, and the bench now runs every
+state at every corner: results page "Device stress: results".
 
 Locked at 7.0 GHz (injection code 32), the quadrature bench's deck; the largest |Vds|,
 |Vgs|, |Vgd| over the last ten cycles, of the core (MI/MQ), coupling (MCI/MCQ), injection
