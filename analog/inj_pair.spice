@@ -129,7 +129,8 @@
 * differential, -146 / -151 / -144 degrees from it.
 * The lock range that this buys (the bank bench at tt, `signoff sim signoff/iresclk.toml bank
 * --corner tt`, commit 9b8a75e): half range 82.74 MHz (90.45 before), bank_step 0.4106
-* (0.3762); at slow 71.34 MHz (75.99), 0.5398 (0.5063).  The gated pull at tt (the lock
+* (0.3762); at slow 71.34 MHz (75.99), 0.5398 (0.5063); at fast (d81503a) 98.85 MHz
+* (106.68), 0.3081 (0.2856).  The gated pull at tt (the lock
 * bench's lean deck, lock.lean_measure at the band-search code 13, amplitude code 30, preset
 * -1, 40 steps a period; commit d81503a): 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14
 * (0.845 / 0.825 / 0.842 with the version before, the same deck); gated, the tank runs about

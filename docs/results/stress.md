@@ -212,11 +212,12 @@ The base mode's rows with the gated pair of this page (gates at vdd while inject
 - bank (`signoff sim signoff/iresclk.toml bank --corner C -j 1`, commit 9b8a75e): tt codes
   below / above the band 13 / 9, half lock range 82.74 MHz (smallest of codes 9, 13, 18),
   largest in-band gap 33.97 MHz, bank_step 0.4106; slow 22 / 1, 71.34 MHz (codes 1, 5, 9),
-  38.51 MHz, 0.5398. Before (docs/results/bank.md, the runs on the present design): tt 13 /
-  9, 90.45 MHz, 34.03 MHz, 0.3762; slow 22 / 1, 75.99 MHz, 38.47 MHz, 0.5063. The lock range
-  is 8.5 / 6.1 % narrower: the short switch's larger junctions on the gates (64 um against
+  38.51 MHz, 0.5398; fast (the pair of d81503a) 3 / 18, 98.85 MHz (codes 18, 23, 28), 30.45
+  MHz, 0.3081. Before (docs/results/bank.md, the runs on the present design): tt 13 / 9,
+  90.45 MHz, 34.03 MHz, 0.3762; slow 22 / 1, 75.99 MHz, 38.47 MHz, 0.5063; fast 3 / 18,
+  106.68 MHz, 30.46 MHz, 0.2856. The lock range is 8.5 / 6.1 / 7.3 % narrower: the short switch's larger junctions on the gates (64 um against
   24 um) take a share of the clock's swing at the gates (0.70 of the source's against 0.78,
-  by the capacitive division, an estimate). Every bank row stays met. Fast not run.
+  by the capacitive division, an estimate). Every bank row stays met.
 - quadrature (the row out of reach; design runs at nominal, no mismatch, `python3
   benches/quadrature.py --corner tt`, commit d81503a, and the same with a1e033e's inj_pair
   through SIGNOFF_NETLIST): phase_error_deg 4.809 (4.430 before); +half step 3.980 (4.405),
@@ -231,6 +232,10 @@ The base mode's rows with the gated pair of this page (gates at vdd while inject
   mismatch. The cause is the gates' gated level (0.3 vdd instead of vss: Vgd -0.83 V instead
   of -1.2 V at the tank's mean, a little more gate-drain capacitance), which the rating asks
   for.
+- osc (`signoff sim signoff/iresclk.toml osc --corner slow -j 1`, the pair of d81503a, the
+  gated pair on the I tank and its dummy on Q in every start-up): coupling_ratio 0.3719,
+  wrong-mode and failed start-ups 0 and 0 of 8 at slow (0.3719, 0 and 0 in the CI run of
+  460a20c); tt and fast not run.
 - lock rows, spur and power: not run (the lock bench takes about 30 minutes a run). The
   gated divider draws 9 uA from vdd only while gated, nothing while injecting.
 
@@ -303,11 +308,11 @@ Every run of this page, outside signoff, 2026-12-21, schematic with the drawn ba
 | locked, the centre run, gates at 0.85 vdd | `python3 benches/blocks/stress_tb.py --corner tt --states locked` (slow); fast in a whole run | 0b87536 |
 | feed-through, injection current, the pair's load | `python3 benches/blocks/inj_tb.py --corner tt slow fast` | d81503a (0.3 vdd; made twice, the same figures); 9b8a75e (0.28 vdd); `--corner slow` at 0b87536 |
 | quadrature, nominal | `python3 benches/quadrature.py --corner tt` | d81503a; a1e033e's pair |
+| start-ups and coupling ratio | `signoff sim signoff/iresclk.toml osc --corner slow -j 1` | d81503a's pair |
 | short switch width and gated bias, sizing | inj_tb's current deck with variants of the pair (a design script, not kept) | on a1e033e |
 | bank rows | `signoff sim signoff/iresclk.toml bank --corner tt -j 1` (slow, fast) | 9b8a75e (tt, slow); d81503a's pair (fast); 0b87536 (tt) |
 | gated pull | the lean-deck call above | 9b8a75e; d81503a; a1e033e's pair |
 
 Not run: the lock bench (lock rows, spur, power), the quadrature bench under mismatch (its
-row), the osc bench (start-ups at the reset codes, with the gated pair on the tanks) and the
-monitor bench on the new pair; the stress of the bank's other cells across a code step; the
+row), the osc bench at tt and fast and the monitor bench on the new pair; the stress of the bank's other cells across a code step; the
 quadrature-injection mode (not built).
