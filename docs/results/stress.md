@@ -3,17 +3,17 @@
 Every figure here is from the **schematic with the drawn bank extracted** (the transistor
 netlists of `analog/` on the IHP SG13G2 models in ngspice, the bank as the capacitance-only
 extraction that `make pex` writes, build/layout/cap_bank_pex.spice, as every bench outside
-signoff takes it), 2026-12-21, outside signoff (each corner's models from benches/spice.py,
-one ngspice thread a run). Each table names the command and the commit of its runs.
+signoff takes it), 2026-12-21, outside signoff (each corner's models from benches/spice.py, one
+ngspice thread a run). Each table names the command and the commit of its runs.
 
 ## The rating
 
-The kit's lv MOS models carry `VGS_MAX = VGD_MAX = VGB_MAX = VDS_MAX = VDB_MAX = VSB_MAX =
-1.6` V (the kit's low-voltage MOS model parameters for ngspice, checked when a deck sets
-`SWSOA`). That is the rating here, on every terminal pair, in every state, at every corner.
-The stress bench judged, until this page, Vgs and Vgd against 1.65 V and Vds against 1.5 V,
-only locked, and only the core, coupling and injection devices; it now judges the kit's
-1.6 V on all six pairs.
+The kit's lv MOS models carry `VGS_MAX = VGD_MAX = VGB_MAX = VDS_MAX = VDB_MAX = VSB_MAX = 1.6`
+V (the kit's low-voltage MOS model parameters for ngspice, checked when a deck sets `SWSOA`).
+That is the rating here, on every terminal pair, in every state, at every corner. The stress
+bench judged, until this page, Vgs and Vgd against 1.65 V and Vds against 1.5 V, only locked,
+and only the core, coupling and injection devices; it now judges the kit's 1.6 V on all six
+pairs.
 
 ## The bench (benches/blocks/stress_tb.py)
 
@@ -34,14 +34,14 @@ monitor's two buffers. Four processes a corner:
 Devices: every MOS device inside every block instance on a tank node, read from the netlist
 through its subcircuits (the core and its tails, the coupling pairs and their tails, both
 banks' switches, grouped as on, off and, in a code-step window, the cell that steps; the
-injection pair, its switches and its dummy on Q; both peak detectors; the chain's buffer,
-the Q dummy buffer and the monitor's two buffers): 132 devices (12 in qosc, 43 in each bank
-as extracted, 8 in each injection pair, 3 in each peak detector and each buffer). For each,
-the largest |V| of each terminal pair over each window from the simulated node voltages; a
-state's figure is the worst over its windows. A state counts only when each window's tank
-peak moved by at most 10 mV between its halves and, locked, the quadrature bench's own lock
-judgement finds the run locked and settled; else it prints no figure and the bench exits 1.
-Every state below settled (the largest move 1.7 mV).
+injection pair, its switches and its dummy on Q; both peak detectors; the chain's buffer, the Q
+dummy buffer and the monitor's two buffers): 132 devices (12 in qosc, 43 in each bank as
+extracted, 8 in each injection pair, 3 in each peak detector and each buffer). For each, the
+largest |V| of each terminal pair over each window from the simulated node voltages; a state's
+figure is the worst over its windows. A state counts only when each window's tank peak moved by
+at most 10 mV between its halves and, locked, the quadrature bench's own lock judgement finds
+the run locked and settled; else it prints no figure and the bench exits 1. Every state below
+settled (the largest move 1.7 mV).
 
 Tests: tests/test_stress_measure.py (terminal-pair stress of known waves, both polarities and
 the window; the worst per group in both orders; a growing and a steady wave's settling; the
@@ -55,62 +55,68 @@ d81503a (the gated pair at 0.3 vdd, its gates at vdd while injecting), one run f
 4.7 / 4.2 / 4.7 core-minutes (tt / slow / fast; user + sys as the bench prints it). Tank peak:
 the largest of the four tank nodes over the state's windows. Devices over: devices with any
 pair above 1.6 V. Tank devices: the cross-coupled core (4), the coupling pairs (4), the
-injection pair (2) and its dummy (2), both peak detectors' followers (4); on each of these
-a terminal on the tank node meets the bulk at vss: Vdb of the core,
-coupling, injection and dummy devices, Vgb of the core's gates and of the followers, all at
-the tank peak. Injection pair: its largest Vgs / Vgd / Vds / Vgb / Vdb.
+injection pair (2) and its dummy (2), both peak detectors' followers (4); on each of these a
+terminal on the tank node meets the bulk at vss: Vdb of the core, coupling, injection and dummy
+devices, Vgb of the core's gates and of the followers, all at the tank peak. Injection pair:
+its largest Vgs / Vgd / Vds / Vgb / Vdb.
 
-| corner | state | tank peak | devices over | over the rating, apart from the tank devices' Vdb and Vgb at the tank peak | injection pair Vgs / Vgd / Vds / Vgb / Vdb | largest other figure within the rating |
+| corner | state | tank peak | devices over | over the rating, apart from the tank devices' Vdb and Vgb at the tank peak | injection pair Vgs / Vgd / Vds / Vgb / Vdb | largest Vgs, Vgd, Vds or Vsb within the rating |
 |---|---|---|---|---|---|---|
-| tt | reset | 1.632 V | 16 | none | 0.024 / 1.287 / 1.263 / 0.393 / **1.632** | bank off switches 1.44 V |
-| tt | band_search | 1.671 V | 20 | bank bit 0's PMOS pull-up (xbank_i.xm31) across the code step: Vds and Vdb **1.687 V** | 0.026 / 1.296 / 1.302 / 0.395 / **1.670** | bank off switches: Vgd 1.579 V (code step) |
-| tt | locked | 1.759 V | 16 | none | 0.824 / 0.731 / 1.218 / 1.372 / **1.759** | bank off switches: Vgd 1.510 V |
-| tt | lor | 1.672 V | 16 | none | 0.003 / 1.303 / 1.303 / 0.372 / **1.672** | bank off switches 1.47 V |
-| slow | reset | 1.368 V | 0 | none | 0.039 / 1.026 / 1.015 / 0.392 / 1.368 | - |
-| slow | band_search | 1.661 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31) across the code step: Vds and Vdb **1.651 V** | 0.042 / 1.307 / 1.307 / 0.395 / **1.660** | bank off switches: Vgd 1.547 V |
-| slow | locked | 1.718 V | 16 | none | 0.847 / 0.767 / 1.252 / 1.316 / **1.718** | - |
+| tt | reset | 1.632 V | 16 | none | 0.024 / 1.287 / 1.263 / 0.393 / **1.632** | bank off switch: Vsb 1.441 V |
+| tt | band_search | 1.671 V | 20 | bank bit 0's PMOS pull-up (xbank_i.xm31) across the code step: Vds and Vdb **1.687 V** | 0.026 / 1.296 / 1.302 / 0.395 / **1.670** | bank off switch: Vgd 1.579 V |
+| tt | locked | 1.759 V | 16 | none | 0.824 / 0.731 / 1.218 / 1.372 / **1.759** | bank off switch: Vsb 1.510 V |
+| tt | lor | 1.672 V | 16 | none | 0.003 / 1.303 / 1.303 / 0.372 / **1.672** | bank off switch: Vgs 1.469 V |
+| slow | reset | 1.368 V | 0 | none | 0.039 / 1.026 / 1.015 / 0.392 / 1.368 | bank off switch: Vgs 1.277 V |
+| slow | band_search | 1.661 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31) across the code step: Vds and Vdb **1.651 V** | 0.042 / 1.307 / 1.307 / 0.395 / **1.660** | bank off switch: Vgd 1.547 V |
+| slow | locked | 1.718 V | 16 | none | 0.847 / 0.767 / 1.252 / 1.316 / **1.718** | bank off switch: Vsb 1.478 V |
 | slow | lor | 1.662 V | 16 | none | 0.003 / 1.309 / 1.310 / 0.356 / **1.662** | bank bit 0's pull-up: Vds 1.521 V |
-| fast | reset | **1.950 V** | 87 | the bank's off switches and their dummies: Vgd, Vds, Vdb, Vsb, Vgs up to **1.627 V** (xbank_i.xm11, xm13, xm14); the chain's buffer and the Q dummy buffer: Vgb **1.601 / 1.600 V** | 0.016 / 1.578 / 1.563 / 0.403 / **1.950** | the monitor's buffers: Vgb 1.592 V; the gated dummy: Vds 1.562 V |
-| fast | band_search | 1.676 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31) across the code step: Vds and Vdb **1.694 V** | 0.018 / 1.294 / 1.288 / 0.406 / **1.675** | - |
-| fast | locked | 1.801 V | 16 | none | 0.804 / 0.698 / 1.189 / 1.425 / **1.801** | injection switches (MSH, off): Vgs 1.426 V |
-| fast | lor | 1.677 V | 16 | none | 0.002 / 1.290 / 1.289 / 0.390 / **1.677** | - |
+| fast | reset | **1.950 V** | 87 | the bank's off switches and their dummies: Vgd, Vds, Vdb, Vsb, Vgs up to **1.627 V** (xbank_i.xm11, xm13, xm14); the chain's buffer and the Q dummy buffer: Vgb **1.601 / 1.600 V** | 0.016 / 1.578 / 1.563 / 0.403 / **1.950** | the gated injection pair: Vgd 1.578 V |
+| fast | band_search | 1.676 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31) across the code step: Vds and Vdb **1.694 V** | 0.018 / 1.294 / 1.288 / 0.406 / **1.675** | bank off switch: Vgs 1.485 V |
+| fast | locked | 1.801 V | 16 | none | 0.804 / 0.698 / 1.189 / 1.425 / **1.801** | bank off switch: Vsb 1.537 V |
+| fast | lor | 1.677 V | 16 | none | 0.002 / 1.290 / 1.289 / 0.390 / **1.677** | bank off switch: Vsb 1.478 V |
 | any | locked_qinj | - | - | **not run yet** (the quadrature-injection mode has no circuit in this design) | - | - |
 
-Every state settled (the largest move of a window's tank peak between its halves: 1.7 mV).
-The locked peak is the I tank's: the injection lifts its amplitude over the gated one (the Q
-tank's dummy pair's Vdb, on the Q tank, is 1.692 / 1.669 / 1.711 V). The bank's bit 0 is the
-only cell that steps in these decks; the other cells' steps were not simulated (their
-pull-ups are the same devices on larger capacitors; not known whether they stay lower).
+Every state settled (the largest move of a window's tank peak between its halves: 1.7 mV). The
+locked peak is the I tank's: the injection lifts its amplitude over the gated one (the Q tank's
+dummy pair's Vdb, on the Q tank, is 1.692 / 1.669 / 1.711 V). The bank's bit 0 is the only cell
+that steps in these decks; the other cells' steps were not simulated (their pull-ups are the
+same devices on larger capacitors; not known whether they stay lower).
 
 ## The kit's own check, and where it cannot serve
 
 The same simulations set `.param SWSOA=1` after the model lines; the bench tallies the lines
 that the kit's models print (`PSP103VA: Vdb=1.8 has exceeded Vdb_max=1.6`, naming the device)
-per device and pair, split into the operating points and the transients, and prints the
-largest of each as comment lines (kit_soa_...). It agrees with the node voltages where both
-look at the same thing (at tt, locked: the kit's largest Vdb 1.762 V at xosc.xmci2 and Vgb 1.762 V at xosc.xmi2 over the whole runs, the windows' 1.759 V at the same devices; band search: bit 0's pull-up at 1.687 V in both; at fast, reset: 1.951 V against the windows' 1.950 V, and 88 devices against 87; its 1.819 V on bank bit 0's pull-down there is the deck's change of bit 0 at the reset amplitude, which the IP does not make (the amplitude loop runs before band search) and which the reset windows leave out). It cannot serve as the figure:
-- the operating point: every Newton iterate of every operating point prints, and its
-  iterates print values of tens to hundreds of volts (51 to 593 V at these decks) on devices
-  that sit well within the rating once solved; each analysis after ngspice's `reset` starts
-  with one too;
-- the transients: it prints over the whole run, start-up from the kick, the clock's start
-  and the lock transient included, and at every evaluation, rejected time steps and Newton
-  iterates included, so it cannot be held to a settled state's window;
-- it prints only past a limit: a device within its rating gets no figure, and no margin can
-  be read from it;
+per device and pair, split into the operating points and the transients, and prints the largest
+of each as comment lines (kit_soa_...). It agrees with the node voltages where both look at the
+same thing (at tt, locked: the kit's largest Vdb 1.762 V at xosc.xmci2 and Vgb 1.762 V at
+xosc.xmi2 over the whole runs, the windows' 1.759 V at the same devices; band search: bit 0's
+pull-up at 1.687 V in both; at fast, reset: 1.951 V against the windows' 1.950 V, and 88
+devices against 87; its 1.819 V on bank bit 0's pull-down there is the deck's change of bit 0
+at the reset amplitude, which the IP does not make (the amplitude loop runs before band search)
+and which the reset windows leave out). It cannot serve as the figure:
+- the operating point: every Newton iterate of every operating point prints, and its iterates
+  print values of tens to hundreds of volts (51 to 593 V at these decks) on devices that sit
+  well within the rating once solved; each analysis after ngspice's `reset` starts with one
+  too;
+- the transients: it prints over the whole run, start-up from the kick, the clock's start and
+  the lock transient included, and at every evaluation, rejected time steps and Newton iterates
+  included, so it cannot be held to a settled state's window;
+- it prints only past a limit: a device within its rating gets no figure, and no margin can be
+  read from it;
 - it names the device and the pair but not the time, so a state cannot be told from another
   within one run.
+
 Where the kit printed something that the windows did not hold, the windows were wrong: its
 transients found bank bit 0's PMOS pull-up at 1.687 V Vds during band search at tt, which the
-first form of the bench, with windows at each code only, missed; the band-search code step
-is now a window of its own.
+first form of the bench, with windows at each code only, missed; the band-search code step is
+now a window of its own.
 
 ## The injection pair gated (analog/inj_pair.spice)
 
-With en low the pair's gates were pulled to vss (and its tail left floating) while its
-drains sit on the I tank at up to vdd + A. The new gated state (commit d81503a): the gates
-and the tail held at 0.3 vdd by a switched rhigh divider, the short switch between the gates
-64 um (was 24 um). Its block's header gives the reasons and the sizing runs.
+With en low the pair's gates were pulled to vss (and its tail left floating) while its drains
+sit on the I tank at up to vdd + A. The new gated state (commit d81503a): the gates and the
+tail held at 0.3 vdd by a switched rhigh divider, the short switch between the gates 64 um (was
+24 um). Its block's header gives the reasons and the sizing runs.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -123,20 +129,19 @@ and the tail held at 0.3 vdd by a switched rhigh divider, the short switch betwe
 
 The "before" figure: the stress bench at d81503a's bench code, with the leaf netlist of
 a1e033e's inj_pair (`SIGNOFF_NETLIST=... python3 benches/blocks/stress_tb.py --corner fast
---states reset band_search`; its band-search figures were from a form of the bench that
-counted the reset deck's code step in band search and are not used); about 1.63 / 1.68 /
-1.71 V at slow / tt / fast in band search and loss of reference (the tank's gated peak).
-Feed-through: inj_tb `--corner tt slow fast` at d81503a; in brackets the figures before.
-Vgd of the gated pair is now within 1.6 V in every state at every corner, the closest fast
-at reset (1.578 V against a tank peak of 1.950 V); its Vdb is the tank's (table above).
+--states reset band_search`; its band-search figures were from a form of the bench that counted
+the reset deck's code step in band search and are not used); about 1.63 / 1.68 / 1.71 V at slow
+/ tt / fast in band search and loss of reference (the tank's gated peak). Feed-through: inj_tb
+`--corner tt slow fast` at d81503a; in brackets the figures before. Vgd of the gated pair is
+now within 1.6 V in every state at every corner, the closest fast at reset (1.578 V against a
+tank peak of 1.950 V); its Vdb is the tank's (table above).
 
-The gated pull. The lock bench's lean deck measures it (docs/results/lock.md, section The
-gated pull): `IRESCLK_CORNER=tt python3 -c 'import sys; sys.path.insert(0, "benches");
-import lock; r = lock.lean_measure(sys.argv[1], 1.2, -1, 13, 30, t_step=1 / 7e9 / 40);
-print(r["gated_pull"])' FOLDER` (the lock bench's step 1 with the band-search code 13 and the
-amplitude code 30 given, preset -1, 40 steps a period, as the lock bench takes it), one run
-folder a run, the leaf netlist of the commit named (for a1e033e's pair, through
-SIGNOFF_NETLIST):
+The gated pull. The lock bench's lean deck measures it (docs/results/lock.md, section The gated
+pull): `IRESCLK_CORNER=tt python3 -c 'import sys; sys.path.insert(0, "benches"); import lock; r
+= lock.lean_measure(sys.argv[1], 1.2, -1, 13, 30, t_step=1 / 7e9 / 40); print(r["gated_pull"])'
+FOLDER` (the lock bench's step 1 with the band-search code 13 and the amplitude code 30 given,
+preset -1, 40 steps a period, as the lock bench takes it), one run folder a run, the leaf
+netlist of the commit named (for a1e033e's pair, through SIGNOFF_NETLIST):
 
 | pair | feed-through at tt | gated pull, at most, codes 12 / 13 / 14 | codes 12 / 13 / 14 from the clock, clock held |
 |---|---|---|---|
@@ -144,32 +149,32 @@ SIGNOFF_NETLIST):
 | 9b8a75e (0.28 vdd, 64 um) | 1.044 % | 0.780 / 0.767 / 0.787 MHz | +35.16 / +3.11 / -23.02 MHz |
 | d81503a (0.3 vdd, 64 um; this design) | 1.146 % | **0.856 / 0.842 / 0.864 MHz** | **+35.03 / +2.99 / -23.15 MHz** |
 
-The pull follows the feed-through: 0.86 MHz at most at tt, 2 % over the pair before (0.85
-in the CI run of 460a20c). The new gated state also lowers the gated free-running
-frequency by about 2.1 MHz (the same lean deck, the pair the only change): the gated pair's
-tail is now held at the gates' bias through MTC and CBG instead of floating, and its gates
-sit at 0.3 vdd; the drains see a little more capacitance, about 0.06 % of the tank's (an
-estimate from the shift). It holds only while gated. So the code that ends band search at
-tt, 13, runs 2.99 MHz above the clock instead of 5.07: 3.5 times the pull (6.1 before), still
-too little pull to move its decision. At slow (1.17 MHz of pull in the CI run, 4.4 MHz to
-code 5, which lies below the clock, so that a shift as at tt would move it further away)
-and at fast the pull was not run; scaled by the feed-through it would be about 1.32 and 0.77 MHz.
+The pull follows the feed-through: 0.86 MHz at most at tt, 2 % over the pair before (0.85 in
+the CI run of 460a20c). The new gated state also lowers the gated free-running frequency by
+about 2.1 MHz (the same lean deck, the pair the only change): the gated pair's tail is now held
+at the gates' bias through MTC and CBG instead of floating, and its gates sit at 0.3 vdd; the
+drains see a little more capacitance, about 0.06 % of the tank's (an estimate from the shift).
+It holds only while gated. So the code that ends band search at tt, 13, runs 2.99 MHz above the
+clock instead of 5.07: 3.5 times the pull (6.1 before), still too little pull to move its
+decision. At slow (1.17 MHz of pull in the CI run, 4.4 MHz to code 5, which lies below the
+clock, so that a shift as at tt would move it further away) and at fast the pull was not run;
+scaled by the feed-through it would be about 1.32 and 0.77 MHz.
 
 The lock bench itself was not run (about 30 minutes a run); slow and fast were not run.
 
 ## The injection pair locked: triode, tail, load
 
 At the centre of the lock range the conducting device's gate is at its peak (vdd plus the
-clock's share at the gate) while its drain is at the tank's trough (vdd - A): Vgd exceeds
-Vth and the device leaves saturation. Measured on the locked deck (the quadrature bench's,
-injection on at code 32), the stress bench's centre run: the incoming clock at the
-free-running frequency of run A (injection gated), the last 1 ns; triode where the model's
-own Vds < vdss while the device carries over 5 % of its peak current; the I tank's load as
-the fundamental of ids(MA) - ids(MB), halved, against that of v(i_p) - v(i_n) (the pair
-draws ids(MA) from i_p; the differential port's admittance, as benches/blocks/inj_tb.py
-takes it). Gates at vdd while injecting (commit 9b8a75e at tt and slow, the same pair with
-the body of 9b8a75e at fast; the tt run made again at d81503a gave the same figures to the
-fourth digit: its en-high circuit is the same):
+clock's share at the gate) while its drain is at the tank's trough (vdd - A): Vgd exceeds Vth
+and the device leaves saturation. Measured on the locked deck (the quadrature bench's,
+injection on at code 32), the stress bench's centre run: the incoming clock at the free-running
+frequency of run A (injection gated), the last 1 ns; triode where the model's own Vds < vdss
+while the device carries over 5 % of its peak current; the I tank's load as the fundamental of
+ids(MA) - ids(MB), halved, against that of v(i_p) - v(i_n) (the pair draws ids(MA) from i_p;
+the differential port's admittance, as benches/blocks/inj_tb.py takes it). Gates at vdd while
+injecting (commit 9b8a75e at tt and slow, the same pair with the body of 9b8a75e at fast; the
+tt run made again at d81503a gave the same figures to the fourth digit: its en-high circuit is
+the same):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -184,9 +189,9 @@ fourth digit: its en-high circuit is the same):
 | the I tank's load: G / C (differential) | -0.277 mS / -4.29 fF | -0.232 mS / -2.89 fF | -0.329 mS / -5.38 fF |
 
 G is negative: the pair delivers power into the tank (the injection), as -3.6 / -4.3 / -3.0
-kohm in parallel with it; C is the quadrature part's pull on the frequency. The triode share
-is large (about a quarter of the cycle, two fifths of the charge) and the fundamental on the
-tank is 26 / 35 / 22 % below the drains-held figure, the tail staying 0.46 V up or more.
+kohm in parallel with it; C is the quadrature part's pull on the frequency. The triode share is
+large (about a quarter of the cycle, two fifths of the charge) and the fundamental on the tank
+is 26 / 35 / 22 % below the drains-held figure, the tail staying 0.46 V up or more.
 
 Re-bias tried (commit 0b87536, the gates at 0.85 vdd while injecting from a tap of one rhigh
 string, 1.020 V at tt read in the run): at the centre, same runs:
@@ -199,53 +204,54 @@ string, 1.020 V at tt read in the run): at the centre, same runs:
 | fundamental of ids(MA) - ids(MB) | 0.831 mA (+8.9 %) | 0.733 mA (+16.5 %) | 0.942 mA (+6.3 %) |
 | inj_dac at code 32, drains held at vdd (inj_tb) | - | 0.733 mA (0.769 at vdd) | - |
 
-But the lock range, which the bank bench measures at the edges of lock, fell: at tt
-(`signoff sim signoff/iresclk.toml bank --corner tt -j 1`) the half lock range went from
-82.74 MHz (gates at vdd, commit 9b8a75e) to 75.97 MHz (0.85 vdd, 0b87536), bank_step from
-0.4106 to 0.4473. At the lock's edges the tank's phase against the clock is some 90 degrees
-from the centre's, the drain's trough no longer meets the gate's peak, and what the lower
-bias costs there (0.15 V of the tail, inj_dac's headroom) is not paid back. The gates went
-back to vdd (d81503a): the triode share at the centre is measured and stated, and it does
-not set a row; the lock range is the row's, and it is the wider with the gates at vdd.
+But the lock range, which the bank bench measures at the edges of lock, fell: at tt (`signoff
+sim signoff/iresclk.toml bank --corner tt -j 1`) the half lock range went from 82.74 MHz (gates
+at vdd, commit 9b8a75e) to 75.97 MHz (0.85 vdd, 0b87536), bank_step from 0.4106 to 0.4473. At
+the lock's edges the tank's phase against the clock is some 90 degrees from the centre's, the
+drain's trough no longer meets the gate's peak, and what the lower bias costs there (0.15 V of
+the tail, inj_dac's headroom) is not paid back. The gates went back to vdd (d81503a): the
+triode share at the centre is measured and stated, and it does not set a row; the lock range is
+the row's, and it is the wider with the gates at vdd.
 
 The base mode's rows with the gated pair of this page (gates at vdd while injecting):
 - bank (`signoff sim signoff/iresclk.toml bank --corner C -j 1`, commit 9b8a75e): tt codes
   below / above the band 13 / 9, half lock range 82.74 MHz (smallest of codes 9, 13, 18),
   largest in-band gap 33.97 MHz, bank_step 0.4106; slow 22 / 1, 71.34 MHz (codes 1, 5, 9),
   38.51 MHz, 0.5398; fast (the pair of d81503a) 3 / 18, 98.85 MHz (codes 18, 23, 28), 30.45
-  MHz, 0.3081. Before (docs/results/bank.md, the runs on the present design): tt 13 / 9,
-  90.45 MHz, 34.03 MHz, 0.3762; slow 22 / 1, 75.99 MHz, 38.47 MHz, 0.5063; fast 3 / 18,
-  106.68 MHz, 30.46 MHz, 0.2856. The lock range is 8.5 / 6.1 / 7.3 % narrower: the short switch's larger junctions on the gates (64 um against
-  24 um) take a share of the clock's swing at the gates (0.70 of the source's against 0.78,
-  by the capacitive division, an estimate). Every bank row stays met.
+  MHz, 0.3081. Before (docs/results/bank.md, the runs on the present design): tt 13 / 9, 90.45
+  MHz, 34.03 MHz, 0.3762; slow 22 / 1, 75.99 MHz, 38.47 MHz, 0.5063; fast 3 / 18, 106.68 MHz,
+  30.46 MHz, 0.2856. The lock range is 8.5 / 6.1 / 7.3 % narrower: the short switch's larger
+  junctions on the gates (64 um against 24 um) take a share of the clock's swing at the gates
+  (0.70 of the source's against 0.78, by the capacitive division, an estimate). Every bank row
+  stays met.
 - quadrature (the row out of reach; design runs at nominal, no mismatch, `python3
   benches/quadrature.py --corner tt`, commit d81503a, and the same with a1e033e's inj_pair
   through SIGNOFF_NETLIST): phase_error_deg 4.809 (4.430 before); +half step 3.980 (4.405),
-  -half step -4.805 (-4.302) (lead_error_plus_deg, lead_error_minus_deg); run A's gated free-running frequency 7.00473 GHz (7.00687), the
-  step 32.25 MHz in both. The mean of the two signs is unchanged (4.39 against 4.35 degrees):
-  the bench detunes by half a step from the gated frequency, which the new gated state lowers
-  by 2.1 MHz (the gated pull's table), while the locked runs see the enabled pair as before;
-  against what the locked runs see, one detuning is then 2.1 MHz smaller and the other 2.1
-  MHz larger than with the pair before (of 16.1 MHz, half the step), and the larger gives the
-  larger error. So the row's figure (5.647 / 6.294 / 4.53 degrees under mismatch in
-  the CI run of 460a20c) is expected to rise by about 0.4 degree at tt; not run under
-  mismatch. The cause is the gates' gated level (0.3 vdd instead of vss: Vgd -0.83 V instead
-  of -1.2 V at the tank's mean, a little more gate-drain capacitance), which the rating asks
-  for.
+  -half step -4.805 (-4.302) (lead_error_plus_deg, lead_error_minus_deg); run A's gated
+  free-running frequency 7.00473 GHz (7.00687), the step 32.25 MHz in both. The mean of the two
+  signs is unchanged (4.39 against 4.35 degrees): the bench detunes by half a step from the
+  gated frequency, which the new gated state lowers by 2.1 MHz (the gated pull's table), while
+  the locked runs see the enabled pair as before; against what the locked runs see, one
+  detuning is then 2.1 MHz smaller and the other 2.1 MHz larger than with the pair before (of
+  16.1 MHz, half the step), and the larger gives the larger error. So the row's figure (5.647 /
+  6.294 / 4.53 degrees under mismatch in the CI run of 460a20c) is expected to rise by about
+  0.4 degree at tt; not run under mismatch. The cause is the gates' gated level (0.3 vdd
+  instead of vss: Vgd -0.83 V instead of -1.2 V at the tank's mean, a little more gate-drain
+  capacitance), which the rating asks for.
 - osc (`signoff sim signoff/iresclk.toml osc --corner slow -j 1`, the pair of d81503a, the
   gated pair on the I tank and its dummy on Q in every start-up): coupling_ratio 0.3719,
   wrong-mode and failed start-ups 0 and 0 of 8 at slow (0.3719, 0 and 0 in the CI run of
   460a20c); tt and fast not run.
-- lock rows, spur and power: not run (the lock bench takes about 30 minutes a run). The
-  gated divider draws 9 uA from vdd only while gated, nothing while injecting.
+- lock rows, spur and power: not run (the lock bench takes about 30 minutes a run). The gated
+  divider draws 9 uA from vdd only while gated, nothing while injecting.
 
 ## The tank's own peaks: over the rating, and what would bring them within it
 
-**Not brought within the rating in this time.** Every device with a terminal on a tank node
-and its bulk at vss sees the tank's peak, vdd + A, between those two
-terminals: Vdb of the core, coupling, injection and dummy devices, Vgb of the core's gates
-and of the peak detectors' followers. Over the kit's 1.6 V (VDB_MAX, VGB_MAX), from the
-table above (device, pair, state, corner, volts):
+**Not brought within the rating in this time.** Every device with a terminal on a tank node and
+its bulk at vss sees the tank's peak, vdd + A, between those two terminals: Vdb of the core,
+coupling, injection and dummy devices, Vgb of the core's gates and of the peak detectors'
+followers. Over the kit's 1.6 V (VDB_MAX, VGB_MAX), from the table above (device, pair, state,
+corner, volts):
 
 | state | tt | slow | fast |
 |---|---|---|---|
@@ -257,43 +263,43 @@ table above (device, pair, state, corner, volts):
 the devices: xosc.xmi1/xmi2/xmq1/xmq2 (Vdb, Vgb), xosc.xmci1/xmci2/xmcq1/xmcq2 (Vdb),
 xinj.xma/xmb and xinjq.xma/xmb (Vdb), xpki/xpkq.xmfa/xmfb (Vgb). At fast at reset also the
 bank's off switches (up to 1.627 V on five pairs) and the chain's and Q dummy's buffers (Vgb
-1.601 / 1.600 V). In band search at every corner also bank bit 0's PMOS pull-up across the
-code step (Vds and Vdb 1.687 / 1.651 / 1.694 V at tt / slow / fast).
+1.601 / 1.600 V). In band search at every corner also bank bit 0's PMOS pull-up across the code
+step (Vds and Vdb 1.687 / 1.651 / 1.694 V at tt / slow / fast).
 
-What each way named for it would do (analysis; nothing of it was run, and the amplitude
-target and the core's bias are unchanged):
-- A per-corner ceiling on the amplitude code. The logic cannot tell the corner; its one
-  ceiling (dlf_amp's AMP_MAX_CODE) holds for every corner, and the slow corner's loop settles
-  at 57. At the codes in use the amplitude loop, not the code, sets A: the gated peaks are
-  1.66 to 1.68 V at every corner at codes 30 / 57 / 15, and a ceiling at or above 57 changes
-  none of them. It could only cut the reset state (code 28, 1.950 V at fast): fast's peak
-  is 1.676 V already at its code in use, 15, so a reset code that keeps fast within 1.6 V
-  lies below 15, where the slow corner's start-up is not known (start-ups at the reset
-  codes are the startup row's; not run).
+What each way named for it would do (analysis; nothing of it was run, and the amplitude target
+and the core's bias are unchanged):
+- A per-corner ceiling on the amplitude code. The logic cannot tell the corner; its one ceiling
+  (dlf_amp's AMP_MAX_CODE) holds for every corner, and the slow corner's loop settles at 57. At
+  the codes in use the amplitude loop, not the code, sets A: the gated peaks are 1.66 to 1.68 V
+  at every corner at codes 30 / 57 / 15, and a ceiling at or above 57 changes none of them. It
+  could only cut the reset state (code 28, 1.950 V at fast): fast's peak is 1.676 V already at
+  its code in use, 15, so a reset code that keeps fast within 1.6 V lies below 15, where the
+  slow corner's start-up is not known (start-ups at the reset codes are the startup row's; not
+  run).
 - A lower amplitude target. The loop holds the gated single-ended amplitude at about 0.47 /
   0.52 / 0.42 V (tt / slow / fast: peak less vdd), and injection lifts the I tank by a further
-  0.09 / 0.06 / 0.13 V. For every state within 1.6 V the locked peak must stay under 1.6 V:
-  the gated amplitude at most about 0.31 / 0.40 / 0.21 V, a quarter to a half less. vref_pk
-  follows vdd (bias_cgm: vref_pk = sr + (vdd - sr) RB / (RT + RB)), so the peak vdd + A
-  rises with the supply; a reference that holds the tank's absolute peak instead (vref_pk
-  from a supply-independent level) would give the same margin at every corner with the least
-  cut at slow. Its cost: lower swing into the chain's and the monitor's buffers, a smaller
-  oscillator signal against its noise, and a relatively stronger injection (a wider lock
-  range); the rows that would need their benches again: bank, lock, quadrature, monitor,
-  osc, model (jitter) and compare, at every corner.
+  0.09 / 0.06 / 0.13 V. For every state within 1.6 V the locked peak must stay under 1.6 V: the
+  gated amplitude at most about 0.31 / 0.40 / 0.21 V, a quarter to a half less. vref_pk follows
+  vdd (bias_cgm: vref_pk = sr + (vdd - sr) RB / (RT + RB)), so the peak vdd + A rises with the
+  supply; a reference that holds the tank's absolute peak instead (vref_pk from a
+  supply-independent level) would give the same margin at every corner with the least cut at
+  slow. Its cost: lower swing into the chain's and the monitor's buffers, a smaller oscillator
+  signal against its noise, and a relatively stronger injection (a wider lock range); the rows
+  that would need their benches again: bank, lock, quadrature, monitor, osc, model (jitter) and
+  compare, at every corner.
 - A tank biased lower (the coils' centre tap below vdd). The conducting core device's drain
-  trough (vdd - A, 0.64 V at tt locked) already meets the top of its tail node's swing
-  (about 0.63 V at tt, reset):
-  a lower tank bias puts the core in triode over more of the cycle and the amplitude falls
-  with it, so it is the same trade as a lower target, with a series device in the supply as
-  well.
-Proposal: hold the tank's absolute peak (vdd + A) at about 1.5 V gated, from a
-supply-independent reference for the peak detector's comparator, and lower the reset
-amplitude code to what that peak allows at fast; then run the rows named above. Until then
-the rating is not met on the tank at any corner, and the datasheet says so.
+  trough (vdd - A, 0.64 V at tt locked) already meets the top of its tail node's swing (about
+  0.63 V at tt, reset): a lower tank bias puts the core in triode over more of the cycle and
+  the amplitude falls with it, so it is the same trade as a lower target, with a series device
+  in the supply as well.
 
-Bank bit 0's pull-up across a code step is the bank's (its switch node swings below vss as
-the switch opens); not pursued here.
+Proposal: hold the tank's absolute peak (vdd + A) at about 1.5 V gated, from a
+supply-independent reference for the peak detector's comparator, and lower the reset amplitude
+code to what that peak allows at fast; then run the rows named above. Until then the rating is
+not met on the tank at any corner.
+
+Bank bit 0's pull-up across a code step is the bank's (its switch node swings below vss as the
+switch opens); not pursued here.
 
 ## Commands and runs
 
@@ -314,5 +320,5 @@ Every run of this page, outside signoff, 2026-12-21, schematic with the drawn ba
 | gated pull | the lean-deck call above | 9b8a75e; d81503a; a1e033e's pair |
 
 Not run: the lock bench (lock rows, spur, power), the quadrature bench under mismatch (its
-row), the osc bench at tt and fast and the monitor bench on the new pair; the stress of the bank's other cells across a code step; the
-quadrature-injection mode (not built).
+row), the osc bench at tt and fast and the monitor bench on the new pair; the stress of the
+bank's other cells across a code step; the quadrature-injection mode (not built).
