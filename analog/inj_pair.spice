@@ -135,7 +135,8 @@
 * -1, 40 steps a period; commit d81503a): 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14
 * (0.845 / 0.825 / 0.842 with the version before, the same deck); gated, the tank runs about
 * 2.1 MHz lower than with the version before (the tail held, the gates at 0.3 vdd), so code
-* 13 sits 2.99 MHz above the clock (5.07 before).
+* 13 sits 2.99 MHz above the clock (5.07 before).  Slow (codes 4 / 5, amplitude 57): 1.273 /
+* 1.164 MHz; fast (codes 22 / 23, amplitude 15): 0.684 / 0.655 MHz (the same call, d81503a).
 .subckt inj_pair ref_p ref_n out_p out_n tail en vdd vss
 * pair
 XMA out_p g_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u

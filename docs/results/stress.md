@@ -156,9 +156,19 @@ at the gates' bias through MTC and CBG instead of floating, and its gates sit at
 drains see a little more capacitance, about 0.06 % of the tank's (an estimate from the shift).
 It holds only while gated. So the code that ends band search at tt, 13, runs 2.99 MHz above the
 clock instead of 5.07: 3.5 times the pull (6.1 before), still too little pull to move its
-decision. At slow (1.17 MHz of pull in the CI run, 4.4 MHz to code 5, which lies below the
-clock, so that a shift as at tt would move it further away) and at fast the pull was not run;
-scaled by the feed-through it would be about 1.32 and 0.77 MHz.
+decision. At slow and fast, the same call with the band-search code of the CI run of 460a20c
+and preset +1 (`IRESCLK_CORNER=slow`, code 4, amplitude code 57; `IRESCLK_CORNER=fast`, code
+22, amplitude code 15), commit d81503a; in brackets the CI run's figures (its lean deck, at
+460a20c; the pair before was not run on this deck at these corners):
+
+| corner | gated pull, at most, band-search code / the next | the two codes from the clock, clock held |
+|---|---|---|
+| slow | 1.273 / 1.164 MHz (1.17 / 1.07) | +30.05 / -6.16 MHz (+32.0 / -4.4) |
+| fast | 0.684 / 0.655 MHz (0.79 / 0.76) | +8.89 / -13.67 MHz (+11.3 / -11.3) |
+
+The gated frequencies fall by about 2 MHz at these corners too. The code nearest the clock
+stays 3.5 / 5.3 / 13 times the pull away from it (tt / slow / fast): band search's decisions
+do not move.
 
 The lock bench itself was not run (about 30 minutes a run); slow and fast were not run.
 
