@@ -215,3 +215,78 @@ def test_read_wrdata_garbled(tmp_path):
         tb.read_wrdata(p, ["v(pk)"])
     with pytest.raises(FileNotFoundError):
         tb.read_wrdata(tmp_path / "missing.txt", ["v(pk)"])
+
+
+# ---------------------------------------------------------------- spread (mismatch samples)
+def test_spread_known_samples():
+    m, sd, pct = tb.spread([49.0, 50.0, 51.0])
+    assert m == pytest.approx(50.0)
+    assert sd == pytest.approx(1.0)          # sample deviation, n - 1
+    assert pct == pytest.approx(2.0)
+
+
+def test_spread_of_gaussian_draws():
+    v = np.random.default_rng(7).normal(50.0, 1.5, 4000)
+    m, sd, pct = tb.spread(v)
+    assert m == pytest.approx(50.0, abs=0.1)
+    assert sd == pytest.approx(1.5, rel=0.05)
+    assert pct == pytest.approx(3.0, rel=0.05)
+
+
+def test_spread_rejects():
+    with pytest.raises(ValueError):
+        tb.spread([50.0])                    # one sample
+    with pytest.raises(ValueError):
+        tb.spread([50.0, float("nan")])
+    with pytest.raises(ValueError):
+        tb.spread([50.0, 50.0, 50.0])        # mismatch did not act
+    with pytest.raises(ValueError):
+        tb.spread([-1.0, 1.0])               # zero mean
+
+
+# ---------------------------------------------------------------- overshoot_pct
+def test_overshoot_of_damped_step():
+    t = np.linspace(0, 10, 2001)
+    y = 50.0 * (1 - np.exp(-t) * np.cos(3 * t))
+    assert tb.overshoot_pct(y) == pytest.approx(
+        (y.max() - y[-1]) / y[-1] * 100, rel=1e-9)
+    assert tb.overshoot_pct(y) > 10
+
+
+def test_overshoot_monotonic_is_zero_and_rejects():
+    assert tb.overshoot_pct(np.linspace(0, 50, 100)) == 0.0
+    with pytest.raises(ValueError):
+        tb.overshoot_pct([0.0, 0.0])
+    with pytest.raises(ValueError):
+        tb.overshoot_pct([1.0])
+
+
+# ---------------------------------------------------------------- mismatch_header
+HEAD = """* tt
+.lib /k/cornerMOSlv.lib mos_tt
+.lib /k/cornerMOShv.lib mos_tt
+.lib /k/cornerRES.lib res_typ
+.lib /k/cornerCAP.lib cap_typ
+.lib /k/cornerHBT.lib hbt_typ
+.lib /k/cornerDIO.lib dio_tt
+.temp 27
+"""
+
+
+def test_mismatch_header_sections_and_seed():
+    h = tb.mismatch_header(HEAD, 5)
+    lines = h.splitlines()
+    assert lines[0] == ".option seed=5"
+    for sec in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"):
+        assert sec in h
+    assert ".lib /k/cornerDIO.lib dio_tt" in lines      # the diode file has no mismatch section
+    assert "_mismatch_mismatch" not in tb.mismatch_header(h, 5)
+
+
+def test_mismatch_header_rejects():
+    with pytest.raises(ValueError):
+        tb.mismatch_header(HEAD, 0)
+    with pytest.raises(ValueError):
+        tb.mismatch_header(HEAD, 1.5)
+    with pytest.raises(ValueError):
+        tb.mismatch_header("* nothing\n.temp 27\n", 1)

@@ -22,18 +22,32 @@ What it runs, at each corner (tt, slow, fast; or the one corner that signoff giv
      at vdd in DC); the first harmonic of i(out_p) - i(out_n) at codes 0 (the gate-drain
      feedthrough alone), 16, 32 and 63, its phase against the gate drive, against a hard switch
      of the mean tail current (4/pi x I_tail), the tail voltage, and the drain capacitance on one tank side (AC at 7 GHz, balanced pair).
+  6. bias_cgm supply rejection (part psrr): the relative change of the output current per volt
+     of supply, in DC (vdd +- 10 mV around the corner's supply) and at 1, 10, 100 MHz and
+     1 GHz (AC on vdd, the output current of the receiving unit on ib_osc).
+  7. bias_cgm mismatch (part mm, design runs only): the operating point of part 1 once for
+     each fixed seed 1..N (--seeds, default 20) with the kit's mismatch sections (every
+     `.lib` section of the corner with `_mismatch`, and `.option seed=N`, as signoff draws a
+     sample). Each output feeds two receiving units: one with the kit's mismatch (what a
+     one-unit receiver gets) and one with mm_ok=0 (a receiver without mismatch of its own:
+     the bias block's part alone). Prints each seed's currents and, per output, the mean,
+     the 1 sigma and sigma/mean in percent of both.
 
 Figures are printed as `name = number` (currents in uA or mA as named, voltages in V,
 capacitance in fF). Every figure comes from the schematic (the blocks' transistor netlists).
 Scratch output goes to $SIGNOFF_DIR under signoff, else /tmp/work/bias/.
 
-Usage: python3 benches/blocks/bias_tb.py [--corner tt slow fast] [--part bias startup pk dac pair]
+Usage: python3 benches/blocks/bias_tb.py [--corner tt slow fast]
+         [--part bias startup pk dac pair psrr mm] [--seeds N]
+(part mm is not a default part; it refuses to run under signoff, whose header carries no
+seed of the bench's own)
 """
 from __future__ import annotations
 
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -158,6 +172,56 @@ def worst_deviation_pct(values, nominal):
         raise ValueError("need finite values and a non-zero nominal")
     d = (v - nominal) / nominal * 100.0
     return float(d[int(np.argmax(np.abs(d)))])
+
+
+def spread(values):
+    """(mean, 1 sigma, sigma/mean in percent) of mismatch samples: the sample standard deviation
+    (n - 1). Needs two or more finite values and a non-zero mean; samples that are all equal
+    mean that mismatch did not act, which is an error."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("need two or more finite samples")
+    m = float(np.mean(v))
+    if m == 0:
+        raise ValueError("zero mean")
+    if float(np.ptp(v)) == 0.0:
+        raise ValueError("every sample is the same: mismatch did not act")
+    sd = float(np.std(v, ddof=1))
+    return m, sd, sd / abs(m) * 100.0
+
+
+def overshoot_pct(y, final=None):
+    """Largest excursion of y above its final value (last sample unless given), in percent
+    of the final value's magnitude; 0 when y never exceeds it."""
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or y.size < 2 or not np.all(np.isfinite(y)):
+        raise ValueError("need a finite record of two or more samples")
+    final = float(y[-1]) if final is None else float(final)
+    if final == 0:
+        raise ValueError("zero final value")
+    return max(0.0, float((np.max(y) - final) / abs(final) * 100.0))
+
+
+def mismatch_header(model_lines: str, seed: int) -> str:
+    """The corner's model lines as one mismatch sample: every `.lib FILE SECTION` of the kit's
+    corner files (MOSlv, MOShv, RES, CAP, HBT) takes SECTION_mismatch, and `.option seed=N`
+    goes first (as signoff draws a sample; seeds are 1 or more). A header without the lv MOS
+    section is an error."""
+    if int(seed) != seed or seed < 1:
+        raise ValueError(f"seed {seed!r}: a whole number of 1 or more")
+    out, found = [], False
+    for ln in model_lines.splitlines():
+        m = re.match(r"^\.lib\s+(\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib)\s+(\w+?)\s*$", ln)
+        if m:
+            sec = m.group(3)
+            if not sec.endswith("_mismatch"):
+                sec += "_mismatch"
+            ln = f".lib {m.group(1)} {sec}"
+            found = found or m.group(2) == "MOSlv"
+        out.append(ln)
+    if not found:
+        raise ValueError("no cornerMOSlv.lib section in the model lines")
+    return f".option seed={int(seed)}\n" + "\n".join(out) + "\n"
 
 
 def dac_linearity(codes, currents):
@@ -305,7 +369,85 @@ def run_startup(c, wd):
         ts.append(settle_time(t[on], y[on], 0.02) - 10e-9)
         off.append(abs(float(y[-1])))
     res["en_settle_ns"] = max(ts) * 1e9
+    res["en_overshoot_pct"] = max(overshoot_pct(d[f"i(vm{k})"][on & (t >= 10e-9)])
+                                  for k in range(len(OUTPUTS)))
     res["en_off_worst_ua"] = max(off) * 1e6
+    return res
+
+
+PSRR_FREQS = [1e6, 1e7, 1e8, 1e9]
+
+
+def run_psrr(c, wd):
+    """Output current's change per volt of supply, relative to the current: DC (vdd +- 10 mV)
+    and AC at PSRR_FREQS (1 V AC on vdd; en held at the corner's DC supply), on ib_osc's
+    receiving unit; in percent per volt."""
+    vdd = c["vdd"] if c else spice.corner()["vdd"]
+    body = "\n".join([
+        "Vdd vdd 0 dc {vdd} ac 1", "Ven en 0 {vdd}", _bias_instance(), _unit_loads()])
+    ctl = ["op", "let ps_i0_ua = i(vm0)*1e6", "print ps_i0_ua",
+           f"alter vdd dc = {vdd + 0.01:.6g}", "op", "let ps_ip_ua = i(vm0)*1e6", "print ps_ip_ua",
+           f"alter vdd dc = {vdd - 0.01:.6g}", "op", "let ps_im_ua = i(vm0)*1e6", "print ps_im_ua",
+           f"alter vdd dc = {vdd:.6g}",
+           f"ac dec 1 {PSRR_FREQS[0]:g} {PSRR_FREQS[-1]:g}", "let ps_mag = mag(i(vm0))*1e6",
+           "let ps_n = length(ps_mag)", "print ps_n"]
+    names = ["ps_i0_ua", "ps_ip_ua", "ps_im_ua", "ps_n"]
+    for k, f in enumerate(PSRR_FREQS):
+        ctl += [f"let ps_ac{k}_ua = ps_mag[{k}]", f"print ps_ac{k}_ua"]
+        names.append(f"ps_ac{k}_ua")
+    out = spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_psrr")
+    f = spice.figures(out)
+    _need(f, names, "bias_psrr")
+    if int(f["ps_n"]) != len(PSRR_FREQS):
+        raise spice.SimulationError(f"bias_psrr: {int(f['ps_n'])} AC points, not {len(PSRR_FREQS)}")
+    i0 = f["ps_i0_ua"]
+    if not i0 > 0:
+        raise spice.SimulationError("bias_psrr: no output current")
+    res = {"psrr_dc_pct_per_v": (f["ps_ip_ua"] - f["ps_im_ua"]) / 0.02 / i0 * 100.0}
+    for k, fr in enumerate(PSRR_FREQS):
+        res[f"psrr_{int(fr / 1e6)}mhz_pct_per_v"] = f[f"ps_ac{k}_ua"] / i0 * 100.0
+    return res
+
+
+MM_UNIT_IDEAL = UNIT + " mm_ok=0"
+
+
+def run_mm(c, wd, seeds):
+    """Part 1's operating point at seeds 1..seeds with the kit's mismatch sections: per output,
+    the current in a receiving unit with mismatch (rx) and in one without (mm_ok=0: ideal)."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise spice.SimulationError("part mm draws its own mismatch samples and runs outside "
+                                    "signoff only")
+    if seeds < 2:
+        raise spice.SimulationError("part mm needs two or more seeds")
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
+        "Vdq dq 0 0.6"] + [f"Vq{k} dq e{k} 0\nXq{k} e{k} {o} 0 0 {MM_UNIT_IDEAL}"
+                           for k, o in enumerate(OUTPUTS)])
+    ctl = ["op"] + [f"let mm_rx{k}_ua = i(vm{k})*1e6" for k in range(len(OUTPUTS))] + [
+        f"let mm_id{k}_ua = i(vq{k})*1e6" for k in range(len(OUTPUTS))] + [
+        "print " + " ".join(f"mm_rx{k}_ua mm_id{k}_ua" for k in range(len(OUTPUTS)))]
+    names = [f"mm_{w}{k}_ua" for k in range(len(OUTPUTS)) for w in ("rx", "id")]
+    model = spice.header(c) if c else spice.header(spice.corner())
+    samples = {n: [] for n in names}
+    res = {}
+    for seed in range(1, seeds + 1):
+        deck = ("* bias_tb mismatch sample\n" + mismatch_header(model, seed) + _netlist(wd) +
+                body + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+        f = spice.figures(spice.run(deck, wd, f"bias_mm{seed}"))
+        _need(f, names, f"bias_mm seed {seed}")
+        for n in names:
+            samples[n].append(f[n])
+        for k, o in enumerate(OUTPUTS):
+            res[f"mm_seed{seed}_{o}_rx_ua"] = f[f"mm_rx{k}_ua"]
+            res[f"mm_seed{seed}_{o}_ideal_ua"] = f[f"mm_id{k}_ua"]
+    for k, o in enumerate(OUTPUTS):
+        for w, tag in (("rx", "rx"), ("id", "ideal")):
+            m, sd, pct = spread(samples[f"mm_{w}{k}_ua"])
+            res[f"mm_{o}_{tag}_mean_ua"] = m
+            res[f"mm_{o}_{tag}_sigma_ua"] = sd
+            res[f"mm_{o}_{tag}_sigma_pct"] = pct
+    res["mm_seeds"] = seeds
     return res
 
 
@@ -456,7 +598,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", nargs="+", default=["tt", "slow", "fast"], choices=sorted(spice.CORNERS))
     ap.add_argument("--part", nargs="+", default=["bias", "startup", "pk", "dac", "pair"],
-                    choices=["bias", "startup", "pk", "dac", "pair"])
+                    choices=["bias", "startup", "pk", "dac", "pair", "psrr", "mm"])
+    ap.add_argument("--seeds", type=int, default=20, help="mismatch seeds 1..N of part mm")
     args = ap.parse_args(argv)
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     base = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/work/bias")
@@ -494,6 +637,10 @@ def main(argv=None):
                 figs[f"dac_inl{tag}_lsb"] = inl
         if "pair" in args.part:
             figs.update(run_pair(c, wd))
+        if "psrr" in args.part:
+            figs.update(run_psrr(c, wd))
+        if "mm" in args.part:
+            figs.update(run_mm(c, wd, args.seeds))
         for k, v in figs.items():
             print(f"{k} = {v:.6g}")
         sys.stdout.flush()
