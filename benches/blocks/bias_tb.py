@@ -4,9 +4,11 @@ What it runs, at each corner (tt, slow, fast; or the one corner that signoff giv
   1. bias_cgm operating point: the current that each ib_* output makes in a receiving unit
      device (sg13_lv_nmos w=2u l=0.26u, drain held at 0.6 V), vref_pk, supply current; the
      same with en low (every output must be off).
-  2. bias_cgm start-up: vdd ramps 0 to vdd in 20 ns with en tied to the supply (en high);
-     the time until every output current stays within 2 % of its final value. Then en rises
-     at 10 ns with the supply up (settling time from the en edge) and falls at 110 ns (the
+  2. bias_cgm start-up: vdd ramps 0 to vdd in 20 ns (600 ns recorded), and in 1 us (2 us
+     recorded), with en tied to the supply (en high); the time until every output current
+     stays within 2 % of its final value (the last sample; su_*_final_ua, to hold against
+     part 1's operating point). Then en rises at 10 ns with the supply up (settling time from
+     the en edge, and the largest overshoot above the final value) and falls at 410 ns (the
      largest output current left 50 ns later).
   3. peak_det on a tank stand-in (7.0 GHz anti-phase sinusoids around vdd behind 10 ohm),
      biased from bias_cgm's ib_pk, loaded by the real next stage (sa_cmp clocked at
@@ -336,40 +338,47 @@ def _need(f, names, what):
     return names
 
 
+SU_RAMPS = [(20e-9, 600e-9, "", 50e-12), (1e-6, 2e-6, "_ramp1us", 200e-12)]  # ramp, length, tag, step
+T_EN_ON, T_EN_OFF, T_EN_END = 10e-9, 410e-9, 460e-9
+
+
 def run_startup(c, wd):
     vdd = c["vdd"] if c else spice.corner()["vdd"]
-    body = "\n".join([
-        f"Vdd vdd 0 pwl(0 0 20n {vdd})", _bias_instance(en="vdd"),
-        # receiving units, drains held at 0.6 V through meters (as in the operating point)
-        _unit_loads(),
-        ".options method=trap", ".tran 20p 200n"])
-    ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
-    spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_startup")
-    d = read_wrdata(wd / "startup.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
     res = {}
-    ts = []
-    for k, o in enumerate(OUTPUTS):
-        y = d[f"i(vm{k})"]
-        res[f"su_{o}_final_ua"] = float(y[-1] * 1e6)
-        ts.append(settle_time(d["time"], y, 0.02))
-    res["su_settle_ns"] = max(ts) * 1e9
-    # en rising at 10 ns with the supply up: time to settle, and en falling at 110 ns: the
-    # outputs' current 50 ns later
+    for ramp, t_stop, tag, step in SU_RAMPS:
+        body = "\n".join([
+            f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", _bias_instance(en="vdd"),
+            # receiving units, drains held at 0.6 V through meters (as in the operating point)
+            _unit_loads(),
+            ".options method=trap", f".tran {step:g} {t_stop:g}"])
+        ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
+        spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_startup" + tag)
+        d = read_wrdata(wd / "startup.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
+        ts = []
+        for k, o in enumerate(OUTPUTS):
+            y = d[f"i(vm{k})"]
+            res[f"su{tag}_{o}_final_ua"] = float(y[-1] * 1e6)
+            ts.append(settle_time(d["time"], y, 0.02))
+        res[f"su{tag}_settle_ns"] = max(ts) * 1e9
+    # en rising at T_EN_ON with the supply up: time to settle, and en falling at T_EN_OFF: the
+    # outputs' current at T_EN_END
     body = "\n".join([
-        "Vdd vdd 0 {vdd}", f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)",
-        _bias_instance(), _unit_loads(), ".options method=trap", ".tran 20p 160n"])
+        "Vdd vdd 0 {vdd}",
+        f"Ven en 0 pwl(0 0 {T_EN_ON:g} 0 {T_EN_ON + 0.1e-9:g} {vdd} {T_EN_OFF:g} {vdd} "
+        f"{T_EN_OFF + 0.1e-9:g} 0)",
+        _bias_instance(), _unit_loads(), ".options method=trap", f".tran 50p {T_EN_END:g}"])
     ctl = ["run", "wrdata enable.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
     spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_enable")
     d = read_wrdata(wd / "enable.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
     t = d["time"]
-    on = t <= 110e-9
+    on = t <= T_EN_OFF
     ts, off = [], []
     for k in range(len(OUTPUTS)):
         y = d[f"i(vm{k})"]
-        ts.append(settle_time(t[on], y[on], 0.02) - 10e-9)
+        ts.append(settle_time(t[on], y[on], 0.02) - T_EN_ON)
         off.append(abs(float(y[-1])))
     res["en_settle_ns"] = max(ts) * 1e9
-    res["en_overshoot_pct"] = max(overshoot_pct(d[f"i(vm{k})"][on & (t >= 10e-9)])
+    res["en_overshoot_pct"] = max(overshoot_pct(d[f"i(vm{k})"][on & (t >= T_EN_ON)])
                                   for k in range(len(OUTPUTS)))
     res["en_off_worst_ua"] = max(off) * 1e6
     return res
@@ -424,10 +433,16 @@ def run_mm(c, wd, seeds):
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
         "Vdq dq 0 0.6"] + [f"Vq{k} dq e{k} 0\nXq{k} e{k} {o} 0 0 {MM_UNIT_IDEAL}"
                            for k, o in enumerate(OUTPUTS)])
+    # the PMOS devices' own drain currents (bias_cgm's instance names: MP3 the core's mirror
+    # into MN1, MPo1..MPo5 the output legs into their diodes)
+    probe = "abs(@n.xbias.{}.nsg13_lv_pmos[ids])*1e6"
     ctl = ["op"] + [f"let mm_rx{k}_ua = i(vm{k})*1e6" for k in range(len(OUTPUTS))] + [
         f"let mm_id{k}_ua = i(vq{k})*1e6" for k in range(len(OUTPUTS))] + [
-        "print " + " ".join(f"mm_rx{k}_ua mm_id{k}_ua" for k in range(len(OUTPUTS)))]
-    names = [f"mm_{w}{k}_ua" for k in range(len(OUTPUTS)) for w in ("rx", "id")]
+        f"let mm_lg{k}_ua = " + probe.format(f"xmpo{k + 1}") for k in range(len(OUTPUTS))] + [
+        "let mm_core_ua = " + probe.format("xmp3"),
+        "print " + " ".join(f"mm_rx{k}_ua mm_id{k}_ua mm_lg{k}_ua" for k in range(len(OUTPUTS))),
+        "print mm_core_ua"]
+    names = [f"mm_{w}{k}_ua" for k in range(len(OUTPUTS)) for w in ("rx", "id", "lg")] + ["mm_core_ua"]
     model = spice.header(c) if c else spice.header(spice.corner())
     samples = {n: [] for n in names}
     res = {}
@@ -441,12 +456,15 @@ def run_mm(c, wd, seeds):
         for k, o in enumerate(OUTPUTS):
             res[f"mm_seed{seed}_{o}_rx_ua"] = f[f"mm_rx{k}_ua"]
             res[f"mm_seed{seed}_{o}_ideal_ua"] = f[f"mm_id{k}_ua"]
-    for k, o in enumerate(OUTPUTS):
-        for w, tag in (("rx", "rx"), ("id", "ideal")):
-            m, sd, pct = spread(samples[f"mm_{w}{k}_ua"])
-            res[f"mm_{o}_{tag}_mean_ua"] = m
-            res[f"mm_{o}_{tag}_sigma_ua"] = sd
-            res[f"mm_{o}_{tag}_sigma_pct"] = pct
+            res[f"mm_seed{seed}_{o}_leg_ua"] = f[f"mm_lg{k}_ua"]
+        res[f"mm_seed{seed}_core_ua"] = f["mm_core_ua"]
+    groups = [(f"mm_{w}{k}_ua", f"mm_{o}_{tag}") for k, o in enumerate(OUTPUTS)
+              for w, tag in (("rx", "rx"), ("id", "ideal"), ("lg", "leg"))] + [("mm_core_ua", "mm_core")]
+    for key, tag in groups:
+        m, sd, pct = spread(samples[key])
+        res[f"{tag}_mean_ua"] = m
+        res[f"{tag}_sigma_ua"] = sd
+        res[f"{tag}_sigma_pct"] = pct
     res["mm_seeds"] = seeds
     return res
 
