@@ -87,12 +87,23 @@
 * enable inverter
 XMIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* core
-XMN1 ng ng vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN2 pg ng ns vss sg13_lv_nmos w=2u l=0.26u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRS ns vss vss rppd w=1u l=8u b=0
-XMP3 ng pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMP4 pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* core: MN1 = six series positions of six parallel units, MN2 = six of twenty-four
+XMN1_1 ng ng n1a vss sg13_lv_nmos w=2u l=0.26u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1_2 n1a ng n1b vss sg13_lv_nmos w=2u l=0.26u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1_3 n1b ng n1c vss sg13_lv_nmos w=2u l=0.26u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1_4 n1c ng n1d vss sg13_lv_nmos w=2u l=0.26u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1_5 n1d ng n1e vss sg13_lv_nmos w=2u l=0.26u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1_6 n1e ng vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2_1 pg ng n2a vss sg13_lv_nmos w=2u l=0.26u ng=1 m=24 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2_2 n2a ng n2b vss sg13_lv_nmos w=2u l=0.26u ng=1 m=24 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2_3 n2b ng n2c vss sg13_lv_nmos w=2u l=0.26u ng=1 m=24 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2_4 n2c ng n2d vss sg13_lv_nmos w=2u l=0.26u ng=1 m=24 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2_5 n2d ng n2e vss sg13_lv_nmos w=2u l=0.26u ng=1 m=24 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2_6 n2e ng ns vss sg13_lv_nmos w=2u l=0.26u ng=1 m=24 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRS ns nr vss rppd w=2u l=13.33u b=0
+XRS2 nr vss vss rsil w=1u l=52u b=0
+XMP3 ng pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMP4 pg pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 * start-up
 XMSP x enb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMSN x ng vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -102,23 +113,23 @@ XMSS pg x ng vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 XMEP pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMEN ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * output legs: PMOS copy of MP3 into a diode-connected nunit, pull-down when off, decap
-XMPo1 ib_osc pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMPo1 ib_osc pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 XMNo1 ib_osc ib_osc vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO1 ib_osc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC1 ib_osc vss cap_cmim w=20u l=20u
-XMPo2 ib_inj pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMPo2 ib_inj pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 XMNo2 ib_inj ib_inj vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO2 ib_inj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC2 ib_inj vss cap_cmim w=20u l=20u
-XMPo3 ib_cml pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMPo3 ib_cml pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 XMNo3 ib_cml ib_cml vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO3 ib_cml enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC3 ib_cml vss cap_cmim w=20u l=20u
-XMPo4 ib_pk pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMPo4 ib_pk pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 XMNo4 ib_pk ib_pk vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO4 ib_pk enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC4 ib_pk vss cap_cmim w=20u l=20u
-XMPo5 ib_mon pg vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMPo5 ib_mon pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 XMNo5 ib_mon ib_mon vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO5 ib_mon enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC5 ib_mon vss cap_cmim w=20u l=20u
@@ -134,6 +145,17 @@ Cw_enb enb vss 5f
 Cw_ng ng vss 5f
 Cw_pg pg vss 5f
 Cw_ns ns vss 5f
+Cw_nr nr vss 5f
+Cw_n1a n1a vss 2f
+Cw_n1b n1b vss 2f
+Cw_n1c n1c vss 2f
+Cw_n1d n1d vss 2f
+Cw_n1e n1e vss 2f
+Cw_n2a n2a vss 2f
+Cw_n2b n2b vss 2f
+Cw_n2c n2c vss 2f
+Cw_n2d n2d vss 2f
+Cw_n2e n2e vss 2f
 Cw_x x vss 5f
 Cw_sr sr vss 5f
 Cw_o1 ib_osc vss 10f
