@@ -12,31 +12,77 @@
 *            target tank amplitude (0.45 V single-ended peak), from a replica of the detector.
 *
 * Topology
-*   Core: MN1 = one nunit, diode-connected (node ng). MN2 = 4 nunits (m=4, K=4) with the kit
-*   rppd resistor RS in its source. PMOS mirror MP3 (into MN1) and diode MP4 (from MN2),
-*   node pg. Loop condition Vgs1 = Vgs2 + I*RS sets gm(MN1) ~ 2*(1-1/sqrt(K))/RS, constant
-*   over corners as far as RS is; the current itself drifts (it is the gm that is held).
-*   RS = rppd w=1u l=8u (about 2.1 kOhm), trimmed so that a leg carries 50 uA at tt (op sweep of l = 7.3u: 55.6 uA, 8u: 50.1 uA; bias_tb reports the corners).
-*   rppd chosen for its small temperature coefficient (tc1 = 170 ppm/K in the kit).
-*   Output legs: MPo_* = copies of MP3 (same w/l), each into its own nunit diode; since every
-*   leg sees the same PMOS gate and its drain sits at vdd - Vgs(nunit), which equals MP3's
-*   drain voltage (MP3 also feeds an nunit diode), the legs copy the core current without
-*   systematic channel-length error.
-*   PMOS w=8u l=1u ng=4: long channel for output resistance and matching; at 50 uA its
-*   |Vgs| is about 0.73 V (tt), 0.78 V (slow), 0.67 V (fast) (exploratory op sweep of one
-*   device at 50 uA, bias_tb run folder), leaving |Vds| = vdd - Vgs(nunit) = 0.65/0.56/0.74 V,
-*   above its saturation voltage at every corner.
+*   Core: MN1 diode-connected (node ng), MN2 (K = 4 times MN1) with the resistor RS in its
+*   source; PMOS mirror MP3 (into MN1) and diode MP4 (from MN2), node pg. Loop condition
+*   Vgs1 = Vgs2 + I*RS sets gm(MN1) ~ 2*(1-1/sqrt(K))/RS, constant over corners as far as RS
+*   is; the current itself drifts (it is the gm that is held).
+*   MN1 and MN2 are series-parallel composites of the unit (sg13_lv_nmos w=2u l=0.26u):
+*   MN1 six series positions of six parallel units (36 units, W/L of the composite = the
+*   unit's), MN2 six series positions of 24 (144 units, K = 4 kept). Reason: matching. With
+*   one unit as MN1 and four as MN2 the core current's mismatch spread was 5.8 % (1 sigma,
+*   tt; figures below); the kit's sigma(Vth) = 3.9 mV um / sqrt(W L) goes from 5.4 mV (one
+*   unit) to 0.9 mV (36). Series units rather than one long device: each segment keeps the
+*   unit's short-channel behaviour, so the composite's current moves over the corners much
+*   as the unit's did (one 12u/1.56u device at the same RS moved tt / slow / fast by
+*   -5.0 / +8.8 / -13.1 %, the series composite by -0.4 / +6.4 / -6.1 %; exploratory
+*   variants, bias_tb part bias).
+*   RS = rppd w=2u l=13.33u in series with rsil w=1u l=52u (2.12 kOhm at tt, of which rsil
+*   is 0.37 kOhm; tt .op: 104.5 mV across RS at 49.2 uA). The composite's current still
+*   rose more with temperature than the single unit's (slow at 125 C, fast at -40 C); the
+*   rsil's tc1 of 3100 ppm/K (rppd:
+*   170) and its wider corner spread, in series, pull the hot corner down and the cold one
+*   up. Both lengths were fitted (Gauss-Newton on ib_osc at the three corners, exploratory)
+*   so that every output keeps its earlier current at each corner: 50.12 / 49.70 / 54.40 uA
+*   against 50.06 / 49.75 / 54.43 (+0.12 / -0.09 / -0.07 %). rppd at w=2u for matching (four
+*   times the area of the earlier w=1u l=8u).
+*   Output legs: MPo_* = copies of MP3 (same w/l), each into its own nunit diode MNo_*; each
+*   leg's drain sits at vdd - Vgs(nunit) = 0.548 V (tt), MP3's at Vgs(MN1) = 0.560 V: 12 mV
+*   apart, under 0.1 % of current through the PMOS output resistance at l=1.5u.
+*   MNo_* stay single units: a receiving block mirrors from them with its own units, and any
+*   other diode would give a ratio error that moves over corners (a 4x4 composite diode gave
+*   +9.0 / +7.4 / +8.9 % at tt / slow / fast). Their own mismatch (3.3 to 4.6 %: the
+*   ideal-receiver and leg spreads below, in quadrature) is now the largest part of the
+*   spread that a receiving block sees.
+*   PMOS w=12u l=1.5u ng=6 (was 8u/1u, same W/L): 2.25 times the area for the core mirror's
+*   matching (its part of the core spread about 1.0 % with 8u/1u) and output resistance (the
+*   supply rejection below). 16u/2u was measured as well: settling after en 155 ns instead
+*   of 98 ns at tt, for a PMOS part of the spread of about 0.5 % instead of 0.67 % (1.0 %
+*   at 8u/1u in an exploratory run with mismatch on MP3/MP4 alone, scaled by 1/sqrt(area)).
+*   At 49 uA |vgs| 0.724 V, vdsat 0.316 V
+*   (tt .op); |Vds| = vdd - Vgs(nunit) = 0.65 / 0.56 / 0.74 V at tt / slow / fast, above it.
 *   Start-up: weak pull-up MSP (w=0.5u l=4u, on while en is high) charges node x; MSN
 *   (w=1u l=0.26u, gate ng) pulls x low once the core runs; while ng is low, x is high and MSS
 *   (w=1u l=0.26u) conducts from pg into ng, pulling pg down and ng up, which leaves the
 *   zero-current state. In the running state x is near vss and MSS has Vgs = x - ng < 0.
 *   Enable: MEP pulls pg to vdd, MEN pulls ng to vss, MSD pulls x to vss, MO_* pull each
 *   output to vss, all while enb (= not en, inverter MIP/MIN) is high.
-*   Measured (schematic, benches/blocks/bias_tb.py, receiving unit with its drain at 0.6 V):
-*   50.06 uA per output at tt, 49.75 uA at slow (-0.5 %), 54.43 uA at fast (+8.7 %); unit
-*   gate voltage 0.547 / 0.579 / 0.521 V; supply current 0.40 / 0.40 / 0.43 mA; outputs
-*   settle within 2 % 47 / 54 / 41 ns after the start of a 20 ns supply ramp (en high), and
-*   28 to 41 ns after en rises; with en low each output leaves under 3 nA.
+*   Start-up in the running state: MSN holds x at 20 mV (vgs = Vgs(MN1) 0.560 V, 4.2 uA from
+*   MSP, in triode), MSS off (vgs -0.46 V). The larger core only adds capacitance on ng and pg
+*   (MSS's start-up current charges it): the bias starts at every corner from a 20 ns and
+*   from a 1 us supply ramp, to the operating point's current (bias_tb part startup).
+*   Measured (schematic, benches/blocks/bias_tb.py at commit be78aee, receiving unit with its
+*   drain at 0.6 V; the earlier design, as of a1e033e, in brackets from the same bench at
+*   b849b01): every output 50.12 uA at tt [50.06], 49.70 at slow [49.75], 54.40 at fast
+*   [54.43]; unit gate voltage 0.548 / 0.579 / 0.521 V; supply current 0.40 / 0.40 / 0.43 mA
+*   (unchanged); outputs within 2 % 109 / 130 / 92 ns after the start of a 20 ns supply
+*   ramp [47 / 54 / 41] and 98 / 121 / 80 ns after en rises [34 / 41 / 28], no overshoot
+*   (the larger gate capacitance on ng and pg; the sequencer waits BIAS_WAIT = 128 clk_ctl
+*   cycles, 1.17 us, after bias_en); with en low each output leaves under 3 nA. Supply
+*   rejection, the output current's change per volt of vdd: 26 / 45 / 20 %/V in DC
+*   [72 / 94 / 60], 37 / 48 / 32 %/V at 10 MHz [70 / 90 / 59], 34 / 31 / 37 %/V at 100 MHz
+*   [34 / 31 / 38], 5.3 / 4.0 / 6.8 %/V at 1 GHz [5.5 / 4.2 / 7.2]: lower or within 0.2 %
+*   (slow at 100 MHz: 30.83 against 30.77) at every point.
+*   Mismatch (bias_tb part mm, 50 fixed seeds 1..50 with the kit's mismatch sections, at each
+*   corner: `python3 benches/blocks/bias_tb.py --part bias startup psrr mm --seeds 50`, at
+*   be78aee, earlier design at b849b01 in brackets), 1 sigma over mean, tt / slow / fast:
+*     ib_osc leg current (what the block delivers into its diode MNo1): 1.30 / 1.07 / 1.43 %
+*       [5.64 / 4.39 / 6.15]; the core's own current 1.34 / 1.10 / 1.49 % [5.77 / 4.49 / 6.29]
+*     ib_osc in a receiving unit without mismatch of its own (the block's part, MNo1's
+*       included): 4.30 / 3.47 / 4.80 % [7.09 / 5.57 / 7.84]
+*     ib_osc in a receiving unit with the kit's mismatch (one-unit receiver): 5.40 / 4.41 /
+*       5.99 % [8.53 / 6.65 / 9.49]
+*   The other outputs alike (results page "Constant-gm bias: sized for matching", section
+*   "Mismatch spread").
 *   vref_pk replica: two followers MR1/MR2, identical to peak_det's followers
 *   (sg13_lv_nmos w=4u l=0.13u ng=2), gates and drains at vdd (the tank common mode is vdd),
 *   sources on node sr with a unit sink (one nunit, gate ib_pk) exactly as in peak_det: sr is
@@ -53,24 +99,29 @@
 * bulk at source, L = 0.13 and 0.26 um only) against a tt .op of the schematic (run bias_op:
 * en high, a receiving unit on ib_cml with its drain at 0.6 V); vov = |vgs| - vth with PSP's
 * vth at the device's own bias:
-*   MN1 and every output diode MNo_* (nunit): vgs = vds 0.547 V, vov 0.205 V, 49.0 uA
-*     (24.5 uA/um, gm/ID 8.40); row l=0.26 vov=0.2 of gmid_nmos_tt.csv, gm/ID 8.53, ID/W
-*     23.0 uA/um: W = 49.0 uA / 23.0 uA/um = 2.1 um, the 2 um unit.  MRS (the replica's
+*   Every output diode MNo_* (nunit): vgs = vds 0.548 V, vth 0.343 V, vov 0.205 V, 49.1 uA
+*     (24.5 uA/um, gm/ID 8.39); row l=0.26 vov=0.2 of gmid_nmos_tt.csv, gm/ID 8.53, ID/W
+*     23.0 uA/um: W = 49.1 uA / 23.0 uA/um = 2.1 um, the 2 um unit.  MRS (the replica's
 *     sink, vds 0.638 V): 50.8 uA, the same row.
-*   MN2 (4 units over RS): vgs 0.443 V, vsb 0.10 V, vov 0.088 V, 49.2 uA (6.15 uA/um, gm/ID
-*     13.9), between rows l=0.26 vov=0.075 (gm/ID 13.95, ID/W 5.89 uA/um) and vov=0.1
-*     (12.49, 8.19 uA/um): W = 49.2 uA / 6.15 uA/um = 8 um = K x 2 um; K = 4 is the
-*     beta-multiplier's ratio, the rows show it runs near weak inversion.
-*   MP3, MP4, MPo_* (w=8u l=1u): |vgs| 0.729 V, vov 0.376 V, 49.0 uA (6.1 uA/um, gm/ID
-*     5.06).  L = 1 um is outside the table; its nearest row, l=0.26 vov=0.4 of
-*     gmid_pmos_tt.csv (gm/ID 4.78, ID/W 24.9 uA/um), would give 2 um at L = 0.26 um; at
-*     L = 1 um the .op's density gives W = 49.0 uA / 6.1 uA/um = 8 um.
+*   MN1 (36 units, 6 in series of 6): vgs 0.560 V, 49.0 uA, 8.2 uA a parallel string
+*     (4.1 uA/um); top segment vds 0.417 V, vsb 0.143 V, vov 0.057 V (gm/ID 15.8 of that
+*     segment), bottom segment vds 18 mV (triode). The composite has no row of its own in
+*     the tables (W = 1 um, single devices): its size is the matching's (above), its W/L the
+*     unit's.
+*   MN2 (144 units, 6 in series of 24): gate 0.560 V over ns = 0.104 V, 49.2 uA (2.05 uA a
+*     string); top segment vds 0.277 V, vsb 0.199 V, vov -0.005 V (weak inversion, gm/ID
+*     22.7), as the earlier MN2 (vov 0.088 V) ran near weak inversion; K = 4 is the
+*     beta-multiplier's ratio.
+*   MP3, MP4, MPo_* (w=12u l=1.5u): |vgs| 0.724 V, vth 0.349 V, vov 0.375 V, 49.0 uA
+*     (4.1 uA/um, gm/ID 5.08).  L = 1.5 um is outside the table; its nearest row, l=0.26
+*     vov=0.4 of gmid_pmos_tt.csv (gm/ID 4.78, ID/W 24.9 uA/um), would give 2 um at
+*     L = 0.26 um; at L = 1.5 um the .op's density gives W = 49.0 uA / 4.1 uA/um = 12 um.
 *   MR1/MR2 (replica followers, w=4u l=0.13u): vgs = vds 0.562 V, vsb 0.64 V (vth 0.511 V),
 *     vov 0.050 V, 24.2 uA each (6.05 uA/um, gm/ID 14.2); row l=0.13 vov=0.05 of
 *     gmid_nmos_tt.csv, gm/ID 14.61, ID/W 5.80 uA/um: W = 24.2 uA / 5.80 uA/um = 4.2 um,
 *     4 um as in peak_det.
 *   Start-up: MSP (l=4u, outside the table) feeds 4.2 uA into x in the running state; MSN
-*     holds x at 21 mV with that current (vgs 0.547 V, in triode); MSS is off (vgs -0.45 V).
+*     holds x at 20 mV with that current (vgs 0.560 V, in triode); MSS is off (vgs -0.46 V).
 *     These are sized for the start-up and its leakage, not for a table point.
 *   Enable switches MEP, MEN, MSD, MO_* and the inverter: no current with en high (off, or
 *     on with vds 0); minimum-size switches, whose drive the tables' last rows
@@ -78,8 +129,9 @@
 *     the power-down needs.
 * Decoupling: each ib_* output and vref_pk carries a cap_cmim of 20u x 20u (about 0.6 pF)
 * to vss, so that kick-back of the receiving tails does not reach the shared core.
-* Estimated wiring parasitics (Cw_*): 5 fF on each internal net, 10 fF on each output net
-* (outputs run across the block), stated as estimates of the routing, not extracted.
+* Estimated wiring parasitics (Cw_*): 5 fF on each internal net, 2 fF on each node between
+* the series positions of MN1 and MN2 (abutted), 10 fF on each output net (outputs run
+* across the block), stated as estimates of the routing, not extracted.
 *
 * Junction areas: diffusion length 0.34u at the two ends and 0.38u for each shared
 * diffusion between fingers; areas and perimeters (all four sides) from the finger width.
