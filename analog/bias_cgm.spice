@@ -76,9 +76,9 @@
 *   corner: `python3 benches/blocks/bias_tb.py --part bias startup psrr mm --seeds 50`, at
 *   be78aee, earlier design at b849b01 in brackets), 1 sigma over mean, tt / slow / fast:
 *     ib_osc leg current (what the block delivers into its diode MNo1): 1.30 / 1.07 / 1.43 %
-*       [5.64 / 4.39 / 6.15]; the core's own current 1.34 / 1.10 / 1.49 % [5.77 / 4.49 / 6.29]
+*       [5.64 / 4.39 / 6.15]; the core's own current 1.34 / 1.09 / 1.49 % [5.77 / 4.49 / 6.29]
 *     ib_osc in a receiving unit without mismatch of its own (the block's part, MNo1's
-*       included): 4.30 / 3.47 / 4.80 % [7.09 / 5.57 / 7.84]
+*       included): 4.30 / 3.46 / 4.80 % [7.09 / 5.57 / 7.84]
 *     ib_osc in a receiving unit with the kit's mismatch (one-unit receiver): 5.40 / 4.41 /
 *       5.99 % [8.53 / 6.65 / 9.49]
 *   The other outputs alike (results page "Constant-gm bias: sized for matching", section
@@ -93,8 +93,10 @@
 *   vref_pk = sr + (vdd - sr) * RB/(RT+RB). Both are rhigh w=0.5u (same type: only their
 *   ratio matters; total about 210 kOhm, so the 2 to 3 uA it sends into sr barely
 *   move the follower current). RB l=31u / RT l=40u trimmed so that the comparator trips at
-*   0.45 V at tt (l=32u gave 0.456 V). Measured trip amplitude (bias_tb, pk against vref_pk
-*   through sa_cmp): 0.447 V tt, 0.461 V slow, 0.436 V fast; vref_pk 0.877 / 0.822 / 0.937 V.
+*   0.45 V at tt (l=32u gave 0.456 V). Measured trip amplitude (bias_tb part pk, pk against
+*   vref_pk through sa_cmp): 0.447 V tt, 0.461 V slow, 0.436 V fast; vref_pk 0.877 / 0.822 /
+*   0.937 V (an earlier run). The same part at be78aee: 0.4452 / 0.4595 / 0.4335 V, vref_pk
+*   0.8753 / 0.8212 / 0.9354 V, and within 0.1 mV of that on the earlier core (b849b01).
 * Table rows (docs/tables/gmid_nmos_tt.csv and gmid_pmos_tt.csv: W = 1 um, |VDS| = 0.6 V,
 * bulk at source, L = 0.13 and 0.26 um only) against a tt .op of the schematic (run bias_op:
 * en high, a receiving unit on ib_cml with its drain at 0.6 V); vov = |vgs| - vth with PSP's
