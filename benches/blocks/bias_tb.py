@@ -40,9 +40,9 @@ capacitance in fF). Every figure comes from the schematic (the blocks' transisto
 Scratch output goes to $SIGNOFF_DIR under signoff, else /tmp/work/bias/.
 
 Usage: python3 benches/blocks/bias_tb.py [--corner tt slow fast]
-         [--part bias startup pk dac pair psrr mm] [--seeds N]
-(part mm is not a default part; it refuses to run under signoff, whose header carries no
-seed of the bench's own)
+         [--part bias startup pk dac pair psrr mm mmsu] [--seeds N]
+(parts mm and mmsu are not default parts; they refuse to run under signoff, whose header
+carries no seed of the bench's own)
 """
 from __future__ import annotations
 
@@ -296,8 +296,8 @@ def _header(c: dict | None, workdir: Path) -> str:
     return spice.header(c)
 
 
-def _deck(c, workdir, body, control):
-    return ("* bias_tb\n" + _header(c, workdir) + _netlist(workdir) + body +
+def _deck(c, workdir, body, control, header=None):
+    return ("* bias_tb\n" + (header or _header(c, workdir)) + _netlist(workdir) + body +
             "\n.control\nset wr_singlescale\nset wr_vecnames\n" + control + "\n.endc\n.end\n")
 
 
@@ -342,17 +342,19 @@ SU_RAMPS = [(20e-9, 600e-9, "", 50e-12), (1e-6, 2e-6, "_ramp1us", 200e-12)]  # r
 T_EN_ON, T_EN_OFF, T_EN_END = 10e-9, 410e-9, 460e-9
 
 
-def run_startup(c, wd):
+def run_startup(c, wd, header=None, ramps=None):
+    """Part 2; header: model lines in place of the corner's (a mismatch sample), ramps: a
+    subset of SU_RAMPS."""
     vdd = c["vdd"] if c else spice.corner()["vdd"]
     res = {}
-    for ramp, t_stop, tag, step in SU_RAMPS:
+    for ramp, t_stop, tag, step in (ramps or SU_RAMPS):
         body = "\n".join([
             f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", _bias_instance(en="vdd"),
             # receiving units, drains held at 0.6 V through meters (as in the operating point)
             _unit_loads(),
             ".options method=trap", f".tran {step:g} {t_stop:g}"])
         ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
-        spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_startup" + tag)
+        spice.run(_deck(c, wd, body, "\n".join(ctl), header), wd, "bias_startup" + tag)
         d = read_wrdata(wd / "startup.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
         ts = []
         for k, o in enumerate(OUTPUTS):
@@ -368,7 +370,7 @@ def run_startup(c, wd):
         f"{T_EN_OFF + 0.1e-9:g} 0)",
         _bias_instance(), _unit_loads(), ".options method=trap", f".tran 50p {T_EN_END:g}"])
     ctl = ["run", "wrdata enable.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
-    spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_enable")
+    spice.run(_deck(c, wd, body, "\n".join(ctl), header), wd, "bias_enable")
     d = read_wrdata(wd / "enable.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
     t = d["time"]
     on = t <= T_EN_OFF
@@ -466,6 +468,28 @@ def run_mm(c, wd, seeds):
         res[f"{tag}_sigma_ua"] = sd
         res[f"{tag}_sigma_pct"] = pct
     res["mm_seeds"] = seeds
+    return res
+
+
+def run_mmsu(c, wd, seeds):
+    """Part 2's 20 ns supply ramp and en edge at mismatch seeds 1..seeds (part mm's header):
+    per seed the settling times and the smallest output current at the end; then the worst."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise spice.SimulationError("part mmsu draws its own mismatch samples and runs outside "
+                                    "signoff only")
+    model = spice.header(c) if c else spice.header(spice.corner())
+    res, su, en, low = {}, [], [], []
+    for seed in range(1, seeds + 1):
+        r = run_startup(c, wd, header=mismatch_header(model, seed), ramps=SU_RAMPS[:1])
+        fin = min(r[f"su_{o}_final_ua"] for o in OUTPUTS)
+        res[f"mmsu_seed{seed}_settle_ns"] = r["su_settle_ns"]
+        res[f"mmsu_seed{seed}_en_settle_ns"] = r["en_settle_ns"]
+        res[f"mmsu_seed{seed}_min_final_ua"] = fin
+        su.append(r["su_settle_ns"]); en.append(r["en_settle_ns"]); low.append(fin)
+    res["mmsu_worst_settle_ns"] = max(su)
+    res["mmsu_worst_en_settle_ns"] = max(en)
+    res["mmsu_min_final_ua"] = min(low)
+    res["mmsu_seeds"] = seeds
     return res
 
 
@@ -616,8 +640,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", nargs="+", default=["tt", "slow", "fast"], choices=sorted(spice.CORNERS))
     ap.add_argument("--part", nargs="+", default=["bias", "startup", "pk", "dac", "pair"],
-                    choices=["bias", "startup", "pk", "dac", "pair", "psrr", "mm"])
-    ap.add_argument("--seeds", type=int, default=20, help="mismatch seeds 1..N of part mm")
+                    choices=["bias", "startup", "pk", "dac", "pair", "psrr", "mm", "mmsu"])
+    ap.add_argument("--seeds", type=int, default=20, help="mismatch seeds 1..N of parts mm, mmsu")
     args = ap.parse_args(argv)
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     base = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/work/bias")
@@ -659,6 +683,8 @@ def main(argv=None):
             figs.update(run_psrr(c, wd))
         if "mm" in args.part:
             figs.update(run_mm(c, wd, args.seeds))
+        if "mmsu" in args.part:
+            figs.update(run_mmsu(c, wd, args.seeds))
         for k, v in figs.items():
             print(f"{k} = {v:.6g}")
         sys.stdout.flush()

@@ -15,8 +15,9 @@ whose bias_cgm is a1e033e's; the after runs from be78aee, whose bench is b849b01
 ## What was changed and why
 
 The core's MN1 was one 2u/0.26u unit and MN2 four of them; the core current's mismatch spread
-was 5.8 % (1 sigma over mean, tt), and every output carries it. The design-review estimate
-of 10 % was high; the measured figures are in the section "Mismatch spread".
+was 5.8 % (1 sigma over mean, tt; a hand estimate from sigma(Vth) and the loop's gain had
+given about 10 %), and every output carries it. The measured figures are in the section
+"Mismatch spread".
 
 | device | before | after | reason |
 |---|---|---|---|
@@ -49,7 +50,7 @@ note "bias_cgm: a larger core moved the currents at slow and fast").
 | supply current, en low (uA) | 0.00195 | 0.00122 | 0.0298 | 0.0227 | 0.000752 | 0.000798 |
 | largest output current, en low (uA) | 0.000199 | 0.000199 | 0.00268 | 0.00268 | 2.37e-05 | 2.37e-05 |
 
-Every output is within 0.12 % of its earlier current at each corner (the bound was 0.5 %).
+Every output is within 0.12 % of its earlier current at each corner.
 The five outputs are identical copies at nominal. The supply current is unchanged (+0.1 % at
 tt).
 
@@ -111,9 +112,9 @@ has a statistical uncertainty of about 10 % of itself.
 
 What the three figures mean:
 - **leg current**: what the block delivers into its output diode; the core, its PMOS
-  mirror and RS. ib_osc: 1.30 / 1.07 / 1.43 % (from 5.64 / 4.39 / 6.15 %): under the 2 % aim.
-- **receiver without mismatch**: the current that a receiving unit of its own perfect match
-  gets, i.e. the block's whole part including its output diode MNo. ib_osc: 4.30 / 3.46 /
+  mirror and RS. ib_osc: 1.30 / 1.07 / 1.43 % (from 5.64 / 4.39 / 6.15 %): under 2 % at every corner.
+- **receiver without mismatch**: the current that a receiving unit with no mismatch of its
+  own gets, i.e. the block's whole part including its output diode MNo. ib_osc: 4.30 / 3.46 /
   4.80 % (from 7.09 / 5.57 / 7.84 %). Not under 2 %: the output diode, one unit as the
   project's bias convention needs, now carries most of it (3.3 to 4.6 %, these two rows in
   quadrature).
@@ -149,8 +150,8 @@ block has 10 more PSP instances than before (twelve core instances in place of t
 
 `python3 benches/blocks/bias_tb.py --part pk dac` at the three corners: before from the
 checkout of b849b01, after on be78aee's netlist of bias_cgm (run while only the header's
-comments were being edited). These parts read ib_pk (the replica's sink and the detector's) and ib_inj
-(inj_dac's units).
+comments were being edited). These parts read ib_pk (the replica's sink and the
+detector's) and ib_inj (inj_dac's units).
 
 | figure | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
@@ -175,8 +176,8 @@ parameter files carry those (not changed here).
   model, compare): their figures depend on the nominal currents, which moved by at most
   0.12 %; the quadrature row's mismatch samples now draw a smaller bias spread, not
   measured.
-- The model's noise figures: the larger core has less flicker noise per unit current; not
-  measured, the model's bias noise source is as it was.
+- The model's noise figures: the bias's noise sources (its devices' .noise) change with the
+  larger core; not run again.
 - A start-up under mismatch samples.
 
 ## Open points
