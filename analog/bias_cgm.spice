@@ -59,7 +59,10 @@
 *   Start-up in the running state: MSN holds x at 20 mV (vgs = Vgs(MN1) 0.560 V, 4.2 uA from
 *   MSP, in triode), MSS off (vgs -0.46 V). The larger core only adds capacitance on ng and pg
 *   (MSS's start-up current charges it): the bias starts at every corner from a 20 ns and
-*   from a 1 us supply ramp, to the operating point's current (bias_tb part startup).
+*   from a 1 us supply ramp, to the operating point's current (bias_tb part startup), and
+*   under mismatch at seeds 1..10 at each corner (part mmsu at commit 52680e3: every output
+*   within 2 % at most 116 / 137 / 98 ns after a 20 ns ramp starts, 106 / 129 / 87 ns after
+*   en rises, at tt / slow / fast).
 *   Measured (schematic, benches/blocks/bias_tb.py at commit be78aee, receiving unit with its
 *   drain at 0.6 V; the earlier design, as of a1e033e, in brackets from the same bench at
 *   b849b01): every output 50.12 uA at tt [50.06], 49.70 at slow [49.75], 54.40 at fast

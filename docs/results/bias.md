@@ -80,6 +80,21 @@ after bias_en, ten times the slowest figure. Supply rejection is better in DC an
 10 MHz (by 1.8 to 3.0 times), the same at 100 MHz (slow 30.83 against 30.77 %/V, the others
 lower) and lower at 1 GHz.
 
+### Start-up under mismatch
+
+`python3 benches/blocks/bias_tb.py --part mmsu --seeds 10` (the 20 ns supply ramp and the en
+edge at seeds 1 to 10 with part mm's mismatch sections), bench of commit 52680e3: after on
+52680e3 itself, before on a checkout of b849b01 with that bench file:
+
+| figure (worst of 10 seeds) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| 20 ns ramp: every output within 2 % (ns) | 49.6 | 116.2 | 56.3 | 137.4 | 43.3 | 98.3 |
+| en rise: within 2 % (ns after the edge) | 36.1 | 105.6 | 43.3 | 128.8 | 29.5 | 86.5 |
+| smallest output current at the end, one-unit receiver with mismatch (uA) | 42.20 | 44.12 | 43.23 | 45.07 | 45.11 | 47.00 |
+
+Every sample starts at every corner; the smallest current is that of the receiving unit's
+and diode's own mismatch (section Mismatch spread), not of a failed start.
+
 ## Mismatch spread
 
 Part mm of the bench: 50 fixed seeds (1 to 50) at each corner, each one ngspice run of the
@@ -178,7 +193,7 @@ parameter files carry those (not changed here).
   measured.
 - The model's noise figures: the bias's noise sources (its devices' .noise) change with the
   larger core; not run again.
-- A start-up under mismatch samples.
+- The 1 us supply ramp under mismatch samples (part mmsu runs the 20 ns ramp and en only).
 
 ## Open points
 
