@@ -4,9 +4,11 @@ What it runs, at each corner (tt, slow, fast; or the one corner that signoff giv
   1. bias_cgm operating point: the current that each ib_* output makes in a receiving unit
      device (sg13_lv_nmos w=2u l=0.26u, drain held at 0.6 V), vref_pk, supply current; the
      same with en low (every output must be off).
-  2. bias_cgm start-up: vdd ramps 0 to vdd in 20 ns with en tied to the supply (en high);
-     the time until every output current stays within 2 % of its final value. Then en rises
-     at 10 ns with the supply up (settling time from the en edge) and falls at 110 ns (the
+  2. bias_cgm start-up: vdd ramps 0 to vdd in 20 ns (600 ns recorded), and in 1 us (2 us
+     recorded), with en tied to the supply (en high); the time until every output current
+     stays within 2 % of its final value (the last sample; su_*_final_ua, to hold against
+     part 1's operating point). Then en rises at 10 ns with the supply up (settling time from
+     the en edge, and the largest overshoot above the final value) and falls at 410 ns (the
      largest output current left 50 ns later).
   3. peak_det on a tank stand-in (7.0 GHz anti-phase sinusoids around vdd behind 10 ohm),
      biased from bias_cgm's ib_pk, loaded by the real next stage (sa_cmp clocked at
@@ -22,18 +24,32 @@ What it runs, at each corner (tt, slow, fast; or the one corner that signoff giv
      at vdd in DC); the first harmonic of i(out_p) - i(out_n) at codes 0 (the gate-drain
      feedthrough alone), 16, 32 and 63, its phase against the gate drive, against a hard switch
      of the mean tail current (4/pi x I_tail), the tail voltage, and the drain capacitance on one tank side (AC at 7 GHz, balanced pair).
+  6. bias_cgm supply rejection (part psrr): the relative change of the output current per volt
+     of supply, in DC (vdd +- 10 mV around the corner's supply) and at 1, 10, 100 MHz and
+     1 GHz (AC on vdd, the output current of the receiving unit on ib_osc).
+  7. bias_cgm mismatch (part mm, design runs only): the operating point of part 1 once for
+     each fixed seed 1..N (--seeds, default 20) with the kit's mismatch sections (every
+     `.lib` section of the corner with `_mismatch`, and `.option seed=N`, as signoff draws a
+     sample). Each output feeds two receiving units: one with the kit's mismatch (what a
+     one-unit receiver gets) and one with mm_ok=0 (a receiver without mismatch of its own:
+     the bias block's part alone). Prints each seed's currents and, per output, the mean,
+     the 1 sigma and sigma/mean in percent of both.
 
 Figures are printed as `name = number` (currents in uA or mA as named, voltages in V,
 capacitance in fF). Every figure comes from the schematic (the blocks' transistor netlists).
 Scratch output goes to $SIGNOFF_DIR under signoff, else /tmp/work/bias/.
 
-Usage: python3 benches/blocks/bias_tb.py [--corner tt slow fast] [--part bias startup pk dac pair]
+Usage: python3 benches/blocks/bias_tb.py [--corner tt slow fast]
+         [--part bias startup pk dac pair psrr mm mmsu] [--seeds N]
+(parts mm and mmsu are not default parts; they refuse to run under signoff, whose header
+carries no seed of the bench's own)
 """
 from __future__ import annotations
 
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -160,6 +176,56 @@ def worst_deviation_pct(values, nominal):
     return float(d[int(np.argmax(np.abs(d)))])
 
 
+def spread(values):
+    """(mean, 1 sigma, sigma/mean in percent) of mismatch samples: the sample standard deviation
+    (n - 1). Needs two or more finite values and a non-zero mean; samples that are all equal
+    mean that mismatch did not act, which is an error."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("need two or more finite samples")
+    m = float(np.mean(v))
+    if m == 0:
+        raise ValueError("zero mean")
+    if float(np.ptp(v)) == 0.0:
+        raise ValueError("every sample is the same: mismatch did not act")
+    sd = float(np.std(v, ddof=1))
+    return m, sd, sd / abs(m) * 100.0
+
+
+def overshoot_pct(y, final=None):
+    """Largest excursion of y above its final value (last sample unless given), in percent
+    of the final value's magnitude; 0 when y never exceeds it."""
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or y.size < 2 or not np.all(np.isfinite(y)):
+        raise ValueError("need a finite record of two or more samples")
+    final = float(y[-1]) if final is None else float(final)
+    if final == 0:
+        raise ValueError("zero final value")
+    return max(0.0, float((np.max(y) - final) / abs(final) * 100.0))
+
+
+def mismatch_header(model_lines: str, seed: int) -> str:
+    """The corner's model lines as one mismatch sample: every `.lib FILE SECTION` of the kit's
+    corner files (MOSlv, MOShv, RES, CAP, HBT) takes SECTION_mismatch, and `.option seed=N`
+    goes first (as signoff draws a sample; seeds are 1 or more). A header without the lv MOS
+    section is an error."""
+    if int(seed) != seed or seed < 1:
+        raise ValueError(f"seed {seed!r}: a whole number of 1 or more")
+    out, found = [], False
+    for ln in model_lines.splitlines():
+        m = re.match(r"^\.lib\s+(\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib)\s+(\w+?)\s*$", ln)
+        if m:
+            sec = m.group(3)
+            if not sec.endswith("_mismatch"):
+                sec += "_mismatch"
+            ln = f".lib {m.group(1)} {sec}"
+            found = found or m.group(2) == "MOSlv"
+        out.append(ln)
+    if not found:
+        raise ValueError("no cornerMOSlv.lib section in the model lines")
+    return f".option seed={int(seed)}\n" + "\n".join(out) + "\n"
+
+
 def dac_linearity(codes, currents):
     """(lsb, worst INL in LSB) of a DAC: lsb from the full-scale line through code 0 and the
     largest code; INL is the signed deviation with the largest magnitude from that line."""
@@ -230,8 +296,8 @@ def _header(c: dict | None, workdir: Path) -> str:
     return spice.header(c)
 
 
-def _deck(c, workdir, body, control):
-    return ("* bias_tb\n" + _header(c, workdir) + _netlist(workdir) + body +
+def _deck(c, workdir, body, control, header=None):
+    return ("* bias_tb\n" + (header or _header(c, workdir)) + _netlist(workdir) + body +
             "\n.control\nset wr_singlescale\nset wr_vecnames\n" + control + "\n.endc\n.end\n")
 
 
@@ -272,40 +338,158 @@ def _need(f, names, what):
     return names
 
 
-def run_startup(c, wd):
+SU_RAMPS = [(20e-9, 600e-9, "", 50e-12), (1e-6, 2e-6, "_ramp1us", 200e-12)]  # ramp, length, tag, step
+T_EN_ON, T_EN_OFF, T_EN_END = 10e-9, 410e-9, 460e-9
+
+
+def run_startup(c, wd, header=None, ramps=None):
+    """Part 2; header: model lines in place of the corner's (a mismatch sample), ramps: a
+    subset of SU_RAMPS."""
     vdd = c["vdd"] if c else spice.corner()["vdd"]
-    body = "\n".join([
-        f"Vdd vdd 0 pwl(0 0 20n {vdd})", _bias_instance(en="vdd"),
-        # receiving units, drains held at 0.6 V through meters (as in the operating point)
-        _unit_loads(),
-        ".options method=trap", ".tran 20p 200n"])
-    ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
-    spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_startup")
-    d = read_wrdata(wd / "startup.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
     res = {}
-    ts = []
-    for k, o in enumerate(OUTPUTS):
-        y = d[f"i(vm{k})"]
-        res[f"su_{o}_final_ua"] = float(y[-1] * 1e6)
-        ts.append(settle_time(d["time"], y, 0.02))
-    res["su_settle_ns"] = max(ts) * 1e9
-    # en rising at 10 ns with the supply up: time to settle, and en falling at 110 ns: the
-    # outputs' current 50 ns later
+    for ramp, t_stop, tag, step in (ramps or SU_RAMPS):
+        body = "\n".join([
+            f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", _bias_instance(en="vdd"),
+            # receiving units, drains held at 0.6 V through meters (as in the operating point)
+            _unit_loads(),
+            ".options method=trap", f".tran {step:g} {t_stop:g}"])
+        ctl = ["run", "wrdata startup.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
+        spice.run(_deck(c, wd, body, "\n".join(ctl), header), wd, "bias_startup" + tag)
+        d = read_wrdata(wd / "startup.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
+        ts = []
+        for k, o in enumerate(OUTPUTS):
+            y = d[f"i(vm{k})"]
+            res[f"su{tag}_{o}_final_ua"] = float(y[-1] * 1e6)
+            ts.append(settle_time(d["time"], y, 0.02))
+        res[f"su{tag}_settle_ns"] = max(ts) * 1e9
+    # en rising at T_EN_ON with the supply up: time to settle, and en falling at T_EN_OFF: the
+    # outputs' current at T_EN_END
     body = "\n".join([
-        "Vdd vdd 0 {vdd}", f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)",
-        _bias_instance(), _unit_loads(), ".options method=trap", ".tran 20p 160n"])
+        "Vdd vdd 0 {vdd}",
+        f"Ven en 0 pwl(0 0 {T_EN_ON:g} 0 {T_EN_ON + 0.1e-9:g} {vdd} {T_EN_OFF:g} {vdd} "
+        f"{T_EN_OFF + 0.1e-9:g} 0)",
+        _bias_instance(), _unit_loads(), ".options method=trap", f".tran 50p {T_EN_END:g}"])
     ctl = ["run", "wrdata enable.txt " + " ".join(f"i(vm{k})" for k in range(len(OUTPUTS)))]
-    spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_enable")
+    spice.run(_deck(c, wd, body, "\n".join(ctl), header), wd, "bias_enable")
     d = read_wrdata(wd / "enable.txt", [f"i(vm{k})" for k in range(len(OUTPUTS))])
     t = d["time"]
-    on = t <= 110e-9
+    on = t <= T_EN_OFF
     ts, off = [], []
     for k in range(len(OUTPUTS)):
         y = d[f"i(vm{k})"]
-        ts.append(settle_time(t[on], y[on], 0.02) - 10e-9)
+        ts.append(settle_time(t[on], y[on], 0.02) - T_EN_ON)
         off.append(abs(float(y[-1])))
     res["en_settle_ns"] = max(ts) * 1e9
+    res["en_overshoot_pct"] = max(overshoot_pct(d[f"i(vm{k})"][on & (t >= T_EN_ON)])
+                                  for k in range(len(OUTPUTS)))
     res["en_off_worst_ua"] = max(off) * 1e6
+    return res
+
+
+PSRR_FREQS = [1e6, 1e7, 1e8, 1e9]
+
+
+def run_psrr(c, wd):
+    """Output current's change per volt of supply, relative to the current: DC (vdd +- 10 mV)
+    and AC at PSRR_FREQS (1 V AC on vdd; en held at the corner's DC supply), on ib_osc's
+    receiving unit; in percent per volt."""
+    vdd = c["vdd"] if c else spice.corner()["vdd"]
+    body = "\n".join([
+        "Vdd vdd 0 dc {vdd} ac 1", "Ven en 0 {vdd}", _bias_instance(), _unit_loads()])
+    ctl = ["op", "let ps_i0_ua = i(vm0)*1e6", "print ps_i0_ua",
+           f"alter vdd dc = {vdd + 0.01:.6g}", "op", "let ps_ip_ua = i(vm0)*1e6", "print ps_ip_ua",
+           f"alter vdd dc = {vdd - 0.01:.6g}", "op", "let ps_im_ua = i(vm0)*1e6", "print ps_im_ua",
+           f"alter vdd dc = {vdd:.6g}",
+           f"ac dec 1 {PSRR_FREQS[0]:g} {PSRR_FREQS[-1]:g}", "let ps_mag = mag(i(vm0))*1e6",
+           "let ps_n = length(ps_mag)", "print ps_n"]
+    names = ["ps_i0_ua", "ps_ip_ua", "ps_im_ua", "ps_n"]
+    for k, f in enumerate(PSRR_FREQS):
+        ctl += [f"let ps_ac{k}_ua = ps_mag[{k}]", f"print ps_ac{k}_ua"]
+        names.append(f"ps_ac{k}_ua")
+    out = spice.run(_deck(c, wd, body, "\n".join(ctl)), wd, "bias_psrr")
+    f = spice.figures(out)
+    _need(f, names, "bias_psrr")
+    if int(f["ps_n"]) != len(PSRR_FREQS):
+        raise spice.SimulationError(f"bias_psrr: {int(f['ps_n'])} AC points, not {len(PSRR_FREQS)}")
+    i0 = f["ps_i0_ua"]
+    if not i0 > 0:
+        raise spice.SimulationError("bias_psrr: no output current")
+    res = {"psrr_dc_pct_per_v": (f["ps_ip_ua"] - f["ps_im_ua"]) / 0.02 / i0 * 100.0}
+    for k, fr in enumerate(PSRR_FREQS):
+        res[f"psrr_{int(fr / 1e6)}mhz_pct_per_v"] = f[f"ps_ac{k}_ua"] / i0 * 100.0
+    return res
+
+
+MM_UNIT_IDEAL = UNIT + " mm_ok=0"
+
+
+def run_mm(c, wd, seeds):
+    """Part 1's operating point at seeds 1..seeds with the kit's mismatch sections: per output,
+    the current in a receiving unit with mismatch (rx) and in one without (mm_ok=0: ideal)."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise spice.SimulationError("part mm draws its own mismatch samples and runs outside "
+                                    "signoff only")
+    if seeds < 2:
+        raise spice.SimulationError("part mm needs two or more seeds")
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", _bias_instance(), _unit_loads(),
+        "Vdq dq 0 0.6"] + [f"Vq{k} dq e{k} 0\nXq{k} e{k} {o} 0 0 {MM_UNIT_IDEAL}"
+                           for k, o in enumerate(OUTPUTS)])
+    # the PMOS devices' own drain currents (bias_cgm's instance names: MP3 the core's mirror
+    # into MN1, MPo1..MPo5 the output legs into their diodes)
+    probe = "abs(@n.xbias.{}.nsg13_lv_pmos[ids])*1e6"
+    ctl = ["op"] + [f"let mm_rx{k}_ua = i(vm{k})*1e6" for k in range(len(OUTPUTS))] + [
+        f"let mm_id{k}_ua = i(vq{k})*1e6" for k in range(len(OUTPUTS))] + [
+        f"let mm_lg{k}_ua = " + probe.format(f"xmpo{k + 1}") for k in range(len(OUTPUTS))] + [
+        "let mm_core_ua = " + probe.format("xmp3"),
+        "print " + " ".join(f"mm_rx{k}_ua mm_id{k}_ua mm_lg{k}_ua" for k in range(len(OUTPUTS))),
+        "print mm_core_ua"]
+    names = [f"mm_{w}{k}_ua" for k in range(len(OUTPUTS)) for w in ("rx", "id", "lg")] + ["mm_core_ua"]
+    model = spice.header(c) if c else spice.header(spice.corner())
+    samples = {n: [] for n in names}
+    res = {}
+    for seed in range(1, seeds + 1):
+        deck = ("* bias_tb mismatch sample\n" + mismatch_header(model, seed) + _netlist(wd) +
+                body + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+        f = spice.figures(spice.run(deck, wd, f"bias_mm{seed}"))
+        _need(f, names, f"bias_mm seed {seed}")
+        for n in names:
+            samples[n].append(f[n])
+        for k, o in enumerate(OUTPUTS):
+            res[f"mm_seed{seed}_{o}_rx_ua"] = f[f"mm_rx{k}_ua"]
+            res[f"mm_seed{seed}_{o}_ideal_ua"] = f[f"mm_id{k}_ua"]
+            res[f"mm_seed{seed}_{o}_leg_ua"] = f[f"mm_lg{k}_ua"]
+        res[f"mm_seed{seed}_core_ua"] = f["mm_core_ua"]
+    groups = [(f"mm_{w}{k}_ua", f"mm_{o}_{tag}") for k, o in enumerate(OUTPUTS)
+              for w, tag in (("rx", "rx"), ("id", "ideal"), ("lg", "leg"))] + [("mm_core_ua", "mm_core")]
+    for key, tag in groups:
+        m, sd, pct = spread(samples[key])
+        res[f"{tag}_mean_ua"] = m
+        res[f"{tag}_sigma_ua"] = sd
+        res[f"{tag}_sigma_pct"] = pct
+    res["mm_seeds"] = seeds
+    return res
+
+
+def run_mmsu(c, wd, seeds):
+    """Part 2's 20 ns supply ramp and en edge at mismatch seeds 1..seeds (part mm's header):
+    per seed the settling times and the smallest output current at the end; then the worst."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise spice.SimulationError("part mmsu draws its own mismatch samples and runs outside "
+                                    "signoff only")
+    model = spice.header(c) if c else spice.header(spice.corner())
+    res, su, en, low = {}, [], [], []
+    for seed in range(1, seeds + 1):
+        r = run_startup(c, wd, header=mismatch_header(model, seed), ramps=SU_RAMPS[:1])
+        fin = min(r[f"su_{o}_final_ua"] for o in OUTPUTS)
+        res[f"mmsu_seed{seed}_settle_ns"] = r["su_settle_ns"]
+        res[f"mmsu_seed{seed}_en_settle_ns"] = r["en_settle_ns"]
+        res[f"mmsu_seed{seed}_min_final_ua"] = fin
+        su.append(r["su_settle_ns"]); en.append(r["en_settle_ns"]); low.append(fin)
+    res["mmsu_worst_settle_ns"] = max(su)
+    res["mmsu_worst_en_settle_ns"] = max(en)
+    res["mmsu_min_final_ua"] = min(low)
+    res["mmsu_seeds"] = seeds
     return res
 
 
@@ -456,7 +640,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", nargs="+", default=["tt", "slow", "fast"], choices=sorted(spice.CORNERS))
     ap.add_argument("--part", nargs="+", default=["bias", "startup", "pk", "dac", "pair"],
-                    choices=["bias", "startup", "pk", "dac", "pair"])
+                    choices=["bias", "startup", "pk", "dac", "pair", "psrr", "mm", "mmsu"])
+    ap.add_argument("--seeds", type=int, default=20, help="mismatch seeds 1..N of parts mm, mmsu")
     args = ap.parse_args(argv)
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     base = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/work/bias")
@@ -494,6 +679,12 @@ def main(argv=None):
                 figs[f"dac_inl{tag}_lsb"] = inl
         if "pair" in args.part:
             figs.update(run_pair(c, wd))
+        if "psrr" in args.part:
+            figs.update(run_psrr(c, wd))
+        if "mm" in args.part:
+            figs.update(run_mm(c, wd, args.seeds))
+        if "mmsu" in args.part:
+            figs.update(run_mmsu(c, wd, args.seeds))
         for k, v in figs.items():
             print(f"{k} = {v:.6g}")
         sys.stdout.flush()
