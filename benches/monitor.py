@@ -4,7 +4,8 @@ Prints (iresclk specification, section Checks, row monitor_accuracy):
   read_error_deg = X   |reading - qerr_deg|, the reading in degrees after the swap
 and, for the record, reading (the 7-bit sum the logic keeps), read_deg, result0 and result1
 (the two searches' results), late_decisions (decisions still between the rails at the logic's
-edge, taken in the sense the logic's next trials show), the summing node's common mode and the
+edge, taken in the sense the logic's next trials show), the summing node's common mode, the
+droop of the logic's rail vddl below vdd during the reading (its output cells' supply) and the
 run's length.
 
 What runs (one ngspice run, schematic, at the corner of $SIGNOFF_HEADER; qerr_deg from
@@ -25,7 +26,29 @@ $SIGNOFF_QERR_DEG or --qerr; mismatch as signoff seeds it):
   gate, qmon_gate (analog/qmon_gate_top.spice: a kit nor2b, qmon_clk = NOT clk AND qmon_en),
   on clk and qmon_en in both clockings (see the timing below).
   rtl/qmon_ctrl.sv under d_cosim (Icarus), with SETTLE = 0 and SETTLE_SWAP = 1. Its outputs
-  reach the analog blocks through R_DRV (an estimate of a kit output cell's drive).
+  qmon_code[5:0], qmon_swap and qmon_en reach qmon_dac's code inputs, the mixer's swap and
+  the clock gate's enable through the logic's output cells on the logic's rail vddl and vss
+  (xdrv_*, as in benches/loop.py and benches/lock.py). The routed logic's cell there is a kit
+  sg13g2_buf_1 (the flow's port buffer), two inverters; the bench keeps its output stage, a
+  kit sg13g2_inv_1 (the same devices: NMOS 0.74 um, PMOS 1.12 um), and takes the first
+  stage's output from the logic itself: benches/cosim/qmon_ctrl_inv.sv, a bench-only wrapper,
+  gives those three outputs inverted (as benches/cosim/lock_preset.sv does for the lock
+  bench's inverters). The cells' inputs are the logic's levels (d_cosim's output bridges, 0
+  to vdd, 20 ps edges). Half a buffer's devices a net, for the bench's cost (8 sg13g2_buf_1
+  are 32 more PSP instances on some 105: docs/results/monitor.md, section The logic's output
+  cells). d_cosim's outputs are 0 until the logic's first event, so at the
+  operating point the nets stand at 1 (code 63, swap 1, enable 1) until the reset at time 0
+  sets them (code 32, swap 0, enable 0), as they stood at 0 before the bench had the cells.
+  vddl (logic_supply_lines): the logic's own supply pin as the closed loop has it, an ideal
+  source at the corner's vdd behind the package's bond wire (benches/loop.py, R_BOND and
+  L_BOND), with the IP's own decoupling of that rail (analog/iresclk_top.spice, xcdl, xcdm and
+  xrdm, read from that file: 800 pF of kit NMOS direct, 400 pF behind a kit rsil). The
+  logic's own supply current (the closed loop's load model) is left out: its cycle is
+  clk_ctl's, which the time-compressed clock does not keep; and what a droop of vddl could
+  move is small: each code bit drives only the gates of qmon_dac's own first inverter, which
+  restores it on vdd (no leg sees a vddl level), and qmon_swap the mixer's own inverter and
+  one side of its output transmission gates. The rest of the bench stays on the ideal Vdd
+  and ground (the IP has the comparator and the gate on vddd: the same voltage here).
   Time compressed: the bench's clk runs at F0 / N_CLK = 292 MHz (3.43 ns), not at clk_ctl's
   109.375 MHz (F0 / 64, 9.14 ns), so that a reading of 13 decisions fits the CI budget, and
   it is low for the last T_CMP = 1.4 ns of each cycle (high for the first 2.03 ns; qmon_ctrl
@@ -61,6 +84,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
+import loop  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
@@ -76,7 +100,13 @@ STEPS_PER_CYCLE = 14          # time steps a 7 GHz cycle (checked against 50 at 
 N_CLK_CTL = 64                # --at-speed: clk_ctl itself, the comparator on NOT clk_ctl
 TANK_AMP = 0.45               # V peak a side, around vdd
 R_SRC = 330.0                 # ohm, each tank side (see the module text)
-R_DRV = 1000.0                # ohm, the logic's output cells, estimated
+DRIVER_CELL = "sg13g2_inv_1"   # the output stage of the logic's output cell on each net it
+                               # drives (Y A VDD VSS), fed the inverted level
+WRAPPER = ROOT / "benches" / "cosim" / "qmon_ctrl_inv.sv"   # qmon_ctrl, those outputs inverted
+# the logic's outputs that reach the analog blocks: (d_cosim's output node, the block's net)
+DRIVEN = [(f"dc{k}", f"m{k}") for k in range(6)] + [("dsw", "sw"), ("den", "en")]
+TOP_LEVEL = ROOT / "analog" / "iresclk_top.spice"   # the IP's decoupling of vddl
+VDDL_DECAP = ("xcdl", "xcdm", "xrdm")              # its instances there
 CLK_EDGE = 30e-12             # clk 0-100 % edges
 SETTLE = 0                    # qmon_ctrl parameters in this bench
 SETTLE_SWAP = 1
@@ -301,6 +331,54 @@ class Timing:
 subckt_ports = spice.subckt_ports   # port names of `.subckt name ...` in a netlist
 
 
+def driver_lines(driven=DRIVEN, cell: str = DRIVER_CELL) -> list[str]:
+    """One kit output cell for each net the logic drives: input the logic's (inverted) level,
+    output the block's net, on the logic's rail vddl and ground (port order Y A VDD VSS)."""
+    lines, seen = [], set()
+    for src, net in driven:
+        if src == net or src in seen or net in seen:
+            raise ValueError(f"the logic's output {src!r} and the net {net!r} must be distinct nodes")
+        seen |= {src, net}
+        lines.append(f"xdrv_{net} {net} {src} vddl 0 {cell}")
+    return lines
+
+
+def logic_supply_lines(top_text: str, r_bond: float = loop.R_BOND, l_bond: float = loop.L_BOND,
+                       names=VDDL_DECAP) -> list[str]:
+    """The logic's rail vddl: an ideal source at {vdd} behind the package's bond wire, and
+    the IP's own decoupling of vddl, the instances `names` of iresclk_analog (top_text), with
+    its vss on the bench's ground. Raises SimulationError when one is missing, given twice, or
+    does not sit on vddl (directly or through the others)."""
+    if not (r_bond > 0 and l_bond > 0):
+        raise ValueError("the bond wire's resistance and inductance must be positive")
+    lines = ["* the logic's rail vddl: its supply pin behind a bond wire (benches/loop.py), and",
+             "* the IP's decoupling of it (analog/iresclk_top.spice)",
+             "vsup_l sup_l 0 {vdd}", f"rbond_l sup_l bnd_l {r_bond:g}", f"lbond_l bnd_l vddl {l_bond:g}"]
+    found = {}
+    for ln in top_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() in names:
+            if tok[0].lower() in found:
+                raise spice.SimulationError(f"instance {tok[0]} is in the top level twice")
+            found[tok[0].lower()] = tok
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise spice.SimulationError(f"the top level has no decoupling instance {missing} of vddl")
+    reached = {"vddl"}
+    for _ in names:                      # the nodes that the instances join to vddl
+        for tok in found.values():
+            nodes = [t for t in tok[1:] if "=" not in t][:-1]
+            if reached & set(nodes):
+                reached |= set(nodes) - {"vss"}
+    for n in names:
+        tok = found[n]
+        nodes = [t for t in tok[1:] if "=" not in t][:-1]
+        if not (reached & set(nodes)):
+            raise spice.SimulationError(f"instance {tok[0]} does not sit on vddl")
+        lines.append(" ".join(["0" if t == "vss" else t for t in tok]))
+    return lines
+
+
 def bias_line(netlist_text: str) -> str:
     """bias_cgm's instance, enabled, its monitor output on node ibm, the others on own nodes."""
     ports = subckt_ports(netlist_text, "bias_cgm")
@@ -334,8 +412,8 @@ def deck(workdir: Path, vvp: Path, c: dict, qerr_deg: float, netlist: Path,
     t_start_hi = (START_EDGE - 1) * T + 0.25 * T     # start rises after the previous edge
     t_start_lo = START_EDGE * T + 0.25 * T           # and falls after the taking edge
     ins = [("clk", "clk"), ("rst_n", "rst_n"), ("start", "start"), ("hi", "qmon_high")]
-    outs = ([(f"qmon_code[{k}]", f"dc{k}") for k in range(6)]
-            + [("qmon_swap", "dsw"), ("qmon_en", "den"), ("busy", "busy"), ("done", "done")]
+    outs = ([(f"qmon_code_n[{k}]", f"dc{k}") for k in range(6)]
+            + [("qmon_swap_n", "dsw"), ("qmon_en_n", "den"), ("busy", "busy"), ("done", "done")]
             + [(f"reading[{k}]", f"rd{k}") for k in range(7)])
     cos = cosim.instance("qc", vvp, ins, outs, vdd)
     lines = [
@@ -365,12 +443,10 @@ def deck(workdir: Path, vvp: Path, c: dict, qerr_deg: float, netlist: Path,
         "Rstart sts start 1k",
         cos,
     ]
-    # the logic's outputs through its output cells' drive into the blocks
-    for k in range(6):
-        lines.append(f"Rdrv{k} dc{k} m{k} {R_DRV}")
-    lines += [f"Rdrvs dsw sw {R_DRV}", f"Rdrve den en {R_DRV}"]
+    # the logic's outputs through its output cells into the blocks, on its rail vddl
+    lines += driver_lines() + logic_supply_lines(TOP_LEVEL.read_text())
     step = 1.0 / (F0 * tm.steps)
-    saves = ["v(sp)", "v(sn)", "v(hi)", "v(clk)", "v(qclk)", "v(sw)", "v(done)"] + \
+    saves = ["v(sp)", "v(sn)", "v(hi)", "v(clk)", "v(qclk)", "v(sw)", "v(done)", "v(vddl)"] + \
             [f"v(m{k})" for k in range(6)] + [f"v(rd{k})" for k in range(7)]
     lines += spice.tran_control(step, t_stop, saves, wavefile)
     return "\n".join(lines) + "\n", saves, t_stop
@@ -381,7 +457,7 @@ def run(c: dict, qerr_deg: float, workdir: Path, tm: Timing | None = None) -> di
     tm = tm or Timing()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    vvp = cosim.build(workdir, "qmon_ctrl", [ROOT / "rtl" / "qmon_ctrl.sv"],
+    vvp = cosim.build(workdir, "qmon_ctrl_inv", [WRAPPER, ROOT / "rtl" / "qmon_ctrl.sv"],
                       params={"SETTLE": tm.settle, "SETTLE_SWAP": tm.settle_swap})
     netlist = spice.netlist_path(workdir)
     wave = "monitor_wave.txt"
@@ -424,6 +500,8 @@ def run(c: dict, qerr_deg: float, workdir: Path, tm: Timing | None = None) -> di
     }
     win = (t > t0) & (t < t0 + tm.n_read * T)
     fig["sum_cm_v"] = float(np.mean(0.5 * (w["v(sp)"][win] + w["v(sn)"][win])))
+    # the logic's rail under its output cells' switching (a record: the DAC restores the bits)
+    fig["vddl_droop_mv"] = float(vdd - np.min(w["v(vddl)"][win])) * 1e3
     fig["t_stop_ns"] = t_stop * 1e9
     (workdir / "monitor_summary.json").write_text(json.dumps(
         dict(fig, codes=codes, swaps=swaps, decisions=highs, corner=c["name"]), indent=1))

@@ -288,3 +288,105 @@ def test_match_search_takes_the_logic_side_of_a_late_decision():
         mon.match_search(d, late, codes, r0 + r1 + 5)
     with pytest.raises(MeasureError):
         mon.match_search(d, [True] * 12, codes, r0 + r1)           # too many unresolved
+
+
+# ---- the logic's outputs through its output cells, on its rail vddl --------------------------
+def _nodes(tok):
+    """An instance line's nodes (its tokens before the first parameter, less the model)."""
+    return [t for t in tok[1:] if "=" not in t][:-1]
+
+
+def test_driver_lines_one_kit_cell_each_on_vddl():
+    lines = mon.driver_lines()
+    tok = [ln.split() for ln in lines]
+    assert mon.DRIVER_CELL == "sg13g2_inv_1"
+    assert len(tok) == 8 and all(t[-1] == "sg13g2_inv_1" and t[3:5] == ["vddl", "0"] for t in tok)
+    # output (Y) the block's net, input (A) the logic's node
+    assert [t[1] for t in tok] == [f"m{k}" for k in range(6)] + ["sw", "en"]
+    assert [t[2] for t in tok] == [f"dc{k}" for k in range(6)] + ["dsw", "den"]
+    with pytest.raises(ValueError):
+        mon.driver_lines([("a", "b"), ("a", "c")])
+    with pytest.raises(ValueError):
+        mon.driver_lines([("a", "a")])
+
+
+def test_logic_supply_is_the_pin_behind_its_bond_with_the_ips_decoupling():
+    lines = mon.logic_supply_lines(mon.TOP_LEVEL.read_text())
+    tok = {ln.split()[0]: ln.split() for ln in lines if not ln.startswith("*")}
+    assert tok["vsup_l"] == ["vsup_l", "sup_l", "0", "{vdd}"]
+    assert float(tok["rbond_l"][3]) == mon.loop.R_BOND == 0.15
+    assert float(tok["lbond_l"][3]) == pytest.approx(mon.loop.L_BOND) and tok["lbond_l"][2] == "vddl"
+    # the decoupling as the top level has it, its vss on the bench's ground
+    assert tok["xcdl"][1:5] == ["0", "vddl", "0", "0"] and "m=3125" in tok["xcdl"]
+    assert tok["xcdm"][1:5] == ["0", "dmp_l", "0", "0"] and "m=1563" in tok["xcdm"]
+    assert tok["xrdm"][1:5] == ["vddl", "dmp_l", "0", "rsil"]
+    # no source sits on vddl itself
+    assert not any(t[0][0] in "vV" and "vddl" in t[1:3] for t in tok.values())
+
+
+def test_logic_supply_rejects_a_top_level_without_its_decoupling():
+    top = mon.TOP_LEVEL.read_text()
+    no_rdm = "\n".join(ln for ln in top.splitlines() if not ln.startswith("xrdm "))
+    with pytest.raises(mon.spice.SimulationError):
+        mon.logic_supply_lines(no_rdm)
+    twice = top + "\nxcdl vss vddl vss vss sg13_lv_nmos w=10u l=2u ng=1 m=1\n"
+    with pytest.raises(mon.spice.SimulationError):
+        mon.logic_supply_lines(twice)
+    # the damping resistor moved off vddl: xcdm and xrdm no longer reach it
+    moved = top.replace("xrdm vddl dmp_l vss", "xrdm vddd dmp_l vss")
+    with pytest.raises(mon.spice.SimulationError):
+        mon.logic_supply_lines(moved)
+    with pytest.raises(ValueError):
+        mon.logic_supply_lines(top, r_bond=0.0)
+
+
+def test_the_deck_drives_the_blocks_through_the_cells_alone(tmp_path, monkeypatch):
+    # the whole deck: every code bit of qmon_dac, the mixer's swap and the gate's enable is
+    # the output of one kit cell on vddl, whose input is the logic's bridge output; nothing
+    # else (no resistor) joins the logic's nodes to the blocks
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("IRESCLK_CORNER", "tt")
+    vvp = mon.cosim.build(tmp_path, "qmon_ctrl_inv", [mon.WRAPPER, mon.ROOT / "rtl" / "qmon_ctrl.sv"],
+                          params={"SETTLE": 0, "SETTLE_SWAP": 1})
+    netlist = mon.spice.netlist_path(tmp_path)
+    text, _, _ = mon.deck(tmp_path, vvp, mon.spice.corner(), 3.0, netlist, "w.txt", mon.Timing())
+    inst = [ln.split() for ln in text.splitlines() if ln and ln[0] in "xXrR"]
+    by = {t[0]: t for t in inst}
+    assert _nodes(by["xdac"])[:6] == [f"m{k}" for k in range(6)]
+    assert _nodes(by["xmix"])[4] == "sw" and _nodes(by["xqck"])[1] == "en"
+    logic = {src for src, _ in mon.DRIVEN}
+    for src, net in mon.DRIVEN:
+        on_net = [t[0] for t in inst if net in _nodes(t)]
+        drivers = [t for t in inst if t[-1] == "sg13g2_inv_1" and t[1] == net]
+        assert len(drivers) == 1 and drivers[0][2:5] == [src, "vddl", "0"]
+        assert not any(t[0][0] in "rR" for t in inst if net in _nodes(t)), on_net
+    assert not any(t[0][0] in "rR" and logic & set(_nodes(t)) for t in inst)
+    assert "Rdrv" not in text
+    # the cells' inputs are the wrapper's inverted outputs
+    dac = [ln for ln in text.splitlines() if ln.startswith("Aqc ")][0]
+    assert "qc_o_qmon_code_n_0" in dac and "qc_o_qmon_swap_n" in dac and "qc_o_qmon_en_n" in dac
+
+
+def _wrapper_bench(tmp_path, wrapper):
+    import subprocess
+    vvp = mon.cosim.build(tmp_path, "tb_qmon_ctrl_inv",
+                          [ROOT / "tests" / "cases" / "rtl" / "tb_qmon_ctrl_inv.sv", wrapper,
+                           mon.ROOT / "rtl" / "qmon_ctrl.sv"])
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60).stdout
+    m = re.search(r"^RESULT tb_qmon_ctrl_inv failures = (\d+) checks = (\d+)", out, re.M)
+    assert m, out
+    return int(m.group(1)), int(m.group(2))
+
+
+def test_the_wrapper_inverts_the_three_driven_outputs_and_nothing_else(tmp_path):
+    fails, checks = _wrapper_bench(tmp_path, mon.WRAPPER)
+    assert fails == 0 and checks > 26
+    # a wrapper that forgets one inversion (the swap) is caught
+    bad = tmp_path / "bad" / "qmon_ctrl_inv.sv"
+    bad.parent.mkdir()
+    text = mon.WRAPPER.read_text()
+    assert "assign qmon_swap_n = ~swap;" in text
+    bad.write_text(text.replace("assign qmon_swap_n = ~swap;", "assign qmon_swap_n = swap;"))
+    fails, _ = _wrapper_bench(tmp_path / "bad", bad)
+    assert fails > 0
