@@ -26,7 +26,8 @@ from the runs' monitor_summary.json files; the text around them is hand-written.
   degree (the designed gain below). A reading takes 12 + 11 SETTLE + SETTLE_SWAP cycles (60 at
   the default SETTLE = 4). Tested in Icarus by tests/cases/rtl/tb_qmon_ctrl.sv (17 checks,
   tests/test_qmon_ctrl.py with three mutants).
-- `benches/monitor.py` (bench `monitor`, row monitor_accuracy), `benches/blocks/qmon_tb.py`
+- `benches/monitor.py` (bench `monitor`, row monitor_accuracy; with its bench-only wrapper
+  `benches/cosim/qmon_ctrl_inv.sv` since 0bac3f2), `benches/blocks/qmon_tb.py`
   (characterisation), `benches/monitor_table.py` (these tables); tests/test_monitor.py,
   tests/test_qmon_measure.py, tests/test_monitor_table.py.
 
@@ -205,6 +206,134 @@ in the CI run of 83d3920, on a machine that ran about twice as slow this time:
 docs/results/ci-cost.md). slow and fast were not run with the IP's gate before this run; the
 `--at-speed` cross-check below was not run again.
 
+## The logic's output cells (the monitor driven as the chip drives it)
+
+Since commit 0bac3f2 the logic's outputs reach the analog blocks as in the IP: qmon_code[5:0]
+(qmon_dac's r0..r5), qmon_swap (the mixer's swap) and qmon_en (the clock gate's enable) each
+through a kit cell on the logic's rail vddl (xdrv_*, as benches/loop.py and benches/lock.py
+place them), in place of d_cosim's ideal levels through 1 kohm.
+
+- The cell. The routed logic puts a kit sg13g2_buf_1 on each output (the flow's port buffer;
+  the closed loop's deck has the same). That cell is two inverters, and its output stage has
+  the devices of sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um). The bench keeps that
+  output stage, one sg13g2_inv_1 a net, and takes the first stage's output from the logic
+  itself: a bench-only wrapper, benches/cosim/qmon_ctrl_inv.sv, gives the three driven outputs
+  inverted (as benches/cosim/lock_preset.sv does for the lock bench's inverters; checked
+  against qmon_ctrl on every cycle of two readings by tests/cases/rtl/tb_qmon_ctrl_inv.sv).
+  What the blocks see (the cell that drives them, its edges, its supply) is the output
+  stage's; the first stage's delay (not measured) and its own supply current are left out. Why not the
+  whole buffer: cost. Eight sg13g2_buf_1 are 32 more PSP instances on some 105, and in one
+  interleaved pair of runs (tt, nominal devices, qerr +6, the machine at a load of about 8 on
+  8 cores; the cells with vddl's bond and decoupling, against the deck of a1e033e) they took a run from 34.5 and 33.4 to 45.8 and 45.5 core-seconds (+34 %), reading
+  78 in all four; the inverters are 16 instances.
+- The supply. vddl is the logic's own pin as the closed loop has it: an ideal source at the
+  corner's vdd behind the package's bond wire (0.15 ohm and 1 nH, benches/loop.py) with the
+  IP's own decoupling of that rail (800 pF of kit NMOS direct and 400 pF behind a kit rsil of
+  1.0 ohm at tt, read from the top level's xcdl, xcdm and xrdm). With the bond alone and no
+  decoupling the same deck took 30,260 Newton iterations against 25,279 (ngspice `rusage`,
+  tt, nominal, qerr +6, run folders not kept). The logic's own supply current (the closed
+  loop's load model) is left out: its cycle is clk_ctl's, which the bench's time-compressed
+  clock does not keep, and what a droop of vddl could move is small: each code bit drives only
+  the gates of qmon_dac's own first inverter, which restores it on vdd (no leg sees a vddl
+  level), and qmon_swap the mixer's own inverter and one side of its output transmission
+  gates; the closed loop's estimate of vddl's droop is at most 10 mV below its mean
+  (analog/iresclk_top.spice), against a 1.2 V gate drive. The bench prints vddl_droop_mv, the
+  rail's largest drop below vdd during the reading with the cells alone: 0.06 to 0.15 mV at
+  tt. The rest of the bench stays on its ideal Vdd and ground as before (in the IP the
+  comparator and the gate sit on vddd, at the same voltage).
+- The operating point. d_cosim's outputs are 0 until the logic's first event, so at the
+  operating point the driven nets stand at 1 (code 63, swap 1, enable 1) until the reset at
+  time 0 sets them (code 32, swap 0, enable 0); before, they stood at 0 (code 0). Either way
+  the summing node starts from a code step at time 0, as neither bench holds the monitor idle
+  at code 32 beforehand as the IP does. Its effect, from the waveforms of an interleaved pair
+  of runs of the deck of a1e033e and this one (tt, nominal, qerr +6, reading 78, result0 38,
+  result1 40 in both): the differential summing node just
+  before the comparator's decisions differs by 0.59 mV at the first decision (5.5 ns, about
+  0.6 of the DAC's 1.0 mV step), 0.23 mV at the second and 0.13 mV or less at the other ten;
+  its common mode by 6 mV at 5 ns and 0.1 mV or less after 30 ns, which moves the run's mean
+  common mode by about 1.5 mV (0.617 to 0.619 V before, 0.619 to 0.620 V now, at tt).
+
+### The runs
+
+`signoff sim signoff/iresclk.toml monitor --corner CORNER -j 1 --out build/signoff/mon_CORNER`,
+schematic, 2026-12-21, commit 0bac3f2, the 25 runs of the row at each corner (signoff's seeds
+1 to 5), one run at a time on the shared machine. Generated by `python3 benches/monitor_table.py
+RUN_FOLDER...`:
+
+| corner | qerr_deg | readings (samples 1..) | read_deg | worst read_error_deg |
+|---|---|---|---|---|
+| tt | -6 | 46 44 47 47 46 | -6.06 -6.82 -5.68 -5.68 -6.06 | 0.818 |
+| tt | -3 | 54 53 54 54 54 | -3.03 -3.41 -3.03 -3.03 -3.03 | 0.409 |
+| tt | +0 | 63 61 62 62 63 | +0.38 -0.38 +0.00 +0.00 +0.38 | 0.379 |
+| tt | +3 | 71 70 70 69 72 | +3.41 +3.03 +3.03 +2.65 +3.79 | 0.788 |
+| tt | +6 | 80 79 76 77 80 | +6.82 +6.44 +5.30 +5.68 +6.82 | 0.818 |
+| slow | -6 | 46 44 46 46 47 | -6.06 -6.82 -6.06 -6.06 -5.68 | 0.818 |
+| slow | -3 | 54 53 53 55 55 | -3.03 -3.41 -3.41 -2.65 -2.65 | 0.409 |
+| slow | +0 | 63 61 62 61 64 | +0.38 -0.38 +0.00 -0.38 +0.76 | 0.758 |
+| slow | +3 | 71 70 70 70 72 | +3.41 +3.03 +3.03 +3.03 +3.79 | 0.788 |
+| slow | +6 | 80 78 77 78 79 | +6.82 +6.06 +5.68 +6.06 +6.44 | 0.818 |
+| fast | -6 | 47 43 47 46 46 | -5.68 -7.20 -5.68 -6.06 -6.06 | 1.197 |
+| fast | -3 | 55 52 55 53 54 | -2.65 -3.79 -2.65 -3.41 -3.03 | 0.788 |
+| fast | +0 | 63 61 63 61 63 | +0.38 -0.38 +0.38 -0.38 +0.38 | 0.379 |
+| fast | +3 | 71 70 69 69 72 | +3.41 +3.03 +2.65 +2.65 +3.79 | 0.788 |
+| fast | +6 | 79 79 77 77 80 | +6.44 +6.44 +5.68 +5.68 +6.82 | 0.818 |
+
+| corner | runs | worst read_error_deg (at) | result0 range | result1 range | summing node common mode (V) |
+|---|---|---|---|---|---|
+| tt | 25 | 0.818 (qerr -6, sample 2) | 12 to 44 | 17 to 51 | 0.619 to 0.620 |
+| slow | 25 | 0.818 (qerr -6, sample 2) | 20 to 51 | 10 to 43 | 0.587 to 0.589 |
+| fast | 25 | 1.197 (qerr -6, sample 2) | 10 to 43 | 19 to 53 | 0.652 to 0.654 |
+
+Worst read error 0.818 / 0.818 / 1.197 degrees at tt / slow / fast (limit 1.5): met on the
+schematic at all three corners, the same worst figures as the last CI runs (0.8182 / 0.8182 /
+1.197, of 460a20c; the readings compared here are those of the CI run of 0068089 in the table
+above, whose worst figures the CI runs of ec5b36a and 460a20c repeat, and the monitor's deck
+did not change between them). No late decision in any run (late_decisions = 0). vddl's droop
+during the reading: 0.06 to 0.15 mV at tt, 0.05 to 0.15 at slow, 0.08 to 0.17 at fast.
+
+71 of the 75 readings are those of the CI run; 4 moved by one unit (0.38 degree), each by one
+code of one search:
+
+| corner | qerr_deg | sample | reading now (CI) | search that moved | the bench of a1e033e | the cells as sg13g2_buf_1, operating point at code 0 |
+|---|---|---|---|---|---|---|
+| slow | -3 | 4 | 55 (54) | swap 0: 33 (32) | 54 | 54 |
+| slow | +0 | 5 | 64 (63) | swap 1: 28 (27) | 63 | 64 |
+| slow | +3 | 4 | 70 (69) | swap 0: 41 (40) | 69 | 69 |
+| fast | +6 | 2 | 79 (78) | swap 0: 29 (28) | 78 | 78 |
+
+The last two columns are reruns of those four runs on the same corner header and mismatch
+seed as the run above (its own header.spice and netlist), 2026-12-21: the bench of a1e033e
+(ideal levels through 1 kohm) gives the CI run's reading at all four, so the change is this
+deck's, not the machine's or the kit's. A deck that has the whole buffer (sg13g2_buf_1)
+behind the plain qmon_ctrl (so the operating point at code 0, swap 0, enable 0, as before;
+the committed deck edited, run outside signoff) reads as the CI run at three of them and as
+this deck at slow +0 sample 5. That deck differs from the committed one in two things, the
+buffer's first stage and the operating point, so the three (slow -3 sample 4, slow +3 sample 4,
+fast +6 sample 2, each the swap-0 search, the one nearest the start) are moved by one or both
+of them; the start transient above (0.59 mV at the first decision, 0.03 to 0.23 mV at the
+swap-0 search's later ones at tt nominal) is of the size that moves a search whose threshold
+lies within a small fraction of a code of a rounding boundary. The fourth (slow +0 sample 5,
+the swap-1 search one code higher) moves in both forms of the cells: an effect of the cells
+and their rail, of the same size. That reading, 64, is the one the runs of 2026-12-19 gave
+(table above), and slow +3 sample 4 now reads 70 as there too. The worst figure at each corner
+is unchanged; slow's 0.758 at qerr +0 sample 5 is below it. Not looked into further: a deck
+whose operating point holds the reset state (code 32, swap 0, enable 0, the monitor idle as
+in the IP) would take an inverting output bridge in benches/cosim.py; not built.
+
+Cost (the runs' `# cost:` lines, `python3 benches/ci_cost.py RUN_FOLDER`): 18.5 / 14.1 / 18.5 core-minutes at tt / slow /
+fast, 51.1 for the 75 runs (28 to 51 core-seconds a run), with the machine at a load of 7 to 8 on
+8 cores from other work; the CI run of 460a20c took 46.2 for the same 75 runs on the previous
+deck (0068089: 42.9). The deck has 18 more PSP instances (16 in the cells, 2 in vddl's
+decoupling) on some 105, about 15 % more device evaluation an iteration by the count; the
+Newton iterations did not grow (one deck at tt, nominal, qerr +6, ngspice `rusage`: 25,279
+iterations and 37.2 s of matrix load against 25,186 and 37.3 s for the deck of a1e033e, run
+back to back: 42.4 and 42.6 s of user time). The other comparisons on the loaded machine
+spread wider: an interleaved pair at the same point 38.6 and 47.4 core-seconds against 35.4
+and 35.5; the four reruns of the table above 142.3 core-seconds on the deck of a1e033e against
+135.1 for the same runs in signoff. So the bench's cost is about the same as before, within the
+machine's noise, and by the instance count up to some 15 % more; the whole buffer would have
+been 34 % more (above).
+
 ## Cross-checks
 
 - At clk_ctl's own rate (`benches/monitor.py --at-speed`: 109.375 MHz, qmon_clk = NOT clk_ctl
@@ -263,7 +392,10 @@ schematic):
   1.39 / 0.22 codes off 2 ns after a 16-code step).
 
 The bench therefore keeps its deck and its cost: 43 core-minutes for the row's 75 runs,
-against a CI budget of 20 (docs/failures/qmon-bench-simulation-cost.md).
+against a CI budget of 20 (docs/failures/qmon-bench-simulation-cost.md). Since 0bac3f2 the deck
+also holds the logic's output cells and vddl's decoupling, 18 PSP instances more; its cost is
+in section The logic's output cells above (51.1 core-minutes for the 75 runs on the loaded
+machine, about the same as before within its noise).
 
 ## Power (not judged here)
 
