@@ -294,12 +294,12 @@ during the reading: 0.06 to 0.15 mV at tt, 0.05 to 0.15 at slow, 0.08 to 0.17 at
 71 of the 75 readings are those of the CI run; 4 moved by one unit (0.38 degree), each by one
 code of one search:
 
-| corner | qerr_deg | sample | reading now (CI) | search that moved | the bench of a1e033e | the cells as sg13g2_buf_1, operating point at code 0 |
-|---|---|---|---|---|---|---|
-| slow | -3 | 4 | 55 (54) | swap 0: 33 (32) | 54 | 54 |
-| slow | +0 | 5 | 64 (63) | swap 1: 28 (27) | 63 | 64 |
-| slow | +3 | 4 | 70 (69) | swap 0: 41 (40) | 69 | 69 |
-| fast | +6 | 2 | 79 (78) | swap 0: 29 (28) | 78 | 78 |
+| corner | qerr_deg | sample | reading now (CI) | search that moved | the bench of a1e033e | the cells as sg13g2_buf_1, operating point at code 0 | the cells as now, operating point at the reset state |
+|---|---|---|---|---|---|---|---|
+| slow | -3 | 4 | 55 (54) | swap 0: 33 (32) | 54 | 54 | 54 |
+| slow | +0 | 5 | 64 (63) | swap 1: 28 (27) | 63 | 64 | 64 |
+| slow | +3 | 4 | 70 (69) | swap 0: 41 (40) | 69 | 69 | 69 |
+| fast | +6 | 2 | 79 (78) | swap 0: 29 (28) | 78 | 78 | 79 |
 
 The last two columns are reruns of those four runs on the same corner header and mismatch
 seed as the run above (its own header.spice and netlist), 2026-12-21: the bench of a1e033e
@@ -310,15 +310,24 @@ the committed deck edited, run outside signoff) reads as the CI run at three of 
 this deck at slow +0 sample 5. That deck differs from the committed one in two things, the
 buffer's first stage and the operating point, so the three (slow -3 sample 4, slow +3 sample 4,
 fast +6 sample 2, each the swap-0 search, the one nearest the start) are moved by one or both
-of them; the start transient above (0.59 mV at the first decision, 0.03 to 0.23 mV at the
+of them (the last column separates them, below); the start transient above (0.59 mV at the first decision, 0.03 to 0.23 mV at the
 swap-0 search's later ones at tt nominal) is of the size that moves a search whose threshold
 lies within a small fraction of a code of a rounding boundary. The fourth (slow +0 sample 5,
 the swap-1 search one code higher) moves in both forms of the cells: an effect of the cells
 and their rail, of the same size. That reading, 64, is the one the runs of 2026-12-19 gave
 (table above), and slow +3 sample 4 now reads 70 as there too. The worst figure at each corner
-is unchanged; slow's 0.758 at qerr +0 sample 5 is below it. Not looked into further: a deck
-whose operating point holds the reset state (code 32, swap 0, enable 0, the monitor idle as
-in the IP) would take an inverting output bridge in benches/cosim.py; not built.
+is unchanged; slow's 0.758 at qerr +0 sample 5 is below it.
+The last column: the committed deck edited so that its operating point holds the reset state
+(code 32, swap 0, enable 0: the monitor idle before the reading, as in the IP), its cells and
+rail unchanged; the wrapper inverting qmon_code[5] alone and d_cosim's output bridge inverted
+(0 to vdd, 1 to 0) for the other seven nets, so that each cell's input stands at the inverse
+of the reset value from the operating point on (run outside signoff on the same header and
+seed, 2026-12-21, not committed). It reads as the CI run at slow -3 sample 4 and slow +3
+sample 4, so those two are moved by this deck's start from code 63, swap 1, enable 1, and as
+this deck at slow +0 sample 5 and fast +6 sample 2, which the cells on their rail move (at
+fast +6 sample 2 the whole buffer with the former start reads 78: a search at a rounding
+boundary, moved by the first stage or the start). Not built into the bench: an inverting
+output bridge in benches/cosim.py and a rerun of the 75 runs (open).
 
 Cost (the runs' `# cost:` lines, `python3 benches/ci_cost.py RUN_FOLDER`): 18.5 / 14.1 / 18.5 core-minutes at tt / slow /
 fast, 51.1 for the 75 runs (28 to 51 core-seconds a run), with the machine at a load of 7 to 8 on
