@@ -20,9 +20,14 @@
 *        xcdl and xcdm (see below); nothing ties it to vddd on the die
 *   osc_ph0 osc_ph1                          out to the logic: the phase sampler's Gray code
 *                                            (bit 0, bit 1), CMOS on vddd
+*   qinj                                     in from the logic: the quadrature-injection mode
+*                                            (CMOS, high = the mode; iresclk specification,
+*                                            section Modes)
 *
 * Signal path (iresclk specification, Statement):
-*   ref_p/n -> inj_pair -> I tank; ref_p/n -> ref_chain -> ref (218.75 MHz), ref_tick
+*   ref_p/n -> ppf_buf (I) -> inj_pair -> I tank (base mode); qinj = 1: ref_p/n -> ref_ppf ->
+*   ppf_buf (I) -> inj_pair -> I tank and ppf_buf (Q) -> inj_pair -> Q tank;
+*   ref_p/n -> ref_chain -> ref (218.75 MHz), ref_tick
 *   qosc: I and Q tanks, each = coil (centre tap at vdd) + cap_bank + two clk_wire (I+ and I-)
 *   I tank -> osc_chain -> fb (218.75 MHz), clk_ctl (109.375 MHz); bbpfd(ref, fb) -> bb_early/late
 *   osc_chain's cml_div2 taps -> osc_ph (two sa_cmp clocked on ref's falling edge, kit flops
@@ -91,7 +96,7 @@
 .subckt iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n
 + bias_en a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g5 inj_en
 + m0 m1 m2 m3 m4 m5 qmon_swap qmon_en
-+ clk_ctl bb_early bb_late ref_tick pk_high qmon_high vddl osc_ph0 osc_ph1
++ clk_ctl bb_early bb_late ref_tick pk_high qmon_high vddl osc_ph0 osc_ph1 qinj
 
 * bias
 xbias bias_en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss bias_cgm
@@ -111,11 +116,30 @@ xbq q_p q_n b0 b1 b2 b3 b4 vdd vss cap_bank
 xwqp q_p qp_l1 qp_l2 qp_l3 qp_l4 vss clk_wire
 xwqn q_n qn_l1 qn_l2 qn_l3 qn_l4 vss clk_wire
 
-* injection into the I tank (AC-coupled, gated by inj_en), and its matched dummy on the Q tank
-* (ref inputs at vss, tail open), so that both tanks carry the same capacitance
-xinj ref_p ref_n i_p i_n inj_tail inj_en vdd vss inj_pair
+* injection (iresclk specification, section Modes): each injection pair is driven by its own
+* ppf_buf, a CML buffer with a two-way input. The I buffer takes the pins' clock (ref_p/ref_n)
+* in the base mode and the split's I phase (ref_ppf) in the quadrature-injection mode; the Q
+* buffer takes the split's Q phase in the mode and is off in the base mode (both its sides
+* off: no current). The I pair thus keeps one drive path, through its buffer, in both modes,
+* with no switch in series with the 7 GHz clock; both buffers are identical, so that the split
+* sees equal loads. The I pair's tail comes from inj_dac on inj_en; the Q pair has its own
+* inj_dac at the same code bits, enabled by qen = inj_en AND qinj (kit and2 on vddd), so that in
+* the base mode the Q pair is gated as the I pair is gated while inj_en is low (its DAC's legs
+* off, its gate bias at vss, its gates shorted) and both tanks carry the same capacitance; its
+* tail no longer floats. qinjb (kit inverter on vddd) selects the buffers' inputs.
+* The split puts Q 90 degrees ahead of I at the pairs; xinjq's out_p is on q_n, so that Q lags I
+* at the tanks as in the base mode (each pair draws from its out_p on its ref_p's high half;
+* qosc: the I tank drives the Q tank in phase, the coupling pairs' drains on q_n/q_p); the
+* quadrature bench's mode runs show Q lagging I by 90 degrees within a fraction of a degree.
+xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n vss ref_ppf
+xqinv qinjb qinj vddd vss sg13g2_inv_1
+xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n qinjb qinj ib_cml vdd vss ppf_buf
+xpbq ppq_p ppq_n vss vss injq_p injq_n qinjb vdd ib_cml vdd vss ppf_buf
+xinj inji_p inji_n i_p i_n inj_tail inj_en vdd vss inj_pair
 xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd vss inj_dac
-xinjq vss vss q_p q_n injq_tail inj_en vdd vss inj_pair
+xqand qen inj_en qinj vddd vss sg13g2_and2_1
+xinjq injq_p injq_n q_n q_p injq_tail qen vdd vss inj_pair
+xidacq g0 g1 g2 g3 g4 g5 qen ib_inj injq_tail vdd vss inj_dac
 
 * divider chains and the bang-bang detector
 xochain i_p i_n fb clk_ctl otm_p otm_n ots_p ots_n ib_cml vddd vss osc_chain

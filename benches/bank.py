@@ -121,7 +121,8 @@ AMP_CMP_INPUTS = ["pk", "vref_pk"]   # except the amplitude comparator (sa_cmp o
 KEEP_CHAIN = {"osc_chain": ("cml_buf", "cml_div2")}
 LEVELS = ("osc_chain_top.spice", "ref_chain_top.spice", "iresclk_top.spice")
 TIE_HIGH_PORTS = ("bias_en",)
-TIE_LOW_PORTS = ("qmon_swap", "qmon_en", "clk_ctl") + tuple(f"m{k}" for k in range(6))
+# qinj low: the bank bench runs the base mode (the Q tank's injection pair gated)
+TIE_LOW_PORTS = ("qmon_swap", "qmon_en", "clk_ctl", "qinj") + tuple(f"m{k}" for k in range(6))
 
 
 class BenchError(RuntimeError):
@@ -305,7 +306,7 @@ def clock_alters(f: float, scale: float = 1.0, phase_deg: float = 0.0) -> list[s
             for side in ("p", "n") for suffix, args in clock_sines(f, side, scale, phase_deg)]
 
 
-STD_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1")
+STD_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1", "sg13g2_and2_1")
 
 
 def kit_cells(workdir: Path, names=STD_CELLS) -> Path:

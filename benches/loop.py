@@ -373,6 +373,11 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
         incoming_clock(ref_delay) if clock is None else clock_with_source(clock),
         f"xana {ana_ports} iresclk_analog",
     ]
+    if "qinj" in ana_ports.split() and not (forced_codes and "qinj" in forced_codes):
+        # the mode bit qinj (iresclk specification, section Modes): rtl/iresclk_ctrl has no
+        # qinj output yet, so a kit tie cell on the switching supply holds the base mode; the
+        # logic's output replaces it once the register bit is built
+        parts.append("xtie_qinj qinj vddd vss sg13g2_tielo")
     if forced_codes is not None:
         for net, val in forced_codes.items():
             parts.append(f"xtie_{net} {net} vddd vss {'sg13g2_tiehi' if val else 'sg13g2_tielo'}")

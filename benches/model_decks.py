@@ -193,18 +193,27 @@ def osc_lines(workdir: Path, *, bank_code: int, amp_code: int, inj_code: int, in
             vss="0")))
         inst.append(instance(text, f"xmb{t}", "cml_buf", dict(in_p=p, in_n=n, ibias="ib_mon",
                                                              vdd="vdd", vss="0")))
-    inj_ports = subckt_ports(text, "inj_pair")
-    inj = dict(ref_p="ref_p", ref_n="ref_n", out_p="i_p", out_n="i_n", tail="inj_tail", vss="0")
-    if "en" in inj_ports:
-        inj["en"] = en
-    if "vdd" in inj_ports:
-        inj["vdd"] = "vdd"
+    # the injection path as analog/iresclk_top.spice has it in the base mode (qinj low): the
+    # split ref_ppf on the pins, the I pair driven by its ppf_buf from the pins' clock, the Q
+    # buffer off and the Q pair (its out_p on q_n) gated with its own inj_dac
+    inst.append(instance(text, "xppf", "ref_ppf", dict(in_p="ref_p", in_n="ref_n", i_p="ppi_p",
+                                                      i_n="ppi_n", q_p="ppq_p", q_n="ppq_n",
+                                                      vss="0")))
+    # base mode: the I buffer on the pins' clock (alt side), the Q buffer off
+    inst.append(instance(text, "xpbi", "ppf_buf", dict(
+        in_p="ppi_p", in_n="ppi_n", alt_p="ref_p", alt_n="ref_n", out_p="inji_p",
+        out_n="inji_n", in_off="vdd", alt_off="0", ibias="ib_cml", vdd="vdd", vss="0")))
+    inst.append(instance(text, "xpbq", "ppf_buf", dict(
+        in_p="ppq_p", in_n="ppq_n", alt_p="0", alt_n="0", out_p="injq_p", out_n="injq_n",
+        in_off="vdd", alt_off="vdd", ibias="ib_cml", vdd="vdd", vss="0")))
+    inj = dict(ref_p="inji_p", ref_n="inji_n", out_p="i_p", out_n="i_n", tail="inj_tail",
+               en=en, vdd="vdd", vss="0")
     inst.append(instance(text, "xinj", "inj_pair", inj))
-    # the matched dummy on the Q tank (analog/iresclk_top.spice): ref inputs at vss, tail open,
-    # en on inj_en
-    if "en" in inj_ports:
-        dummy = dict(inj, ref_p="0", ref_n="0", out_p="q_p", out_n="q_n", tail="injq_tail")
-        inst.append(instance(text, "xinjq", "inj_pair", dummy))
+    inst.append(instance(text, "xinjq", "inj_pair", dict(
+        inj, ref_p="injq_p", ref_n="injq_n", out_p="q_n", out_n="q_p", tail="injq_tail", en="0")))
+    inst.append(instance(text, "xidacq", "inj_dac", dict(
+        **{f"g{i}": g_nets[i] for i in range(6)}, en="0", ibias="ib_inj", tail="injq_tail",
+        vdd="vdd", vss="0")))
     # the chain's input buffer on I drives the chain's cml_div2 (osc_chain), its next stage;
     # its dummy on Q drives a cml_div2 with open outputs (analog/iresclk_top.spice xqdumd), so
     # that both tanks see the same buffer input admittance

@@ -1,13 +1,21 @@
-"""Quadrature bench (signoff bench `quadrature`, row quadrature_error): the locked oscillator's
-quadrature at a residual detuning of half a bank step, one mismatch sample a run.
+"""Quadrature bench (signoff bench `quadrature`, rows quadrature_error and, with
+SIGNOFF_QINJ = 1, quadrature_error_qinj): the locked oscillator's quadrature at a residual
+detuning of half a bank step, one mismatch sample a run.
+
+Modes (iresclk specification, section Modes): unset or SIGNOFF_QINJ = 0 runs the base mode
+(the I pair's buffer on the incoming clock, the Q pair gated); SIGNOFF_QINJ = 1 the
+quadrature-injection mode: the split ref_ppf, both buffers on its I and Q phases and both
+injection pairs with their DACs at the same code, on transistors (qosc_tb.injection_lines, as
+analog/iresclk_top.spice has them).  The same row definition, deck and figures in both.
 
 The deck (benches/blocks/qosc_tb.py, oscillator_lines): both tanks with coils, banks and
 wires, qosc, tail_dac at the amplitude code that the loop settles to at this corner
-(qosc_tb.AMP_IN_USE), bias from bias_cgm, the injection pair on I with inj_dac at the
-injection code in use (32) and the matched dummy on Q, the tanks' other loads (peak
-detectors, the chain's input buffer driving the chain's cml_div2, its dummy on Q driving a
-cml_div2 of its own (Q_DUMMY_LOAD; docs/failures/top-q-dummy-buffer-unloaded.md), the
-monitor's buffers), all on transistors from $SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER
+(qosc_tb.AMP_IN_USE), bias from bias_cgm, the injection path (ref_ppf, the two ppf_buf, the
+injection pair on each tank with its inj_dac at the injection code in use, 32; the Q pair gated
+in the base mode), the tanks' other loads (peak detectors, the chain's input buffer driving the
+chain's cml_div2, its dummy on Q driving a cml_div2 of its own (Q_DUMMY_LOAD;
+docs/failures/top-q-dummy-buffer-unloaded.md), the monitor's buffers), all on transistors from
+$SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER
 (which, in a sample of the row, carries the kit's mismatch sections and the sample's seed);
 no trim.  What was tried to make the bench cheaper, and why none of it was kept:
 docs/results/osc.md, section on the bench's cost.
@@ -78,7 +86,15 @@ PK0 = {"tt": 0.882, "slow": 0.826, "fast": 0.952}
 # and the Q tank's by a few percent: their hold nodes start that much higher (peak_det's slope
 # of 0.72 on the single-ended amplitude; a stale value costs only settling time)
 DPK = {"tt": (0.08, 0.015), "slow": (0.08, 0.015), "fast": (0.08, 0.015)}
-PSI_LOCK = {"tt": (147.3, 165.9), "slow": (148.7, 173.4), "fast": (147.6, 161.9)}
+# With the I pair driven through its ppf_buf (analog/iresclk_top.spice) the locked phase moved
+# by the buffer's delay, some 47 degrees: tt from a nominal design run of this bench (99.7 and
+# 121.0 degrees, still moving by -0.7 a window), slow and fast shifted from their former
+# values (147.3, 165.9 / 148.7, 173.4 / 147.6, 161.9) by as much.
+PSI_LOCK = {"tt": (98.0, 119.0), "slow": (101.7, 128.4), "fast": (100.6, 116.9)}
+# ... and in the quadrature-injection mode (SIGNOFF_QINJ = 1), where both pairs are driven from
+# the split (its low-pass and the buffer's delay): tt from a nominal run (51.3 and 68.4
+# degrees, settled), slow and fast shifted from the base mode's former values by as much
+PSI_LOCK_QINJ = {"tt": (50.5, 67.5), "slow": (51.7, 75.4), "fast": (50.6, 63.9)}
 T_HALF_EDGE = 25e-12 / 0.6 / 2    # the clock's differential crossing after the start of an edge
 AMP_IN_USE = qosc_tb.AMP_IN_USE
 INJ_CODE = qosc_tb.RESET_INJ_CODE
@@ -102,15 +118,16 @@ SAVES = ["v(ip_l4)", "v(qp_l4)", "v(in_l4)", "v(qn_l4)", "v(ref_p)", "v(ref_n)",
 
 def deck(c: dict, header: Path, netlist: Path, code: int, amp: int = 32,
          t_lock: float = T_LOCK, psi=(137.0, 168.0), free_only: bool = False,
-         pk0: float = 0.88, dpk=(0.08, 0.015)) -> str:
+         pk0: float = 0.88, dpk=(0.08, 0.015), qinj: bool = False) -> str:
     step = 1.0 / qosc_tb.F_NOM / qosc_tb.STEPS_PER_CYCLE
     b = qosc_tb.bits(code, 5)
     b0 = (f"PWL(0 {{b0a*vdd}} {T_SWITCH:.4e} {{b0a*vdd}} {T_SWITCH + 50e-12:.4e} {{b0b*vdd}})")
     bank = [b0] + b[1:]
     inj = dict(code=INJ_CODE, en="{inj_on*vdd}",
-               clock=qosc_tb.clock_sources(per="{1/finj}", delay="{tdclk}", swing="{clk_on*0.25}"))
+               clock=qosc_tb.clock_sources(per="{1/finj}", delay="{tdclk}", swing="{clk_on*0.25}"),
+               qinj=qinj)
     lines = [f"* quadrature bench: corner {c['name']}, bank code {code} (bit 0 to {code ^ 1}), "
-             f"amp code {amp}, inj code {INJ_CODE}",
+             f"amp code {amp}, inj code {INJ_CODE}, {'quadrature-injection' if qinj else 'base'} mode",
              f".include {header}", f".include {netlist}",
              f".param finj=7e9 tdclk=1e-6 clk_on=0 inj_on=0 kick=1 b0a={b[0]} b0b={1 - b[0]}",
              f".param pk_i0={pk0:.4f} pk_q0={pk0:.4f}"]
@@ -238,7 +255,7 @@ def main(argv=None) -> int:
     ap.add_argument("--free-only", action="store_true",
                     help="design runs: only the free-running run A (frequency at the code and its neighbour)")
     args = ap.parse_args(argv)
-    spice.base_mode_only("quadrature")
+    qinj = spice.qinj()
     if args.corner:
         os.environ.setdefault("IRESCLK_CORNER", args.corner)
     c = spice.corner()
@@ -255,14 +272,15 @@ def main(argv=None) -> int:
     for f in ("lock_plus.txt", "lock_minus.txt"):
         (workdir / f).unlink(missing_ok=True)
     out = spice.run(deck(c, header, netlist, code, amp=args.amp, t_lock=args.t_lock,
-                         psi=PSI_LOCK[c["name"]], free_only=args.free_only,
-                         pk0=PK0[c["name"]], dpk=DPK[c["name"]]), workdir,
+                         psi=(PSI_LOCK_QINJ if qinj else PSI_LOCK)[c["name"]],
+                         free_only=args.free_only, pk0=PK0[c["name"]], dpk=DPK[c["name"]],
+                         qinj=qinj), workdir,
                     name="quadrature")
     f_free, f_next = echoed(out, "qfree_hz"), echoed(out, "qnext_hz")
     f_plus, f_minus = echoed(out, "qplus_hz"), echoed(out, "qminus_hz")
     step = abs(f_free - f_next)
     print(f"# corner {c['name']}, bank code {code}, neighbour {code ^ 1}, amp code {args.amp}, "
-          f"inj code {INJ_CODE}; schematic")
+          f"inj code {INJ_CODE}; {'quadrature-injection mode (qinj = 1)' if qinj else 'base mode'}; schematic")
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
     print(f"f_next_ghz = {f_next / 1e9:.5f}")
     print(f"step_mhz = {step / 1e6:.3f}")

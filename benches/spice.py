@@ -41,11 +41,13 @@ class SimulationError(RuntimeError):
     """ngspice failed, or a figure that a bench needs was not printed."""
 
 
-# The quadrature-injection mode (iresclk specification, section Modes) is not built yet: the
-# benches that the mode's rows name stop before any simulation when signoff asks for it.
+# The quadrature-injection mode (iresclk specification, section Modes) is built in the analog
+# top level (ref_ppf, ppf_buf, the Q tank's injection pair with its DAC, the port qinj), and
+# the quadrature bench runs it; the closed loop is not built for it yet: the logic has no qinj
+# register bit, so the lock bench stops before any simulation when signoff asks for the mode.
 QINJ_NOT_BUILT = ("the quadrature-injection mode (iresclk specification, section Modes) is not "
-                  "built yet: the IP has no ref_ppf, no injection into the Q tank and no qinj "
-                  "register bit; no simulation was run")
+                  "built yet for the closed loop: the logic has no qinj register bit (the "
+                  "analog top's qinj port is tied low); no simulation was run")
 
 
 def subckt_ports(netlist_text: str, name: str) -> list[str]:

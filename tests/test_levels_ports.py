@@ -24,7 +24,8 @@ def _ports():
             tok = ln.split()
             if len(tok) >= 2 and tok[0].lower() == ".subckt":
                 out[tok[1].lower()] = len([t for t in tok[2:] if "=" not in t])
-    out.update({"sg13g2_inv_1": 4, "sg13g2_tiehi": 3, "sg13g2_dfrbpq_1": 6, "sg13g2_nor2b_1": 5})
+    out.update({"sg13g2_inv_1": 4, "sg13g2_tiehi": 3, "sg13g2_dfrbpq_1": 6, "sg13g2_nor2b_1": 5,
+                "sg13g2_and2_1": 5, "sg13g2_tielo": 3})
     return out
 
 
@@ -52,6 +53,8 @@ def test_bench_instance_lines_fit_their_subcircuits():
     ports = _ports()
     bad = _check(quadrature.Q_DUMMY_LOAD, ports, "quadrature.Q_DUMMY_LOAD")
     bad += _check(qosc_tb.LOAD_LINES, ports, "qosc_tb.LOAD_LINES")
+    for q in (False, True):
+        bad += _check(qosc_tb.injection_lines(32, "0", "", qinj=q), ports, f"qosc_tb.injection_lines({q})")
     assert bad == []
 
 
@@ -63,7 +66,8 @@ def test_the_check_sees_a_missing_net():
 def test_top_level_reads_the_phase_sampler():
     text = (ROOT / "analog" / "iresclk_top.spice").read_text()
     hdr = [ln for ln in bank.logical_lines(text) if ln.lower().startswith(".subckt iresclk_analog")][0]
-    assert hdr.split()[-2:] == ["osc_ph0", "osc_ph1"]
+    # the phase sampler's two bits, then the mode bit qinj (added at the end of the ports)
+    assert hdr.split()[-3:] == ["osc_ph0", "osc_ph1", "qinj"]
     lines = {ln.split()[0]: ln.split() for ln in bank.logical_lines(text) if ln.startswith("x")}
     ph = lines["xph"]
     assert ph[-1] == "osc_ph" and ph[1:4] == ["ref", "fb", "clk_ctl"]

@@ -1,6 +1,6 @@
 """The mode a bench is asked for ($SIGNOFF_QINJ, iresclk specification, section Modes): until the
-quadrature-injection mode is built, the lock and quadrature benches stop at once when it is
-asked for, with a non-zero exit and no simulation."""
+logic has its qinj bit, the lock bench stops at once when the mode is asked for, with a non-zero
+exit and no simulation; both benches stop so on a garbled value."""
 import subprocess
 import sys
 
@@ -28,8 +28,12 @@ def test_qinj_garbled_is_an_error(monkeypatch, text):
         spice.qinj()
 
 
-@pytest.mark.parametrize("bench, extra", [("lock.py", ["--preset", "-1"]), ("quadrature.py", [])])
-@pytest.mark.parametrize("text, says", [("1", "not built yet"), ("yes", "neither 0 nor 1")])
+# the lock bench stops in the mode (the logic has no qinj bit yet); the quadrature bench runs
+# it (its deck has the split and both pairs), and both stop on a garbled value
+@pytest.mark.parametrize("bench, extra, text, says", [
+    ("lock.py", ["--preset", "-1"], "1", "not built yet"),
+    ("lock.py", ["--preset", "-1"], "yes", "neither 0 nor 1"),
+    ("quadrature.py", [], "yes", "neither 0 nor 1")])
 def test_bench_stops_before_any_simulation(tmp_path, bench, extra, text, says):
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_QINJ": text, "SIGNOFF_DIR": str(tmp_path), "HOME": str(tmp_path)}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / bench), *extra], cwd=ROOT, env=env,

@@ -15,9 +15,11 @@ The deck holds, all from the leaf blocks of $SIGNOFF_NETLIST (else analog/*.spic
   the oscillator chain's input cml_buf on I driving the chain's cml_div2 and its dummy on Q
   (outputs left to their own wiring, as the top level's Q dummy is), the monitor's two
   cml_buf (their outputs left open: both alike);
-- with injection: inj_pair on the I tank from the incoming clock (50 ohm each side, 25 ps
-  20-80 % edges, 250 mV peak each side about 0.8 V), inj_dac at an injection code, and the
-  matched dummy inj_pair on the Q tank (ref inputs at vss, tail open), en on inj_en.
+- with injection: the incoming clock (50 ohm each side, 25 ps 20-80 % edges, 250 mV peak each
+  side about 0.8 V) on ref_ppf and on the I tank's ppf_buf; the two ppf_buf drive the inj_pair
+  of each tank, each pair with its inj_dac at the injection code: the I pair on inj_en from
+  the pins' clock (base mode) or the split's I phase (quadrature-injection mode), the Q pair
+  on inj_en from the split's Q phase in the mode and gated in the base mode (injection_lines).
 A block that the netlist lacks is an error: the deck never falls back to a stand-in.
 
 Supplies are split so that a bench reads each block's own current: `vct` feeds the coils'
@@ -62,7 +64,7 @@ TAIL_DEVICES = {             # qosc's tail devices: cross-coupled (core) and cou
 }
 BLOCKS = ("bias_cgm", "tail_dac", "qosc", "coil", "cap_bank", "clk_wire")
 LOAD_BLOCKS = ("peak_det", "cml_buf", "cml_div2")
-INJ_BLOCKS = ("inj_pair", "inj_dac")
+INJ_BLOCKS = ("inj_pair", "inj_dac", "ref_ppf", "ppf_buf")
 UNIT = "sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
 
 
@@ -155,16 +157,31 @@ LOAD_LINES = [
 ]
 
 
-def injection_lines(inj_code: int, inj_en: str, clock: str) -> list[str]:
-    """The injection path; inj_en is a source value or expression for the en line, clock the
-    two source lines' values (see clock_sources)."""
-    return ["* injection: the pair on I, its DAC, the matched dummy on Q",
+def injection_lines(inj_code: int, inj_en: str, clock: str, qinj: bool = False) -> list[str]:
+    """The injection path as analog/iresclk_top.spice has it; inj_en is a source value or
+    expression for the en line, clock the two source lines' values (see clock_sources).
+    Each pair is driven by its own ppf_buf: the I buffer from the pins' clock in the base mode
+    and from the split's I phase (ref_ppf) in the quadrature-injection mode (qinj); the Q
+    buffer from the split's Q phase in the mode, off in the base mode.  The Q pair (its out_p
+    on q_n, so that its Q phase, 90 degrees ahead of I at the pairs, makes Q lag I at the
+    tanks) has its own inj_dac at the same code, enabled with inj_en in the mode and held off
+    (en at vss, the gated state) in the base mode.  The top level's kit and2 (qen = inj_en
+    AND qinj) and inverter (qinjb) are CMOS lines here."""
+    q = 1 if qinj else 0
+    return ["* injection: split, buffers, the pair on I and its DAC, the pair on Q and its DAC",
             f"Vinjen inj_en 0 {inj_en}",
+            f"Vqen qen 0 {inj_en if qinj else 0}",
+            f"Vqinj qinj 0 {{{q}*vdd}}",
+            f"Vqinjb qinjb 0 {{{1 - q}*vdd}}",
             clock,
             *code_lines("g", bits(inj_code, 6)),
-            "Xinj ref_p ref_n i_p i_n inj_tail inj_en vdd 0 inj_pair",
+            "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
+            "Xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n qinjb qinj ib_cml vdd 0 ppf_buf",
+            "Xpbq ppq_p ppq_n 0 0 injq_p injq_n qinjb vdd ib_cml vdd 0 ppf_buf",
+            "Xinj inji_p inji_n i_p i_n inj_tail inj_en vdd 0 inj_pair",
             "Xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd 0 inj_dac",
-            "Xinjq 0 0 q_p q_n injq_tail inj_en vdd 0 inj_pair"]
+            "Xinjq injq_p injq_n q_n q_p injq_tail qen vdd 0 inj_pair",
+            "Xidacq g0 g1 g2 g3 g4 g5 qen ib_inj injq_tail vdd 0 inj_dac"]
 
 
 def clock_sources(per: str | None = "{1/finj}", delay: str = "0", swing: str = "0.25") -> str:
@@ -212,7 +229,8 @@ def oscillator_lines(netlist_text: str, *, amp_code: int = RESET_AMP_CODE, bank_
     if loads:
         lines += LOAD_LINES
     if injection:
-        lines += injection_lines(injection["code"], injection["en"], injection["clock"])
+        lines += injection_lines(injection["code"], injection["en"], injection["clock"],
+                                 qinj=bool(injection.get("qinj", False)))
     return lines
 
 

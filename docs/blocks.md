@@ -40,7 +40,9 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `clk_wire` | `drv lane1 lane2 lane3 lane4 vss` | 1.2 mm TopMetal2 wire, 16 pi sections, four 25 fF lane loads; `wire_r`, `wire_c` |
 | `cap_bank` | `p n d0 d1 d2 d3 d4 vdd vss` | 5-bit binary-weighted cap_cmim bank, 3-finger sg13_lv_nmos switches (each switch node one end and one shared diffusion: p and n sides equal at every code); the block that is drawn (layout/cap_bank.py, signoff/cap_bank.toml; every bench of the IP that holds it simulates its extraction) |
 | `tail_dac` | `a0 a1 a2 a3 a4 a5 ibias icore icpl vdd vss` | amplitude DAC: core and coupling tail references from `amp_code` |
-| `inj_pair` | `ref_p ref_n out_p out_n tail en vdd vss` | differential NMOS pair, AC-coupled from the incoming clock with its gates biased at vdd, drains on the I tank; `en` low (inj_en) grounds the gate bias and shorts the gates; an identical instance with its inputs at vss and tail open is the Q tank's dummy |
+| `inj_pair` | `ref_p ref_n out_p out_n tail en vdd vss` | differential NMOS pair, AC-coupled from its ppf_buf with its gates biased at vdd, drains on its tank; `en` low grounds the gate bias and shorts the gates; one on each tank: I on inj_en, Q (out_p on q_n) on inj_en AND qinj, gated in the base mode |
+| `ref_ppf` | `in_p in_n i_p i_n q_p q_n vss` | passive RC-CR quadrature split (4 rppd, 4 cap_cmim) of the incoming clock for the quadrature-injection mode: I a low-pass, Q a high-pass 90 degrees ahead, exact for equal loads |
+| `ppf_buf` | `in_p in_n alt_p alt_n out_p out_n in_off alt_off ibias vdd vss` | CML buffer with a two-way input (two pairs on one tail, each side's gate bias switched, the alt side's gates shorted while off) driving one injection pair: the I buffer from the pins' clock (alt) in the base mode and from ref_ppf's I (in) in the mode; the Q buffer from ref_ppf's Q in the mode, off in the base mode |
 | `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
@@ -61,7 +63,7 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick`; `tm_*`/`ts_*` the divider's taps (the phase sampler's dummy loads them) |
 | `analog/osc_ph_top.spice` | `osc_ph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1 vdd vss` | the phase sampler: two sa_cmp on the oscillator chain's taps (master to bit 0, slave to bit 1) clocked on `ref`'s falling edge through a kit sg13g2_inv_1, two kit sg13g2_dfrbpq_1 on `clk_ctl`'s rising edge (reset tied high by sg13g2_tiehi) giving `osc_ph0 osc_ph1`; the dummy: a kit inverter on `fb` clocking two sa_cmp on the reference chain's taps (outputs open): the same loads and kick-backs on both chains, which land at the same point of their cycles only when `fb`'s locked offset from `ref` is 0 or half a period (it was 0.22 to 4.23 ns in the benches' runs) |
 | `analog/qmon_gate_top.spice` | `qmon_gate clk_ctl qmon_en qmon_clk vdd vss` | the monitor comparator's clock gate: one kit sg13g2_nor2b_1 (A = `clk_ctl`, B_N = `qmon_en`), `qmon_clk` = NOT `clk_ctl` while `qmon_en`: the comparator decides on `clk_ctl`'s falling edge, half a period after each code step of rtl/qmon_ctrl.sv, and is not clocked while the monitor is idle; `qmon_en` must settle before that falling edge (its output delay in flow/iresclk_ctrl.sdc) |
-| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... vddl osc_ph0 osc_ph1` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and phase sampler; vddl: the logic's supply pin and rail, an IP pin of its own behind its own bond wire (nothing joins it to vddd on the die), with its own kit NMOS decoupling, 800 pF direct and 400 pF behind a 1.0 ohm kit rsil; the last two ports the phase sampler's Gray code, bit 0 and bit 1, CMOS on vddd) | every analog block, with the IP's own MIM decoupling on vdd and vddd and the logic's pin vddl with its decoupling: both tanks with coils, banks and wires, the injection, both chains, the detector, the phase sampler, the amplitude loop's detector and comparator, the monitor with its comparator's clock gate (`qmon_gate` on `clk_ctl` and the logic's `qmon_en`, which is a port in place of a gated clock; ports in its header) |
+| `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... vddl osc_ph0 osc_ph1 qinj` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and phase sampler; vddl: the logic's supply pin and rail, an IP pin of its own behind its own bond wire (nothing joins it to vddd on the die), with its own kit NMOS decoupling, 800 pF direct and 400 pF behind a 1.0 ohm kit rsil; then the phase sampler's Gray code, bit 0 and bit 1, CMOS on vddd; the last port qinj, CMOS, high = the quadrature-injection mode, from the logic's register bit, tied low by the benches until the logic has the output) | every analog block, with the IP's own MIM decoupling on vdd and vddd and the logic's pin vddl with its decoupling: both tanks with coils, banks and wires, the injection, both chains, the detector, the phase sampler, the amplitude loop's detector and comparator, the monitor with its comparator's clock gate (`qmon_gate` on `clk_ctl` and the logic's `qmon_en`, which is a port in place of a gated clock; ports in its header) |
 
 ## Logic (`rtl/`, clock `clk_ctl`, 109.375 MHz)
 `iresclk_ctrl` is the top (ports as in the block page of the specification; `osc_ph[1:0]` is
