@@ -1,11 +1,13 @@
-* inj_pair: injection pair into the I tank, AC-coupled, with its own gate bias and gated off.
+* inj_pair: injection pair into a tank, AC-coupled, with its own gate bias and gated off.
 *
 * Ports: ref_p ref_n out_p out_n tail en vdd vss
-*   ref_p/ref_n  the incoming clock (differential 7.0 GHz, 250 mV peak each side around
-*                0.8 V, from 50 ohm each side), or, for the Q tank's dummy, both tied to vss
+*   ref_p/ref_n  the incoming clock through its ppf_buf (analog/iresclk_top.spice): the pins'
+*                clock in the base mode, the split's I or Q phase in the quadrature-injection
+*                mode (the figures below were measured with the clock from 50 ohm a side
+*                directly, the design before the split)
 *   out_p/out_n  drains on the tank (common mode ~vdd); MA (gate g_p, from ref_p) draws from
 *                out_p
-*   tail         common source, sunk by inj_dac (the dummy's tail is left open)
+*   tail         common source, sunk by inj_dac (each pair has its own)
 *   en           CMOS, high = injection on (inj_en); low = gate bias at vss and the two gates
 *                shorted together: no current and almost no feed-through
 *   vdd, vss     supply (the gate bias and the en inverter) and ground
@@ -27,8 +29,9 @@
 *     from the gates' remaining differential swing (the first version, with the clock on its
 *     gates at 0.8 V, fed 0.15 mA through into the tank with injection disabled);
 *   - enb from the inverter MIP/MIN.
-* The Q tank carries an identical instance as its dummy (analog/iresclk_top.spice), its ref
-* inputs at vss, tail open and en on inj_en, so that both tanks carry the same capacitance.
+* The Q tank carries an identical instance (analog/iresclk_top.spice) with its own inj_dac, en
+* on inj_en AND qinj: gated in the base mode, so that both tanks carry the same capacitance,
+* injecting the Q phase in the quadrature-injection mode.
 *
 * Sizes and their reasons:
 *   MA/MB w=16u l=0.13u ng=8 (fingers of 2u): kept from the first version (its steering and

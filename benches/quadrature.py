@@ -92,9 +92,9 @@ DPK = {"tt": (0.08, 0.015), "slow": (0.08, 0.015), "fast": (0.08, 0.015)}
 # values (147.3, 165.9 / 148.7, 173.4 / 147.6, 161.9) by as much.
 PSI_LOCK = {"tt": (98.0, 119.0), "slow": (101.7, 128.4), "fast": (100.6, 116.9)}
 # ... and in the quadrature-injection mode (SIGNOFF_QINJ = 1), where both pairs are driven from
-# the split (its low-pass and the buffer's delay): tt from a nominal run (51.3 and 68.4
-# degrees, settled), slow and fast shifted from the base mode's former values by as much
-PSI_LOCK_QINJ = {"tt": (50.5, 67.5), "slow": (51.7, 75.4), "fast": (50.6, 63.9)}
+# the split (its low-pass and the buffer's delay): from nominal runs of this bench (tt 51.3
+# and 68.4 degrees, slow 41.7 and 67.6, fast 62.0 and 71.6, each settled)
+PSI_LOCK_QINJ = {"tt": (50.5, 67.5), "slow": (41.0, 67.0), "fast": (61.5, 71.0)}
 T_HALF_EDGE = 25e-12 / 0.6 / 2    # the clock's differential crossing after the start of an edge
 AMP_IN_USE = qosc_tb.AMP_IN_USE
 INJ_CODE = qosc_tb.RESET_INJ_CODE

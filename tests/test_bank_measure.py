@@ -401,12 +401,14 @@ def test_settled_side_garbage():
         bank.settled_side(tm, dm, 1e-3)
 
 
-def test_kit_cells_copies_the_three_cells(tmp_path):
+def test_kit_cells_copies_the_cells(tmp_path):
+    # the tie cells, the code lines' inverter and the top level's and2 (qen = inj_en AND qinj)
     path = bank.kit_cells(tmp_path)
     text = path.read_text()
     names = [ln.split()[1] for ln in text.splitlines() if ln.lower().startswith(".subckt")]
     assert names == list(bank.STD_CELLS)
-    assert text.count(".ends") == 3
+    assert "sg13g2_and2_1" in names
+    assert text.count(".ends") == len(bank.STD_CELLS)
     with pytest.raises(bank.BenchError):
         bank.kit_cells(tmp_path, ("sg13g2_no_such_cell",))
 
