@@ -44,7 +44,19 @@ too; 25.3 core-minutes): samples 0.453 0.423 1.054 1.036 0.601 0.739 0.550 0.887
 degrees, worst **1.054** (limit 4, stretch 1.5: both met), every sample settled. The base mode
 at slow was not run here (CI run of 460a20c: worst 6.294).
 
-FAST_PLACEHOLDER
+At fast, the mode alone: `signoff sim signoff/iresclk.toml quadrature --corner fast --at
+qinj=1 -j 2 --out build/signoff/q_fast` (commit 6a8ebe9; 25.3 core-minutes): samples 0.403
+0.321 1.041 0.964 0.924 1.010 0.649 0.409 0.386 0.573 degrees, worst **1.041** (limit 4,
+stretch 1.5: both met), every sample settled. The base mode at fast was not run here (CI run
+of 460a20c: worst 4.53).
+
+| quadrature_error_qinj, worst of 10 samples | tt | slow | fast |
+|---|---|---|---|
+| schematic, cap_bank extracted | 0.907 deg | 1.054 deg | 1.041 deg |
+
+The base mode's locked phases at slow and fast in benches/quadrature.py (PSI_LOCK) are the
+former values shifted by tt's move, not measured: a stale value costs settling time, and the
+bench's settle check judges; the base mode at slow and fast was not run on this design.
 
 Nominal design runs (no mismatch; `python3 benches/quadrature.py --corner C` with
 SIGNOFF_QINJ = 1, outside signoff, commit 857d7b7 and its working copy with the locked phases
