@@ -121,7 +121,8 @@ AMP_CMP_INPUTS = ["pk", "vref_pk"]   # except the amplitude comparator (sa_cmp o
 KEEP_CHAIN = {"osc_chain": ("cml_buf", "cml_div2")}
 LEVELS = ("osc_chain_top.spice", "ref_chain_top.spice", "iresclk_top.spice")
 TIE_HIGH_PORTS = ("bias_en",)
-# qinj low: the bank bench runs the base mode (the Q tank's injection pair gated)
+# qinj low: the bank bench runs the base mode (the Q tank's injection pair gated); the lock
+# bench's lean deck ties it high in the quadrature-injection mode (qinj=True below)
 TIE_LOW_PORTS = ("qmon_swap", "qmon_en", "clk_ctl", "qinj") + tuple(f"m{k}" for k in range(6))
 
 
@@ -232,12 +233,15 @@ def lean_levels(workdir: Path) -> tuple[Path, list[str]]:
     return path, subckt_ports(texts["iresclk_top.spice"], "iresclk_analog")
 
 
-def top_instance(ports: list[str]) -> str:
+def top_instance(ports: list[str], qinj: bool = False) -> str:
     """The instance line of iresclk_analog: supplies to vdd / 0, tied lines to the tie cells,
-    every other port to the net of its own name."""
+    every other port to the net of its own name; qinj tied high for the quadrature-injection
+    mode, else low."""
     nets = []
     for p in ports:
-        if p.startswith("vdd"):
+        if p == "qinj" and qinj:
+            nets.append("thi")
+        elif p.startswith("vdd"):
             nets.append("vdd")
         elif p.startswith("vss"):
             nets.append("0")
@@ -327,9 +331,10 @@ def kit_cells(workdir: Path, names=STD_CELLS) -> Path:
     return path
 
 
-def lean_deck(workdir: Path, vdd: float, pk_start: float) -> str:
+def lean_deck(workdir: Path, vdd: float, pk_start: float, qinj: bool = False) -> str:
     """The lean deck (module text), without analysis: a Session alters and runs it. pk_start:
-    where both detectors' hold nodes start (.ic, the parameter pk0, which a run may alter)."""
+    where both detectors' hold nodes start (.ic, the parameter pk0, which a run may alter).
+    qinj: the quadrature-injection mode (the mode bit tied high), else the base mode."""
     workdir = Path(workdir)
     levels, ports = lean_levels(workdir)
     lv = code_levels(RESET_BANK, RESET_AMP, 0)
@@ -349,7 +354,7 @@ def lean_deck(workdir: Path, vdd: float, pk_start: float) -> str:
         lines.append(f"v{net}_l {net}_l 0 dc {0.0 if lv[net] else vdd:g}")
         lines.append(f"xdrv_{net} {net} {net}_l vdd 0 sg13g2_inv_1")
     lines += clock_lines(F_REF)
-    lines += [top_instance(ports), KICK, KICK_Q,
+    lines += [top_instance(ports, qinj), KICK, KICK_Q,
               f".param pk0={pk_start:.6f}", ".ic v(xana.pk)={pk0} v(xana.pkq)={pk0}",
               ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 klu rshunt=1e9", ".end"]
     return "\n".join(lines) + "\n"
@@ -456,9 +461,9 @@ SAVES_FREE = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xana.pk)", "v(xana.vref
 T_STEP = 1.0 / F_REF / 50       # time step: 50 a cycle (trap)
 
 
-def operating_vref(workdir: Path, vdd: float) -> float:
+def operating_vref(workdir: Path, vdd: float, qinj: bool = False) -> float:
     """vref_pk at the operating point of the reset codes (a session of its own: an op)."""
-    sess = Session(workdir, lean_deck(workdir, vdd, 0.9), "bank_op")
+    sess = Session(workdir, lean_deck(workdir, vdd, 0.9, qinj), "bank_op")
     try:
         out = sess.cmd("op\nprint v(xana.vref_pk)")
     finally:
@@ -476,15 +481,17 @@ class Runs:
     """The bench's runs in one ngspice session: each run resets the circuit, sets its codes,
     clock and start (kicks, the detectors' initial level), and returns its saved waveforms. A log line per run goes to stderr."""
 
-    def __init__(self, workdir: Path, vdd: float, vref_pk: float, t_step: float | None = None):
+    def __init__(self, workdir: Path, vdd: float, vref_pk: float, t_step: float | None = None,
+                 qinj: bool = False):
         """t_step: the time step and maximum step of every run (trap); T_STEP unless given (the
-        lock bench runs its lean deck at its closed loop's step)."""
+        lock bench runs its lean deck at its closed loop's step). qinj: the quadrature-injection
+        mode (the lock bench in that mode), else the base mode."""
         self.workdir, self.vdd, self.vref_pk = Path(workdir), vdd, vref_pk
         self.t_step = T_STEP if t_step is None else float(t_step)
         if not 0 < self.t_step <= 1.0 / F_REF / 20:
             raise BenchError(f"time step {self.t_step:.4e} s: not above 0 and at most a twentieth "
                              "of a clock period")
-        self.sess = Session(self.workdir, lean_deck(self.workdir, vdd, vref_pk), "bank")
+        self.sess = Session(self.workdir, lean_deck(self.workdir, vdd, vref_pk, qinj), "bank")
         self.count, self.sim_ns = 0, 0.0
 
     def run(self, *, bank: int, amp: int, inj_en: int, f_ref: float, t_stop: float,

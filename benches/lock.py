@@ -280,8 +280,9 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
     phase at the preset."""
     lean_dir = Path(workdir) / "lean"
     lean_dir.mkdir(parents=True, exist_ok=True)
-    vref = bank.operating_vref(lean_dir, vdd)
-    runs = bank.Runs(lean_dir, vdd, vref, t_step=t_step)
+    qinj = spice.qinj()
+    vref = bank.operating_vref(lean_dir, vdd, qinj)
+    runs = bank.Runs(lean_dir, vdd, vref, t_step=t_step, qinj=qinj)
     other = None
     try:
         walk = None
@@ -396,8 +397,9 @@ def logic_lines(vvp: Path, vdd: float, inverted: set[str]) -> str:
 def op_values(preset_code: int, amp_code: int) -> dict:
     """The code nets' values in the logic's WAIT_INJ state with the preset (bias on, the
     preset bank code, the amplitude and injection codes, injection and monitor off): the
-    values that lock_preset (PRESET_AT_OP = 1) holds from the operating point on."""
-    vals = {"bias_en": 1, "inj_en": 0, "qmon_swap": 0, "qmon_en": 0}
+    values that lock_preset (PRESET_AT_OP = 1) holds from the operating point on; qinj the mode
+    that signoff asks for ($SIGNOFF_QINJ)."""
+    vals = {"bias_en": 1, "inj_en": 0, "qmon_swap": 0, "qmon_en": 0, "qinj": int(spice.qinj())}
     vals.update(code_bits(preset_code, 5, "b"))
     vals.update(code_bits(amp_code, 6, "a"))
     vals.update(code_bits(RESET_INJ, 6, "g"))
@@ -592,7 +594,8 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
     run_dir = Path(workdir) / tag
     vvp = cosim.build(run_dir, "lock_preset", [spice.ROOT / s for s in RTL],
                       params=dict(PRESET_BANK=preset_code, PRESET_AMP=amp_code,
-                                  PRESET_INJ=RESET_INJ, INJ_WAIT=INJ_WAIT, PRESET_AT_OP=1,
+                                  PRESET_INJ=RESET_INJ, PRESET_QINJ=int(spice.qinj()),
+                                  INJ_WAIT=INJ_WAIT, PRESET_AT_OP=1,
                                   SYNC_AT_RELEASE=1))
     inverted = {net for net, bit in op_values(preset_code, amp_code).items() if bit}
     t_max = T_FIRST_MAX + (N_BOUND + 4 + 2 * (WAIT_EDGES + 1)) * T_CMP
@@ -1066,7 +1069,12 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     if args.replot is not None:
         return replot(Path(args.replot), args.plot, args.run_name)
-    spice.base_mode_only("lock")
+    try:
+        qinj = spice.qinj()
+    except spice.SimulationError as error:
+        log(f"lock: {error}")
+        return 2
+    log(f"lock: {'the quadrature-injection mode (qinj = 1)' if qinj else 'the base mode'}")
     preset = args.preset if args.preset is not None else os.environ.get("SIGNOFF_PRESET")
     if preset is None:
         log("lock: no preset given (--preset or $SIGNOFF_PRESET)")

@@ -47,7 +47,7 @@ CODE_OUTPUTS = ([("bias_en", "bias_en"), ("inj_en", "inj_en")]
                 + [(f"bank_code[{i}]", f"b{i}") for i in range(5)]
                 + [(f"inj_code[{i}]", f"g{i}") for i in range(6)]
                 + [(f"qmon_code[{i}]", f"m{i}") for i in range(6)]
-                + [("qmon_swap", "qmon_swap"), ("qmon_en", "qmon_en")])
+                + [("qmon_swap", "qmon_swap"), ("qmon_en", "qmon_en"), ("qinj", "qinj")])
 FLAG_OUTPUTS = [("lock", "lock"), ("lol", "lol"), ("lor", "lor"), ("band_fail", "band_fail"),
                 ("spi_miso", "spi_miso")]
 LOGIC_INPUTS = [("clk_ctl", "clk"), ("rst_n", "rst_n"), ("bb_early", "bb_early"),
@@ -373,10 +373,10 @@ def deck(workdir: Path, *, vvp: Path | None, cosim_lines: str, t_stop: float,
         incoming_clock(ref_delay) if clock is None else clock_with_source(clock),
         f"xana {ana_ports} iresclk_analog",
     ]
-    if "qinj" in ana_ports.split() and not (forced_codes and "qinj" in forced_codes):
-        # the mode bit qinj (iresclk specification, section Modes): rtl/iresclk_ctrl has no
-        # qinj output yet, so a kit tie cell on the switching supply holds the base mode; the
-        # logic's output replaces it once the register bit is built
+    if forced_codes is not None and "qinj" not in forced_codes:
+        # with no logic and no mode given, the mode bit qinj (iresclk specification, section
+        # Modes) is held at the base mode by a kit tie cell; with the logic, its output cell
+        # drives it (CODE_OUTPUTS)
         parts.append("xtie_qinj qinj vddd vss sg13g2_tielo")
     if forced_codes is not None:
         for net, val in forced_codes.items():

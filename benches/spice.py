@@ -41,13 +41,12 @@ class SimulationError(RuntimeError):
     """ngspice failed, or a figure that a bench needs was not printed."""
 
 
-# The quadrature-injection mode (iresclk specification, section Modes) is built in the analog
-# top level (ref_ppf, ppf_buf, the Q tank's injection pair with its DAC, the port qinj), and
-# the quadrature bench runs it; the closed loop is not built for it yet: the logic has no qinj
-# register bit, so the lock bench stops before any simulation when signoff asks for the mode.
+# The quadrature-injection mode (iresclk specification, section Modes): the analog top level
+# (ref_ppf, ppf_buf, the Q tank's injection pair with its DAC, the port qinj) and the logic's
+# register bit are built, and the quadrature and lock benches run it; a bench not built for it
+# yet (the stress bench's locked state in the mode) stops before any simulation.
 QINJ_NOT_BUILT = ("the quadrature-injection mode (iresclk specification, section Modes) is not "
-                  "built yet for the closed loop: the logic has no qinj register bit (the "
-                  "analog top's qinj port is tied low); no simulation was run")
+                  "built yet for this bench; no simulation was run")
 
 
 def subckt_ports(netlist_text: str, name: str) -> list[str]:

@@ -13,7 +13,7 @@ module tb_amp_walk;
     logic bb_early = 0, bb_late = 1, ref_tick = 0, qmon_high = 0;
     logic [1:0] osc_ph = 2'b00;
     logic spi_sclk = 0, spi_csn = 1, spi_mosi = 0;
-    logic bias_en, inj_en, qmon_swap, qmon_en, lock, lol, lor, band_fail, spi_miso;
+    logic bias_en, inj_en, qinj, qmon_swap, qmon_en, lock, lol, lor, band_fail, spi_miso;
     logic [5:0] amp_code, inj_code, qmon_code;
     logic [4:0] bank_code;
     logic pk_high;
