@@ -41,13 +41,6 @@ class SimulationError(RuntimeError):
     """ngspice failed, or a figure that a bench needs was not printed."""
 
 
-# The quadrature-injection mode (iresclk specification, section Modes): the analog top level
-# (ref_ppf, ppf_buf, the Q tank's injection pair with its DAC, the port qinj) and the logic's
-# register bit are built, and the quadrature and lock benches run it; a bench not built for it
-# yet (the stress bench's locked state in the mode) stops before any simulation.
-QINJ_NOT_BUILT = ("the quadrature-injection mode (iresclk specification, section Modes) is not "
-                  "built yet for this bench; no simulation was run")
-
 
 def subckt_ports(netlist_text: str, name: str) -> list[str]:
     """The port names (lower case) of `.subckt name ...` in a netlist, its '+' continuation
@@ -72,18 +65,6 @@ def qinj() -> bool:
     if value not in (0.0, 1.0):
         raise SimulationError(f"SIGNOFF_QINJ = {text!r} is neither 0 nor 1")
     return value == 1.0
-
-
-def base_mode_only(bench: str) -> None:
-    """Stop the bench, exit status 2, unless it is asked for the base mode."""
-    try:
-        wanted = qinj()
-    except SimulationError as error:
-        sys.stderr.write(f"{bench}: {error}\n")
-        raise SystemExit(2) from None
-    if wanted:
-        sys.stderr.write(f"{bench}: {QINJ_NOT_BUILT}\n")
-        raise SystemExit(2)
 
 
 def corner() -> dict:

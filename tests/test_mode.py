@@ -1,6 +1,6 @@
-"""The mode a bench is asked for ($SIGNOFF_QINJ, iresclk specification, section Modes): a bench
-not built for the mode (the stress bench) stops at once when it is asked for, with a non-zero
-exit and no simulation; the lock and quadrature benches stop so on a garbled value."""
+"""The mode a bench is asked for ($SIGNOFF_QINJ, iresclk specification, section Modes): the lock
+and quadrature benches stop at once on a garbled value, with a non-zero exit and no
+simulation."""
 import subprocess
 import sys
 
@@ -28,10 +28,8 @@ def test_qinj_garbled_is_an_error(monkeypatch, text):
         spice.qinj()
 
 
-# the stress bench stops in the mode (its locked state in the mode is not built yet); the lock
-# and quadrature benches run it, and stop on a garbled value
+# the lock and quadrature benches run the mode, and stop on a garbled value
 @pytest.mark.parametrize("bench, extra, text, says", [
-    ("blocks/stress_tb.py", ["--corner", "tt"], "1", "not built yet"),
     ("lock.py", ["--preset", "-1"], "yes", "neither 0 nor 1"),
     ("quadrature.py", [], "yes", "neither 0 nor 1")])
 def test_bench_stops_before_any_simulation(tmp_path, bench, extra, text, says):

@@ -23,7 +23,9 @@ buffers), one ngspice process a state family:
                stopped (held at its 0.8 V common mode); the quadrature deck's run A
   locked       the base mode, locked: the quadrature deck's runs B and C (injection enabled at
                code 32, the clock at the free-running frequency +- half a bank step)
-  locked_qinj  the quadrature-injection mode (both tanks injected): not run yet, printed so
+  locked_qinj  the quadrature-injection mode, locked (both tanks injected through ref_ppf and
+               the ppf_buf pair, the mode bit high): the quadrature deck in that mode
+               (quadrature.deck qinj=True), its runs B and C
 Devices: every MOS device of every block instance on a tank node (TANK_BLOCKS: the core and
 its coupling pairs and tails, both banks' switches, the injection pair and its dummy with
 their switches, both peak detectors, the chain's input buffer, the Q dummy buffer, the
@@ -82,8 +84,7 @@ RATING = 1.6
 PAIRS = ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 STATES = ("reset", "band_search", "locked", "lor", "locked_qinj")
-NOT_RUN = {"locked_qinj": "not run yet: the quadrature-injection mode (iresclk specification, "
-                          "section Modes) has no circuit in this design"}
+NOT_RUN: dict[str, str] = {}
 RESET_AMP = qosc_tb.RESET_AMP_CODE
 RESET_BANK = qosc_tb.BANK_MID
 SETTLE_V = 0.010
@@ -345,9 +346,11 @@ def fundamental(t, x, f: float, t0: float, t1: float) -> complex:
 
 
 # ---------------------------------------------------------------- decks and runs
-def _deck(c, header, netlist, code, amp, free_only, clock_on, saves, patches=(), pk0=None):
+def _deck(c, header, netlist, code, amp, free_only, clock_on, saves, patches=(), pk0=None,
+          qinj=False):
     text = quadrature.deck(c, header, netlist, code, amp=amp, free_only=free_only,
-                           psi=quadrature.PSI_LOCK[c["name"]],
+                           psi=(quadrature.PSI_LOCK_QINJ if qinj else quadrature.PSI_LOCK)[c["name"]],
+                           qinj=qinj,
                            pk0=quadrature.PK0[c["name"]] if pk0 is None else pk0,
                            dpk=quadrature.DPK[c["name"]])
     for old, new in patches:
@@ -431,7 +434,8 @@ INJ_PROBES = [f"@n.{d}.nsg13_lv_nmos[{p}]" for d in INJ_DEVICES for p in ("ids",
 
 
 def family_runs(c: dict, wd: Path, header: Path, netlist: Path, family: str) -> dict:
-    """One ngspice process: 'reset', 'band_search' or 'quad' (lor and locked). Returns
+    """One ngspice process: 'reset', 'band_search', 'quad' (lor and locked) or 'quad_qinj'
+    (locked_qinj: the quad deck in the quadrature-injection mode). Returns
     state -> list of (window dict(t, w, t0, t1, code)), the devices, the SOA tally."""
     name = c["name"]
     code_use = quadrature.CODE_IN_USE[name]
@@ -439,13 +443,15 @@ def family_runs(c: dict, wd: Path, header: Path, netlist: Path, family: str) -> 
     code, amp, free_only, clock_on = {
         "reset": (RESET_BANK, RESET_AMP, True, True),
         "band_search": (code_use, amp_use, True, True),
-        "quad": (code_use, amp_use, False, False)}[family]
+        "quad": (code_use, amp_use, False, False),
+        "quad_qinj": (code_use, amp_use, False, False)}[family]
+    qinj = family == "quad_qinj"
     probe = quadrature.deck(c, header, netlist, code, amp=amp, free_only=True)
     devs_by_inst = tank_devices(probe, Path(netlist).read_text())
     devs = [d for ds in devs_by_inst.values() for d in ds]
     saves = sorted(set(quadrature.SAVES) | {f"v({n})" for n in nodes_of(devs)} | {"v(inj_tail)"})
     saves += INJ_PROBES if family == "quad" else []
-    deck = _deck(c, header, netlist, code, amp, free_only, clock_on, saves)
+    deck = _deck(c, header, netlist, code, amp, free_only, clock_on, saves, qinj=qinj)
     out, soa = run_soa(deck, wd, f"stress_{family}")
     free = measure.read_wrdata(wd / "free.txt", saves)
     wins_free = [dict(w=free, t0=quadrature.T_WIN_A, t1=quadrature.T_SWITCH - 50e-12, code=code),
@@ -456,17 +462,19 @@ def family_runs(c: dict, wd: Path, header: Path, netlist: Path, family: str) -> 
         # reset amplitude: the amplitude loop runs before band search)
         res[family] = wins_free[:1]
         return res
-    if family != "quad":
+    if family not in ("quad", "quad_qinj"):
         # a band-search step: bank bit 0 changes at T_SWITCH (its cell's devices as bank_step)
         step_win = dict(w=free, t0=quadrature.T_SWITCH - 0.1e-9, t1=quadrature.T_WIN_B,
                         code=code ^ 1, step_bit=0, transition=True)
         res[family] = wins_free + [step_win]
         return res
-    res["lor"] = wins_free
-    res["locked"] = []
+    locked = "locked_qinj" if qinj else "locked"
+    if not qinj:
+        res["lor"] = wins_free
+    res[locked] = []
     for tag in ("plus", "minus"):
         w = measure.read_wrdata(wd / f"lock_{tag}.txt", saves)
-        res["locked"].append(dict(w=w, t0=quadrature.T_LOCK - quadrature.WIN, t1=quadrature.T_LOCK,
+        res[locked].append(dict(w=w, t0=quadrature.T_LOCK - quadrature.WIN, t1=quadrature.T_LOCK,
                                   code=code, judge=quadrature.judge_lock(w, quadrature.T_LOCK),
                                   f_inj=quadrature.echoed(out, f"q{tag}_hz"), tag=tag))
     return res
@@ -612,6 +620,8 @@ def run_corner(name: str, states: list[str]) -> tuple[list[str], bool]:
         families.append("band_search")
     if "locked" in states or "lor" in states:
         families.append("quad")
+    if "locked_qinj" in states:
+        families.append("quad_qinj")
     ok = True
     results = {}
     for fam in families:
@@ -626,7 +636,8 @@ def run_corner(name: str, states: list[str]) -> tuple[list[str], bool]:
         if state in NOT_RUN:
             out.append(f"# state {state}: {NOT_RUN[state]}")
             continue
-        fam = state if state in ("reset", "band_search") else "quad"
+        fam = (state if state in ("reset", "band_search") else
+               "quad_qinj" if state == "locked_qinj" else "quad")
         r = results[fam]
         codes = f"{r['code']}" if state == "reset" else f"{r['code']} and {r['code'] ^ 1}"
         out.append(f"# state {state}: amplitude code {r['amp']}, bank code {codes}")
@@ -657,7 +668,6 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", nargs="+", default=["tt", "slow", "fast"], choices=sorted(spice.CORNERS))
     ap.add_argument("--states", nargs="+", default=list(STATES), choices=STATES)
     args = ap.parse_args(argv)
-    spice.base_mode_only("stress")
     ok = True
     with ThreadPoolExecutor(1 if len(args.corner) == 1 else 2) as pool:
         for lines, good in pool.map(lambda n: run_corner(n, args.states), args.corner):
