@@ -453,25 +453,88 @@ quadrature: results", section "On the present design".
 
 ### Injection path (benches/blocks/inj_tb.py)
 
-The incoming clock is AC-coupled into `inj_pair` (kit MIM, gates biased from vdd through
-rhigh), so that `inj_dac`'s legs stay saturated; `inj_en` low grounds the gates' bias and
-shorts them. An identical pair, gated and with no tail current, sits on the Q tank.
-Schematic, cap_bank extracted: `python3 benches/blocks/inj_tb.py --corner CORNER`, 2026-12-19,
-commit bbfd212, a run folder a corner, 0.16 to 0.17 core-minutes each.
+Each tank has an `inj_pair` with its own `inj_dac` at the same code, AC-coupled (kit MIM,
+gates biased from vdd through rhigh while injecting) from its `ppf_buf`, so that the DAC's
+legs stay saturated; `en` low holds the gates and the tail at 0.3 vdd (a switched rhigh
+divider; within the kit's 1.6 V against the tank's peaks) and shorts the gates. The I pair's
+en is inj_en, the Q pair's inj_en AND qinj: in the base mode the Q pair is gated, its DAC
+holding its tail in the I pair's gated state. The table's figures are of the pair driven from
+the pins' clock through 50 ohm a side (inj_tb's deck, the design before the ppf_buf); the
+drive through the ppf_buf is in the next section.
+Schematic, cap_bank extracted: `python3 benches/blocks/inj_tb.py --corner tt slow fast`,
+2026-12-21, commit d81503a, a run folder a corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| DAC current, code 16 / 32 / 63 | 0.407 / 0.800 / 1.535 mA | 0.394 / 0.775 / 1.484 mA | 0.454 / 0.891 / 1.709 mA |
-| first harmonic of the injected differential current, code 32 | 1.068 mA | 1.016 mA | 1.181 mA |
-| **residual injection at 7 GHz with inj_en low, as % of code 32's** (at most 2 % asked) | **1.078 %** | **1.655 %** | **0.756 %** |
-| I tank less Q tank differential capacitance while injecting, the Q dummy buffer loaded as in the top level | +0.49 fF | +0.42 fF | +0.58 fF |
+| DAC current, code 16 / 32 / 63 | 0.404 / 0.794 / 1.523 mA | 0.391 / 0.769 / 1.470 mA | 0.451 / 0.885 / 1.698 mA |
+| first harmonic of the injected differential current, code 32, drains held at vdd | 1.029 mA | 0.973 mA | 1.138 mA |
+| the same on the locked tank, at the centre of the lock range (stress bench, state locked) | 0.763 mA | 0.629 mA | 0.886 mA |
+| **residual injection at 7 GHz with inj_en low, as % of code 32's** (at most 2 % asked) | **1.146 %** | **1.873 %** | **0.717 %** |
+| gated bias (gates and tail) | 0.369 V | 0.353 V | 0.387 V |
 
-Nothing of the injection path holds the bank or the coil: every figure is that of before.
-The last row is from the bench's load deck with one line added, the Q tank's dummy chain
-buffer loaded by a cml_div2 as analog/iresclk_top.spice loads it (`ngspice -b load.sp` on a
-copy of that run's load deck with the line added, not committed). The bench's own deck leaves that buffer open while
-its I buffer drives the chain's divider, and gives +0.02 / -0.03 / +0.11 fF (results page
-"Oscillator, injection path and quadrature: results", section "On the present design").
+Locked, the conducting device leaves saturation for about a quarter of the cycle (Vgd up to
+0.73 / 0.77 / 0.69 V; 41 / 41 / 42 % of its charge in triode), which puts the fundamental on
+the tank 26 / 35 / 22 % below the drains-held figure. The gates at 0.85 vdd while injecting
+halved the triode share but narrowed the lock range at tt from 82.74 to 75.97 MHz (half
+range), so they stay at vdd. The short switch grew from 24 to 64 um to hold the feed-through
+with its channel at 0.3 vdd; its junctions on the gates cost 3.7 to 6.2 % of the drains-held
+injection and 8.5 / 6.1 % of the lock range at tt / slow (bank rows still met: bank_step
+0.4106 / 0.5398). Results page "Device stress: results".
+
+### The quadrature split (benches/blocks/ppf_tb.py; docs/results/ppf.md)
+
+The quadrature-injection mode's path: `ref_ppf`, one passive RC-CR stage a side (kit rppd
+4u x 3u, about 0.2 kohm, and cap_cmim 8.5u, about 112 fF), whose low-pass (I) and high-pass
+(Q) outputs share their denominator and so stay 90 degrees apart for equal loads at every
+corner (the corners move only their amplitude ratio, 1.02 / 1.25 / 0.83 at tt / slow / fast;
+the CML buffers after it limit that away); then one `ppf_buf` a pair, a CML buffer with a
+two-way input (two pairs on one tail, 0.5 kohm loads), with no switch in the 7 GHz path: the I
+buffer takes the pins' clock in the base mode and ref_ppf's I in the mode, the Q buffer ref_ppf's
+Q in the mode and is off in the base mode. Schematic, `python3 benches/blocks/ppf_tb.py
+--corner tt slow fast -j 1`, 2026-12-21, commit 857d7b7, 10 mismatch seeds a corner (the worst
+with its sign; nominal devices in brackets):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| quadrature error of the split at the pairs' gates | -0.933 deg (-0.51) | -1.264 deg (-0.71) | -1.241 deg (-0.64) |
+| amplitude error of the split at the pairs' gates | +5.6 % (+1.5) | +25.9 % (+20.3) | -17.2 % (-15.0) |
+| base mode: the I pair's injected first harmonic, through the ppf_buf / from the pins directly (the design before) | 1.088 / 1.067 mA | **0.965 / 1.014 mA** | 1.223 / 1.180 mA |
+| input impedance at 7 GHz, differential, as ref_p/ref_n see it (the 50 ohm source left out): base mode | 125 - j165 ohm (about 340 ohm parallel 87 fF) | 338 ohm parallel 81 fF | 358 ohm parallel 94 fF |
+| the same, quadrature-injection mode | 34 - j99 ohm (about 320 ohm parallel 206 fF) | 275 ohm parallel 214 fF | 357 ohm parallel 196 fF |
+
+About -0.5 to -0.7 degrees of the split's quadrature error is systematic: the I buffer's
+off side (the pins' clock, its gates shorted) still passes a little of the clock. **Not met
+at slow: the base mode's injection drive is 4.8 % lower than the design before** (0.965
+against 1.014 mA); at tt and fast it is higher. **The source sees a different load in the
+base mode**: before this path the pins carried the injection pair's coupling and the
+reference chain's buffer, about 10 kohm parallel 19 fF; now ref_ppf hangs on them in both
+modes, and the pins carry 0.41 V peak differential instead of 0.54 V from the 50 ohm source
+(the reference chain's buffer sees that smaller swing too; its delay against the oscillator
+chain was not measured again). Devices added to iresclk_analog: 44 MOS (two ppf_buf of 10,
+the Q pair's inj_dac of 16, a kit and2 and an inverter), 34 kit resistors and capacitors.
+
+### Bias (benches/blocks/bias_tb.py; docs/results/bias.md)
+
+bias_cgm's core devices MN1 and MN2 are series-parallel composites of the 2u x 0.26u unit (36
+and 144 units: 6 in series of 6, and of 24), so that the current moves over the corners as the
+unit's does; RS is rppd in series with rsil, for the temperature behaviour; the PMOS mirrors
+12u/1.5u. Schematic, outside signoff, 2026-12-21; bias_cgm of be78aee, `python3
+benches/blocks/bias_tb.py --part bias startup psrr mm --seeds 50` at b849b01 (part mmsu, 10
+seeds: 52680e3).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| output current in a receiving unit (each of ib_osc, ib_inj, ib_cml, ib_pk, ib_mon) | 50.12 uA | 49.70 uA | 54.40 uA |
+| supply current, en high | 0.399 mA | 0.398 mA | 0.431 mA |
+| outputs within 2 %: after a 20 ns supply ramp / after en | 109 / 98 ns | 130 / 121 ns | 92 / 80 ns |
+| supply rejection, DC / 10 MHz / 100 MHz / 1 GHz | 26 / 37 / 34 / 5.3 %/V | 45 / 48 / 31 / 4.0 %/V | 20 / 32 / 37 / 6.8 %/V |
+| mismatch, 50 seeds, 1 sigma / mean: ib_osc as its leg delivers it (5.64 / 4.39 / 6.15 % before) | 1.30 % | 1.07 % | 1.43 % |
+| the same in a receiving unit without mismatch of its own / in a one-unit receiver with mismatch | 4.30 / 5.40 % | 3.46 / 4.41 % | 4.80 / 5.99 % |
+| start-up under mismatch, 10 seeds: worst settling after a 20 ns ramp | 116 ns | 137 ns | 98 ns |
+
+The spread that a receiving block sees is now set by the output diodes (single units, kept so
+that each matches its receiving block's unit): 3.3 to 4.6 % of it. A diode of M parallel units
+carrying M x 50 uA would halve it for M = 4 on ib_osc at about 0.18 mW more; not done.
 
 ### Divider chains (benches/blocks/div_tb.py)
 
@@ -660,45 +723,40 @@ own and AFil.g was printed apart from the figure.
 
 ## Device stress (benches/blocks/stress_tb.py)
 
-Not run again with the phase sampler and the logic's rail. Of their devices: the logic's
-decoupling on its own pin (commit 6d442d1) has v(vddl) - v(vss) at most 1.204 / 1.144 / 1.264
-V across its gates at tt / slow / fast over the whole closed-loop runs of both presets
-(`python3 benches/lock_sidebands.py RUN_FOLDER...`, vddl_run_max_v, on the lock runs of
-section The logic's supply pin vddl; schematic, cap_bank extracted), within the kit's 1.6 V;
-the damped part's gates (xcdm, behind xrdm) see less. The taps'
-highest voltage was 1.387 V at fast in the divider bench's phase part (docs/results/
-phase_sampler.md); the logic rail's NMOS decoupling has the rail's voltage across its gate:
-v(vddl) - v(vss) at most 1.201 / 1.139 / 1.264 V at tt / slow / fast over the whole closed-loop
-runs of both presets of the CI run of 0068089, with the present load model (read from their
-waveforms, no new simulation; schematic, cap_bank extracted; the same as in the runs of preset
--1 of the CI run of f8211fe). The table below is of the design
-before them.
+Rating: the kit's lv MOS models, 1.6 V on every terminal pair (VGS, VGD, VGB, VDS, VDB,
+VSB_MAX). The stress bench runs every state at every corner (reset codes; band search with
+injection gated, a code step included; locked, the base mode; loss of reference), on every
+MOS device of every block on a tank node (132: core, coupling pairs and tails, both banks,
+the injection pair, its switches and its dummy, both peak detectors, the chain's, the Q
+dummy's and the monitor's buffers), from the simulated node voltages, with the kit's own
+SWSOA check tallied alongside. Schematic, cap_bank extracted, `python3
+benches/blocks/stress_tb.py --corner CORNER`, 2026-12-21, commit d81503a. The locked state of
+the quadrature-injection mode, at tt alone (`--states locked_qinj` at 6f5119f): tank peak
+**1.706 V**, the same 16 devices over as in the base mode's locked state; not run at slow and
+fast.
 
-Ratings: |Vgs|, |Vgd| at most 1.65 V (SG13G2 Process Specification, Rev. 1.2, section 2.1);
-|Vds| at most 1.5 V (the kit's low-voltage MOS model parameters). Locked at 7.0 GHz
-(injection code 32), schematic, cap_bank extracted, the coil at 1.7125 nH, at quadrature's
-bank code in use (13 / 5 / 23 at tt / slow / fast): `python3 benches/blocks/stress_tb.py
---corner CORNER --bank B --codes ...`, 2026-12-19, commit bbfd212, a run folder a corner, 0.43
-/ 0.30 / 0.15 core-minutes at fast / tt / slow. In brackets the figure before (schematic bank, coil at 1.761 nH) where it moved
-by more than 2 % or changed its verdict; results page "Oscillator, injection path and
-quadrature: results", section "On the present design", subsection "Device stress".
+**Not met: the tank's peaks exceed the rating.** Every device with a terminal on a tank node
+and its bulk at vss sees vdd + A between them (Vdb of the core, coupling, injection and dummy
+devices; Vgb of the core's gates and of the peak detectors' followers):
 
-| corner, amplitude code | largest Vds | largest Vgs | largest Vgd |
+| state | tt | slow | fast |
 |---|---|---|---|
-| fast, cold, 15 (in use) | 1.190 V (coupling) | 1.130 V (core) (1.154) | 1.087 V (core) (1.111) |
-| fast, cold, 28 (reset code) | 1.428 V (coupling) | 1.402 V (core) | 1.354 V (core) |
-| fast, cold, 32 | 1.487 V (coupling) (1.510: over) | 1.467 V (core) | 1.416 V (core) |
-| tt, 30 (in use) | 1.265 V (coupling) | 1.207 V (core) (1.183 at 28) | 1.138 V (core) (1.115 at 28) |
-| tt, 63 | 1.627 V (coupling), core 1.625 V, injection pair 1.531 V: **over** | 1.625 V (core) | 1.543 V (core) |
-| slow, 57 (in use) | 1.350 V (coupling) | 1.312 V (core) | 1.188 V (core) |
+| reset (amplitude code 28) | 1.632 V | 1.368 V (within) | **1.950 V** |
+| band search (code in use) | 1.671 V | 1.661 V | 1.676 V |
+| locked (I tank) | **1.759 V** | 1.718 V | **1.801 V** |
+| loss of reference | 1.672 V | 1.662 V | 1.677 V |
 
-The amplitude loop holds the tank at its target, so the codes in use stay within ratings at
-every corner (largest Vds 1.19 to 1.35 V); the reset code 28 keeps 72 mV to the Vds rating at
-fast, cold, and code 32 is within it there too (the sweep stopped at 32, so the highest code
-within ratings at fast, cold is not known). A code written through the register block's
-amplitude override is not limited by the loop: near 63 at tt it overstresses the coupling,
-core and injection devices (Vds). The register block does not clamp it (AMP_MAX_CODE is 63,
-since the slow corner needs 57).
+Also over: across a band-search code step, bank bit 0's PMOS pull-up (Vds and Vdb 1.687 /
+1.651 / 1.694 V at tt / slow / fast); at fast at reset, the bank's off switches (up to 1.627
+V) and the chain's and Q dummy's buffers (Vgb 1.601 / 1.600 V). Everything else is within
+1.6 V in every state at every corner; the gated injection pair's largest Vgd is 1.578 V (fast,
+reset; 1.968 V with the gates at vss before). The amplitude loop, not the code, sets A: a
+ceiling on the amplitude code cannot bring the in-use states within the rating, and the
+amplitude target and the core's bias are unchanged. Proposed: hold the tank's absolute peak
+(vdd + A) near 1.5 V gated from a supply-independent reference for the peak detector's
+comparator, and a reset code to match at fast; not done, and the rows it touches (bank, lock,
+quadrature, monitor, osc, model, compare) would need their benches again. Results page
+"Device stress: results".
 
 ## Release check
 

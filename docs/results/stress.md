@@ -29,7 +29,7 @@ monitor's two buffers. Four processes a corner:
 | band_search | the amplitude code in use (30 / 57 / 15 at tt / slow / fast), the bank code in use (13 / 5 / 23) and its neighbour, injection gated, the clock running | ten cycles at each code, and the code step itself (bit 0 changes at 5.5 ns; 5.4 to 6.9 ns, no settling asked) |
 | locked | the quadrature bench's two locked runs (the clock at the free-running frequency plus and minus half a bank step) and a third at the centre (the clock at the free-running frequency) | the last 1 ns of each |
 | lor | loss of reference: the codes in use held, injection gated, the clock stopped at its 0.8 V common mode (the quadrature bench's run A) | ten cycles at each code |
-| locked_qinj | the quadrature-injection mode (both tanks injected) | **not run yet**: the mode has no circuit in this design; the bench prints it so |
+| locked_qinj | the quadrature-injection mode (both tanks injected through ref_ppf and the ppf_buf pair, the mode bit high): the quadrature bench's two locked runs in that mode | the last 1 ns of each |
 
 Devices: every MOS device inside every block instance on a tank node, read from the netlist
 through its subcircuits (the core and its tails, the coupling pairs and their tails, both
@@ -74,7 +74,7 @@ its largest Vgs / Vgd / Vds / Vgb / Vdb.
 | fast | band_search | 1.676 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31) across the code step: Vds and Vdb **1.694 V** | 0.018 / 1.294 / 1.288 / 0.406 / **1.675** | bank off switch: Vgs 1.485 V |
 | fast | locked | 1.801 V | 16 | none | 0.804 / 0.698 / 1.189 / 1.425 / **1.801** | bank off switch: Vsb 1.537 V |
 | fast | lor | 1.677 V | 16 | none | 0.002 / 1.290 / 1.289 / 0.390 / **1.677** | bank off switch: Vsb 1.478 V |
-| any | locked_qinj | - | - | **not run yet** (the quadrature-injection mode has no circuit in this design) | - | - |
+| tt | locked_qinj | 1.706 V | 16 | none | the tank peak on Vdb of the core, coupling, both injection pairs and Vgb of the peak detectors' followers (**1.706 V**); everything else at most 1.272 V | - |
 
 Every state settled (the largest move of a window's tank peak between its halves: 1.7 mV). The
 locked peak is the I tank's: the injection lifts its amplitude over the gated one (the Q tank's
@@ -331,4 +331,8 @@ Every run of this page, outside signoff, 2026-12-21, schematic with the drawn ba
 
 Not run: the lock bench (lock rows, spur, power), the quadrature bench under mismatch (its
 row), the osc bench at tt and fast and the monitor bench on the new pair; the stress of the
-bank's other cells across a code step; the quadrature-injection mode (not built).
+bank's other cells across a code step; the quadrature-injection mode's locked state at slow and
+fast. Its state at tt: `python3 benches/blocks/stress_tb.py --corner tt --states locked_qinj`
+at 6f5119f (the design after the mode's injection path, bias_cgm's composites and this pair),
+2026-12-21, 2.5 core-minutes: tank peak 1.706 V, 16 devices over, the same groups as the base
+mode's locked state (1.759 V at d81503a).
