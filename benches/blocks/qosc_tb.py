@@ -280,11 +280,13 @@ def startup_deck(c: dict, header: Path, netlist: Path, wavefile: str, *, code: i
 def simulate(c: dict, workdir: Path, code: int = RESET_AMP_CODE, bank: int = BANK_MID,
              kick=(1, 0, 0.0), tstop: float = 20e-9, name: str = "qosc",
              netlist: Path | None = None, window_cycles: int = 20, kick_v: float = 0.5,
-             loads: bool = True, injection: bool = True) -> dict:
-    """Run one start-up and measure it over the last window_cycles cycles."""
+             loads: bool = True, injection: bool = True, header: Path | None = None) -> dict:
+    """Run one start-up and measure it over the last window_cycles cycles.  header: a model
+    header of the caller's (a mismatch sample's), else $SIGNOFF_HEADER or the corner's own."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    header = spice.header_path(workdir) if os.environ.get("SIGNOFF_HEADER") else _header(c, workdir)
+    if header is None:
+        header = spice.header_path(workdir) if os.environ.get("SIGNOFF_HEADER") else _header(c, workdir)
     if netlist is None:
         netlist = spice.netlist_path(workdir)
     wave = f"{name}.dat"
