@@ -9,11 +9,16 @@
 #                (flow/run.py, the bench `flow`), with the routed logic's plot
 #   make logic-current  the routed logic's supply current in the locked state,
 #                flow/logic_current_tt.csv, from the run folder of `make flow`
+#   make startup the oscillator core's start-up margin at every corner (AC and .op,
+#                docs/results/qosc_margin.md), then its start-ups from rest under mismatch
+#                (20 fixed seeds, bank codes 0, 16 and 31, docs/results/startup_CORNER.md;
+#                at slow once more with the tanks' other loads, startup_slow_loads.md);
+#                a longer sweep, not part of `make test`
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables layout pex flow logic-current clean deps
+.PHONY: all lock test pytest signoff tables layout pex flow logic-current startup clean deps
 
 all: lock
 
@@ -56,6 +61,18 @@ flow: deps
 # the lock bench's load model of the logic (flow/logic_current.py), from build/flow
 logic-current: deps
 	$(PYTHON) flow/logic_current.py --flow build/flow --out flow/logic_current_tt.csv
+
+# the start-up sweep: one ngspice process at a time; every corner runs even when one has a
+# failed start, and the target fails after the last if any did
+STARTUP_CORNERS ?= slow tt fast
+STARTUP_SEEDS ?= 20
+startup: pex deps
+	$(PYTHON) benches/blocks/qosc_margin.py --corner tt slow fast --out docs/results/qosc_margin.md
+	@rc=0; for c in $(STARTUP_CORNERS); do \
+	  $(PYTHON) benches/startup.py --corner $$c --seeds $(STARTUP_SEEDS) --workdir build/startup --out docs/results || rc=1; \
+	done; \
+	$(PYTHON) benches/startup.py --corner slow --loads --seeds $(STARTUP_SEEDS) --workdir build/startup --out docs/results || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf build

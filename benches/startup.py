@@ -16,8 +16,9 @@ leaves about 0.1 mV of differential swing on the tank, the order of the tank's t
 noise (kT/C of 0.3 pF differential: 0.12 mV rms).  The bias's own start (28 to 41 ns after
 its enable, bias_cgm's header) is not simulated: the tails start at their settled current.
 
-A start runs STAGES[0]; one that has not settled runs again, longer, through STAGES (the last
-is the specification's 200 ns).  Judged by judge_start: settled when the per-cycle amplitude
+A start runs STAGES[0] (or the stage that the previous seed at the same bank code needed);
+one that has not settled runs again, longer, through STAGES (the last is the specification's
+200 ns).  Judged by judge_start: settled when the per-cycle amplitude
 of v(i_p) - v(i_n) over the last SETTLE_CYCLES cycles moves by at most SETTLE_TOL against the
 SETTLE_CYCLES before them and spreads by at most twice that, at least MIN_AMPLITUDE; then its
 amplitude, the time from the kick to 90 % of it (t90) and to within 2 % of it for good
@@ -54,7 +55,7 @@ from measure import MeasureError, cycle_amplitude, phase_lead_deg  # noqa: E402
 BANKS = (0, 16, 31)
 KICK_V = 0.01           # V, the step through 50 ohm and 5 fF onto each I tank node
 KICK_T = 0.2e-9         # s, qosc_tb.kick_lines' t0
-STAGES = (15e-9, 45e-9, 200e-9)
+STAGES = (15e-9, 25e-9, 45e-9, 200e-9)
 SETTLE_CYCLES = 10
 SETTLE_TOL = 0.01
 MIN_AMPLITUDE = 0.25    # V peak differential: below it the tank has not started
@@ -157,25 +158,31 @@ def is_good(r: dict, t_limit: float = T_LIMIT) -> bool:
         and r["t90"] <= t_limit
 
 
-def one_start(c: dict, workdir: Path, netlist: Path, seed: int, bank: int) -> dict:
-    """One seed and bank code through the stages; the dict of judge_start plus run facts."""
+def one_start(c: dict, workdir: Path, netlist: Path, seed: int, bank: int,
+              loads: bool = False, first_stage: int = 0) -> dict:
+    """One seed and bank code through the stages from first_stage on; the dict of
+    judge_start plus run facts (stage: the index of the last stage run)."""
     header = workdir / f"header_s{seed}.spice"
     header.write_text(mismatch_header(c, seed))
     r = {}
-    for tstop in STAGES:
+    for k, tstop in enumerate(STAGES):
+        if k < first_stage:
+            continue
         name = f"s{seed}_b{bank}"
         try:
             sim = qosc_tb.simulate(c, workdir, code=qosc_tb.RESET_AMP_CODE, bank=bank,
                                    kick=(1, 0, 0.0), kick_v=KICK_V, tstop=tstop, netlist=netlist,
-                                   name=name, loads=False, injection=True, window_cycles=10,
+                                   name=name, loads=loads, injection=True, window_cycles=10,
                                    header=header)
         except (spice.SimulationError, MeasureError, qosc_tb.DeckError) as exc:
             return {"settled": False, "mode": 0, "amplitude": float("nan"), "t90": float("nan"),
                     "t_settle": float("nan"), "phase": float("nan"), "freq": float("nan"),
-                    "growth": float("nan"), "run_ns": tstop * 1e9, "reason": f"simulation failed: {exc}"}
+                    "growth": float("nan"), "run_ns": tstop * 1e9, "stage": k,
+                    "reason": f"simulation failed: {exc}"}
         r = judge_start(sim["t"], sim["vi"], sim["vq"])
         r["freq"] = sim.get("freq", float("nan"))
         r["run_ns"] = tstop * 1e9
+        r["stage"] = k
         (workdir / f"{name}.dat").unlink(missing_ok=True)     # waveforms are not kept
         if r["settled"]:
             break
@@ -215,58 +222,28 @@ def commit() -> str:
     return h + (" with uncommitted changes" if dirty else "")
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
-    ap.add_argument("--seeds", type=int, default=20)
-    ap.add_argument("--first-seed", type=int, default=1)
-    ap.add_argument("--banks", default=",".join(str(b) for b in BANKS))
-    ap.add_argument("--workdir", default=str(ROOT / "build" / "startup"))
-    ap.add_argument("--out", default=str(ROOT / "docs" / "results"))
-    args = ap.parse_args(argv)
-    if args.seeds < 1 or args.first_seed < 1:
-        ap.error("--seeds and --first-seed must be at least 1")
-    try:
-        banks = [int(x) for x in args.banks.split(",")]
-    except ValueError:
-        ap.error(f"--banks {args.banks!r} is not a list of codes")
-    for b in banks:
-        if not 0 <= b < 32:
-            ap.error(f"bank code {b} is out of range 0 to 31")
-    c = dict(spice.CORNERS[args.corner], name=args.corner)
-    workdir = Path(args.workdir) / args.corner
-    workdir.mkdir(parents=True, exist_ok=True)
-    netlist = spice.netlist_path(workdir)
-    source = spice.netlist_source(netlist)
-    rev = commit()
-    seeds = list(range(args.first_seed, args.first_seed + args.seeds))
-    print(f"# startup: corner {c['name']}, amp_code {qosc_tb.RESET_AMP_CODE}, banks {banks}, "
-          f"seeds {seeds[0]} to {seeds[-1]}; {source}; commit {rev}", flush=True)
-    rows = []
-    t0 = time.process_time()
-    for b in banks:
-        for s in seeds:
-            r = one_start(c, workdir, netlist, s, b)
-            r.update(seed=s, bank=b)
-            rows.append(r)
-            print(f"# seed {s} bank {b}: {'good' if is_good(r) else 'NOT GOOD'}, "
-                  f"t90 {r['t90'] * 1e9:.2f} ns, t_settle {r['t_settle'] * 1e9:.2f} ns, "
-                  f"amplitude {r['amplitude']:.3f} V, I leads Q by {r['phase']:.1f} deg, "
-                  f"growth {r['growth'] / 1e9:.3f} /ns, f {r['freq'] / 1e9:.4f} GHz, run {r['run_ns']:.0f} ns {r['reason']}",
-                  flush=True)
-    with open(workdir / f"startup_{c['name']}.csv", "w", newline="") as fh:
+def write_results(args, c, tag, workdir, source, rev, banks, rows, total, cpu) -> None:
+    """The CSV in the run folder and the results page, rewritten after every start (a sweep
+    stopped early leaves its page, marked as such)."""
+    with open(workdir / f"startup_{tag}.csv", "w", newline="") as fh:
         keys = ["seed", "bank", "settled", "mode", "phase", "amplitude", "t90", "t_settle",
                 "growth", "freq", "run_ns", "reason"]
         wr = csv.DictWriter(fh, fieldnames=keys, extrasaction="ignore")
         wr.writeheader()
         wr.writerows(rows)
     n_good = sum(is_good(r) for r in rows)
-    lines = [f"# Start-up sweep under mismatch, corner {c['name']}",
+    deck = ("the osc bench's deck with the tanks' other loads (peak detectors, the chain's "
+            "buffer and divider on I, the dummy buffer on Q, the monitor's buffers), as the IP "
+            "has them" if args.loads else "the osc bench's deck (the tanks' other loads left out)")
+    done = "" if len(rows) == total else \
+        f"  **Incomplete: {len(rows)} of the {total} starts run so far (or the sweep was stopped).**"
+    lines = [f"# Start-up sweep under mismatch, corner {c['name']}" + (", loaded tanks" if args.loads else ""),
              "",
              f"`python3 benches/startup.py --corner {c['name']} --seeds {args.seeds} "
-             f"--first-seed {args.first_seed} --banks {args.banks}` (`make startup`), commit {rev}; "
+             f"--first-seed {args.first_seed} --banks {args.banks}{' --loads' if args.loads else ''}` "
+             f"(`make startup`), commit {rev}; {deck}; "
              f"{source}; one ngspice process at a time.  Written by the sweep itself; the "
-             "deck, the start from rest and the judgement: benches/startup.py.",
+             "deck, the start from rest and the judgement: benches/startup.py." + done,
              "",
              f"Amplitude code {qosc_tb.RESET_AMP_CODE} (reset), kick {KICK_V * 1e3:.0f} mV "
              "through 50 ohm and 5 fF into the I tank; runs of "
@@ -278,7 +255,8 @@ def main(argv=None) -> int:
              "",
              "t90: from the kick to 90 % of the settled amplitude of v(i_p) - v(i_n); t_settle: "
              "to within 2 % of it for good.  Times are of a start from about 0.1 mV of tank "
-             "swing (the kick), so they include the growth from the noise level.",
+             "swing (the kick), so they include the growth from the noise level.  growth: the "
+             "slope of ln(amplitude) over the cycles at 0.3 to 10 % of the settled amplitude.",
              "",
              "| seed | bank | good | t90 (ns) | t_settle (ns) | amplitude (V) | I leads Q (deg) | growth (1/ns) | f (GHz) | run (ns) | note |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -287,12 +265,63 @@ def main(argv=None) -> int:
                      f"{r['t90'] * 1e9:.2f} | {r['t_settle'] * 1e9:.2f} | {r['amplitude']:.3f} | "
                      f"{r['phase']:.1f} | {r['growth'] / 1e9:.3f} | {r['freq'] / 1e9:.4f} | {r['run_ns']:.0f} | "
                      f"{r['reason'] or '-'} |")
-    cpu = time.process_time() - t0
-    lines += ["", f"Cost: see the `# cost` line of the run's output (this process's own "
-                  f"{cpu / 60:.1f} CPU-minutes are Python only)."]
+    lines += ["", f"Cost: the `# cost` line of the run's output gives the whole sweep's core-seconds "
+                  f"(this process's own {cpu / 60:.1f} CPU-minutes so far are Python only)."]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"startup_{c['name']}.md").write_text("\n".join(lines) + "\n")
+    (out / f"startup_{tag}.md").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
+    ap.add_argument("--seeds", type=int, default=20)
+    ap.add_argument("--first-seed", type=int, default=1)
+    ap.add_argument("--banks", default=",".join(str(b) for b in BANKS))
+    ap.add_argument("--workdir", default=str(ROOT / "build" / "startup"))
+    ap.add_argument("--out", default=str(ROOT / "docs" / "results"))
+    ap.add_argument("--loads", action="store_true",
+                    help="with the tanks' other loads (peak detectors, the chain's buffer and "
+                         "divider, the dummy and monitor buffers), as the IP has them")
+    args = ap.parse_args(argv)
+    if args.seeds < 1 or args.first_seed < 1:
+        ap.error("--seeds and --first-seed must be at least 1")
+    try:
+        banks = [int(x) for x in args.banks.split(",")]
+    except ValueError:
+        ap.error(f"--banks {args.banks!r} is not a list of codes")
+    for b in banks:
+        if not 0 <= b < 32:
+            ap.error(f"bank code {b} is out of range 0 to 31")
+    c = dict(spice.CORNERS[args.corner], name=args.corner)
+    tag = c["name"] + ("_loads" if args.loads else "") + \
+        ("" if banks == list(BANKS) else "_b" + "_".join(str(b) for b in banks))
+    workdir = Path(args.workdir).resolve() / tag
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist = spice.netlist_path(workdir)
+    source = spice.netlist_source(netlist)
+    rev = commit()
+    seeds = list(range(args.first_seed, args.first_seed + args.seeds))
+    print(f"# startup: corner {c['name']}{', with the tanks other loads' if args.loads else ''}, amp_code {qosc_tb.RESET_AMP_CODE}, banks {banks}, "
+          f"seeds {seeds[0]} to {seeds[-1]}; {source}; commit {rev}", flush=True)
+    rows = []
+    t0 = time.process_time()
+    total = len(banks) * len(seeds)
+    for b in banks:
+        stage = 0
+        for s in seeds:
+            r = one_start(c, workdir, netlist, s, b, loads=args.loads, first_stage=stage)
+            stage = min(r.get("stage", 0), len(STAGES) - 1)
+            r.update(seed=s, bank=b)
+            rows.append(r)
+            print(f"# seed {s} bank {b}: {'good' if is_good(r) else 'NOT GOOD'}, "
+                  f"t90 {r['t90'] * 1e9:.2f} ns, t_settle {r['t_settle'] * 1e9:.2f} ns, "
+                  f"amplitude {r['amplitude']:.3f} V, I leads Q by {r['phase']:.1f} deg, "
+                  f"growth {r['growth'] / 1e9:.3f} /ns, f {r['freq'] / 1e9:.4f} GHz, run {r['run_ns']:.0f} ns {r['reason']}",
+                  flush=True)
+            write_results(args, c, tag, workdir, source, rev, banks, rows, total,
+                          time.process_time() - t0)
+    n_good = sum(is_good(r) for r in rows)
     print("\n".join(summary(rows, banks)))
     print(f"good_starts = {n_good}")
     print(f"starts = {len(rows)}")
