@@ -40,14 +40,16 @@
 *
 * Sizes and their reasons.  Operating points: a tt .op of the schematic at the balanced
 * point (run op2_tt_28: the quadrature bench's deck, benches/blocks/qosc_tb.py
-* oscillator_lines, amp_code 28 (the code the amplitude loop settles to at tt), bank code 14,
-* the injection path enabled with the clock at its common mode).  Table rows: docs/tables/gmid_nmos_tt.csv
+* oscillator_lines, amp_code 28, bank code 14, the injection path enabled with the clock at
+* its common mode).  28 is the reset code; the amplitude loop settles to 30 / 57 / 15 at
+* tt / slow / fast (the codes in use since the drawn bank, qosc_tb.AMP_IN_USE; the CI run of
+* 460a20c); the qosc_margin runs below give the core's .op at 28 and at those codes.  Table rows: docs/tables/gmid_nmos_tt.csv
 * (W = 1 um, |VDS| = 0.6 V, bulk at source); vov = vgs - vth with PSP's vth at the device's own
 * bias (body effect included).
 *   - Tails: unit device w=2u l=0.26u (the project's bias unit).  Cross-coupled tails m=48,
 *     coupling tails m=18: coupling ratio 18/48 = 0.375 by construction; measured (osc bench,
-*     at the codes in use) 0.3656 / 0.3716 / 0.3638 at tt / slow / fast (the tails' drain
-*     voltages differ), inside 0.1 to 0.4 with margin (19 units gave 0.403 at slow).  The
+*     at the codes in use 30 / 57 / 15) 0.3660 / 0.3719 / 0.3636 at tt / slow / fast (the CI
+*     run of 460a20c, `python3 benches/osc.py` under signoff; the tails' drain voltages differ), inside 0.1 to 0.4 with margin (19 units gave 0.403 at slow).  The
 *     .op: core tail 2.07 mA (43.2 uA a unit), vgs 0.536 V, vds 0.477 V, vov 0.194 V,
 *     21.6 uA/um; row l=0.26 vov=0.2, gm/ID 8.53, ID/W 23.0 uA/um: W = 43.2 uA / 23.0 uA/um =
 *     1.9 um, the 2 um bias unit (its width is the bias convention's; the row shows where it
@@ -55,9 +57,7 @@
 *   - Cross-coupled devices w=24u (8 fingers of 3u) l=0.13u: the .op gives 1.036 mA each at
 *     balance, vgs = vds = 0.717 V, vth 0.490 V, vov 0.227 V, gm/ID 7.71, 43.2 uA/um.  Row
 *     l=0.13 vov=0.225, gm/ID 8.00, ID/W 38.5 uA/um: W = 1.036 mA / 38.5 uA/um = 26.9 um,
-*     drawn as 24 um in 8 fingers.  gm of one device 8.0 mS, far above the 2/Rp_diff (about
-*     3 mS) that the loaded tank (Rp_diff about 0.63 to 0.7 kohm at 7 GHz, benches/blocks/
-*     inj_tb.py) needs for start-up.  Minimum length for speed.
+*     drawn as 24 um in 8 fingers.  Minimum length for speed.  Its start-up margin below.
 *   - Coupling devices w=15u (5 fingers of 3u) l=0.13u: the .op gives 0.398 mA each, vgs =
 *     vds 0.666 V, vth 0.494 V, vov 0.172 V, gm/ID 9.12, 26.5 uA/um.  Row l=0.13 vov=0.175,
 *     gm/ID 9.36, ID/W 25.0 uA/um: W = 0.398 mA / 25.0 uA/um = 15.9 um, drawn as 15 um.  The
@@ -75,6 +75,30 @@
 *     ng=8 wf=3u: source 2 ends + 3 shared, drain 4 shared; ng=5 wf=3u: each side one end
 *     and two shared (3.30p, 20.2u); ng=1 wf=2u: 0.34u each side; all four sides in the
 *     perimeter.
+*   - Start-up margin (`python3 benches/blocks/qosc_margin.py`, commit dd784bb, schematic with
+*     cap_bank extracted; docs/results/qosc_margin.md): the core's small-signal differential
+*     admittance at its balanced .op (qosc with tail_dac and bias_cgm, its ports held at the
+*     whole deck's .op voltages) against the loaded tank's as the IP has it (coil, cap_bank at
+*     the code, two clk_wire with their lane loads, the injection pair and its dummy gated, the
+*     peak detectors, the chain's buffer and divider, the dummy and monitor buffers), both
+*     from AC runs at the corner, read where Im(Y_tank + Y_core) = 0.  Margin = G_core x
+*     Rp_diff, G_core = -Re(Y_core), in the wanted mode (the Q ports driven 90 degrees behind
+*     I); in brackets the I pair alone (Q ports at AC ground).  Bank code 31 (lowest frequency,
+*     lowest Rp_diff) is the worst at every corner, bank code 0 the best:
+*       corner amp code  gm (one device)  Rp_diff bank 31 / 16  margin bank 31 / 16 / 0
+*       tt     28         7.99 mS         587 / 655 ohm         2.18 / 2.41 / 2.77 (1.78 / 1.98 / 2.29)
+*       tt     30 in use  8.29 mS         587 / 655 ohm         2.27 / 2.51 / 2.88 (1.85 / 2.06 / 2.38)
+*       slow   28         6.53 mS         402 / 453 ohm         1.19 / 1.33 / 1.54 (0.97 / 1.09 / 1.28)
+*       slow   57 in use  9.02 mS         402 / 452 ohm         1.69 / 1.89 / 2.18 (1.37 / 1.54 / 1.80)
+*       fast   15 in use  6.85 mS         828 / 914 ohm         2.62 / 2.87 / 3.26 (2.12 / 2.33 / 2.67)
+*       fast   28         9.52 mS         829 / 914 ohm         3.74 / 4.09 / 4.64 (3.03 / 3.33 / 3.81)
+*     G_core is below gm/2 by the core's own losses (its gds, the coupling devices' drains and
+*     the delay networks): 3.06 mS against gm/2 = 4.0 mS at tt, 28, the I pair alone; the
+*     coupling adds about 0.6 mS in the wanted mode.  At slow and the reset code the margin is
+*     under 1.5 at bank codes 16 and 31 (1.33, 1.19), and the I pair alone would not start
+*     the lowest code's tank (0.97): the start at slow rests on the coupling.  The start-ups
+*     under mismatch and what would raise the margin: docs/results/osc.md, section Start-up
+*     margin and start-ups under mismatch.
 *   - Measured: docs/results/osc.md (osc bench: coupling ratio, start-ups; quadrature bench).
 *   - Cw_*: estimated wiring parasitics (3 fF on each tank drain, 2 fF on each tail node,
 *     1 fF on each delayed gate node, 3 fF on icore and icpl).

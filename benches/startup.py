@@ -199,8 +199,8 @@ def summary(rows: list[dict], banks) -> list[str]:
         good = [r for r in rs if is_good(r)]
         wrong = [r for r in rs if r["settled"] and r["mode"] == -1]
         bad = [r for r in rs if not r["settled"]]
-        t90 = np.array([r["t90"] for r in good])
-        ts = np.array([r["t_settle"] for r in good])
+        t90 = np.array([r["t90"] for r in good]) * 1e9
+        ts = np.array([r["t_settle"] for r in good]) * 1e9
         amp = np.array([r["amplitude"] for r in good])
         gr = np.array([r["growth"] for r in good if np.isfinite(r["growth"])]) / 1e9
         tf = (f"{t90.min():.2f} / {np.median(t90):.2f} / {t90.max():.2f}" if t90.size else "-")
@@ -222,13 +222,40 @@ def commit() -> str:
     return h + (" with uncommitted changes" if dirty else "")
 
 
+CSV_KEYS = ["seed", "bank", "settled", "mode", "phase", "amplitude", "t90", "t_settle",
+            "growth", "freq", "run_ns", "reason"]
+
+
+def rows_from_csv(path: Path) -> list[dict]:
+    """A sweep's rows from the CSV it wrote; ValueError on a missing file, a missing column
+    or a value that does not parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no sweep CSV {path}")
+    with open(path, newline="") as fh:
+        rd = csv.DictReader(fh)
+        missing = [k for k in CSV_KEYS if k not in (rd.fieldnames or [])]
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(missing)}")
+        rows = []
+        for rec in rd:
+            if rec["settled"] not in ("True", "False"):
+                raise ValueError(f"{path}: settled = {rec['settled']!r}")
+            rows.append({"seed": int(rec["seed"]), "bank": int(rec["bank"]),
+                         "settled": rec["settled"] == "True", "mode": int(rec["mode"]),
+                         **{k: float(rec[k]) for k in ("phase", "amplitude", "t90", "t_settle",
+                                                       "growth", "freq", "run_ns")},
+                         "reason": rec["reason"]})
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
 def write_results(args, c, tag, workdir, source, rev, banks, rows, total, cpu) -> None:
     """The CSV in the run folder and the results page, rewritten after every start (a sweep
     stopped early leaves its page, marked as such)."""
     with open(workdir / f"startup_{tag}.csv", "w", newline="") as fh:
-        keys = ["seed", "bank", "settled", "mode", "phase", "amplitude", "t90", "t_settle",
-                "growth", "freq", "run_ns", "reason"]
-        wr = csv.DictWriter(fh, fieldnames=keys, extrasaction="ignore")
+        wr = csv.DictWriter(fh, fieldnames=CSV_KEYS, extrasaction="ignore")
         wr.writeheader()
         wr.writerows(rows)
     n_good = sum(is_good(r) for r in rows)
@@ -242,8 +269,11 @@ def write_results(args, c, tag, workdir, source, rev, banks, rows, total, cpu) -
              f"`python3 benches/startup.py --corner {c['name']} --seeds {args.seeds} "
              f"--first-seed {args.first_seed} --banks {args.banks}{' --loads' if args.loads else ''}` "
              f"(`make startup`), commit {rev}; {deck}; "
-             f"{source}; one ngspice process at a time.  Written by the sweep itself; the "
-             "deck, the start from rest and the judgement: benches/startup.py." + done,
+             f"{source}; one ngspice process at a time.  "
+             + ("Rebuilt from the run folder's CSV (`--rewrite`, no simulation) by "
+                f"benches/startup.py of commit {commit()}; " if getattr(args, "rewrite", False)
+                else "Written by the sweep itself; ")
+             + "the deck, the start from rest and the judgement: benches/startup.py." + done,
              "",
              f"Amplitude code {qosc_tb.RESET_AMP_CODE} (reset), kick {KICK_V * 1e3:.0f} mV "
              "through 50 ohm and 5 fF into the I tank; runs of "
@@ -280,6 +310,10 @@ def main(argv=None) -> int:
     ap.add_argument("--banks", default=",".join(str(b) for b in BANKS))
     ap.add_argument("--workdir", default=str(ROOT / "build" / "startup"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "results"))
+    ap.add_argument("--rewrite", action="store_true",
+                    help="no simulation: rebuild the results page from the run folder's CSV")
+    ap.add_argument("--commit", default=None,
+                    help="with --rewrite: the commit that the sweep ran at (its page's)")
     ap.add_argument("--loads", action="store_true",
                     help="with the tanks' other loads (peak detectors, the chain's buffer and "
                          "divider, the dummy and monitor buffers), as the IP has them")
@@ -298,10 +332,17 @@ def main(argv=None) -> int:
         ("" if banks == list(BANKS) else "_b" + "_".join(str(b) for b in banks))
     workdir = Path(args.workdir).resolve() / tag
     workdir.mkdir(parents=True, exist_ok=True)
+    seeds = list(range(args.first_seed, args.first_seed + args.seeds))
+    if args.rewrite:
+        rows = rows_from_csv(workdir / f"startup_{tag}.csv")
+        source = spice.run_source(workdir)
+        rev = args.commit or "not recorded"
+        write_results(args, c, tag, workdir, source, rev, banks, rows, len(banks) * len(seeds), 0.0)
+        print("\n".join(summary(rows, banks)))
+        return 0 if sum(is_good(r) for r in rows) == len(banks) * len(seeds) else 1
     netlist = spice.netlist_path(workdir)
     source = spice.netlist_source(netlist)
     rev = commit()
-    seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     print(f"# startup: corner {c['name']}{', with the tanks other loads' if args.loads else ''}, amp_code {qosc_tb.RESET_AMP_CODE}, banks {banks}, "
           f"seeds {seeds[0]} to {seeds[-1]}; {source}; commit {rev}", flush=True)
     rows = []

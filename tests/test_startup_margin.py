@@ -146,3 +146,24 @@ def test_mismatch_header():
     assert ".temp 125" in h
     with pytest.raises(ValueError):
         startup.mismatch_header(dict(spice.CORNERS["tt"], name="tt"), 0)
+
+
+def test_rows_from_csv_round_trip_and_bad_files(tmp_path):
+    p = tmp_path / "s.csv"
+    p.write_text("seed,bank,settled,mode,phase,amplitude,t90,t_settle,growth,freq,run_ns,reason\n"
+                 "1,31,True,1,90.5,0.4,1.2e-08,1.3e-08,7e+08,6.33e+09,25.0,\n"
+                 "2,31,False,0,nan,0.1,nan,nan,nan,nan,200.0,amplitude still moving\n")
+    rows = startup.rows_from_csv(p)
+    assert [r["seed"] for r in rows] == [1, 2]
+    assert rows[0]["settled"] is True and rows[0]["t90"] == pytest.approx(12e-9)
+    assert startup.is_good(rows[0]) and not startup.is_good(rows[1])
+    table = "\n".join(startup.summary(rows, [31]))
+    assert "| 31 | 2 | 1 | 0 | 1 | 12.00 / 12.00 / 12.00 | 13.00 |" in table
+    good_text = p.read_text()
+    cases = {"none.csv": None, "bad.csv": "seed,bank\n1,31\n",
+             "garbled.csv": good_text.replace("True", "maybe")}
+    for name, text in cases.items():
+        if text is not None:
+            (tmp_path / name).write_text(text)
+        with pytest.raises(ValueError):
+            startup.rows_from_csv(tmp_path / name)
