@@ -43,16 +43,17 @@
 * oscillator_lines, amp_code 28, bank code 14, the injection path enabled with the clock at
 * its common mode).  28 is the reset code; the amplitude loop settles to 30 / 57 / 15 at
 * tt / slow / fast (the codes in use since the drawn bank, qosc_tb.AMP_IN_USE; the CI run of
-* 460a20c); the qosc_margin runs below give the core's .op at 28 and at those codes.  Table rows: docs/tables/gmid_nmos_tt.csv
-* (W = 1 um, |VDS| = 0.6 V, bulk at source); vov = vgs - vth with PSP's vth at the device's own
-* bias (body effect included).
+* 460a20c); the qosc_margin runs below give the core's .op at 28 and at those codes.  Table
+* rows: docs/tables/gmid_nmos_tt.csv (W = 1 um, |VDS| = 0.6 V, bulk at source); vov = vgs -
+* vth with PSP's vth at the device's own bias (body effect included).
 *   - Tails: unit device w=2u l=0.26u (the project's bias unit).  Cross-coupled tails m=48,
 *     coupling tails m=18: coupling ratio 18/48 = 0.375 by construction; measured (osc bench,
 *     at the codes in use 30 / 57 / 15) 0.3660 / 0.3719 / 0.3636 at tt / slow / fast (the CI
-*     run of 460a20c, `python3 benches/osc.py` under signoff; the tails' drain voltages differ), inside 0.1 to 0.4 with margin (19 units gave 0.403 at slow).  The
-*     .op: core tail 2.07 mA (43.2 uA a unit), vgs 0.536 V, vds 0.477 V, vov 0.194 V,
-*     21.6 uA/um; row l=0.26 vov=0.2, gm/ID 8.53, ID/W 23.0 uA/um: W = 43.2 uA / 23.0 uA/um =
-*     1.9 um, the 2 um bias unit (its width is the bias convention's; the row shows where it
+*     run of 460a20c, `python3 benches/osc.py` under signoff; the tails' drain voltages
+*     differ), inside 0.1 to 0.4 with margin (19 units gave 0.403 at slow).  The .op (28):
+*     core tail 2.07 mA (43.2 uA a unit), vgs 0.536 V, vds 0.477 V, vov 0.194 V, 21.6 uA/um;
+*     row l=0.26 vov=0.2, gm/ID 8.53, ID/W 23.0 uA/um: W = 43.2 uA / 23.0 uA/um = 1.9 um,
+*     the 2 um bias unit (its width is the bias convention's; the row shows where it
 *     operates).
 *   - Cross-coupled devices w=24u (8 fingers of 3u) l=0.13u: the .op gives 1.036 mA each at
 *     balance, vgs = vds = 0.717 V, vth 0.490 V, vov 0.227 V, gm/ID 7.71, 43.2 uA/um.  Row
@@ -83,15 +84,18 @@
 *     peak detectors, the chain's buffer and divider, the dummy and monitor buffers), both
 *     from AC runs at the corner, read where Im(Y_tank + Y_core) = 0.  Margin = G_core x
 *     Rp_diff, G_core = -Re(Y_core), in the wanted mode (the Q ports driven 90 degrees behind
-*     I); in brackets the I pair alone (Q ports at AC ground).  Bank code 31 (lowest frequency,
+*     I), and for the I pair alone (Q ports at AC ground).  Bank code 31 (lowest frequency,
 *     lowest Rp_diff) is the worst at every corner, bank code 0 the best:
-*       corner amp code  gm (one device)  Rp_diff bank 31 / 16  margin bank 31 / 16 / 0
-*       tt     28         7.99 mS         587 / 655 ohm         2.18 / 2.41 / 2.77 (1.78 / 1.98 / 2.29)
-*       tt     30 in use  8.29 mS         587 / 655 ohm         2.27 / 2.51 / 2.88 (1.85 / 2.06 / 2.38)
-*       slow   28         6.53 mS         402 / 453 ohm         1.19 / 1.33 / 1.54 (0.97 / 1.09 / 1.28)
-*       slow   57 in use  9.02 mS         402 / 452 ohm         1.69 / 1.89 / 2.18 (1.37 / 1.54 / 1.80)
-*       fast   15 in use  6.85 mS         828 / 914 ohm         2.62 / 2.87 / 3.26 (2.12 / 2.33 / 2.67)
-*       fast   28         9.52 mS         829 / 914 ohm         3.74 / 4.09 / 4.64 (3.03 / 3.33 / 3.81)
+*       corner amp code  gm, one device  Rp_diff, bank 31 / 16  margin, bank 31 / 16 / 0
+*       tt     28         7.99 mS        587 / 655 ohm          2.18 / 2.41 / 2.77
+*       tt     30 in use  8.29 mS        587 / 655 ohm          2.27 / 2.51 / 2.88
+*       slow   28         6.53 mS        402 / 453 ohm          1.19 / 1.33 / 1.54
+*       slow   57 in use  9.02 mS        402 / 452 ohm          1.69 / 1.89 / 2.18
+*       fast   15 in use  6.85 mS        828 / 914 ohm          2.62 / 2.87 / 3.26
+*       fast   28         9.52 mS        829 / 914 ohm          3.74 / 4.09 / 4.64
+*     The I pair alone, in the same order: tt 1.78 / 1.98 / 2.29 and 1.85 / 2.06 / 2.38,
+*     slow 0.97 / 1.09 / 1.28 and 1.37 / 1.54 / 1.80, fast 2.12 / 2.33 / 2.67 and 3.03 /
+*     3.33 / 3.81.
 *     G_core is below gm/2 by the core's own losses (its gds, the coupling devices' drains and
 *     the delay networks): 3.06 mS against gm/2 = 4.0 mS at tt, 28, the I pair alone; the
 *     coupling adds about 0.6 mS in the wanted mode.  At slow and the reset code the margin is

@@ -268,7 +268,7 @@ def write_results(args, c, tag, workdir, source, rev, banks, rows, total, cpu) -
              "",
              f"`python3 benches/startup.py --corner {c['name']} --seeds {args.seeds} "
              f"--first-seed {args.first_seed} --banks {args.banks}{' --loads' if args.loads else ''}` "
-             f"(`make startup`), commit {rev}; {deck}; "
+             f"(the script that `make startup` runs), commit {rev}; {deck}; "
              f"{source}; one ngspice process at a time.  "
              + ("Rebuilt from the run folder's CSV (`--rewrite`, no simulation) by "
                 f"benches/startup.py of commit {commit()}; " if getattr(args, "rewrite", False)

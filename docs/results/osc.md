@@ -107,6 +107,126 @@ cold is not known (stress_tb's amp_max_code is the highest of the codes swept). 
 1.63 V and the injection pair's at 1.53 V, over the 1.5 V rating.
 
 
+## Start-up margin and start-ups under mismatch
+
+Runs of 2026-12-21 on this machine, outside signoff (each corner's models from
+benches/spice.py; the kit's mismatch sections with fixed seeds where said), schematic with
+the drawn bank's capacitance-only extraction (**schematic, cap_bank extracted**), one ngspice
+process at a time.  `make startup` runs both scripts (the margin, then the sweeps); it was
+not run whole here: its steps were run one by one, as each table says.
+
+### The margin at every corner
+
+`python3 benches/blocks/qosc_margin.py`, commit dd784bb (the whole table, with the .op of
+every code: docs/results/qosc_margin.md; the method: the script's text).  The core's
+small-signal negative conductance G_core = -Re(Y_core) at its balanced .op against the loaded
+tank's conductance 1/Rp_diff, the tank as the IP has it (coil, bank at the code, wires and
+lane loads, injection pair and dummy gated, peak detectors, the chain's, dummy and monitor
+buffers), both from AC runs at the corner, read at the start-up frequency (where
+Im(Y_tank + Y_core) = 0).  "Mode": the core driven in the wanted mode (Q 90 degrees behind
+I), the figure that decides the start; in brackets the I pair alone (Q at AC ground).  The I
+tank; the Q tank's figures are within 0.02 of them.
+
+| corner | amp code | gm, one device | Rp_diff at bank 31 / 16 / 0 | margin, mode, at bank 31 / 16 / code in use / 0 | (I pair alone) |
+|---|---|---|---|---|---|
+| tt | 28 (reset) | 7.99 mS | 587 / 655 / 760 ohm | **2.18** / 2.41 / 2.47 (13) / 2.77 | (1.78 / 1.98 / 2.03 / 2.29) |
+| tt | 30 (in use) | 8.29 mS | 587 / 655 / 760 ohm | **2.27** / 2.51 / 2.57 / 2.88 | (1.85 / 2.06 / 2.11 / 2.38) |
+| slow | 28 (reset) | 6.53 mS | 402 / 453 / 532 ohm | **1.19** / 1.33 / 1.46 (5) / 1.54 | (0.97 / 1.09 / 1.21 / 1.28) |
+| slow | 57 (in use) | 9.02 mS | 402 / 452 / 530 ohm | **1.69** / 1.89 / 2.07 / 2.18 | (1.37 / 1.54 / 1.71 / 1.80) |
+| fast | 15 (in use) | 6.85 mS | 828 / 914 / 1051 ohm | **2.62** / 2.87 / 2.75 (23) / 3.26 | (2.12 / 2.33 / 2.23 / 2.67) |
+| fast | 28 (reset) | 9.52 mS | 829 / 914 / 1050 ohm | **3.74** / 4.09 / 3.92 / 4.64 | (3.03 / 3.33 / 3.18 / 3.81) |
+
+- **At slow the margin is under 1.5.** At the reset code 28, from which the oscillator must
+  start before the logic has a clock, it is 1.19 at the lowest bank code (31), 1.33 at the
+  reset bank code 16 and 1.54 at the highest; the I pair alone would not start bank code
+  31's tank (0.97): the start there rests on the coupling's help in the wanted mode.  At the
+  code in use (57) it is 1.69 to 2.18.  tt and fast have 2.2 and more at every code.
+- The form of the first argument, one device's gm against 2/Rp_diff (gm Rp_diff / 2 in the
+  full table), reads 2.3 to 3.0 at tt and 1.3 to 1.7 at slow at the reset code; the net
+  G_core is lower than gm/2 by the core's own losses (its drains' conductance, the coupling
+  devices, the delay networks: 3.06 mS against 4.0 mS at tt, the I pair alone), and the
+  coupling adds about 0.6 mS in the wanted mode.
+- The tank's loss at slow is 87 % the coil's (a calculation from analog/coil.spice's
+  parameters at the start-up frequency, not a run: 2.15 of 2.49 mS at bank code 31), the
+  coil's series resistance at 125 C being 1.37 times its 27 C value (its tc1 of 3.8e-3); the
+  tanks' other loads are 0.13 mS of it (the same runs without them, below).
+- Cross-check against the transients: the osc bench's deck leaves the tanks' other loads out;
+  the margin of that deck (`python3 benches/blocks/qosc_margin.py --corner slow --no-loads
+  --codes 28 --banks 16,31,0`, the script of dd784bb) is 1.25 / 1.41 / 1.65 at bank codes
+  31 / 16 / 0, and its predicted growth rate of the envelope 0.84 / 1.35 / 2.11 per ns at 6.336 / 6.749 / 7.300 GHz.  The sweep's starts
+  below (that deck, 20 mismatch seeds) grow at 0.47 to 1.19 (median 0.77), 0.93 to 1.72
+  (median 1.25) and 1.59 to 2.48 (median 1.96) per ns at 6.32 to 6.34, 6.75 to 6.76 and
+  7.32 to 7.33 GHz: the AC figure sits inside the seeds' spread, 8 to 10 % above their
+  median (the fit of the transients runs up to a tenth of the settled amplitude, where the
+  devices have begun to compress).  Seed 14 is the slowest at all three bank codes.  The growth rate is proportional to margin - 1, so the
+  seeds' spread of growth (standard deviation 0.17 per ns at bank code 16) is a spread of
+  about 0.05 in margin; the slowest seed at bank code 31 (0.47 per ns against the nominal
+  0.84) stands for a margin of about 1.14 in that deck, about 1.08 with the loads.
+
+### Start-ups from rest under mismatch
+
+`python3 benches/startup.py` (its text: the deck, the start and the judgement).  Each start:
+the DC operating point at the reset codes (amplitude 28, the bank code named, bias running,
+injection gated; the sample's own point under mismatch), then a 10 mV step through 50 ohm and
+5 fF into the I tank at 0.2 ns, which leaves about 0.15 mV of tank swing, the order of the
+tank's thermal noise; the bias's own start (28 to 41 ns after its enable) is not simulated.
+Good: settled (the last 10 cycles' amplitude within 1 % of the 10 before), I leading Q, and
+90 % of the settled amplitude within 200 ns.  Seeds 1 to 20 of the kit's mismatch models in
+every case.  t90: from the step to 90 % of the settled amplitude; t_settle: to within 2 %.
+
+| corner | deck | bank code | good of starts | wrong mode | t90 min / median / max | t_settle max | amplitude | growth (1/ns) | page | commit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow | osc bench's (no other loads) | 0 | 20 of 20 | 0 | 4.06 / 5.02 / 5.99 ns | 6.54 ns | 0.564 to 0.766 V | 1.59 to 2.48 (median 1.96) | startup_slow_b0_16.md | e1cf9f2 |
+| slow | osc bench's (no other loads) | 16 | 20 of 20 | 0 | 5.88 / 7.74 / 10.34 ns | 11.23 ns | 0.432 to 0.632 V | 0.93 to 1.72 (median 1.25) | startup_slow_b0_16.md | e1cf9f2 |
+| slow | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 8.32 / 12.60 / 19.57 ns | 21.31 ns | 0.310 to 0.533 V | 0.47 to 1.19 (median 0.77) | startup_slow_b31.md | dd784bb |
+| slow | **loaded tanks** | 31 | 7 of 7 | 0 | 12.32 / 15.07 / 17.30 ns | 18.91 ns | 0.336 to 0.421 V | 0.54 to 0.78 (median 0.63) | startup_slow_loads_b31.md | dd784bb |
+
+Every start that was run settled in the wanted mode well within the specification's 200 ns,
+also at slow's lowest bank code with the tanks' loads, where the nominal margin is 1.19.  The
+start-up time figures are of a start from the noise level; the osc bench's row `startup`
+counts its eight kicked starts (kicks of 0.5 V, 90 % amplitude in about 1 to 7 ns) at bank
+code 16 and without the tanks' loads, and so does not see the lowest bank code or the loaded
+tank: its 0 of 8 failed at slow says nothing of a margin of 1.2.
+
+
+### What would raise it (not made: the core is unchanged)
+
+Figures at slow, the reset code, the loaded tank, the wanted mode; the runs
+`python3 benches/blocks/qosc_margin.py --corner slow --codes ... --banks 16,31,0`, the
+script of dd784bb (the core variants with `--netlist`, a copy of the leaf netlist with only
+the four cross-coupled devices' width and junction areas changed; no such netlist is in the
+project), and `python3 benches/blocks/stress_tb.py --corner fast --bank 23 --codes 32 34 36`
+(locked, injection code 32; commit dd784bb's bench).
+
+| change | margin at bank 31 / 16 / 0 | start-up frequency at bank 0 | what it costs |
+|---|---|---|---|
+| none (28, 24 um core) | 1.19 / 1.33 / 1.54 | 7.151 GHz | - |
+| reset code 31 | 1.26 / 1.41 / 1.63 | 7.150 | fast, cold, code 32: 1.487 V Vds (coupling devices) |
+| reset code 34 | 1.32 / 1.48 / 1.71 | 7.149 | fast, cold: 1.513 V Vds, over stress_tb's 1.5 V, within the kit's 1.6 V (SWSOA) |
+| reset code 36 | 1.36 / 1.52 / 1.76 | 7.148 | fast, cold: 1.542 V Vds (core 1.528 V) |
+| core 32 um (8 x 4 um) | 1.33 / 1.48 / 1.71 | 7.020 GHz (-131 MHz) | slow's top code is 34 MHz above 7.15 GHz (row bank_high_spare, 1 code): the coil must be re-centred, about 3.6 % less inductance, which takes about 3 % off the margin (the coil's Q fixed): about 1.29 / 1.43 / 1.66 |
+| core 40 um (8 x 5 um) | 1.43 / 1.59 / 1.83 | 6.897 GHz (-254 MHz) | the same, about 7 % less inductance: about 1.34 / 1.49 / 1.72 |
+| coil Q | - | - | fixed at 10 by the specification (row coil_q, 9.5 to 10.5): 10.5 would add at most 5 % to Rp_diff (the coil is 87 % of the loss) |
+
+- The reset code is the only lever that touches slow alone in operation (the loop walks the
+  code to 57 at slow and down to 15 at fast), but its stress falls on fast, cold, before the
+  loop has moved it; a margin of 1.5 at the lowest bank code needs more than code 36 gives.
+- A wider core raises gm at the same current (one device's gm at slow, code 28: 6.53 mS at
+  24 um, 7.43 at 32, 8.16 at 40) but adds capacitance that slow's top code cannot spare; with
+  the coil re-centred the tuning span also narrows (the fixed capacitance's share rises),
+  which fast's three spare codes below the band would have to absorb (not run).
+- The start from rest is at the reset bank code 16 (rtl/dlf_bank.sv's RESET_CODE): a reset
+  bank code nearer the top of the bank would give slow 1.54 at code 0 with no stress or
+  capacitance cost, at the price of a longer band-search walk at tt and fast (up to 23 codes
+  from 0 at fast against 7 from 16); the logic is not this block, and this was not tried.
+- Together, code 34 and a 40 um core with the coil re-centred would give about 1.47 at bank
+  code 31 and about 1.64 at 16 (an estimate that adds the rows' gains, not a run): even then
+  slow's lowest code stays near 1.5.
+- The spread under mismatch (about 0.05 in margin, above) does not change the picture; the
+  bias's own start, during which the tails carry less than their settled current, only
+  delays the start.
+
+
 ## What changed
 
 | block | change | why |
