@@ -16,7 +16,8 @@ leaves about 0.1 mV of differential swing on the tank, the order of the tank's t
 noise (kT/C of 0.3 pF differential: 0.12 mV rms).  The bias's own start (28 to 41 ns after
 its enable, bias_cgm's header) is not simulated: the tails start at their settled current.
 
-A start runs STAGES[0] (or the stage that the previous seed at the same bank code needed);
+A start runs STAGES[0] (or the median of the stages that the seeds before it at the same bank
+code needed);
 one that has not settled runs again, longer, through STAGES (the last is the specification's
 200 ns).  Judged by judge_start: settled when the per-cycle amplitude
 of v(i_p) - v(i_n) over the last SETTLE_CYCLES cycles moves by at most SETTLE_TOL against the
@@ -329,7 +330,8 @@ def main(argv=None) -> int:
             ap.error(f"bank code {b} is out of range 0 to 31")
     c = dict(spice.CORNERS[args.corner], name=args.corner)
     tag = c["name"] + ("_loads" if args.loads else "") + \
-        ("" if banks == list(BANKS) else "_b" + "_".join(str(b) for b in banks))
+        ("" if banks == list(BANKS) else "_b" + "_".join(str(b) for b in banks)) + \
+        ("" if args.first_seed == 1 else f"_s{args.first_seed}")
     workdir = Path(args.workdir).resolve() / tag
     workdir.mkdir(parents=True, exist_ok=True)
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
@@ -349,10 +351,12 @@ def main(argv=None) -> int:
     t0 = time.process_time()
     total = len(banks) * len(seeds)
     for b in banks:
-        stage = 0
+        needed = []
         for s in seeds:
+            # the first stage: the median of the stages that the seeds before needed here
+            stage = int(np.median(needed)) if needed else 0
             r = one_start(c, workdir, netlist, s, b, loads=args.loads, first_stage=stage)
-            stage = min(r.get("stage", 0), len(STAGES) - 1)
+            needed.append(min(r.get("stage", 0), len(STAGES) - 1))
             r.update(seed=s, bank=b)
             rows.append(r)
             print(f"# seed {s} bank {b}: {'good' if is_good(r) else 'NOT GOOD'}, "
