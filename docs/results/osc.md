@@ -125,7 +125,7 @@ lane loads, injection pair and dummy gated, peak detectors, the chain's, dummy a
 buffers), both from AC runs at the corner, read at the start-up frequency (where
 Im(Y_tank + Y_core) = 0).  "Mode": the core driven in the wanted mode (Q 90 degrees behind
 I), the figure that decides the start; in brackets the I pair alone (Q at AC ground).  The I
-tank; the Q tank's figures are within 0.02 of them.
+tank; the Q tank's figures are within 0.03 of them.
 
 | corner | amp code | gm, one device | Rp_diff at bank 31 / 16 / 0 | margin, mode, at bank 31 / 16 / code in use / 0 | (I pair alone) |
 |---|---|---|---|---|---|
@@ -153,15 +153,16 @@ tank; the Q tank's figures are within 0.02 of them.
 - Cross-check against the transients: the osc bench's deck leaves the tanks' other loads out;
   the margin of that deck (`python3 benches/blocks/qosc_margin.py --corner slow --no-loads
   --codes 28 --banks 16,31,0`, the script of dd784bb) is 1.25 / 1.41 / 1.65 at bank codes
-  31 / 16 / 0, and its predicted growth rate of the envelope 0.84 / 1.35 / 2.11 per ns at 6.336 / 6.749 / 7.300 GHz.  The sweep's starts
-  below (that deck, 20 mismatch seeds) grow at 0.47 to 1.19 (median 0.77), 0.93 to 1.72
+  31 / 16 / 0, and its predicted growth rate of the envelope 0.84 / 1.35 / 2.11 per ns at
+  6.336 / 6.749 / 7.300 GHz.  The sweep's starts below (that deck, 20 mismatch seeds) grow at 0.47 to 1.19 (median 0.77), 0.93 to 1.72
   (median 1.25) and 1.59 to 2.48 (median 1.96) per ns at 6.32 to 6.34, 6.75 to 6.76 and
   7.32 to 7.33 GHz: the AC figure sits inside the seeds' spread, 8 to 10 % above their
   median (the fit of the transients runs up to a tenth of the settled amplitude, where the
-  devices have begun to compress).  Seed 14 is the slowest at all three bank codes.  The growth rate is proportional to margin - 1, so the
-  seeds' spread of growth (standard deviation 0.17 per ns at bank code 16) is a spread of
+  devices have begun to compress).  Seed 14 is the slowest at all three bank codes.  The
+  growth rate is proportional to margin - 1, so the seeds' spread of growth (standard deviation 0.17 per ns at bank code 16) is a spread of
   about 0.05 in margin; the slowest seed at bank code 31 (0.47 per ns against the nominal
-  0.84) stands for a margin of about 1.14 in that deck, about 1.08 with the loads.
+  0.84) stands for a margin of about 1.14 in that deck.  With the loads the AC run predicts
+  0.66 per ns at bank code 31; the loaded starts below grow at a median of 0.60 per ns (0.40 to 0.79, 13 seeds).
 
 ### Start-ups from rest under mismatch
 
@@ -179,15 +180,25 @@ every case.  t90: from the step to 90 % of the settled amplitude; t_settle: to w
 | slow | osc bench's (no other loads) | 0 | 20 of 20 | 0 | 4.06 / 5.02 / 5.99 ns | 6.54 ns | 0.564 to 0.766 V | 1.59 to 2.48 (median 1.96) | startup_slow_b0_16.md | e1cf9f2 |
 | slow | osc bench's (no other loads) | 16 | 20 of 20 | 0 | 5.88 / 7.74 / 10.34 ns | 11.23 ns | 0.432 to 0.632 V | 0.93 to 1.72 (median 1.25) | startup_slow_b0_16.md | e1cf9f2 |
 | slow | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 8.32 / 12.60 / 19.57 ns | 21.31 ns | 0.310 to 0.533 V | 0.47 to 1.19 (median 0.77) | startup_slow_b31.md | dd784bb |
-| slow | **loaded tanks** | 31 | 7 of 7 | 0 | 12.32 / 15.07 / 17.30 ns | 18.91 ns | 0.336 to 0.421 V | 0.54 to 0.78 (median 0.63) | startup_slow_loads_b31.md | dd784bb |
+| slow | **loaded tanks** | 31 | 13 of 13 | 0 | 12.31 / 15.86 / 22.62 ns | 24.72 ns | 0.291 to 0.421 V | 0.40 to 0.79 (median 0.60) | startup_slow_loads_b31.md (seeds 1 to 13), startup_slow_loads_b31_s14.md (14 to 20) | dd784bb, 4818953 |
+| tt | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 3.11 / 3.72 / 4.33 ns | 4.78 ns | 0.750 to 1.023 V | 2.47 to 3.69 (median 2.98) | startup_tt_b31.md | 4818953 |
+| fast | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 2.12 / 2.41 / 2.69 ns | 3.13 ns | 1.148 to 1.470 V | nan to nan (median nan) | startup_fast_b31.md | 4818953 |
 
 Every start that was run settled in the wanted mode well within the specification's 200 ns,
 also at slow's lowest bank code with the tanks' loads, where the nominal margin is 1.19.  The
 start-up time figures are of a start from the noise level; the osc bench's row `startup`
 counts its eight kicked starts (kicks of 0.5 V, 90 % amplitude in about 1 to 7 ns) at bank
 code 16 and without the tanks' loads, and so does not see the lowest bank code or the loaded
-tank: its 0 of 8 failed at slow says nothing of a margin of 1.2.
+tank: its 0 of 8 failed at slow does not show a margin of 1.2.
 
+The loaded sweep at slow was stopped after seed 13 to change how a start picks its first run
+length (seed 12 had needed the 45 ns run, and the rule of that commit started every later
+seed there), and seeds 14 to 20 ran on their own with the median rule of commit 4818953; the
+figures of a start do not depend on that rule, only its cost.  Not run: the loaded tanks at
+bank codes 16 and 0 (at slow their margins are 1.33 and 1.54, above bank code 31's), and at
+tt and fast; tt and fast at bank codes 16 and 0 (margins of 2.4 and more); the bias's own
+start from its enable; a whole `make startup` in one go; the osc bench under signoff (its deck
+and the core did not change: the CI run of 460a20c's figures stand).
 
 ### What would raise it (not made: the core is unchanged)
 
@@ -208,9 +219,11 @@ project), and `python3 benches/blocks/stress_tb.py --corner fast --bank 23 --cod
 | core 40 um (8 x 5 um) | 1.43 / 1.59 / 1.83 | 6.897 GHz (-254 MHz) | the same, about 7 % less inductance: about 1.34 / 1.49 / 1.72 |
 | coil Q | - | - | fixed at 10 by the specification (row coil_q, 9.5 to 10.5): 10.5 would add at most 5 % to Rp_diff (the coil is 87 % of the loss) |
 
-- The reset code is the only lever that touches slow alone in operation (the loop walks the
-  code to 57 at slow and down to 15 at fast), but its stress falls on fast, cold, before the
-  loop has moved it; a margin of 1.5 at the lowest bank code needs more than code 36 gives.
+- The reset code acts on the start alone (the loop then walks the code to 57 at slow and down
+  to 15 at fast), but its stress falls on fast, cold, before the loop has moved it; a margin
+  of 1.5 at the lowest bank code needs about code 45 (interpolated between code 36's 1.36
+  and code 57's 1.69 at bank code 31; its stress at fast was not run, and code 36 already
+  puts 1.542 V on the coupling devices there).
 - A wider core raises gm at the same current (one device's gm at slow, code 28: 6.53 mS at
   24 um, 7.43 at 32, 8.16 at 40) but adds capacitance that slow's top code cannot spare; with
   the coil re-centred the tuning span also narrows (the fixed capacitance's share rises),
@@ -222,9 +235,10 @@ project), and `python3 benches/blocks/stress_tb.py --corner fast --bank 23 --cod
 - Together, code 34 and a 40 um core with the coil re-centred would give about 1.47 at bank
   code 31 and about 1.64 at 16 (an estimate that adds the rows' gains, not a run): even then
   slow's lowest code stays near 1.5.
-- The spread under mismatch (about 0.05 in margin, above) does not change the picture; the
-  bias's own start, during which the tails carry less than their settled current, only
-  delays the start.
+- Under mismatch the margin spreads by about 0.05 (one standard deviation, above); the
+  slowest loaded start at slow's lowest code (seed 12, 0.40 per ns against the nominal 0.66) stands for a margin of about
+  seed 12, 0.40 per ns against the nominal 0.66M.  The bias's own start, during which the tails carry less than their
+  settled current, only delays the start.
 
 
 ## What changed
