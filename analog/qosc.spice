@@ -100,9 +100,15 @@
 *     the delay networks): 3.06 mS against gm/2 = 4.0 mS at tt, 28, the I pair alone; the
 *     coupling adds about 0.6 mS in the wanted mode.  At slow and the reset code the margin is
 *     under 1.5 at bank codes 16 and 31 (1.33, 1.19), and the I pair alone would not start
-*     the lowest code's tank (0.97): the start at slow rests on the coupling.  The start-ups
-*     under mismatch and what would raise the margin: docs/results/osc.md, section Start-up
-*     margin and start-ups under mismatch.
+*     the lowest code's tank (0.97): the start at slow rests on the coupling.  Start-ups from
+*     rest under the kit's mismatch models (`python3 benches/startup.py`, seeds 1 to 20 a
+*     case, amplitude code 28, a kick at the tank's noise level, injection gated; commits
+*     e1cf9f2 to 4818953): every judged start settled in the wanted mode; 90 % amplitude at
+*     most 6.0 / 10.3 / 19.6 ns at slow's bank codes 0 / 16 / 31 (the osc bench's deck, 60 starts),
+*     22.6 ns at slow's bank code 31 with the tanks' loads (13 starts; a 14th, seed 14, had
+*     not settled at 45 ns and was not judged further), 4.3 ns at tt and 2.7 ns at fast
+*     (bank code 31, 20 starts each).  What would raise the margin: docs/results/osc.md,
+*     section Start-up margin and start-ups under mismatch.
 *   - Measured: docs/results/osc.md (osc bench: coupling ratio, start-ups; quadrature bench).
 *   - Cw_*: estimated wiring parasitics (3 fF on each tank drain, 2 fF on each tail node,
 *     1 fF on each delayed gate node, 3 fF on icore and icpl).

@@ -7,8 +7,10 @@ small-signal admittance at its balanced point against the loaded tank's, both fr
 the margin in the wanted mode at the reset amplitude code 28 is 2.18 to 2.77 at tt, 3.74 to
 4.64 at fast, but **1.19 to 1.54 at slow** (1.19 at bank code 31, 1.33 at bank code 16), and
 the I pair alone, without the coupling's help in the wanted mode, gives 0.97 at slow's bank
-code 31: it would not start that tank by itself.  Every start of the sweeps under mismatch
-still settled (docs/results/osc.md, section Start-up margin and start-ups under mismatch).
+code 31: it would not start that tank by itself.  Every judged start of the sweeps under
+mismatch still settled, but at slow's bank code 31 with the tanks' loads the slowest took
+22.6 ns to 90 % amplitude and one (seed 14) had not settled after 45 ns when its longer run
+was stopped (docs/results/osc.md, section Start-up margin and start-ups under mismatch).
 
 **Cause.** At slow the tank's loss is at its highest (Rp_diff 402 ohm at bank code 31, 453
 at 16, against 587 and 655 at tt): 87 % of it is the coil (2.15 of 2.49 mS at bank code 31,

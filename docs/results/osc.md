@@ -174,18 +174,23 @@ tank's thermal noise; the bias's own start (28 to 41 ns after its enable) is not
 Good: settled (the last 10 cycles' amplitude within 1 % of the 10 before), I leading Q, and
 90 % of the settled amplitude within 200 ns.  Seeds 1 to 20 of the kit's mismatch models in
 every case.  t90: from the step to 90 % of the settled amplitude; t_settle: to within 2 %.
+growth: the slope of ln(amplitude) over the cycles at 0.3 to 10 % of the settled amplitude,
+not fitted where fewer than five cycles lie there (at fast the start passes through in
+fewer).
 
 | corner | deck | bank code | good of starts | wrong mode | t90 min / median / max | t_settle max | amplitude | growth (1/ns) | page | commit |
 |---|---|---|---|---|---|---|---|---|---|---|
 | slow | osc bench's (no other loads) | 0 | 20 of 20 | 0 | 4.06 / 5.02 / 5.99 ns | 6.54 ns | 0.564 to 0.766 V | 1.59 to 2.48 (median 1.96) | startup_slow_b0_16.md | e1cf9f2 |
 | slow | osc bench's (no other loads) | 16 | 20 of 20 | 0 | 5.88 / 7.74 / 10.34 ns | 11.23 ns | 0.432 to 0.632 V | 0.93 to 1.72 (median 1.25) | startup_slow_b0_16.md | e1cf9f2 |
 | slow | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 8.32 / 12.60 / 19.57 ns | 21.31 ns | 0.310 to 0.533 V | 0.47 to 1.19 (median 0.77) | startup_slow_b31.md | dd784bb |
-| slow | **loaded tanks** | 31 | 13 of 13 | 0 | 12.31 / 15.86 / 22.62 ns | 24.72 ns | 0.291 to 0.421 V | 0.40 to 0.79 (median 0.60) | startup_slow_loads_b31.md (seeds 1 to 13), startup_slow_loads_b31_s14.md (14 to 20) | dd784bb, 4818953 |
+| slow | **loaded tanks** | 31 | 13 of 13 | 0 | 12.31 / 15.86 / 22.62 ns | 24.72 ns | 0.291 to 0.421 V | 0.40 to 0.79 (median 0.60) | startup_slow_loads_b31.md (seeds 1 to 13; seed 14: below) | dd784bb |
 | tt | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 3.11 / 3.72 / 4.33 ns | 4.78 ns | 0.750 to 1.023 V | 2.47 to 3.69 (median 2.98) | startup_tt_b31.md | 4818953 |
-| fast | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 2.12 / 2.41 / 2.69 ns | 3.13 ns | 1.148 to 1.470 V | nan to nan (median nan) | startup_fast_b31.md | 4818953 |
+| fast | osc bench's (no other loads) | 31 | 20 of 20 | 0 | 2.12 / 2.41 / 2.69 ns | 3.13 ns | 1.148 to 1.470 V | 4.41 to 5.14 (median 4.92; 11 of 20 fitted) | startup_fast_b31.md | 4818953 |
 
-Every start that was run settled in the wanted mode well within the specification's 200 ns,
-also at slow's lowest bank code with the tanks' loads, where the nominal margin is 1.19.  The
+Every start that was judged settled in the wanted mode well within the specification's
+200 ns, also 13 at slow's lowest bank code with the tanks' loads, where the nominal margin is
+1.19; one loaded start there (seed 14) had not settled after 45 ns and was not judged
+further (below).  The
 start-up time figures are of a start from the noise level; the osc bench's row `startup`
 counts its eight kicked starts (kicks of 0.5 V, 90 % amplitude in about 1 to 7 ns) at bank
 code 16 and without the tanks' loads, and so does not see the lowest bank code or the loaded
@@ -193,8 +198,14 @@ tank: its 0 of 8 failed at slow does not show a margin of 1.2.
 
 The loaded sweep at slow was stopped after seed 13 to change how a start picks its first run
 length (seed 12 had needed the 45 ns run, and the rule of that commit started every later
-seed there), and seeds 14 to 20 ran on their own with the median rule of commit 4818953; the
-figures of a start do not depend on that rule, only its cost.  Not run: the loaded tanks at
+seed there).  Seeds 14 to 20 then ran with the median rule of commit 4818953
+(`python3 benches/startup.py --corner slow --loads --first-seed 14 --seeds 7 --banks 31`):
+**seed 14 had not settled at the end of its 45 ns run** (the sweep went on to its 200 ns
+run, which was stopped unfinished at the deadline, so the start is not judged and no figure
+is given; its page was never written); seed 14 is the slowest seed of the osc bench's deck
+at every bank code (0.47 per ns at bank code 31, t90 19.6 ns).  Seeds 15 to 20 with the loads
+were not run.  So with the loads: 13 of 13 judged starts good, one start unjudged (not
+settled within 45 ns), six not run.  Not run: the loaded tanks at
 bank codes 16 and 0 (at slow their margins are 1.33 and 1.54, above bank code 31's), and at
 tt and fast; tt and fast at bank codes 16 and 0 (margins of 2.4 and more); the bias's own
 start from its enable; a whole `make startup` in one go; the osc bench under signoff (its deck
