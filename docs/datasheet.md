@@ -451,6 +451,28 @@ quadrature: results", section "On the present design".
 | the same two without them (the osc bench's coupling-ratio run: the condition of the figures before) | 6.310 + 0.237 mA (5.96 + 0.23), 1.000 V (0.976) | 9.735 + 0.369 mA (9.45 + 0.36), 1.029 V | 4.267 + 0.170 mA, 0.945 V (0.966) |
 | start-ups at the reset codes (amplitude 28, bank 16): wrong mode / failed (osc bench) | 0 / 0 of 8 | 0 / 0 of 8 | 0 / 0 of 8 |
 
+Start-up margin (`python3 benches/blocks/qosc_margin.py`, commit dd784bb, 2026-12-21;
+schematic, cap_bank extracted): the core's small-signal negative conductance in the wanted
+mode against the loaded tank's loss (AC runs at each corner: coil, bank, wires and lane loads,
+the injection pairs gated, peak detectors, buffers), at bank codes 31 / 16 / 0:
+
+| amplitude code | tt | slow | fast |
+|---|---|---|---|
+| 28 (reset) | 2.18 / 2.41 / 2.77 | **1.19 / 1.33 / 1.54** | 3.74 / 4.09 / 4.64 |
+| in use (30 / 57 / 15) | 2.27 / 2.51 / 2.88 | 1.69 / 1.89 / 2.18 | 2.62 / 2.87 / 3.26 |
+
+**At slow and the reset code the margin is under 1.5** (87 % of the tank's loss is the coil,
+whose resistance is 1.37 times higher at 125 C; the specification fixes its Q at 10). What
+would raise it (a higher reset code, a wider core with the coil re-centred, the reset bank
+code at 0) is in docs/failures/qosc-startup-margin-at-slow.md; none is done. Start-ups from
+rest under the kit's mismatch models (`make startup`, benches/startup.py, seeds 1 to 20 a
+case, amplitude code 28, injection gated; runs of e1cf9f2 to 4894ca5): slow, bank codes 0 /
+16 / 31 without the tanks' other loads, 60 of 60 settled in the wanted mode, 90 % amplitude
+within 6.0 / 10.3 / 19.6 ns at most; slow, bank code 31 with the loads, 13 of 13 judged starts
+settled within 22.6 ns, one (seed 14) not settled at 45 ns and **not judged** (its longer run
+not made), seeds 15 to 20 **not run**; tt and fast, bank code 31, 20 of 20 each, within 4.3
+and 2.7 ns; none in the wrong mode (docs/results/osc.md).
+
 ### Injection path (benches/blocks/inj_tb.py)
 
 Each tank has an `inj_pair` with its own `inj_dac` at the same code, AC-coupled (kit MIM,
