@@ -9,11 +9,13 @@
 #                (flow/run.py, the bench `flow`), with the routed logic's plot
 #   make logic-current  the routed logic's supply current in the locked state,
 #                flow/logic_current_tt.csv, from the run folder of `make flow`
+#   make div-margin  the divider chains' failing input frequency at every corner, by bisection
+#                (benches/blocks/div_margin.py), build/div_margin/margin.json
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables layout pex flow logic-current clean deps
+.PHONY: all lock test pytest signoff tables layout pex flow logic-current div-margin clean deps
 
 all: lock
 
@@ -56,6 +58,11 @@ flow: deps
 # the lock bench's load model of the logic (flow/logic_current.py), from build/flow
 logic-current: deps
 	$(PYTHON) flow/logic_current.py --flow build/flow --out flow/logic_current_tt.csv
+
+# the divider chains' frequency margin: one ngspice run at a time, a longer sweep than CI's
+# (docs/results/div.md, section "Frequency margin by bisection", gives its cost)
+div-margin: deps
+	$(PYTHON) benches/blocks/div_margin.py --workdir build/div_margin
 
 clean:
 	rm -rf build

@@ -187,14 +187,18 @@ def clock_source(f, p="in_p", n="in_n", tag="s", vcm=0.8, amp=0.25, r=50, t2080=
     T = 1.0 / f
     tr = t2080 / 0.6
     pw = T / 2 - tr
+    if pw <= 0:
+        raise ValueError(f"{f / 1e9:.4g} GHz: a period too short for 20-80 % edges of "
+                         f"{t2080 * 1e12:.4g} ps (no flat top)")
     lo, hi = vcm - amp, vcm + amp
     return (f"V{tag}p {tag}p 0 pulse({lo} {hi} 0 {tr} {tr} {pw} {T})\n"
             f"V{tag}n {tag}n 0 pulse({hi} {lo} 0 {tr} {tr} {pw} {T})\n"
             f"R{tag}p {tag}p {p} {r}\nR{tag}n {tag}n {n} {r}\n")
 
 
-def source(c, kind, f):
-    return tank_source(c, f) if kind == "tank" else clock_source(f)
+def source(c, kind, f, amp=0.45):
+    """The tank stand-in (amp: V peak a side) or the incoming clock's source at f."""
+    return tank_source(c, f, amp=amp) if kind == "tank" else clock_source(f)
 
 
 LEAVES = ("cml_buf", "cml_div2", "cml2cmos", "tspc_div2", "sa_cmp")
@@ -236,11 +240,12 @@ def _fmt(x):
 
 
 # ----------------------------------------------------------------------------- benches
-def front_end(c, kind, f, n_cycles, workdir, tag, with_clock=True):
+def front_end(c, kind, f, n_cycles, workdir, tag, with_clock=True, amp=0.45):
     """cml_buf -> cml_div2 -> cml2cmos -> tspc_div2 -> tspc_div2, each block on its own supply
-    source so that its current is measured.  Returns (t, waves, currents)."""
+    source so that its current is measured (amp: the tank stand-in's V peak a side).
+    Returns (t, waves, currents)."""
     T = 1.0 / f
-    src = source(c, kind, f) if with_clock else (
+    src = source(c, kind, f, amp) if with_clock else (
         f"Vsp in_p 0 {c['vdd'] if kind == 'tank' else 0.8}\nVsn in_n 0 {c['vdd'] if kind == 'tank' else 0.8}\n")
     deck = deck_head(c, workdir) + bias_lines(c) + src + f"""
 Vib vdd vd_buf 0
@@ -350,6 +355,20 @@ def bench_div(c, workdir, res, freqs=(6.5e9, 7.0e9, 7.5e9)):
     res["div_self_osc_ghz"] = float(1e-9 / np.mean(np.diff(z))) if (swing > 0.1 and z.size > 2) else 0.0
 
 
+def front_end_divides(t, w, vdd, t0):
+    """The range check on a front-end run (front_end's waves): ratio 2 at cml_div2, at the
+    first and at the second tspc_div2 over the window after t0; False where a ratio is wrong
+    or can't be counted (fewer than two output edges, unequal periods, a garbled column)."""
+    h = vdd / 2
+    try:
+        vin = w["in_p"] - w["in_n"]
+        return (division_ratio(t, vin, w["d_p"] - w["d_n"], 0.0, 0.0, t0) == 2
+                and division_ratio(t, w["c"], w["t1"], h, h, t0) == 2
+                and division_ratio(t, w["t1"], w["t2"], h, h, t0) == 2)
+    except ValueError:
+        return False
+
+
 def bench_range(c, workdir, res, freqs=(4e9, 5e9, 6e9, 6.5e9, 7e9, 7.5e9, 8e9, 8.5e9, 9e9, 9.5e9, 10e9)):
     """Lowest and highest input frequency of the list at which the front end (buffer, divider,
     converter, two TSPC stages) divides correctly: ratio 2 at the divider and at both TSPCs."""
@@ -358,14 +377,7 @@ def bench_range(c, workdir, res, freqs=(4e9, 5e9, 6e9, 6.5e9, 7e9, 7.5e9, 8e9, 8
         tag = f"rng_{f / 1e9:.1f}".replace(".", "g")
         t, w, _ = front_end(c, "tank", f, 110, workdir, tag)   # slow: the TSPCs start near cycle 50
         t0 = t[-1] - 36 / f
-        good = True
-        try:
-            vin = w["in_p"] - w["in_n"]
-            good &= division_ratio(t, vin, w["d_p"] - w["d_n"], 0.0, 0.0, t0) == 2
-            good &= division_ratio(t, w["c"], w["t1"], c["vdd"] / 2, c["vdd"] / 2, t0) == 2
-            good &= division_ratio(t, w["t1"], w["t2"], c["vdd"] / 2, c["vdd"] / 2, t0) == 2
-        except ValueError:
-            good = False
+        good = front_end_divides(t, w, c["vdd"], t0)
         ok.append(bool(good))
         res[f"range_ok_{f / 1e9:.1f}".replace(".", "g")] = int(good)
     fs = np.array(freqs)[np.array(ok)]
@@ -432,10 +444,11 @@ def chain_names(chains=("osc", "ref")):
     return names
 
 
-def chain_deck(c, workdir, f, n_start, n_cycles, tag, chains=("osc", "ref")):
+def chain_deck(c, workdir, f, n_start, n_cycles, tag, chains=("osc", "ref"), amp=0.45):
     """Deck of the chains side by side, each on its own supply: the oscillator chain from the
     tank stand-in, the reference chain from the incoming clock's source, both at f; fb, ref,
-    clk_ctl and ref_tick each loaded by a kit flop's clock pin."""
+    clk_ctl and ref_tick each loaded by a kit flop's clock pin.  amp: the tank stand-in's V peak a
+    side."""
     T = 1.0 / f
     n_tot = n_start + n_cycles
     probes, body, ics, meas = [], [], [], []
@@ -444,7 +457,7 @@ def chain_deck(c, workdir, f, n_start, n_cycles, tag, chains=("osc", "ref")):
         probes += [f"v({pre}i_p)", f"v({pre}i_n)"]
         probes += [f"v({inst}.{n})" for n in ("b_p", "b_n", "d_p", "d_n", "c", "t1", "t2", "t3")]
         probes.append(f"v({out})")
-        body.append(tank_source(c, f, "oi_p", "oi_n", "so") if ch == "osc"
+        body.append(tank_source(c, f, "oi_p", "oi_n", "so", amp=amp) if ch == "osc"
                     else clock_source(f, "ri_p", "ri_n", "sr"))
         body.append(f"{vsrc} vdd vd_{pre} 0\n"
                     f"X{inst[1:]} {pre}i_p {pre}i_n {out} {slow_out} {tap_nets(pre)} ib vd_{pre} 0 {level}\n"
@@ -492,15 +505,17 @@ def chain_counts(t, w, vdd, t0):
     return out
 
 
-def bench_chain(c, workdir, res, f=F_IN, n_cycles=640, prefix="", full=True, chains=("osc", "ref")):
+def bench_chain(c, workdir, res, f=F_IN, n_cycles=640, prefix="", full=True, chains=("osc", "ref"),
+                amp=0.45):
     """The chains at input frequency f: startup (settling of the AC couplings, the TSPC
     stages' first toggles) for N_START input cycles, then n_cycles input cycles counted: the
     input cycles per fb, ref (32), clk_ctl (64) and ref_tick (256) cycle, the supply current
     of each chain over the counted window, and with full (both chains) the duty cycles and
-    stage delays.  Figures carry prefix; <prefix>chain_ok is 1 only if every count is right."""
+    stage delays.  Figures carry prefix; <prefix>chain_ok is 1 only if every count is right.
+    amp: the tank stand-in's V peak a side (the oscillator chain's source)."""
     T = 1.0 / f
     tag = f"chain{prefix.rstrip('_')}"
-    out = spice.run(chain_deck(c, workdir, f, N_START, n_cycles, tag, chains), workdir, tag)
+    out = spice.run(chain_deck(c, workdir, f, N_START, n_cycles, tag, chains, amp), workdir, tag)
     fig = spice.figures(out)
     for ch in chains:
         if f"i_{ch}_{tag}" not in fig:
