@@ -36,7 +36,9 @@ margin_target_ghz (MARGIN_FACTOR times the highest code's free-running frequency
 Bisection assumes one edge in the bracket: every run is recorded, and a run that contradicts
 the edge found (a fail below it or a pass above it) is printed as `*_contradictions`.
 
-Prints `CORNER_CHAIN_NAME = number` figures, and writes every run to DIR/margin.json.
+Prints `CORNER_CHAIN_NAME = number` figures, and writes every run to DIR/margin.json as it
+ends; a run already recorded there (the same corner, chain, kind and frequency: the same deck)
+is taken from the record, not simulated again, so that a search may go on where one stopped.
 A failed or short simulation stops the bench (exit non-zero) and prints no edge for that chain.
 
 Usage: python3 benches/blocks/div_margin.py [--corners slow,tt,fast] [--chains osc,osc_low,ref]
@@ -226,8 +228,13 @@ def swing_side(corner, chain):
 class Runner:
     """The decks of one chain at one corner, one ngspice run at a time in its own folder."""
 
-    def __init__(self, corner, chain, workdir, record):
+    def __init__(self, corner, chain, workdir, record, on_run=None):
         self.c = tb.corner_dict(corner)
+        self.on_run = on_run or (lambda: None)
+        # runs of this chain at this corner already in the record (an earlier invocation in
+        # the same folder, the same decks): taken from there, not simulated again
+        self.known = {(r["kind"], round(r["f_ghz"] * 1e3)): bool(r["ok"]) for r in record
+                      if r["corner"] == corner and r["chain"] == chain}
         self.chain = chain
         self.amp = swing_side(corner, chain)
         self.kind = "clk" if chain == "ref" else "tank"
@@ -236,7 +243,16 @@ class Runner:
         self.wd.mkdir(parents=True, exist_ok=True)
         self.record = record
 
+    def recorded(self, kind, f):
+        ok = self.known.get((kind, round(f / 1e6)))
+        if ok is not None:
+            print(f"# {self.c['name']} {self.chain} {kind} {f / 1e9:.3f} GHz: "
+                  f"{'divides' if ok else 'FAILS'} (recorded)", file=sys.stderr, flush=True)
+        return ok
+
     def fe_ok(self, f):
+        if self.recorded("front_end", f) is not None:
+            return self.known[("front_end", round(f / 1e6))]
         tag = f"{f / 1e9:.3f}".replace(".", "g")
         amp = self.amp if self.amp is not None else 0.45
         t, w, _ = tb.front_end(self.c, self.kind, f, FE_CYCLES, self.wd, tag, amp=amp)
@@ -247,9 +263,13 @@ class Runner:
                                 f_ghz=f / 1e9, ok=bool(good)))
         print(f"# {self.c['name']} {self.chain} front end {f / 1e9:.3f} GHz: "
               f"{'divides' if good else 'FAILS'}", file=sys.stderr, flush=True)
+        self.known[("front_end", round(f / 1e6))] = bool(good)
+        self.on_run()
         return good
 
     def chain_ok(self, f):
+        if self.recorded("chain", f) is not None:
+            return self.known[("chain", round(f / 1e6))]
         res = {}
         prefix = "m" + f"{f / 1e9:.3f}".replace(".", "g") + "_"
         tb.bench_chain(self.c, self.wd, res, f, prefix=prefix, full=False, chains=(self.level,),
@@ -261,6 +281,8 @@ class Runner:
                                 chain_ma=res[f"{prefix}{self.level}_chain_ma"]))
         print(f"# {self.c['name']} {self.chain} whole chain {f / 1e9:.3f} GHz: "
               f"{'divides' if good else 'FAILS'} {ratios}", file=sys.stderr, flush=True)
+        self.known[("chain", round(f / 1e6))] = bool(good)
+        self.on_run()
         return good
 
 
@@ -271,6 +293,8 @@ def main(argv=None):
     ap.add_argument("--workdir", default=None, help=f"run folders DIR/CORNER/CHAIN (default {RUN})")
     ap.add_argument("--res-mhz", type=float, default=RES / 1e6)
     ap.add_argument("--only", default="high,low", help="high (the upper edge), low (the low end)")
+    ap.add_argument("--lo-pass-ghz", type=float, default=F_LO_PASS / 1e9,
+                    help="the high search's lower bracket, checked to divide (default 7.0 GHz)")
     ap.add_argument("--top-ghz", type=float, default=None,
                     help="the top of the high search (default 13.4, reference chain 11.8 GHz)")
     ap.add_argument("--screen-only", action="store_true",
@@ -306,7 +330,7 @@ def main(argv=None):
         print(f"{cn}_free_max_ghz = {tb.F_FREE_MAX[cn] / 1e9:.6g}", flush=True)
         print(f"{cn}_margin_target_ghz = {target / 1e9:.6g}", flush=True)
         for ch in chains:
-            r = Runner(cn, ch, wd, record)
+            r = Runner(cn, ch, wd, record, save)
             key = f"{cn}_{ch}"
             swing = swing_side(cn, ch)
             if swing is not None:
@@ -316,19 +340,19 @@ def main(argv=None):
                 top = a.top_ghz * 1e9 if a.top_ghz else (F_TOP_REF if ch == "ref" else F_TOP)
                 out["top_ghz"] = top / 1e9
                 if a.screen_only:
-                    if not r.fe_ok(F_LO_PASS):
-                        raise SearchError(f"the front end does not divide at {F_LO_PASS / 1e9} GHz")
+                    if not r.fe_ok(a.lo_pass_ghz * 1e9):
+                        raise SearchError(f"the front end does not divide at {a.lo_pass_ghz} GHz")
                     if r.fe_ok(top):
                         out.update(fe_pass_ghz=top / 1e9, fe_fail_ghz=0.0)
                     else:
-                        lo_f, hi_f, _ = bisect_edge(r.fe_ok, F_LO_PASS, top, res_hz)
+                        lo_f, hi_f, _ = bisect_edge(r.fe_ok, a.lo_pass_ghz * 1e9, top, res_hz)
                         out.update(fe_pass_ghz=lo_f / 1e9, fe_fail_ghz=hi_f / 1e9)
                     summary[key] = out
                     for k, v in out.items():
                         print(f"{key}_{k} = {v:.6g}", flush=True)
                     save()
                     continue
-                s = search(r.fe_ok, r.chain_ok, F_LO_PASS, top, res_hz)
+                s = search(r.fe_ok, r.chain_ok, a.lo_pass_ghz * 1e9, top, res_hz)
                 out.update({"pass_ghz": s["pass_f"] / 1e9,
                             "fail_ghz": (s["fail_f"] or 0.0) / 1e9,
                             "margin_pct": margin_pct(s["pass_f"], target),
