@@ -60,7 +60,8 @@ logic-current: deps
 	$(PYTHON) flow/logic_current.py --flow build/flow --out flow/logic_current_tt.csv
 
 # the divider chains' frequency margin: one ngspice run at a time, a longer sweep than CI's
-# (docs/results/div.md, section "Frequency margin by bisection", gives its cost)
+# (the results page "Divider chains: margin, counts, current", section "Frequency margin by
+# bisection", gives its cost)
 div-margin: deps
 	$(PYTHON) benches/blocks/div_margin.py --workdir build/div_margin
 

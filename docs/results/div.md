@@ -8,6 +8,123 @@ commit ece52a7 (cml_div2, cml2cmos, tspc_div2, osc_chain, ref_chain); the bench 
 9392347, which differs from ece52a7 only in the length of the 7.0 GHz chain run (the tt margin
 run was made with ece52a7's bench: the same margin code).
 
+## Frequency margin by bisection (2026-12-21)
+
+**Schematic** (the chain leaves of `analog/` and the two chain levels on the IHP SG13G2
+models, nothing extracted), bench `benches/blocks/div_margin.py` of commit ed10f62 (the runs
+before it on f8f19b1, whose decks and search are the same), outside signoff with the bench's
+own corner headers, one ngspice process at a time:
+
+    python3 benches/blocks/div_margin.py --workdir DIR [--corners C] [--chains CH] [--only high|low]
+
+(`make div-margin` runs every corner and chain into build/div_margin; the runs here were made
+as several invocations into one folder, listed under Cost.)
+
+**What is searched.** A chain fails at an input frequency when any of its ratios is wrong,
+counted as div_tb counts them (its bench_chain: 120 input cycles of start-up, then 640
+counted; every whole output period in the window must hold 32 input cycles at fb and ref, 64
+at clk_ctl, 256 at ref_tick). Each chain runs alone in div_tb's chain deck (its outputs each
+loaded by a kit flop's clock pin, its own supply source, bias from a diode-connected unit NMOS
+fed 50 uA), from div_tb's sources:
+- **osc**: the oscillator chain from the tank stand-in (sinusoid at the vdd common mode behind
+  25 ohm a side) at the corner's tank swing: the I tank's swing at code 0 (the highest
+  free-running frequency) at the amplitude code in use, from the bank bench of the CI run of
+  460a20c (schematic, cap_bank extracted; amplitude codes 30 / 57 / 15): 1.0720 / 1.1302 /
+  0.9969 V peak differential at tt / slow / fast, **0.5360 / 0.5651 / 0.4984 V peak a side**.
+  div_tb's own parts keep 0.45 V.
+- **osc_low**: the same chain at the lowest tank swing in use, the smallest of the 32 codes in
+  the same runs (code 31 at every corner): 0.8880 / 0.8790 / 0.8581 V peak differential,
+  **0.4440 / 0.4395 / 0.4290 V peak a side**.
+- **ref**: the reference chain from the incoming clock's source as the specification gives it
+  (trapezoid around 0.8 V, 250 mV peak a side, 25 ps 20-80 % edges, 50 ohm a side); its swing
+  does not move with the corner. The trapezoid keeps a flat top only below 12.0 GHz, so its
+  range stops at 11.8 GHz (div_tb's clock source now refuses a shorter period).
+
+**The search.** On a 50 MHz grid (the resolution: each edge below is a passing and a failing
+frequency 50 MHz apart, where the table does not say otherwise), bisection, each phase
+bounded to 10 steps by count:
+1. a screen on div_tb's front end (cml_buf, cml_div2, cml2cmos, two tspc_div2 on the same
+   source, 300 input cycles, ratio 2 at each stage after the 120 of start-up), bisected
+   between 7.0 GHz (divides) and the top of the range (13.4 GHz; ref 11.8 GHz);
+2. the whole chain, counted as above, at both ends of the screen's last bracket; when the
+   whole chain disagrees with the screen, the bisection goes on on whole-chain runs alone.
+The frequencies reported are whole-chain counts only; the screen only steers (at tt it failed
+at 10.80 GHz where the whole chain divides; at slow it passed at 8.25 GHz where the reference
+chain fails). Bisection assumes one edge: no whole-chain run contradicted the edges below (a
+fail under a pass).
+Tests: tests/test_div_margin.py (known edges, both directions, the step bound, the screen
+disagreeing either way, bad input).
+
+### High edge
+
+| corner | chain, source | target 1.1 x free_max | whole chain divides at / fails at | ratios at the failing point | margin of the passing point over the target | front-end screen: divides / fails | whole-chain runs | chain current at the passing point |
+|---|---|---|---|---|---|---|---|---|
+| tt | osc, tank stand-in 0.5360 V peak a side (code 0) | 8.1750 GHz | 10.80 / 13.40 GHz (bracket not narrowed: stopped) | 51 / 102 (at 13.40) | at least +32.1 % | 10.75 / 10.80 GHz | 3 | 2.918 mA |
+| slow | osc, tank stand-in 0.5651 V peak a side (code 0) | 7.9022 GHz | 8.35 / 8.40 GHz | 0 / 0 | +5.67 % | 8.35 / 8.40 GHz | 2 | 2.423 mA |
+| slow | osc, tank stand-in 0.4395 V peak a side (lowest, code 31) | 7.9022 GHz | 8.35 / 8.40 GHz | 0 / 0 | +5.67 % | 8.35 / 8.40 GHz | 2 | 2.382 mA |
+| slow | ref, incoming clock 0.25 V peak a side | 7.9022 GHz | 8.20 / 8.25 GHz | 0 / 256 | +3.77 % | 8.25 / 8.30 GHz | 5 | 2.387 mA |
+| fast | osc, tank stand-in 0.4984 V peak a side (code 0) | 8.4310 GHz | 11.95 / 12.00 GHz | 56 / 112 | +41.74 % | 11.95 / 12.00 GHz | 2 | 3.656 mA |
+
+*Target*: div_tb's margin_target_ghz, 1.1 times its free_max_ghz (code 0's free-running
+frequency, 7.4318 / 7.1838 / 7.6645 GHz: the bank bench of the CI runs of 2eda9bd and 460a20c
+give the same). *Margin*: the highest frequency at which the whole chain divides, over the
+target. A ratio of 0 means the output's periods held unequal input-cycle counts. Chain
+current: the chain's supply source, averaged over the counted window.
+
+**Every chain and corner run meets 1.1 times code 0's frequency**, and no block was changed
+(so the divider figures, the phase sampler's case and the osc bench were not re-run): the
+oscillator chain divides to at least 10.80 GHz at tt (+32 %) and to 11.95 GHz at fast (fails
+at 12.00, +41.7 %); at slow,
+the corner in question, the oscillator chain divides to 8.35 GHz (fails at 8.40) at both its
+swings, +5.7 % over the 7.902 GHz target, and the reference chain to 8.20 GHz (fails at 8.25),
++3.8 %. The earlier statement (both chains right at 8.0 GHz, +1.2 %) was a single point; the
+edge is 0.30 to 0.45 GHz above it. The reference chain fails 0.15 GHz below the oscillator
+chain at slow: its input is the incoming clock's 250 mV a side around 0.8 V, not the tank's
+0.44 to 0.57 V around vdd. At slow the swing of the tank stand-in does not move the edge: code
+0's swing (0.5651 V a side) and the lowest in use (0.4395 V) give the same 8.35 / 8.40 GHz.
+
+What fails at the edge (slow, oscillator chain, 8.40 GHz, read from the waves of the failing
+run): cml2cmos's output reaches only -0.01 to 0.98 V (vdd 1.14 V) with a duty cycle of 0.45,
+and the first tspc_div2, clocked by it at 4.2 GHz, begins after some 140 input cycles to miss
+an edge in every third period (periods of 4, 4, 8 input cycles). That is the same pair of
+stages, the converter and the first TSPC cell, that limited the earlier design at slow
+(design-failure note "Divider chains: no margin above the highest code's frequency at the slow
+corner"). The screen of div_tb's range part (110 cycles) passed at 8.40 GHz where the whole
+chain failed, since that edge-missing starts late (design-failure note "Divider bench: the
+front end's range check passed where the whole chain fails"); the range part's span in the
+section "The front end: range, swing, currents, self-oscillation" below is the front end's over 110 cycles, not the chain's.
+
+### Low end
+
+Not run at any corner. The low end (`--only low`: the whole chain at 5.0 GHz, osc at the lowest swing and
+ref, bisected up to 7.0 GHz on a failure) was queued after the high edges and did not fit in
+the time of this work. What is on record below 7.0 GHz is div_tb's margin part: the oscillator
+chain counts right at 6.0 GHz at every corner at 0.45 V a side (section "The phase sampler on
+the chains"), and the front end divides from 4 GHz up (section "The front end: range, swing, currents,
+self-oscillation"; 110 cycles).
+No low-frequency failure was seen, and none was searched for here.
+
+### Cost
+
+User + sys CPU of each invocation (`/usr/bin/time`), one ngspice process at a time on a
+machine shared with other simulations: a front-end screen run about 35 s, a whole-chain run
+3.4 min (oscillator chain) to 4.5 min (reference chain).
+
+| invocation | what it ran | core-minutes |
+|---|---|---|
+| `--corners slow --chains osc --only high --top-ghz 8.4` | 6 screen, 2 whole-chain runs | 11.1 |
+| `--corners slow --chains osc_low --only high` | 9 screen, 2 whole-chain runs | 13.9 |
+| `--corners slow --chains ref --only high` (stopped after its 8.25 and 8.30 GHz whole-chain runs, whose results the next took from the record) | 9 screen, 2 whole-chain runs | about 18 |
+| `--corners slow --chains ref --only high --lo-pass-ghz 8.0 --top-ghz 8.3` | 2 screen, 3 whole-chain runs | 17.5 |
+| `--corners tt --chains osc --only high` (stopped during its bisection above 10.80 GHz) | 9 screen, 3 whole-chain runs | about 17 |
+| `--corners fast --chains osc --only high` | 9 screen, 2 whole-chain runs | 12.4 |
+
+Before these, one invocation with a 110-cycle screen (the range part's) was stopped after its
+first two whole-chain runs at slow; they showed the screen too short (design-failure note
+"Divider bench: the front end's range check passed where the whole chain fails").
+The whole search, every corner and chain with the low end (`make div-margin`), would take
+some 2 to 3 core-hours at these rates: longer than a CI bench should be, hence the make target.
+
 ## On the present design (2026-12-19, commit bbfd212)
 
 The chains hold no bank and no coil: only the margin's target moves with the drawn bank and
@@ -202,6 +319,10 @@ cml2cmos / the first tspc_div2, now 1.495 / 0.586 / 0.201 mA: about 0.35 mA more
 chains' own currents at 7.0 GHz are in the section above.
 
 ## Not done
+- The section "Frequency margin by bisection" has, at 2026-12-21: every chain at slow;
+  the oscillator chain at fast; the oscillator chain at tt bracketed between 10.80 and 13.40
+  GHz only. The reference chain at tt and fast, the lowest swing at tt and fast and the low end at every
+  corner not run. `make div-margin` in the same folder goes on from the recorded runs.
 
 - The lock, bank, quadrature, monitor and model benches were not re-run on these cells here;
   their figures on record are of the earlier chain. The closed loop's operating point with
