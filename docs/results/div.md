@@ -96,13 +96,13 @@ section "The front end: range, swing, currents, self-oscillation" below is the f
 
 ### Low end
 
-Not run at any corner. The low end (`--only low`: the whole chain at 5.0 GHz, osc at the lowest swing and
-ref, bisected up to 7.0 GHz on a failure) was queued after the high edges and did not fit in
-the time of this work. What is on record below 7.0 GHz is div_tb's margin part: the oscillator
-chain counts right at 6.0 GHz at every corner at 0.45 V a side (section "The phase sampler on
-the chains"), and the front end divides from 4 GHz up (section "The front end: range, swing, currents,
-self-oscillation"; 110 cycles).
-No low-frequency failure was seen, and none was searched for here.
+At slow alone: `--corners slow --chains osc_low,ref --only low` (commit ed10f62), the whole
+chain at 5.0 GHz, the bottom of the range swept (below the lowest code's 6.28 GHz there): the
+oscillator chain at the lowest swing (0.4395 V a side) counts 32 / 64, the reference chain
+32 / 256: **no low-frequency failure down to 5.0 GHz at slow**. Not run at tt and fast (the
+slow corner, at 125 C, has the most leakage on the TSPC cells' dynamic nodes); below 5.0 GHz
+not searched. On record besides: div_tb's margin part, the oscillator chain right at 6.0 GHz
+at every corner at 0.45 V a side (section "The phase sampler on the chains").
 
 ### Cost
 
@@ -118,6 +118,7 @@ machine shared with other simulations: a front-end screen run about 35 s, a whol
 | `--corners slow --chains ref --only high --lo-pass-ghz 8.0 --top-ghz 8.3` | 2 screen, 3 whole-chain runs | 17.5 |
 | `--corners tt --chains osc --only high` (stopped during its bisection above 10.80 GHz) | 9 screen, 3 whole-chain runs | about 17 |
 | `--corners fast --chains osc --only high` | 9 screen, 2 whole-chain runs | 12.4 |
+| `--corners slow --chains osc_low,ref --only low` | 2 whole-chain runs at 5.0 GHz | 8.6 |
 
 Before these, one invocation with a 110-cycle screen (the range part's) was stopped after its
 first two whole-chain runs at slow; they showed the screen too short (design-failure note
@@ -321,8 +322,8 @@ chains' own currents at 7.0 GHz are in the section above.
 ## Not done
 - The section "Frequency margin by bisection" has, at 2026-12-21: every chain at slow;
   the oscillator chain at fast; the oscillator chain at tt bracketed between 10.80 and 13.40
-  GHz only. The reference chain at tt and fast, the lowest swing at tt and fast and the low end at every
-  corner not run. `make div-margin` in the same folder goes on from the recorded runs.
+  GHz only; the low end at slow. The reference chain at tt and fast, the lowest swing at tt
+  and fast and the low end at tt and fast not run. `make div-margin` in the same folder goes on from the recorded runs.
 
 - The lock, bank, quadrature, monitor and model benches were not re-run on these cells here;
   their figures on record are of the earlier chain. The closed loop's operating point with
