@@ -14,11 +14,13 @@
 #                (20 fixed seeds, bank codes 0, 16 and 31, docs/results/startup_CORNER.md;
 #                at slow once more with the tanks' other loads, startup_slow_loads.md);
 #                a longer sweep, not part of `make test`
+#   make div-margin  the divider chains' failing input frequency at every corner, by bisection
+#                (benches/blocks/div_margin.py), build/div_margin/margin.json
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables layout pex flow logic-current startup clean deps
+.PHONY: all lock test pytest signoff tables layout pex flow logic-current startup div-margin clean deps
 
 all: lock
 
@@ -73,6 +75,12 @@ startup: pex deps
 	done; \
 	$(PYTHON) benches/startup.py --corner slow --loads --seeds $(STARTUP_SEEDS) --workdir build/startup --out docs/results || rc=1; \
 	exit $$rc
+
+# the divider chains' frequency margin: one ngspice run at a time, a longer sweep than CI's
+# (the results page "Divider chains: margin, counts, current", section "Frequency margin by
+# bisection", gives its cost)
+div-margin: deps
+	$(PYTHON) benches/blocks/div_margin.py --workdir build/div_margin
 
 clean:
 	rm -rf build

@@ -579,6 +579,24 @@ benches/blocks/div_tb.py --corners CORNER --only margin`, docs/results/div.md): 
 still count right at the margin points above and at 6.0 GHz; the taps add 0.116 / 0.149 /
 0.170 mA a chain at the margin point (slow / tt / fast) and 0.165 mA at tt at 7.0 GHz.
 
+Frequency margin (schematic, `python3 benches/blocks/div_margin.py`, 2026-12-21, commits
+f8f19b1 and ed10f62, `make div-margin`; docs/results/div.md, section Frequency margin by
+bisection): the input frequency at which each whole chain stops counting right (fb and ref
+/32, clk_ctl /64, ref_tick /256, over 640 input cycles after 120), by bisection on a 50 MHz
+grid. The oscillator chain runs from the tank stand-in at code 0's swing (0.536 / 0.565 /
+0.498 V peak a side); the reference chain from the incoming clock's source.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| 1.1 x code 0's free-running frequency (the target) | 8.175 GHz | 7.902 GHz | 8.431 GHz |
+| oscillator chain divides to / fails at | at least 10.80 GHz (fails at 13.40; not narrowed) | 8.35 / 8.40 GHz (the same at the lowest swing in use, 0.440 V) | 11.95 / 12.00 GHz |
+| reference chain divides to / fails at | not run | 8.20 / 8.25 GHz | not run |
+| margin over the target, oscillator / reference chain | at least +32.1 % / not run | +5.7 % / +3.8 % | +41.7 % / not run |
+| low end | not run | both chains count right at 5.0 GHz | not run |
+
+At slow the chain fails first in cml2cmos (its output reaches 0.98 V of 1.14 V, duty cycle
+0.45), after which the first tspc_div2 misses an edge in every third period.
+
 ### Phase sampler (benches/blocks/div_tb.py, part phase; docs/results/phase_sampler.md)
 
 The oscillator's phase against the incoming clock for the lock detector, as the 2-bit Gray
