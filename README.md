@@ -5,17 +5,21 @@ iresclk is a 7.0 GHz injection-locked quadrature LC clock generator on the IHP S
 four-lane, 28 Gb/s quarter-rate serial receiver: the I+, I-, Q+ and Q- clock wires that run
 past the four lanes (1.2 mm of TopMetal2 each) are part of the two LC tanks. A 5-bit
 capacitor bank in each tank, calibrated by a bang-bang loop while injection is gated, centres
-the tanks on the incoming 7.0 GHz clock, which is then injected into the I tank; the Q tank
-follows through the quadrature coupling. A monitor reads the quadrature error, and the
+the tanks on the incoming 7.0 GHz clock, which is then injected into the I tank (the base
+mode, at reset); the Q tank follows through the quadrature coupling. In the
+quadrature-injection mode (register bit qinj) the IP splits the incoming clock into I and Q
+with its own passive RC-CR split and injects both tanks. A monitor reads the quadrature error, and the
 control logic (SystemVerilog) sequences bias, amplitude, band search and injection, flags
 lock, loss of lock and loss of reference, and has an SPI register block.
 
 ## Block diagram
 
 ```
- ref_p/n ─┬─AC─► inj_pair ──► I tank ◄── qosc coupling (RC-delayed) ──► Q tank ◄── inj_pair dummy (gated, no current)
-          │       ▲ inj_dac ◄─ inj_code, inj_en       │ tail_dac ◄─ amp_code          each tank: coil + cap_bank (bank_code)
-          │                                          │                                + 2 clk_wire (the lanes' clock wires)
+ ref_p/n ─┬─ ppf_buf I (pins; qinj: ref_ppf I) ─AC─► inj_pair ──► I tank ◄── qosc coupling (RC-delayed) ──► Q tank
+          │                                  ▲ inj_dac ◄─ inj_code, inj_en     │ tail_dac ◄─ amp_code       ▲
+          ├─ ref_ppf (RC-CR) ─ ppf_buf Q (off unless qinj) ─AC─► inj_pair ──────┼─────────────────────────────┘
+          │                                  ▲ inj_dac ◄─ inj_code, inj_en AND qinj (gated in the base mode)
+          │                          each tank: coil + cap_bank (bank_code) + 2 clk_wire (the lanes' clock wires)
           └─ ref_chain: cml_buf ─ cml_div2 ─ cml2cmos ─ tspc_div2 ... ─► ref 218.75 MHz, ref_tick
    I tank ─ osc_chain: cml_buf ─ cml_div2 ─ cml2cmos ─ tspc_div2 ... ─► fb 218.75 MHz, clk_ctl 109.375 MHz
                                   (the Q tank carries the same buffer and divider as a dummy load)
