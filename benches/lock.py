@@ -686,6 +686,7 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
         t_rel = float(t[-1])
         rec.update(t_release_edge_ns=t_edge * 1e9, edges_waited=waited, t_release_ns=t_rel * 1e9,
                    t_enable_aimed_ns=t_en_aim * 1e9, t_logic_load_ns=t_en_aim * 1e9,
+                   logic_load_mean_a=float(np.mean(load_rows)),
                    predicted_error_deg=pred["error_deg"], predicted_lag_deg=pred["lag_deg"])
         log(f"lock: {tag}: {release} clk_ctl edge {rec['t_first_edge_ns']:.3f} ns, released after "
             f"the edge at {t_edge * 1e9:.3f} ns ({waited} waited), at {t_rel * 1e9:.3f} ns; clock "
@@ -1148,7 +1149,6 @@ def main(argv=None) -> int:
     # a flag that fell, or rose before the phase had settled, in any run fails the bench
     false = [f"{tag}: {verdict(x)}" for tag, x in verdicts if x["false_lock"]]
     fl = a["flag"]
-    _, load_rows = loop.read_logic_current()
     summary = dict(corner=c["name"], preset=preset, steps_per_period=args.steps_per_period,
                    gated_pull=lean["gated_pull"], amp_other=lean["amp_other"],
                    false_locks=false,
@@ -1170,7 +1170,7 @@ def main(argv=None) -> int:
                    package=dict(r_bond_ohm=loop.R_BOND, l_bond_nh=loop.L_BOND * 1e9),
                    logic_load=dict(file=loop.LOGIC_CURRENT.relative_to(spice.ROOT).as_posix(),
                                    t0_ns=runs[-1]["t_logic_load_ns"], scale=vdd / loop.LOGIC_VDD,
-                                   mean_ma=float(np.mean(load_rows)) * 1e3 * vdd / loop.LOGIC_VDD),
+                                   mean_ma=runs[-1]["logic_load_mean_a"] * 1e3 * vdd / loop.LOGIC_VDD),
                    core_minutes=cost.core_seconds() / 60, wall_minutes=(time.monotonic() - t_wall) / 60,
                    behavioural=sorted(behavioural),
                    source=spice.netlist_source(spice.netlist_path(workdir)) if not behavioural else

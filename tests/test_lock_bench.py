@@ -564,7 +564,8 @@ def _patch_main(monkeypatch, runs):
 
     def fake_loop(*a, check=None, **k):
         rec = dict(clock_phase_deg=k.get("clock_phase", 0.0), stops=[], predicted_error_deg=140.0,
-                   t_logic_load_ns=T_EN * 1e9, f_free_preset_hz=7.05e9)
+                   t_logic_load_ns=T_EN * 1e9, logic_load_mean_a=2.5e-3,
+                   f_free_preset_hz=7.05e9)
         rec["preset_check"] = check(rec["f_free_preset_hz"])
         return next(it), rec
 
