@@ -124,6 +124,38 @@ clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and th
 Its power (2.6 to 3.3 mW in the runs below) is left out of total_mw: it is the row
 logic_power's.
 
+## The quadrature-injection mode (tt, both presets)
+
+`SIGNOFF_QINJ = 1` runs the bench in the quadrature-injection mode (iresclk specification,
+section Modes; rows lock_time_qinj, lock_flag_time_qinj, power_qinj at tt): the logic's mode
+bit is deposited with the preset codes (lock_preset's PRESET_QINJ, held from the operating
+point on like the codes, so that the mode is in force from time 0 and the Q tank's injection
+pair, enabled by inj_en AND qinj, comes on with injection), its output cell drives the top's
+qinj, and the lean deck ties qinj high, so that its locked phase and gated pull are the mode's.
+Band search and the lock detector run as in the base mode. Runs of
+`signoff sim signoff/iresclk.toml lock --corner tt --at qinj=1 -j 2` and, beside them, the base
+mode with `--at qinj=0`, at 4d17324 (the design with the quadrature split, the ppf_buf pair,
+bias_cgm's composites and the injection pair's gated bias; the logic's load model before
+711aa6a, 2.90 mW), schematic, cap_bank extracted, 2026-12-21:
+
+| mode | preset | band-search / preset code | cycles_to_lock | cycles_to_flag | spur_dbc | total_mw | quadrature error, locked tail (deg, a diagnostic) |
+|---|---|---|---|---|---|---|---|
+| quadrature injection | -1 | 13 / 12 | 2 | 22 | -56.73 | 26.361 | 0.20 |
+| quadrature injection | +1 | 13 / 14 | 4 | 23 | -56.90 | 26.347 | 0.11 |
+| base | -1 | 13 / 12 | 2 | 22 | -57.03 | 22.911 | 10.58 |
+| base | +1 | 13 / 14 | 3 | 23 | -57.41 | 22.900 | 5.96 |
+
+Every row is met in both modes. The mode's power is 3.45 mW above the base mode's: the Q
+buffer and the Q pair's inj_dac on. The base mode's power is 2.66 mW above the CI run of
+460a20c's 20.244 mW: the I pair's ppf_buf (which drives it in both modes). The gated pull at
+tt fell to 0.35 to 0.40 MHz in the base mode (0.82 to 0.85 in the CI run of 460a20c) and is
+0.43 to 0.50 MHz in the mode; the band-search code 13 runs 2.87 MHz above the clock (5.1
+before), still six times the pull or more. The lock bench's own quadrature figure over the
+locked tail (a diagnostic; the row quadrature_error is the quadrature bench's, at half a bank
+step) falls from 6 to 11 degrees to 0.1 to 0.2 at the preset codes a whole step off. Each run
+30.9 to 33.3 core-minutes, 30 comparison cycles after enable, six to eight ngspice processes
+on the machine.
+
 ## The CI run of 460a20c (the rows' figures)
 
 2026-12-21, `/usr/bin/time -v bash .ci/run` in a fresh clone of commit 460a20c (`signoff run
