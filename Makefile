@@ -14,13 +14,16 @@
 #                (20 fixed seeds, bank codes 0, 16 and 31, docs/results/startup_CORNER.md;
 #                at slow once more with the tanks' other loads, startup_slow_loads.md);
 #                a longer sweep, not part of `make test`
+#   make quadrature-sweep  the quadrature error against detuning across the lock range at tt,
+#                both modes (benches/quadrature_sweep.py), docs/results/quadrature_detuning_tt.md
+#                and docs/plots/quadrature_detuning_tt.png
 #   make div-margin  the divider chains' failing input frequency at every corner, by bisection
 #                (benches/blocks/div_margin.py), build/div_margin/margin.json
 PYTHON ?= python3
 export MPLBACKEND = Agg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test pytest signoff tables layout pex flow logic-current startup div-margin clean deps
+.PHONY: all lock test pytest signoff tables layout pex flow logic-current startup div-margin quadrature-sweep clean deps
 
 all: lock
 
@@ -81,6 +84,11 @@ startup: pex deps
 # bisection", gives its cost)
 div-margin: deps
 	$(PYTHON) benches/blocks/div_margin.py --workdir build/div_margin
+
+# the quadrature bench's deck across the lock range in both modes: one ngspice process a job
+quadrature-sweep: pex deps
+	$(PYTHON) benches/quadrature_sweep.py --corner tt --jobs 8 --workdir build/quadrature_sweep \
+	  --out docs/results/quadrature_detuning_tt.md --plot docs/plots/quadrature_detuning_tt.png
 
 clean:
 	rm -rf build

@@ -45,8 +45,8 @@ of WIN of B and of C, and its settled value (settled_value: the geometric tail o
 the largest magnitude over both signs and all four pairs is phase_error_deg.  A run counts as
 locked and settled only when every pair's tail is flat or geometric with a correction of at
 most 0.3 degree, and the I tank's phase against the clock is settled or moves by under 0.1
-degree a window; a run that does not is printed as unsettled with phase_error_deg = 90
-(fails the row), never with a figure from an unsettled run.
+degree a window; a run that does not is printed as unsettled, with no phase_error_deg, and
+the bench exits non-zero (the sample fails its row): no figure from an unsettled run.
 Prints also f_free_ghz, f_next_ghz, step_mhz, lead_error_plus_deg and lead_error_minus_deg
 (how far I leads Q beyond 90 degrees, the mean over the four pairs, at each sign), and the
 lock phases and amplitudes as comments.
@@ -304,8 +304,8 @@ def main(argv=None) -> int:
         ok &= r["settled"]
         worst = max(worst, measure.worst_abs(r["dev"]))
     if not ok:
-        print("# a locked run did not lock or settle: the sample fails its row")
-        worst = 90.0
+        print("# a locked run did not lock or settle: no figure, the sample fails its row")
+        return 1
     print(f"phase_error_deg = {worst:.4f}")
     return 0
 
