@@ -196,7 +196,7 @@ def main(argv=None) -> int:
     if args.jobs < 1:
         raise SweepError(f"--jobs {args.jobs}: at least 1")
     c = dict(spice.CORNERS[args.corner], name=args.corner)
-    root = Path(args.workdir) / args.corner
+    root = Path(args.workdir).resolve() / args.corner
     tasks = [(mode, q, d1, d2) for mode, q in MODES for d1, d2 in pairs(args.detunings_mhz)]
     with ThreadPoolExecutor(args.jobs) as pool:
         done = list(pool.map(lambda t: run_pair(c, root, t[0], t[1], t[2], t[3], None), tasks))
