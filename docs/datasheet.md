@@ -65,6 +65,22 @@ stay frozen.
 
 ## Results by row of the iresclk specification (section Checks)
 
+**The present design's CI run failed.** `/usr/bin/time -v bash .ci/run` in a fresh clone of
+de5c45f (2026-12-21: the quadrature-injection mode built, the injection pair's gated bias,
+bias_cgm's composite core, the monitor bench through the logic's output cells) ended iresclk
+SIGNOFF FAIL after 106 min 11 s and 731.0 core-minutes: the lock bench at slow, preset -1 did
+not lock (the base mode's half injection lock range fell to 76.1 / 58.9 / 94.6 MHz at tt /
+slow / fast, from 90.45 / 75.99 / 106.68, and code 3 runs 68.5 MHz above the clock at slow), the
+model and compare benches' block decks did not settle at slow and fast, so added_jitter and
+model_agreement have no figure there and the model-row fault cannot be caught, and 21 of the
+30 base-mode quadrature samples did not settle (docs/failures/base-mode-lock-range-fell-with-the-split.md).
+The quadrature-injection mode's rows were met in that run: quadrature_error_qinj 1.536 /
+2.015 / 1.261 deg at tt / slow / fast (at most 4; the stretch row's 1.5 missed at tt and slow),
+lock_time_qinj 4 and lock_flag_time_qinj 23 cycles, power_qinj 26.36 mW; the base mode at tt:
+lock 3 / flag 23 cycles, power 22.91 mW. The README's table is that run's. The table and
+sections below are of the CI run of 460a20c, the design before those changes, which ended
+SIGNOFF OPEN; where a section gives the present design's figures it says so.
+
 The sign-off run: 2026-12-21, `/usr/bin/time -v bash .ci/run` in a fresh clone of commit
 460a20c (`signoff run signoff/iresclk.toml`, SIGNOFF OPEN, everything that failed on
 signoff/pending; `signoff run signoff/cap_bank.toml` SIGNOFF PASS; exit 0; 70 minutes 43 s on 8
@@ -808,7 +824,13 @@ be open.
 
 ## Cost of CI
 
-The last CI run, of 460a20c (`/usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores): 70 min
+The last CI run, of de5c45f (`/usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores, SIGNOFF
+FAIL): 106 min 11 s and 731.0 core-minutes, the quadrature-injection mode's two lock runs and
+30 quadrature samples simulated for the first time (docs/results/ci-cost.md, section The last
+CI run): **not met**, and out of reach on this machine with the lock rows as the specification
+defines them (docs/attempts/ci_budget/, pending row ci_budget). The run before it:
+
+The CI run of 460a20c (`/usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores): 70 min
 43 s, 463.3 core-minutes (the spec check 3321 s, the faults 836 s; pytest 802 cases), against a
 budget of at most 200 core-minutes and 35 minutes on 8 cores (aiming at 30, so that a machine
 twice as slow still ends within CI's 120 minutes): **not met**, on a machine that ran about
@@ -872,6 +894,14 @@ what was cut and what is left: docs/results/ci-cost.md.
 
 ## Plots
 
+- `docs/plots/quadrature_detuning_tt.png`: the I-to-Q lead error against the incoming clock's
+  detuning from the free-running frequency, tt, both modes, nominal devices (schematic,
+  cap_bank extracted), from the quadrature bench's deck: `make quadrature-sweep` at 5a7737b,
+  2026-12-21, 34.3 core-minutes (table: docs/results/quadrature_detuning_tt.md). The
+  quadrature-injection mode stays within 0.18 degrees from -75 to +90 MHz; the base mode's
+  locked runs settled only from -45 to 0 MHz (-14.5 to -1.0 degrees), and its runs above the
+  free-running frequency drift against the clock at their end, as the quadrature bench's
+  samples did in the CI run of de5c45f (docs/failures/base-mode-lock-range-fell-with-the-split.md).
 - `docs/plots/lock_tt.png`, `lock_slow.png`, `lock_fast.png`: the closed loop at each corner
   from preset -1 (schematic, cap_bank extracted), drawn with no new simulation from the lock
   runs of the CI run of 460a20c (`python3 benches/lock.py --replot RUN_FOLDER --plot

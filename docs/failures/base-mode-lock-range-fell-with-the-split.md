@@ -1,0 +1,44 @@
+# The base mode's lock range fell when the injection pairs were driven through ppf_buf
+
+**Seen.** In the CI run of de5c45f (`/usr/bin/time -v bash .ci/run` in a fresh clone,
+2026-12-21; schematic, cap_bank extracted) the bank bench's half injection lock range at the
+code in use was 76.1 / 58.9 / 94.6 MHz at tt / slow / fast, against 90.45 / 75.99 / 106.68 MHz in
+the CI run of 460a20c. At slow the lock bench's preset -1 (bank code 3, 68.5 MHz above the
+clock) then did not lock: its phase had not settled after 60 comparison cycles and the flag
+never rose, so lock_time, lock_flag_time, spur and power had no figure there and the run
+failed. The base mode's quadrature samples failed too: in 9 of 10 samples at tt, all 10 at slow
+and 2 of 10 at fast the locked run at half a bank step above the free-running frequency still
+moved against the clock by 0.34 to 0.47 degrees a nanosecond at its end, so the bench's settle
+test refused them (its figure was then the sentinel 90, which the bench no longer prints).
+
+**Cause.** Two changes of the same day weakened the base mode's injection, and their effects
+add up:
+- the injection pair's gated bias at 0.3 vdd, with its gates' short switch grown from 24 to
+  64 um to hold the feed-through: the switch's junctions on the gates take a share of the
+  clock's swing (the bank bench at d81503a: half lock range 82.74 / 71.34 / 98.85 MHz, -8.5 /
+  -6.1 / -7.3 %);
+- the I pair driven through its ppf_buf (a CML buffer with a two-way input) instead of from
+  the pins through its own coupling, with ref_ppf loading the pins in both modes (0.41 V peak
+  differential on them instead of 0.54 V): a further -8 / -17 / -4 % at tt / slow / fast. The
+  split's block bench had given only -4.8 % at slow for the I pair's injected first harmonic
+  with the drains held at vdd (benches/blocks/ppf_tb.py at 857d7b7); the loaded, locked tank
+  and the bank bench's lock range were not run at slow before the merge.
+The quadrature bench's drift is not explained by the lock range alone: its two locked runs
+sit 24 degrees apart against the clock, which Adler's law gives for a half range of about 76
+MHz, whose pull-in (some 2 ns) is long over by the runs' end. bias_cgm's new core, whose
+outputs settle three times slower after an enable, is not the cause either: the bench at tt,
+nominal devices, with a1e033e's bias_cgm in an otherwise unchanged tree drifted the same
+(-0.384 degrees a ns at +half a step, `IRESCLK_CORNER=tt python3 benches/quadrature.py` on
+both, 2026-12-21). Not looked at yet: the peak detectors' hold nodes, which the deck starts at
+PK0 plus DPK (values set for the drive before the ppf_buf), moving through the run. The model
+and compare benches' block decks at fast (the free-running frequency moving 1.43 MHz within
+its window at code 8) and at slow (no settled lock) failed in the same CI run; their cause
+was not looked at.
+
+**Fix.** Not made yet. What would restore the base mode's drive at slow, each to be shown on
+the bank bench's lock range at slow and the lock bench's preset -1 there before a CI run: a
+ppf_buf with more gain at 7 GHz at slow (its tail and loads are set by its output common
+mode, so more current needs lower loads); the base mode's drive taken past the split's load
+on the pins; a higher injection code in use (the logic's reset value of INJ, 32, and every
+bench that uses it). The lesson for the process: a change to the injection path is checked on
+the bank bench's lock range at every corner, not on the drive's first harmonic alone.
