@@ -43,10 +43,11 @@ Blocks, ports and conventions: [docs/blocks.md](docs/blocks.md). Datasheet:
 
 The figures of the last CI run: 2026-12-21, `/usr/bin/time -v bash .ci/run` in a fresh clone of
 commit de5c45f (106 min 11 s on 8 cores, 731.0 core-minutes: over the budget, section
-Commands), `signoff run signoff/iresclk.toml`, which ended **SIGNOFF FAIL**. Not everything
-that failed is on `signoff/pending`: the rows shown as "not measured" (status "open:" as the
-generator prints a row with no figure) had no figure because their bench failed at a corner,
-and they are not on the list: lock_time, lock_flag_time and spur at slow, preset -1 (the loop
+Commands), `signoff run signoff/iresclk.toml`, which ended **SIGNOFF FAIL**: not everything
+that failed was on `signoff/pending`. The rows shown as "not measured" (status "open:" as the
+generator prints a row with no figure) had no figure because their bench failed at a corner;
+they were met in the run before and are regressions, listed on `signoff/pending` since that run
+with their reasons: lock_time, lock_flag_time and spur at slow, preset -1 (the loop
 did not lock: the base mode's injection lock range at slow fell to 58.9 MHz, under the preset
 code's 68.5 MHz offset), added_jitter and model_agreement at slow and fast (their block decks
 did not settle), and with them the fault fault_circuit_model_row; the base mode's quadrature
