@@ -42,3 +42,13 @@ mode, so more current needs lower loads); the base mode's drive taken past the s
 on the pins; a higher injection code in use (the logic's reset value of INJ, 32, and every
 bench that uses it). The lesson for the process: a change to the injection path is checked on
 the bank bench's lock range at every corner, not on the drive's first harmonic alone.
+
+Two trials, neither kept (`signoff sim signoff/iresclk.toml bank --corner slow -j 1` on copies
+of d817e72 with one change each, 2026-12-21; schematic, cap_bank extracted; the half lock range
+at the smallest of codes 1, 5, 9, against 58.90 MHz without the change):
+- ppf_buf's tail from 50 to 70 units with its loads shortened from 3.6 to 2.6 um (the same
+  output common mode): 63.24 MHz (+7.4 %);
+- the bank bench's injection code 40 instead of 32 (the logic's INJ reset value unchanged):
+  66.76 MHz (+13.3 %).
+Neither alone brings the range over the 68.5 MHz that the preset -1 needs at slow with room;
+the two together were not run.
