@@ -85,17 +85,20 @@ def lead_error(dev) -> float:
     return float(np.mean(np.asarray(dev, dtype=float) * np.array([1, -1, 1, -1])))
 
 
-def run_pair(c: dict, root: Path, mode: str, qinj: bool, d1: float, d2: float | None,
-             step_hz: float | None) -> list[dict]:
+# the bank step assumed for the start phase's line (the deck measures the real one; the start
+# phase only shortens the settling)
+STEP_GUESS_HZ = 30e6
+
+
+def run_pair(c: dict, root: Path, mode: str, qinj: bool, d1: float, d2: float | None) -> list[dict]:
     name = c["name"]
     wd = root / f"{mode}_{d1:+.0f}"
     wd.mkdir(parents=True, exist_ok=True)
     header = qosc_tb._header(c, wd)
     netlist = spice.netlist_path(wd)
     psi_tab = (quadrature.PSI_LOCK_QINJ if qinj else quadrature.PSI_LOCK)[name]
-    step_guess = step_hz or 30e6
     d2v = d1 if d2 is None else d2
-    psi = (start_phase(psi_tab, step_guess, d1 * 1e6), start_phase(psi_tab, step_guess, d2v * 1e6))
+    psi = (start_phase(psi_tab, STEP_GUESS_HZ, d1 * 1e6), start_phase(psi_tab, STEP_GUESS_HZ, d2v * 1e6))
     deck = quadrature.deck(c, header, netlist, quadrature.CODE_IN_USE[name],
                            amp=quadrature.AMP_IN_USE[name], psi=psi, pk0=quadrature.PK0[name],
                            dpk=quadrature.DPK[name], qinj=qinj)
@@ -199,7 +202,7 @@ def main(argv=None) -> int:
     root = Path(args.workdir).resolve() / args.corner
     tasks = [(mode, q, d1, d2) for mode, q in MODES for d1, d2 in pairs(args.detunings_mhz)]
     with ThreadPoolExecutor(args.jobs) as pool:
-        done = list(pool.map(lambda t: run_pair(c, root, t[0], t[1], t[2], t[3], None), tasks))
+        done = list(pool.map(lambda t: run_pair(c, root, *t), tasks))
     rows = [r for rs in done for r in rs]
     for r in sorted(rows, key=lambda r: (r["mode"], r["detuning_mhz"])):
         if r["settled"]:
