@@ -30,7 +30,9 @@ chain's divided edge (ref, the bbpfd input) to the oscillator chain's (fb), thei
 crossings of vdd/2, a circular mean over the locked tail (measure.edge_offset), in ps.
 
 A run without figures prints none and exits 1: the phase not settled with 20 cycles to spare
-by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; or a false lock, a flag
+by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; a run stopped once it can
+no longer meet the lock rows (past_limit: the flag still low LIMIT = 30 cycles after enable, or
+the phase not settled by cycle 30 once 50 cycles have run); or a false lock, a flag
 that rises before the phase has settled (before cycles_to_lock) or falls again after rising,
 in any closed-loop run the bench made (a first run made again for its starting error too).
 Diagnostics printed as comment lines: the gated pull (`# gated_pull code N`) at the
@@ -84,7 +86,8 @@ decks take one step rule, STEPS_PER_PERIOD (40) time steps a clock period (trap)
        released after a regular edge instead (64 periods after the one before: regular_edge);
      - the run goes on in steps of CHUNK comparison cycles until the phase has settled and
        held for HOLD cycles and the flag has been up FLAG_HOLD cycles, until the flag falls
-       after rising (a false lock), or N_BOUND cycles after enable.
+       after rising (a false lock), until it can no longer meet the lock rows (past_limit),
+       or N_BOUND cycles after enable.
   3. The starting error is measured against the run's own settled phase; under 90 degrees
      (section Checks asks at least 90) the closed loop runs once more, aimed past the first
      run's miss (retarget: the locked phase corrected by it). Still under 90 is an error. The
@@ -120,6 +123,10 @@ RESET_BANK = 16                    # dlf_bank RESET_CODE: the amplitude loop run
 RESET_INJ = 32                     # inj_code reset value: the injection code in use
 INJ_WAIT = 1                       # clk_ctl edges from the reset's release to injection enable
 N_BOUND = 60                       # comparison cycles after enable at most
+LIMIT = 30                         # the lock rows' bound (section Checks: lock and flag within
+                                   # 30 comparison cycles): a run whose flag is still low after
+                                   # it, or whose phase has not settled by it, has failed and
+                                   # stops there (should_stop) instead of running to N_BOUND
 HOLD = 20                          # cycles the settled phase must hold (section Checks)
 FLAG_HOLD = 8                      # cycles the run goes on after the flag rises, the flag held
                                    # (section Checks)
@@ -545,28 +552,45 @@ def run_state(w: dict, vdd: float) -> dict:
     try:
         t_en = measure.rise_time_of(t, w["v(inj_en)"], vdd / 2)
     except measure.MeasureError:
-        return dict(t_en=None, cycles=0, settled=False, flag_up=False, flag_held=False,
-                    flag_fell=False)
+        return dict(t_en=None, cycles=0, settled=False, settle_cycle=None, flag_up=False,
+                    flag_rose=False, flag_held=False, flag_fell=False)
     n = int(math.floor((t[-1] - t_en) / T_CMP + 1e-9))
-    settled = False
+    settled, settle_cycle = False, None
     if n >= HOLD + 1:
         try:
             phase = measure.phase_per_cycle(t, w["v(i_p)"] - w["v(i_n)"], ref_rises(w), t_en, T_CMP, n)
-            measure.cycles_to_settle(phase, TOL_DEG, HOLD, FINAL)
+            settle_cycle = measure.cycles_to_settle(phase, TOL_DEG, HOLD, FINAL)
             settled = True
         except measure.MeasureError:
             settled = False
     fl = flag_record(t, w["v(lock)"], t_en, T_CMP, vdd / 2)
-    return dict(t_en=t_en, cycles=n, settled=settled, flag_up=bool(w["v(lock)"][-1] > vdd / 2),
+    return dict(t_en=t_en, cycles=n, settled=settled, settle_cycle=settle_cycle,
+                flag_up=bool(w["v(lock)"][-1] > vdd / 2), flag_rose=fl["up"],
                 flag_held=fl["up"] and not fl["fell"] and fl["held"] >= FLAG_HOLD,
                 flag_fell=fl["fell"])
 
 
+def past_limit(state: dict) -> str | None:
+    """Why the run can no longer meet the lock rows (None while it still can): the flag has
+    not risen in LIMIT whole cycles after enable (a rise now comes in cycle LIMIT + 1 or
+    later), or LIMIT + HOLD cycles have run and the phase has not settled by cycle LIMIT."""
+    if state["cycles"] >= LIMIT and not state["flag_rose"]:
+        return f"the lock flag had not risen {state['cycles']} cycles after enable (the rows' bound {LIMIT})"
+    if state["cycles"] >= LIMIT + HOLD and not (state["settled"] and state["settle_cycle"] <= LIMIT):
+        got = (f"settled from cycle {state['settle_cycle']}" if state["settled"]
+               else "not settled")
+        return (f"the phase was {got} {state['cycles']} cycles after enable (the rows' bound "
+                f"{LIMIT}, with {HOLD} cycles held)")
+    return None
+
+
 def should_stop(state: dict) -> bool:
     """Stop at N_BOUND cycles, once the phase has settled (HOLD to spare) with the flag held
-    FLAG_HOLD cycles, or at once when the flag has fallen after rising (a false lock)."""
+    FLAG_HOLD cycles, at once when the flag has fallen after rising (a false lock), or once
+    the run can no longer meet the lock rows (past_limit): such a run has failed, and prints
+    no figure."""
     return (state["cycles"] >= N_BOUND or state["flag_fell"]
-            or (state["settled"] and state["flag_held"]))
+            or (state["settled"] and state["flag_held"]) or past_limit(state) is not None)
 
 
 def ref_rises(w: dict) -> np.ndarray:
@@ -711,6 +735,9 @@ def closed_loop(workdir: Path, tag: str, preset_code: int, amp_code: int, vdd: f
                 t_next = w["time"][-1] + CHUNK * T_CMP
                 continue
             if should_stop(st):
+                why = past_limit(st)
+                if why:
+                    log(f"lock: {tag}: stopped: {why}: the run has failed")
                 break
             t_next = st["t_en"] + (min(st["cycles"] + CHUNK, N_BOUND) + 0.05) * T_CMP
     finally:
@@ -924,10 +951,12 @@ def verdict(a: dict) -> str | None:
                 f"phase had settled (cycle {a['settle_cycle']})")
     if not a["settled_ok"]:
         return (f"the phase did not settle with {HOLD} cycles to spare in {a['cycles']} cycles "
-                f"(bound {N_BOUND}; cycles not locked ones: {a['incoherent_cycles']})")
+                f"(stopped past the rows' bound of {LIMIT}, or at N_BOUND {N_BOUND}; cycles not "
+                f"locked ones: {a['incoherent_cycles']})")
     fl = a["flag"]
     if not fl["up"]:
-        return f"the lock flag did not rise in {a['cycles']} cycles (bound {N_BOUND})"
+        return (f"the lock flag did not rise in {a['cycles']} cycles (stopped past the rows' "
+                f"bound of {LIMIT}, or at N_BOUND {N_BOUND})")
     if a["flag_ok"] and a["osc_ph"]["holds"] is False:
         return (f"the phase sampler's code moved after the flag rose (span "
                 f"{a['osc_ph']['locked_span']} states, {a['osc_ph']['locked_jumps']} jumps of 2): "

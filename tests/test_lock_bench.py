@@ -548,9 +548,32 @@ def test_run_state_and_stop_rule():
     assert st["settled"] and not st["flag_up"] and not lock.should_stop(st)
     st = lock.run_state(_run(19, _settles_at_3, flag_at_cycles=10.5, flag_falls_at=15), VDD)
     assert st["flag_fell"] and lock.should_stop(st)                          # a false lock: stop
-    base = dict(settled=False, flag_up=False, flag_held=False, flag_fell=False)
+    base = dict(settled=False, settle_cycle=None, flag_up=False, flag_rose=False,
+                flag_held=False, flag_fell=False)
     assert lock.should_stop(dict(base, cycles=lock.N_BOUND))
-    assert not lock.should_stop(dict(base, cycles=lock.N_BOUND - 1, flag_up=True))
+    assert not lock.should_stop(dict(base, cycles=lock.LIMIT + lock.HOLD - 1, flag_up=True, flag_rose=True))
+
+
+def test_stop_past_the_rows_bound():
+    # the flag still low after LIMIT whole cycles: it can only rise in cycle LIMIT + 1 or later
+    base = dict(settled=False, settle_cycle=None, flag_up=False, flag_rose=False,
+                flag_held=False, flag_fell=False)
+    assert not lock.should_stop(dict(base, cycles=lock.LIMIT - 1))
+    assert lock.should_stop(dict(base, cycles=lock.LIMIT))
+    assert "flag had not risen" in lock.past_limit(dict(base, cycles=lock.LIMIT))
+    # the flag up, the phase not settled by LIMIT once LIMIT + HOLD cycles have run
+    up = dict(base, flag_up=True, flag_rose=True)
+    assert not lock.should_stop(dict(up, cycles=lock.LIMIT + lock.HOLD - 1))
+    assert lock.should_stop(dict(up, cycles=lock.LIMIT + lock.HOLD))
+    late = dict(up, cycles=lock.LIMIT + lock.HOLD, settled=True, settle_cycle=lock.LIMIT + 1)
+    assert lock.should_stop(late) and "from cycle 31" in lock.past_limit(late)
+    ok = dict(up, cycles=lock.LIMIT + lock.HOLD, settled=True, settle_cycle=lock.LIMIT)
+    assert lock.past_limit(ok) is None
+    # from a real waveform: never settles, flag never rises, stopped at LIMIT
+    st = lock.run_state(_run(lock.LIMIT, _never_settles), VDD)
+    assert st["cycles"] == lock.LIMIT and not st["flag_rose"] and lock.should_stop(st)
+    st = lock.run_state(_run(lock.LIMIT - 1, _never_settles), VDD)
+    assert not lock.should_stop(st)
 
 
 def _patch_main(monkeypatch, runs):
