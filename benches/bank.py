@@ -963,11 +963,14 @@ def free_running(runs: Runs, amp: int, prof: dict) -> tuple[np.ndarray, list[dic
     return freqs, rows
 
 
-def locked_phase(runs: Runs, code: int, amp: int, f_inj: float, prof: dict) -> dict:
+def locked_phase(runs: Runs, code: int, amp: int, f_inj: float, prof: dict,
+                 t_step: float | None = None) -> dict:
     """One lock-range run: injection on from time 0, clock at f_inj; the relaxation of the I
     tank's phase against the clock fitted from prof's t_lock_from. 'locked' is False when the
-    phase does not settle as a locked oscillator's does (poor fit, no decay, too much left)."""
-    w = runs.run(bank=code, amp=amp, inj_en=1, f_ref=f_inj, t_stop=prof["t_lock"], kick=prof["lock_kick"])
+    phase does not settle as a locked oscillator's does (poor fit, no decay, too much left).
+    t_step: the run's step (the lock bench's closed-loop step), the session's own when None."""
+    w = runs.run(bank=code, amp=amp, inj_en=1, f_ref=f_inj, t_stop=prof["t_lock"], kick=prof["lock_kick"],
+                 t_step=t_step)
     t, vi, a = started(w, prof["t_lock_from"], f"lock run at code {code}")
     tc, ph = phase_series(t, vi, f_inj, prof["t_lock_from"])
     fit = fit_relaxation(tc, ph)

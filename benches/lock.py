@@ -38,8 +38,12 @@ in any closed-loop run the bench made (a first run made again for its starting e
 Diagnostics printed as comment lines: the gated pull (`# gated_pull code N`) at the
 band-search code, the next one (the two decisions that end band search) and the preset code.
 
-What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff). Both
-decks take one step rule, STEPS_PER_PERIOD (40) time steps a clock period (trap):
+What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff). The lean
+deck's frequencies take LEAN_STEPS_PER_PERIOD (50) time steps a clock period (trap), the
+project's rule for a frequency; the closed loop takes STEPS_PER_PERIOD (40), and the lean deck
+runs its preset code once more at that step, for the offset between the two (step_offset,
+printed beside the preset check, which takes it into account) and for the locked phase that
+aims the closed loop's start:
   1. On the lean deck of benches/bank.py (the IP's own top level without the blocks past the
      tanks' buffers, one ngspice session; its module text says which blocks are in), the
      incoming clock running from time 0 in every run, as upstream's clock runs through
@@ -161,13 +165,20 @@ KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
                                    # current source (no load on the tank once it is off)
 T_FIRST_STEP = 1e-9                # looks at the run before the first clk_ctl edge
 T_FIRST_MAX = 30e-9                # no clk_ctl edge by then: the chain did not start
-STEPS_PER_PERIOD = 40              # the step rule of both decks, the lean deck's runs and the
-                                   # closed loop: a time step and maximum step of 1/40 of a
-                                   # clock period (trap), whose frequency error (about 0.21 %)
-                                   # is then the same in the band-search pick, the preset check
-                                   # and the closed loop; its convergence against 80 a period
+STEPS_PER_PERIOD = 40              # the closed loop's step: a time step and maximum step of
+                                   # 1/40 of a clock period (trap); its frequencies read some
+                                   # 0.21 % low against a finer step, which the lean deck
+                                   # measures at the preset code (step_offset) and the preset
+                                   # check takes into account; the closed loop's figures
+                                   # (cycles, flag, spur, power) against 80 a period
                                    # (--steps-per-period 80): docs/results/lock.md, section
                                    # The step rule
+LEAN_STEPS_PER_PERIOD = 50         # the lean deck's frequencies (amplitude code, band search,
+                                   # the gated pulls, the preset code): the project's rule of at
+                                   # least 50 steps an oscillator cycle, as the bank bench runs
+                                   # (bank.T_STEP); the lean deck's locked phase at the preset,
+                                   # which aims the closed loop's start, and the preset code's
+                                   # frequency once more run at the closed loop's own step
 SAVES_BASE = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(inj_en)", "v(lock)", "v(clk_ctl)",
               "v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(b4)", "v(bb_early)",
               "v(xana.ip_l4)", "v(xana.in_l4)", "v(xana.qp_l4)", "v(xana.qn_l4)", "v(vddl)",
@@ -239,15 +250,16 @@ def band_search_code(freq_of) -> tuple[int, dict]:
 
 
 def free_frequency(runs, code: int, amp: int, clock_scale: float = 1.0,
-                   clock_phase: float = 0.0) -> float:
+                   clock_phase: float = 0.0, t_step: float | None = None) -> float:
     """Free-running frequency at a bank code on the lean deck: injection gated, the incoming
     clock running from time 0 as it does through calibration (clock_scale 0: held at its
     0.8 V common mode, for the gated pull's reference; clock_phase: its phase at time 0),
     started near its amplitude by the bank bench's kicks (its "bench" profile, the run's
-    length and window too)."""
+    length and window too); t_step: the run's step, the lean deck's own when None."""
     prof = bank.PROFILES["bench"]
     w = runs.run(bank=code, amp=amp, inj_en=0, f_ref=F_REF, t_stop=prof["t_free"],
-                 clock_scale=clock_scale, clock_phase=clock_phase, kick=prof["free_kick"])
+                 clock_scale=clock_scale, clock_phase=clock_phase, kick=prof["free_kick"],
+                 t_step=t_step)
     t, vi, _ = bank.started(w, prof["t_free_from"], f"bank code {code}")
     return bank.window_frequency(t, vi, prof["t_free_from"], min_cycles=bank.FREE_MIN_CYCLES)
 
@@ -281,15 +293,19 @@ def pull_text(pl: dict) -> str:
 
 
 def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None,
-                 amp: int | None = None, t_step: float | None = None) -> dict:
+                 amp: int | None = None, t_step: float | None = None,
+                 loop_step: float | None = None) -> dict:
     """Step 1 on the lean deck: amplitude code, band-search code (the clock running), the
-    gated pull at the band-search code, the next one and the preset code, and the locked
-    phase at the preset."""
+    gated pull at the band-search code, the next one and the preset code, at the lean deck's
+    step t_step; then at the closed loop's step loop_step (t_step when None) the preset
+    code's free-running frequency (its difference from the same code at t_step is the
+    step_offset that the preset check adds) and the locked phase at the preset."""
     lean_dir = Path(workdir) / "lean"
     lean_dir.mkdir(parents=True, exist_ok=True)
     qinj = spice.qinj()
     vref = bank.operating_vref(lean_dir, vdd, qinj)
     runs = bank.Runs(lean_dir, vdd, vref, t_step=t_step, qinj=qinj)
+    loop_step = runs.t_step if loop_step is None else float(loop_step)
     other = None
     try:
         walk = None
@@ -314,11 +330,18 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
                                       free_frequency(runs, c, amp, clock_phase=90.0),
                                       free_frequency(runs, c, amp, clock_phase=180.0))
             log(f"lock: gated pull at code {c}: {pull_text(pull[str(c)])}")
-        lk = bank.locked_phase(runs, preset_code, amp, F_REF, bank.PROFILES["bench"])
+        # the closed loop's step: the preset code's frequency there, and its locked phase
+        f_loop_step = free_frequency(runs, preset_code, amp, t_step=loop_step)
+        step_offset = f_loop_step - freqs[preset_code]
+        log(f"lock: step offset at the preset code {preset_code}: {step_offset / 1e6:+.3f} MHz "
+            f"({f_loop_step / 1e9:.5f} GHz at 1/{1.0 / (F_REF * loop_step):.0f} of a clock period "
+            f"against {freqs[preset_code] / 1e9:.5f} GHz at 1/{1.0 / (F_REF * runs.t_step):.0f})")
+        lk = bank.locked_phase(runs, preset_code, amp, F_REF, bank.PROFILES["bench"],
+                               t_step=loop_step)
         if walk is not None and walk.get("other_code") is not None:
             # the comparator may end the amplitude loop on the neighbouring code: it must lock
             ok = bank.locked_phase(runs, preset_code, walk["other_code"], F_REF,
-                                   bank.PROFILES["bench"])
+                                   bank.PROFILES["bench"], t_step=loop_step)
             other = dict(amp_code=walk["other_code"], locked=bool(ok["locked"]),
                          phase_deg=float(ok["phase_deg"]))
             if not ok["locked"]:
@@ -335,16 +358,21 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
                 free_running_ghz={str(k): v / 1e9 for k, v in sorted(freqs.items())},
                 gated_pull=pull,
                 lean_locked_phase_deg=float(lk["phase_deg"]), lean_locked=bool(lk["locked"]),
-                lean_runs=runs.count, lean_ns=runs.sim_ns, lean_step_s=runs.t_step)
+                lean_runs=runs.count, lean_ns=runs.sim_ns, lean_step_s=runs.t_step,
+                loop_step_s=loop_step, step_offset_hz=float(step_offset))
 
 
-def check_preset(f_free: float, preset: int, code: int, freqs: dict) -> dict:
+def check_preset(f_free: float, preset: int, code: int, freqs: dict,
+                 step_offset: float = 0.0) -> dict:
     """The preset code's free-running frequency in the closed loop's own deck (before the clock
     starts) against the lean deck's codes: it must lie one bank step from the band-search
     code's frequency, on the side the preset names (-1: the next faster code, +1: the next
-    slower one), within half a step of f(code) - preset * step, where step = f(code) -
-    f(code + 1); and on that side of the clock (-1 above it, +1 below). freqs: code -> Hz from
-    the lean deck, holding the band-search code and the next. Raises BenchError otherwise."""
+    slower one), within half a step of f(code) - preset * step + step_offset, where step =
+    f(code) - f(code + 1) and step_offset the lean deck's own difference at the preset code
+    between the closed loop's step and its own (lean_measure); and on that side of the clock
+    (-1 above it, +1 below), judged on the lean deck's frequency at its own step, f_free -
+    step_offset. freqs: code -> Hz from the lean deck, holding the band-search code and the
+    next. Raises BenchError otherwise."""
     if preset not in (-1, 1):
         raise BenchError(f"preset {preset}: the check knows one step either side only")
     if code not in freqs or code + 1 not in freqs:
@@ -353,16 +381,20 @@ def check_preset(f_free: float, preset: int, code: int, freqs: dict) -> dict:
     step = freqs[code] - freqs[code + 1]
     if not step > 0:
         raise BenchError(f"codes {code} and {code + 1} give a step of {step / 1e6:.1f} MHz")
-    want = freqs[code] - preset * step
+    if not math.isfinite(step_offset) or abs(step_offset) > 0.5 * step:
+        raise BenchError(f"a step offset of {step_offset / 1e6:+.2f} MHz between the two decks' "
+                         f"steps is not under half a bank step ({step / 2e6:.1f} MHz)")
+    want = freqs[code] - preset * step + step_offset
     rec = dict(f_free_ghz=f_free / 1e9, expected_ghz=want / 1e9, step_mhz=step / 1e6,
-               off_steps=(f_free - want) / step)
+               step_offset_mhz=step_offset / 1e6, off_steps=(f_free - want) / step)
     if abs(f_free - want) > 0.5 * step:
         raise BenchError(f"the preset code runs free at {f_free / 1e9:.4f} GHz, "
                          f"{rec['off_steps']:+.2f} steps from the {want / 1e9:.4f} GHz of one step "
                          f"{'above' if preset < 0 else 'below'} the band-search code {code}")
-    if (f_free - F_REF) * preset >= 0:
-        raise BenchError(f"the preset code runs free at {f_free / 1e9:.4f} GHz, on the wrong side "
-                         f"of the {F_REF / 1e9:.1f} GHz clock for preset {preset:+d}")
+    if (f_free - step_offset - F_REF) * preset >= 0:
+        raise BenchError(f"the preset code runs free at {f_free / 1e9:.4f} GHz "
+                         f"({(f_free - step_offset) / 1e9:.4f} GHz at the lean deck's step), on "
+                         f"the wrong side of the {F_REF / 1e9:.1f} GHz clock for preset {preset:+d}")
     return rec
 
 
@@ -1094,8 +1126,10 @@ def main(argv=None) -> int:
     ap.add_argument("--run-name", default=None,
                     help="the run named in the plot's title (e.g. \"sign-off run of 2eda9bd\")")
     ap.add_argument("--steps-per-period", type=int, default=STEPS_PER_PERIOD,
-                    help=f"time steps a clock period in both decks (default {STEPS_PER_PERIOD}; "
-                         "a convergence run takes twice that)")
+                    help=f"time steps a clock period in the closed loop (default "
+                         f"{STEPS_PER_PERIOD}; a convergence run takes twice that) and in the "
+                         f"lean deck's closed-loop-step runs; the lean deck's frequencies take "
+                         f"the larger of it and {LEAN_STEPS_PER_PERIOD}")
     args = ap.parse_args(argv)
     if args.replot is not None:
         return replot(Path(args.replot), args.plot, args.run_name)
@@ -1124,6 +1158,7 @@ def main(argv=None) -> int:
         log(f"lock: {args.steps_per_period} steps a clock period is outside 20..400")
         return 2
     h_step = 1.0 / F_REF / args.steps_per_period
+    lean_step = 1.0 / F_REF / max(LEAN_STEPS_PER_PERIOD, args.steps_per_period)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or "build/lock").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     c = spice.corner()
@@ -1131,13 +1166,15 @@ def main(argv=None) -> int:
     behavioural = frozenset(b for b in args.behavioural.split(",") if b)
     t_wall = time.monotonic()
     try:
-        lean = lean_measure(workdir, vdd, preset, args.code, args.amp, t_step=h_step)
+        lean = lean_measure(workdir, vdd, preset, args.code, args.amp, t_step=lean_step,
+                            loop_step=h_step)
         log(f"lock: corner {c['name']}: band-search code {lean['code']}, preset code "
             f"{lean['preset_code']}, amplitude code {lean['amp_code']}; lean-deck locked phase "
             f"{lean['lean_locked_phase_deg']:.1f} deg")
 
         def preset_ok(f_free: float) -> dict:
-            return check_preset(f_free, preset, lean["code"], lean["free_running_hz"])
+            return check_preset(f_free, preset, lean["code"], lean["free_running_hz"],
+                                lean["step_offset_hz"])
 
         made = []
 
@@ -1218,6 +1255,13 @@ def main(argv=None) -> int:
           f"{ph['locked_jumps']} jumps of 2")
     for code, pl in sorted(lean["gated_pull"].items(), key=lambda kv: int(kv[0])):
         print(f"# gated_pull code {code}: {pull_text(pl)}")
+    pc = summary["preset_check"]
+    if pc is not None:
+        print(f"# preset_check: code {lean['preset_code']} runs free at {pc['f_free_ghz']:.5f} GHz "
+              f"in the closed loop's deck, {pc['off_steps']:+.3f} steps from the "
+              f"{pc['expected_ghz']:.5f} GHz expected; step_offset {pc['step_offset_mhz']:+.3f} MHz, "
+              f"the lean deck's preset code at the closed loop's step (1/{args.steps_per_period} "
+              f"of a clock period) against its own (1/{round(1.0 / (F_REF * lean_step))})")
     if false:
         log(f"lock: FAILED: a false lock in {'; '.join(false)}: no figure")
         return 1

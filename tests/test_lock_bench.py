@@ -340,6 +340,26 @@ def test_check_preset_refuses_a_wrong_side_of_the_clock_and_missing_codes():
         lock.check_preset(7.05e9, 2, 12, FREQS)
 
 
+def test_check_preset_takes_the_step_offset_into_account():
+    # the closed loop's step reads 15 MHz low: a preset -1 code at 7.035 GHz there is one step
+    # above code 12 (7.050 GHz at the lean deck's step)
+    rec = lock.check_preset(7.035e9, -1, 12, FREQS, step_offset=-15e6)
+    assert rec["off_steps"] == pytest.approx(0.0) and rec["step_offset_mhz"] == pytest.approx(-15.0)
+    with pytest.raises(lock.BenchError):          # the same frequency without the offset
+        lock.check_preset(7.035e9 - 16e6, -1, 12, FREQS)
+    # preset +1: 6.975 GHz at the closed loop's step is 6.990 GHz at the lean deck's, one step
+    # below code 12 and below the clock
+    assert lock.check_preset(6.975e9, 1, 12, FREQS, step_offset=-15e6)["off_steps"] == pytest.approx(0.0)
+    # the side of the clock is judged at the lean deck's step: 6.995 GHz there is below it
+    assert lock.check_preset(6.995e9 - 10e6, 1, 12, {12: 7.025e9, 13: 6.995e9},
+                             step_offset=-10e6)["off_steps"] == pytest.approx(0.0)
+    with pytest.raises(lock.BenchError):          # 7.004 GHz at the lean deck's step: above it
+        lock.check_preset(7.004e9 - 10e6, 1, 12, {12: 7.018e9, 13: 7.004e9}, step_offset=-10e6)
+    for bad in (float("nan"), 16e6, -40e6):       # not a number, or half a step or more
+        with pytest.raises(lock.BenchError):
+            lock.check_preset(7.050e9, -1, 12, FREQS, step_offset=bad)
+
+
 # --- spur and power -----------------------------------------------------------------------------
 
 def _am(t, m_lo, m_hi, f_c=F, f_m=1 / T_CMP):
@@ -579,7 +599,7 @@ def test_stop_past_the_rows_bound():
 def _patch_main(monkeypatch, runs):
     lean = dict(amp_code=28, amp_walk=None, amp_other=None, code=12, preset_code=11,
                 free_running_ghz={}, free_running_hz=dict(FREQS), lean_locked_phase_deg=20.0,
-                lean_locked=True, lean_runs=0, lean_ns=0.0,
+                lean_locked=True, lean_runs=0, lean_ns=0.0, step_offset_hz=-5e6,
                 gated_pull={"11": lock.gated_pull(7.05e9, 7.0501e9, 7.0499e9, 7.0499e9),
                             "12": lock.gated_pull(7.02e9, 7.0201e9, 7.0199e9, 7.0199e9)})
     monkeypatch.setattr(lock, "lean_measure", lambda *a, **k: lean)
