@@ -244,13 +244,24 @@ code 14); each run 31.7 core-minutes, against 30.2 to 31.1 in the CI run of 0068
 
 ## The step rule
 
-Both decks of the bench, the lean deck's runs and the closed loop, take one time step and
-maximum step: 1/40 of a clock period (3.571 ps, trap; STEPS_PER_PERIOD). Before, the lean deck
-stepped at 1/50 and the closed loop at 1/40, so the trapezoidal rule's frequency error (the
-simulated oscillator's frequency falls by about (2 pi / N)^2 / 12: 0.13 % at 50, 0.21 % at 40)
-differed between the band-search pick and the closed loop by some 0.08 %, 5.6 MHz, a fifth of
-a bank step, which the preset check saw (0.26 steps). With one rule the error is common to
-the band-search pick, the preset check and the closed loop.
+The lean deck's frequencies (the amplitude code's runs, band search, the gated pulls, the
+preset code) step at 1/50 of a clock period (2.857 ps, trap; LEAN_STEPS_PER_PERIOD), the
+project's rule of at least 50 steps an oscillator cycle for a frequency, as the bank bench
+steps; the closed loop at 1/40 (3.571 ps; STEPS_PER_PERIOD), whose figures (cycles, flag,
+spur, power) the convergence runs below show unchanged at half its step. The trapezoidal
+rule's frequency error (the simulated oscillator's frequency falls by about (2 pi / N)^2 / 12:
+0.13 % at 50, 0.21 % at 40) so differs between the two decks by some 0.08 %: the lean deck runs
+the preset code once more at the closed loop's step, and the difference (step_offset) is
+added to the preset check's expected frequency and printed beside it (`# preset_check` line).
+The lean deck's locked phase at the preset, which aims the closed loop's starting error, is
+run at the closed loop's step too. In the run `signoff sim signoff/iresclk.toml lock --corner
+tt --at preset=-1 -j 1` at 5fdc575 (the lean deck at 1/50; schematic, cap_bank
+extracted): step_offset -5.24 MHz at code 12 (7.03514 GHz at 1/40 against 7.04039 at 1/50),
+the preset check +0.236 steps off, cycles_to_lock 2, cycles_to_flag 22, spur -55.97 dBc,
+total_mw 22.913, 25.7 core-minutes. (From the runs of 0068089 to 7170ab6 both decks stepped at
+1/40, so that the error was common to the band-search pick, the preset check and the closed
+loop, but band search's pick then followed a frequency 0.21 % low: at slow it picked code 4
+where at 1/50 it picks code 5.)
 
 Convergence, tt, both presets: the bench at 80 steps a clock period in both decks (`IRESCLK_CORNER=tt
 python3 benches/lock.py --preset P --steps-per-period 80 --workdir FOLDER` at 0c9d523, the
