@@ -158,7 +158,7 @@ XRBB vbg vbb vss rhigh w=0.5u l=12.28u b=0
 XMBN vbb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCBG vbg vss cap_cmim w=14u l=14u
 * while injection is off: the gates shorted together, the tail held at the gates' bias
-XMSH g_p enb g_n vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.24p as=12.16p pd=73.71u ps=72.11u
+XMSH g_p enb g_n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XMTC tail enb vbg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * estimated wiring parasitics (not extracted)
 Cw_op out_p vss 3f

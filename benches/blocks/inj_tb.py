@@ -59,25 +59,52 @@ def first_harmonic(t, i, f: float, n_cycles: int) -> complex:
     return complex(2 * np.trapezoid(vs * e, ts) / (ts[-1] - ts[0]))
 
 
-def current_deck(c: dict, header: Path, netlist: Path, code: int, en: int, wave: str) -> str:
+DRIVES = ("buffer", "pins")
+
+
+def drive_lines(ports: dict, drive: str, en: int) -> list[str]:
+    """The pair's clock inputs inj_p/inj_n.  drive "buffer": as analog/iresclk_top.spice has
+    it in the base mode: ref_ppf and the reference chain's input cml_buf on the pins, the I
+    pair's ppf_buf on the pins' clock (its alt side) with its off lines at the levels of the
+    top's nand2 for this en (in_off high; alt_off = NAND(en, qinjb) = not en: the buffer off,
+    both sides, while en is low), the Q buffer off; "pins": the pins' clock directly (the
+    design before the split)."""
+    if drive == "pins":
+        return ["* the pair on the pins directly", "Vrp inj_p ref_p 0", "Vrn inj_n ref_n 0"]
+    if drive != "buffer":
+        raise ValueError(f"unknown drive {drive!r}; one of {DRIVES}")
+    qosc_tb.require(ports, ("ref_ppf", "ppf_buf", "cml_buf"))
+    return ["* the top's base mode: split and chain buffer on the pins, the I buffer on the",
+            "* pins' clock, its off lines as the top's nand2 give them for en",
+            "Xrb ref_p ref_n rb_p rb_n ib_cml vdd 0 cml_buf",
+            "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
+            "Vinoff in_off 0 {vdd}", f"Valtoff alt_off 0 {{{1 - en}*vdd}}",
+            "Xpbi ppi_p ppi_n ref_p ref_n inj_p inj_n in_off alt_off ib_cml vdd 0 ppf_buf",
+            "Xpbq ppq_p ppq_n 0 0 injq_p injq_n in_off vdd ib_cml vdd 0 ppf_buf"]
+
+
+def current_deck(c: dict, header: Path, netlist: Path, code: int, en: int, wave: str,
+                 drive: str = "buffer") -> str:
     ports = qosc_tb.subckt_ports(Path(netlist).read_text())
     qosc_tb.require(ports, ("bias_cgm", "inj_pair", "inj_dac"))
     step = 1 / F / 100
-    lines = [f"* inj_tb current: corner {c['name']}, code {code}, en {en}",
+    lines = [f"* inj_tb current: corner {c['name']}, code {code}, en {en}, drive {drive}",
              f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
              qosc_tb.bias_line(ports),
              f"Vinjen inj_en 0 {{{en}*vdd}}",
              qosc_tb.clock_sources(per=f"{1 / F:.6e}", swing="0.25"),
+             *drive_lines(ports, drive, en),
              *qosc_tb.code_lines("g", qosc_tb.bits(code, 6)),
              "Vdp dp 0 {vdd}", "Vdn dn 0 {vdd}",
-             "Xinj ref_p ref_n dp dn inj_tail inj_en vdd 0 inj_pair",
+             "Xinj inj_p inj_n dp dn inj_tail inj_en vdd 0 inj_pair",
              "Xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd 0 inj_dac",
              ".options method=trap",
              f".tran {step:.4e} {T_RUN:.4e} 0 {step:.4e}",
-             ".control", "save i(vdp) i(vdn) v(inj_tail)", "run",
+             ".control", "save i(vdp) i(vdn) v(inj_tail) v(xinj.g_p) v(xinj.g_n)", "run",
              "let ip = -i(vdp)", "let in = -i(vdn)", "let vt = v(inj_tail)",
+             "let vg = v(xinj.g_p) - v(xinj.g_n)",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             f"wrdata {wave} ip in vt", ".endc", ".end"]
+             f"wrdata {wave} ip in vt vg", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -123,27 +150,32 @@ def load_deck(c: dict, header: Path, netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_corner(name: str) -> list[str]:
+def run_corner(name: str, drive: str = "buffer", load: bool = True) -> list[str]:
     c, wd, header, netlist = qosc_tb.design_setup(name, "inj_tb")
-    out = [f"# corner {name} ({spice.netlist_source(netlist)}; vdd {c['vdd']} V, {c['temp']} C)"]
+    out = [f"# corner {name} ({spice.netlist_source(netlist)}; vdd {c['vdd']} V, {c['temp']} C;"
+           f" the pair's clock {'through its ppf_buf' if drive == 'buffer' else 'from the pins'})"]
     res = {}
     for code, en in CASES:
         tag = f"c{code}_en{en}"
         wave = f"{tag}.txt"
-        spice.run(current_deck(c, header, netlist, code, en, wave), wd, name=tag)
-        w = measure.read_wrdata(wd / wave, ["ip", "in", "vt"])
+        spice.run(current_deck(c, header, netlist, code, en, wave, drive), wd, name=tag)
+        w = measure.read_wrdata(wd / wave, ["ip", "in", "vt", "vg"])
         t = w["time"]
         sel = t >= T_RUN - N_FIT / F
         h = first_harmonic(t, w["ip"] - w["in"], F, N_FIT)
-        res[tag] = dict(idc=float(np.mean((w["ip"] + w["in"])[sel])), h1=abs(h),
+        g = first_harmonic(t, w["vg"], F, N_FIT)
+        res[tag] = dict(idc=float(np.mean((w["ip"] + w["in"])[sel])), h1=abs(h), g1=abs(g),
                         vt_min=float(w["vt"][sel].min()), vt_mean=float(w["vt"][sel].mean()))
     for code, en in CASES:
         r = res[f"c{code}_en{en}"]
         s = f"{name}_c{code}" + ("" if en else "_off")
         out += [f"dac_{s}_ma = {r['idc'] * 1e3:.4f}", f"inj_h1_{s}_ma = {r['h1'] * 1e3:.4f}",
+                f"gate_h1_{s}_v = {r['g1']:.4f}",
                 f"tail_min_{s}_v = {r['vt_min']:.4f}", f"tail_mean_{s}_v = {r['vt_mean']:.4f}"]
     off = res["c32_en0"]["h1"] / res["c32_en1"]["h1"] * 100
     out.append(f"residual_{name}_pct_of_c32 = {off:.3f}")
+    if not load:
+        return out
     o = spice.run(load_deck(c, header, netlist), wd, name="load")
     figs = spice.figures(o)
     for n, label in (("i", "itank"), ("q", "qtank"), ("pa", "pair"), ("pd", "dummy")):
@@ -155,9 +187,14 @@ def run_corner(name: str) -> list[str]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", nargs="+", default=["tt", "slow", "fast"], choices=sorted(spice.CORNERS))
+    ap.add_argument("--drive", default="buffer", choices=DRIVES,
+                    help="the pair's clock: through its ppf_buf as the top has it (default), or "
+                         "from the pins directly (the design before the split)")
+    ap.add_argument("--no-load", action="store_true", help="skip the AC load run")
+    ap.add_argument("-j", type=int, default=2, help="corners at once (one ngspice each)")
     args = ap.parse_args(argv)
-    with ThreadPoolExecutor(2) as pool:
-        for lines in pool.map(run_corner, args.corner):
+    with ThreadPoolExecutor(max(1, args.j)) as pool:
+        for lines in pool.map(lambda n: run_corner(n, args.drive, not args.no_load), args.corner):
             print("\n".join(lines))
     return 0
 
