@@ -108,6 +108,101 @@ def current_deck(c: dict, header: Path, netlist: Path, code: int, en: int, wave:
     return "\n".join(lines) + "\n"
 
 
+T_ON = 1e-9          # turn-on run: inj_en rises here (50 ps edge)
+T_TURNON = 11e-9     # and the run ends here: two comparison cycles (4.57 ns) after it
+N_FINAL = 14         # the final value: the first harmonic over the last 14 cycles
+TOLS = (0.05, 0.01)
+
+
+def turnon_deck(c: dict, header: Path, netlist: Path, code: int, wave: str) -> str:
+    """The base mode's turn-on: the path of drive "buffer" with inj_en a step at T_ON, the
+    buffer's off lines from the top's kit nand2 (in_off = NAND(inj_en, qinj), qinj low;
+    alt_off = NAND(inj_en, qinjb)), the pair's en and inj_dac's en on inj_en."""
+    ports = qosc_tb.subckt_ports(Path(netlist).read_text())
+    qosc_tb.require(ports, ("bias_cgm", "inj_pair", "inj_dac", "ref_ppf", "ppf_buf", "cml_buf"))
+    step = 1 / F / 100
+    lines = [f"* inj_tb turn-on: corner {c['name']}, code {code}",
+             f".include {header}", f".include {spice.STDCELL_SPICE}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", qosc_tb.bias_line(ports),
+             f"Vinjen inj_en 0 pwl(0 0 {T_ON:.4e} 0 {T_ON + 50e-12:.4e} {{vdd}})",
+             "Vqinj qinj 0 0", "Vqinjb qinjb 0 {vdd}",
+             "xnoffi in_off inj_en qinj vdd 0 sg13g2_nand2_1",
+             "xnoffa alt_off inj_en qinjb vdd 0 sg13g2_nand2_1",
+             qosc_tb.clock_sources(per=f"{1 / F:.6e}", swing="0.25"),
+             "Xrb ref_p ref_n rb_p rb_n ib_cml vdd 0 cml_buf",
+             "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
+             "* each buffer's supply through its own meter",
+             "Vmbi vdd vddbi 0", "Vmbq vdd vddbq 0",
+             "Xpbi ppi_p ppi_n ref_p ref_n inj_p inj_n in_off alt_off ib_cml vddbi 0 ppf_buf",
+             "Xpbq ppq_p ppq_n 0 0 injq_p injq_n in_off vddbq ib_cml vddbq 0 ppf_buf",
+             *qosc_tb.code_lines("g", qosc_tb.bits(code, 6)),
+             "Vdp dp 0 {vdd}", "Vdn dn 0 {vdd}",
+             "Xinj inj_p inj_n dp dn inj_tail inj_en vdd 0 inj_pair",
+             "Xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd 0 inj_dac",
+             ".options method=trap",
+             f".tran {step:.4e} {T_TURNON:.4e} 0 {step:.4e}",
+             ".control", "save i(vdp) i(vdn) v(inj_p) v(inj_n) i(vmbi) i(vmbq)", "run",
+             "let id = i(vdn) - i(vdp)", "let vo = v(inj_p) - v(inj_n)",
+             "let ibi = i(vmbi)", "let ibq = i(vmbq)",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             f"wrdata {wave} id vo ibi ibq", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_time(t, x, f: float, t_on: float, n_final: int = N_FINAL, tol: float = 0.05) -> float:
+    """Time after t_on at which the first harmonic of x at f, taken over each whole cycle
+    from t_on on, comes and stays within tol (relative, as a complex number: amplitude and
+    phase) of its final value over the last n_final cycles.  Raises MeasureError when it never
+    settles before the final window or the record is short."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    final = first_harmonic(t, x, f, n_final)
+    if abs(final) == 0:
+        raise measure.MeasureError("the final first harmonic is zero")
+    n = int(math.floor((t[-1] - t_on) * f + 1e-9)) - n_final
+    if n < 1:
+        raise measure.MeasureError("the record after t_on is shorter than the final window")
+    if np.sum(t >= t_on) < 20 * (n + n_final):
+        raise measure.MeasureError("fewer than 20 samples a cycle")
+    ok = []
+    for k in range(n):
+        # each whole cycle on a fine grid of its own (the simulator's points interpolated)
+        ts = np.linspace(t_on + k / f, t_on + (k + 1) / f, 201)
+        xs = np.interp(ts, t, x)
+        h = complex(2 * np.trapezoid(xs * np.exp(-2j * math.pi * f * ts), ts) * f)
+        ok.append(abs(h - final) <= tol * abs(final))
+    if not ok[-1]:
+        raise measure.MeasureError(f"not within {tol:.0%} of the final value before the final window")
+    k = len(ok)
+    while k > 0 and ok[k - 1]:
+        k -= 1
+    return k / f
+
+
+def run_turnon(name: str, code: int = 32) -> list[str]:
+    c, wd, header, netlist = qosc_tb.design_setup(name, "inj_tb")
+    tag = f"turnon_c{code}"
+    spice.run(turnon_deck(c, header, netlist, code, f"{tag}.txt"), wd, name=tag)
+    w = measure.read_wrdata(wd / f"{tag}.txt", ["id", "vo", "ibi", "ibq"])
+    t = w["time"]
+    out = [f"# corner {name} turn-on ({spice.netlist_source(netlist)}): inj_en rises at "
+           f"{T_ON * 1e9:.1f} ns, code {code}, the pair's clock through its ppf_buf"]
+    # the buffers' supply currents: off over the cycles before T_ON (from 0.3 ns), on over
+    # the final window
+    off = (t >= 0.3e-9) & (t <= T_ON)
+    on = t >= t[-1] - N_FINAL / F
+    if off.sum() < 20 or on.sum() < 20:
+        raise measure.MeasureError("too few samples for the buffers' currents")
+    for n in ("ibi", "ibq"):
+        out.append(f"{n}_off_{name}_ma = {float(np.mean(w[n][off])) * 1e3:.4f}")
+        out.append(f"{n}_on_{name}_ma = {float(np.mean(w[n][on])) * 1e3:.4f}")
+    for tol in TOLS:
+        pct = int(round(tol * 100))
+        out.append(f"turnon_buf_{name}_{pct}pct_ns = {settle_time(w['time'], w['vo'], F, T_ON, tol=tol) * 1e9:.3f}")
+        out.append(f"turnon_inj_{name}_{pct}pct_ns = {settle_time(w['time'], w['id'], F, T_ON, tol=tol) * 1e9:.3f}")
+    return out
+
+
 def load_deck(c: dict, header: Path, netlist: Path) -> str:
     """AC: both tanks' loads (no qosc), and the pair and dummy alone, each driven
     differentially: the tanks by 1 A of AC current (+0.5 A into p, -0.5 A into n), the pair
@@ -191,10 +286,13 @@ def main(argv=None) -> int:
                     help="the pair's clock: through its ppf_buf as the top has it (default), or "
                          "from the pins directly (the design before the split)")
     ap.add_argument("--no-load", action="store_true", help="skip the AC load run")
+    ap.add_argument("--turnon", action="store_true",
+                    help="only the base mode's turn-on after inj_en rises (through the buffer)")
     ap.add_argument("-j", type=int, default=2, help="corners at once (one ngspice each)")
     args = ap.parse_args(argv)
+    job = (run_turnon if args.turnon else lambda n: run_corner(n, args.drive, not args.no_load))
     with ThreadPoolExecutor(max(1, args.j)) as pool:
-        for lines in pool.map(lambda n: run_corner(n, args.drive, not args.no_load), args.corner):
+        for lines in pool.map(job, args.corner):
             print("\n".join(lines))
     return 0
 
