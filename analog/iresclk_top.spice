@@ -133,10 +133,8 @@ xwqn q_n qn_l1 qn_l2 qn_l3 qn_l4 vss clk_wire
 * quadrature bench's mode runs show Q lagging I by 90 degrees within a fraction of a degree.
 xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n vss ref_ppf
 xqinv qinjb qinj vddd vss sg13g2_inv_1
-xnoffi in_off inj_en qinj vddd vss sg13g2_nand2_1
-xnoffa alt_off inj_en qinjb vddd vss sg13g2_nand2_1
-xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n in_off alt_off ib_cml vdd vss ppf_buf
-xpbq ppq_p ppq_n vss vss injq_p injq_n in_off vdd ib_cml vdd vss ppf_buf
+xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n qinjb qinj inj_en ib_cml vdd vss ppf_buf
+xpbq ppq_p ppq_n vss vss injq_p injq_n qinjb vdd qen ib_cml vdd vss ppf_buf
 xinj inji_p inji_n i_p i_n inj_tail inj_en vdd vss inj_pair
 xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd vss inj_dac
 xqand qen inj_en qinj vddd vss sg13g2_and2_1

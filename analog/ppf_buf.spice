@@ -57,7 +57,7 @@
 *     draw none); the PMOS's source is vb and its bulk vdd.
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on gates and vb, 3 fF on tail, 5 fF on outputs.
-.subckt ppf_buf in_p in_n alt_p alt_n out_p out_n in_off alt_off ibias vdd vss
+.subckt ppf_buf in_p in_n alt_p alt_n out_p out_n in_off alt_off en ibias vdd vss
 * gate bias
 XR1 vdd vb vss rhigh w=0.5u l=2u b=0
 XR2 vb vss vss rhigh w=0.5u l=14u b=0
@@ -84,7 +84,13 @@ XMA2 out_p ga_n tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.24p pd=2
 * loads and tail
 XRL_p vdd out_p vss rppd w=2u l=3.6u b=0
 XRL_n vdd out_n vss rppd w=2u l=3.6u b=0
-XMT tail ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=50 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMT td ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=50 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* tail switch: closed while en is high, its gate driven by two inverters from en
+XMTS tail ten td vss sg13_lv_nmos w=96u l=0.13u ng=48 ad=18.24p as=18.84p pd=114.24u ps=118.84u
+XIep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XItp ten enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XItn ten enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * estimated wiring parasitics (not extracted)
 Cw_gbp gb_p vss 2f
 Cw_gbn gb_n vss 2f
@@ -93,6 +99,9 @@ Cw_gan ga_n vss 2f
 Cw_vbb vbb vss 2f
 Cw_vba vba vss 2f
 Cw_tail tail vss 3f
+Cw_td td vss 3f
+Cw_ten ten vss 3f
+Cw_enb enb vss 2f
 Cw_vb vb vss 2f
 Cw_op out_p vss 5f
 Cw_on out_n vss 5f

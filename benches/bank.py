@@ -310,7 +310,7 @@ def clock_alters(f: float, scale: float = 1.0, phase_deg: float = 0.0) -> list[s
             for side in ("p", "n") for suffix, args in clock_sines(f, side, scale, phase_deg)]
 
 
-STD_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1", "sg13g2_and2_1", "sg13g2_nand2_1")
+STD_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1", "sg13g2_and2_1")
 
 
 def kit_cells(workdir: Path, names=STD_CELLS) -> Path:

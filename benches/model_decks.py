@@ -199,16 +199,14 @@ def osc_lines(workdir: Path, *, bank_code: int, amp_code: int, inj_code: int, in
     inst.append(instance(text, "xppf", "ref_ppf", dict(in_p="ref_p", in_n="ref_n", i_p="ppi_p",
                                                       i_n="ppi_n", q_p="ppq_p", q_n="ppq_n",
                                                       vss="0")))
-    # base mode: the I buffer on the pins' clock (alt side) while inj_en is high and off (both
-    # sides) while it is low, as the top's nand2 set its off lines (inj_en is static here); the
-    # Q buffer off
+    # base mode: the I buffer on the pins' clock (alt side), its tail switch on inj_en (as the
+    # top's); the Q buffer off, its tail switch on qen (low in the base mode)
     inst.append(instance(text, "xpbi", "ppf_buf", dict(
         in_p="ppi_p", in_n="ppi_n", alt_p="ref_p", alt_n="ref_n", out_p="inji_p",
-        out_n="inji_n", in_off="vdd", alt_off="0" if inj_en else "vdd", ibias="ib_cml",
-        vdd="vdd", vss="0")))
+        out_n="inji_n", in_off="vdd", alt_off="0", en=en, ibias="ib_cml", vdd="vdd", vss="0")))
     inst.append(instance(text, "xpbq", "ppf_buf", dict(
         in_p="ppq_p", in_n="ppq_n", alt_p="0", alt_n="0", out_p="injq_p", out_n="injq_n",
-        in_off="vdd", alt_off="vdd", ibias="ib_cml", vdd="vdd", vss="0")))
+        in_off="vdd", alt_off="vdd", en="0", ibias="ib_cml", vdd="vdd", vss="0")))
     inj = dict(ref_p="inji_p", ref_n="inji_n", out_p="i_p", out_n="i_n", tail="inj_tail",
                en=en, vdd="vdd", vss="0")
     inst.append(instance(text, "xinj", "inj_pair", inj))

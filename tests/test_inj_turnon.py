@@ -57,3 +57,15 @@ def test_never_settles_or_short_record_fails():
     t, _ = wave(1e-9)
     with pytest.raises(measure.MeasureError):
         inj_tb.settle_time(t, np.zeros(t.size), F, 1e-9)
+
+
+def test_mean_settles_known_and_bad_harmonic_refused():
+    t = np.arange(0, 11e-9, 1 / F / 100)
+    tau = 0.5e-9
+    x = np.where(t < 1e-9, 0.0, 2e-3 * (1 - np.exp(-(t - 1e-9) / tau))) + 1e-4 * np.sin(2 * math.pi * F * t)
+    s = inj_tb.settle_time(t, x, F, 1e-9, tol=0.05, harmonic=0)
+    assert s == pytest.approx(3 * tau, abs=1.5 / F)
+    with pytest.raises(ValueError):
+        inj_tb.settle_time(t, x, F, 1e-9, harmonic=2)
+    with pytest.raises(measure.MeasureError):
+        inj_tb.settle_time(t, np.zeros(t.size), F, 1e-9, harmonic=0)

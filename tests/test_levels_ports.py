@@ -25,7 +25,7 @@ def _ports():
             if len(tok) >= 2 and tok[0].lower() == ".subckt":
                 out[tok[1].lower()] = len([t for t in tok[2:] if "=" not in t])
     out.update({"sg13g2_inv_1": 4, "sg13g2_tiehi": 3, "sg13g2_dfrbpq_1": 6, "sg13g2_nor2b_1": 5,
-                "sg13g2_and2_1": 5, "sg13g2_tielo": 3, "sg13g2_nand2_1": 5})
+                "sg13g2_and2_1": 5, "sg13g2_tielo": 3})
     return out
 
 

@@ -65,22 +65,20 @@ DRIVES = ("buffer", "pins")
 def drive_lines(ports: dict, drive: str, en: int) -> list[str]:
     """The pair's clock inputs inj_p/inj_n.  drive "buffer": as analog/iresclk_top.spice has
     it in the base mode: ref_ppf and the reference chain's input cml_buf on the pins, the I
-    pair's ppf_buf on the pins' clock (its alt side) with its off lines at the levels of the
-    top's nand2 for this en (in_off high; alt_off = NAND(en, qinjb) = not en: the buffer off,
-    both sides, while en is low), the Q buffer off; "pins": the pins' clock directly (the
-    design before the split)."""
+    pair's ppf_buf on the pins' clock (its alt side, in_off high, alt_off low) with its tail
+    switch on inj_en (off while en is low), the Q buffer off (both sides, its tail switch on
+    qen, low); "pins": the pins' clock directly (the design before the split)."""
     if drive == "pins":
         return ["* the pair on the pins directly", "Vrp inj_p ref_p 0", "Vrn inj_n ref_n 0"]
     if drive != "buffer":
         raise ValueError(f"unknown drive {drive!r}; one of {DRIVES}")
     qosc_tb.require(ports, ("ref_ppf", "ppf_buf", "cml_buf"))
     return ["* the top's base mode: split and chain buffer on the pins, the I buffer on the",
-            "* pins' clock, its off lines as the top's nand2 give them for en",
+            "* pins' clock with its tail switch on inj_en, the Q buffer off",
             "Xrb ref_p ref_n rb_p rb_n ib_cml vdd 0 cml_buf",
             "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
-            "Vinoff in_off 0 {vdd}", f"Valtoff alt_off 0 {{{1 - en}*vdd}}",
-            "Xpbi ppi_p ppi_n ref_p ref_n inj_p inj_n in_off alt_off ib_cml vdd 0 ppf_buf",
-            "Xpbq ppq_p ppq_n 0 0 injq_p injq_n in_off vdd ib_cml vdd 0 ppf_buf"]
+            "Xpbi ppi_p ppi_n ref_p ref_n inj_p inj_n vdd 0 inj_en ib_cml vdd 0 ppf_buf",
+            "Xpbq ppq_p ppq_n 0 0 injq_p injq_n vdd vdd 0 ib_cml vdd 0 ppf_buf"]
 
 
 def current_deck(c: dict, header: Path, netlist: Path, code: int, en: int, wave: str,
@@ -109,56 +107,65 @@ def current_deck(c: dict, header: Path, netlist: Path, code: int, en: int, wave:
 
 
 T_ON = 1e-9          # turn-on run: inj_en rises here (50 ps edge)
-T_TURNON = 11e-9     # and the run ends here: two comparison cycles (4.57 ns) after it
+T_TURNON = 16e-9     # and the run ends here: some three comparison cycles (4.57 ns) after it
 N_FINAL = 14         # the final value: the first harmonic over the last 14 cycles
 TOLS = (0.05, 0.01)
 
 
-def turnon_deck(c: dict, header: Path, netlist: Path, code: int, wave: str) -> str:
-    """The base mode's turn-on: the path of drive "buffer" with inj_en a step at T_ON, the
-    buffer's off lines from the top's kit nand2 (in_off = NAND(inj_en, qinj), qinj low;
-    alt_off = NAND(inj_en, qinjb)), the pair's en and inj_dac's en on inj_en."""
+def turnon_deck(c: dict, header: Path, netlist: Path, code: int, wave: str,
+                buffer_on: bool = False) -> str:
+    """The base mode's turn-on: the path of drive "buffer" with inj_en a step at T_ON (50 ps):
+    the I buffer's tail switch, the pair's en and inj_dac's en on it; each buffer's supply
+    through its own meter.  buffer_on: the I buffer's en held high (the design before, whose
+    buffer ran through band search)."""
     ports = qosc_tb.subckt_ports(Path(netlist).read_text())
     qosc_tb.require(ports, ("bias_cgm", "inj_pair", "inj_dac", "ref_ppf", "ppf_buf", "cml_buf"))
     step = 1 / F / 100
     lines = [f"* inj_tb turn-on: corner {c['name']}, code {code}",
-             f".include {header}", f".include {spice.STDCELL_SPICE}", f".include {netlist}",
+             f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}", qosc_tb.bias_line(ports),
              f"Vinjen inj_en 0 pwl(0 0 {T_ON:.4e} 0 {T_ON + 50e-12:.4e} {{vdd}})",
-             "Vqinj qinj 0 0", "Vqinjb qinjb 0 {vdd}",
-             "xnoffi in_off inj_en qinj vdd 0 sg13g2_nand2_1",
-             "xnoffa alt_off inj_en qinjb vdd 0 sg13g2_nand2_1",
              qosc_tb.clock_sources(per=f"{1 / F:.6e}", swing="0.25"),
              "Xrb ref_p ref_n rb_p rb_n ib_cml vdd 0 cml_buf",
              "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
              "* each buffer's supply through its own meter",
              "Vmbi vdd vddbi 0", "Vmbq vdd vddbq 0",
-             "Xpbi ppi_p ppi_n ref_p ref_n inj_p inj_n in_off alt_off ib_cml vddbi 0 ppf_buf",
-             "Xpbq ppq_p ppq_n 0 0 injq_p injq_n in_off vddbq ib_cml vddbq 0 ppf_buf",
+             f"Xpbi ppi_p ppi_n ref_p ref_n inj_p inj_n vdd 0 {'vdd' if buffer_on else 'inj_en'} ib_cml vddbi 0 ppf_buf",
+             "Xpbq ppq_p ppq_n 0 0 injq_p injq_n vdd vdd 0 ib_cml vddbq 0 ppf_buf",
              *qosc_tb.code_lines("g", qosc_tb.bits(code, 6)),
              "Vdp dp 0 {vdd}", "Vdn dn 0 {vdd}",
              "Xinj inj_p inj_n dp dn inj_tail inj_en vdd 0 inj_pair",
              "Xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd 0 inj_dac",
              ".options method=trap",
              f".tran {step:.4e} {T_TURNON:.4e} 0 {step:.4e}",
-             ".control", "save i(vdp) i(vdn) v(inj_p) v(inj_n) i(vmbi) i(vmbq)", "run",
-             "let id = i(vdn) - i(vdp)", "let vo = v(inj_p) - v(inj_n)",
-             "let ibi = i(vmbi)", "let ibq = i(vmbq)",
+             ".control", "save i(vdp) i(vdn) v(inj_p) v(inj_n) i(vmbi) i(vmbq) v(ib_cml)", "run",
+             "let id = i(vdn) - i(vdp)", "let idc = -i(vdn) - i(vdp)", "let vo = v(inj_p) - v(inj_n)",
+             "let ibi = i(vmbi)", "let ibq = i(vmbq)", "let vcml = v(ib_cml)",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             f"wrdata {wave} id vo ibi ibq", ".endc", ".end"]
+             f"wrdata {wave} id vo ibi ibq idc vcml", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settle_time(t, x, f: float, t_on: float, n_final: int = N_FINAL, tol: float = 0.05) -> float:
-    """Time after t_on at which the first harmonic of x at f, taken over each whole cycle
-    from t_on on, comes and stays within tol (relative, as a complex number: amplitude and
-    phase) of its final value over the last n_final cycles.  Raises MeasureError when it never
-    settles before the final window or the record is short."""
+def settle_time(t, x, f: float, t_on: float, n_final: int = N_FINAL, tol: float = 0.05,
+                harmonic: int = 1) -> float:
+    """Time after t_on at which the first harmonic of x at f (harmonic=1) or its mean
+    (harmonic=0), taken over each whole cycle from t_on on, comes and stays within tol
+    (relative; the harmonic as a complex number: amplitude and phase) of its final value over
+    the last n_final cycles.  Raises MeasureError when it never settles before the final
+    window or the record is short."""
+    if harmonic not in (0, 1):
+        raise ValueError("harmonic is 0 (the mean) or 1")
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
-    final = first_harmonic(t, x, f, n_final)
+    if harmonic:
+        final = first_harmonic(t, x, f, n_final)
+    else:
+        if t[-1] - n_final / f < t[0]:
+            raise measure.MeasureError("the record is shorter than the cycles asked for")
+        ts = np.linspace(t[-1] - n_final / f, t[-1], 200 * n_final + 1)
+        final = complex(np.trapezoid(np.interp(ts, t, x), ts) * f / n_final)
     if abs(final) == 0:
-        raise measure.MeasureError("the final first harmonic is zero")
+        raise measure.MeasureError("the final value is zero")
     n = int(math.floor((t[-1] - t_on) * f + 1e-9)) - n_final
     if n < 1:
         raise measure.MeasureError("the record after t_on is shorter than the final window")
@@ -169,7 +176,8 @@ def settle_time(t, x, f: float, t_on: float, n_final: int = N_FINAL, tol: float 
         # each whole cycle on a fine grid of its own (the simulator's points interpolated)
         ts = np.linspace(t_on + k / f, t_on + (k + 1) / f, 201)
         xs = np.interp(ts, t, x)
-        h = complex(2 * np.trapezoid(xs * np.exp(-2j * math.pi * f * ts), ts) * f)
+        h = (complex(2 * np.trapezoid(xs * np.exp(-2j * math.pi * f * ts), ts) * f) if harmonic
+             else complex(np.trapezoid(xs, ts) * f))
         ok.append(abs(h - final) <= tol * abs(final))
     if not ok[-1]:
         raise measure.MeasureError(f"not within {tol:.0%} of the final value before the final window")
@@ -179,14 +187,15 @@ def settle_time(t, x, f: float, t_on: float, n_final: int = N_FINAL, tol: float 
     return k / f
 
 
-def run_turnon(name: str, code: int = 32) -> list[str]:
+def run_turnon(name: str, code: int = 32, buffer_on: bool = False) -> list[str]:
     c, wd, header, netlist = qosc_tb.design_setup(name, "inj_tb")
-    tag = f"turnon_c{code}"
-    spice.run(turnon_deck(c, header, netlist, code, f"{tag}.txt"), wd, name=tag)
-    w = measure.read_wrdata(wd / f"{tag}.txt", ["id", "vo", "ibi", "ibq"])
+    tag = f"turnon_c{code}" + ("_bufon" if buffer_on else "")
+    spice.run(turnon_deck(c, header, netlist, code, f"{tag}.txt", buffer_on), wd, name=tag)
+    w = measure.read_wrdata(wd / f"{tag}.txt", ["id", "vo", "ibi", "ibq", "idc", "vcml"])
     t = w["time"]
     out = [f"# corner {name} turn-on ({spice.netlist_source(netlist)}): inj_en rises at "
-           f"{T_ON * 1e9:.1f} ns, code {code}, the pair's clock through its ppf_buf"]
+           f"{T_ON * 1e9:.1f} ns, code {code}, the pair's clock through its ppf_buf"
+           f"{' (held on: the design before)' if buffer_on else ''}"]
     # the buffers' supply currents: off over the cycles before T_ON (from 0.3 ns), on over
     # the final window
     off = (t >= 0.3e-9) & (t <= T_ON)
@@ -196,10 +205,18 @@ def run_turnon(name: str, code: int = 32) -> list[str]:
     for n in ("ibi", "ibq"):
         out.append(f"{n}_off_{name}_ma = {float(np.mean(w[n][off])) * 1e3:.4f}")
         out.append(f"{n}_on_{name}_ma = {float(np.mean(w[n][on])) * 1e3:.4f}")
+    # the shared CML bias line (the chains' tails hang on it too): its largest move after T_ON
+    # from its level before
+    v0 = float(np.mean(w["vcml"][off]))
+    out.append(f"ib_cml_move_{name}_mv = {float(np.max(np.abs(w['vcml'][t > T_ON] - v0))) * 1e3:.2f}")
     for tol in TOLS:
         pct = int(round(tol * 100))
-        out.append(f"turnon_buf_{name}_{pct}pct_ns = {settle_time(w['time'], w['vo'], F, T_ON, tol=tol) * 1e9:.3f}")
-        out.append(f"turnon_inj_{name}_{pct}pct_ns = {settle_time(w['time'], w['id'], F, T_ON, tol=tol) * 1e9:.3f}")
+        out += [f"turnon_buf_tail_{name}_{pct}pct_ns = "
+                f"{settle_time(t, w['ibi'], F, T_ON, tol=tol, harmonic=0) * 1e9:.3f}",
+                f"turnon_buf_out_{name}_{pct}pct_ns = {settle_time(t, w['vo'], F, T_ON, tol=tol) * 1e9:.3f}",
+                f"turnon_dac_{name}_{pct}pct_ns = "
+                f"{settle_time(t, w['idc'], F, T_ON, tol=tol, harmonic=0) * 1e9:.3f}",
+                f"turnon_inj_{name}_{pct}pct_ns = {settle_time(t, w['id'], F, T_ON, tol=tol) * 1e9:.3f}"]
     return out
 
 
@@ -288,9 +305,12 @@ def main(argv=None) -> int:
     ap.add_argument("--no-load", action="store_true", help="skip the AC load run")
     ap.add_argument("--turnon", action="store_true",
                     help="only the base mode's turn-on after inj_en rises (through the buffer)")
+    ap.add_argument("--buffer-on", action="store_true",
+                    help="with --turnon: the buffer held on through band search (the design before)")
     ap.add_argument("-j", type=int, default=2, help="corners at once (one ngspice each)")
     args = ap.parse_args(argv)
-    job = (run_turnon if args.turnon else lambda n: run_corner(n, args.drive, not args.no_load))
+    job = ((lambda n: run_turnon(n, buffer_on=args.buffer_on)) if args.turnon
+           else lambda n: run_corner(n, args.drive, not args.no_load))
     with ThreadPoolExecutor(max(1, args.j)) as pool:
         for lines in pool.map(job, args.corner):
             print("\n".join(lines))

@@ -157,13 +157,11 @@ def path_lines(ports: dict, mode: str) -> list[str]:
                   "Xinjq 0 0 dqn dqp injq_tail inj_en vdd 0 inj_pair"]
     else:
         q = 1 if mode == "qinj" else 0
-        # the buffers' off lines as the top's nand2 give them with inj_en high (static here):
-        # in_off = NAND(inj_en, qinj), alt_off = NAND(inj_en, qinjb)
+        # the buffers' tail switches as the top's: the I buffer's on inj_en, the Q buffer's on qen
         lines += [f"Vqinj qinj 0 {{{q}*vdd}}", f"Vqinjb qinjb 0 {{{1 - q}*vdd}}",
-                  f"Vinoff in_off 0 {{{1 - q}*vdd}}", f"Valtoff alt_off 0 {{{q}*vdd}}",
                   "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
-                  "Xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n in_off alt_off ib_cml vdd 0 ppf_buf",
-                  "Xpbq ppq_p ppq_n 0 0 injq_p injq_n in_off vdd ib_cml vdd 0 ppf_buf",
+                  "Xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n qinjb qinj inj_en ib_cml vdd 0 ppf_buf",
+                  "Xpbq ppq_p ppq_n 0 0 injq_p injq_n qinjb vdd qen ib_cml vdd 0 ppf_buf",
                   "Xinj inji_p inji_n dip din inj_tail inj_en vdd 0 inj_pair",
                   "* the Q pair's out_p on the Q tank's n side (analog/iresclk_top.spice)",
                   "Xinjq injq_p injq_n dqn dqp injq_tail qen vdd 0 inj_pair",

@@ -165,30 +165,21 @@ def injection_lines(inj_code: int, inj_en: str, clock: str, qinj: bool = False) 
     buffer from the split's Q phase in the mode, off in the base mode.  The Q pair (its out_p
     on q_n, so that its Q phase, 90 degrees ahead of I at the pairs, makes Q lag I at the
     tanks) has its own inj_dac at the same code, enabled with inj_en in the mode and held off
-    (en at vss, the gated state) in the base mode.  The top level's kit and2 (qen = inj_en
-    AND qinj) and inverter (qinjb) are CMOS lines here, and so are its two kit nand2 that
-    turn the buffers off while inj_en is low (in_off = NAND(inj_en, qinj) on both buffers,
-    alt_off = NAND(inj_en, qinjb) on the I buffer; the Q buffer's alt side always off): each
-    line at the static level that the cell gives for inj_en, which must be static here (a
-    number or a parameter expression, never a waveform)."""
-    if re.search(r"(?i)\b(pwl|pulse|sin|exp|sffm|am|trnoise|trrandom)\s*\(", inj_en):
-        raise ValueError(f"inj_en must be a static level here (the buffers' off lines follow it "
-                         f"as static levels), not {inj_en!r}")
+    (en at vss, the gated state) in the base mode.  Each buffer's tail switch follows the
+    top's: the I buffer's en is inj_en, the Q buffer's qen, so that a gated pair's buffer is
+    off.  The top level's kit and2 (qen = inj_en AND qinj) and inverter (qinjb) are CMOS lines
+    here."""
     q = 1 if qinj else 0
-    en = inj_en.strip().strip("{}")
     return ["* injection: split, buffers, the pair on I and its DAC, the pair on Q and its DAC",
             f"Vinjen inj_en 0 {inj_en}",
             f"Vqen qen 0 {inj_en if qinj else 0}",
             f"Vqinj qinj 0 {{{q}*vdd}}",
             f"Vqinjb qinjb 0 {{{1 - q}*vdd}}",
-            "* the buffers' off lines: the top's nand2 outputs at inj_en's static level",
-            f"Vinoff in_off 0 {{vdd-({en})*{q}}}",
-            f"Valtoff alt_off 0 {{vdd-({en})*{1 - q}}}",
             clock,
             *code_lines("g", bits(inj_code, 6)),
             "Xppf ref_p ref_n ppi_p ppi_n ppq_p ppq_n 0 ref_ppf",
-            "Xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n in_off alt_off ib_cml vdd 0 ppf_buf",
-            "Xpbq ppq_p ppq_n 0 0 injq_p injq_n in_off vdd ib_cml vdd 0 ppf_buf",
+            "Xpbi ppi_p ppi_n ref_p ref_n inji_p inji_n qinjb qinj inj_en ib_cml vdd 0 ppf_buf",
+            "Xpbq ppq_p ppq_n 0 0 injq_p injq_n qinjb vdd qen ib_cml vdd 0 ppf_buf",
             "Xinj inji_p inji_n i_p i_n inj_tail inj_en vdd 0 inj_pair",
             "Xidac g0 g1 g2 g3 g4 g5 inj_en ib_inj inj_tail vdd 0 inj_dac",
             "Xinjq injq_p injq_n q_n q_p injq_tail qen vdd 0 inj_pair",
