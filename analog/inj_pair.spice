@@ -3,8 +3,8 @@
 * Ports: ref_p ref_n out_p out_n tail en vdd vss
 *   ref_p/ref_n  the incoming clock through its ppf_buf (analog/iresclk_top.spice): the pins'
 *                clock in the base mode, the split's I or Q phase in the quadrature-injection
-*                mode (the figures below were measured with the clock from 50 ohm a side
-*                directly, the design before the split)
+*                mode; the buffer is off while this pair is gated (its tail switch on the same
+*                en), so that a gated pair's gates see (almost) no clock
 *   out_p/out_n  drains on the tank (common mode ~vdd, peaks at vdd + A); MA (gate g_p, from
 *                ref_p) draws from out_p
 *   tail         common source, sunk by inj_dac (each pair has its own)
@@ -40,12 +40,16 @@
 *     the lock's edges, where the drain's trough no longer meets the gate's peak, fell at tt
 *     from 82.74 to 75.97 MHz (half range; bank_step 0.4106 to 0.4473).  Not kept: the triode
 *     share at the centre does not set the row, the gates' bias at vdd gives the wider lock;
-*   - gating: with en low the short switch MSH (NMOS between g_p and g_n, gate enb) shorts
-*     the clock's differential drive at the gates, and MTC (NMOS, gate enb) ties the tail to
-*     vbg, so both devices sit at Vgs = 0; the residual differential drain current is what
-*     passes the pair's gate-drain capacitance from the gates' remaining differential swing
-*     (the first version, with the clock on its gates at 0.8 V, fed 0.15 mA through into the
-*     tank with injection disabled);
+*   - gating: with en low the pair's ppf_buf is off (its tail switch open: the top drives both
+*     from the same line), so that the clock reaches the gates only through the off buffer's
+*     overlaps, 0.030 / 0.030 / 0.032 V peak differential at its output against 0.53 / 0.48 /
+*     0.54 V on (tt / slow / fast; inj_tb's turn-on run, before and after inj_en); the short switch
+*     MSH (NMOS between g_p and g_n, gate enb) shorts what remains at the gates, and MTC
+*     (NMOS, gate enb) ties the tail to vbg, so both devices sit at Vgs = 0; the residual
+*     differential drain current is what passes the pair's gate-drain capacitance from the
+*     gates' remaining differential swing (the first version, with the clock on its gates at
+*     0.8 V, fed 0.15 mA through into the tank with injection disabled; the version before
+*     this one, its buffer running through band search, needed a 64 um short for 1.9 %);
 *   - why 0.3 vdd and not vss while gated: the drains sit on the tank, whose peaks reach
 *     vdd + A, 1.66 to 1.68 V at the amplitude codes in use with injection gated and 1.95 V
 *     at fast, -40 C, at the reset amplitude code 28.  With the gates at vss (the version
@@ -75,10 +79,10 @@
 *     docs/tables/gmid_nmos_tt.csv (gm/ID 9.36, ID/W 25.0 uA/um): W = 0.382 mA / 25.0 uA/um
 *     = 15.3 um, drawn as 16 um.
 *   CCP/CCN cap_cmim 10u x 10u (about 155 fF): the pair's gate (about 30 fF with overlaps)
-*     and the short switch's junctions (about 32 fF at 64 um) leave 0.70 of the source's swing
-*     at the gate (0.78 with the 24 um switch of the version before); a 12u x 12u coupling
-*     would give the 0.78 back, but it lowers the coupling's impedance at 7 GHz, and the
-*     gated feed-through rises with it (R_MSH / |2 (50 ohm + 1 / (j w Cc))|).
+*     and the short switch's junctions (about 4 fF at 8 um) leave about 0.8 of the buffer's
+*     swing at the gate (0.70 with the 64 um switch of the version before); a larger coupling
+*     was not tried with the buffer gated (it loads the buffer's output, whose gain at 7 GHz
+*     is set by that load).
 *   RGP/RGN rhigh w=0.5u l=1.5u (about 5 kohm): high-pass corner 1 / (2 pi R (Cc + Cg)),
 *     about 180 MHz, far below 7 GHz, and a gate bias that follows en within a nanosecond;
 *     against the gate's 0.75 kohm at 7 GHz it takes under 2 % of the swing.  (20 kohm was
@@ -92,19 +96,31 @@
 *     and rises to vdd through MBP, as before.
 *   MBP PMOS w=1u l=0.13u, MBN NMOS w=0.5u l=0.13u, MIP/MIN inverter (1u / 0.5u): logic
 *     switches that carry no DC current (MBN the divider's 9 uA while gated).
-*   MSH NMOS w=64u l=0.13u ng=32 (fingers of 2u): with en low its channel sits at vbg, 0.3
-*     vdd above its bulk, with vdd - vbg of gate drive (0.79 V at slow); the 24 um of the
-*     version before, fine with its channel at vss (about 27 ohm), fed 4.5 % through at slow
-*     with it at 0.28 vdd; 48 um gave 2.4 %, 56 um 1.9 %, 64 um 1.7 %, 72 um 1.7 % (inj_tb's
-*     current runs at slow, code 32, the gates at 0.28 vdd), 1.87 % at 64 um and 0.3 vdd.
-*     64 um: within the 2 % for the least capacitance on the gates.  Off (en high) it sits at
-*     vgs = -1.2 V.
+*   MSH NMOS w=8u l=0.13u ng=4 (fingers of 2u): with en low its channel sits at vbg, 0.3
+*     vdd above its bulk, with vdd - vbg of gate drive (0.79 V at slow).  Its size is a trade:
+*     its junctions on the gates take a share of the clock's swing while injecting, its
+*     on-resistance sets what is left of the gated clock.  With the buffer gated there is
+*     little left to short (`python3 benches/blocks/inj_tb.py --no-load` on copies of the
+*     leaf netlist with MSH at each width, the tree of c665453; code 32; tt / slow / fast):
+*       width   injected first harmonic, mA      gate, V peak diff.     gated residual, %
+*        8 um   1.110 / 1.000 / 1.241            0.448 / 0.412 / 0.451  0.38 / 0.54 / 0.28
+*       16 um   1.095 / 0.979 / 1.226            0.432 / 0.396 / 0.435  0.21 / 0.31 / 0.15
+*       24 um   1.079 / 0.959 / 1.211            0.416 / 0.381 / 0.421  0.15 / 0.22 / 0.11
+*       32 um   1.064 / 0.938 / 1.196            0.401 / 0.367 / 0.407  0.11 / 0.17 / 0.08
+*     (64 um, the version before: 0.995 / 0.856 / 1.128 mA and 0.350 / 0.318 / 0.357 V behind
+*     the buffer without its tail switch, the same sweep at 5dfbb9b; gated, with the clock
+*     on its gates, 1.15 / 1.87 / 0.72 %, its figures at d81503a).  8 um: the smallest swept,
+*     the residual under a third of the 2 % the version before held, and 17 % more drive at
+*     slow than 64 um.  (4 um at
+*     slow with the buffer gated by its off lines, the version tried first: 0.20 % against
+*     0.13 % at 8 um, for about 1 % more drive; not taken.)  Off (en high) it sits at vgs =
+*     -1.2 V.
 *   MTC NMOS w=0.5u l=0.13u: ties the tail to vbg while en is low (no DC but leakage); off
 *     while injecting (gate at vss, source at the tail).
 * Junction areas from the finger layout (ends 0.34u, shared diffusions 0.38u): ng=8 wf=2u:
 *   source 2 ends + 3 shared, drain 4 shared; ng=12 wf=2u: one side 2 ends + 5 shared, the
-*   other 6 shared, ng=32 wf=2u in the same way (one side 2 ends + 15 shared, the other 16
-*   shared); ng=1: 0.34u each side.
+*   other 6 shared, ng=4 wf=2u in the same way (MSH: g_n 2 ends + 1 shared, g_p 2 shared;
+*   the version before's line for 64 um did not follow this rule); ng=1: 0.34u each side.
 * Estimated wiring parasitics (Cw_*): 3 fF on each drain, 2 fF on each gate and on each ref
 *   input, 5 fF on tail, 2 fF on vbg and enb, 1 fF on the divider's foot; stated estimates,
 *   not extracted.

@@ -125,8 +125,20 @@ xwqn q_n qn_l1 qn_l2 qn_l3 qn_l4 vss clk_wire
 * sees equal loads. The I pair's tail comes from inj_dac on inj_en; the Q pair has its own
 * inj_dac at the same code bits, enabled by qen = inj_en AND qinj (kit and2 on vddd), so that in
 * the base mode the Q pair is gated as the I pair is gated while inj_en is low (its DAC's legs
-* off, its gate bias at vss, its gates shorted) and both tanks carry the same capacitance; its
-* tail no longer floats. qinjb (kit inverter on vddd) selects the buffers' inputs.
+* off, its gate bias at 0.3 vdd, its gates shorted) and both tanks carry the same capacitance;
+* its tail no longer floats. qinjb (kit inverter on vddd) selects the buffers' inputs (static:
+* the mode). Each buffer's tail switch (ppf_buf's en) is on its pair's enable, the I buffer's
+* on inj_en and the Q buffer's on qen, so that a gated pair's buffer is off and the pair's
+* gates see no clock through it (through band search, every loss of reference and the Q pair
+* in the base mode); its gate bias does not move, so it turns on within half a nanosecond of
+* inj_en. That let the gated pair's short switch shrink from 64 to 8 um, whose junctions had
+* taken a share of the clock's swing at the gates while injecting: the bank bench's half
+* injection lock range at the code in use is 91.35 / 72.56 / 109.83 MHz at tt / slow / fast
+* (bank_step 0.3751 / 0.5385 / 0.2796), against 76.1 / 58.9 / 94.6 MHz before
+* (`signoff sim signoff/iresclk.toml bank --corner CORNER -j 1`, commit c665453, schematic
+* with the drawn bank extracted). The buffers' supply current in band search falls from 2.2
+* mA (the I buffer, running) to 0.02 mA each (their bias dividers; inj_tb's turn-on,
+* analog/ppf_buf.spice).
 * The split puts Q 90 degrees ahead of I at the pairs; xinjq's out_p is on q_n, so that Q lags I
 * at the tanks as in the base mode (each pair draws from its out_p on its ref_p's high half;
 * qosc: the I tank drives the Q tank in phase, the coupling pairs' drains on q_n/q_p); the

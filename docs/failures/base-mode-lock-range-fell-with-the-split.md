@@ -35,7 +35,32 @@ and compare benches' block decks at fast (the free-running frequency moving 1.43
 its window at code 8) and at slow (no settled lock) failed in the same CI run; their cause
 was not looked at.
 
-**Fix.** Not made yet. What would restore the base mode's drive at slow, each to be shown on
+**Fix (the drive; c665453, schematic, cap_bank extracted).** Both causes came from one
+need: the clock still reached the gated pair's gates, through a ppf_buf that ran through band
+search, so the gated pair needed a large short switch, whose junctions cost drive while
+injecting. Each ppf_buf now has a tail switch (port en) on its pair's enable (inj_en for the I
+buffer, qen for the Q buffer): off while its pair is gated, it passes 0.03 V peak differential
+(its overlaps) against 0.5 V on, and the gated pair's short switch MSH went from 64 to 8 um
+(gated residual 0.38 / 0.54 / 0.28 % of the injection at tt / slow / fast against 1.1 / 1.9 /
+0.7 % before; injected first harmonic at code 32, drains held, 1.110 / 1.000 / 1.241 mA against
+0.995 / 0.856 / 1.128 with the 64 um switch behind the same buffer; `python3
+benches/blocks/inj_tb.py`, whose pair now runs behind its buffer as in the top). The buffer's gate bias does not follow en, so it turns on in under half
+a nanosecond (its current within 5 % in 0.29 / 0.43 / 2.14 ns, `inj_tb.py --turnon`). A first
+version that folded en into the buffer's off lines (kit nand2 in the top) moved the gate bias
+through rhigh and turned on in some 10 ns; not kept. The bank bench at c665453 (`signoff sim
+signoff/iresclk.toml bank --corner CORNER -j 1`): half lock range 91.35 / 72.56 / 109.83 MHz at
+tt / slow / fast (76.1 / 58.9 / 94.6 in the CI run of de5c45f, 90.45 / 75.99 / 106.68 before the
+split), bank_step 0.3751 / 0.5385 / 0.2796, low and high spares 13 and 9 / 22 and 1 / 3 and 18.
+
+The margin is not there yet at slow. Band search (benches/lock.py band_search_code) ends on
+code 4 or 5 at slow (code 5 runs 1.0 MHz below the clock, within a vote's 14 MHz either way),
+so preset -1 can start at code 3, 73.7 MHz above the clock: 1.02 of the half range at the
+clock (`python3 benches/preset_margin.py` on the three runs; 0.72 at tt, 0.60 at fast), 1.22
+with the clock anywhere in band search's window (0.79 / 0.60). The design wants 0.8 at every
+corner. The bank bench with the injection code at 40 (a copy of c665453 with the bench's
+RESET_INJ at 40, the logic's reset value unchanged): see the results below.
+
+What else would restore the base mode's drive at slow, each to be shown on
 the bank bench's lock range at slow and the lock bench's preset -1 there before a CI run: a
 ppf_buf with more gain at 7 GHz at slow (its tail and loads are set by its output common
 mode, so more current needs lower loads); the base mode's drive taken past the split's load
