@@ -146,16 +146,16 @@
 * in triode 25 / 27 / 25 % of the cycle, 41 / 41 / 42 % of its charge; fundamental of
 * ids(MA) - ids(MB) 0.763 / 0.629 / 0.886 mA against the tank's 1.138 / 1.191 / 1.094 V peak
 * differential, -146 / -151 / -144 degrees from it.
-* The lock range that this buys (the bank bench at tt, `signoff sim signoff/iresclk.toml bank
-* --corner tt`, commit 9b8a75e): half range 82.74 MHz (90.45 before), bank_step 0.4106
-* (0.3762); at slow 71.34 MHz (75.99), 0.5398 (0.5063); at fast (d81503a) 98.85 MHz
-* (106.68), 0.3081 (0.2856).  The gated pull at tt (the lock
-* bench's lean deck, lock.lean_measure at the band-search code 13, amplitude code 30, preset
-* -1, 40 steps a period; commit d81503a): 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14
-* (0.845 / 0.825 / 0.842 with the version before, the same deck); gated, the tank runs about
-* 2.1 MHz lower than with the version before (the tail held, the gates at 0.3 vdd), so code
-* 13 sits 2.99 MHz above the clock (5.07 before).  Slow (codes 4 / 5, amplitude 57): 1.273 /
-* 1.164 MHz; fast (codes 22 / 23, amplitude 15): 0.684 / 0.655 MHz (the same call, d81503a).
+* The lock range that this buys (the bank bench, `signoff sim signoff/iresclk.toml bank
+* --corner CORNER -j 1`, commit c665453, behind its gated ppf_buf): half range 91.35 / 72.56 /
+* 109.83 MHz at tt / slow / fast, bank_step 0.3751 / 0.5385 / 0.2796; with the 64 um short
+* behind a buffer that ran through band search (the CI run of de5c45f) 76.1 / 58.9 / 94.6
+* MHz; before the split (the pair on the pins, 24 um short, gates at vss when gated) 90.45 /
+* 75.99 / 106.68 MHz.  The gated pull (the lock bench's lean deck, lock.lean_measure, 40 steps
+* a period) was measured on the version of d81503a only (the clock on the gated pair's
+* gates, 64 um short): at tt 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14, slow (codes 4 /
+* 5, amplitude 57) 1.273 / 1.164 MHz, fast (codes 22 / 23, amplitude 15) 0.684 / 0.655 MHz;
+* not measured again with the buffer gated.
 .subckt inj_pair ref_p ref_n out_p out_n tail en vdd vss
 * pair
 XMA out_p g_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u

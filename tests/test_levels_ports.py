@@ -97,3 +97,20 @@ def test_the_loop_deck_connects_every_port_of_the_top_level():
     assert "qmon_gate_top.spice" in loop.LEVELS and loop.LEVELS[-1] == "iresclk_top.spice"
     with pytest.raises(loop.spice.SimulationError, match="qmon_en"):
         loop.top_ports(text.replace("qmon_swap qmon_en", "qmon_swap qmon_clk"))
+
+
+def test_each_injection_buffer_is_off_while_its_pair_is_gated():
+    # ppf_buf's en (its tail switch) is its injection pair's en, so that a gated pair's gates
+    # see no clock through its buffer (analog/ppf_buf.spice)
+    text = (ROOT / "analog" / "iresclk_top.spice").read_text()
+    lines = {ln.split()[0]: ln.split() for ln in bank.logical_lines(text) if ln.startswith("x")}
+    hdr = [ln.split() for ln in bank.logical_lines((ROOT / "analog" / "ppf_buf.spice").read_text())
+           if ln.lower().startswith(".subckt ppf_buf")][0][2:]
+    pair = [ln.split() for ln in bank.logical_lines((ROOT / "analog" / "inj_pair.spice").read_text())
+            if ln.lower().startswith(".subckt inj_pair")][0][2:]
+    for buf, inj in (("xpbi", "xinj"), ("xpbq", "xinjq")):
+        b, i = lines[buf], lines[inj]
+        assert b[-1] == "ppf_buf" and i[-1] == "inj_pair"
+        assert b[1 + hdr.index("out_p")] == i[1 + pair.index("ref_p")]
+        assert b[1 + hdr.index("en")] == i[1 + pair.index("en")]
+    assert lines["xpbi"][1 + hdr.index("en")] == "inj_en"

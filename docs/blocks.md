@@ -42,7 +42,7 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `tail_dac` | `a0 a1 a2 a3 a4 a5 ibias icore icpl vdd vss` | amplitude DAC: core and coupling tail references from `amp_code` |
 | `inj_pair` | `ref_p ref_n out_p out_n tail en vdd vss` | differential NMOS pair, AC-coupled from its ppf_buf with its gates biased at vdd, drains on its tank; `en` low holds the gates and the tail at 0.3 vdd (within the kit's 1.6 V against the tank) and shorts the gates; one on each tank: I on inj_en, Q (out_p on q_n) on inj_en AND qinj, gated in the base mode |
 | `ref_ppf` | `in_p in_n i_p i_n q_p q_n vss` | passive RC-CR quadrature split (4 rppd, 4 cap_cmim) of the incoming clock for the quadrature-injection mode: I a low-pass, Q a high-pass 90 degrees ahead, exact for equal loads |
-| `ppf_buf` | `in_p in_n alt_p alt_n out_p out_n in_off alt_off ibias vdd vss` | CML buffer with a two-way input (two pairs on one tail, each side's gate bias switched, the alt side's gates shorted while off) driving one injection pair: the I buffer from the pins' clock (alt) in the base mode and from ref_ppf's I (in) in the mode; the Q buffer from ref_ppf's Q in the mode, off in the base mode |
+| `ppf_buf` | `in_p in_n alt_p alt_n out_p out_n in_off alt_off en ibias vdd vss` | CML buffer with a two-way input (two pairs on one tail, each side's gate bias switched, the alt side's gates shorted while off) driving one injection pair: the I buffer from the pins' clock (alt) in the base mode and from ref_ppf's I (in) in the mode; the Q buffer from ref_ppf's Q in the mode, off in the base mode; en (its tail switch) on its pair's enable, so that the buffer is off while its pair is gated |
 | `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
