@@ -124,38 +124,51 @@
 * Estimated wiring parasitics (Cw_*): 3 fF on each drain, 2 fF on each gate and on each ref
 *   input, 5 fF on tail, 2 fF on vbg and enb, 1 fF on the divider's foot; stated estimates,
 *   not extracted.
-* Measured (schematic with the drawn bank extracted, commit d81503a, `python3
+* Measured (schematic with the drawn bank extracted, commit 45eee90, `python3
 * benches/blocks/inj_tb.py --corner tt slow fast`: bias_cgm, inj_dac at the code, the pair's
-* drains held at vdd, the incoming clock from 50 ohm a side; tt / slow / fast; the version
-* before, gates at vss when gated and a 24 um short, in brackets):
-*   DAC current (the drains' mean): code 16 0.404 / 0.391 / 0.451 mA, code 32 0.794 / 0.769 /
-*     0.885 mA, code 63 1.523 / 1.470 / 1.698 mA, the tail at 0.48 / 0.41 / 0.55 V or more;
-*   first harmonic of i(out_p) - i(out_n) at 7 GHz: code 16 0.574 / 0.550 / 0.635 mA (0.592 /
-*     0.568 / 0.654), code 32 1.029 / 0.973 / 1.138 mA (1.068 / 1.016 / 1.181), code 63
-*     1.766 / 1.616 / 1.958 mA (1.869 / 1.723 / 2.074): 3.7 to 6.2 % less, the larger short
-*     switch's junctions on the gates (the gate's share of the source's swing by the
-*     capacitive division, an estimate: 0.70 against 0.78);
-*   en low, code 32: residual first harmonic 1.146 / 1.873 / 0.717 % (1.08 / 1.66 / 0.76) of
-*     the injection at code 32, the tail held at 0.369 / 0.353 / 0.387 V;
-*   differential load at 7 GHz, injecting (en high, code 32, at balance): 6.56 / 6.51 /
-*     6.64 fF and 5.8 / 6.4 / 5.3 kohm; the dummy (en high, no current): 6.14 / 6.15 / 6.16
-*     fF and above 2 Mohm; gated, the pair is the same device as its dummy.
+* drains held at vdd, the pair's clock through its ppf_buf from the pins as the top has it in
+* the base mode (the clock 250 mV a side behind 50 ohm, ref_ppf and the reference chain's
+* buffer on the pins); tt / slow / fast):
+*   DAC current (the drains' mean): code 16 0.391 / 0.378 / 0.436 mA, code 32 0.778 / 0.751 /
+*     0.867 mA, code 63 1.508 / 1.448 / 1.680 mA, the tail at 0.48 / 0.41 / 0.54 V or more;
+*   first harmonic of i(out_p) - i(out_n) at 7 GHz: code 16 0.618 / 0.571 / 0.688 mA, code 32
+*     1.110 / 1.000 / 1.241 mA, code 63 1.918 / 1.634 / 2.165 mA; the gates' first harmonic at
+*     code 32 0.448 / 0.412 / 0.451 V peak differential (with the 64 um short of the version
+*     before, behind the same buffer: 0.995 / 0.856 / 1.128 mA and 0.350 / 0.318 / 0.357 V);
+*   en low, code 32 (the buffer off): residual first harmonic 0.384 / 0.538 / 0.283 % of the
+*     injection at code 32, the gates' residual 16 / 21 / 13 mV, the tail held at 0.369 /
+*     0.353 / 0.387 V;
+*   differential load at 7 GHz, injecting (en high, code 32, at balance, its clock inputs at
+*     their common mode behind 50 ohm): 6.65 / 6.59 / 6.76 fF and 5.5 / 6.1 / 5.0 kohm; the
+*     dummy (en high, no current): 6.13 / 6.14 / 6.14 fF and above 2 Mohm; gated, the pair is
+*     the same device as its dummy.
+* Turn-on (`python3 benches/blocks/inj_tb.py --turnon`, the same tree and path, inj_en a step):
+*   the injected first harmonic within 5 % of its final value 4.86 / 7.43 / 3.71 ns after
+*   inj_en rises, set by inj_dac's own turn-on (its current within 5 % in 5.43 / 8.14 / 4.14
+*   ns); the pair's buffer is on within half a nanosecond (analog/ppf_buf.spice).
 * On the tank, locked (benches/blocks/stress_tb.py, state locked, the centre run: the
-* quadrature bench's deck, code 32, the clock at the free-running frequency; commit 9b8a75e,
-* whose pair is this one while injecting): tail at least 0.538 / 0.463 / 0.604 V; each device
-* in triode 25 / 27 / 25 % of the cycle, 41 / 41 / 42 % of its charge; fundamental of
-* ids(MA) - ids(MB) 0.763 / 0.629 / 0.886 mA against the tank's 1.138 / 1.191 / 1.094 V peak
-* differential, -146 / -151 / -144 degrees from it.
+* quadrature bench's deck, code 32, the clock at the free-running frequency): commit 45eee90,
+* tt / slow / fast: tail at least 0.535 / 0.465 / 0.600 V; each device in triode 25 / 27 / 25
+* % of the cycle, 43 / 41 / 44 % of its charge, Vgd at most 0.752 / 0.762 / 0.729 V;
+* fundamental of ids(MA) - ids(MB) 0.754 / 0.535 / 0.920 mA against the tank's 1.138 / 1.175 /
+* 1.099 V peak differential, -148 / -154 / -146 degrees from it (commit 9b8a75e, the pair on
+* the pins before the split: 0.763 / 0.629 / 0.886 mA against 1.138 / 1.191 / 1.094 V, tail at
+* least 0.538 / 0.463 / 0.604 V).  The gated pair within the kit's 1.6 V on every terminal
+* pair in every gated state at every corner (largest Vgd and Vds 1.556 / 1.561 V at fast,
+* reset, the tank at 1.948 V; 1.308 / 1.309 V at tt / slow, band search), its Vdb the tank's
+* own peak (the results page on device stress; `python3 benches/blocks/stress_tb.py --corner
+* CORNER`, 45eee90).
 * The lock range that this buys (the bank bench, `signoff sim signoff/iresclk.toml bank
 * --corner CORNER -j 1`, commit c665453, behind its gated ppf_buf): half range 91.35 / 72.56 /
 * 109.83 MHz at tt / slow / fast, bank_step 0.3751 / 0.5385 / 0.2796; with the 64 um short
 * behind a buffer that ran through band search (the CI run of de5c45f) 76.1 / 58.9 / 94.6
 * MHz; before the split (the pair on the pins, 24 um short, gates at vss when gated) 90.45 /
 * 75.99 / 106.68 MHz.  The gated pull (the lock bench's lean deck, lock.lean_measure, 40 steps
-* a period) was measured on the version of d81503a only (the clock on the gated pair's
-* gates, 64 um short): at tt 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14, slow (codes 4 /
-* 5, amplitude 57) 1.273 / 1.164 MHz, fast (codes 22 / 23, amplitude 15) 0.684 / 0.655 MHz;
-* not measured again with the buffer gated.
+* a period), the version of d81503a (the clock on the gated pair's gates, 64 um short): at tt
+* 0.856 / 0.842 / 0.864 MHz at codes 12 / 13 / 14, slow (codes 4 / 5, amplitude 57) 1.273 /
+* 1.164 MHz, fast (codes 22 / 23, amplitude 15) 0.684 / 0.655 MHz; with the buffer gated (the
+* lock bench at slow, preset -1, commit 45eee90): 0.479 / 0.517 / 0.474 MHz of pull at codes
+* 3 / 4 / 5.
 .subckt inj_pair ref_p ref_n out_p out_n tail en vdd vss
 * pair
 XMA out_p g_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u

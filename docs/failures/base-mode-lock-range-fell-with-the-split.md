@@ -44,8 +44,9 @@ buffer, qen for the Q buffer): off while its pair is gated, it passes 0.03 V pea
 (gated residual 0.38 / 0.54 / 0.28 % of the injection at tt / slow / fast against 1.1 / 1.9 /
 0.7 % before; injected first harmonic at code 32, drains held, 1.110 / 1.000 / 1.241 mA against
 0.995 / 0.856 / 1.128 with the 64 um switch behind the same buffer; `python3
-benches/blocks/inj_tb.py`, whose pair now runs behind its buffer as in the top). The buffer's gate bias does not follow en, so it turns on in under half
-a nanosecond (its current within 5 % in 0.29 / 0.43 / 2.14 ns, `inj_tb.py --turnon`). A first
+benches/blocks/inj_tb.py`, whose pair now runs behind its buffer as in the top). The buffer's
+gate bias does not follow en, so it turns on in under half a nanosecond (its current within 5
+% in 0.29 / 0.43 / 2.14 ns, `inj_tb.py --turnon`). A first
 version that folded en into the buffer's off lines (kit nand2 in the top) moved the gate bias
 through rhigh and turned on in some 10 ns; not kept. The bank bench at c665453 (`signoff sim
 signoff/iresclk.toml bank --corner CORNER -j 1`): half lock range 91.35 / 72.56 / 109.83 MHz at
@@ -58,7 +59,20 @@ so preset -1 can start at code 3, 73.7 MHz above the clock: 1.02 of the half ran
 clock (`python3 benches/preset_margin.py` on the three runs; 0.72 at tt, 0.60 at fast), 1.22
 with the clock anywhere in band search's window (0.79 / 0.60). The design wants 0.8 at every
 corner. The bank bench with the injection code at 40 (a copy of c665453 with the bench's
-RESET_INJ at 40, the logic's reset value unchanged): see the results below.
+RESET_INJ at 40, the logic's INJ reset value unchanged; the same command): half lock range
+103.48 / 82.41 / 126.42 MHz at tt / slow / fast, bank_step 0.3312 / 0.4741 / 0.2429; the
+preset ratio 0.63 / 0.89 / 0.52 at the clock, 0.70 / 1.08 / 0.52 with the clock anywhere in
+the window: still over 0.8 at slow. At code 48 (the same copy with RESET_INJ at 48), slow:
+91.26 MHz, bank_step 0.4282, ratio 0.81 at the clock, 0.97 anywhere. Not decided here: the
+code in use is the logic's.
+
+The closed loop at slow, preset -1, the base mode, code 32 (`SIGNOFF_PRESET=-1 signoff sim
+signoff/iresclk.toml lock --corner slow --at preset=-1 --at qinj=0 -j 1`, commit 45eee90; the
+run that failed in CI): band search ended on code 4, preset code 3, and the loop locked:
+cycles_to_lock 6, cycles_to_flag 22, spur -56.4 dBc, total_mw 23.949. The lock bench's lean
+deck runs the codes some 5 MHz lower than the bank bench (its codes 4 / 5 at 7.0302 / 6.9939
+GHz against 7.0354 / 6.9990), so its preset sat nearer the clock than the bank bench's
+figures put it; the ratio above is the design's margin, not this one run's.
 
 What else would restore the base mode's drive at slow, each to be shown on
 the bank bench's lock range at slow and the lock bench's preset -1 there before a CI run: a
