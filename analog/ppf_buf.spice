@@ -101,6 +101,13 @@
 *     unit's channel and drain charge as its drain leaves vss) and returns with some 3 ns: the
 *     chains' tails on ib_cml run some 10 % stronger for a few ns after inj_en rises (in the
 *     top more gates share the line than in this deck; not measured there).
+* The split with both buffers (`python3 benches/blocks/ppf_tb.py --corner tt slow fast
+* --samples 10 -j 2`, commit 95b3797, the pairs' drains held; tt / slow / fast): the mode's
+* quadrature error at the pairs' gates -0.51 / -0.72 / -0.65 deg nominal, worst of 10
+* mismatch samples -1.08 / -1.46 / -1.28 deg; the mode's gates 0.255 / 0.205 / 0.285 V (I)
+* and 0.259 / 0.247 / 0.242 V (Q) peak differential, 0.81 / 0.60 / 0.99 mA injected by the I
+* pair; the base mode's I pair 0.448 / 0.411 / 0.451 V and 1.120 / 1.007 / 1.255 mA (the same
+* pair on the pins directly: 0.467 / 0.474 / 0.456 V, 1.084 / 1.030 / 1.197 mA).
 .subckt ppf_buf in_p in_n alt_p alt_n out_p out_n in_off alt_off en ibias vdd vss
 * gate bias
 XR1 vdd vb vss rhigh w=0.5u l=2u b=0
