@@ -6,17 +6,29 @@ At one corner (or each of tt, slow, fast):
            sinks the pair; the pair's drains are held at vdd by voltage sources (an AC ground,
            the tank's common mode) whose currents are read; the incoming clock (differential
            7.0 GHz trapezoid, 250 mV peak each side about 0.8 V, 50 ohm each side, 25 ps
-           20-80 % edges) from time 0.  Codes 16, 32 and 63 with en high, and code 32 with en
-           low.  Printed per code: the DAC's current (the drains' mean current, mA), the first
-           harmonic at 7.0 GHz of i(out_p) - i(out_n) (mA, over the last 14 cycles) and the
-           tail's lowest and mean voltage; with en low the residual first harmonic, also as a
-           percentage of code 32's.
+           20-80 % edges) from time 0, reaching the pair as the top has it in the base mode
+           (--drive buffer, the default: ref_ppf and the reference chain's buffer on the pins,
+           the I pair's ppf_buf on the pins' clock, its tail switch on en) or from the pins
+           directly (--drive pins, the design before the split).  Codes 16, 32 and 63 with en
+           high, and code 32 with en low.  Printed per code: the DAC's current (the drains'
+           mean current, mA), the first harmonic at 7.0 GHz of i(out_p) - i(out_n) (mA, over
+           the last 14 cycles) and of the gates' differential voltage, and the tail's lowest
+           and mean voltage; with en low the residual first harmonic, also as a percentage of
+           code 32's.
   load     AC at 7.0 GHz: each tank's loads without qosc (coil, cap_bank at a code, the two
            wires, the peak detector, the two buffers, and on I the pair with inj_dac at code
            32 and en high, its clock inputs at their 0.8 V common mode behind 50 ohm; on Q the
            dummy), driven differentially; the differential capacitance and parallel
            resistance of each tank, and of the pair alone and the dummy alone (drains at vdd).
-Figures print as `name = number`. Usage: python3 benches/blocks/inj_tb.py [--corner tt slow fast]
+  turnon   (--turnon, alone) transient, 16 ns, the buffer path with inj_en a 50 ps step at
+           1 ns (the buffer's tail switch, the pair's en and the DAC's en on it; --buffer-on
+           holds the buffer's en high): the times after the step at which the buffer's supply
+           current, its output's first harmonic, the DAC's current and the injected first
+           harmonic come and stay within 5 % and 1 % of their final values (settle_time), the
+           buffers' currents off and on, and the shared ib_cml line's largest move.
+Figures print as `name = number`; a failed run or measurement raises and the bench exits
+non-zero.  Usage: python3 benches/blocks/inj_tb.py [--corner tt slow fast] [--drive buffer|pins]
+[--no-load] [--turnon [--buffer-on]] [-j 2]
 """
 from __future__ import annotations
 
