@@ -103,6 +103,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import amp_loop  # noqa: E402
 import measure  # noqa: E402
+import preset_margin  # noqa: E402
 import spice  # noqa: E402
 
 F_REF = 7.0e9
@@ -1276,6 +1277,19 @@ def main(argv=None) -> int:
           f"{s['gap_mhz']:.2f} MHz (codes {s['gap_codes'][0]} and {s['gap_codes'][1]}); half lock range "
           f"{s['half_lock_mhz']:.2f} MHz (smallest of codes {[r['code'] for r in s['lock']]}); "
           f"{s['runs']} runs, {s['simulated_ns']:.1f} ns simulated, {s['wall_s']:.0f} s; run folder {workdir}")
+    # the lock bench's preset margin from this run (benches/preset_margin.py), a diagnostic
+    try:
+        m = preset_margin.preset_margin([1e9 * float(r["frequency_ghz"]) for r in s["codes"]],
+                                        1e6 * float(s["half_lock_mhz"]))
+        print(f"# preset_margin: band search can end on codes {m['ends']} (votes within "
+              f"{preset_margin.VOTE_HZ / 1e6:.0f} MHz either way); the worst preset detuning over "
+              f"half the lock range {s['half_lock_mhz']:.2f} MHz: {m['at_clock_ratio']:.3f} at the "
+              f"clock ({m['at_clock_hz'] / 1e6:.2f} MHz, code {m['at_clock_code']} preset "
+              f"{m['at_clock_preset']:+d}), {m['anywhere_ratio']:.3f} with the clock anywhere in "
+              f"the search's window ({m['anywhere_hz'] / 1e6:.2f} MHz); the design aims at most "
+              f"{preset_margin.LIMIT}")
+    except preset_margin.MarginError as exc:
+        print(f"# preset_margin: not computed: {exc}")
     return 0
 
 
