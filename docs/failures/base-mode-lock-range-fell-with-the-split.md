@@ -72,7 +72,11 @@ run that failed in CI): band search ended on code 4, preset code 3, and the loop
 cycles_to_lock 6, cycles_to_flag 22, spur -56.4 dBc, total_mw 23.949. The lock bench's lean
 deck runs the codes some 5 MHz lower than the bank bench (its codes 4 / 5 at 7.0302 / 6.9939
 GHz against 7.0354 / 6.9990), so its preset sat nearer the clock than the bank bench's
-figures put it; the ratio above is the design's margin, not this one run's.
+figures put it; the ratio above is the design's margin, not this one run's. The same command
+at 95b3797 / fd65c2a (the design of c665453) for the other runs: slow, preset +1: 3 cycles,
+flag 22, -57.81 dBc, 23.958 mW; fast, preset -1: 2 cycles, flag 22, -55.72 dBc, 23.969 mW; tt,
+preset -1, the quadrature-injection mode (`--at qinj=1`): 2 cycles, flag 22, -55.82 dBc,
+26.287 mW.
 
 What else would restore the base mode's drive at slow, each to be shown on
 the bank bench's lock range at slow and the lock bench's preset -1 there before a CI run: a
