@@ -55,10 +55,14 @@ rose at tt and slow, and the supply at the code in use with it (tt +5.9 %, slow 
 
 ### Injection path
 
-The injection pair changed on 2026-12-21 (commit d81503a: gated, its gates and tail at 0.3 vdd
-and a 64 um short switch; the gates at vdd while injecting as before): its figures now stand in
-its block's header and the results page "Device stress: results"; those below are of the pair
-before.
+History: the figures below are of the pair before 2026-12-21 (on the pins, its gates at vss
+and a 24 um short switch while gated). The injection path changed since: commit d81503a (the
+pair gated with its gates and tail at 0.3 vdd and a 64 um short switch; the gates at vdd while
+injecting as before), the split (the pair driven through its ppf_buf), and commit c665453
+(ppf_buf's tail switch on the pair's enable, so that a gated pair's gates see no clock; the
+short switch 8 um). The present figures stand in analog/inj_pair.spice's and
+analog/ppf_buf.spice's headers and on the results pages "The quadrature-injection mode's
+injection path: results" (section The present design) and "Device stress: results".
 
 `python3 benches/blocks/inj_tb.py --corner CORNER`
 (a run folder a corner; 0.17 / 0.16 / 0.16 core-minutes):
@@ -266,7 +270,7 @@ project), and `python3 benches/blocks/stress_tb.py --corner fast --bank 23 --cod
 
 | block | change | why |
 |---|---|---|
-| `inj_pair` | AC-coupled (cap_cmim 10u x 10u a side), gates biased at vdd through rhigh (5 kohm) while `en` is high; `en` low grounds the bias and shorts the gates (24 um NMOS); new ports `ref_p ref_n out_p out_n tail en vdd vss` | the clock's 0.8 V common mode left inj_dac's legs in triode (code 63: 1.13 mA); 0.15 mA fed through with injection disabled |
+| `inj_pair` | AC-coupled (cap_cmim 10u x 10u a side), gates biased at vdd through rhigh (5 kohm) while `en` is high; `en` low grounds the bias and shorts the gates (24 um NMOS; since changed: gated at 0.3 vdd, the short 8 um, analog/inj_pair.spice); new ports `ref_p ref_n out_p out_n tail en vdd vss` | the clock's 0.8 V common mode left inj_dac's legs in triode (code 63: 1.13 mA); 0.15 mA fed through with injection disabled |
 | Q-tank dummy | an identical `inj_pair` on the Q tank, inputs at vss, tail open, `en` on inj_en (instance line `xinjq` in `analog/iresclk_top.spice`) | the I tank alone carried the pair's 12.7 fF a side |
 | `qosc` | coupling tails 12 -> 18 units (0.375), coupling devices 6 um -> 15 um (lower overdrive), RC delay rppd 4.5u -> 4u with the larger gate | quadrature in lock (below) |
 | `cap_bank` unit (XCp/XCn lines) | cap_cmim 2.53 um -> 2.33 um square | a smaller step, as far as the band at every corner allows |
@@ -281,10 +285,14 @@ inj_pair).
 
 ## Injection path (benches/blocks/inj_tb.py)
 
-The injection pair changed on 2026-12-21 (commit d81503a: gated, its gates and tail at 0.3 vdd
-and a 64 um short switch; the gates at vdd while injecting as before): its figures now stand in
-its block's header and the results page "Device stress: results"; those below are of the pair
-before.
+History: the figures below are of the pair before 2026-12-21 (on the pins, its gates at vss
+and a 24 um short switch while gated). The injection path changed since: commit d81503a (the
+pair gated with its gates and tail at 0.3 vdd and a 64 um short switch; the gates at vdd while
+injecting as before), the split (the pair driven through its ppf_buf), and commit c665453
+(ppf_buf's tail switch on the pair's enable, so that a gated pair's gates see no clock; the
+short switch 8 um). The present figures stand in analog/inj_pair.spice's and
+analog/ppf_buf.spice's headers and on the results pages "The quadrature-injection mode's
+injection path: results" (section The present design) and "Device stress: results".
 
 The pair with inj_dac and bias_cgm, drains held at vdd by sources whose currents are read,
 the incoming clock (7.0 GHz trapezoid, 250 mV peak a side about 0.8 V, 50 ohm a side, 25 ps
