@@ -124,6 +124,36 @@ clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and th
 Its power (2.6 to 3.3 mW in the runs below) is left out of total_mw: it is the row
 logic_power's.
 
+## The injection path with the buffers' tail switches (commit c665453's design)
+
+Each ppf_buf has a tail switch on its pair's enable (the I buffer's on inj_en, the Q buffer's
+on qen = inj_en AND qinj), so that a gated pair's gates see no clock through band search, and
+the gated pair's short switch MSH is 8 um (64 um before; analog/ppf_buf.spice,
+analog/inj_pair.spice). The bank bench's half lock range rose to 91.35 / 72.56 / 109.83 MHz at
+tt / slow / fast (76.1 / 58.9 / 94.6 in the CI run of de5c45f; `signoff sim
+signoff/iresclk.toml bank --corner C -j 1`, commit c665453). Runs of `SIGNOFF_PRESET=P signoff
+sim signoff/iresclk.toml lock --corner C --at preset=P --at qinj=Q -j 1`, schematic, cap_bank
+extracted, 2026-12-21; slow preset -1 at commit 45eee90, the others at 95b3797 and fd65c2a
+(the same design):
+
+| corner | mode | preset | cycles_to_lock | cycles_to_flag | spur_dbc | total_mw |
+|---|---|---|---|---|---|---|
+| slow | base | -1 | 6 | 22 | -56.4 | 23.949 |
+| slow | base | +1 | 3 | 22 | -57.81 | 23.958 |
+| fast | base | -1 | 2 | 22 | -55.72 | 23.969 |
+| tt | quadrature injection | -1 | 2 | 22 | -55.82 | 26.287 |
+
+Slow, preset -1, failed in the CI run of de5c45f (no lock within 60 comparison cycles); here
+band search ended on code 4, the preset on code 3, and it locked in 6 cycles. The lean deck
+runs the codes some 5 MHz lower than the bank bench (codes 4 / 5 at 7.0302 / 6.9939 GHz against
+7.0354 / 6.9990), so this run's preset sat nearer the clock than the bank bench's figures put
+it; the design's preset margin (the worst preset detuning over half the lock range) is still
+1.02 at slow against the 0.8 aimed (docs/datasheet.md, section Preset margin). Not run on this
+design: tt in the base mode, fast preset +1, the mode's preset +1. The base mode's locked power
+at slow and fast is a diagnostic (the power rows are judged at tt); it is about 2.3 / 3.1 mW
+above the CI run of 460a20c's, the I pair's ppf_buf, which drives the pair in both modes since
+the split and is off only while injection is gated.
+
 ## The quadrature-injection mode (tt, both presets)
 
 `SIGNOFF_QINJ = 1` runs the bench in the quadrature-injection mode (iresclk specification,
@@ -147,7 +177,8 @@ bias_cgm's composites and the injection pair's gated bias; the logic's load mode
 
 Every row is met in both modes. The mode's power is 3.45 mW above the base mode's: the Q
 buffer and the Q pair's inj_dac on. The base mode's power is 2.66 mW above the CI run of
-460a20c's 20.244 mW: the I pair's ppf_buf (which drives it in both modes). The gated pull at
+460a20c's 20.244 mW: the I pair's ppf_buf (which drives it in both modes; since c665453 it is
+off while injection is gated, which changes no locked figure, section above). The gated pull at
 tt fell to 0.35 to 0.40 MHz in the base mode (0.82 to 0.85 in the CI run of 460a20c) and is
 0.43 to 0.50 MHz in the mode; the band-search code 13 runs 2.87 MHz above the clock (5.1
 before), still six times the pull or more. The lock bench's own quadrature figure over the
