@@ -202,3 +202,20 @@ schematic bank with its wire estimates and the coil at 1.761 nH.
 
 Every bank row is met; the top of the band at slow keeps one code (34 MHz) where it kept three.
 Plots: docs/plots/tuning_CORNER.png, drawn from these run folders.
+
+## The bank rows on later injection paths (the lock range moves, the bank does not)
+
+The bank bench's lock-range figures follow the injection path; the bank, the coil and the
+free-running codes did not change with it. Runs of `signoff sim signoff/iresclk.toml bank
+--corner C -j 1`, schematic, cap_bank extracted:
+
+| design | half lock range, tt / slow / fast | bank_step, tt / slow / fast | spare codes below / above, tt; slow; fast |
+|---|---|---|---|
+| the pair on the pins, 24 um gated short (the sign-off run of f6cac44, above) | 90.45 / 75.99 / 106.68 MHz | 0.3762 / 0.5063 / 0.2856 | 13 / 9; 22 / 1; 3 / 18 |
+| gated at 0.3 vdd, 64 um short, the pair behind a ppf_buf that ran through band search (the CI run of de5c45f) | 76.1 / 58.9 / 94.6 MHz | - | - |
+| the present path: ppf_buf's tail switch on its pair's enable, 8 um short (commit c665453) | **91.35 / 72.56 / 109.83 MHz** | **0.3751 / 0.5385 / 0.2796** | 13 / 9; 22 / 1; 3 / 18 |
+
+Every bank row is met on the present path. The lock range at slow is 4.5 % below the pair on
+the pins; the lock bench's preset margin that it leaves (at most 0.8 aimed) is not met at slow:
+docs/datasheet.md, section Preset margin; why the range fell and how it came back:
+docs/failures/base-mode-lock-range-fell-with-the-split.md.
