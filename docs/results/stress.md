@@ -6,6 +6,13 @@ extraction that `make pex` writes, build/layout/cap_bank_pex.spice, as every ben
 signoff takes it), 2026-12-21, outside signoff (each corner's models from benches/spice.py, one
 ngspice thread a run). Each table names the command and the commit of its runs.
 
+The present design is commit c665453's: each injection pair driven through its ppf_buf, whose
+tail switch is on the pair's enable (the buffer off while its pair is gated), and the gated
+pair's short switch MSH 8 um. Its figures: section Every state at every corner (the present
+design). The sections marked **History** keep the figures of the designs before (commit
+d81503a: the pair on the pins, gated at 0.3 vdd with a 64 um short; a1e033e: gated at vss,
+24 um), as they were measured.
+
 ## The rating
 
 The kit's lv MOS models carry `VGS_MAX = VGD_MAX = VGB_MAX = VDS_MAX = VDB_MAX = VSB_MAX = 1.6`
@@ -19,9 +26,12 @@ pairs.
 
 `python3 benches/blocks/stress_tb.py --corner CORNER` (its module text has the method). The
 deck is the quadrature bench's: both tanks with coils, banks and wires, qosc, tail_dac,
-bias_cgm, the injection pair with inj_dac and its dummy on Q, the peak detectors, the chain's
-input buffer driving the chain's divider, the Q dummy buffer driving its own divider, the
-monitor's two buffers. Four processes a corner:
+bias_cgm, the injection path as the top has it (ref_ppf, both ppf_buf with their tail switches
+on their pairs' enables, the I pair with its inj_dac and the Q pair with its own, gated in the
+base mode; at d81503a the injection pair with inj_dac on the pins and its dummy on Q), the peak
+detectors, the chain's input buffer driving the chain's divider, the Q dummy buffer driving
+its own divider, the monitor's two buffers. Its states (locked_qinj since the
+quadrature-injection mode was built; the runs of d81503a have the other four):
 
 | state | what runs | windows |
 |---|---|---|
@@ -48,7 +58,57 @@ the window; the worst per group in both orders; a growing and a steady wave's se
 kit's SOA lines counted, the largest kept, a garbled line left out; the triode share and the
 fundamental of known waves; the netlist flattened through two levels; the groups).
 
-## Every state at every corner (commit d81503a)
+## Every state at every corner (the present design)
+
+`python3 benches/blocks/stress_tb.py --corner tt`, `--corner slow`, `--corner fast` at commit
+3656685 (the netlists of c665453; later commits change documents only), one run folder a
+corner, 5.6 / 4.5 / 4.9 core-minutes (tt / slow / fast; user + sys as the bench prints it),
+2026-12-21; schematic, cap_bank extracted. The bench runs all five states at every corner,
+the quadrature-injection mode's locked state (locked_qinj) included. Columns as in the table of
+d81503a below: tank peak, the largest of the four tank nodes over the state's windows; devices
+over, devices with any pair above 1.6 V; the injection pair's (the I pair's) largest Vgs / Vgd
+/ Vds / Vgb / Vdb.
+
+| corner | state | tank peak | devices over | over the rating, apart from the tank devices' Vdb and Vgb at the tank peak | injection pair Vgs / Vgd / Vds / Vgb / Vdb | largest Vgs, Vgd, Vds or Vsb within the rating |
+|---|---|---|---|---|---|---|
+| tt | reset | 1.632 V | 16 | none | 0.020 / 1.257 / 1.263 / 0.388 / **1.632** | bank off switch: Vsb 1.441 V |
+| tt | band_search | 1.671 V | 20 | bank bit 0's PMOS pull-up (xbank_i.xm31): Vds, Vdb up to **1.688 V** | 0.012 / 1.308 / 1.303 / 0.381 / **1.671** | bank off switch: Vgd 1.579 V |
+| tt | locked | 1.756 V | 16 | none | 0.846 / 0.757 / 1.214 / 1.388 / **1.756** | bank off switch: Vsb 1.508 V |
+| tt | lor | 1.672 V | 16 | none | 0.014 / 1.303 / 1.303 / 0.383 / **1.672** | bank off switch: Vgs 1.469 V |
+| tt | locked_qinj | 1.722 V | 16 | none | 0.759 / 0.633 / 1.192 / 1.289 / **1.722** | bank off switch: Vgd 1.490 V |
+| slow | reset | 1.365 V | 0 | none | 0.020 / 1.022 / 1.012 / 0.373 / 1.365 | bank off switch: Vgs 1.276 V |
+| slow | band_search | 1.661 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31): Vds, Vdb up to **1.651 V** | 0.012 / 1.309 / 1.308 / 0.364 / **1.661** | bank off switch: Vgd 1.548 V |
+| slow | locked | 1.708 V | 16 | none | 0.850 / 0.761 / 1.241 / 1.314 / **1.708** | bank off switch: Vsb 1.473 V |
+| slow | lor | 1.661 V | 16 | none | 0.019 / 1.305 / 1.308 / 0.372 / **1.661** | bank off switch: Vds 1.521 V |
+| slow | locked_qinj | 1.677 V | 16 | none | 0.743 / 0.633 / 1.208 / 1.206 / **1.671** | bank off switch: Vgd 1.457 V |
+| fast | reset | **1.948 V** | 83 | bank off switch (xbank_i.xm11, xbank_i.xm13, xbank_i.xm14): Vgd, Vds, Vdb, Vsb, Vgs up to **1.625 V** | 0.021 / 1.556 / 1.561 / 0.408 / **1.948** | the gated pairs (I and Q): Vds 1.561 V |
+| fast | band_search | 1.676 V | 20 | bank bit 0's PMOS pull-up (xbank_q.xm31): Vds, Vdb up to **1.694 V** | 0.009 / 1.289 / 1.289 / 0.392 / **1.676** | bank off switch: Vgs 1.485 V |
+| fast | locked | 1.800 V | 16 | none | 0.830 / 0.736 / 1.182 / 1.449 / **1.800** | bank off switch: Vsb 1.536 V |
+| fast | lor | 1.676 V | 16 | none | 0.011 / 1.290 / 1.289 / 0.398 / **1.676** | bank off switch: Vsb 1.478 V |
+| fast | locked_qinj | 1.770 V | 16 | none | 0.761 / 0.625 / 1.169 / 1.364 / **1.770** | bank off switch: Vsb 1.522 V |
+
+Every state settled (the largest move of a window's tank peak between its halves: 1.3 mV). The
+figures agree with the runs of the same bench at 45eee90 (the same netlists) that
+analog/inj_pair.spice's header cites (the gated pairs' largest Vgd and Vds 1.556 / 1.561 V at
+fast, reset, the tank at 1.948 V; 1.308 / 1.309 V at tt / slow in band search; the centre run's
+figures below). Against d81503a (the table below): the gated pair's largest Vgd at fast, reset,
+1.556 V (1.578); the tank peaks within 10 mV (locked at slow 1.708 against 1.718 V); at fast,
+reset, the chain's and the Q dummy's buffers now within the rating (Vgb 1.598 / 1.599 V
+against 1.601 / 1.600), and 83 devices over (87). The quadrature-injection mode's locked state
+peaks at 1.722 / 1.677 / 1.770 V (tt / slow / fast; 1.706 V at tt at 6f5119f), on the same 16
+tank devices.
+
+**Still over the rating** (the table, and unchanged in kind from d81503a): the tank devices'
+Vdb and Vgb at the tank's peak vdd + A in every state at every corner but slow at reset (16
+devices: the core, the coupling pairs, both injection pairs, both peak detectors' followers):
+1.632 / 1.365 (within) / **1.948 V** at reset, 1.671 / 1.661 / 1.676 V in band search, **1.756**
+/ 1.708 / **1.800 V** locked, 1.672 / 1.661 / 1.676 V in loss of reference, 1.722 / 1.677 /
+1.770 V locked in the quadrature-injection mode (tt / slow / fast); bank bit 0's PMOS pull-up
+across a band-search code step, Vds and Vdb 1.688 / 1.651 / 1.694 V; at fast, reset, the bank's
+off switches up to 1.625 V. Section The tank's own peaks has what would bring them within it;
+none of it is done.
+
+## History: every state at every corner (commit d81503a: the pair on the pins, gated at 0.3 vdd, 64 um short)
 
 `python3 benches/blocks/stress_tb.py --corner tt`, `--corner slow`, `--corner fast` at commit
 d81503a (the gated pair at 0.3 vdd, its gates at vdd while injecting), one run folder a corner,
@@ -113,10 +173,38 @@ now a window of its own.
 
 ## The injection pair gated (analog/inj_pair.spice)
 
-With en low the pair's gates were pulled to vss (and its tail left floating) while its drains
-sit on the I tank at up to vdd + A. The new gated state (commit d81503a): the gates and the
-tail held at 0.3 vdd by a switched rhigh divider, the short switch between the gates 64 um (was
-24 um). Its block's header gives the reasons and the sizing runs.
+The present gated state (commit c665453): the gates and the tail held at 0.3 vdd by a switched
+rhigh divider (as since d81503a), the pair's ppf_buf off (its tail switch on the same enable,
+so that the gates see almost no clock), and the short switch MSH between the gates 8 um
+(sg13_lv_nmos w=8u l=0.13u ng=4). The stress figures from the runs of the present design
+above (`python3 benches/blocks/stress_tb.py --corner C`, commit 3656685, the netlists of
+c665453); the drive and feed-through from `python3 benches/blocks/inj_tb.py --corner tt slow
+fast` at commit 45eee90 (analog/inj_pair.spice's header; schematic, cap_bank extracted):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gated bias (the tail in inj_tb's gated run) | 0.369 V | 0.353 V | 0.387 V |
+| gated I pair, largest Vgd, reset / band search / loss of reference | 1.257 / 1.308 / 1.303 V | 1.022 / 1.309 / 1.305 V | **1.556** / 1.289 / 1.290 V |
+| gated I pair, largest Vds, the same | 1.263 / 1.303 / 1.303 V | 1.012 / 1.308 / 1.308 V | **1.561** / 1.289 / 1.289 V |
+| the gated Q pair (base mode), largest Vgs, Vgd, Vds or Vsb, the same states | 1.263 / 1.306 / 1.303 V | 1.141 / 1.309 / 1.308 V | **1.561** / 1.291 / 1.290 V |
+| the gating devices (MSH, MTC, MBP, MBN, the inverter), largest of any pair in the gated states | 1.202 V | 1.142 V | 1.262 V |
+| feed-through with en low, code 32, % of code 32's injection (inj_tb, the buffer off) | 0.384 % | 0.538 % | 0.283 % |
+| injection's first harmonic, code 32, drains at vdd (inj_tb, behind the buffer) | 1.110 mA | 1.000 mA | 1.241 mA |
+
+Every terminal pair of both gated pairs and their gating devices stays within 1.6 V in every
+gated state at every corner, the closest at fast, reset (Vds 1.561 V against a tank peak of
+1.948 V); their Vdb is the tank's (the table above). While injecting, MSH (its gate at vss, its
+channel at the gates' vdd bias plus the clock's swing) sees at most 1.388 / 1.314 / 1.449 V
+(locked, tt / slow / fast). With the buffer off, the 8 um short holds the feed-through under a
+third of what the 64 um short held with the clock on the gated pair's gates (1.15 / 1.87 / 0.72 %
+at d81503a, below), and its smaller junctions
+leave the gates 0.448 / 0.412 / 0.451 V of the clock at code 32 against 0.350 / 0.318 / 0.357 V
+with 64 um behind the same buffer (the sweep at 5dfbb9b; analog/inj_pair.spice, section Sizes).
+
+**History** (commit d81503a, the pair on the pins): with en low the pair's gates had been pulled
+to vss (and its tail left floating) while its drains sit on the I tank at up to vdd + A. The
+gated state of d81503a: the gates and the tail held at 0.3 vdd by a switched rhigh divider, the
+short switch between the gates 64 um (was 24 um). Its figures then:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -133,8 +221,8 @@ a1e033e's inj_pair (`SIGNOFF_NETLIST=... python3 benches/blocks/stress_tb.py --c
 the reset deck's code step in band search and are not used); about 1.63 / 1.68 / 1.71 V at slow
 / tt / fast in band search and loss of reference (the tank's gated peak). Feed-through: inj_tb
 `--corner tt slow fast` at d81503a; in brackets the figures before. Vgd of the gated pair is
-now within 1.6 V in every state at every corner, the closest fast at reset (1.578 V against a
-tank peak of 1.950 V); its Vdb is the tank's (table above).
+then within 1.6 V in every state at every corner, the closest fast at reset (1.578 V against a
+tank peak of 1.950 V); its Vdb is the tank's (the table of d81503a above).
 
 The gated pull. The lock bench's lean deck measures it (docs/results/lock.md, section The gated
 pull): `IRESCLK_CORNER=tt python3 -c 'import sys; sys.path.insert(0, "benches"); import lock; r
@@ -147,7 +235,7 @@ netlist of the commit named (for a1e033e's pair, through SIGNOFF_NETLIST):
 |---|---|---|---|
 | a1e033e (gates at vss, 24 um short) | 1.08 % | 0.845 / 0.825 / 0.842 MHz | +37.11 / +5.07 / -21.04 MHz |
 | 9b8a75e (0.28 vdd, 64 um) | 1.044 % | 0.780 / 0.767 / 0.787 MHz | +35.16 / +3.11 / -23.02 MHz |
-| d81503a (0.3 vdd, 64 um; this design) | 1.146 % | **0.856 / 0.842 / 0.864 MHz** | **+35.03 / +2.99 / -23.15 MHz** |
+| d81503a (0.3 vdd, 64 um; the design of that time) | 1.146 % | **0.856 / 0.842 / 0.864 MHz** | **+35.03 / +2.99 / -23.15 MHz** |
 
 The pull follows the feed-through: 0.86 MHz at most at tt, 2 % over the pair before (0.85 in
 the CI run of 460a20c). The new gated state also lowers the gated free-running frequency by
@@ -170,7 +258,14 @@ The gated frequencies fall by about 2 MHz at these corners too. The code nearest
 stays 3.5 / 5.3 / 13 times the pull away from it (tt / slow / fast): band search's decisions
 do not move.
 
-The lock bench itself was not run (about 30 minutes a run); slow and fast were not run.
+The lock bench itself was not run on d81503a (about 30 minutes a run).
+
+On the present design (the buffer off while its pair is gated, 8 um short) the gated pull is
+smaller: the lock bench at slow, preset -1 (`SIGNOFF_PRESET=-1 signoff sim signoff/iresclk.toml
+lock --corner slow --at preset=-1 --at qinj=0 -j 1`, commit 45eee90; schematic, cap_bank
+extracted; its lean deck, 40 steps a period) read 0.479 / 0.517 / 0.474 MHz at codes 3 / 4 / 5,
+against 1.09 / 1.17 / 1.07 MHz in the CI run of 460a20c (the pair on the pins, 24 um short). The
+lean deck was not run for the gated pull at tt and fast on this design.
 
 ## The injection pair locked: triode, tail, load
 
@@ -181,10 +276,36 @@ injection on at code 32), the stress bench's centre run: the incoming clock at t
 frequency of run A (injection gated), the last 1 ns; triode where the model's own Vds < vdss
 while the device carries over 5 % of its peak current; the I tank's load as the fundamental of
 ids(MA) - ids(MB), halved, against that of v(i_p) - v(i_n) (the pair draws ids(MA) from i_p;
-the differential port's admittance, as benches/blocks/inj_tb.py takes it). Gates at vdd while
-injecting (commit 9b8a75e at tt and slow, the same pair with the body of 9b8a75e at fast; the
-tt run made again at d81503a gave the same figures to the fourth digit: its en-high circuit is
-the same):
+the differential port's admittance, as benches/blocks/inj_tb.py takes it).
+
+On the present design (the pair behind its ppf_buf, the 8 um short, gates at vdd while
+injecting): the centre runs of `python3 benches/blocks/stress_tb.py --corner C` at commit
+3656685 (the netlists of c665453; the same figures as the runs at 45eee90 that
+analog/inj_pair.spice's header cites); the drains-held figure from `python3
+benches/blocks/inj_tb.py --corner tt slow fast` at 45eee90:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| tail, lowest | 0.535 V | 0.465 V | 0.600 V |
+| Vgd, highest (MA / MB) | 0.752 / 0.751 V | 0.762 / 0.761 V | 0.729 / 0.728 V |
+| time in triode while conducting, of the cycle (MA / MB) | 24.9 / 24.9 % | 26.9 / 26.9 % | 25.0 / 25.0 % |
+| charge carried in triode (MA / MB) | 42.6 / 42.8 % | 41.0 / 41.0 % | 44.0 / 44.0 % |
+| fundamental of ids(MA) - ids(MB) | **0.754 mA** | **0.535 mA** | **0.920 mA** |
+| the same with the drains held at vdd (inj_tb, code 32, behind the buffer) | 1.110 mA | 1.000 mA | 1.241 mA |
+| tank voltage, fundamental, peak differential | 1.138 V | 1.175 V | 1.099 V |
+| current against voltage | -148.0 deg | -153.7 deg | -145.9 deg |
+| the I tank's load: G / C (differential) | -0.281 mS / -4.00 fF | -0.204 mS / -2.30 fF | -0.347 mS / -5.35 fF |
+
+The fundamental on the locked tank is 32 / 46 / 26 % below the drains-held figure. Against the
+pair on the pins (the table below) it is 1 % lower at tt and 4 % higher at fast, but 15 % lower
+at slow (0.535 against 0.629 mA), where the drains-held figure is 3 % higher (1.000 against
+0.973 mA): the drive through the buffer loses more on the locked tank at slow; the cause was not
+analysed further. The bank bench's lock range at slow follows it (72.56 MHz at c665453 against
+75.99 MHz with the pair on the pins).
+
+History: the pair on the pins, gates at vdd while injecting (commit 9b8a75e at tt and slow,
+the same pair with the body of 9b8a75e at fast; the tt run made again at d81503a gave the same
+figures to the fourth digit: its en-high circuit is the same):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -223,7 +344,11 @@ the tail, inj_dac's headroom) is not paid back. The gates went back to vdd (d815
 triode share at the centre is measured and stated, and it does not set a row; the lock range is
 the row's, and it is the wider with the gates at vdd.
 
-The base mode's rows with the gated pair of this page (gates at vdd while injecting):
+History: the base mode's rows with the gated pair of d81503a and 9b8a75e (the pair on the pins,
+64 um short, gates at vdd while injecting). On the present design the bank bench at c665453
+gives a half lock range of 91.35 / 72.56 / 109.83 MHz, bank_step 0.3751 / 0.5385 / 0.2796, spare
+codes 13 / 9, 22 / 1, 3 / 18 (docs/results/bank.md, last section), and the lock bench's runs
+are in docs/results/lock.md (section The injection path with the buffers' tail switches).
 - bank (`signoff sim signoff/iresclk.toml bank --corner C -j 1`, commit 9b8a75e): tt codes
   below / above the band 13 / 9, half lock range 82.74 MHz (smallest of codes 9, 13, 18),
   largest in-band gap 33.97 MHz, bank_step 0.4106; slow 22 / 1, 71.34 MHz (codes 1, 5, 9),
@@ -260,21 +385,25 @@ The base mode's rows with the gated pair of this page (gates at vdd while inject
 **Not brought within the rating in this time.** Every device with a terminal on a tank node and
 its bulk at vss sees the tank's peak, vdd + A, between those two terminals: Vdb of the core,
 coupling, injection and dummy devices, Vgb of the core's gates and of the peak detectors'
-followers. Over the kit's 1.6 V (VDB_MAX, VGB_MAX), from the table above (device, pair, state,
-corner, volts):
+followers. Over the kit's 1.6 V (VDB_MAX, VGB_MAX), from the table of the present design
+(`python3 benches/blocks/stress_tb.py --corner C`, commit 3656685, the netlists of c665453;
+schematic, cap_bank extracted); in brackets the runs of d81503a:
 
 | state | tt | slow | fast |
 |---|---|---|---|
-| reset (amplitude code 28) | 1.632 V | 1.368 V (within) | **1.950 V** |
-| band search (code in use) | 1.671 V | 1.661 V | 1.676 V |
-| locked (I tank) | **1.759 V** | 1.718 V | **1.801 V** |
-| loss of reference | 1.672 V | 1.662 V | 1.677 V |
+| reset (amplitude code 28) | 1.632 V (1.632) | 1.365 V, within (1.368) | **1.948 V** (1.950) |
+| band search (code in use) | 1.671 V (1.671) | 1.661 V (1.661) | 1.676 V (1.676) |
+| locked (I tank) | **1.756 V** (1.759) | 1.708 V (1.718) | **1.800 V** (1.801) |
+| loss of reference | 1.672 V (1.672) | 1.661 V (1.662) | 1.676 V (1.677) |
+| locked, the quadrature-injection mode | 1.722 V (1.706 at 6f5119f) | 1.677 V (not run before) | 1.770 V (not run before) |
 
 the devices: xosc.xmi1/xmi2/xmq1/xmq2 (Vdb, Vgb), xosc.xmci1/xmci2/xmcq1/xmcq2 (Vdb),
 xinj.xma/xmb and xinjq.xma/xmb (Vdb), xpki/xpkq.xmfa/xmfb (Vgb). At fast at reset also the
-bank's off switches (up to 1.627 V on five pairs) and the chain's and Q dummy's buffers (Vgb
-1.601 / 1.600 V). In band search at every corner also bank bit 0's PMOS pull-up across the code
-step (Vds and Vdb 1.687 / 1.651 / 1.694 V at tt / slow / fast).
+bank's off switches (up to 1.625 V on five pairs; 1.627 at d81503a); the chain's and Q dummy's
+buffers, over at d81503a (Vgb 1.601 / 1.600 V), are now within by 2 mV (1.598 / 1.599 V). In
+band search at every corner also bank bit 0's PMOS pull-up across the code step (Vds and Vdb
+1.688 / 1.651 / 1.694 V at tt / slow / fast). The injection path's change moved none of these
+by more than 10 mV: they are the tank's amplitude, which the amplitude loop sets.
 
 What each way named for it would do (analysis; nothing of it was run, and the amplitude target
 and the core's bias are unchanged):
@@ -318,7 +447,12 @@ Every run of this page, outside signoff, 2026-12-21, schematic with the drawn ba
 
 | what | command | commit |
 |---|---|---|
-| every state, every corner (the tables above) | `python3 benches/blocks/stress_tb.py --corner tt` (and slow, fast) | d81503a |
+| **the present design**: every state (locked_qinj included), every corner, and the locked centre run | `python3 benches/blocks/stress_tb.py --corner tt` (and slow, fast), one run folder a corner | 3656685 (the netlists of c665453); the same bench at 45eee90 for analog/inj_pair.spice's header, the same figures |
+| the present design: feed-through, injection current, the pair's load behind its buffer | `python3 benches/blocks/inj_tb.py --corner tt slow fast` | 45eee90 |
+| the present design: the short switch's width (8 to 32 um) behind the gated buffer | `python3 benches/blocks/inj_tb.py --no-load` on copies of the leaf netlist with MSH at each width | the tree of c665453 (64 um behind the running buffer: 5dfbb9b) |
+| the present design: the gated pull at slow | `SIGNOFF_PRESET=-1 signoff sim signoff/iresclk.toml lock --corner slow --at preset=-1 --at qinj=0 -j 1` | 45eee90 |
+| the present design: bank rows | `signoff sim signoff/iresclk.toml bank --corner C -j 1` | c665453 |
+| history: every state, every corner (the table of d81503a) | `python3 benches/blocks/stress_tb.py --corner tt` (and slow, fast) | d81503a |
 | the gated pair before (fast, reset) | `SIGNOFF_NETLIST=CELLS python3 benches/blocks/stress_tb.py --corner fast --states reset band_search`, CELLS the leaf netlist with a1e033e's inj_pair | bench of 0b87536, pair of a1e033e |
 | locked, the centre run, gates at vdd | `python3 benches/blocks/stress_tb.py --corner tt` (slow, fast) | 9b8a75e (tt, slow); fast with 9b8a75e's pair at 0b87536's bench; tt again at d81503a, the same figures |
 | locked, the centre run, gates at 0.85 vdd | `python3 benches/blocks/stress_tb.py --corner tt --states locked` (slow); fast in a whole run | 0b87536 |
@@ -329,10 +463,11 @@ Every run of this page, outside signoff, 2026-12-21, schematic with the drawn ba
 | bank rows | `signoff sim signoff/iresclk.toml bank --corner tt -j 1` (slow, fast) | 9b8a75e (tt, slow); d81503a's pair (fast); 0b87536 (tt) |
 | gated pull | the lean-deck call above | 9b8a75e; d81503a; a1e033e's pair |
 
-Not run: the lock bench (lock rows, spur, power), the quadrature bench under mismatch (its
-row), the osc bench at tt and fast and the monitor bench on the new pair; the stress of the
-bank's other cells across a code step; the quadrature-injection mode's locked state at slow and
-fast. Its state at tt: `python3 benches/blocks/stress_tb.py --corner tt --states locked_qinj`
-at 6f5119f (the design after the mode's injection path, bias_cgm's composites and this pair),
-2026-12-21, 2.5 core-minutes: tank peak 1.706 V, 16 devices over, the same groups as the base
-mode's locked state (1.759 V at d81503a).
+Not run on the present design: the quadrature bench (under mismatch or at nominal), the osc
+and monitor benches, the stress of the bank's other cells across a code step, the lean deck's
+gated pull at tt and fast. History, not run on d81503a: the lock bench, the quadrature bench
+under mismatch, the osc bench at tt and fast, the monitor bench; the quadrature-injection
+mode's locked state at tt then: `python3 benches/blocks/stress_tb.py --corner tt --states
+locked_qinj` at 6f5119f (the design after the mode's injection path, bias_cgm's composites and
+the pair of d81503a), 2026-12-21, 2.5 core-minutes: tank peak 1.706 V, 16 devices over, the same
+groups as the base mode's locked state (1.759 V at d81503a).
