@@ -81,6 +81,16 @@ lock 3 / flag 23 cycles, power 22.91 mW. The README's table is that run's. The t
 sections below are of the CI run of 460a20c, the design before those changes, which ended
 SIGNOFF OPEN; where a section gives the present design's figures it says so.
 
+**Since that run the injection path changed** (commit c665453, no CI run of it yet): each
+ppf_buf has a tail switch on its pair's enable (the I buffer's on inj_en, the Q buffer's on qen
+= inj_en AND qinj), so that a gated pair's gates see no clock, and the gated pair's short
+switch MSH went from 64 to 8 um. The bank bench's half injection lock range is 91.35 / 72.56 /
+109.83 MHz at tt / slow / fast (`signoff sim signoff/iresclk.toml bank --corner C -j 1`,
+commit c665453; schematic, cap_bank extracted), and the closed loop at slow, preset -1, the run
+that failed in CI, locks (6 cycles, the flag at 22); the preset margin is still not met at
+slow (section Preset margin). The block figures of the path: sections Injection path, The
+quadrature split and Device stress.
+
 The sign-off run: 2026-12-21, `/usr/bin/time -v bash .ci/run` in a fresh clone of commit
 460a20c (`signoff run signoff/iresclk.toml`, SIGNOFF OPEN, everything that failed on
 signoff/pending; `signoff run signoff/cap_bank.toml` SIGNOFF PASS; exit 0; 70 minutes 43 s on 8
@@ -274,6 +284,9 @@ bank or the coil's inductance in their figure and did not move; lock_flag_time d
 
 ## Lock runs (the sign-off run; schematic, cap_bank extracted)
 
+Of the design before the split (the CI run of 460a20c). The closed loop on the present
+injection path (commit c665453's design): section Preset margin.
+
 From the lock runs of the CI run of 460a20c (`/usr/bin/time -v bash .ci/run` in a fresh clone,
 2026-12-21): the closed loop with the phase sampler on transistors, the logic's supply current
 drawn by its load model on the logic's own pin vddl, the incoming clock running from time 0 in
@@ -329,6 +342,62 @@ rule); the -1 preset there starts from code 3, 70 MHz above the clock, and locks
 Each run 29.8 to 32.0 core-minutes, 30 comparison cycles after enable. The locked fb-to-ref
 edge offsets (diagnostic): 640.5 / 371.4 ps at tt, 475.5 / 220.5 at slow, 4071.9 / 4510.4 at
 fast. qmon_en did not change in any run.
+
+## Preset margin (bank bench runs of c665453; schematic, cap_bank extracted)
+
+The lock rows start the closed loop from a bank code one step off the code that band search
+ends on (presets -1 and +1; section Operating conditions, closed-loop start). The preset
+margin is the worst detuning of such a preset code from the clock, over presets -1 and +1 and
+over every code that band search can end on with its votes within 14 MHz of the clock either
+way, as a share of the bank bench's half injection lock range at the code in use: once with the
+clock at 7.0 GHz, once with the clock anywhere in the window that lets band search end on that
+code (a clock moved along the bank, as another die or temperature within the corner puts it).
+**The design aims at most 0.8 at every corner** (a design aim, not a row of the
+specification). `python3 benches/preset_margin.py RUN_FOLDERS` on the run folders of `signoff
+sim signoff/iresclk.toml bank --corner C -j 1` at commit c665453 (the present injection path:
+ppf_buf's tail switch, the gated pair's 8 um short switch; schematic, cap_bank extracted; the
+bank bench prints the same as a diagnostic line since commit 981d0d8):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| half injection lock range at the code in use (inj_code 32) | 91.35 MHz | 72.56 MHz | 109.83 MHz |
+| bank_step; spare codes below / above the band | 0.3751; 13 / 9 | 0.5385; 22 / 1 | 0.2796; 3 / 18 |
+| preset margin, the clock at 7.0 GHz (at most 0.8 aimed) | 0.72 | **1.02** | 0.60 |
+| preset margin, the clock anywhere in band search's window (at most 0.8 aimed) | 0.79 | **1.22** | 0.60 |
+
+**Not met at slow.** Band search ends on code 4 or 5 at slow (code 5 runs 1.0 MHz below the
+clock, within a vote's 14 MHz), so preset -1 can start from code 3, 73.7 MHz above the clock:
+1.02 of the half lock range. At tt and fast the aim is met (0.79 at tt with the clock anywhere
+in the window). The closed loop at slow, preset -1, locked on this design (`SIGNOFF_PRESET=-1
+signoff sim signoff/iresclk.toml lock --corner slow --at preset=-1 --at qinj=0 -j 1`, commit
+45eee90; schematic, cap_bank extracted: band search on code 4, preset code 3, cycles_to_lock
+6, cycles_to_flag 22, spur -56.4 dBc, total_mw 23.949), as did slow preset +1 (3 / 22 cycles,
+-57.81 dBc, 23.958 mW), fast preset -1 (2 / 22, -55.72 dBc, 23.969 mW) and tt preset -1 in the
+quadrature-injection mode (`--at qinj=1`: 2 / 22, -55.82 dBc, 26.287 mW), these three with the
+same command at commits 95b3797 and fd65c2a (the design of c665453). The lock bench's lean deck
+runs the codes some 5 MHz lower than the bank bench (codes 4 / 5 at 7.0302 / 6.9939 GHz against
+7.0354 / 6.9990), so that run's preset sat nearer the clock than the bank bench's figures put
+it: the ratio is the design's margin, not that one run's.
+
+What was tried (the bank bench only, on a copy of c665453 with the bench's injection code
+RESET_INJ changed; the logic's INJ reset value unchanged at 32; the same command; schematic,
+cap_bank extracted):
+
+| injection code | half lock range, tt / slow / fast | bank_step, tt / slow / fast | preset margin at the clock | anywhere in the window |
+|---|---|---|---|---|
+| 32 (in use) | 91.35 / 72.56 / 109.83 MHz | 0.3751 / 0.5385 / 0.2796 | 0.72 / **1.02** / 0.60 | 0.79 / **1.22** / 0.60 |
+| 40 | 103.48 / 82.41 / 126.42 MHz | 0.3312 / 0.4741 / 0.2429 | 0.63 / **0.89** / 0.52 | 0.70 / **1.08** / 0.52 |
+| 48 (slow only) | - / 91.26 MHz / - | - / 0.4282 / - | - / **0.81** / - | - / **0.97** / - |
+
+Neither brings slow within 0.8, and neither is built: the code in use is the logic's reset
+value of INJ (32), and every bench that uses it would change with it. The lever not built yet:
+band search ending on the nearer code of its bracket (of c and c + 1 with f(c) > F >= f(c + 1),
+the one whose frequency is nearer the clock, instead of c always), which takes up to half a
+step off the worst preset's detuning by the rule's arithmetic; it needs rtl/dlf_bank.sv and
+the lock bench's band_search_code changed and the bank, lock and logic benches run again; not
+built, not run. Other ways named for the base mode's drive at slow (a ppf_buf with more gain
+at 7 GHz at slow, the drive taken past the split's load on the pins):
+docs/failures/base-mode-lock-range-fell-with-the-split.md.
 
 ## The logic's supply pin vddl (lock runs of 6d442d1; schematic, cap_bank extracted)
 
@@ -408,6 +477,8 @@ the osc and model benches' figures read from the CI run of 2eda9bd (2026-12-19, 
 .ci/run` in a fresh clone, whose values.csv is that of the sign-off run above). Where a figure
 moved by more than 2 % from its development run before (schematic bank with its wire
 estimates, coil at 1.761 nH), that figure stands beside it in brackets. Costs are user + sys.
+The sections Injection path and The quadrature split are of the present injection path (commit
+c665453's design), from runs of 2026-12-21 that each names.
 
 ### Tanks and bank (benches/bank.py; docs/results/bank.md)
 
@@ -421,6 +492,15 @@ and 0068089 gave the same row figures):
 | free-running frequency, code 0 / 31 | 7.432 / 6.550 GHz | 7.184 / 6.276 GHz | 7.665 / 6.808 GHz |
 | largest in-band step | 34.03 MHz | 38.47 MHz | 30.46 MHz |
 | smallest half injection lock range (inj_code 32) at the in-band codes | 90.5 MHz | 76.0 MHz | 106.7 MHz |
+
+The lock range in this table is of the design before the split (the injection pair on the pins,
+its gated short switch 24 um). On the present injection path (each pair behind its ppf_buf,
+the buffer off while its pair is gated, the gated pair's short switch 8 um), the bank bench at
+commit c665453 (`signoff sim signoff/iresclk.toml bank --corner C -j 1`; schematic, cap_bank
+extracted): half lock range 91.35 / 72.56 / 109.83 MHz at tt / slow / fast, bank_step 0.3751 /
+0.5385 / 0.2796, spare codes below / above the band 13 / 9, 22 / 1, 3 / 18 (76.1 / 58.9 / 94.6
+MHz in the CI run of de5c45f, the 64 um short behind a buffer that ran through band search).
+Its preset margin: section Preset margin.
 
 The bank's unit is a 2.33 um kit MIM square (8.5 fF); each switch has three fingers so that
 the p and n sides carry the same capacitance (|Cp - Cn| under 0.1 aF at every code on the
@@ -491,33 +571,55 @@ and 2.7 ns; none in the wrong mode (docs/results/osc.md).
 
 ### Injection path (benches/blocks/inj_tb.py)
 
-Each tank has an `inj_pair` with its own `inj_dac` at the same code, AC-coupled (kit MIM,
-gates biased from vdd through rhigh while injecting) from its `ppf_buf`, so that the DAC's
-legs stay saturated; `en` low holds the gates and the tail at 0.3 vdd (a switched rhigh
-divider; within the kit's 1.6 V against the tank's peaks) and shorts the gates. The I pair's
-en is inj_en, the Q pair's inj_en AND qinj: in the base mode the Q pair is gated, its DAC
-holding its tail in the I pair's gated state. The table's figures are of the pair driven from
-the pins' clock through 50 ohm a side (inj_tb's deck, the design before the ppf_buf); the
-drive through the ppf_buf is in the next section.
+Each tank has an `inj_pair` (MA/MB sg13_lv_nmos w=16u l=0.13u ng=8) with its own `inj_dac` at
+the same code, AC-coupled (kit MIM, gates biased from vdd through rhigh while injecting) from
+its own `ppf_buf`, so that the DAC's legs stay saturated; `en` low holds the gates and the tail
+at 0.3 vdd (a switched rhigh divider; within the kit's 1.6 V against the tank's peaks) and
+shorts the gates (MSH, sg13_lv_nmos w=8u l=0.13u ng=4). The I pair's en is inj_en, the Q pair's
+qen = inj_en AND qinj: in the base mode the Q pair is gated, its DAC holding its tail in the I
+pair's gated state. Each pair's ppf_buf has a tail switch on the same enable, so that a gated
+pair's buffer is off and the pair's gates see (almost) no clock: 0.030 / 0.030 / 0.032 V peak
+differential at the buffer's output against 0.53 / 0.48 / 0.54 V on (tt / slow / fast).
 Schematic, cap_bank extracted: `python3 benches/blocks/inj_tb.py --corner tt slow fast`,
-2026-12-21, commit d81503a, a run folder a corner.
+2026-12-21, commit 45eee90 (the pair's clock through its ppf_buf from the pins, as the top has
+it in the base mode, its drains held at vdd), a run folder a corner; the locked figures from
+`python3 benches/blocks/stress_tb.py --corner C` (state locked, its centre run), commit
+45eee90 (again at 3656685 at every corner, the same netlists: the same figures); the turn-on
+from `python3 benches/blocks/inj_tb.py --turnon`, commit c665453. From analog/inj_pair.spice's
+header:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| DAC current, code 16 / 32 / 63 | 0.404 / 0.794 / 1.523 mA | 0.391 / 0.769 / 1.470 mA | 0.451 / 0.885 / 1.698 mA |
-| first harmonic of the injected differential current, code 32, drains held at vdd | 1.029 mA | 0.973 mA | 1.138 mA |
-| the same on the locked tank, at the centre of the lock range (stress bench, state locked) | 0.763 mA | 0.629 mA | 0.886 mA |
-| **residual injection at 7 GHz with inj_en low, as % of code 32's** (at most 2 % asked) | **1.146 %** | **1.873 %** | **0.717 %** |
+| DAC current, code 16 / 32 / 63 | 0.391 / 0.778 / 1.508 mA | 0.378 / 0.751 / 1.448 mA | 0.436 / 0.867 / 1.680 mA |
+| first harmonic of the injected differential current, code 32, drains held at vdd | **1.110 mA** | **1.000 mA** | **1.241 mA** |
+| the gates' first harmonic, code 32, peak differential | 0.448 V | 0.412 V | 0.451 V |
+| the same current on the locked tank, at the centre of the lock range (stress bench, state locked) | 0.754 mA | 0.535 mA | 0.920 mA |
+| **residual injection at 7 GHz with inj_en low, as % of code 32's** (at most 2 % asked) | **0.384 %** | **0.538 %** | **0.283 %** |
 | gated bias (gates and tail) | 0.369 V | 0.353 V | 0.387 V |
+| after inj_en rises: the injected first harmonic within 5 % (inj_dac's own turn-on sets it) | 4.86 ns | 7.43 ns | 3.71 ns |
+| the pair's differential load at 7 GHz, injecting (code 32) / the dummy (en high, no current) | 6.65 fF, 5.5 kohm / 6.13 fF | 6.59 fF, 6.1 kohm / 6.14 fF | 6.76 fF, 5.0 kohm / 6.14 fF |
 
-Locked, the conducting device leaves saturation for about a quarter of the cycle (Vgd up to
-0.73 / 0.77 / 0.69 V; 41 / 41 / 42 % of its charge in triode), which puts the fundamental on
-the tank 26 / 35 / 22 % below the drains-held figure. The gates at 0.85 vdd while injecting
-halved the triode share but narrowed the lock range at tt from 82.74 to 75.97 MHz (half
-range), so they stay at vdd. The short switch grew from 24 to 64 um to hold the feed-through
-with its channel at 0.3 vdd; its junctions on the gates cost 3.7 to 6.2 % of the drains-held
-injection and 8.5 / 6.1 % of the lock range at tt / slow (bank rows still met: bank_step
-0.4106 / 0.5398). Results page "Device stress: results".
+Locked, the conducting device leaves saturation for about a quarter of the cycle (25 / 27 / 25
+% of it, 43 / 41 / 44 % of its charge; Vgd up to 0.752 / 0.762 / 0.729 V; the tail 0.535 /
+0.465 / 0.600 V or more), which puts the fundamental on the tank about 32 / 46 / 26 % below the
+drains-held figure. The gates at 0.85 vdd while injecting halved the triode share but narrowed
+the lock range at tt from 82.74 to 75.97 MHz (half range, commit 0b87536), so they stay at vdd.
+The bank bench's half lock range on this path: 91.35 / 72.56 / 109.83 MHz (section Tanks and
+bank; commit c665453).
+
+The short switch's history: 24 um while the gated pair's gates sat at vss (commit a1e033e);
+64 um from commit d81503a, when the gated bias went to 0.3 vdd (within the rating) and the
+switch, its channel at 0.3 vdd, had to hold off the clock on the gated pair's gates (from the
+pins, then, after the split, from a buffer that ran through band search); its junctions on the
+gates cost drive while injecting (the same inj_tb run behind the buffer: 0.995 / 0.856 / 1.128
+mA, 0.350 / 0.318 / 0.357 V at the gates, the sweep at 5dfbb9b; the gated residual 1.15 / 1.87
+/ 0.72 % at d81503a, the pair on the pins) and, with the buffer's own drive, the lock range fell
+to 76.1 / 58.9 / 94.6 MHz in the CI run of de5c45f; 8 um since the buffer is off while its pair
+is gated (c665453; the sweep of 8 to 32 um in analog/inj_pair.spice's header). The figures of
+the pair on the pins with the 64 um short (d81503a: 1.029 / 0.973 / 1.138 mA drains held,
+residual 1.146 / 1.873 / 0.717 %) are on the results page "Device stress: results" as history.
+Results page "The quadrature-injection mode's injection path: results", section The present
+design.
 
 ### The quadrature split (benches/blocks/ppf_tb.py; docs/results/ppf.md)
 
@@ -526,30 +628,49 @@ The quadrature-injection mode's path: `ref_ppf`, one passive RC-CR stage a side 
 (Q) outputs share their denominator and so stay 90 degrees apart for equal loads at every
 corner (the corners move only their amplitude ratio, 1.02 / 1.25 / 0.83 at tt / slow / fast;
 the CML buffers after it limit that away); then one `ppf_buf` a pair, a CML buffer with a
-two-way input (two pairs on one tail, 0.5 kohm loads), with no switch in the 7 GHz path: the I
-buffer takes the pins' clock in the base mode and ref_ppf's I in the mode, the Q buffer ref_ppf's
-Q in the mode and is off in the base mode. Schematic, `python3 benches/blocks/ppf_tb.py
---corner tt slow fast -j 1`, 2026-12-21, commit 857d7b7, 10 mismatch seeds a corner (the worst
-with its sign; nominal devices in brackets):
+two-way input (two pairs w=24u l=0.13u on one tail of 50 units, 2.2 mA, rppd loads of about 0.5
+kohm; the alt side's gates shorted by MSA, 40 um, while off), with no switch in the 7 GHz path:
+the I buffer takes the pins' clock in the base mode and ref_ppf's I in the mode, the Q buffer
+ref_ppf's Q in the mode and is off in the base mode. Each buffer's tail switch (MTS, w=96u
+l=0.13u ng=48, in series with the tail; port en) is on its pair's enable, the I buffer's on
+inj_en, the Q buffer's on qen: a buffer is off while its pair is gated (band search, loss of
+reference, the Q buffer in the base mode), and its gate bias does not follow en, so it turns on
+within half a nanosecond. Schematic (the deck holds no tank and no bank), 10 mismatch seeds a
+corner (the worst with its sign; nominal devices in brackets): `python3
+benches/blocks/ppf_tb.py --corner tt slow fast --samples 10 -j 2`, 2026-12-21, commit 95b3797
+(the design of c665453), as analog/ppf_buf.spice's header gives it; the amplitude error and the
+impedance from the same bench with `--samples 1 -j 1` at commit 3656685 (the same netlists):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| quadrature error of the split at the pairs' gates | -0.933 deg (-0.51) | -1.264 deg (-0.71) | -1.241 deg (-0.64) |
-| amplitude error of the split at the pairs' gates | +5.6 % (+1.5) | +25.9 % (+20.3) | -17.2 % (-15.0) |
-| base mode: the I pair's injected first harmonic, through the ppf_buf / from the pins directly (the design before) | 1.088 / 1.067 mA | **0.965 / 1.014 mA** | 1.223 / 1.180 mA |
-| input impedance at 7 GHz, differential, as ref_p/ref_n see it (the 50 ohm source left out): base mode | 125 - j165 ohm (about 340 ohm parallel 87 fF) | 338 ohm parallel 81 fF | 358 ohm parallel 94 fF |
-| the same, quadrature-injection mode | 34 - j99 ohm (about 320 ohm parallel 206 fF) | 275 ohm parallel 214 fF | 357 ohm parallel 196 fF |
+| quadrature error of the split at the pairs' gates | **-1.08 deg** (-0.51) | **-1.46 deg** (-0.72) | **-1.28 deg** (-0.65) |
+| amplitude error of the split at the pairs' gates, nominal | +1.5 % | +20.4 % | -15.0 % |
+| the mode's injected first harmonic, I / Q pair, nominal | 0.81 / 0.82 mA | 0.60 / 0.70 mA | 0.99 / 0.88 mA |
+| base mode: the I pair's injected first harmonic through the ppf_buf / the same pair on the pins directly | 1.120 / 1.084 mA | **1.007 / 1.030 mA** | 1.255 / 1.197 mA |
+| input impedance at 7 GHz, differential, as ref_p/ref_n see it (the 50 ohm source left out): base mode | 124.5 - j164.3 ohm (about 341 ohm parallel 88 fF) | 337 ohm parallel 81 fF | 358 ohm parallel 94 fF |
+| the same, quadrature-injection mode | 34.0 - j98.6 ohm (about 320 ohm parallel 206 fF) | 275 ohm parallel 214 fF | 357 ohm parallel 196 fF |
+| a buffer's supply current, off (en low) / the I buffer's, on (`inj_tb.py --turnon`, c665453) | 0.023 / 2.153 mA | 0.022 / 1.980 mA | 0.027 / 2.432 mA |
+| after inj_en rises: the buffer's current / the injected first harmonic within 5 % (the same run) | 0.29 / 4.86 ns | 0.43 / 7.43 ns | 2.14 / 3.71 ns |
 
 About -0.5 to -0.7 degrees of the split's quadrature error is systematic: the I buffer's
-off side (the pins' clock, its gates shorted) still passes a little of the clock. **Not met
-at slow: the base mode's injection drive is 4.8 % lower than the design before** (0.965
-against 1.014 mA); at tt and fast it is higher. **The source sees a different load in the
-base mode**: before this path the pins carried the injection pair's coupling and the
-reference chain's buffer, about 10 kohm parallel 19 fF; now ref_ppf hangs on them in both
-modes, and the pins carry 0.41 V peak differential instead of 0.54 V from the 50 ohm source
-(the reference chain's buffer sees that smaller swing too; its delay against the oscillator
-chain was not measured again). Devices added to iresclk_analog: 44 MOS (two ppf_buf of 10,
-the Q pair's inj_dac of 16, a kit and2 and an inverter), 34 kit resistors and capacitors.
+off side (the pins' clock, its gates shorted) still passes a little of the clock. The base
+mode's drive at slow is 0.7 % below the design before the split (1.007 against 1.014 mA, the
+pair on the pins with its 24 um short; 4.8 % below at commit 857d7b7, the buffer always on);
+the lock range at slow 4.5 % below (72.56 against 75.99 MHz; section Tanks and bank); at tt
+and fast both are higher. The injected harmonic settles no later than with the buffer held on
+through band search (5.57 / 8.00 / 4.29 ns, `--turnon --buffer-on`): inj_dac's own turn-on sets
+it. **The source sees a different load in the base mode** than before the split: the pins
+carried the injection pair's coupling and the reference chain's buffer, about 10 kohm parallel
+19 fF; now ref_ppf hangs on them in both modes, and the pins carry 0.41 V peak differential
+instead of 0.54 V from the 50 ohm source (the reference chain's buffer sees that smaller swing
+too; its delay against the oscillator chain was not measured again). The quadrature bench
+(rows quadrature_error_qinj and its stretch row) was not run on this design; in the CI run of
+de5c45f (64 um short, the buffer running through band search) it gave 1.536 / 2.015 / 1.261
+degrees (at most 4; stretch 1.5). Figures of the split as first built (commit 857d7b7: the
+buffer always on, the gated pair's 24 um short; quadrature at the gates -0.933 / -1.264 /
+-1.241 degrees, base-mode drive 1.088 / 0.965 / 1.223 mA): docs/results/ppf.md, section
+History. Devices of the path in iresclk_analog: 54 MOS (two ppf_buf of 15, the Q pair's
+inj_dac of 16, a kit and2 and an inverter), 34 kit resistors and capacitors.
 
 ### Bias (benches/blocks/bias_tb.py; docs/results/bias.md)
 
@@ -723,6 +844,23 @@ monitor, idle, about 0.22 mW; the rest (bias, peak detectors, the chains' and mo
 buffers, the Q dummy's divider, detector, comparators, logic output cells, the decoupling's
 leakage, bond-wire loss) is the difference, not measured block by block.
 
+On the present injection path (commit c665453's design; no CI run of it yet): the lock bench's
+total_mw (`SIGNOFF_PRESET=P signoff sim signoff/iresclk.toml lock --corner C --at preset=P --at
+qinj=Q -j 1`; schematic, cap_bank extracted) 23.949 / 23.958 mW at slow (preset -1, commit
+45eee90 / preset +1), 23.969 mW at fast (preset -1) and 26.287 mW at tt in the
+quadrature-injection mode (preset -1), the last three at commits 95b3797 and fd65c2a (the same
+design); the base mode at tt was not run on it (22.91 mW in the CI run of de5c45f, whose I
+buffer drew the same current while locked). Against the CI run of 460a20c the base mode's
+locked power is higher by about the I pair's ppf_buf, which drives the pair in both modes
+since the split: 2.153 / 1.980 / 2.432 mA at tt / slow / fast while on (`python3
+benches/blocks/inj_tb.py --turnon`, commit c665453; schematic, cap_bank extracted): times the
+supply 2.26 mW at slow and 3.06 mW at fast, against rises of 2.26 and 3.09 mW (from 21.69 and
+20.88 mW). In band search and loss of
+reference (inj_en low) both buffers are off: 0.023 / 0.022 / 0.027 mA each (their bias
+dividers), where the I buffer drew its 2.2 mA through band search until c665453 (about 2.6 mW
+at tt); the Q buffer draws its divider's current alone in the base mode. The power rows are
+judged over the locked tail, so band search's saving is in no row.
+
 The logic (routed, section The logic routed below): 2.931 mW at typical in the bench flow of
 the CI runs of 0068089 and 460a20c (flow/run.py, OpenSTA at the kit's typical Liberty with the activity of
 the logic bench's cold start on the routed netlist; 3.105 mW on the logic before, in the CI
@@ -781,32 +919,35 @@ own and AFil.g was printed apart from the figure.
 
 Rating: the kit's lv MOS models, 1.6 V on every terminal pair (VGS, VGD, VGB, VDS, VDB,
 VSB_MAX). The stress bench runs every state at every corner (reset codes; band search with
-injection gated, a code step included; locked, the base mode; loss of reference), on every
-MOS device of every block on a tank node (132: core, coupling pairs and tails, both banks,
-the injection pair, its switches and its dummy, both peak detectors, the chain's, the Q
-dummy's and the monitor's buffers), from the simulated node voltages, with the kit's own
-SWSOA check tallied alongside. Schematic, cap_bank extracted, `python3
-benches/blocks/stress_tb.py --corner CORNER`, 2026-12-21, commit d81503a. The locked state of
-the quadrature-injection mode, at tt alone (`--states locked_qinj` at 6f5119f): tank peak
-**1.706 V**, the same 16 devices over as in the base mode's locked state; not run at slow and
-fast.
+injection gated, a code step included; locked, the base mode; loss of reference; locked, the
+quadrature-injection mode), on every MOS device of every block on a tank node (the core,
+coupling pairs and tails, both banks, both injection pairs with their switches, both peak
+detectors, the chain's, the Q dummy's and the monitor's buffers), from the simulated node
+voltages, with the kit's own SWSOA check tallied alongside. Schematic, cap_bank extracted,
+`python3 benches/blocks/stress_tb.py --corner CORNER`, 2026-12-21, commit 3656685 (the
+netlists of c665453: each pair behind its ppf_buf, the buffer off while its pair is gated, the
+gated pair's short switch 8 um; the same bench at 45eee90 gave the same figures).
 
 **Not met: the tank's peaks exceed the rating.** Every device with a terminal on a tank node
-and its bulk at vss sees vdd + A between them (Vdb of the core, coupling, injection and dummy
-devices; Vgb of the core's gates and of the peak detectors' followers):
+and its bulk at vss sees vdd + A between them (Vdb of the core, coupling and both injection
+pairs' devices; Vgb of the core's gates and of the peak detectors' followers; 16 devices):
 
 | state | tt | slow | fast |
 |---|---|---|---|
-| reset (amplitude code 28) | 1.632 V | 1.368 V (within) | **1.950 V** |
+| reset (amplitude code 28) | 1.632 V | 1.365 V (within) | **1.948 V** |
 | band search (code in use) | 1.671 V | 1.661 V | 1.676 V |
-| locked (I tank) | **1.759 V** | 1.718 V | **1.801 V** |
-| loss of reference | 1.672 V | 1.662 V | 1.677 V |
+| locked (I tank) | **1.756 V** | 1.708 V | **1.800 V** |
+| loss of reference | 1.672 V | 1.661 V | 1.676 V |
+| locked, quadrature-injection mode | 1.722 V | 1.677 V | 1.770 V |
 
-Also over: across a band-search code step, bank bit 0's PMOS pull-up (Vds and Vdb 1.687 /
-1.651 / 1.694 V at tt / slow / fast); at fast at reset, the bank's off switches (up to 1.627
-V) and the chain's and Q dummy's buffers (Vgb 1.601 / 1.600 V). Everything else is within
-1.6 V in every state at every corner; the gated injection pair's largest Vgd is 1.578 V (fast,
-reset; 1.968 V with the gates at vss before). The amplitude loop, not the code, sets A: a
+Also over: across a band-search code step, bank bit 0's PMOS pull-up (Vds and Vdb 1.688 /
+1.651 / 1.694 V at tt / slow / fast); at fast at reset, the bank's off switches (up to 1.625
+V). Everything else is within 1.6 V in every state at every corner: the gated injection pairs'
+largest Vgd and Vds are 1.556 / 1.561 V (fast, reset, the tank at 1.948 V; 1.308 / 1.309 V at
+tt / slow in band search; 1.968 V with the gates at vss before commit d81503a), and the chain's
+and Q dummy's buffers at fast, reset, Vgb 1.598 / 1.599 V (1.601 / 1.600 V, over, at d81503a).
+The injection path's changes moved the tank's peaks by 10 mV at most (d81503a: 1.632 / 1.368 /
+1.950 V at reset, 1.759 / 1.718 / 1.801 V locked). The amplitude loop, not the code, sets A: a
 ceiling on the amplitude code cannot bring the in-use states within the rating, and the
 amplitude target and the core's bias are unchanged. Proposed: hold the tank's absolute peak
 (vdd + A) near 1.5 V gated from a supply-independent reference for the peak detector's
@@ -846,6 +987,11 @@ what was cut and what is left: docs/results/ci-cost.md.
 
 ## Not covered
 
+- The present injection path (commit c665453: ppf_buf's tail switch, the 8 um gated short) has
+  no CI run yet: its bank, stress and block figures and four lock runs are in the sections
+  above; the quadrature bench (both modes), the model and compare benches, the osc and monitor
+  benches, and the lock bench at tt in the base mode were not run on it. Its preset margin is
+  not met at slow (section Preset margin).
 - Only the bank and the logic are drawn; every other analog block is its schematic. The
   bank's extraction is capacitance only (no wire resistance, so the drawn wiring's loss is
   not in any figure). Magic couples edges within 8 um only; the drawn p and n lines sit
