@@ -19,7 +19,8 @@ Every figure is of the **schematic** (the transistor netlists of `analog/` on th
 models in ngspice), with the drawn bank's capacitance-only extraction where the bench holds the
 bank (**schematic, cap_bank extracted**), runs of 2026-12-21 on this machine. Each figure names
 its command and commit. The present design is that of commit c665453 (later commits up to
-3656685 change headers, benches and documents only; the netlists of analog/ are the same).
+3656685 change netlist headers, benches, the configuration and documents only; the devices of
+analog/ are the same).
 The section **History** at the end keeps the figures of the designs before, as they were
 measured, each marked with its design; none of them is a figure of the present design.
 

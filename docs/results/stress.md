@@ -61,7 +61,8 @@ fundamental of known waves; the netlist flattened through two levels; the groups
 ## Every state at every corner (the present design)
 
 `python3 benches/blocks/stress_tb.py --corner tt`, `--corner slow`, `--corner fast` at commit
-3656685 (the netlists of c665453; later commits change documents only), one run folder a
+3656685 (the netlists of c665453: later commits change their headers only; the stress bench
+is c665453's), one run folder a
 corner, 5.6 / 4.5 / 4.9 core-minutes (tt / slow / fast; user + sys as the bench prints it),
 2026-12-21; schematic, cap_bank extracted. The bench runs all five states at every corner,
 the quadrature-injection mode's locked state (locked_qinj) included. Columns as in the table of
