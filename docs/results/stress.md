@@ -264,8 +264,9 @@ The lock bench itself was not run on d81503a (about 30 minutes a run).
 On the present design (the buffer off while its pair is gated, 8 um short) the gated pull is
 smaller: the lock bench at slow, preset -1 (`SIGNOFF_PRESET=-1 signoff sim signoff/iresclk.toml
 lock --corner slow --at preset=-1 --at qinj=0 -j 1`, commit 45eee90; schematic, cap_bank
-extracted; its lean deck, 40 steps a period) read 0.479 / 0.517 / 0.474 MHz at codes 3 / 4 / 5,
-against 1.09 / 1.17 / 1.07 MHz in the CI run of 460a20c (the pair on the pins, 24 um short). The
+extracted; its lean deck, 50 steps a period) read 0.479 / 0.517 / 0.474 MHz at codes 3 / 4 / 5,
+against 1.09 / 1.17 / 1.07 MHz in the CI run of 460a20c (the pair on the pins, 24 um short; the
+lean deck then at 40 steps a period). The
 lean deck was not run for the gated pull at tt and fast on this design.
 
 ## The injection pair locked: triode, tail, load
