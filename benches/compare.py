@@ -89,7 +89,6 @@ from model import adler, bank  # noqa: E402
 
 T_FREE = mb.T_FREE       # whole-deck free-running runs, measured as the block deck's are
 T_STEP = mb.T_STEP       # the clock's step, after the injection has locked the oscillator
-T_AFTER = mb.T_AFTER     # run after the step
 START_KICK = mb.START_KICK
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)"]
 MAX_RUNS = 2             # ngspice processes at once (one thread each)
@@ -103,12 +102,15 @@ def limited_run(*args, **kwargs):
         return _spice_run(*args, **kwargs)
 
 
-def judged_clock(f_ref: float = loop.F_REF) -> list[tuple[float, float]]:
-    """The judged stimulus as the clock's frequency segments: f_ref from 0, then for
-    JUDGE_RAMP from T_STEP the frequency that advances its phase by JUDGE_PHASE_DEG, then f_ref
-    again (model_decks.clock_edges keeps the phase continuous through each change)."""
-    gain = mb.JUDGE_PHASE_DEG / 360.0 / mb.JUDGE_RAMP
-    return [(0.0, f_ref), (T_STEP, f_ref + gain), (T_STEP + mb.JUDGE_RAMP, f_ref)]
+def judged_clock(steps, f_ref: float = loop.F_REF) -> list[tuple[float, float]]:
+    """The judged stimulus as the clock's frequency segments: f_ref from 0, then at each
+    step's start (steps: model_bench.judged_steps' (start, dphi, end)) for JUDGE_RAMP the
+    frequency that moves its phase by dphi, then f_ref again (model_decks.clock_edges keeps
+    the phase continuous through each change)."""
+    seg = [(0.0, f_ref)]
+    for ta, dphi, _ in steps:
+        seg += [(ta, f_ref + dphi / (2 * math.pi) / mb.JUDGE_RAMP), (ta + mb.JUDGE_RAMP, f_ref)]
+    return seg
 
 
 def log(msg: str) -> None:
@@ -164,21 +166,50 @@ def deck_free(workdir: Path, code: int, amp_code: int, amp_guess: float) -> floa
     return mb.window_frequency(t, v, f"whole deck, code {code}")
 
 
-def deck_step(workdir: Path, code: int, amp_code: int) -> dict:
-    """The whole deck's answer to the judged phase step (judged_clock): the I tank's phase
-    against the clock's time base before the step, its settled shift and settling time."""
+def deck_step(workdir: Path, code: int, amp_code: int, steps, amp_guess: float) -> list[dict]:
+    """The whole deck's answer to the judged phase steps in turn (judged_clock of steps), the
+    peak detectors' hold nodes started where peak_det's law puts them at amp_guess (as in
+    deck_free): the I tank's phase against the clock's time base before the first step, each
+    step's settled shift and settling time, measured from its start to its end (the next
+    step's start)."""
     run_dir = workdir / "deck_step"
-    t_stop = T_STEP + T_AFTER
-    seg = judged_clock()
+    t_stop = steps[-1][2]
+    seg = judged_clock(steps)
+    pk0 = mb.pk_start(amp_guess)
+    extra = f".ic v(xana.pk)={pk0:.6f} v(xana.pkq)={pk0:.6f}"
     loop.run_deck(lambda solver: with_clock(loop.deck(
         run_dir, vvp=None, cosim_lines="", t_stop=t_stop, forced_codes=forced(code, amp_code, 1),
-        saves=SAVES, solver=solver), seg, 0.0, t_stop), run_dir, "step")
+        saves=SAVES, solver=solver, extra=extra), seg, 0.0, t_stop), run_dir, "step")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     t, vi = w["time"], w["v(i_p)"] - w["v(i_n)"]
     if mb.amplitude_of(t, vi, T_STEP - 2e-9, T_STEP) < 0.1:
         raise measure.MeasureError("whole deck: the oscillator did not start from the injected clock")
     ti, phase = mb.osc_phase_unstepped(t, vi, loop.F_REF)
-    return mb.step_figures(ti, phase, T_STEP, mb.WINDOW)
+    out = []
+    for k, (ta, _, te) in enumerate(steps):
+        try:
+            out.append(mb.step_figures(ti, phase, ta, mb.WINDOW, t_end=te))
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"whole deck, phase step {k + 1}: {exc}") from exc
+    return out
+
+
+def step_errors(model: list[dict], deck: list[dict], step_model: float, step_deck: float) -> dict:
+    """The row's relative errors (percent, by name): (a) each step's settled shift, (b) each
+    step's settling time, (c) the ratio of the last step's settling time to the first's, (d)
+    the bank step at mid-band. model and deck: one step_figures dict a step, in turn."""
+    if len(model) != len(deck) or len(deck) < 2:
+        raise measure.MeasureError("two or more steps, as many for the model as for the deck")
+    errs = {}
+    for k, (m, d) in enumerate(zip(model, deck), start=1):
+        errs[f"shift_{k}"] = rel_pct(m["shift_rad"], d["shift_rad"])
+        errs[f"settle_{k}"] = rel_pct(m["t_settle_s"], d["t_settle_s"])
+    if not (model[0]["t_settle_s"] > 0 and deck[0]["t_settle_s"] > 0):
+        raise measure.MeasureError("a first step that settles at once has no ratio")
+    errs["settle_ratio"] = rel_pct(model[-1]["t_settle_s"] / model[0]["t_settle_s"],
+                                   deck[-1]["t_settle_s"] / deck[0]["t_settle_s"])
+    errs["bank_step"] = rel_pct(step_model, step_deck)
+    return errs
 
 
 def rel_pct(model: float, deck: float) -> float:
@@ -200,14 +231,17 @@ def main() -> int:
     workdir = Path(os.environ.get("SIGNOFF_DIR") or f"build/compare_{c['name']}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spice.run = limited_run
-    dphi = math.radians(mb.JUDGE_PHASE_DEG)
     try:
         # 1. the model's codes (the amplitude code in use, the bank law, the band-search code)
         mi = mb.model_codes(workdir, amp_step=False)
         code, a_code, step_model = mi["code"], mi["amp"]["code"], mi["step"]
+        # the judged steps' direction: away from the unstable point nearest the lock, by the
+        # side of the clock that the oscillator runs on at code c (band search: above it)
+        sign = mb.phase_step_sign(mi["free"][code]["f"], loop.F_REF)
+        steps = mb.judged_steps(T_STEP, sign)
         with ThreadPoolExecutor(4) as pool:
             # 3. the whole deck's answer to the judged stimulus (not the fit's), the longest run
-            step_job = pool.submit(deck_step, workdir, code, a_code)
+            step_job = pool.submit(deck_step, workdir, code, a_code, steps, mi["free"][code]["amp"])
             # 1. (cont.) the model's lock-step run and its fit, beside 2. and 3.
             lock_job = pool.submit(mb.model_lock, workdir, mi, False)
             # 2. the whole deck's bank step at mid-band
@@ -218,16 +252,14 @@ def main() -> int:
                 log(f"compare: whole deck, code {k}: {f / 1e9:.5f} GHz gated, the clock running")
             step_deck = fd[code] - fd[code + 1]
             mi = lock_job.result()
-            fig = step_job.result()
+            figs = step_job.result()
         if mi["lk"] is None:
             raise measure.MeasureError(f"the block deck does not lock: {mi['lk_error']}")
         lk, f_on = mi["lk"], mi["f_on"]
-        # 4. the model's answer: Adler's equation, the lock range and quadrature part fitted to
-        # the block deck's step of FIT_STEP, its own f_on, measured as the deck's run is
-        m = mb.predicted_phase_step(f_on, loop.F_REF, dphi, mb.JUDGE_RAMP, lk)
-        errs = dict(shift=rel_pct(m["shift_rad"], fig["shift_rad"]),
-                    settle=rel_pct(m["t_settle_s"], fig["t_settle_s"]),
-                    bank_step=rel_pct(step_model, step_deck))
+        # 4. the model's answer: Adler's equation with the lock range fitted to the block
+        # deck's frequency step, its own f_on, measured as the deck's run is
+        ms = mb.predicted_phase_steps(f_on, loop.F_REF, steps, mb.JUDGE_RAMP, lk)
+        errs = step_errors(ms, figs, step_model, step_deck)
         worst_name, worst = worst_error(errs)
     except (spice.SimulationError, measure.MeasureError, adler.AdlerError, bank.BankError,
             mb.bank_bench.BenchError, mb.amp_loop.AmpLoopError) as exc:
@@ -236,21 +268,28 @@ def main() -> int:
     finally:
         spice.run = _spice_run
     half = lk["lock_range_hz"] / 2
+    degs = [math.degrees(d) for _, d, _ in steps]
     summary = dict(corner=c["name"], amp_code=a_code, amp_walk=mi["amp"]["walk"],
                    amp_step_cost=dict(runs=mi["amp"]["runs"], sim_ns=mi["amp"]["sim_ns"],
                                       core_s=mi["amp"]["core_s"]),
                    code=code, step_deck_hz=step_deck, step_model_hz=step_model,
                    f_deck_hz={str(k): v for k, v in fd.items()},
                    f_model_hz={str(k): mi["free"][k]["f"] for k in (code, code + 1)},
-                   fit_step_hz=mb.FIT_STEP * step_model, judged_phase_step_deg=mb.JUDGE_PHASE_DEG,
+                   fit_step_hz=mi["fit_step_hz"], fit_run_taus=lk["run_taus"],
+                   judged_phase_steps_deg=degs,
+                   judged_steps_ns=[[ta * 1e9, te * 1e9] for ta, _, te in steps],
                    judged_detuning_of_half_lock=(f_on - loop.F_REF) / half,
                    fit_detuning_of_half_lock=[(f_on - loop.F_REF) / half,
-                                              (f_on - loop.F_REF - mb.FIT_STEP * step_model) / half],
+                                              (f_on - loop.F_REF - mi["fit_step_hz"]) / half],
                    shift_fit_deg=math.degrees(lk["shift_rad"]),
-                   shift_deck_deg=math.degrees(fig["shift_rad"]),
-                   shift_model_deg=math.degrees(m["shift_rad"]),
-                   settle_deck_ns=fig["t_settle_s"] * 1e9, settle_model_ns=m["t_settle_s"] * 1e9,
-                   ripple_deck_deg=math.degrees(fig["ripple_rad"]),
+                   shift_deck_deg=[math.degrees(f["shift_rad"]) for f in figs],
+                   shift_model_deg=[math.degrees(m["shift_rad"]) for m in ms],
+                   settle_deck_ns=[f["t_settle_s"] * 1e9 for f in figs],
+                   settle_model_ns=[m["t_settle_s"] * 1e9 for m in ms],
+                   settle_ratio_deck=figs[-1]["t_settle_s"] / figs[0]["t_settle_s"],
+                   settle_ratio_model=ms[-1]["t_settle_s"] / ms[0]["t_settle_s"],
+                   ripple_deck_deg=[math.degrees(f["ripple_rad"]) for f in figs],
+                   residual_deck_deg=[math.degrees(f["residual_rad"]) for f in figs],
                    lock_range_model_hz=lk["lock_range_hz"], f_on_model_hz=f_on,
                    quad_part_frac=lk["quad_frac"], quad_part_tau_ns=lk["quad_tau_s"] * 1e9,
                    errors_pct=errs, worst=worst_name,
@@ -258,15 +297,20 @@ def main() -> int:
     (workdir / "compare_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     print(f"# corner {c['name']}: amplitude code {a_code} (the amplitude loop's), band-search "
-          f"code {code}; the model fitted to the block deck's step of {mb.FIT_STEP * step_model / 1e6:+.2f} "
-          f"MHz, judged on a {mb.JUDGE_PHASE_DEG:g} degree phase step of the clock at 7.0 GHz "
-          f"(the model's residual detuning {summary['judged_detuning_of_half_lock']:+.3f} of half "
-          f"its lock range)")
-    print(f"# shift deck {summary['shift_deck_deg']:.2f} / model "
-          f"{summary['shift_model_deg']:.2f} deg, settling deck {summary['settle_deck_ns']:.2f} / "
-          f"model {summary['settle_model_ns']:.2f} ns, bank step deck {step_deck / 1e6:.2f} / "
-          f"model {step_model / 1e6:.2f} MHz; errors (a) {errs['shift']:.2f} (b) "
-          f"{errs['settle']:.2f} (c) {errs['bank_step']:.2f} %, worst {worst_name}")
+          f"code {code}; the model fitted to the block deck's step of {mi['fit_step_hz'] / 1e6:+.2f} "
+          f"MHz, judged on phase steps of the clock at 7.0 GHz of "
+          + " then ".join(f"{d:+g}" for d in degs)
+          + f" degrees (the model's residual detuning {summary['judged_detuning_of_half_lock']:+.3f} "
+          f"of half its lock range, {lk['lock_range_hz'] / 2e6:.2f} MHz)")
+    for k, (d, f, m) in enumerate(zip(degs, figs, ms), start=1):
+        print(f"# step {k} ({d:+g} deg): shift deck {math.degrees(f['shift_rad']):.2f} / model "
+              f"{math.degrees(m['shift_rad']):.2f} deg, settling deck {f['t_settle_s'] * 1e9:.3f} / "
+              f"model {m['t_settle_s'] * 1e9:.3f} ns; errors (a) {errs[f'shift_{k}']:.2f} (b) "
+              f"{errs[f'settle_{k}']:.2f} %")
+    print(f"# (c) settling ratio deck {summary['settle_ratio_deck']:.4f} / model "
+          f"{summary['settle_ratio_model']:.4f}: {errs['settle_ratio']:.2f} %; (d) bank step deck "
+          f"{step_deck / 1e6:.2f} / model {step_model / 1e6:.2f} MHz: {errs['bank_step']:.2f} %; "
+          f"worst {worst_name}")
     print(f"step_error_pct = {worst:.4g}")
     return 0
 

@@ -110,6 +110,14 @@ START_KICK = "ikick0 i_n i_p pulse(0 20m 0 10p 10p 10p 1)"
 T_FREE = 4.5e-9          # free-running runs; their frequency over [T_FREE - F_WIN, T_FREE]
 F_WIN = 2e-9
 F_DRIFT = 1.0e6          # Hz: the window's two halves may differ by this much, else not settled
+# The free-running runs far from the clock (codes 8 and 24) run longer: the gated pair's
+# feed-through of the running clock beats with the oscillator at |f - 7.0 GHz| (about 400 MHz
+# at code 8 at fast, a 2.5 ns period), which moves the crossings within a beat period; their
+# frequency is read over whole beat periods (window_frequency), and a beat of 120 MHz or more
+# (a period of at most 8.5 ns) fits in T_FREE_FAR after the start (T_FREE - F_WIN) and a
+# half window. A slower beat moves the crossings too little within a window to matter.
+T_FREE_FAR = 12e-9
+F_REF_CLOCK = 7.0e9      # the incoming clock of every run
 # The peak detectors' hold nodes (2 pF each) start near their settled level (.ic), so that
 # their slow charge does not pull the frequency in the window: analog/peak_det.spice,
 # header (benches/blocks/bias_tb.py): pk at 0.45 V amplitude and its slope, 0.72 V a volt.
@@ -128,18 +136,35 @@ SKIP = 8                 # cycles after a kick left out of its segment's fit
 KICK_I = 0.5e-3          # A: 5 ps ramps, 10 ps flat: 7.5 fC
 KICK_Q = KICK_I * 15e-12
 T_STEP = 10e-9           # lock-step runs: the clock from 0 at 7.0 GHz, its step at T_STEP
-T_AFTER = 12e-9          # and the run after it
+T_AFTER = 12e-9          # (kept for the record: the run after the step until this commit)
+# The block deck's lock-step run after its step: at least N_TAU of the fitted time constants
+# (Adler's 1 / q after the step and the quadrature part's tau, the larger); fit_lock fails a
+# run that is shorter. 18 ns holds 6 of 3 ns (the slow corner's both lie near 2.8 ns).
+T_AFTER_FIT = 18e-9
+N_TAU = 6
 WINDOW = 2e-9            # the locked phase: its mean over this window before the step, at the end
 N_BIAS = 16
 F1, F2 = 1e4, 1e8        # the specification's integration range
 F_WHITE = 1e9            # white reference of the low-band noise
-# The block deck's lock-step run steps the incoming clock by FIT_STEP bank steps: the lock
-# range, psi0 and the quadrature part are fitted to it. The compare bench judges the model on a
-# phase step of the incoming clock by JUDGE_PHASE_DEG, its phase advanced within one period
-# of 7.0 GHz (JUDGE_RAMP), a stimulus the model was not fitted to (compare.py's text says why
-# it tests the model).
-FIT_STEP = -0.5
-JUDGE_PHASE_DEG = 90.0
+# The block deck's lock-step run steps the incoming clock's frequency by FIT_STEP times the
+# clock's distance from the oscillator's free-running frequency at the band-search code
+# (injection gated, the bank law's code c), TOWARD it: the lock range, psi0 and the quadrature
+# part are fitted to it. The residual detuning then goes from d0 (the lock's own, 0.05 to 0.55
+# of half the lock range at the three corners) to (1 - FIT_STEP) d0 less the injection's own
+# pull, always nearer the lock's centre, where the return is fastest, whatever the lock range
+# (a step sized in bank steps took the slow corner from 0.55 to 0.87 of half the range, a
+# return of 11.7 ns). The step stays a fixed part of the detuning, so the two locked phases
+# lie apart by about as much of the lock's sine at every corner. FIT_STEP_MIN keeps the step
+# large enough to fit where the detuning is small: a step of at least a quarter of a bank
+# step, still toward the oscillator (fit_step_hz).
+FIT_STEP = 1.5
+FIT_STEP_MIN = 0.25
+# The compare bench judges the model on two phase steps of the incoming clock, by
+# JUDGE_PHASES_DEG in turn in one run of the whole deck, each phase advanced within one
+# period of 7.0 GHz (JUDGE_RAMP), each followed by JUDGE_AFTER before the next step or the
+# end: stimuli that the model was not fitted to (compare.py's text says why they test it).
+JUDGE_PHASES_DEG = (30.0, 150.0)
+JUDGE_AFTER = (14e-9, 20e-9)
 JUDGE_RAMP = 1.0 / 7.0e9
 
 # source groups for the phase-noise plot: (label, instance paths below the deck's top, each
@@ -226,40 +251,75 @@ def pk_start(amp: float) -> float:
     return PK_AT_045[spice.corner()["name"]] + PK_SLOPE * (amp - 0.45)
 
 
-def window_frequency(t, v, what: str) -> float:
-    """The mean frequency over [T_FREE - F_WIN, T_FREE]; MeasureError when its two halves
-    differ by more than F_DRIFT (the frequency still moves: not settled)."""
-    t0, t1 = T_FREE - F_WIN, T_FREE
-    f = measure.frequency(t, v, 0.0, t_from=t0, t_to=t1)
-    fa = measure.frequency(t, v, 0.0, t_from=t0, t_to=t0 + F_WIN / 2)
-    fb = measure.frequency(t, v, 0.0, t_from=t0 + F_WIN / 2, t_to=t1)
+def cycles_between(tc, t0: float, t1: float) -> float:
+    """Oscillator cycles between t0 and t1: the count of rising crossings tc interpolated
+    linearly at both ends (MeasureError when tc does not span [t0, t1])."""
+    tc = np.asarray(tc, dtype=float)
+    if tc.size < 2 or not (tc[0] <= t0 < t1 <= tc[-1]):
+        raise measure.MeasureError(f"the crossings do not span [{t0:.4g}, {t1:.4g}] s")
+    n = np.arange(tc.size, dtype=float)
+    return float(np.interp(t1, tc, n) - np.interp(t0, tc, n))
+
+
+def window_frequency(t, v, what: str, t_end: float = T_FREE, f_ref: float = F_REF_CLOCK) -> float:
+    """The mean frequency of a free-running run that ends at t_end, the clock running at f_ref.
+
+    The gated pair's feed-through of the clock beats with the oscillator at |f - f_ref|: the
+    crossings move back and forth within each beat period. Where whole beat periods fit
+    (beat period Tb, n of them at most t_end - (T_FREE - F_WIN) - F_WIN / 2 long: the run's
+    settled part less a half window), the frequency is read over the last n Tb (ending on the
+    last rising crossing by t_end, as every window here) and the drift
+    test compares that window with the same window F_WIN / 2 earlier (both whole beat
+    periods: the beat drops out of both, a drift of the frequency stays). Where none fits (a
+    slow beat, whose crossings move little within the window), the window is [t_end - F_WIN,
+    t_end] and its two halves are compared. MeasureError when the two differ by more than
+    F_DRIFT (the frequency still moves: not settled)."""
+    tc = measure.crossings(t, v, 0.0, rising=True)
+    t_settled = T_FREE - F_WIN
+    f0 = measure.frequency(t, v, 0.0, t_from=t_end - F_WIN, t_to=t_end)
+    t_end = float(tc[tc <= t_end][-1])      # the windows end on the last rising crossing
+    beat = abs(f0 - f_ref)
+    span = t_end - t_settled - F_WIN / 2
+    n = int(math.floor(span * beat)) if beat > 0 else 0
+    if n >= 1:
+        tb = n / beat
+        f = cycles_between(tc, t_end - tb, t_end) / tb
+        fa = cycles_between(tc, t_end - tb - F_WIN / 2, t_end - F_WIN / 2) / tb
+        fb, how = f, f"over {n} beat period(s) of {1e9 / beat:.2f} ns, {F_WIN / 2e-9:g} ns apart"
+    else:
+        t0 = t_end - F_WIN
+        f = cycles_between(tc, t0, t_end) / F_WIN
+        fa = cycles_between(tc, t0, t0 + F_WIN / 2) / (F_WIN / 2)
+        fb = cycles_between(tc, t0 + F_WIN / 2, t_end) / (F_WIN / 2)
+        how = "between the halves of its window"
     if abs(fb - fa) > F_DRIFT:
         raise measure.MeasureError(f"{what}: the frequency moves {(fb - fa) / 1e6:+.3f} MHz "
-                                   f"between the halves of its window (at most "
-                                   f"{F_DRIFT / 1e6:g}): not settled")
+                                   f"{how} (at most {F_DRIFT / 1e6:g}): not settled")
     return f
 
 
-def free_run(workdir: Path, code: int, amp_code: int, amp_step: bool, amp_guess: float) -> dict:
+def free_run(workdir: Path, code: int, amp_code: int, amp_step: bool, amp_guess: float,
+             t_free: float = T_FREE) -> dict:
     """A free-running run at bank code `code` and amplitude code amp_code (injection gated, the
     clock running at 7.0 GHz from time 0 as the bank bench's free-running runs feed it:
-    model_decks.sine_clock_lines), the hold nodes started for each side's amplitude amp_guess;
-    with amp_step, the amplitude code then steps to amp_step_code(amp_code) for T_AMP_STEP."""
+    model_decks.sine_clock_lines), the hold nodes started for each side's amplitude amp_guess,
+    its frequency read up to t_free (window_frequency); with amp_step, the amplitude code then
+    steps to amp_step_code(amp_code) for T_AMP_STEP."""
     run_dir = workdir / f"free_{code:02d}"
-    t_stop = T_FREE + (T_AMP_STEP if amp_step else 0.0)
+    t_stop = t_free + (T_AMP_STEP if amp_step else 0.0)
     saves = ("v(i_p)", "v(i_n)", "v(pki)", "v(vref_pk)")
     pk0 = pk_start(amp_guess)
     deck = md.osc_deck(run_dir, t_stop=t_stop, saves=saves, bank_code=code, amp_code=amp_code,
                        inj_code=INJ_CODE, inj_en=0, extra=START_KICK, t_clock="sines",
-                       amp_steps=[(T_FREE, amp_step_code(amp_code))] if amp_step else (),
+                       amp_steps=[(t_free, amp_step_code(amp_code))] if amp_step else (),
                        ic={"pki": pk0, "pkq": pk0})
     spice.run(deck, run_dir, "free")
     w = read(run_dir / "wave.txt", saves)
     t, v = w["time"], w["v(i_p)"] - w["v(i_n)"]
-    out = dict(code=code, f=window_frequency(t, v, f"block deck, code {code}"),
-               amp=amplitude_of(t, v, T_FREE - 1e-9, T_FREE),
-               pk=float(np.interp(T_FREE, t, w["v(pki)"])),
-               vref=float(np.interp(T_FREE, t, w["v(vref_pk)"])))
+    out = dict(code=code, f=window_frequency(t, v, f"block deck, code {code}", t_end=t_free),
+               amp=amplitude_of(t, v, t_free - 1e-9, t_free), t_free=t_free,
+               pk=float(np.interp(t_free, t, w["v(pki)"])),
+               vref=float(np.interp(t_free, t, w["v(vref_pk)"])))
     if out["amp"] < 0.1:
         raise spice.SimulationError(f"code {code}: amplitude {out['amp']:.3f} V: the oscillator did not start")
     if amp_step:
@@ -267,7 +327,7 @@ def free_run(workdir: Path, code: int, amp_code: int, amp_step: bool, amp_guess:
         out["amp_step_code"] = amp_step_code(amp_code)
         out["amp_step"] = float(np.mean(amp[tm > t_stop - 1e-9]))
         out["pk_step"] = float(np.interp(t_stop, t, w["v(pki)"]))
-        out["tau_s"] = relax_time(tm, amp, T_FREE, out["amp"], out["amp_step"])
+        out["tau_s"] = relax_time(tm, amp, t_free, out["amp"], out["amp_step"])
     return out
 
 
@@ -346,14 +406,18 @@ def free_on_run(workdir: Path, code: int, amp_code: int, amp_guess: float) -> fl
 LOCK_SAVES = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(ref_p)", "v(ref_n)")
 
 
-def lock_step_run(workdir: Path, code: int, amp_code: int, f0: float, f1: float) -> dict:
+def lock_step_run(workdir: Path, code: int, amp_code: int, f0: float, f1: float,
+                  amp_guess: float) -> dict:
     """The phase response of the injection-locked oscillator: the clock at f0 from time 0
-    (its injection starts the oscillator in lock), a phase-continuous step to f1 at T_STEP."""
+    (its injection starts the oscillator in lock), a phase-continuous step to f1 at T_STEP,
+    T_AFTER_FIT more; the hold nodes started for each side's amplitude amp_guess (pk_start,
+    as in free_run: their slow charge would pull the locked phase through the run)."""
     run_dir = workdir / "lock_step"
-    t_stop = T_STEP + T_AFTER
+    t_stop = T_STEP + T_AFTER_FIT
+    pk0 = pk_start(amp_guess)
     deck = md.osc_deck(run_dir, t_stop=t_stop, saves=LOCK_SAVES, bank_code=code,
                        amp_code=amp_code, inj_code=INJ_CODE, inj_en=1, t_clock=0.0,
-                       segments=[(0.0, f0), (T_STEP, f1)])
+                       segments=[(0.0, f0), (T_STEP, f1)], ic={"pki": pk0, "pkq": pk0})
     spice.run(deck, run_dir, "lock_step")
     w = read(run_dir / "wave.txt", LOCK_SAVES)
     return analyse_lock_step(w, f0, f1)
@@ -440,16 +504,43 @@ def osc_phase_unstepped(t, v_osc, f_ref: float):
     return ti, np.unwrap(2 * math.pi * np.mod(-f_ref * ti, 1.0))
 
 
-def step_figures(t, psi, t_step: float, window: float) -> dict:
+def extrapolated_residual(d1: float, d2: float, floor: float) -> float:
+    """How far a settling series still is from its final level, from the changes d1 then d2
+    of its means over three consecutive equal sub-windows, measured from the mean of the last
+    two: a geometric decay (same sign, |d2| < |d1|, ratio r) has d2 (1/2 + r / (1 - r)) to go;
+    a change that does not shrink has no bound (inf); changes of opposite sign (a ripple or a
+    ringing) leave the larger of the two. Changes both within `floor` read as the larger of
+    them (a ripple's noise, not a decay to extrapolate)."""
+    a1, a2 = abs(d1), abs(d2)
+    if not (math.isfinite(d1) and math.isfinite(d2) and floor >= 0):
+        raise measure.MeasureError("a residual needs finite changes and a non-negative floor")
+    if max(a1, a2) <= floor:
+        return max(a1, a2)
+    if d1 * d2 > 0:
+        if a2 < a1:
+            r = d2 / d1
+            return a2 * (0.5 + r / (1.0 - r))
+        return math.inf
+    return max(a1, a2)
+
+
+def step_figures(t, psi, t_step: float, window: float, t_end: float | None = None) -> dict:
     """The settled shift (rad) and the time (s) from t_step to settle within 10 % of it.
 
-    The level before is the mean of psi over [t_step - window, t_step), after it the mean
-    over the last `window` of the run; the settling time is measured on psi - before after
-    t_step (adler.settle_time: the last exit from the 10 % band, interpolated). A run whose
-    last window still drifts (its two halves differ by more than a quarter of the band) or
-    that settles less than a window before its end is not settled: MeasureError."""
+    Only samples before t_end (default: all) count. The level before is the mean of
+    psi over [t_step - window, t_step), after it the mean over the last `window` before t_end;
+    the settling time is measured on psi - before after t_step (adler.settle_time: the last
+    exit from the 10 % band, interpolated). Settled means: the last exit lies at least a
+    window before t_end, and the residual extrapolated from the means over the last three
+    half windows (extrapolated_residual) is within a quarter of the 10 % band; else
+    MeasureError (a run too short to call it settled)."""
     t = np.asarray(t, dtype=float)
     psi = np.asarray(psi, dtype=float)
+    if t_end is not None:
+        keep = t < t_end
+        t, psi = t[keep], psi[keep]
+    if t.size < 5:
+        raise measure.MeasureError("too few phase samples")
     pre = (t >= t_step - window) & (t < t_step)
     post = t >= t[-1] - window
     if np.count_nonzero(pre) < 5 or np.count_nonzero(post) < 5:
@@ -464,13 +555,19 @@ def step_figures(t, psi, t_step: float, window: float) -> dict:
     if t[-1] - t_step - ts < window:
         raise measure.MeasureError("the phase settled less than one window before the end: "
                                    "the run is too short to call it settled")
-    half = t >= t[-1] - window / 2
-    drift = abs(psi[half].mean() - psi[post & ~half].mean())
-    if drift > 0.025 * abs(shift):
-        raise measure.MeasureError(f"the phase still moves {drift:.3g} rad over the last window "
-                                   f"(a quarter of the 10 % band is {0.025 * abs(shift):.3g}): not settled")
+    h = window / 2
+    subs = [(t > t[-1] - (k + 1) * h) & (t <= t[-1] - k * h) for k in (2, 1, 0)]
+    if min(np.count_nonzero(m) for m in subs) < 2:
+        raise measure.MeasureError("too few phase samples in the last three half windows")
+    m1, m2, m3 = (float(psi[m].mean()) for m in subs)
+    tol = 0.025 * abs(shift)
+    resid = extrapolated_residual(m2 - m1, m3 - m2, tol / 4)
+    if resid > tol:
+        raise measure.MeasureError(f"the phase is still {resid:.3g} rad from its level by the "
+                                   f"last half windows' decay (a quarter of the 10 % band is "
+                                   f"{tol:.3g}): not settled")
     return dict(shift_rad=shift, t_settle_s=ts, before=before, after=after,
-                ripple_rad=float(np.ptp(psi[post])))
+                ripple_rad=float(np.ptp(psi[post])), residual_rad=resid)
 
 
 def analyse_kicks(w: dict) -> dict:
@@ -719,8 +816,8 @@ def model_codes(workdir: Path, amp_step: bool) -> dict:
     a_code = amp["code"]
     pool_args = [(8, False), (24, amp_step)]        # the amplitude step: the model bench's only
     with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda a: free_run(workdir, a[0], a_code, a[1], amp["amp_side_v"]),
-                             pool_args))
+        runs = list(pool.map(lambda a: free_run(workdir, a[0], a_code, a[1], amp["amp_side_v"],
+                                                t_free=T_FREE_FAR), pool_args))
     free = {r["code"]: r for r in runs}
     law = bank.fit([8, 24], [free[8]["f"], free[24]["f"]])
     f_law = lambda k: float(bank.frequency(k, *law))  # noqa: E731
@@ -742,6 +839,17 @@ def model_codes(workdir: Path, amp_step: bool) -> dict:
     return dict(amp=amp, free=free, law=law, code=code, step=step)
 
 
+def fit_step_hz(f_gated: float, bank_step: float) -> float:
+    """The fit's step of the clock's frequency (Hz, signed): FIT_STEP times the clock's
+    distance from the oscillator's gated frequency f_gated at the band-search code, toward
+    it, at least FIT_STEP_MIN bank steps (the constants' text)."""
+    if not (bank_step > 0 and math.isfinite(f_gated)):
+        raise measure.MeasureError("the fit's step needs a positive bank step and a finite frequency")
+    d = f_gated - F_REF_CLOCK
+    size = max(FIT_STEP * abs(d), FIT_STEP_MIN * bank_step)
+    return math.copysign(size, d) if d != 0 else size
+
+
 def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
     """On model_codes' out: the frequency with injection on (with with_kicks from the kick
     run, which also gives the ISF; else a free run with injection on) and the lock-step run
@@ -749,7 +857,8 @@ def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
     (one ngspice process each). out["lk"] is None, with the reason in out["lk_error"], when
     the block deck shows no lock."""
     code, a_code, free, step = out["code"], out["amp"]["code"], out["free"], out["step"]
-    f0, f1 = 7.0e9, 7.0e9 + FIT_STEP * step
+    out["fit_step_hz"] = fit_step_hz(free[code]["f"], step)
+    f0, f1 = F_REF_CLOCK, F_REF_CLOCK + out["fit_step_hz"]
 
     def on_run():
         if with_kicks:
@@ -757,7 +866,8 @@ def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
         return free_on_run(workdir, code, a_code, free[code]["amp"])
 
     with ThreadPoolExecutor(2) as pool:
-        lk_job, on_job = pool.submit(lock_step_run, workdir, code, a_code, f0, f1), pool.submit(on_run)
+        lk_job = pool.submit(lock_step_run, workdir, code, a_code, f0, f1, free[code]["amp"])
+        on_job = pool.submit(on_run)
         try:
             lk = lk_job.result()
         except measure.MeasureError as exc:
@@ -782,7 +892,7 @@ def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
     out["lk"] = lk
     log(f"model: code {code}: step {step / 1e6:.2f} MHz; injection on {f_on / 1e9:.5f} GHz; "
         f"locked at {math.degrees(lk['before']):.2f} deg, {math.degrees(lk['shift_rad']):.2f} "
-        f"deg after {FIT_STEP * step / 1e6:+.2f} MHz (the fit's stimulus), settled in "
+        f"deg after {out['fit_step_hz'] / 1e6:+.2f} MHz (the fit's stimulus), settled in "
         f"{lk['t_settle_s'] * 1e9:.2f} ns (Adler alone {lk['settle_adler_s'] * 1e9:.2f} ns; with "
         f"a quadrature part of {lk['quad_frac']:.3f} at {lk['quad_tau_s'] * 1e9:.2f} ns: "
         f"{lk['settle_model_s'] * 1e9:.2f} ns); lock range {lk['lock_range_hz'] / 1e6:.2f} MHz; "
@@ -815,6 +925,13 @@ def fit_lock(lk: dict, f_on: float) -> dict:
     y_fast = adler.normalized_response(ts, dw0, dw1, lk["wl"])
     frac, tau, rms = adler.fit_quadrature_part(ts, y, y_fast)
     lk.update(quad_frac=frac, quad_tau_s=tau, quad_rms=rms, q_fit=adler.locking_rate(dw1, lk["wl"]))
+    t_run = float(lk["t"][-1]) - T_STEP
+    tau_max = max(1.0 / lk["q_fit"], tau)
+    lk["run_taus"] = t_run / tau_max
+    if t_run < N_TAU * tau_max:
+        raise measure.MeasureError(f"the lock-step run goes on {t_run * 1e9:.2f} ns after its step, "
+                                   f"under {N_TAU} of its longest fitted time constant "
+                                   f"({tau_max * 1e9:.2f} ns): too short to fit")
     lk["settle_adler_s"] = adler.step_response(dw0, dw1, lk["wl"])["t_settle_s"]
     lk["settle_model_s"] = predicted_step(f_on, f0, f1, lk)["t_settle_s"]
     return lk
@@ -822,33 +939,88 @@ def fit_lock(lk: dict, f_on: float) -> dict:
 
 def predicted_step(f_on: float, f0: float, f1: float, lk: dict) -> dict:
     """The model's locked phase against a step of the incoming clock from f0 to f1 at
-    T_STEP, once a cycle of f1 up to T_STEP + T_AFTER: Adler's equation with the fitted lock
+    T_STEP, once a cycle of f1 up to T_STEP + T_AFTER_FIT: Adler's equation with the fitted lock
     range (its settled shift), its response with the quadrature part of lk, measured as the
     runs are (step_figures)."""
     dw0, dw1 = 2 * math.pi * (f_on - f0), 2 * math.pi * (f_on - f1)
     shift = adler.step_response(dw0, dw1, lk["wl"])["shift_rad"]
-    t = np.arange(0.0, T_STEP + T_AFTER, 1.0 / f1)
+    t = np.arange(0.0, T_STEP + T_AFTER_FIT, 1.0 / f1)
     y = adler.with_quadrature_part(adler.normalized_response(t - T_STEP, dw0, dw1, lk["wl"]),
                                   t - T_STEP, lk["quad_frac"], lk["quad_tau_s"])
     return step_figures(t, shift * y, T_STEP, WINDOW)
 
 
+def judged_steps(t_first: float = T_STEP, sign: float = 1.0) -> list[tuple[float, float, float]]:
+    """The judged phase steps in turn: (start, dphi in rad, end of its settling run) for each
+    of JUDGE_PHASES_DEG, the first at t_first, each JUDGE_AFTER long; sign -1 retards the
+    clock's phase instead of advancing it."""
+    out, t = [], t_first
+    for deg, after in zip(JUDGE_PHASES_DEG, JUDGE_AFTER):
+        out.append((t, sign * math.radians(deg), t + after))
+        t += after
+    return out
+
+
+def phase_step_sign(f_on: float, f_ref: float) -> float:
+    """The direction of the judged phase steps: the clock's phase advanced (+1) when the
+    oscillator runs above the clock (f_on >= f_ref), else retarded (-1). Locked at
+    psi - psi0 = asin(dw / w_L), the step then moves psi away from the unstable point nearest
+    the lock (180 degrees - 2 asin(dw / w_L) on the other side) and toward the one 180 + 2 asin
+    away, so that a 150 degree step stays inside the lock's basin at any detuning inside it."""
+    return 1.0 if f_on >= f_ref else -1.0
+
+
+def predicted_phase_steps(f_on: float, f_ref: float, steps, t_ramp: float, lk: dict) -> list[dict]:
+    """The model's answer to phase steps of the incoming clock in turn (steps: judged_steps'
+    (start, dphi, end)): the oscillator's own phase against the clock's time base before the
+    first step, once a cycle of f_ref, each step measured from its start to its end as the
+    runs are (step_figures up to that end). Adler's equation with the fitted lock range
+    carries each return (A1 through the clock's phase ramps). The quadrature part settles a
+    change of the locked state (the Q tank's lag taking up a new lock, as after a frequency
+    step); a phase step leaves the lock where it was (the same detuning, the same locked
+    phase and I-to-Q phase before and after), so the part takes no share of the return: lk's
+    weight and time constant do not enter. The locked transfer of the added jitter's
+    oscillator noise (osc_transfer) is this return's small-signal form."""
+    dw, wl = 2 * math.pi * (f_on - f_ref), lk["wl"]
+    if not steps:
+        raise adler.AdlerError("no phase step to answer")
+    for (ta, dphi, te) in steps:
+        if not (0 < abs(dphi) < math.pi and te - ta > t_ramp > 0):
+            raise adler.AdlerError("a phase step needs 0 < |dphi| < pi and a run longer than its ramp")
+    p_lock = adler.locked_phase(dw, wl)
+    rate = adler.locking_rate(dw, wl)
+    dt = 0.01 / max(rate, wl)
+    pieces, clock_pts = [(steps[0][0], dw)], [(0.0, 0.0), (steps[0][0], 0.0)]
+    adv = 0.0
+    for k, (ta, dphi, te) in enumerate(steps):
+        pieces += [(t_ramp, dw - dphi / t_ramp), (te - ta - t_ramp, dw)]
+        clock_pts += [(ta + t_ramp, adv + dphi), (te, adv + dphi)]
+        adv += dphi
+    tt, psi = adler.integrate_pieces(p_lock, pieces, wl, dt)
+    ct, cp = zip(*clock_pts)
+    osc = psi - p_lock + np.interp(tt, ct, cp)
+    t = np.arange(0.0, steps[-1][2] + 0.5 / f_ref, 1.0 / f_ref)
+    y = np.interp(t, tt, osc)
+    return [step_figures(t, y, ta, WINDOW, t_end=te) for (ta, _, te) in steps]
+
+
 def predicted_phase_step(f_on: float, f_ref: float, dphi: float, t_ramp: float, lk: dict,
                          t_end: float = T_STEP + T_AFTER) -> dict:
-    """The model's answer to a phase step of the incoming clock (at f_ref, its phase advanced
-    by dphi rad within t_ramp from T_STEP): the oscillator's own phase against the clock's
-    time base before the step, once a cycle of f_ref up to t_end, measured as the runs are
-    (step_figures on the oscillator's phase). Adler's equation with the fitted lock range
-    carries the return (adler.phase_step_response). The quadrature part settles a change of
-    the locked state (the Q tank's lag taking up a new lock, as after a frequency step); a
-    phase step leaves the lock where it was (the same detuning, the same locked phase and
-    I-to-Q phase before and after), so the part takes no share of the return: lk's weight
-    and time constant do not enter."""
-    dw = 2 * math.pi * (f_on - f_ref)
-    r = adler.phase_step_response(dw, lk["wl"], dphi, t_ramp, t_end - T_STEP)
-    t = np.arange(0.0, t_end, 1.0 / f_ref)
-    y = np.where(t < T_STEP, 0.0, np.interp(t - T_STEP, r["t"], r["osc"] / dphi))
-    return step_figures(t, dphi * y, T_STEP, WINDOW)
+    """The model's answer to one phase step of the incoming clock (dphi rad within t_ramp
+    from T_STEP) up to t_end: predicted_phase_steps of that one step."""
+    return predicted_phase_steps(f_on, f_ref, [(T_STEP, dphi, t_end)], t_ramp, lk)[0]
+
+
+def osc_transfer(f, ld: dict) -> np.ndarray:
+    """|s G(s)|^2 from the free-running to the locked noise of the oscillator's own devices
+    (P2): Adler's high-pass at the locked dynamics' stiffness q, the small-signal form of the
+    return that the compare bench judges on the whole deck (predicted_phase_steps): a
+    device's noise moves the oscillator's phase, as a phase step of the clock moves the
+    phase between them, and leaves the lock where it was, so the quadrature part (which
+    settles a change of the lock) takes no share. The injection DAC's noise changes the lock
+    (a detuning, P4) and goes through the whole fitted G(s), the part included, as the fit's
+    frequency step does (lock_range_noise)."""
+    return phasenoise.parts_transfer(f, ld["q"], 0.0, 1.0 / ld["q"])
 
 
 def plot(path: Path, f, pn: dict, xfer, f_corner: float, title: str, lr=None) -> None:
@@ -897,13 +1069,14 @@ def transfer_plot(folders, png: str, run_name: str | None = None) -> int:
             s = json.loads((Path(folder) / "model_summary.json").read_text())
             ld = s["lock_dyn"]
             col = f"C{k}"
+            x1 = osc_transfer(f, ld)
             x2 = phasenoise.parts_transfer(f, ld["q"], ld["frac"], ld["tau_s"])
-            x1 = phasenoise.parts_transfer(f, ld["q"], 0.0, 1.0 / ld["q"])
-            ax.semilogx(f, 10 * np.log10(x2), col, lw=2,
-                        label=f"{s['corner']}: the model's transfer, added jitter {s['added_jitter_ps']:.4g} ps")
-            ax.semilogx(f, 10 * np.log10(x1), col, ls="--", lw=1,
-                        label=f"{s['corner']}: Adler's corner {ld['f_p_adler_hz'] / 1e6:.0f} MHz, "
-                              f"{s['added_jitter_adler_ps']:.4g} ps")
+            ax.semilogx(f, 10 * np.log10(x1), col, lw=2,
+                        label=f"{s['corner']}: the oscillator's noise, Adler's corner "
+                              f"{ld['f_p_adler_hz'] / 1e6:.0f} MHz; added jitter {s['added_jitter_ps']:.4g} ps")
+            ax.semilogx(f, 10 * np.log10(x2), col, ls="--", lw=1,
+                        label=f"{s['corner']}: with the quadrature part (the form before), "
+                              f"{s['added_jitter_quad_in_osc_ps']:.4g} ps")
     except (OSError, KeyError, ValueError, phasenoise.PhaseNoiseError) as exc:
         log(f"model: can't draw the locked transfer: {exc}")
         return 1
@@ -953,7 +1126,7 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
     f_grid = np.logspace(math.log10(F1), math.log10(F2), 41)
     pn = phase_noise(kick, nz, f_grid)
     jit_free = phasenoise.jitter_s(f_grid, pn["total"], 7.0e9) * 1e12
-    xfer = phasenoise.parts_transfer(f_grid, ld["q"], ld["frac"], ld["tau_s"])
+    xfer = osc_transfer(f_grid, ld)
     lr = lock_range_noise(nz, f_grid, s["inj_k"], ld)
     jit = phasenoise.jitter_s(f_grid, pn["total"] * xfer + lr, 7.0e9) * 1e12
     if (abs(jit_free - s["jitter_free_ps"]) > 1e-6 * s["jitter_free_ps"]
@@ -963,7 +1136,7 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         return 1
     source = spice.run_source(folder, s.get("source"))
     run = f"{run_name + ', ' if run_name else ''}run folder {folder.parent.name}/{folder.name}"
-    plot(Path(png), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(s["corner"], source, run), lr)
+    plot(Path(png), f_grid, pn, xfer, ld["f_p_adler_hz"], plot_title(s["corner"], source, run), lr)
     log(f"model: replotted {folder}: free-running jitter {jit_free:.4g} ps, added {jit:.4g} ps, "
         f"as its summary")
     return 0
@@ -1033,7 +1206,8 @@ def main(argv=None) -> int:
                    amp_step_cost=dict(runs=mi["amp"]["runs"], sim_ns=mi["amp"]["sim_ns"],
                                       core_s=mi["amp"]["core_s"]),
                    band_search_code=code, step_hz=step, f_on_hz=mi["f_on"],
-                   fit_step_hz=FIT_STEP * step, lock_range_hz=lk["lock_range_hz"],
+                   fit_step_hz=mi["fit_step_hz"], fit_run_taus=lk["run_taus"],
+                   lock_range_hz=lk["lock_range_hz"],
                    psi0_rad=lk["psi0"], locked_shift_deg=math.degrees(lk["shift_rad"]),
                    locked_settle_ns=lk["t_settle_s"] * 1e9,
                    adler_settle_ns=lk["settle_adler_s"] * 1e9,
@@ -1058,7 +1232,7 @@ def main(argv=None) -> int:
         (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
         log(f"model: FAILED: {exc}: no added jitter to measure")
         return 1
-    xfer = phasenoise.parts_transfer(f_grid, ld["q"], ld["frac"], ld["tau_s"])
+    xfer = osc_transfer(f_grid, ld)
     try:
         k_inj = inj_slope(params["injection"]["i1_a"], params["injection"]["codes"])
         lr = lock_range_noise(nz, f_grid, k_inj, ld)
@@ -1069,34 +1243,38 @@ def main(argv=None) -> int:
         return 1
     locked_total = pn["total"] * xfer + lr
     jit = phasenoise.jitter_s(f_grid, locked_total, 7.0e9)
-    jit_adler = phasenoise.jitter_s(f_grid, phasenoise.locked(pn["total"], f_grid, ld["f_p_adler_hz"]) + lr,
-                                    7.0e9)
+    # the form before: the oscillator's noise through the whole fitted G(s), the quadrature
+    # part included (model/adler.py, A5), for the record
+    jit_quad = phasenoise.jitter_s(f_grid, pn["total"] * phasenoise.parts_transfer(
+        f_grid, ld["q"], ld["frac"], ld["tau_s"]) + lr, 7.0e9)
     parts = {k: v * xfer for k, v in pn["groups"].items()}
     parts[LOCK_RANGE_GROUP] = lr
     by_group = shares(f_grid, parts, 7.0e9)
     unc_ps = phasenoise.jitter_s(f_grid, (pn["total"] - pn["correlated"] + pn["uncorrelated"]) * xfer
                                  + lr, 7.0e9) * 1e12
-    summary.update(lock_dyn=ld, f_p_hz=ld["f_corner_hz"], added_jitter_ps=jit * 1e12,
-                   added_jitter_adler_ps=jit_adler * 1e12, jitter_by_group=by_group,
+    summary.update(lock_dyn=ld, f_p_hz=ld["f_p_adler_hz"], added_jitter_ps=jit * 1e12,
+                   added_jitter_quad_in_osc_ps=jit_quad * 1e12, jitter_by_group=by_group,
                    added_jitter_tail_uncorrelated_ps=unc_ps,
                    inj_tail_a=nz["tail"]["i_dc"], inj_k=k_inj,
                    l_free_1mhz_dbc=float(10 * np.log10(np.interp(1e6, f_grid, pn["total"]) / 2)))
     (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     if args.plot:
-        plot(Path(args.plot), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(
+        plot(Path(args.plot), f_grid, pn, xfer, ld["f_p_adler_hz"], plot_title(
             c["name"], spice.netlist_source(spice.netlist_path(workdir)),
             f"{args.run_name + ', ' if args.run_name else ''}run folder {workdir.name}"), lr)
     print(f"# corner {c['name']}: amplitude code {a_code} (the amplitude loop's, lean deck: "
           f"{mi['amp']['runs']} runs, {mi['amp']['core_s'] / 60:.2f} core-minutes), band-search "
           f"code {code}, lock range {lk['lock_range_hz'] / 1e6:.1f} MHz (fitted to a step of "
-          f"{FIT_STEP * step / 1e6:+.2f} MHz), step {step / 1e6:.2f} MHz")
-    print(f"# locked dynamics at one step of detuning: Adler's pole {ld['q'] / 2e6 / math.pi:.1f} MHz "
-          f"(weight {1 - ld['frac']:.3f}), the quadrature part's {ld['f_quad_hz'] / 1e6:.1f} MHz "
-          f"({ld['tau_s'] * 1e9:.2f} ns, weight {ld['frac']:.3f}), corner {ld['f_corner_hz'] / 1e6:.1f} "
-          f"MHz (Adler alone {ld['f_p_adler_hz'] / 1e6:.1f} MHz: added jitter {jit_adler * 1e12:.4g} "
-          f"ps); free-running jitter (10 kHz-100 MHz) {jit_free * 1e12:.3f} ps; estimate from "
-          f"device noise (model)")
+          f"{mi['fit_step_hz'] / 1e6:+.2f} MHz, {lk['run_taus']:.1f} of its longest time constant "
+          f"after it), step {step / 1e6:.2f} MHz")
+    print(f"# locked dynamics at one step of detuning: the oscillator's noise through Adler's pole "
+          f"{ld['q'] / 2e6 / math.pi:.1f} MHz (the compare bench's phase-step return, linearised); "
+          f"the injection DAC's through the fitted G(s) with the quadrature part "
+          f"{ld['f_quad_hz'] / 1e6:.1f} MHz ({ld['tau_s'] * 1e9:.2f} ns, weight {ld['frac']:.3f}; "
+          f"with the part in the oscillator's noise too: added jitter {jit_quad * 1e12:.4g} ps); "
+          f"free-running jitter (10 kHz-100 MHz) {jit_free * 1e12:.3f} ps; estimate from device "
+          f"noise (model)")
     for name, g in sorted(by_group.items(), key=lambda kv: -kv[1]["share_pct"]):
         print(f"# share of the added jitter: {name}: {g['ps']:.4g} ps alone, {g['share_pct']:.3g} % "
               f"of its variance")

@@ -167,7 +167,8 @@ def test_window_frequency_of_a_steady_and_a_drifting_tone():
         mb.window_frequency(t, v2, "drifting")
     # a drift of a tenth of that stays inside the limit, and reads the window's mean
     v3 = np.sin(2 * math.pi * (f0 * t + 0.05 * rate * t ** 2))
-    mid = mb.T_FREE - mb.F_WIN / 2
+    tc = mb.measure.crossings(t, v3, 0.0, rising=True)
+    mid = tc[tc <= mb.T_FREE][-1] - mb.F_WIN / 2       # the window ends on the last crossing
     assert mb.window_frequency(t, v3, "slow drift") == pytest.approx(f0 + 0.1 * rate * mid, rel=2e-6)
 
 
@@ -251,18 +252,141 @@ def test_osc_phase_unstepped_reads_a_phase_step():
         mb.osc_phase_unstepped(t[:100], v[:100], f)
 
 
-def test_judged_clock_advances_a_quarter_turn_in_one_period():
-    seg = compare.judged_clock()
+def test_judged_clock_steps_its_phase_in_turn():
+    """The judged steps: 30 then 150 degrees, the second where the first's run ends; the
+    clock's rising edges at whole periods before the first, 30 degrees earlier after it,
+    180 degrees earlier after the second; a retarded pair moves them later."""
+    steps = mb.judged_steps(mb.T_STEP)
+    assert [round(math.degrees(d), 9) for _, d, _ in steps] == [30.0, 150.0]
+    assert steps[0][0] == mb.T_STEP and steps[1][0] == steps[0][2]
+    assert steps[1][2] == pytest.approx(mb.T_STEP + sum(mb.JUDGE_AFTER))
+    seg = compare.judged_clock(steps)
     assert seg[0] == (0.0, 7e9) and seg[1][0] == mb.T_STEP and seg[2] == (mb.T_STEP + mb.JUDGE_RAMP, 7e9)
-    e = np.array(md.clock_edges(seg, 0.0, 12e-9))
+    e = np.array(md.clock_edges(seg, 0.0, steps[-1][2]))
     rise = e[::2]
-    before = rise[rise < mb.T_STEP]
-    after = rise[rise > mb.T_STEP + mb.JUDGE_RAMP]
-    # rising edges at whole periods before the step, a quarter period earlier after it
-    assert np.allclose(before * 7e9, np.round(before * 7e9), atol=1e-6)
-    assert np.allclose(after * 7e9 + 0.25, np.round(after * 7e9 + 0.25), atol=1e-6)
-    # every half period at least the PWL's full edge (no edge cut short)
-    assert np.min(np.diff(e)) > md.EDGE
+    for lo, hi, turn in ((0.0, mb.T_STEP, 0.0), (mb.T_STEP + mb.JUDGE_RAMP, steps[1][0], 30 / 360),
+                         (steps[1][0] + mb.JUDGE_RAMP, steps[1][2], 0.5)):
+        r = rise[(rise > lo) & (rise < hi)]
+        assert r.size > 10
+        assert np.allclose(r * 7e9 + turn, np.round(r * 7e9 + turn), atol=1e-6)
+    assert np.min(np.diff(e)) > md.EDGE          # no half period shorter than the PWL's edge
+    back = compare.judged_clock(mb.judged_steps(mb.T_STEP, -1.0))
+    assert back[1][1] < 7e9 and back[3][1] < 7e9
+    assert mb.phase_step_sign(7.01e9, 7e9) == 1.0 and mb.phase_step_sign(6.99e9, 7e9) == -1.0
+
+
+def test_predicted_phase_steps_follow_the_half_angle_law():
+    """At zero detuning (A1) returns from a step dphi as tan(x / 2) = tan(dphi / 2)
+    exp(-w_L t): within 10 % of the step after ln(tan(dphi / 2) / tan(dphi / 20)) / w_L, 2.33 /
+    w_L from 30 degrees and 3.34 / w_L from 150, a ratio of 1.438 that no single pole gives
+    (a linear return settles in ln(10) / w_L from any step: ratio 1). The steps in turn read
+    as each one alone."""
+    wl = 2 * math.pi * 60e6
+    lk = dict(wl=wl, quad_frac=0.4, quad_tau_s=3e-9)
+    steps = [(10e-9, math.radians(30), 24e-9), (24e-9, math.radians(150), 44e-9)]
+    ms = mb.predicted_phase_steps(7.0e9, 7.0e9, steps, 1 / 7e9, lk)
+    law = [math.log(math.tan(d / 2) / math.tan(d / 20)) / wl for d in (math.radians(30), math.radians(150))]
+    for m, d, ts in zip(ms, (30, 150), law):
+        assert m["shift_rad"] == pytest.approx(math.radians(d), rel=1e-2)   # the last window: a little short
+        assert m["t_settle_s"] == pytest.approx(ts, rel=0.03)     # the ramp and the cycle sampling
+    assert ms[1]["t_settle_s"] / ms[0]["t_settle_s"] == pytest.approx(law[1] / law[0], rel=0.03)
+    alone = mb.predicted_phase_steps(7.0e9, 7.0e9, steps[1:], 1 / 7e9, lk)[0]
+    assert alone["t_settle_s"] == pytest.approx(ms[1]["t_settle_s"], rel=5e-3)
+    # a detuned lock: the steps advance the clock away from the unstable point (+1) and the
+    # 150 degree step still returns to the lock
+    far = mb.predicted_phase_steps(7.0e9 + 30e6, 7.0e9, steps, 1 / 7e9, lk)
+    assert far[1]["shift_rad"] == pytest.approx(math.radians(150), rel=5e-3)
+    with pytest.raises(mb.adler.AdlerError):
+        mb.predicted_phase_steps(7.0e9, 7.0e9, [], 1 / 7e9, lk)
+    with pytest.raises(mb.adler.AdlerError):
+        mb.predicted_phase_steps(7.0e9, 7.0e9, [(10e-9, 4.0, 20e-9)], 1 / 7e9, lk)
+
+
+def test_step_errors_of_two_steps():
+    """(a) and (b) of each step, (c) the settling times' ratio, (d) the bank step."""
+    f = lambda sh, ts: dict(shift_rad=sh, t_settle_s=ts)  # noqa: E731
+    deck = [f(0.5, 4e-9), f(2.6, 6e-9)]
+    model = [f(0.55, 4.4e-9), f(2.6, 5.1e-9)]
+    e = compare.step_errors(model, deck, 26e6, 25e6)
+    assert e["shift_1"] == pytest.approx(10.0) and e["shift_2"] == pytest.approx(0.0)
+    assert e["settle_1"] == pytest.approx(10.0) and e["settle_2"] == pytest.approx(15.0)
+    ratio = 100 * (1.5 - 5.1 / 4.4) / 1.5                      # 1.159 against 1.5: 22.7 %
+    assert e["settle_ratio"] == pytest.approx(ratio)
+    assert e["bank_step"] == pytest.approx(4.0)
+    assert compare.worst_error(e) == ("settle_ratio", pytest.approx(ratio))
+    with pytest.raises(compare.measure.MeasureError):
+        compare.step_errors(model[:1], deck[:1], 26e6, 25e6)
+    with pytest.raises(compare.measure.MeasureError):
+        compare.step_errors(model, deck[:1], 26e6, 25e6)
+    with pytest.raises(compare.measure.MeasureError):
+        compare.step_errors([f(0.5, 0.0), model[1]], [f(0.5, 0.0), deck[1]], 26e6, 25e6)
+
+
+def test_extrapolated_residual_known_answers():
+    assert mb.extrapolated_residual(0.1, 0.05, 0.01) == pytest.approx(0.05 * 1.5)   # r = 1/2
+    assert mb.extrapolated_residual(-0.1, -0.025, 0.01) == pytest.approx(0.025 * (0.5 + 1 / 3))
+    assert mb.extrapolated_residual(0.05, 0.05, 0.01) == math.inf        # no decay
+    assert mb.extrapolated_residual(0.05, -0.03, 0.01) == pytest.approx(0.05)   # a ringing
+    assert mb.extrapolated_residual(0.004, 0.0039, 0.01) == pytest.approx(0.004)  # within the floor
+    with pytest.raises(compare.measure.MeasureError):
+        mb.extrapolated_residual(float("nan"), 0.01, 0.01)
+
+
+def test_step_figures_judge_the_extrapolated_residual_and_a_window_end():
+    """A first-order return of 1.2 ns settles within 10 % by 2.8 ns and its residual is gone
+    10 ns on; one of 3 ns, 10 ns on, still has 0.036 of its step to go by its decay: not
+    settled, though its last window's halves differ by less than a quarter of the band."""
+    t = np.arange(0, 40e-9, 1 / 7e9)
+    psi = np.where(t >= 8e-9, 0.5 * (1 - np.exp(-(t - 8e-9) / 1.2e-9)), 0.0)
+    r = mb.step_figures(t, psi, 8e-9, 2e-9, t_end=18e-9)
+    assert r["t_settle_s"] == pytest.approx(1.2e-9 * math.log(10), rel=0.03)
+    assert r["residual_rad"] < 0.025 * 0.5
+    slow = np.where(t >= 8e-9, 0.5 * (1 - np.exp(-(t - 8e-9) / 3e-9)), 0.0)
+    with pytest.raises(compare.measure.MeasureError, match="not settled"):
+        mb.step_figures(t, slow, 8e-9, 2e-9, t_end=18e-9)
+    # a second step after t_end does not enter the first's figures
+    two = psi + np.where(t >= 18e-9, 2.0, 0.0)
+    assert mb.step_figures(t, two, 8e-9, 2e-9, t_end=18e-9)["shift_rad"] == pytest.approx(r["shift_rad"])
+
+
+def test_window_frequency_over_whole_beat_periods():
+    """A tone at 7.404 GHz with 2 % of the 7.0 GHz clock added (the gated pair's
+    feed-through): its crossings move with the 404 MHz beat. Over whole beat periods
+    (T_FREE_FAR) it reads its frequency and passes the drift test; in a 4.5 ns run, where no
+    whole beat period fits, the halves of a 2 ns window differ by more than 1 MHz."""
+    f, fr = 7.404e9, 7.0e9
+    t = np.linspace(0.0, mb.T_FREE_FAR, 1_200_001)
+    v = np.sin(2 * math.pi * f * t) + 0.02 * np.sin(2 * math.pi * fr * t + 0.3)
+    assert mb.window_frequency(t, v, "beat", t_end=mb.T_FREE_FAR) == pytest.approx(f, rel=2e-6)
+    short = t <= mb.T_FREE
+    with pytest.raises(mb.measure.MeasureError, match="not settled"):
+        mb.window_frequency(t[short], v[short], "beat, short")
+    # a real drift over whole beat periods still fails
+    v2 = np.sin(2 * math.pi * (f * t + 0.5 * 3e6 / 1e-9 * t ** 2)) + 0.02 * np.sin(2 * math.pi * fr * t)
+    with pytest.raises(mb.measure.MeasureError, match="not settled"):
+        mb.window_frequency(t, v2, "beat, drifting", t_end=mb.T_FREE_FAR)
+    with pytest.raises(mb.measure.MeasureError):
+        mb.cycles_between(np.array([1e-9, 2e-9]), 0.5e-9, 1.5e-9)
+
+
+def test_fit_step_goes_toward_the_oscillator():
+    """FIT_STEP times the clock's distance from the gated frequency, toward it, at least
+    FIT_STEP_MIN bank steps."""
+    assert mb.fit_step_hz(7.035e9, 36e6) == pytest.approx(mb.FIT_STEP * 35e6)
+    assert mb.fit_step_hz(7.001e9, 26e6) == pytest.approx(mb.FIT_STEP_MIN * 26e6)
+    assert mb.fit_step_hz(6.99e9, 26e6) == pytest.approx(-mb.FIT_STEP * 10e6)
+    with pytest.raises(mb.measure.MeasureError):
+        mb.fit_step_hz(7.01e9, 0.0)
+
+
+def test_osc_transfer_is_adlers_high_pass():
+    """The oscillator noise's transfer: Adler's |s / (s + q)|^2 at the locked dynamics' q,
+    whatever the quadrature part (it enters the injection DAC's path alone)."""
+    q = 2 * math.pi * 70e6
+    ld = dict(q=q, frac=0.6, tau_s=2.5e-9)
+    f = np.array([1e6, 70e6, 1e10])
+    x = (2 * math.pi * f) ** 2 / ((2 * math.pi * f) ** 2 + q ** 2)
+    assert mb.osc_transfer(f, ld) == pytest.approx(x, rel=1e-9)
 
 
 def test_predicted_phase_step_of_adler_alone():
