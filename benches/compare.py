@@ -2,43 +2,46 @@
 
 Prints (iresclk specification, section Checks, row model_agreement):
   step_error_pct = x   the largest relative difference, in percent, between the model and the
-                       whole transistor deck of (a) the settled phase shift and (b) the time to
-                       settle within 10 % of it, on the loop's response to a step of the
-                       incoming clock while locked, and (c) the frequency change of one bank
-                       step at mid-band
-The model is fitted to one stimulus and judged on another. Its locked dynamics (Adler's lock
+                       whole transistor deck of (a) each step's settled phase shift, (b) each
+                       step's time to settle within 10 % of it, (c) the ratio of the two steps'
+                       settling times, on the loop's response to two phase steps of the
+                       incoming clock that differ in size (30 then 150 degrees) while locked,
+                       and (d) the frequency change of one bank step at mid-band
+The model is fitted to one stimulus and judged on others. Its locked dynamics (Adler's lock
 range and psi0, the quadrature part) come from the block deck's step of the incoming clock's
-frequency DOWN by half a bank step (benches/model_bench.py, FIT_STEP). The row judges its
-answer to a PHASE step of the incoming clock by JUDGE_PHASE_DEG (90 degrees: the clock's
-source, through its 50 ohm, advances its phase within one period of 7.0 GHz, its frequency
-1.25 times 7.0 GHz for that period), at 7.0 GHz, while locked.
-Why this stimulus tests the model: the fit's frequency step moves the locked phase by 6 to
-18 degrees about a residual detuning of 0.05 to 0.7 of half the lock range; at tt and fast
-that is where Adler's sine is nearly linear, and a step up of the same size there is the fit's
-own step down mirrored (negating the block deck's step-down response predicted it to 0.0 /
-0.2 % at tt and 1.6 / 5.9 % at fast). A phase step is another input: the phase error starts
-a quarter turn from the lock and returns, so no sign change or scaling of the fit's response
-gives the deck's answer; the model's return is Adler's equation with the lock range fitted
-to the step down, across the sine far from the lock (36 % below its linear slope at a quarter
-turn, at zero detuning). How much the sine's curvature and the quadrature part would move the
-figure at each corner is in docs/results/model.md. The figure (b)
-carries the test; (a), the oscillator's own settled phase change against the clock's time
-base before the step, is the step itself plus any change of the locked phase, which checks
-that the deck settles back to its lock. (A step from a lock at 0.6 of half the lock range
-would test the sine harder, but the planted fault fault_circuit_model_row, which leaves the
-whole deck about half the injection, would then start the deck outside its own lock range
-or step it out of it: no figure, where the row must print a failing one.)
+frequency toward the oscillator (benches/model_bench.py, FIT_STEP, fit_step_hz). The row judges
+its answer to two PHASE steps of the incoming clock, JUDGE_PHASES_DEG (30 then 150 degrees,
+each within one period of 7.0 GHz: the clock's source, through its 50 ohm, runs at 1 + deg / 360
+times 7.0 GHz for that period), in one run of the whole deck, the second 14 ns after the
+first, the run's end 20 ns after the second (JUDGE_AFTER); each must settle by its
+extrapolated residual before the next starts.
+Why this stimulus tests the model: a phase step is not the fit's input (no sign change or
+scaling of the fit's frequency step gives it), and two of different size test more than one
+pole. Adler's equation returns from a phase error x as the sine, not x: from 30 degrees it is
+nearly linear; from 150 degrees the sine's restoring force at the start, sin(150 deg) = 0.5,
+is a fifth of the linear one's 2.62 (150 degrees in radians). At zero detuning the time to 10 % is ln(tan(x / 2) / tan(x / 20)) / w_L: 2.33 / w_L
+from 30 degrees and 3.34 / w_L from 150, a ratio of 1.44 where any single pole (a linear
+return) gives 1.00 (figure (c)); a lock off the centre moves both. So (c) tests the curvature
+of the model's sine against the deck's, which the fitted lock range does not set, and (b)
+tests the lock range itself far from the fit's small shift. The steps advance the clock's
+phase when the oscillator runs above the clock (band search's code c: it does), away from
+the unstable point nearest the lock (model_bench.phase_step_sign), so that the 150 degree step
+stays inside the lock's basin at any detuning inside the lock range (the weaker lock of the
+planted fault fault_circuit_model_row included, which must print a failing figure). (a), the
+oscillator's own settled phase change against the clock's time base before the first step,
+is the step itself plus any change of the locked phase: it checks that the deck settles
+back to its lock after each step.
 What it runs, at the corner of $SIGNOFF_HEADER (after the amplitude code and the model's
 free-running runs, the model's lock-step runs and the whole deck's runs go side by side, at
 most MAX_RUNS ngspice processes at once, one thread each):
   1. the model's inputs, from the model bench's own block runs on the oscillator deck of
      benches/model_decks.py (benches/model_bench.py, model_codes then model_lock; no ISF and no
-     noise, which the step does not need): the amplitude code in use (the code the amplitude
+     noise, which the steps do not need): the amplitude code in use (the code the amplitude
      loop settles to, on the lean deck of benches/bank.py, as the lock bench finds it), the
      bank law and the step between the code that band search picks (c, the highest code
      still above 7.0 GHz) and c + 1 (free-running, injection gated, the clock running), the
      frequency with injection on, and Adler's equation with its quadrature part fitted to the
-     block deck's own step down by half a bank step;
+     block deck's own frequency step;
   2. the whole deck of benches/loop.py (every analog block as transistors) at that amplitude
      code, free-running with injection gated at c and c + 1 and the incoming clock running at
      7.0 GHz from time 0, as the chip runs band search (upstream's clock runs before and
@@ -46,24 +49,28 @@ most MAX_RUNS ngspice processes at once, one thread each):
      clock to its 5th harmonic, as the bank bench's free-running runs feed it), with
      the blocks that act on neither the tanks nor the codes left out as the lock bench's own
      free-running runs do (loop.NOT_ON_TANKS), run and measured as the block deck's
-     free-running runs are (4.5 ns, the hold nodes started near their level, the last 2 ns):
-     its bank step at mid-band, f(c) - f(c + 1);
+     free-running runs at c and c + 1 are (4.5 ns, the hold nodes started near their level,
+     the last 2 ns): its bank step at mid-band, f(c) - f(c + 1);
   3. the whole deck with every block at code c, injection enabled from the operating point
      (the codes held by kit tie cells: in the logic's INJ state nothing changes them), the
-     incoming clock from time 0 at 7.0 GHz (its injection starts the oscillator in lock),
-     then at T_STEP the phase step (a PWL of 25 ps edges behind 50 ohm,
-     benches/model_decks.py); the I tank's phase, once a cycle, against the clock's time base
-     before the step gives the settled shift and the time to settle within 10 % of it
-     (benches/model_bench.py, osc_phase_unstepped, step_figures);
-  4. the model's answer to the same step (benches/model_bench.py, predicted_phase_step):
-     Adler's equation (model/adler.py, phase_step_response) with the fitted lock range and the
-     model's own free-running frequency with injection on, measured on the model's trajectory
-     as the deck's run is measured. The fitted quadrature part settles a change of the lock
-     (the Q tank's lag taking up a new locked state); a phase step leaves the lock where it
-     was, so the part takes no share of the return.
-The row's figure is the worst of (a), (b) and (c) (worst_error).
+     hold nodes started near their level, the incoming clock from time 0 at 7.0 GHz (its
+     injection starts the oscillator in lock), then at T_STEP the first phase step and 14 ns
+     later the second (a PWL of 25 ps edges behind 50 ohm, benches/model_decks.py), 44 ns in
+     all; the I tank's phase, once a cycle, against the clock's time base before the first
+     step gives each step's settled shift and its time to settle within 10 % of it, each
+     measured up to the next step's start (benches/model_bench.py, osc_phase_unstepped,
+     step_figures);
+  4. the model's answer to the same steps (benches/model_bench.py, predicted_phase_steps):
+     Adler's equation (model/adler.py, A1 through the clock's phase ramps) with the fitted lock
+     range and the model's own free-running frequency with injection on, measured on the
+     model's trajectory as the deck's run is measured. The fitted quadrature part settles a
+     change of the lock (the Q tank's lag taking up a new locked state); a phase step leaves
+     the lock where it was, so the part takes no share of the return. The model bench's
+     added jitter takes the same return, linearised, for the oscillator's noise (one
+     transfer for both rows: model_bench.osc_transfer).
+The row's figure is the worst of (a), (b), (c) and (d) (step_errors, worst_error).
 Exits non-zero when a simulation fails or a figure can't be measured (a phase that has not
-settled by the end of the run fails, never a bound). Summary in compare_summary.json.
+settled by the end of its step's run fails, never a bound). Summary in compare_summary.json.
 """
 from __future__ import annotations
 

@@ -15,22 +15,32 @@ tanks with every block that acts on them, as transistors):
   1. free-running runs with injection gated (inj_en low) and the incoming clock running at
      7.0 GHz, as the chip runs them (upstream's clock runs before and through calibration;
      its feed-through across the gated pair is part of what is measured; the clock to its 5th
-     harmonic, as the bank bench's free-running runs feed it), 4.5 ns each from
-     a 400 fC kick, the peak detectors' hold nodes started near their settled level
-     (pk_start), the frequency over the last 2 ns (window_frequency: a window whose halves
-     differ by more than 1 MHz is not settled and fails): bank codes 8 and 24 (24 then steps
-     its amplitude code by AMP_STEP codes for 10 ns), then the code that band search picks by
-     their law (the highest code still above 7.0 GHz, rtl/dlf_bank.sv) and the next. They give
+     harmonic, as the bank bench's free-running runs feed it), from a 400 fC kick, the peak
+     detectors' hold nodes started near their settled level (pk_start): bank codes 8 and 24
+     for T_FREE_FAR (12 ns; 24 then steps its amplitude code by AMP_STEP codes for 10 ns), then
+     the code that band search picks by their law (the highest code still above 7.0 GHz,
+     rtl/dlf_bank.sv) and the next, 4.5 ns each. The frequency (window_frequency) is read
+     over whole periods of the beat between the oscillator and the clock's feed-through
+     across the gated pair (codes 8 and 24 lie 100 to 400 MHz from the clock: the crossings
+     move within each beat period), else, for a beat too slow to fit, over the last 2 ns; a
+     window that differs from the same window half of 2 ns earlier by more than 1 MHz is not
+     settled and fails. They give
      the bank law (model/bank.py, B1) and its step at mid-band (the bank bench's method: the
      difference of two neighbouring codes' frequencies on transistors), the amplitude at two
      codes and the envelope's time constant;
   2. the lock-step run, the stimulus that the model's locked dynamics are fitted to: the
-     incoming clock at 7.0 GHz from time 0 (its injection starts the oscillator in lock), a
-     phase-continuous step by FIT_STEP (-1/2) of the bank step at 10 ns, 12 ns more: the phase
-     response of the locked oscillator, and the I-to-Q phase's relaxation after the step. An
-     oscillator that shows no settled lock there ends the bench before the kick run, with no
-     figure and a non-zero exit. (The compare bench judges the model on a phase step of the
-     incoming clock, JUDGE_PHASE_DEG, which nothing here is fitted to.);
+     incoming clock at 7.0 GHz from time 0 (its injection starts the oscillator in lock; the
+     hold nodes started as in 1.), a phase-continuous step of its frequency at 10 ns TOWARD
+     the oscillator's gated frequency at the band-search code, by FIT_STEP (1.5) times the
+     clock's distance from it (at least a quarter of a bank step: fit_step_hz), so that the
+     residual detuning moves nearer the lock's centre whatever the lock range, then
+     T_AFTER_FIT (22 ns) more: the phase response of the locked oscillator, and the I-to-Q
+     phase's relaxation after the step. The run must last N_TAU (6) of its longest fitted
+     time constant after the step, and the phase must be settled by its extrapolated
+     residual (step_figures), else the bench fails. An oscillator that shows no settled lock
+     there ends the bench before the kick run, with no figure and a non-zero exit. (The
+     compare bench judges the model on two phase steps of the incoming clock,
+     JUDGE_PHASES_DEG, which nothing here is fitted to.);
   3. the kick run at the band-search code, injection enabled with the incoming clock held at
      its common mode (a running clock would lock the oscillator, and the ISF is the
      free-running oscillator's): the oscillator starts from a 400 fC kick, settles for 5 ns
@@ -54,12 +64,16 @@ tanks with every block that acts on them, as transistors):
      bias's devices with their I and Q parts summed with their signs (P1c: both tanks' tails
      hang on the DAC's node icore, so the two ports' parts are one source's), locked (P2) at
      the largest residual detuning that band search leaves (one bank step: dlf_bank keeps the
-     highest code still early) through the model's own transfer (model/adler.py, A5: Adler's
-     pole with the fitted lock range and the quadrature part; locked_dynamics), plus the
-     injection DAC's noise through the lock range (P4: low-passed, at that detuning; with the
-     clock at its common mode in .noise the balanced pair carries none of it to the tank),
-     and the added jitter (P3), with each source group's share. Adler's single corner and the
-     jitter it would give are printed beside it as a comment.
+     highest code still early): the oscillator's own devices through Adler's high-pass at the
+     fitted lock range (osc_transfer), the small-signal form of the return that the compare
+     bench judges on the whole deck (a device's noise moves the oscillator's phase as a phase
+     step of the clock moves the phase between them, and leaves the lock where it was), plus
+     the injection DAC's noise through the lock range (P4: a detuning, low-passed through the
+     whole fitted G(s) of model/adler.py, A5, the quadrature part included, as the fit's
+     frequency step; with the clock at its common mode in .noise the balanced pair carries
+     none of it to the tank), and the added jitter (P3), with each source group's share. The
+     jitter with the quadrature part in the oscillator's noise too (the form before) is
+     printed beside it as a comment.
 The Q port's sensitivity is the I port's a quarter cycle later (the oscillator maps onto
 itself with I -> Q, Q -> -I); the noise of the two ports is taken uncorrelated for every
 device but the tail DAC's and the bias's (whose other paths, to the buffers, detectors and
@@ -139,8 +153,9 @@ T_STEP = 10e-9           # lock-step runs: the clock from 0 at 7.0 GHz, its step
 T_AFTER = 12e-9          # (kept for the record: the run after the step until this commit)
 # The block deck's lock-step run after its step: at least N_TAU of the fitted time constants
 # (Adler's 1 / q after the step and the quadrature part's tau, the larger); fit_lock fails a
-# run that is shorter. 18 ns holds 6 of 3 ns (the slow corner's both lie near 2.8 ns).
-T_AFTER_FIT = 18e-9
+# run that is shorter. 22 ns holds 7 of 3.14 ns, the quadrature part's at slow (a step toward
+# the oscillator: the part then takes the whole response there, Adler's 1 / q is 2.7 ns).
+T_AFTER_FIT = 22e-9
 N_TAU = 6
 WINDOW = 2e-9            # the locked phase: its mean over this window before the step, at the end
 N_BIAS = 16
