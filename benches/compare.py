@@ -78,7 +78,6 @@ import json
 import math
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -98,15 +97,9 @@ T_FREE = mb.T_FREE       # whole-deck free-running runs, measured as the block d
 T_STEP = mb.T_STEP       # the clock's step, after the injection has locked the oscillator
 START_KICK = mb.START_KICK
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)"]
-MAX_RUNS = 2             # ngspice processes at once (one thread each)
-_RUN_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
-_spice_run = spice.run
-
-
-def limited_run(*args, **kwargs):
-    """spice.run, at most MAX_RUNS at once across the bench's threads."""
-    with _RUN_SLOTS:
-        return _spice_run(*args, **kwargs)
+MAX_RUNS = mb.MAX_RUNS   # ngspice processes at once (one thread each; model_bench.max_runs)
+_spice_run = mb._spice_run
+limited_run = mb.limited_run
 
 
 def judged_clock(steps, f_ref: float = loop.F_REF) -> list[tuple[float, float]]:

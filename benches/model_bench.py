@@ -34,7 +34,7 @@ tanks with every block that acts on them, as transistors):
      the oscillator's gated frequency at the band-search code, by FIT_STEP (1.5) times the
      clock's distance from it (at least a quarter of a bank step: fit_step_hz), so that the
      residual detuning moves nearer the lock's centre whatever the lock range, then
-     T_AFTER_FIT (22 ns) more: the phase response of the locked oscillator, and the I-to-Q
+     T_AFTER_FIT (26 ns) more: the phase response of the locked oscillator, and the I-to-Q
      phase's relaxation after the step. The run must last N_TAU (6) of its longest fitted
      time constant after the step, and the phase must be settled by its extrapolated
      residual (step_figures), else the bench fails. An oscillator that shows no settled lock
@@ -98,6 +98,7 @@ import json
 import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -115,6 +116,27 @@ import model_decks as md  # noqa: E402
 import spice  # noqa: E402
 from model import adler, amplitude, bank, isf, phasenoise  # noqa: E402
 from model.params import save_params  # noqa: E402
+
+def max_runs(env=None) -> int:
+    """ngspice processes at once in the model and compare benches (one thread each): 2, or 1
+    with IRESCLK_MAX_RUNS=1 (the same runs one after another, for a machine shared with other
+    benches); any other value is refused."""
+    v = (os.environ if env is None else env).get("IRESCLK_MAX_RUNS", "2")
+    if v not in ("1", "2"):
+        raise SystemExit(f"IRESCLK_MAX_RUNS={v!r}: 1 or 2")
+    return int(v)
+
+
+MAX_RUNS = max_runs()
+_RUN_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
+_spice_run = spice.run
+
+
+def limited_run(*args, **kwargs):
+    """spice.run, at most MAX_RUNS at once across the bench's threads."""
+    with _RUN_SLOTS:
+        return _spice_run(*args, **kwargs)
+
 
 AMP_STEP = 6            # the amplitude step's size in codes (up, or down from the code's top)
 INJ_CODE = 32
@@ -153,9 +175,10 @@ T_STEP = 10e-9           # lock-step runs: the clock from 0 at 7.0 GHz, its step
 T_AFTER = 12e-9          # (kept for the record: the run after the step until this commit)
 # The block deck's lock-step run after its step: at least N_TAU of the fitted time constants
 # (Adler's 1 / q after the step and the quadrature part's tau, the larger); fit_lock fails a
-# run that is shorter. 22 ns holds 7 of 3.14 ns, the quadrature part's at slow (a step toward
-# the oscillator: the part then takes the whole response there, Adler's 1 / q is 2.7 ns).
-T_AFTER_FIT = 22e-9
+# run that is shorter. At slow the part's fitted time constant grew with the run (0.99 at
+# 3.14 ns in an 18 ns run, 0.64 at 3.53 ns in a 22 ns run; Adler's 1 / q 2.7 ns): 26 ns holds
+# 7 of 3.7 ns.
+T_AFTER_FIT = 26e-9
 N_TAU = 6
 WINDOW = 2e-9            # the locked phase: its mean over this window before the step, at the end
 N_BIAS = 16
@@ -1180,6 +1203,7 @@ def main(argv=None) -> int:
     c = spice.corner()
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"build/model_{c['name']}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    spice.run = limited_run
     try:
         mi = model_inputs(workdir, with_kicks=True)
         lk, code, step, a_code = mi["lk"], mi["code"], mi["step"], mi["amp"]["code"]

@@ -491,3 +491,11 @@ def test_no_lock_prints_no_figure_and_fails(monkeypatch, tmp_path, capsys):
     import json
     s = json.loads((tmp_path / "model_summary.json").read_text())
     assert s["added_jitter_ps"] is None and "still moves" in s["no_lock"]
+
+
+def test_max_runs_is_one_or_two():
+    assert mb.max_runs({}) == 2
+    assert mb.max_runs({"IRESCLK_MAX_RUNS": "1"}) == 1
+    for bad in ("0", "3", "two", ""):
+        with pytest.raises(SystemExit):
+            mb.max_runs({"IRESCLK_MAX_RUNS": bad})

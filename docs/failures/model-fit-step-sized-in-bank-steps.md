@@ -17,7 +17,7 @@ settle test read the last window's halves, which a slow decay can pass while sti
 frequency at the band-search code, by 1.5 times the clock's distance from it (at least a
 quarter of a bank step: fit_step_hz), so the residual detuning goes from d0 to about -d0 / 2,
 nearer the lock's centre at every corner whatever the lock range; the run after the step is
-22 ns and the fit fails a run shorter than 6 of its longest fitted time constant (Adler's 1 /
+26 ns and the fit fails a run shorter than 6 of its longest fitted time constant (Adler's 1 /
 q after the step or the quadrature part's tau); the hold nodes start (.ic) at peak_det's law
 for the gated amplitude at that code; settling is judged on the residual extrapolated from
 the decay of the means over the last three half windows (step_figures,
