@@ -291,7 +291,9 @@ def main() -> int:
                    ripple_deck_deg=[math.degrees(f["ripple_rad"]) for f in figs],
                    residual_deck_deg=[math.degrees(f["residual_rad"]) for f in figs],
                    lock_range_model_hz=lk["lock_range_hz"], f_on_model_hz=f_on,
-                   quad_part_frac=lk["quad_frac"], quad_part_tau_ns=lk["quad_tau_s"] * 1e9,
+                   two_state=dict(wi_over_wl=lk["wi"] / lk["wl"], tau_s_ns=lk["tau_s"] * 1e9,
+                                  rms=lk["two_state_rms"], slowest_ns=lk["t_slow_s"] * 1e9,
+                                  on_bound=lk["two_state_on_bound"]),
                    errors_pct=errs, worst=worst_name,
                    source="model against the schematic's whole transistor deck")
     (workdir / "compare_summary.json").write_text(json.dumps(summary, indent=1))

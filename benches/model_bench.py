@@ -744,14 +744,19 @@ def inj_slope(i1: list[float], codes: list[int]) -> float:
     return math.log(c[63] / c[16]) / math.log(63 / 16)
 
 
+def lr_rel(nz: dict, f_grid) -> np.ndarray:
+    """The injection DAC's current noise relative to its sink current (1/Hz) at f_grid."""
+    tail = nz["tail"]
+    return (np.exp(np.interp(np.log(f_grid), np.log(tail["f"]), np.log(tail["noise"] ** 2)))
+            / tail["i_dc"] ** 2)
+
+
 def lock_range_noise(nz: dict, f_grid, k_inj: float, ld: dict) -> np.ndarray:
     """(P4): the locked phase noise of the injection DAC's current noise (relative to its
-    sink current) through the lock range, at the locked dynamics' detuning."""
-    tail = nz["tail"]
-    s_rel = (np.exp(np.interp(np.log(f_grid), np.log(tail["f"]), np.log(tail["noise"] ** 2)))
-             / tail["i_dc"] ** 2)
-    return phasenoise.lock_range_psd(f_grid, s_rel, k_inj, 2 * math.pi * ld["detune_hz"],
-                                     ld["q"], ld["frac"], ld["tau_s"])
+    sink current) through the lock range, at the locked dynamics' detuning, through the
+    two-state model's G (A7: a detuning)."""
+    return phasenoise.lock_range_psd(f_grid, lr_rel(nz, f_grid), k_inj, 2 * math.pi * ld["detune_hz"],
+                                     gain=phasenoise.two_state_gain(f_grid, ld["q"], ld["k"], ld["tau_s"]))
 
 
 def shares(f_grid, parts: dict, f0: float) -> dict:
@@ -931,9 +936,13 @@ def model_lock(workdir: Path, out: dict, with_kicks: bool) -> dict:
     log(f"model: code {code}: step {step / 1e6:.2f} MHz; injection on {f_on / 1e9:.5f} GHz; "
         f"locked at {math.degrees(lk['before']):.2f} deg, {math.degrees(lk['shift_rad']):.2f} "
         f"deg after {out['fit_step_hz'] / 1e6:+.2f} MHz (the fit's stimulus), settled in "
-        f"{lk['t_settle_s'] * 1e9:.2f} ns (Adler alone {lk['settle_adler_s'] * 1e9:.2f} ns; with "
-        f"a quadrature part of {lk['quad_frac']:.3f} at {lk['quad_tau_s'] * 1e9:.2f} ns: "
-        f"{lk['settle_model_s'] * 1e9:.2f} ns); lock range {lk['lock_range_hz'] / 1e6:.2f} MHz; "
+        f"{lk['t_settle_s'] * 1e9:.2f} ns (Adler alone {lk['settle_adler_s'] * 1e9:.2f} ns, rms "
+        f"{lk['adler_rms']:.4f}; the two-state model, w_i / w_L {lk['wi'] / lk['wl']:.3f}, lag "
+        f"{lk['tau_s'] * 1e9:.3f} ns{' (on a bound of its grid)' if lk['two_state_on_bound'] else ''}, "
+        f"rms {lk['two_state_rms']:.4f}: {lk['settle_model_s'] * 1e9:.2f} "
+        f"ns, its slowest time constant {lk['t_slow_s'] * 1e9:.2f} ns; (A5)'s quadrature part, for "
+        f"the record, {lk['quad_frac']:.3f} at {lk['quad_tau_s'] * 1e9:.2f} ns, rms "
+        f"{lk['quad_rms']:.4f}); lock range {lk['lock_range_hz'] / 1e6:.2f} MHz; "
         f"the locked amplitude relaxes in "
         + ("(under 1 mV of change)" if lk["amp_relax_tau_s"] is None
            else f"{lk['amp_relax_tau_s'] * 1e9:.2f} ns")
@@ -948,10 +957,14 @@ def fit_lock(lk: dict, f_on: float) -> dict:
     """The model's locked dynamics fitted to a lock-step run (analyse_lock_step's lk, the
     clock from lk["f0"] to lk["f1"]) with the free-running frequency f_on (injection on):
     Adler's lock range and psi0 from the two locked phases (adler.fit_two_locks), then the
-    quadrature part of the response after the step, which Adler's equation has no state for
-    (adler.fit_quadrature_part). Adds them to lk, with the fit's own settling (predicted_step
-    on the same stimulus), Adler's alone and Adler's pole after the step (q_fit, 1/s);
-    AdlerError when the phases are not those of a lock."""
+    two-state model's instantaneous lock range w_i and the lag tau_s of its lagging part
+    (model/adler.py, A6; fit_two_state) to the normalised response after the step. For the
+    record, (A5)'s quadrature part fitted to the same response (fit_quadrature_part; not
+    used). Adds them to lk, with the fit's own settling by the model (predicted_step on the
+    same stimulus), Adler's alone, Adler's pole after the step (q_fit, 1/s) and the model's
+    slowest time constant there; AdlerError when the phases are not those of a lock or the
+    fit is not identified, MeasureError when the run after the step is shorter than N_TAU
+    of the model's slowest time constant."""
     f0, f1 = lk["f0"], lk["f1"]
     slip = lambda f: 2 * math.pi * (f_on - f) / f  # noqa: E731
     amp, psi0 = adler.fit_two_locks(lk["before"], lk["after"], slip(f0), slip(f1))
@@ -962,14 +975,18 @@ def fit_lock(lk: dict, f_on: float) -> dict:
     y = (lk["psi"][sel] - lk["before"]) / lk["shift_rad"]
     y_fast = adler.normalized_response(ts, dw0, dw1, lk["wl"])
     frac, tau, rms = adler.fit_quadrature_part(ts, y, y_fast)
-    lk.update(quad_frac=frac, quad_tau_s=tau, quad_rms=rms, q_fit=adler.locking_rate(dw1, lk["wl"]))
+    lk.update(quad_frac=frac, quad_tau_s=tau, quad_rms=rms, q_fit=adler.locking_rate(dw1, lk["wl"]),
+              adler_rms=float(np.sqrt(np.mean((y - y_fast) ** 2))))
+    wi, tau_s, rms2, on_bound = adler.fit_two_state(ts, y, dw0, dw1, lk["wl"])
+    rates = adler.two_state_rates(dw1, lk["wl"], wi, tau_s)
+    lk.update(wi=wi, tau_s=tau_s, two_state_rms=rms2, two_state_on_bound=on_bound, k_fit=rates["k"],
+              poles_fit=[complex(p) for p in rates["poles"]], t_slow_s=1.0 / rates["slowest"])
     t_run = float(lk["t"][-1]) - T_STEP
-    tau_max = max(1.0 / lk["q_fit"], tau)
-    lk["run_taus"] = t_run / tau_max
-    if t_run < N_TAU * tau_max:
+    lk["run_taus"] = t_run / lk["t_slow_s"]
+    if t_run < N_TAU * lk["t_slow_s"]:
         raise measure.MeasureError(f"the lock-step run goes on {t_run * 1e9:.2f} ns after its step, "
-                                   f"under {N_TAU} of its longest fitted time constant "
-                                   f"({tau_max * 1e9:.2f} ns): too short to fit")
+                                   f"under {N_TAU} of the model's slowest time constant there "
+                                   f"({lk['t_slow_s'] * 1e9:.2f} ns): too short to fit")
     lk["settle_adler_s"] = adler.step_response(dw0, dw1, lk["wl"])["t_settle_s"]
     lk["settle_model_s"] = predicted_step(f_on, f0, f1, lk)["t_settle_s"]
     return lk
@@ -977,14 +994,12 @@ def fit_lock(lk: dict, f_on: float) -> dict:
 
 def predicted_step(f_on: float, f0: float, f1: float, lk: dict) -> dict:
     """The model's locked phase against a step of the incoming clock from f0 to f1 at
-    T_STEP, once a cycle of f1 up to T_STEP + T_AFTER_FIT: Adler's equation with the fitted lock
-    range (its settled shift), its response with the quadrature part of lk, measured as the
-    runs are (step_figures)."""
+    T_STEP, once a cycle of f1 up to T_STEP + T_AFTER_FIT: (A6) with the fitted lock ranges
+    and lag (its settled shift is Adler's, A2), measured as the runs are (step_figures)."""
     dw0, dw1 = 2 * math.pi * (f_on - f0), 2 * math.pi * (f_on - f1)
     shift = adler.step_response(dw0, dw1, lk["wl"])["shift_rad"]
     t = np.arange(0.0, T_STEP + T_AFTER_FIT, 1.0 / f1)
-    y = adler.with_quadrature_part(adler.normalized_response(t - T_STEP, dw0, dw1, lk["wl"]),
-                                  t - T_STEP, lk["quad_frac"], lk["quad_tau_s"])
+    y = adler.two_state_step(t - T_STEP, dw0, dw1, lk["wl"], lk["wi"], lk["tau_s"])
     return step_figures(t, shift * y, T_STEP, WINDOW)
 
 
@@ -1012,31 +1027,12 @@ def predicted_phase_steps(f_on: float, f_ref: float, steps, t_ramp: float, lk: d
     """The model's answer to phase steps of the incoming clock in turn (steps: judged_steps'
     (start, dphi, end)): the oscillator's own phase against the clock's time base before the
     first step, once a cycle of f_ref, each step measured from its start to its end as the
-    runs are (step_figures up to that end). Adler's equation with the fitted lock range
-    carries each return (A1 through the clock's phase ramps). The quadrature part settles a
-    change of the locked state (the Q tank's lag taking up a new lock, as after a frequency
-    step); a phase step leaves the lock where it was (the same detuning, the same locked
-    phase and I-to-Q phase before and after), so the part takes no share of the return: lk's
-    weight and time constant do not enter. The locked transfer of the added jitter's
-    oscillator noise (osc_transfer) is this return's small-signal form."""
-    dw, wl = 2 * math.pi * (f_on - f_ref), lk["wl"]
-    if not steps:
-        raise adler.AdlerError("no phase step to answer")
-    for (ta, dphi, te) in steps:
-        if not (0 < abs(dphi) < math.pi and te - ta > t_ramp > 0):
-            raise adler.AdlerError("a phase step needs 0 < |dphi| < pi and a run longer than its ramp")
-    p_lock = adler.locked_phase(dw, wl)
-    rate = adler.locking_rate(dw, wl)
-    dt = 0.01 / max(rate, wl)
-    pieces, clock_pts = [(steps[0][0], dw)], [(0.0, 0.0), (steps[0][0], 0.0)]
-    adv = 0.0
-    for k, (ta, dphi, te) in enumerate(steps):
-        pieces += [(t_ramp, dw - dphi / t_ramp), (te - ta - t_ramp, dw)]
-        clock_pts += [(ta + t_ramp, adv + dphi), (te, adv + dphi)]
-        adv += dphi
-    tt, psi = adler.integrate_pieces(p_lock, pieces, wl, dt)
-    ct, cp = zip(*clock_pts)
-    osc = psi - p_lock + np.interp(tt, ct, cp)
+    runs are (step_figures up to that end). The two-state model (A6) with the lock ranges
+    and lag fitted to the block deck's frequency step carries each return through the
+    clock's phase ramps; its small-signal form (A7) is the locked noise's transfer
+    (osc_transfer): one model for the fit, the judged steps and the added jitter."""
+    dw = 2 * math.pi * (f_on - f_ref)
+    tt, osc, _ = adler.two_state_phase_steps(dw, lk["wl"], lk["wi"], lk["tau_s"], steps, t_ramp)
     t = np.arange(0.0, steps[-1][2] + 0.5 / f_ref, 1.0 / f_ref)
     y = np.interp(t, tt, osc)
     return [step_figures(t, y, ta, WINDOW, t_end=te) for (ta, _, te) in steps]
@@ -1051,14 +1047,11 @@ def predicted_phase_step(f_on: float, f_ref: float, dphi: float, t_ramp: float, 
 
 def osc_transfer(f, ld: dict) -> np.ndarray:
     """|s G(s)|^2 from the free-running to the locked noise of the oscillator's own devices
-    (P2): Adler's high-pass at the locked dynamics' stiffness q, the small-signal form of the
-    return that the compare bench judges on the whole deck (predicted_phase_steps): a
-    device's noise moves the oscillator's phase, as a phase step of the clock moves the
-    phase between them, and leaves the lock where it was, so the quadrature part (which
-    settles a change of the lock) takes no share. The injection DAC's noise changes the lock
-    (a detuning, P4) and goes through the whole fitted G(s), the part included, as the fit's
-    frequency step does (lock_range_noise)."""
-    return phasenoise.parts_transfer(f, ld["q"], 0.0, 1.0 / ld["q"])
+    (P2) with G of the two-state model linearised at the locked dynamics' detuning (A7): the
+    transfer of the return that the compare bench judges (predicted_phase_steps) and of the
+    fit's frequency step. The injection DAC's noise, a detuning, goes through the same G
+    (lock_range_noise)."""
+    return phasenoise.two_state_transfer(f, ld["q"], ld["k"], ld["tau_s"])
 
 
 def plot(path: Path, f, pn: dict, xfer, f_corner: float, title: str, lr=None) -> None:
@@ -1108,13 +1101,13 @@ def transfer_plot(folders, png: str, run_name: str | None = None) -> int:
             ld = s["lock_dyn"]
             col = f"C{k}"
             x1 = osc_transfer(f, ld)
-            x2 = phasenoise.parts_transfer(f, ld["q"], ld["frac"], ld["tau_s"])
+            x2 = phasenoise.parts_transfer(f, ld["q"], 0.0, 1.0 / ld["q"])
             ax.semilogx(f, 10 * np.log10(x1), col, lw=2,
-                        label=f"{s['corner']}: the oscillator's noise, Adler's corner "
-                              f"{ld['f_p_adler_hz'] / 1e6:.0f} MHz; added jitter {s['added_jitter_ps']:.4g} ps")
+                        label=f"{s['corner']}: the two-state model, corner "
+                              f"{ld['f_corner_hz'] / 1e6:.0f} MHz; added jitter {s['added_jitter_ps']:.4g} ps")
             ax.semilogx(f, 10 * np.log10(x2), col, ls="--", lw=1,
-                        label=f"{s['corner']}: with the quadrature part (the form before), "
-                              f"{s['added_jitter_quad_in_osc_ps']:.4g} ps")
+                        label=f"{s['corner']}: Adler's single corner {ld['f_p_adler_hz'] / 1e6:.0f} MHz, "
+                              f"{s['added_jitter_adler_ps']:.4g} ps")
     except (OSError, KeyError, ValueError, phasenoise.PhaseNoiseError) as exc:
         log(f"model: can't draw the locked transfer: {exc}")
         return 1
@@ -1174,7 +1167,7 @@ def replot(folder: Path, png: str | None, run_name: str | None = None) -> int:
         return 1
     source = spice.run_source(folder, s.get("source"))
     run = f"{run_name + ', ' if run_name else ''}run folder {folder.parent.name}/{folder.name}"
-    plot(Path(png), f_grid, pn, xfer, ld["f_p_adler_hz"], plot_title(s["corner"], source, run), lr)
+    plot(Path(png), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(s["corner"], source, run), lr)
     log(f"model: replotted {folder}: free-running jitter {jit_free:.4g} ps, added {jit:.4g} ps, "
         f"as its summary")
     return 0
@@ -1251,7 +1244,11 @@ def main(argv=None) -> int:
                    locked_settle_ns=lk["t_settle_s"] * 1e9,
                    adler_settle_ns=lk["settle_adler_s"] * 1e9,
                    model_settle_ns=lk["settle_model_s"] * 1e9, quad_part_frac=lk["quad_frac"],
-                   quad_part_tau_ns=lk["quad_tau_s"] * 1e9,
+                   quad_part_tau_ns=lk["quad_tau_s"] * 1e9, quad_part_rms=lk["quad_rms"],
+                   two_state=dict(wi_over_wl=lk["wi"] / lk["wl"], tau_s_ns=lk["tau_s"] * 1e9,
+                                  rms=lk["two_state_rms"], slowest_ns=lk["t_slow_s"] * 1e9,
+                                  on_bound=lk["two_state_on_bound"]),
+                   adler_rms=lk["adler_rms"],
                    adler_pole_fit_ns=1e9 / lk["q_fit"],
                    locked_amp_relax_ns=(None if lk["amp_relax_tau_s"] is None
                                         else lk["amp_relax_tau_s"] * 1e9),
@@ -1282,24 +1279,26 @@ def main(argv=None) -> int:
         return 1
     locked_total = pn["total"] * xfer + lr
     jit = phasenoise.jitter_s(f_grid, locked_total, 7.0e9)
-    # the form before: the oscillator's noise through the whole fitted G(s), the quadrature
-    # part included (model/adler.py, A5), for the record
-    jit_quad = phasenoise.jitter_s(f_grid, pn["total"] * phasenoise.parts_transfer(
-        f_grid, ld["q"], ld["frac"], ld["tau_s"]) + lr, 7.0e9)
+    # Adler's single pole at the same stiffness for every path, for the record
+    g_adler = phasenoise.parts_gain(f_grid, ld["q"], 0.0, 1.0 / ld["q"])
+    jit_adler = phasenoise.jitter_s(f_grid, phasenoise.locked(pn["total"], f_grid, ld["f_p_adler_hz"])
+                                    + phasenoise.lock_range_psd(f_grid, lr_rel(nz, f_grid), k_inj,
+                                                                2 * math.pi * ld["detune_hz"],
+                                                                gain=g_adler), 7.0e9)
     parts = {k: v * xfer for k, v in pn["groups"].items()}
     parts[LOCK_RANGE_GROUP] = lr
     by_group = shares(f_grid, parts, 7.0e9)
     unc_ps = phasenoise.jitter_s(f_grid, (pn["total"] - pn["correlated"] + pn["uncorrelated"]) * xfer
                                  + lr, 7.0e9) * 1e12
-    summary.update(lock_dyn=ld, f_p_hz=ld["f_p_adler_hz"], added_jitter_ps=jit * 1e12,
-                   added_jitter_quad_in_osc_ps=jit_quad * 1e12, jitter_by_group=by_group,
+    summary.update(lock_dyn=ld, f_p_hz=ld["f_corner_hz"], added_jitter_ps=jit * 1e12,
+                   added_jitter_adler_ps=jit_adler * 1e12, jitter_by_group=by_group,
                    added_jitter_tail_uncorrelated_ps=unc_ps,
                    inj_tail_a=nz["tail"]["i_dc"], inj_k=k_inj,
                    l_free_1mhz_dbc=float(10 * np.log10(np.interp(1e6, f_grid, pn["total"]) / 2)))
     (workdir / "model_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     if args.plot:
-        plot(Path(args.plot), f_grid, pn, xfer, ld["f_p_adler_hz"], plot_title(
+        plot(Path(args.plot), f_grid, pn, xfer, ld["f_corner_hz"], plot_title(
             c["name"], spice.netlist_source(spice.netlist_path(workdir)),
             f"{args.run_name + ', ' if args.run_name else ''}run folder {workdir.name}"), lr)
     print(f"# corner {c['name']}: amplitude code {a_code} (the amplitude loop's, lean deck: "
@@ -1307,13 +1306,13 @@ def main(argv=None) -> int:
           f"code {code}, lock range {lk['lock_range_hz'] / 1e6:.1f} MHz (fitted to a step of "
           f"{mi['fit_step_hz'] / 1e6:+.2f} MHz, {lk['run_taus']:.1f} of its longest time constant "
           f"after it), step {step / 1e6:.2f} MHz")
-    print(f"# locked dynamics at one step of detuning: the oscillator's noise through Adler's pole "
-          f"{ld['q'] / 2e6 / math.pi:.1f} MHz (the compare bench's phase-step return, linearised); "
-          f"the injection DAC's through the fitted G(s) with the quadrature part "
-          f"{ld['f_quad_hz'] / 1e6:.1f} MHz ({ld['tau_s'] * 1e9:.2f} ns, weight {ld['frac']:.3f}; "
-          f"with the part in the oscillator's noise too: added jitter {jit_quad * 1e12:.4g} ps); "
-          f"free-running jitter (10 kHz-100 MHz) {jit_free * 1e12:.3f} ps; estimate from device "
-          f"noise (model)")
+    print(f"# locked dynamics at one step of detuning (the two-state model, A7, the one of the "
+          f"compare bench's judged steps): static stiffness q / 2 pi {ld['q'] / 2e6 / math.pi:.1f} MHz, "
+          f"instantaneous k / 2 pi {ld['k'] / 2e6 / math.pi:.1f} MHz, lag {ld['tau_s'] * 1e9:.3f} ns, "
+          f"poles " + " / ".join(f"{p / 1e6:.1f}" for p in ld["poles_hz"]) + " MHz, corner "
+          f"{ld['f_corner_hz'] / 1e6:.1f} MHz (Adler's single pole {ld['f_p_adler_hz'] / 1e6:.1f} MHz: "
+          f"added jitter {jit_adler * 1e12:.4g} ps); free-running jitter (10 kHz-100 MHz) "
+          f"{jit_free * 1e12:.3f} ps; estimate from device noise (model)")
     for name, g in sorted(by_group.items(), key=lambda kv: -kv[1]["share_pct"]):
         print(f"# share of the added jitter: {name}: {g['ps']:.4g} ps alone, {g['share_pct']:.3g} % "
               f"of its variance")
@@ -1325,21 +1324,23 @@ def main(argv=None) -> int:
 
 def locked_dynamics(lk: dict, detune_hz: float) -> dict:
     """The locked dynamics at a residual detuning of detune_hz (one bank step, the largest that
-    band search leaves: dlf_bank keeps the highest code still early): the stiffness q of
-    Adler's equation with the fitted lock range (A3) and the quadrature part of lk (weight and
-    time constant), the model's transfer (model/adler.py, A5; no pole is fitted here), its
-    locking corner (half its value far above the poles), that far value, and Adler's own
-    f_p. AdlerError when the detuning reaches half the lock range (no lock)."""
+    band search leaves: dlf_bank keeps the highest code still early): the two-state model
+    (A6) with the fitted lock range w_L, instantaneous lock range w_i and lag tau_s,
+    linearised there (A7): its static and instantaneous stiffnesses q and k, its poles (Hz),
+    its locking corner (where |s G|^2 reaches a half), and Adler's own f_p = q / (2 pi).
+    AdlerError when the detuning reaches half the lock range (no lock)."""
     dw = 2 * math.pi * detune_hz
     if dw >= lk["wl"]:
         raise adler.AdlerError(f"one bank step ({detune_hz / 1e6:.2f} MHz) is outside half the lock "
                                f"range ({lk['lock_range_hz'] / 2e6:.2f} MHz): the oscillator would "
                                f"not lock after band search")
-    q = adler.locking_rate(dw, lk["wl"])
-    frac, tau = lk["quad_frac"], lk["quad_tau_s"]
-    return dict(detune_hz=detune_hz, q=q, frac=frac, tau_s=tau,
-                f_quad_hz=1 / (2 * math.pi * tau), high_limit=phasenoise.high_limit(q, frac, tau),
-                f_corner_hz=phasenoise.corner_hz(q, frac, tau), f_p_adler_hz=q / (2 * math.pi))
+    r = adler.two_state_rates(dw, lk["wl"], lk["wi"], lk["tau_s"])
+    q, k, tau_s = r["q"], r["k"], lk["tau_s"]
+    fc = phasenoise.transfer_corner_hz(lambda f: phasenoise.two_state_transfer(f, q, k, tau_s),
+                                       1e-3 * q / (2 * math.pi), 1e3 * max(k, 1 / tau_s) / (2 * math.pi))
+    return dict(detune_hz=detune_hz, q=q, k=k, tau_s=tau_s, wl=lk["wl"], wi=lk["wi"],
+                poles_hz=[abs(p) / (2 * math.pi) for p in r["poles"]],
+                f_corner_hz=fc, f_p_adler_hz=q / (2 * math.pi))
 
 
 if __name__ == "__main__":

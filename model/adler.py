@@ -368,3 +368,154 @@ def phase_step_response(dw: float, wl: float, dphi: float, t_ramp: float, t_end:
     t, psi = integrate_pieces(p_lock, [(t_ramp, dw - dphi / t_ramp), (t_end - t_ramp, dw)], wl, dt)
     clock = dphi * np.minimum(t / t_ramp, 1.0)
     return dict(t=t, osc=psi - p_lock + clock, psi=psi, psi_lock=p_lock)
+
+
+# ---------------------------------------------------------------------------------------------
+# The two-state model (A6): Adler's equation with a lagging part of its restoring term
+#
+#     d psi / dt = dw - w_i sin(psi - psi0) + z
+#     d z / dt   = ((w_i - w_L) sin(psi - psi0) - z) / tau_s                   (A6)
+#
+# Settled, z = (w_i - w_L) sin(psi - psi0) and (A6) is (A1) with the lock range w_L: the same
+# locked phases (A2), the same static stiffness q = w_L cos(psi_lock - psi0) (A3). A fast change
+# meets the instantaneous stiffness k = w_i cos(psi_lock - psi0); the part w_i - w_L of the
+# restoring term takes it back with tau_s (the Q tank's phase following I through the
+# coupling, which lags the injected I tank). Linearised about the lock, the phase error answers a
+# detuning through
+#
+#     G(s) = (s tau_s + 1) / (tau_s s^2 + (1 + k tau_s) s + q)                   (A7)
+#
+# with G(0) = 1 / q (the static lock) and s G(s) -> 1 far above its poles (a detuning step
+# first moves the phase at the full detuning; a phase step is first met by the full
+# instantaneous stiffness): one transfer for the fit's frequency step, the judged phase steps
+# and the locked noise. w_i = w_L is (A1) itself. w_i and tau_s are fitted to the block deck's
+# own frequency step (fit_two_state), w_L and psi0 to its two locked phases (fit_two_locks).
+
+def two_state_lock(dw: float, wl: float, wi: float) -> tuple[float, float]:
+    """(A6)'s locked state at a detuning dw: psi - psi0 (A2) and z."""
+    e = locked_phase(dw, wl)
+    return e, (wi - wl) * math.sin(e)
+
+
+def two_state_rates(dw: float, wl: float, wi: float, tau_s: float) -> dict:
+    """(A7) at a detuning dw: the static and instantaneous stiffnesses q and k (1/s) and the
+    poles (1/s, complex when they pair), the slowest decay rate (the smallest real part)."""
+    if not (wl > 0 and wi > 0 and tau_s > 0):
+        raise AdlerError("w_L, w_i and tau_s must be positive")
+    c = math.cos(locked_phase(dw, wl))
+    q, k = wl * c, wi * c
+    poles = np.roots([tau_s, 1.0 + k * tau_s, q]) * -1.0
+    return dict(q=q, k=k, poles=poles, slowest=float(np.min(poles.real)))
+
+
+def integrate_two_state(e_start: float, z_start: float, pieces, wl: float, wi: float,
+                        tau_s: float, dt: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(A6) by fourth-order Runge-Kutta (psi0 = 0) through pieces [(duration, dw), ...] of
+    constant detuning in turn, steps of at most dt: the times from the start, psi and z."""
+    if not (dt > 0 and tau_s > 0):
+        raise AdlerError("dt and tau_s must be positive")
+    g = wi - wl
+    ts, es, zs = [0.0], [e_start], [z_start]
+    t0, e, z = 0.0, float(e_start), float(z_start)
+
+    def f(e, z, dw):
+        s = math.sin(e)
+        return dw - wi * s + z, (g * s - z) / tau_s
+
+    for dur, dw in pieces:
+        if not dur > 0:
+            raise AdlerError("every piece needs a positive duration")
+        n = int(math.ceil(dur / dt))
+        h = dur / n
+        for i in range(n):
+            a1, b1 = f(e, z, dw)
+            a2, b2 = f(e + 0.5 * h * a1, z + 0.5 * h * b1, dw)
+            a3, b3 = f(e + 0.5 * h * a2, z + 0.5 * h * b2, dw)
+            a4, b4 = f(e + h * a3, z + h * b3, dw)
+            e += h / 6.0 * (a1 + 2 * a2 + 2 * a3 + a4)
+            z += h / 6.0 * (b1 + 2 * b2 + 2 * b3 + b4)
+            ts.append(t0 + (i + 1) * h)
+            es.append(e)
+            zs.append(z)
+        t0 += dur
+    return np.array(ts), np.array(es), np.array(zs)
+
+
+def two_state_dt(wl: float, wi: float, tau_s: float) -> float:
+    """A Runge-Kutta step for (A6): a thirtieth of its fastest time constant."""
+    return 0.033 / max(wl, wi, 1.0 / tau_s)
+
+
+def two_state_step(t, dw_before: float, dw_after: float, wl: float, wi: float,
+                   tau_s: float) -> np.ndarray:
+    """(A6)'s answer to a step of the incoming frequency from a lock at dw_before to
+    dw_after, divided by its settled shift (A2's), at the times t (s from the step; 0 before)."""
+    t = np.asarray(t, dtype=float)
+    e0, z0 = two_state_lock(dw_before, wl, wi)
+    e1 = locked_phase(dw_after, wl)
+    if e1 == e0:
+        raise AdlerError("a step that moves no locked phase has no normalised answer")
+    t_end = max(float(np.max(t)), 1e-12) * 1.01 + 1e-12
+    tt, e, _ = integrate_two_state(e0, z0, [(t_end, dw_after)], wl, wi, tau_s,
+                                   two_state_dt(wl, wi, tau_s))
+    return np.where(t < 0, 0.0, np.interp(t, tt, (e - e0) / (e1 - e0)))
+
+
+def fit_two_state(t, y, dw_before: float, dw_after: float, wl: float,
+                  ratio_bounds=(0.5, 30.0), tau_bounds=(0.02e-9, 20e-9)) -> tuple[float, float, float, bool]:
+    """(w_i, tau_s, rms, on_bound) of (A6) fitted to a measured normalised answer y(t) to a
+    step of the incoming frequency from dw_before to dw_after (w_L fixed: fit_two_locks):
+    the best of least squares from the four best points of a 12 x 12 grid in ln(w_i / w_L)
+    and ln(tau_s) (finite differences of 2 % in each, wider than the Runge-Kutta step's own
+    ripple).
+    on_bound: the fit ends on a bound of the grid (w_i / w_L to 30, tau_s from 20 ps: a
+    following faster than the cycle-sampled run resolves; its weight is still fitted).
+    AdlerError when the samples are too few or not finite."""
+    from scipy.optimize import least_squares
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.size < 8 or not np.all(np.isfinite(y)):
+        raise AdlerError("a two-state fit needs eight or more finite samples of equal shapes")
+    lo = np.log([ratio_bounds[0], tau_bounds[0]])
+    hi = np.log([ratio_bounds[1], tau_bounds[1]])
+
+    def res(p):
+        return two_state_step(t, dw_before, dw_after, wl, wl * math.exp(p[0]), math.exp(p[1])) - y
+
+    grid = sorted((float(np.sum(res(np.array([a, b])) ** 2)), a, b)
+                  for a in np.linspace(lo[0], hi[0], 12) for b in np.linspace(lo[1], hi[1], 12))
+    best = (grid[0][0], np.array(grid[0][1:]))
+    for _, a0, b0 in grid[:4]:
+        r = least_squares(res, [a0, b0], bounds=(lo, hi), diff_step=0.02, x_scale=[0.3, 0.3],
+                          xtol=1e-4)
+        c = float(np.sum(r.fun ** 2))
+        if c < best[0]:
+            best = (c, r.x)
+    x = best[1]
+    fun = res(x)
+    on_bound = bool(np.any(np.isclose(x, lo, atol=1e-2)) or np.any(np.isclose(x, hi, atol=1e-2)))
+    return wl * math.exp(x[0]), math.exp(x[1]), float(np.sqrt(np.mean(fun ** 2))), on_bound
+
+
+def two_state_phase_steps(dw: float, wl: float, wi: float, tau_s: float, steps, t_ramp: float):
+    """(A6)'s answer to phase steps of the incoming clock in turn, from the lock at dw: steps
+    [(start, dphi, end), ...] (s, rad; the first from 0), each the clock's phase moved by
+    dphi within t_ramp. Returns the times, the oscillator's own phase change against the
+    clock's time base before the first step, and psi - psi0."""
+    if not steps:
+        raise AdlerError("no phase step to answer")
+    e0, z0 = two_state_lock(dw, wl, wi)
+    pieces, pts, adv, t_prev = [], [(0.0, 0.0)], 0.0, 0.0
+    for ta, dphi, te in steps:
+        if not (0 < abs(dphi) < math.pi and te - ta > t_ramp > 0 and ta >= t_prev):
+            raise AdlerError("a phase step needs 0 < |dphi| < pi, a run longer than its ramp, "
+                             "and steps in turn")
+        if ta > t_prev:
+            pieces.append((ta - t_prev, dw))
+        pieces += [(t_ramp, dw - dphi / t_ramp), (te - ta - t_ramp, dw)]
+        pts += [(ta, adv), (ta + t_ramp, adv + dphi), (te, adv + dphi)]
+        adv += dphi
+        t_prev = te
+    tt, e, _ = integrate_two_state(e0, z0, pieces, wl, wi, tau_s, two_state_dt(wl, wi, tau_s))
+    ct, cp = zip(*pts)
+    return tt, e - e0 + np.interp(tt, ct, cp), e

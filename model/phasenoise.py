@@ -106,6 +106,38 @@ def parts_transfer(f, q: float, frac: float, tau: float) -> np.ndarray:
     return np.abs(s * parts_gain(f, q, frac, tau)) ** 2
 
 
+def two_state_gain(f, q: float, k: float, tau_s: float) -> np.ndarray:
+    """G(j 2 pi f) of the two-state model (model/adler.py, A7; s per rad): (s tau_s + 1) /
+    (tau_s s^2 + (1 + k tau_s) s + q), the locked phase error's answer to a detuning, with the
+    static stiffness q and the instantaneous one k (1/s)."""
+    if not (q > 0 and k > 0 and tau_s > 0):
+        raise PhaseNoiseError(f"q {q:.4g} 1/s, k {k:.4g} 1/s, tau_s {tau_s:.4g} s: out of range")
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return (s * tau_s + 1.0) / (tau_s * s * s + (1.0 + k * tau_s) * s + q)
+
+
+def two_state_transfer(f, q: float, k: float, tau_s: float) -> np.ndarray:
+    """|s G(s)|^2 of (A7) at the offsets f (Hz): from the free-running to the locked noise
+    (P2); 1 far above the poles, (2 pi f / q)^2 far below."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return np.abs(s * two_state_gain(f, q, k, tau_s)) ** 2
+
+
+def transfer_corner_hz(transfer, f_lo: float, f_hi: float, top: float = 1.0) -> float:
+    """The offset (Hz) in [f_lo, f_hi] where a rising transfer (a function of an array of
+    offsets) reaches half of top, by bisection on a log scale."""
+    lo, hi = f_lo, f_hi
+    if not (transfer(np.array([lo]))[0] < 0.5 * top < transfer(np.array([hi]))[0]):
+        raise PhaseNoiseError("the transfer does not cross half its high-frequency value")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if transfer(np.array([mid]))[0] < 0.5 * top:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
 def high_limit(q: float, frac: float, tau: float) -> float:
     """|s G(s)|^2 of (P2) far above both poles: ((1 - a) + a / (q tau))^2."""
     return ((1.0 - frac) + frac / (q * tau)) ** 2
@@ -158,15 +190,20 @@ def correlated_phase_psd(hs, signs, s_whites, f, s_flickers=None) -> np.ndarray:
     return (np.mean(e_w ** 2) + np.mean(e_fl, axis=0) ** 2) / (2 * math.pi * f) ** 2
 
 
-def lock_range_psd(f, s_rel, k_inj: float, dw: float, q: float, frac: float, tau: float) -> np.ndarray:
+def lock_range_psd(f, s_rel, k_inj: float, dw: float, q: float = 0.0, frac: float = 0.0,
+                   tau: float = 1.0, gain=None) -> np.ndarray:
     """(P4): the locked phase noise (rad^2/Hz) that the injection current's relative noise
-    s_rel (1/Hz at f) makes through the lock range, at a residual detuning dw (rad/s)."""
+    s_rel (1/Hz at f) makes through the lock range, at a residual detuning dw (rad/s),
+    through gain (G at f, s per rad) when given, else (A5)'s parts_gain(f, q, frac, tau)."""
     s_rel = np.asarray(s_rel, dtype=float)
     if s_rel.shape != np.shape(f) or np.any(s_rel < 0) or not np.all(np.isfinite(s_rel)):
         raise PhaseNoiseError("the relative densities need one finite, non-negative value an offset")
     if not (k_inj > 0 and math.isfinite(dw)):
         raise PhaseNoiseError("the first harmonic's slope must be positive and the detuning finite")
-    return (k_inj * dw) ** 2 * s_rel * np.abs(parts_gain(f, q, frac, tau)) ** 2
+    g = parts_gain(f, q, frac, tau) if gain is None else np.asarray(gain)
+    if g.shape != np.shape(f) or not np.all(np.isfinite(g)):
+        raise PhaseNoiseError("the gain needs one finite value an offset")
+    return (k_inj * dw) ** 2 * s_rel * np.abs(g) ** 2
 
 
 def integrate_log(f, s, f1: float, f2: float) -> float:

@@ -175,3 +175,60 @@ def test_phase_step_at_the_centre_returns_as_the_half_angle_law():
             adler.phase_step_response(*bad)
     with pytest.raises(adler.AdlerError):
         adler.phase_step_response(1.1 * wl, wl, 1.0, ramp, 1e-8)        # no lock to start from
+
+
+# --- the two-state model (A6, A7) ---------------------------------------------------------
+
+def test_two_state_lock_is_adlers_and_its_small_step_follows_a7():
+    """Settled, (A6) locks where (A1) does; a small frequency step's answer is the step
+    response of (A7): (1 - exp) terms at its two poles with G(0) = 1 / q."""
+    wl, wi, ts = 2 * math.pi * 80e6, 2 * math.pi * 120e6, 0.7e-9
+    dw0 = 2 * math.pi * 20e6
+    e, z = adler.two_state_lock(dw0, wl, wi)
+    assert e == pytest.approx(math.asin(dw0 / wl)) and z == pytest.approx((wi - wl) * dw0 / wl)
+    dw1 = dw0 - 2 * math.pi * 0.2e6
+    r = adler.two_state_rates(dw1, wl, wi, ts)
+    q, k = r["q"], r["k"]
+    assert q == pytest.approx(math.sqrt(wl ** 2 - dw1 ** 2), rel=1e-3)
+    assert k == pytest.approx(q * wi / wl, rel=1e-9)
+    p1, p2 = sorted(np.real(r["poles"]))[::-1]
+    assert p1 + p2 == pytest.approx(k + 1 / ts) and p1 * p2 == pytest.approx(q / ts)
+    t = np.linspace(0, 20e-9, 401)
+    y = adler.two_state_step(t, dw0, dw1, wl, wi, ts)
+    # the normalised step of G = (s ts + 1) / (ts (s + p1)(s + p2)): residues over s
+    a1 = (1 - p1 * ts) / (ts * (p2 - p1) * p1)
+    a2 = (1 - p2 * ts) / (ts * (p1 - p2) * p2)
+    exact = q * (a1 * (1 - np.exp(-p1 * t)) + a2 * (1 - np.exp(-p2 * t)))
+    assert y == pytest.approx(exact, abs=5e-3)
+    assert y[-1] == pytest.approx(1.0, abs=2e-3)
+    # w_i = w_L is (A1) itself
+    ya = adler.two_state_step(t, dw0, dw1, wl, wl, ts)
+    assert ya == pytest.approx(adler.normalized_response(t, dw0, dw1, wl), abs=2e-3)
+
+
+def test_fit_two_state_recovers_a_made_response():
+    wl, wi, ts = 2 * math.pi * 60e6, 2 * math.pi * 90e6, 0.6e-9
+    dw0, dw1 = 2 * math.pi * 30e6, -2 * math.pi * 15e6
+    t = np.arange(0, 26e-9, 1 / 7e9)
+    y = adler.two_state_step(t, dw0, dw1, wl, wi, ts)
+    rng = np.random.default_rng(3)
+    w_fit, t_fit, rms, edge = adler.fit_two_state(t, y + 1e-3 * rng.standard_normal(t.size), dw0, dw1, wl)
+    assert w_fit == pytest.approx(wi, rel=0.03) and t_fit == pytest.approx(ts, rel=0.08)
+    assert rms < 2e-3 and not edge
+    with pytest.raises(adler.AdlerError):
+        adler.fit_two_state(t[:5], y[:5], dw0, dw1, wl)
+    with pytest.raises(adler.AdlerError):
+        adler.fit_two_state(t, np.where(t > 5e-9, np.nan, y), dw0, dw1, wl)
+
+
+def test_two_state_phase_steps_return_by_each_step():
+    wl, wi, ts = 2 * math.pi * 60e6, 2 * math.pi * 90e6, 0.6e-9
+    steps = [(10e-9, math.radians(30), 24e-9), (24e-9, math.radians(150), 44e-9)]
+    t, osc, e = adler.two_state_phase_steps(2 * math.pi * 10e6, wl, wi, ts, steps, 1 / 7e9)
+    assert np.interp(23.9e-9, t, osc) == pytest.approx(math.radians(30), abs=1e-2)   # the slow pole
+    assert osc[-1] == pytest.approx(math.radians(180), abs=1e-2)
+    assert e[-1] == pytest.approx(e[0], abs=1e-2)              # back to the lock
+    with pytest.raises(adler.AdlerError):
+        adler.two_state_phase_steps(0.0, wl, wi, ts, [], 1 / 7e9)
+    with pytest.raises(adler.AdlerError):
+        adler.two_state_phase_steps(0.0, wl, wi, ts, steps[::-1], 1 / 7e9)

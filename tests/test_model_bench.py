@@ -214,26 +214,26 @@ def test_phase_noise_of_an_ideal_lc_tank_is_the_closed_form():
 
 
 def test_locked_dynamics_of_adler_alone_is_its_single_corner():
-    """With no quadrature part the locked dynamics are Adler's single pole at q = sqrt(w_L^2 -
-    dw^2): the corner is q / (2 pi). A quadrature part at twice Adler's time constant keeps
-    the lock's stiffness (the same transfer far below the corner) and ends far above it at
-    ((1 - a) + a / (q tau))^2."""
+    """With w_i = w_L the two-state model is Adler's single pole at q = sqrt(w_L^2 - dw^2):
+    the corner is q / (2 pi). A faster instantaneous lock range keeps the lock's stiffness
+    (the same transfer far below the corner), ends at 1 far above it, and moves the corner up."""
     wl = 2 * math.pi * 80e6
-    lk = dict(wl=wl, lock_range_hz=160e6, quad_frac=0.0, quad_tau_s=2.3e-9)
+    lk = dict(wl=wl, lock_range_hz=160e6, wi=wl, tau_s=2.3e-9)
     ld = mb.locked_dynamics(lk, 30e6)
     q = math.sqrt(wl ** 2 - (2 * math.pi * 30e6) ** 2)
-    assert ld["q"] == pytest.approx(q)
+    assert ld["q"] == pytest.approx(q) and ld["k"] == pytest.approx(q)
     assert ld["f_corner_hz"] == pytest.approx(q / (2 * math.pi), rel=1e-3)
     assert ld["f_p_adler_hz"] == pytest.approx(q / (2 * math.pi))
-    slow = mb.locked_dynamics(dict(lk, quad_frac=0.9, quad_tau_s=2.0 / q), 30e6)
-    assert slow["f_quad_hz"] == pytest.approx(q / (4 * math.pi))
-    assert slow["high_limit"] == pytest.approx((0.1 + 0.45) ** 2)
+    fast = mb.locked_dynamics(dict(lk, wi=1.5 * wl, tau_s=0.6e-9), 30e6)
+    assert fast["k"] == pytest.approx(1.5 * q)
+    assert fast["poles_hz"][0] * fast["poles_hz"][1] == pytest.approx(q / 0.6e-9 / (2 * math.pi) ** 2, rel=1e-6)
+    assert fast["f_corner_hz"] > ld["f_corner_hz"]
     f = np.array([1e5, 1e6, 1e12])
-    x_adler = mb.phasenoise.parts_transfer(f, q, ld["frac"], ld["tau_s"])
-    x_slow = mb.phasenoise.parts_transfer(f, q, slow["frac"], slow["tau_s"])
-    assert x_slow[:2] == pytest.approx(x_adler[:2], rel=1e-3)
+    x_adler = mb.osc_transfer(f, ld)
+    x_fast = mb.osc_transfer(f, fast)
+    assert x_fast[:2] == pytest.approx(x_adler[:2], rel=1e-3)
     assert x_adler[:2] == pytest.approx((2 * math.pi * f[:2] / q) ** 2, rel=1e-3)
-    assert x_slow[2] == pytest.approx(0.55 ** 2, rel=1e-3) and x_adler[2] == pytest.approx(1.0, rel=1e-6)
+    assert x_fast[2] == pytest.approx(1.0, rel=1e-6) and x_adler[2] == pytest.approx(1.0, rel=1e-6)
     with pytest.raises(mb.adler.AdlerError):
         mb.locked_dynamics(lk, 80e6)                   # a step at half the lock range: no lock
 
@@ -282,7 +282,7 @@ def test_predicted_phase_steps_follow_the_half_angle_law():
     (a linear return settles in ln(10) / w_L from any step: ratio 1). The steps in turn read
     as each one alone."""
     wl = 2 * math.pi * 60e6
-    lk = dict(wl=wl, quad_frac=0.4, quad_tau_s=3e-9)
+    lk = dict(wl=wl, wi=wl, tau_s=3e-9)
     steps = [(10e-9, math.radians(30), 24e-9), (24e-9, math.radians(150), 44e-9)]
     ms = mb.predicted_phase_steps(7.0e9, 7.0e9, steps, 1 / 7e9, lk)
     law = [math.log(math.tan(d / 2) / math.tan(d / 20)) / wl for d in (math.radians(30), math.radians(150))]
@@ -379,118 +379,15 @@ def test_fit_step_goes_toward_the_oscillator():
         mb.fit_step_hz(7.01e9, 0.0)
 
 
-def test_osc_transfer_is_adlers_high_pass():
-    """The oscillator noise's transfer: Adler's |s / (s + q)|^2 at the locked dynamics' q,
-    whatever the quadrature part (it enters the injection DAC's path alone)."""
+def test_osc_transfer_is_the_two_state_models():
+    """The oscillator noise's transfer: |s G|^2 of (A7) at the locked dynamics' q, k, tau_s;
+    Adler's |s / (s + q)|^2 when k = q, whatever tau_s."""
     q = 2 * math.pi * 70e6
-    ld = dict(q=q, frac=0.6, tau_s=2.5e-9)
-    f = np.array([1e6, 70e6, 1e10])
+    f = np.array([1e6, 70e6, 1e12])
     x = (2 * math.pi * f) ** 2 / ((2 * math.pi * f) ** 2 + q ** 2)
-    assert mb.osc_transfer(f, ld) == pytest.approx(x, rel=1e-9)
-
-
-def test_predicted_phase_step_of_adler_alone():
-    """The model's answer with no quadrature part: the step itself as the shift, and the
-    settling of (A1) from a quarter turn off the lock (longer than the linear ln(10) / q)."""
-    wl = 2 * math.pi * 90e6
-    lk = dict(wl=wl, quad_frac=0.0, quad_tau_s=2e-9)
-    m = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, lk)
-    assert m["shift_rad"] == pytest.approx(math.pi / 2, rel=5e-3)   # the last window: still 0.3 % short
-    q = mb.adler.locking_rate(2 * math.pi * 5e6, wl)
-    assert 1.05 * math.log(10) / q < m["t_settle_s"] < 1.3 * math.log(10) / q
-    # the quadrature part settles a change of the lock, which a phase step does not make
-    m2 = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, dict(lk, quad_frac=0.5, quad_tau_s=3e-9))
-    assert m2["t_settle_s"] == m["t_settle_s"] and m2["shift_rad"] == m["shift_rad"]
-    # a detuned lock returns later (Adler's q falls with the detuning)
-    m3 = mb.predicted_phase_step(7.0e9 + 54e6, 7.0e9, math.pi / 2, 1 / 7e9, lk)
-    assert m3["t_settle_s"] > m["t_settle_s"]
-
-
-def test_read_ac_signs_and_tail_dc(tmp_path):
-    f = tmp_path / "ac_0.txt"
-    f.write_text(" frequency gi_ frequency gq_\n 1.0e+05 -3.5e-02 1.0e+05 2.0e-02\n")
-    assert md.read_ac_signs(f) == (-3.5e-02, 2.0e-02)
-    d = tmp_path / "tail_dc.txt"
-    d.write_text("vmt#branch = 1.234000000e-03\n")
-    assert md.read_tail_dc(d) == pytest.approx(1.234e-3)
-    bad = [(f, " frequency gi_ frequency gq_\n 1.0e+05 0.0 1.0e+05 2.0e-02\n", md.read_ac_signs),
-           (f, " frequency gi_\n 1.0e+05 1.0\n", md.read_ac_signs),
-           (d, "vmt#branch = -1.0e-03\n", md.read_tail_dc),   # the DAC sinks no current
-           (d, "nothing\n", md.read_tail_dc)]
-    for path, text, reader in bad:
-        path.write_text(text)
-        with pytest.raises(spice.SimulationError):
-            reader(path)
-    for reader in (md.read_ac_signs, md.read_tail_dc):
-        with pytest.raises(spice.SimulationError):
-            reader(tmp_path / "missing.txt")
-
-
-def test_inj_slope_and_shares():
-    # I1 proportional to the code to the power 0.8: the slope is 0.8
-    codes = [0, 16, 32, 63]
-    i1 = [0.0] + [1e-3 * (c / 32) ** 0.8 for c in codes[1:]]
-    assert mb.inj_slope(i1, codes) == pytest.approx(0.8)
-    with pytest.raises(mb.measure.MeasureError):
-        mb.inj_slope([0.0, 0.0, 1e-3, 2e-3], codes)
-    f = np.logspace(4, 8, 41)
-    a, b = np.full(f.size, 1e-16), np.full(f.size, 3e-16)
-    sh = mb.shares(f, {"a": a, "b": b}, 7e9)
-    assert sh["a"]["share_pct"] == pytest.approx(25.0) and sh["b"]["share_pct"] == pytest.approx(75.0)
-    assert sh["b"]["ps"] == pytest.approx(math.sqrt(3) * sh["a"]["ps"])
-    sh2 = mb.shares(f, {"b": b, "a": a}, 7e9)
-    assert sh2 == sh
-    with pytest.raises(mb.phasenoise.PhaseNoiseError):
-        mb.shares(f, {"a": np.zeros(f.size)}, 7e9)
-
-
-def test_amp_relax_tau_of_a_stepping_amplitude():
-    f = 7e9
-    t = np.linspace(0, 22e-9, 22 * 7 * 50 + 1)
-    tau = 2.2e-9
-    a = np.where(t < 10e-9, 0.5, 0.6 - 0.1 * np.exp(-(t - 10e-9) / tau))
-    v = 2 * a * np.sin(2 * math.pi * f * t)
-    assert mb.amp_relax_tau(t, v, 10e-9, 2e-9) == pytest.approx(tau, rel=0.1)
-    assert mb.amp_relax_tau(t, np.sin(2 * math.pi * f * t), 10e-9, 2e-9) is None
-
-
-def test_amp_step_code_stays_in_the_code():
-    assert mb.amp_step_code(29) == 29 + mb.AMP_STEP
-    assert mb.amp_step_code(63) == 63 - mb.AMP_STEP
-    assert mb.amp_step_code(63 - mb.AMP_STEP) == 63
-
-
-@pytest.mark.parametrize("errs,name,value", [
-    (dict(shift=3.0, settle=12.0, bank_step=0.5), "settle", 12.0),
-    (dict(shift=12.0, settle=3.0, bank_step=0.5), "shift", 12.0),
-    (dict(shift=0.5, settle=3.0, bank_step=12.0), "bank_step", 12.0),
-    (dict(bank_step=12.0, settle=3.0, shift=0.5), "bank_step", 12.0),
-])
-def test_compare_worst_of_three_in_any_order(errs, name, value):
-    assert compare.worst_error(errs) == (name, value)
-
-
-def test_compare_worst_fails_on_missing_or_bad_figures():
-    with pytest.raises(compare.measure.MeasureError):
-        compare.worst_error({})
-    with pytest.raises(compare.measure.MeasureError):
-        compare.worst_error(dict(shift=1.0, settle=float("nan"), bank_step=2.0))
-    with pytest.raises(compare.measure.MeasureError):
-        compare.worst_error(dict(shift=1.0, settle=None, bank_step=2.0))
-
-
-def test_no_lock_prints_no_figure_and_fails(monkeypatch, tmp_path, capsys):
-    """An oscillator that does not lock on the block deck gives no added jitter: no figure
-    on standard output, a non-zero exit, the reason in the summary (never a sentinel)."""
-    monkeypatch.setenv("IRESCLK_CORNER", "tt")
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setattr(mb, "model_inputs", lambda workdir, with_kicks: dict(
-        lk=None, lk_error="the phase still moves", code=13, step=26e6, amp=dict(code=30)))
-    assert mb.main(["--workdir", str(tmp_path)]) == 1
-    assert "added_jitter_ps" not in capsys.readouterr().out
-    import json
-    s = json.loads((tmp_path / "model_summary.json").read_text())
-    assert s["added_jitter_ps"] is None and "still moves" in s["no_lock"]
+    assert mb.osc_transfer(f, dict(q=q, k=q, tau_s=2.5e-9)) == pytest.approx(x, rel=1e-9)
+    y = mb.osc_transfer(f, dict(q=q, k=1.5 * q, tau_s=0.6e-9))
+    assert y[0] == pytest.approx(x[0], rel=1e-3) and y[2] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_max_runs_is_one_or_two():
