@@ -8,7 +8,7 @@ Prints (iresclk specification, section Checks, row model_agreement):
                        incoming clock that differ in size (30 then 150 degrees) while locked,
                        and (d) the frequency change of one bank step at mid-band
 The model is fitted to one stimulus and judged on others. Its locked dynamics (Adler's lock
-range and psi0, the quadrature part) come from the block deck's step of the incoming clock's
+range and psi0, the two-state model's instantaneous lock range and lag) come from the block deck's step of the incoming clock's
 frequency toward the oscillator (benches/model_bench.py, FIT_STEP, fit_step_hz). The row judges
 its answer to two PHASE steps of the incoming clock, JUDGE_PHASES_DEG (30 then 150 degrees,
 each within one period of 7.0 GHz: the clock's source, through its 50 ohm, runs at 1 + deg / 360
@@ -61,13 +61,12 @@ most MAX_RUNS ngspice processes at once, one thread each):
      measured up to the next step's start (benches/model_bench.py, osc_phase_unstepped,
      step_figures);
   4. the model's answer to the same steps (benches/model_bench.py, predicted_phase_steps):
-     Adler's equation (model/adler.py, A1 through the clock's phase ramps) with the fitted lock
-     range and the model's own free-running frequency with injection on, measured on the
-     model's trajectory as the deck's run is measured. The fitted quadrature part settles a
-     change of the lock (the Q tank's lag taking up a new locked state); a phase step leaves
-     the lock where it was, so the part takes no share of the return. The model bench's
-     added jitter takes the same return, linearised, for the oscillator's noise (one
-     transfer for both rows: model_bench.osc_transfer).
+     the two-state model (model/adler.py, A6, through the clock's phase ramps) with the lock
+     range, instantaneous lock range and lag fitted to the block deck's frequency step and
+     the model's own free-running frequency with injection on, measured on the model's
+     trajectory as the deck's run is measured. The model bench's added jitter takes the same
+     model's G(s) (A7), linearised at one bank step of detuning: one transfer for both rows
+     (model_bench.osc_transfer).
 The row's figure is the worst of (a), (b), (c) and (d) (step_errors, worst_error).
 Exits non-zero when a simulation fails or a figure can't be measured (a phase that has not
 settled by the end of its step's run fails, never a bound). Summary in compare_summary.json.

@@ -47,15 +47,15 @@ tanks with every block that acts on them, as transistors):
      and takes 20 charge kicks of 7.5 fC into the I tank a 14-cycle segment apart (the ISF,
      model/isf.py); its period is the free-running frequency with injection on. With it, the
      lock-step run's two locked phases give the lock range and phase offset of Adler's
-     equation (model/adler.py, fit_two_locks), at the locked amplitude; the part of its
-     response that Adler's equation has no state for is fitted as the quadrature part, a
-     weight and a time constant (fit_quadrature_part; model/adler.py, A4). Its origin is the
-     Q tank's phase, which follows the injected I tank through the coupling: the I-to-Q
-     phase relaxes after the step with a time constant near the part's (iq_relax_tau, the
-     same run), while the I tank's amplitude hardly moves (amp_relax_tau: under 1 mV at tt);
-     the coupled tanks' time constant is set, as the envelope's (the amplitude step of run 1),
-     by the tanks' bandwidth and the cores' excess gain, so the two lie close. It is slower
-     than Adler's pole at tt and fast, and may be faster at slow;
+     equation (model/adler.py, fit_two_locks), at the locked amplitude; the response after
+     the step is fitted by the two-state model (model/adler.py, A6: Adler's equation whose
+     restoring term meets a fast change with an instantaneous lock range w_i and gives back
+     the part w_i - w_L with a lag tau_s; fit_two_state), which keeps Adler's locked phases
+     and static stiffness and starts the phase at the full detuning (s G -> 1). Its lagging
+     part is the Q tank's phase, which follows the injected I tank through the coupling (the
+     I-to-Q phase relaxes after the step: iq_relax_tau, the same run; the I tank's amplitude:
+     amp_relax_tau). (A5)'s quadrature part, fitted to the same response, is kept in the
+     summary for the record and used nowhere;
   4. .noise at 16 bias points of the cycle (the last cycle before the kicks), each device's
      Norton current at the I and the Q port, at each point an AC run of a current into icore
      (the sign of each port's answer), and at the first point the injection DAC's sink
@@ -64,16 +64,13 @@ tanks with every block that acts on them, as transistors):
      bias's devices with their I and Q parts summed with their signs (P1c: both tanks' tails
      hang on the DAC's node icore, so the two ports' parts are one source's), locked (P2) at
      the largest residual detuning that band search leaves (one bank step: dlf_bank keeps the
-     highest code still early): the oscillator's own devices through Adler's high-pass at the
-     fitted lock range (osc_transfer), the small-signal form of the return that the compare
-     bench judges on the whole deck (a device's noise moves the oscillator's phase as a phase
-     step of the clock moves the phase between them, and leaves the lock where it was), plus
-     the injection DAC's noise through the lock range (P4: a detuning, low-passed through the
-     whole fitted G(s) of model/adler.py, A5, the quadrature part included, as the fit's
-     frequency step; with the clock at its common mode in .noise the balanced pair carries
-     none of it to the tank), and the added jitter (P3), with each source group's share. The
-     jitter with the quadrature part in the oscillator's noise too (the form before) is
-     printed beside it as a comment.
+     highest code still early): the oscillator's own devices through |s G(s)|^2 of the
+     two-state model linearised there (model/adler.py, A7; osc_transfer), the model whose
+     nonlinear answer the compare bench judges on two phase steps of the whole deck, plus the
+     injection DAC's noise through the lock range (P4: a detuning, low-passed through the
+     same G(s); with the clock at its common mode in .noise the balanced pair carries none of
+     it to the tank), and the added jitter (P3), with each source group's share. Adler's
+     single pole and the jitter it would give are printed beside it as a comment.
 The Q port's sensitivity is the I port's a quarter cycle later (the oscillator maps onto
 itself with I -> Q, Q -> -I); the noise of the two ports is taken uncorrelated for every
 device but the tail DAC's and the bias's (whose other paths, to the buffers, detectors and

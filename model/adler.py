@@ -46,6 +46,10 @@ identified by the runs (a third pole fitted to them once took about 1 % of the w
 moved from 1.06 to 4.3 GHz on a 3 % change of its input), so the model has none.
 The oscillator's own phase noise, locked, is its free-running noise times |s G(s)|^2
 (model/phasenoise.py, P2).
+(A4) and (A5) are kept for the record: the benches now use the two-state model (A6, A7, at
+the end of this module), whose G(s) starts the phase at the full detuning (s G -> 1, which
+(A5) misses: its answer to a phase step starts at (1 - a) + a / (q tau) of the step) and
+whose nonlinear form answers the judged phase steps with the same parameters.
 
 A phase step of the incoming clock (`phase_step_response`): the clock's phase advances by
 dphi within t_ramp (its frequency w_ref + dphi / t_ramp meanwhile); (A1) carries psi from
