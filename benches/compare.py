@@ -12,9 +12,10 @@ range and psi0, the two-state model's instantaneous lock range and lag) come fro
 frequency toward the oscillator (benches/model_bench.py, FIT_STEP, fit_step_hz). The row judges
 its answer to two PHASE steps of the incoming clock, JUDGE_PHASES_DEG (30 then 150 degrees,
 each within one period of 7.0 GHz: the clock's source, through its 50 ohm, runs at 1 + deg / 360
-times 7.0 GHz for that period), in one run of the whole deck, the second 14 ns after the
-first, the run's end 20 ns after the second (JUDGE_AFTER); each must settle by its
-extrapolated residual before the next starts.
+times 7.0 GHz for that period), in one run of the whole deck, the first at 20 ns
+(JUDGE_T_FIRST, once the lock from time 0 has settled), the second 20 ns after the first, the
+run's end 22 ns after the second (JUDGE_AFTER); each must settle by its extrapolated residual
+before the next starts, and the lock before each must have settled.
 Why this stimulus tests the model: a phase step is not the fit's input (no sign change or
 scaling of the fit's frequency step gives it), and two of different size test more than one
 pole. Adler's equation returns from a phase error x as the sine, not x: from 30 degrees it is
@@ -54,8 +55,8 @@ most MAX_RUNS ngspice processes at once, one thread each):
   3. the whole deck with every block at code c, injection enabled from the operating point
      (the codes held by kit tie cells: in the logic's INJ state nothing changes them), the
      hold nodes started near their level, the incoming clock from time 0 at 7.0 GHz (its
-     injection starts the oscillator in lock), then at T_STEP the first phase step and 14 ns
-     later the second (a PWL of 25 ps edges behind 50 ohm, benches/model_decks.py), 44 ns in
+     injection starts the oscillator in lock), then at 20 ns the first phase step and 20 ns
+     later the second (a PWL of 25 ps edges behind 50 ohm, benches/model_decks.py), 62 ns in
      all; the I tank's phase, once a cycle, against the clock's time base before the first
      step gives each step's settled shift and its time to settle within 10 % of it, each
      measured up to the next step's start (benches/model_bench.py, osc_phase_unstepped,
@@ -181,13 +182,13 @@ def deck_step(workdir: Path, code: int, amp_code: int, steps, amp_guess: float) 
         saves=SAVES, solver=solver, extra=extra), seg, 0.0, t_stop), run_dir, "step")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     t, vi = w["time"], w["v(i_p)"] - w["v(i_n)"]
-    if mb.amplitude_of(t, vi, T_STEP - 2e-9, T_STEP) < 0.1:
+    if mb.amplitude_of(t, vi, steps[0][0] - 2e-9, steps[0][0]) < 0.1:
         raise measure.MeasureError("whole deck: the oscillator did not start from the injected clock")
     ti, phase = mb.osc_phase_unstepped(t, vi, loop.F_REF)
     out = []
     for k, (ta, _, te) in enumerate(steps):
         try:
-            out.append(mb.step_figures(ti, phase, ta, mb.WINDOW, t_end=te))
+            out.append(mb.step_figures(ti, phase, ta, mb.WINDOW, t_end=te, pre_check=True))
         except measure.MeasureError as exc:
             raise measure.MeasureError(f"whole deck, phase step {k + 1}: {exc}") from exc
     return out
@@ -237,7 +238,7 @@ def main() -> int:
         # the judged steps' direction: away from the unstable point nearest the lock, by the
         # side of the clock that the oscillator runs on at code c (band search: above it)
         sign = mb.phase_step_sign(mi["free"][code]["f"], loop.F_REF)
-        steps = mb.judged_steps(T_STEP, sign)
+        steps = mb.judged_steps(mb.JUDGE_T_FIRST, sign)
         with ThreadPoolExecutor(4) as pool:
             # 3. the whole deck's answer to the judged stimulus (not the fit's), the longest run
             step_job = pool.submit(deck_step, workdir, code, a_code, steps, mi["free"][code]["amp"])

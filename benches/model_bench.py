@@ -199,7 +199,14 @@ FIT_STEP_MIN = 0.25
 # period of 7.0 GHz (JUDGE_RAMP), each followed by JUDGE_AFTER before the next step or the
 # end: stimuli that the model was not fitted to (compare.py's text says why they test it).
 JUDGE_PHASES_DEG = (30.0, 150.0)
-JUDGE_AFTER = (14e-9, 20e-9)
+JUDGE_AFTER = (20e-9, 22e-9)
+# The whole deck's first judged step comes at JUDGE_T_FIRST, after its lock from time 0 has
+# settled (judged: step_figures with pre_check). The planted fault fault_circuit_model_row
+# leaves the deck about half the injection, near the edge of its lock range at slow: its
+# lock from time 0 still moved 2.2 degrees a nanosecond at 9 ns, and its return from 30
+# degrees took some 10 ns (the compare run of its copy at 06d2f69, slow), so 10 ns and 14 ns
+# gave no figure there.
+JUDGE_T_FIRST = 20e-9
 JUDGE_RAMP = 1.0 / 7.0e9
 
 # source groups for the phase-noise plot: (label, instance paths below the deck's top, each
@@ -559,7 +566,8 @@ def extrapolated_residual(d1: float, d2: float, floor: float) -> float:
     return max(a1, a2)
 
 
-def step_figures(t, psi, t_step: float, window: float, t_end: float | None = None) -> dict:
+def step_figures(t, psi, t_step: float, window: float, t_end: float | None = None,
+                 pre_check: bool = False) -> dict:
     """The settled shift (rad) and the time (s) from t_step to settle within 10 % of it.
 
     Only samples before t_end (default: all) count. The level before is the mean of
@@ -568,7 +576,9 @@ def step_figures(t, psi, t_step: float, window: float, t_end: float | None = Non
     exit from the 10 % band, interpolated). Settled means: the last exit lies at least a
     window before t_end, and the residual extrapolated from the means over the last three
     half windows (extrapolated_residual) is within a quarter of the 10 % band; else
-    MeasureError (a run too short to call it settled)."""
+    MeasureError (a run too short to call it settled). With pre_check, the lock before the
+    step must be settled too: the means over the two windows before it may differ by at most
+    a quarter of the 10 % band, else MeasureError (not locked before the step)."""
     t = np.asarray(t, dtype=float)
     psi = np.asarray(psi, dtype=float)
     if t_end is not None:
@@ -582,6 +592,15 @@ def step_figures(t, psi, t_step: float, window: float, t_end: float | None = Non
         raise measure.MeasureError("too few phase samples before the step or at the end")
     before, after = float(psi[pre].mean()), float(psi[post].mean())
     shift = after - before
+    if pre_check:
+        pre2 = (t >= t_step - 2 * window) & (t < t_step - window)
+        if np.count_nonzero(pre2) < 5:
+            raise measure.MeasureError("too few phase samples two windows before the step")
+        moved = abs(before - float(psi[pre2].mean()))
+        if moved > 0.025 * abs(shift):
+            raise measure.MeasureError(f"the lock before the step still moves {moved:.3g} rad a "
+                                       f"window (a quarter of the 10 % band is "
+                                       f"{0.025 * abs(shift):.3g}): not locked before the step")
     sel = t >= t_step
     try:
         ts = adler.settle_time(t[sel] - t_step, psi[sel] - before, shift)

@@ -396,3 +396,15 @@ def test_max_runs_is_one_or_two():
     for bad in ("0", "3", "two", ""):
         with pytest.raises(SystemExit):
             mb.max_runs({"IRESCLK_MAX_RUNS": bad})
+
+
+def test_step_figures_pre_check_refuses_a_lock_still_moving():
+    """With pre_check, a lock that still moves before the step (0.3 rad a window against a
+    quarter band of 0.013) is not locked: no figure; a settled one passes."""
+    t = np.arange(0, 40e-9, 1 / 7e9)
+    step = np.where(t >= 20e-9, 0.5 * (1 - np.exp(-(t - 20e-9) / 1e-9)), 0.0)
+    drift = np.where(t < 20e-9, 0.15e9 * (t - 20e-9), 0.0)
+    assert mb.step_figures(t, step, 20e-9, 2e-9, pre_check=True)["shift_rad"] == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(compare.measure.MeasureError, match="not locked before the step"):
+        mb.step_figures(t, step + drift, 20e-9, 2e-9, pre_check=True)
+    mb.step_figures(t, step + drift, 20e-9, 2e-9)      # without the check it reads a figure
