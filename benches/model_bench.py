@@ -170,11 +170,11 @@ KICK_I = 0.5e-3          # A: 5 ps ramps, 10 ps flat: 7.5 fC
 KICK_Q = KICK_I * 15e-12
 T_STEP = 10e-9           # lock-step runs: the clock from 0 at 7.0 GHz, its step at T_STEP
 T_AFTER = 12e-9          # (kept for the record: the run after the step until this commit)
-# The block deck's lock-step run after its step: at least N_TAU of the fitted time constants
-# (Adler's 1 / q after the step and the quadrature part's tau, the larger); fit_lock fails a
-# run that is shorter. At slow the part's fitted time constant grew with the run (0.99 at
-# 3.14 ns in an 18 ns run, 0.64 at 3.53 ns in a 22 ns run; Adler's 1 / q 2.7 ns): 26 ns holds
-# 7 of 3.7 ns.
+# The block deck's lock-step run after its step: at least N_TAU of the model's slowest time
+# constant there (the two-state model's, fit_lock); fit_lock fails a run that is shorter. (A5)'s
+# quadrature part, the model before, grew with the run at slow (1.00 at 3.14 ns in an 18 ns
+# run, 0.64 at 3.53 ns in a 22 ns run); the two-state model's slowest time constant is 1.9 to
+# 3.0 ns at the three corners (docs/results/model.md): 26 ns holds 8.6 of the longest.
 T_AFTER_FIT = 26e-9
 N_TAU = 6
 WINDOW = 2e-9            # the locked phase: its mean over this window before the step, at the end

@@ -3,9 +3,9 @@
 **What failed.** The added jitter took (A5), Adler's pole with a fitted quadrature part a at
 tau, while the compare bench answered the phase step with Adler's return alone, so the row
 model_agreement did not test the transfer that added_jitter integrates. (A5) is no physical
-system: far above its poles s G tends to (1 - a) + a / (q tau) (0.86 at tt in the runs of
-5c2a911), not 1, so its own answer to a phase step starts at that fraction of the step. Its
-fit moved with the run's length: at slow, with the fit's step toward the oscillator, 0.99 at
+system: far above its poles s G tends to (1 - a) + a / (q tau) (0.88 at tt in the runs of
+92fe315: its far value of |s G|^2 was 0.776), not 1, so its own answer to a phase step starts at that fraction of the step. Its
+fit moved with the run's length: at slow, with the fit's step toward the oscillator, 1.00 at
 3.14 ns in an 18 ns run and 0.64 at 3.53 ns in a 22 ns run; at tt 0.10 at 6.59 ns, which made
 the model bench fail its own six-time-constant check (signoff sim runs of d32bf55 and da244e0,
 2026-12-21, schematic, cap_bank extracted). On two phase steps of the whole deck at fast
