@@ -2,43 +2,47 @@
 
 Prints (iresclk specification, section Checks, row model_agreement):
   step_error_pct = x   the largest relative difference, in percent, between the model and the
-                       whole transistor deck of (a) the settled phase shift and (b) the time to
-                       settle within 10 % of it, on the loop's response to a step of the
-                       incoming clock while locked, and (c) the frequency change of one bank
-                       step at mid-band
-The model is fitted to one stimulus and judged on another. Its locked dynamics (Adler's lock
-range and psi0, the quadrature part) come from the block deck's step of the incoming clock's
-frequency DOWN by half a bank step (benches/model_bench.py, FIT_STEP). The row judges its
-answer to a PHASE step of the incoming clock by JUDGE_PHASE_DEG (90 degrees: the clock's
-source, through its 50 ohm, advances its phase within one period of 7.0 GHz, its frequency
-1.25 times 7.0 GHz for that period), at 7.0 GHz, while locked.
-Why this stimulus tests the model: the fit's frequency step moves the locked phase by 6 to
-18 degrees about a residual detuning of 0.05 to 0.7 of half the lock range; at tt and fast
-that is where Adler's sine is nearly linear, and a step up of the same size there is the fit's
-own step down mirrored (negating the block deck's step-down response predicted it to 0.0 /
-0.2 % at tt and 1.6 / 5.9 % at fast). A phase step is another input: the phase error starts
-a quarter turn from the lock and returns, so no sign change or scaling of the fit's response
-gives the deck's answer; the model's return is Adler's equation with the lock range fitted
-to the step down, across the sine far from the lock (36 % below its linear slope at a quarter
-turn, at zero detuning). How much the sine's curvature and the quadrature part would move the
-figure at each corner is in docs/results/model.md. The figure (b)
-carries the test; (a), the oscillator's own settled phase change against the clock's time
-base before the step, is the step itself plus any change of the locked phase, which checks
-that the deck settles back to its lock. (A step from a lock at 0.6 of half the lock range
-would test the sine harder, but the planted fault fault_circuit_model_row, which leaves the
-whole deck about half the injection, would then start the deck outside its own lock range
-or step it out of it: no figure, where the row must print a failing one.)
+                       whole transistor deck of (a) each step's settled phase shift, (b) each
+                       step's time to settle within 10 % of it, (c) the ratio of the two steps'
+                       settling times, on the loop's response to two phase steps of the
+                       incoming clock that differ in size (30 then 150 degrees) while locked,
+                       and (d) the frequency change of one bank step at mid-band
+The model is fitted to one stimulus and judged on others. Its locked dynamics (Adler's lock
+range and psi0, the two-state model's instantaneous lock range and lag) come from the block deck's step of the incoming clock's
+frequency toward the oscillator (benches/model_bench.py, FIT_STEP, fit_step_hz). The row judges
+its answer to two PHASE steps of the incoming clock, JUDGE_PHASES_DEG (30 then 150 degrees,
+each within one period of 7.0 GHz: the clock's source, through its 50 ohm, runs at 1 + deg / 360
+times 7.0 GHz for that period), in one run of the whole deck, the first at 20 ns
+(JUDGE_T_FIRST, once the lock from time 0 has settled), the second 20 ns after the first, the
+run's end 22 ns after the second (JUDGE_AFTER); each must settle by its extrapolated residual
+before the next starts, and the lock before each must have settled.
+Why this stimulus tests the model: a phase step is not the fit's input (no sign change or
+scaling of the fit's frequency step gives it), and two of different size test more than one
+pole. Adler's equation returns from a phase error x as the sine, not x: from 30 degrees it is
+nearly linear; from 150 degrees the sine's restoring force at the start, sin(150 deg) = 0.5,
+is a fifth of the linear one's 2.62 (150 degrees in radians). At zero detuning the time to 10 % is ln(tan(x / 2) / tan(x / 20)) / w_L: 2.33 / w_L
+from 30 degrees and 3.34 / w_L from 150, a ratio of 1.44 where any single pole (a linear
+return) gives 1.00 (figure (c)); a lock off the centre moves both. So (c) tests the curvature
+of the model's sine against the deck's, which the fitted lock range does not set, and (b)
+tests the lock range itself far from the fit's small shift. The steps advance the clock's
+phase when the oscillator runs above the clock (band search's code c: it does), away from
+the unstable point nearest the lock (model_bench.phase_step_sign), so that the 150 degree step
+stays inside the lock's basin at any detuning inside the lock range (the weaker lock of the
+planted fault fault_circuit_model_row included, which must print a failing figure). (a), the
+oscillator's own settled phase change against the clock's time base before the first step,
+is the step itself plus any change of the locked phase: it checks that the deck settles
+back to its lock after each step.
 What it runs, at the corner of $SIGNOFF_HEADER (after the amplitude code and the model's
 free-running runs, the model's lock-step runs and the whole deck's runs go side by side, at
 most MAX_RUNS ngspice processes at once, one thread each):
   1. the model's inputs, from the model bench's own block runs on the oscillator deck of
      benches/model_decks.py (benches/model_bench.py, model_codes then model_lock; no ISF and no
-     noise, which the step does not need): the amplitude code in use (the code the amplitude
+     noise, which the steps do not need): the amplitude code in use (the code the amplitude
      loop settles to, on the lean deck of benches/bank.py, as the lock bench finds it), the
      bank law and the step between the code that band search picks (c, the highest code
      still above 7.0 GHz) and c + 1 (free-running, injection gated, the clock running), the
      frequency with injection on, and Adler's equation with its quadrature part fitted to the
-     block deck's own step down by half a bank step;
+     block deck's own frequency step;
   2. the whole deck of benches/loop.py (every analog block as transistors) at that amplitude
      code, free-running with injection gated at c and c + 1 and the incoming clock running at
      7.0 GHz from time 0, as the chip runs band search (upstream's clock runs before and
@@ -46,24 +50,27 @@ most MAX_RUNS ngspice processes at once, one thread each):
      clock to its 5th harmonic, as the bank bench's free-running runs feed it), with
      the blocks that act on neither the tanks nor the codes left out as the lock bench's own
      free-running runs do (loop.NOT_ON_TANKS), run and measured as the block deck's
-     free-running runs are (4.5 ns, the hold nodes started near their level, the last 2 ns):
-     its bank step at mid-band, f(c) - f(c + 1);
+     free-running runs at c and c + 1 are (4.5 ns, the hold nodes started near their level,
+     the last 2 ns): its bank step at mid-band, f(c) - f(c + 1);
   3. the whole deck with every block at code c, injection enabled from the operating point
      (the codes held by kit tie cells: in the logic's INJ state nothing changes them), the
-     incoming clock from time 0 at 7.0 GHz (its injection starts the oscillator in lock),
-     then at T_STEP the phase step (a PWL of 25 ps edges behind 50 ohm,
-     benches/model_decks.py); the I tank's phase, once a cycle, against the clock's time base
-     before the step gives the settled shift and the time to settle within 10 % of it
-     (benches/model_bench.py, osc_phase_unstepped, step_figures);
-  4. the model's answer to the same step (benches/model_bench.py, predicted_phase_step):
-     Adler's equation (model/adler.py, phase_step_response) with the fitted lock range and the
-     model's own free-running frequency with injection on, measured on the model's trajectory
-     as the deck's run is measured. The fitted quadrature part settles a change of the lock
-     (the Q tank's lag taking up a new locked state); a phase step leaves the lock where it
-     was, so the part takes no share of the return.
-The row's figure is the worst of (a), (b) and (c) (worst_error).
+     hold nodes started near their level, the incoming clock from time 0 at 7.0 GHz (its
+     injection starts the oscillator in lock), then at 20 ns the first phase step and 20 ns
+     later the second (a PWL of 25 ps edges behind 50 ohm, benches/model_decks.py), 62 ns in
+     all; the I tank's phase, once a cycle, against the clock's time base before the first
+     step gives each step's settled shift and its time to settle within 10 % of it, each
+     measured up to the next step's start (benches/model_bench.py, osc_phase_unstepped,
+     step_figures);
+  4. the model's answer to the same steps (benches/model_bench.py, predicted_phase_steps):
+     the two-state model (model/adler.py, A6, through the clock's phase ramps) with the lock
+     range, instantaneous lock range and lag fitted to the block deck's frequency step and
+     the model's own free-running frequency with injection on, measured on the model's
+     trajectory as the deck's run is measured. The model bench's added jitter takes the same
+     model's G(s) (A7), linearised at one bank step of detuning: one transfer for both rows
+     (model_bench.osc_transfer).
+The row's figure is the worst of (a), (b), (c) and (d) (step_errors, worst_error).
 Exits non-zero when a simulation fails or a figure can't be measured (a phase that has not
-settled by the end of the run fails, never a bound). Summary in compare_summary.json.
+settled by the end of its step's run fails, never a bound). Summary in compare_summary.json.
 """
 from __future__ import annotations
 
@@ -71,7 +78,6 @@ import json
 import math
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -89,26 +95,22 @@ from model import adler, bank  # noqa: E402
 
 T_FREE = mb.T_FREE       # whole-deck free-running runs, measured as the block deck's are
 T_STEP = mb.T_STEP       # the clock's step, after the injection has locked the oscillator
-T_AFTER = mb.T_AFTER     # run after the step
 START_KICK = mb.START_KICK
 SAVES = ["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)"]
-MAX_RUNS = 2             # ngspice processes at once (one thread each)
-_RUN_SLOTS = threading.BoundedSemaphore(MAX_RUNS)
-_spice_run = spice.run
+MAX_RUNS = mb.MAX_RUNS   # ngspice processes at once (one thread each; model_bench.max_runs)
+_spice_run = mb._spice_run
+limited_run = mb.limited_run
 
 
-def limited_run(*args, **kwargs):
-    """spice.run, at most MAX_RUNS at once across the bench's threads."""
-    with _RUN_SLOTS:
-        return _spice_run(*args, **kwargs)
-
-
-def judged_clock(f_ref: float = loop.F_REF) -> list[tuple[float, float]]:
-    """The judged stimulus as the clock's frequency segments: f_ref from 0, then for
-    JUDGE_RAMP from T_STEP the frequency that advances its phase by JUDGE_PHASE_DEG, then f_ref
-    again (model_decks.clock_edges keeps the phase continuous through each change)."""
-    gain = mb.JUDGE_PHASE_DEG / 360.0 / mb.JUDGE_RAMP
-    return [(0.0, f_ref), (T_STEP, f_ref + gain), (T_STEP + mb.JUDGE_RAMP, f_ref)]
+def judged_clock(steps, f_ref: float = loop.F_REF) -> list[tuple[float, float]]:
+    """The judged stimulus as the clock's frequency segments: f_ref from 0, then at each
+    step's start (steps: model_bench.judged_steps' (start, dphi, end)) for JUDGE_RAMP the
+    frequency that moves its phase by dphi, then f_ref again (model_decks.clock_edges keeps
+    the phase continuous through each change)."""
+    seg = [(0.0, f_ref)]
+    for ta, dphi, _ in steps:
+        seg += [(ta, f_ref + dphi / (2 * math.pi) / mb.JUDGE_RAMP), (ta + mb.JUDGE_RAMP, f_ref)]
+    return seg
 
 
 def log(msg: str) -> None:
@@ -164,21 +166,50 @@ def deck_free(workdir: Path, code: int, amp_code: int, amp_guess: float) -> floa
     return mb.window_frequency(t, v, f"whole deck, code {code}")
 
 
-def deck_step(workdir: Path, code: int, amp_code: int) -> dict:
-    """The whole deck's answer to the judged phase step (judged_clock): the I tank's phase
-    against the clock's time base before the step, its settled shift and settling time."""
+def deck_step(workdir: Path, code: int, amp_code: int, steps, amp_guess: float) -> list[dict]:
+    """The whole deck's answer to the judged phase steps in turn (judged_clock of steps), the
+    peak detectors' hold nodes started where peak_det's law puts them at amp_guess (as in
+    deck_free): the I tank's phase against the clock's time base before the first step, each
+    step's settled shift and settling time, measured from its start to its end (the next
+    step's start)."""
     run_dir = workdir / "deck_step"
-    t_stop = T_STEP + T_AFTER
-    seg = judged_clock()
+    t_stop = steps[-1][2]
+    seg = judged_clock(steps)
+    pk0 = mb.pk_start(amp_guess)
+    extra = f".ic v(xana.pk)={pk0:.6f} v(xana.pkq)={pk0:.6f}"
     loop.run_deck(lambda solver: with_clock(loop.deck(
         run_dir, vvp=None, cosim_lines="", t_stop=t_stop, forced_codes=forced(code, amp_code, 1),
-        saves=SAVES, solver=solver), seg, 0.0, t_stop), run_dir, "step")
+        saves=SAVES, solver=solver, extra=extra), seg, 0.0, t_stop), run_dir, "step")
     w = measure.read_wrdata(run_dir / "wave.txt", SAVES)
     t, vi = w["time"], w["v(i_p)"] - w["v(i_n)"]
-    if mb.amplitude_of(t, vi, T_STEP - 2e-9, T_STEP) < 0.1:
+    if mb.amplitude_of(t, vi, steps[0][0] - 2e-9, steps[0][0]) < 0.1:
         raise measure.MeasureError("whole deck: the oscillator did not start from the injected clock")
     ti, phase = mb.osc_phase_unstepped(t, vi, loop.F_REF)
-    return mb.step_figures(ti, phase, T_STEP, mb.WINDOW)
+    out = []
+    for k, (ta, _, te) in enumerate(steps):
+        try:
+            out.append(mb.step_figures(ti, phase, ta, mb.WINDOW, t_end=te, pre_check=True))
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"whole deck, phase step {k + 1}: {exc}") from exc
+    return out
+
+
+def step_errors(model: list[dict], deck: list[dict], step_model: float, step_deck: float) -> dict:
+    """The row's relative errors (percent, by name): (a) each step's settled shift, (b) each
+    step's settling time, (c) the ratio of the last step's settling time to the first's, (d)
+    the bank step at mid-band. model and deck: one step_figures dict a step, in turn."""
+    if len(model) != len(deck) or len(deck) < 2:
+        raise measure.MeasureError("two or more steps, as many for the model as for the deck")
+    errs = {}
+    for k, (m, d) in enumerate(zip(model, deck), start=1):
+        errs[f"shift_{k}"] = rel_pct(m["shift_rad"], d["shift_rad"])
+        errs[f"settle_{k}"] = rel_pct(m["t_settle_s"], d["t_settle_s"])
+    if not (model[0]["t_settle_s"] > 0 and deck[0]["t_settle_s"] > 0):
+        raise measure.MeasureError("a first step that settles at once has no ratio")
+    errs["settle_ratio"] = rel_pct(model[-1]["t_settle_s"] / model[0]["t_settle_s"],
+                                   deck[-1]["t_settle_s"] / deck[0]["t_settle_s"])
+    errs["bank_step"] = rel_pct(step_model, step_deck)
+    return errs
 
 
 def rel_pct(model: float, deck: float) -> float:
@@ -200,14 +231,17 @@ def main() -> int:
     workdir = Path(os.environ.get("SIGNOFF_DIR") or f"build/compare_{c['name']}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spice.run = limited_run
-    dphi = math.radians(mb.JUDGE_PHASE_DEG)
     try:
         # 1. the model's codes (the amplitude code in use, the bank law, the band-search code)
         mi = mb.model_codes(workdir, amp_step=False)
         code, a_code, step_model = mi["code"], mi["amp"]["code"], mi["step"]
+        # the judged steps' direction: away from the unstable point nearest the lock, by the
+        # side of the clock that the oscillator runs on at code c (band search: above it)
+        sign = mb.phase_step_sign(mi["free"][code]["f"], loop.F_REF)
+        steps = mb.judged_steps(mb.JUDGE_T_FIRST, sign)
         with ThreadPoolExecutor(4) as pool:
             # 3. the whole deck's answer to the judged stimulus (not the fit's), the longest run
-            step_job = pool.submit(deck_step, workdir, code, a_code)
+            step_job = pool.submit(deck_step, workdir, code, a_code, steps, mi["free"][code]["amp"])
             # 1. (cont.) the model's lock-step run and its fit, beside 2. and 3.
             lock_job = pool.submit(mb.model_lock, workdir, mi, False)
             # 2. the whole deck's bank step at mid-band
@@ -218,16 +252,14 @@ def main() -> int:
                 log(f"compare: whole deck, code {k}: {f / 1e9:.5f} GHz gated, the clock running")
             step_deck = fd[code] - fd[code + 1]
             mi = lock_job.result()
-            fig = step_job.result()
+            figs = step_job.result()
         if mi["lk"] is None:
             raise measure.MeasureError(f"the block deck does not lock: {mi['lk_error']}")
         lk, f_on = mi["lk"], mi["f_on"]
-        # 4. the model's answer: Adler's equation, the lock range and quadrature part fitted to
-        # the block deck's step of FIT_STEP, its own f_on, measured as the deck's run is
-        m = mb.predicted_phase_step(f_on, loop.F_REF, dphi, mb.JUDGE_RAMP, lk)
-        errs = dict(shift=rel_pct(m["shift_rad"], fig["shift_rad"]),
-                    settle=rel_pct(m["t_settle_s"], fig["t_settle_s"]),
-                    bank_step=rel_pct(step_model, step_deck))
+        # 4. the model's answer: Adler's equation with the lock range fitted to the block
+        # deck's frequency step, its own f_on, measured as the deck's run is
+        ms = mb.predicted_phase_steps(f_on, loop.F_REF, steps, mb.JUDGE_RAMP, lk)
+        errs = step_errors(ms, figs, step_model, step_deck)
         worst_name, worst = worst_error(errs)
     except (spice.SimulationError, measure.MeasureError, adler.AdlerError, bank.BankError,
             mb.bank_bench.BenchError, mb.amp_loop.AmpLoopError) as exc:
@@ -236,37 +268,51 @@ def main() -> int:
     finally:
         spice.run = _spice_run
     half = lk["lock_range_hz"] / 2
+    degs = [math.degrees(d) for _, d, _ in steps]
     summary = dict(corner=c["name"], amp_code=a_code, amp_walk=mi["amp"]["walk"],
                    amp_step_cost=dict(runs=mi["amp"]["runs"], sim_ns=mi["amp"]["sim_ns"],
                                       core_s=mi["amp"]["core_s"]),
                    code=code, step_deck_hz=step_deck, step_model_hz=step_model,
                    f_deck_hz={str(k): v for k, v in fd.items()},
                    f_model_hz={str(k): mi["free"][k]["f"] for k in (code, code + 1)},
-                   fit_step_hz=mb.FIT_STEP * step_model, judged_phase_step_deg=mb.JUDGE_PHASE_DEG,
+                   fit_step_hz=mi["fit_step_hz"], fit_run_taus=lk["run_taus"],
+                   judged_phase_steps_deg=degs,
+                   judged_steps_ns=[[ta * 1e9, te * 1e9] for ta, _, te in steps],
                    judged_detuning_of_half_lock=(f_on - loop.F_REF) / half,
                    fit_detuning_of_half_lock=[(f_on - loop.F_REF) / half,
-                                              (f_on - loop.F_REF - mb.FIT_STEP * step_model) / half],
+                                              (f_on - loop.F_REF - mi["fit_step_hz"]) / half],
                    shift_fit_deg=math.degrees(lk["shift_rad"]),
-                   shift_deck_deg=math.degrees(fig["shift_rad"]),
-                   shift_model_deg=math.degrees(m["shift_rad"]),
-                   settle_deck_ns=fig["t_settle_s"] * 1e9, settle_model_ns=m["t_settle_s"] * 1e9,
-                   ripple_deck_deg=math.degrees(fig["ripple_rad"]),
+                   shift_deck_deg=[math.degrees(f["shift_rad"]) for f in figs],
+                   shift_model_deg=[math.degrees(m["shift_rad"]) for m in ms],
+                   settle_deck_ns=[f["t_settle_s"] * 1e9 for f in figs],
+                   settle_model_ns=[m["t_settle_s"] * 1e9 for m in ms],
+                   settle_ratio_deck=figs[-1]["t_settle_s"] / figs[0]["t_settle_s"],
+                   settle_ratio_model=ms[-1]["t_settle_s"] / ms[0]["t_settle_s"],
+                   ripple_deck_deg=[math.degrees(f["ripple_rad"]) for f in figs],
+                   residual_deck_deg=[math.degrees(f["residual_rad"]) for f in figs],
                    lock_range_model_hz=lk["lock_range_hz"], f_on_model_hz=f_on,
-                   quad_part_frac=lk["quad_frac"], quad_part_tau_ns=lk["quad_tau_s"] * 1e9,
+                   two_state=dict(wi_over_wl=lk["wi"] / lk["wl"], tau_s_ns=lk["tau_s"] * 1e9,
+                                  rms=lk["two_state_rms"], slowest_ns=lk["t_slow_s"] * 1e9,
+                                  on_bound=lk["two_state_on_bound"]),
                    errors_pct=errs, worst=worst_name,
                    source="model against the schematic's whole transistor deck")
     (workdir / "compare_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     print(f"# corner {c['name']}: amplitude code {a_code} (the amplitude loop's), band-search "
-          f"code {code}; the model fitted to the block deck's step of {mb.FIT_STEP * step_model / 1e6:+.2f} "
-          f"MHz, judged on a {mb.JUDGE_PHASE_DEG:g} degree phase step of the clock at 7.0 GHz "
-          f"(the model's residual detuning {summary['judged_detuning_of_half_lock']:+.3f} of half "
-          f"its lock range)")
-    print(f"# shift deck {summary['shift_deck_deg']:.2f} / model "
-          f"{summary['shift_model_deg']:.2f} deg, settling deck {summary['settle_deck_ns']:.2f} / "
-          f"model {summary['settle_model_ns']:.2f} ns, bank step deck {step_deck / 1e6:.2f} / "
-          f"model {step_model / 1e6:.2f} MHz; errors (a) {errs['shift']:.2f} (b) "
-          f"{errs['settle']:.2f} (c) {errs['bank_step']:.2f} %, worst {worst_name}")
+          f"code {code}; the model fitted to the block deck's step of {mi['fit_step_hz'] / 1e6:+.2f} "
+          f"MHz, judged on phase steps of the clock at 7.0 GHz of "
+          + " then ".join(f"{d:+g}" for d in degs)
+          + f" degrees (the model's residual detuning {summary['judged_detuning_of_half_lock']:+.3f} "
+          f"of half its lock range, {lk['lock_range_hz'] / 2e6:.2f} MHz)")
+    for k, (d, f, m) in enumerate(zip(degs, figs, ms), start=1):
+        print(f"# step {k} ({d:+g} deg): shift deck {math.degrees(f['shift_rad']):.2f} / model "
+              f"{math.degrees(m['shift_rad']):.2f} deg, settling deck {f['t_settle_s'] * 1e9:.3f} / "
+              f"model {m['t_settle_s'] * 1e9:.3f} ns; errors (a) {errs[f'shift_{k}']:.2f} (b) "
+              f"{errs[f'settle_{k}']:.2f} %")
+    print(f"# (c) settling ratio deck {summary['settle_ratio_deck']:.4f} / model "
+          f"{summary['settle_ratio_model']:.4f}: {errs['settle_ratio']:.2f} %; (d) bank step deck "
+          f"{step_deck / 1e6:.2f} / model {step_model / 1e6:.2f} MHz: {errs['bank_step']:.2f} %; "
+          f"worst {worst_name}")
     print(f"step_error_pct = {worst:.4g}")
     return 0
 

@@ -167,7 +167,8 @@ def test_window_frequency_of_a_steady_and_a_drifting_tone():
         mb.window_frequency(t, v2, "drifting")
     # a drift of a tenth of that stays inside the limit, and reads the window's mean
     v3 = np.sin(2 * math.pi * (f0 * t + 0.05 * rate * t ** 2))
-    mid = mb.T_FREE - mb.F_WIN / 2
+    tc = mb.measure.crossings(t, v3, 0.0, rising=True)
+    mid = tc[tc <= mb.T_FREE][-1] - mb.F_WIN / 2       # the window ends on the last crossing
     assert mb.window_frequency(t, v3, "slow drift") == pytest.approx(f0 + 0.1 * rate * mid, rel=2e-6)
 
 
@@ -213,26 +214,26 @@ def test_phase_noise_of_an_ideal_lc_tank_is_the_closed_form():
 
 
 def test_locked_dynamics_of_adler_alone_is_its_single_corner():
-    """With no quadrature part the locked dynamics are Adler's single pole at q = sqrt(w_L^2 -
-    dw^2): the corner is q / (2 pi). A quadrature part at twice Adler's time constant keeps
-    the lock's stiffness (the same transfer far below the corner) and ends far above it at
-    ((1 - a) + a / (q tau))^2."""
+    """With w_i = w_L the two-state model is Adler's single pole at q = sqrt(w_L^2 - dw^2):
+    the corner is q / (2 pi). A faster instantaneous lock range keeps the lock's stiffness
+    (the same transfer far below the corner), ends at 1 far above it, and moves the corner up."""
     wl = 2 * math.pi * 80e6
-    lk = dict(wl=wl, lock_range_hz=160e6, quad_frac=0.0, quad_tau_s=2.3e-9)
+    lk = dict(wl=wl, lock_range_hz=160e6, wi=wl, tau_s=2.3e-9)
     ld = mb.locked_dynamics(lk, 30e6)
     q = math.sqrt(wl ** 2 - (2 * math.pi * 30e6) ** 2)
-    assert ld["q"] == pytest.approx(q)
+    assert ld["q"] == pytest.approx(q) and ld["k"] == pytest.approx(q)
     assert ld["f_corner_hz"] == pytest.approx(q / (2 * math.pi), rel=1e-3)
     assert ld["f_p_adler_hz"] == pytest.approx(q / (2 * math.pi))
-    slow = mb.locked_dynamics(dict(lk, quad_frac=0.9, quad_tau_s=2.0 / q), 30e6)
-    assert slow["f_quad_hz"] == pytest.approx(q / (4 * math.pi))
-    assert slow["high_limit"] == pytest.approx((0.1 + 0.45) ** 2)
+    fast = mb.locked_dynamics(dict(lk, wi=1.5 * wl, tau_s=0.6e-9), 30e6)
+    assert fast["k"] == pytest.approx(1.5 * q)
+    assert fast["poles_hz"][0] * fast["poles_hz"][1] == pytest.approx(q / 0.6e-9 / (2 * math.pi) ** 2, rel=1e-6)
+    assert fast["f_corner_hz"] > ld["f_corner_hz"]
     f = np.array([1e5, 1e6, 1e12])
-    x_adler = mb.phasenoise.parts_transfer(f, q, ld["frac"], ld["tau_s"])
-    x_slow = mb.phasenoise.parts_transfer(f, q, slow["frac"], slow["tau_s"])
-    assert x_slow[:2] == pytest.approx(x_adler[:2], rel=1e-3)
+    x_adler = mb.osc_transfer(f, ld)
+    x_fast = mb.osc_transfer(f, fast)
+    assert x_fast[:2] == pytest.approx(x_adler[:2], rel=1e-3)
     assert x_adler[:2] == pytest.approx((2 * math.pi * f[:2] / q) ** 2, rel=1e-3)
-    assert x_slow[2] == pytest.approx(0.55 ** 2, rel=1e-3) and x_adler[2] == pytest.approx(1.0, rel=1e-6)
+    assert x_fast[2] == pytest.approx(1.0, rel=1e-6) and x_adler[2] == pytest.approx(1.0, rel=1e-6)
     with pytest.raises(mb.adler.AdlerError):
         mb.locked_dynamics(lk, 80e6)                   # a step at half the lock range: no lock
 
@@ -251,119 +252,159 @@ def test_osc_phase_unstepped_reads_a_phase_step():
         mb.osc_phase_unstepped(t[:100], v[:100], f)
 
 
-def test_judged_clock_advances_a_quarter_turn_in_one_period():
-    seg = compare.judged_clock()
+def test_judged_clock_steps_its_phase_in_turn():
+    """The judged steps: 30 then 150 degrees, the second where the first's run ends; the
+    clock's rising edges at whole periods before the first, 30 degrees earlier after it,
+    180 degrees earlier after the second; a retarded pair moves them later."""
+    steps = mb.judged_steps(mb.T_STEP)
+    assert [round(math.degrees(d), 9) for _, d, _ in steps] == [30.0, 150.0]
+    assert steps[0][0] == mb.T_STEP and steps[1][0] == steps[0][2]
+    assert steps[1][2] == pytest.approx(mb.T_STEP + sum(mb.JUDGE_AFTER))
+    seg = compare.judged_clock(steps)
     assert seg[0] == (0.0, 7e9) and seg[1][0] == mb.T_STEP and seg[2] == (mb.T_STEP + mb.JUDGE_RAMP, 7e9)
-    e = np.array(md.clock_edges(seg, 0.0, 12e-9))
+    e = np.array(md.clock_edges(seg, 0.0, steps[-1][2]))
     rise = e[::2]
-    before = rise[rise < mb.T_STEP]
-    after = rise[rise > mb.T_STEP + mb.JUDGE_RAMP]
-    # rising edges at whole periods before the step, a quarter period earlier after it
-    assert np.allclose(before * 7e9, np.round(before * 7e9), atol=1e-6)
-    assert np.allclose(after * 7e9 + 0.25, np.round(after * 7e9 + 0.25), atol=1e-6)
-    # every half period at least the PWL's full edge (no edge cut short)
-    assert np.min(np.diff(e)) > md.EDGE
+    for lo, hi, turn in ((0.0, mb.T_STEP, 0.0), (mb.T_STEP + mb.JUDGE_RAMP, steps[1][0], 30 / 360),
+                         (steps[1][0] + mb.JUDGE_RAMP, steps[1][2], 0.5)):
+        r = rise[(rise > lo) & (rise < hi)]
+        assert r.size > 10
+        assert np.allclose(r * 7e9 + turn, np.round(r * 7e9 + turn), atol=1e-6)
+    assert np.min(np.diff(e)) > md.EDGE          # no half period shorter than the PWL's edge
+    back = compare.judged_clock(mb.judged_steps(mb.T_STEP, -1.0))
+    assert back[1][1] < 7e9 and back[3][1] < 7e9
+    assert mb.phase_step_sign(7.01e9, 7e9) == 1.0 and mb.phase_step_sign(6.99e9, 7e9) == -1.0
 
 
-def test_predicted_phase_step_of_adler_alone():
-    """The model's answer with no quadrature part: the step itself as the shift, and the
-    settling of (A1) from a quarter turn off the lock (longer than the linear ln(10) / q)."""
-    wl = 2 * math.pi * 90e6
-    lk = dict(wl=wl, quad_frac=0.0, quad_tau_s=2e-9)
-    m = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, lk)
-    assert m["shift_rad"] == pytest.approx(math.pi / 2, rel=5e-3)   # the last window: still 0.3 % short
-    q = mb.adler.locking_rate(2 * math.pi * 5e6, wl)
-    assert 1.05 * math.log(10) / q < m["t_settle_s"] < 1.3 * math.log(10) / q
-    # the quadrature part settles a change of the lock, which a phase step does not make
-    m2 = mb.predicted_phase_step(7.0e9 + 5e6, 7.0e9, math.pi / 2, 1 / 7e9, dict(lk, quad_frac=0.5, quad_tau_s=3e-9))
-    assert m2["t_settle_s"] == m["t_settle_s"] and m2["shift_rad"] == m["shift_rad"]
-    # a detuned lock returns later (Adler's q falls with the detuning)
-    m3 = mb.predicted_phase_step(7.0e9 + 54e6, 7.0e9, math.pi / 2, 1 / 7e9, lk)
-    assert m3["t_settle_s"] > m["t_settle_s"]
+def test_predicted_phase_steps_follow_the_half_angle_law():
+    """At zero detuning (A1) returns from a step dphi as tan(x / 2) = tan(dphi / 2)
+    exp(-w_L t): within 10 % of the step after ln(tan(dphi / 2) / tan(dphi / 20)) / w_L, 2.33 /
+    w_L from 30 degrees and 3.34 / w_L from 150, a ratio of 1.438 that no single pole gives
+    (a linear return settles in ln(10) / w_L from any step: ratio 1). The steps in turn read
+    as each one alone."""
+    wl = 2 * math.pi * 60e6
+    lk = dict(wl=wl, wi=wl, tau_s=3e-9)
+    steps = [(10e-9, math.radians(30), 24e-9), (24e-9, math.radians(150), 44e-9)]
+    ms = mb.predicted_phase_steps(7.0e9, 7.0e9, steps, 1 / 7e9, lk)
+    law = [math.log(math.tan(d / 2) / math.tan(d / 20)) / wl for d in (math.radians(30), math.radians(150))]
+    for m, d, ts in zip(ms, (30, 150), law):
+        assert m["shift_rad"] == pytest.approx(math.radians(d), rel=1e-2)   # the last window: a little short
+        assert m["t_settle_s"] == pytest.approx(ts, rel=0.03)     # the ramp and the cycle sampling
+    assert ms[1]["t_settle_s"] / ms[0]["t_settle_s"] == pytest.approx(law[1] / law[0], rel=0.03)
+    alone = mb.predicted_phase_steps(7.0e9, 7.0e9, steps[1:], 1 / 7e9, lk)[0]
+    assert alone["t_settle_s"] == pytest.approx(ms[1]["t_settle_s"], rel=5e-3)
+    # a detuned lock: the steps advance the clock away from the unstable point (+1) and the
+    # 150 degree step still returns to the lock
+    far = mb.predicted_phase_steps(7.0e9 + 30e6, 7.0e9, steps, 1 / 7e9, lk)
+    assert far[1]["shift_rad"] == pytest.approx(math.radians(150), rel=5e-3)
+    with pytest.raises(mb.adler.AdlerError):
+        mb.predicted_phase_steps(7.0e9, 7.0e9, [], 1 / 7e9, lk)
+    with pytest.raises(mb.adler.AdlerError):
+        mb.predicted_phase_steps(7.0e9, 7.0e9, [(10e-9, 4.0, 20e-9)], 1 / 7e9, lk)
 
 
-def test_read_ac_signs_and_tail_dc(tmp_path):
-    f = tmp_path / "ac_0.txt"
-    f.write_text(" frequency gi_ frequency gq_\n 1.0e+05 -3.5e-02 1.0e+05 2.0e-02\n")
-    assert md.read_ac_signs(f) == (-3.5e-02, 2.0e-02)
-    d = tmp_path / "tail_dc.txt"
-    d.write_text("vmt#branch = 1.234000000e-03\n")
-    assert md.read_tail_dc(d) == pytest.approx(1.234e-3)
-    bad = [(f, " frequency gi_ frequency gq_\n 1.0e+05 0.0 1.0e+05 2.0e-02\n", md.read_ac_signs),
-           (f, " frequency gi_\n 1.0e+05 1.0\n", md.read_ac_signs),
-           (d, "vmt#branch = -1.0e-03\n", md.read_tail_dc),   # the DAC sinks no current
-           (d, "nothing\n", md.read_tail_dc)]
-    for path, text, reader in bad:
-        path.write_text(text)
-        with pytest.raises(spice.SimulationError):
-            reader(path)
-    for reader in (md.read_ac_signs, md.read_tail_dc):
-        with pytest.raises(spice.SimulationError):
-            reader(tmp_path / "missing.txt")
+def test_step_errors_of_two_steps():
+    """(a) and (b) of each step, (c) the settling times' ratio, (d) the bank step."""
+    f = lambda sh, ts: dict(shift_rad=sh, t_settle_s=ts)  # noqa: E731
+    deck = [f(0.5, 4e-9), f(2.6, 6e-9)]
+    model = [f(0.55, 4.4e-9), f(2.6, 5.1e-9)]
+    e = compare.step_errors(model, deck, 26e6, 25e6)
+    assert e["shift_1"] == pytest.approx(10.0) and e["shift_2"] == pytest.approx(0.0)
+    assert e["settle_1"] == pytest.approx(10.0) and e["settle_2"] == pytest.approx(15.0)
+    ratio = 100 * (1.5 - 5.1 / 4.4) / 1.5                      # 1.159 against 1.5: 22.7 %
+    assert e["settle_ratio"] == pytest.approx(ratio)
+    assert e["bank_step"] == pytest.approx(4.0)
+    assert compare.worst_error(e) == ("settle_ratio", pytest.approx(ratio))
+    with pytest.raises(compare.measure.MeasureError):
+        compare.step_errors(model[:1], deck[:1], 26e6, 25e6)
+    with pytest.raises(compare.measure.MeasureError):
+        compare.step_errors(model, deck[:1], 26e6, 25e6)
+    with pytest.raises(compare.measure.MeasureError):
+        compare.step_errors([f(0.5, 0.0), model[1]], [f(0.5, 0.0), deck[1]], 26e6, 25e6)
 
 
-def test_inj_slope_and_shares():
-    # I1 proportional to the code to the power 0.8: the slope is 0.8
-    codes = [0, 16, 32, 63]
-    i1 = [0.0] + [1e-3 * (c / 32) ** 0.8 for c in codes[1:]]
-    assert mb.inj_slope(i1, codes) == pytest.approx(0.8)
+def test_extrapolated_residual_known_answers():
+    assert mb.extrapolated_residual(0.1, 0.05, 0.01) == pytest.approx(0.05 * 1.5)   # r = 1/2
+    assert mb.extrapolated_residual(-0.1, -0.025, 0.01) == pytest.approx(0.025 * (0.5 + 1 / 3))
+    assert mb.extrapolated_residual(0.05, 0.05, 0.01) == math.inf        # no decay
+    assert mb.extrapolated_residual(0.05, -0.03, 0.01) == pytest.approx(0.05)   # a ringing
+    assert mb.extrapolated_residual(0.004, 0.0039, 0.01) == pytest.approx(0.004)  # within the floor
+    with pytest.raises(compare.measure.MeasureError):
+        mb.extrapolated_residual(float("nan"), 0.01, 0.01)
+
+
+def test_step_figures_judge_the_extrapolated_residual_and_a_window_end():
+    """A first-order return of 1.2 ns settles within 10 % by 2.8 ns and its residual is gone
+    10 ns on; one of 3 ns, 10 ns on, still has 0.036 of its step to go by its decay: not
+    settled, though its last window's halves differ by less than a quarter of the band."""
+    t = np.arange(0, 40e-9, 1 / 7e9)
+    psi = np.where(t >= 8e-9, 0.5 * (1 - np.exp(-(t - 8e-9) / 1.2e-9)), 0.0)
+    r = mb.step_figures(t, psi, 8e-9, 2e-9, t_end=18e-9)
+    assert r["t_settle_s"] == pytest.approx(1.2e-9 * math.log(10), rel=0.03)
+    assert r["residual_rad"] < 0.025 * 0.5
+    slow = np.where(t >= 8e-9, 0.5 * (1 - np.exp(-(t - 8e-9) / 3e-9)), 0.0)
+    with pytest.raises(compare.measure.MeasureError, match="not settled"):
+        mb.step_figures(t, slow, 8e-9, 2e-9, t_end=18e-9)
+    # a second step after t_end does not enter the first's figures
+    two = psi + np.where(t >= 18e-9, 2.0, 0.0)
+    assert mb.step_figures(t, two, 8e-9, 2e-9, t_end=18e-9)["shift_rad"] == pytest.approx(r["shift_rad"])
+
+
+def test_window_frequency_over_whole_beat_periods():
+    """A tone at 7.404 GHz with 2 % of the 7.0 GHz clock added (the gated pair's
+    feed-through): its crossings move with the 404 MHz beat. Over whole beat periods
+    (T_FREE_FAR) it reads its frequency and passes the drift test; in a 4.5 ns run, where no
+    whole beat period fits, the halves of a 2 ns window differ by more than 1 MHz."""
+    f, fr = 7.404e9, 7.0e9
+    t = np.linspace(0.0, mb.T_FREE_FAR, 1_200_001)
+    v = np.sin(2 * math.pi * f * t) + 0.02 * np.sin(2 * math.pi * fr * t + 0.3)
+    assert mb.window_frequency(t, v, "beat", t_end=mb.T_FREE_FAR) == pytest.approx(f, rel=2e-6)
+    short = t <= mb.T_FREE
+    with pytest.raises(mb.measure.MeasureError, match="not settled"):
+        mb.window_frequency(t[short], v[short], "beat, short")
+    # a real drift over whole beat periods still fails
+    v2 = np.sin(2 * math.pi * (f * t + 0.5 * 3e6 / 1e-9 * t ** 2)) + 0.02 * np.sin(2 * math.pi * fr * t)
+    with pytest.raises(mb.measure.MeasureError, match="not settled"):
+        mb.window_frequency(t, v2, "beat, drifting", t_end=mb.T_FREE_FAR)
     with pytest.raises(mb.measure.MeasureError):
-        mb.inj_slope([0.0, 0.0, 1e-3, 2e-3], codes)
-    f = np.logspace(4, 8, 41)
-    a, b = np.full(f.size, 1e-16), np.full(f.size, 3e-16)
-    sh = mb.shares(f, {"a": a, "b": b}, 7e9)
-    assert sh["a"]["share_pct"] == pytest.approx(25.0) and sh["b"]["share_pct"] == pytest.approx(75.0)
-    assert sh["b"]["ps"] == pytest.approx(math.sqrt(3) * sh["a"]["ps"])
-    sh2 = mb.shares(f, {"b": b, "a": a}, 7e9)
-    assert sh2 == sh
-    with pytest.raises(mb.phasenoise.PhaseNoiseError):
-        mb.shares(f, {"a": np.zeros(f.size)}, 7e9)
+        mb.cycles_between(np.array([1e-9, 2e-9]), 0.5e-9, 1.5e-9)
 
 
-def test_amp_relax_tau_of_a_stepping_amplitude():
-    f = 7e9
-    t = np.linspace(0, 22e-9, 22 * 7 * 50 + 1)
-    tau = 2.2e-9
-    a = np.where(t < 10e-9, 0.5, 0.6 - 0.1 * np.exp(-(t - 10e-9) / tau))
-    v = 2 * a * np.sin(2 * math.pi * f * t)
-    assert mb.amp_relax_tau(t, v, 10e-9, 2e-9) == pytest.approx(tau, rel=0.1)
-    assert mb.amp_relax_tau(t, np.sin(2 * math.pi * f * t), 10e-9, 2e-9) is None
+def test_fit_step_goes_toward_the_oscillator():
+    """FIT_STEP times the clock's distance from the gated frequency, toward it, at least
+    FIT_STEP_MIN bank steps."""
+    assert mb.fit_step_hz(7.035e9, 36e6) == pytest.approx(mb.FIT_STEP * 35e6)
+    assert mb.fit_step_hz(7.001e9, 26e6) == pytest.approx(mb.FIT_STEP_MIN * 26e6)
+    assert mb.fit_step_hz(6.99e9, 26e6) == pytest.approx(-mb.FIT_STEP * 10e6)
+    with pytest.raises(mb.measure.MeasureError):
+        mb.fit_step_hz(7.01e9, 0.0)
 
 
-def test_amp_step_code_stays_in_the_code():
-    assert mb.amp_step_code(29) == 29 + mb.AMP_STEP
-    assert mb.amp_step_code(63) == 63 - mb.AMP_STEP
-    assert mb.amp_step_code(63 - mb.AMP_STEP) == 63
+def test_osc_transfer_is_the_two_state_models():
+    """The oscillator noise's transfer: |s G|^2 of (A7) at the locked dynamics' q, k, tau_s;
+    Adler's |s / (s + q)|^2 when k = q, whatever tau_s."""
+    q = 2 * math.pi * 70e6
+    f = np.array([1e6, 70e6, 1e12])
+    x = (2 * math.pi * f) ** 2 / ((2 * math.pi * f) ** 2 + q ** 2)
+    assert mb.osc_transfer(f, dict(q=q, k=q, tau_s=2.5e-9)) == pytest.approx(x, rel=1e-9)
+    y = mb.osc_transfer(f, dict(q=q, k=1.5 * q, tau_s=0.6e-9))
+    assert y[0] == pytest.approx(x[0], rel=1e-3) and y[2] == pytest.approx(1.0, rel=1e-4)
 
 
-@pytest.mark.parametrize("errs,name,value", [
-    (dict(shift=3.0, settle=12.0, bank_step=0.5), "settle", 12.0),
-    (dict(shift=12.0, settle=3.0, bank_step=0.5), "shift", 12.0),
-    (dict(shift=0.5, settle=3.0, bank_step=12.0), "bank_step", 12.0),
-    (dict(bank_step=12.0, settle=3.0, shift=0.5), "bank_step", 12.0),
-])
-def test_compare_worst_of_three_in_any_order(errs, name, value):
-    assert compare.worst_error(errs) == (name, value)
+def test_max_runs_is_one_or_two():
+    assert mb.max_runs({}) == 2
+    assert mb.max_runs({"IRESCLK_MAX_RUNS": "1"}) == 1
+    for bad in ("0", "3", "two", ""):
+        with pytest.raises(SystemExit):
+            mb.max_runs({"IRESCLK_MAX_RUNS": bad})
 
 
-def test_compare_worst_fails_on_missing_or_bad_figures():
-    with pytest.raises(compare.measure.MeasureError):
-        compare.worst_error({})
-    with pytest.raises(compare.measure.MeasureError):
-        compare.worst_error(dict(shift=1.0, settle=float("nan"), bank_step=2.0))
-    with pytest.raises(compare.measure.MeasureError):
-        compare.worst_error(dict(shift=1.0, settle=None, bank_step=2.0))
-
-
-def test_no_lock_prints_no_figure_and_fails(monkeypatch, tmp_path, capsys):
-    """An oscillator that does not lock on the block deck gives no added jitter: no figure
-    on standard output, a non-zero exit, the reason in the summary (never a sentinel)."""
-    monkeypatch.setenv("IRESCLK_CORNER", "tt")
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setattr(mb, "model_inputs", lambda workdir, with_kicks: dict(
-        lk=None, lk_error="the phase still moves", code=13, step=26e6, amp=dict(code=30)))
-    assert mb.main(["--workdir", str(tmp_path)]) == 1
-    assert "added_jitter_ps" not in capsys.readouterr().out
-    import json
-    s = json.loads((tmp_path / "model_summary.json").read_text())
-    assert s["added_jitter_ps"] is None and "still moves" in s["no_lock"]
+def test_step_figures_pre_check_refuses_a_lock_still_moving():
+    """With pre_check, a lock that still moves before the step (0.3 rad a window against a
+    quarter band of 0.013) is not locked: no figure; a settled one passes."""
+    t = np.arange(0, 40e-9, 1 / 7e9)
+    step = np.where(t >= 20e-9, 0.5 * (1 - np.exp(-(t - 20e-9) / 1e-9)), 0.0)
+    drift = np.where(t < 20e-9, 0.15e9 * (t - 20e-9), 0.0)
+    assert mb.step_figures(t, step, 20e-9, 2e-9, pre_check=True)["shift_rad"] == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(compare.measure.MeasureError, match="not locked before the step"):
+        mb.step_figures(t, step + drift, 20e-9, 2e-9, pre_check=True)
+    mb.step_figures(t, step + drift, 20e-9, 2e-9)      # without the check it reads a figure
