@@ -24,8 +24,10 @@ is a fifth of the linear one's 2.62 (150 degrees in radians). At zero detuning t
 from 30 degrees and 3.34 / w_L from 150, a ratio of 1.44 where any single pole (a linear
 return) gives 1.00 (figure (c)); a lock off the centre moves both. So (c) tests the curvature
 of the model's sine against the deck's, which the fitted lock range does not set, and (b)
-tests the lock range itself far from the fit's small shift. The steps advance the clock's
-phase when the oscillator runs above the clock (band search's code c: it does), away from
+tests the lock range itself far from the fit's small shift. The steps run at the nearer to
+the clock of band search's code c and c + 1 (judged_code), where the lock sits near the centre
+of its range at every corner; they advance the clock's phase when the oscillator runs above
+the clock there, and retard it when below, away from
 the unstable point nearest the lock (model_bench.phase_step_sign), so that the 150 degree step
 stays inside the lock's basin at any detuning inside the lock range (the weaker lock of the
 planted fault fault_circuit_model_row included, which must print a failing figure). (a), the
@@ -40,9 +42,9 @@ most MAX_RUNS ngspice processes at once, one thread each):
      noise, which the steps do not need): the amplitude code in use (the code the amplitude
      loop settles to, on the lean deck of benches/bank.py, as the lock bench finds it), the
      bank law and the step between the code that band search picks (c, the highest code
-     still above 7.0 GHz) and c + 1 (free-running, injection gated, the clock running), the
-     frequency with injection on, and Adler's equation with its quadrature part fitted to the
-     block deck's own frequency step;
+     still above 7.0 GHz) and c + 1 (free-running, injection gated, the clock running); then
+     at the judged code (the nearer of the two to the clock) the frequency with injection on,
+     and the model fitted to the block deck's own frequency step there;
   2. the whole deck of benches/loop.py (every analog block as transistors) at that amplitude
      code, free-running with injection gated at c and c + 1 and the incoming clock running at
      7.0 GHz from time 0, as the chip runs band search (upstream's clock runs before and
@@ -52,7 +54,7 @@ most MAX_RUNS ngspice processes at once, one thread each):
      free-running runs do (loop.NOT_ON_TANKS), run and measured as the block deck's
      free-running runs at c and c + 1 are (4.5 ns, the hold nodes started near their level,
      the last 2 ns): its bank step at mid-band, f(c) - f(c + 1);
-  3. the whole deck with every block at code c, injection enabled from the operating point
+  3. the whole deck with every block at the judged code, injection enabled from the operating point
      (the codes held by kit tie cells: in the logic's INJ state nothing changes them), the
      hold nodes started near their level, the incoming clock from time 0 at 7.0 GHz (its
      injection starts the oscillator in lock), then at 20 ns the first phase step and 20 ns
@@ -226,6 +228,19 @@ def worst_error(errs: dict) -> tuple[str, float]:
     return name, float(errs[name])
 
 
+def judged_code(code: int, f_code: float, f_next: float, f_ref: float = loop.F_REF) -> int:
+    """The code the judged steps run at: of band search's code c and c + 1 (free-running at
+    f_code and f_next, injection gated), the one nearer to the clock (c on a tie). Near the
+    clock the locked loop sits near the centre of its lock range at every corner, so that both
+    steps' returns settle within their runs for the whole deck and for a deck with a weaker
+    injection alike (the planted fault fault_circuit_model_row leaves about half of it, and at
+    slow, from code c a whole step above the clock, its return had not settled in 20 ns)."""
+    if not (math.isfinite(f_code) and math.isfinite(f_next) and f_code > f_next > 0):
+        raise measure.MeasureError(f"codes {code} and {code + 1} at {f_code!r} and {f_next!r} Hz: "
+                                   "not two falling frequencies")
+    return code if abs(f_code - f_ref) <= abs(f_next - f_ref) else code + 1
+
+
 def main() -> int:
     c = spice.corner()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or f"build/compare_{c['name']}").resolve()
@@ -235,15 +250,19 @@ def main() -> int:
         # 1. the model's codes (the amplitude code in use, the bank law, the band-search code)
         mi = mb.model_codes(workdir, amp_step=False)
         code, a_code, step_model = mi["code"], mi["amp"]["code"], mi["step"]
+        # the code the judged steps run at: the nearer to the clock of c and c + 1 (judged_code)
+        jc = judged_code(code, mi["free"][code]["f"], mi["free"][code + 1]["f"])
+        log(f"compare: the judged steps at code {jc} (c = {code}: {mi['free'][code]['f'] / 1e9:.5f} "
+            f"GHz, c + 1: {mi['free'][code + 1]['f'] / 1e9:.5f} GHz, the nearer to the clock)")
         # the judged steps' direction: away from the unstable point nearest the lock, by the
-        # side of the clock that the oscillator runs on at code c (band search: above it)
-        sign = mb.phase_step_sign(mi["free"][code]["f"], loop.F_REF)
+        # side of the clock that the oscillator runs on at that code
+        sign = mb.phase_step_sign(mi["free"][jc]["f"], loop.F_REF)
         steps = mb.judged_steps(mb.JUDGE_T_FIRST, sign)
         with ThreadPoolExecutor(4) as pool:
             # 3. the whole deck's answer to the judged stimulus (not the fit's), the longest run
-            step_job = pool.submit(deck_step, workdir, code, a_code, steps, mi["free"][code]["amp"])
-            # 1. (cont.) the model's lock-step run and its fit, beside 2. and 3.
-            lock_job = pool.submit(mb.model_lock, workdir, mi, False)
+            step_job = pool.submit(deck_step, workdir, jc, a_code, steps, mi["free"][jc]["amp"])
+            # 1. (cont.) the model's lock-step run and its fit at the same code, beside 2. and 3.
+            lock_job = pool.submit(mb.model_lock, workdir, dict(mi, code=jc), False)
             # 2. the whole deck's bank step at mid-band
             free_jobs = {k: pool.submit(deck_free, workdir, k, a_code, mi["free"][k]["amp"])
                          for k in (code, code + 1)}
@@ -272,7 +291,7 @@ def main() -> int:
     summary = dict(corner=c["name"], amp_code=a_code, amp_walk=mi["amp"]["walk"],
                    amp_step_cost=dict(runs=mi["amp"]["runs"], sim_ns=mi["amp"]["sim_ns"],
                                       core_s=mi["amp"]["core_s"]),
-                   code=code, step_deck_hz=step_deck, step_model_hz=step_model,
+                   code=code, judged_code=jc, step_deck_hz=step_deck, step_model_hz=step_model,
                    f_deck_hz={str(k): v for k, v in fd.items()},
                    f_model_hz={str(k): mi["free"][k]["f"] for k in (code, code + 1)},
                    fit_step_hz=mi["fit_step_hz"], fit_run_taus=lk["run_taus"],

@@ -408,3 +408,21 @@ def test_step_figures_pre_check_refuses_a_lock_still_moving():
     with pytest.raises(compare.measure.MeasureError, match="not locked before the step"):
         mb.step_figures(t, step + drift, 20e-9, 2e-9, pre_check=True)
     mb.step_figures(t, step + drift, 20e-9, 2e-9)      # without the check it reads a figure
+
+
+@pytest.mark.parametrize("fc, fn, want", [
+    (7.030e9, 6.994e9, 5),      # c a whole step above the clock, c + 1 just below: c + 1
+    (7.008e9, 6.982e9, 4),      # c nearer: c
+    (7.010e9, 6.990e9, 4),      # a tie: c
+    (6.994e9, 7.030e9, None),   # not falling: refused
+    (float("nan"), 6.99e9, None),
+])
+def test_compare_judged_code_is_the_nearer_of_c_and_the_next(fc, fn, want):
+    if want is None:
+        with pytest.raises(compare.measure.MeasureError):
+            compare.judged_code(4, fc, fn)
+    else:
+        assert compare.judged_code(4, fc, fn) == want
+        # both orders of distance: the same pair mirrored about the clock picks the other
+        if fc - 7.0e9 != 7.0e9 - fn:
+            assert compare.judged_code(4, 14.0e9 - fn, 14.0e9 - fc) == (9 - want)

@@ -323,6 +323,30 @@ machine moving it), the model bench about the same. One
 ngspice process at a time makes a bench's wall time its core time (13 to 17 minutes for the
 compare bench); with two (the default) the whole deck's run and the block runs overlap.
 
+## The judged steps at the nearer code (the runs of the merged tree after 1fca9fa)
+
+The compare bench now runs its judged phase steps, and the model's own fit, at the nearer to
+the clock of band search's code c and c + 1 (compare.judged_code), where the lock sits near
+the centre of its range. At slow c is 4, a step above the clock (the block deck's 7.03266
+GHz, 6.99600 at code 5), and from there the planted fault's weaker lock had not settled before
+the first step at 20 ns (no figure, section The planted fault below; with the first step at 40
+ns the return from 30 degrees had not settled 19 ns after it). At tt (code 13 at 7.008 GHz
+against 6.982) and fast (code 22 at 7.01068 GHz against 6.98790) the judged code is c, as
+before, and the figures of the runs above stand. Runs: `signoff sim signoff/iresclk.toml
+compare --corner C -j 1 --out ...` on the tree of this change (schematic, cap_bank extracted),
+and the same on a copy with tests/faults/inj_dac_code_bits_swapped.patch applied:
+
+| corner | judged code | step_error_pct | worst part | the planted fault | cost (core-s), clean / fault |
+|---|---|---|---|---|---|
+| slow | 5 (c = 4) | **17.53** | (b) the 150 degree step's settling: the deck 7.181 ns, the model 5.922 (30 degrees: 5.638 against 4.884, 13.37 %; (c) 4.80 %, (a) 0.92 / 0.04 %, (d) 0.30 %) | **48.36** (caught) | 884.2 / 866.8 |
+| fast | 22 (c) | 9.515 (as before) | (b) 150 degrees | 36.1 (caught) | 862.2 / 868.7 |
+
+At slow the figure came nearer its limit than at code 4 (5.555 %): at code 5, 0.11 of the half
+lock range below the clock, the fit's step (-9.16 MHz toward the gated oscillator) is small,
+the two-state fit's lag sits on its grid's bound (0.020 ns), and the fitted lock range
+(163.7 MHz full) is wider than the bank bench's (2 x 72.56 MHz at codes 1, 5 and 9): the
+model returns faster than the deck. Not looked into further in this run.
+
 ## The planted fault (fault_circuit_model_row)
 
 tests/faults/inj_dac_code_bits_swapped.patch swaps the injection DAC's code bits g4 and g5 at
