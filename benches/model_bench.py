@@ -202,10 +202,10 @@ JUDGE_PHASES_DEG = (30.0, 150.0)
 JUDGE_AFTER = (20e-9, 22e-9)
 # The whole deck's first judged step comes at JUDGE_T_FIRST, after its lock from time 0 has
 # settled (judged: step_figures with pre_check). The planted fault fault_circuit_model_row
-# leaves the deck about half the injection, near the edge of its lock range at slow: its
-# lock from time 0 still moved 2.2 degrees a nanosecond at 9 ns, and its return from 30
-# degrees took some 10 ns (the compare run of its copy at 06d2f69, slow), so 10 ns and 14 ns
-# gave no figure there.
+# leaves the deck about half the injection: at slow, at band search's code a step above the
+# clock, its lock from time 0 still moved 2.2 degrees a nanosecond at 9 ns and had not settled
+# by 20 ns either (the compare runs of its copies at 06d2f69 and 15a507e), so the compare bench
+# judges at the nearer code to the clock (compare.judged_code), where 20 ns serves.
 JUDGE_T_FIRST = 20e-9
 JUDGE_RAMP = 1.0 / 7.0e9
 
