@@ -1,12 +1,15 @@
 * cml2cmos: CML (3.5 GHz, about 0.4 V single-ended swing around 0.85 V) to rail-to-rail CMOS.
 *
-* Ports: in_p in_n out vdd vss
+* Ports: in_p in_n out en vdd vss
+*   en   CMOS enable of the output stage: high passes the clock, low holds out high.  The
+*        reference chain drives it from ref_det's ok (the incoming clock is there); the
+*        oscillator chain ties it to its supply, so that both chains keep one output stage.
 *
 * Topology: in_p is AC-coupled (cap_cmim) into a self-biased CMOS inverter whose input sits
 *   at its own switching threshold through an rhigh feedback resistor, so the duty cycle
-*   stays near 50% at every corner whatever the CML common mode; three further inverters
-*   bring it to the rails and drive the first tspc_div2.  The second and third inverters also
-*   carry an rhigh feedback resistor: it holds each one's mean output at its mean input (its
+*   stays near 50% at every corner whatever the CML common mode; three further stages bring
+*   it to the rails and drive the first tspc_div2, the last a NAND2 with en.  The second and
+*   third inverters also carry an rhigh feedback resistor: it holds each one's mean output at its mean input (its
 *   threshold), which removes the duty-cycle drift that the small-signal stages build up at
 *   the slow corner (without them the first tspc_div2 stopped at 3.75 GHz, ss, 1.14 V, 125 C:
 *   docs/failures/cml2cmos-duty-drift-at-slow-corner.md).  in_n drives the same coupling
@@ -14,6 +17,12 @@
 *   outputs of cml_div2 see one load.  No bias port: the stage biases itself.
 *   A first version with a weak cross-coupled inverter pair between the two sides stuck at
 *   the slow corner (docs/failures/cml2cmos-cross-coupled-restorer-sticks.md).
+*   Why the output stage is gated: with no clock at in_p the self-biased stages rest at their
+*   threshold, and so does out; the first tspc_div2, clocked at mid-rail, then rings on its
+*   own (with cml_div2's clock bias pulled off after a stop: 12 / 19 / 39 level changes of
+*   the first cell in 35 ns at slow / tt / fast, scratch runs of the front end of 2026-12-22),
+*   and the chain counts a clock that is not there.  With en low out stays at vdd, a rail,
+*   and the TSPC counter holds (docs/failures/ref-chain-runs-on-after-a-stop.md).
 *
 * Sizes and reasons (docs/tables holds no inverter delay table; the stage sizes come from
 * ngspice sweeps at ss, 1.14 V, 125 C with a 0.2 V peak CML source of 1.2 kohm, made while
@@ -36,7 +45,18 @@
 *     a 1.5u/3u first stage left the slow corner's duty cycle at 0.44, this one at 0.45 with
 *     full swing, and a five-stage chain of smaller devices failed at the slow corner.
 *   Stage 2: N 1.5u / P 3u; stage 3: N 2u / P 4u; output: N 3u / P 6u ng=2 (drives the
-*     first tspc_div2's clock, 9 um of gates or about 10 fF, and its wire).  Unchanged when
+*     first tspc_div2's clock, 9 um of gates or about 10 fF, and its wire), now a NAND2:
+*     the clock's NMOS 4u ng=2 at the output over the en NMOS 12u ng=4 at vss (in series
+*     about the single 3u device's pull-down, the en device wide so that the stack's drop is
+*     mostly the clock device's), the clock's PMOS 7u ng=2, and the en PMOS 1u, which only
+*     holds out high once en is low (static) and so adds little drain to out.  Sizes set by
+*     the chain runs of benches/blocks/div_tb.py (--only chain, 7.0 GHz, slow, 2026-12-22)
+*     against the inverter's cml2cmos duty cycle of 0.502 and stage delay of 204.6 ps:
+*     6u / 6u NMOS, 6u / 6u PMOS gave 0.450 and 217.6 ps (the en PMOS's drain slowed out's
+*     rise); 4u / 12u NMOS with 6u / 1u PMOS 0.482 and 208.9 ps; 3u / 12u with 6u / 1u
+*     0.517 and 204.5 ps; these 4u / 12u with 7u / 1u 0.499 and 207.4 ps (stage 3 now drives
+*     4u of NMOS gate where it drove 3u).  The figures of the chains with this stage:
+*     docs/results/div.md, section With the gated output stage.  Unchanged when
 *     cml_div2 and tspc_div2 were resized for the chain's margin at 1.1 times the highest
 *     code's frequency (docs/failures/div-chain-slow-corner-margin.md): larger or smaller
 *     stages here moved the slow corner's loss of swing from one stage to the next; the
@@ -44,8 +64,8 @@
 *   P/N width 2 for a switching threshold near vdd/2: the .op's densities at 0.614 V,
 *     23.0 / 11.5 uA/um, are in the ratio 2.0 (the table rows above, 19.6 / 12.05, 1.6).
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
-* Estimated wiring parasitics (Cw_*): 2 fF on internal nodes, 5 fF on out.
-.subckt cml2cmos in_p in_n out vdd vss
+* Estimated wiring parasitics (Cw_*): 2 fF on internal nodes (x4 too), 5 fF on out.
+.subckt cml2cmos in_p in_n out en vdd vss
 * side p
 XCc_p in_p a1 cap_cmim w=6u l=6u
 XRf_p a1 a2 vss rhigh w=0.5u l=15u b=0
@@ -57,8 +77,11 @@ XRf2p a2 a3 vss rhigh w=0.5u l=15u b=0
 XMn3p a4 a3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMp3p a4 a3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRf3p a3 a4 vss rhigh w=0.5u l=15u b=0
-XMn4p out a4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-XMp4p out a4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+* output stage: NAND2 of a4 and en
+XMn4p out a4 x4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMn4e x4 en vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XMp4p out a4 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+XMp4e out en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * side n: dummy input stage and second inverter (load matching)
 XCc_n in_n b1 cap_cmim w=6u l=6u
 XRf_n b1 b2 vss rhigh w=0.5u l=15u b=0
@@ -75,5 +98,6 @@ Cw_a4 a4 vss 2f
 Cw_b1 b1 vss 2f
 Cw_b2 b2 vss 2f
 Cw_b3 b3 vss 2f
+Cw_x4 x4 vss 2f
 Cw_out out vss 5f
 .ends cml2cmos

@@ -27,7 +27,8 @@
 * Signal path (iresclk specification, Statement):
 *   ref_p/n -> ppf_buf (I) -> inj_pair -> I tank (base mode); qinj = 1: ref_p/n -> ref_ppf ->
 *   ppf_buf (I) -> inj_pair -> I tank and ppf_buf (Q) -> inj_pair -> Q tank;
-*   ref_p/n -> ref_chain -> ref (218.75 MHz), ref_tick
+*   ref_p/n -> ref_chain -> ref (218.75 MHz), ref_tick; ref_chain's ref_det holds its TSPC
+*   counter's clock once the incoming clock stops, so that ref_tick stops and lor_det flags it
 *   qosc: I and Q tanks, each = coil (centre tap at vdd) + cap_bank + two clk_wire (I+ and I-)
 *   I tank -> osc_chain -> fb (218.75 MHz), clk_ctl (109.375 MHz); bbpfd(ref, fb) -> bb_early/late
 *   osc_chain's cml_div2 taps -> osc_ph (two sa_cmp clocked on ref's falling edge, kit flops

@@ -7,6 +7,10 @@
 *   ib: NMOS gate-bias voltage node from bias_cgm (ib_cml), unit device w=2u l=0.26u = 50 uA.
 *
 * cml_buf -> cml_div2 -> cml2cmos -> 4 x tspc_div2 (-> ref) -> 3 x tspc_div2 (-> ref_tick).
+* ref_det on the same pins enables cml2cmos's output stage while the incoming clock is there:
+* once it stops (ref_det's ok falls 1.37 to 1.86 ns later, docs/results/ref_stop.md) the TSPC
+* counter's clock is held at the rail, so that ref and ref_tick stop, whatever cml_div2, which
+* runs free with no input, and cml2cmos's self-biased stages do behind the gate.
 * Matched with osc_chain up to ref: the same blocks in the same order, and ref carries the
 * same load as fb (the next tspc_div2's clock, the detector's input and one kit inverter of the
 * phase sampler: its sampling clock here, its dummy's clock on fb).  The taps of the
@@ -15,9 +19,10 @@
 * same loads and kick-backs, landing at different points of the two chains' cycles when
 * locked (analog/osc_ph_top.spice).
 .subckt ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss
+Xdet in_p in_n ok ib vdd vss ref_det
 Xbuf in_p in_n b_p b_n ib vdd vss cml_buf
 Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd vss cml_div2
-Xc2c d_p d_n c vdd vss cml2cmos
+Xc2c d_p d_n c ok vdd vss cml2cmos
 Xt1 c  t1 t1b vdd vss tspc_div2
 Xt2 t1 t2 t2b vdd vss tspc_div2
 Xt3 t2 t3 t3b vdd vss tspc_div2

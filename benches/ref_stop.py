@@ -37,6 +37,7 @@ Printed (`name = number`):
   tick_changes_before the same from 5 ns to the stop (the chain ran)
   ref_edges_after     ref's rising edges from 20 ns after the stop to the end
   div_swing_after_v   the divider's differential swing (peak to peak) over the last 10 ns
+  gate_ns             from the stop to ref_det's ok falling (the counter's clock held)
 A run in which the chain did not divide correctly before the stop (fewer than two level
 changes of ref_tick, or ref periods that do not hold 32 input cycles), or which ended short of
 its length, prints no figure and exits non-zero.
@@ -71,7 +72,8 @@ T_TICKS = 5e-9                # s: ref_tick's level changes before the stop coun
 PPC = 50                      # time steps an input cycle
 STOPS = ("common", "held")
 N_DIV = 32                    # input cycles a ref period
-SAVES = ["v(ref_p)", "v(ref_n)", "v(ref)", "v(ref_tick)", "v(xrchain.d_p)", "v(xrchain.d_n)"]
+SAVES = ["v(ref_p)", "v(ref_n)", "v(ref)", "v(ref_tick)", "v(xrchain.d_p)", "v(xrchain.d_n)",
+         "v(xrchain.ok)"]
 
 
 def stop_mode(text: str | None) -> str:
@@ -174,9 +176,14 @@ def analyse(w: dict, vdd: float, t_stop: float = T_STOP, t_after: float = T_AFTE
     if any(c != N_DIV for c in counts):
         raise measure.MeasureError(f"ref periods before the stop hold {sorted(set(counts))} input "
                                    f"cycles, not {N_DIV}")
+    ok_fall = measure.crossings(t, w["v(xrchain.ok)"], half, rising=False)
+    ok_fall = ok_fall[ok_fall >= t_stop - 1e-12]
+    if ok_fall.size == 0 or w["v(xrchain.ok)"][t < t_stop].max() < half:
+        raise measure.MeasureError("ref_det's ok did not rise with the clock or fall after the stop")
     dd = w["v(xrchain.d_p)"] - w["v(xrchain.d_n)"]
     tail = t >= t_end - 10e-9
     return {
+        "gate_ns": float(ok_fall[0] - t_stop) * 1e9,
         "tick_changes": level_changes(t, tick, half, t_stop + T_JUDGE, t_end + 1e-12),
         "tick_changes_0_20": level_changes(t, tick, half, t_stop, t_stop + T_JUDGE),
         "tick_changes_before": before,

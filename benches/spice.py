@@ -171,20 +171,23 @@ osdi '{osdi}/mosvar.osdi'
 """
 
 
-def write_spiceinit(workdir: Path) -> None:
+def write_spiceinit(workdir: Path, extra: str = "") -> None:
     Path(workdir, ".spiceinit").write_text(SPICEINIT.format(
-        models=MODELS, stdcell=STDCELL_SPICE.parent, osdi=OSDI))
+        models=MODELS, stdcell=STDCELL_SPICE.parent, osdi=OSDI) + extra)
 
 
-def run(deck: str, workdir: Path, name: str = "deck", timeout_s: float | None = None) -> str:
+def run(deck: str, workdir: Path, name: str = "deck", timeout_s: float | None = None,
+        seed: int | None = None) -> str:
     """Write deck into workdir, run ngspice in batch mode there, return its output.
 
-    Raises SimulationError on a non-zero exit, on an ngspice error line, or on a
-    transient that aborted.  timeout_s is only a guard against a hung process.
+    seed: the random draw of a mismatch sample (set rndseed in the run's .spiceinit), for the
+    block benches that run the kit's _mismatch sections outside signoff (inside it, signoff
+    sets the seed).  Raises SimulationError on a non-zero exit, on an ngspice error line, or
+    on a transient that aborted.  timeout_s is only a guard against a hung process.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
+    write_spiceinit(workdir, "" if seed is None else f"set rndseed={int(seed)}\n")
     sp = workdir / f"{name}.sp"
     sp.write_text(deck)
     try:

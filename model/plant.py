@@ -26,11 +26,18 @@ What is modelled, and from which equations (each module cites its sources):
   fourth-order Runge-Kutta in the oscillator's phase (32 steps a clk_ctl period); with
   injection on the free-running frequency moves by f_shift_hz (measured with the clock held);
 - the bang-bang detector: model/pfd.py, fed with the edges of the two divide-by-32 chains
-  (each chain's starting state is drawn from the seed); a stopped reference gives no edges.
+  (each chain's starting state is drawn from the seed); a stopped reference gives no edges
+  once its chain holds (below).
   Its resolution: edges closer than PFD_WINDOW_S / 2 to its switch point give a decision
   drawn from the seed (a locked loop whose divided edges sit there dithers);
-- ref_tick: the incoming clock divided by 256 (a level change every 128 of its cycles, every
-  4 comparison cycles); it holds when the reference stops;
+- ref_tick: the reference chain's count divided by 256 (a level change every 128 of its input
+  cycles, every 4 comparison cycles);
+- the reference chain after the incoming clock stops (benches/ref_stop.py, on transistors): its
+  cml_div2 runs free with no input, and its count goes on at twice that frequency
+  (REF_CHAIN_FREE_HZ) until ref_det holds the TSPC counter's clock, chain_gate_s after the stop
+  (REF_CHAIN_GATE_S); then ref, ref_tick and the phase samples hold. The chain's extra count
+  stays when the reference comes back (the counter's state moved). chain_gate_s = inf is a
+  chain that never holds, as the chain without ref_det was;
 - osc_ph, the phase sampler (iresclk blocks and ports: two sense-amplifier samplers of the
   oscillator chain's divide-by-2 quadrature, clocked by the reference chain's 218.75 MHz
   edge, retimed by a kit flop a bit on clk_ctl's rising edge): the divide-by-2's four states
@@ -47,6 +54,8 @@ What is modelled, and from which equations (each module cites its sources):
   that flop's output at the period's end: one new code a clk_ctl period, one of the two
   reference edges of that period, and no new code while the reference is stopped;
 - the monitor comparator: model/monitor.py (Q1), with the quadrature error of the state;
+- a stop inside a clk_ctl period (stop_reference(after_s)): injection acts up to the stop and
+  the oscillator runs free after it, within the period's integration;
 - state["decision_after_stop"] and state["pk_after_stop"]: the period's bang-bang decision
   (latched retime_s into it) and its peak comparator sample (at its end) were taken after the
   reference stopped (what a loop filter's step must never rest on);
@@ -89,6 +98,12 @@ SA_DELAY_S = 0.1e-9        # s: a phase sample reaches the retiming flop this lo
                            # reference edge (the sense amplifier's decision and the flop's
                            # set-up; an estimate, not a simulated figure)
 GRAY = (0b00, 0b01, 0b11, 0b10)   # osc_ph for the divide-by-2 state k = 0, 1, 2, 3
+REF_CHAIN_FREE_HZ = 2 * 4.434e9   # Hz: the reference chain's count rate (input cycles a second)
+                           # after the incoming clock stops, cml_div2 free-running with no input
+                           # at tt (docs/results/div.md, section The front end: schematic)
+REF_CHAIN_GATE_S = 2.0e-9  # s: from the stop until ref_det holds the TSPC counter's clock: the
+                           # refstop bench's gate_ns at tt, 1.49 ns stopped to the common mode
+                           # and 1.86 ns held (docs/results/ref_stop.md, schematic), rounded up
 PFD_WINDOW_S = 0.225e-12   # s: the detector's resolution, the span between the smallest phase
                            # offsets that the bbpfd bench saw decided right on either side
                            # (benches/blocks/pfd_tb.py --part pfd, schematic, tt: -0.1165 and
@@ -109,8 +124,12 @@ def _code(name: str, v, hi: int) -> int:
 
 
 class Plant:
-    def __init__(self, params: dict, f_ref_hz: float = 7.0e9, seed: int = 1):
+    def __init__(self, params: dict, f_ref_hz: float = 7.0e9, seed: int = 1,
+                 chain_gate_s: float = REF_CHAIN_GATE_S):
         self.p = params
+        if not (isinstance(chain_gate_s, (int, float)) and chain_gate_s >= 0):
+            raise PlantError(f"chain_gate_s = {chain_gate_s!r}: expected 0 s or more (inf: never)")
+        self.chain_gate = float(chain_gate_s)
         try:
             self.a, self.b = bank.fit(params["bank"]["codes"], params["bank"]["f_hz"])
         except (KeyError, bank.BankError) as exc:
@@ -158,6 +177,8 @@ class Plant:
         self._glitch = 0            # osc_ph codes still to read 2 states off
         self._stop_after = None     # s: the reference stops this far into the next period
         self._t_stop = None         # s: when the reference stopped (None: it runs)
+        self.chain_extra = 0.0      # rad: the reference chain's count beyond the incoming
+                                    # clock's phase, gained running free after stops
         self._state = dict(decision_after_stop=False, pk_after_stop=False,
                            f_osc_hz=float("nan"), phase_deg=float("nan"), locked=False,
                            amplitude_v=float("nan"), quadrature_error_deg=float("nan"))
@@ -174,9 +195,10 @@ class Plant:
         self._t_stop = None
 
     def stop_reference(self, after_s: float = 0.0) -> None:
-        """The incoming clock stops from now on: no more edges, ref_tick holds. after_s > 0: it
-        runs after_s into the next period and stops there (a stop inside a clk_ctl period;
-        modelled with injection gated only, as in band search and the amplitude loop)."""
+        """The incoming clock stops from now on: no more incoming edges, and the reference
+        chain holds once it has counted on for chain_gate_s (see the module's text). after_s
+        > 0: it runs after_s into the next period and stops there (a stop inside a clk_ctl
+        period; injection, if on, acts up to the stop)."""
         if not (math.isfinite(after_s) and after_s >= 0):
             raise PlantError("the stop's time into the period must be 0 or more")
         if after_s == 0.0:
@@ -219,6 +241,16 @@ class Plant:
         psi = self.phi - self.phi_ref
         return (-psi - TWO_PI * self.f_ref * dt_s) % (TWO_PI * N_DIV)
 
+    def next_tick_change_s(self) -> float:
+        """When ref_tick's level next changes (absolute time, s), the reference running on at
+        its frequency from now; PlantError while it is stopped."""
+        if not self.ref_on:
+            raise PlantError("the reference is stopped: ref_tick has no next level change")
+        level = TWO_PI * N_TICK
+        ph = self.phi_ref + self.chain_extra - self.tick_off
+        target = (math.floor(ph / level) + 1) * level
+        return self.t + (target - ph) / (TWO_PI * self.f_ref)
+
     @property
     def state(self) -> dict:
         return dict(self._state)
@@ -256,8 +288,11 @@ class Plant:
         wl = math.pi * self.lock_range_hz(inj_code, self.amp) if injecting else 0.0
         if injecting:
             w_free += TWO_PI * self.f_shift
+        stop_now = self._stop_after is not None and self.ref_on
 
         t0, phi0, pr0 = self.t, self.phi, self.phi_ref
+        # a stop inside this period: the incoming clock, and its injection, act up to t_cut
+        t_cut = t0 + self._stop_after if stop_now else math.inf
         span = TWO_PI * N_CTL
         if wl == 0.0:
             dt_total = span / w_free
@@ -271,6 +306,8 @@ class Plant:
             ts[0] = t = t0
 
             def g(ph, tt):
+                if tt >= t_cut:
+                    return 1.0 / w_free
                 return 1.0 / (w_free - wl * math.sin(ph - (pr0 + w_ref * (tt - t0)) - self.psi0))
 
             for i in range(N_SUB):
@@ -283,27 +320,46 @@ class Plant:
                 ts[i + 1] = t
             dt_total = ts[-1] - t0
         t1 = t0 + dt_total
-        pr1 = pr0 + w_ref * dt_total
-        stop_now = self._stop_after is not None and self.ref_on
+        t_in_end = min(t1, t_cut)             # the incoming clock runs up to here
         if stop_now:
-            if injecting:
-                raise PlantError("a stop inside a period is modelled with injection gated only")
-            pr1 = pr0 + w_ref * min(dt_total, self._stop_after)
-            self._t_stop = t0 + min(dt_total, self._stop_after)
+            self._t_stop = t_in_end
+        pr1 = pr0 + w_ref * (t_in_end - t0)
 
-        # edges in (t0, t1]: the oscillator chain's at phi = 2 pi 32 n, the incoming one's
+        # the reference chain: the incoming clock's phase plus what it counts running free
+        # after a stop, until its gate holds chain_gate_s later: pieces (start, end, rate)
+        # (the second piece, when there is one, starts where the first ends, at the stop)
+        pieces = [(t0, t_in_end, w_ref, False)] if w_ref > 0 else []
+        if self._t_stop is not None:
+            a, b = max(t0, self._t_stop), min(t1, self._t_stop + self.chain_gate)
+            if b > a:
+                pieces.append((a, b, TWO_PI * REF_CHAIN_FREE_HZ, True))
+        c0 = self.chain_extra
+        ref_edges, knots = [], []    # knots: (start, chain phase there, rate) of each piece
+        period = TWO_PI * N_DIV
+        ph_a = pr0 + c0
+        for ta, tb, rate, free in pieces:
+            knots.append((ta, ph_a, rate))
+            ph_b = ph_a + rate * (tb - ta)
+            m = math.floor((ph_a - self.ref_off) / period) + 1
+            while self.ref_off + m * period <= ph_b:
+                ref_edges.append(ta + (self.ref_off + m * period - ph_a) / rate)
+                m += 1
+            if free:
+                self.chain_extra += ph_b - ph_a
+            ph_a = ph_b
+
+        def chain_phase(tt):
+            """The reference chain's phase at tt, within this period (its edges lie inside the
+            pieces, so the phase between and after them is never asked for)."""
+            ph = pr0 + c0
+            for ta, pa, rate in knots:
+                if tt >= ta:
+                    ph = pa + rate * (tt - ta)
+            return ph
+
+        # edges in (t0, t1]: the oscillator chain's at phi = 2 pi 32 n, the reference chain's
         fb_phis = [phi0 + TWO_PI * N_DIV * k for k in (1, 2)]
         fb_edges = [float(np.interp(x, phis, ts)) for x in fb_phis]
-        ref_edges = []
-        if self.ref_on and w_ref > 0:
-            period = TWO_PI * N_DIV
-            m = math.floor((pr0 - self.ref_off) / period) + 1
-            while True:
-                x = self.ref_off + m * period
-                if x > pr1:
-                    break
-                ref_edges.append(t0 + (x - pr0) / w_ref)
-                m += 1
         self.pfd.feed(ref_edges, fb_edges, t1)
         early = self.pfd.decision_at(t0 + self.retime)
 
@@ -316,9 +372,10 @@ class Plant:
         osc_ph = GRAY[k_out]
         for te in ref_edges:
             phi_e = float(np.interp(te, ts, phis))
-            psi_e = phi_e - (pr0 + w_ref * (te - t0))
+            psi_e = phi_e - chain_phase(te)
             # the sampling edge d later: the oscillator's phase there, w_ref d on
-            k = int(math.floor((psi_e + self.ref_off + w_ref * self.ph_delay) / math.pi)) % 4
+            k = int(math.floor((psi_e + self.ref_off + TWO_PI * self.f_ref * self.ph_delay)
+                               / math.pi)) % 4
             self._ph_samples.append((te, k))
         self._ph_samples = self._ph_samples[-4:]
 
@@ -331,7 +388,7 @@ class Plant:
         psi_w = (psi + math.pi) % TWO_PI - math.pi
         locked = False
         q = float(self.quad["error_deg_at_zero"])
-        if injecting:
+        if injecting and not stop_now:
             dw = w_free - w_ref
             s = math.sin(psi - self.psi0)
             q += float(self.quad["error_deg_per_sin"]) * s
@@ -339,8 +396,8 @@ class Plant:
                 err = (psi - self.psi0 - math.asin(dw / wl) + math.pi) % TWO_PI - math.pi
                 locked = abs(err) < math.radians(5.0)
 
-        # ref_tick: level of the incoming clock divided by 256
-        ref_tick = int(math.floor((pr1 - self.tick_off) / (TWO_PI * N_TICK))) % 2
+        # ref_tick: the reference chain's count divided by 256
+        ref_tick = int(math.floor((pr1 + self.chain_extra - self.tick_off) / (TWO_PI * N_TICK))) % 2
 
         # monitor comparator, clocked only while qmon_en is high
         if qmon_en:

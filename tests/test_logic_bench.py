@@ -135,6 +135,18 @@ def test_lor_figures_worst_in_both_orders():
     assert lt.lor_figures([b, a]) == want
 
 
+def test_lor_figures_take_fractional_counts_from_stops_inside_a_period():
+    a = dict(lor=14.163, gate=13.609, changes=0)
+    b = dict(lor=10.25, gate=14, changes=0)
+    want = dict(lor_cycles=14.163, lor_gate_cycles=14, lor_code_changes=0)
+    assert lt.lor_figures([a, b]) == want
+    assert lt.lor_figures([b, a]) == want
+    for bad in (dict(lor=float("nan"), gate=0, changes=0), dict(lor=1.5, gate=-0.5, changes=0),
+                dict(lor=2, gate=2, changes=0.5), dict(lor=True, gate=2, changes=0)):
+        with pytest.raises(lt.TraceError):
+            lt.lor_figures([a, bad])
+
+
 def test_lor_figures_missing_count_prints_nothing():
     assert lt.lor_figures([dict(lor=10, gate=8, changes=0), dict(lor=None, gate=0, changes=0)]) is None
     assert lt.lor_figures([]) is None

@@ -323,7 +323,7 @@ def test_detector_window_decides_by_the_seed_inside_and_by_order_outside():
 
 def test_stop_inside_a_period():
     """stop_reference(after): the reference runs that far into the next period (its edges and
-    ref_tick), then stops; with injection on it is refused."""
+    ref_tick), then stops; with injection on too, the oscillator then running free."""
     pl = Plant(params(), seed=3)
     run(pl, 4)
     t_per = 64 / pl.state["f_osc_hz"]
@@ -336,9 +336,82 @@ def test_stop_inside_a_period():
     run(pl, 3)
     assert pl.phi_ref == pr1
     pl2 = Plant(params(), seed=3)
-    run(pl2, 4)
+    near = bank.nearest_code(7.0e9, pl2.a, pl2.b)
+    run(pl2, 30, bank_code=near, inj_en=1)
+    assert pl2.state["locked"]
+    pr0 = pl2.phi_ref
     pl2.stop_reference(1e-9)
-    with pytest.raises(PlantError):
-        run(pl2, 1, inj_en=1)
+    run(pl2, 1, bank_code=near, inj_en=1)
+    assert pl2.ref_on is False and not pl2.state["locked"]
+    assert pl2.phi_ref - pr0 == pytest.approx(2 * math.pi * pl2.f_ref * 1e-9, rel=1e-9)
+    run(pl2, 2, bank_code=near, inj_en=1)
+    # after the stop the oscillator runs free, at its gated law (no clock: no injection)
+    assert pl2.state["f_osc_hz"] == pytest.approx(f_free(pl2, near), rel=1e-9)
     with pytest.raises(PlantError):
         pl2.stop_reference(-1.0)
+
+
+def ref_tick_changes(outs):
+    ticks = [o["ref_tick"] for o in outs]
+    return sum(a != b for a, b in zip(ticks, ticks[1:]))
+
+
+def test_reference_chain_counts_on_until_its_gate_holds():
+    """After a stop the reference chain counts on at REF_CHAIN_FREE_HZ for chain_gate_s, then
+    holds: the count it gains is that rate times the gate time, whatever the seed."""
+    from model.plant import REF_CHAIN_FREE_HZ, REF_CHAIN_GATE_S
+    for seed in (1, 2, 3):
+        pl = Plant(params(), seed=seed)
+        run(pl, 10)
+        pl.stop_reference()
+        outs = run(pl, 30)
+        assert pl.chain_extra == pytest.approx(2 * math.pi * REF_CHAIN_FREE_HZ * REF_CHAIN_GATE_S)
+        # 17.7 input cycles counted on: at most one level change, in the first period
+        assert ref_tick_changes(outs) <= 1 and ref_tick_changes(outs[1:]) == 0
+    # a gate of 0: the chain holds at the stop
+    pl = Plant(params(), seed=1, chain_gate_s=0.0)
+    run(pl, 10)
+    pl.stop_reference()
+    run(pl, 5)
+    assert pl.chain_extra == 0.0
+
+
+def test_a_reference_chain_that_never_holds_goes_on_counting():
+    """chain_gate_s = inf, the chain without its gate: after the stop ref_tick goes on changing
+    level at the free-running divider's rate (a level every 128 counts: 14.4 ns, 1.6 clk_ctl
+    periods), and the detector goes on getting the chain's edges."""
+    from model.plant import REF_CHAIN_FREE_HZ
+    pl = Plant(params(), seed=3, chain_gate_s=math.inf)
+    run(pl, 10)
+    pl.stop_reference()
+    outs = run(pl, 40)
+    t_run = 40 * 64 / pl.state["f_osc_hz"]
+    want = t_run * REF_CHAIN_FREE_HZ / 128
+    assert abs(ref_tick_changes(outs) - want) <= 1.5
+    # the chain's edges, now faster than the oscillator's, still reach the detector: late
+    assert all(o["bb_late"] == 1 for o in outs[1:])
+
+
+@pytest.mark.parametrize("bad", [-1e-9, float("nan"), "2n"])
+def test_the_chain_gate_time_is_checked(bad):
+    with pytest.raises(PlantError):
+        Plant(params(), seed=1, chain_gate_s=bad)
+
+
+def test_next_tick_change_is_where_ref_tick_changes():
+    """next_tick_change_s: the time of ref_tick's next level change; the period that holds it
+    is the first whose output differs."""
+    pl = Plant(params(), seed=5)
+    run(pl, 3)
+    t_call = pl.t
+    t_next = pl.next_tick_change_s()
+    assert 0 < t_next - t_call <= 128 / pl.f_ref * (1 + 1e-12)   # within one level
+    first = run(pl, 1)[0]["ref_tick"]
+    outs = [first]
+    while pl.t < t_next:
+        outs.append(run(pl, 1)[0]["ref_tick"])
+    # ref_tick is read at each period's end: the period that ends past t_next shows the change
+    assert len(set(outs[:-1])) == 1 and outs[-1] != outs[0]
+    pl.stop_reference()
+    with pytest.raises(PlantError):
+        pl.next_tick_change_s()

@@ -73,7 +73,7 @@ def test_clock_points_stop_to_the_common_mode_and_held():
         ref_stop.clock_points(1.07e-9, "held", f=7e9)       # not the end of a whole cycle
 
 
-def waves(t_stop=45e-9, t_after=80e-9, runs_on=False, tick_period=None):
+def waves(t_stop=45e-9, t_after=80e-9, runs_on=False, tick_period=None, gate_s=1.5e-9):
     """Waves of a chain that divides by 32 and 256 until t_stop, then holds (or runs on at
     twice the rate), on a 1 ps grid of the bench's length."""
     t = np.arange(0.0, t_stop + t_after + 1e-12, 2e-12)
@@ -89,14 +89,17 @@ def waves(t_stop=45e-9, t_after=80e-9, runs_on=False, tick_period=None):
         ref = np.where(after, square(t, 16 / f_in), ref)
         tick = np.where(after, square(t, 128 / f_in), tick)
     dd = 0.3 * np.sin(2 * np.pi * 3.5e9 * t)
+    ok = np.where((t > 1e-9) & (t < t_stop + gate_s), VDD, 0.0)
     return {"time": t, "v(ref_p)": 0.8 + 0.25 * vin, "v(ref_n)": 0.8 - 0.25 * vin,
             "v(ref)": ref, "v(ref_tick)": tick, "v(xrchain.d_p)": 1.0 + dd / 2,
-            "v(xrchain.d_n)": 1.0 - dd / 2}
+            "v(xrchain.d_n)": 1.0 - dd / 2, "v(xrchain.ok)": ok}
 
 
 def test_analyse_a_chain_that_holds_and_one_that_runs_on():
     held = ref_stop.analyse(waves(), VDD)
     assert held["tick_changes"] == 0 and held["ref_edges_after"] == 0
+    assert held["gate_ns"] == pytest.approx(1.5, abs=0.01)
+    assert ref_stop.analyse(waves(gate_s=3e-9), VDD)["gate_ns"] == pytest.approx(3.0, abs=0.01)
     assert held["tick_changes_before"] >= 2
     assert held["div_swing_after_v"] == pytest.approx(0.6, abs=0.01)
     on = ref_stop.analyse(waves(runs_on=True), VDD)
@@ -112,6 +115,10 @@ def test_analyse_refuses_a_run_cut_short_or_a_chain_that_did_not_run():
     still = dict(w, **{"v(ref_tick)": np.zeros_like(w["time"])})
     with pytest.raises(measure.MeasureError):
         ref_stop.analyse(still, VDD)
+    # ref_det's ok never up, or never down after the stop
+    for ok in (np.zeros_like(w["time"]), np.full_like(w["time"], VDD)):
+        with pytest.raises(measure.MeasureError):
+            ref_stop.analyse(dict(w, **{"v(xrchain.ok)": ok}), VDD)
     # a ref that divides by 16 before the stop: not the chain's 32
     bad = dict(w, **{"v(ref)": square(w["time"] + 1e-13, 16 / ref_stop.F_IN, t_stop=45e-9,
                                       t0=-8 / ref_stop.F_IN)})

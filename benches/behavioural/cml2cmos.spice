@@ -5,8 +5,9 @@
 * 156.2 ps from the input's differential rising crossing to the output's rising crossing of
 * 0.6 V; this stand-in swings 0.05..1.15 V with 150.9 ps in the same bench.  The leaf's
 * inputs load cml_div2 with about 12 fF a side (55 fF coupling in series with the inverter's
-* gate, estimated), so the stand-in's do too.
-.subckt cml2cmos in_p in_n out vdd vss
+* gate, estimated), so the stand-in's do too.  en (the leaf's gated output stage) low holds
+* out high, as the leaf's NAND2 does; its port only follows the leaf's, and no run has timed it.
+.subckt cml2cmos in_p in_n out en vdd vss
 Cin_p in_p vss 12f
 Cin_n in_n vss 12f
 B1 x1 vss v='0.6-0.6*tanh((v(in_p)-v(in_n))/0.02)'
@@ -24,7 +25,7 @@ C4 a4 vss 36f
 B5 x5 vss v='0.6-0.6*tanh((v(a4)-0.6)/0.05)'
 R5 x5 a5 1k
 C5 a5 vss 36f
-B6 x6 vss v='0.6-0.6*tanh((v(a5)-0.6)/0.05)'
+B6 x6 vss v='1.2-(0.6+0.6*tanh((v(a5)-0.6)/0.05))*0.5*(1+tanh((v(en)-0.6)/0.05))'
 R6 x6 out 1k
 C6 out vss 36f
 .ends cml2cmos

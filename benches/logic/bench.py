@@ -16,8 +16,12 @@ lor_flag, lor_gate, lor_codes_held, band_search_failure, reset_unknowns):
                          could not run; a failed check that is a listed miss (the lock flag and
                          lol 5 % and 2 % beyond the lock edge) counts apart, in listed_misses,
                          with each start count above 0, and is printed as a MISS line
-  lor_cycles             comparison cycles from the reference stopping to lor (worst case)
-  lor_gate_cycles        comparison cycles from the reference stopping to injection gated off
+  lor_cycles             comparison cycles from the reference stopping to lor, the worst of
+                         the loss-of-reference case's stops (a seeded one while locked, one
+                         during band search, 32 while locked spread over a ref_tick period and
+                         two aimed at ref_tick's level changes), fractional where the stop
+                         fell inside a clk_ctl period
+  lor_gate_cycles        the same to injection gated off
   lor_code_changes       bank or amplitude code changes after the reference stops: two seeded
                          stops, one while locked and one during band search, make the figure
   out_of_band_flagged    1 when band search reported failure at every reference outside the

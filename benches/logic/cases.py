@@ -28,10 +28,10 @@ import cocotb
 
 import harness
 from harness import BenchError, Checks, Loop
-from logic_trace import (both_high, cmp_cycles_to, code_changes, expected_band_code,
+from logic_trace import (CMP_PER_CLK, both_high, cmp_cycles_to, code_changes, expected_band_code,
                          first_high, first_low, flag_time_figures, gray_travel, high_cycles,
                          lor_figures, mean_offset_hz, monitor_reading_bounds, moves_from_wait)
-from model.plant import Plant, load_params
+from model.plant import REF_CHAIN_FREE_HZ, REF_CHAIN_GATE_S, Plant, load_params
 
 CORNER = os.environ.get("LOGIC_CORNER", "tt")
 SEED = int(os.environ.get("LOGIC_SEED", "1"))
@@ -45,6 +45,17 @@ LOR_MAX = 16              # comparison cycles from the reference stopping to lor
 INJ_WAIT = 8              # clk cycles from WAIT_INJ entry to inj_en (iresclk_ctrl's INJ_WAIT)
 LOR_TAIL = 100            # clk cycles run after the reference stops (200 comparison cycles, at
                           # least 64 as the row asks)
+LOR_PHASES = 32           # stops while locked spread over one ref_tick period (four clk_ctl
+                          # periods), an eighth of a period (a quarter of a comparison cycle)
+                          # apart: lor's latency hangs on where the stop falls against
+                          # ref_tick's level changes
+LOR_AIMED_S = (0.01e-9, 0.01e-9 - REF_CHAIN_GATE_S * REF_CHAIN_FREE_HZ / F_REF)
+                          # s: two stops more, placed against ref_tick's next level change: just
+                          # after one (the longest wait for the next one, which no longer
+                          # comes), and just short of as far ahead of one as the reference
+                          # chain's count on after the stop reaches (model/plant.py), so that
+                          # the change still comes, at the end of that count: the latest a
+                          # level change can come after a stop
 NO_LOCK_RATIOS = ((1.15, False), (1.05, True), (1.02, True))
                           # (incoming clock beyond the lock edge, as a ratio to it; whether the
                           # flag's check is a listed miss when it fails): 15 % is the
@@ -398,17 +409,28 @@ async def lock_and_lol(dut):
     save("lock_and_lol", chk, figs)
 
 
-async def lor_case(loop: Loop, chk: Checks, k_stop_rel: int, tag: str) -> dict:
-    """Stop the reference k_stop_rel cycles from now, run LOR_TAIL cycles, start it again,
-    run 60 more; the checks and figures of loss of reference."""
+async def lor_case(loop: Loop, chk: Checks, k_stop_rel: int, tag: str, frac: float = 0.0) -> dict:
+    """Stop the reference k_stop_rel cycles from now, frac of a clk_ctl period into the period
+    that follows (0: at its start), run LOR_TAIL cycles, start it again, run 60 more; the
+    checks and figures of loss of reference (lor and gate counted in comparison cycles from
+    the stop itself)."""
+    if not 0.0 <= frac < 1.0:
+        raise BenchError(f"a stop {frac} of a period into it: expected 0 <= frac < 1")
     await loop.run(k_stop_rel)
     k = len(loop.trace)                  # the reference stops in the period from edge k on
     before = dict(loop.trace[-1])
-    loop.plant.stop_reference()
+    if frac:
+        loop.plant.stop_reference(frac * 64 / loop.plant.state["f_osc_hz"])
+    else:
+        loop.plant.stop_reference()
     await loop.run(LOR_TAIL)
     t = loop.trace
     n_lor = cmp_cycles_to(t, "lor", k)
     n_gate = cmp_cycles_to(t, "inj_en", k, level=0) if before["inj_en"] else 0
+    if frac:
+        n_lor = None if n_lor is None else round(n_lor - CMP_PER_CLK * frac, 3)
+        if before["inj_en"] and n_gate is not None:
+            n_gate = round(n_gate - CMP_PER_CLK * frac, 3)
     changes = code_changes(t, ("bank_code", "amp_code"), k)
     chk.check(n_lor is not None and n_lor <= LOR_MAX,
               f"{tag}: lor {n_lor} comparison cycles after the reference stops (at most {LOR_MAX})")
@@ -478,7 +500,38 @@ async def loss_of_reference(dut):
         figs.append(await lor_case(loop, chk, rng.randrange(5, 2000), "stop during band search"))
         await restart_and_lock(loop, chk, "after the stop during band search")
     invariants(chk, loop.trace)
-    fig = lor_figures(figs) if len(figs) == 2 else None
+    # 3. locked at the band-search code with the codes held through the register block, so
+    #    that each restart is the same locked loop up to its stop: LOR_PHASES stops spread over
+    #    one ref_tick period; lor's and the gate's figures are the worst over every stop
+    e = edge_setup()
+    await hold_codes(loop, e["code"], e["amp"], SEED)
+
+    async def locked_again(tag: str) -> bool:
+        """A restart into the same locked loop (held_run, the same seed), up to its flag."""
+        if await held_run(loop, chk, F_REF, SEED, e["code"], e["amp"], 0, tag) is None:
+            return False
+        await loop.run(40, until=lambda r: r["lock"])
+        return chk.check(loop.trace[-1]["lock"] == 1, f"{tag}: locked before the stop")
+
+    per_period = LOR_PHASES // 4
+    for j in range(LOR_PHASES):
+        frac = (j % per_period) / per_period
+        tag = f"stop while locked, {j // per_period + frac:.3f} clk periods after the flag"
+        if await locked_again(tag):
+            figs.append(await lor_case(loop, chk, j // per_period, tag, frac))
+    for off in LOR_AIMED_S:
+        tag = f"stop while locked, {off * 1e9:+.2f} ns from a level change of ref_tick"
+        if not await locked_again(tag):
+            continue
+        pl = loop.plant
+        per = 64 / F_REF                     # locked: a clk_ctl period is 64 incoming cycles
+        t_next = pl.next_tick_change_s()
+        while t_next + off <= pl.t:          # the stop must lie ahead
+            t_next += 128 / F_REF
+        ahead = (t_next + off - pl.t) / per
+        figs.append(await lor_case(loop, chk, int(ahead), tag, ahead - int(ahead)))
+    invariants(chk, loop.trace)
+    fig = lor_figures(figs) if len(figs) == 2 + LOR_PHASES + len(LOR_AIMED_S) else None
     save("loss_of_reference", chk, fig or {})
 
 

@@ -164,7 +164,8 @@ def bits_value(bits) -> int:
 
 def lor_figures(cases) -> dict | None:
     """The loss-of-reference figures over its cases, each a dict(lor=, gate=, changes=):
-    the largest lor and gate counts (comparison cycles) and the sum of the code changes; None
+    the largest lor and gate counts (comparison cycles from the stop, fractional where the
+    stop fell inside a clk_ctl period) and the sum of the code changes (whole numbers); None
     when there is no case or a case has a count missing (None), so that no figure is printed."""
     cases = list(cases)
     if not cases:
@@ -174,7 +175,9 @@ def lor_figures(cases) -> dict | None:
             v = c.get(k) if isinstance(c, dict) else None
             if v is None:
                 return None
-            if isinstance(v, bool) or not isinstance(v, int) or v < 0:
+            kinds = (int,) if k == "changes" else (int, float)
+            if (isinstance(v, bool) or not isinstance(v, kinds) or not math.isfinite(v)
+                    or v < 0):
                 raise TraceError(f"loss-of-reference case: {k} = {v!r}")
     return dict(lor_cycles=max(c["lor"] for c in cases),
                 lor_gate_cycles=max(c["gate"] for c in cases),

@@ -21,8 +21,9 @@ lock, loss of lock and loss of reference, and has an SPI register block.
           │                                  ▲ inj_dac ◄─ inj_code, inj_en AND qinj (gated in the base mode)
           │                          each ppf_buf's tail switch on its pair's enable: off while the pair is gated
           │                          each tank: coil + cap_bank (bank_code) + 2 clk_wire (the lanes' clock wires)
-          └─ ref_chain: cml_buf ─ cml_div2 ─ cml2cmos ─ tspc_div2 ... ─► ref 218.75 MHz, ref_tick
-   I tank ─ osc_chain: cml_buf ─ cml_div2 ─ cml2cmos ─ tspc_div2 ... ─► fb 218.75 MHz, clk_ctl 109.375 MHz
+          └─ ref_chain: cml_buf ─ cml_div2 ─ cml2cmos(en) ─ tspc_div2 ... ─► ref 218.75 MHz, ref_tick
+                └─ ref_det (clock present) ─► en: the TSPC counter's clock held at the rail once the clock stops
+   I tank ─ osc_chain: cml_buf ─ cml_div2 ─ cml2cmos(en tied high) ─ tspc_div2 ... ─► fb 218.75 MHz, clk_ctl 109.375 MHz
                                   (the Q tank carries the same buffer and divider as a dummy load)
    bbpfd(ref, fb) ─► bb_early/bb_late ──┐
    osc_chain's cml_div2 taps ─ 2 sa_cmp (on ref's fall) ─ kit flops (clk_ctl) ─► osc_ph[1:0] ──┤  (dummy on ref_chain's)

@@ -48,7 +48,8 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
 | `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` | CML buffer |
 | `cml_div2` | `clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss` | CML divide-by-2 (two CML latches); `tm_*`/`ts_*` are taps of the master and slave latch (a 2u NMOS pair on a tail of two bias units from `ibias`, 4 kohm rppd loads, 25 fF cap_cmim on each output), read by the phase sampler, open where nothing reads them |
-| `cml2cmos` | `in_p in_n out vdd vss` | CML to rail-to-rail converter |
+| `cml2cmos` | `in_p in_n out en vdd vss` | CML to rail-to-rail converter; its output stage a NAND2 with `en` (port added): `en` low holds `out` high, so that a stopped input leaves the TSPC counter's clock at the rail (the reference chain's `en` is ref_det's `ok`, the oscillator chain's the supply) |
+| `ref_det` | `in_p in_n ok ibias vdd vss` | presence detector of the incoming clock (a leaf added to the specification's list): AC-coupled class-C rectifier of kit units into an rhigh load, against a replica of itself at rest into twice the load, with a continuous-time comparator; `ok` high while the clock is there (rises at 35 to 50 % of its 250 mV peak a side, falls 1.4 to 1.9 ns after it stops) |
 | `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
 | `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of two hand-made resettable flops with an RC-delayed reset that releases at once, sa_cmp arbiter on the flops' outputs, TSPC retiming flop on an RC-delayed clk_rt (68 MOS with its sa_cmp) |
 | `bias_cgm` | `en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss` | constant-gm bias with start-up |
@@ -59,8 +60,8 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 ## Levels above the leaves (instances only)
 | file | subcircuit | what it holds |
 |---|---|---|
-| `analog/osc_chain_top.spice` | `osc_chain in_p in_n fb clk_ctl tm_p tm_n ts_p ts_n ib vdd vss` | cml_buf, cml_div2, cml2cmos, 4 tspc_div2 to `fb` (218.75 MHz), a fifth to `clk_ctl`; `tm_*`/`ts_*` the divider's taps |
-| `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick`; `tm_*`/`ts_*` the divider's taps (the phase sampler's dummy loads them) |
+| `analog/osc_chain_top.spice` | `osc_chain in_p in_n fb clk_ctl tm_p tm_n ts_p ts_n ib vdd vss` | cml_buf, cml_div2, cml2cmos (its `en` tied to the supply), 4 tspc_div2 to `fb` (218.75 MHz), a fifth to `clk_ctl`; `tm_*`/`ts_*` the divider's taps |
+| `analog/ref_chain_top.spice` | `ref_chain in_p in_n ref ref_tick tm_p tm_n ts_p ts_n ib vdd vss` | the matched chain on the incoming clock to `ref`, three more tspc_div2 to `ref_tick`; `tm_*`/`ts_*` the divider's taps (the phase sampler's dummy loads them); ref_det on the same pins enables cml2cmos, so that ref and ref_tick stop when the incoming clock does |
 | `analog/osc_ph_top.spice` | `osc_ph ref fb clk_ctl otm_p otm_n ots_p ots_n rtm_p rtm_n rts_p rts_n osc_ph0 osc_ph1 vdd vss` | the phase sampler: two sa_cmp on the oscillator chain's taps (master to bit 0, slave to bit 1) clocked on `ref`'s falling edge through a kit sg13g2_inv_1, two kit sg13g2_dfrbpq_1 on `clk_ctl`'s rising edge (reset tied high by sg13g2_tiehi) giving `osc_ph0 osc_ph1`; the dummy: a kit inverter on `fb` clocking two sa_cmp on the reference chain's taps (outputs open): the same loads and kick-backs on both chains, which land at the same point of their cycles only when `fb`'s locked offset from `ref` is 0 or half a period (it was 0.22 to 4.23 ns in the benches' runs) |
 | `analog/qmon_gate_top.spice` | `qmon_gate clk_ctl qmon_en qmon_clk vdd vss` | the monitor comparator's clock gate: one kit sg13g2_nor2b_1 (A = `clk_ctl`, B_N = `qmon_en`), `qmon_clk` = NOT `clk_ctl` while `qmon_en`: the comparator decides on `clk_ctl`'s falling edge, half a period after each code step of rtl/qmon_ctrl.sv, and is not clocked while the monitor is idle; `qmon_en` must settle before that falling edge (its output delay in flow/iresclk_ctrl.sdc) |
 | `analog/iresclk_top.spice` | `iresclk_analog vdd vddd vss ref_p ref_n i_p i_n q_p q_n ... vddl osc_ph0 osc_ph1 qinj` (vdd: the tanks' and analog blocks' supply; vddd: the dividers, detector, comparators and phase sampler; vddl: the logic's supply pin and rail, an IP pin of its own behind its own bond wire (nothing joins it to vddd on the die), with its own kit NMOS decoupling, 800 pF direct and 400 pF behind a 1.0 ohm kit rsil; then the phase sampler's Gray code, bit 0 and bit 1, CMOS on vddd; the last port qinj, CMOS, high = the quadrature-injection mode, from the logic's register bit, tied low by the benches until the logic has the output) | every analog block, with the IP's own MIM decoupling on vdd and vddd and the logic's pin vddl with its decoupling: both tanks with coils, banks and wires, the injection, both chains, the detector, the phase sampler, the amplitude loop's detector and comparator, the monitor with its comparator's clock gate (`qmon_gate` on `clk_ctl` and the logic's `qmon_en`, which is a port in place of a gated clock; ports in its header) |

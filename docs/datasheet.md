@@ -704,6 +704,42 @@ grid. The oscillator chain runs from the tank stand-in at code 0's swing (0.536 
 At slow the chain fails first in cml2cmos (its output reaches 0.98 V of 1.14 V, duty cycle
 0.45), after which the first tspc_div2 misses an edge in every third period.
 
+With cml2cmos's gated output stage (ref_det's enable in the reference chain, the supply in the
+oscillator chain; docs/results/div.md, section With the gated output stage, `--only
+chain,margin`, 2026-12-22): both chains count right at 7.0 GHz, at the margin points above and
+(the oscillator chain) at 6.0 GHz at every corner; cml2cmos's duty cycle into the first
+tspc_div2 0.500 / 0.499 / 0.497 (tt / slow / fast, the oscillator chain) against 0.501 / 0.502
+/ 0.497 before, its delay 2.4 to 2.9 ps longer in both chains, the chains' mismatch -0.72 /
+-1.81 / -0.54 ps. The bisection above was not run again on it.
+
+### Loss of reference on the chip (benches/ref_stop.py, benches/blocks/ref_det_tb.py; docs/results/ref_stop.md)
+
+Schematic. The reference chain stops counting when the incoming clock does: ref_det, a
+presence detector on the pins (an AC-coupled class-C rectifier against a replica of itself at
+rest, continuous-time), enables cml2cmos's output stage, a NAND2, which otherwise holds the
+TSPC counter's clock at the rail; the oscillator chain keeps the same stage with its enable on
+the supply. Without it the chain counted on after a stop at cml_div2's free-running rate and
+lor never rose (docs/failures/ref-chain-runs-on-after-a-stop.md). The row ref_stop_ticks of
+signoff/iresclk.toml (the project's own row: ref_tick's level changes from 20 ns after the
+stop to 80 ns after it, at most 0; `signoff sim signoff/iresclk.toml refstop --corner CORNER
+-j 2`, the chain as iresclk_analog wires it, the clock through its 50 ohm stopping to the
+common mode or held at its last levels):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| ref_tick level changes after the stop, to the common mode / held (row ref_stop_ticks) | 0 / 0 | 0 / 0 | 0 / 0 |
+| the same on the chain before ref_det (commit 9307b6a) | 4 / 4 | 4 / 4 | 4 / 4 |
+| ref_det's ok falls after the stop, to the common mode / held | 1.485 / 1.858 ns | 1.431 / 1.798 ns | 1.371 / 1.686 ns |
+| ok rises at a clock amplitude (V peak a side, of 0.25 V) | 0.101 | 0.125 (0.117 to 0.132 over 8 mismatch samples) | 0.087 |
+| ref_det's current at rest | 0.117 mA | 0.111 mA | 0.126 mA |
+| its input capacitance a side at 7 GHz | 12.6 fF | 12.5 fF | 13.0 fF |
+
+The logic then flags the stop: its bench (row lor_flag, on the model's plant, whose chain now
+counts on for 2.0 ns after a stop as the transistors do) gives the worst of 36 stops while
+locked and in band search, spread over a ref_tick period and aimed at its level changes; the
+same logic gave 12 cycles at the one stop phase of its earlier case. The chains' counts,
+duty cycles and delays with the gated stage: section Divider chains.
+
 ### Phase sampler (benches/blocks/div_tb.py, part phase; docs/results/phase_sampler.md)
 
 The oscillator's phase against the incoming clock for the lock detector, as the 2-bit Gray
@@ -1006,7 +1042,14 @@ what was cut and what is left: docs/results/ci-cost.md.
   holds the pull as it acts there, but is not read as a separate figure.
 - From the block benches, not run again on the present design: div_tb's buffer, divider and
   range parts (its chain, margin and phase parts were), and qmon_tb at slow and fast (its
-  blocks hold no bank; tt gave the same figures).
+  blocks hold no bank; tt gave the same figures). div_tb's phase part and div_margin's
+  bisection were not run with cml2cmos's gated output stage (its chain and margin parts were).
+- Loss of reference on transistors: the refstop bench stops a clean clock once, at the end of
+  a cycle, to its common mode or at its last levels, on nominal devices; ref_det's threshold
+  was run under mismatch at slow only (8 samples), and no run fades the clock slowly through
+  the threshold or stops it for less than the detector's 1.4 to 1.9 ns. The logic's lor figures
+  rest on the plant's model of the chain after a stop (2.0 ns of counting on at tt), not on the
+  transistor chain under the RTL.
 
 ## Plots
 

@@ -189,7 +189,7 @@ phase sampler holds).
 | cold_start | 7.0 GHz from reset: injection on, the bank code at the bracket (f(c) > 7.0 GHz > f(c + 1)) or within 1.4 steps, the amplitude code at the comparator's trip code or one below, the lock flag within 30 comparison cycles of inj_en with the plant locked, lock held 300 cycles with the codes unchanged. Its trace draws docs/plots/coldstart_tt.png |
 | band_search | 6.86, 6.93, 7.06 and 7.14 GHz, and 6.5 and 7.5 GHz where they lie inside the plant's bank by half a step or more: the code as above, lock within 30 comparison cycles; within half a step of the bank's end: the search must end consistently (band_fail at the bank's end code, or injection at a code within 1.4 steps) |
 | lock_and_lol | lock at 7.0 GHz; the reference jumps to twice the lock edge above the oscillator (below when above lands within a step of the bank's top; the edge measured on a probe plant): lol within the frequency check's bound (4 f / f_beat + 30 comparison cycles, f_beat the Adler beat); the relock (CFG bit 0 at its reset value 1): injection gated within 9 cycles of lol, lol held through the band search, which ends at the bracket of the new frequency (or within 1.4 steps), injection again, lol low and the flag within 30 comparison cycles, held, RELOCKS reads 1; then CFG written 0 and a jump twice the lock edge the other way: lol, sticky for 200 cycles with lock low and injection on, RELOCKS still 1; a restart through the register block: band search at the new frequency, lock again |
-| loss_of_reference | the reference stops at a seeded cycle while locked, and at a seeded cycle of the band search (its start read through SEQ): lor and injection gated within 16 comparison cycles, no bank or amplitude code change in the 200 comparison cycles after the stop, lor held and injection off when the reference returns (60 cycles), then a restart through the register block recalibrates and locks |
+| loss_of_reference | the reference stops at a seeded cycle while locked, and at a seeded cycle of the band search (its start read through SEQ); then, locked at the band-search code with the codes held through the register block (each restart the same locked loop up to its stop), at 32 stops spread over one ref_tick period (an eighth of a clk_ctl period apart, inside the period where they fall between edges) and two stops aimed at ref_tick's level changes (0.01 ns after one; 2.52 ns ahead of one, just inside the reach of the reference chain's count on after the stop, so that the change comes at the end of that count): for each, lor and injection gated within 16 comparison cycles counted from the stop itself, no bank or amplitude code change in the 200 comparison cycles after it, lor held and injection off when the reference returns (60 cycles), then a restart through the register block recalibrates and locks; lor_cycles and lor_gate_cycles are the worst of the 36 stops |
 | out_of_band | references one step beyond the frequencies of codes 0 and 31 (the plant's bank law: f(0) + (f(0) - f(1)) and f(31) - (f(30) - f(31)), 7.4481 and 6.5217 GHz) and far outside (min(6.5 GHz, 0.97 f(31)), max(7.5 GHz, 1.03 f(0)): 6.3488 and 7.6369 GHz): band_fail with the code at the bank's end, injection never on, no lock, band_fail held 200 cycles; at the step above the bank the bank override (code 12) is then written in FAIL and the code holds; out_of_band_flagged = 1 when all four hold |
 | no_lock | the codes held at the 7.0 GHz code and the amplitude loop's code, relock off (CFG = 0), the reference 15 % beyond the lock edge above and below (the specification's case): the plant's mean offset from the reference after the pull-in within 25 % of Adler's beat (edge sqrt(r^2 - 1)), the phase sampler's code moving by 2 states or more, lol rising, the lock flag never rising after inj_en, and low from the frequency check's bound to the end; at 5 % and 2 % beyond the same, with the flag's and lol's checks listed misses when they fail (a MISS line, counted in listed_misses and not in failures); the lol times, the codes held and the lock edges are figures (the start counts take the last two) |
 | lock_near_edge | the codes held as in no_lock, the reference at 0.5, 0.7, 0.85, 0.95 and 0.98 of the lock edge, above and below, two seeds each: the lock flag within 30 comparison cycles of inj_en, the plant locked (phase within 5 degrees of its settled value) as it rises, lock held to the run's end (80 comparison cycles) with no lol; the flag's worst time and its distribution are figures |
@@ -293,7 +293,12 @@ docs/failures/logic-bench-relock-case-at-the-bank-end.md).
 ## Loss of reference (rtl/lor_det.sv, rtl/dlf_bank.sv, rtl/dlf_amp.sv)
 
 ref_tick (the incoming clock / 256: a level change every 4 comparison cycles, every 2 clk_ctl
-cycles) passes a two-flop synchroniser and a third flop that marks its level changes. Armed
+cycles) passes a two-flop synchroniser and a third flop that marks its level changes. On the
+chip ref_tick stops because ref_det holds the reference chain's TSPC counter once the incoming
+clock stops (docs/results/ref_stop.md); until it does, 1.37 to 1.86 ns after the stop, the
+chain's free-running divider counts on, and the plant models that (model/plant.py:
+REF_CHAIN_FREE_HZ, 8.87 GHz of input cycles, for REF_CHAIN_GATE_S, 2.0 ns): a level change of
+ref_tick that those counts complete comes up to 2 ns after the stop. Armed
 once it has seen two level changes (or by the band search, which needs a reference), lor_det
 raises lor after 4 clk_ctl cycles without one: at most 3 + 4 = 7 clk cycles = 14 comparison
 cycles after the incoming clock's last ref_tick change. lor_set (the cycle before lor rises)
@@ -348,6 +353,18 @@ before a step's edge comes too late for the step, which lands as it would have w
 stop. lor came after 10 to 14 comparison cycles in every stop (sweep_lor_cycles_max = 14).
 Costs (core-seconds, after and before): 55 and 51 for the band-search window, 63 and 63 for
 its finer points, 16 and 18 for the amplitude loop's.
+
+With the plant's reference chain counting on after a stop (the working tree of the ref_det
+commit, 2026-12-22; model with the tt parameters, RTL in Icarus): the band-search window form
+(`--sweep-lor 4 --sweep-state 2 --sweep-mode window`) moved a code in 58 of 80 stops and the
+amplitude loop's (`--sweep-lor 4 --sweep-state 1 --sweep-mode window`) in 56 of 80, against 54
+and 52 above: the chain's counts after the stop complete a level change in some stops just
+before one, which confirms a step decided before the stop; every moved code took the value of
+the run without a stop (sweep_steps_landed_as_without_stop 58 and 56), no step rested on a
+decision taken after the stop (sweep_steps_on_decisions_after_stop 0), and lor came within 14
+comparison cycles of every stop of those sweeps (sweep_lor_cycles_max, counted from the clk
+edge that starts the stop's period). The window no causal logic closes so grows by the chain's count on, up to
+2 ns. Costs 27.1 and 8.4 core-seconds.
 
 ## Band search (rtl/dlf_bank.sv)
 
