@@ -46,21 +46,25 @@
 *     full swing, and a five-stage chain of smaller devices failed at the slow corner.
 *   Stage 2: N 1.5u / P 3u; stage 3: N 2u / P 4u; output: N 3u / P 6u ng=2 (drives the
 *     first tspc_div2's clock, 9 um of gates or about 10 fF, and its wire), now a NAND2:
-*     the clock's NMOS 4u ng=2 at the output over the en NMOS 12u ng=4 at vss (in series
-*     about the single 3u device's pull-down, the en device wide so that the stack's drop is
-*     mostly the clock device's), the clock's PMOS 7u ng=2, and the en PMOS 1u, which only
-*     holds out high once en is low (static) and so adds little drain to out.  Sizes set by
-*     the chain runs of benches/blocks/div_tb.py (--only chain, 7.0 GHz, slow, 2026-12-22)
-*     against the inverter's cml2cmos duty cycle of 0.502 and stage delay of 204.6 ps:
-*     6u / 6u NMOS, 6u / 6u PMOS gave 0.450 and 217.6 ps (the en PMOS's drain slowed out's
-*     rise); 4u / 12u NMOS with 6u / 1u PMOS 0.482 and 208.9 ps; 3u / 12u with 6u / 1u
-*     0.517 and 204.5 ps; these 4u / 12u with 7u / 1u 0.499 and 207.4 ps (stage 3 now drives
-*     4u of NMOS gate where it drove 3u).  The figures of the chains with this stage:
-*     docs/results/div.md, section With the gated output stage.  Unchanged when
-*     cml_div2 and tspc_div2 were resized for the chain's margin at 1.1 times the highest
-*     code's frequency (docs/failures/div-chain-slow-corner-margin.md): larger or smaller
-*     stages here moved the slow corner's loss of swing from one stage to the next; the
-*     larger swing from cml_div2 fixed it.
+*     the clock's NMOS 3.5u ng=2 at the output over the en NMOS 24u ng=8 at vss (so wide
+*     that the stack is nearly the clock device alone), the clock's PMOS 7u ng=2, and the en
+*     PMOS 1u, which only holds out high once en is low (static) and so adds little drain to
+*     out.  What the sizes must keep is the inverter's transfer curve: its DC point (with no
+*     input the self-biased stages sit at their threshold, and where out settles decides the
+*     DC state of the TSPC counter behind it) and its duty cycle and delay.  A first cut of
+*     4u over 12u with a 7u PMOS (duty 0.499, delay 207.4 ps at slow) put out at 0.585 V at
+*     DC against the inverter's 0.706 V (slow, the front end at DC): the oscillator chain's
+*     counter then settled in another DC state (clk_ctl low), and the closed loop's and the
+*     compare bench's decks with the logic found no operating point at slow
+*     (docs/failures/cml2cmos-gated-stage-moved-the-dc-state.md).  These sizes put out at
+*     0.695 / 0.729 / 0.779 V at DC at slow / tt / fast (the inverter 0.706 / 0.734 / 0.770)
+*     and, in the chain runs of benches/blocks/div_tb.py (--only chain, 7.0 GHz),
+*     a duty cycle into the first tspc_div2 of 0.507 and a stage delay of 205.7 ps at slow
+*     against the inverter's 0.502 and 204.6 ps.  Cuts tried on the way (slow, duty and
+*     delay): 6u over 6u NMOS with 6u and 6u PMOS, 0.450 and 217.6 ps (the en PMOS's drain
+*     slowed out's rise); 4u over 12u with 6u and 1u, 0.482 and 208.9 ps; 3u over 12u with 6u
+*     and 1u, 0.517 and 204.5 ps.  The chains' figures with this stage: docs/results/div.md,
+*     section With the gated output stage.
 *   P/N width 2 for a switching threshold near vdd/2: the .op's densities at 0.614 V,
 *     23.0 / 11.5 uA/um, are in the ratio 2.0 (the table rows above, 19.6 / 12.05, 1.6).
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
@@ -78,8 +82,8 @@ XMn3p a4 a3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XMp3p a4 a3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRf3p a3 a4 vss rhigh w=0.5u l=15u b=0
 * output stage: NAND2 of a4 and en
-XMn4p out a4 x4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMn4e x4 en vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XMn4p out a4 x4 vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+XMn4e x4 en vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
 XMp4p out a4 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
 XMp4e out en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * side n: dummy input stage and second inverter (load matching)

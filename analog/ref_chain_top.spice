@@ -8,7 +8,7 @@
 *
 * cml_buf -> cml_div2 -> cml2cmos -> 4 x tspc_div2 (-> ref) -> 3 x tspc_div2 (-> ref_tick).
 * ref_det on the same pins enables cml2cmos's output stage while the incoming clock is there:
-* once it stops (ref_det's ok falls 1.37 to 1.86 ns later, docs/results/ref_stop.md) the TSPC
+* once it stops (ref_det's ok falls 1.40 to 1.89 ns later, docs/results/ref_stop.md) the TSPC
 * counter's clock is held at the rail, so that ref and ref_tick stop, whatever cml_div2, which
 * runs free with no input, and cml2cmos's self-biased stages do behind the gate.
 * Matched with osc_chain up to ref: the same blocks in the same order, and ref carries the

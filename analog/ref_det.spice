@@ -67,7 +67,7 @@
 * `--corners tt,fast`): the clock amplitude at which ok rises, the specification's trapezoid
 * from 50 ohm ramped from 0 over 30 ns: 0.101 / 0.125 / 0.087 V peak a side (tt / slow /
 * fast), 41 / 50 / 35 % of the incoming clock's 250 mV; 0.117 to 0.132 V over 8 mismatch
-* samples at slow. ok falls 1.37 to 1.86 ns after the clock stops, to the common mode or at
+* samples at slow. ok falls 1.40 to 1.89 ns after the clock stops, to the common mode or at
 * its last levels (refstop bench, every corner). Current 0.117 / 0.111 / 0.126 mA at rest
 * (tt / slow / fast), 0.14 / 0.13 / 0.16 mW.
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u (0.17p / 1.68u for the

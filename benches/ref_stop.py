@@ -19,8 +19,9 @@ ref input (bbpfd) and the phase sampler's inverter with its two samplers (osc_ph
 samplers load the chain's divider taps); ref_tick drives one kit inverter (the logic's input).
 The oscillator chain's nets that those loads take besides (fb, clk_ctl, the oscillator
 divider's taps) sit on the rails (kit tie cells gave ngspice no operating point): the run
-judges the reference chain, and no oscillator runs in it. The pins carry the reference chain alone; the injection path's buffer
-and polyphase split on the same pins (a few tens of fF behind 50 ohm) are left out.
+judges the reference chain, and no oscillator runs in it. The pins carry the reference chain
+alone; the injection path's buffer and polyphase split on the same pins (a few tens of fF
+behind 50 ohm) are left out.
 
 The incoming clock: the specification's, 7.0 GHz, 250 mV peak a side around 0.8 V, 20-80 %
 edges of 25 ps (a trapezoid), from 50 ohm a side, running from time 0 and stopping at the end
@@ -39,8 +40,9 @@ Printed (`name = number`):
   div_swing_after_v   the divider's differential swing (peak to peak) over the last 10 ns
   gate_ns             from the stop to ref_det's ok falling (the counter's clock held)
 A run in which the chain did not divide correctly before the stop (fewer than two level
-changes of ref_tick, or ref periods that do not hold 32 input cycles), or which ended short of
-its length, prints no figure and exits non-zero.
+changes of ref_tick, or ref periods that do not hold 32 input cycles), whose ref_det's ok did
+not rise with the clock or fall after it stopped, or which ended short of its length, prints
+no figure and exits non-zero.
 
 Usage: python3 benches/ref_stop.py [--corner tt|slow|fast] [--stop 0|1|common|held] [--workdir DIR]
 (signoff gives the corner, SIGNOFF_STOP and the folder).

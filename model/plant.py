@@ -102,8 +102,8 @@ REF_CHAIN_FREE_HZ = 2 * 4.434e9   # Hz: the reference chain's count rate (input 
                            # after the incoming clock stops, cml_div2 free-running with no input
                            # at tt (docs/results/div.md, section The front end: schematic)
 REF_CHAIN_GATE_S = 2.0e-9  # s: from the stop until ref_det holds the TSPC counter's clock: the
-                           # refstop bench's gate_ns at tt, 1.49 ns stopped to the common mode
-                           # and 1.86 ns held (docs/results/ref_stop.md, schematic), rounded up
+                           # refstop bench's gate_ns at tt, 1.52 ns stopped to the common mode
+                           # and 1.89 ns held (docs/results/ref_stop.md, schematic), rounded up
 PFD_WINDOW_S = 0.225e-12   # s: the detector's resolution, the span between the smallest phase
                            # offsets that the bbpfd bench saw decided right on either side
                            # (benches/blocks/pfd_tb.py --part pfd, schematic, tt: -0.1165 and

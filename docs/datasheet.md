@@ -708,9 +708,9 @@ With cml2cmos's gated output stage (ref_det's enable in the reference chain, the
 oscillator chain; docs/results/div.md, section With the gated output stage, `--only
 chain,margin`, 2026-12-22): both chains count right at 7.0 GHz, at the margin points above and
 (the oscillator chain) at 6.0 GHz at every corner; cml2cmos's duty cycle into the first
-tspc_div2 0.500 / 0.499 / 0.497 (tt / slow / fast, the oscillator chain) against 0.501 / 0.502
-/ 0.497 before, its delay 2.4 to 2.9 ps longer in both chains, the chains' mismatch -0.72 /
--1.81 / -0.54 ps. The bisection above was not run again on it.
+tspc_div2 0.505 / 0.507 / 0.500 (tt / slow / fast, the oscillator chain) against 0.501 / 0.502
+/ 0.497 before, its delay 1.1 to 1.5 ps longer in both chains, the chains' mismatch -0.74 /
+-1.80 / -0.61 ps. The bisection above was not run again on it.
 
 ### Loss of reference on the chip (benches/ref_stop.py, benches/blocks/ref_det_tb.py; docs/results/ref_stop.md)
 
@@ -729,7 +729,7 @@ common mode or held at its last levels):
 |---|---|---|---|
 | ref_tick level changes after the stop, to the common mode / held (row ref_stop_ticks) | 0 / 0 | 0 / 0 | 0 / 0 |
 | the same on the chain before ref_det (commit 9307b6a) | 4 / 4 | 4 / 4 | 4 / 4 |
-| ref_det's ok falls after the stop, to the common mode / held | 1.485 / 1.858 ns | 1.431 / 1.798 ns | 1.371 / 1.686 ns |
+| ref_det's ok falls after the stop, to the common mode / held | 1.517 / 1.889 ns | 1.474 / 1.842 ns | 1.396 / 1.710 ns |
 | ok rises at a clock amplitude (V peak a side, of 0.25 V) | 0.101 | 0.125 (0.117 to 0.132 over 8 mismatch samples) | 0.087 |
 | ref_det's current at rest | 0.117 mA | 0.111 mA | 0.126 mA |
 | its input capacitance a side at 7 GHz | 12.6 fF | 12.5 fF | 13.0 fF |

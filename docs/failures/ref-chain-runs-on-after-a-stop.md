@@ -29,7 +29,7 @@ code once.
 **Fix (applied).** A presence detector of the incoming clock, ref_det (analog/ref_det.spice:
 a class-C rectifier on the pins, AC-coupled, against a replica of itself at rest, with a
 continuous-time comparator), enables cml2cmos's output stage, now a NAND2 (analog/cml2cmos.spice,
-port en). Once the clock is gone, ok falls within 1.37 to 1.86 ns and the TSPC counter's clock
+port en). Once the clock is gone, ok falls within 1.40 to 1.89 ns and the TSPC counter's clock
 is held at the rail, whatever the divider and the converter's first stages do behind it. The
 oscillator chain keeps the same output stage with its enable tied to the supply, so the two
 chains keep one delay. The refstop bench then gives 0 level changes at every corner, both

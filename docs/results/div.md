@@ -14,30 +14,30 @@ cml2cmos's output stage is a NAND2 with `en` (analog/cml2cmos.spice), driven by 
 in the reference chain and tied to the supply in the oscillator chain, so that a stopped
 incoming clock stops ref and ref_tick (docs/results/ref_stop.md). `python3
 benches/blocks/div_tb.py --corners CORNER --only chain,margin --workdir DIR`, a process a
-corner, on the working tree of the ref_det commit (schematic; the chain deck now includes
-ref_det, analog/ref_chain_top.spice); the chain part at slow also on commit 9307b6a, the
-chain before (`--only chain`), and at tt and fast the same:
+corner, on the working tree of the commit that sized the stage to the inverter's transfer
+curve (schematic; the chain deck now includes ref_det, analog/ref_chain_top.spice); the chain
+part also on commit 9307b6a, the chain before (`--only chain`, the inverter):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | fb / clk_ctl / ref / ref_tick (input cycles a period) at 7.0 GHz, chain_ok | 32 / 64 / 32 / 256, 1 | 32 / 64 / 32 / 256, 1 | 32 / 64 / 32 / 256, 1 |
-| cml2cmos duty cycle, osc / ref (9307b6a) | 0.500 / 0.502 (0.501 / 0.502) | 0.499 / 0.498 (0.502 / 0.503) | 0.497 / 0.499 (0.497 / 0.499) |
-| cml2cmos stage delay, osc (9307b6a) | 154.7 ps (151.8) | 207.4 ps (204.6) | 114.1 ps (111.7) |
-| input to fb / ref delay | 547.9 / 548.6 ps | 741.4 / 743.2 ps | 416.6 / 417.1 ps |
-| delay mismatch osc - ref (9307b6a) | -0.72 ps (-0.72) | -1.81 ps (-1.67) | -0.54 ps (-0.44) |
-| osc / ref chain current at 7.0 GHz (9307b6a) | 2.966 / 3.093 mA (2.942 / 2.919) | 2.485 / 2.595 mA (2.469 / 2.445) | 3.409 / 3.553 mA (3.381 / 3.357) |
+| cml2cmos duty cycle, osc / ref (9307b6a) | 0.505 / 0.507 (0.501 / 0.502) | 0.507 / 0.507 (0.502 / 0.503) | 0.500 / 0.502 (0.497 / 0.499) |
+| cml2cmos stage delay, osc (9307b6a) | 153.3 ps (151.8) | 205.7 ps (204.6) | 113.0 ps (111.7) |
+| input to fb / ref delay | 546.3 / 547.0 ps | 740.2 / 742.0 ps | 415.3 / 415.9 ps |
+| delay mismatch osc - ref (9307b6a) | -0.74 ps (-0.72) | -1.80 ps (-1.67) | -0.61 ps (-0.44) |
+| osc / ref chain current at 7.0 GHz (9307b6a) | 2.961 / 3.088 mA (2.942 / 2.919) | 2.482 / 2.592 mA (2.469 / 2.445) | 3.402 / 3.546 mA (3.381 / 3.357) |
 | both chains count right at the margin point (8.3 / 8.0 / 8.6 GHz) | yes | yes | yes |
 | oscillator chain counts right at 6.0 GHz | yes | yes | yes |
-| core-minutes (chain and margin) | 12.7 | 13.2 | 12.9 |
+| core-minutes (chain and margin) | 10.8 | 10.8 | 10.9 |
 
-Against 9307b6a the reference chain draws 0.17 / 0.15 / 0.20 mA more at tt / slow / fast
+Against 9307b6a the reference chain draws 0.17 / 0.15 / 0.19 mA more at tt / slow / fast
 (ref_det's 0.11 to 0.13 mA at rest, more with the clock there, whose rectifier's current then
-rises several times, and the gated stage) and the oscillator chain 0.024 / 0.016 / 0.028 mA
-more (the gated stage). The stage's sizes were set on these chain runs at slow against
-the inverter's duty cycle and delay (the cuts tried are in cml2cmos's header): the two chains
-keep one delay, and the duty cycle into the first tspc_div2 stays within 0.004 of the
-inverter's. The frequency margin by bisection (below) was not run again with the gated stage;
-both chains still count right at the margin points of section On the present design.
+rises several times, and the gated stage) and the oscillator chain 0.019 / 0.013 / 0.021 mA
+more (the gated stage). The stage's sizes were set on chain runs at slow against the
+inverter's duty cycle and delay and on the front end's DC point (the cuts tried are in
+cml2cmos's header; docs/failures/cml2cmos-gated-stage-moved-the-dc-state.md): the two chains
+keep one delay, and the duty cycle into the first tspc_div2 stays within 0.005 of the
+inverter's. The frequency margin by bisection (below) was not run again with the gated stage.
 
 ## Frequency margin by bisection (2026-12-21)
 

@@ -295,7 +295,7 @@ docs/failures/logic-bench-relock-case-at-the-bank-end.md).
 ref_tick (the incoming clock / 256: a level change every 4 comparison cycles, every 2 clk_ctl
 cycles) passes a two-flop synchroniser and a third flop that marks its level changes. On the
 chip ref_tick stops because ref_det holds the reference chain's TSPC counter once the incoming
-clock stops (docs/results/ref_stop.md); until it does, 1.37 to 1.86 ns after the stop, the
+clock stops (docs/results/ref_stop.md); until it does, 1.40 to 1.89 ns after the stop, the
 chain's free-running divider counts on, and the plant models that (model/plant.py:
 REF_CHAIN_FREE_HZ, 8.87 GHz of input cycles, for REF_CHAIN_GATE_S, 2.0 ns): a level change of
 ref_tick that those counts complete comes up to 2 ns after the stop. Armed

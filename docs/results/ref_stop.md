@@ -28,7 +28,7 @@ after the stop to the end, at most 0.
 | ref_tick level changes, 20 to 80 ns after the stop, with ref_det | 0 / 0 | 0 / 0 | 0 / 0 |
 | ref_tick level changes, 0 to 20 ns after the stop, with ref_det | 0 / 0 | 0 / 0 | 0 / 0 |
 | ref's rising edges 20 to 80 ns after the stop, with ref_det | 0 / 0 | 0 / 0 | 0 / 0 |
-| ref_det's ok falls after the stop (gate_ns), with ref_det | 1.485 / 1.858 ns | 1.431 / 1.798 ns | 1.371 / 1.686 ns |
+| ref_det's ok falls after the stop (gate_ns), with ref_det | 1.517 / 1.889 ns | 1.474 / 1.842 ns | 1.396 / 1.710 ns |
 | cml_div2's swing over the last 10 ns, with ref_det | 0.696 / 0.696 | 0.566 / 0.566 | 0.785 / 0.785 |
 
 "With ref_det": the same bench on the working tree that became the commit of ref_det (runs of
@@ -71,7 +71,7 @@ time (ok then may not fall, and the chain counts the clock as it comes).
 
 The model's plant (model/plant.py) now does what the chain does after a stop: it counts on at
 twice cml_div2's free-running frequency at tt (8.87 GHz of input cycles, REF_CHAIN_FREE_HZ)
-for 2.0 ns (REF_CHAIN_GATE_S, the tt runs' 1.49 and 1.86 ns rounded up), then holds. The case
+for 2.0 ns (REF_CHAIN_GATE_S, the tt runs' 1.52 and 1.89 ns rounded up), then holds. The case
 loss_of_reference stops the clock at a seeded cycle while locked and during band search, then,
 locked with the codes held, at 32 stops spread over one ref_tick period (an eighth of a
 clk_ctl period apart) and at two stops aimed at ref_tick's level changes (0.01 ns after one,
