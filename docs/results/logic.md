@@ -12,32 +12,39 @@ transistors (the lock bench, schematic with cap_bank extracted).
 
 ## Rows (iresclk specification, section Checks)
 
-Run: `python3 benches/logic/bench.py --workdir DIR` (bench `logic`), commits d430545 and
-2d66861 (the same figures; the second moved only the relock case's jump for the slow parameter
-file, section The cases on the slow and fast parameter files), 2026-12-20; model with the tt
-parameters, RTL in Icarus. The bench is deterministic (fixed seeds, no noise in the plant; the
-detector's resolution draws its decisions from the seed).
+Run: the bench `logic` in the CI run of c7a30d2 (2026-12-22, `.ci/run` in a fresh clone; model
+with the tt parameters, RTL in Icarus), 0.8 core-minutes (its cost line, 46.9 core-seconds).
+The bench is deterministic (fixed seeds, no noise in the plant; the detector's resolution
+draws its decisions from the seed).
 
 | row | figure | limit | status |
 |---|---|---|---|
-| logic_failures | 0 failed checks of 340, in 11 cases (5 listed misses: the start counts below) | 0 | met |
-| lor_flag | 12 comparison cycles | at most 16 | met |
-| lor_gate | 12 comparison cycles | at most 16 | met |
-| lor_codes_held | 0 code changes, from two seeded stops (one while locked, one during band search) | 0 | met |
+| logic_failures | 0 failed checks of 586, in 11 cases (5 listed misses: the start counts below) | 0 | met |
+| lor_flag | 14.163 comparison cycles, the worst of 36 stops (section Loss of reference) | at most 16 | met |
+| lor_gate | 14.163 comparison cycles, the same stop | at most 16 | met |
+| lor_codes_held | 0 code changes, over the 36 stops (the codes held through the register block in 34 of them) | 0 | met |
 | band_search_failure | 1 (6.3488, 6.5217, 7.4481 and 7.6369 GHz all flagged) | at least 1 | met |
 | reset_unknowns | 0 output bits, on any cycle of 4 in reset and 200 after it | 0 | met |
 
-lor_gate is 12 cycles against 10 at the earlier commit of this page: the seeded stop while
-locked is counted from the flag, which comes a sample later, so it falls at another phase of
-ref_tick's level changes; the worst of lor_flag is unchanged. lor_codes_held rests on where its
-two seeded stops fall (section Loss of reference).
+The figures of lor_flag and lor_gate are counted from the stop itself, fractional where it fell
+inside a clk_ctl period. The case's stops: a seeded one while locked (12 cycles) and one during
+band search (12), both at the start of a period; 32 while locked, spread over one ref_tick
+period an eighth of a period apart (10.25 to 14 cycles); 0.01 ns after a level change of
+ref_tick (13.609) and 2.52 ns ahead of one (14.163), where the plant's reference chain, counting
+on for 2.0 ns after the stop as the transistors do (docs/results/ref_stop.md), completes that
+level change at the end of its count, the latest a change can come. Before the plant counted
+on after a stop and before these stops, the case's one stop phase while locked gave 12 cycles
+(commits d430545 and 2d66861 of the earlier version of this page). lor_codes_held rests on
+where its stops fall (section Loss of reference).
 
 The planted fault `logic_lor_count_doubled` (tests/faults/logic_lor_count_doubled.patch,
 lor_det's count 8 for 4; refreshed to the new parameter list of iresclk_ctrl, `git apply
 --check` clean) applies and is caught: the bench run by hand on a patched copy of commit
 6ac51b3 (the RTL of d430545 but for the lock detector's header) gave failures = 3 (the three
 loss-of-reference checks of 16 cycles), lor_cycles = 20 (row lor_flag fails) and
-lor_gate_cycles = 20, in 114.2 core-seconds; signoff's own fault run was not made here.
+lor_gate_cycles = 20, in 114.2 core-seconds; signoff's own fault run was not made here. In
+the CI run of c7a30d2 signoff's fault run caught it on the 36 stops: lor_flag 22.163 cycles
+against at most 16.
 
 Cost: the bench, 131.6 and 120.1 core-seconds at the two commits (its own cost line, 2.2 and
 2.0 core-minutes, on the machine shared with other simulations, load average 6.4; 109.5

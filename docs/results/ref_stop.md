@@ -31,8 +31,9 @@ after the stop to the end, at most 0.
 | ref_det's ok falls after the stop (gate_ns), with ref_det | 1.517 / 1.889 ns | 1.474 / 1.842 ns | 1.396 / 1.710 ns |
 | cml_div2's swing over the last 10 ns, with ref_det | 0.696 / 0.696 | 0.566 / 0.566 | 0.785 / 0.785 |
 
-"With ref_det": the same bench on the working tree that became the commit of ref_det (runs of
-2026-12-22). At 9307b6a the chain ran on after the stop at cml_div2's free-running rate
+"With ref_det": the bench refstop in the CI run of c7a30d2 (2026-12-22, `.ci/run` in a fresh
+clone; the row ref_stop_ticks met at every corner, both ways; every other figure from the
+same runs' logs). At 9307b6a the chain ran on after the stop at cml_div2's free-running rate
 (4.06 to 4.75 GHz with no input, docs/results/div.md): ref at 233 to 267 MHz, the same limit
 cycle whichever way the clock stopped. With ref_det the divider still runs free behind the
 closed gate (its swing is unchanged), but the TSPC counter's clock is held at the rail from
@@ -42,14 +43,15 @@ ideal bias, 2026-12-22); a level change of ref_tick that they complete comes wit
 to 1.9 ns, which the logic bench's plant models (section Loss of
 reference on the logic).
 
-Each run cost 303 to 363 core-seconds in these runs (5.1 to 6.1 core-minutes, its `# cost`
-line, on a machine shared with other runs), some 31 to 36 core-minutes for the row's six runs;
-the CI run's own figures are in docs/results/ci-cost.md.
+In the CI run of c7a30d2 the six runs cost 24.9 core-minutes, up to 4.2 a run (its `# cost`
+lines; docs/results/ci-cost.md); the `signoff sim` runs beside other simulations took 5.1 to
+6.1 a run.
 
 ## ref_det alone (benches/blocks/ref_det_tb.py)
 
 `python3 benches/blocks/ref_det_tb.py --samples 8 --corners slow` and `--corners tt,fast`
-(2026-12-22, the working tree of the ref_det commit; schematic; ibias from a diode-connected
+(2026-12-22, on the working tree that became commit 666346f, whose ref_det is unchanged since;
+schematic; ibias from a diode-connected
 unit fed 50 uA; ok loaded by 15 fF). The threshold: the specification's trapezoid from 50 ohm
 with its amplitude ramped from 0 to 0.3 V peak a side over 30 ns, the amplitude at which ok
 rises.
