@@ -35,6 +35,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from ref_stop import pwl  # noqa: E402
 
 RUN = Path("/tmp/work/ref_det")
 F_IN = 7.0e9
@@ -117,10 +118,9 @@ def run_ramp(c: dict, work: Path, tag: str, mismatch: bool = False, seed: int | 
     """The ramp deck at corner c (with the kit's mismatch sections and seed, when asked): ok's
     threshold amplitude."""
     p = ramp_points()
-    fmt = lambda pts: " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)  # noqa: E731
     step = 1.0 / F_IN / 50
     deck = head(c, mismatch) + "\n".join([
-        f"Vsp sp 0 pwl({fmt(p)})", f"Vsn sn 0 pwl({fmt([(t, 2 * VCM - v) for t, v in p])})",
+        f"Vsp sp 0 pwl({pwl(p)})", f"Vsn sn 0 pwl({pwl([(t, 2 * VCM - v) for t, v in p])})",
         "Rsp sp in_p 50", "Rsn sn in_n 50",
         *spice.tran_control(step, T_RAMP, ["v(ok)", "v(xdet.vs)"], f"{tag}.txt"),
     ])
