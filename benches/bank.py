@@ -34,7 +34,7 @@ KEEP_CHAIN.
        is held low by a kit tie cell: the comparator stays in precharge, its input pair a
        gate load on pk. The amplitude decision is read from the free hold node pk against
        bias_cgm's vref_pk, the comparator's two inputs (item 1 below); no source touches pk.
-  Codes: bias_en, inj_code (32, the reset value and the code in use), qmon_code, qmon_swap,
+  Codes: bias_en, inj_code (48, the reset value and the code in use), qmon_code, qmon_swap,
        the monitor's enable qmon_en and clk_ctl are held by kit tie cells; the bank code, the amplitude code and
        inj_en are driven through kit inverters (sg13g2_inv_1, as the logic's output cells
        drive them) from DC levels that the bench alters between runs.
@@ -75,7 +75,7 @@ What it measures (functions below, each with tests in tests/test_bank_measure.py
      longer runs (`check long`) are recorded in docs/results/bank.md.
   3. The codes below and above the band (`spare_counts`) and the largest sorted in-band gap
      (`inband_gap`).
-  4. Half the injection lock range at inj_code 32 at the lowest, middle and highest in-band
+  4. Half the injection lock range at inj_code 48 at the lowest, middle and highest in-band
      codes (`inband_codes`): two locked runs at the code's free-running frequency -+
      DELTA_LOCK; the I tank's phase against the clock relaxes to its locked value, fitted
      from t_lock_from (`fit_relaxation`, accepted by `relaxation_locked`), and Adler's
@@ -111,7 +111,7 @@ BAND_LO = 6.85e9
 BAND_HI = 7.15e9
 RESET_BANK = 16          # rtl reset value of bank_code: the amplitude loop runs at it
 RESET_AMP = amp_loop.RESET_CODE   # rtl reset value of amp_code (dlf_amp RESET_CODE)
-RESET_INJ = 32           # rtl reset value of inj_code: the injection code in use
+RESET_INJ = spice.INJ_CODE   # rtl reset value of inj_code: the injection code in use
 # the start: a charge kick into each tank (each run sets both: fC into I at time 0, fC into Q
 # a quarter period of 7.0 GHz later, as Q lags I in the oscillator's mode)
 KICK = "ikick i_n i_p pulse(0 2m 0 10p 10p 10p 1)"
@@ -1212,7 +1212,7 @@ def plot_tuning(summary_path: Path, out_dir: Path) -> Path:
     ax.plot(range(32), f, "o-", ms=3, lw=0.8, label=f"free-running (amplitude code {s['amp_code']})")
     for k, (c, h) in enumerate(s["lock"]):
         ax.errorbar([c], [f[c]], yerr=[[h / 1e3], [h / 1e3]], fmt="none", ecolor="C3", capsize=4,
-                    label="lock range at inj_code 32" if k == 0 else None)
+                    label=f"lock range at inj_code {RESET_INJ}" if k == 0 else None)
     ax.set_xlabel("bank code")
     ax.set_ylabel("frequency (GHz)")
     ax.set_xlim(-1, 32)
@@ -1282,11 +1282,12 @@ def main(argv=None) -> int:
         m = preset_margin.preset_margin([1e9 * float(r["frequency_ghz"]) for r in s["codes"]],
                                         1e6 * float(s["half_lock_mhz"]))
         print(f"# preset_margin: band search can end on codes {m['ends']} (votes within "
-              f"{preset_margin.VOTE_HZ / 1e6:.0f} MHz either way); the worst preset detuning over "
+              f"{preset_margin.VOTE_HZ / 1e6:.0f} MHz either way, the nearer code of the pair "
+              f"within {preset_margin.NEAR_HZ / 1e6:.0f} MHz); the worst preset detuning over "
               f"half the lock range {s['half_lock_mhz']:.2f} MHz: {m['at_clock_ratio']:.3f} at the "
               f"clock ({m['at_clock_hz'] / 1e6:.2f} MHz, code {m['at_clock_code']} preset "
               f"{m['at_clock_preset']:+d}), {m['anywhere_ratio']:.3f} with the clock anywhere in "
-              f"the search's window ({m['anywhere_hz'] / 1e6:.2f} MHz); the design aims at most "
+              f"the band ({m['anywhere_hz'] / 1e6:.2f} MHz); the design aims at most "
               f"{preset_margin.LIMIT}")
     except preset_margin.MarginError as exc:
         print(f"# preset_margin: not computed: {exc}")

@@ -41,8 +41,8 @@ most MAX_RUNS ngspice processes at once, one thread each):
      benches/model_decks.py (benches/model_bench.py, model_codes then model_lock; no ISF and no
      noise, which the steps do not need): the amplitude code in use (the code the amplitude
      loop settles to, on the lean deck of benches/bank.py, as the lock bench finds it), the
-     bank law and the step between the code that band search picks (c, the highest code
-     still above 7.0 GHz) and c + 1 (free-running, injection gated, the clock running); then
+     bank law and the step between the codes of band search's bracket (c, the highest code
+     still above 7.0 GHz, and c + 1; the search ends on the nearer) (free-running, injection gated, the clock running); then
      at the judged code (the nearer of the two to the clock) the frequency with injection on,
      and the model fitted to the block deck's own frequency step there;
   2. the whole deck of benches/loop.py (every analog block as transistors) at that amplitude

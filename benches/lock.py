@@ -34,9 +34,11 @@ by N_BOUND cycles; the flag not risen, or not held 8 cycles, by then; a run stop
 no longer meet the lock rows (past_limit: the flag still low LIMIT = 30 cycles after enable, or
 the phase not settled by cycle 30 once 50 cycles have run); or a false lock, a flag
 that rises before the phase has settled (before cycles_to_lock) or falls again after rising,
-in any closed-loop run the bench made (a first run made again for its starting error too).
+in any closed-loop run the bench made (a first run made again for its starting error too). A
+cycle that slips after the flag is a false lock too: the phase counts as settled only from
+after its last slip, so the flag came before it.
 Diagnostics printed as comment lines: the gated pull (`# gated_pull code N`) at the
-band-search code, the next one (the two decisions that end band search) and the preset code.
+bracket's two codes (the two decisions that end band search's votes) and the preset code.
 
 What it does, at the corner of $SIGNOFF_HEADER (or $IRESCLK_CORNER outside signoff). The lean
 deck's frequencies take LEAN_STEPS_PER_PERIOD (50) time steps a clock period (trap), the
@@ -53,9 +55,10 @@ aims the closed loop's start:
      comparator's offset spread is taken either way, and the code the loop holds with the
      other decision must lock at the preset code too); then the free-running frequency of
      the codes the search visits, injection gated; the code that band search picks by
-     rtl/dlf_bank.sv's rule, the highest code whose oscillator is still fast ("early":
-     f(code) > 7.0 GHz; a tie votes "late"), not the nearest code; the gated pull at the
-     band-search code, the next one and the preset code (gated_pull: the frequency with the
+     rtl/dlf_bank.sv's rule: of the bracket c, c + 1 (c the highest code whose oscillator is
+     still fast, "early": f(c) > 7.0 GHz >= f(c + 1); a tie votes "late"), the code whose
+     frequency lies nearer the clock (a tie keeps c); the gated pull at the bracket's two
+     codes and the preset code (gated_pull: the frequency with the
      clock at three phases against that with the clock held at its common mode); and the I
      tank's locked phase against the clock at the preset code (bank.locked_phase), which aims
      the starting error.
@@ -97,8 +100,9 @@ aims the closed loop's start:
      run's miss (retarget: the locked phase corrected by it). Still under 90 is an error. The
      first run's verdict stands: a false lock in it fails the bench.
 A flag already high at injection enable is an error. Exits non-zero when a simulation fails
-or a figure can't be measured. --steps-per-period sets the step rule of both decks (a
-convergence run: 80).
+or a figure can't be measured. --steps-per-period (else $SIGNOFF_STEPS, else 40) sets the
+closed loop's step and the lean deck's, which takes the finer of it and 50 (a convergence run:
+80; the rows lock_time_slow_step50 and lock_flag_time_slow_step50: 50).
 """
 from __future__ import annotations
 
@@ -124,7 +128,7 @@ F_REF = loop.F_REF
 T_CMP = loop.T_CMP
 F_CMP = 1.0 / T_CMP                # 218.75 MHz
 RESET_BANK = 16                    # dlf_bank RESET_CODE: the amplitude loop runs at it
-RESET_INJ = 32                     # inj_code reset value: the injection code in use
+RESET_INJ = spice.INJ_CODE         # inj_code reset value: the injection code in use
 INJ_WAIT = 1                       # clk_ctl edges from the reset's release to injection enable
 N_BOUND = 60                       # comparison cycles after enable at most
 LIMIT = 30                         # the lock rows' bound (section Checks: lock and flag within
@@ -210,8 +214,11 @@ def code_bits(code: int, width: int, prefix: str) -> dict:
 # step 1: the lean deck
 
 def band_search_code(freq_of) -> tuple[int, dict]:
-    """The code that band search (rtl/dlf_bank.sv) ends at: the highest code whose free-running
-    frequency is above F_REF ("early"; a tie votes "late"), with the next code not above it.
+    """The code that band search (rtl/dlf_bank.sv) ends at, and its bracket: c, the highest
+    code whose free-running frequency is above F_REF ("early"; a tie votes "late"), with the
+    next code not above it; the search ends on the one of c and c + 1 whose frequency lies
+    nearer F_REF (dlf_bank's travel of the phase sampler's code at each; a tie keeps c).
+    Returns (end code, bracket c, frequencies measured).
 
     freq_of(code) -> Hz. 1/f^2 rises about linearly with the code: codes 8 and 24 give a line
     whose crossing of F_REF gives the first bracket to try; the search then walks one code at
@@ -245,7 +252,8 @@ def band_search_code(freq_of) -> tuple[int, dict]:
                                  "search fails at code 31")
             c += 1
         else:
-            return c, f
+            end = c + 1 if F_REF - f[c + 1] < f[c] - F_REF else c
+            return end, c, f
     raise BenchError("band search walked without ending (frequencies not monotonic)")
 
 
@@ -296,7 +304,7 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
                  amp: int | None = None, t_step: float | None = None,
                  loop_step: float | None = None) -> dict:
     """Step 1 on the lean deck: amplitude code, band-search code (the clock running), the
-    gated pull at the band-search code, the next one and the preset code, at the lean deck's
+    gated pull at the bracket's two codes and the preset code, at the lean deck's
     step t_step; then at the closed loop's step loop_step (t_step when None) the preset
     code's free-running frequency (its difference from the same code at t_step is the
     step_offset that the preset check adds) and the locked phase at the preset."""
@@ -314,18 +322,19 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
         log(f"lock: amplitude code {amp} (the amplitude loop's, at bank code {RESET_BANK})")
         freqs = {}
         if code is None:
-            code, freqs = band_search_code(lambda c: free_frequency(runs, c, amp))
+            code, bracket, freqs = band_search_code(lambda c: free_frequency(runs, c, amp))
         else:
-            freqs = {c: free_frequency(runs, c, amp) for c in (code, code + 1) if c <= 31}
+            bracket = code if code < 31 else code - 1      # the code given, and the next
+            freqs = {c: free_frequency(runs, c, amp) for c in (bracket, bracket + 1)}
         preset_code = code + preset
         if not 0 <= preset_code <= 31:
             raise BenchError(f"band-search code {code} plus preset {preset} leaves the bank")
         if preset_code not in freqs:
             freqs[preset_code] = free_frequency(runs, preset_code, amp)
         pull = {}
-        # the band-search code and the next (the two decisions that end the search) and the
+        # the bracket's two codes (the two decisions that end the search's votes) and the
         # preset code
-        for c in sorted({code, code + 1, preset_code} & set(range(32))):
+        for c in sorted({bracket, bracket + 1, preset_code}):
             pull[str(c)] = gated_pull(free_frequency(runs, c, amp, clock_scale=0.0), freqs[c],
                                       free_frequency(runs, c, amp, clock_phase=90.0),
                                       free_frequency(runs, c, amp, clock_phase=180.0))
@@ -353,7 +362,7 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
     finally:
         runs.close()
     return dict(amp_code=int(amp), amp_walk=walk, amp_other=other, code=int(code),
-                preset_code=int(preset_code),
+                bracket=int(bracket), preset_code=int(preset_code),
                 free_running_hz={int(k): float(v) for k, v in freqs.items()},
                 free_running_ghz={str(k): v / 1e9 for k, v in sorted(freqs.items())},
                 gated_pull=pull,
@@ -363,24 +372,26 @@ def lean_measure(workdir: Path, vdd: float, preset: int, code: int | None = None
 
 
 def check_preset(f_free: float, preset: int, code: int, freqs: dict,
-                 step_offset: float = 0.0) -> dict:
+                 step_offset: float = 0.0, bracket: int | None = None) -> dict:
     """The preset code's free-running frequency in the closed loop's own deck (before the clock
     starts) against the lean deck's codes: it must lie one bank step from the band-search
     code's frequency, on the side the preset names (-1: the next faster code, +1: the next
     slower one), within half a step of f(code) - preset * step + step_offset, where step =
-    f(code) - f(code + 1) and step_offset the lean deck's own difference at the preset code
-    between the closed loop's step and its own (lean_measure); and on that side of the clock
-    (-1 above it, +1 below), judged on the lean deck's frequency at its own step, f_free -
-    step_offset. freqs: code -> Hz from the lean deck, holding the band-search code and the
-    next. Raises BenchError otherwise."""
+    f(c) - f(c + 1) of the search's bracket c (bracket; code itself when None) and
+    step_offset the lean deck's own difference at the preset code between the closed loop's
+    step and its own (lean_measure); and on that side of the clock (-1 above it, +1 below),
+    judged on the lean deck's frequency at its own step, f_free - step_offset. freqs: code ->
+    Hz from the lean deck, holding the band-search code and the bracket's two codes. Raises
+    BenchError otherwise."""
+    b = code if bracket is None else bracket
     if preset not in (-1, 1):
         raise BenchError(f"preset {preset}: the check knows one step either side only")
-    if code not in freqs or code + 1 not in freqs:
-        raise BenchError(f"the lean deck did not measure codes {code} and {code + 1}: the preset "
-                         "can't be checked")
-    step = freqs[code] - freqs[code + 1]
+    if code not in freqs or b not in freqs or b + 1 not in freqs:
+        raise BenchError(f"the lean deck did not measure codes {sorted({code, b, b + 1})}: the "
+                         "preset can't be checked")
+    step = freqs[b] - freqs[b + 1]
     if not step > 0:
-        raise BenchError(f"codes {code} and {code + 1} give a step of {step / 1e6:.1f} MHz")
+        raise BenchError(f"codes {b} and {b + 1} give a step of {step / 1e6:.1f} MHz")
     if not math.isfinite(step_offset) or abs(step_offset) > 0.5 * step:
         raise BenchError(f"a step offset of {step_offset / 1e6:+.2f} MHz between the two decks' "
                          f"steps is not under half a bank step ({step / 2e6:.1f} MHz)")
@@ -982,9 +993,12 @@ def verdict(a: dict) -> str | None:
         return (f"false lock: the lock flag rose in cycle {fl['cycles_to_flag']}, before the "
                 f"phase had settled (cycle {a['settle_cycle']})")
     if not a["settled_ok"]:
+        fl = a["flag"]
+        up = (f"; the lock flag rose in cycle {fl['cycles_to_flag']} on a phase that had not "
+              "settled" if fl["up"] else "")
         return (f"the phase did not settle with {HOLD} cycles to spare in {a['cycles']} cycles "
                 f"(stopped past the rows' bound of {LIMIT}, or at N_BOUND {N_BOUND}; cycles not "
-                f"locked ones: {a['incoherent_cycles']})")
+                f"locked ones: {a['incoherent_cycles']}){up}")
     fl = a["flag"]
     if not fl["up"]:
         return (f"the lock flag did not rise in {a['cycles']} cycles (stopped past the rows' "
@@ -1125,12 +1139,22 @@ def main(argv=None) -> int:
                     help="no simulation: plot the last closed-loop run of this run folder (--plot)")
     ap.add_argument("--run-name", default=None,
                     help="the run named in the plot's title (e.g. \"sign-off run of 2eda9bd\")")
-    ap.add_argument("--steps-per-period", type=int, default=STEPS_PER_PERIOD,
-                    help=f"time steps a clock period in the closed loop (default "
-                         f"{STEPS_PER_PERIOD}; a convergence run takes twice that) and in the "
-                         f"lean deck's closed-loop-step runs; the lean deck's frequencies take "
-                         f"the larger of it and {LEAN_STEPS_PER_PERIOD}")
+    ap.add_argument("--steps-per-period", type=int, default=None,
+                    help=f"time steps a clock period in the closed loop (default $SIGNOFF_STEPS, "
+                         f"else {STEPS_PER_PERIOD}; a convergence run takes twice that) and in "
+                         f"the lean deck's closed-loop-step runs; the lean deck's frequencies "
+                         f"take the larger of it and {LEAN_STEPS_PER_PERIOD}")
     args = ap.parse_args(argv)
+    if args.steps_per_period is None:
+        text = os.environ.get("SIGNOFF_STEPS", "").strip()
+        try:
+            args.steps_per_period = int(float(text)) if text else STEPS_PER_PERIOD
+        except ValueError:
+            log(f"lock: SIGNOFF_STEPS = {text!r} is not a number of steps")
+            return 2
+        if text and float(text) != args.steps_per_period:
+            log(f"lock: SIGNOFF_STEPS = {text!r} is not a whole number of steps")
+            return 2
     if args.replot is not None:
         return replot(Path(args.replot), args.plot, args.run_name)
     try:
@@ -1174,7 +1198,7 @@ def main(argv=None) -> int:
 
         def preset_ok(f_free: float) -> dict:
             return check_preset(f_free, preset, lean["code"], lean["free_running_hz"],
-                                lean["step_offset_hz"])
+                                lean["step_offset_hz"], lean["bracket"])
 
         made = []
 
@@ -1218,7 +1242,8 @@ def main(argv=None) -> int:
     summary = dict(corner=c["name"], preset=preset, steps_per_period=args.steps_per_period,
                    gated_pull=lean["gated_pull"], amp_other=lean["amp_other"],
                    false_locks=false,
-                   band_search_code=lean["code"], preset_code=lean["preset_code"],
+                   band_search_code=lean["code"], bracket_code=lean["bracket"],
+                   preset_code=lean["preset_code"],
                    amp_code=lean["amp_code"], amp_walk=lean["amp_walk"],
                    free_running_ghz=lean["free_running_ghz"],
                    preset_check=runs[-1].get("preset_check"),

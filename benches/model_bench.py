@@ -18,8 +18,9 @@ tanks with every block that acts on them, as transistors):
      harmonic, as the bank bench's free-running runs feed it), from a 400 fC kick, the peak
      detectors' hold nodes started near their settled level (pk_start): bank codes 8 and 24
      for T_FREE_FAR (12 ns; 24 then steps its amplitude code by AMP_STEP codes for 10 ns), then
-     the code that band search picks by their law (the highest code still above 7.0 GHz,
-     rtl/dlf_bank.sv) and the next, 4.5 ns each. The frequency (window_frequency) is read
+     the upper code of band search's bracket by their law (the highest code still above 7.0
+     GHz, rtl/dlf_bank.sv, which ends on the nearer of it and the next) and the next, 4.5 ns
+     each. The frequency (window_frequency) is read
      over whole periods of the beat between the oscillator and the clock's feed-through
      across the gated pair (codes 8 and 24 lie 100 to 400 MHz from the clock: the crossings
      move within each beat period), else, for a beat too slow to fit, over the last 2 ns; a
@@ -63,8 +64,8 @@ tanks with every block that acts on them, as transistors):
   5. the model: phase noise by source (model/phasenoise.py, P1), the tail DAC's and the
      bias's devices with their I and Q parts summed with their signs (P1c: both tanks' tails
      hang on the DAC's node icore, so the two ports' parts are one source's), locked (P2) at
-     the largest residual detuning that band search leaves (one bank step: dlf_bank keeps the
-     highest code still early): the oscillator's own devices through |s G(s)|^2 of the
+     a residual detuning of one bank step (the lock rows' presets; twice the largest that band
+     search leaves, which ends on the nearer code of its bracket): the oscillator's own devices through |s G(s)|^2 of the
      two-state model linearised there (model/adler.py, A7; osc_transfer), the model whose
      nonlinear answer the compare bench judges on two phase steps of the whole deck, plus the
      injection DAC's noise through the lock range (P4: a detuning, low-passed through the
@@ -136,7 +137,7 @@ def limited_run(*args, **kwargs):
 
 
 AMP_STEP = 6            # the amplitude step's size in codes (up, or down from the code's top)
-INJ_CODE = 32
+INJ_CODE = spice.INJ_CODE   # the injection code in use (inj_code's reset value)
 # 400 fC into the I tank at 0 (about 0.35 V across it): the oscillator starts near its
 # amplitude (with 40 fC the slow corner's code 24 grew for 3 ns)
 START_KICK = "ikick0 i_n i_p pulse(0 20m 0 10p 10p 10p 1)"
@@ -880,7 +881,8 @@ def model_codes(workdir: Path, amp_step: bool) -> dict:
     free = {r["code"]: r for r in runs}
     law = bank.fit([8, 24], [free[8]["f"], free[24]["f"]])
     f_law = lambda k: float(bank.frequency(k, *law))  # noqa: E731
-    # the code band search picks: the highest code still above 7.0 GHz (rtl/dlf_bank.sv)
+    # band search's bracket: c, the highest code still above 7.0 GHz, and c + 1 (rtl/dlf_bank.sv
+    # ends on the nearer of the two)
     code = max([k for k in range(31) if f_law(k) > 7.0e9] or [0])
     # the amplitude at a code, on a line through codes 8 and 24: the hold nodes' start
     amp_at = lambda k: float(np.interp(k, [8, 24], [free[8]["amp"], free[24]["amp"]]))  # noqa: E731
@@ -1339,8 +1341,8 @@ def main(argv=None) -> int:
 
 
 def locked_dynamics(lk: dict, detune_hz: float) -> dict:
-    """The locked dynamics at a residual detuning of detune_hz (one bank step, the largest that
-    band search leaves: dlf_bank keeps the highest code still early): the two-state model
+    """The locked dynamics at a residual detuning of detune_hz (one bank step: the lock rows'
+    presets, twice the largest that band search leaves): the two-state model
     (A6) with the fitted lock range w_L, instantaneous lock range w_i and lag tau_s,
     linearised there (A7): its static and instantaneous stiffnesses q and k, its poles (Hz),
     its locking corner (where |s G|^2 reaches a half), and Adler's own f_p = q / (2 pi).

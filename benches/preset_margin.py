@@ -1,19 +1,21 @@
 """The lock bench's preset margin from a bank bench run: the worst detuning of the presets +-1
 from the code that band search ends on, as a share of the half injection lock range.
 
-Band search (rtl/dlf_bank.sv; benches/lock.py band_search_code) ends on the highest code c
-whose free-running frequency is still above the clock ("early"), the next code not above it:
-f(c) > F >= f(c + 1).  A vote within about VOTE_HZ of the clock can go either way, so it can
-end on any code c with f(c) > F - VOTE_HZ and f(c + 1) < F + VOTE_HZ.  The lock bench then
-presets the bank to c - 1 or c + 1; the detuning is f(c +- 1) - F.
+Band search (rtl/dlf_bank.sv; benches/lock.py band_search_code) votes on the bang-bang
+detector for its bracket c, c + 1 (f(c) > F >= f(c + 1)), then ends on the one of the two
+whose frequency lies nearer the clock, by the phase sampler's travel at each.  A vote within
+about VOTE_HZ of the clock can go either way, so the bracket it measures can be one code off:
+(c + 1, c + 2) when f(c + 1) lies within VOTE_HZ below the clock, (c - 1, c) when f(c) lies
+within VOTE_HZ above it.  Of the pair it measures it ends on the nearer, and on either of them
+when their distances differ by NEAR_HZ or less (the travel's resolution: 1.17 states a MHz over
+its 64 samples, a state of quantisation in each count).  The lock bench then presets the bank
+to the end code -1 or +1; the detuning is f(end +- 1) - F.
 
-Two figures, each the worst over presets -1 and +1 and over the codes band search can end on
-at the clock F (F_REF):
-  at_clock  the clock at F itself: |f(c +- 1) - F|;
-  anywhere  the clock anywhere in the window that lets band search end on c,
-            [f(c + 1) - VOTE_HZ, f(c) + VOTE_HZ]: preset -1 f(c - 1) - f(c + 1) + VOTE_HZ, preset +1
-            f(c) - f(c + 1) + VOTE_HZ (a clock moved along the bank, as another die or
-            temperature within the corner puts it).
+Two figures, each the worst over presets -1 and +1 and over the codes band search can end on:
+  at_clock  the clock at F (F_REF);
+  anywhere  the clock anywhere in the band that the bank must cover (BAND, 6.85 to 7.15 GHz;
+            iresclk specification, Binding rows), swept in steps of SWEEP_HZ (a clock moved
+            along the bank, as another die or temperature within the corner puts it).
 The design wants each at most LIMIT (0.8) of the half lock range.
 
 Usage: python3 benches/preset_margin.py RUN_FOLDER_OR_SUMMARY...  (bank_summary.json of the bank
@@ -30,6 +32,9 @@ sys.path.insert(0, str(HERE))
 
 F_REF = 7.0e9
 VOTE_HZ = 14e6
+NEAR_HZ = 2e6
+BAND = (6.85e9, 7.15e9)
+SWEEP_HZ = 0.25e6
 LIMIT = 0.8
 
 
@@ -46,34 +51,55 @@ def _freqs(f_hz) -> list[float]:
     return f
 
 
-def band_search_ends(f_hz, f_ref: float = F_REF, vote_hz: float = VOTE_HZ) -> list[int]:
-    """The codes band search can end on for the clock f_ref (votes within vote_hz either way)."""
+def band_search_ends(f_hz, f_ref: float = F_REF, vote_hz: float = VOTE_HZ,
+                     near_hz: float = NEAR_HZ) -> list[int]:
+    """The codes band search can end on for the clock f_ref (votes within vote_hz either way,
+    the nearer of the measured pair within near_hz either way)."""
     f = _freqs(f_hz)
-    ends = [c for c in range(31) if f[c] > f_ref - vote_hz and f[c + 1] < f_ref + vote_hz]
-    if not ends:
+    if not f[31] < f_ref < f[0]:
         raise MarginError(f"the clock {f_ref / 1e9:.4f} GHz lies outside the bank")
-    return ends
+    c = max(k for k in range(31) if f[k] > f_ref)
+    pairs = [(c, c + 1)]
+    if c + 2 <= 31 and f_ref - vote_hz < f[c + 1]:
+        pairs.append((c + 1, c + 2))
+    if c >= 1 and f[c] < f_ref + vote_hz:
+        pairs.append((c - 1, c))
+    ends = set()
+    for a, b in pairs:
+        da, db = abs(f[a] - f_ref), abs(f[b] - f_ref)
+        if abs(da - db) <= near_hz:
+            ends |= {a, b}
+        else:
+            ends.add(a if da < db else b)
+    return sorted(ends)
 
 
-def preset_margin(f_hz, half_hz: float, f_ref: float = F_REF, vote_hz: float = VOTE_HZ) -> dict:
+def _worst(f: list[float], f_ref: float, vote_hz: float, near_hz: float) -> tuple:
+    """(detuning, end code, preset) of the worst preset for the clock f_ref."""
+    w = []
+    for e in band_search_ends(f, f_ref, vote_hz, near_hz):
+        for p in (-1, 1):
+            if not 0 <= e + p <= 31:
+                raise MarginError(f"preset {p:+d} from code {e} is off the bank")
+            w.append((abs(f[e + p] - f_ref), e, p))
+    return max(w)
+
+
+def preset_margin(f_hz, half_hz: float, f_ref: float = F_REF, vote_hz: float = VOTE_HZ,
+                  near_hz: float = NEAR_HZ, band: tuple = BAND) -> dict:
     """Worst preset detuning (Hz) and its share of the half lock range half_hz, at the clock
-    and with the clock anywhere in band search's window (see the module text)."""
+    and with the clock anywhere in the band (see the module text)."""
     if not (math.isfinite(half_hz) and half_hz > 0):
         raise MarginError(f"half lock range {half_hz!r} is not a positive number")
     f = _freqs(f_hz)
-    ends = band_search_ends(f, f_ref, vote_hz)
-    at, anyw = [], []
-    for c in ends:
-        for p in (-1, 1):
-            if not 0 <= c + p <= 31:
-                raise MarginError(f"preset {p:+d} from code {c} is off the bank")
-            at.append((abs(f[c + p] - f_ref), c, p))
-        anyw.append((f[c - 1] - f[c + 1] + vote_hz, c, -1))
-        anyw.append((f[c] - f[c + 1] + vote_hz, c, 1))
-    wa, wy = max(at), max(anyw)
+    ends = band_search_ends(f, f_ref, vote_hz, near_hz)
+    wa = _worst(f, f_ref, vote_hz, near_hz)
+    n = int(round((band[1] - band[0]) / SWEEP_HZ))
+    wy = max(_worst(f, band[0] + k * SWEEP_HZ, vote_hz, near_hz) + (band[0] + k * SWEEP_HZ,)
+             for k in range(n + 1))
     return dict(ends=ends, at_clock_hz=wa[0], at_clock_code=wa[1], at_clock_preset=wa[2],
                 at_clock_ratio=wa[0] / half_hz, anywhere_hz=wy[0], anywhere_code=wy[1],
-                anywhere_preset=wy[2], anywhere_ratio=wy[0] / half_hz)
+                anywhere_preset=wy[2], anywhere_clock_hz=wy[3], anywhere_ratio=wy[0] / half_hz)
 
 
 def main(argv=None) -> int:
@@ -90,13 +116,15 @@ def main(argv=None) -> int:
             m = preset_margin(s["f_ghz"] * 1e9, half)
             n = s["corner"]
             print(f"# corner {n}: band search can end on codes {m['ends']} (clock {F_REF / 1e9:.3f} GHz, "
-                  f"votes within {VOTE_HZ / 1e6:.0f} MHz either way); half lock range {half / 1e6:.2f} MHz")
+                  f"votes within {VOTE_HZ / 1e6:.0f} MHz either way, the nearer code within "
+                  f"{NEAR_HZ / 1e6:.0f} MHz); half lock range {half / 1e6:.2f} MHz")
             print(f"preset_detuning_at_clock_{n}_mhz = {m['at_clock_hz'] / 1e6:.2f}")
             print(f"preset_ratio_at_clock_{n} = {m['at_clock_ratio']:.4f}")
             print(f"# worst at the clock: code {m['at_clock_code']} preset {m['at_clock_preset']:+d}")
             print(f"preset_detuning_anywhere_{n}_mhz = {m['anywhere_hz'] / 1e6:.2f}")
             print(f"preset_ratio_anywhere_{n} = {m['anywhere_ratio']:.4f}")
-            print(f"# worst anywhere: code {m['anywhere_code']} preset {m['anywhere_preset']:+d}")
+            print(f"# worst in the band: code {m['anywhere_code']} preset {m['anywhere_preset']:+d}, "
+                  f"the clock at {m['anywhere_clock_hz'] / 1e9:.5f} GHz")
     except (MarginError, bank.BenchError) as exc:
         print(f"preset_margin: FAILED: {exc}", file=sys.stderr)
         return 1

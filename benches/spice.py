@@ -25,6 +25,13 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+# The injection code in use: inj_code's reset value (rtl/regs.sv, register INJ), which every
+# bench that injects runs at. 48 of the 6-bit DAC's 63: the half lock range at slow is 91.3 MHz
+# there against 72.6 at 32 (the bank bench), so that a preset one step off the code band
+# search ends on sits within 0.65 of it over the whole band (benches/preset_margin.py; the
+# datasheet's section Preset margin), and 15 codes stay above it for the register.
+INJ_CODE = 48
+
 # The specification's corners (iresclk specification, section Checks).
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ", wire_r=1.0, wire_c=1.0),

@@ -2,7 +2,7 @@
 
     from model.plant import Plant, load_params
     p = Plant(load_params("tt"), f_ref_hz=7.0e9, seed=1)
-    out = p.cycle(bias_en=1, amp_code=40, bank_code=16, inj_code=32, inj_en=0,
+    out = p.cycle(bias_en=1, amp_code=40, bank_code=16, inj_code=48, inj_en=0,
                   qmon_code=0, qmon_swap=0, qmon_en=0)
     # out: dict(bb_early, bb_late, pk_high, qmon_high, ref_tick), each 0 or 1, and
     #      osc_ph, the phase sampler's 2-bit Gray code (0..3)

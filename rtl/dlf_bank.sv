@@ -14,11 +14,36 @@
 //      "early" vote keeps the bit, otherwise it is cleared.  A tie counts as "late".
 //   2. neighbour check: vote at c (must be "early") and at c+1 (must be "late").  A wrong
 //      vote of step 1 is corrected by walking one code at a time, re-voting each.
-//   3. failure: the check ends at code 0 still "late" (the reference is above the bank) or at
+//   3. the nearer code: the search ends on the code whose frequency lies nearest the
+//      reference, of the two that bracket it.  The phase sampler's code (osc_ph) gives the
+//      oscillator's phase against the incoming clock in half oscillator cycles (rtl/
+//      lock_det.sv); with injection gated it travels 128 df / F states a sample (one sample a
+//      clk cycle, 64 oscillator cycles: 0.0183 states a sample for each MHz of the offset df
+//      at 7.0 GHz), up a state at a time for a fast oscillator, down for a slow one.  At a
+//      code, after SETTLE ignored samples, the signed steps of M samples are summed: the
+//      travel, whose sign says fast or slow and whose size the offset.  From c+1 (where the
+//      check ends) the step walks down from a slow code and up from a fast one until two
+//      neighbouring codes read fast and slow; of these it ends on the one with the smaller
+//      travel (a tie: the fast one).  Mostly that is c+1 then c; a neighbour check whose
+//      votes went wrong (below) ends a code off the bracket, and the walk then takes a code
+//      more.  M = 64 sums 1.17 states a MHz, so two offsets 2 MHz or more apart are told
+//      apart (each count's quantisation and a sample on a latch transition move it by a
+//      state).  Within a bank step (some 40 MHz at most) of the reference a sample moves 0
+//      or 1 state; a step of 2 states, whose direction is unknown (a sample read on the far
+//      side of a transition, or an offset above some 55 MHz, beyond the bracket's codes),
+//      counts 0, which leaves the travel's sign right up to 109 MHz.  After 4 codes with no
+//      bracket (a sampler that reads no travel) the search ends on the votes' c.
+//   4. failure: the check ends at code 0 still "late" (the reference is above the bank) or at
 //      code 31 still "early" (the reference is below the bank): fail rises, the code is left
-//      at that end of the bank.  Otherwise done rises and the code stays at c.
+//      at that end of the bank.  Otherwise done rises and the code stays at the nearer code.
+// Why the nearer code: the lock rows start injection from a code one step off the code band
+// search ends on.  Ending on c always (the code above the reference) puts the reference
+// anywhere up to a whole step below it, and a preset one step higher in frequency (code
+// c - 1) up to two steps above the reference, beyond the injection lock range at the slow
+// corner; the nearer code is within half a step, and a preset either way within 1.5 steps.
 // Relock (walk high while en rises, the sequencer's relock after a loss of lock): the search
-// starts at the present code with step 2, the neighbour check, and walks from there; a loop
+// starts at the present code with step 2, the neighbour check, and walks from there (then
+// step 3); a loop
 // that lost lock to a slow drift of its free-running frequency is at most a step or two off.
 // done and fail hold until en falls; en low returns the filter to idle with the code held
 // (the override's too).
@@ -28,13 +53,16 @@
 // decisions are those of the starting phase (the model's detector gives 100 clk cycles of
 // the wrong sign at 12 MHz).  A vote of N clk cycles (2N comparison cycles) so resolves
 // offsets above about f/(2N): N = 256 (iresclk_ctrl's default) resolves 14 MHz, 0.4 of the
-// bank step of some 35 MHz, and a search takes about 2600 clk cycles (24 us).  Below that
-// resolution a vote can go either way, and the search may end one code beyond the bracket
-// (within 1.4 bank steps of the reference, inside the lock range of the iresclk
-// specification's bank: a step is at most half the lock range).  In the model's plant with
+// bank step of some 35 MHz, and a search takes about 2750 clk cycles (25 us; step 3 some
+// 140 of them, 71 for each code more that its walk takes).  Below that resolution a vote
+// can go either way, and on the model's plant a vote at 24.5 MHz, 1.8 beats of the detector
+// in its 512 comparison cycles, went wrong too (the logic bench's placed reference 5 MHz
+// below a code); the neighbour check then ends a code off the bracket, and step 3's walk,
+// on the sign of the travel, finds the bracket again.  In the model's plant with
 // N = 8 (the earlier default) 29 of 32 searches ended two or more codes off, with N = 64 3 of
 // 32, with N = 128 none of 64 (an emulation of this search on the model's plant).
-// A vote's result is applied (code step or state change) on the first cycle with ok high
+// A vote's result (and step 3's travel) is applied (code step or state change) on the first
+// cycle with ok high
 // (lor_det's ref_fresh: a level change of ref_tick just out of the synchroniser) from the 3rd
 // edge after its last sample on, that is on a level change that came after the clk edge of
 // that sample (the synchroniser takes 3 edges from a level change to ref_fresh): the
@@ -54,6 +82,7 @@
 module dlf_bank #(
     parameter int N          = 8,    // decisions voted per trial code
     parameter int SETTLE     = 4,    // samples ignored after each code change
+    parameter int M          = 64,   // phase-sampler samples summed at each code of step 3
     parameter int RESET_CODE = 16    // code at reset: mid-bank, starts the oscillator
 ) (
     input  logic       clk,
@@ -67,26 +96,58 @@ module dlf_bank #(
     input  logic       walk,      // start from the present code: the neighbour check only
     input  logic       early,
     input  logic       late,
+    input  logic [1:0] osc_ph,    // the phase sampler's Gray code, through the input register
     output logic [4:0] code,
     output logic       done,
     output logic       fail
 );
-    typedef enum logic [2:0] {S_IDLE, S_SAR, S_CHK_LO, S_CHK_HI, S_DONE, S_FAIL} state_t;
+    typedef enum logic [2:0] {S_IDLE, S_SAR, S_CHK_LO, S_CHK_HI, S_TRV, S_DONE, S_FAIL} state_t;
     state_t state;
 
-    localparam int VW = $clog2(N + SETTLE + 1) + 1;
-    logic [VW-1:0] nsamp;       // samples taken at the present trial code (stops at SETTLE + N)
+    localparam int NS = (N > M) ? N : M;
+    localparam int VW = $clog2(NS + SETTLE + 1) + 1;
+    localparam int TW = $clog2(M + 1) + 1;       // signed sum of M steps of -1..1
+    logic [VW-1:0] nsamp;       // samples taken at the present trial code (stops at SETTLE + N,
+                                // or SETTLE + M in step 3)
     logic [VW-1:0] n_early;     // votes "early" among them
     logic [VW-1:0] n_late;      // votes "late" among them
     logic [2:0]    bitpos;      // SAR bit under trial
-    logic          full;        // all N samples of the vote are in
+    logic          travel;      // step 3: the samples are the phase sampler's, not votes
+    logic          full;        // all N samples of the vote (M of the travel) are in
     logic [1:0]    age;         // edges since the vote's last sample, less one (saturates at 2)
     logic          vote_end;    // the vote is applied in this cycle
     logic          vote_early;
 
-    assign full       = (nsamp == VW'(SETTLE + N));
+    // Step 3: the phase sampler's travel.
+    logic [1:0]           ph_prev;   // the divide-by-2 state of the last sample
+    logic [1:0]           ph_k, dk;
+    logic signed [TW-1:0] trv;       // signed steps summed at the present code
+    logic [TW-1:0]        trv_abs;   // |trv|
+    logic [TW-1:0]        prev_abs;  // |travel| at the code measured before
+    logic                 have_prev; // a code has been measured in this step
+    logic                 walk_up;   // the codes measured were fast: step 3 walks up
+    logic [1:0]           nmeas;     // codes measured in this step, less one (saturates at 3)
+    logic [4:0]           c_vote;    // the votes' bracket code c
+    logic                 slow_now;  // the present code's travel: the oscillator slow (or 0)
+    logic signed [1:0]    st;        // this sample's step, -1..1 (2 states: 0)
+
+    assign travel     = (state == S_TRV);
+    assign full       = travel ? (nsamp == VW'(SETTLE + M)) : (nsamp == VW'(SETTLE + N));
     assign vote_end   = full && (age == 2'd2) && ok;   // the 3rd edge after the last sample on
     assign vote_early = (n_early > n_late);
+
+    // Gray code to the divide-by-2 state 0..3 (00, 01, 11, 10), as lock_det reads it.
+    assign ph_k = {osc_ph[1], osc_ph[1] ^ osc_ph[0]};
+    assign dk   = ph_k - ph_prev;
+    always_comb begin
+        case (dk)
+            2'd1:    st = 2'sd1;
+            2'd3:    st = -2'sd1;
+            default: st = 2'sd0;
+        endcase
+    end
+    assign trv_abs  = trv[TW-1] ? TW'(-trv) : TW'(trv);
+    assign slow_now = (trv <= 0);
 
     // Next SAR code: keep or clear the bit under trial, then set the next lower bit.
     logic [4:0] sar_next;
@@ -96,6 +157,12 @@ module dlf_bank #(
         if (bitpos != 3'd0) sar_next[bitpos - 3'd1] = 1'b1;
     end
 
+    // The last sample's state, every edge (so that a step always spans one sample).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) ph_prev <= 2'd0;
+        else        ph_prev <= ph_k;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state   <= S_IDLE;
@@ -103,6 +170,12 @@ module dlf_bank #(
             nsamp   <= '0;
             n_early <= '0;
             n_late  <= '0;
+            trv     <= '0;
+            prev_abs  <= '0;
+            have_prev <= 1'b0;
+            walk_up   <= 1'b0;
+            nmeas     <= 2'd0;
+            c_vote    <= 5'd0;
             age     <= 2'd0;
             bitpos  <= 3'd4;
             done    <= 1'b0;
@@ -114,6 +187,7 @@ module dlf_bank #(
             nsamp   <= '0;
             n_early <= '0;
             n_late  <= '0;
+            trv     <= '0;
             done    <= 1'b0;
             fail    <= 1'b0;
         end else if (!inj_en) begin
@@ -121,13 +195,14 @@ module dlf_bank #(
                 code  <= ovr_code;
                 state <= S_DONE;
             end
-            // Voting: count N samples after the settling ones, then wait for the confirming
-            // level change (age, ok).
-            if (state == S_SAR || state == S_CHK_LO || state == S_CHK_HI) begin
+            // Voting (or step 3's travel): count the samples after the settling ones, then
+            // wait for the confirming level change (age, ok).
+            if (state == S_SAR || state == S_CHK_LO || state == S_CHK_HI || travel) begin
                 if (vote_end) begin
                     nsamp   <= '0;
                     n_early <= '0;
                     n_late  <= '0;
+                    trv     <= '0;
                     age     <= 2'd0;
                 end else if (!full) begin
                     nsamp <= nsamp + VW'(1);
@@ -135,6 +210,7 @@ module dlf_bank #(
                     if (nsamp >= VW'(SETTLE)) begin
                         n_early <= n_early + VW'(early & ~late);
                         n_late  <= n_late  + VW'(late & ~early);
+                        trv     <= trv + TW'(st);
                     end
                 end else if (age != 2'd2) begin
                     age <= age + 2'd1;
@@ -152,6 +228,7 @@ module dlf_bank #(
                     nsamp   <= '0;
                     n_early <= '0;
                     n_late  <= '0;
+                    trv     <= '0;
                 end
                 S_SAR: if (vote_end) begin
                     code <= sar_next;
@@ -180,8 +257,39 @@ module dlf_bank #(
                             code <= code + 5'd1;      // walk up, check again
                         end
                     end else begin
+                        state     <= S_TRV;           // step 3, from c+1 (here)
+                        c_vote    <= code - 5'd1;
+                        have_prev <= 1'b0;
+                        nmeas     <= 2'd0;
+                    end
+                end
+                S_TRV: if (vote_end) begin
+                    // The travel at the present code x: fast (> 0) or slow (<= 0).  A fast
+                    // code after a slow one above it, or a slow one after a fast one below
+                    // it, closes the bracket: the smaller |travel| of the two ends the search
+                    // (a tie: the fast code).  Otherwise the walk goes on, down from a slow
+                    // code and up from a fast one, to the bank's end; after 4 codes with no
+                    // bracket (a sampler that reads no travel), it ends on the votes' c.
+                    prev_abs  <= trv_abs;
+                    have_prev <= 1'b1;
+                    if (nmeas != 2'd3) nmeas <= nmeas + 2'd1;
+                    if (have_prev && walk_up && slow_now) begin
+                        state <= S_DONE;              // x-1 fast, x slow
+                        if (!(trv_abs < prev_abs)) code <= code - 5'd1;
+                    end else if (have_prev && !walk_up && !slow_now) begin
+                        state <= S_DONE;              // x fast, x+1 slow
+                        if (prev_abs < trv_abs) code <= code + 5'd1;
+                    end else if (nmeas == 2'd3) begin
                         state <= S_DONE;
-                        code  <= code - 5'd1;         // back to the last early code
+                        code  <= c_vote;
+                    end else if (slow_now) begin
+                        walk_up <= 1'b0;
+                        if (code == 5'd0) state <= S_DONE;   // slow at code 0: the nearest
+                        else              code  <= code - 5'd1;
+                    end else begin
+                        walk_up <= 1'b1;
+                        if (code == 5'd31) state <= S_DONE;  // fast at code 31: the nearest
+                        else               code  <= code + 5'd1;
                     end
                 end
                 S_DONE: done <= 1'b1;

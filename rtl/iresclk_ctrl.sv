@@ -11,7 +11,8 @@
 //   - a one-flop input register on bb_early, bb_late, pk_high, qmon_high and osc_ph (retimed
 //     on clk_ctl by the analog side already; the register keeps the logic's first flops off
 //     the pins, and for osc_ph, whose samples are taken on the reference chain's edges, it is
-//     the second stage of the synchroniser whose first is the analog side's kit flop);
+//     the second stage of the synchroniser whose first is the analog side's kit flop; lock_det
+//     and dlf_bank read it);
 //     ref_tick and the SPI pins are asynchronous and go through two-flop synchronisers in
 //     lor_det and regs.
 // Loss of reference: lor_det's lor_set (lor rises on the next edge) and lor put the sequencer
@@ -27,7 +28,7 @@
 // starts lock_det afresh (lol falls); the register block counts the relocks (RELOCKS).
 // With CFG bit 0 clear, lol holds until a restart, as before.
 // Reset values START THE OSCILLATOR (clk_ctl comes from it): bias_en = 1, amp_code = 28,
-// bank_code = 16, inj_code = 32, inj_en = 0, qinj = 0 (the base mode).  Every output is driven after reset (no x or z).
+// bank_code = 16, inj_code = 48, inj_en = 0, qinj = 0 (the base mode).  Every output is driven after reset (no x or z).
 // The amplitude reset code 28 keeps the core within its ratings at every corner from the
 // first cycle: at the fast corner, cold, codes above 31 overstress it (Vds 1.51 V at code 32,
 // rating 1.5 V), so a higher reset code would do so until the loop walked down.  From 28 the
@@ -42,6 +43,8 @@ module iresclk_ctrl #(
     parameter int AMP_MAX_CODE = 63, // dlf_amp: highest amplitude code (device ratings)
     parameter int BANK_N    = 256,   // dlf_bank: decisions voted a step (see dlf_bank)
     parameter int BANK_SETTLE = 4,   // dlf_bank: samples ignored after a code change
+    parameter int BANK_M    = 64,    // dlf_bank: phase-sampler samples a code at the end of band
+                                     // search, which ends on the nearer code of its bracket
     parameter int LOCK_PH_SETTLE = 4, // lock_det: samples of pull-in before the phase sampler's
                                      // code is judged
     parameter int LOCK_WIN  = 8,     // lock_det: samples over which the code's net travel is
@@ -147,10 +150,11 @@ module iresclk_ctrl #(
         .code(amp_code), .step(amp_step), .up(amp_up)
     );
 
-    dlf_bank #(.N(BANK_N), .SETTLE(BANK_SETTLE), .RESET_CODE(16)) u_bank (
+    dlf_bank #(.N(BANK_N), .SETTLE(BANK_SETTLE), .M(BANK_M), .RESET_CODE(16)) u_bank (
         .clk(clk), .rst_n(rst_sync_n), .en(bank_en), .inj_en(inj_en), .freeze(freeze),
         .ok(ref_fresh), .ovr(bank_ovr), .ovr_code(ovr_bank), .walk(bank_walk),
-        .early(early_q), .late(late_q), .code(bank_code), .done(bank_done), .fail(bank_fail)
+        .early(early_q), .late(late_q), .osc_ph(osc_ph_q), .code(bank_code), .done(bank_done),
+        .fail(bank_fail)
     );
 
     lock_det #(.PH_SETTLE(LOCK_PH_SETTLE), .WIN(LOCK_WIN), .LOL_HOLD(LOL_HOLD),

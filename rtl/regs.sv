@@ -38,7 +38,7 @@
 //   0x09  OVR        RW  [0] bank override  [1] amplitude override   [0, 0]
 //   0x0A  OVR_BANK   RW  [4:0] bank code under override             [16]
 //   0x0B  OVR_AMP    RW  [5:0] amplitude code under override        [28]
-//   0x0C  INJ        RW  [5:0] inj_code, the injection strength     [32]
+//   0x0C  INJ        RW  [5:0] inj_code, the injection strength     [48]
 //   0x0D  CFG        RW  [0] relock enable: after a loss of lock that is not a loss of
 //                        reference the sequencer gates injection, runs band search from
 //                        the present code and enables injection again [1]
@@ -166,7 +166,7 @@ module regs #(
             amp_ovr    <= 1'b0;
             ovr_bank   <= 5'd16;
             ovr_amp    <= 6'd28;
-            inj_code   <= 6'd32;
+            inj_code   <= 6'd48;
             relock_en  <= 1'b1;
             qinj_cfg   <= 1'b0;
             qinj       <= 1'b0;

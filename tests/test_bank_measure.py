@@ -216,8 +216,8 @@ def test_top_instance_maps_ports():
     line = bank.top_instance(ports).split()
     nets = dict(zip(ports, line[1:-1]))
     assert nets["vdd"] == "vdd" and nets["vss"] == "0" and nets["vdd_sw"] == "vdd"
-    assert nets["bias_en"] == "thi" and nets["g5"] == "thi"                # inj_code 32
-    assert all(nets[f"g{k}"] == "tlo" for k in range(5))
+    assert nets["bias_en"] == "thi" and nets["g5"] == "thi" and nets["g4"] == "thi"   # inj_code 48
+    assert all(nets[f"g{k}"] == "tlo" for k in range(4))
     assert nets["m0"] == "tlo" and nets["qmon_swap"] == "tlo"
     assert nets["b3"] == "b3" and nets["inj_en"] == "inj_en"
     assert nets["clk_ctl"] == "tlo"          # the pruned chain's output: the comparator precharges

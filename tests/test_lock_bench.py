@@ -48,39 +48,48 @@ def _bank(f0, step):
 
 
 def _rule(freq):
-    return max(c for c in range(32) if freq(c) > F)
+    """The bracket's c (the highest early code) and the nearer of c and c + 1."""
+    c = max(c for c in range(32) if freq(c) > F)
+    return c, (c + 1 if F - freq(c + 1) < freq(c) - F else c)
 
 
 @pytest.mark.parametrize("f0,step", [(7.6e9, 0.01), (7.3e9, 0.012), (7.9e9, 0.009)])
-def test_band_search_code_is_the_highest_early_code(f0, step):
+def test_band_search_code_is_the_nearer_of_the_bracket(f0, step):
     freq = _bank(f0, step)
-    code, seen = lock.band_search_code(freq)
-    assert code == _rule(freq)
-    assert freq(code) > F >= freq(code + 1)
+    code, bracket, seen = lock.band_search_code(freq)
+    assert (bracket, code) == _rule(freq)
+    assert freq(bracket) > F >= freq(bracket + 1)
+    assert code in (bracket, bracket + 1) and bracket + 1 in seen
 
 
-def test_band_search_code_is_not_the_nearest():
-    # code 12 at 7.030 GHz, code 13 at 6.995 GHz: 13 is nearer, band search ends at 12
+def test_band_search_code_is_the_nearer_code():
+    # code 12 at 7.030 GHz, code 13 at 6.995 GHz: 13 is nearer, and band search ends there
     table = {c: 7.45e9 - 35e6 * c for c in range(32)}
-    code, _ = lock.band_search_code(table.__getitem__)
-    assert code == 12
-    assert abs(table[13] - F) < abs(table[12] - F)
+    code, bracket, _ = lock.band_search_code(table.__getitem__)
+    assert (bracket, code) == (12, 13)
+    # code 12 at 7.010 GHz, code 13 at 6.975 GHz: 12 is nearer
+    table = {c: 7.43e9 - 35e6 * c for c in range(32)}
+    code, bracket, _ = lock.band_search_code(table.__getitem__)
+    assert (bracket, code) == (12, 12)
 
 
-def test_band_search_tie_votes_late():
+def test_band_search_tie_votes_late_and_an_equal_distance_keeps_c():
     table = {c: 7.42e9 - 35e6 * c for c in range(32)}   # code 12 exactly at 7.0 GHz
     assert table[12] == pytest.approx(F)
     table[12] = F
-    code, _ = lock.band_search_code(table.__getitem__)
-    assert code == 11
+    code, bracket, _ = lock.band_search_code(table.__getitem__)
+    assert (bracket, code) == (11, 12)
+    table = {c: 7.0175e9 - 35e6 * (c - 12) for c in range(32)}   # 12 and 13 17.5 MHz off
+    code, bracket, _ = lock.band_search_code(table.__getitem__)
+    assert (bracket, code) == (12, 12)
 
 
 def test_band_search_walks_when_the_line_is_off():
     def freq(c):
         x = c if c < 16 else 16 + 0.3 * (c - 16)
         return 7.6e9 / math.sqrt(1 + 0.012 * x)
-    code, _ = lock.band_search_code(freq)
-    assert code == _rule(freq)
+    code, bracket, _ = lock.band_search_code(freq)
+    assert (bracket, code) == _rule(freq)
 
 
 @pytest.mark.parametrize("f0", [6.95e9, 9.5e9])
@@ -331,6 +340,18 @@ def test_check_preset_refuses_another_code(preset, f):
         lock.check_preset(f, preset, 12, FREQS)
 
 
+def test_check_preset_from_the_bracket_s_lower_code():
+    # band search ends at 13 (6.995 GHz, the nearer of the bracket 12, 13): its step is the
+    # bracket's, 30 MHz; preset +1 one step below 13, preset -1 one step above it (code 12)
+    freqs = {12: 7.025e9, 13: 6.995e9}
+    rec = lock.check_preset(6.966e9, 1, 13, freqs, bracket=12)
+    assert abs(rec["off_steps"]) < 0.1 and rec["step_mhz"] == pytest.approx(30.0)
+    rec = lock.check_preset(7.025e9, -1, 13, freqs, bracket=12)
+    assert abs(rec["off_steps"]) < 0.01
+    with pytest.raises(lock.BenchError):          # the bracket's step needs both its codes
+        lock.check_preset(6.966e9, 1, 13, {13: 6.995e9}, bracket=12)
+
+
 def test_check_preset_refuses_a_wrong_side_of_the_clock_and_missing_codes():
     with pytest.raises(lock.BenchError):         # one step below, but still above the clock
         lock.check_preset(7.003e9, 1, 12, {12: 7.018e9, 13: 7.004e9})
@@ -523,6 +544,29 @@ def test_analyse_a_false_lock_has_no_figures(flag_at, falls_at, why):
     assert why in lock.verdict(a)
 
 
+def _slips_at_24(t):
+    # settled from cycle 3, then a whole cycle slipped over cycles 24 to 26 (ahead), held after
+    x = (t - (T_EN + 24 * T_CMP)) / (2 * T_CMP)
+    return np.where(t < T_EN + 3 * T_CMP, 150.0, 360.0 * np.clip(x, 0.0, 1.0))
+
+
+def test_analyse_a_slip_after_the_flag_is_a_false_lock():
+    # the flag at 20, a cycle slipped at 24 to 26: the phase has settled only after the slip,
+    # so the flag came before it
+    a = lock.analyse(_run(50, _slips_at_24, flag_at_cycles=19.5), VDD)
+    assert a["settled_ok"] and a["settle_cycle"] >= 26
+    assert a["false_lock"] and not a["good"] and a["cycles_to_lock"] is None
+    assert "before the phase had settled" in lock.verdict(a)
+
+
+def test_analyse_a_flag_on_a_slow_drift_has_no_figures():
+    # the flag at 22 on a phase that drifts 0.7 degree a ns and never settles
+    a = lock.analyse(_run(50, lambda t: 0.7e9 * t, flag_at_cycles=21.5), VDD)
+    assert not a["settled_ok"] and a["flag"]["up"] and not a["good"]
+    assert a["cycles_to_lock"] is None and a["cycles_to_flag"] is None and a["tail"] is None
+    assert "rose in cycle 22 on a phase that had not settled" in lock.verdict(a)
+
+
 def test_analyse_a_run_that_never_settles_and_never_flags():
     a = lock.analyse(_run(40, _never_settles), VDD)
     assert not a["settled_ok"] and not a["flag"]["up"] and not a["good"]
@@ -597,7 +641,7 @@ def test_stop_past_the_rows_bound():
 
 
 def _patch_main(monkeypatch, runs):
-    lean = dict(amp_code=28, amp_walk=None, amp_other=None, code=12, preset_code=11,
+    lean = dict(amp_code=28, amp_walk=None, amp_other=None, code=12, bracket=12, preset_code=11,
                 free_running_ghz={}, free_running_hz=dict(FREQS), lean_locked_phase_deg=20.0,
                 lean_locked=True, lean_runs=0, lean_ns=0.0, step_offset_hz=-5e6,
                 gated_pull={"11": lock.gated_pull(7.05e9, 7.0501e9, 7.0499e9, 7.0499e9),

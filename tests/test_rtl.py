@@ -79,7 +79,7 @@ def mutant(tmp_path: Path, module: str, old: str, new: str) -> list[Path]:
 
 
 BENCHES = {   # bench: the number of checks it runs
-    "tb_dlf_bank": 35, "tb_dlf_amp": 20, "tb_lock_det": 40, "tb_seq": 31,
+    "tb_dlf_bank": 37, "tb_dlf_amp": 20, "tb_lock_det": 40, "tb_seq": 31,
     "tb_lor_det": 11, "tb_regs": 39,
 }
 
@@ -117,6 +117,14 @@ def test_dlf_bank_override_with_en_low_fails(tmp_path):
                   "        end else if (!inj_en) begin")
     res = run_bench("tb_dlf_bank", tmp_path / "w", srcs)
     assert res["failures"] >= 2
+
+
+def test_dlf_bank_farther_code_fails(tmp_path):
+    """Band search that ends on the farther code of its bracket (the travel's comparison turned
+    round) must fail tb_dlf_bank."""
+    srcs = mutant(tmp_path, "dlf_bank", "if (prev_abs < trv_abs) code", "if (prev_abs > trv_abs) code")
+    res = run_bench("tb_dlf_bank", tmp_path / "w", srcs)
+    assert res["failures"] >= 4
 
 
 @pytest.mark.parametrize("bench, module, old, new", [
@@ -274,7 +282,7 @@ def test_cosim_demo(tmp_path):
     assert res["bank_code_end"] == cosim_demo.PRESET["PRESET_BANK"]
     assert res["amp_code_end"] == cosim_demo.PRESET["PRESET_AMP"]
     assert res["inj_code_end"] == cosim_demo.PRESET["PRESET_INJ"]
-    assert (res["bank_code_reset"], res["amp_code_reset"], res["inj_code_reset"]) == (16, 28, 32)
+    assert (res["bank_code_reset"], res["amp_code_reset"], res["inj_code_reset"]) == (16, 28, 48)
     assert res["lol_end"] == 0 and res["band_fail_end"] == 0
     # lock_det reads no decision; osc_ph (tied low by cosim.instance) holds and ref_tick runs,
     # so lock rises on sample LOCK_AT = 11 whatever the decisions do after inj_en.
@@ -317,3 +325,18 @@ def test_logic_synthesises_without_latches(tmp_path):
     assert "DLATCH" not in stat and "$dlatch" not in stat, stat
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+\s*$", stat, re.M))
     assert flops > 150, stat
+
+
+def test_the_benches_inject_at_the_logic_s_reset_code():
+    """Every bench that injects runs at the injection code in use, inj_code's reset value
+    (rtl/regs.sv, register INJ): the analog benches' constant, the logic bench's, and the
+    cosim wrapper's default and the seeded starts' preset."""
+    import spice
+    import logic_trace
+    m = re.search(r"inj_code\s*<=\s*6'd(\d+);", (ROOT / "rtl" / "regs.sv").read_text())
+    assert m, "rtl/regs.sv: no reset value of inj_code"
+    code = int(m.group(1))
+    assert spice.INJ_CODE == code and logic_trace.INJ_CODE == code
+    assert f"PRESET_INJ  = {code}," in (ROOT / "benches" / "cosim" / "lock_preset.sv").read_text()
+    assert f".PRESET_INJ({code})" in (ROOT / "benches" / "logic" / "tb_starts.sv").read_text()
+    assert f"[{code}]" in (ROOT / "rtl" / "regs.sv").read_text().split("0x0C  INJ")[1].splitlines()[0]

@@ -188,7 +188,7 @@ def main() -> int:
           and abs(res["inj_en_clk_edge"] - res["expected_inj_clk_edge"]) < 0.5
           and res["inj_to_lock_comparison_cycles"] <= 30
           and (res["bias_en_reset"], res["amp_code_reset"], res["bank_code_reset"],
-               res["inj_code_reset"], res["inj_en_reset"]) == (1, 28, 16, 32, 0))
+               res["inj_code_reset"], res["inj_en_reset"]) == (1, 28, 16, 48, 0))
     print(f"demo_failures = {0 if ok else 1}")
     return 0 if ok else 1
 

@@ -49,7 +49,7 @@ from measure import (MeasureError, frequency, phase_lead_deg, read_wrdata,  # no
 
 RUN_DIR = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("QOSC_RUN_DIR") or "/tmp/work/qosc")
 RESET_AMP_CODE = 28          # the amp_code that the logic resets to (starts at every corner)
-RESET_INJ_CODE = 32          # the inj_code that the logic resets to (the code in use)
+RESET_INJ_CODE = spice.INJ_CODE   # the inj_code that the logic resets to (the code in use)
 BANK_MID = 16
 # The amplitude code that the amplitude loop settles to at each corner (the walk of
 # rtl/dlf_amp.sv against the peak detector's trip at bank code 16, as benches/bank.py emulates

@@ -34,7 +34,7 @@
 module lock_preset #(
     parameter int PRESET_BANK = 16,
     parameter int PRESET_AMP  = 40,
-    parameter int PRESET_INJ  = 32,
+    parameter int PRESET_INJ  = 48,
     parameter bit PRESET_QINJ = 1'b0,
     parameter int INJ_WAIT    = 8,
     parameter bit PRESET_AT_OP = 1'b0,

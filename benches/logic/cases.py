@@ -39,7 +39,11 @@ RESULTS = Path(os.environ.get("LOGIC_RESULTS", "build/logic/results"))
 F_REF = 7.0e9
 START_LIMIT = 8000        # clk cycles from reset to injection or band_fail (bias 128, amplitude
                           # at most 2048, band search some 2600)
-BAND_TOL = 1.4           # bank steps from the reference a search may end at (rtl/dlf_bank.sv)
+BAND_TOL = 1.4           # bank steps from the reference a search may end at, within half a
+                          # step of the bank's end (rtl/dlf_bank.sv)
+NEAR_TOL_HZ = 2e6         # the phase sampler's travel tells two codes' distances apart when
+                          # they differ by more than this (rtl/dlf_bank.sv, M = 64)
+NEAR_OFF_HZ = 5e6         # band_search's placed references: this far from a code's frequency
 LOCK_FLAG_MAX = 30        # comparison cycles from inj_en to the lock flag (the lock bench's row)
 LOR_MAX = 16              # comparison cycles from the reference stopping to lor, and to inj_en low
 INJ_WAIT = 8              # clk cycles from WAIT_INJ entry to inj_en (iresclk_ctrl's INJ_WAIT)
@@ -105,7 +109,7 @@ def trip_code() -> int:
         out = None
         try:
             for _ in range(40):
-                out = p.cycle(bias_en=1, amp_code=a, bank_code=16, inj_code=32, inj_en=0,
+                out = p.cycle(bias_en=1, amp_code=a, bank_code=16, inj_code=harness.INJ_CODE, inj_en=0,
                               qmon_code=0, qmon_swap=0, qmon_en=0)
         except Exception:          # the plant's oscillator does not run at this code
             continue
@@ -125,19 +129,24 @@ def slip_bound(ratio: float, edge: float) -> int:
 
 
 def band_ok(chk: Checks, fc, f_ref: float, code: int, tag: str) -> bool:
-    """The code band search ended at: the bracket code c (f(c) > f_ref > f(c + 1)) or c + 1,
-    or a code within BAND_TOL bank steps of f_ref (rtl/dlf_bank.sv: an offset under the vote's
-    resolution can go either way)."""
+    """The code band search ended at: the nearer to f_ref of the bracket's codes c and c + 1
+    (f(c) > f_ref > f(c + 1); either when their distances differ by NEAR_TOL_HZ or less). A
+    vote under its resolution goes either way, and the neighbour check may end a code off the
+    bracket; the phase sampler's travel then walks to it (rtl/dlf_bank.sv)."""
     c = expected_band_code(fc, f_ref)
     if c is None:
         return chk.check(False, f"{tag}: {f_ref / 1e9:.4f} GHz lies outside the plant's bank")
-    step = fc[c] - fc[c + 1] if c < 31 else fc[c - 1] - fc[c]
     off = abs(fc[code] - f_ref)
-    return chk.check(code in (c, c + 1) or off <= BAND_TOL * step,
-                     f"{tag}: band search ends at code {code}, {off / 1e6:.1f} MHz from the "
-                     f"reference (bracket {c}, {c + 1}: f({c}) = {fc[c] / 1e9:.4f} GHz > "
-                     f"{f_ref / 1e9:.4f} GHz > {fc[c + 1] / 1e9:.4f} GHz; else within "
-                     f"{BAND_TOL} steps of {step / 1e6:.1f} MHz)")
+    if c == 31:
+        ok = code == 31
+    else:
+        d_c, d_n = fc[c] - f_ref, f_ref - fc[c + 1]
+        nearer = {c, c + 1} if abs(d_c - d_n) <= NEAR_TOL_HZ else {c if d_c < d_n else c + 1}
+        ok = code in nearer
+    return chk.check(ok, f"{tag}: band search ends at code {code}, {off / 1e6:.1f} MHz from the "
+                         f"reference (bracket {c}, {c + 1}: f({c}) = {fc[c] / 1e9:.4f} GHz > "
+                         f"{f_ref / 1e9:.4f} GHz > {fc[min(c + 1, 31)] / 1e9:.4f} GHz: the nearer "
+                         f"of the two)")
 
 
 def invariants(chk: Checks, trace) -> None:
@@ -271,6 +280,10 @@ async def band_search(dut):
     chk = Checks("band_search", dut._log)
     fc = f_codes()
     refs = [6.86e9, 6.93e9, 7.06e9, 7.14e9]
+    # placed: NEAR_OFF_HZ below a code's frequency (the search must end on that code, the
+    # bracket's upper code c) and above one (on c + 1); each code's vote may go either way
+    # there, and the pair it then measures holds the same nearer code
+    placed = [(fc[10] - NEAR_OFF_HZ, 10), (fc[21] + NEAR_OFF_HZ, 21)]
     # 6.5 and 7.5 GHz: searched here when they lie inside the plant's bank by half a bank step
     # or more (band search must then succeed); within half a step of the bank's end either
     # outcome is right, and the search must end consistently; outside, out_of_band takes them.
@@ -289,6 +302,15 @@ async def band_search(dut):
         band_ok(chk, fc, f, loop.trace[k_inj]["bank_code"], tag)
         await loop.run(60)
         invariants(chk, loop.trace)
+    for i, (f, want) in enumerate(placed):
+        tag = f"{f / 1e9:.4f} GHz ({NEAR_OFF_HZ / 1e6:.0f} MHz from code {want}'s frequency)"
+        k_inj, k_lock = await start_and_lock(loop, chk, f, tag, seed=SEED + 11 + i)
+        if k_inj is None:
+            continue
+        code = loop.trace[k_inj]["bank_code"]
+        chk.check(code == want, f"{tag}: band search ends on the nearer code {want} (code {code})")
+        await loop.run(60)
+        invariants(chk, loop.trace)
     for i, f in enumerate(edge):
         tag = f"{f / 1e9:.3f} GHz (within half a step of the bank's end)"
         k = await start_up(loop, f, SEED + 7 + i)
@@ -301,7 +323,7 @@ async def band_search(dut):
                          f"band_fail {r['band_fail']}, inj_en {r['inj_en']}, code {r['bank_code']}"))
         await loop.run(60)
         invariants(chk, loop.trace)
-    save("band_search", chk, dict(band_search_refs=len(refs) + len(edge)))
+    save("band_search", chk, dict(band_search_refs=len(refs) + len(placed) + len(edge)))
 
 
 @cocotb.test()

@@ -19,7 +19,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from logic_trace import spi_frame_bits, bits_value, result_word
+from logic_trace import INJ_CODE, spi_frame_bits, bits_value, result_word  # noqa: F401
 
 CLK_PS = 9142            # clk_ctl period in ps (109.375 MHz: 9142.857 ps)
 SPI_HALF = 5             # clk cycles of sclk high and of sclk low (45.7 ns; 10.9 MHz)
@@ -176,7 +176,7 @@ def f_free_codes(plant_cls, params, f_ref: float, seed: int) -> list:
     out = []
     for c in range(32):
         p = plant_cls(params, f_ref_hz=f_ref, seed=seed)
-        p.cycle(bias_en=1, amp_code=28, bank_code=c, inj_code=32, inj_en=0, qmon_code=0,
+        p.cycle(bias_en=1, amp_code=28, bank_code=c, inj_code=INJ_CODE, inj_en=0, qmon_code=0,
                 qmon_swap=0, qmon_en=0)
         out.append(float(p.state["f_osc_hz"]))
     return out
@@ -189,7 +189,7 @@ def locks_at(plant_cls, params, f_ref: float, code: int, amp_code: int, seed: in
     p = plant_cls(params, f_ref_hz=f_ref, seed=seed)
     ok = 0
     for k in range(cycles):
-        p.cycle(bias_en=1, amp_code=amp_code, bank_code=code, inj_code=32, inj_en=1,
+        p.cycle(bias_en=1, amp_code=amp_code, bank_code=code, inj_code=INJ_CODE, inj_en=1,
                 qmon_code=0, qmon_swap=0, qmon_en=0)
         ok = ok + 1 if p.state["locked"] else 0
     return ok >= 20

@@ -14,6 +14,7 @@ from __future__ import annotations
 import math
 
 CMP_PER_CLK = 2          # comparison cycles in one clk_ctl period
+INJ_CODE = 48            # inj_code at reset (rtl/regs.sv, register INJ): the injection code in use
 
 
 class TraceError(ValueError):
@@ -127,9 +128,10 @@ def high_cycles(trace, key: str, start: int = 0) -> int:
 
 
 def expected_band_code(f_codes, f_ref: float):
-    """The code band search must end at: the highest code whose free-running frequency is
-    above f_ref (f_codes[c] is the frequency of code c, falling with c); None when f_ref is
-    above every code's frequency or below every one (the search must then fail)."""
+    """The upper code c of band search's bracket: the highest code whose free-running
+    frequency is above f_ref (f_codes[c] is the frequency of code c, falling with c); the
+    search ends on the nearer of c and c + 1 (rtl/dlf_bank.sv). None when f_ref is above
+    every code's frequency or below every one (the search must then fail)."""
     f = list(f_codes)
     if len(f) != 32:
         raise TraceError(f"{len(f)} code frequencies (expected 32)")

@@ -28,6 +28,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import cosim  # noqa: E402
+sys.path.insert(0, str(HERE))
+from logic_trace import INJ_CODE  # noqa: E402
 
 PRE = 4            # rows with injection gated before it starts (tb_starts: the release to inj_en)
 INJ_WAIT = 3       # lock_preset's wait: inj_en high from row PRE on (the reset synchroniser
@@ -44,7 +46,7 @@ def rows_of(plant, code: int, amp: int) -> list[tuple[int, int]]:
     """PRE + RUN rows of a plant: (byte for tb_starts, the plant locked at the row's end)."""
     out = []
     for k in range(PRE + RUN):
-        o = plant.cycle(bias_en=1, amp_code=amp, bank_code=code, inj_code=32,
+        o = plant.cycle(bias_en=1, amp_code=amp, bank_code=code, inj_code=INJ_CODE,
                         inj_en=int(k >= PRE), qmon_code=0, qmon_swap=0, qmon_en=0)
         byte = (o["osc_ph"] & 3) | o["bb_early"] << 2 | o["bb_late"] << 3 | o["ref_tick"] << 4
         out.append((byte, int(bool(plant.state["locked"]))))

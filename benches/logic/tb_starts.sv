@@ -31,7 +31,7 @@ module tb_starts;
     logic [7:0] rows [NRUN * L];
     string file;
 
-    lock_preset #(.PRESET_BANK(BANK), .PRESET_AMP(AMP), .PRESET_INJ(32), .INJ_WAIT(INJ_WAIT),
+    lock_preset #(.PRESET_BANK(BANK), .PRESET_AMP(AMP), .PRESET_INJ(48), .INJ_WAIT(INJ_WAIT),
                   .PRESET_AT_OP(1'b0), .SYNC_AT_RELEASE(1'b0)) u (
         .clk, .rst_n, .bb_early, .bb_late, .ref_tick, .osc_ph, .pk_high, .qmon_high,
         .spi_sclk(1'b0), .spi_csn(1'b1), .spi_mosi(1'b0),

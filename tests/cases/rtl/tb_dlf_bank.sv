@@ -4,8 +4,11 @@
 //   decision: early (oscillator fast) when f(code) > fref, else late; registered twice (the
 //   detector's retiming and the top's input register), and flipped on a fixed-seed fraction
 //   of the samples (1 in 8) to exercise the majority vote.
-// Cases: references inside the bank (the code must end at the last "early" code c, i.e.
-// f(c) > fref > f(c+1)), at both ends of the bank, above and below the bank (fail must rise
+//   osc_ph: the phase sampler's Gray code of the oscillator's phase against the reference in
+//   half oscillator cycles, which moves 128 (f(code) - fref) / fref states a clk cycle (64
+//   oscillator cycles), registered once (the top's input register).
+// Cases: references inside the bank (the code must end at the nearer of the bracket's codes c
+// and c+1, f(c) > fref > f(c+1); the references sit 3 MHz or more from the bracket's middle), at both ends of the bank, above and below the bank (fail must rise
 // and the code rest at that end), and the freeze: the code never moves on an edge where
 // inj_en was high (random inj_en pulses during searches, and inj_en held high throughout).
 // Also: ok high only every other cycle (a vote waits for it), freeze (loss of reference) holds
@@ -21,17 +24,21 @@ module tb_dlf_bank;
     logic [4:0] ovr_code = 5'd7;
     logic early, late;
     logic [4:0] code;
+    logic [1:0] osc_ph = 2'b00;
     logic done, fail;
     real  fref;
+    real  ph_states = 0.0;
+    bit   stuck = 0;            // the sampler's code held (no travel)
     int   err_permille = 125;
+    int   force_early_code = -1;    // a code whose every decision reads early (a wrong vote)
     integer seed = 12345, seed2 = 777;
     bit   inj_random = 0;
     int   moved_under_inj = 0;
 
-    dlf_bank #(.N(8), .SETTLE(4)) dut (
+    dlf_bank #(.N(8), .SETTLE(4), .M(64)) dut (
         .clk(clk), .rst_n(rst_n), .en(en), .inj_en(inj_en), .freeze(freeze), .ok(ok),
         .ovr(ovr), .ovr_code(ovr_code), .walk(walk), .early(early), .late(late),
-        .code(code), .done(done), .fail(fail));
+        .osc_ph(osc_ph), .code(code), .done(done), .fail(fail));
 
     always #4.571 clk = ~clk;
 
@@ -41,11 +48,21 @@ module tb_dlf_bank;
         bit e;
         e = ((F0 - STEP * code) > fref);
         if ($unsigned($random(seed)) % 1000 < err_permille) e = !e;
+        if (code == force_early_code) e = 1'b1;
         d1 <= e;
         d2 <= d1;
     end
     assign early = d2;
     assign late  = ~d2;
+
+    // The phase sampler: the divide-by-2 state floor(ph_states) mod 4, Gray coded.
+    always @(posedge clk) begin
+        int k;
+        if (!stuck) ph_states = ph_states + 128.0 * ((F0 - STEP * code) - fref) / fref;
+        k = int'($floor(ph_states)) % 4;
+        if (k < 0) k += 4;
+        osc_ph <= (k == 0) ? 2'b00 : (k == 1) ? 2'b01 : (k == 2) ? 2'b11 : 2'b10;
+    end
 
     // Freeze monitor: the code must not change across an edge where inj_en was high.
     logic [4:0] code_before;
@@ -61,8 +78,11 @@ module tb_dlf_bank;
     bit ok_toggle = 0;
     always @(negedge clk) if (ok_toggle) ok <= !ok;
 
+    // The nearer of the bracket's codes c (the last "early" one) and c+1.
     function automatic int expect_code(real fr);
-        for (int c = 31; c >= 0; c--) if ((F0 - STEP * c) > fr) return c;
+        for (int c = 31; c >= 0; c--)
+            if ((F0 - STEP * c) > fr)
+                return (c < 31 && fr - (F0 - STEP * (c + 1)) < (F0 - STEP * c) - fr) ? c + 1 : c;
         return -1;
     endfunction
 
@@ -76,7 +96,8 @@ module tb_dlf_bank;
         while (!done && !fail && cycles < 5000) begin @(posedge clk); cycles++; end \
         #1;
 
-    real refs[8] = '{7003.0, 7152.5, 6857.5, 6911.0, 7288.0, 6849.0, 7100.2, 7296.0};
+    // nearer codes: c+1, c+1, c, c+1, c+1, c, c, c (the bracket's c: 19, 9, 29, 25, 0, 30, 13, 0)
+    real refs[8] = '{7003.0, 7152.5, 6861.0, 6911.0, 7288.0, 6849.0, 7100.2, 7296.0};
     initial rst_n = 1'b0;   // an x -> 0 event at time 0: the asynchronous reset
     initial begin
         int cyc, exp_c;
@@ -107,20 +128,45 @@ module tb_dlf_bank;
         check(!fail && !done, "en low clears done and fail");
 
         // Error-free decisions: the search takes 5 SAR votes and 2 checks, each of SETTLE + N = 12
-        // samples and applied on the 3rd edge after its last one.
+        // samples and applied on the 3rd edge after its last one, then the travel at c+1 and c,
+        // each of SETTLE + M = 68 samples and applied on the 3rd edge after its last one.
         err_permille = 0;
         `SEARCH(7003.0, cyc)
-        check(done && code == expect_code(7003.0) && cyc == 7 * 15 + 3,
-              $sformatf("no decision errors: done in %0d cycles (%0d: the idle cycle, 7 votes of 15, done)",
-                        cyc, 7 * 15 + 3));
-        // ok every other cycle (as ref_fresh with the reference running): each vote waits at
-        // most one cycle for it.
+        check(done && code == expect_code(7003.0) && cyc == 7 * 15 + 2 * 71 + 3,
+              $sformatf("no decision errors: done in %0d cycles (%0d: the idle cycle, 7 votes of 15, 2 travels of 71, done)",
+                        cyc, 7 * 15 + 2 * 71 + 3));
+        // A wrong vote: code 20, 3 MHz below 7003 MHz, reads early; the neighbour check then
+        // ends on the pair 20, 21 (the same 7 votes), and the travel's walk (21 slow, 20 slow,
+        // 19 fast) finds the bracket 19, 20 and the nearer code 20 (a code more: a travel of 71
+        // cycles).
+        force_early_code = 20;
+        begin
+            int cyc_w;
+            `SEARCH(7003.0, cyc_w)
+            check(done && code == 5'd20 && cyc_w == cyc + 71,
+                  $sformatf("a wrong vote at code 20: done at code %0d (expected 20) after %0d cycles (%0d)",
+                            code, cyc_w, cyc + 71));
+        end
+        force_early_code = -1;
+        // A sampler that reads no travel (its code stuck): the walk ends on the votes' c after 4
+        // codes.
+        begin
+            int cyc_s;
+            stuck = 1;
+            `SEARCH(7003.0, cyc_s)
+            stuck = 0;
+            check(done && code == 5'd19 && cyc_s == 7 * 15 + 4 * 71 + 3,
+                  $sformatf("no travel read: done at the votes' code %0d (expected 19) after %0d cycles (%0d)",
+                            code, cyc_s, 7 * 15 + 4 * 71 + 3));
+        end
+        // ok every other cycle (as ref_fresh with the reference running): each of the 7 votes
+        // and 2 travels waits at most one cycle for it.
         begin
             int cyc_ok;
             ok_toggle = 1;
             `SEARCH(7003.0, cyc_ok)
             ok_toggle = 0; ok = 1;
-            check(done && code == expect_code(7003.0) && cyc_ok >= cyc && cyc_ok <= cyc + 7,
+            check(done && code == expect_code(7003.0) && cyc_ok >= cyc && cyc_ok <= cyc + 9,
                   $sformatf("ok every other cycle: done in %0d cycles (%0d with ok always)", cyc_ok, cyc));
         end
         // freeze in the middle of a search: nothing moves; released, the search ends right.
@@ -211,9 +257,9 @@ module tb_dlf_bank;
             @(posedge clk); @(posedge clk); #1 first_trial = code;
             cyc = 2;
             while (!done && !fail && cyc < 5000) begin @(posedge clk); cyc++; end
-            #1 check(first_trial == c0 && done && code == c0 + 2 && cyc < 6 * 15,
+            #1 check(first_trial == c0 && done && code == expect_code(fref) && cyc < 6 * 15 + 2 * 71,
                      $sformatf("walk: first trial at the present code %0d (%0d), done at %0d (expected %0d) after %0d cycles",
-                               c0, first_trial, code, c0 + 2, cyc));
+                               c0, first_trial, code, expect_code(fref), cyc));
             fref = F0 - STEP * (c0 - 1) + 1.0;   // the bracket now at c0 - 2, four codes down
             tr0 = code;
             #1 en = 0;
@@ -221,7 +267,7 @@ module tb_dlf_bank;
             #1 en = 1;
             cyc = 0;
             while (!done && !fail && cyc < 5000) begin @(posedge clk); cyc++; end
-            #1 check(done && code == expect_code(fref) && cyc < 7 * 15,
+            #1 check(done && code == expect_code(fref) && cyc < 7 * 15 + 2 * 71,
                      $sformatf("walk down from %0d: done at %0d (expected %0d) after %0d cycles",
                                tr0, code, expect_code(fref), cyc));
             walk = 0;

@@ -75,8 +75,8 @@ module tb_regs;
         logic [7:0] v;
         repeat (3) @(posedge clk);
         #1 rst_n = 1;
-        check(inj_code == 6'd32 && ovr_bank == 5'd16 && ovr_amp == 6'd28 && !bank_ovr && !amp_ovr
-              && !restart && !qmon_start && !miso, "reset values: INJ 32, OVR_BANK 16, OVR_AMP 28, no override, miso 0");
+        check(inj_code == 6'd48 && ovr_bank == 5'd16 && ovr_amp == 6'd28 && !bank_ovr && !amp_ovr
+              && !restart && !qmon_start && !miso, "reset values: INJ 48, OVR_BANK 16, OVR_AMP 28, no override, miso 0");
         repeat (3) @(posedge clk);
         rd_reg(7'h00, v);  check(v == 8'h71, $sformatf("ID reads 0x%02h (0x71)", v));
         rd_reg(7'h0D, v);
@@ -171,7 +171,7 @@ module tb_regs;
                 #(H) sclk = 0;
             end
             #(H);
-            check(inj_code == 6'd32, $sformatf("reset released in a frame: its write is ignored (inj_code %0d, 32)", inj_code));
+            check(inj_code == 6'd48, $sformatf("reset released in a frame: its write is ignored (inj_code %0d, 48)", inj_code));
             #(H) csn = 1;
             #(H);
             wr_reg(7'h0C, 8'd21);

@@ -48,9 +48,9 @@ module tb_reset;
         end
         check(bad_rst == 0, $sformatf("during reset, inputs x, %0d cycles: %0d cycles with unknown output bits (bits %b)",
                                       RST_CYCLES, bad_rst, seen_rst));
-        check(bias_en === 1'b1 && amp_code === 6'd28 && bank_code === 5'd16 && inj_code === 6'd32
+        check(bias_en === 1'b1 && amp_code === 6'd28 && bank_code === 5'd16 && inj_code === 6'd48
               && inj_en === 1'b0 && qinj === 1'b0,
-              "reset values start the oscillator: bias_en 1, amp 28, bank 16, inj 32, inj_en 0, qinj 0 (the base mode)");
+              "reset values start the oscillator: bias_en 1, amp 28, bank 16, inj 48, inj_en 0, qinj 0 (the base mode)");
         {bb_early, bb_late, ref_tick, pk_high, qmon_high, spi_sclk, spi_csn, spi_mosi} = 8'b01000010;
         osc_ph = 2'b00;
         #1 rst_n = 1'b1;

@@ -74,7 +74,9 @@ register takes as the synchroniser's second stage). Inside:
 reference, left only by a restart; with CFG's relock enable, set at reset, a loss of lock held
 8 clk cycles with no loss of reference gates injection, runs band search again from the present
 code and enables injection again, and RELOCKS counts it), `dlf_bank` (binary band search voting
-256 decisions a trial, or from the present code after a relock; the code, the override's too,
+256 decisions a trial, or from the present code after a relock, then the nearer code of the
+bracket by the phase sampler's travel over 64 samples at each of its two codes, with injection
+gated, walking on the travel's sign where a vote went wrong; the code, the override's too,
 moves only while band search runs, `en` high and `inj_en` low, frozen under loss of reference),
 `dlf_amp` (clamped at `AMP_MAX_CODE`; the override too moves the code only in the amplitude
 loop's state), `lock_det` (a beat when the phase sampler's code `osc_ph` travels 2 states net
@@ -87,7 +89,8 @@ that came after the step's decision), `qmon_ctrl` (the monitor's two 6-bit searc
 then high; `reading` = the sum of the swap-0 result and the swap-1 register, 62 at no
 quadrature error; parameters SETTLE and SETTLE_SWAP), `regs` (SPI mode 0 slave; register map in its
 header and in docs/results/logic.md).
-Reset values start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 32, inj_en 0.
+Reset values start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 48 (the
+injection code in use, which every bench runs), inj_en 0.
 
 ## Bench-only files
 `benches/behavioural/` holds behavioural stand-ins with the leaves' names and ports, used

@@ -48,8 +48,8 @@ clock `clk_ctl`; `vddl` is the logic's supply pin, a port of the analog top leve
 decouples it (and, since 6d442d1, no longer feeds it from vddd). `qmon_en` enables the monitor comparator's clock gate, a cell of the IP
 (qmon_gate, analog/qmon_gate_top.spice, a kit nor2b inside iresclk_analog: qmon_clk = NOT
 clk_ctl while qmon_en), so iresclk_analog takes the enable, not a gated clock. Reset values
-start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 32, inj_en 0, qinj 0 (the
-base mode).
+start the oscillator: bias_en 1, amp_code 28, bank_code 16, inj_code 48 (the injection code in
+use, which every bench runs), inj_en 0, qinj 0 (the base mode).
 
 The SPI register block's map is in rtl/regs.sv's header. Besides the status, code and
 override registers it holds RELOCKS (0x07, read: the sequencer's relocks since reset,
@@ -313,61 +313,53 @@ Each run 29.8 to 32.0 core-minutes, 30 comparison cycles after enable. The locke
 edge offsets (diagnostic): 640.5 / 371.4 ps at tt, 475.5 / 220.5 at slow, 4071.9 / 4510.4 at
 fast. qmon_en did not change in any run.
 
-## Preset margin (bank bench runs of c665453; schematic, cap_bank extracted)
+## Preset margin (bank bench runs at the injection code in use, 48; schematic, cap_bank extracted)
 
 The lock rows start the closed loop from a bank code one step off the code that band search
-ends on (presets -1 and +1; section Operating conditions, closed-loop start). The preset
-margin is the worst detuning of such a preset code from the clock, over presets -1 and +1 and
-over every code that band search can end on with its votes within 14 MHz of the clock either
-way, as a share of the bank bench's half injection lock range at the code in use: once with the
-clock at 7.0 GHz, once with the clock anywhere in the window that lets band search end on that
-code (a clock moved along the bank, as another die or temperature within the corner puts it).
-**The design aims at most 0.8 at every corner** (a design aim, not a row of the
-specification). `python3 benches/preset_margin.py RUN_FOLDERS` on the run folders of `signoff
-sim signoff/iresclk.toml bank --corner C -j 1` at commit c665453 (the present injection path:
-ppf_buf's tail switch, the gated pair's 8 um short switch; schematic, cap_bank extracted; the
-bank bench prints the same as a diagnostic line since commit 981d0d8):
+ends on (presets -1 and +1; section Operating conditions, closed-loop start). Band search ends
+on the nearer of its bracket's two codes c and c + 1 (f(c) > F >= f(c + 1)), by the phase
+sampler's travel at each (rtl/dlf_bank.sv). The preset margin is the worst detuning of such a
+preset code from the clock, over presets -1 and +1 and over every code that band search can
+end on (a neighbour check's vote within 14 MHz of the clock either way, the nearer code
+within the travel's 2 MHz either way), as a share of the bank bench's half injection lock
+range at the code in use: once with the clock at 7.0 GHz, once with the clock anywhere in the
+band that the bank covers, 6.85 to 7.15 GHz (a clock moved along the bank, as another die or
+temperature within the corner puts it). **The design aims at most 0.8 at every corner** (a
+design aim, not a row of the specification). `python3 benches/preset_margin.py RUN_FOLDERS` on
+the run folders of `signoff sim signoff/iresclk.toml bank --corner C -j 1` on copies of
+ecdae2c with the bank bench's injection code at 48, the code in use now (the bank bench holds
+no logic, so its runs are the present design's; 2026-12-22):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| half injection lock range at the code in use (inj_code 32) | 91.35 MHz | 72.56 MHz | 109.83 MHz |
-| bank_step; spare codes below / above the band | 0.3751; 13 / 9 | 0.5385; 22 / 1 | 0.2796; 3 / 18 |
-| preset margin, the clock at 7.0 GHz (at most 0.8 aimed) | 0.72 | **1.02** | 0.60 |
-| preset margin, the clock anywhere in band search's window (at most 0.8 aimed) | 0.79 | **1.22** | 0.60 |
+| half injection lock range at the code in use (inj_code 48), the smallest of the three in-band codes | 114.67 MHz | 91.26 MHz | 141.35 MHz |
+| bank_step; spare codes below / above the band | 0.2989; 13 / 9 | 0.4282; 22 / 1 | 0.2173; 3 / 18 |
+| band search ends on, the clock at 7.0 GHz | 13 | 5 | 22 or 23 |
+| preset margin, the clock at 7.0 GHz (at most 0.8 aimed) | 0.35 (40.15 MHz) | 0.39 (35.35 MHz) | 0.26 (36.95 MHz) |
+| preset margin, the clock anywhere in the band (at most 0.8 aimed) | 0.47 (54.32 MHz) | 0.65 (59.27 MHz) | 0.33 (47.00 MHz) |
 
-**Not met at slow.** Band search ends on code 4 or 5 at slow (code 5 runs 1.0 MHz below the
-clock, within a vote's 14 MHz), so preset -1 can start from code 3, 73.7 MHz above the clock:
-1.02 of the half lock range. At tt and fast the aim is met (0.79 at tt with the clock anywhere
-in the window). The closed loop at slow, preset -1, locked on this design (`SIGNOFF_PRESET=-1
-signoff sim signoff/iresclk.toml lock --corner slow --at preset=-1 --at qinj=0 -j 1`, commit
-45eee90; schematic, cap_bank extracted: band search on code 4, preset code 3, cycles_to_lock
-6, cycles_to_flag 22, spur -56.4 dBc, total_mw 23.949), as did slow preset +1 (3 / 22 cycles,
--57.81 dBc, 23.958 mW), fast preset -1 (2 / 22, -55.72 dBc, 23.969 mW) and tt preset -1 in the
-quadrature-injection mode (`--at qinj=1`: 2 / 22, -55.82 dBc, 26.287 mW), these three with the
-same command at commits 95b3797 and fd65c2a (the design of c665453). The lock bench's lean deck
-runs the codes some 5 MHz lower than the bank bench (codes 4 / 5 at 7.0302 / 6.9939 GHz against
-7.0354 / 6.9990), so that run's preset sat nearer the clock than the bank bench's figures put
-it: the ratio is the design's margin, not that one run's.
+**Met at every corner.** The worst in the band is at slow, preset -1 from code 1 with the clock
+at 7.123 GHz, 21 MHz below code 1 and 18 MHz above code 2, within the travel's resolution of
+the middle of the bracket, so that the search may end on code 1 and its preset -1 lies a step
+and 21 MHz above the clock. The lock range is not symmetric about the free-running frequency:
+at slow, code 4, injection code 32 it was 60.3 MHz with the clock below the oscillator (the
+side a preset -1 needs) and 74.4 MHz with it above, against the bank bench's 72.56 MHz from its
+symmetric fit (docs/failures/band-search-preset-beyond-lock-range-at-slow.md); a side 17 %
+narrower than the fit puts slow's worst at 0.78.
 
-What was tried (the bank bench only, on a copy of c665453 with the bench's injection code
-RESET_INJ changed; the logic's INJ reset value unchanged at 32; the same command; schematic,
-cap_bank extracted):
+How it came to this (the same command; schematic, cap_bank extracted):
 
-| injection code | half lock range, tt / slow / fast | bank_step, tt / slow / fast | preset margin at the clock | anywhere in the window |
-|---|---|---|---|---|
-| 32 (in use) | 91.35 / 72.56 / 109.83 MHz | 0.3751 / 0.5385 / 0.2796 | 0.72 / **1.02** / 0.60 | 0.79 / **1.22** / 0.60 |
-| 40 | 103.48 / 82.41 / 126.42 MHz | 0.3312 / 0.4741 / 0.2429 | 0.63 / **0.89** / 0.52 | 0.70 / **1.08** / 0.52 |
-| 48 (slow only) | - / 91.26 MHz / - | - / 0.4282 / - | - / **0.81** / - | - / **0.97** / - |
+| design | half lock range, tt / slow / fast | preset margin at the clock | anywhere |
+|---|---|---|---|
+| band search ending on c, injection code 32 (c665453; "anywhere" then the window that lets the search end on the clock's codes) | 91.35 / 72.56 / 109.83 MHz | 0.72 / **1.02** / 0.60 | 0.79 / **1.22** / 0.60 |
+| band search ending on c, injection code 48 (slow only, a copy of c665453) | - / 91.26 MHz / - | - / **0.81** / - | - / **0.97** / - |
+| the nearer code, injection code 32 (the CI run of c7a30d2's bank runs; anywhere in the band) | 91.35 / 72.56 / 109.83 MHz | 0.44 / 0.49 / 0.34 | 0.59 / **0.82** / 0.43 |
+| the nearer code, injection code 48 (in use) | 114.67 / 91.26 / 141.35 MHz | 0.35 / 0.39 / 0.26 | 0.47 / 0.65 / 0.33 |
 
-Neither brings slow within 0.8, and neither is built: the code in use is the logic's reset
-value of INJ (32), and every bench that uses it would change with it. The lever not built yet:
-band search ending on the nearer code of its bracket (of c and c + 1 with f(c) > F >= f(c + 1),
-the one whose frequency is nearer the clock, instead of c always), which takes up to half a
-step off the worst preset's detuning by the rule's arithmetic; it needs rtl/dlf_bank.sv and
-the lock bench's band_search_code changed and the bank, lock and logic benches run again; not
-built, not run. Other ways named for the base mode's drive at slow (a ppf_buf with more gain
-at 7 GHz at slow, the drive taken past the split's load on the pins):
-docs/failures/base-mode-lock-range-fell-with-the-split.md.
+Neither change alone brings slow within 0.8 with the clock anywhere in the band; copies at
+injection codes 56 and 63 gave 99.34 and 105.78 MHz at slow, and 48 leaves the register 15
+codes above the code in use. The closed loop at these codes: section Lock runs and
+docs/results/lock.md.
 
 ## The logic's supply pin vddl (lock runs of 6d442d1; schematic, cap_bank extracted)
 

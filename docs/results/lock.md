@@ -10,9 +10,11 @@ the bench came to be.
 
 ## The bench
 
-What one run does (the module text of benches/lock.py says it in full). Both decks take one
-step rule, a time step of 1/40 of a clock period (trap; section The step rule), and in both
-the incoming clock runs from time 0, as upstream's clock runs before and through calibration
+What one run does (the module text of benches/lock.py says it in full). The lean deck's
+frequencies step at 1/50 of a clock period and the closed loop at 1/40 (trap; section The step
+rule; $SIGNOFF_STEPS or --steps-per-period sets both, the lean deck at 1/50 or finer: the rows
+lock_time_slow_step50 and lock_flag_time_slow_step50 run slow, preset -1, at 1/50 in both), and
+in both the incoming clock runs from time 0, as upstream's clock runs before and through calibration
 (before the commits of this section's runs it was held at its common mode in the lean deck's
 band search and started about one comparison cycle before enable in the closed loop:
 docs/failures/lock-bench-clock-absent-through-calibration.md):
@@ -25,9 +27,11 @@ docs/failures/lock-bench-clock-absent-through-calibration.md):
    decision must lock at the preset code too: docs/failures/
    lock-bench-amplitude-search-stopped-at-a-dither.md); the free-running frequencies that band
    search needs, with injection gated; the code that band search ends at by rtl/dlf_bank.sv's
-   rule (the highest code whose oscillator is still fast, f > 7.0 GHz; not the nearest code);
-   the gated pull at the band-search code, the next one and the preset code (section The
-   gated pull); the locked phase at the preset code.
+   rule (of its bracket c, c + 1, c the highest code whose oscillator is still fast, f > 7.0
+   GHz, the code whose frequency lies nearer the clock; since the fix of
+   docs/failures/band-search-preset-beyond-lock-range-at-slow.md, c always before it);
+   the gated pull at the bracket's two codes and the preset code (section The gated pull);
+   the locked phase at the preset code.
 2. The closed loop, in one pipe-mode ngspice session: the bank preset to that code plus the
    preset (-1 or +1) and the amplitude code of step 1, from the operating point of that state;
    the reset held until the oscillator's chain gives its first clk_ctl edge after 32

@@ -378,13 +378,20 @@ edge that starts the stop's period). The window no causal logic closes so grows 
 Successive approximation over the 5-bit code and a neighbour check, each trial voting N = 256
 decisions of the bang-bang detector
 (docs/failures/dlf_bank-short-vote-on-bang-bang-detector.md: with 8 decisions the search ended
-two or more codes off in 29 of 32 emulated searches on the plant). A vote's result lands on a
+two or more codes off in 29 of 32 emulated searches on the plant), then the nearer code of the
+bracket c, c + 1: at c + 1 and at c the phase sampler's travel over M = 64 samples (injection
+gated: 1.17 states a MHz of the code's offset from the clock, signed), and the search ends on
+the code with the smaller travel, walking on its sign where the neighbour check ended a code
+off (docs/failures/band-search-preset-beyond-lock-range-at-slow.md: ending on c always let a
+preset -1 sit up to two steps above the clock). A vote's result, and a travel's, lands on a
 level change of ref_tick that came after its last sample (3 or 4 clk cycles after it, section
-Loss of reference). A search takes some 1900 clk cycles at tt on the present parameters (from
-reset to injection 2089 cycles in cold_start, with the bias wait and the amplitude loop); a
-relock's search (walk) starts at the present code with the neighbour check and walks from there
-(section The relock); it resolves offsets above about 14 MHz, and below that may end one code
-beyond the bracket. The code, the override's too, moves only while band search runs (dlf_bank's
+Loss of reference). A relock's search (walk) starts at the present code with the neighbour
+check and walks from there (section The relock). The votes resolve offsets above about 14
+MHz, and a vote went wrong at 24.5 MHz on the plant (band_search's reference placed 5 MHz
+below code 10: the neighbour check ended on the pair 11, 12, and the travel's walk found code
+10). The bench's band_search checks that each search ends on the nearer code of its bracket
+(either code where their distances differ by 2 MHz or less), and at two references placed 5
+MHz from a code that it ends on that code. The code, the override's too, moves only while band search runs (dlf_bank's
 en high, inj_en low): before it, in WAIT_INJ, on the edge on which inj_en rises, under
 injection, in FAIL and in LOR it holds (before this change an override written while en was low
 moved it in WAIT_INJ and on that edge; tb_dlf_bank checks each, and the logic bench that the
