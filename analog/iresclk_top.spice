@@ -56,8 +56,8 @@
 * impedance of a few ohm at most instead of a resonance of Q about 10.
 * The logic's rail vddl: the routed logic draws its current in two spikes a clk_ctl cycle,
 * about 10 pC each within some 0.2 ns (the clock tree and the flops at both clock edges;
-* flow/logic_current_tt.csv, from its gate-level run: 4.79 mA at 218.75 MHz, 4.70 mA at
-* 437.5 MHz, 0.32 mA at 109.375 MHz). On vddd itself it drooped the dividers' supply
+* flow/logic_current_tt.csv, from its gate-level run: 5.27 mA at 218.75 MHz, 5.17 mA at
+* 437.5 MHz, 0.37 mA at 109.375 MHz). On vddd itself it drooped the dividers' supply
 * (docs/failures/logic-current-droops-the-dividers-supply.md); fed from vddd through a 2 ohm
 * strap with 400 pF (a corner of 199 MHz) it still passed 67 to 78 % of the 218.75 MHz line
 * to vddd, and the spur stayed at -52.0 / -56.5 / -48.7 dBc (tt / slow / fast). So vddl is an

@@ -120,8 +120,10 @@ and the strap before, section The logic's supply pin).
 The logic's supply current (benches/loop.py, LOGIC_CURRENT): under d_cosim the logic draws
 nothing, so the deck draws the routed logic's locked-state current from vddl to vss, one
 clk_ctl cycle from its gate-level run (flow/logic_current_tt.csv, flow/logic_current.py; now
-from the run of `make flow` on the routed logic of b8f91d4, the present logic: mean 2.423 mA,
-peak 195.0 mA, 4.79 mA at 218.75 MHz; the runs of this page before the CI run of 0068089 drew
+from the run of flow/run.py on the routed logic of 70ce440, the present logic: mean 2.663 mA,
+peak 161.1 mA, 5.27 mA at 218.75 MHz; the runs of this page from the CI run of 0068089 to the
+runs of 70ce440's tree drew b8f91d4's file, mean 2.423 mA, peak 195.0 mA, 4.79 mA at
+218.75 MHz; those before the CI run of 0068089 drew
 the file of 0768c52's logic: mean 2.553 mA, two spikes of about 10 pC a cycle, peak 142.5 mA,
 5.03 mA at 218.75 MHz), started on the clk_ctl edge that enables injection and repeated every
 clk_ctl period; an estimate, and what it leaves out is in benches/loop.py and the datasheet.
