@@ -60,5 +60,12 @@ its lock edge, so the design keeps the loop away from that edge instead. The loc
 row of its own at slow, preset -1, both decks at 50 steps a clock period
 (lock_time_slow_step50, lock_flag_time_slow_step50, signoff/iresclk.toml), where a flag
 before the phase has settled, or a cycle slipped after it, is a false lock with no figure.
-The figures of the runs after the fix are in the datasheet's sections Lock runs and Preset
-margin.
+In the CI run of 9dded0c (`.ci/run` in a fresh clone, 2026-12-22; schematic, cap_bank
+extracted) band search ended on codes 13 / 5 / 23 at tt / slow / fast, every lock run locked
+in 1 to 3 cycles with the flag at 22 or 23, slow's preset -1 (code 4, 35.4 MHz above the clock)
+in 2 cycles at 40 steps a period and 3 at 50; at 80 steps a period in both decks (on the
+working tree of 70ce440) every corner and both presets locked in 1 or 2 cycles (the datasheet's
+sections Lock runs and Preset margin; docs/results/lock.md). What the code 48 costs: 0.38 mA
+more in each injecting DAC (23.52 mW at tt against 23.07), and the locked tank's peak 9 to 37
+mV higher, which adds to the tank's known excess over the devices' 1.6 V rating (the
+datasheet's section Device stress, not met before this change either).

@@ -213,9 +213,14 @@ free-running codes did not change with it. Runs of `signoff sim signoff/iresclk.
 |---|---|---|---|
 | the pair on the pins, 24 um gated short (the sign-off run of f6cac44, above) | 90.45 / 75.99 / 106.68 MHz | 0.3762 / 0.5063 / 0.2856 | 13 / 9; 22 / 1; 3 / 18 |
 | gated at 0.3 vdd, 64 um short, the pair behind a ppf_buf that ran through band search (the CI run of de5c45f) | 76.1 / 58.9 / 94.6 MHz | - | - |
-| the present path: ppf_buf's tail switch on its pair's enable, 8 um short (commit c665453) | **91.35 / 72.56 / 109.83 MHz** | **0.3751 / 0.5385 / 0.2796** | 13 / 9; 22 / 1; 3 / 18 |
+| ppf_buf's tail switch on its pair's enable, 8 um short (commit c665453), injection code 32 | 91.35 / 72.56 / 109.83 MHz | 0.3751 / 0.5385 / 0.2796 | 13 / 9; 22 / 1; 3 / 18 |
+| the same path at the injection code in use now, 48 (the CI run of 9dded0c, `.ci/run` in a fresh clone, 2026-12-22) | **118.86 / 91.26 / 141.35 MHz** | **0.2989 / 0.4282 / 0.2173** | 13 / 9; 22 / 1; 3 / 18 |
 
-Every bank row is met on the present path. The lock range at slow is 4.5 % below the pair on
-the pins; the lock bench's preset margin that it leaves (at most 0.8 aimed) is not met at slow:
-docs/datasheet.md, section Preset margin; why the range fell and how it came back:
-docs/failures/base-mode-lock-range-fell-with-the-split.md.
+Every bank row is met on the present path. At code 32 the lock range at slow was 4.5 % below
+the pair on the pins, and the lock bench's preset margin (at most 0.8 aimed) was not met at
+slow; the injection code 48 and band search's nearer code bring it to 0.39 at 7.0 GHz and 0.65
+with the clock anywhere in the band at slow (docs/datasheet.md, section Preset margin;
+docs/failures/band-search-preset-beyond-lock-range-at-slow.md). The code 48 runs are the same
+figures, to the digit, as the runs on copies of ecdae2c with the bank bench's code at 48 that
+chose the code (the bank bench holds no logic). Why the range fell and how it came back at
+code 32: docs/failures/base-mode-lock-range-fell-with-the-split.md.

@@ -12,19 +12,27 @@ transistors (the lock bench, schematic with cap_bank extracted).
 
 ## Rows (iresclk specification, section Checks)
 
-Run: the bench `logic` in the CI run of c7a30d2 (2026-12-22, `.ci/run` in a fresh clone; model
-with the tt parameters, RTL in Icarus), 0.8 core-minutes (its cost line, 46.9 core-seconds).
-The bench is deterministic (fixed seeds, no noise in the plant; the detector's resolution
-draws its decisions from the seed).
+Run: the bench `logic` in the CI run of 9dded0c (2026-12-22, `.ci/run` in a fresh clone; model
+with the tt parameters, which the model bench wrote at the injection code in use, 48; RTL in
+Icarus, band search ending on the nearer code of its bracket), 0.8 core-minutes. The bench is
+deterministic (fixed seeds, no noise in the plant; the detector's resolution draws its
+decisions from the seed).
 
 | row | figure | limit | status |
 |---|---|---|---|
-| logic_failures | 0 failed checks of 586, in 11 cases (5 listed misses: the start counts below) | 0 | met |
-| lor_flag | 14.163 comparison cycles, the worst of 36 stops (section Loss of reference) | at most 16 | met |
-| lor_gate | 14.163 comparison cycles, the same stop | at most 16 | met |
+| logic_failures | 0 failed checks of 598, in 11 cases (4 listed misses: the start counts below) | 0 | met |
+| lor_flag | 14.23 comparison cycles, the worst of 36 stops (section Loss of reference) | at most 16 | met |
+| lor_gate | 14.23 comparison cycles, the same stop | at most 16 | met |
 | lor_codes_held | 0 code changes, over the 36 stops (the codes held through the register block in 34 of them) | 0 | met |
-| band_search_failure | 1 (6.3488, 6.5217, 7.4481 and 7.6369 GHz all flagged) | at least 1 | met |
+| band_search_failure | 1 (6.3470, 6.5199, 7.4458 and 7.6346 GHz all flagged) | at least 1 | met |
 | reset_unknowns | 0 output bits, on any cycle of 4 in reset and 200 after it | 0 | met |
+
+In the CI run of c7a30d2 (the injection code 32, band search ending on c always): 586 checks,
+5 listed misses, lor_flag and lor_gate 14.163 cycles, the same other rows. The seeded-start
+counts at code 48 (the plant's lock edges of code 13, 96.7 MHz above and 111.3 MHz below,
+against 86.9 and 97.2 at code 32): 1, 1 and 1 of 300 starts at 0.95 and 0.98 of the edge with
+the flag dropped, 23 of 300 one per cent beyond the edge above with the flag risen (126 and 12
+above and below at code 32), none at 2 and 5 %.
 
 The figures of lor_flag and lor_gate are counted from the stop itself, fractional where it fell
 inside a clk_ctl period. The case's stops: a seeded one while locked (12 cycles) and one during
@@ -66,22 +74,23 @@ lor_gate 12 cycles, lor_codes_held 0, band_search_failure 1, reset_unknowns 0, e
 a sign-off": signoff sim runs one bench); the same figures; the bench's cost line 124.4
 core-seconds.
 
-Other figures of the same run (comparison cycles after inj_en unless said):
+Other figures of the CI run of 9dded0c (comparison cycles after inj_en unless said):
 
 | figure | value |
 |---|---|
-| the plant's bank (tt) | 6.5451 to 7.4145 GHz; the 7.0 GHz code 13 (7.0098 GHz), amplitude code 29 |
-| lock edges of code 13 (probe plants) | 86.9 MHz above, 97.2 MHz below |
-| cold start: clk cycles from reset to injection | 2089 |
+| the plant's bank (tt, the parameters at injection code 48) | the 7.0 GHz bracket codes 13 (7.0077 GHz) and 14 (6.9793 GHz); band search ends on 13 |
+| lock edges of code 13 (probe plants) | 96.7 MHz above, 111.3 MHz below |
+| cold start: clk cycles from reset to injection | 2277 (2089 at c7a30d2: band search's nearer code, step 3) |
 | cold start: the lock flag | 22 |
+| band search: six references, and the relock's and the new search in lock_and_lol | each ends on the nearer code of its bracket; the two placed 5 MHz from a code end on that code |
 | locked loops (20 runs: 0.5, 0.7, 0.85, 0.95, 0.98 of the lock edge, above and below, two seeds each): the lock flag | 22 in all 20, the plant locked as it rose, held with no lol |
-| no_lock, 15 % beyond the edge (relock off): lol | 18 above, 18 below; the flag never rose; the plant's mean offset 50.7 and 54.2 MHz (Adler 49.4 and 55.2) |
-| 5 % beyond (listed miss if the flag rose or lol did not): lol | 22 above, 20 below; the flag never rose |
-| 2 % beyond (the same): lol | 28 above, 22 below; the flag never rose |
-| lock_and_lol: lol after the reference jumps to twice the lock edge | 56 |
-| lock_and_lol: the relock, clk cycles from lol to injection on again | 2127 (6 codes walked, code 13 to 7; the flag 22 cycles after injection) |
+| no_lock, 15 % beyond the edge (relock off): lol | 18 above, 20 below; the flag never rose |
+| 5 % beyond (listed miss if the flag rose or lol did not): lol | 20 above, 20 below; the flag never rose |
+| 2 % beyond (the same): lol | 24 above, 22 below; the flag never rose |
+| lock_and_lol: lol after the reference jumps to twice the lock edge | 20 |
+| lock_and_lol: the relock, clk cycles from lol to injection on again | 2538 (6 codes walked; the flag 22 cycles after injection) |
 | lock_drift: the phase sampler's code over the drift | +3 states net, the flag up throughout |
-| lock_dither: decision changes after the pull-in; the flag | 53 in 192 cycles; 22 |
+| lock_dither: decision changes after the pull-in; the flag | 43; 22 |
 
 ## The lock detector (rtl/lock_det.sv)
 

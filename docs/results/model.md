@@ -283,6 +283,13 @@ balanced in .noise).
 | **step_error_pct** (limit 20) | **4.391** | **5.555** | **9.515** |
 | cost (the bench's own cost line, one ngspice process at a time) | 781.8 core-s (13.0 core-min) | 789.6 core-s (13.2 core-min) | 1027.4 core-s (17.1 core-min) |
 
+The table is of the injection code 32. At the code in use now, 48, with the model's parameters
+regenerated there (model/params/*.toml), the CI run of 9dded0c (`.ci/run` in a fresh clone,
+2026-12-22; schematic, cap_bank extracted) gave step_error_pct **9.444 / 14.48 / 14.45 %** at tt /
+slow / fast, the model's full lock range 217.7 / 182.5 / 277.3 MHz (fitted at the bracket's
+upper code c, 13 / 4 / 22), added_jitter 0.01254 / 0.01603 / 0.007125 ps; the CI run of c7a30d2
+at code 32 gave 3.889 / 18 / 9.023 %.
+
 All three corners meet the row. The ratio (c) tells the sine's curvature apart from a pole:
 near the lock's centre (tt, 0.02 of half the range) both the deck and the model take 1.31
 times as long from 150 degrees as from 30 (fast, 0.07: deck 1.13, model 1.22); at slow, locked at 0.38 of half the range, both
@@ -349,13 +356,18 @@ model returns faster than the deck. Not looked into further in this run.
 
 ## The planted fault (fault_circuit_model_row)
 
-tests/faults/inj_dac_code_bits_swapped.patch swaps the injection DAC's code bits g4 and g5 at
-the top level (analog/iresclk_top.spice, xidac): the code in use, 32, then switches bit 4's
-leg, the DAC sinks half its current and the pair's first harmonic falls to that of code 16
-(about 0.55 of code 32's). The model's block runs instance inj_dac by its ports and never see
-the top level's wiring; the compare bench's whole deck does.
+tests/faults/inj_dac_code_bits_swapped.patch swaps the injection DAC's code bits g3 and g5 at
+the top level (analog/iresclk_top.spice, xidac): the code in use, 48 (bits 5 and 4), then
+switches bits 4 and 3's legs, code 24's, and the DAC sinks half its current. The model's block
+runs instance inj_dac by its ports and never see the top level's wiring; the compare bench's
+whole deck does. In the CI run of 9dded0c (`.ci/run` in a fresh clone, 2026-12-22; schematic,
+cap_bank extracted) signoff's fault run printed step_error_pct **34.23 / 45.97 / 33.81 %** at tt
+/ slow / fast (caught at every corner; 9.8, 9.9 and 9.5 core-minutes), against the unfaulted
+compare bench's 9.444 / 14.48 / 14.45 % in the same run. Up to the CI run of c7a30d2 the code in
+use was 32 and the patch swapped g4 and g5 (36.24 / 48.55 / 36.42 % there); with code 48 that
+swap changes nothing, so the patch moved to g3.
 
-On copies of 15a507e with the patch applied and `make pex` run (not committed), `signoff sim
+The code-32 runs, on copies of 15a507e with the patch applied and `make pex` run (not committed), `signoff sim
 signoff/iresclk.toml compare --corner CORNER -j 1` (IRESCLK_MAX_RUNS=1) gave at tt **step_error_pct = 36.02** (caught; the faulted deck settles from 30 degrees in 6.714 ns and from 150 in 9.416 ns against the model's 4.568 and 6.024, errors (a) 0.66 / 0.21, (b) 31.97 / 36.02, (c) 5.97, (d) 0.30 %; 1034.0 core-seconds); at
 fast **step_error_pct = 36.1** (caught; 5.990 and 7.071 ns against 3.827 and 4.679, errors (a) 0.19 / 0.06, (b) 36.10 / 33.83, (c) 3.56, (d) 0.27 %; 1033.5 core-seconds); at slow **no figure**: the faulted deck's lock from time 0 still moved 0.0168
 rad in the window before the first step at 20 ns (a quarter of the 10 % band is 0.0133), so

@@ -6,10 +6,11 @@ extraction that `make pex` writes, build/layout/cap_bank_pex.spice, as every ben
 signoff takes it), 2026-12-21, outside signoff (each corner's models from benches/spice.py, one
 ngspice thread a run). Each table names the command and the commit of its runs.
 
-The present design is commit c665453's: each injection pair driven through its ppf_buf, whose
-tail switch is on the pair's enable (the buffer off while its pair is gated), and the gated
-pair's short switch MSH 8 um. Its figures: section Every state at every corner (the present
-design). The sections marked **History** keep the figures of the designs before (commit
+The present design is commit c665453's injection path (each injection pair driven through its
+ppf_buf, whose tail switch is on the pair's enable, the buffer off while its pair is gated,
+and the gated pair's short switch MSH 8 um) at the injection code in use since 70ce440, 48.
+Its figures: section The injection code 48; at code 32, section Every state at every corner
+(injection code 32, commit 3656685). The sections marked **History** keep the figures of the designs before (commit
 d81503a: the pair on the pins, gated at 0.3 vdd with a 64 um short; a1e033e: gated at vss,
 24 um), as they were measured.
 
@@ -58,7 +59,28 @@ the window; the worst per group in both orders; a growing and a steady wave's se
 kit's SOA lines counted, the largest kept, a garbled line left out; the triode share and the
 fundamental of known waves; the netlist flattened through two levels; the groups).
 
-## Every state at every corner (the present design)
+## The injection code 48 (the design of 70ce440)
+
+`python3 benches/blocks/stress_tb.py --corner tt slow fast` on the working tree of 70ce440
+(QOSC_RUN_DIR set to a scratch folder), 2026-12-22, schematic, cap_bank extracted; the injection
+code in use 48 instead of 32 (the next section). The tank's peak, V, and the devices over the
+rating (16 in each state but reset at slow, 0, and band search, 20, with bank bit 0's PMOS
+pull-up across the code step, and reset at fast, 83, as before):
+
+| state | tt | slow | fast |
+|---|---|---|---|
+| reset | 1.632 | 1.365 | 1.948 |
+| band search | 1.671 | 1.661 | 1.676 |
+| locked | **1.783** (1.756 at code 32) | 1.723 (1.708) | **1.837** (1.800) |
+| loss of reference | 1.672 | 1.661 | 1.676 |
+| locked, quadrature-injection mode | 1.737 (1.722) | 1.686 (1.677) | 1.795 (1.770) |
+
+Only the locked states move: the stronger injection, in phase with the tank at the lock's
+centre, adds to its amplitude, which the amplitude loop, idle under lock, does not take back.
+The injection pair stays within the rating locked (Vgd 0.774 / 0.773 / 0.755 V, Vds 1.300 /
+1.283 / 1.264 V), and gated (Vgd and Vds 1.556 / 1.561 V at fast, reset, as before).
+
+## Every state at every corner (injection code 32, commit 3656685)
 
 `python3 benches/blocks/stress_tb.py --corner tt`, `--corner slow`, `--corner fast` at commit
 3656685 (the netlists of c665453: later commits change their headers only; the stress bench
