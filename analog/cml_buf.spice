@@ -22,17 +22,28 @@
 *   Pair: w=4u l=0.13u ng=2: 200 uA a side at balance, 50 uA/um, docs/tables/gmid_nmos_tt.csv,
 *     L=0.13u, Vov=0.25 V (46.7 uA/um, gm/ID=7.4): switches fully with the incoming clock's
 *     0.5 V peak differential while keeping the gate load on the tank small.
-*   Loads: rppd w=1u l=3.6u, about 1.0 kohm (257 ohm/sq plus heads): swing Itail*R near 0.4 V
-*     single-ended, the row of docs/tables/delay_cml_tt.csv with itail 0.5 mA, swing 0.4 V,
-*     800 ohm, gm/ID 8 (delay 13.8 ps, large-signal gain 0.93 at 7 GHz); output common mode
-*     about 1.0 V.
+*   Loads: rppd w=1u l=3.6u (parameters rlw, rll), about 1.0 kohm (257 ohm/sq plus heads):
+*     swing Itail*R near 0.4 V single-ended, the row of docs/tables/delay_cml_tt.csv with itail
+*     0.5 mA, swing 0.4 V, 800 ohm, gm/ID 8 (delay 13.8 ps, large-signal gain 0.93 at 7 GHz);
+*     output common mode about 1.0 V.
+*     The quadrature monitor's two buffers (iresclk_top.spice xmbi, xmbq) take rlw=2u rll=7.6u:
+*     four times the area, which halves the loads' mismatch, and 0.2 square more for the heads'
+*     share that the wider resistor loses, so that the same resistance and swing give the same
+*     monitor gain (1.318 codes a degree at tt against 1.315; 1.276 with l=7.2u). The monitor
+*     reads the two buffers' phase difference as quadrature error, and the swap does not take
+*     it out: with the kit's mismatch on the buffers alone their phase error spread 0.35 degree
+*     rms over 40 samples at tt, the loads' part 0.24 of it and the pair's 0.19 (area-free: it
+*     stays at 0.19 with the pair twice and four times as large), and the loads at four times
+*     the area bring it to 0.11 (docs/results/monitor.md, section The buffers' phase mismatch;
+*     docs/failures/qmon-buffers-phase-mismatch-read-as-error.md). The chains' buffers keep the
+*     small loads: their delay is matched between the two chains and set the dividers' margins.
 *   Cc: cap_cmim w=6u l=6u, about 55 fF (1.53 fF/um2): gate divider loss below 20%.
 *   Rg: rhigh w=0.5u l=6u, about 20 kohm: high-pass corner Rg*(Cc+Cg) near 120 MHz.
 *   Divider: rhigh w=0.5u l=3u (about 10 k) over rhigh w=0.5u l=12u (about 39 k), 25 uA;
 *     decoupled by cap_cmim w=8u l=8u (about 100 fF).
 * Junction areas: kit finger rule, ends 0.34u, shared diffusions 0.38u.
 * Estimated wiring parasitics (Cw_*): 2 fF on gates, tail and vb, 5 fF on each output.
-.subckt cml_buf in_p in_n out_p out_n ibias vdd vss
+.subckt cml_buf in_p in_n out_p out_n ibias vdd vss rlw=1u rll=3.6u
 * input coupling and gate bias
 XCc_p in_p g_p cap_cmim w=6u l=6u
 XCc_n in_n g_n cap_cmim w=6u l=6u
@@ -45,8 +56,8 @@ XCb vb vss cap_cmim w=8u l=8u
 XM1 out_n g_p tail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XM2 out_p g_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * loads
-XRL_p vdd out_p vss rppd w=1u l=3.6u b=0
-XRL_n vdd out_n vss rppd w=1u l=3.6u b=0
+XRL_p vdd out_p vss rppd w={rlw} l={rll} b=0
+XRL_n vdd out_n vss rppd w={rlw} l={rll} b=0
 * tail: 8 unit devices mirrored from ibias
 XMt tail ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * estimated wiring parasitics

@@ -1320,8 +1320,9 @@ def main(argv=None) -> int:
             c["name"], spice.netlist_source(spice.netlist_path(workdir)),
             f"{args.run_name + ', ' if args.run_name else ''}run folder {workdir.name}"), lr)
     print(f"# corner {c['name']}: amplitude code {a_code} (the amplitude loop's, lean deck: "
-          f"{mi['amp']['runs']} runs, {mi['amp']['core_s'] / 60:.2f} core-minutes), band-search "
-          f"code {code}, lock range {lk['lock_range_hz'] / 1e6:.1f} MHz (fitted to a step of "
+          f"{mi['amp']['runs']} runs, {mi['amp']['core_s'] / 60:.2f} core-minutes), band "
+          f"search's bracket code {code} (the upper; the search ends on it or the next, the "
+          f"nearer), lock range {lk['lock_range_hz'] / 1e6:.1f} MHz (fitted to a step of "
           f"{mi['fit_step_hz'] / 1e6:+.2f} MHz, {lk['run_taus']:.1f} of its longest time constant "
           f"after it), step {step / 1e6:.2f} MHz")
     print(f"# locked dynamics at one step of detuning (the two-state model, A7, the one of the "

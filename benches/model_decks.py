@@ -192,7 +192,8 @@ def osc_lines(workdir: Path, *, bank_code: int, amp_code: int, inj_code: int, in
             in_p=p, in_n=n, out_p=f"cb{t}_p", out_n=f"cb{t}_n", ibias="ib_cml", vdd="vdd",
             vss="0")))
         inst.append(instance(text, f"xmb{t}", "cml_buf", dict(in_p=p, in_n=n, ibias="ib_mon",
-                                                             vdd="vdd", vss="0")))
+                                                             vdd="vdd", vss="0"))
+                    + spice.monitor_buffer_params())
     # the injection path as analog/iresclk_top.spice has it in the base mode (qinj low): the
     # split ref_ppf on the pins, the I pair driven by its ppf_buf from the pins' clock, the Q
     # buffer off and the Q pair (its out_p on q_n) gated with its own inj_dac

@@ -427,8 +427,8 @@ def deck(workdir: Path, vvp: Path, c: dict, qerr_deg: float, netlist: Path,
     ]
     lines += tank_sources(vdd, qerr_deg)
     lines += [
-        "xbi ip in mip min ibm vdd 0 cml_buf",
-        "xbq qp qn mqp mqn ibm vdd 0 cml_buf",
+        "xbi ip in mip min ibm vdd 0 cml_buf" + spice.monitor_buffer_params(),
+        "xbq qp qn mqp mqn ibm vdd 0 cml_buf" + spice.monitor_buffer_params(),
         "xmix mip min mqp mqn sw mxp mxn vdd 0 qmon_mixer",
         "xavg mxp mxn sp sn 0 qmon_avg",
         "xdac m0 m1 m2 m3 m4 m5 sp sn vdd 0 qmon_dac",

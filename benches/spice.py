@@ -32,6 +32,22 @@ STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.
 # datasheet's section Preset margin), and 15 codes stay above it for the register.
 INJ_CODE = 48
 
+def monitor_buffer_params() -> str:
+    """The quadrature monitor's buffers' instance parameters as the top level gives them
+    (analog/iresclk_top.spice, xmbi and xmbq: cml_buf's load size), with a leading space, so that
+    every bench that holds those buffers instances them as the IP does. Raises SimulationError
+    when the two lines are missing or differ."""
+    lines = {}
+    for ln in (ROOT / "analog" / "iresclk_top.spice").read_text().splitlines():
+        t = ln.split()
+        if t and t[0].lower() in ("xmbi", "xmbq"):
+            lines[t[0].lower()] = [x for x in t[1:] if "=" in x]
+    if set(lines) != {"xmbi", "xmbq"} or lines["xmbi"] != lines["xmbq"]:
+        raise SimulationError(f"analog/iresclk_top.spice: the monitor's buffers xmbi and xmbq "
+                              f"are not both there with the same parameters ({lines})")
+    return "".join(" " + x for x in lines["xmbi"])
+
+
 # The specification's corners (iresclk specification, section Checks).
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ", wire_r=1.0, wire_c=1.0),

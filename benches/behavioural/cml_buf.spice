@@ -7,7 +7,9 @@
 * 0.35/0.25 = 1.4, about the pair's gm*R after the input coupling's loss), behind the leaf's
 * 1 kohm load and 20 fF, and the leaf's input capacitance, 6.7 fF a side; the same bench
 * gives 0.853..1.167 V and 14.0 ps.
-.subckt cml_buf in_p in_n out_p out_n ibias vdd vss
+* rlw, rll: the transistor leaf's load size (the monitor's buffers take larger loads of the
+* same resistance); the stand-in takes them and keeps its one load.
+.subckt cml_buf in_p in_n out_p out_n ibias vdd vss rlw=1u rll=3.6u
 Cin_p in_p vss 6.7f
 Cin_n in_n vss 6.7f
 Bp xp vss v='1.01+0.175*tanh((v(in_p)-v(in_n))/0.25)'

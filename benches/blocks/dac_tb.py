@@ -240,8 +240,9 @@ def run_qmon(c: dict, wd: Path, vers: list[str]) -> dict[str, float]:
     lines += [f"Vb{k} b{k} 0 0" for k in range(6)]
     for v in vers:
         sub = "qmon_dac_old" if v == "old" else "qmon_dac"
-        lines += [f"Xbi{v} vdd vdd bip{v} bin{v} nb vdd 0 {buf}",
-                  f"Xbq{v} vdd vdd bqp{v} bqn{v} nb vdd 0 {buf}",
+        mb = spice.monitor_buffer_params() if buf == "cml_buf" else ""
+        lines += [f"Xbi{v} vdd vdd bip{v} bin{v} nb vdd 0 {buf}{mb}",
+                  f"Xbq{v} vdd vdd bqp{v} bqn{v} nb vdd 0 {buf}{mb}",
                   f"Xmix{v} bip{v} bin{v} bqp{v} bqn{v} sw mop{v} mon{v} vdd 0 qmon_mixer",
                   f"Xavg{v} mop{v} mon{v} sp{v} sn{v} 0 qmon_avg",
                   f"Xcmp{v} clk sp{v} sn{v} cop{v} con{v} vdd 0 {cmp_}",

@@ -55,6 +55,8 @@ _spec.loader.exec_module(monitor)
 F0 = monitor.F0
 T_CLK = monitor.T_CLK
 ERRORS_DEG = (-6.0, 6.0)
+R_DRV = 1000.0          # ohm: the code and swap PWL sources' drive, an estimate of a kit output
+                        # cell's (the monitor bench drives them through the cells themselves)
 CODES = (24, 40)
 PLATEAU_CYCLES = 3
 
@@ -163,8 +165,8 @@ def tran_deck(c: dict, workdir: Path, e_deg: float, wavefile: str) -> tuple[str,
         "Vdd vdd 0 {vdd}",
         monitor.bias_line(text),
     ] + monitor.tank_sources(vdd, e_deg) + [
-        "xbi ip in mip min ibm vdd 0 cml_buf",
-        "xbq qp qn mqp mqn ibm vdd 0 cml_buf",
+        "xbi ip in mip min ibm vdd 0 cml_buf" + spice.monitor_buffer_params(),
+        "xbq qp qn mqp mqn ibm vdd 0 cml_buf" + spice.monitor_buffer_params(),
         "xmix mip min mqp mqn sw mxp mxn vdd 0 qmon_mixer",
         "xavg mxp mxn sp sn 0 qmon_avg",
         "xdac m0 m1 m2 m3 m4 m5 sp sn vdd 0 qmon_dac",
@@ -175,10 +177,10 @@ def tran_deck(c: dict, workdir: Path, e_deg: float, wavefile: str) -> tuple[str,
         f"{monitor.CLK_EDGE} {monitor.T_CMP - 2 * monitor.CLK_EDGE:.6e} {T_CLK:.6e})",
         "Rcclk cclks cclk 50",
         f"Vsw sws 0 {pwl(sw_pts)}",
-        f"Rsw sws sw {monitor.R_DRV}",
+        f"Rsw sws sw {R_DRV}",
     ]
     for k in range(6):
-        lines += [f"Vb{k} bs{k} 0 {pwl(code_pts[k])}", f"Rb{k} bs{k} m{k} {monitor.R_DRV}"]
+        lines += [f"Vb{k} bs{k} 0 {pwl(code_pts[k])}", f"Rb{k} bs{k} m{k} {R_DRV}"]
     step = 1.0 / (F0 * monitor.STEPS_PER_CYCLE)
     saves = ["v(sp)", "v(sn)", "v(mip)", "v(min)", "v(mqp)", "v(mqn)"]
     lines += spice.tran_control(step, t_stop, saves, wavefile)

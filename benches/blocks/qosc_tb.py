@@ -152,8 +152,8 @@ LOAD_LINES = [
     "Xochb i_p i_n ch_p ch_n ib_cml vdd 0 cml_buf",
     "Xochd ch_p ch_n chd_p chd_n cht_mp cht_mn cht_sp cht_sn ib_cml vdd 0 cml_div2",
     "Xqdum q_p q_n qd_p qd_n ib_cml vdd 0 cml_buf",
-    "Xmbi i_p i_n mi_p mi_n ib_mon vdd 0 cml_buf",
-    "Xmbq q_p q_n mq_p mq_n ib_mon vdd 0 cml_buf",
+    "Xmbi i_p i_n mi_p mi_n ib_mon vdd 0 cml_buf" + spice.monitor_buffer_params(),
+    "Xmbq q_p q_n mq_p mq_n ib_mon vdd 0 cml_buf" + spice.monitor_buffer_params(),
 ]
 
 

@@ -777,17 +777,19 @@ sampling edge against clk_ctl), an extraction of the taps and samplers.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gain after the swap (DAC codes a degree; design constant 1.32) | 1.314 | 1.356 | 1.324 |
-| offset before the swap, swap 0 / swap 1 (degrees) | -1.30 / -1.18 | +3.74 / +3.98 | -2.58 / -2.69 |
-| offset after the swap (degrees) | -0.071 | -0.072 | +0.045 |
-| DAC step at the summing node | 1.010 mV | 0.999 mV | 0.964 mV |
+| gain after the swap (DAC codes a degree; design constant 1.32) | 1.310 | 1.349 | 1.317 |
+| offset before the swap, swap 0 / swap 1 (degrees) | -1.28 / -1.15 | +3.80 / +4.05 | -2.49 / -2.60 |
+| offset after the swap (degrees) | -0.075 | -0.072 | +0.047 |
+| DAC step at the summing node | 1.011 mV | 1.001 mV | 0.965 mV |
 
+The monitor's two buffers take cml_buf's loads at four times the area (rppd w=2u l=7.6u, the
+parameters rlw and rll in iresclk_top.spice; the chains' buffers keep w=1u l=3.6u): the
+monitor reads the buffers' phase mismatch as quadrature error, which the swap cannot take out,
+and their loads set most of it (docs/results/monitor.md, section The buffers' phase mismatch;
+docs/failures/qmon-buffers-phase-mismatch-read-as-error.md). The table: `python3
+benches/blocks/qmon_tb.py --corner C` on the working tree of that change, 2026-12-22,
+schematic, nominal devices (1.315 / 1.356 / 1.324 codes a degree before it).
 Schematic: the monitor's blocks hold no bank and no coil (tank stand-ins drive its buffers).
-The tt column was run again on the present leaves (`python3 benches/blocks/qmon_tb.py
---corner tt --workdir DIR`, 2026-12-19, commit bbfd212, 0.29
-core-minutes) and gave every figure above to its last digit; slow and fast were not run
-again and stand from the development runs (results page "Quadrature monitor: blocks, search
-and bench", section "Gain and offset before and after the swap").
 `qmon_dac` takes its own reference through its own kit inverters (not the logic's output
 levels); the mixer's LO and RF are AC-coupled onto their own gate bias, and its summing node
 sits inside the comparator's range at every corner (0.58 to 0.64 V). A reading is

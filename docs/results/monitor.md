@@ -93,6 +93,69 @@ swap 1.314, offset after -0.071 degree, DAC step 1.010 mV, common mode 0.613 V, 
 codes, buffers 0.21 degree; DAC alone 0.837 mV / 0.049 codes, 0.625 V / 0.04 mV, 161 / 266 uA).
 slow and fast were not run again; their columns stand from the runs above.
 
+## The buffers' phase mismatch (rows monitor_accuracy_tail and monitor_accuracy)
+
+**The tail.** The project's row monitor_accuracy_tail runs the monitor bench at tt with 16 of
+the kit's fixed-seed mismatch samples at qerr -6, 0 and +6 degrees (signoff/iresclk.toml; the
+first five samples at those points are monitor_accuracy's). On the design before the fix
+(`signoff sim signoff/iresclk.toml monitor --corner tt --samples 16 --at qerr_deg=-6,0,6 -j 8`
+at 2332112, 2026-12-22, schematic) three of the 48 readings missed 1.5 degrees: sample 6 read
+-7.58 at -6 (1.58 off) and -1.52 at 0, sample 16 read +1.52 at 0; at 0 the error spread 0.64
+degree rms.
+
+**Which block sets it.** `python3 benches/blocks/qmon_mismatch.py` (2026-12-22, on the working
+tree of the fix; `--rlw 1u --rll 3.6u` for the design before it) runs the kit's mismatch on one
+group of devices at a time (mm_ok=0 on every other kit device), at tt, fixed seeds. Its phase
+mode takes the monitor's front end alone (the tanks' stand-ins, bias_cgm, both buffers, the
+mixer with its swap low and the average as their load): the reading that a phase error leaves
+after the swap, half the difference of the two quads' LO-to-RF phases of the 7 GHz fundamental,
+no quantisation and no DC offset, 40 seeds (`--mode phase --groups
+all,bufs,buf_load,buf_pair,buf_tail,buf_in,mixer --seeds 40 -j 8`). Its bench mode runs the
+row's own bench, benches/monitor.py, 16 seeds at qerr 0 (`--mode bench --groups
+all,bufs,mixer,post --seeds 16 -j 8`). Standard deviations over the seeds, degrees:
+
+| mismatch on | phase mode, before (loads 1u x 3.6u) | phase mode, after (loads 2u x 7.6u) | the bench at 0, before | the bench at 0, after |
+|---|---|---|---|---|
+| every monitor block | 0.415 | 0.319 | 0.642 (worst 1.52) | 0.421 (worst 1.14) |
+| the two buffers | 0.354 | 0.255 | 0.544 (worst 1.14) | 0.351 (worst 0.76) |
+| their loads (rppd) | 0.237 | 0.108 | - | - |
+| their pairs | 0.188 | 0.188 | - | - |
+| their coupling and gate bias | 0.050 | 0.049 | - | - |
+| their tails | 0.010 | 0.011 | - | - |
+| the mixer (both quads, their coupling, bias and transmission gates) | 0.166 | 0.166 | 0.249 | 0.249 |
+| after the mixer (qmon_avg, qmon_dac, sa_cmp, bias_cgm) | - | - | 0.162 | 0.189 |
+
+The two buffers set most of the error: the monitor reads their phase difference as a real
+quadrature error, and the swap, which exchanges the mixer's inputs after them, cannot take it
+out. Their loads are the largest part; the pairs' part does not move with the pairs' area (0.19
+to 0.20 degree at w=4u l=0.13u, w=8u l=0.13u and w=8u l=0.26u, loads 2u x 7.2u; scratch runs of
+the same phase deck) nor much with the tanks' source impedance (0.17 at 150 ohm, 0.16 at 30
+ohm). The quads' own mismatch is the smaller part; what follows the mixer cancels in the
+swap but for the DAC's nonlinearity between the codes that the two states land on (each
+state's threshold spreads some 6.5 codes over the samples, the mixer's offsets before the
+swap). The bench's spread exceeds the phase mode's by the reading's rounding (a unit is 0.379
+degree) and those DC parts.
+
+**The fix.** The monitor's buffers take loads of four times the area, rppd w=2u l=7.6u
+(cml_buf's parameters rlw, rll in analog/iresclk_top.spice's xmbi and xmbq; the chains'
+buffers keep 1u x 3.6u). l=7.2u, the same squares, lost 3 % of the gain (the wider resistor's
+heads, a smaller share of its resistance), l=7.6u gives it back; 3u x 10.8u and 4u x 14.4u (the
+loads' part 0.07 and 0.05) lost 5 and 9 %. Gain and offset after the fix, nominal devices
+(`python3 benches/blocks/qmon_tb.py --corner C`, the same day; schematic): 1.310 / 1.349 / 1.317
+codes a degree at tt / slow / fast after the swap (1.315 / 1.356 / 1.324 before), offset after
+the swap -0.075 / -0.072 / +0.047 degree, before it -1.28 / +3.80 / -2.49 (swap 0) and -1.15 /
++4.05 / -2.60 (swap 1), the summing node's common mode 0.613 / 0.582 / 0.644 V: within 2.2 % of
+the design's 1.32 at every corner, so the conversion, (reading - 62) / 2.64, stays.
+
+**The rows after the fix** (`signoff sim signoff/iresclk.toml monitor --corner C --samples N
+--at qerr_deg=...`, the working tree of the fix, 2026-12-22, schematic): at tt, 16 samples at
+-6, 0 and +6 (the tail row): worst **1.197** degrees (sample 6 at -6; at 0 1.136, at +6 1.076);
+5 samples at -6 to +6 at slow and fast (the row monitor_accuracy): 0.818 at each; 5 samples at
+tt at -3 and +3: 0.727. With 16 samples at -6, 0 and +6 at slow and at fast (`python3
+benches/blocks/qmon_mismatch.py --corner C --mode bench --groups all --seeds 16 --qerr=-6,0,6
+-j 8`, the mismatch on every monitor block, as signoff's samples have it): worst 1.197 at each
+(rms 0.42 to 0.58 over a point's 16). The figures of the CI run: the datasheet.
+
 ## The row: monitor_accuracy (5 mismatch samples, qerr_deg -6 to 6, three corners)
 
 `signoff sim signoff/iresclk.toml monitor --samples 5 -j 2`,
