@@ -29,7 +29,7 @@
 *     The quadrature monitor's two buffers (iresclk_top.spice xmbi, xmbq) take rlw=2u rll=7.6u:
 *     four times the area, which halves the loads' mismatch, and 0.2 square more for the heads'
 *     share that the wider resistor loses, so that the same resistance and swing give the same
-*     monitor gain (1.318 codes a degree at tt against 1.315; 1.276 with l=7.2u). The monitor
+*     monitor gain (1.310 codes a degree at tt against 1.315; 1.276 with l=7.2u). The monitor
 *     reads the two buffers' phase difference as quadrature error, and the swap does not take
 *     it out: with the kit's mismatch on the buffers alone their phase error spread 0.35 degree
 *     rms over 40 samples at tt, the loads' part 0.24 of it and the pair's 0.19 (area-free: it

@@ -24,7 +24,7 @@ figures are in the results page.
 area at the same resistance, rppd w=2u l=7.6u (cml_buf's new parameters rlw, rll; the chains'
 buffers keep 1u x 3.6u), which halves the loads' part; the extra 0.2 square makes up the
 heads' share that a wider resistor loses, so that the monitor's gain stays at the design's
-1.32 codes a degree (qmon_tb at tt: 1.318 against 1.315 before; 1.276 at l=7.2u). Every bench
+1.32 codes a degree (qmon_tb at tt: 1.310 against 1.315 before; 1.276 at l=7.2u). Every bench
 that holds the monitor's buffers instances them with the top level's parameters
 (benches/spice.py monitor_buffer_params). The same 48 readings at tt then read at worst 1.197
 degrees, and 16 samples at slow and at fast also 1.197 at worst (the study's bench mode; the

@@ -154,7 +154,10 @@ the design's 1.32 at every corner, so the conversion, (reading - 62) / 2.64, sta
 tt at -3 and +3: 0.727. With 16 samples at -6, 0 and +6 at slow and at fast (`python3
 benches/blocks/qmon_mismatch.py --corner C --mode bench --groups all --seeds 16 --qerr=-6,0,6
 -j 8`, the mismatch on every monitor block, as signoff's samples have it): worst 1.197 at each
-(rms 0.42 to 0.58 over a point's 16). The figures of the CI run: the datasheet.
+(rms 0.42 to 0.58 over a point's 16). In the CI run of 654b8f5 (`.ci/run` in a fresh clone,
+2026-12-22; schematic): monitor_accuracy_tail 1.197 degrees at worst over its 48 readings,
+monitor_accuracy 0.727 / 0.818 / 0.818 at tt / slow / fast; the monitor's 108 runs took 29.3
+core-minutes.
 
 ## The row: monitor_accuracy (5 mismatch samples, qerr_deg -6 to 6, three corners)
 
