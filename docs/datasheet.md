@@ -1021,11 +1021,12 @@ what was cut and what is left: docs/results/ci-cost.md.
 
 ## Not covered
 
-- The present injection path (commit c665453: ppf_buf's tail switch, the 8 um gated short) has
-  no CI run yet: its bank, stress and block figures and four lock runs are in the sections
-  above; the quadrature bench (both modes), the model and compare benches, the osc and monitor
-  benches, and the lock bench at tt in the base mode were not run on it. Its preset margin is
-  not met at slow (section Preset margin).
+- The closed loop at the range's vertices (tt, ss and ff at 1.14 and 1.26 V, -40 and 125 C,
+  both presets; lock runs outside CI, docs/results/lock.md, section The range's vertices):
+  every vertex locks in 1 to 3 cycles but **ss, 1.14 V, -40 C, where the divider chains gave
+  no clk_ctl edge within 30 ns** (one edge each in 30 ns; the chains' block bench divides
+  there). Its cause is not found; it stands on signoff/pending (vertex_ss_1v14_m40). No point
+  between the corners was run.
 - Only the bank and the logic are drawn; every other analog block is its schematic. The
   bank's extraction is capacitance only (no wire resistance, so the drawn wiring's loss is
   not in any figure). Magic couples edges within 8 um only; the drawn p and n lines sit
