@@ -1025,8 +1025,10 @@ what was cut and what is left: docs/results/ci-cost.md.
   both presets; lock runs outside CI, docs/results/lock.md, section The range's vertices):
   every vertex locks in 1 to 3 cycles but **ss, 1.14 V, -40 C, where the divider chains gave
   no clk_ctl edge within 30 ns** (one edge each in 30 ns; the chains' block bench divides
-  there). Its cause is not found; it stands on signoff/pending (vertex_ss_1v14_m40). No point
-  between the corners was run.
+  there). Its cause is not found; it stands on signoff/pending (vertex_ss_1v14_m40). At tt,
+  1.26 V, 125 C, preset -1, the run made again for its aim did not find its operating point
+  in an hour and was stopped, so that vertex has preset +1's figures only. No point between
+  the corners was run.
 - Only the bank and the logic are drawn; every other analog block is its schematic. The
   bank's extraction is capacitance only (no wire resistance, so the drawn wiring's loss is
   not in any figure). Magic couples edges within 8 um only; the drawn p and n lines sit

@@ -206,8 +206,12 @@ power rows are judged at tt alone; there 23.5 mW). Two runs have no figure:
   closed loop's operating point starts the chains in a state they do not leave, or the
   first TSPC stage runs out of margin with the loop's tank swing and supply; it stands on
   signoff/pending (vertex_ss_1v14_m40).
-- tt, 1.26 V, 125 C, preset -1 was still running when this page was written (its first run
-  was made again for its aim).
+- tt, 1.26 V, 125 C, preset -1: no figure. The first run's two edges predicted starting
+  errors of 10.3 and -27.4 degrees, and the run made again with the clock's phase at time 0 at
+  134.7 degrees did not find its operating point: ngspice was still iterating it (the kit's
+  resistor models' vmax warnings, nothing else in its log) after 63 minutes of one core, and it
+  was stopped by hand. The same vertex's preset +1 locked (2 cycles, flag 22). The bench has no
+  time limit of its own on a closed-loop run's operating point; not looked at further.
 
 ## The nearer code and the injection code 48 (the design of 70ce440)
 
