@@ -226,7 +226,8 @@ Simulation cost ([docs/results/ci-cost.md](docs/results/ci-cost.md)): CI's budge
 still ends within CI's 120 minutes. The CI run above is over it: 355.3 core-minutes and 64
 minutes 41 s (the spec check 2839 s, the faults 998 s; pytest 947 cases); the runs before it,
 of 9dded0c, 322.5 core-minutes and 58 minutes 35 s, and of c7a30d2, 337.8 and 54 minutes 57 s
-(the budget's floor on this machine: docs/attempts/ci_budget/). By bench: the nine
+(the budget's floor on this machine: docs/attempts/ci_budget/); the run of 41e36a4 on the same
+sources as 654b8f5 gave the same figures in 371.0 core-minutes and 65 minutes 43 s. By bench: the nine
 closed-loop lock runs 126.6 core-minutes (the largest 17.0), the quadrature bench's 60 runs
 56.2, the monitor's 108 runs 29.3, compare 33.5, the reference-stop bench's six runs 25.6, model
 16.8, bank 11.0, the logic's flow 10.5, osc 4.2, the logic bench 0.8, the faults 38.7.
