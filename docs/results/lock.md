@@ -205,7 +205,8 @@ power rows are judged at tt alone; there 23.5 mW). Two runs have no figure:
   TSPC stage fails at 7.5 GHz (divides at 6.5 and 7.0). Not looked at further: whether the
   closed loop's operating point starts the chains in a state they do not leave, or the
   first TSPC stage runs out of margin with the loop's tank swing and supply; it stands on
-  signoff/pending (vertex_ss_1v14_m40).
+  signoff/pending (vertex_ss_1v14_m40), with its note docs/failures/
+  vertex-ss-cold-low-supply-chains-stall.md.
 - tt, 1.26 V, 125 C, preset -1: no figure. The first run's two edges predicted starting
   errors of 10.3 and -27.4 degrees, and the run made again with the clock's phase at time 0 at
   134.7 degrees did not find its operating point: ngspice was still iterating it (the kit's
