@@ -22,7 +22,7 @@
 Xdet in_p in_n ok ib vdd vss ref_det
 Xbuf in_p in_n b_p b_n ib vdd vss cml_buf
 Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd vss cml_div2
-Xc2c d_p d_n c ok vdd vss cml2cmos
+Xc2c d_p d_n c ok ib vdd vss cml2cmos
 Xt1 c  t1 t1b vdd vss tspc_div2
 Xt2 t1 t2 t2b vdd vss tspc_div2
 Xt3 t2 t3 t3b vdd vss tspc_div2

@@ -31,7 +31,7 @@ rn sn i_n 20
 xb en ib_osc ib_inj ib vpk ib_mon vref vdd 0 bias_cgm
 Xbuf i_p i_n b_p b_n ib vdd 0 cml_buf
 Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vdd 0 cml_div2
-Xc2c d_p d_n c vdd vdd 0 cml2cmos
+Xc2c d_p d_n c vdd ib vdd 0 cml2cmos
 Xt1 c  t1 t1b vdd 0 tspc_div2
 Xt2 t1 t2 t2b vdd 0 tspc_div2
 Xt3 t2 t3 t3b vdd 0 tspc_div2

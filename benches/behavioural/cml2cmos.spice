@@ -7,7 +7,7 @@
 * inputs load cml_div2 with about 12 fF a side (55 fF coupling in series with the inverter's
 * gate, estimated), so the stand-in's do too.  en (the leaf's gated output stage) low holds
 * out high, as the leaf's NAND2 does; its port only follows the leaf's, and no run has timed it.
-.subckt cml2cmos in_p in_n out en vdd vss
+.subckt cml2cmos in_p in_n out en ib vdd vss
 Cin_p in_p vss 12f
 Cin_n in_n vss 12f
 B1 x1 vss v='0.6-0.6*tanh((v(in_p)-v(in_n))/0.02)'

@@ -254,7 +254,7 @@ Vic vdd vd_c2c 0
 Vit vdd vd_t1 0
 Xbuf in_p in_n b_p b_n ib vd_buf 0 cml_buf
 Xdiv b_p b_n d_p d_n tm_p tm_n ts_p ts_n ib vd_div 0 cml_div2
-Xc2c d_p d_n c vd_c2c vd_c2c 0 cml2cmos
+Xc2c d_p d_n c vd_c2c ib vd_c2c 0 cml2cmos
 Xt1 c t1 t1b vd_t1 0 tspc_div2
 Xt2 t1 t2 t2b vdd 0 tspc_div2
 .ic v(xdiv.m_p)={c['vdd']} v(xdiv.m_n)={c['vdd'] - 0.3}
