@@ -30,7 +30,7 @@
 *   (an .op of the inverter alone).  Without stage 0, at that point each inverter of the chain
 *   passed a 3.5 GHz signal with a gain of about one (0.32 V pp at the first gate, 0.5 V pp at
 *   each later stage), the NAND's output swung 0.02 to 0.78 V in runs of cycles, and both chains
-*   lost most periods (docs/failures/chains-converter-stalls-cold-slow-low-supply.md).  Stage
+*   lost most periods (docs/failures/vertex-ss-cold-low-supply-chains-stall.md).  Stage
 *   0's current is the mirror's, so its gain does not fall there: its output swings some 0.7 V
 *   pp at 3.5 GHz into the first inverter, which then switches at full swing.
 *   The first version of the chain (input stage a self-biased inverter) had no ib port: the
@@ -61,8 +61,8 @@
 *   vq: the diode w=2u ng=1 (one finger of the stage PMOS's 2u) on two unit devices (m=2), and a
 *     cap_cmim w=8u l=8u from vq to vdd so that the stage's kick-back does not move it; both
 *     sides' PMOS gates take vq through their own rhigh.
-*   Other converters tried at ss, 1.14 V, -40 C (docs/failures/chains-converter-stalls-cold-slow-
-*     low-supply.md): resistor-loaded NMOS common-source stages ahead of the inverters (two of
+*   Other converters tried at ss, 1.14 V, -40 C (docs/failures/vertex-ss-cold-low-supply-
+*     chains-stall.md): resistor-loaded NMOS common-source stages ahead of the inverters (two of
 *     them divided at 7.0 GHz there, at some 1.3 mA a cell by their load resistors, but
 *     stopped the slow corner at 8.0 GHz);
 *     an NMOS pair with a PMOS mirror load on ib (ten units divided at 7.0 GHz there and

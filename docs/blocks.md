@@ -48,7 +48,7 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
 | `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` (parameters `rlw rll`, its loads' size: 1u x 3.6u, the monitor's two buffers 2u x 7.6u) | CML buffer |
 | `cml_div2` | `clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss` | CML divide-by-2 (two CML latches); `tm_*`/`ts_*` are taps of the master and slave latch (a 2u NMOS pair on a tail of two bias units from `ibias`, 4 kohm rppd loads, 25 fF cap_cmim on each output), read by the phase sampler, open where nothing reads them |
-| `cml2cmos` | `in_p in_n out en vdd vss` | CML to rail-to-rail converter; its output stage a NAND2 with `en` (port added): `en` low holds `out` high, so that a stopped input leaves the TSPC counter's clock at the rail (the reference chain's `en` is ref_det's `ok`, the oscillator chain's the supply) |
+| `cml2cmos` | `in_p in_n out en ib vdd vss` | CML to rail-to-rail converter: a current-biased push-pull stage 0 on each input (four unit currents from `ib`, port added, so that its gain holds where the self-biased inverters have little current, at ss, 1.14 V, -40 C), then the self-biased inverters; its output stage a NAND2 with `en`: `en` low holds `out` high, so that a stopped input leaves the TSPC counter's clock at the rail (the reference chain's `en` is ref_det's `ok`, the oscillator chain's the supply) |
 | `ref_det` | `in_p in_n ok ibias vdd vss` | presence detector of the incoming clock (a leaf added to the specification's list): AC-coupled class-C rectifier of kit units into an rhigh load, against a replica of itself at rest into twice the load, with a continuous-time comparator; `ok` high while the clock is there (rises at 35 to 50 % of its 250 mV peak a side, falls 1.4 to 1.9 ns after it stops) |
 | `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
 | `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of two hand-made resettable flops with an RC-delayed reset that releases at once, sa_cmp arbiter on the flops' outputs, TSPC retiming flop on an RC-delayed clk_rt (68 MOS with its sa_cmp) |

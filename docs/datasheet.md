@@ -722,6 +722,21 @@ tspc_div2 0.505 / 0.507 / 0.500 (tt / slow / fast, the oscillator chain) against
 / 0.497 before, its delay 1.1 to 1.5 ps longer in both chains, the chains' mismatch -0.74 /
 -1.80 / -0.61 ps. The bisection above was not run again on it.
 
+At the range's crossings (the project's row chains_divide, benches/chains.py: both chains on
+bias_cgm with every load, the package and the decoupling, 192 input cycles at 7.0 GHz counted;
+schematic; docs/results/div.md, section The range's crossings): **0 wrong periods at each of the
+twelve crossings** of tt, ss and ff with 1.14 / 1.26 V and -40 / 125 C (`signoff sim
+signoff/iresclk.toml chains` at 938dc23). cml2cmos's input is a current-biased push-pull stage 0
+on four unit currents of ib (analog/cml2cmos.spice): the self-biased inverters behind it carry
+11.9 uA a 3u/6u stage at ss, 1.14 V, -40 C (44.4 at the slow corner), too little for 3.5 GHz,
+and with the converter before stage 0 that crossing read 108 wrong or missing periods
+(docs/failures/vertex-ss-cold-low-supply-chains-stall.md). The same deck at other frequencies
+(scratch runs): 0 wrong at 8.3 GHz (tt), 8.0 and 8.2 GHz (slow), 8.6 GHz (fast), 6.0 GHz (slow,
+fast); at ss, 1.14 V, -40 C 0 at 7.7 GHz and 84 at 7.9 GHz, below the 1.1 times the highest
+code's frequency that the margin asks at the corners (that code's frequency at that crossing
+was not measured). cml2cmos draws 0.744 mA at tt at DC (0.5 mA of it stage 0 and its bias), two
+chains 0.85 mA more than before at tt, estimated from the cells' currents.
+
 ### Loss of reference on the chip (benches/ref_stop.py, benches/blocks/ref_det_tb.py; docs/results/ref_stop.md)
 
 Schematic. The reference chain stops counting when the incoming clock does: ref_det, a
@@ -1022,13 +1037,10 @@ what was cut and what is left: docs/results/ci-cost.md.
 ## Not covered
 
 - The closed loop at the range's vertices (tt, ss and ff at 1.14 and 1.26 V, -40 and 125 C,
-  both presets; lock runs outside CI, docs/results/lock.md, section The range's vertices):
-  every vertex locks in 1 to 3 cycles but **ss, 1.14 V, -40 C, where the divider chains gave
-  no clk_ctl edge within 30 ns** (one edge each in 30 ns; the chains' block bench divides
-  there). Its cause is not found; it stands on signoff/pending (vertex_ss_1v14_m40). At tt,
-  1.26 V, 125 C, preset -1, the run made again for its aim did not find its operating point
-  in an hour and was stopped, so that vertex has preset +1's figures only. No point between
-  the corners was run.
+  both presets) runs outside CI (docs/results/lock.md, section The range's vertices, runs of
+  938dc23): every vertex and preset locks in 1 to 3 cycles, flag at 22 or 23. In CI the
+  divider chains alone are run at the same twelve crossings (row chains_divide). No point
+  between the corners and vertices was run.
 - Only the bank and the logic are drawn; every other analog block is its schematic. The
   bank's extraction is capacitance only (no wire resistance, so the drawn wiring's loss is
   not in any figure). Magic couples edges within 8 um only; the drawn p and n lines sit

@@ -8,6 +8,51 @@ commit ece52a7 (cml_div2, cml2cmos, tspc_div2, osc_chain, ref_chain); the bench 
 9392347, which differs from ece52a7 only in the length of the 7.0 GHz chain run (the tt margin
 run was made with ece52a7's bench: the same margin code).
 
+## The range's crossings: both chains on bias_cgm (2026-12-23)
+
+The row chains_divide of signoff/iresclk.toml (bench `benches/chains.py`): both chains as
+iresclk_analog wires them, their ib from bias_cgm (not a stand-in current), with every load of
+fb, ref, clk_ctl, ref_tick and the dividers' taps, the package and the on-die decoupling; the
+oscillator chain from a stand-in of the I tank (7.0 GHz, 0.45 V peak a side, 150 ohm), the
+reference chain from the incoming clock (50 ohm, 25 ps edges); from the operating point, 48
+input cycles of start-up, then 192 counted. The figure: periods of each chain's first
+tspc_div2, fb, ref and clk_ctl that are not their ratio of input periods (within half an input
+period), or missing. At each crossing of tt, ss and ff (each with its corner's passives and
+wires) with 1.14 and 1.26 V and -40 and 125 C. Schematic.
+
+`signoff sim signoff/iresclk.toml chains -j 7` at 938dc23 (cml2cmos with stage 0):
+
+| crossing | wrong periods | first tspc_div2 edges, osc / ref (due) | fb / ref edges (due) | clk_ctl edges (due) | cml_div2 swing osc / ref (V pp differential) | ib_cml (V) |
+|---|---|---|---|---|---|---|
+| tt temp=-40 vdd=1.14 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 0.905 / 0.892 | 0.5534 |
+| tt temp=-40 vdd=1.26 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.100 / 1.085 | 0.5564 |
+| tt temp=125 vdd=1.14 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 0.982 / 0.951 | 0.5474 |
+| tt temp=125 vdd=1.26 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.201 / 1.175 | 0.5540 |
+| slow temp=-40 vdd=1.14 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 0.791 / 0.786 | 0.5905 |
+| slow temp=-40 vdd=1.26 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 0.979 / 0.976 | 0.5935 |
+| slow temp=125 vdd=1.14 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 0.870 / 0.850 | 0.5786 |
+| slow temp=125 vdd=1.26 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.094 / 1.077 | 0.5849 |
+| fast temp=-40 vdd=1.14 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.038 / 1.017 | 0.5174 |
+| fast temp=-40 vdd=1.26 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.232 / 1.208 | 0.5203 |
+| fast temp=125 vdd=1.14 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.068 / 1.019 | 0.5222 |
+| fast temp=125 vdd=1.26 | 0 | 48 / 48 (48) | 6 / 6 (6) | 3 (3) | 1.279 / 1.235 | 0.5293 |
+
+The cml2cmos before (its input stage a self-biased inverter; the sources of c6fb9c2 with the
+bench of 938dc23, `python3 benches/chains.py --corner slow --vdd 1.14 --temp -40`): at ss,
+1.14 V, -40 C **108 wrong or missing periods**, the first tspc_div2s 13 (osc) and 10 (ref) of 48
+edges, fb 2 and ref 1 of 6, clk_ctl 1 of 3, the dividers' swing 0.803 / 0.796 V. The cause
+and the converters tried: docs/failures/vertex-ss-cold-low-supply-chains-stall.md.
+
+The same deck at other input frequencies (scratch runs of 2026-12-23 that set the bench's
+frequency, at 938dc23's sources; 0 = no wrong period): 8.3 GHz at tt 0, 8.0 and 8.2 GHz at slow
+0 and 0, 8.6 GHz at fast and at ff, 1.26 V, 125 C 0 and 0, 6.0 GHz at slow, fast and ss, 1.14 V,
+-40 C 0, 0 and 0; at ss, 1.14 V, -40 C 7.7 GHz 0 and **7.9 GHz 84** (the first tspc_div2s 22 and
+28 of 48 edges; cml2cmos's duty cycle 0.34 / 0.36). So at that crossing the chains divide up to
+between 7.7 and 7.9 GHz, under the project's 1.1 times the highest code's frequency (that code's
+frequency at ss, 1.14 V, -40 C was not measured; at slow it is 7.184 GHz, target 7.902 GHz). At
+the three corners the margin points of the sections below still pass. The margin by bisection
+(below) was not run again on stage 0.
+
 ## With the gated output stage (2026-12-22)
 
 cml2cmos's output stage is a NAND2 with `en` (analog/cml2cmos.spice), driven by ref_det's `ok`
