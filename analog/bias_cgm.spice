@@ -43,6 +43,15 @@
 *   +9.0 / +7.4 / +8.9 % at tt / slow / fast). Their own mismatch (3.3 to 4.6 %: the
 *   ideal-receiver and leg spreads below, in quadrature) is now the largest part of the
 *   spread that a receiving block sees.
+*   ib_mon's leg is four of them in parallel (MPo5 m=4 into MNo5 m=4, 200 uA at tt), the same
+*   unit at the same current a unit, so the ratio does not move over corners: the monitor's
+*   two buffers take their tails (8 units each) from it, and one unit diode's mismatch moved
+*   both tails alike, which the monitor reads as a gain error. With the kit's mismatch on
+*   bias_cgm and qmon_avg alone the reading's error at +6 degrees spread 0.219 degree rms over 40 samples
+*   at tt with one unit, 0.144 with four (the monitor's front end in the continuous
+*   offset-mode deck of benches/blocks/qmon_mismatch.py; docs/results/monitor.md, section
+*   Per-state mismatch). 150 uA more at tt. The other outputs are single units; the figures
+*   below are of the design before (the ib_mon leg was not run in bias_tb).
 *   PMOS w=12u l=1.5u ng=6 (was 8u/1u, same W/L): 2.25 times the area for the core mirror's
 *   matching (its part of the core spread about 1.0 % with 8u/1u) and output resistance (the
 *   supply rejection below). 16u/2u was measured as well: settling after en 155 ns instead
@@ -186,8 +195,8 @@ XMPo4 ib_pk pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28
 XMNo4 ib_pk ib_pk vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO4 ib_pk enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC4 ib_pk vss cap_cmim w=20u l=20u
-XMPo5 ib_mon pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-XMNo5 ib_mon ib_mon vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPo5 ib_mon pg vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6 m=4 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+XMNo5 ib_mon ib_mon vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO5 ib_mon enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XC5 ib_mon vss cap_cmim w=20u l=20u
 * vref_pk: replica of peak_det's followers and sink, plus the rhigh divider

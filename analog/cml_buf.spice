@@ -26,17 +26,20 @@
 *     swing Itail*R near 0.4 V single-ended, the row of docs/tables/delay_cml_tt.csv with itail
 *     0.5 mA, swing 0.4 V, 800 ohm, gm/ID 8 (delay 13.8 ps, large-signal gain 0.93 at 7 GHz);
 *     output common mode about 1.0 V.
-*     The quadrature monitor's two buffers (iresclk_top.spice xmbi, xmbq) take rlw=2u rll=7.6u:
-*     four times the area, which halves the loads' mismatch, and 0.2 square more for the heads'
-*     share that the wider resistor loses, so that the same resistance and swing give the same
-*     monitor gain (1.310 codes a degree at tt against 1.315; 1.276 with l=7.2u). The monitor
-*     reads the two buffers' phase difference as quadrature error, and the swap does not take
-*     it out: with the kit's mismatch on the buffers alone their phase error spread 0.35 degree
-*     rms over 40 samples at tt, the loads' part 0.24 of it and the pair's 0.19 (area-free: it
-*     stays at 0.19 with the pair twice and four times as large), and the loads at four times
-*     the area bring it to 0.11 (docs/results/monitor.md, section The buffers' phase mismatch;
-*     docs/failures/qmon-buffers-phase-mismatch-read-as-error.md). The chains' buffers keep the
-*     small loads: their delay is matched between the two chains and set the dividers' margins.
+*     The quadrature monitor's two buffers (iresclk_top.spice xmbi, xmbq) take rlw=4u rll=15.2u:
+*     four times the area of the 2u x 7.6u they had (seventeen times the chains' loads) at
+*     about the same resistance (3.8 squares; the heads' share that the wider resistor loses is
+*     not made up, some 2 % less), which halves the loads' mismatch again. The monitor reads the two buffers' phase difference as quadrature error, and the
+*     swap does not take it out: with the kit's mismatch on the buffers alone (40 samples at tt,
+*     docs/results/monitor.md) their phase error spread 0.35 degree rms with 1u x 3.6u loads,
+*     the loads' part 0.24 and the pair's 0.19 (area-free: it stays at 0.19 with the pair twice
+*     and four times as large); with 2u x 7.6u the buffers' part of the reading's error spread
+*     0.296 degree rms at 0 degrees (the continuous offset-mode deck of
+*     benches/blocks/qmon_mismatch.py, which holds the quads' offsets too), with 4u x 15.2u
+*     0.237. The larger loads' capacitance lowers the monitor's gain, which qmon_dac's step
+*     restores (docs/failures/qmon-buffers-phase-mismatch-read-as-error.md,
+*     docs/failures/qmon-per-state-spread-quads-buffers-bias.md). The chains' buffers keep the small loads: their delay is matched
+*     between the two chains and set the dividers' margins.
 *   Cc: cap_cmim w=6u l=6u, about 55 fF (1.53 fF/um2): gate divider loss below 20%.
 *   Rg: rhigh w=0.5u l=6u, about 20 kohm: high-pass corner Rg*(Cc+Cg) near 120 MHz.
 *   Divider: rhigh w=0.5u l=3u (about 10 k) over rhigh w=0.5u l=12u (about 39 k), 25 uA;

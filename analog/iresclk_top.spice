@@ -172,8 +172,8 @@ xpkq q_p q_n pkq ib_pk vdd vss peak_det
 xpkc clk_ctl pk vref_pk pk_high pk_low vddd vss sa_cmp
 
 * quadrature monitor
-xmbi i_p i_n mi_p mi_n ib_mon vdd vss cml_buf rlw=2u rll=7.6u
-xmbq q_p q_n mq_p mq_n ib_mon vdd vss cml_buf rlw=2u rll=7.6u
+xmbi i_p i_n mi_p mi_n ib_mon vdd vss cml_buf rlw=4u rll=15.2u
+xmbq q_p q_n mq_p mq_n ib_mon vdd vss cml_buf rlw=4u rll=15.2u
 xmix mi_p mi_n mq_p mq_n qmon_swap mx_p mx_n vdd vss qmon_mixer
 xavg mx_p mx_n av_p av_n vss qmon_avg
 xmdac m0 m1 m2 m3 m4 m5 av_p av_n vdd vss qmon_dac

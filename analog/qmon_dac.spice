@@ -55,7 +55,9 @@
 *   Rsh and Rs: the DAC's Thevenin resistance, about 40 kohm a side, against the mixer side's
 *     22 kohm gives a = 0.64 (the comparator sees most of the mixer's signal, so sa_cmp's
 *     offset costs few codes) and a summing-node time constant under 0.5 ns; Rsh sets the
-*     LSB at the summing node to about 1.0 mV, 1.32 codes a degree of the mixer's signal: the
+*     LSB at the summing node to about 0.9 mV, 1.32 codes a degree of the mixer's signal
+*     (Rsh l=12u; l=13.5u gave 1.0 mV with the monitor's front end before its buffers' loads
+*     and its quads' bias resistors grew, and with them 1.187 codes a degree at tt): the
 *     DAC's 64 codes then hold the signal (+-8 codes at +-6 degrees), the corners' spread of
 *     the mixer's offset (+-4.5 codes) and three sigma of sa_cmp's offset (about 4.6 mV rms,
 *     its block bench: 13 codes).
@@ -66,11 +68,12 @@
 *     error, not a non-linearity. The inverters are switches at |VDS| of a few mV, outside
 *     docs/tables (|VDS| = 0.6 V); the last rows, l=0.13 vov=0.5 of gmid_nmos_tt.csv (ID/W
 *     176 uA/um) and gmid_pmos_tt.csv (81.5 uA/um), give P = 2 N for equal drive.
-* Measured (schematic, benches/blocks/qmon_tb.py, its DC sweep into 16 kohm a side at 0.52 x vdd;
-* tt / slow / fast): LSB 0.837 / 0.789 / 0.882 mV differential, INL 0.049 / 0.059 / 0.045 LSB,
-* common mode 0.625 / 0.594 / 0.656 V moving 0.04 / 0.05 / 0.02 mV over the 64 codes, supply
-* current 161 / 137 / 190 uA at code 32 (266 / 225 / 314 uA at most). In the monitor its step
-* at the summing node is 1.010 / 0.999 / 0.964 mV (docs/results/monitor.md).
+* Measured (schematic, `python3 benches/blocks/qmon_tb.py --corner C`, its DC sweep into 16 kohm
+* a side at 0.52 x vdd; tt / slow / fast): LSB 0.755 / 0.712 / 0.797 mV differential, INL 0.049 /
+* 0.058 / 0.045 LSB (with Rsh l=13.5u: 0.837 / 0.789 / 0.882 mV, INL 0.049 / 0.059 / 0.045; common
+* mode 0.625 / 0.594 / 0.656 V moving 0.04 / 0.05 / 0.02 mV over the 64 codes, supply current 161
+* / 137 / 190 uA at code 32, 266 / 225 / 314 uA at most, not run again). In the monitor its step
+* at the summing node is 0.911 / 0.896 / 0.863 mV (docs/results/monitor.md).
 * Junction areas/perimeters: single-finger devices (m copies), 0.34u end diffusions, all four
 * sides in the perimeter; two-finger devices with the shared diffusion 0.38u.
 * Cw_*: estimated wiring parasitics (not devices): 1 fF on each inverter output, 2 fF on each
@@ -129,7 +132,7 @@ XRcmup np5 vdd vss rppd w=1u l=95.88u b=0
 XRcmdn nn5 vss vss rppd w=1u l=143.96u b=0
 XRcmdp np5 vss vss rppd w=1u l=143.96u b=0
 * attenuator and summing resistors
-XRsh np5 nn5 vss rppd w=4u l=13.5u b=0
+XRsh np5 nn5 vss rppd w=4u l=12u b=0
 XRsp np5 out_p vss rppd w=0.5u l=76.5u b=0
 XRsn nn5 out_n vss rppd w=0.5u l=76.5u b=0
 * offset centring

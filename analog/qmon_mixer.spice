@@ -36,15 +36,30 @@
 *
 * Designed gain (benches/monitor.py K_DESIGN): 1.32 DAC codes a degree in each search, the
 * reading (the sum of the two searches) 2.64 a degree, one constant for every corner.
-* Measured (schematic, nominal devices, benches/blocks/qmon_tb.py, the monitor bench's timing;
-* docs/results/monitor.md), tt / slow / fast:
-*   gain after the swap 1.314 / 1.356 / 1.324 codes a degree (1.297 at tt with 50 time steps a
-*   cycle); before it, swap 0: +1.324 / +1.374 / +1.327, swap 1: -1.303 / -1.339 / -1.320;
-*   offset after the swap -0.071 / -0.072 / +0.045 degree; before it (with qmon_dac's
-*   centring), swap 0: -1.30 / +3.74 / -2.58 degrees, swap 1: -1.18 / +3.98 / -2.69 degrees;
-*   summing node common mode 0.613 / 0.582 / 0.644 V.
-* Row monitor_accuracy (benches/monitor.py, 5 mismatch samples, qerr -6 to 6): worst read
-* error 0.818 degree at each corner (docs/results/monitor.md).
+* Measured (schematic, nominal devices, `python3 benches/blocks/qmon_tb.py --corner C`, the
+* monitor bench's timing, with the monitor's buffers at 4u x 15.2u loads and qmon_dac's Rsh at
+* l=12u; docs/results/monitor.md), tt / slow / fast:
+*   gain after the swap 1.316 / 1.322 / 1.373 codes a degree (1.314 / 1.356 / 1.324 before the
+*   quads' resistors, the buffers' loads and the DAC's step changed); before it, swap 0:
+*   +1.333 / +1.343 / +1.381, swap 1: -1.299 / -1.300 / -1.366; offset after the swap
+*   -0.096 / -0.063 / +0.002 degree; before it (with qmon_dac's centring), swap 0: +1.80 /
+*   +7.43 / +0.40 degrees, swap 1: +2.05 / +7.80 / +0.40 degrees; summing node common mode
+*   0.616 / 0.585 / 0.647 V.
+* Rows (benches/monitor.py): monitor_accuracy (5 mismatch samples, qerr -6, 0, +6): worst read
+* error 0.697 / 0.818 degree at slow / fast (`signoff sim signoff/iresclk.toml monitor --corner
+* C --samples 5`); 40 samples at tt: worst 1.076 degree, the signed error's mean -+ 3 sigma
+* -1.075 / +1.560 at -6 degrees and -1.540 / +1.226 at +6 (docs/results/monitor.md, section
+* Per-state mismatch).
+* Per-state mismatch: each quad serves one swap state, so what mismatch gives one quad alone
+* (its switches' thresholds, its coupling capacitors, its bias resistors, its transmission
+* gates) the swap does not take out. With the kit's mismatch on the mixer alone the reading's
+* error at 0 degrees spread 0.208 degree rms over 40 samples at tt (quad A 0.142, quad B
+* 0.165, of which their switches 0.100 and 0.118; the continuous offset-mode deck of
+* benches/blocks/qmon_mismatch.py), 0.178 with the bias resistors at four times and the
+* transmission gates at twice their earlier area (below); the whole front end's 0.347 before
+* and 0.267 with the monitor buffers' larger loads as well (at +6 degrees 0.417 before, 0.314
+* with bias_cgm's four-unit ib_mon leg as well; docs/failures/
+* qmon-per-state-spread-quads-buffers-bias.md).
 * Gate bias (vg - vb = 0.35 x vdd): the loaded conversion gain against vg - vb has a flat
 * maximum where the switches sit about at threshold at the LO's zero crossing; at 0.35 x vdd
 * (0.42 V tt, 0.40 V slow, 0.44 V fast) the exploratory sweeps (one quad with its buffers and
@@ -59,7 +74,9 @@
 *     the LO's +-0.13 V at the gate turns one switch of each pair on and the other off.
 *     A quad's output resistance is about 10 kohm a side (from the summing node's DC divider,
 *     benches/blocks/qmon_tb.py), the largest part of the mixer side's resistance.
-*   S* transmission gates, sg13_lv_nmos w=2u and sg13_lv_pmos w=4u ng=2 (l=0.13u): at the
+*   S* transmission gates, sg13_lv_nmos w=4u ng=2 and sg13_lv_pmos w=8u ng=4 (l=0.13u), twice
+*     the first cut's area (each state reads through its own gates, so their mismatch is the
+*     state's own): at the
 *     outputs' 0.62 V both conduct (vgs and vsg about 0.6 V with the gates at the rails; tables'
 *     rows l=0.13 vov=0.1 to 0.15), a few kohm in series with qmon_avg's 5 kohm; off with the
 *     gates reversed. They carry no DC current in the balanced state.
@@ -68,9 +85,12 @@
 *     vov=0.5: NMOS 176 uA/um, PMOS 81.5 uA/um).
 *   Cg, Cc cap_cmim w=5.2u l=5.2u (about 40 fF): against 6 to 10 fF at a gate or switched node
 *     they pass about 80 % of the buffer swing.
-*   Rg rhigh w=0.5u l=6u (about 20 kohm), Rr rppd w=0.5u l=38.5u (about 20 kohm): high-pass
+*   Rg rhigh w=1u l=12u (about 20 kohm), Rr rppd w=1u l=77u (about 20 kohm): high-pass
 *     corners near 170 MHz, far below 7 GHz; the commutated current into rX_p/rX_n has no DC
-*     part.
+*     part. Four times the area of the first cut's w=0.5u at the same resistance: each quad's
+*     bias resistors are its own state's; their larger capacitance lowered the monitor's gain
+*     by some 5 % (the front end's slope 3.69 against 3.88 mV a degree at tt), which qmon_dac's
+*     step restores.
 *   Dividers rppd w=0.5u: vg from l=20u over l=180u (0.9 x vdd), vb from l=90u over l=110u
 *     (0.55 x vdd), about 11.5 uA each at tt; each decoupled by a cap_cmim w=10u l=10u
 *     (about 150 fF).
@@ -90,20 +110,20 @@ XCvb vb vss cap_cmim w=10u l=10u
 * quad A
 XCgAp i_p gAp cap_cmim w=5.2u l=5.2u
 XCgAn i_n gAn cap_cmim w=5.2u l=5.2u
-XRgAp gAp vg vss rhigh w=0.5u l=6u b=0
-XRgAn gAn vg vss rhigh w=0.5u l=6u b=0
+XRgAp gAp vg vss rhigh w=1u l=12u b=0
+XRgAn gAn vg vss rhigh w=1u l=12u b=0
 XCrAp rAp q_n cap_cmim w=5.2u l=5.2u
 XCrAn rAn q_p cap_cmim w=5.2u l=5.2u
-XRrAp rAp vb vss rppd w=0.5u l=38.5u b=0
-XRrAn rAn vb vss rppd w=0.5u l=38.5u b=0
+XRrAp rAp vb vss rppd w=1u l=77u b=0
+XRrAn rAn vb vss rppd w=1u l=77u b=0
 XMA1 oAp gAp rAp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMA2 oAp gAn rAn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMA3 oAn gAp rAn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMA4 oAn gAn rAp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XSApn oAp swb out_p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSApp oAp swap out_p vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XSAnn oAn swb out_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSAnp oAn swap out_n vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XSApn oAp swb out_p vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XSApp oAp swap out_p vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XSAnn oAn swb out_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XSAnp oAn swap out_n vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Cw_gAp gAp vss {2f*wire_c}
 Cw_gAn gAn vss {2f*wire_c}
 Cw_rAp rAp vss {2f*wire_c}
@@ -113,20 +133,20 @@ Cw_oAn oAn vss {2f*wire_c}
 * quad B
 XCgBp q_p gBp cap_cmim w=5.2u l=5.2u
 XCgBn q_n gBn cap_cmim w=5.2u l=5.2u
-XRgBp gBp vg vss rhigh w=0.5u l=6u b=0
-XRgBn gBn vg vss rhigh w=0.5u l=6u b=0
+XRgBp gBp vg vss rhigh w=1u l=12u b=0
+XRgBn gBn vg vss rhigh w=1u l=12u b=0
 XCrBp rBp i_p cap_cmim w=5.2u l=5.2u
 XCrBn rBn i_n cap_cmim w=5.2u l=5.2u
-XRrBp rBp vb vss rppd w=0.5u l=38.5u b=0
-XRrBn rBn vb vss rppd w=0.5u l=38.5u b=0
+XRrBp rBp vb vss rppd w=1u l=77u b=0
+XRrBn rBn vb vss rppd w=1u l=77u b=0
 XMB1 oBp gBp rBp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMB2 oBp gBn rBn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMB3 oBn gBp rBn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMB4 oBn gBn rBp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XSBpn oBp swap out_p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSBpp oBp swb out_p vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XSBnn oBn swap out_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSBnp oBn swb out_n vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XSBpn oBp swap out_p vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XSBpp oBp swb out_p vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XSBnn oBn swap out_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XSBnp oBn swb out_n vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Cw_gBp gBp vss {2f*wire_c}
 Cw_gBn gBn vss {2f*wire_c}
 Cw_rBp rBp vss {2f*wire_c}

@@ -2,6 +2,8 @@
 
 Prints (iresclk specification, section Checks, row monitor_accuracy):
   read_error_deg = X   |reading - qerr_deg|, the reading in degrees after the swap
+  read_offset_deg = X  reading - qerr_deg, signed (row monitor_accuracy_3sigma: its mean and
+                       spread over the mismatch samples)
 and, for the record, reading (the 7-bit sum the logic keeps), read_deg, result0 and result1
 (the two searches' results), late_decisions (decisions still between the rails at the logic's
 edge, taken in the sense the logic's next trials show), the summing node's common mode, the
@@ -490,6 +492,7 @@ def run(c: dict, qerr_deg: float, workdir: Path, tm: Timing | None = None) -> di
     highs, r0, r1, flipped = match_search(highs, late, codes, reading)
     fig = {
         "read_error_deg": read_error(reading, qerr_deg),
+        "read_offset_deg": reading_to_deg(reading) - float(qerr_deg),
         "reading": reading,
         "read_deg": reading_to_deg(reading),
         "result0": r0,

@@ -52,7 +52,7 @@ def test_header_takes_the_kits_mismatch_sections_and_the_seed():
 
 
 def test_monitor_buffer_params_from_the_top_level(tmp_path, monkeypatch):
-    assert spice.monitor_buffer_params() == " rlw=2u rll=7.6u"
+    assert spice.monitor_buffer_params() == " rlw=4u rll=15.2u"
     top = tmp_path / "analog"
     top.mkdir()
     (top / "iresclk_top.spice").write_text("xmbi a b c d e f g cml_buf rlw=2u rll=7.6u\n"
@@ -67,3 +67,52 @@ def test_the_monitor_bench_instances_the_buffers_as_the_top_level():
     src = (ROOT / "benches" / "monitor.py").read_text()
     assert src.count("cml_buf\" + spice.monitor_buffer_params()") == 2
     assert monitor.CELLS.count("cml_buf") == 1
+
+
+MIXER = """.subckt qmon_mixer i_p i_n q_p q_n swap out_p out_n vdd vss
+XMinvn swb swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRgt vdd vg vss rppd w=0.5u l=20u b=0
+XCgAp i_p gAp cap_cmim w=5.2u l=5.2u
+XRrAp rAp vb vss rppd w=1u l=77u b=0
+XMA1 oAp gAp rAp vss sg13_lv_nmos w=4u l=0.13u ng=2
+XSApn oAp swb out_p vss sg13_lv_nmos w=4u l=0.13u ng=2
+XCgBp q_p gBp cap_cmim w=5.2u l=5.2u
+XMB1 oBp gBp rBp vss sg13_lv_nmos w=4u l=0.13u ng=2
+.ends qmon_mixer
+"""
+
+
+def test_quad_groups_pick_one_quad():
+    keep, kd = qm.GROUPS["quad_a"]
+    f = _flags(qm.netlist(MIXER, keep, kd, None))
+    on = {k for k, off in f.items() if not off}
+    assert on == {"XCgAp", "XRrAp", "XMA1", "XSApn"}
+    keep, kd = qm.GROUPS["quad_a_sw"]
+    assert {k for k, off in _flags(qm.netlist(MIXER, keep, kd, None)).items() if not off} == {"XMA1"}
+    keep, kd = qm.GROUPS["quad_b"]
+    assert {k for k, off in _flags(qm.netlist(MIXER, keep, kd, None)).items() if not off} == {"XCgBp", "XMB1"}
+    keep, kd = qm.GROUPS["mixer_bias"]
+    assert {k for k, off in _flags(qm.netlist(MIXER, keep, kd, None)).items() if not off} == {"XMinvn", "XRgt"}
+
+
+def test_offset_means_over_each_state(tmp_path):
+    import numpy as np
+    t = np.linspace(0, 2 * qm.OFF_HALF, 2001)
+    sp = np.where(t < qm.OFF_HALF, 0.62 + 0.003, 0.62 - 0.001)
+    sn = np.full_like(t, 0.62)
+    np.savetxt(tmp_path / "off.txt", np.column_stack([t, sp, sn]), header="time v(sp) v(sn)", comments="")
+    v0, v1 = qm.offset_d(tmp_path)
+    assert v0 == pytest.approx(0.003, abs=1e-9) and v1 == pytest.approx(-0.001, abs=1e-9)
+
+
+def test_offset_short_run_fails(tmp_path):
+    import numpy as np
+    t = np.linspace(0, qm.OFF_HALF, 100)
+    np.savetxt(tmp_path / "off.txt", np.column_stack([t, t * 0, t * 0]), header="time a b", comments="")
+    with pytest.raises(qm.StudyError):
+        qm.offset_d(tmp_path)
+
+
+def test_bad_seed_list_is_an_error(capsys):
+    assert qm.main(["--seed-list", "3,x"]) == 2
+    assert qm.main(["--seed-list", "0"]) == 2

@@ -19,10 +19,22 @@ seed=SEED` (as signoff writes a sample's), and runs one of two decks a seed:
                  error (I leads Q by 90 + e_buf), and the phase-domain reading, half the
                  difference of the two quads' LO-to-RF phases (quad A: LO I, RF Q crossed; quad
                  B: LO Q, RF I), which is what the swap leaves of a phase error; no quantisation,
-                 no DC offsets.
+                 no DC offsets;
+  --mode offset  the same front end with its swap low for OFF_HALF, then high for OFF_HALF, Q
+                 lagging I by 90 + qerr degrees, 50 steps a cycle: the mean differential
+                 output of qmon_avg over the last OFF_MEAN of each half, v0 and v1 (the
+                 monitor's summing node without the DAC), and their difference d = v0 - v1,
+                 what the swap's two searches read: the quads' DC offsets and their phases
+                 both, continuous (no DAC step). The error in degrees is d against the
+                 mismatch-free front end's at the same qerr, over its slope per degree (from
+                 mismatch-free runs at qerr -6 and +6, run first); what follows the summing
+                 node (the DAC, the comparator) is not in the deck, and cancels in the swap.
 Groups (--groups, a comma list): all (every monitor block), none, bufs (the two cml_buf),
-buf_load, buf_pair, buf_tail, buf_in (the buffers' coupling and bias), mixer, post (qmon_avg,
-qmon_dac, sa_cmp, bias_cgm). The stdcells (the clock gate, the logic's output cells) keep their
+buf_load, buf_pair, buf_tail, buf_in (the buffers' coupling and bias), mixer, quad_a and quad_b
+(one switching quad's devices: its gate and switched-node coupling capacitors and bias resistors,
+its four switches and its transmission gates), quad_a_sw and quad_b_sw (a quad's four switches),
+mixer_bias (the mixer's two bias dividers and the swap inverter), post (qmon_avg, qmon_dac,
+sa_cmp, bias_cgm). The stdcells (the clock gate, the logic's output cells) keep their
 mismatch in every group (the kit's cell netlists are included as they are): they carry the
 logic's levels and the comparator's clock, not the phase.
 --rlw/--rll set every cml_buf's load to that size whatever its instance's rlw and rll (the
@@ -30,7 +42,7 @@ monitor's buffers are the only ones in both decks), for the design before and af
 largest magnitude of the error, in degrees). Exits non-zero when a run fails.
 
 Usage: python3 benches/blocks/qmon_mismatch.py [--corner C] [--mode bench|phase] [--groups G,...]
-         [--seeds N] [--qerr Q,...] [--rlw W --rll L] [-j N] [--workdir DIR]
+         [--seeds N | --seed-list S,...] [--qerr Q,...] [--rlw W --rll L] [-j N] [--workdir DIR]
 """
 from __future__ import annotations
 
@@ -62,9 +74,16 @@ GROUPS = {   # group: (blocks whose devices keep their mismatch, {block: device-
     "buf_tail": (("cml_buf",), {"cml_buf": r"^XMt$"}),
     "buf_in": (("cml_buf",), {"cml_buf": r"^X(Cc|Rg|R1|R2|Cb)"}),
     "mixer": (("qmon_mixer",), {}),
+    "quad_a": (("qmon_mixer",), {"qmon_mixer": r"^X(CgA|RgA|CrA|RrA|MA\d|SA)"}),
+    "quad_a_sw": (("qmon_mixer",), {"qmon_mixer": r"^XMA\d$"}),
+    "quad_b": (("qmon_mixer",), {"qmon_mixer": r"^X(CgB|RgB|CrB|RrB|MB\d|SB)"}),
+    "quad_b_sw": (("qmon_mixer",), {"qmon_mixer": r"^XMB\d$"}),
+    "mixer_bias": (("qmon_mixer",), {"qmon_mixer": r"^X(Minv|Rgt|Rgb|Cvg|Rbt|Rbb|Cvb)"}),
     "post": (("qmon_avg", "qmon_dac", "sa_cmp", "bias_cgm"), {}),
 }
 F0 = 7.0e9
+OFF_HALF = 5e-9              # s: each swap state's length in the offset mode
+OFF_MEAN = 1.5e-9            # s: averaged at the end of each half
 PHASE_NODES = ["mip", "min", "mqp", "mqn", "xmix.gap", "xmix.gan", "xmix.rap", "xmix.ran",
                "xmix.gbp", "xmix.gbn", "xmix.rbp", "xmix.rbn"]
 
@@ -127,6 +146,43 @@ def phase_deck(c: dict, wd: Path) -> str:
         ".endc", ".end", ""])
 
 
+def offset_deck(c: dict, wd: Path, qerr: float) -> str:
+    import monitor
+    T = 1 / F0
+    amp, rs = monitor.TANK_AMP, monitor.R_SRC
+    vdd = c["vdd"]
+    mb = spice.monitor_buffer_params()
+    dq = T / 4 + qerr / 360.0 * T
+    src = []
+    for name, node, delay, ph in (("ip", "ip", 0.0, 0), ("in", "in", 0.0, 180),
+                                   ("qp", "qp", dq, 0), ("qn", "qn", dq, 180)):
+        src += [f"V{name} s{name} 0 SIN({vdd} {amp} {F0} {delay:.6e} 0 {ph})", f"R{name} s{name} {node} {rs}"]
+    t_end = 2 * OFF_HALF
+    return "\n".join([
+        "* monitor front end, swap low then high, under partial mismatch (benches/blocks/qmon_mismatch.py)",
+        f".include {wd}/header.spice", f".include {wd}/cells.spice", "Vdd vdd 0 {vdd}",
+        "xbias vdd xb1 xb2 xb3 xb4 ibm xb5 vdd 0 bias_cgm", *src,
+        "xbi ip in mip min ibm vdd 0 cml_buf" + mb, "xbq qp qn mqp mqn ibm vdd 0 cml_buf" + mb,
+        f"Vsw sw 0 pwl(0 0 {OFF_HALF:.6e} 0 {OFF_HALF + 50e-12:.6e} {vdd})",
+        "xmix mip min mqp mqn sw mxp mxn vdd 0 qmon_mixer",
+        "xavg mxp mxn sp sn 0 qmon_avg",
+        ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-6",
+        f".tran {T / 50:.6e} {t_end:.6e} 0 {T / 50:.6e}", ".control", "set wr_singlescale",
+        "set wr_vecnames", "option numdgt=9", "save v(sp) v(sn)", "run", "wrdata off.txt v(sp) v(sn)",
+        ".endc", ".end", ""])
+
+
+def offset_d(wd: Path) -> tuple[float, float]:
+    """(v0, v1): the mean differential output over the last OFF_MEAN of each swap state."""
+    a = np.loadtxt(wd / "off.txt", skiprows=1)
+    t, d = a[:, 0], a[:, 1] - a[:, 2]
+    if t[-1] < 2 * OFF_HALF * (1 - 1e-6):
+        raise StudyError(f"{wd}: the run ended at {t[-1]:.4g} s")
+    m0 = (t >= OFF_HALF - OFF_MEAN) & (t < OFF_HALF)
+    m1 = t >= 2 * OFF_HALF - OFF_MEAN
+    return float(d[m0].mean()), float(d[m1].mean())
+
+
 def fundamental_deg(t, v, t_end: float) -> float:
     m = t >= t_end - 14 / F0
     z = np.trapezoid(v[m] * np.exp(-2j * np.pi * F0 * t[m]), t[m])
@@ -156,6 +212,10 @@ def one(args, c, text, group, seed, qerr) -> dict:
             raise StudyError(f"{wd}: monitor bench failed ({p.stderr.strip()[-300:]})")
         rec.update(error_deg=float(fig["read_deg"]) - qerr, result0=int(float(fig["result0"])),
                    result1=int(float(fig["result1"])))
+    elif args.mode == "offset":
+        spice.run(offset_deck(c, wd, qerr), wd, name="offset")
+        v0, v1 = offset_d(wd)
+        rec.update(v0_mv=v0 * 1e3, v1_mv=v1 * 1e3, d_mv=(v0 - v1) * 1e3)
     else:
         spice.run(phase_deck(c, wd), wd, name="phase")
         a = np.loadtxt(wd / "ph.txt", skiprows=1)
@@ -172,10 +232,11 @@ def one(args, c, text, group, seed, qerr) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    ap.add_argument("--mode", default="phase", choices=("bench", "phase"))
+    ap.add_argument("--mode", default="phase", choices=("bench", "phase", "offset"))
     ap.add_argument("--groups", default="all,bufs,mixer,post")
     ap.add_argument("--seeds", type=int, default=40)
-    ap.add_argument("--qerr", default="0", help="comma list of quadrature errors (bench mode)")
+    ap.add_argument("--seed-list", default=None, help="comma list of seeds in place of 1..SEEDS")
+    ap.add_argument("--qerr", default="0", help="comma list of quadrature errors (bench and offset modes)")
     ap.add_argument("--rlw", default=None)
     ap.add_argument("--rll", default=None)
     ap.add_argument("-j", type=int, default=4)
@@ -186,15 +247,37 @@ def main(argv=None) -> int:
     if bad or args.seeds < 1 or bool(args.rlw) != bool(args.rll):
         print(f"qmon_mismatch: bad groups {bad}, seeds {args.seeds} or --rlw/--rll", file=sys.stderr)
         return 2
-    qerrs = [float(x) for x in args.qerr.split(",")] if args.mode == "bench" else [0.0]
+    qerrs = [float(x) for x in args.qerr.split(",")] if args.mode in ("bench", "offset") else [0.0]
     c = dict(spice.CORNERS[args.corner], name=args.corner)
     Path(args.workdir).mkdir(parents=True, exist_ok=True)
     text = spice.netlist_path(Path(args.workdir)).read_text()
-    jobs = [(g, s, q) for g in groups for s in range(1, args.seeds + 1) for q in qerrs]
-    recs = []
     try:
+        seeds = ([int(x) for x in args.seed_list.split(",")] if args.seed_list
+                 else list(range(1, args.seeds + 1)))
+    except ValueError:
+        print(f"qmon_mismatch: bad seed list {args.seed_list!r}", file=sys.stderr)
+        return 2
+    if not seeds or min(seeds) < 1:
+        print(f"qmon_mismatch: bad seed list {args.seed_list!r}", file=sys.stderr)
+        return 2
+    jobs = [(g, s, q) for g in groups for s in seeds for q in qerrs]
+    recs = []
+    ref = {}
+    try:
+        if args.mode == "offset":
+            # the mismatch-free front end at each qerr and at -6 / +6 (the slope)
+            with ThreadPoolExecutor(args.j) as ex:
+                for q, r in zip(sorted(set(qerrs) | {-6.0, 6.0}),
+                                ex.map(lambda q: one(args, c, text, "none", 0, q), sorted(set(qerrs) | {-6.0, 6.0}))):
+                    ref[q] = r["d_mv"]
+            slope = (ref[6.0] - ref[-6.0]) / 12.0
+            if not slope > 0:
+                raise StudyError(f"the mismatch-free front end's slope is {slope:.4g} mV a degree")
+            print(f"offset_slope_mv_per_deg = {slope:.5f}")
         with ThreadPoolExecutor(args.j) as ex:
             for r in ex.map(lambda a: one(args, c, text, *a), jobs):
+                if args.mode == "offset":
+                    r["error_deg"] = (r["d_mv"] - ref[r["qerr"]]) / slope
                 print(json.dumps(r), flush=True)
                 recs.append(r)
     except (StudyError, spice.SimulationError, OSError, ValueError) as exc:
@@ -203,7 +286,7 @@ def main(argv=None) -> int:
     for g in groups:
         for q in qerrs:
             e = np.array([r["error_deg"] for r in recs if r["group"] == g and r["qerr"] == q])
-            tag = f"{g}_{args.mode}" + (f"_q{q:+g}" if args.mode == "bench" else "")
+            tag = f"{g}_{args.mode}" + (f"_q{q:+g}" if args.mode in ("bench", "offset") else "")
             print(f"{tag}_mean_deg = {e.mean():.4f}")
             print(f"{tag}_sd_deg = {e.std():.4f}")
             print(f"{tag}_max_abs_deg = {np.abs(e).max():.4f}")

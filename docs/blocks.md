@@ -46,13 +46,13 @@ decoupling), so that its clock-edge current does not ride on the chains' and tan
 | `inj_dac` | `g0 g1 g2 g3 g4 g5 en ibias tail vdd vss` | 6-bit injection tail DAC; `en` low gates injection off |
 | `peak_det` | `in_p in_n pk ib vdd vss` | peak detector on a tank; port `ib` added (its bias, from `ib_pk`) |
 | `sa_cmp` | `clk in_p in_n out_p out_n vdd vss` | StrongARM comparator with a set-NMOS and cross-coupled-inverter latch (21 MOS) |
-| `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` (parameters `rlw rll`, its loads' size: 1u x 3.6u, the monitor's two buffers 2u x 7.6u) | CML buffer |
+| `cml_buf` | `in_p in_n out_p out_n ibias vdd vss` (parameters `rlw rll`, its loads' size: 1u x 3.6u, the monitor's two buffers 4u x 15.2u) | CML buffer |
 | `cml_div2` | `clk_p clk_n out_p out_n tm_p tm_n ts_p ts_n ibias vdd vss` | CML divide-by-2 (two CML latches); `tm_*`/`ts_*` are taps of the master and slave latch (a 2u NMOS pair on a tail of two bias units from `ibias`, 4 kohm rppd loads, 25 fF cap_cmim on each output), read by the phase sampler, open where nothing reads them |
 | `cml2cmos` | `in_p in_n out en ib vdd vss` | CML to rail-to-rail converter: a current-biased push-pull stage 0 on each input (four unit currents from `ib`, port added, so that its gain holds where the self-biased inverters have little current, at ss, 1.14 V, -40 C), then the self-biased inverters; its output stage a NAND2 with `en`: `en` low holds `out` high, so that a stopped input leaves the TSPC counter's clock at the rail (the reference chain's `en` is ref_det's `ok`, the oscillator chain's the supply) |
 | `ref_det` | `in_p in_n ok ibias vdd vss` | presence detector of the incoming clock (a leaf added to the specification's list): AC-coupled class-C rectifier of kit units into an rhigh load, against a replica of itself at rest into twice the load, with a continuous-time comparator; `ok` high while the clock is there (rises at 35 to 50 % of its 250 mV peak a side, falls 1.4 to 1.9 ns after it stops) |
 | `tspc_div2` | `clk out outb vdd vss` | TSPC divide-by-2 |
 | `bbpfd` | `ref fb clk_rt early late vdd vss` | tri-state PFD of two hand-made resettable flops with an RC-delayed reset that releases at once, sa_cmp arbiter on the flops' outputs, TSPC retiming flop on an RC-delayed clk_rt (68 MOS with its sa_cmp) |
-| `bias_cgm` | `en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss` | constant-gm bias with start-up |
+| `bias_cgm` | `en ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd vss` | constant-gm bias with start-up; `ib_mon`'s diode four units in parallel on four legs (the monitor buffers' tails follow it, so its mismatch is the monitor's gain spread), every other output one unit |
 | `qmon_mixer` | `i_p i_n q_p q_n swap out_p out_n vdd vss` | passive NMOS mixer, I times Q: two switching quads with AC-coupled gates and switched nodes (quad A: LO I, RF Q; quad B: LO Q, RF I), no switch in the 7 GHz path; `swap` selects which quad's outputs reach the average |
 | `qmon_avg` | `in_p in_n out_p out_n vss` | rppd and cap_cmim average (two RC sections, sized for one search decision a cycle) |
 | `qmon_dac` | `r0 r1 r2 r3 r4 r5 out_p out_n vdd vss` | 6-bit resistive reference DAC of the monitor, its bits driven by its own inverters; centres the searches on the mixer's offset |

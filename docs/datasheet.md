@@ -798,18 +798,26 @@ sampling edge against clk_ctl), an extraction of the taps and samplers.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gain after the swap (DAC codes a degree; design constant 1.32) | 1.310 | 1.349 | 1.317 |
-| offset before the swap, swap 0 / swap 1 (degrees) | -1.28 / -1.15 | +3.80 / +4.05 | -2.49 / -2.60 |
-| offset after the swap (degrees) | -0.075 | -0.072 | +0.047 |
-| DAC step at the summing node | 1.011 mV | 1.001 mV | 0.965 mV |
+| gain after the swap (DAC codes a degree; design constant 1.32) | 1.316 | 1.322 | 1.373 |
+| offset before the swap, swap 0 / swap 1 (degrees) | +1.80 / +2.05 | +7.43 / +7.80 | +0.40 / +0.40 |
+| offset after the swap (degrees) | -0.096 | -0.063 | +0.002 |
+| DAC step at the summing node | 0.911 mV | 0.896 mV | 0.863 mV |
 
-The monitor's two buffers take cml_buf's loads at four times the area (rppd w=2u l=7.6u, the
-parameters rlw and rll in iresclk_top.spice; the chains' buffers keep w=1u l=3.6u): the
-monitor reads the buffers' phase mismatch as quadrature error, which the swap cannot take out,
-and their loads set most of it (docs/results/monitor.md, section The buffers' phase mismatch;
-docs/failures/qmon-buffers-phase-mismatch-read-as-error.md). The table: `python3
-benches/blocks/qmon_tb.py --corner C` on the working tree of that change, 2026-12-22,
-schematic, nominal devices (1.315 / 1.356 / 1.324 codes a degree before it).
+`python3 benches/blocks/qmon_tb.py --corner C` on the design of the per-state change,
+2026-12-23, schematic, nominal devices (1.310 / 1.349 / 1.317 codes a degree before it). The
+monitor's two buffers take cml_buf's loads at w=4u l=15.2u (the parameters rlw and rll in
+iresclk_top.spice; the chains' buffers keep w=1u l=3.6u); each switching quad's bias resistors
+are at four times and its transmission gates at twice their first area; bias_cgm's ib_mon leg,
+which both buffers' tails follow, is four units; qmon_dac's step is set for the gain these
+leave. Each quad serves one swap state and the monitor reads the buffers' phase difference, so
+their mismatch is what the swap cannot take out (docs/results/monitor.md, sections Per-state
+mismatch and The buffers' phase mismatch; docs/failures/qmon-per-state-spread-quads-buffers-bias.md,
+docs/failures/qmon-buffers-phase-mismatch-read-as-error.md). Over 40 mismatch samples at tt the
+signed error after the swap reads mean -+ 3 sigma -1.075 / +1.560 degrees at -6 degrees, -1.134 /
++1.190 at 0 and -1.540 / +1.226 at +6 (the project's row monitor_accuracy_3sigma, limit -+1.5:
+**missed** by 0.06 degree, on signoff/pending; +1.712 and -1.726 before), the worst single
+reading 1.076 degrees; with 5 samples 0.697 / 0.818 degree at slow / fast (`signoff sim
+signoff/iresclk.toml monitor --corner C --samples N`, schematic).
 Schematic: the monitor's blocks hold no bank and no coil (tank stand-ins drive its buffers).
 `qmon_dac` takes its own reference through its own kit inverters (not the logic's output
 levels); the mixer's LO and RF are AC-coupled onto their own gate bias, and its summing node

@@ -93,6 +93,64 @@ swap 1.314, offset after -0.071 degree, DAC step 1.010 mV, common mode 0.613 V, 
 codes, buffers 0.21 degree; DAC alone 0.837 mV / 0.049 codes, 0.625 V / 0.04 mV, 161 / 266 uA).
 slow and fast were not run again; their columns stand from the runs above.
 
+## Per-state mismatch (row monitor_accuracy_3sigma; 2026-12-23)
+
+**The row.** monitor_accuracy_3sigma (signoff/iresclk.toml): the signed error after the swap,
+benches/monitor.py's read_offset_deg, over 40 of the kit's fixed-seed samples at tt (the first
+16 are monitor_accuracy_tail's), at -6, 0 and +6 degrees: its mean less and plus three standard
+deviations within -1.5 and +1.5 degrees. `signoff sim signoff/iresclk.toml monitor --corner tt
+--samples 40 --at qerr_deg=-6,0,6`, schematic:
+
+| design | qerr | mean | sd | mean - 3 sd | mean + 3 sd | worst single error |
+|---|---|---|---|---|---|---|
+| 4a6c887 (before) | -6 | +0.148 | 0.521 | -1.417 | **+1.712** | 1.197 (sample 6) |
+| 4a6c887 | 0 | -0.009 | 0.424 | -1.283 | +1.264 | 1.136 |
+| 4a6c887 | +6 | -0.195 | 0.510 | **-1.726** | +1.336 | 1.076 |
+| the design of this section | -6 | +0.242 | 0.439 | -1.075 | **+1.560** | 1.076 |
+| the design of this section | 0 | +0.028 | 0.387 | -1.134 | +1.190 | 0.758 |
+| the design of this section | +6 | -0.157 | 0.461 | **-1.540** | +1.226 | 1.076 |
+
+(sd over the 40 samples, n - 1.) The worst single reading of the 120 was within 1.5 degrees on
+both designs: a worst-of-N row sees a reading 2.5 sigma out only now and then, and a sample of
+other draws read 1.58 degrees off (docs/failures/qmon-per-state-spread-quads-buffers-bias.md).
+
+**Apportioned, the quads' offsets in.** benches/blocks/qmon_mismatch.py's offset mode: the
+front end (bias_cgm, the two buffers, qmon_mixer, qmon_avg) with its swap low for 5 ns, then
+high for 5 ns, the mean differential output over the last 1.5 ns of each, their difference
+(what the two searches read) against the mismatch-free front end's, over its slope per degree;
+continuous, no DAC step. The kit's mismatch on some blocks only, 40 samples at tt
+(`python3 benches/blocks/qmon_mismatch.py --mode offset --groups G --seeds 40 --qerr=Q -j 1`),
+degrees rms:
+
+| mismatch on | 4a6c887, 0 deg | 4a6c887, +6 deg | attempt 2 (quads' resistors), 0 deg | this design, 0 deg | this design, +6 deg |
+|---|---|---|---|---|---|
+| the whole front end | 0.347 | 0.417 | 0.317 | 0.267 (without the ib_mon leg) | 0.314 |
+| the two buffers | 0.296 | 0.299 | | 0.237 (without the ib_mon leg) | |
+| the mixer | 0.208 | 0.210 | 0.178 | | |
+| quad A (its switches) | 0.142 (0.100) | | | | |
+| quad B (its switches) | 0.165 (0.118) | | | | |
+| the mixer's dividers and swap inverter | 0.002 (27 samples) | | | | |
+| bias_cgm and qmon_avg | | 0.219 | | | 0.144 |
+
+The front end's slope: 3.879 mV a degree at tt before, 3.687 with the quads' resistors, 3.525
+with the buffers' loads as well, 3.524 with the ib_mon leg too; attempt 1 (every quad device at
+twice its area) 3.154, with the mixer's part 0.165 and the front end's 0.305.
+
+**What changed** (analog/qmon_mixer.spice, analog/cml_buf.spice, analog/iresclk_top.spice,
+analog/bias_cgm.spice, analog/qmon_dac.spice): the quads' bias resistors at four times their
+area and their transmission gates at twice; the monitor's buffers' loads at 4u x 15.2u; bias_cgm's
+ib_mon leg as four units (the buffers' tails follow one diode, whose mismatch moved the gain);
+qmon_dac's Rsh at l=12u for the gain. Nominal devices (`python3 benches/blocks/qmon_tb.py
+--corner C`, schematic), tt / slow / fast: gain after the swap 1.316 / 1.322 / 1.373 codes a
+degree (1.314 / 1.356 / 1.324 before), offset after the swap -0.096 / -0.063 / +0.002 degree,
+each state's offset +2.41 / +9.98 / +0.56 codes (with the DAC's centring; -1.72 / +5.13 / -3.43
+before), DAC step at the summing node 0.911 / 0.896 / 0.863 mV, summing node 0.616 / 0.585 /
+0.647 V, the 16-code step's error at the first decision 2 ns later 0.89 / 1.62 / 0.26 codes
+(0.77 / 1.39 / 0.22 before), the buffers' quadrature error less e 0.15 / 0.15 / 0.20 degree.
+monitor_accuracy with 5 samples (`signoff sim signoff/iresclk.toml monitor --corner C --samples
+5 --at qerr_deg=-6,0,6`): 0.697 / 0.818 degree at slow / fast; at tt the 40-sample run above.
+The attempts: docs/attempts/monitor_accuracy_3sigma/.
+
 ## The buffers' phase mismatch (rows monitor_accuracy_tail and monitor_accuracy)
 
 **The tail.** The project's row monitor_accuracy_tail runs the monitor bench at tt with 16 of
