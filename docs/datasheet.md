@@ -27,7 +27,7 @@ the **routed logic**. Rows not met or not built are in
 | loads | per wire: a ladder of 1.2 mm TopMetal2 with four 25 fF lane loads (clk_wire) |
 | supply network (every closed-loop run) | four pins: vdd (tanks' centre taps, DACs, bias, peak detectors, monitor), vddd (both divider chains, the Q dummy chain input, the detector, the phase sampler, both comparators), vddl (the logic alone: in the bench its output cells and its current's load model), vss. Each supply pin behind one bond wire of 0.15 ohm and 1 nH, vss behind two in parallel, from ideal sources at the package's far side; no ideal source on an IP pin. The IP's own decoupling: kit MIM (cap_cmim) on vdd, 40 pF direct and 120 pF behind a kit rsil of 3.3 ohm, on vddd 40 pF direct and 60 pF behind 5.4 ohm (the resistors damp the bond loops' resonances near 325 and 410 MHz); on vddl kit thin-oxide NMOS capacitors, 800 pF direct and 400 pF behind a kit rsil of 1.0 ohm at tt (93,760 um2 of gate; section Area). Since commit 6d442d1: the rows' table below is of the CI run of 0068089, in which vddl was a rail fed from vddd through a kit rsil strap of 2.0 ohm with 400 pF of NMOS decoupling (31,200 um2 of gate); the lock runs on the present pin are in section The logic's supply pin vddl |
 | the logic's supply current (every closed-loop run) | the logic runs as RTL under d_cosim, which draws nothing; the deck draws its current from vddl to vss by a load model (benches/loop.py, LOGIC_CURRENT): the routed logic's current over one clk_ctl cycle in the locked state, from its gate-level run (flow/logic_current_tt.csv, written by flow/logic_current.py, `make logic-current`, from the run of flow/run.py on the routed logic of 70ce440, the present logic: mean 2.663 mA, 3.195 mW at typical, peak 161.1 mA; 5.27 mA at 218.75 MHz, 5.17 mA at 437.5 MHz, from the file's header; the file before, of b8f91d4's logic, had a mean of 2.423 mA, and the one before it, of 0768c52's, 2.553 mA), repeated every clk_ctl period from the clk_ctl edge that enables injection. **An estimate.** It leaves out: glitches (the gate-level run is zero-delay), each transition's real current shape (a rectangle over its transition time), arrivals earlier than the latest path, the cycle-to-cycle changes of the locked state (one mean cycle), the logic's own decoupling and its supply grid's resistance, its current before that edge (reset and the free-running start), and the corners (the file is typical; at slow and fast each charge is scaled by the supply, C V, and the timing kept). Rows below 0.1 of the mean current are drawn as their mean (39 of the 200 rows kept; the cycle's harmonics up to the 29th within 0.01 mA of the file's, computed from the file, with no simulation). Its power is left out of the power row (it is the row logic_power's) |
-| closed-loop start | the incoming clock running from time 0 in every run, as upstream's clock runs through calibration; bank preset one code off (-1 and +1) the code band search picks by rtl/dlf_bank.sv's rule (the highest code still above 7.0 GHz, from free-running runs with injection gated and the clock running); amplitude code as the amplitude loop settles (a code its runs leave undecided within the amplitude comparator's offset spread, 4.59 mV rms, taken either way, the code held with the other decision checked to lock at the preset code); the reset released after the chain's first clk_ctl edge after 32 oscillator periods, or the next, whichever predicts a starting error of 120 to 170 degrees, else the run made again from time 0 with the clock's phase there set: the starting error set by the clock's phase at time 0 and the choice of the enabling edge (starting errors in section Lock runs; at least 90 asked); the enabling edge checked to come 64 oscillator periods after the release's on every path; the preset code's free-running frequency checked in each run, one step from the band-search code's on the preset's side; both decks at one step rule, 1/40 of a clock period (its convergence: docs/results/lock.md, section The step rule) |
+| closed-loop start | the incoming clock running from time 0 in every run, as upstream's clock runs through calibration; bank preset one code off (-1 and +1) the code band search ends on by rtl/dlf_bank.sv's rule (the nearer code of its bracket, from free-running runs with injection gated and the clock running); amplitude code as the amplitude loop settles (a code its runs leave undecided within the amplitude comparator's offset spread, 4.59 mV rms, taken either way, the code held with the other decision checked to lock at the preset code); the reset released after the chain's first clk_ctl edge after 32 oscillator periods, or the next, whichever predicts a starting error of 120 to 170 degrees, else the run made again from time 0 with the clock's phase there set: the starting error set by the clock's phase at time 0 and the choice of the enabling edge (starting errors in section Lock runs; at least 90 asked); the enabling edge checked to come 64 oscillator periods after the release's on every path; the preset code's free-running frequency checked in each run, one step from the band-search code's on the preset's side; both decks at one step rule, 1/40 of a clock period (its convergence: docs/results/lock.md, section The step rule) |
 
 ## Ports
 

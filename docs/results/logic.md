@@ -427,7 +427,7 @@ pins pass two-flop synchronisers in the clk_ctl domain: sclk high and low for at
 | 0x09 | OVR | RW | [0] bank override [1] amplitude override (0, 0) |
 | 0x0A | OVR_BANK | RW | [4:0] bank code under override (16) |
 | 0x0B | OVR_AMP | RW | [5:0] amplitude code under override (28), clamped at AMP_MAX_CODE |
-| 0x0C | INJ | RW | [5:0] inj_code (32) |
+| 0x0C | INJ | RW | [5:0] inj_code (48) |
 | 0x0D | CFG | RW | [0] relock enable (1); [1] the quadrature-injection mode (0, the base mode), taken into the output qinj only while inj_en is low; bits 7..2 read 0 |
 
 Other addresses read 0 and ignore writes. The overrides keep the loops' rules: the bank code
