@@ -76,15 +76,24 @@ OUTPUTS = [("osc_t1", "xochain.t1", "osc", 4), ("osc_fb", "fb", "osc", 32),
 SAVES = (["v(i_p)", "v(i_n)", "v(ref_p)", "v(ref_n)", "v(ib_cml)", "v(vddd)",
           "v(xochain.d_p)", "v(xochain.d_n)", "v(xrchain.d_p)", "v(xrchain.d_n)"]
          + [f"v({net})" for _, net, _, _ in OUTPUTS])
-# the on-die decoupling of vdd and vddd, as analog/iresclk_top.spice draws it
-DECOUPLING = [
-    "xcda vdd 0 cap_cmim w=25u l=25u m=43",
-    "xcdb vdd dmp_a cap_cmim w=25u l=25u m=128",
-    "xrda dmp_a 0 0 rsil w=20u l=8u b=0",
-    "xcdd vddd 0 cap_cmim w=25u l=25u m=43",
-    "xcde vddd dmp_d cap_cmim w=25u l=25u m=64",
-    "xrdd dmp_d 0 0 rsil w=20u l=14u b=0",
-]
+# the on-die decoupling of vdd and vddd: these instances of analog/iresclk_top.spice, vss as 0
+DECOUPLING_NAMES = ("xcda", "xcdb", "xrda", "xcdd", "xcde", "xrdd")
+
+
+def decoupling_lines(text: str | None = None) -> list[str]:
+    """The top level's decoupling instances of vdd and vddd, with its vss as the deck's ground.
+    Raises SimulationError when one of them is missing."""
+    if text is None:
+        text = (spice.ROOT / "analog" / "iresclk_top.spice").read_text()
+    found = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() in DECOUPLING_NAMES:
+            found[t[0].lower()] = " ".join("0" if x == "vss" else x for x in t)
+    missing = [n for n in DECOUPLING_NAMES if n not in found]
+    if missing:
+        raise spice.SimulationError(f"analog/iresclk_top.spice has no decoupling instance {missing}")
+    return [found[n] for n in DECOUPLING_NAMES]
 
 
 def tank_lines(vdd: float, f: float = F_IN, amp: float = TANK_AMP, r: float = TANK_R) -> list[str]:
@@ -110,7 +119,7 @@ def deck(header: Path, netlist: Path, vdd: float, solver: str = loop.SOLVERS[0],
         f".include {spice.STDCELL_SPICE}",
         *[f".include {lv}" for lv in levels],
         loop.supply_lines().replace("{vdd}", f"{vdd}"),
-        *DECOUPLING,
+        *decoupling_lines(),
         *(bias if bias is not None else
           ["xbias vdd ib_osc ib_inj ib_cml ib_pk ib_mon vref_pk vdd 0 bias_cgm"]),
         *tank_lines(vdd),

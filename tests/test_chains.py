@@ -89,3 +89,12 @@ def test_analyse_fails_on_a_short_run():
     keep = w["time"] < 0.5 * w["time"][-1]
     with pytest.raises(measure.MeasureError, match="short"):
         chains.analyse({k: v[keep] for k, v in w.items()}, 1.14)
+
+
+def test_decoupling_comes_from_the_top_level():
+    lines = chains.decoupling_lines()
+    assert [ln.split()[0] for ln in lines] == list(chains.DECOUPLING_NAMES)
+    assert all(" vss" not in ln for ln in lines)
+    with pytest.raises(chains.spice.SimulationError, match="xrdd"):
+        chains.decoupling_lines("xcda vdd vss cap_cmim\nxcdb vdd d vss cap_cmim\nxrda d vss vss rsil\n"
+                                "xcdd vddd vss cap_cmim\nxcde vddd e cap_cmim\n")

@@ -122,51 +122,44 @@ def header(c: dict, seed: int, qerr: float) -> str:
     return h + f".option seed={seed}\n.param qerr_deg={qerr}\n"
 
 
-def phase_deck(c: dict, wd: Path) -> str:
+def front_end_lines(c: dict, wd: Path, title: str, q_delay: float, swap: str) -> list[str]:
+    """The monitor's front end as benches/monitor.py feeds it: TANK_AMP a side around vdd through
+    R_SRC, Q q_delay behind I, bias_cgm, the two buffers as analog/iresclk_top.spice instances
+    them, qmon_mixer with its swap from the source line `swap` (on node sw), qmon_avg."""
     import monitor
-    T = 1 / F0
     amp, rs = monitor.TANK_AMP, monitor.R_SRC
     vdd = c["vdd"]
     mb = spice.monitor_buffer_params()
     src = []
     for name, node, delay, ph in (("ip", "ip", 0.0, 0), ("in", "in", 0.0, 180),
-                                   ("qp", "qp", T / 4, 0), ("qn", "qn", T / 4, 180)):
+                                   ("qp", "qp", q_delay, 0), ("qn", "qn", q_delay, 180)):
         src += [f"V{name} s{name} 0 SIN({vdd} {amp} {F0} {delay:.6e} 0 {ph})", f"R{name} s{name} {node} {rs}"]
-    save = " ".join(f"v({n})" for n in PHASE_NODES)
-    return "\n".join([
-        "* monitor front end under partial mismatch (benches/blocks/qmon_mismatch.py)",
+    return [
+        f"* {title} (benches/blocks/qmon_mismatch.py)",
         f".include {wd}/header.spice", f".include {wd}/cells.spice", "Vdd vdd 0 {vdd}",
         "xbias vdd xb1 xb2 xb3 xb4 ibm xb5 vdd 0 bias_cgm", *src,
         "xbi ip in mip min ibm vdd 0 cml_buf" + mb, "xbq qp qn mqp mqn ibm vdd 0 cml_buf" + mb,
-        "Vsw sw 0 0", "xmix mip min mqp mqn sw mxp mxn vdd 0 qmon_mixer",
+        swap, "xmix mip min mqp mqn sw mxp mxn vdd 0 qmon_mixer",
         "xavg mxp mxn sp sn 0 qmon_avg",
-        ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-6",
+        ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-6"]
+
+
+def phase_deck(c: dict, wd: Path) -> str:
+    T = 1 / F0
+    save = " ".join(f"v({n})" for n in PHASE_NODES)
+    return "\n".join(front_end_lines(c, wd, "monitor front end under partial mismatch", T / 4, "Vsw sw 0 0") + [
         f".tran {T / 100:.6e} 3e-9 0 {T / 100:.6e}", ".control", "set wr_singlescale",
         "set wr_vecnames", "option numdgt=9", f"save {save}", "run", f"wrdata ph.txt {save}",
         ".endc", ".end", ""])
 
 
 def offset_deck(c: dict, wd: Path, qerr: float) -> str:
-    import monitor
     T = 1 / F0
-    amp, rs = monitor.TANK_AMP, monitor.R_SRC
     vdd = c["vdd"]
-    mb = spice.monitor_buffer_params()
-    dq = T / 4 + qerr / 360.0 * T
-    src = []
-    for name, node, delay, ph in (("ip", "ip", 0.0, 0), ("in", "in", 0.0, 180),
-                                   ("qp", "qp", dq, 0), ("qn", "qn", dq, 180)):
-        src += [f"V{name} s{name} 0 SIN({vdd} {amp} {F0} {delay:.6e} 0 {ph})", f"R{name} s{name} {node} {rs}"]
     t_end = 2 * OFF_HALF
-    return "\n".join([
-        "* monitor front end, swap low then high, under partial mismatch (benches/blocks/qmon_mismatch.py)",
-        f".include {wd}/header.spice", f".include {wd}/cells.spice", "Vdd vdd 0 {vdd}",
-        "xbias vdd xb1 xb2 xb3 xb4 ibm xb5 vdd 0 bias_cgm", *src,
-        "xbi ip in mip min ibm vdd 0 cml_buf" + mb, "xbq qp qn mqp mqn ibm vdd 0 cml_buf" + mb,
-        f"Vsw sw 0 pwl(0 0 {OFF_HALF:.6e} 0 {OFF_HALF + 50e-12:.6e} {vdd})",
-        "xmix mip min mqp mqn sw mxp mxn vdd 0 qmon_mixer",
-        "xavg mxp mxn sp sn 0 qmon_avg",
-        ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-6",
+    swap = f"Vsw sw 0 pwl(0 0 {OFF_HALF:.6e} 0 {OFF_HALF + 50e-12:.6e} {vdd})"
+    return "\n".join(front_end_lines(c, wd, "monitor front end, swap low then high, under partial mismatch",
+                                     T / 4 + qerr / 360.0 * T, swap) + [
         f".tran {T / 50:.6e} {t_end:.6e} 0 {T / 50:.6e}", ".control", "set wr_singlescale",
         "set wr_vecnames", "option numdgt=9", "save v(sp) v(sn)", "run", "wrdata off.txt v(sp) v(sn)",
         ".endc", ".end", ""])
