@@ -49,7 +49,7 @@
 *   both tails alike, which the monitor reads as a gain error. With the kit's mismatch on
 *   bias_cgm and qmon_avg alone the reading's error at +6 degrees spread 0.219 degree rms over 40 samples
 *   at tt with one unit, 0.144 with four (the monitor's front end in the continuous
-*   offset-mode deck of benches/blocks/qmon_mismatch.py; docs/results/monitor.md, section
+*   offset-mode deck of benches/blocks/qmon_mismatch.py, schematic, 2026-12-23; docs/results/monitor.md, section
 *   Per-state mismatch). 150 uA more at tt. The other outputs are single units; the figures
 *   below are of the design before (the ib_mon leg was not run in bias_tb).
 *   PMOS w=12u l=1.5u ng=6 (was 8u/1u, same W/L): 2.25 times the area for the core mirror's

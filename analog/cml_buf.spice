@@ -34,7 +34,7 @@
 *     docs/results/monitor.md) their phase error spread 0.35 degree rms with 1u x 3.6u loads,
 *     the loads' part 0.24 and the pair's 0.19 (area-free: it stays at 0.19 with the pair twice
 *     and four times as large); with 2u x 7.6u the buffers' part of the reading's error spread
-*     0.296 degree rms at 0 degrees (the continuous offset-mode deck of
+*     0.296 degree rms at 0 degrees (schematic, 2026-12-23, the continuous offset-mode deck of
 *     benches/blocks/qmon_mismatch.py, which holds the quads' offsets too), with 4u x 15.2u
 *     0.237. The larger loads' capacitance lowers the monitor's gain, which qmon_dac's step
 *     restores (docs/failures/qmon-buffers-phase-mismatch-read-as-error.md,

@@ -54,7 +54,7 @@
 * (its switches' thresholds, its coupling capacitors, its bias resistors, its transmission
 * gates) the swap does not take out. With the kit's mismatch on the mixer alone the reading's
 * error at 0 degrees spread 0.208 degree rms over 40 samples at tt (quad A 0.142, quad B
-* 0.165, of which their switches 0.100 and 0.118; the continuous offset-mode deck of
+* 0.165, of which their switches 0.100 and 0.118; schematic, 2026-12-23, the offset-mode deck of
 * benches/blocks/qmon_mismatch.py), 0.178 with the bias resistors at four times and the
 * transmission gates at twice their earlier area (below); the whole front end's 0.347 before
 * and 0.267 with the monitor buffers' larger loads as well (at +6 degrees 0.417 before, 0.314
